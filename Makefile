@@ -11,8 +11,13 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER     ?= tt
 
-.PHONY: all netlists rtl loop check clean
+.PHONY: all netlists rtl test-rtl loop loop-full check clean
 all: netlists rtl loop
+
+# The test: signoff run, whole, on each configuration in signoff/ (only SIGNOFF PASS is signed
+# off; SIGNOFF OPEN means every miss is on signoff/pending). Builds everything first.
+check: netlists rtl
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 netlists: $(NETLISTS)
 
@@ -28,6 +33,25 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 
 build/xschem:
 	mkdir -p $@
+
+# The loop filter for XSPICE d_cosim (Icarus through ivlng): the decks' .model card reads
+# $ROOT/build/rtl/dlf_cosim.vvp.
+DLF_SRC := rtl/dlf.sv rtl/dlf_cosim.sv
+rtl: build/rtl/dlf_cosim.vvp
+
+build/rtl/dlf_cosim.vvp: $(DLF_SRC) | build/rtl
+	iverilog -g2012 -o $@ $(DLF_SRC)
+
+build/rtl:
+	mkdir -p $@
+
+# Self-checking Icarus bench of the loop filter: signs, rails, gear gains, preset, reset.
+test-rtl: build/rtl/dlf_tb.vvp
+	vvp -n $< | tee build/rtl/dlf_tb.log
+	grep -q '^dlf_tb failures = 0$$' build/rtl/dlf_tb.log
+
+build/rtl/dlf_tb.vvp: rtl/dlf.sv tests/dlf_tb.sv | build/rtl
+	iverilog -g2012 -o $@ rtl/dlf.sv tests/dlf_tb.sv
 
 clean:
 	rm -rf build
