@@ -89,18 +89,30 @@ def read_raw(path):
     return {n: body[:, i] for i, n in enumerate(names)}
 
 
-def crossings(t, v, level, rising=True, t_from=0.0, t_to=None):
-    """Times where v crosses level (linear interpolation between time points)."""
+def crossings(t, v, level, rising=True, t_from=0.0, t_to=None, refine=False):
+    """Times where v crosses level, linear between time points (exact on the behavioural
+    views' linear edges); with refine, a cubic through the two time points on either side
+    of each crossing (sub-ps on a curved transistor edge of a few time points)."""
     if rising:
         idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
     else:
         idx = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
     t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
     tc = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    tc = tc[tc >= t_from]
+    for n, i in enumerate(idx if refine else []):
+        if 1 <= i < len(t) - 2:
+            tt, vv = t[i - 1:i + 3], v[i - 1:i + 3]
+            if np.all(np.diff(vv) * (1 if rising else -1) > 0):      # monotonic: one root
+                c = np.polyfit(tt - t0[n], vv - level, 3)
+                r = np.roots(c)
+                r = r[np.isreal(r)].real
+                r = r[(r >= 0) & (r <= t1[n] - t0[n])]
+                if len(r) == 1:
+                    tc[n] = t0[n] + r[0]
+    keep = tc >= t_from
     if t_to is not None:
-        tc = tc[tc <= t_to]
-    return tc
+        keep &= tc <= t_to
+    return tc[keep]
 
 
 def sample(raw, name, times):
@@ -435,11 +447,11 @@ def freq_between(raw, key, vdd, t_a, t_b):
     return per_edge * (len(e) - 1) / (e[-1] - e[0]), e
 
 
-def phase_errors(raw, vdd, t_from, t_to=None):
+def phase_errors(raw, vdd, t_from, t_to=None, refine=False):
     """Per reference edge in [t_from, t_to]: (t_ref, t_fb - t_ref), nearest fb edge."""
     t = raw["time"]
     ref = crossings(t, raw["v(ref)"], vdd / 2, True, t_from, t_to)
-    fb = crossings(t, raw["v(fb)"], vdd / 2, True)
+    fb = crossings(t, raw["v(fb)"], vdd / 2, True, refine=refine)
     if len(fb) == 0 or len(ref) == 0:
         raise RuntimeError("no fb or reference edges")
     if fb[-1] < ref[-1] - T_REF / 2:
@@ -544,7 +556,8 @@ def pre_runs(env, tag, band, codes, fit=None, analog=False, bbpd="beh", div="beh
     for raw in raws:
         key = "v(xan.t0)" if analog else "v(t0)"
         f, _ = freq_between(raw, key, env.vdd, T_DIV - 15e-9, t_stop)
-        fb = crossings(raw["time"], raw["v(fb)"], env.vdd / 2, True, T_DIV)
+        fb = crossings(raw["time"], raw["v(fb)"], env.vdd / 2, True, T_DIV,
+                       refine=analog or div == "tr")
         if len(fb) < 2:
             raise RuntimeError(f"{tag}: fewer than two fb edges after the divider's reset")
         out.append((f, fb))
@@ -570,7 +583,8 @@ def settling_run(env, tag, band, pre, fit=None, analog=False, bbpd="beh", div="b
               code=pre["code"], kp_trk=kp, ki_trk=ki, t_ref=t_first, t_close=t_first + 30e-9,
               t_stop=t_first + t_run, tmax=tmax)
     raw = simulate(run, env)
-    err = phase_errors(raw, env.vdd, t_first - 1e-9, run.t_stop - 2e-9)
+    err = phase_errors(raw, env.vdd, t_first - 1e-9, run.t_stop - 2e-9,
+                       refine=analog or div == "tr")
     settle, hold = settle_figures(err, t_first)
     codes = code_at(raw, err[:, 0] + T_REF - 2e-9, env.vdd)
     np.savetxt(os.path.join(env.work, f"{tag}.csv"),
@@ -597,7 +611,7 @@ def step_run(env, band, pre, tag="step", dry=False):
     vdd = env.vdd
     tp = "t" if dry else "xan.t"
     # count: tap rising edges (all eight taps) in each divider period
-    fb = crossings(t, raw["v(fb)"], vdd / 2, True, T_DIV)
+    fb = crossings(t, raw["v(fb)"], vdd / 2, True, T_DIV, refine=not dry)
     taps = np.sort(np.concatenate([crossings(t, raw[f"v({tp}{i})"], vdd / 2, True, T_DIV)
                                    for i in range(8)]))
     # the DCO's phase in taps, interpolated between tap edges: a divider period is the
@@ -607,7 +621,8 @@ def step_run(env, band, pre, tag="step", dry=False):
     counts = [int(round(b - a)) for a, b in zip(idx[:-1], idx[1:])]
     count_errors = sum(1 for c in counts if c != TAPS_PER_PERIOD)
     # sign: decision at reference edge k, correction at edge k+1 (dn, and the code's move)
-    err = phase_errors(raw, vdd, t_first - 1e-9, t_first + (STEP_CYCLES - 1) * T_REF + 1e-9)
+    err = phase_errors(raw, vdd, t_first - 1e-9, t_first + (STEP_CYCLES - 1) * T_REF + 1e-9,
+                       refine=not dry)
     sign_errors = 0
     rows = []
     for k, (tr, e) in enumerate(err):
