@@ -1,0 +1,41 @@
+#!/bin/bash
+# dco bench (command bench): builds sub-decks from the parts in benches/dco/, runs them with at
+# most four ngspice processes at a time (DCO_BENCH_JOBS lowers it), and prints the figures as "name = number".
+#   wave 1: range0..3 (16 bands x fine 0/2048/4095), start_lo/start_hi (no initial conditions),
+#           dac (benches/dco/dac.sp: the DAC's code step, r_out, ready time, fast step)
+#   start:  a 300 ns rerun of any start deck whose ring was not yet in order
+#   wave 2: push400/500/600 (static +-1% VDD, whole DCO on transistors) and tone400/500/600
+#           (.ac of bias_gen + dco_dac: the 1 MHz supply tone), at the codes nearest
+#           400, 500 and 600 MHz found in wave 1
+# A sub-deck part is a deck body: run.sh puts a title, .include of $SIGNOFF_HEADER,
+# $SIGNOFF_NETLIST and spice/dco.sp, and a .param line before it, and .end after it.
+# Exits non-zero when any simulation fails or any needed measure is missing.
+set -u
+here=benches/dco
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+py=${PYTHON:-python3}
+fail=0
+
+runall() {   # run the decks named on stdin, four at a time; a failed run leaves NAME.failed
+    xargs -r -P "${DCO_BENCH_JOBS:-4}" -I{} sh -c 'cd "$SIGNOFF_DIR" && rm -f {}.failed &&
+        { ngspice -b {}.sp > {}.log 2>&1 || touch {}.failed; }'
+    for f in "$SIGNOFF_DIR"/*.failed; do
+        [ -e "$f" ] || continue
+        echo "dco bench: simulation $(basename "$f" .failed) failed; see its .log" >&2
+        fail=1
+    done
+}
+
+decks=$($py $here/dcobench.py wave1) || exit 1
+echo "$decks" | runall
+[ $fail = 0 ] || exit 1
+more=$($py $here/dcobench.py start2) || exit 1
+[ -n "$more" ] && { echo "$more" | runall; [ $fail = 0 ] || exit 1; }
+decks=$($py $here/dcobench.py wave2) || exit 1
+echo "$decks" | runall
+[ $fail = 0 ] || exit 1
+$py $here/dcobench.py figures || exit 1
+if [ ! -e $here/dac.sp ]; then
+    echo "dco bench: benches/dco/dac.sp is missing" >&2
+    exit 1
+fi
