@@ -21,3 +21,42 @@ Cause: XSPICE adc_bridge gives an unknown for an input equal to its threshold.
 Fix: thresholds a hair off any value that a source can hit exactly (VDD/2 + 1 uV for the
 loop filter's inputs, VDD/2 - 1 uV for the behavioural detector's clock).
 Run: the behavioural loop's settling run at tt, hand run.
+
+### dco_core: a ring of 0.26 um inverters needed too high a rail
+What failed: with 2:1 PMOS:NMOS ring inverters at L = 0.26 um, 1 mA of rail current held
+vring at 0.86-0.90 V at tt, over the DAC's headroom (vring <= VDD_min - 0.3 V = 0.84 V at
+slow); widening the devices barely moved it, since their own capacitance grew alike.
+Cause: the rail settles where the inverters' drive matches the fed current; long, 2:1
+devices need more overdrive for it.
+Fix: L = 0.13 um and equal P and N widths (16 um each): vring 0.77 V (tt), 0.80-0.82 V
+(slow) at 1-1.1 mA.
+Run: hand runs of the bare ring on an ideal 1 mA feed at tt and slow (build/run/h-dco).
+
+### dco_core: a weak latch lets the ring fall into its in-phase state
+What failed: with latch inverters of 2.5 um or less (against 16 um ring inverters) the ring
+started, then died at band 0 (all loads on) at tt, slow and fast: every stage's pair went
+equal and the rail sat at the 8-inverter loop's static point.
+Cause: the latch must beat the in-phase state of the crossed loop, which is a latch
+itself; heavily loaded, the differential swing decays before the latch resolves it.
+Fix: 5 um latch inverters, twice the lowest working width (2.6-2.7 um); up to 24 um the
+ring still ran (slower), so the window's upper side is wide.
+Run: hand runs with an ideal 0.9-1.1 mA feed at band 0 and band 15, tt, slow and fast.
+
+### tap_buf: the input pair could not flip its own latch
+What failed: with 2 um input NMOS against 1 um cross-coupled PMOS, x never fell below
+0.74 V and the tap output stayed low.
+Cause: the input pair sees only the ring swing (0.75 V) on its gate while the PMOS has the
+full VDD; the ratio must favour the NMOS strongly.
+Fix: 4 um input pair against 1 um PMOS.
+Run: hand run of ring plus tap buffers at tt.
+
+### tap_buf: one output inverter made the tap timing hang on its load
+What failed: in the dco bench the tap that carried three plain 6 fF receivers ran 8.6 ps
+late against taps with MOS dummies; 4 fF more on one tap moved it 13 ps (3.4 ps per fF).
+Cause: a single 1u/2.5u inverter behind the differential stage drove each tap line; its
+delay rides on every femtofarad of load mismatch, a large share of the 3 ps budget of
+tap buffers, loads and selector.
+Fix: a second stage (1u/2u, then 6u/3u) drives the tap line: 0.6-1.0 ps per fF; the
+bench's receivers are now the same MOS gate pairs as dco.sp's dummies.
+Run: dco bench with a stand-in DAC (build/run/h-dco/bt) and hand runs of variants at
+band 15, fine 4095, tt, slow and fast.
