@@ -89,10 +89,10 @@ def read_raw(path):
     return {n: body[:, i] for i, n in enumerate(names)}
 
 
-def crossings(t, v, level, rising=True, t_from=0.0, t_to=None, refine=False):
-    """Times where v crosses level, linear between time points (exact on the behavioural
-    views' linear edges); with refine, a cubic through the two time points on either side
-    of each crossing (sub-ps on a curved transistor edge of a few time points)."""
+def crossings(t, v, level, rising=True, t_from=0.0, t_to=None, refine=True):
+    """Times where v crosses level: a cubic through the two time points on either side of
+    each crossing (sub-ps on an edge of a few time points), linear where those four points
+    are not monotonic."""
     if rising:
         idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
     else:
@@ -185,7 +185,10 @@ class Run:
         self.t_ref = kw.get("t_ref")               # a reference rising edge (None: no ref)
         self.t_close = kw.get("t_close")           # preset released (None: loop open)
         self.t_stop = kw["t_stop"]
-        self.tmax = kw.get("tmax", 10e-12)
+        # largest time step: 10 ps on a transistor DCO (about 170 a cycle); the behavioural
+        # views' edges pass through RC outputs whose truncation error resolves them, so
+        # 50 ps there
+        self.tmax = kw.get("tmax") or (10e-12 if (self.analog or self.dco == "tr") else 50e-12)
         self.save_taps = kw.get("save_taps", False)
         self.cload = kw.get("cload", 1e-12)        # clk_out's rated load
 
@@ -447,7 +450,7 @@ def freq_between(raw, key, vdd, t_a, t_b):
     return per_edge * (len(e) - 1) / (e[-1] - e[0]), e
 
 
-def phase_errors(raw, vdd, t_from, t_to=None, refine=False):
+def phase_errors(raw, vdd, t_from, t_to=None, refine=True):
     """Per reference edge in [t_from, t_to]: (t_ref, t_fb - t_ref), nearest fb edge."""
     t = raw["time"]
     ref = crossings(t, raw["v(ref)"], vdd / 2, True, t_from, t_to)
@@ -554,10 +557,13 @@ def pre_runs(env, tag, band, codes, fit=None, analog=False, bbpd="beh", div="beh
     raws = parallel([lambda r=r: simulate(r, env) for r in runs])
     out = []
     for raw in raws:
-        key = "v(xan.t0)" if analog else "v(t0)"
-        f, _ = freq_between(raw, key, env.vdd, T_DIV - 15e-9, t_stop)
-        fb = crossings(raw["time"], raw["v(fb)"], env.vdd / 2, True, T_DIV,
-                       refine=analog or div == "tr")
+        if "v(xdco.ph)" in raw:         # the behavioural DCO: its phase, exactly
+            ph = sample(raw, "v(xdco.ph)", [T_DIV - 15e-9, t_stop])
+            f = (ph[1] - ph[0]) / (t_stop - T_DIV + 15e-9)
+        else:
+            key = "v(xan.t0)" if analog else "v(t0)"
+            f, _ = freq_between(raw, key, env.vdd, T_DIV - 15e-9, t_stop)
+        fb = crossings(raw["time"], raw["v(fb)"], env.vdd / 2, True, T_DIV)
         if len(fb) < 2:
             raise RuntimeError(f"{tag}: fewer than two fb edges after the divider's reset")
         out.append((f, fb))
@@ -572,7 +578,7 @@ def pre_runs(env, tag, band, codes, fit=None, analog=False, bbpd="beh", div="beh
 
 
 def settling_run(env, tag, band, pre, fit=None, analog=False, bbpd="beh", div="beh", dco="beh",
-                 t_run=3.2e-6, tmax=10e-12):
+                 t_run=3.2e-6, tmax=None):
     """From the presets, tracking gear, the reference placed START_OFFSET after fb's second
     edge; returns figures and the per-cycle trajectory."""
     if t_run < 3.2e-6:
@@ -583,8 +589,7 @@ def settling_run(env, tag, band, pre, fit=None, analog=False, bbpd="beh", div="b
               code=pre["code"], kp_trk=kp, ki_trk=ki, t_ref=t_first, t_close=t_first + 30e-9,
               t_stop=t_first + t_run, tmax=tmax)
     raw = simulate(run, env)
-    err = phase_errors(raw, env.vdd, t_first - 1e-9, run.t_stop - 2e-9,
-                       refine=analog or div == "tr")
+    err = phase_errors(raw, env.vdd, t_first - 1e-9, run.t_stop - 2e-9)
     settle, hold = settle_figures(err, t_first)
     codes = code_at(raw, err[:, 0] + T_REF - 2e-9, env.vdd)
     np.savetxt(os.path.join(env.work, f"{tag}.csv"),
@@ -611,7 +616,7 @@ def step_run(env, band, pre, tag="step", dry=False):
     vdd = env.vdd
     tp = "t" if dry else "xan.t"
     # count: tap rising edges (all eight taps) in each divider period
-    fb = crossings(t, raw["v(fb)"], vdd / 2, True, T_DIV, refine=not dry)
+    fb = crossings(t, raw["v(fb)"], vdd / 2, True, T_DIV)
     taps = np.sort(np.concatenate([crossings(t, raw[f"v({tp}{i})"], vdd / 2, True, T_DIV)
                                    for i in range(8)]))
     # the DCO's phase in taps, interpolated between tap edges: a divider period is the
@@ -621,8 +626,7 @@ def step_run(env, band, pre, tag="step", dry=False):
     counts = [int(round(b - a)) for a, b in zip(idx[:-1], idx[1:])]
     count_errors = sum(1 for c in counts if c != TAPS_PER_PERIOD)
     # sign: decision at reference edge k, correction at edge k+1 (dn, and the code's move)
-    err = phase_errors(raw, vdd, t_first - 1e-9, t_first + (STEP_CYCLES - 1) * T_REF + 1e-9,
-                       refine=not dry)
+    err = phase_errors(raw, vdd, t_first - 1e-9, t_first + (STEP_CYCLES - 1) * T_REF + 1e-9)
     sign_errors = 0
     rows = []
     for k, (tr, e) in enumerate(err):
@@ -740,7 +744,8 @@ def main():
     ap.add_argument("--work")
     ap.add_argument("--header")
     ap.add_argument("--netlist")
-    ap.add_argument("--bbpd", default="beh", choices=["beh", "tr"])
+    ap.add_argument("--bbpd", default="tr", choices=["beh", "tr"],
+                    help="the settling run's BBPD: transistors (default) or behavioural")
     ap.add_argument("--div", default="beh", choices=["beh", "tr"])
     ap.add_argument("--dry", action="store_true",
                     help="behavioural stand-ins for every transistor run (the bench's mechanics)")

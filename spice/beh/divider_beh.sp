@@ -45,7 +45,10 @@ bs ns vss v = v(ph) - ceil(v(hold))
 by ny vss v = v(ns) - dph + 0.5*(v(ntot) - v(nH))
 + - v(ntot)*floor((v(ns) - dph + 0.5*(v(ntot) - v(nH)))/v(ntot)) - 0.5*(v(ntot) - v(nH))
 * fb: a trapezoid of the distance into the high interval [0, H), held low until the first
-* period after the reset is under way
-bfb fb vss v = v(vdd,vss) * (v(ns) > v(ntot) - 0.5*(v(ntot) - v(nH)))
+* period after the reset is under way; out through 100 ohm into 100 fF (10 ps), so that the
+* simulator's step control sees every edge (a capacitor's truncation error) and resolves it
+bfb nfb vss v = v(vdd,vss) * (v(ns) > v(ntot) - 0.5*(v(ntot) - v(nH)))
 + * min(max(0.5 + min(v(ny), v(nH) - v(ny))/wph, 0), 1)
+rfb nfb fb 100
+cfb fb vss 100f
 .ends divider_beh
