@@ -60,3 +60,38 @@ Fix: a second stage (1u/2u, then 6u/3u) drives the tap line: 0.6-1.0 ps per fF; 
 bench's receivers are now the same MOS gate pairs as dco.sp's dummies.
 Run: dco bench with a stand-in DAC (build/run/h-dco/bt) and hand runs of variants at
 band 15, fine 4095, tt, slow and fast.
+
+### pointer: select flops on their own tap raced the position register
+What failed: with the position register p clocked on mux_out's falling edge and each select
+bit a flop on its own tap's falling edge, s0 cleared 0.63 ns after t0 fell, after t0 had
+risen again (825 MHz, tt, (m, n) = (16, 1)): the hop was saved only by luck.
+Cause: p changes one selector delay (0.3 ns) plus a flop delay after the old tap falls, and
+the select bit must follow before the old tap rises, T/2 later; no margin at the slow corner.
+Fix: p on mux_out's rising edge; each select bit is a latch that clears only while its tap and
+the next are low and sets only while its tap and the previous are low (the 3T/8 window): p
+then has a whole period from its tap's rising edge. Works to 1.2 GHz at tt, 1.0 GHz at slow.
+Run: hand runs of the prototype divider at tt, 825 MHz (build/run/h-div/proto).
+
+### mod_counter: the divide-by-3 decision waited on the period's latched m
+What failed: the prescaler's mode, computed from the cycle counter and from d latched on the
+period's first edge, settled 1.04 ns after the mux edge that needs it one cycle later: 0.17 ns
+slack at tt and 825 MHz, none at the slow corner.
+Cause: flop, two inverters, a second flop and the rank comparator in series within one cycle.
+Fix: the mode of the next prescaler cycle is computed during the current one and registered
+(mcr); d is held in a latch open during the last prescaler cycle of each period.
+Run: hand run of the prototype divider at tt, 825 MHz, (16, 1).
+
+### pointer: the hop counter kept its power-up value through reset
+What failed: after reset the pointer hopped three times before the first fb edge.
+Cause: the hop counter only counts down; four cycles of reset do not drain a random 7.
+Fix: synchronous clear with rst_n in the counter's first stage.
+Run: hand run of the prototype divider at tt, 825 MHz, (16, 1).
+
+### pointer: the old select bit cut the bus's falling edge short
+What failed: with the clearing stage opened by its own tap alone, s0 turned its driver off 0.17 ns
+after t0 fell, while the shared bus was still falling; mux_out fell 0.1 ns late, driven again
+only when s1 came on.
+Cause: the old tap's driver was released before its edge had crossed the bus.
+Fix: the clearing stage opens only when the next tap is low too (T/8 later), so both changes
+fall in the both-low window and the bus is always driven.
+Run: hand run of the prototype divider at tt, 825 MHz, (16, 1).
