@@ -50,8 +50,8 @@ START_OFFSET = 100e-12                 # settling run: reference placed this far
 STEP_OFFSET = 17e-12                   # step run: 15 to 20 ps
 STEP_CYCLES = 10
 T_EN = 1e-9                            # dco_en rises (bias is up from the operating point)
-T_FAST = 20e-9                         # fast falls (the bias filter opens)
-T_DIV = 30e-9                          # the divider's reset is released
+T_DIV = 12e-9                          # the divider's reset is released
+T_RUNNING = 15e-9                      # the DCO runs steadily from here (14 ns after T_EN)
 
 
 def log(msg):
@@ -216,10 +216,11 @@ def supply_and_controls(env, band, fine=None):
     L.append("* static controls")
     for p, b in pins.items():
         L.append(f"v_{p} {p} 0 {{{'vdd' if b else '0'}}}")
-    L.append("* start-up as the sequencer does it, compressed: bias from the operating point with")
-    L.append("* the filter shorted (fast), the DCO enabled, then the filter opened")
+    L.append("* start-up: bias from the operating point, the DCO enabled at T_EN; fast = 1")
+    L.append("* throughout (the DAC's gate filter shorted: every static current as it is, and no")
+    L.append("* microseconds of filter settling after the ring starts; a noiseless run needs no filter)")
     L.append(f"v_dco_en dco_en 0 {pwl_levels([(0, 0), (T_EN, 1)], env.vdd)}")
-    L.append(f"v_fast fast 0 {pwl_levels([(0, 1), (T_FAST, 0)], env.vdd)}")
+    L.append("v_fast fast 0 {vdd}")
     return L
 
 
@@ -344,11 +345,11 @@ def block_lines(run, env):
 
 
 # band sweep: windows of one band and one fine code each
-BAND_T0 = 30e-9
-BAND_WIN = 10e-9
-BAND_SKIP = 2.5e-9
+BAND_T0 = 12e-9
+BAND_WIN = 5e-9                        # band loads switch at once: 1 ns to settle, then
+BAND_SKIP = 1e-9                       # whole periods of t0 in the 4 ns left
 SEARCH_CODES = (1024, 3072)
-TAU_T = (12e-9, 14e-9)                 # tau: 12 ns at the low code, 14 ns at the high
+TAU_T = (6e-9, 9e-9)                   # tau: 6 ns at the low code, 9 ns at the high
 
 
 def band_deck(name, env, bands, dco="tr", fit=None, tau_band=None):
@@ -377,7 +378,7 @@ def band_deck(name, env, bands, dco="tr", fit=None, tau_band=None):
         pts = [(0, (out[0][1] >> i) & 1)] + [(s[2], (s[1] >> i) & 1) for s in out[1:]]
         L.append(f"v_fine{i} fine{i} 0 {pwl_levels(pts, env.vdd, 30e-12)}")
     L += dco_lines(dco, fit)
-    L += control(name, t_end, 10e-12, ["t0", "t4"])
+    L += control(name, t_end, 10e-12, [f"t{i}" for i in range(8)])
     return "\n".join(L) + "\n", out, t_end
 
 
@@ -435,19 +436,32 @@ def parallel(jobs):
 
 
 # ----------------------------------------------------------------------------- measures
-def freq_between(raw, key, vdd, t_a, t_b):
+def freq_between(raw, key, vdd, t_a, t_b, pair=True):
     """Frequency from the rising edges of a tap and of its opposite tap (t0 and t4: two
     edges a period) between t_a and t_b."""
     e = crossings(raw["time"], raw[key], vdd / 2, True, t_a, t_b)
     k4 = key.replace("t0)", "t4)")
-    if k4 != key and k4 in raw:
+    if pair and k4 != key and k4 in raw:
         e = np.sort(np.concatenate([e, crossings(raw["time"], raw[k4], vdd / 2, True, t_a, t_b)]))
         per_edge = 0.5
     else:
         per_edge = 1.0
-    if len(e) < 3:
-        raise RuntimeError(f"{key}: fewer than 3 edges between {t_a:.3e} and {t_b:.3e} s")
+    if len(e) < 2:
+        raise RuntimeError(f"{key}: fewer than 2 edges between {t_a:.3e} and {t_b:.3e} s")
     return per_edge * (len(e) - 1) / (e[-1] - e[0]), e
+
+
+def freq_taps(raw, vdd, t_a, t_b):
+    """Frequency in a short window: whole periods of each of the eight taps (each tap's
+    first and last rising edge in the window), averaged over the taps that have two."""
+    per = []
+    for k in range(8):
+        e = crossings(raw["time"], raw[f"v(t{k})"], vdd / 2, True, t_a, t_b)
+        if len(e) >= 2:
+            per.append((e[-1] - e[0]) / (len(e) - 1))
+    if not per:
+        raise RuntimeError(f"no tap has a whole period between {t_a:.3e} and {t_b:.3e} s")
+    return 1.0 / np.mean(per)
 
 
 def phase_errors(raw, vdd, t_from, t_to=None, refine=True):
@@ -492,11 +506,11 @@ def band_sweep(env, dco="tr", fit=None):
     """Band code stepped in time on the DCO alone, split over two runs; the first ends with
     a code step for the DAC's time constant.  Returns {band: (f at the low search code,
     f at the high)} and tau."""
-    groups = [list(range(0, 8)), list(range(8, 16))]
+    groups = [list(range(0, 6)), list(range(6, 11)), list(range(11, 16))]
     jobs, metas = [], []
     for gi, g in enumerate(groups):
         text, segs, t_end = band_deck(f"band{gi}", env, g, dco, fit,
-                                      tau_band=8 if gi == 0 else None)
+                                      tau_band=8 if gi == 1 else None)
         metas.append(segs)
         jobs.append(lambda gi=gi, text=text, t_end=t_end: run_deck(f"band{gi}", text, env, t_end))
     raws = parallel(jobs)
@@ -504,9 +518,9 @@ def band_sweep(env, dco="tr", fit=None):
     for gi, (raw, segs) in enumerate(zip(raws, metas)):
         for b, c, t, w, meas in segs:
             if meas:
-                f, _ = freq_between(raw, "v(t0)", env.vdd, t + BAND_SKIP, t + w)
+                f = freq_taps(raw, env.vdd, t + BAND_SKIP, t + w)
                 table.setdefault(b, {})[c] = f
-        if gi == 0:
+        if gi == 1:
             (_, _, t_lo, w_lo, _), (_, _, t_step, w_hi, _) = segs[-2], segs[-1]
             tau = dac_tau(raw, env.vdd, t_lo, t_step, t_step + w_hi)
     return {b: (v[SEARCH_CODES[0]], v[SEARCH_CODES[1]]) for b, v in table.items()}, tau
@@ -516,9 +530,9 @@ def dac_tau(raw, vdd, t_a, t_step, t_b):
     """The DAC's code-step time constant from the phase that the DCO loses after a step:
     for t well after the step, phase(t) = phase(t_step) + f_b (t - t_step) - (f_b - f_a) tau,
     with f_a and f_b from the last 4 ns before the step and before t_b."""
-    e = crossings(raw["time"], raw["v(t0)"], vdd / 2, True, t_step - 4e-9, t_b)
+    e = crossings(raw["time"], raw["v(t0)"], vdd / 2, True, t_step - 5e-9, t_b)
     k = np.arange(len(e))
-    bef, aft = e < t_step, e > t_b - 4e-9
+    bef, aft = e < t_step, e > t_b - 5e-9
     f_a = (bef.sum() - 1) / (e[bef][-1] - e[bef][0])
     f_b = (aft.sum() - 1) / (e[aft][-1] - e[aft][0])
     k_step = k[bef][-1] + f_a * (t_step - e[bef][-1])          # phase at the step, in cycles
@@ -551,21 +565,21 @@ def band_step(table, b):
 
 def pre_runs(env, tag, band, codes, fit=None, analog=False, bbpd="beh", div="beh", dco="beh"):
     """Free-running pre-runs, loop open, at two fine codes: f and fb's first rising edges."""
-    t_stop = T_DIV + 2.3 * N_DIV / F_TARGET
+    t_stop = T_DIV + 1.3 * N_DIV / F_TARGET
     runs = [Run(f"{tag}{i + 1}", analog=analog, bbpd=bbpd, div=div, dco=dco, fit=fit,
                 band=band, code=c, t_stop=t_stop) for i, c in enumerate(codes)]
     raws = parallel([lambda r=r: simulate(r, env) for r in runs])
     out = []
     for raw in raws:
         if "v(xdco.ph)" in raw:         # the behavioural DCO: its phase, exactly
-            ph = sample(raw, "v(xdco.ph)", [T_DIV - 15e-9, t_stop])
-            f = (ph[1] - ph[0]) / (t_stop - T_DIV + 15e-9)
+            ph = sample(raw, "v(xdco.ph)", [T_RUNNING, t_stop])
+            f = (ph[1] - ph[0]) / (t_stop - T_RUNNING)
         else:
             key = "v(xan.t0)" if analog else "v(t0)"
-            f, _ = freq_between(raw, key, env.vdd, T_DIV - 15e-9, t_stop)
+            f, _ = freq_between(raw, key, env.vdd, T_RUNNING, t_stop)
         fb = crossings(raw["time"], raw["v(fb)"], env.vdd / 2, True, T_DIV)
-        if len(fb) < 2:
-            raise RuntimeError(f"{tag}: fewer than two fb edges after the divider's reset")
+        if len(fb) < 1:
+            raise RuntimeError(f"{tag}: no fb edge after the divider's reset")
         out.append((f, fb))
     (f1, fb1), (f2, fb2) = out
     kdco = (f2 - f1) / (codes[1] - codes[0])
@@ -573,18 +587,18 @@ def pre_runs(env, tag, band, codes, fit=None, analog=False, bbpd="beh", div="beh
     if not 0 <= code <= 4095:
         raise RuntimeError(f"{tag}: the target needs fine code {code}")
     x = (code - codes[0]) / (codes[1] - codes[0])
-    t_fb = [fb1[i] + x * (fb2[i] - fb1[i]) for i in range(2)]
+    t_fb = [fb1[0] + x * (fb2[0] - fb1[0])]
     return dict(f1=f1, f2=f2, kdco=kdco, code=code, t_fb=t_fb, codes=codes)
 
 
 def settling_run(env, tag, band, pre, fit=None, analog=False, bbpd="beh", div="beh", dco="beh",
                  t_run=3.2e-6, tmax=None):
-    """From the presets, tracking gear, the reference placed START_OFFSET after fb's second
+    """From the presets, tracking gear, the reference placed START_OFFSET after fb's first
     edge; returns figures and the per-cycle trajectory."""
     if t_run < 3.2e-6:
         raise ValueError("the settling run must outlast the 3 us limit with its 30 hold cycles")
     kp, ki = gains_for(pre["kdco"])
-    t_first = pre["t_fb"][1] + START_OFFSET
+    t_first = pre["t_fb"][0] + START_OFFSET
     run = Run(tag, analog=analog, bbpd=bbpd, div=div, dco=dco, fit=fit, band=band,
               code=pre["code"], kp_trk=kp, ki_trk=ki, t_ref=t_first, t_close=t_first + 30e-9,
               t_stop=t_first + t_run, tmax=tmax)
@@ -719,6 +733,17 @@ def mode_beh(env, args):
     report(env, pre, pre, se, None, args)
 
 
+def mode_sweep(env, args):
+    """Development: the band sweep alone, printed as a table."""
+    table, tau = band_sweep(env)
+    for b, (f_lo, f_hi) in sorted(table.items()):
+        say(f"band {b:2d}: f({SEARCH_CODES[0]}) {f_lo / 1e6:8.3f} MHz, f({SEARCH_CODES[1]})"
+            f" {f_hi / 1e6:8.3f} MHz, gain {(f_hi - f_lo) / (SEARCH_CODES[1] - SEARCH_CODES[0]) / 1e3:.2f} kHz per LSB")
+    say(f"DAC code-step tau {tau * 1e9:.3f} ns")
+    band, c, k = choose_band(table)
+    say(f"band {band}, code near {c:.0f}")
+
+
 def mode_full(env, args):
     """The whole transistor loop: presets from its own pre-run, then its settling run."""
     table, tau = band_sweep(env)
@@ -739,7 +764,7 @@ def mode_full(env, args):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["beh", "bench", "full"])
+    ap.add_argument("mode", choices=["beh", "bench", "full", "sweep"])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--work")
     ap.add_argument("--header")
@@ -753,7 +778,7 @@ def main():
     args = ap.parse_args()
     t_start = time.time()
     env = Env(args)
-    {"beh": mode_beh, "bench": mode_bench, "full": mode_full}[args.mode](env, args)
+    {"beh": mode_beh, "bench": mode_bench, "full": mode_full, "sweep": mode_sweep}[args.mode](env, args)
     print(f"loop_minutes = {(time.time() - t_start) / 60:.2f}")
 
 
