@@ -76,3 +76,13 @@ C {devices/lab_pin.sym} 1260 30 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1360 0 0 0 {name=CZ model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -30 0 0 {name=l37 lab=z}
 C {devices/lab_pin.sym} 1360 30 0 0 {name=l38 lab=vss}
+T {neutralising capacitors, 2 fF (cmim 1.16 um square): x falls by VDD as in rises, so the
+input pair's gate-drain overlap injects VDD-sized charge into the ring node and makes the
+ring's frequency move with VDD (0.018 %/% at slow); y rises as x falls, and 2 fF from in to
+y (inb to x) cancels that charge: 0.002-0.003 %/% left (slow, band 13, ideal feed).} -100 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 400 0 0 {name=CN1 model=cap_cmim w=1.16u l=1.16u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 370 0 0 {name=l39 lab=in}
+C {devices/lab_pin.sym} 100 430 0 0 {name=l40 lab=y}
+C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CN2 model=cap_cmim w=1.16u l=1.16u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 370 0 0 {name=l41 lab=inb}
+C {devices/lab_pin.sym} 300 430 0 0 {name=l42 lab=x}

@@ -118,8 +118,8 @@ def range_deck(idx, bands):
     meas = []
     for k, (ws, we, b, fine) in enumerate(windows):
         tag = "b%02d_%d" % (b, fine)
-        meas += ["meas tran ta_%s when v(t0)=$&vh rise=1 from=%.6g" % (tag, ws + TSET),
-                 "meas tran tb_%s when v(t0)=$&vh rise=3 from=%.6g" % (tag, ws + TSET),
+        meas += ["meas tran ta_%s when v(xdco.p0)=v(xdco.p4) rise=1 from=%.6g" % (tag, ws + TSET),
+                 "meas tran tb_%s when v(xdco.p0)=v(xdco.p4) rise=3 from=%.6g" % (tag, ws + TSET),
                  "meas tran vr_%s avg v(xdco.vring) from=$&ta_%s to=$&tb_%s" % (tag, tag, tag),
                  "meas tran ir_%s avg i(v.xdco.vir) from=$&ta_%s to=$&tb_%s" % (tag, tag, tag)]
         for q in ("ta", "tb", "vr", "ir"):
@@ -140,7 +140,7 @@ def start_deck(name, band, fine, tstop):
 def wave1():
     names = [range_deck(i, bands) for i, bands in enumerate(BANDS_PER_DECK)]
     for name, (band, fine) in START_CODES.items():
-        names.append(start_deck(name, band, fine, 40e-9 if band else 50e-9))
+        names.append(start_deck(name, band, fine, 35e-9 if band else 45e-9))
     if os.path.exists(os.path.join(HERE, "dac.sp")):
         names.append(build("dac", "dac.sp", {}, {}, circuit=False))
     print("\n".join(names))
@@ -235,12 +235,12 @@ def wave2():
         codes["%d" % tgt] = {"band": b, "fine": fine, "slope": s, "vr": vr, "ir": ir, "f": f}
         period = 1.0 / f
         tw0 = TEN + TRUN
-        tp = tw0 + 8.0 * period / 0.85 + 0.3e-9
+        tp = tw0 + 5.0 * period / 0.85 + 0.3e-9
         tsv = 3e-9
-        tm = tp + tsv + 8.0 * period / 0.85 + 0.3e-9
-        tstop = tm + tsv + 8.0 * period / 0.85 + 0.3e-9
+        tm = tp + tsv + 5.0 * period / 0.85 + 0.3e-9
+        tstop = tm + tsv + 5.0 * period / 0.85 + 0.3e-9
         params = {"ten": "%.4g" % TEN, "tw0": "%.6g" % tw0, "tp": "%.6g" % tp, "tm": "%.6g" % tm,
-                  "tsv": "%.4g" % tsv, "tstep": "%.3g" % (period / 60.0), "tstop": "%.6g" % tstop}
+                  "tsv": "%.4g" % tsv, "tstep": "%.3g" % (period / 50.0), "tstop": "%.6g" % tstop}
         names.append(build("push%d" % tgt, "push.sp", params,
                            {"STIMULUS": const_code_sources(b, fine)}))
         stim = "\n".join("vf%d f%d 0 {%d*vdd}" % (i, i, v) for i, v in enumerate(bits(fine, 12)))
@@ -363,7 +363,7 @@ def figures():
         v = read_meas(name)
         fr = {}
         for w in ("n", "p", "m"):
-            fr[w] = 6.0 / (need(v, "tb_" + w, name) - need(v, "ta_" + w, name))
+            fr[w] = 4.0 / (need(v, "tb_" + w, name) - need(v, "ta_" + w, name))
         tw0, tp, tm = c["windows"]
         if not (need(v, "tb_n", name) < tp and need(v, "tb_p", name) < tm):
             die("%s: a pushing window ran past its supply step" % name)

@@ -95,3 +95,23 @@ Cause: the old tap's driver was released before its edge had crossed the bus.
 Fix: the clearing stage opens only when the next tap is low too (T/8 later), so both changes
 fall in the both-low window and the bus is always driven.
 Run: hand run of the prototype divider at tt, 825 MHz, (16, 1).
+
+### tap_buf: the tap buffers made the ring's frequency follow VDD
+What failed: with an ideal current feed (no DAC) the ring still moved 0.013-0.015 %/% at
+tt and 0.017-0.028 %/% at slow with VDD, more than the 0.01 %/% coupling share of the
+pushing budget; without the tap buffers it moved 0.003-0.005 %/%.
+Cause: each tap buffer's input NMOS drain (x) swings the full VDD as the ring node rises;
+its gate-drain overlap injects a VDD-sized charge into the ring node on every edge.
+Fix: a 2 fF neutralising capacitor from in to y (and inb to x), which swings the other way:
+0.002-0.003 %/% at slow, band 13, and at most 0.005 %/% at tt over the three codes.
+Run: dco bench with a stand-in DAC (build/run/h-dco/bt_slow, bt_tt) and a hand variant of
+push600 at slow.
+
+### dco bench: frequencies read on the restored tap came out in steps
+What failed: static pushing read on t0's VDD/2 crossings gave frequencies that moved in
+steps of about 0.02%, and at one code +1% of VDD read exactly as nominal.
+Cause: a restored tap's edge lasts two or three time points; linear interpolation between
+them errs by a good part of a picosecond, by the edge's phase against the time grid.
+Fix: the range and pushing windows time the ring's differential tap p0 - p4, whose slow,
+smooth zero crossings interpolate to well under 0.1 ps.
+Run: dco bench with a stand-in DAC at slow (build/run/h-dco/bt_slow).
