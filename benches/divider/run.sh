@@ -1,0 +1,24 @@
+#!/bin/bash
+# divider bench (command bench, the architecture, section 6): builds its sub-decks from the parts in
+# benches/divider/ (case.sp: one (m, n, mode) at one frequency; sign.sp: the BBPD's decision sign
+# with the real fb; counter.sp: the cycle counter at the top frequency), runs them with at most four
+# ngspice processes at a time (DIVIDER_BENCH_JOBS lowers it), and prints the figures as
+# "name = number": per-case figures, bbpd_sign_errors, counter_errors, and last the rows' figures
+# period_error_ps and wrong_periods. Exits non-zero when a simulation fails or a needed measure
+# is missing (a missing fb edge of a running divider is a wrong period, not a failure).
+set -u
+here=benches/divider
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+py=${PYTHON:-python3}
+
+decks=$($py $here/divbench.py decks) || exit 1
+echo "$decks" | xargs -r -P "${DIVIDER_BENCH_JOBS:-4}" -I{} sh -c 'cd "$SIGNOFF_DIR" && rm -f {}.failed &&
+    { ngspice -b {}.sp > {}.log 2> {}.err || touch {}.failed; }'
+fail=0
+for f in "$SIGNOFF_DIR"/*.failed; do
+    [ -e "$f" ] || continue
+    echo "divider bench: simulation $(basename "$f" .failed) failed; see its .log" >&2
+    fail=1
+done
+$py $here/divbench.py figures || exit 1
+exit $fail
