@@ -115,3 +115,61 @@ them errs by a good part of a picosecond, by the edge's phase against the time g
 Fix: the range and pushing windows time the ring's differential tap p0 - p4, whose slow,
 smooth zero crossings interpolate to well under 0.1 ps.
 Run: dco bench with a stand-in DAC at slow (build/run/h-dco/bt_slow).
+
+### bias_gen: the low-voltage (Sooch) NMOS cascode did not fit under the core's diode
+What failed: sink current moved 0.27 %/% of VDD at slow (budget: well under 0.05).
+Cause: with lv NMOS thresholds of 0.15-0.25 V at 125 C the diode's own Vgs (0.33 V) must hold
+both the mirror device and its cascode, each needing 0.15-0.2 V: both sat in triode.
+Fix: only the devices whose drain sees VDD are cascoded, and their cascode gates are regulated
+(one-transistor amplifiers hold the bottom drains at Vgs of a small NMOS) or follow VDD (PMOS
+diode plus resistor fed by a replica of the output sink): 0.011 / 0.028 / 0.013 %/% (tt / slow / fast).
+Run: bias_gen scratch decks, static +-1% VDD into a PMOS diode load, hand runs (build/run/h-bias).
+
+### bias_gen: the cascode gate line held the reference in a near-zero state
+What failed: after en rose the current crept to 0.3 uA in 600 ns, or settled in a 2 uA state at slow.
+Cause: the PMOS cascode's gate was biased from the core current itself, so with no current the
+cascode was off and the start-up injection into the NMOS diode could not close the loop; the
+regulating amplifiers' loads, also fed from the core, left the NMOS cascodes off.
+Fix: while the core is below a third of its current, the start-up joins the PMOS gate line and
+the cascode gate line to the NMOS gate line and lifts the NMOS cascode's gate; smaller NMOS
+(5u/2u units) so the gate lines charge fast. Ready to 0.1%: 326 / 400 / 222 ns.
+Run: bias_gen start-up transients from en rising, no initial conditions, tt, slow, fast (hand runs).
+
+### dco_dac: cascode output resistance at the slow corner (attempts 1-3, unmet above 0.75 V)
+What failed: r_out at 1.2-1.4 mA, slow, must be about 95 kOhm (review R14). Attempt 1, plain
+L = 0.5 um cascode on a 0.17 V source: 15-50 kOhm at vring 0.62-0.86 V. Attempt 2, the base
+cascode regulated (NMOS followers + PMOS pair): 113 kOhm at 0.70 V, 23 kOhm at 0.80 V.
+Attempt 3, twice the cascode width, longer amplifier devices, 0.15 V on the source: 110 kOhm
+at 0.75 V, 50 kOhm at 0.80 V, 16 kOhm at 0.85 V (code 4095).
+Cause: at 125 C and 1.14 V the source and its cascode share 0.29-0.34 V; weak-inversion
+devices need about 4 kT/q = 0.14 V each, so above vring = 0.78 V the cascode leaves
+saturation and the loop gain collapses.
+Fix: none within the stack; the ring's rail at slow (0.80-0.82 V) must come down to about
+0.75 V, or the cascode share of the pushing budget must grow. Stopped after three attempts.
+Run: dco bench DAC sub-deck, slow: rout_kohm = 33.6 (0.78-0.82 V), rout_070_kohm = 147.
+
+### dco_dac: NMOS drivers could not pull the fine cascodes' gates down to vcr
+What failed: the MSB's on-cascode gate took 90 ns to fall from VDD to vcr (0.66 V).
+Cause: an NMOS with its source at vcr and its body at vss sees Vgs = 0.54 V less body effect:
+barely on.
+Fix: PMOS pass devices pull each cascode gate to vcr (their Vsg is the gate's own level, 0.6 V
+and more); MSB gate now switches in about 1 ns.
+Run: scratch code-step transients, tt (build/run/h-bias).
+
+### dco_dac: switching the follower's gate slowed the ready time
+What failed: ready (bias + DAC to 0.1%) at 1.1-1.2 us from en.
+Cause: en switched the vcr follower's gate between VDD and its bias line, whose 1.4 pF decoupling
+cap then charged from the 12.5 uA fine reference; the fine gate line slewed on 6 uA.
+Fix: the follower's gate stays on its bias line, an NMOS in its drain path opens it when en = 0;
+the fine reference raised to 12.5 uA (256 units). Ready: 707 / 745 / 549 ns.
+Run: dco bench DAC sub-deck, tt / slow / fast.
+
+### dco bench DAC part: two simulation artefacts in the first measures
+What failed: the ready and code-step measures read a 1.4% drift and a +-2.6 uA point-to-point
+ripple that no node showed.
+Cause: (1) with fast = 0 the operating point puts about 5 nA through the 360 kOhm filter
+resistors (an artefact of the kit's cap_cmim in DC; the transient relaxes it with tau = 2 us);
+(2) trapezoidal integration rings on the current of an ideal source driving a capacitive node.
+Fix: operating points are taken with fast = 1 (the resistor shorted), and the vring source
+has 20 Ohm in series.
+Run: dco bench DAC sub-deck, tt, hand runs.
