@@ -173,3 +173,35 @@ resistors (an artefact of the kit's cap_cmim in DC; the transient relaxes it wit
 Fix: operating points are taken with fast = 1 (the resistor shorted), and the vring source
 has 20 Ohm in series.
 Run: dco bench DAC sub-deck, tt, hand runs.
+
+### bbpd: decision offset far from zero in the first cut
+What failed: the decision flipped only when fb came 113-133 ps after ref (target |offset| <= 2 ps).
+Cause: at VDD/2 the StrongARM's input pair has about 0.2 V of overdrive, so its sampling instant
+lies 60-130 ps after its clock edge, while fb and ref passed equal two-inverter paths.
+Fix: input pair and tail 8 um (sampling delay about 60 ps) and two more fb inverters (0.5u/0.25u,
+3.44u/1.72u) that match it: offset +0.35 ps tt, +6.4 ps slow, +0.4 ps fast.
+Run: scratch offset sweep (bisection of the fb-ref delay), tt, slow, fast (build/run/h-pd).
+
+### out_buf: set and reset pulses too short to flip the latch
+What failed: at 600 MHz the latch hung at q = 0.69 V and clk_out stayed high.
+Cause: three inv_1 delays made 50 ps pulses, shorter than the latch's two-gate flip (120 ps).
+Fix: a kit dlygate4sd3 in each pulse generator: pulses of about 365 ps at tt, still under T/2
+at the slow corner and 600 MHz.
+Run: outbuf deck, tt (hand run, build/run/h-pd).
+
+### out_buf: duty cycle 41-44% at tt
+What failed: duty_min 40.8%, duty_max 43.9% (row: at least 45).
+Cause: the rising edge goes set -> q -> qb, the falling one reset -> qb: with kit nand3_1 latch
+gates the extra step (a 3-stack pull-down into the driver chain) took 130 ps; 154 ps of the
+high time was lost at both frequencies.
+Fix: a latch of kit nand2_2 (extra step 73 ps) and two inv_1 in the reset path that match it:
+duty 49.6-49.7% tt, 49.6-49.8% slow, 49.7-49.9% fast.
+Run: outbuf, tt (hand run), then signoff sim outbuf at tt, slow and fast.
+
+### outbuf bench: runts counted from the simulator's initial state
+What failed: runt_pulses = 2 at the fast corner only.
+Cause: the operating point there has the latch set, so clk_out starts high until the first t4
+edge; the bench judged from t = 0 (one "runt" a frequency). The circuit was not at fault.
+Fix: the bench judges from the end of the first t0 period and counts a runt if clk_out is not
+low by then.
+Run: signoff sim outbuf, fast.
