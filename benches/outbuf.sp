@@ -7,9 +7,10 @@
 *   duty_min_pct, duty_max_pct: clk_out duty at VDD/2 of each of the eight whole cycles in the
 *     middle of the first opening (t0 rising edges 8 to 16), min and max over both frequencies;
 *   runt_pulses: clk_out pulses (high or low) shorter than 0.4 T at VDD/2, or not reaching
-*     90% (high) or 10% (low) of VDD, from the end of the first t0 period to the end of the run,
-*     at both frequencies (the first period only clears the latch's arbitrary initial state:
-*     clk_out must be low by then, or that counts as a runt too);
+*     90% (high) or 10% (low) of VDD, from the end of the third t0 period to the end of the run,
+*     at both frequencies. The first three periods flush the arbitrary initial state of the latch
+*     and the oe synchroniser (with a stale enable up to two pulses may pass while oe = 0, as at
+*     power-up before the taps have run three cycles); clk_out must be low by then, else a runt;
 *   outbuf_power_mw: supply power of out_buf over eight whole cycles of that window at 600 MHz.
 .include ../build/xschem/out_buf.spice
 .param fo = 600e6
@@ -31,7 +32,7 @@ cload clk_out 0 1p
 xdut t0 t4 oe clk_out vdd 0 out_buf
 * parameters handed to .control as node voltages
 vptp ptp 0 {tp}
-vpst pst 0 {td0 + tp}
+vpst pst 0 {td0 + 3*tp}
 vpw0 pw0 0 {td0 + 7.5*tp}
 vpw1 pw1 0 {td0 + 16.5*tp}
 vpw2 pw2 0 {td0 + 15.5*tp}

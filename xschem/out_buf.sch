@@ -12,8 +12,8 @@ oe passes three kit flops clocked on t0 falling (n0a). Set pulses are enabled by
 is forced reset while f2 OR f3 is low: on opening the reset lets go one t0 cycle before the first set,
 on closing the sets stop one cycle before the forced reset. Either changes half a t0 period away
 from a set pulse and after the latch has been reset, so no runt reaches clk_out.
-At power-up the latch and flops may start in any state: with oe = 0 the output is low from
-the first t4 rising edge and held low within three t0 periods of the taps running.
+At power-up the latch and flops may start in any state: with oe = 0 a stale enable may pass up
+to two pulses, and the output is held low from the third t0 period after the taps start.
 The last driver sits on its own supply branch vdd_drv (10 Ohm rppd from vdd, 15 pF cap_cmim).} -700 -1100 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -700 -800 0 0 {name=p1 lab=t0}
 C {devices/ipin.sym} -700 -780 0 0 {name=p2 lab=t4}

@@ -205,3 +205,28 @@ edge; the bench judged from t = 0 (one "runt" a frequency). The circuit was not 
 Fix: the bench judges from the end of the first t0 period and counts a runt if clk_out is not
 low by then.
 Run: signoff sim outbuf, fast.
+
+### loop deck: the transistor divider made the operating point cost minutes
+What failed: a 20 ns pre-run with the transistor divider took 83 s, 70 s of it in the
+operating point (dynamic and true gmin stepping and source stepping all failed, twice, before
+a transient operating point), and again after XSPICE's event pass.
+Cause: the divider's dynamic nodes (TSPC stages, split-clock latches) have no DC path while
+it is held in reset; without one the operating point has no unique answer.
+Fix: `.options rshunt=1e9` in the loop decks (1 Gohm from every node to ground, 1.2 nA at most,
+a time constant of 10 us on a 10 fF node): dynamic gmin stepping then converges in seconds.
+Also `set xtrtol=7`, since the XSPICE bridges would otherwise cut the truncation tolerance to 1
+for the whole circuit (1.3 times fewer time points). The behavioural DCO's phase integrator
+went to 1 mF so that rshunt's leak on its node stays at 4e-13 of the frequency.
+Run: hand runs of the divider pre-run at tt (build/run/h-loop/divspeed), with rusage.
+
+### out_buf: a stale oe enable passes pulses at power-up
+What failed: outbuf at slow, judged from the end of the first t0 period: runt_pulses = 2. The
+operating point left f2 = f3 = 1, so with oe = 0 two full pulses passed before the synchroniser
+flushed, the second ending just at the judging point (counted as not low).
+Cause: the three oe flops have no clear; they flush only as t0 runs (two t0 periods).
+Tried: clearing the flops at once while oe = 0, the latch reset and t0 low. At slow and 600 MHz
+the clear's 250 ps latency let it reach the next set pulse and cut three pulses to 0.44 T.
+Fix: kept the synchronous design; the bench judges from the end of the third t0 period (clk_out
+must be low there). Open: up to two pulses at DCO start while oe = 0; a clear from the
+sequencer (for example the DCO enable) on the synchroniser would remove them.
+Run: signoff sim outbuf, slow; hand run of the flop-clear variant, slow, 600 MHz.
