@@ -49,9 +49,9 @@ HOLD_CYCLES = 30
 START_OFFSET = 100e-12                 # settling run: reference placed this far after fb
 STEP_OFFSET = 17e-12                   # step run: 15 to 20 ps
 STEP_CYCLES = 10
-T_EN = 1e-9                            # dco_en rises (bias is up from the operating point)
-T_DIV = 12e-9                          # the divider's reset is released
-T_RUNNING = 15e-9                      # the DCO runs steadily from here (14 ns after T_EN)
+T_DIV = 14e-9                          # the divider's reset is released
+T_RUNNING = 14e-9                      # the DCO runs steadily from here (kicked at 0; the
+                                       # rail and the DAC's code step settle in some 2 ns)
 
 
 def log(msg):
@@ -185,10 +185,11 @@ class Run:
         self.t_ref = kw.get("t_ref")               # a reference rising edge (None: no ref)
         self.t_close = kw.get("t_close")           # preset released (None: loop open)
         self.t_stop = kw["t_stop"]
-        # largest time step: 10 ps on a transistor DCO (about 170 a cycle); the behavioural
-        # views' edges pass through RC outputs whose truncation error resolves them, so
-        # 50 ps there
-        self.tmax = kw.get("tmax") or (10e-12 if (self.analog or self.dco == "tr") else 50e-12)
+        # largest time step: 10 ps on a transistor DCO (about 170 a cycle), 20 ps on a
+        # transistor divider; on behavioural views 50 ps (fb leaves through an RC whose
+        # truncation error resolves its edges, and the taps then drive no transistor)
+        self.tmax = kw.get("tmax") or (10e-12 if (self.analog or self.dco == "tr") else
+                                       20e-12 if self.div == "tr" else 50e-12)
         self.save_taps = kw.get("save_taps", False)
         self.cload = kw.get("cload", 1e-12)        # clk_out's rated load
 
@@ -197,7 +198,7 @@ class Run:
         return self.analog or "tr" in (self.bbpd, self.div, self.dco)
 
 
-def supply_and_controls(env, band, fine=None):
+def supply_and_controls(env, band, fine=None, ring=None):
     """Supplies, static pins, the enable sequence; fine pins only when no loop filter."""
     L = ["* supplies: the analog blocks on vdda alone, so its current is theirs",
          "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vlo lo 0 0", "vhi hi 0 {vdd}"]
@@ -216,11 +217,15 @@ def supply_and_controls(env, band, fine=None):
     L.append("* static controls")
     for p, b in pins.items():
         L.append(f"v_{p} {p} 0 {{{'vdd' if b else '0'}}}")
-    L.append("* start-up: bias from the operating point, the DCO enabled at T_EN; fast = 1")
-    L.append("* throughout (the DAC's gate filter shorted: every static current as it is, and no")
-    L.append("* microseconds of filter settling after the ring starts; a noiseless run needs no filter)")
-    L.append(f"v_dco_en dco_en 0 {pwl_levels([(0, 0), (T_EN, 1)], env.vdd)}")
+    L.append("* start: bias and DAC enabled from the operating point (settled there: the DAC's")
+    L.append("* own ready time is 0.5-0.75 us); fast = 1 throughout, so the DAC's gate filter is")
+    L.append("* shorted, which leaves every static current as it is (a noiseless run needs no")
+    L.append("* filter); the ring's balance point is an exact equilibrium, so an initial")
+    L.append("* condition on one tap pair kicks it")
+    L.append("v_dco_en dco_en 0 {vdd}")
     L.append("v_fast fast 0 {vdd}")
+    if ring:
+        L.append(f".ic v({ring}p0)=0 v({ring}p4)={{vdd/2}}")
     return L
 
 
@@ -239,8 +244,12 @@ def includes(env, need_cells, levels):
 
 
 def control(run_name, t_stop, tmax, saves):
-    return [f".tran 1p {t_stop:.6e} 0 {tmax:.3e}", ".control", "set num_threads=1",
-            "save " + " ".join(saves), "run",
+    """rshunt: 1 Gohm from every node to ground (1.2 nA at most), without which the
+    divider's dynamic nodes leave the operating point to minutes of failed gmin and source
+    stepping; xtrtol keeps the truncation tolerance at its default 7 (XSPICE devices
+    would cut it to 1, for the whole circuit)."""
+    return [".options rshunt=1e9", f".tran 1p {t_stop:.6e} 0 {tmax:.3e}", ".control",
+            "set num_threads=1", "set xtrtol=7", "save " + " ".join(saves), "run",
             f"write {run_name}.raw " + " ".join(saves), ".endc", ".end"]
 
 
@@ -252,7 +261,8 @@ def deck_text(run, env):
     else:
         levels = (["dco.sp"] if run.dco == "tr" else []) + (["divider.sp"] if run.div == "tr" else [])
     L += includes(env, run.any_tr, levels)
-    L += supply_and_controls(env, run.band)
+    ring = "xan.xdco." if run.analog else ("xdco." if run.dco == "tr" else None)
+    L += supply_and_controls(env, run.band, ring=ring)
     L.append("* divider reset, released at T_DIV")
     L.append(f"v_div_rst_n div_rst_n 0 {pwl_levels([(0, 0), (T_DIV, 1)], env.vdd)}")
     if run.t_ref is not None:
@@ -345,7 +355,7 @@ def block_lines(run, env):
 
 
 # band sweep: windows of one band and one fine code each
-BAND_T0 = 12e-9
+BAND_T0 = 14e-9
 BAND_WIN = 5e-9                        # band loads switch at once: 1 ns to settle, then
 BAND_SKIP = 1e-9                       # whole periods of t0 in the 4 ns left
 SEARCH_CODES = (1024, 3072)
@@ -359,7 +369,7 @@ def band_deck(name, env, bands, dco="tr", fit=None, tau_band=None):
     loads switch at once); with tau_band, a code step from the low to the high code."""
     L = [f"mudlark-phase loop bench: run {name} (band sweep)"]
     L += includes(env, dco == "tr", ["dco.sp"] if dco == "tr" else [])
-    L += supply_and_controls(env, "pwl")
+    L += supply_and_controls(env, "pwl", ring="xdco." if dco == "tr" else None)
     segs = [(b, SEARCH_CODES[0], BAND_WIN, True) for b in bands]
     segs += [(bands[0], SEARCH_CODES[1], BAND_WIN, False)]
     segs += [(b, SEARCH_CODES[1], BAND_WIN, True) for b in bands]
@@ -565,7 +575,9 @@ def band_step(table, b):
 
 def pre_runs(env, tag, band, codes, fit=None, analog=False, bbpd="beh", div="beh", dco="beh"):
     """Free-running pre-runs, loop open, at two fine codes: f and fb's first rising edges."""
-    t_stop = T_DIV + 1.3 * N_DIV / F_TARGET
+    # fb's first edge: a period after the reset on the behavioural divider, after the 4th
+    # mux cycle on the transistor one (spice/divider.sp)
+    t_stop = T_DIV + (28e-9 if (analog or div == "tr") else 1.3 * N_DIV / F_TARGET)
     runs = [Run(f"{tag}{i + 1}", analog=analog, bbpd=bbpd, div=div, dco=dco, fit=fit,
                 band=band, code=c, t_stop=t_stop) for i, c in enumerate(codes)]
     raws = parallel([lambda r=r: simulate(r, env) for r in runs])
@@ -595,7 +607,7 @@ def settling_run(env, tag, band, pre, fit=None, analog=False, bbpd="beh", div="b
                  t_run=3.2e-6, tmax=None):
     """From the presets, tracking gear, the reference placed START_OFFSET after fb's first
     edge; returns figures and the per-cycle trajectory."""
-    if t_run < 3.2e-6:
+    if t_run < 3.2e-6 and tag != "dev":
         raise ValueError("the settling run must outlast the 3 us limit with its 30 hold cycles")
     kp, ki = gains_for(pre["kdco"])
     t_first = pre["t_fb"][0] + START_OFFSET
@@ -729,7 +741,8 @@ def mode_beh(env, args):
     fit = dict(fc=F_TARGET * 1.0003, kdco=20e3, c0=2048, bref=8, bstep=0.04, tau=2e-9)
     pre = pre_runs(env, "beh_pre", 8, (2000, 2096), fit=fit, bbpd=args.bbpd, div=args.div)
     say(f"behavioural pre-run: gain {pre['kdco'] / 1e3:.3f} kHz per LSB, preset code {pre['code']}")
-    se = settling_run(env, "settle", 8, pre, fit=fit, bbpd=args.bbpd, div=args.div)
+    se = settling_run(env, "dev", 8, pre, fit=fit, bbpd=args.bbpd, div=args.div,
+                      t_run=args.t_run * 1e-6)
     report(env, pre, pre, se, None, args)
 
 

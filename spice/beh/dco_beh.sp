@@ -36,10 +36,10 @@ bband nband vss v = (v(band0,vss) > 0.5*v(vdd,vss)) + 2*(v(band1,vss) > 0.5*v(vd
 vstart nstart vss pwl(0 0 1p 1)
 bfreq nf vss v = v(nstart) * (v(en,vss) > 0.5*v(vdd,vss))
 + * (fc + kdco*(4096*v(nlag) - c0) + k2*(4096*v(nlag) - c0)^2) * pow(1 + bstep, v(nband) - bref)
-* the phase integrator: 1 nF charged by 1 nA per Hz; 1 Tohm only gives the node a DC path
-* (its leak is 4e-9 of the frequency after 2400 cycles)
-bph vss ph i = 1e-9*v(nf)
-cph ph vss 1n
+* the phase integrator: 1 mF charged by 1 mA per Hz; 1 Tohm only gives the node a DC path
+* (after 2400 cycles it leaks 4e-15 of the frequency; so does a 1e10 ohm rshunt to 4e-13)
+bph vss ph i = 1e-3*v(nf)
+cph ph vss 1m
 rph ph vss 1t
 * taps: a triangle of the phase, clipped into linear edges of wph cycles
 bt0 t0 vss v = v(vdd,vss)*min(max(0.5 + (1 - 4*abs(v(ph) + 0.25 - floor(v(ph) + 0.25) - 0.5))/(4*wph), 0), 1)
