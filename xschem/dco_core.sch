@@ -9,8 +9,8 @@ Stage k drives p_k from p_(k+3) and p_(k+4) from p_(k+7) (indices mod 8), so the
 p0 -> p5 -> p2 -> p7 -> p4 -> p1 -> p6 -> p3 -> p0 (the differential ring crossed once) and p0..p7 lie T/8 apart in order.
 A cross-coupled latch on each stage (p_k against p_(k+4)) breaks the in-phase state of that 8-inverter loop.
 Band code b3..b0 (band 15 fastest, band 0 slowest: all loads on) is thermometer-decoded into on1..on15; load j
-(C_j = 10.3 fF * 1.043^(j-1), in series with an NMOS switch to vss) is on when band <= 15 - j, so every band step
-multiplies the node capacitance by 1.043 and the steps are near-equal in per cent.
+(C_j = 12.0 fF * 1.0586^(j-1), in series with an NMOS switch to vss) is on when band <= 15 - j, so every band step
+multiplies the node capacitance by about 1.059 and the steps are near-equal in per cent.
 Vectors: an instance name[7:0] is eight devices, one per ring node, the k-th bus member on the k-th device.} -200 -720 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -420 0 0 {name=p1 lab=vring}
 C {devices/ipin.sym} -200 -390 0 0 {name=p2 lab=b0}
@@ -63,7 +63,7 @@ C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW[7:0] model=cparasitic C=40f spice
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l17 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l18 lab=vss}
 T {fixed load, band 15's capacitance with the devices and the
-wire: sets the top band to about 720 MHz at 1.1 mA (tt).
+wire: sets the top band to about 790 MHz at 1.1 mA (tt).
 18 fF on p1..p7; p0 gets 19 fF: the deliberate start-up
 asymmetry (1 fF of about 260-480 fF, under 0.5% of T/8,
 about 1 ps at 600 MHz) so that the ring leaves its
@@ -83,126 +83,126 @@ C {devices/lab_pin.sym} 1000 330 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=CWR model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l25 lab=vring}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l26 lab=vss}
-T {band loads: C_j = 10.3 fF * 1.043^(j-1) (cmim, square), top plate on the ring node, bottom plate
+T {band loads: C_j = 12.0 fF * 1.0586^(j-1) (cmim, square), top plate on the ring node, bottom plate
 to an NMOS switch to vss, so the switch sees full VDD gate drive whatever the ring's swing.
 Switch width 1 um per 15 fF: R_on * C_j about 10 ps against T/8 of 170-380 ps.
 Load j is on when band <= 15 - j.} 1360 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1420 0 0 0 {name=C1[7:0] model=cap_cmim w=2.62u l=2.62u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1420 0 0 0 {name=C1[7:0] model=cap_cmim w=2.83u l=2.83u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l31 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l32 lab=n1[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MS1[7:0] l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MS1[7:0] l=0.13u w=0.80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 100 0 0 {name=l33 lab=on1}
 C {devices/lab_pin.sym} 1420 70 0 0 {name=l34 lab=n1[7:0]}
 C {devices/lab_pin.sym} 1420 100 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1420 130 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1620 0 0 0 {name=C2[7:0] model=cap_cmim w=2.68u l=2.68u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1620 0 0 0 {name=C2[7:0] model=cap_cmim w=2.91u l=2.91u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l41 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l42 lab=n2[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MS2[7:0] l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MS2[7:0] l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l43 lab=on2}
 C {devices/lab_pin.sym} 1620 70 0 0 {name=l44 lab=n2[7:0]}
 C {devices/lab_pin.sym} 1620 100 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1620 130 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1820 0 0 0 {name=C3[7:0] model=cap_cmim w=2.73u l=2.73u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 0 0 0 {name=C3[7:0] model=cap_cmim w=2.99u l=2.99u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l51 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l52 lab=n3[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MS3[7:0] l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MS3[7:0] l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l53 lab=on3}
 C {devices/lab_pin.sym} 1820 70 0 0 {name=l54 lab=n3[7:0]}
 C {devices/lab_pin.sym} 1820 100 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1820 130 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2020 0 0 0 {name=C4[7:0] model=cap_cmim w=2.79u l=2.79u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2020 0 0 0 {name=C4[7:0] model=cap_cmim w=3.08u l=3.08u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l61 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l62 lab=n4[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MS4[7:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MS4[7:0] l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l63 lab=on4}
 C {devices/lab_pin.sym} 2020 70 0 0 {name=l64 lab=n4[7:0]}
 C {devices/lab_pin.sym} 2020 100 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 2020 130 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2220 0 0 0 {name=C5[7:0] model=cap_cmim w=2.85u l=2.85u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2220 0 0 0 {name=C5[7:0] model=cap_cmim w=3.17u l=3.17u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -30 0 0 {name=l71 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 2220 30 0 0 {name=l72 lab=n5[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=MS5[7:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=MS5[7:0] l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 100 0 0 {name=l73 lab=on5}
 C {devices/lab_pin.sym} 2220 70 0 0 {name=l74 lab=n5[7:0]}
 C {devices/lab_pin.sym} 2220 100 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 2220 130 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2420 0 0 0 {name=C6[7:0] model=cap_cmim w=2.91u l=2.91u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2420 0 0 0 {name=C6[7:0] model=cap_cmim w=3.26u l=3.26u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l81 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l82 lab=n6[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=MS6[7:0] l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=MS6[7:0] l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 100 0 0 {name=l83 lab=on6}
 C {devices/lab_pin.sym} 2420 70 0 0 {name=l84 lab=n6[7:0]}
 C {devices/lab_pin.sym} 2420 100 0 0 {name=l85 lab=vss}
 C {devices/lab_pin.sym} 2420 130 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2620 0 0 0 {name=C7[7:0] model=cap_cmim w=2.97u l=2.97u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2620 0 0 0 {name=C7[7:0] model=cap_cmim w=3.36u l=3.36u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -30 0 0 {name=l91 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 2620 30 0 0 {name=l92 lab=n7[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 100 0 0 {name=MS7[7:0] l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 100 0 0 {name=MS7[7:0] l=0.13u w=1.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 100 0 0 {name=l93 lab=on7}
 C {devices/lab_pin.sym} 2620 70 0 0 {name=l94 lab=n7[7:0]}
 C {devices/lab_pin.sym} 2620 100 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 2620 130 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2820 0 0 0 {name=C8[7:0] model=cap_cmim w=3.04u l=3.04u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2820 0 0 0 {name=C8[7:0] model=cap_cmim w=3.45u l=3.45u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 0 {name=l101 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 2820 30 0 0 {name=l102 lab=n8[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 100 0 0 {name=MS8[7:0] l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 100 0 0 {name=MS8[7:0] l=0.13u w=1.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2780 100 0 0 {name=l103 lab=on8}
 C {devices/lab_pin.sym} 2820 70 0 0 {name=l104 lab=n8[7:0]}
 C {devices/lab_pin.sym} 2820 100 0 0 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 2820 130 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3020 0 0 0 {name=C9[7:0] model=cap_cmim w=3.10u l=3.10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3020 0 0 0 {name=C9[7:0] model=cap_cmim w=3.55u l=3.55u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -30 0 0 {name=l111 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 3020 30 0 0 {name=l112 lab=n9[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MS9[7:0] l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MS9[7:0] l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 100 0 0 {name=l113 lab=on9}
 C {devices/lab_pin.sym} 3020 70 0 0 {name=l114 lab=n9[7:0]}
 C {devices/lab_pin.sym} 3020 100 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 3020 130 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3220 0 0 0 {name=C10[7:0] model=cap_cmim w=3.17u l=3.17u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3220 0 0 0 {name=C10[7:0] model=cap_cmim w=3.65u l=3.65u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -30 0 0 {name=l121 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 3220 30 0 0 {name=l122 lab=n10[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 100 0 0 {name=MS10[7:0] l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 100 0 0 {name=MS10[7:0] l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3180 100 0 0 {name=l123 lab=on10}
 C {devices/lab_pin.sym} 3220 70 0 0 {name=l124 lab=n10[7:0]}
 C {devices/lab_pin.sym} 3220 100 0 0 {name=l125 lab=vss}
 C {devices/lab_pin.sym} 3220 130 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3420 0 0 0 {name=C11[7:0] model=cap_cmim w=3.23u l=3.23u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3420 0 0 0 {name=C11[7:0] model=cap_cmim w=3.76u l=3.76u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3420 -30 0 0 {name=l131 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 3420 30 0 0 {name=l132 lab=n11[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 100 0 0 {name=MS11[7:0] l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 100 0 0 {name=MS11[7:0] l=0.13u w=1.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3380 100 0 0 {name=l133 lab=on11}
 C {devices/lab_pin.sym} 3420 70 0 0 {name=l134 lab=n11[7:0]}
 C {devices/lab_pin.sym} 3420 100 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 3420 130 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3620 0 0 0 {name=C12[7:0] model=cap_cmim w=3.30u l=3.30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3620 0 0 0 {name=C12[7:0] model=cap_cmim w=3.87u l=3.87u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -30 0 0 {name=l141 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 3620 30 0 0 {name=l142 lab=n12[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 100 0 0 {name=MS12[7:0] l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 100 0 0 {name=MS12[7:0] l=0.13u w=1.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3580 100 0 0 {name=l143 lab=on12}
 C {devices/lab_pin.sym} 3620 70 0 0 {name=l144 lab=n12[7:0]}
 C {devices/lab_pin.sym} 3620 100 0 0 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 3620 130 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3820 0 0 0 {name=C13[7:0] model=cap_cmim w=3.37u l=3.37u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3820 0 0 0 {name=C13[7:0] model=cap_cmim w=3.98u l=3.98u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3820 -30 0 0 {name=l151 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 3820 30 0 0 {name=l152 lab=n13[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 100 0 0 {name=MS13[7:0] l=0.13u w=1.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 100 0 0 {name=MS13[7:0] l=0.13u w=1.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3780 100 0 0 {name=l153 lab=on13}
 C {devices/lab_pin.sym} 3820 70 0 0 {name=l154 lab=n13[7:0]}
 C {devices/lab_pin.sym} 3820 100 0 0 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 3820 130 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4020 0 0 0 {name=C14[7:0] model=cap_cmim w=3.45u l=3.45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4020 0 0 0 {name=C14[7:0] model=cap_cmim w=4.10u l=4.10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -30 0 0 {name=l161 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 4020 30 0 0 {name=l162 lab=n14[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 100 0 0 {name=MS14[7:0] l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 100 0 0 {name=MS14[7:0] l=0.13u w=1.70u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3980 100 0 0 {name=l163 lab=on14}
 C {devices/lab_pin.sym} 4020 70 0 0 {name=l164 lab=n14[7:0]}
 C {devices/lab_pin.sym} 4020 100 0 0 {name=l165 lab=vss}
 C {devices/lab_pin.sym} 4020 130 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 4220 0 0 0 {name=C15[7:0] model=cap_cmim w=3.52u l=3.52u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4220 0 0 0 {name=C15[7:0] model=cap_cmim w=4.21u l=4.21u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 -30 0 0 {name=l171 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 4220 30 0 0 {name=l172 lab=n15[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 100 0 0 {name=MS15[7:0] l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 100 0 0 {name=MS15[7:0] l=0.13u w=1.80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4180 100 0 0 {name=l173 lab=on15}
 C {devices/lab_pin.sym} 4220 70 0 0 {name=l174 lab=n15[7:0]}
 C {devices/lab_pin.sym} 4220 100 0 0 {name=l175 lab=vss}

@@ -2,7 +2,6 @@
 """dco bench helper, called by benches/dco/run.sh.
 
   dcobench.py wave1     write the range, start and (if present) dac decks into $SIGNOFF_DIR
-  dcobench.py start2    write longer start decks for codes whose ring had not started in wave 1
   dcobench.py wave2     from the range results, write the static-pushing and tone decks
   dcobench.py figures   read every log and print the figures as "name = number"
 
@@ -24,23 +23,25 @@ RUN = os.environ.get("SIGNOFF_DIR", "")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
 # Tuning-curve estimate used only to size the measuring windows and time steps: band b at fine 0
-# runs near 330 * 1.043^b MHz at tt; slow runs about 10% lower. Windows allow 1/0.8 of the
+# runs near 290 * 1.059^b MHz at tt; slow runs about 12% lower. Windows allow 1/0.8 of the
 # estimated period, and a measure that falls outside its window fails the bench.
 def f_est_mhz(band):
-    return 330.0 * 1.043 ** band
+    return 290.0 * 1.059 ** band
 
 
 def t_max(band):
     return 1e-6 / (0.8 * f_est_mhz(band))
 
 
-BANDS_PER_DECK = [(0, 1, 2, 3), (4, 5, 6, 7), (8, 9, 10, 11), (12, 13, 14, 15)]
 FINES = (0, 2048, 4095)
 TEN = 1e-9          # DAC en rises
-TRUN = 10e-9        # ring start and settling before the first window
+TRUN = 6e-9         # ring start (kicked by an initial condition) before a pushing window
+TRUN_R = 80e-9      # range decks: the DAC leaves its operating point with a tau near 35 ns
 TSET = 1e-9         # settling after a code step (the DAC switches straight into vring)
 START_CODES = {"start_lo": (0, 0), "start_hi": (15, 4095)}
+T_START = 270e-9    # start decks run 20 ns past the 250 ns limit: four whole periods at band 0
 TARGETS = (400.0, 500.0, 600.0)
+PUSH_STEPS = (("n", 0.0), ("p", 0.01), ("m", -0.01))
 DAC_FIGURES = ("dac_step_tau_ns", "rout_kohm", "ready_ns", "fast_step_pct", "i_base_ua",
                "i_lsb_na", "dnl_msb_lsb")
 
@@ -98,36 +99,35 @@ def build(name, part, params, subs, circuit=True):
     return name
 
 
-def range_deck(idx, bands):
-    """One deck: for each band in turn, fine 0, 2048, 4095; a window for each."""
-    t = TEN + TRUN
+def range_deck(fine):
+    """One deck at one fine code: bands 0 to 15 in turn, a window for each. The fine code
+    stays put, since the DAC answers a code step with a tail of tens of ns on the running ring;
+    a band step leaves the DAC alone (vring depends on the current, not on the band)."""
+    t = TRUN_R
     windows = []
-    for b in bands:
-        for fine in FINES:
-            length = TSET + 3.0 * t_max(b) + 0.3e-9
-            windows.append((t, t + length, b, fine))
-            t += length
+    for b in range(16):
+        length = TSET + 2.0 * t_max(b) + 0.3e-9
+        windows.append((t, t + length, b, fine))
+        t += length
     tstop = t
     stim = []
     for i in range(4):
         stim.append("vb%d b%d 0 %s" % (i, i, pwl([(w[0] if k else 0.0, bits(w[2], 4)[i])
                                                     for k, w in enumerate(windows)])))
-    for i in range(12):
-        stim.append("vf%d f%d 0 %s" % (i, i, pwl([(w[0] if k else 0.0, bits(w[3], 12)[i])
-                                                    for k, w in enumerate(windows)])))
+    for i, v in enumerate(bits(fine, 12)):
+        stim.append("vf%d f%d 0 {%d*vdd}" % (i, i, v))
     meas = []
     for k, (ws, we, b, fine) in enumerate(windows):
         tag = "b%02d_%d" % (b, fine)
         meas += ["meas tran ta_%s when v(xdco.p0)=v(xdco.p4) rise=1 from=%.6g" % (tag, ws + TSET),
-                 "meas tran tb_%s when v(xdco.p0)=v(xdco.p4) rise=3 from=%.6g" % (tag, ws + TSET),
+                 "meas tran tb_%s when v(xdco.p0)=v(xdco.p4) rise=2 from=%.6g" % (tag, ws + TSET),
                  "meas tran vr_%s avg v(xdco.vring) from=$&ta_%s to=$&tb_%s" % (tag, tag, tag),
                  "meas tran ir_%s avg i(v.xdco.vir) from=$&ta_%s to=$&tb_%s" % (tag, tag, tag)]
         for q in ("ta", "tb", "vr", "ir"):
             meas.append('echo "M %s_%s = $&%s_%s"' % (q, tag, q, tag))
         meas.append('echo "M we_%s = %.6g"' % (tag, we))
-    fmax = max(f_est_mhz(b) for b in bands) * 1.25e6
-    params = {"ten": "%.4g" % TEN, "tstep": "%.3g" % (1.0 / (50 * fmax)), "tstop": "%.6g" % tstop}
-    return build("range%d" % idx, "range.sp", params,
+    params = {"tstep": "%.3g" % (1.0 / (40 * f_est_mhz(15) * 1.25e6)), "tstop": "%.6g" % tstop}
+    return build("range_f%d" % fine, "range.sp", params,
                  {"STIMULUS": "\n".join(stim), "MEASURES": "\n".join(meas)})
 
 
@@ -138,9 +138,9 @@ def start_deck(name, band, fine, tstop):
 
 
 def wave1():
-    names = [range_deck(i, bands) for i, bands in enumerate(BANDS_PER_DECK)]
-    for name, (band, fine) in START_CODES.items():
-        names.append(start_deck(name, band, fine, 35e-9 if band else 45e-9))
+    # longest first: four slots take them in this order
+    names = [start_deck(name, band, fine, T_START) for name, (band, fine) in START_CODES.items()]
+    names += [range_deck(fine) for fine in FINES]
     if os.path.exists(os.path.join(HERE, "dac.sp")):
         names.append(build("dac", "dac.sp", {}, {}, circuit=False))
     print("\n".join(names))
@@ -172,11 +172,11 @@ def need(vals, key, where):
 def range_results():
     """{(band, fine): dict(f=Hz, vr=V, ir=A)}"""
     res = {}
-    for i, bands in enumerate(BANDS_PER_DECK):
-        name = "range%d" % i
+    for fine in FINES:
+        name = "range_f%d" % fine
         vals = read_meas(name)
-        for b in bands:
-            for fine in FINES:
+        for b in range(16):
+            if True:
                 tag = "b%02d_%d" % (b, fine)
                 ta = need(vals, "ta_" + tag, name)
                 tb = need(vals, "tb_" + tag, name)
@@ -184,7 +184,7 @@ def range_results():
                 if not ta < tb < we:
                     die("window %s of %s: t0 crossings %.4g..%.4g s do not fit before %.4g s"
                         % (tag, name, ta, tb, we))
-                res[(b, fine)] = {"f": 2.0 / (tb - ta),
+                res[(b, fine)] = {"f": 1.0 / (tb - ta),
                                   "vr": need(vals, "vr_" + tag, name),
                                   "ir": need(vals, "ir_" + tag, name)}
     return res
@@ -234,19 +234,17 @@ def wave2():
         s, vr, ir, f = local_slope(res, b, fine)
         codes["%d" % tgt] = {"band": b, "fine": fine, "slope": s, "vr": vr, "ir": ir, "f": f}
         period = 1.0 / f
-        tw0 = TEN + TRUN
-        tp = tw0 + 5.0 * period / 0.85 + 0.3e-9
-        tsv = 3e-9
-        tm = tp + tsv + 5.0 * period / 0.85 + 0.3e-9
-        tstop = tm + tsv + 5.0 * period / 0.85 + 0.3e-9
-        params = {"ten": "%.4g" % TEN, "tw0": "%.6g" % tw0, "tp": "%.6g" % tp, "tm": "%.6g" % tm,
-                  "tsv": "%.4g" % tsv, "tstep": "%.3g" % (period / 50.0), "tstop": "%.6g" % tstop}
-        names.append(build("push%d" % tgt, "push.sp", params,
-                           {"STIMULUS": const_code_sources(b, fine)}))
+        tw0 = TRUN
+        tstop = tw0 + 7.0 * period / 0.85 + 0.3e-9
+        for tag, dv in PUSH_STEPS:
+            params = {"dv": "%g" % dv, "tw0": "%.6g" % tw0, "tstep": "%.3g" % (period / 50.0),
+                      "tstop": "%.6g" % tstop}
+            names.append(build("push%d_%s" % (tgt, tag), "push.sp", params,
+                               {"STIMULUS": const_code_sources(b, fine)}))
+        codes["%d" % tgt]["t_read"] = tw0 + 4.0 * period
         stim = "\n".join("vf%d f%d 0 {%d*vdd}" % (i, i, v) for i, v in enumerate(bits(fine, 12)))
         names.append(build("tone%d" % tgt, "tone.sp", {"vring": "%.5g" % vr},
                            {"STIMULUS": stim}, circuit=False))
-        codes["%d" % tgt]["windows"] = (tw0, tp, tm)
     with open(os.path.join(RUN, "codes.json"), "w") as fh:
         json.dump(codes, fh, indent=1)
     print("\n".join(names))
@@ -318,14 +316,6 @@ def start_time(name):
     return ev[i + 7][0] - t_en
 
 
-def start2():
-    names = []
-    for name, (band, fine) in START_CODES.items():
-        if start_time(name) is None:
-            names.append(start_deck(name + "_long", band, fine, 300e-9))
-    print("\n".join(names))
-
-
 # ---------------------------------------------------------------- figures
 def figures():
     out = []
@@ -359,14 +349,19 @@ def figures():
     worst_tone = 0.0
     for tgt in TARGETS:
         c = codes["%d" % tgt]
-        name = "push%d" % tgt
-        v = read_meas(name)
         fr = {}
-        for w in ("n", "p", "m"):
-            fr[w] = 4.0 / (need(v, "tb_" + w, name) - need(v, "ta_" + w, name))
-        tw0, tp, tm = c["windows"]
-        if not (need(v, "tb_n", name) < tp and need(v, "tb_p", name) < tm):
-            die("%s: a pushing window ran past its supply step" % name)
+        for tag, dv in PUSH_STEPS:
+            name = "push%d_%s" % (tgt, tag)
+            v = read_meas(name)
+            tcs = [need(v, "tc%d" % k, name) for k in range(1, 8)]
+            # f(t) over six periods, a straight line by least squares, read at t_read
+            pts = [(0.5 * (a + b), 1.0 / (b - a)) for a, b in zip(tcs, tcs[1:])]
+            n = float(len(pts))
+            mt = sum(p[0] for p in pts) / n
+            mf = sum(p[1] for p in pts) / n
+            slope = (sum((p[0] - mt) * (p[1] - mf) for p in pts)
+                     / sum((p[0] - mt) ** 2 for p in pts))
+            fr[tag] = mf + slope * (c["t_read"] - mt)
         p_plus = (fr["p"] / fr["n"] - 1) * 100 / 1.0
         p_minus = (fr["m"] / fr["n"] - 1) * 100 / -1.0
         static = max(abs(p_plus), abs(p_minus))
@@ -389,10 +384,9 @@ def figures():
     worst_start = 0.0
     for name in START_CODES:
         ts = start_time(name)
-        if ts is None and os.path.exists(os.path.join(RUN, name + "_long.dat")):
-            ts = start_time(name + "_long")
         if ts is None:
-            die("%s: the ring never ran in order within the run (300 ns)" % name)
+            die("%s: the ring was not running in order by the end of the run (%.0f ns)"
+                % (name, T_START * 1e9))
         out.append(("%s_ns" % name, ts * 1e9))
         worst_start = max(worst_start, ts)
     # the DAC's own figures (dac.sp prints them itself), passed on
@@ -417,4 +411,4 @@ def figures():
 if __name__ == "__main__":
     if not RUN:
         die("SIGNOFF_DIR is not set")
-    {"wave1": wave1, "start2": start2, "wave2": wave2, "figures": figures}[sys.argv[1]]()
+    {"wave1": wave1, "wave2": wave2, "figures": figures}[sys.argv[1]]()

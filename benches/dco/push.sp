@@ -1,29 +1,33 @@
-* dco bench, static pushing part: one code, VDD at nominal, then +1%, then -1%, on one running
-* ring. Each window measures four periods of the ring's differential tap p0 - p4 (smooth zero
-* crossings: interpolation between time points costs well under 0.1 ps) after the supply settles.
-* Parameters: band, fine (the code), ten, tw0 (nominal window), tp (VDD goes to +1% at tp), tm (to -1% at tm),
-* tsv (settling after a step), tstep, tstop.
-vdd vdd 0 pwl(0 {vdd} {tp} {vdd} {tp+0.5n} {1.01*vdd} {tm} {1.01*vdd} {tm+0.5n} {0.99*vdd})
-ven en 0 pwl(0 0 {ten} 0 {ten+0.1n} {vdd})
+* dco bench, static pushing part: one code at one supply, VDD = vdd * (1 + dv) with dv = 0,
+* +0.01 or -0.01 (three decks a code). Each deck starts from its own operating point, so the
+* bias and the DAC are settled at that supply; the ring is kicked by an initial condition and
+* runs on, and the six periods after tw0 give f(t) (run.sh fits a line and reads it at one fixed
+* time in all three decks, so the ring's and the DAC's common start-up drift cancels).
+* Parameters: dv, tw0, tstep, tstop.
+vdd vdd 0 {vdd*(1+dv)}
+* en high from the operating point; the ring's balance point is an exact equilibrium, so an
+* initial condition on one tap pair kicks it (start-up itself is the start part's)
+ven en 0 {vdd}
+.ic v(xdco.p0)=0 v(xdco.p4)=0.6
+* fast = 1: the DAC's gate filter is shorted, which leaves every static current as it is
 vfast fast 0 {vdd}
 @STIMULUS@
-.csparam vh={vdd/2}
 .csparam w0={tw0}
-.csparam wp={tp+tsv}
-.csparam wm={tm+tsv}
 .tran {tstep} {tstop}
 .control
 run
-meas tran ta_n when v(xdco.p0)=v(xdco.p4) rise=1 from=$&w0
-meas tran tb_n when v(xdco.p0)=v(xdco.p4) rise=5 from=$&w0
-meas tran ta_p when v(xdco.p0)=v(xdco.p4) rise=1 from=$&wp
-meas tran tb_p when v(xdco.p0)=v(xdco.p4) rise=5 from=$&wp
-meas tran ta_m when v(xdco.p0)=v(xdco.p4) rise=1 from=$&wm
-meas tran tb_m when v(xdco.p0)=v(xdco.p4) rise=5 from=$&wm
-echo "M ta_n = $&ta_n"
-echo "M tb_n = $&tb_n"
-echo "M ta_p = $&ta_p"
-echo "M tb_p = $&tb_p"
-echo "M ta_m = $&ta_m"
-echo "M tb_m = $&tb_m"
+meas tran tc1 when v(xdco.p0)=v(xdco.p4) rise=1 from=$&w0
+meas tran tc2 when v(xdco.p0)=v(xdco.p4) rise=2 from=$&w0
+meas tran tc3 when v(xdco.p0)=v(xdco.p4) rise=3 from=$&w0
+meas tran tc4 when v(xdco.p0)=v(xdco.p4) rise=4 from=$&w0
+meas tran tc5 when v(xdco.p0)=v(xdco.p4) rise=5 from=$&w0
+meas tran tc6 when v(xdco.p0)=v(xdco.p4) rise=6 from=$&w0
+meas tran tc7 when v(xdco.p0)=v(xdco.p4) rise=7 from=$&w0
+echo "M tc1 = $&tc1"
+echo "M tc2 = $&tc2"
+echo "M tc3 = $&tc3"
+echo "M tc4 = $&tc4"
+echo "M tc5 = $&tc5"
+echo "M tc6 = $&tc6"
+echo "M tc7 = $&tc7"
 .endc

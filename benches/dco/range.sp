@@ -1,11 +1,15 @@
 * dco bench, range part: four bands, each at fine code 0, 2048 and 4095, on one running ring.
 * run.sh builds the deck: the band and fine sources (STIMULUS) step from window to window, and
-* each window measures (MEASURES) two periods of the ring's differential tap p0 - p4 (its smooth
+* each window measures (MEASURES) one period of the ring's differential tap p0 - p4 (its smooth
 * zero crossings interpolate far better than a restored tap's sharp edge) after 1 ns, with the
-* mean vring and ring current over them. Parameters: ten (DAC en rises), tstep (largest step,
+* mean vring and ring current over them. Parameters: tstep (largest step,
 * about T/50 of the fastest band in the deck), tstop.
 vdd vdd 0 {vdd}
-ven en 0 pwl(0 0 {ten} 0 {ten+0.1n} {vdd})
+* en high from the operating point (the bias and DAC settled there); the ring's balance point is
+* an exact equilibrium, so an initial condition on one tap pair kicks it (start-up itself is
+* the start part's, with no initial conditions)
+ven en 0 {vdd}
+.ic v(xdco.p0)=0 v(xdco.p4)=0.6
 * fast = 1 throughout: the DAC's gate filter is shorted, which leaves every static current as it is
 vfast fast 0 {vdd}
 @STIMULUS@

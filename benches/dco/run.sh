@@ -1,9 +1,8 @@
 #!/bin/bash
 # dco bench (command bench): builds sub-decks from the parts in benches/dco/, runs them with at
 # most four ngspice processes at a time (DCO_BENCH_JOBS lowers it), and prints the figures as "name = number".
-#   wave 1: range0..3 (16 bands x fine 0/2048/4095), start_lo/start_hi (no initial conditions),
-#           dac (benches/dco/dac.sp: the DAC's code step, r_out, ready time, fast step)
-#   start:  a 300 ns rerun of any start deck whose ring was not yet in order
+#   wave 1: start_lo/start_hi (no initial conditions, 270 ns), range0..3 (16 bands x fine
+#           0/2048/4095), dac (benches/dco/dac.sp: the DAC's code step, r_out, ready time, fast step)
 #   wave 2: push400/500/600 (static +-1% VDD, whole DCO on transistors) and tone400/500/600
 #           (.ac of bias_gen + dco_dac: the 1 MHz supply tone), at the codes nearest
 #           400, 500 and 600 MHz found in wave 1
@@ -29,8 +28,6 @@ runall() {   # run the decks named on stdin, four at a time; a failed run leaves
 decks=$($py $here/dcobench.py wave1) || exit 1
 echo "$decks" | runall
 [ $fail = 0 ] || exit 1
-more=$($py $here/dcobench.py start2) || exit 1
-[ -n "$more" ] && { echo "$more" | runall; [ $fail = 0 ] || exit 1; }
 decks=$($py $here/dcobench.py wave2) || exit 1
 echo "$decks" | runall
 [ $fail = 0 ] || exit 1

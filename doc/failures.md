@@ -230,3 +230,38 @@ Fix: kept the synchronous design; the bench judges from the end of the third t0 
 must be low there). Open: up to two pulses at DCO start while oe = 0; a clear from the
 sequencer (for example the DCO enable) on the synchroniser would remove them.
 Run: signoff sim outbuf, slow; hand run of the flop-clear variant, slow, 600 MHz.
+
+### dco_core: the band range did not reach 360 MHz at the fast corner
+What failed: on a stand-in DAC of fixed current (0.9-1.1 mA) the range was 333-792 MHz at
+tt, 286-704 MHz at slow and 393-897 MHz at fast: band 0 at fast stayed above the 360 MHz
+margin (the row itself, 400 MHz, held by 7 MHz).
+Cause: the ring's speed at a fixed current moves by about +-13% over the corners, and
+15 band steps of 4.9% (loads growing by 1.043 a step) spanned too little.
+Fix: loads C_j = 12.0 fF * 1.0586^(j-1) (steps near 5.8%): 286-775 MHz at tt on the
+stand-in, 305-787 MHz with the real DAC at tt.
+Run: dco bench with a stand-in DAC at tt, slow and fast (build/run/h-dco/bt_tt, bt_slow,
+bt_fast).
+
+### dco bench: code steps and the operating point left the DAC unsettled in the windows
+What failed: with the real dco_dac the range windows read band steps from 3.7% to 6.5%
+(spread 1.54) and the static pushing read 0.9 %/% with a drift of -0.6% between the two
+nominal windows.
+Cause: on the running ring the DAC's output settles with a tau near 35 ns: its base source
+works at 0.125 V of drain-source voltage and the loop that regulates its cascode is slow;
+the operating point (ring at its balance point, vring 12 mV higher) starts it 2.3% off, and
+every fine-code step or supply step starts a new tail.
+Fix: the range decks hold one fine code each and step only the band (vring, and so the DAC,
+does not move with the band), after 80 ns of settling from the operating point; the
+pushing decks run each supply level from its own operating point and read f(t), fitted
+over six periods, at one fixed time, so the common drift cancels.
+Run: dco bench at tt through signoff sim (build/run/h-dco/so), and a 400 ns hand run of
+band 12, fine 0 (DAC nodes xb, gc against time).
+
+### loop deck: 1 Gohm rshunt was not enough for the whole analog top
+What failed: the transistor pre-run on mudlark_analog (every block on transistors) found no
+operating point: gmin and source stepping and the transient operating point all failed.
+Cause: more dynamic nodes (cycle counter, out_buf's latch and synchroniser) beside the
+divider's; 1 Gohm did not make the matrix well enough conditioned for gmin stepping.
+Fix: rshunt 100 Mohm (12 nA at most a node, about 10 uA over the top, under 0.2% of its
+power, which the power figure then counts against the design); dynamic gmin stepping converges.
+Run: the loop bench's pre-run at tt (hand run through benches/loop/run.sh).
