@@ -9,9 +9,9 @@
 *   rst_n       0 holds the divider (taps running): s0 selected, fb low; see the first fb edge below
 *   fb          divider output, high for floor(m/2) of the m mux cycles of each period
 * Period of fb: m*T + n*T/8 (T = DCO period), exactly, wrap of the pointer included.
-* First fb edge after reset: let E1 be the first rising edge of mux_out (= t0 + about 0.29 ns at tt)
-* at which rst_n is already high; fb rises about 0.24 ns (tt) after the 4th such edge E4, then every
-* period. The divider bench measures both delays at each corner.
+* First fb edge after reset: release rst_n on a falling edge of t0; fb then rises 0.515 ns (tt) after
+* the 4th rising edge of t0 that follows (t0 and fb at VDD/2), then every period. The divider bench
+* prints this delay at each corner (first_fb_min_ps, first_fb_max_ps: 512.6-515.4 ps at tt).
 .subckt divider t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 n0 n1 n2 frac_en rst_n fb vdd vss
 xsel t0 t1 t2 t3 t4 t5 t6 t7 s0 s1 s2 s3 s4 s5 s6 s7 mux_out vdd vss phase_sel
 xptr t0 t1 t2 t3 t4 t5 t6 t7 mux_out fb n0 n1 n2 frac_en rst_n s0 s1 s2 s3 s4 s5 s6 s7 vdd vss pointer
