@@ -192,6 +192,7 @@ class Run:
                                        20e-12 if self.div == "tr" else 50e-12)
         self.save_taps = kw.get("save_taps", False)
         self.cload = kw.get("cload", 1e-12)        # clk_out's rated load
+        self.checkpoints = kw.get("checkpoints", ())
 
     @property
     def any_tr(self):
@@ -243,14 +244,20 @@ def includes(env, need_cells, levels):
     return L
 
 
-def control(run_name, t_stop, tmax, saves):
-    """rshunt: 1 Gohm from every node to ground (1.2 nA at most), without which the
-    divider's dynamic nodes leave the operating point to minutes of failed gmin and source
+def control(run_name, t_stop, tmax, saves, checkpoints=()):
+    """rshunt: 100 Mohm from every node to ground (12 nA at most), without which the
+    dynamic nodes of the divider and counters leave the operating point to failed gmin and source
     stepping; xtrtol keeps the truncation tolerance at its default 7 (XSPICE devices
     would cut it to 1, for the whole circuit)."""
-    return [".options rshunt=1e9", f".tran 1p {t_stop:.6e} 0 {tmax:.3e}", ".control",
-            "set num_threads=1", "set xtrtol=7", "save " + " ".join(saves), "run",
-            f"write {run_name}.raw " + " ".join(saves), ".endc", ".end"]
+    L = [".options rshunt=1e8", f".tran 1p {t_stop:.6e} 0 {tmax:.3e}", ".control",
+         "set num_threads=1", "set xtrtol=7", "save " + " ".join(saves)]
+    # a long run writes what it has at each checkpoint (NAME_part.raw), then goes on
+    L += [f"stop when time > {t:.6e}" for t in checkpoints]
+    L.append("run")
+    for _ in checkpoints:
+        L += [f"write {run_name}_part.raw " + " ".join(saves), "resume"]
+    L += [f"write {run_name}.raw " + " ".join(saves), ".endc", ".end"]
+    return L
 
 
 def deck_text(run, env):
@@ -286,7 +293,7 @@ def deck_text(run, env):
     if run.dco == "beh" and not run.analog:
         saves.append("xdco.ph")
     saves.append("i(vdda)")
-    L += control(run.name, run.t_stop, run.tmax, saves)
+    L += control(run.name, run.t_stop, run.tmax, saves, run.checkpoints)
     return "\n".join(L) + "\n"
 
 
@@ -416,15 +423,26 @@ class Env:
 
 
 def run_deck(name, text, env, t_stop):
-    """Write and run one deck; returns its raw data.  A failed simulation raises."""
-    with open(os.path.join(env.work, name + ".sp"), "w") as fh:
+    """Write and run one deck; returns its raw data.  A failed simulation raises.
+    With LOOP_REUSE=1 (hand runs only), a raw file whose deck is unchanged is read again."""
+    deck = os.path.join(env.work, name + ".sp")
+    raw = os.path.join(env.work, name + ".raw")
+    if os.environ.get("LOOP_REUSE") == "1" and os.path.exists(raw) and os.path.exists(deck):
+        if open(deck).read() == text:
+            data = read_raw(raw)
+            if data["time"][-1] >= t_stop * 0.999:
+                log(f"run {name}: reused")
+                return data
+    with open(deck, "w") as fh:
         fh.write(text)
+    for stale in (raw, os.path.join(env.work, name + "_part.raw")):
+        if os.path.exists(stale):
+            os.remove(stale)
     t0 = time.time()
     envv = dict(os.environ, PDK="ihp-sg13g2")
     with open(os.path.join(env.work, name + ".log"), "w") as logf:
         rc = subprocess.call(["ngspice", "-b", name + ".sp"], cwd=env.work, stdout=logf,
                              stderr=subprocess.STDOUT, env=envv)
-    raw = os.path.join(env.work, name + ".raw")
     if rc != 0 or not os.path.exists(raw):
         raise RuntimeError(f"run {name}: ngspice failed (exit {rc}), see {name}.log")
     data = read_raw(raw)
@@ -604,7 +622,7 @@ def pre_runs(env, tag, band, codes, fit=None, analog=False, bbpd="beh", div="beh
 
 
 def settling_run(env, tag, band, pre, fit=None, analog=False, bbpd="beh", div="beh", dco="beh",
-                 t_run=3.2e-6, tmax=None):
+                 t_run=3.2e-6, tmax=None, checkpoint=None):
     """From the presets, tracking gear, the reference placed START_OFFSET after fb's first
     edge; returns figures and the per-cycle trajectory."""
     if t_run < 3.2e-6 and tag != "dev":
@@ -613,7 +631,11 @@ def settling_run(env, tag, band, pre, fit=None, analog=False, bbpd="beh", div="b
     t_first = pre["t_fb"][0] + START_OFFSET
     run = Run(tag, analog=analog, bbpd=bbpd, div=div, dco=dco, fit=fit, band=band,
               code=pre["code"], kp_trk=kp, ki_trk=ki, t_ref=t_first, t_close=t_first + 30e-9,
-              t_stop=t_first + t_run, tmax=tmax)
+              t_stop=t_first + t_run, tmax=tmax,
+              checkpoints=tuple(np.arange(t_first + checkpoint, t_first + t_run, checkpoint))
+              if checkpoint else ())
+    with open(os.path.join(env.work, f"{tag}.start"), "w") as fh:
+        fh.write(f"{t_first:.15e} {pre['code']} {kp} {ki}\n")
     raw = simulate(run, env)
     err = phase_errors(raw, env.vdd, t_first - 1e-9, run.t_stop - 2e-9)
     settle, hold = settle_figures(err, t_first)
@@ -672,7 +694,9 @@ def step_run(env, band, pre, tag="step", dry=False):
     m = (t >= t_first) & (t <= t_first + STEP_CYCLES * T_REF)
     i_avg = -np.trapezoid(raw["i(vdda)"][m], t[m]) / (t[m][-1] - t[m][0])
     p_mw = i_avg * vdd * 1e3 * 600e6 / F_TARGET
+    wrong_ps = [r[1] * 1e12 for r in rows if r[5]]
     return dict(count_errors=count_errors, periods=len(counts), sign_errors=sign_errors,
+                wrong_ps=wrong_ps, counts_seen=sorted(set(counts)),
                 cycles=len(rows), power_mw=p_mw, p_raw=i_avg * vdd * 1e3, e0=err[0, 1],
                 counts=counts)
 
@@ -718,8 +742,11 @@ def report(env, pre, bpre, se, st, args):
     if st is not None:
         say(f"count_errors: step run on transistors (mudlark_analog), {st['periods']} divider"
             f" periods, each counted in tap edges against {TAPS_PER_PERIOD}")
+        say(f"count_errors: tap edges per divider period seen: {st['counts_seen']}")
         say(f"sign_errors: step run on transistors, {st['cycles']} reference cycles from"
-            f" fb - ref {st['e0'] * 1e12:.1f} ps")
+            f" fb - ref {st['e0'] * 1e12:.1f} ps" +
+            ("" if not st["wrong_ps"] else ", wrong at fb - ref (ps) " +
+             ", ".join(f"{w:.2f}" for w in st["wrong_ps"])))
         say(f"analog_power_mw: step run on transistors, VDD power of mudlark_analog with"
             f" clk_out into 1 pF, {st['p_raw']:.3f} mW at 596.875 MHz scaled by 600/596.875 (whole)")
     say("loop_minutes: wall time of this bench at this corner")
@@ -757,6 +784,24 @@ def mode_sweep(env, args):
     say(f"band {band}, code near {c:.0f}")
 
 
+def mode_partial(env, args):
+    """The whole transistor loop's settling run as far as it has gone (full_part.raw)."""
+    t_first = float(open(os.path.join(env.work, "full.start")).read().split()[0])
+    raw = read_raw(os.path.join(env.work, "full_part.raw"))
+    t_end = raw["time"][-1]
+    err = phase_errors(raw, env.vdd, t_first - 1e-9, t_end - 2e-9)
+    settle, hold = settle_figures(err, t_first)
+    codes = code_at(raw, err[:, 0] + T_REF - 2e-9, env.vdd)
+    np.savetxt(os.path.join(env.work, "full_part.csv"),
+               np.column_stack([err[:, 0] - t_first, err[:, 1], codes]),
+               header="t_s,phase_error_s,fine_code", delimiter=",", fmt="%.9e")
+    say(f"whole transistor loop, partial: {(t_end - t_first) * 1e6:.3f} us of the run,"
+        f" {len(err)} reference cycles, first fb - ref {err[0, 1] * 1e12:.1f} ps")
+    say("settled (|fb - ref| <= 25 ps from then on, 30 cycles held): " +
+        ("no" if settle is None else f"at {settle * 1e6:.3f} us"))
+    say(f"largest |fb - ref| over the last 30 cycles so far: {hold * 1e12:.2f} ps")
+
+
 def mode_full(env, args):
     """The whole transistor loop: presets from its own pre-run, then its settling run."""
     table, tau = band_sweep(env)
@@ -766,7 +811,8 @@ def mode_full(env, args):
     pre = pre_runs(env, "pre", band, codes, analog=True)
     say(f"transistor pre-run: band {band}, gain {pre['kdco'] / 1e3:.3f} kHz per LSB,"
         f" preset code {pre['code']}")
-    se = settling_run(env, "full", band, pre, analog=True, t_run=args.t_run * 1e-6)
+    se = settling_run(env, "full", band, pre, analog=True, t_run=args.t_run * 1e-6,
+                      checkpoint=0.4e-6)
     bb = "transistor"
     say(f"settle_us and hold_error_ps: whole transistor loop (mudlark_analog, loop filter RTL in"
         f" d_cosim), initial fb - ref {se['e0'] * 1e12:.1f} ps, {se['n']} reference cycles")
@@ -777,7 +823,7 @@ def mode_full(env, args):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["beh", "bench", "full", "sweep"])
+    ap.add_argument("mode", choices=["beh", "bench", "full", "sweep", "partial"])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--work")
     ap.add_argument("--header")
@@ -791,7 +837,8 @@ def main():
     args = ap.parse_args()
     t_start = time.time()
     env = Env(args)
-    {"beh": mode_beh, "bench": mode_bench, "full": mode_full, "sweep": mode_sweep}[args.mode](env, args)
+    {"beh": mode_beh, "bench": mode_bench, "full": mode_full, "sweep": mode_sweep,
+     "partial": mode_partial}[args.mode](env, args)
     print(f"loop_minutes = {(time.time() - t_start) / 60:.2f}")
 
 
