@@ -265,3 +265,16 @@ divider's; 1 Gohm did not make the matrix well enough conditioned for gmin stepp
 Fix: rshunt 100 Mohm (12 nA at most a node, about 10 uA over the top, under 0.2% of its
 power, which the power figure then counts against the design); dynamic gmin stepping converges.
 Run: the loop bench's pre-run at tt (hand run through benches/loop/run.sh).
+
+### divider fault: a select bit clocked by the old tap was not caught at the slow corner
+What failed: the planned fault, the set stage of a select latch clocked by the old tap's
+receiver instead of the new tap's, left every period exact at the slow corner (400 MHz,
+(16, 7)); wiring one set-stage clock to the raw old tap t2 left them exact at slow and fast
+(825 MHz, (19, 3)).
+Cause: the latch can only turn the new tap on after the old tap falls, T/8 before the new tap
+falls; the latch delay (0.19 ns at slow) eats most of that T/8, and the short stray pulse is not
+counted. With the raw tap, t2 and its receiver's output overlap for a few tens of ps at each rising
+edge, enough to set the latch just before t3 rises.
+Fix: the fault wires select latch 3's data input to the old tap's position bit (pb2 for pb3):
+mux_out stops when the pointer reaches tap 3, at every corner and frequency.
+Run: hand runs of the patched cells at slow and fast (build/run/h-div/faultcopy).
