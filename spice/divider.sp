@@ -11,7 +11,8 @@
 * Period of fb: m*T + n*T/8 (T = DCO period), exactly, wrap of the pointer included.
 * First fb edge after reset: release rst_n on a falling edge of t0; fb then rises 0.515 ns (tt) after
 * the 4th rising edge of t0 that follows (t0 and fb at VDD/2), then every period. The divider bench
-* prints this delay at each corner (first_fb_min_ps, first_fb_max_ps: 512.6-515.4 ps at tt).
+* prints this delay at each corner (first_fb_min_ps, first_fb_max_ps: 512.6-515.4 ps at tt; 734 ps at
+* slow and 368 ps at fast in hand runs of the bench's (23,7) 825 MHz deck).
 .subckt divider t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 n0 n1 n2 frac_en rst_n fb vdd vss
 xsel t0 t1 t2 t3 t4 t5 t6 t7 s0 s1 s2 s3 s4 s5 s6 s7 mux_out vdd vss phase_sel
 xptr t0 t1 t2 t3 t4 t5 t6 t7 mux_out fb n0 n1 n2 frac_en rst_n s0 s1 s2 s3 s4 s5 s6 s7 vdd vss pointer
