@@ -193,13 +193,14 @@ class Run:
         self.save_taps = kw.get("save_taps", False)
         self.cload = kw.get("cload", 1e-12)        # clk_out's rated load
         self.checkpoints = kw.get("checkpoints", ())
+        self.vring = kw.get("vring")               # .ic of the ring rail (transistor DCO)
 
     @property
     def any_tr(self):
         return self.analog or "tr" in (self.bbpd, self.div, self.dco)
 
 
-def supply_and_controls(env, band, fine=None, ring=None):
+def supply_and_controls(env, band, fine=None, ring=None, vring=None):
     """Supplies, static pins, the enable sequence; fine pins only when no loop filter."""
     L = ["* supplies: the analog blocks on vdda alone, so its current is theirs",
          "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vlo lo 0 0", "vhi hi 0 {vdd}"]
@@ -222,11 +223,14 @@ def supply_and_controls(env, band, fine=None, ring=None):
     L.append("* own ready time is 0.5-0.75 us); fast = 1 throughout, so the DAC's gate filter is")
     L.append("* shorted, which leaves every static current as it is (a noiseless run needs no")
     L.append("* filter); the ring's balance point is an exact equilibrium, so an initial")
-    L.append("* condition on one tap pair kicks it")
+    L.append("* condition on one tap pair kicks it.  The rail vring starts at its running mean")
+    L.append("* (measured in an earlier run of this corner): from its standing value the DAC's")
+    L.append("* current settles over some 100 ns (0.6% of frequency), from its running mean at once")
     L.append("v_dco_en dco_en 0 {vdd}")
     L.append("v_fast fast 0 {vdd}")
     if ring:
-        L.append(f".ic v({ring}p0)=0 v({ring}p4)={{vdd/2}}")
+        vr = f" v({ring}vring)={vring:.5f}" if vring else ""
+        L.append(f".ic v({ring}p0)=0 v({ring}p4)={{vdd/2}}{vr}")
     return L
 
 
@@ -269,7 +273,7 @@ def deck_text(run, env):
         levels = (["dco.sp"] if run.dco == "tr" else []) + (["divider.sp"] if run.div == "tr" else [])
     L += includes(env, run.any_tr, levels)
     ring = "xan.xdco." if run.analog else ("xdco." if run.dco == "tr" else None)
-    L += supply_and_controls(env, run.band, ring=ring)
+    L += supply_and_controls(env, run.band, ring=ring, vring=run.vring)
     L.append("* divider reset, released at T_DIV")
     L.append(f"v_div_rst_n div_rst_n 0 {pwl_levels([(0, 0), (T_DIV, 1)], env.vdd)}")
     if run.t_ref is not None:
@@ -290,6 +294,8 @@ def deck_text(run, env):
         L += block_lines(run, env)
         taps = [f"t{i}" for i in range(8)] if run.save_taps else ["t0"]
     saves = ["ref", "fb", "early", "dn"] + [f"fine{i}" for i in range(12)] + taps
+    if ring:
+        saves.append(ring + "vring")
     if run.dco == "beh" and not run.analog:
         saves.append("xdco.ph")
     saves.append("i(vdda)")
@@ -395,7 +401,8 @@ def band_deck(name, env, bands, dco="tr", fit=None, tau_band=None):
         pts = [(0, (out[0][1] >> i) & 1)] + [(s[2], (s[1] >> i) & 1) for s in out[1:]]
         L.append(f"v_fine{i} fine{i} 0 {pwl_levels(pts, env.vdd, 30e-12)}")
     L += dco_lines(dco, fit)
-    L += control(name, t_end, 10e-12, [f"t{i}" for i in range(8)])
+    L += control(name, t_end, 10e-12, [f"t{i}" for i in range(8)] +
+                 (["xdco.vring"] if dco == "tr" else []))
     return "\n".join(L) + "\n", out, t_end
 
 
@@ -543,15 +550,31 @@ def band_sweep(env, dco="tr", fit=None):
         jobs.append(lambda gi=gi, text=text, t_end=t_end: run_deck(f"band{gi}", text, env, t_end))
     raws = parallel(jobs)
     table, tau = {}, None
+    vtab = {}
     for gi, (raw, segs) in enumerate(zip(raws, metas)):
         for b, c, t, w, meas in segs:
             if meas:
                 f = freq_taps(raw, env.vdd, t + BAND_SKIP, t + w)
                 table.setdefault(b, {})[c] = f
+                if "v(xdco.vring)" in raw:
+                    vtab.setdefault(b, {})[c] = mean_between(raw, "v(xdco.vring)", t + BAND_SKIP, t + w)
         if gi == 1:
             (_, _, t_lo, w_lo, _), (_, _, t_step, w_hi, _) = segs[-2], segs[-1]
             tau = dac_tau(raw, env.vdd, t_lo, t_step, t_step + w_hi)
+    band_sweep.vring = {b: (v[SEARCH_CODES[0]], v[SEARCH_CODES[1]]) for b, v in vtab.items()}
     return {b: (v[SEARCH_CODES[0]], v[SEARCH_CODES[1]]) for b, v in table.items()}, tau
+
+
+def mean_between(raw, key, t_a, t_b):
+    t = raw["time"]
+    m = (t >= t_a) & (t <= t_b)
+    return float(np.trapezoid(raw[key][m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+def interp_code(pair, code):
+    """Linear in the fine code between the two search codes."""
+    c0, c1 = SEARCH_CODES
+    return pair[0] + (code - c0) * (pair[1] - pair[0]) / (c1 - c0)
 
 
 def dac_tau(raw, vdd, t_a, t_step, t_b):
@@ -566,6 +589,12 @@ def dac_tau(raw, vdd, t_a, t_step, t_b):
     k_step = k[bef][-1] + f_a * (t_step - e[bef][-1])          # phase at the step, in cycles
     lost = np.mean(k_step + f_b * (e[aft] - t_step) - k[aft])
     return max(lost / (f_b - f_a), 1e-12)
+
+
+def rail_estimates(band, codes):
+    """The ring rail's running mean at each code, from the band sweep (DCO alone)."""
+    pair = getattr(band_sweep, "vring", {}).get(band)
+    return tuple(interp_code(pair, c) if pair else None for c in codes)
 
 
 def choose_band(table):
@@ -591,16 +620,19 @@ def band_step(table, b):
     return float(np.mean(steps))
 
 
-def pre_runs(env, tag, band, codes, fit=None, analog=False, bbpd="beh", div="beh", dco="beh"):
+def pre_runs(env, tag, band, codes, fit=None, analog=False, bbpd="beh", div="beh", dco="beh",
+             vrings=(None, None)):
     """Free-running pre-runs, loop open, at two fine codes: f and fb's first rising edges."""
     # fb's first edge: a period after the reset on the behavioural divider, after the 4th
     # mux cycle on the transistor one (spice/divider.sp)
     t_stop = T_DIV + (28e-9 if (analog or div == "tr") else 1.3 * N_DIV / F_TARGET)
     runs = [Run(f"{tag}{i + 1}", analog=analog, bbpd=bbpd, div=div, dco=dco, fit=fit,
-                band=band, code=c, t_stop=t_stop) for i, c in enumerate(codes)]
+                band=band, code=c, t_stop=t_stop, vring=vrings[i]) for i, c in enumerate(codes)]
     raws = parallel([lambda r=r: simulate(r, env) for r in runs])
-    out = []
+    out, vr = [], []
     for raw in raws:
+        key_v = "v(xan.xdco.vring)" if analog else "v(xdco.vring)"
+        vr.append(mean_between(raw, key_v, T_RUNNING, t_stop) if key_v in raw else None)
         if "v(xdco.ph)" in raw:         # the behavioural DCO: its phase, exactly
             ph = sample(raw, "v(xdco.ph)", [T_RUNNING, t_stop])
             f = (ph[1] - ph[0]) / (t_stop - T_RUNNING)
@@ -618,7 +650,8 @@ def pre_runs(env, tag, band, codes, fit=None, analog=False, bbpd="beh", div="beh
         raise RuntimeError(f"{tag}: the target needs fine code {code}")
     x = (code - codes[0]) / (codes[1] - codes[0])
     t_fb = [fb1[0] + x * (fb2[0] - fb1[0])]
-    return dict(f1=f1, f2=f2, kdco=kdco, code=code, t_fb=t_fb, codes=codes)
+    vring = None if vr[0] is None else vr[0] + x * (vr[1] - vr[0])
+    return dict(f1=f1, f2=f2, kdco=kdco, code=code, t_fb=t_fb, codes=codes, vring=vring)
 
 
 def settling_run(env, tag, band, pre, fit=None, analog=False, bbpd="beh", div="beh", dco="beh",
@@ -631,7 +664,7 @@ def settling_run(env, tag, band, pre, fit=None, analog=False, bbpd="beh", div="b
     t_first = pre["t_fb"][0] + START_OFFSET
     run = Run(tag, analog=analog, bbpd=bbpd, div=div, dco=dco, fit=fit, band=band,
               code=pre["code"], kp_trk=kp, ki_trk=ki, t_ref=t_first, t_close=t_first + 30e-9,
-              t_stop=t_first + t_run, tmax=tmax,
+              t_stop=t_first + t_run, tmax=tmax, vring=pre.get("vring"),
               checkpoints=tuple(np.arange(t_first + checkpoint, t_first + t_run, checkpoint))
               if checkpoint else ())
     with open(os.path.join(env.work, f"{tag}.start"), "w") as fh:
@@ -658,7 +691,7 @@ def step_run(env, band, pre, tag="step", dry=False):
     t_stop = t_first + STEP_CYCLES * T_REF + 6e-9
     run = Run(tag, analog=not dry, fit=DRY_FIT, band=band, code=pre["code"], kp_trk=kp,
               ki_trk=ki, t_ref=t_first, t_close=t_first + 30e-9, t_stop=t_stop, tmax=10e-12,
-              save_taps=True)
+              save_taps=True, vring=pre.get("vring"))
     raw = simulate(run, env)
     t = raw["time"]
     vdd = env.vdd
@@ -717,7 +750,8 @@ def mode_bench(env, args):
         f" gain near {k_est / 1e3:.2f} kHz per LSB, DAC code-step tau {tau * 1e9:.2f} ns")
     c = int(round(c_est))
     codes = (max(0, c - 48), min(4095, c + 48))
-    pre = pre_runs(env, "pre", band, codes, analog=not dry, fit=DRY_FIT)
+    vrings = rail_estimates(band, codes)
+    pre = pre_runs(env, "pre", band, codes, analog=not dry, fit=DRY_FIT, vrings=vrings)
     say(f"transistor pre-run (mudlark_analog, loop open): f({codes[0]}) {pre['f1'] / 1e6:.4f} MHz,"
         f" f({codes[1]}) {pre['f2'] / 1e6:.4f} MHz, gain {pre['kdco'] / 1e3:.3f} kHz per LSB,"
         f" preset code {pre['code']}")
@@ -808,7 +842,7 @@ def mode_full(env, args):
     band, c_est, k_est = choose_band(table)
     c = int(round(c_est))
     codes = (max(0, c - 48), min(4095, c + 48))
-    pre = pre_runs(env, "pre", band, codes, analog=True)
+    pre = pre_runs(env, "pre", band, codes, analog=True, vrings=rail_estimates(band, codes))
     say(f"transistor pre-run: band {band}, gain {pre['kdco'] / 1e3:.3f} kHz per LSB,"
         f" preset code {pre['code']}")
     se = settling_run(env, "full", band, pre, analog=True, t_run=args.t_run * 1e-6,
