@@ -122,8 +122,10 @@ def range_deck(fine):
         meas += ["meas tran ta_%s when v(xdco.p0)=v(xdco.p4) rise=1 from=%.6g" % (tag, ws + TSET),
                  "meas tran tb_%s when v(xdco.p0)=v(xdco.p4) rise=2 from=%.6g" % (tag, ws + TSET),
                  "meas tran vr_%s avg v(xdco.vring) from=$&ta_%s to=$&tb_%s" % (tag, tag, tag),
-                 "meas tran ir_%s avg i(v.xdco.vir) from=$&ta_%s to=$&tb_%s" % (tag, tag, tag)]
-        for q in ("ta", "tb", "vr", "ir"):
+                 "meas tran ir_%s avg i(v.xdco.vir) from=$&ta_%s to=$&tb_%s" % (tag, tag, tag),
+                 # echo prints six digits: the period as a difference, to 0.01 ps
+                 "let per_%s = tb_%s - ta_%s" % (tag, tag, tag)]
+        for q in ("ta", "tb", "per", "vr", "ir"):
             meas.append('echo "M %s_%s = $&%s_%s"' % (q, tag, q, tag))
         meas.append('echo "M we_%s = %.6g"' % (tag, we))
     params = {"tstep": "%.3g" % (1.0 / (40 * f_est_mhz(15) * 1.25e6)), "tstop": "%.6g" % tstop}
@@ -184,7 +186,10 @@ def range_results():
                 if not ta < tb < we:
                     die("window %s of %s: t0 crossings %.4g..%.4g s do not fit before %.4g s"
                         % (tag, name, ta, tb, we))
-                res[(b, fine)] = {"f": 1.0 / (tb - ta),
+                per = need(vals, "per_" + tag, name)
+                if abs(per - (tb - ta)) > 2e-12:
+                    die("window %s of %s: period and crossings disagree" % (tag, name))
+                res[(b, fine)] = {"f": 1.0 / per,
                                   "vr": need(vals, "vr_" + tag, name),
                                   "ir": need(vals, "ir_" + tag, name)}
     return res
@@ -353,7 +358,8 @@ def figures():
         for tag, dv in PUSH_STEPS:
             name = "push%d_%s" % (tgt, tag)
             v = read_meas(name)
-            tcs = [need(v, "tc%d" % k, name) for k in range(1, 8)]
+            t1 = need(v, "tc1", name)
+            tcs = [t1] + [t1 + need(v, "d%d" % k, name) for k in range(2, 8)]
             # f(t) over six periods, a straight line by least squares, read at t_read
             pts = [(0.5 * (a + b), 1.0 / (b - a)) for a, b in zip(tcs, tcs[1:])]
             n = float(len(pts))

@@ -23,11 +23,18 @@ meas tran tc4 when v(xdco.p0)=v(xdco.p4) rise=4 from=$&w0
 meas tran tc5 when v(xdco.p0)=v(xdco.p4) rise=5 from=$&w0
 meas tran tc6 when v(xdco.p0)=v(xdco.p4) rise=6 from=$&w0
 meas tran tc7 when v(xdco.p0)=v(xdco.p4) rise=7 from=$&w0
+* echo prints six digits: give the crossings as differences from the first, to 0.01 ps
 echo "M tc1 = $&tc1"
-echo "M tc2 = $&tc2"
-echo "M tc3 = $&tc3"
-echo "M tc4 = $&tc4"
-echo "M tc5 = $&tc5"
-echo "M tc6 = $&tc6"
-echo "M tc7 = $&tc7"
+let d2 = tc2 - tc1
+let d3 = tc3 - tc1
+let d4 = tc4 - tc1
+let d5 = tc5 - tc1
+let d6 = tc6 - tc1
+let d7 = tc7 - tc1
+echo "M d2 = $&d2"
+echo "M d3 = $&d3"
+echo "M d4 = $&d4"
+echo "M d5 = $&d5"
+echo "M d6 = $&d6"
+echo "M d7 = $&d7"
 .endc

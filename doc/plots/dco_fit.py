@@ -4,8 +4,10 @@
 usage: dco_fit.py LOG [LABEL]
 Fits  f(band, fine) = f0 * r**band * (1 + fine/c0)**s  (MHz) by least squares on ln f over the
 48 points f_bNN_{min,mid,max}_mhz (fine 0, 2048, 4095): f0 is band 0 at fine 0, r the ratio of
-one band step, c0 the DAC's base current in LSBs and s the ring's exponent of current (f ~ I^s).
-Prints the parameters and the worst error of the fit in per cent.
+one band step, c0 the DAC's base current in LSBs (i_base_ua / i_lsb_na from the same printout,
+so that 1 + fine/c0 is the ring current over its value at code 0) and s the ring's exponent of
+current (f ~ I^s). Without those two figures c0 is searched as well. Prints the parameters and
+the worst error of the fit in per cent.
 """
 import math
 import re
@@ -20,8 +22,17 @@ def main():
             vals[(int(m.group(1)), {"min": 0, "mid": 2048, "max": 4095}[m.group(2)])] = float(m.group(3))
     if len(vals) != 48:
         sys.exit("expected 48 points, found %d" % len(vals))
+    dac = {}
+    for line in open(sys.argv[1]):
+        m = re.match(r"^\s*(i_base_ua|i_lsb_na)\s*=\s*(\S+)", line)
+        if m:
+            dac[m.group(1)] = float(m.group(2))
+    if len(dac) == 2:
+        c0s = [int(round(dac["i_base_ua"] * 1e3 / dac["i_lsb_na"]))]
+    else:
+        c0s = range(8000, 40001, 250)
     best = None
-    for c0 in range(8000, 40001, 250):           # c0 by search, the rest linear least squares
+    for c0 in c0s:           # c0 by search, the rest linear least squares
         rows = [(1.0, b, math.log(1 + c / c0), math.log(f)) for (b, c), f in vals.items()]
         # normal equations for y = a + k*b + s*x
         n = [[0.0] * 3 for _ in range(3)]

@@ -278,3 +278,50 @@ edge, enough to set the latch just before t3 rises.
 Fix: the fault wires select latch 3's data input to the old tap's position bit (pb2 for pb3):
 mux_out stops when the pointer reaches tap 3, at every corner and frequency.
 Run: hand runs of the patched cells at slow and fast (build/run/h-div/faultcopy).
+
+### dco bench: measured times came out to 1 ps only
+What failed: the sub-decks' crossing times, printed by echo, carried six significant
+digits: 1 ps at 200 ns, too coarse for a pushing of 0.05 %/% read over six periods.
+Cause: ngspice's echo of a vector prints six digits whatever numdgt says.
+Fix: the decks print the period, or the crossings' offsets from the first one, as
+differences (0.01-0.1 ps), and the absolute time only where a window check needs it.
+Run: dco bench at slow (build/run/h-dco/so_slow_keep) and a 260 ns hand pair of push600
+(build/run/h-dco/pl).
+
+### dco_core: vring above the DAC's headroom at the slow corner (attempt 1, open)
+What failed: at slow the ring ran at the 600 MHz code on 1.33 mA with vring = 0.865 V,
+over the budget vring <= VDD_min - 0.3 V = 0.84 V (where dco_dac's cascode holds
+33 kOhm; it needs vring near 0.75 V for 95 kOhm).
+Cause: the bias current rises 25% at slow (constant-gm reference: 1.21 mA of base current
+against 0.97 mA at tt), and the ring's rail rises with its current (0.78 V at 1.06 mA, tt).
+Widening the ring barely helps: 1.5x widths lowered the rail 0.015 V; twice the NMOS width
+(16u/32u) lowered it 0.045 V but cost 16% of frequency at a fixed load.
+Fix: none yet. Options: NMOS 32 um with the fixed 18 fF load removed (about -0.045 V,
+band 15 near 700 MHz at tt), or a bias current that does not rise at slow.
+Run: dco bench at slow (build/run/h-dco/so_slow_keep: vring_v = 0.865, i_ring_ma = 1.325)
+and ideal-feed hand runs of ring variants at slow.
+
+### dco bench: the static pushing read before the DAC settles (open)
+What failed: at slow the bench read 0.095 %/% at the 600 MHz code (from the operating point
+plus about 16 ns); the same two supplies run 230 ns gave 0.036 %/%, and the AC admittance of
+bias_gen + dco_dac on a fixed vring predicts 0.27 %/%.
+Cause: dco_dac's output moves with a tau of 35 ns or more on the running ring (its base
+source sits at 0.125 V of drain-source voltage under a slow regulating loop), and at slow its
+cascode is out of saturation, so its supply response depends on the rail's ripple and on time.
+Fix: none within the bench's time; the figure stands as read at one fixed time after the
+operating point and is not trusted to better than a factor of three until the DAC settles
+within a few ns.
+Run: dco bench at slow (build/run/h-dco/so_slow_keep) and a hand pair of push600 n/p run to
+260 ns (build/run/h-dco/pl).
+
+### loop deck: the transistor DCO drifted 0.6% for 100 ns after its start
+What failed: in the transistor pre-run the DCO's frequency fell from 600.4 to 593.2 MHz over the
+first 90 ns (ring current 1.056 to 1.039 mA), so presets taken there were off by hundreds of
+LSB for the runs after them, and a reference placed "in lock" was not.
+Cause: the operating point holds the ring still, with its rail at 0.805 V; running, the rail
+sits at 0.778 V, and the DAC's current follows that step through a loop that settles with a
+time constant of about 35 ns.
+Fix: the runs give the rail an initial condition at its running mean (the band sweep's value
+for the pre-runs, the pre-runs' own for the runs after them): the frequency then stays within
+0.01% from the first period (592.65 MHz over 60 ns on the DCO alone).
+Run: hand runs of the DCO alone and of the transistor pre-run at tt (build/run/h-loop/drift).
