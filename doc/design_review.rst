@@ -15,8 +15,11 @@ b+1 (the review's example: b covers 477–527 MHz, b+1 covers 505–559 MHz, tar
 (m, n) = (21, 1)) is compared with b+1's mid-code frequency (532 MHz), found slower, and the
 SAR ends on b. The frequency step then saturates at b's top rail. The plan defines FAIL only
 at bands 0 and 15, so the logic restarts the search, which ends on b again, for ever.
-Shown by the arithmetic of the SAR over the review's band table; the same check over the
-DCO bench's measured band table is listed with the logic on ``signoff/pending``.
+Shown by the arithmetic of the SAR over the review's band table, and again over the first-cut
+DCO's measured tuning (``model/band_search_reach.py``, on the dco bench's fits of f(band, fine)
+at tt, slow and fast): searched at mid-code, the setting (21, 5), 540.625 MHz, ends on band 7 at
+the slow corner, which cannot reach it; searched at a code 2% above the fine range's bottom, no
+setting of 400–600 MHz misses at any corner.
 
 Rule (in the description of the logic still to be built, ``doc/logic.md``): search at a fine
 code about 2% above the bottom of the fine range; when the frequency step saturates in bands 1
