@@ -185,11 +185,10 @@ class Run:
         self.t_ref = kw.get("t_ref")               # a reference rising edge (None: no ref)
         self.t_close = kw.get("t_close")           # preset released (None: loop open)
         self.t_stop = kw["t_stop"]
-        # largest time step: 10 ps on a transistor DCO (about 170 a cycle), 20 ps on a
-        # transistor divider; on behavioural views 50 ps (fb leaves through an RC whose
-        # truncation error resolves its edges, and the taps then drive no transistor)
-        self.tmax = kw.get("tmax") or (10e-12 if (self.analog or self.dco == "tr") else
-                                       20e-12 if self.div == "tr" else 50e-12)
+        # largest time step 10 ps (about 170 a DCO cycle): three time points or more on each
+        # 30 ps edge of the behavioural views, whose B-sources the step control cannot see
+        # (with 50 ps, fb's edge moved by up to 15 ps from run to run)
+        self.tmax = kw.get("tmax") or 10e-12
         self.save_taps = kw.get("save_taps", False)
         self.cload = kw.get("cload", 1e-12)        # clk_out's rated load
         self.checkpoints = kw.get("checkpoints", ())
