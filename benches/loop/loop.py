@@ -760,6 +760,10 @@ def mode_bench(env, args):
         bpre = pre_runs(env, "beh_pre", band, codes, fit=fit, bbpd=args.bbpd)
         return bpre, settling_run(env, "settle", band, bpre, fit=fit, bbpd=args.bbpd)
 
+    if args.no_step:                   # hand runs: the behavioural settling run alone
+        bpre, se = behavioural()
+        report(env, pre, bpre, se, None, args)
+        return
     jobs = [lambda: step_run(env, band, pre, dry=dry), behavioural]
     st, (bpre, se) = parallel(jobs)
     report(env, pre, bpre, se, st, args)
@@ -866,6 +870,8 @@ def main():
     ap.add_argument("--div", default="beh", choices=["beh", "tr"])
     ap.add_argument("--dry", action="store_true",
                     help="behavioural stand-ins for every transistor run (the bench's mechanics)")
+    ap.add_argument("--no-step", action="store_true",
+                    help="hand runs: skip the transistor step run")
     ap.add_argument("--t-run", type=float, default=3.2, help="settling run length, us")
     args = ap.parse_args()
     t_start = time.time()
