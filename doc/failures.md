@@ -325,3 +325,13 @@ Fix: the runs give the rail an initial condition at its running mean (the band s
 for the pre-runs, the pre-runs' own for the runs after them): the frequency then stays within
 0.01% from the first period (592.65 MHz over 60 ns on the DCO alone).
 Run: hand runs of the DCO alone and of the transistor pre-run at tt (build/run/h-loop/drift).
+
+### loop deck: 50 ps steps moved the behavioural fb edge by up to 15 ps
+What failed: the behavioural settling run at tt started 72 ps off fb instead of 100 ps, and
+its phase error jumped by +-10 ps from cycle to cycle.
+Cause: fb's edge is a B-source ramp (30 ps) behind an RC; the step control sees neither, so a
+50 ps step could pass over the whole ramp and the RC (and the transistor BBPD behind it) saw
+a step at whatever time point came next.
+Fix: 10 ps largest step on every loop run (three points or more on each ramp): initial error
+-98.1 ps, a clean limit cycle, hold 14.7 ps.
+Run: the loop bench's settling run at tt, 50 ps and 10 ps (build/run/h-loop/bench_tt3).
