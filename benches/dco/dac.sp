@@ -13,7 +13,8 @@
 *    code steps      1.40 us 2047 -> 2048 (the MSB carry): dac_carry_glitch_fc, the charge of the
 *                    output's excursion from its settled value over the next 95 ns;
 *                    1.50 us 2048 -> 2052 (4 LSB) and 1.55 us 2052 -> 4 (MSB off): 10-90% times;
-*                    dac_step_tau_ns is the larger of the two 10-90% times;
+*                    dac_fixed_rail_step_ns is the larger of the two 10-90% times (on a held
+*                    rail; the running-ring figure dac_step_tau_ns comes from the pushing deck);
 *                    dac_msb_settle_1pct_ns: the MSB-off step to within 1% of its size
 * A failed measure prints "failed", which the bench refuses as a number.
 vdd vdd 0 {vdd}
@@ -144,14 +145,14 @@ echo "dnl_msb_lsb = $dnlv"
 echo "rout_070_kohm = $rout70v"
 echo "rout_kohm = $routv"
 if bad > 0
-  echo "dac_step_tau_ns = failed"
+  echo "dac_fixed_rail_step_ns = failed"
   echo "fast_step_pct = failed"
 else
   echo "dac_lsb4_10_90_ns = $&tlsb"
   echo "dac_msb_10_90_ns = $&tmsb"
   echo "dac_msb_settle_1pct_ns = $&tset"
   echo "dac_carry_glitch_fc = $&qfc"
-  echo "dac_step_tau_ns = $&tau"
+  echo "dac_fixed_rail_step_ns = $&tau"
   echo "fast_step_pct = $&fstep"
 end
 if ready < 0

@@ -35,14 +35,21 @@ def t_max(band):
 
 FINES = (0, 2048, 4095)
 TEN = 1e-9          # DAC en rises
-TRUN = 6e-9         # ring start (kicked by an initial condition) before a pushing window
+TRUN = 5e-9         # ring start (kicked by an initial condition, rail at its running mean) before
+                    # the pushing windows
 TRUN_R = 80e-9      # range decks: the DAC leaves its operating point with a tau near 35 ns
 TSET = 1e-9         # settling after a code step (the DAC switches straight into vring)
 START_CODES = {"start_lo": (0, 0), "start_hi": (15, 4095)}
 T_START = 270e-9    # start decks run 20 ns past the 250 ns limit: four whole periods at band 0
 TARGETS = (400.0, 500.0, 600.0)
+NWIN = 4            # whole periods in each of the two pushing windows
+SETTLE_TOL = 0.01   # %/%: the two windows' pushing must agree to this, or the read is not settled
+STEP_TARGET = 600.0 # the code-step response is read on the ring running at this code
+STEP_SMALL = 64     # LSB: the small step (one LSB moves the ring by under 0.1 ps a period; the
+                    # response of this linear path has the same shape at 64 LSB)
+STEP_PERIODS = 16   # periods after each code step
 PUSH_STEPS = (("n", 0.0), ("p", 0.01), ("m", -0.01))
-DAC_FIGURES = ("dac_step_tau_ns", "rout_kohm", "ready_ns", "fast_step_pct", "i_base_ua",
+DAC_FIGURES = ("dac_fixed_rail_step_ns", "rout_kohm", "ready_ns", "fast_step_pct", "i_base_ua",
                "i_lsb_na", "dnl_msb_lsb")
 
 
@@ -230,6 +237,18 @@ def local_slope(res, band, fine):
     return s, vr, ir, f
 
 
+def ics_line(vr):
+    """Initial conditions of a pushing deck: the kick on one tap pair, and the ring's rail at its
+    running mean at that code (from the range decks), so the reads start settled."""
+    return ".ic v(xdco.p0)=0 v(xdco.p4)=0.6 v(xdco.vring)=%.5g" % vr
+
+
+def step_codes(fine):
+    """Fine codes of the step deck: the code itself, +64 LSB, then bit 11 toggled."""
+    small = min(fine + STEP_SMALL, 4095)
+    return fine, small, small ^ 2048
+
+
 def wave2():
     res = range_results()
     codes = {}
@@ -240,19 +259,80 @@ def wave2():
         codes["%d" % tgt] = {"band": b, "fine": fine, "slope": s, "vr": vr, "ir": ir, "f": f}
         period = 1.0 / f
         tw0 = TRUN
-        tstop = tw0 + 7.0 * period / 0.85 + 0.3e-9
+        t_win_end = tw0 + (2 * NWIN + 1) * period / 0.9
         for tag, dv in PUSH_STEPS:
-            params = {"dv": "%g" % dv, "tw0": "%.6g" % tw0, "tstep": "%.3g" % (period / 50.0),
-                      "tstop": "%.6g" % tstop}
+            params = {"dv": "%g" % dv, "tw0": "%.6g" % tw0, "nwin": "%d" % NWIN,
+                      "tstep": "%.3g" % (period / 50.0)}
+            step = tgt == STEP_TARGET and tag == "n"
+            if step:
+                ts1 = t_win_end + 2 * period
+                ts2 = ts1 + STEP_PERIODS * period
+                tstop = ts2 + STEP_PERIODS * period
+                c0, c1, c2 = step_codes(fine)
+                codes["%d" % tgt].update({"ts1": ts1, "ts2": ts2, "step_codes": [c0, c1, c2]})
+                stim = []
+                for i in range(12):
+                    pts = [(0.0, (c0 >> i) & 1), (ts1, (c1 >> i) & 1), (ts2, (c2 >> i) & 1)]
+                    stim.append("vf%d f%d 0 %s" % (i, i, pwl(pts)))
+                for i, v in enumerate(bits(b, 4)):
+                    stim.append("vb%d b%d 0 {%d*vdd}" % (i, i, v))
+                stim = "\n".join(stim)
+            else:
+                ts1 = ts2 = 0.0
+                tstop = t_win_end + 0.3e-9
+                stim = const_code_sources(b, fine)
+            params.update({"tstop": "%.6g" % tstop, "tstep1": "%.6g" % ts1, "tstep2": "%.6g" % ts2})
             names.append(build("push%d_%s" % (tgt, tag), "push.sp", params,
-                               {"STIMULUS": const_code_sources(b, fine)}))
-        codes["%d" % tgt]["t_read"] = tw0 + 4.0 * period
+                               {"STIMULUS": stim, "ICS": ics_line(vr),
+                                "STEPON": ".csparam stepon=%d" % (1 if step else 0)}))
+        codes["%d" % tgt]["tstop"] = t_win_end + 0.3e-9
         stim = "\n".join("vf%d f%d 0 {%d*vdd}" % (i, i, v) for i, v in enumerate(bits(fine, 12)))
         names.append(build("tone%d" % tgt, "tone.sp", {"vring": "%.5g" % vr},
                            {"STIMULUS": stim}, circuit=False))
     with open(os.path.join(RUN, "codes.json"), "w") as fh:
         json.dump(codes, fh, indent=1)
     print("\n".join(names))
+
+
+def diff_rising(t, a, b):
+    """Rising zero crossings of a - b, linearly interpolated."""
+    out = []
+    for i in range(1, len(t)):
+        d0 = a[i - 1] - b[i - 1]
+        d1 = a[i] - b[i]
+        if d0 < 0.0 <= d1:
+            out.append(t[i - 1] + (0.0 - d0) * (t[i] - t[i - 1]) / (d1 - d0))
+    return out
+
+
+def step_10_90(cross, ts, t_next):
+    """10-90% time of the ring's per-period frequency after a code step at ts (before t_next):
+    each period's frequency is placed at its middle; the levels before and after are the means
+    of the four periods before ts and the four periods before t_next."""
+    pts = [(0.5 * (a + b), 1.0 / (b - a)) for a, b in zip(cross, cross[1:])]
+    before = [f for tm, f in pts if tm < ts][-4:]
+    after = [f for tm, f in pts if tm < t_next][-4:]
+    if len(before) < 4 or len(after) < 4:
+        return None
+    f0 = sum(before) / 4.0
+    f1 = sum(after) / 4.0
+    seg = [(tm, f) for tm, f in pts if ts - 2.0 / f0 <= tm < t_next]
+
+    def first_cross(level):
+        for (ta, fa), (tb, fb) in zip(seg, seg[1:]):
+            if (fa - level) * (fb - level) <= 0 and fa != fb:
+                return ta + (level - fa) * (tb - ta) / (fb - fa)
+        return None
+    t10 = first_cross(f0 + 0.1 * (f1 - f0))
+    t90 = None
+    # the last time the response enters the 10% band around its final level
+    for (ta, fa), (tb, fb) in zip(seg, seg[1:]):
+        level = f0 + 0.9 * (f1 - f0)
+        if (fa - level) * (fb - level) <= 0 and fa != fb:
+            t90 = ta + (level - fa) * (tb - ta) / (fb - fa)
+    if t10 is None or t90 is None:
+        return None
+    return t90 - t10, (f1 - f0) / f0
 
 
 # ---------------------------------------------------------------- start-up
@@ -348,30 +428,32 @@ def figures():
             ("kdco_ppm_per_lsb", kdco / res[(b6, 2048)]["f"] * 1e6),
             ("vring_v", res[(b6, 2048)]["vr"]), ("i_ring_ma", res[(b6, 2048)]["ir"] * 1e3),
             ("f_kdco_band_mid_mhz", res[(b6, 2048)]["f"] / 1e6)]
-    # pushing: static from the transistor runs, tone from the DAC's supply admittance
+    # pushing: static from the transistor runs (two settled windows each), tone from the DAC's
+    # supply admittance
     codes = json.load(open(os.path.join(RUN, "codes.json")))
     worst_static = 0.0
     worst_tone = 0.0
+    unsettled = []
     for tgt in TARGETS:
         c = codes["%d" % tgt]
-        fr = {}
+        fw = {}
         for tag, dv in PUSH_STEPS:
             name = "push%d_%s" % (tgt, tag)
             v = read_meas(name)
-            t1 = need(v, "tc1", name)
-            tcs = [t1] + [t1 + need(v, "d%d" % k, name) for k in range(2, 8)]
-            # f(t) over six periods, a straight line by least squares, read at t_read
-            pts = [(0.5 * (a + b), 1.0 / (b - a)) for a, b in zip(tcs, tcs[1:])]
-            n = float(len(pts))
-            mt = sum(p[0] for p in pts) / n
-            mf = sum(p[1] for p in pts) / n
-            slope = (sum((p[0] - mt) * (p[1] - mf) for p in pts)
-                     / sum((p[0] - mt) ** 2 for p in pts))
-            fr[tag] = mf + slope * (c["t_read"] - mt)
-        p_plus = (fr["p"] / fr["n"] - 1) * 100 / 1.0
-        p_minus = (fr["m"] / fr["n"] - 1) * 100 / -1.0
-        static = max(abs(p_plus), abs(p_minus))
-        signed = (fr["p"] - fr["m"]) / fr["n"] * 100 / 2.0
+            tend = need(v, "tend", name)
+            if c.get("ts1") and tag == "n" and tend >= c["ts1"]:
+                die("%s: the pushing windows ran into the code step" % name)
+            fw[tag] = [1e12 / need(v, "win%d_ps" % w, name) for w in (1, 2)]
+        per_win = []
+        for w in (0, 1):
+            p_plus = (fw["p"][w] / fw["n"][w] - 1) * 100 / 1.0
+            p_minus = (fw["m"][w] / fw["n"][w] - 1) * 100 / -1.0
+            per_win.append((max(abs(p_plus), abs(p_minus)),
+                            (fw["p"][w] - fw["m"][w]) / fw["n"][w] * 100 / 2.0))
+        static, signed = per_win[1]
+        drift = max(abs(per_win[1][0] - per_win[0][0]), abs(per_win[1][1] - per_win[0][1]))
+        if drift > SETTLE_TOL:
+            unsettled.append("%d MHz (windows differ by %.4f %%/%%)" % (tgt, drift))
         t = read_meas("tone%d" % tgt)
         idc = need(t, "idc", "tone%d" % tgt)
         y0 = complex(need(t, "y0r", "tone%d" % tgt), need(t, "y0i", "tone%d" % tgt))
@@ -379,13 +461,31 @@ def figures():
         s = c["slope"]
         dac0 = s * (y0.real * VDD / idc)             # %/% through the DAC, static
         direct = signed - dac0                       # the ring's own share, quasi-static at 1 MHz
+        # tone: peak frequency deviation over the tone's period, in % of f, per 2 mV peak in % of
+        # VDD (small-signal, so the ratio does not depend on the 2 mV)
         tone = abs(direct + s * (y1 * VDD / idc))
         out += [("push_%d_band" % tgt, c["band"]), ("push_%d_fine" % tgt, c["fine"]),
+                ("push_%d_f_mhz" % tgt, fw["n"][1] / 1e6),
+                ("push_%d_static_win1_pct_per_pct" % tgt, per_win[0][0]),
                 ("push_%d_static_pct_per_pct" % tgt, static),
+                ("push_%d_signed_pct_per_pct" % tgt, signed),
+                ("push_%d_settle_diff_pct_per_pct" % tgt, drift),
                 ("push_%d_tone_pct_per_pct" % tgt, tone),
                 ("push_%d_dac_share_pct_per_pct" % tgt, dac0)]
         worst_static = max(worst_static, static)
         worst_tone = max(worst_tone, tone)
+    # code steps on the running ring (the nominal deck at STEP_TARGET)
+    c = codes["%d" % STEP_TARGET]
+    name = "push%d_n" % STEP_TARGET
+    t, cols = read_wrdata(os.path.join(RUN, name + ".dat"))
+    cross = diff_rising(t, cols[0], cols[1])
+    small = step_10_90(cross, c["ts1"], c["ts2"])
+    big = step_10_90(cross, c["ts2"], t[-1])
+    if small is None or big is None:
+        die("%s: no step response read around the code steps" % name)
+    out += [("dac_step_small_10_90_ns", small[0] * 1e9), ("dac_step_small_pct", small[1] * 100),
+            ("dac_step_msb_10_90_ns", big[0] * 1e9), ("dac_step_msb_pct", big[1] * 100),
+            ("dac_step_tau_ns", max(small[0], big[0]) * 1e9)]
     # start-up
     worst_start = 0.0
     for name in START_CODES:
@@ -412,6 +512,8 @@ def figures():
             ("start_ns", worst_start * 1e9)]
     for k, v in out:
         print("%s = %.6g" % (k, v))
+    if unsettled:
+        die("pushing read not settled at " + ", ".join(unsettled))
 
 
 if __name__ == "__main__":

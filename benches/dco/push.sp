@@ -1,40 +1,59 @@
 * dco bench, static pushing part: one code at one supply, VDD = vdd * (1 + dv) with dv = 0,
-* +0.01 or -0.01 (three decks a code). Each deck starts from its own operating point, so the
-* bias and the DAC are settled at that supply; the ring is kicked by an initial condition and
-* runs on, and the six periods after tw0 give f(t) (run.sh fits a line and reads it at one fixed
-* time in all three decks, so the ring's and the DAC's common start-up drift cancels).
-* Parameters: dv, tw0, tstep, tstop.
+* +0.01 or -0.01 (three decks a code, the same code in all three).
+* Settled read: the ring's rail vring starts at its running mean at that code (the range decks'
+* mean over one period, interpolated to the code: @ICS@ below), so the DAC does not leave an
+* operating point taken on a still ring; the operating point sets the bias and the DAC at each
+* deck's own supply. After tw0 the deck times 2*nwin whole periods of the ring's differential tap
+* p0 - p4 (rising zero crossings, which interpolate to well under 0.1 ps) and prints two
+* back-to-back windows of nwin periods each as mean periods in ps (echo keeps six digits, so
+* 0.01 ps). run.sh takes each window's frequency as nwin / (window's length), computes the
+* pushing from each window, and accepts the read only when the two windows agree (the drift
+* between them is printed; see dcobench.py).
+* Code steps (only the nominal deck at the 600 MHz code, where the STEPON line sets stepon = 1):
+* after the windows the fine code steps by +64 LSB at tstep1 and then toggles bit 11 (the MSB) at
+* tstep2; the taps p0, p4 are written out and run.sh reads the ring's per-period frequency around
+* each step and its 10-90% time (dac_step_tau_ns, the larger of the two).
+* Parameters: dv, tw0, nwin, tstep, tstop, tstep1, tstep2.
 vdd vdd 0 {vdd*(1+dv)}
 * en high from the operating point; the ring's balance point is an exact equilibrium, so an
 * initial condition on one tap pair kicks it (start-up itself is the start part's)
 ven en 0 {vdd}
-.ic v(xdco.p0)=0 v(xdco.p4)=0.6
+@ICS@
 * fast = 1: the DAC's gate filter is shorted, which leaves every static current as it is
 vfast fast 0 {vdd}
 @STIMULUS@
 .csparam w0={tw0}
+.csparam nw={nwin}
+.csparam ts1={tstep1}
+@STEPON@
 .tran {tstep} {tstop}
 .control
 run
-meas tran tc1 when v(xdco.p0)=v(xdco.p4) rise=1 from=$&w0
-meas tran tc2 when v(xdco.p0)=v(xdco.p4) rise=2 from=$&w0
-meas tran tc3 when v(xdco.p0)=v(xdco.p4) rise=3 from=$&w0
-meas tran tc4 when v(xdco.p0)=v(xdco.p4) rise=4 from=$&w0
-meas tran tc5 when v(xdco.p0)=v(xdco.p4) rise=5 from=$&w0
-meas tran tc6 when v(xdco.p0)=v(xdco.p4) rise=6 from=$&w0
-meas tran tc7 when v(xdco.p0)=v(xdco.p4) rise=7 from=$&w0
-* echo prints six digits: give the crossings as differences from the first, to 0.01 ps
-echo "M tc1 = $&tc1"
-let d2 = tc2 - tc1
-let d3 = tc3 - tc1
-let d4 = tc4 - tc1
-let d5 = tc5 - tc1
-let d6 = tc6 - tc1
-let d7 = tc7 - tc1
-echo "M d2 = $&d2"
-echo "M d3 = $&d3"
-echo "M d4 = $&d4"
-echo "M d5 = $&d5"
-echo "M d6 = $&d6"
-echo "M d7 = $&d7"
+let k = 1
+let bad = 0
+let nc = 2 * nw + 1
+let tcs = vector(nc)
+while k <= nc
+  let tck = -1
+  meas tran tck when v(xdco.p0)=v(xdco.p4) rise=$&k from=$&w0
+  if tck < 0
+    let bad = 1
+  end
+  let tcs[k - 1] = tck
+  let k = k + 1
+end
+if bad > 0
+  echo "M win1_ps = failed"
+  echo "M win2_ps = failed"
+else
+  let w1 = (tcs[nw] - tcs[0]) / nw * 1e12
+  let w2 = (tcs[2 * nw] - tcs[nw]) / nw * 1e12
+  let tend = tcs[2 * nw]
+  echo "M win1_ps = $&w1"
+  echo "M win2_ps = $&w2"
+  echo "M tend = $&tend"
+end
+if stepon > 0
+  wrdata @NAME@.dat v(xdco.p0) v(xdco.p4)
+end
 .endc

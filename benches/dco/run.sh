@@ -3,9 +3,10 @@
 # most four ngspice processes at a time (DCO_BENCH_JOBS lowers it), and prints the figures as "name = number".
 #   wave 1: start_lo/start_hi (no initial conditions, 270 ns), range0..3 (16 bands x fine
 #           0/2048/4095), dac (benches/dco/dac.sp: the DAC's code step, r_out, ready time, fast step)
-#   wave 2: push400/500/600 (static +-1% VDD, whole DCO on transistors) and tone400/500/600
-#           (.ac of bias_gen + dco_dac: the 1 MHz supply tone), at the codes nearest
-#           400, 500 and 600 MHz found in wave 1
+#   wave 2: push400/500/600 (static +-1% VDD, whole DCO on transistors, rail started at its
+#           running mean, two windows that must agree; the nominal 600 MHz deck also steps the
+#           fine code for the running-ring step response) and tone400/500/600 (.ac of bias_gen +
+#           dco_dac: the 1 MHz supply tone), at the codes nearest 400, 500 and 600 MHz of wave 1
 # A sub-deck part is a deck body: run.sh puts a title, .include of $SIGNOFF_HEADER,
 # $SIGNOFF_NETLIST and spice/dco.sp, and a .param line before it, and .end after it.
 # Exits non-zero when any simulation fails or any needed measure is missing.

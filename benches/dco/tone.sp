@@ -2,8 +2,13 @@
 * level that the running ring showed at that code (the ring answers a 1 MHz tone quasi-statically,
 * and its rail impedance is tiny beside the DAC's output resistance). fast = 0, so the DAC's gate
 * filter is in, its capacitor returned to VDD as in operation. VDD carries a unit AC source:
-* Y(f) = i(vring)/v(vdd) at 1 Hz (static) and 1 MHz (the tone); run.sh scales the measured static
-* pushing by them. Parameters: vring, fine (the code).
+* Y(f) = i(vring)/v(vdd) at 1 Hz (static) and 1 MHz (the tone).
+* The tone figure (run.sh): the peak frequency deviation over the tone's period, in % of f, against
+* the 2 mV peak in % of VDD, i.e. |df/f| / (2 mV / VDD) at 1 MHz. Small-signal, it is
+*   | direct + s * Y(1 MHz) * VDD / I |,
+* with s = d ln f / d ln I at the code (range decks), I the DAC's current at the code, and direct
+* the ring's own share (the settled static pushing less s * Re Y(1 Hz) * VDD / I), which is
+* quasi-static at 1 MHz. Parameters: vring, fine (the code).
 vdd vdd 0 dc {vdd} ac 1
 ven en 0 {vdd}
 vfast fast 0 0
