@@ -254,11 +254,13 @@ def control(run_name, t_stop, tmax, saves, checkpoints=()):
     would cut it to 1, for the whole circuit)."""
     L = [".options rshunt=1e8", f".tran 1p {t_stop:.6e} 0 {tmax:.3e}", ".control",
          "set num_threads=1", "set xtrtol=7", "save " + " ".join(saves)]
-    # a long run writes what it has at each checkpoint (NAME_part.raw), then goes on
-    L += [f"stop when time > {t:.6e}" for t in checkpoints]
-    L.append("run")
-    for _ in checkpoints:
-        L += [f"write {run_name}_part.raw " + " ".join(saves), "resume"]
+    # a long run writes what it has at each checkpoint (NAME_part.raw), then goes on; each
+    # stop is deleted before the next is set (a met condition would stop every resume)
+    for i, t in enumerate(checkpoints):
+        L.append(f"stop when time > {t:.6e}")
+        L.append("run" if i == 0 else "resume")
+        L += [f"write {run_name}_part.raw " + " ".join(saves), "delete all"]
+    L.append("resume" if checkpoints else "run")
     L += [f"write {run_name}.raw " + " ".join(saves), ".endc", ".end"]
     return L
 
@@ -849,7 +851,7 @@ def mode_full(env, args):
     say(f"transistor pre-run: band {band}, gain {pre['kdco'] / 1e3:.3f} kHz per LSB,"
         f" preset code {pre['code']}")
     se = settling_run(env, "full", band, pre, analog=True, t_run=args.t_run * 1e-6,
-                      checkpoint=0.4e-6)
+                      checkpoint=0.1e-6)
     bb = "transistor"
     say(f"settle_us and hold_error_ps: whole transistor loop (mudlark_analog, loop filter RTL in"
         f" d_cosim), initial fb - ref {se['e0'] * 1e12:.1f} ps, {se['n']} reference cycles")
