@@ -335,3 +335,79 @@ a step at whatever time point came next.
 Fix: 10 ps largest step on every loop run (three points or more on each ramp): initial error
 -98.1 ps, a clean limit cycle, hold 14.7 ps.
 Run: the loop bench's settling run at tt, 50 ps and 10 ps (build/run/h-loop/bench_tt3).
+
+### dco bench: the static pushing read one time after the operating point (fixed)
+What failed: the slow corner's static pushing, 0.095 %/% read about 16 ns after the operating
+point, was not a settled figure (0.036 after 230 ns, 0.27 from the DAC's AC admittance).
+Cause: each deck started from an operating point taken on a still ring (rail 12-30 mV above its
+running level), and dco_dac's output follows the rail through a loop with a tau of 35 ns or more.
+Fix: each pushing deck starts the rail at its running mean at the code (the range decks' mean,
+interpolated) and times two back-to-back windows of four whole periods; the read counts only when
+the two windows' pushing agree within 0.01 %/% (the bench fails otherwise). Settled, the committed
+DAC gives 0.164 %/% at tt and 0.180 %/% at slow (windows within 0.0015-0.008 %/%): pushing_slow
+is missed by the feed, not by the read. The nominal 600 MHz deck also steps the code by 64 LSB and
+by the MSB and times the ring's per-period frequency: 10-90% in 14 ns (64 LSB) and 6.4 ns (MSB,
+with a tail) at tt; at slow the 64-LSB step is lost under the drift (-0.01% against +0.17%).
+Run: dco bench through signoff sim, tt and slow (build/run/h-bias2/old_tt, old_slow).
+
+### dco_dac: the fine reference's sink in triode at the slow corner
+What failed: on a held rail (0.83 V, slow, ideal 20 uA reference) the DAC's current moved
+0.15 (code 0) and 0.47 (code 4095) % per % of VDD: the fine array alone moved about 2 %/%.
+Cause: the fine reference's sink MNM sat at 0.10 V of drain voltage (node grep): the 32 um-wide
+replica MREP has Vsg = 0.52 V at 12.5 uA, 0.14 V more than a 0.15 um-wide unit at the same
+current density (the lv PMOS's inverse narrow-width effect), so the sink is in triode and the
+fine reference current follows VDD. Sinks with L = 2 um also show only V_A = 2.3 V at slow.
+Fix (in the redesign, not committed): the fine cells' sources steered by switches into the base's
+regulated node, so no vcr line and no replica; the fine reference's sink cascoded and placed at
+the Sooch stack's bf node (0.55 V).
+Run: scratch DC/AC sensitivity decks of bias_gen + dco_dac on a held rail (build/run/h-bias2/s).
+
+### dco_dac: the filtered gate lines follow VDD at 1 MHz only through a capacitive divider
+What failed: on a held rail the base's current moved 0.02 %/% statically but 0.16 %/% with a
+1 MHz supply tone, with the regulation itself unchanged.
+Cause: at 1 MHz the filtered gate vbf is held by C1 (to VDD) against every capacitance to vss
+(20 fF of wire, the 700 um filter resistor's capacitance to the substrate, the NMOS half of the
+fast switch): vbf followed VDD to 0.9916, and with gm/I = 23 /V of the base source in weak
+inversion 0.1% of the gate's swing is 2% of its current per volt.
+Fix (in the redesign): R1 and R2 drawn over an n-well on VDD (body on VDD), the gate lines routed
+between VDD shields (wire load to VDD), the fast switches PMOS only, and MOS capacitors to VDD on
+vbf and vff: vbf then follows VDD to 0.9999.
+Run: scratch AC decks (build/run/h-bias2/s, sens.py), slow.
+
+### dco_dac: regulated base with a common-gate amplifier (attempt 4, not committed)
+What failed: the scratch redesign (a common-gate amplifier from the source's drain xb, NMOS mirror
+with a cascoded output, PMOS load, the fine sources switched into xb) held the current to
+0.004-0.011 %/% (static) and 0.016-0.085 %/% (1 MHz) of its own value per % of VDD on a held rail
+(tt and slow), against 0.15-0.47 and 0.55-0.74 for the committed cell, but: (1) with the en switch
+in the amplifier's input path the loop had a second, latched-off state (cascode gate at VDD) at
+slow; (2) at start the source's drain and the cascode gate swing 0.16-0.6 V and kick iref and vbf
+through gate-drain capacitance, and those lines take 150-300 ns to recover; (3) at slow on
+1.3-1.5 mA the ring's rail (0.86-0.92 V) leaves the cascode 0.05-0.1 V, and the loop rails at its
+floor; (4) the 1 MHz rejection is set by the loop gain at 1 MHz (1-2% error at xb).
+Cause: (1) the switch starved the input device; (2) large gate capacitance on the shared bias
+lines iref and vbf; (3) the constant-gm reference's 28% rise at slow; (4) the cascode gate's
+capacitance to the rail (near-triode Cgd of about 1.3 pF at 0.15 V).
+Fix: (1) the en switch moved to the mirror's sources (done in scratch); (2)-(4) open: a private,
+decoupled reference for the amplifier input, a flatter reference current at slow, more amplifier
+transconductance. Stopped here for this round.
+Run: scratch decks build/run/h-bias2/s (sens.py on a held rail, tr.py into a ring stand-in), tt
+and slow.
+
+### loop bench: a long run's checkpoints stopped it at the first one
+What failed: the whole transistor loop's settling run ended at 0.12 us of 3.2 us.
+Cause: every `stop when time > T` was set before `run`; once the first was met it stayed met,
+so each `resume` paused again at once and the control script ran to its end.
+Fix: one stop at a time, `delete all` after each write, then the next stop and `resume`.
+Run: make loop-full's settling run at tt (hand run), and a behavioural check deck.
+
+### loop bench: step run started 5.5 ps off fb, and about 5 LSB slow
+What failed: the transistor step run at tt began with fb - ref = -5.5 ps (target -17 ps) and
+fb drifted 7 ps later each cycle (about 100 kHz, 5 LSB, below the reference), more than the
+tracking gear's 79 kHz proportional step holds, so its ten cycles ran off lock (every sign
+was still right and every period 191 taps).
+Cause: the band sweep, taken before the ring rail had an initial condition, read the DCO on
+its start drift and put the code near 1288; the pre-runs at 1240 and 1336 then had to be
+extrapolated to 1490, for the preset code and for fb's edge time.
+Fix (not yet made): give the band sweep the rail's initial condition too (a first estimate of
+its running mean), so that the pre-run codes bracket the target.
+Run: the loop bench at tt (build/run/h-loop/bench_tt3).
