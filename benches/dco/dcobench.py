@@ -483,6 +483,13 @@ def figures():
     big = step_10_90(cross, c["ts2"], t[-1])
     if small is None or big is None:
         die("%s: no step response read around the code steps" % name)
+    # the step the range decks predict (their fine-code slope at this band), to show the read
+    # caught the step itself and not a drift under it
+    b = c["band"]
+    kd = (res[(b, 4095)]["f"] - res[(b, 0)]["f"]) / 4095.0 / res[(b, 2048)]["f"]
+    c0, c1, c2 = c["step_codes"]
+    out += [("dac_step_small_expect_pct", (c1 - c0) * kd * 100),
+            ("dac_step_msb_expect_pct", (c2 - c1) * kd * 100)]
     out += [("dac_step_small_10_90_ns", small[0] * 1e9), ("dac_step_small_pct", small[1] * 100),
             ("dac_step_msb_10_90_ns", big[0] * 1e9), ("dac_step_msb_pct", big[1] * 100),
             ("dac_step_tau_ns", max(small[0], big[0]) * 1e9)]
