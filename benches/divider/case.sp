@@ -1,45 +1,45 @@
-* divider case: one (m, n, frac_en) at one tap frequency, from reset, np fb periods measured.
+* divider chain: a run of (m, n, frac_en) cases at one tap frequency, from one reset, each case's
+* periods measured in turn (the divider takes m and n at a period boundary, the architecture,
+* section 3, so each case's first period is already its own).
 * A sub-deck body: run.sh (divbench.py) puts the title, the .include of the corner's header, the
-* cells' netlists and spice/divider.sp, and the line ".param f= m= n= fe= np=" in front of it.
-* Ideal eight-phase source: t_k = pulse at VDD levels, k*T/8 after t0, 30 ps edges (a restored tap's).
-* rst_n rises on a falling edge of t0; the first rising edge of t0 after it makes E1, and fb must
-* rise after E4 (spice/divider.sp), then every (m + fe*n/8)*T.
-* Time step: .tran with a 10 ps maximum step everywhere (trap), since a finer step only around the
-* measured edges is not possible; fb edges are taken at VDD/2 by linear interpolation.
+* cells' netlists and spice/divider.sp in front of it, the line ".param f= t0d= nr=", and fills
+* the places marked with at-signs: the d, n and frac_en sources, the BBPD and its reads (in the
+* sign deck only), the largest time step and the stop time.
+* Ideal eight-phase source: t_k = VDD/2 (1 + tanh(a sin(2 pi f (t - t0d - k T/8)))), a set for 30 ps
+* from 10% to 90% (a restored tap's edge), t_k rising through VDD/2 at t0d + k T/8 + j T. These
+* sources have no breakpoints, so the time step stays at its largest value, T/80 at 400 MHz and
+* T/40 at the top frequency: a whole number of steps in T/8, so every tap's edges fall on the same
+* points of the time grid and the numerical error of a period cancels, as it does for the taps
+* themselves. d, n, frac_en change by smooth steps (0.4 ns) half a period before the boundary where
+* the next case starts, so they set no breakpoints either.
+* rst_n rises on a falling edge of t0; the first rising edge of t0 after it makes E1, and fb rises
+* after E4 (spice/divider.sp), then every (m + frac_en*n/8)*T. fb edges at VDD/2, linear
+* interpolation between grid points (the grid repeats every T/8, so the same in every period).
 .param per = {1/f}
 .param tr = 30p
-.param d = {m - 16}
-.param t0d = 1n
-.param trel = {t0d + 3.5*per}
-.param nexp = {m + fe*n/8}
-.param tstop = {trel + 6*per + (np + 0.6)*nexp*per}
+.param trel = {t0d + 2.5*per}
+.param atap = {2.197/(2*3.141592653589793*f*tr)}
 vdd vdd 0 pwl(0 0 100p {vdd})
-vt0 t0 0 pulse(0 {vdd} {t0d + 0*per/8 - tr/2} {tr} {tr} {per/2 - tr} {per})
-vt1 t1 0 pulse(0 {vdd} {t0d + 1*per/8 - tr/2} {tr} {tr} {per/2 - tr} {per})
-vt2 t2 0 pulse(0 {vdd} {t0d + 2*per/8 - tr/2} {tr} {tr} {per/2 - tr} {per})
-vt3 t3 0 pulse(0 {vdd} {t0d + 3*per/8 - tr/2} {tr} {tr} {per/2 - tr} {per})
-vt4 t4 0 pulse(0 {vdd} {t0d + 4*per/8 - tr/2} {tr} {tr} {per/2 - tr} {per})
-vt5 t5 0 pulse(0 {vdd} {t0d + 5*per/8 - tr/2} {tr} {tr} {per/2 - tr} {per})
-vt6 t6 0 pulse(0 {vdd} {t0d + 6*per/8 - tr/2} {tr} {tr} {per/2 - tr} {per})
-vt7 t7 0 pulse(0 {vdd} {t0d + 7*per/8 - tr/2} {tr} {tr} {per/2 - tr} {per})
+bt0 t0 0 v = vdd*0.5*(1 + tanh(atap*sin(2*pi*f*(time - t0d))))
+bt1 t1 0 v = vdd*0.5*(1 + tanh(atap*sin(2*pi*f*(time - t0d - 1*per/8))))
+bt2 t2 0 v = vdd*0.5*(1 + tanh(atap*sin(2*pi*f*(time - t0d - 2*per/8))))
+bt3 t3 0 v = vdd*0.5*(1 + tanh(atap*sin(2*pi*f*(time - t0d - 3*per/8))))
+bt4 t4 0 v = vdd*0.5*(1 + tanh(atap*sin(2*pi*f*(time - t0d - 4*per/8))))
+bt5 t5 0 v = vdd*0.5*(1 + tanh(atap*sin(2*pi*f*(time - t0d - 5*per/8))))
+bt6 t6 0 v = vdd*0.5*(1 + tanh(atap*sin(2*pi*f*(time - t0d - 6*per/8))))
+bt7 t7 0 v = vdd*0.5*(1 + tanh(atap*sin(2*pi*f*(time - t0d - 7*per/8))))
 vrst rst_n 0 pwl(0 0 {trel - tr/2} 0 {trel + tr/2} {vdd})
-vd0 d0 0 {vdd*(d%2)}
-vd1 d1 0 {vdd*(floor(d/2)%2)}
-vd2 d2 0 {vdd*(floor(d/4)%2)}
-vd3 d3 0 {vdd*(floor(d/8)%2)}
-vn0 n0 0 {vdd*(n%2)}
-vn1 n1 0 {vdd*(floor(n/2)%2)}
-vn2 n2 0 {vdd*(floor(n/4)%2)}
-vfe frac_en 0 {vdd*fe}
+@CODES@
 xdiv t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 n0 n1 n2 frac_en rst_n fb vdd 0 divider
+@PD@
 * values handed to .control as node voltages: VDD/2, reset release, E4 (t0 at VDD/2), rises wanted
 vph ph 0 {vdd/2}
 vptr ptrel 0 {trel}
-vpe pe4 0 {t0d + 7*per}
-vpn pnr 0 {np + 1}
+vpe pe4 0 {t0d + 6*per}
+vpn pnr 0 {nr}
 .save v(fb) v(ph) v(ptrel) v(pe4) v(pnr)
 .options method=trap
-.tran 10p {tstop} 0 10p uic
+.tran @TMAX@ @TSTOP@ 0 @TMAX@ uic
 .control
 set numdgt=15
 run
@@ -49,6 +49,7 @@ let te4 = v(pe4)[0]
 let nr = v(pnr)[0]
 echo "e4"
 print te4
+* every fb edge up to nr (the expected rises and two more, so that a surplus edge shows)
 let k = 1
 while k <= nr
 * a failed meas keeps its old value: preset an impossible one, divbench.py counts it as missing
@@ -62,5 +63,6 @@ while k <= nr
   print tfall
   let k = k + 1
 end
+@PDREAD@
 echo "case_done"
 .endc

@@ -7,13 +7,39 @@ their logs into figures.  Used by benches/divider/run.sh:
 
 Cases (the architecture, section 6): (m, n) = (16,0) (16,1) (16,7) (19,3) (20,4) (23,7) (24,0) in
 fractional mode and (21,3) in integer mode (frac_en = 0 with n set: must divide by 21), each at
-400 MHz and at the corner's top tap frequency.  Each starts from reset; all fb periods from the
-first fb rise are measured: enough that the pointer visits every position, the 7 -> 0 wrap included
-(ceil(8/n) periods, at least 2: 8 for n = 1, 3 for n = 3, 2 for n = 4 and 7, 2 for n = 0 and integer
-mode).  DIVIDER_FULL=1 measures 8 periods for every odd n, so that every tap is once the tap of a
-period boundary; it costs about twice the simulated time (a recorded run, not CI).
-A period is wrong when it is off (m + n/8)*T by more than T/16; a missing fb edge counts as a wrong
-period.  Time step: .tran 10 ps maximum step everywhere (trap); fb at VDD/2, linear interpolation.
+400 MHz and at 1.1 x the corner's top DCO frequency.
+
+What it covers, and why it is enough (the architecture, section 5: a few minutes a corner):
+- Chains: the cases run in three decks a frequency, from one reset each: (16,0) (16,1) (16,7)
+  (19,3); (20,4) (23,7) (21,3 integer); (24,0). The divider takes m and n at a period boundary (the
+  modulus counter latches d in the last prescaler cycle, the pointer loads n at the first mux edge
+  after fb rises), so the codes change half a period before a boundary and the period after it is
+  already the new case's; the pointer carries its position from case to case. (24,0) runs alone:
+  fb rises 2.5 ps earlier after a period boundary that starts an m = 24 period (the first fb edge
+  after reset: 512.6-512.9 ps against 515.1-515.4 for every other m, divider bench at tt), so a
+  chain would make the two periods about a change to or from m = 24 off by 2.4 ps (seen, tt).
+- Periods: one a case at both frequencies. In each chain the hops run on from case to case: (16,1)
+  hops 0->1 and (16,7) 1->2 ... 7->0; (20,4) hops 0->4 and (23,7) 4->5 ... 2->3; so every hop is
+  made at each frequency. The first period after reset is a normal one: in the divider bench at tt
+  (build/run/h-div/so, 10 ps steps, pulse taps) the first period of every case matched the second
+  within 0.2 ps. DIVIDER_FULL=1 measures 8 periods for every odd n and 2 for the rest (every tap
+  once the tap of a period boundary; a recorded run, not CI).
+- A period is wrong when it is off (m + n/8)*T by more than T/16, when an fb edge is missing (an
+  expected rise with no measured rise within T/2 of it) or when a surplus fb rise falls inside it.
+- Time step: the taps are smooth (tanh of a sine, 30 ps edges) and set no breakpoints, so the
+  step stays at its largest value: T/80 at 400 MHz, T/40 at the top frequency, a whole number of
+  steps in T/8, so every tap's edges meet the time grid alike. Checked at tt: against 10 ps steps
+  on pulse taps ((16,7) at 825 MHz) the period came out the same to 0.02 ps and the first fb edge
+  6 ps later (the tanh edge's tails); a grid not locked to T/8 (20 ps at 825 MHz) made period
+  errors of 0.7 ps; at 400 MHz a grid of T/64 made errors of 0.5-3.3 ps where a rejected step
+  moved the grid, T/80 at most 0.26 ps, T/96 0.21 ps and T/128 0.2 ps; at the top frequency T/48
+  and T/40 at most 0.25 ps (T/40 puts the first fb edge 1.6 ps earlier than T/48).
+- The BBPD's sign with the real fb (review R2): a deck of its own, (16,0) at 400 MHz (fb period
+  40 ns = T_ref), six reference phases in one fb period, see sign.sp. Its periods are not judged, so
+  its step is T/48: the BBPD's decisions move the time grid (rejected steps), which at T/96 moved
+  the periods about them by 1.5-2.8 ps when the BBPD sat in a judged chain (tt).
+- The cycle counter at the top frequency: counter.sp, its own designer's sub-deck (only its
+  frequency line is set here).
 """
 import math
 import os
@@ -23,18 +49,36 @@ import sys
 HERE = os.path.join('benches', 'divider')
 ROOT = os.getcwd()
 
-# Top tap frequency of each corner: 1.1 x 750 MHz until the dco bench gives each corner's top DCO
-# frequency (then 1.1 x that figure).  Chosen by the corner's name, or by its supply (1.2 V tt,
-# 1.14 V slow, 1.26 V fast) when the name is not one of these.
-F_TOP_MHZ = {'tt': 825.0, 'slow': 825.0, 'fast': 825.0}
+# Top frequency of each corner: 1.1 x the dco bench's band_ceiling (band 15, fine 4095): 803.019 MHz
+# at tt (build/run/h-dco/sott), 860.585 MHz at slow (build/run/h-dco/so), 788.644 MHz at fast
+# (build/run/h-dco/sofast), the dco bench through signoff sim on the cells of commit 0bc784e.
+# Chosen by the corner's name, or by its supply (1.2 V tt, 1.14 V slow, 1.26 V fast) otherwise.
+F_DCO_TOP_MHZ = {'tt': 803.019, 'slow': 860.585, 'fast': 788.644}
+F_TOP_MHZ = {c: round(1.1 * f, 1) for c, f in F_DCO_TOP_MHZ.items()}
 F_LOW_MHZ = 400.0
 FULL = os.environ.get('DIVIDER_FULL', '0') == '1'
-CASES = [(16, 0, 1), (16, 1, 1), (16, 7, 1), (19, 3, 1), (20, 4, 1), (23, 7, 1), (24, 0, 1), (21, 3, 0)]
-# delay from E4 (4th t0 rise after reset) to the first fb rise, for placing the reference: measured
-# 515 ps (tt, divider bench), 734 ps (slow) and 368 ps (fast) (hand runs of the same decks)
-D_EST = {'tt': 0.515e-9, 'slow': 0.734e-9, 'fast': 0.368e-9}
-SIGN_PAIRS = [(0.3e-9, 19.5e-9), (2e-9, 15e-9), (8e-9, 8e-9), (15e-9, 2e-9), (19.5e-9, 0.3e-9)]
-REF_HIGH = 8e-9
+T0D = 0.25e-9
+# largest time step: T divided by this (a whole number of steps in T/8)
+GRID = {'low': 80, 'top': 40}
+# the chains: (m, n, frac_en, periods at 400 MHz, periods at the top frequency)
+CHAINS = {
+    'a': [(16, 0, 1, 1, 1), (16, 1, 1, 1, 1), (16, 7, 1, 1, 1), (19, 3, 1, 1, 1)],
+    'b': [(20, 4, 1, 1, 1), (23, 7, 1, 1, 1), (21, 3, 0, 1, 1)],
+    'c': [(24, 0, 1, 1, 1)],
+    'sign': [(16, 0, 1, 1, 1)],      # the BBPD's deck, not judged
+}
+JUDGED = ('a', 'b', 'c')
+SIGN_GRID = 48
+# delay from E4 (the 4th t0 rise after reset) to the first fb rise, for placing the codes' changes
+# and the reference: tt 523 ps (hand run of this bench), slow and fast from the pulse-tap bench
+# (734 and 368 ps) plus the 8 ps that the tanh edge adds at tt
+D_EST = {'tt': 0.523e-9, 'slow': 0.742e-9, 'fast': 0.376e-9}
+# the reference: (index of the expected fb rise, phase from it), 1 ns high, read 0.5 ns after it falls
+SIGN_PLAN = [(0, 0.3e-9), (0, 8e-9), (0, 19e-9), (1, -19e-9), (1, -8e-9), (1, -0.3e-9)]
+REF_HIGH = 1e-9
+REF_READ = 0.5e-9
+EDGE = 30e-12            # 10-90% of the taps' and the reference's edges
+CODE_TAU = 200e-12       # the codes' smooth steps (10-90% 440 ps)
 SKIP_PS = 20.0
 
 
@@ -46,16 +90,41 @@ def corner():
     return min((abs(v - x), k) for k, x in (('tt', 1.2), ('slow', 1.14), ('fast', 1.26)))[1]
 
 
-def periods_for(n, fe):
-    if not fe or n == 0:
-        return 2
-    if FULL and n % 2:
-        return 8
-    return max(2, math.ceil(8 / n))
+def freqs(c):
+    return {'low': F_LOW_MHZ, 'top': F_TOP_MHZ[c]}
+
+
+def periods(case, which):
+    m, n, fe, np_low, np_top = case
+    if FULL:
+        return 8 if (fe and n % 2) else 2
+    return np_low if which == 'low' else np_top
 
 
 def case_name(fmhz, m, n, fe):
     return 'case_%d_%d_%d%s' % (round(fmhz), m, n, '' if fe else 'i')
+
+
+def chain_name(which, key):
+    return 'chain_%s_%s' % (which, key)
+
+
+def plan(c, which, key):
+    """Expected fb rises of a chain: list of (case, N, start time, periods), the rise times, E4."""
+    per = 1e-6 / freqs(c)[which]
+    e4 = T0D + 6 * per
+    t = e4 + D_EST[c]
+    rises = [t]
+    cases = []
+    for case in CHAINS[key]:
+        m, n, fe = case[:3]
+        nexp = m + (n / 8 if fe else 0)
+        np_ = 1 if key == 'sign' else periods(case, which)
+        cases.append((case, nexp, t, np_))
+        for _ in range(np_):
+            t += nexp * per
+            rises.append(t)
+    return cases, rises, e4, per
 
 
 def header(title):
@@ -74,50 +143,92 @@ def write(name, text):
         f.write(text)
 
 
-def sign_plan(c):
-    """Reference edges (rise times) and early read times for the sign deck, from the expected fb."""
-    per = 1 / (F_LOW_MHZ * 1e6)
-    e4 = 1e-9 + 7 * per
-    fb = [e4 + D_EST[c] + k * 16 * per for k in range(6)]
-    rises = []
-    for k, (phi, psi) in enumerate(SIGN_PAIRS):
-        rises += [fb[k] + phi, fb[k + 1] - psi]
-    return rises, [r + REF_HIGH + 3e-9 for r in rises]
+def step_source(name, node, levels):
+    """A source that holds levels[0] and moves by smooth steps: levels = [(time, 0 or 1), ...]."""
+    v0 = levels[0][1]
+    terms = []
+    last = v0
+    for t, v in levels[1:]:
+        if v != last:
+            terms.append('%+d*0.5*(1 + tanh((time - %.6e)/%.3e))' % (v - last, t, CODE_TAU))
+            last = v
+    if not terms:
+        return 'v%s %s 0 %s' % (name, node, '{vdd}' if v0 else '0')
+    return 'b%s %s 0 v = {vdd}*(%d\n+ %s)' % (name, node, v0, '\n+ '.join(terms))
+
+
+def codes(cases, per):
+    """d0..d3, n0..n2, frac_en: each case's code from half a period before its first boundary."""
+    bits = {('d%d' % b): [] for b in range(4)}
+    bits.update({('n%d' % b): [] for b in range(3)})
+    bits['frac_en'] = []
+    prev = None
+    for case, nexp, start, np_ in cases:
+        m, n, fe = case[:3]
+        t = 0.0 if prev is None else start - prev * per / 2
+        for b in range(4):
+            bits['d%d' % b].append((t, ((m - 16) >> b) & 1))
+        for b in range(3):
+            bits['n%d' % b].append((t, (n >> b) & 1))
+        bits['frac_en'].append((t, fe))
+        prev = nexp
+    out = []
+    for node, levels in bits.items():
+        out.append(step_source(node if node != 'frac_en' else 'fe', node, levels))
+    return '\n'.join(out)
+
+
+def sign_parts(rises):
+    """The reference source, its read times, for the chain that carries the BBPD."""
+    tau = EDGE / 2.197
+    ups = [rises[i] + ph for i, ph in SIGN_PLAN]
+    terms = ['0.5*(tanh((time - %.6e)/%.3e) - tanh((time - %.6e)/%.3e))'
+             % (r, tau, r + REF_HIGH, tau) for r in ups]
+    ref = 'bref ref 0 v = {vdd}*(' + '\n+ + '.join(terms) + ')'
+    reads = [r + REF_HIGH + REF_READ for r in ups]
+    net, ctl = part('sign.sp').split('* ---- control part')
+    net = net.split('* ---- netlist part')[1].split('\n', 1)[1].replace('@REF@', ref)
+    ctl = ctl.split('\n', 1)[1].replace('@NREF@', str(len(ups)))
+    ctl = ctl.replace('@READS@', 'compose tread values ' + ' '.join('%.6e' % t for t in reads))
+    return net, ctl, reads[-1]
+
+
+def chain_deck(c, which, key, name, sign=False):
+    fmhz = freqs(c)[which]
+    cases, rises, e4, per = plan(c, which, key)
+    body = part('case.sp').replace('@CODES@', codes(cases, per))
+    tstop = rises[-1] + per / 2
+    pd, pdread = '', ''
+    if sign:
+        pd, pdread, tlast = sign_parts(rises)
+        tstop = max(tstop, tlast + per / 2)
+    tmax = per / (SIGN_GRID if sign else GRID[which])
+    body = (body.replace('@PD@', pd).replace('@PDREAD@', pdread)
+            .replace('@TMAX@', '%.9e' % tmax).replace('@TSTOP@', '%.6e' % tstop))
+    what = ' '.join(case_name(fmhz, *case[:3]) for case, *_ in cases)
+    write(name, header('divider bench: %s at %g MHz, corner %s: %s' % (name, fmhz, c, what))
+          + '.param f=%.6e t0d=%.3e nr=%d\n' % (fmhz * 1e6, T0D, len(rises) + 2)
+          + body + '.end\n')
+    return tstop / tmax
 
 
 def decks():
     c = corner()
-    ftop = F_TOP_MHZ[c]
     names = []
-    for fmhz in (F_LOW_MHZ, ftop):
-        for m, n, fe in CASES:
-            name = case_name(fmhz, m, n, fe)
-            np_ = periods_for(n, fe)
-            cost = ((np_ + 1) * (m + n / 8) + 10) / fmhz   # simulated time, us
-            write(name, header('divider bench: %s at %g MHz, corner %s' % (name, fmhz, c))
-                  + '.param f=%gmeg m=%d n=%d fe=%d np=%d\n' % (fmhz, m, n, fe, np_)
-                  + part('case.sp') + '.end\n')
-            names.append((cost, name))
-    # the BBPD's sign with the real fb
-    rises, reads = sign_plan(c)
-    pts = ['0 0']
-    for r in rises:
-        pts += ['%.6e 0' % (r - 15e-12), '%.6e {vdd}' % (r + 15e-12),
-                '%.6e {vdd}' % (r + REF_HIGH - 15e-12), '%.6e 0' % (r + REF_HIGH + 15e-12)]
-    ref = 'vref ref 0 pwl(' + '\n+ '.join(' '.join(pts[i:i + 4]) for i in range(0, len(pts), 4)) + ')'
-    body = part('sign.sp').replace('@REF@', ref).replace('@TSTOP@', '%.6e' % (reads[-1] + 1e-9))
-    body = body.replace('@READS@', 'compose tread values ' + ' '.join('%.6e' % t for t in reads))
-    write('sign', header('divider bench: BBPD decision sign with the real fb, corner %s' % c)
-          + '.param f=%gmeg m=16 n=0 fe=1\n' % F_LOW_MHZ + body + '.end\n')
-    names.append((0.24, 'sign'))
+    for which in ('low', 'top'):
+        for key in JUDGED:
+            name = chain_name(which, key)
+            names.append((chain_deck(c, which, key, name), name))
+    names.append((chain_deck(c, 'low', 'sign', 'sign', sign=True), 'sign'))
     # the cycle counter at the top tap frequency (sub-deck written by the counter's designer)
+    ftop = F_TOP_MHZ[c]
     cnt = part('counter.sp')
     if not re.search(r'^\.param f_t0 = \S+$', cnt, re.M):
         sys.exit('divider bench: benches/divider/counter.sp has no ".param f_t0 = value" line')
     cnt = re.sub(r'^\.param f_t0 = \S+$', '.param f_t0 = %ge6' % ftop, cnt, flags=re.M)
     write('counter', header('divider bench: cycle counter at %g MHz, corner %s' % (ftop, c))
           + re.sub(r'^\.end\s*\Z', '', cnt.rstrip() + '\n', flags=re.M) + '.end\n')
-    names.append((0.05, 'counter'))
+    names.append((2000, 'counter'))
     for cost, name in sorted(names, reverse=True):
         print(name)
 
@@ -138,51 +249,66 @@ def pairs(text, key):
     return out
 
 
+def nearest(values, t, tol):
+    best = min(values, key=lambda v: abs(v - t), default=None)
+    return best if best is not None and abs(best - t) <= tol else None
+
+
 def figures():
     c = corner()
-    ftop = F_TOP_MHZ[c]
     ok = True
     wrong = 0
     worst = 0.0
     first = []
     lines = []
-    for fmhz in (F_LOW_MHZ, ftop):
-        per = 1 / (fmhz * 1e6)
-        for m, n, fe in CASES:
-            name = case_name(fmhz, m, n, fe)
+    for which in ('low', 'top'):
+        fmhz = freqs(c)[which]
+        for key in JUDGED:
+            name = chain_name(which, key)
+            cases, rises_exp, e4, per = plan(c, which, key)
             text = readlog(name)
             if text is None or 'case_done' not in text:
                 print('divider bench: %s did not finish; see %s.log' % (name, name), file=sys.stderr)
                 ok = False
                 continue
-            np_ = periods_for(n, fe)
-            nexp = m + (n / 8 if fe else 0)
-            rise, fall = pairs(text, 'fbrise'), pairs(text, 'fbfall')
-            e4 = float(re.search(r'^e4\n\w+ = (\S+)$', text, re.M).group(1))
-            r = [rise.get(k, -1) for k in range(1, np_ + 2)]
-            cw, cerr = 0, 0.0
-            for k in range(np_):
-                if r[k] <= 0 or r[k + 1] <= 0:
-                    cw += 1
-                    print('divider bench: %s: fb rise %d or %d missing' % (name, k + 1, k + 2),
-                          file=sys.stderr)
-                    continue
-                err = (r[k + 1] - r[k] - nexp * per) * 1e12
-                cerr = max(cerr, abs(err))
-                if abs(err) > per * 1e12 / 16:
-                    cw += 1
-            wrong += cw
-            worst = max(worst, cerr)
-            highs = [fall[k] - rise[k] for k in range(1, np_ + 1)
-                     if rise.get(k, -1) > 0 and fall.get(k, -1) > rise[k]]
-            lines.append('%s_wrong = %d' % (name, cw))
-            lines.append('%s_error_ps = %.3f' % (name, cerr))
-            if highs:
-                lines.append('%s_duty_pct = %.2f' % (name, 100 * max(highs) / (nexp * per)))
-            if r[0] > 0:
-                d = (r[0] - e4) * 1e12
+            e4_log = float(re.search(r'^e4\n\w+ = (\S+)$', text, re.M).group(1))
+            rise = sorted(v for v in pairs(text, 'fbrise').values() if v > 0)
+            fall = sorted(v for v in pairs(text, 'fbfall').values() if v > 0)
+            # the first rise: after E4, near where the plan expects it
+            start = nearest([r for r in rise if r > e4_log], rises_exp[0], per / 2)
+            if start is not None:
+                d = (start - e4_log) * 1e12
                 first.append(d)
-                lines.append('%s_first_fb_ps = %.1f' % (name, d))
+                lines.append('%s_first_fb_ps = %.1f' % (case_name(fmhz, *cases[0][0][:3]), d))
+            exp_start = rises_exp[0]
+            for case, nexp, _, np_ in cases:
+                cname = case_name(fmhz, *case[:3])
+                cw, cerr, highs = 0, 0.0, []
+                for k in range(np_):
+                    exp_end = (start if start is not None else exp_start) + nexp * per
+                    end = nearest(rise, exp_end, per / 2)
+                    if start is None or end is None:
+                        cw += 1
+                        print('divider bench: %s: period %d has no fb rise at its %s' %
+                              (cname, k + 1, 'start' if start is None else 'end'), file=sys.stderr)
+                    else:
+                        err = (end - start - nexp * per) * 1e12
+                        extra = [r for r in rise if start + 1e-12 < r < end - 1e-12]
+                        cerr = max(cerr, abs(err))
+                        if abs(err) > per * 1e12 / 16 or extra:
+                            cw += 1
+                            print('divider bench: %s: period %d off by %.1f ps, %d surplus fb rises'
+                                  % (cname, k + 1, err, len(extra)), file=sys.stderr)
+                        fl = [f for f in fall if start < f < end]
+                        if fl:
+                            highs.append(fl[0] - start)
+                    exp_start, start = exp_end, end
+                wrong += cw
+                worst = max(worst, cerr)
+                lines.append('%s_wrong = %d' % (cname, cw))
+                lines.append('%s_error_ps = %.3f' % (cname, cerr))
+                if highs:
+                    lines.append('%s_duty_pct = %.2f' % (cname, 100 * max(highs) / (nexp * per)))
     # BBPD sign
     text = readlog('sign')
     if text is None or 'sign_done' not in text:
@@ -190,11 +316,11 @@ def figures():
               file=sys.stderr)
         ok = False
     else:
-        vdd = float(os.environ.get('SIGNOFF_VDD', '1.2'))
         fbr = sorted(v for v in pairs(text, 'fbrise').values() if v > 0)
+        vdd = float(os.environ.get('SIGNOFF_VDD', '1.2'))
         refr, early = pairs(text, 'refrise'), pairs(text, 'early')
         errs, used = 0, 0
-        for j in range(1, len(SIGN_PAIRS) * 2 + 1):
+        for j in range(1, len(SIGN_PLAN) + 1):
             tref, ve = refr.get(j, -1), early.get(j - 1, -10)
             if tref <= 0 or ve < -5 or not fbr:
                 print('divider bench: sign decision %d not measured' % j, file=sys.stderr)
@@ -221,7 +347,7 @@ def figures():
         ok = False
     else:
         lines.append('counter_errors = %d' % round(float(mo.group(1))))
-    lines.append('f_top_mhz = %g' % ftop)
+    lines.append('f_top_mhz = %g' % F_TOP_MHZ[c])
     if first:
         lines.append('first_fb_min_ps = %.1f' % min(first))
         lines.append('first_fb_max_ps = %.1f' % max(first))

@@ -1,19 +1,24 @@
 #!/bin/bash
 # divider bench (command bench, the architecture, section 6): builds its sub-decks from the parts in
-# benches/divider/ (case.sp: one (m, n, mode) at one frequency; sign.sp: the BBPD's decision sign
-# with the real fb; counter.sp: the cycle counter at the top frequency), runs them with at most four
-# ngspice processes at a time (DIVIDER_BENCH_JOBS lowers it), and prints the figures as
-# "name = number": per-case figures, bbpd_sign_errors, counter_errors, and last the rows' figures
-# period_error_ps and wrong_periods. Exits non-zero when a simulation fails or a needed measure
-# is missing (a missing fb edge of a running divider is a wrong period, not a failure).
+# benches/divider/ (case.sp: a chain of (m, n, mode) cases at one frequency, four chains; sign.sp:
+# the BBPD's decision sign with the real fb, put into one chain; counter.sp: the cycle counter at the
+# top frequency), runs them with at most four ngspice processes at a time (DIVIDER_BENCH_JOBS lowers
+# it), and prints the figures as "name = number": per-case figures, bbpd_sign_errors,
+# counter_errors, and last the rows' figures period_error_ps and wrong_periods. Exits non-zero when
+# a simulation fails or a needed measure is missing (a missing fb edge of a running divider is a
+# wrong period, not a failure). About 14 CPU-minutes a corner (five decks, each one process).
 set -u
 here=benches/divider
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 py=${PYTHON:-python3}
 
 decks=$($py $here/divbench.py decks) || exit 1
-echo "$decks" | xargs -r -P "${DIVIDER_BENCH_JOBS:-4}" -I{} sh -c 'cd "$SIGNOFF_DIR" && rm -f {}.failed &&
-    { ngspice -b {}.sp > {}.log 2> {}.err || touch {}.failed; }'
+echo "$decks" | xargs -r -P "${DIVIDER_BENCH_JOBS:-4}" -I{} bash -c 'cd "$SIGNOFF_DIR" && rm -f {}.failed &&
+    TIMEFORMAT=%U && { time { ngspice -b {}.sp > {}.log 2> {}.err || touch {}.failed; }; } 2> {}.cpu'
+# CPU seconds of each sub-deck (user time), for the CI budget (the architecture, section 5)
+for f in "$SIGNOFF_DIR"/*.cpu; do
+    [ -e "$f" ] && echo "divider bench: $(basename "$f" .cpu) took $(cat "$f") s of CPU" >&2
+done
 fail=0
 for f in "$SIGNOFF_DIR"/*.failed; do
     [ -e "$f" ] || continue
