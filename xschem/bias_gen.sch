@@ -4,19 +4,27 @@ K {}
 V {}
 S {}
 E {}
-T {bias_gen: constant-gm (beta multiplier) current reference with start-up, two 20 uA sinks.
-Core: branch 2 is the PMOS diode M2 over a K = 4 NMOS (M2N, source resistor R0); branch 1 is the
-mirror M1 over the NMOS diode M1N. I = 2/(beta R0^2)(1 - 1/sqrt K)^2 in strong inversion; here the
-NMOS sit in weak inversion, so the current is near PTAT over R0: 20 uA at tt, 26 at slow, 17 at fast.
+T {bias_gen: current reference with start-up, two 20 uA sinks.
+Core: a constant-gm (beta multiplier) loop. Branch 2 is the PMOS diode M2 over a K = 4 NMOS (M2N, source
+resistor R0); branch 1 is the mirror M1 over the NMOS diode M1N. The NMOS sit in weak inversion, so the core
+current is near PTAT over R0: 20 uA at tt, 28 at slow, 17 at fast.
+DCO sink: a quarter of the core (M5N, 5 uA at tt) plus a Vgs/R branch (15 uA at tt): MQN, a copy of M1N at
+the core's current density (fed by MQP/MQC from the core's PMOS line), drives the follower MQF so that
+node g sits at the Vgs of M1N; MQF's whole current flows in RQ, so it is Vgs/R. Summed at iref_dco the two
+move little over the corners (20.5 / 21.1 / 20.2 uA at tt / slow / fast), so the ring's current and rail
+do not rise at slow (review R14: vring <= VDD_min - 0.3 V).
 Supply rejection: every device whose drain sees VDD is cascoded with a regulated or VDD-tracking gate:
 M2N by M2C, regulated by MA2/ML2 (b2 held at Vgs(MA2)); M1 by M1C, whose gate pc = VDD - Vsg(M4) - I R4
-with M4's current from a replica (M3N/M3C) of the output sink; the sinks M5N/M6N by regulated cascodes.
+with M4's current from a replica (M3N/M3C) of the output sink; MQP by MQC on the same pc line; the sinks
+M5N/M6N by regulated cascodes; MQF's current is RQ's, whatever its drain does.
 Start-up: while the core's mirror current (MS1) is below MS2's pull-down, s is low and MS3, MS7 join
-t and pc to d, MS6 lifts g2; once running, s sits at VDD and they are off.
-en = 0: t to VDD, d to vss, MS2 off and s at VDD: the core and sinks are off, leakage only.
+t and pc to d, MS6 lifts g2; once running, s sits at VDD and they are off. The Vgs/R branch starts
+from the core: until the core runs, MQP feeds no current and MQF stays off.
+en = 0: t to VDD, d to vss, h to vss (MQE), MS2 off and s at VDD: the core and sinks are off, leakage only.
 fast: accepted for the plan's port list; this cell has no filter of its own (the DAC's gate filter
 is the only one), so fast drives nothing here.
-Wire loads: cap_cpara on each internal net, from a 40 x 60 um layout estimate (0.2 fF/um of
+iref_aux (spare) keeps the core's PTAT current (M6N = M1N).
+Wire loads: cap_cpara on each internal net, from a 50 x 60 um layout estimate (0.2 fF/um of
 route plus gate and junction taps).} -400 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -500 0 0 {name=p1 lab=en}
 C {devices/ipin.sym} -400 -470 0 0 {name=p2 lab=fast}
@@ -110,14 +118,14 @@ C {devices/lab_pin.sym} 1580 -50 0 0 {name=l53 lab=d}
 C {devices/lab_pin.sym} 1620 -80 0 0 {name=l54 lab=c3}
 C {devices/lab_pin.sym} 1620 -50 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1620 -20 0 0 {name=l56 lab=vss}
-T {Sink to the DCO: M5N = M1N (1:1, 20 uA), M5C 2 x 5u/0.5u regulated by MA5/ML5:
-c5 held at Vgs(MA5) = 0.19-0.24 V; compliance down to 0.3 V, r_out above 10 MOhm} 1940 -560 0 0 0.2 0.2 {}
+T {Sink to the DCO, PTAT part: M5N = a quarter of M1N (5 uA at tt), M5C 2 x 5u/0.5u regulated by
+MA5/ML5: c5 held at Vgs(MA5) = 0.19-0.24 V; compliance down to 0.3 V, r_out above 10 MOhm} 1940 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -300 0 0 {name=M5C l=0.5u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -300 0 0 {name=l57 lab=g5}
 C {devices/lab_pin.sym} 2020 -330 0 0 {name=l58 lab=iref_dco}
 C {devices/lab_pin.sym} 2020 -300 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 2020 -270 0 0 {name=l60 lab=c5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=M5N l=2u w=5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=M5N l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -100 0 0 {name=l61 lab=d}
 C {devices/lab_pin.sym} 2020 -130 0 0 {name=l62 lab=c5}
 C {devices/lab_pin.sym} 2020 -100 0 0 {name=l63 lab=vss}
@@ -245,3 +253,50 @@ C {devices/lab_pin.sym} 2200 780 0 0 {name=l146 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2350 750 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 2350 720 0 0 {name=l147 lab=c3}
 C {devices/lab_pin.sym} 2350 780 0 0 {name=l148 lab=vss}
+T {Vgs/R branch of the DCO sink (15 uA at tt). MQP: 24u/1u, half of M2 (10 uA, PTAT), cascoded by MQC
+(2 x 24u/0.5u, M1C's unit at the same density, gate on pc): feeds MQN without the supply moving it.} 3240 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -500 0 0 {name=MQP l=1u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3280 -500 0 0 {name=l149 lab=t}
+C {devices/lab_pin.sym} 3320 -530 0 0 {name=l150 lab=vdd}
+C {devices/lab_pin.sym} 3320 -500 0 0 {name=l151 lab=vdd}
+C {devices/lab_pin.sym} 3320 -470 0 0 {name=l152 lab=hc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -350 0 0 {name=MQC l=0.5u w=24u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3280 -350 0 0 {name=l153 lab=pc}
+C {devices/lab_pin.sym} 3320 -380 0 0 {name=l154 lab=hc}
+C {devices/lab_pin.sym} 3320 -350 0 0 {name=l155 lab=vdd}
+C {devices/lab_pin.sym} 3320 -320 0 0 {name=l156 lab=h}
+T {MQN: 2 x 5u/2u, half of M1N at half its current: the same density, so it balances MQP's current
+when g equals d (about 0.32 V at tt). It is the loop's amplifier; h is its high-impedance node.} 3240 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -150 0 0 {name=MQN l=2u w=5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3280 -150 0 0 {name=l157 lab=g}
+C {devices/lab_pin.sym} 3320 -180 0 0 {name=l158 lab=h}
+C {devices/lab_pin.sym} 3320 -150 0 0 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 3320 -120 0 0 {name=l160 lab=vss}
+T {MQF: follower 4u/0.5u, gate h, source g, drain iref_dco: sinks RQ's current out of the DAC.
+Compliance: its drain must stay above g + 0.1 V (0.45 V at slow; the DAC holds iref near 0.48-0.56 V).} 3540 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -350 0 0 {name=MQF l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3580 -350 0 0 {name=l161 lab=h}
+C {devices/lab_pin.sym} 3620 -380 0 0 {name=l162 lab=iref_dco}
+C {devices/lab_pin.sym} 3620 -350 0 0 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 3620 -320 0 0 {name=l164 lab=g}
+T {RQ: 39u/0.5u rppd, about 21 kOhm: Vgs(M1N)/RQ = 15 uA at tt. Its share against M5N's sets the
+temperature slope: PTAT (M5N) and a Vgs that the ss process lifts at slow (RQ) nearly cancel.} 3540 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 -150 0 0 {name=RQ w=0.5e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3600 -180 0 0 {name=l165 lab=g}
+C {devices/lab_pin.sym} 3600 -120 0 0 {name=l166 lab=vss}
+T {MQE: en = 0 holds h at vss (MQF off, no current); minimum switch} 3540 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 350 0 0 {name=MQE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3580 350 0 0 {name=l167 lab=enb}
+C {devices/lab_pin.sym} 3620 320 0 0 {name=l168 lab=h}
+C {devices/lab_pin.sym} 3620 350 0 0 {name=l169 lab=vss}
+C {devices/lab_pin.sym} 3620 380 0 0 {name=l170 lab=vss}
+T {Wire loads of the Vgs/R branch (local, 10-25 um): h 5 fF, g 3 fF, hc 3 fF} 2500 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2500 750 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 2500 720 0 0 {name=l171 lab=h}
+C {devices/lab_pin.sym} 2500 780 0 0 {name=l172 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2650 750 0 0 {name=CW16 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2650 720 0 0 {name=l173 lab=g}
+C {devices/lab_pin.sym} 2650 780 0 0 {name=l174 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 750 0 0 {name=CW17 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2800 720 0 0 {name=l175 lab=hc}
+C {devices/lab_pin.sym} 2800 780 0 0 {name=l176 lab=vss}

@@ -37,7 +37,8 @@ FINES = (0, 2048, 4095)
 TEN = 1e-9          # DAC en rises
 TRUN = 5e-9         # ring start (kicked by an initial condition, rail at its running mean) before
                     # the pushing windows
-TRUN_R = 80e-9      # range decks: the DAC leaves its operating point with a tau near 35 ns
+TRUN_R = 25e-9      # range decks: the ring starts (kick) and the DAC settles on the running rail
+                    # (its regulated cascode answers in a few ns) before the first window
 TSET = 1e-9         # settling after a code step (the DAC switches straight into vring)
 START_CODES = {"start_lo": (0, 0), "start_hi": (15, 4095)}
 T_START = 270e-9    # start decks run 20 ns past the 250 ns limit: four whole periods at band 0

@@ -1,6 +1,6 @@
 #!/bin/bash
 # dco bench (command bench): builds sub-decks from the parts in benches/dco/, runs them with at
-# most four ngspice processes at a time (DCO_BENCH_JOBS lowers it), and prints the figures as "name = number".
+# most three ngspice processes at a time (DCO_BENCH_JOBS sets it), and prints the figures as "name = number".
 #   wave 1: start_lo/start_hi (no initial conditions, 270 ns), range0..3 (16 bands x fine
 #           0/2048/4095), dac (benches/dco/dac.sp: the DAC's code step, r_out, ready time, fast step)
 #   wave 2: push400/500/600 (static +-1% VDD, whole DCO on transistors, rail started at its
@@ -16,8 +16,8 @@ here=benches/dco
 py=${PYTHON:-python3}
 fail=0
 
-runall() {   # run the decks named on stdin, four at a time; a failed run leaves NAME.failed
-    xargs -r -P "${DCO_BENCH_JOBS:-4}" -I{} sh -c 'cd "$SIGNOFF_DIR" && rm -f {}.failed &&
+runall() {   # run the decks named on stdin, three at a time; a failed run leaves NAME.failed
+    xargs -r -P "${DCO_BENCH_JOBS:-3}" -I{} sh -c 'cd "$SIGNOFF_DIR" && rm -f {}.failed &&
         { ngspice -b {}.sp > {}.log 2>&1 || touch {}.failed; }'
     for f in "$SIGNOFF_DIR"/*.failed; do
         [ -e "$f" ] || continue

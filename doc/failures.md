@@ -411,3 +411,55 @@ extrapolated to 1490, for the preset code and for fb's edge time.
 Fix (not yet made): give the band sweep the rail's initial condition too (a first estimate of
 its running mean), so that the pre-run codes bracket the target.
 Run: the loop bench at tt (build/run/h-loop/bench_tt3).
+
+### loop bench: an `alter` of the fine pins before a run made its operating point fail
+What failed: the reworked band run (one ngspice process, each search point a new `tran` after
+`alter` of the band and fine sources) hung in the transient operating point for over 9 minutes
+at its first point, band 8 code 2048, with the bias_gen and dco_dac of the tree at that time.
+Cause: with the same values written into the deck the operating point converges by dynamic
+gmin stepping; after `alter` of the twelve fine sources (even to the same values, even to
+literal numbers) gmin and source stepping fail.  The band pins' alters do not do it.
+Fix: each search point is its own small deck with its pins written in (about 12 s a point at
+tt); the final point steps its code with PWL fine pins instead of a pause and an alter.
+Run: loop bench at tt through signoff (build/run/h-loop3/tt), and scratch decks of that
+band point with and without each group of alters.
+
+### loop bench: the ring's operating point failed at some codes
+What failed: the band run's point at band 12 code 1552 (tt) failed its operating point: gmin
+and source stepping failed, then the transient operating point ran into "timestep too small".
+Codes 1457, 1544 and 1576 of the same deck converged.
+Cause: the ring at its balance point with a kick (.ic on one tap pair) and the rail forced to
+its running mean is a hard operating point for the DAC's regulated cascode; without either
+the kick or the forced rail it converges.  rshunt 1 Gohm got through by source stepping, but
+into a state 3.1 MHz (0.5 %) below its neighbours; a current kick in place of the .ic ran
+1.1 MHz above them.  Neither can stand in.
+Fix: a run whose operating point fails is run again one LSB up, then one down, then two up;
+every search point and the step run's pre-run part read the frequency of the code they ran at.
+Run: loop bench at tt through signoff (build/run/h-loop3/tt), scratch decks band4B-H.
+
+### dco_dac and bias_gen: pushing_slow missed by the current feed (attempt 5, fixed)
+What failed: with the earlier feed the settled static pushing was 0.164 %/% at tt and 0.180 %/%
+at slow (row pushing_slow <= 0.1), 0.34-0.70 %/% with the 2 mV 1 MHz tone, the cascode's r_out
+34 kOhm and vring 0.865 V at slow, and the fast corner's pushing read did not settle (its two
+windows differed by 0.015 %/%).
+Cause: the four causes of the notes above (the fine reference's sink in triode, gate lines
+following VDD only through a capacitive divider, the base source near triode under a slow
+regulating loop, and the constant-gm reference rising 28% at slow).
+Fix: the scratch design of attempt 4 finished and put in: dco_dac's base regulated by a
+common-gate amplifier with the en switch in the mirror's sources, the fine sources switched into
+the regulated node, filter resistors over an n-well on VDD and MOS capacitors to VDD on the gate
+lines; bias_gen's DCO sink a quarter of the PTAT core plus a Vgs/R branch (20.5/21.1/20.2 uA at
+tt/slow/fast). The dco bench's range decks start their first window 25 ns after the kick.
+Result (dco bench through signoff sim at the commit that put it in): static pushing 0.016 / 0.029 /
+0.027 %/% at tt / slow / fast, with the 1 MHz tone 0.027 / 0.024 / 0.040; r_out 3.9 MOhm / 497
+kOhm / 5.1 MOhm; vring at the top 600 MHz band 0.770 / 0.812 / 0.722 V; 64-LSB code step 10-90%
+in 3.5 / 6.7 / 2.4 ns; ready 657 / 790 / 523 ns; step when fast opens -0.11 / -0.10 / -0.22 %;
+every settle check passed at every corner.
+Run: signoff sim dco at tt, slow and fast (build/run/lead/dco_tt, dco_slow, dco_fast).
+
+### dco bench and dco_core: two open notes closed by the new feed
+The notes "dco_core: vring above the DAC's headroom at the slow corner (attempt 1, open)" and
+"dco bench: the static pushing read before the DAC settles (open)" are superseded: with the
+feed of attempt 5 vring at slow is 0.812 V (within VDD_min - 0.3 V = 0.84 V) without changing
+the ring, and every pushing read settles within its two-window check at tt, slow and fast
+(signoff sim dco, build/run/lead/dco_tt, dco_slow, dco_fast).
