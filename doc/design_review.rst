@@ -17,9 +17,12 @@ SAR ends on b. The frequency step then saturates at b's top rail. The plan defin
 at bands 0 and 15, so the logic restarts the search, which ends on b again, for ever.
 Shown by the arithmetic of the SAR over the review's band table, and again over the first-cut
 DCO's measured tuning (``model/band_search_reach.py``, on the dco bench's fits of f(band, fine)
-at tt, slow and fast): searched at mid-code, the setting (21, 5), 540.625 MHz, ends on band 7 at
-the slow corner, which cannot reach it; searched at a code 2% above the fine range's bottom, no
-setting of 400–600 MHz misses at any corner.
+at tt, slow and fast): with the DCO's earlier current feed, searched at mid-code, the setting
+(21, 5), 540.625 MHz, ended on band 7 at the slow corner, which cannot reach it. With the
+current feed (dco bench at commit 8275396) the bands overlap by 10–11.5% and no setting misses
+at mid-code at any corner, so the fault depends on the overlap that the corner and the layout
+leave; searched at a code 2% above the fine range's bottom, no setting of 400–600 MHz misses
+with either feed at any corner.
 
 Rule (in the description of the logic still to be built, ``doc/logic.md``): search at a fine
 code about 2% above the bottom of the fine range; when the frequency step saturates in bands 1

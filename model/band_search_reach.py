@@ -8,14 +8,14 @@ target then lies outside the chosen band's fine range [f(b, 0), f(b, 4095)].
 
 The DCO is taken as the dco bench's fit of f(band, fine) (MHz), by corner:
     f = a * r**band * (1 + fine/k)**e
-fitted from the dco bench's range decks (signoff sim, schematic; runs of the dco bench at
-tt, slow and fast on the first-cut DCO).  Prints the failing settings for a search at
+fitted (log least squares, rms 0.05 / 0.14 / 0.18 %) from the dco bench's range decks (signoff
+sim, schematic, at tt, slow and fast on the current feed of commit 8275396, build/run/lead/dco_*).  Prints the failing settings for a search at
 mid-code and at a code about 2% in frequency above the fine range's bottom.
 """
 FITS = {  # corner: (a MHz, r, k LSB, e)
-    "tt": (302.78, 1.0579, 21232, 0.746),
-    "slow": (321.95, 1.0597, 26591, 0.783),
-    "fast": (308.62, 1.0544, 19160, 0.763),
+    "tt": (281.77, 1.0581, 16010, 0.709),
+    "slow": (255.93, 1.0612, 16240, 0.709),
+    "fast": (320.45, 1.0544, 16050, 0.713),
 }
 
 
