@@ -10,30 +10,35 @@ fractional mode and (21,3) in integer mode (frac_en = 0 with n set: must divide 
 400 MHz and at 1.1 x the corner's top DCO frequency.
 
 What it covers, and why it is enough (the architecture, section 5: a few minutes a corner):
-- Chains: the cases run in three decks a frequency, from one reset each: (16,0) (16,1) (16,7)
-  (19,3); (20,4) (23,7) (21,3 integer); (24,0). The divider takes m and n at a period boundary (the
-  modulus counter latches d in the last prescaler cycle, the pointer loads n at the first mux edge
-  after fb rises), so the codes change half a period before a boundary and the period after it is
-  already the new case's; the pointer carries its position from case to case. (24,0) runs alone:
-  fb rises 2.5 ps earlier after a period boundary that starts an m = 24 period (the first fb edge
-  after reset: 512.6-512.9 ps against 515.1-515.4 for every other m, divider bench at tt), so a
-  chain would make the two periods about a change to or from m = 24 off by 2.4 ps (seen, tt).
-- Periods: one a case at both frequencies. In each chain the hops run on from case to case: (16,1)
-  hops 0->1 and (16,7) 1->2 ... 7->0; (20,4) hops 0->4 and (23,7) 4->5 ... 2->3; so every hop is
-  made at each frequency. The first period after reset is a normal one: in the divider bench at tt
-  (build/run/h-div/so, 10 ps steps, pulse taps) the first period of every case matched the second
-  within 0.2 ps. DIVIDER_FULL=1 measures 8 periods for every odd n and 2 for the rest (every tap
-  once the tap of a period boundary; a recorded run, not CI).
+- Decks: each case from its own reset, but (16,0) (16,1) (16,7) in one chain: the pointer loads n
+  at the first mux edge after fb rises, so n changes half a period before a boundary and the period
+  after it is already the new case's, and the pointer carries its position on. Cases of different
+  m are not chained: the first fb edge after reset comes 2.5 ps earlier for m = 24 than for the
+  other m (tt), so the one period where m changes to or from 24 is off by that much ((23,7) to
+  (24,0), top frequency, tt: -2.4 ps), the periods before and after it exact (build/run/h-div2).
+- Reset: rst_n rises with a rising edge of t0 (E1), clear of the divider's clock edges at every
+  corner (case.sp). The periods are judged from the first fb rise after the release, wherever it
+  falls (the t0 cycle of the first fb edge is not specified, the BBPD takes the phase as it comes);
+  the figures first_fb_ps and first_fb_edge give the t0 rise E_k that it follows and the delay
+  from it (E4 and 0.4-0.75 ns, fast to slow).
+- Periods: one a case at both frequencies. In the m = 16 chain (16,1) hops 0->1 and (16,7)
+  1->2 ... 7->0, so every hop is made at each frequency. The first period after reset is a normal
+  one: in the divider bench at tt (build/run/h-div/so, 10 ps steps, pulse taps) the first period
+  of every case matched the second within 0.2 ps. DIVIDER_FULL=1 measures 8 periods for every odd
+  n and 2 for the rest (every tap once the tap of a period boundary; a recorded run, not CI).
 - A period is wrong when it is off (m + n/8)*T by more than T/16, when an fb edge is missing (an
   expected rise with no measured rise within T/2 of it) or when a surplus fb rise falls inside it.
-- Time step: the taps are smooth (tanh of a sine, 30 ps edges) and set no breakpoints, so the
+- Time step: the taps are smooth (tanh of a sine, 60 ps edges) and set no breakpoints, so the
   step stays at its largest value: T/80 at 400 MHz, T/40 at the top frequency, a whole number of
-  steps in T/8, so every tap's edges meet the time grid alike. Checked at tt: against 10 ps steps
-  on pulse taps ((16,7) at 825 MHz) the period came out the same to 0.02 ps and the first fb edge
-  6 ps later (the tanh edge's tails); a grid not locked to T/8 (20 ps at 825 MHz) made period
-  errors of 0.7 ps; at 400 MHz a grid of T/64 made errors of 0.5-3.3 ps where a rejected step
-  moved the grid, T/80 at most 0.26 ps, T/96 0.21 ps and T/128 0.2 ps; at the top frequency T/48
-  and T/40 at most 0.25 ps (T/40 puts the first fb edge 1.6 ps earlier than T/48).
+  steps in T/8, so every tap's edges meet the time grid alike, and each tap edge spans about two
+  steps. With 30 ps edges (one step) the simulator cut steps often at the fast corner (441 cuts in
+  the m = 16 chain at 400 MHz) and each cut shifted the grid, so the taps' edges met it unalike:
+  mux cycles off by up to 7 ps and the (16,7) period by -6.6 ps, numerical only (T/120 or T/160
+  on the same edges: 0.2 ps). With 60 ps edges at T/80: 40 cuts, every mux cycle within 0.9 ps,
+  the periods within 0.01 ps, and 30% less CPU (hand runs at fast, build/run/h-div3/h1). T/64 on
+  60 ps edges is again too coarse (766 cuts, 3 ps). A slower tap edge only adds to the receivers'
+  delay, alike on every tap, and takes 30 ps from the 3T/8 window in which a select latch may
+  change (the harder case).
 - The BBPD's sign with the real fb (review R2): a deck of its own, (16,0) at 400 MHz (fb period
   40 ns = T_ref), six reference phases in one fb period, see sign.sp. Its periods are not judged, so
   its step is T/48: the BBPD's decisions move the time grid (rejected steps), which at T/96 moved
@@ -49,35 +54,42 @@ import sys
 HERE = os.path.join('benches', 'divider')
 ROOT = os.getcwd()
 
-# Top frequency of each corner: 1.1 x the dco bench's band_ceiling (band 15, fine 4095): 803.019 MHz
-# at tt (build/run/h-dco/sott), 860.585 MHz at slow (build/run/h-dco/so), 788.644 MHz at fast
-# (build/run/h-dco/sofast), the dco bench through signoff sim on the cells of commit 0bc784e.
+# Top frequency of each corner: 1.1 x the dco bench's band_ceiling (band 15, fine 4095): 771.784 MHz
+# at tt (build/run/lead/dco_tt), 732.279 MHz at slow (build/run/lead/dco_slow), 830.082 MHz at fast
+# (build/run/lead/dco_fast), the dco bench through signoff sim with the current-fed DAC and bias_gen.
 # Chosen by the corner's name, or by its supply (1.2 V tt, 1.14 V slow, 1.26 V fast) otherwise.
-F_DCO_TOP_MHZ = {'tt': 803.019, 'slow': 860.585, 'fast': 788.644}
+F_DCO_TOP_MHZ = {'tt': 771.784, 'slow': 732.279, 'fast': 830.082}
 F_TOP_MHZ = {c: round(1.1 * f, 1) for c, f in F_DCO_TOP_MHZ.items()}
 F_LOW_MHZ = 400.0
 FULL = os.environ.get('DIVIDER_FULL', '0') == '1'
 T0D = 0.25e-9
+# the taps' 10-90% edge: about two of the largest time steps (case.sp)
+TAP_EDGE = 60e-12
 # largest time step: T divided by this (a whole number of steps in T/8)
 GRID = {'low': 80, 'top': 40}
 # the chains: (m, n, frac_en, periods at 400 MHz, periods at the top frequency)
 CHAINS = {
-    'a': [(16, 0, 1, 1, 1), (16, 1, 1, 1, 1), (16, 7, 1, 1, 1), (19, 3, 1, 1, 1)],
-    'b': [(20, 4, 1, 1, 1), (23, 7, 1, 1, 1), (21, 3, 0, 1, 1)],
-    'c': [(24, 0, 1, 1, 1)],
+    'a': [(16, 0, 1, 1, 1), (16, 1, 1, 1, 1), (16, 7, 1, 1, 1)],
+    'b': [(19, 3, 1, 1, 1)],
+    'c': [(20, 4, 1, 1, 1)],
+    'd': [(23, 7, 1, 1, 1)],
+    'e': [(21, 3, 0, 1, 1)],
+    'f': [(24, 0, 1, 1, 1)],
     'sign': [(16, 0, 1, 1, 1)],      # the BBPD's deck, not judged
 }
-JUDGED = ('a', 'b', 'c')
+JUDGED = ('a', 'b', 'c', 'd', 'e', 'f')
 SIGN_GRID = 48
-# delay from E4 (the 4th t0 rise after reset) to the first fb rise, for placing the codes' changes
-# and the reference: tt 523 ps (hand run of this bench), slow and fast from the pulse-tap bench
-# (734 and 368 ps) plus the 8 ps that the tanh edge adds at tt
-D_EST = {'tt': 0.523e-9, 'slow': 0.742e-9, 'fast': 0.376e-9}
+# delay from E4 (the 4th t0 rise, E1 the release) to the first fb rise, for placing the codes' changes
+# and the reference: 520-526 ps at tt, 738-742 ps at slow (400 MHz) and 374-385 ps at fast with
+# 30 ps tap edges (build/run/h-div2/so_tt, so_slow, so_fast); the 60 ps edges put it 4-11 ps later
+# (530-534, 747-753, 383-387 ps: build/run/h-div3/tt, slow, fast), a small part of the half period
+# and the 0.3 ns by which the codes' changes and the reference's phases clear an fb edge
+D_EST = {'tt': 0.523e-9, 'slow': 0.740e-9, 'fast': 0.380e-9}
 # the reference: (index of the expected fb rise, phase from it), 1 ns high, read 0.5 ns after it falls
 SIGN_PLAN = [(0, 0.3e-9), (0, 8e-9), (0, 19e-9), (1, -19e-9), (1, -8e-9), (1, -0.3e-9)]
 REF_HIGH = 1e-9
 REF_READ = 0.5e-9
-EDGE = 30e-12            # 10-90% of the taps' and the reference's edges
+EDGE = 30e-12            # 10-90% of the reference's edges (sign deck)
 CODE_TAU = 200e-12       # the codes' smooth steps (10-90% 440 ps)
 SKIP_PS = 20.0
 
@@ -207,7 +219,7 @@ def chain_deck(c, which, key, name, sign=False):
             .replace('@TMAX@', '%.9e' % tmax).replace('@TSTOP@', '%.6e' % tstop))
     what = ' '.join(case_name(fmhz, *case[:3]) for case, *_ in cases)
     write(name, header('divider bench: %s at %g MHz, corner %s: %s' % (name, fmhz, c, what))
-          + '.param f=%.6e t0d=%.3e nr=%d\n' % (fmhz * 1e6, T0D, len(rises) + 2)
+          + '.param f=%.6e t0d=%.3e tr=%.3e nr=%d\n' % (fmhz * 1e6, T0D, TAP_EDGE, len(rises) + 2)
           + body + '.end\n')
     return tstop / tmax
 
@@ -271,15 +283,20 @@ def figures():
                 print('divider bench: %s did not finish; see %s.log' % (name, name), file=sys.stderr)
                 ok = False
                 continue
-            e4_log = float(re.search(r'^e4\n\w+ = (\S+)$', text, re.M).group(1))
+            trel = float(re.search(r'^trel\n\w+ = (\S+)$', text, re.M).group(1))
             rise = sorted(v for v in pairs(text, 'fbrise').values() if v > 0)
             fall = sorted(v for v in pairs(text, 'fbfall').values() if v > 0)
-            # the first rise: after E4, near where the plan expects it
-            start = nearest([r for r in rise if r > e4_log], rises_exp[0], per / 2)
+            # the first rise after the release (E1, a t0 rise) starts the judged periods, wherever
+            # it falls: the t0 cycle of the first fb edge after reset is not specified (the BBPD
+            # takes the phase as it comes); printed as the t0 rise E_k it follows and the delay
+            start = rise[0] if rise else None
             if start is not None:
-                d = (start - e4_log) * 1e12
+                k = int((start - trel) // per)
+                d = (start - trel - k * per) * 1e12
                 first.append(d)
-                lines.append('%s_first_fb_ps = %.1f' % (case_name(fmhz, *cases[0][0][:3]), d))
+                cname0 = case_name(fmhz, *cases[0][0][:3])
+                lines.append('%s_first_fb_ps = %.1f' % (cname0, d))
+                lines.append('%s_first_fb_edge = %d' % (cname0, k + 1))
             exp_start = rises_exp[0]
             for case, nexp, _, np_ in cases:
                 cname = case_name(fmhz, *case[:3])
