@@ -463,3 +463,88 @@ The notes "dco_core: vring above the DAC's headroom at the slow corner (attempt 
 feed of attempt 5 vring at slow is 0.812 V (within VDD_min - 0.3 V = 0.84 V) without changing
 the ring, and every pushing read settles within its two-window check at tt, slow and fast
 (signoff sim dco, build/run/lead/dco_tt, dco_slow, dco_fast).
+
+### divider bench: 130 CPU-minutes a corner, far over the CI budget
+What failed: the divider bench took 66 minutes of wall time with two processes at tt (about 130
+CPU-minutes: sixteen case decks from reset and a sign deck, 10 ps largest step), against about 15
+CPU-minutes a corner.
+Cause: every corner of a pulse tap is a breakpoint, after which ngspice cuts the step to a tenth:
+eight edge instants a tap period set 80-125 time points a period whatever the largest step (50 ps
+and 100 ps gave the same count), each at about 4 Newton iterations of 650 PSP devices; and each
+case paid 0.6 of a spare period and two to eight periods.
+Fix: smooth taps (tanh of a sine, no breakpoints) with the step held at a whole fraction of T/8,
+one period a case, the BBPD's sign in one fb period of its own deck: 820-880 CPU-seconds a corner
+with the cases chained in three decks; 760-845 CPU-seconds with each m from its own reset, the
+taps' edges at 60 ps and a reset of three t0 cycles (see the notes below).
+Run: hand runs at tt (build/run/h-div2/s1, t1-t6), then signoff sim divider at tt, slow and fast
+(build/run/h-div2/so_tt, so_slow, so_fast; build/run/h-div3/tt, slow, fast).
+
+### divider bench: smooth taps in reverse order from a brace expression in a B-source
+What failed: in the first chained run every period came out (m - n/8) T.
+Cause: ngspice copies a {...} expression into a B-source's expression without parentheses, so
+time - {t0d + k*per/8} became time - t0d + k*per/8: tap k led t0 by k T/8 instead of lagging it.
+Fix: the tap sources name the parameters directly, (time - t0d - k*per/8); a three-tap deck
+confirmed the order.
+Run: divider bench hand run at tt (build/run/h-div2/t1, tap).
+
+### divider bench: a time grid not locked to the taps left ps in the periods
+What failed: with smooth taps, a 20 ps step at 825 MHz left 0.7 ps in a period; T/64 at 400 MHz
+0.5-3.3 ps; T/96 with the BBPD in the same deck 1.5-2.8 ps about its decisions.
+Cause: with no breakpoints the step stays at its largest value and a 30 ps tap edge spans one or
+two steps, so a delay is off by up to a few ps depending on where the edge falls on the grid. The
+error cancels in a period only if every tap's edges fall alike: the step must divide T/8, and a
+rejected step (the BBPD's regeneration, some internal edges) that shifts the grid puts the
+difference into the period that spans it.
+Fix: steps of T/80 at 400 MHz and T/40 at the top frequency (a shift of the grid then cost at most
+0.27 ps at tt and slow), and the BBPD in a deck of its own whose periods are not judged. Not
+enough at the fast corner: see "30 ps tap edges on one time step" below.
+Run: hand runs at tt (build/run/h-div2/s1 G1-G6, t1-t6).
+
+### divider bench: chained cases of different m moved the fb edge where the new m starts
+What failed: cases run in one deck with d changed half a period before a boundary gave one fb edge
+off at the boundary where the new m starts, the periods before and after it exact: (23,7) to
+(24,0) -2.4 ps (top frequency, tt), (16,7) to (19,3) -6.6 ps (400 MHz, fast, not at tt); a
+divider_error of 6.64 ps at fast.
+Cause: two. The -2.4 ps is the divider's own: its first fb edge after reset comes 2.5 ps earlier
+for m = 24 than for the other m (tt), so the one period where m changes to or from 24 carries that
+difference, once. The -6.6 ps at fast was numerical and not tied to m: the same -6.6 ps came back
+in the m = 16 chain alone (next note).
+Fix: only the m = 16 cases share a deck (n changes alone); every other case starts from its own
+reset. A change of m in the running loop comes only from a register write, never in lock.
+Run: signoff sim divider at tt and fast (build/run/h-div2/so_tt, so_fast), hand runs at tt
+(build/run/h-div2/t1, t2); build/run/lead/div_fast for the m = 16 chain.
+
+### divider bench: 30 ps tap edges on one time step left 6.6 ps in a period at fast
+What failed: at the fast corner the m = 16 chain at 400 MHz gave (16,7) -6.64 ps and (16,1)
+-1.04 ps, (23,7) from its own reset 1.16 ps: divider_error 6.64 ps (at most 2); tt and slow at most
+0.3 ps.
+Cause: numerical. The taps' 30 ps edges spanned one largest step (T/80 = 31 ps): at fast the
+simulator cut 441 steps in the chain, each cut shifted the grid, and the taps' edges no longer met
+it alike; single mux cycles of the run came out up to 7 ps off. The same deck at T/120 or T/160
+gave every period within 0.01 ps and every mux cycle within 0.9 ps, so the divider itself is exact.
+Fix: tap edges of 60 ps (about two largest steps) at T/80 and T/40: 40 cuts, periods within
+0.01 ps, and 30% less CPU than the 30 ps edges (T/64 on 60 ps edges: 766 cuts, 3 ps, too coarse).
+A slower edge adds receiver delay alike on every tap and narrows the select latches' window by
+30 ps (the harder case). divider_error 0.28 ps at fast, 0.33 ps at slow.
+Run: hand runs of the chain at fast (build/run/h-div3/h1, lowa_80, lowa_120, lowa_160, lowa_e60,
+lowa_e60g64); signoff sim divider at fast (build/run/h-div3/fast).
+
+### divider bench: fb rose one t0 cycle early at slow's top frequency
+What failed: with rst_n released on a falling edge of t0, every top-frequency deck at slow
+(946.6 MHz) had its first fb rise one tap period before E4 + 0.74 ns, and the bench, which looked
+for it after E4, counted every period wrong (wrong_periods = 8). A longer reset (t0d = 1 ns, release
+after 3.5 periods) changed nothing.
+Cause: the bench's timing, not the divider. The modulus counter takes rst_n on its buffered
+mux_out (clkc), which at slow rises 0.59 ns after t0 (0.42 ns at tt, 0.30 ns at fast). At
+946.6 MHz T/2 is 0.53 ns, so rst_n, rising on t0's falling edge, came 62 ps before the clkc edge of
+the t0 rise before it, which took it: that t0 rise was E1, and fb rose after E3 of the bench's
+count. The periods after it were exact. The t0 cycle of the first fb edge is not specified (in the
+loop rst_n comes from the reference's clock and the BBPD takes the phase as it comes).
+Fix: the bench releases rst_n with a rising edge of t0 (clear of the clkc edges by 0.3 ns or more
+at every corner and frequency), judges the periods from the first fb rise after the release
+wherever it falls, and prints the t0 rise it follows and the delay (first_fb_edge = 4 at every
+case and corner; 747-753 ps at slow, 383-387 ps at fast). The divider's comment on its first fb
+edge now states the clkc delay.
+Run: signoff sim divider at slow (build/run/h-div2/so_slow, build/run/lead/div_slow); hand run of
+the (19,3) deck at slow with the counter's clock saved (build/run/h-div3/h1, top_b); signoff sim
+divider at slow after the fix (build/run/h-div3/slow).
