@@ -53,21 +53,23 @@ test-rtl: build/rtl/dlf_tb.vvp
 build/rtl/dlf_tb.vvp: rtl/dlf.sv tests/dlf_tb.sv | build/rtl
 	iverilog -g2012 -o $@ rtl/dlf.sv tests/dlf_tb.sv
 
-# The loop bench at one corner through signoff (the two-run form; about 25 minutes).
+# The loop bench at one corner through signoff (band run, step run on the analog top,
+# behavioural settling run; see benches/loop/run.sh).
 loop: netlists rtl
 	signoff sim signoff/mudlark.toml loop --corner $(CORNER) --out build/loop/$(CORNER) -j 1
 
-# The whole transistor loop (mudlark_analog settling from its presets with a 100 ps phase
-# error): hours a corner, so a make target whose result is recorded in doc/loop_full_tt.md.
-# Run outside signoff with the corner header of benches/loop/header.sh.
+# The whole transistor loop (mudlark_analog: pre-run part, then settling from its presets
+# with a 100 ps phase error, ended once settled and held 30 cycles): hours a corner, so a
+# make target whose result is recorded in doc/loop_full_tt.md.  Run outside signoff, with
+# the corner header of benches/loop/header.sh.
 LOOP_FULL := build/loop-full/$(CORNER)
 loop-full: netlists rtl
 	mkdir -p $(LOOP_FULL)
 	bash benches/loop/header.sh $(CORNER) > $(LOOP_FULL)/header.spice
 	cat $(NETLISTS) > $(LOOP_FULL)/cells.spice
-	SIGNOFF_CORNER=$(CORNER) SIGNOFF_HEADER=$(CURDIR)/$(LOOP_FULL)/header.spice \
-	SIGNOFF_NETLIST=$(CURDIR)/$(LOOP_FULL)/cells.spice SIGNOFF_DIR=$(CURDIR)/$(LOOP_FULL) \
-	    bash benches/loop/run.sh full 2>&1 | tee $(LOOP_FULL)/result.txt; exit $${PIPESTATUS[0]}
+	bash benches/loop/run.sh full --corner $(CORNER) --header $(CURDIR)/$(LOOP_FULL)/header.spice \
+	    --netlist $(CURDIR)/$(LOOP_FULL)/cells.spice --work $(CURDIR)/$(LOOP_FULL) \
+	    2>&1 | tee $(LOOP_FULL)/result.txt; exit $${PIPESTATUS[0]}
 
 clean:
 	rm -rf build

@@ -1,40 +1,52 @@
 #!/usr/bin/env python3
-"""The loop bench of mudlark-phase: decks, runs and figures (the architecture, sections 4 and 6).
+"""The loop bench of mudlark-phase: decks, runs and figures (the architecture, sections 4 to 6).
 
 Fractional (m, n) = (23, 7): N = 23.875, 596.875 MHz from 25 MHz.  The loop filter
 (rtl/dlf.sv) runs in XSPICE d_cosim (Icarus); each analog block is its behavioural view
-(spice/beh/) or its transistors, chosen per run.  Every run is an ngspice deck written
-into the work folder (build/run/loop/CORNER, or signoff's $SIGNOFF_DIR).
+(spice/beh/) or its transistors, chosen per run.  Every run is a plain ngspice deck written
+into the work folder (signoff's $SIGNOFF_DIR, or --work); a run that must decide something
+on the way pauses (`stop when`), writes what it has, calls this script (`shell ... stage`),
+loads the answer (a one-line raw file of values), alters DC and pulse sources, and resumes:
+no second start-up and no second operating point.
 
 Runs
-  band      the transistor DCO (with bias_gen) alone, band code stepped in time at two fine
-            codes: the band nearest the target and a first gain
-  pre       free-running pre-run of the transistor loop deck (mudlark_analog), loop open,
-            the loop filter held by its preset, at two fine codes in that band: the DCO's
-            frequency and gain in that very deck, and fb's edge time after the divider's
-            reset (review R11)
-  beh_pre   the same pre-run on the settling run's deck (behavioural DCO and divider)
-  settle    settling run: presets, tracking gear (start-in-tracking), the reference placed
-            100 ps off fb: settle_us, hold_error_ps
-  step      ten reference cycles on transistors alone (mudlark_analog), started in lock
-            with a 17 ps step: count_errors, sign_errors, analog_power_mw
-  full      the settling run on mudlark_analog (make loop-full)
+  band   the transistor DCO with bias_gen alone (each tap loaded as in the analog top), a
+         chain of short runs, one deck each: the band nearest the target, a code near it,
+         and the ring rail's running mean there (each run forces the rail to the last
+         run's running mean during its operating point, until it holds); then the
+         code stepped by 64 LSB: the gain, the DAC's code-step time constant, the rail at
+         both codes.  Largest step 25 ps, as the transistor loop runs.
+  step   mudlark_analog on transistors, one run (25 ps largest step): a free-running
+         pre-run part, loop open and the loop filter held by its preset, at the band run's
+         code (review R11: presets from the same deck at this corner); the preset code set
+         from the measured frequency, the reference placed STEP_OFFSET after the next fb
+         edge, the preset released: ten reference cycles started in lock (review R10).
+         count_errors, sign_errors, analog_power_mw.
+  settle the settling run on the behavioural DCO and divider fitted to the step run's
+         pre-run part (transistor BBPD, 10 ps largest step), the same structure with the
+         reference placed START_OFFSET after fb, ended once |fb - ref| has stayed within
+         25 ps for 30 cycles plus a margin (or at 3 us plus those cycles): settle_us,
+         hold_error_ps.
+  full   the settling run on mudlark_analog (make loop-full): the same, on transistors.
 Figures are printed once each as 'name = number'; the lines before them name the run that
 made each figure.  Any other line avoids ' = '.
 """
 import argparse
+import json
 import math
 import os
-import re
+import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+SELF = os.path.abspath(__file__)
 F_REF = 25e6
 T_REF = 1.0 / F_REF
 M, NFRAC = 23, 7                       # (m, n)
@@ -43,15 +55,38 @@ F_TARGET = N_DIV * F_REF               # 596.875 MHz
 TAPS_PER_PERIOD = 8 * M + NFRAC        # 191 tap edges in one divider period
 FINE_BITS = 12
 REF_EDGE = 40e-12                      # reference edge, 0 to 100 %
-MAX_PROCS = int(os.environ.get("LOOP_PROCS", "3"))   # ngspice processes at once (at most 3)
+MAX_PROCS = 1                          # ngspice processes of this bench at once
 SETTLE_BAND = 25e-12                   # |fb - ref| band of settle_us
 HOLD_CYCLES = 30
-START_OFFSET = 100e-12                 # settling run: reference placed this far after fb
-STEP_OFFSET = 17e-12                   # step run: 15 to 20 ps
+START_OFFSET = 100e-12                 # settling runs: reference placed this far after fb
+STEP_OFFSET = 17.5e-12                 # step run: 15 to 20 ps
+STEP_WINDOW = (15e-12, 20e-12)
 STEP_CYCLES = 10
-T_DIV = 14e-9                          # the divider's reset is released
-T_RUNNING = 14e-9                      # the DCO runs steadily from here (kicked at 0; the
-                                       # rail and the DAC's code step settle in some 2 ns)
+DRIFT_MAX = 12.5e-12                   # step run: fb's open-loop drift over the ten cycles, at
+                                       # most (0.75 LSB of residual at 20 kHz/LSB: 9.7 ps)
+# settling runs end once settled and held: read every FULL_CHECK cycles, ended FULL_MARGIN
+# cycles after the 30 held cycles that hold_error_ps needs, or at FULL_CAP (settled by 3 us
+# and held 30 cycles after it, plus two)
+FULL_CAP = 3e-6 + (HOLD_CYCLES + 2) * T_REF
+FULL_CHECK = 5
+FULL_MARGIN = 3
+T_DIV = 4e-9                           # the divider's reset is released
+T_F0 = 3e-9                            # pre-run frequency window starts (the DCO is kicked at 0)
+T_STAGE1 = 30e-9                       # pre-run part: first read-out
+SETTLE_CODE = 12e-9                    # after a code change: the DAC's step, 95 % (band run tau)
+READ_CODE = 10e-9                      # pre-run part: a read after a code change, at least
+PRE_CAP = 600e-9                       # the pre-run part's room in the run's tstop (costs
+                                       # nothing: the run ends where the stage stops it)
+MAX_READS = 8                          # pre-run part: frequency reads before giving up
+GUARD = 1.5e-9                         # the reference is placed from a pause this long before fb
+TMAX_TR = 25e-12                       # largest step, transistor DCO (see below)
+TMAX_BEH = 10e-12                      # largest step, behavioural DCO and divider
+# Why 25 ps on transistors: about 67 time points a DCO cycle; the trapezoidal rule's phase
+# error shifts the ring's frequency by 0.045 % against 10 ps (tt), the same in the band run,
+# the pre-run part and the closed part of one run, so it cancels in the presets; the BBPD's
+# decisions, the tap counts and the power agree with 10 ps within their accuracy (tt runs in
+# the failure notes).  Why 10 ps on the behavioural views: their B-source edges (30 ps) are
+# invisible to the step control, and need three points each.
 
 
 def log(msg):
@@ -86,7 +121,31 @@ def read_raw(path):
     body = np.frombuffer(data[pos + len(b"Binary:\n"):], dtype="<f8")
     npts = min(npts, body.size // nvar)
     body = body[: npts * nvar].reshape(npts, nvar)
-    return {n: body[:, i] for i, n in enumerate(names)}
+    out = {n: body[:, i] for i, n in enumerate(names)}
+    for n in list(out):                 # 'xan.t0' and 'v(xan.t0)' alike
+        if not n.startswith(("v(", "i(")) and n != "time" and "#branch" not in n:
+            out.setdefault(f"v({n})", out[n])
+    return out
+
+
+def write_values(path, values):
+    """A one-point ASCII raw file of named values (lists become vectors of 7, for pulses)."""
+    width = 7
+    cols = {}
+    for k, v in values.items():
+        v = list(v) if isinstance(v, (list, tuple)) else [v]
+        cols[k] = (v + [v[-1]] * width)[:width]
+    tmp = path + ".tmp"
+    with open(tmp, "w") as fh:
+        fh.write("Title: loop bench stage\nDate: -\nPlotname: stage\nFlags: real\n")
+        fh.write(f"No. Variables: {len(cols)}\nNo. Points: {width}\nVariables:\n")
+        for i, k in enumerate(cols):
+            fh.write(f"\t{i}\t{k}\tvoltage\n")
+        fh.write("Values:\n")
+        for p in range(width):
+            for i, k in enumerate(cols):
+                fh.write((f"{p}" if i == 0 else "") + f"\t{cols[k][p]:.17e}\n")
+    os.replace(tmp, path)
 
 
 def crossings(t, v, level, rising=True, t_from=0.0, t_to=None, refine=True):
@@ -119,12 +178,130 @@ def sample(raw, name, times):
     return np.interp(times, raw["time"], raw[name])
 
 
-def code_at(raw, times, vdd, prefix=""):
+def code_at(raw, times, vdd):
     """Fine code read from the fine pins (each thresholded at VDD/2) at the given times."""
     code = np.zeros(len(times), dtype=int)
     for b in range(FINE_BITS):
-        code += (sample(raw, f"v({prefix}fine{b})", times) > vdd / 2).astype(int) << b
+        code += (sample(raw, f"v(fine{b})", times) > vdd / 2).astype(int) << b
     return code
+
+
+def mean_between(raw, key, t_a, t_b):
+    t = raw["time"]
+    m = (t >= t_a) & (t <= t_b)
+    return float(np.trapezoid(raw[key][m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+# ----------------------------------------------------------------------------- measures
+def tap_edges(raw, pre, vdd, t_a, t_b=None):
+    return [crossings(raw["time"], raw[f"v({pre}t{k})"], vdd / 2, True, t_a, t_b)
+            for k in range(8)]
+
+
+def freq_window(raw, pre, vdd, t_a, t_b):
+    """The DCO's frequency over [t_a, t_b]: each tap's whole periods between its first and
+    last rising edge in the window (a tap against itself: tap spacing errors cancel),
+    weighted by their span; the behavioural DCO's phase node where it has one."""
+    if f"v({pre}xdco.ph)" in raw:
+        ph = sample(raw, f"v({pre}xdco.ph)", [t_a, t_b])
+        return float((ph[1] - ph[0]) / (t_b - t_a))
+    num = den = 0.0
+    for e in tap_edges(raw, pre, vdd, t_a, t_b):
+        if len(e) >= 2:
+            num += len(e) - 1
+            den += e[-1] - e[0]
+    if num == 0:
+        raise RuntimeError(f"no tap has a whole period between {t_a:.4e} and {t_b:.4e} s")
+    return num / den
+
+
+def rail_window(raw, pre, vdd, t_a, t_b):
+    """The ring rail's mean over the whole periods of t0 in [t_a, t_b]."""
+    e = crossings(raw["time"], raw[f"v({pre}t0)"], vdd / 2, True, t_a, t_b)
+    if len(e) < 2:
+        raise RuntimeError("no whole period of t0 for the rail's mean")
+    return mean_between(raw, f"v({pre}xdco.vring)", e[0], e[-1])
+
+
+def predict_fb(raw, pre, vdd, t_after, f_now):
+    """The first fb rising edge after t_after, from the last fb edge seen and the taps: fb
+    rises every 191 tap edges (N = 23.875 DCO periods, wrap included); each tap counts its own
+    edges from the last fb edge on (its spacing error cancels), and its last edge is
+    extrapolated at f_now.  The mean over the eight taps."""
+    t = raw["time"]
+    fb = crossings(t, raw["v(fb)"], vdd / 2, True, T_DIV)
+    if len(fb) == 0:
+        raise RuntimeError("no fb edge after the divider's reset")
+    t_fb = fb[-1]
+    preds = []
+    for e in tap_edges(raw, pre, vdd, T_F0):
+        if len(e) < 3 or e[0] > t_fb:
+            continue
+        i = np.searchsorted(e, t_fb)                   # e[i-1] <= t_fb < e[i]
+        frac = (t_fb - e[i - 1]) / (e[i] - e[i - 1])    # phase of fb within this tap's cycle
+        ph_fb = (i - 1) + frac
+        ph_last = len(e) - 1
+        preds.append((ph_fb, e[-1], ph_last))
+    if not preds:
+        raise RuntimeError("no tap edges around fb")
+    k = 1
+    while True:
+        ts = [el + (pf + k * N_DIV - pl) / f_now for pf, el, pl in preds]
+        t_pred = float(np.mean(ts))
+        if t_pred > t_after:
+            return t_pred, float(np.ptp(ts)), t_fb
+        k += 1
+
+
+def dac_tau(raw, pre, vdd, t_a, t_step, t_b):
+    """The DAC's code-step time constant from the phase that the DCO loses after a step:
+    for t well after the step, phase(t) = phase(t_step) + f_b (t - t_step) - (f_b - f_a) tau,
+    with f_a from [t_a, t_step] and f_b from the last 8 ns before t_b (t0 alone)."""
+    e = crossings(raw["time"], raw[f"v({pre}t0)"], vdd / 2, True, t_a, t_b)
+    k = np.arange(len(e))
+    bef, aft = e < t_step, e > t_b - 8e-9
+    f_a = (bef.sum() - 1) / (e[bef][-1] - e[bef][0])
+    f_b = (aft.sum() - 1) / (e[aft][-1] - e[aft][0])
+    k_step = k[bef][-1] + f_a * (t_step - e[bef][-1])          # phase at the step, in cycles
+    lost = np.mean(k_step + f_b * (e[aft] - t_step) - k[aft])
+    return max(lost / (f_b - f_a), 1e-12)
+
+
+def phase_errors(raw, vdd, t_from, t_to=None):
+    """Per reference edge in [t_from, t_to]: (t_ref, t_fb - t_ref), nearest fb edge.  The
+    reference is a pulse source (linear edges): its crossing is read linearly."""
+    t = raw["time"]
+    ref = crossings(t, raw["v(ref)"], vdd / 2, True, t_from, t_to, refine=False)
+    fb = crossings(t, raw["v(fb)"], vdd / 2, True)
+    if len(fb) == 0 or len(ref) == 0:
+        raise RuntimeError("no fb or reference edges")
+    if fb[-1] < ref[-1] - T_REF / 2:
+        raise RuntimeError("fb stopped before the reference")
+    return np.array([(tr, fb[np.argmin(np.abs(fb - tr))] - tr) for tr in ref])
+
+
+def settle_figures(err, t_start):
+    """settle: from t_start to the first reference edge from which on every |e| <= 25 ps
+    (None unless 30 cycles or more follow it); hold: the largest |e| over the last 30."""
+    e = np.abs(err[:, 1])
+    k_set = None
+    for k in range(len(e)):
+        if (e[k:] <= SETTLE_BAND).all():
+            k_set = k
+            break
+    held = 0 if k_set is None else len(e) - k_set
+    settle = None if held < HOLD_CYCLES else err[k_set, 0] - t_start
+    return settle, float(e[-HOLD_CYCLES:].max()), held
+
+
+def gains_for(kdco):
+    """Tracking gains from the measured DCO gain: KP the power of two nearest 80 kHz of DCO
+    frequency (4 LSB from 16.6 to 21.5 kHz per LSB: 66-86 kHz, 4.5-5.8 ps of fb a reference
+    cycle), KI = KP/32 (a proportional-to-integral ratio that keeps the bang-bang loop's
+    limit cycle at two to three cycles).  Exponents as rtl/dlf.sv: 2^e/64 LSB."""
+    kp = 6 + int(round(math.log2(80e3 / kdco)))
+    kp = max(3, min(10, kp))
+    return kp, max(0, kp - 5)
 
 
 # ----------------------------------------------------------------------------- decks
@@ -147,321 +324,664 @@ def pwl_levels(points, vdd, edge=20e-12):
     return "pwl(" + " ".join(out) + ")"
 
 
-def ref_pwl(t_first, t_stop, vdd):
-    """Reference: rising VDD/2 crossings at t_first + k T_ref (each a PWL point, so that a
-    time point lies on it), falling half a period later, 40 ps edges; low at time 0."""
-    pts = [(0.0, 0.0)]
-    h = REF_EDGE / 2
-    k = -int(math.floor(t_first / T_REF))
-    while True:
-        tr = t_first + k * T_REF
-        if tr > t_stop:
-            break
-        tf = tr + T_REF / 2
-        for tt, vv in ((tr - h, 0.0), (tr, vdd / 2), (tr + h, vdd),
-                       (tf - h, vdd), (tf, vdd / 2), (tf + h, 0.0)):
-            if tt > pts[-1][0] + 1e-12:
-                pts.append((tt, vv))
-        k += 1
-    return "pwl(" + " ".join(f"{tt:.15e} {vv:.6g}" for tt, vv in pts) + ")"
+class Env:
+    """Where a run's inputs come from.  The bench (CI) takes the header, the cells' netlist,
+    the folder, the corner and the supply from signoff ($SIGNOFF_*), and nothing else; runs
+    outside signoff (make loop-full, hand runs) name them (--header, --netlist, --work) and
+    get a start-up file (the kit's, one thread) in their folder."""
+
+    def __init__(self, args, bench):
+        if bench:
+            need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
+            miss = [v for v in need if not os.environ.get(v)]
+            if miss and not args.dry:
+                raise RuntimeError("the bench runs under signoff: " + ", ".join(miss) + " unset")
+            self.corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+            self.header = os.environ.get("SIGNOFF_HEADER", args.header)
+            self.netlist = os.environ.get("SIGNOFF_NETLIST", args.netlist)
+            self.work = os.environ.get("SIGNOFF_DIR", args.work)
+        else:
+            self.corner, self.header, self.netlist, self.work = \
+                args.corner, args.header, args.netlist, args.work
+        if not self.work:
+            raise RuntimeError("no work folder (--work)")
+        self.work = os.path.abspath(self.work)
+        vdd = os.environ.get("SIGNOFF_VDD") if bench else None
+        self.vdd = float(vdd or {"tt": 1.2, "slow": 1.14, "fast": 1.26}[self.corner])
+        self.vvp = os.path.join(ROOT, "build", "rtl", "dlf_cosim.vvp")
+        if not os.path.exists(self.vvp):
+            raise RuntimeError("build/rtl/dlf_cosim.vvp is missing: make rtl")
+        os.makedirs(self.work, exist_ok=True)
+        if not bench:
+            init = os.path.join(self.work, ".spiceinit")
+            if not os.path.exists(init):
+                src = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
+                                   "libs.tech", "ngspice", ".spiceinit")
+                shutil.copy(src, init)
+                with open(init, "a") as fh:
+                    fh.write("\nset num_threads=1\n")
+
+    def includes(self, cells, levels):
+        if not self.header or not os.path.exists(self.header):
+            raise RuntimeError("the model header is missing")
+        L = [f".include {self.header}"]
+        if cells:
+            if not self.netlist or not os.path.exists(self.netlist):
+                raise RuntimeError("the cells' netlist is missing")
+            L.append(f".include {self.netlist}")
+        for f in ("beh/dco_beh.sp", "beh/divider_beh.sp", "beh/bbpd_beh.sp") + tuple(levels):
+            p = os.path.join(ROOT, "spice", f)
+            if not os.path.exists(p):
+                raise RuntimeError(f"spice/{f} is missing")
+            L.append(f".include {p}")
+        return L
 
 
-class Run:
-    """One deck of the loop: which blocks are transistors, codes, gains, the timeline."""
-
-    def __init__(self, name, **kw):
-        self.name = name
-        self.bbpd = kw.get("bbpd", "beh")          # 'beh' or 'tr'
-        self.div = kw.get("div", "beh")
-        self.dco = kw.get("dco", "beh")
-        self.analog = kw.get("analog", False)      # mudlark_analog on transistors
-        self.fit = kw.get("fit")                   # behavioural DCO parameters
-        self.band = kw["band"]
-        self.code = kw["code"]                     # preset fine code
-        self.kp_trk = kw.get("kp_trk", 8)
-        self.ki_trk = kw.get("ki_trk", 3)
-        self.kp_acq = kw.get("kp_acq", 12)
-        self.ki_acq = kw.get("ki_acq", 9)
-        self.t_ref = kw.get("t_ref")               # a reference rising edge (None: no ref)
-        self.t_close = kw.get("t_close")           # preset released (None: loop open)
-        self.t_stop = kw["t_stop"]
-        # largest time step 10 ps (about 170 a DCO cycle): three time points or more on each
-        # 30 ps edge of the behavioural views, whose B-sources the step control cannot see
-        # (with 50 ps, fb's edge moved by up to 15 ps from run to run)
-        self.tmax = kw.get("tmax") or 10e-12
-        self.save_taps = kw.get("save_taps", False)
-        self.cload = kw.get("cload", 1e-12)        # clk_out's rated load
-        self.checkpoints = kw.get("checkpoints", ())
-        self.vring = kw.get("vring")               # .ic of the ring rail (transistor DCO)
-
-    @property
-    def any_tr(self):
-        return self.analog or "tr" in (self.bbpd, self.div, self.dco)
-
-
-def supply_and_controls(env, band, fine=None, ring=None, vring=None):
-    """Supplies, static pins, the enable sequence; fine pins only when no loop filter."""
-    L = ["* supplies: the analog blocks on vdda alone, so its current is theirs",
-         "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vlo lo 0 0", "vhi hi 0 {vdd}"]
+def static_pins(band=None):
+    """Divider setting and the top's static controls; the band pins as DC sources too."""
     pins = {}
-    if not isinstance(band, str):              # 'pwl': the deck drives the band pins itself
-        for i, b in enumerate(bits(band, 4)):
-            pins[f"band{i}"] = b
-    for i, b in enumerate(bits(M - 16, 4)):
-        pins[f"d{i}"] = b
-    for i, b in enumerate(bits(NFRAC, 3)):
-        pins[f"n{i}"] = b
+    if band is not None:
+        pins.update({f"band{i}": b for i, b in enumerate(bits(band, 4))})
+    pins.update({f"d{i}": b for i, b in enumerate(bits(M - 16, 4))})
+    pins.update({f"n{i}": b for i, b in enumerate(bits(NFRAC, 3))})
     pins.update(frac_en=1, bias_en=1, oe=1, cnt_gate=0, cnt_clear=1)
-    if fine is not None:
-        for i, b in enumerate(bits(fine, FINE_BITS)):
-            pins[f"fine{i}"] = b
-    L.append("* static controls")
-    for p, b in pins.items():
-        L.append(f"v_{p} {p} 0 {{{'vdd' if b else '0'}}}")
-    L.append("* start: bias and DAC enabled from the operating point (settled there: the DAC's")
-    L.append("* own ready time is 0.5-0.75 us); fast = 1 throughout, so the DAC's gate filter is")
-    L.append("* shorted, which leaves every static current as it is (a noiseless run needs no")
-    L.append("* filter); the ring's balance point is an exact equilibrium, so an initial")
-    L.append("* condition on one tap pair kicks it.  The rail vring starts at its running mean")
-    L.append("* (measured in an earlier run of this corner): from its standing value the DAC's")
-    L.append("* current settles over some 100 ns (0.6% of frequency), from its running mean at once")
-    L.append("v_dco_en dco_en 0 {vdd}")
-    L.append("v_fast fast 0 {vdd}")
-    if ring:
-        vr = f" v({ring}vring)={vring:.5f}" if vring else ""
-        L.append(f".ic v({ring}p0)=0 v({ring}p4)={{vdd/2}}{vr}")
-    return L
+    return ["* static controls"] + [f"v_{p} {p} 0 {{{'vdd' if b else '0'}}}"
+                                     for p, b in pins.items()]
 
 
-def includes(env, need_cells, levels):
-    L = [f".include {env.header}"]
-    if need_cells:
-        if not env.netlist or not os.path.exists(env.netlist):
-            raise RuntimeError("the cells' netlist is missing ($SIGNOFF_NETLIST)")
-        L.append(f".include {env.netlist}")
-    for f in ("beh/dco_beh.sp", "beh/divider_beh.sp", "beh/bbpd_beh.sp") + tuple(levels):
-        p = os.path.join(ROOT, "spice", f)
-        if not os.path.exists(p):
-            raise RuntimeError(f"spice/{f} is missing")
-        L.append(f".include {p}")
-    return L
+START_TEXT = """* start: bias and DAC enabled from the operating point (settled there: the DAC's own ready
+* time is 0.5-0.75 us); fast = 1 throughout, so the DAC's gate filter is shorted, which leaves
+* every static current as it is (a noiseless run needs no filter); the ring's balance point is
+* an exact equilibrium, so an initial condition on one tap pair kicks it.  The rail vring
+* starts at its running mean at the starting code (measured by the band run): from its
+* standing value the DAC's current settles over some 100 ns (0.6 % of frequency)."""
 
 
-def control(run_name, t_stop, tmax, saves, checkpoints=()):
-    """rshunt: 100 Mohm from every node to ground (12 nA at most), without which the
-    dynamic nodes of the divider and counters leave the operating point to failed gmin and source
-    stepping; xtrtol keeps the truncation tolerance at its default 7 (XSPICE devices
-    would cut it to 1, for the whole circuit)."""
-    L = [".options rshunt=1e8", f".tran 1p {t_stop:.6e} 0 {tmax:.3e}", ".control",
-         "set num_threads=1", "set xtrtol=7", "save " + " ".join(saves)]
-    # a long run writes what it has at each checkpoint (NAME_part.raw), then goes on; each
-    # stop is deleted before the next is set (a met condition would stop every resume)
-    for i, t in enumerate(checkpoints):
-        L.append(f"stop when time > {t:.6e}")
-        L.append("run" if i == 0 else "resume")
-        L += [f"write {run_name}_part.raw " + " ".join(saves), "delete all"]
-    L.append("resume" if checkpoints else "run")
-    L += [f"write {run_name}.raw " + " ".join(saves), ".endc", ".end"]
-    return L
+def dco_lines(dco, fit, prefix=""):
+    fine = " ".join(f"{prefix}fine{i}" for i in range(12))
+    taps = " ".join(f"t{i}" for i in range(8))
+    band = "band0 band1 band2 band3"
+    if dco == "beh":
+        return ["* DCO: behavioural view fitted to the transistor runs of this corner",
+                f"xdco dco_en fast iref {band} {fine} {taps} vdda 0 dco_beh",
+                f"+ fc={fit['fc']:.12e} kdco={fit['kdco']:.9e} k2=0"
+                f" c0={fit['c0']:.6f} bref={fit['bref']} bstep={fit['bstep']:.6e}"
+                f" tau={fit['tau']:.4e} tedge={fit.get('tedge', 30e-12):.4e}"]
+    return ["* DCO on transistors, its bias from bias_gen as in the analog top",
+            "xbias bias_en fast iref_dco iref_aux vdda 0 bias_gen",
+            "xauxload iref_aux iref_aux vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1",
+            f"xdco dco_en fast iref_dco {band} {fine} {taps} vdda 0 dco"]
 
 
-def deck_text(run, env):
-    L = [f"mudlark-phase loop bench: run {run.name}"]
-    levels = []
-    if run.analog:
-        levels = ["dco.sp", "divider.sp", "mudlark_analog.sp"]
-    else:
-        levels = (["dco.sp"] if run.dco == "tr" else []) + (["divider.sp"] if run.div == "tr" else [])
-    L += includes(env, run.any_tr, levels)
-    ring = "xan.xdco." if run.analog else ("xdco." if run.dco == "tr" else None)
-    L += supply_and_controls(env, run.band, ring=ring, vring=run.vring)
+# ----------------------------------------------------------------------------- band run
+BAND_FIRST = 25e-9                     # the first point: the rail left free, so a longer run
+BAND_RUN = 7e-9                        # one point of the search: 3 ns to settle (the kick's
+BAND_READ = 4e-9                       # ringing), 4 ns read
+BAND_STEP = 64                         # the gain's code step
+BAND_HOLD = 12e-9                      # final run: the code held (read from 4 ns), stepped ...
+BAND_AFTER = 26e-9                     # ... and read 14 to 26 ns after the step
+BAND_MAX_POINTS = 9
+NOM_GAIN_PPM = 32e-6                   # fine gain per LSB, a first guess (dco bench, tt)
+NOM_BAND_STEP = 1.058                  # band step, a first guess
+
+
+def kick_ic(pre, kick):
+    """The ring's kick, an initial condition on one tap pair: p0 low and p4 at VDD/2 (half),
+    or p4 at VDD (full), forms for where the first fails the operating point; none for the
+    current kick (kick_lines)."""
+    if kick == "current":
+        return ""
+    p4 = "{vdd/2}" if kick == "half" else "{vdd}"
+    return f"v({pre}xdco.p0)=0 v({pre}xdco.p4)={p4}"
+
+
+def kick_lines(pre, kick):
+    """The current kick: the operating point keeps the ring at its balance point (which
+    converges where an initial condition on the taps does not), and 12 fC drawn from p0 at
+    5 ps starts it (the first full swing about 2 ns later at tt)."""
+    if kick != "current":
+        return []
+    return ["* the ring's kick: 300 uA for 40 ps out of p0",
+            f"ikick {pre}xdco.p0 0 pulse(0 300u 5p 5p 5p 40p 1)"]
+
+
+def band_deck(env, name, v, dco="tr", fit=None, kick="half"):
+    """One point of the band run: the DCO alone, band and fine code from DC sources written
+    into the deck (values v of band_values), every tap loaded as in the analog top; with the
+    transistor DCO, the rail is forced to v['rail'] through a switch that opens 10 ps into the
+    run.  The final point holds the code for thold, then steps it (PWL fine pins)."""
+    vdd = env.vdd
+    L = [f"mudlark-phase loop bench: run {name} (band search on the DCO alone)"]
+    L += env.includes(dco == "tr", ["dco.sp"] if dco == "tr" else [])
+    L += ["* supplies: the DCO and its bias on vdda", "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}"]
+    L += static_pins(band=None)
+    L += [f"v_band{i} band{i} 0 {{{'vdd' if v[f'band{i}'] > vdd / 2 else '0'}}}" for i in range(4)]
+    for i in range(12):
+        a = v[f"fine{i}"] > vdd / 2
+        if v.get("step"):
+            b = v[f"sfine{i}"] > vdd / 2
+            L.append(f"v_fine{i} fine{i} 0 "
+                     + pwl_levels([(0, int(a)), (v["thold"], int(b))], vdd))
+        else:
+            L.append(f"v_fine{i} fine{i} 0 {{{'vdd' if a else '0'}}}")
+    L += ["v_dco_en dco_en 0 {vdd}", "v_fast fast 0 {vdd}"]
+    L += dco_lines(dco, fit)
+    if dco == "tr":
+        L += START_TEXT.splitlines()
+        if kick_ic("", kick):
+            L.append(".ic " + kick_ic("", kick))
+        L += kick_lines("", kick)
+        forced = v["rcpulse"][0] > 0.5
+        L += ["* the rail's initial condition: v_rail through srail while vrc is high (the",
+              "* operating point and the first 10 ps of the run; vrc low: left free)",
+              f"v_rail railf 0 {v['rail']:.6f}",
+              f"vrc rc 0 pulse({1 if forced else 0} 0 0 10p 10p 1 2)",
+              "srail railf xdco.vring rc 0 swrail",
+              ".model swrail sw vt=0.5 vh=0.1 ron=1 roff=1e14"]
+        L += ["* the taps' receivers in the analog top, as gate pairs (P 2u / N 1u, L 0.13u):",
+              "* phase_sel's and the pointer's on every tap; out_buf's on t0 and t4 and the",
+              "* cycle counter's on t0 (spice/dco.sp has the same on the other taps)"]
+        for k in range(8):
+            n = 2 + (2 if k == 0 else 1 if k == 4 else 0)
+            for j in range(n):
+                L.append(f"xrp{k}_{j} vdda t{k} vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1")
+                L.append(f"xrn{k}_{j} 0 t{k} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1")
+    saves = [f"t{i}" for i in range(8)] + (["xdco.vring"] if dco == "tr" else ["xdco.ph"])
+    L += [".options rshunt=1e8", f".tran 1p {v['tlen']:.4e} 0 {TMAX_TR:.3e}", ".control",
+          "set num_threads=1", "set xtrtol=7", "save " + " ".join(saves), "run",
+          f"write {name}.raw", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def band_stage(st, raw):
+    """One point of the band search (see band_deck); returns the next values."""
+    vdd, pre = st["vdd"], ""
+    tr = st["dco"] == "tr"
+    pts = st.setdefault("points", [])
+    if raw is not None and not st.get("final"):
+        t_end = raw["time"][-1]
+        t_read = 2 * BAND_READ if not pts else BAND_READ
+        f = freq_window(raw, pre, vdd, t_end - t_read, t_end)
+        rail = rail_window(raw, pre, vdd, t_end - t_read, t_end) if tr else None
+        pts.append(dict(band=st["band"], code=st["code"], forced=st.get("rail"), f=f, rail=rail))
+        log(f"band run: band {st['band']} code {st['code']}: {f / 1e6:.4f} MHz"
+            + (f", rail {rail:.5f} V (forced {st.get('rail')})" if tr else ""))
+    elif raw is not None and st.get("final"):
+        # the final run: the code held BAND_HOLD, stepped by BAND_STEP, read after it
+        c_a, c_b = st["code"], st["code_b"]
+        t_end = raw["time"][-1]
+        f_a = freq_window(raw, pre, vdd, 4e-9, BAND_HOLD)
+        f_b = freq_window(raw, pre, vdd, BAND_HOLD + 14e-9, t_end)
+        k = (f_b - f_a) / (c_b - c_a)
+        tau = dac_tau(raw, pre, vdd, 4e-9, BAND_HOLD, t_end)
+        res = dict(band=st["band"], code_a=c_a, code_b=c_b, f_a=f_a, f_b=f_b, kdco=k, tau=tau)
+        if tr:
+            res["rail_a"] = rail_window(raw, pre, vdd, 4e-9, BAND_HOLD)
+            res["rail_b"] = rail_window(raw, pre, vdd, BAND_HOLD + 14e-9, t_end)
+        c0 = int(round(c_a + (F_TARGET - f_a) / k))
+        if not 0 <= c0 <= 4095:
+            raise RuntimeError(f"band run: the target needs fine code {c0} in band {st['band']}")
+        x = (c0 - c_a) / (c_b - c_a)
+        res["code"] = c0
+        res["extrapolation"] = x
+        if tr:
+            res["rail"] = res["rail_a"] + x * (res["rail_b"] - res["rail_a"])
+        res["bstep"] = st.get("bstep", NOM_BAND_STEP - 1)
+        st["result"] = res
+        return dict(go=0)
+    # the next point
+    if not pts:
+        st.update(band=8, code=2048, rail=None)
+        return band_values(st, tr)
+    last = pts[-1]
+    # band step from two measured bands (normalised to code 2048), else the guess
+    by_band = {}
+    for p in pts:
+        by_band[p["band"]] = p["f"] * (1 + NOM_GAIN_PPM * (2048 - p["code"]))
+    step = NOM_BAND_STEP
+    if len(by_band) >= 2:
+        bs = sorted(by_band)
+        step = (by_band[bs[-1]] / by_band[bs[0]]) ** (1.0 / (bs[-1] - bs[0]))
+    st["bstep"] = step - 1
+
+    def est(b):
+        near = min(by_band, key=lambda bb: abs(bb - b))
+        return by_band[near] * step ** (b - near)
+    best = min(range(16), key=lambda b: abs(math.log(est(b) / F_TARGET)))
+    if best != last["band"] and best not in [p["band"] for p in pts[-2:]]:
+        f2048 = est(best)
+        st.update(band=best, code=int(np.clip(round(2048 + (F_TARGET - f2048) /
+                                                     (NOM_GAIN_PPM * f2048)), 0, 4095)))
+        st["rail"] = last["rail"] if tr else None
+        return band_values(st, tr)
+    if best != last["band"]:
+        best = last["band"]                        # two bands alike: keep the last one
+    if len(pts) >= BAND_MAX_POINTS:
+        raise RuntimeError("band run: the search did not settle in "
+                           f"{BAND_MAX_POINTS} points")
+    code = int(np.clip(round(last["code"] + (F_TARGET - last["f"]) / (NOM_GAIN_PPM * last["f"])),
+                       0, 4095))
+    rail_ok = (not tr) or (last["forced"] is not None and abs(last["rail"] - last["forced"]) < 0.15e-3)
+    if abs(code - last["code"]) <= 3 and rail_ok:
+        # settled: the final run, the code stepped toward the middle for the gain
+        st["final"] = True
+        st["code"] = last["code"]
+        st["code_b"] = last["code"] + (BAND_STEP if last["code"] < 2048 else -BAND_STEP)
+        st["rail"] = last["rail"] if tr else None
+        return band_values(st, tr, final=True)
+    st.update(code=code, rail=last["rail"] if tr else None)
+    return band_values(st, tr)
+
+
+def band_values(st, tr, final=False):
+    vdd = st["vdd"]
+    # the first point has no rail to force: it runs BAND_FIRST, so that the rail has settled
+    # in its read (at slow, 7 ns read 16 % fast on the rail of the operating point)
+    first = not st.get("points")
+    v = dict(go=1, tlen=BAND_FIRST if first else BAND_RUN, thold=1.0, step=0)
+    v.update({f"band{i}": vdd * b for i, b in enumerate(bits(st["band"], 4))})
+    v.update({f"fine{i}": vdd * b for i, b in enumerate(bits(st["code"], 12))})
+    v.update({f"sfine{i}": vdd * b for i, b in enumerate(bits(st.get("code_b", 0), 12))})
+    if tr:
+        forced = st.get("rail") is not None
+        v["rail"] = st["rail"] if forced else 0.8
+        v["rcpulse"] = [1.0 if forced else 0.0, 0.0, 0.0, 10e-12, 10e-12, 1.0, 2.0]
+    if final:
+        v.update(tlen=BAND_HOLD + BAND_AFTER, thold=BAND_HOLD, step=1)
+    return v
+
+
+# ----------------------------------------------------------------------------- loop runs
+def loop_deck(env, name, st):
+    """One run of the loop: mudlark_analog on transistors (st['analog']) or the behavioural
+    DCO and divider (fit), the loop filter's RTL in d_cosim, and the control that pauses for
+    the presets and the reference's placement."""
+    analog = st["analog"]
+    L = [f"mudlark-phase loop bench: run {name} ({st['kind']})"]
+    levels = ["dco.sp", "divider.sp", "mudlark_analog.sp"] if analog else []
+    L += env.includes(analog or st["bbpd"] == "tr", levels)
+    L += ["* supplies: the analog blocks on vdda alone, so its current is theirs",
+          "vdd vdd 0 {vdd}", "vdda vdda 0 {vdd}", "vlo lo 0 0", "vhi hi 0 {vdd}"]
+    L += static_pins(band=st["band"])
+    L += ["v_dco_en dco_en 0 {vdd}", "v_fast fast 0 {vdd}"]
+    L += START_TEXT.splitlines()
+    if analog:
+        kick = st.get("kick", "half")
+        L.append(f".ic {kick_ic('xan.', kick)} v(xan.xdco.vring)={st['rail']:.6f}")
+        L += kick_lines("xan.", kick)
     L.append("* divider reset, released at T_DIV")
     L.append(f"v_div_rst_n div_rst_n 0 {pwl_levels([(0, 0), (T_DIV, 1)], env.vdd)}")
-    if run.t_ref is not None:
-        L.append(f"vref ref 0 {ref_pwl(run.t_ref, run.t_stop, env.vdd)}")
-    else:
-        L.append("vref ref 0 0")
-    L += dlf_lines(run, env)
+    L.append("* reference: 40 ps edges, no edge until the run places it (alter of td)")
+    L.append(f"vref ref 0 pulse(0 {{vdd}} 1 {REF_EDGE:.3e} {REF_EDGE:.3e}"
+             f" {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})")
+    L += dlf_lines(st, env)
     fine = " ".join(f"fine{i}" for i in range(12))
-    if run.analog:
+    if analog:
         L.append("* the analog top on transistors, alone on vdda; clk_out into its rated load")
         L.append("xan ref bias_en fast dco_en band0 band1 band2 band3")
         L.append(f"+ {fine}")
         L.append("+ d0 d1 d2 d3 n0 n1 n2 frac_en div_rst_n cnt_gate cnt_clear oe early fb")
         L.append("+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 clk_out vdda 0 mudlark_analog")
-        L.append(f"cload clk_out 0 {run.cload:g}")
-        taps = [f"xan.t{i}" for i in range(8)]
+        L.append("cload clk_out 0 1p")
+        taps = [f"xan.t{i}" for i in range(8)] + ["xan.xdco.vring"]
     else:
-        L += block_lines(run, env)
-        taps = [f"t{i}" for i in range(8)] if run.save_taps else ["t0"]
-    saves = ["ref", "fb", "early", "dn"] + [f"fine{i}" for i in range(12)] + taps
-    if ring:
-        saves.append(ring + "vring")
-    if run.dco == "beh" and not run.analog:
-        saves.append("xdco.ph")
+        taps = " ".join(f"t{i}" for i in range(8))
+        L += dco_lines("beh", st["fit"])
+        L.append("* divider: behavioural view, reading the behavioural DCO's phase")
+        L.append(f"xdiv {taps} d0 d1 d2 d3 n0 n1 n2 frac_en div_rst_n fb vdda 0 xdco.ph"
+                 f" divider_beh fnom={F_TARGET:.6e} tdel=0")
+        L.append("xpd ref fb early vdda 0 " + ("bbpd_beh" if st["bbpd"] == "beh" else "bbpd"))
+        taps = [f"t{i}" for i in range(8)] + ["xdco.ph"]
+    saves = ["ref", "fb", "early", "dn", "preset"] + [f"fine{i}" for i in range(12)] + taps
     saves.append("i(vdda)")
-    L += control(run.name, run.t_stop, run.tmax, saves, run.checkpoints)
+    tmax = st["tmax"]
+    L += [".options rshunt=1e8", f".tran 1p {st['t_cap']:.6e} 0 {tmax:.3e}", ".control",
+          "set num_threads=1", "set xtrtol=7", "save " + " ".join(saves),
+          f"stop when time > {T_STAGE1:.4e}", "run",
+          "set runplot = $curplot",
+          f"write {name}_part.raw",
+          f"shell {sys.executable} {SELF} stage {name}",
+          f"load {name}_next.raw",
+          "while go[0] > 0.5"]
+    L += [f"  alter v_pf{i} dc = pf{i}[0]" for i in range(12)]
+    L += ["  alter @vref[pulse] = refpulse",
+          "  alter @v_preset[pulse] = prepulse",
+          "  let tn = tnext[0]",
+          "  set tnext = $&tn",
+          "  setplot $runplot",
+          "  delete all",
+          "  stop when time > $tnext",
+          "  resume",
+          f"  write {name}_part.raw",
+          f"  shell {sys.executable} {SELF} stage {name}",
+          f"  load {name}_next.raw",
+          "end",
+          "setplot $runplot",
+          f"write {name}.raw",
+          ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
-def dlf_lines(run, env):
+def dlf_lines(st, env):
+    """The loop filter in d_cosim.  Its preset code comes from DC sources (altered by the
+    run); fine pins: the filter's outputs, and from the operating point until 3 ns the
+    starting code as well (the co-simulator has no outputs at the operating point, which
+    would start the DAC at code 0 and cost a 0.3 % drift over 30 ns)."""
+    vdd = env.vdd
     L = ["* loop filter: rtl/dlf.sv in d_cosim (Icarus); bridge delays in ps"]
-    L.append(f"v_dlf_rst dlf_rst_n 0 {pwl_levels([(0, 1), (0.5e-9, 0), (2e-9, 1)], env.vdd)}")
-    if run.t_close is None:
-        L.append("v_preset preset 0 {vdd}")
-    else:
-        L.append(f"v_preset preset 0 {pwl_levels([(0, 1), (run.t_close, 0)], env.vdd)}")
+    L.append(f"v_dlf_rst dlf_rst_n 0 {pwl_levels([(0, 1), (0.5e-9, 0), (2e-9, 1)], vdd)}")
+    L.append("* preset: high (loop open) until the run releases it (alter of td)")
+    L.append("v_preset preset 0 pulse({vdd} 0 1 20p 20p 1 2)")
     L.append("v_strk start_track 0 {vdd}")
     L.append("v_gear gear 0 0")
-    L.append("adlf_in [ref dlf_rst_n early gear preset start_track hi lo]"
-             " [d_ref d_rstn d_early d_gear d_preset d_strk d_hi d_lo] dlf_in")
-    # a threshold a hair above VDD/2: the reference's PWL points sit on VDD/2 exactly
+    L += [f"v_pf{i} pf{i} 0 {{{'vdd' if b else '0'}}}" for i, b in enumerate(bits(st["code"], 12))]
+    pf = " ".join(f"pf{i}" for i in range(12))
+    dpf = " ".join(f"d_pf{i}" for i in range(12))
+    L.append(f"adlf_in [ref dlf_rst_n early gear preset start_track hi lo {pf}]"
+             f" [d_ref d_rstn d_early d_gear d_preset d_strk d_hi d_lo {dpf}] dlf_in")
     L.append(".model dlf_in adc_bridge in_low={0.5*vdd+1e-6} in_high={0.5*vdd+1e-6}"
              " rise_delay=1e-12 fall_delay=1e-12")
 
     def cb(val, width):
         return [("d_hi" if b else "d_lo") for b in reversed(bits(val, width))]
     # gain fields of the wrapper: 3 bits, offsets 0 / 3 / 3 / 6 (rtl/dlf_cosim.sv)
-    for val, lo in ((run.ki_trk, 0), (run.kp_trk, 3), (run.ki_acq, 3), (run.kp_acq, 6)):
+    kp_trk, ki_trk, kp_acq, ki_acq = st["kp"], st["ki"], 12, 9
+    for val, lo in ((ki_trk, 0), (kp_trk, 3), (ki_acq, 3), (kp_acq, 6)):
         if not lo <= val <= lo + 7:
             raise ValueError(f"gain exponent {val} outside the wrapper's field {lo}..{lo + 7}")
-    vec = (cb(run.ki_trk, 3) + cb(run.kp_trk - 3, 3) + cb(run.ki_acq - 3, 3)
-           + cb(run.kp_acq - 6, 3) + cb(run.code, 12)
+    vec = (cb(ki_trk, 3) + cb(kp_trk - 3, 3) + cb(ki_acq - 3, 3) + cb(kp_acq - 6, 3)
+           + [f"d_pf{i}" for i in reversed(range(12))]
            + ["d_strk", "d_preset", "d_gear", "d_early", "d_rstn", "d_ref"])
     outs = ["d_trk", "d_dn"] + [f"d_f{i}" for i in reversed(range(12))]
     L.append("actl [ " + " ".join(vec) + " ]")
     L.append("+ [ " + " ".join(outs) + " ] dlf")
     L.append(f'.model dlf d_cosim simulation="ivlng" sim_args=["{env.vvp}"]')
     fo = " ".join(f"d_f{i}" for i in range(12))
-    fa = " ".join(f"fine{i}" for i in range(12))
+    fa = " ".join(f"dfo{i}" for i in range(12))
     L.append(f"adlf_out [{fo} d_dn d_trk] [{fa} dn trk] dlf_out")
     L.append(".model dlf_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p")
+    L.append("* fine pins: the starting code until 3 ns, then the filter's outputs (a blend")
+    L.append("* without a kink, which would cost Newton iterations at every time point)")
+    L.append(f"vfsel fsel 0 pwl(0 0 3n 0 3.02n 1)")
+    for i, b in enumerate(bits(st["code"], 12)):
+        L.append(f"bfine{i} fine{i} 0 v = v(dfo{i})*v(fsel) + {vdd * b:.6g}*(1 - v(fsel))")
     return L
 
 
-def dco_lines(dco, fit, band_pins="band0 band1 band2 band3"):
-    fine = " ".join(f"fine{i}" for i in range(12))
-    taps = " ".join(f"t{i}" for i in range(8))
-    if dco == "beh":
-        return ["* DCO: behavioural view fitted to the transistor runs of this corner",
-                f"xdco dco_en fast iref {band_pins} {fine} {taps} vdda 0 dco_beh",
-                f"+ fc={fit['fc']:.9e} kdco={fit['kdco']:.6e} k2={fit.get('k2', 0):.6e}"
-                f" c0={fit['c0']:.6f} bref={fit['bref']} bstep={fit['bstep']:.6e}"
-                f" tau={fit['tau']:.4e} tedge={fit.get('tedge', 30e-12):.4e}"]
-    return ["* DCO on transistors, its bias from bias_gen as in the analog top",
-            "xbias bias_en fast iref_dco iref_aux vdda 0 bias_gen",
-            "xauxload iref_aux iref_aux vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1",
-            f"xdco dco_en fast iref_dco {band_pins} {fine} {taps} vdda 0 dco"]
-
-
-def block_lines(run, env):
-    L = dco_lines(run.dco, run.fit)
-    taps = " ".join(f"t{i}" for i in range(8))
-    if run.div == "beh":
-        L.append("* divider: behavioural view, reading the behavioural DCO's phase")
-        L.append(f"xdiv {taps} d0 d1 d2 d3 n0 n1 n2 frac_en div_rst_n fb vdda 0 xdco.ph"
-                 f" divider_beh fnom={F_TARGET:.6e} tdel={run.fit.get('tdel', 0.0):.4e}")
+def loop_values(st, go=1, tnext=None):
+    vdd = st["vdd"]
+    v = dict(go=go, tnext=tnext if tnext is not None else 1.0)
+    v.update({f"pf{i}": vdd * b for i, b in enumerate(bits(st["code"], 12))})
+    if st.get("t_first") is not None:
+        td = st["t_first"] - REF_EDGE / 2
+        v["refpulse"] = [0, vdd, td, REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF]
+        v["prepulse"] = [vdd, 0, st["t_first"] + 30e-9, 20e-12, 20e-12, 1, 2]
     else:
-        L.append("* divider on transistors")
-        L.append(f"xdiv {taps} d0 d1 d2 d3 n0 n1 n2 frac_en div_rst_n fb vdda 0 divider")
-    L.append("xpd ref fb early vdda 0 " + ("bbpd_beh" if run.bbpd == "beh" else "bbpd"))
-    return L
+        v["refpulse"] = [0, vdd, 1, REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF]
+        v["prepulse"] = [vdd, 0, 1, 20e-12, 20e-12, 1, 2]
+    return v
 
 
-# band sweep: windows of one band and one fine code each
-BAND_T0 = 14e-9
-BAND_WIN = 5e-9                        # band loads switch at once: 1 ns to settle, then
-BAND_SKIP = 1e-9                       # whole periods of t0 in the 4 ns left
-SEARCH_CODES = (1024, 3072)
-TAU_T = (6e-9, 9e-9)                   # tau: 6 ns at the low code, 9 ns at the high
+def loop_stage(st, raw):
+    """Pre-run part: at each pause read the frequency of the code in use (from T_F0, or from
+    SETTLE_CODE after the code was set), and move the preset code by the residual over the
+    gain (the secant of two codes read 8 LSB or more apart, else the band run's gain: an
+    interpolation, or a step of a few LSB beyond the last code read) until the residual is
+    within 0.75 LSB; then place the reference `offset` after the next fb edge, from a pause
+    GUARD before it.  Closed part: stop at the end (step, settle), or once settled and held
+    30 cycles plus FULL_MARGIN (full)."""
+    vdd, pre = st["vdd"], ("xan." if st["analog"] else "")
+    t_now = float(raw["time"][-1])
+    hist = st["codes"]                         # [{code, t_set, f, t_from, t_to}]
+    if st.get("t_first") is None:
+        cur = hist[-1]
+        t_from = T_F0 if len(hist) == 1 else cur["t_set"] + st.get("settle_code", SETTLE_CODE)
+        f = freq_window(raw, pre, vdd, t_from, t_now)
+        cur.update(f=f, t_from=t_from, t_to=t_now)
+        if len(hist) == 1:                     # the start: is the DCO steady? (rail IC)
+            mid = 0.5 * (t_from + t_now)
+            cur["f_halves"] = [freq_window(raw, pre, vdd, t_from, mid),
+                               freq_window(raw, pre, vdd, mid, t_now)]
+        if st["analog"]:
+            cur["rail"] = rail_window(raw, pre, vdd, t_from, t_now)
+        log(f"{st['name']}: code {cur['code']}: {f / 1e6:.5f} MHz over {t_from * 1e9:.1f}-"
+            f"{t_now * 1e9:.1f} ns")
+        meas = [h for h in hist if "f" in h]
+        k = st["kdco"]
+        if len(meas) >= 2 and abs(meas[-1]["code"] - meas[-2]["code"]) >= 8:
+            k = (meas[-1]["f"] - meas[-2]["f"]) / (meas[-1]["code"] - meas[-2]["code"])
+        resid = (F_TARGET - f) / k
+        fb_seen = len(crossings(raw["time"], raw["v(fb)"], vdd / 2, True, T_DIV)) > 0
+        if fb_seen:
+            fb_next, spread, _ = predict_fb(raw, pre, vdd, t_now + 0.3e-9, f)
+        if abs(resid) > 0.75:
+            if len(hist) >= MAX_READS:
+                raise RuntimeError(f"{st['name']}: the preset code did not settle in"
+                                   f" {MAX_READS} reads")
+            # the DCO drifts after its start (up, about 1 kHz a ns at slow for 150 ns): the rate
+            # from the last two reads (their frequency change less the gain's part), carried
+            # to the middle of the next read, at most 5 LSB
+            drift = 0.0
+            if len(meas) >= 2:
+                a, b = meas[-2], meas[-1]
+                dt = 0.5 * (b["t_from"] + b["t_to"] - a["t_from"] - a["t_to"])
+                rate = ((b["f"] - a["f"]) - st["kdco"] * (b["code"] - a["code"])) / dt
+                ahead = 0.5 * (t_now - t_from) + st.get("settle_code", SETTLE_CODE) + READ_CODE / 2
+                drift = float(np.clip(rate * ahead / st["kdco"], -5, 5))
+                cur["drift_lsb"] = drift
+            want = int(round(cur["code"] + resid - drift))
+            if not 0 <= want <= 4095:
+                raise RuntimeError(f"{st['name']}: the target needs fine code {want}")
+            hist.append(dict(code=want, t_set=t_now))
+            st["code"] = want
+            # the next read: once the DAC has settled, READ_CODE long (the placement's pause
+            # before an fb edge comes after the last read)
+            return loop_values(st, tnext=t_now + st.get("settle_code", SETTLE_CODE) + READ_CODE)
+        if not fb_seen:                        # the behavioural divider: a period after reset
+            return loop_values(st, tnext=t_now + 20e-9)
+        if fb_next - t_now > GUARD + 2e-9:
+            # not yet just before an fb edge: pause there (a longer read), then place
+            return loop_values(st, tnext=fb_next - GUARD)
+        st.update(t_fb_pred=fb_next, fb_pred_spread=spread, t_first=fb_next + st["offset"],
+                  f_preset=f, preset_code=st["code"], k_used=k, resid=resid)
+        log(f"{st['name']}: preset code {st['code']} ({resid:+.2f} LSB), reference at"
+            f" {st['t_first'] * 1e9:.4f} ns (fb predicted {fb_next * 1e9:.4f} ns)")
+        return loop_values(st, tnext=st["t_first"] + st["first_stop"])
+    # closed part
+    if st["kind"] == "step":
+        return loop_values(st, go=0)
+    err = phase_errors(raw, vdd, st["t_first"] - 1e-9, t_now - 2e-9)
+    settle, hold, held = settle_figures(err, st["t_first"])
+    st["held"] = held
+    log(f"{st['name']}: {len(err)} reference cycles, held {held}, last |fb - ref|"
+        f" {abs(err[-1, 1]) * 1e12:.1f} ps")
+    if held >= HOLD_CYCLES + FULL_MARGIN or t_now >= st["t_first"] + FULL_CAP:
+        return loop_values(st, go=0)
+    return loop_values(st, tnext=min(t_now + FULL_CHECK * T_REF, st["t_first"] + FULL_CAP))
 
 
-def band_deck(name, env, bands, dco="tr", fit=None, tau_band=None):
-    """DCO alone, band and fine code stepped in time.  Segments (band, code, start, length,
-    measured): every band at the low search code, a settling segment, every band at the
-    high code (the fine code moves once, so the DAC's lag costs one segment; the band's
-    loads switch at once); with tau_band, a code step from the low to the high code."""
-    L = [f"mudlark-phase loop bench: run {name} (band sweep)"]
-    L += includes(env, dco == "tr", ["dco.sp"] if dco == "tr" else [])
-    L += supply_and_controls(env, "pwl", ring="xdco." if dco == "tr" else None)
-    segs = [(b, SEARCH_CODES[0], BAND_WIN, True) for b in bands]
-    segs += [(bands[0], SEARCH_CODES[1], BAND_WIN, False)]
-    segs += [(b, SEARCH_CODES[1], BAND_WIN, True) for b in bands]
-    if tau_band is not None:
-        segs += [(tau_band, SEARCH_CODES[0], TAU_T[0], False),
-                 (tau_band, SEARCH_CODES[1], TAU_T[1], False)]
-    out, t = [], BAND_T0
-    for b, c, w, meas in segs:
-        out.append((b, c, t, w, meas))
-        t += w
-    t_end = t
-    for i in range(4):
-        pts = [(0, (out[0][0] >> i) & 1)] + [(s[2], (s[0] >> i) & 1) for s in out[1:]]
-        L.append(f"v_band{i} band{i} 0 {pwl_levels(pts, env.vdd)}")
-    for i in range(FINE_BITS):
-        pts = [(0, (out[0][1] >> i) & 1)] + [(s[2], (s[1] >> i) & 1) for s in out[1:]]
-        L.append(f"v_fine{i} fine{i} 0 {pwl_levels(pts, env.vdd, 30e-12)}")
-    L += dco_lines(dco, fit)
-    L += control(name, t_end, 10e-12, [f"t{i}" for i in range(8)] +
-                 (["xdco.vring"] if dco == "tr" else []))
-    return "\n".join(L) + "\n", out, t_end
+def mode_stage(args):
+    """Called by a paused run (ngspice's shell, in the run's folder): read NAME_part.raw and
+    NAME.json, write NAME_next.raw.  On any error: go = 0 and the error in NAME.json."""
+    name = args.name
+    st_path, out, part = f"{name}.json", f"{name}_next.raw", f"{name}_part.raw"
+    st = json.load(open(st_path))
+    if os.path.exists(out):
+        os.remove(out)
+    try:
+        raw = read_raw(part) if os.path.exists(part) else None
+        vals = loop_stage(st, raw)
+    except Exception as exc:                   # noqa: BLE001 - reported through the state
+        st["error"] = f"{type(exc).__name__}: {exc}"
+        vals = dict(go=0)
+    json.dump(st, open(st_path + ".tmp", "w"), indent=1)
+    os.replace(st_path + ".tmp", st_path)
+    write_values(out, vals)
 
 
-class Env:
-    def __init__(self, args):
-        self.corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-        self.vdd = float(os.environ.get("SIGNOFF_VDD") or
-                         {"tt": 1.2, "slow": 1.14, "fast": 1.26}[self.corner])
-        self.header = os.environ.get("SIGNOFF_HEADER") or args.header or \
-            f"/tmp/mudlark_examples/header_{self.corner}.spice"
-        self.netlist = os.environ.get("SIGNOFF_NETLIST") or args.netlist
-        self.work = os.path.abspath(os.environ.get("SIGNOFF_DIR") or args.work or
-                                    os.path.join(ROOT, "build", "run", "loop", self.corner))
-        self.vvp = os.path.join(ROOT, "build", "rtl", "dlf_cosim.vvp")
-        if not os.path.exists(self.vvp):
-            raise RuntimeError("build/rtl/dlf_cosim.vvp is missing: make rtl")
-        os.makedirs(self.work, exist_ok=True)
-        init = os.path.join(self.work, ".spiceinit")
-        if not os.path.exists(init):
-            src = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
-                               "ngspice", ".spiceinit")
-            shutil.copy(src, init)
-            with open(init, "a") as fh:
-                fh.write("\nset num_threads=1\n")
+# ----------------------------------------------------------------------------- running
+# Operating points: the ring at its balance point with a kick and the rail's initial
+# condition make a hard one, and at some codes and corners ngspice 45 fails it (both gmin
+# steppings; the run is stopped where source stepping starts: at slow that converged into a
+# state whose ring did not run), while another kick or the next code converges; rshunt
+# 1 Gohm got through by source stepping into a state 3 MHz off (failure notes).  A run whose
+# operating point fails is run again with another kick (a current pulse on p0 in place of the
+# taps' initial condition, or p4 at VDD) or one LSB off (OP_TRIES): each search point, and the step run's pre-run part, reads the frequency of the
+# code it ran at, so the shift costs nothing but the retry.  Each retry is said in the
+# bench's text lines.
+OP_TRIES = [(0, "half"), (0, "current"), (1, "half"), (1, "current"), (0, "full"),
+            (-1, "current")]
+RETRIES = []
 
 
-def run_deck(name, text, env, t_stop):
-    """Write and run one deck; returns its raw data.  A failed simulation raises.
-    With LOOP_REUSE=1 (hand runs only), a raw file whose deck is unchanged is read again."""
+class OpFailed(RuntimeError):
+    pass
+
+
+def run_shifted(env, name, make, state=None):
+    """run_deck on make(shift, kick) for each (shift, kick) of OP_TRIES in turn, until one runs.
+    Returns (raw, state, shift)."""
+    for shift, kick in OP_TRIES:
+        text, st0 = make(shift, kick)
+        try:
+            raw, st = run_deck(env, name, text, st0)
+            return raw, st, shift
+        except OpFailed as exc:
+            log(f"{exc}; the next kick or code next")
+            RETRIES.append(f"{name} at code shift {shift:+d} with the {kick} kick")
+    raise RuntimeError(f"run {name}: the operating point failed at every kick and code shift")
+
+
+def run_deck(env, name, text, state=None):
+    """Write and run one deck (with its state file for the pauses); returns the raw data and
+    the final state.  A failed simulation or stage raises."""
     deck = os.path.join(env.work, name + ".sp")
     raw = os.path.join(env.work, name + ".raw")
-    if os.environ.get("LOOP_REUSE") == "1" and os.path.exists(raw) and os.path.exists(deck):
-        if open(deck).read() == text:
-            data = read_raw(raw)
-            if data["time"][-1] >= t_stop * 0.999:
-                log(f"run {name}: reused")
-                return data
-    with open(deck, "w") as fh:
-        fh.write(text)
-    for stale in (raw, os.path.join(env.work, name + "_part.raw")):
+    for stale in (raw, os.path.join(env.work, name + "_part.raw"),
+                  os.path.join(env.work, name + "_next.raw")):
         if os.path.exists(stale):
             os.remove(stale)
+    if state is not None:
+        state["name"] = name
+        json.dump(state, open(os.path.join(env.work, name + ".json"), "w"), indent=1)
+    with open(deck, "w") as fh:
+        fh.write(text)
     t0 = time.time()
     envv = dict(os.environ, PDK="ihp-sg13g2")
-    with open(os.path.join(env.work, name + ".log"), "w") as logf:
-        rc = subprocess.call(["ngspice", "-b", name + ".sp"], cwd=env.work, stdout=logf,
-                             stderr=subprocess.STDOUT, env=envv)
-    if rc != 0 or not os.path.exists(raw):
+    log_path = os.path.join(env.work, name + ".log")
+    op_failed = False
+    with open(log_path, "w") as logf:
+        proc = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=env.work, stdout=logf,
+                                stderr=subprocess.STDOUT, env=envv)
+        # both gmin steppings failed once ngspice starts source stepping: that converged once
+        # (slow) into a state whose ring did not run, and the transient operating point after
+        # it runs for many minutes on the ring (or ends in "timestep too small"); the run is
+        # stopped there and the caller tries the next kick or code (see OP_TRIES)
+        while proc.poll() is None:
+            time.sleep(1)
+            with open(log_path, errors="replace") as fh:
+                text_now = fh.read()
+                if "Starting source stepping" in text_now or "Transient op started" in text_now:
+                    proc.kill()
+                    proc.wait()
+                    op_failed = True
+        rc = proc.returncode
+    with open(log_path, errors="replace") as fh:
+        text_log = fh.read()
+    if (op_failed or "operating point could not be simulated" in text_log
+            or "initial timepoint" in text_log):
+        raise OpFailed(f"run {name}: the operating point failed, see {name}.log")
+    st = json.load(open(os.path.join(env.work, name + ".json"))) if state is not None else None
+    if st is not None and st.get("error"):
+        raise RuntimeError(f"run {name}: {st['error']}")
+    if rc != 0:
         raise RuntimeError(f"run {name}: ngspice failed (exit {rc}), see {name}.log")
-    data = read_raw(raw)
-    if data["time"][-1] < t_stop * 0.999:
-        raise RuntimeError(f"run {name}: stopped at {data['time'][-1]:.3e} s")
     log(f"run {name}: {time.time() - t0:.0f} s wall")
-    return data
+    data = read_raw(raw) if os.path.exists(raw) else None
+    return data, st
 
 
-def simulate(run, env):
-    return run_deck(run.name, deck_text(run, env), env, run.t_stop)
+def band_run(env, dco="tr", fit=None):
+    """The band search on the DCO alone: a chain of short runs, one deck each (see band_deck
+    and band_stage).  Each run is its own ngspice process: an `alter` of the fine pins'
+    sources before a run's operating point made that operating point fail (ngspice 45,
+    failure notes), so every point's pins are written into its deck.  Returns the result."""
+    st = dict(kind="band", vdd=env.vdd, dco=dco)
+    vals = band_stage(st, None)
+    k = 0
+    while vals.get("go", 0) > 0.5:
+        name = f"band{k}"
+        def make(shift, kick, vals=vals):
+            v = dict(vals)
+            code = st["code"] + shift
+            v.update({f"fine{i}": env.vdd * b for i, b in enumerate(bits(code, 12))})
+            return band_deck(env, name, v, dco, fit, kick), None
+        raw, _, shift = run_shifted(env, name, make)
+        st["code"] += shift
+        if raw is None:
+            raise RuntimeError(f"band run: {name} wrote no data (see {name}.log)")
+        os.remove(os.path.join(env.work, name + ".raw"))
+        vals = band_stage(st, raw)
+        k += 1
+    if "result" not in st:
+        raise RuntimeError("band run: no result")
+    res = st["result"]
+    res["points"] = st["points"]
+    return res
+
+
+def settle_time(band):
+    """The wait after a preset code change before a read: four of the DAC's code-step time
+    constants from the band run, 6 to 20 ns."""
+    return float(min(max(4 * band["tau"], 6e-9), 20e-9))
+
+
+def loop_run(env, name, kind, band, code, kdco, rail=None, fit=None, bbpd="tr", started=None,
+             settle_code=SETTLE_CODE):
+    """One loop run (see loop_deck and loop_stage); started, an event set once its pre-run
+    part has read its first frequency."""
+    analog = fit is None
+    kp, ki = gains_for(kdco)
+    first_stop, cap = {"step": (STEP_CYCLES * T_REF + 2.5e-9, None),
+                       "settle": (FULL_CHECK * T_REF, FULL_CAP),
+                       "full": (FULL_CHECK * T_REF, FULL_CAP)}[kind]
+    st = dict(kind=kind, name=name, vdd=env.vdd, analog=analog, band=band, code=code,
+              kdco=kdco, rail=rail, fit=fit, bbpd=bbpd, kp=kp, ki=ki,
+              codes=[dict(code=code, t_set=0.0)], tmax=TMAX_TR if analog else TMAX_BEH,
+              offset=STEP_OFFSET if kind == "step" else START_OFFSET,
+              first_stop=first_stop, t_cap=PRE_CAP + (cap or first_stop),
+              settle_code=settle_code)
+    path = os.path.join(env.work, name + ".json")
+    if os.path.exists(path):
+        os.remove(path)
+    if started is not None:
+        threading.Thread(target=watch_state, args=(env, name, started), daemon=True).start()
+    def make(shift, kick):
+        s2 = json.loads(json.dumps(st))
+        s2["kick"] = kick
+        s2["code"] += shift
+        s2["codes"][0]["code"] += shift
+        return loop_deck(env, name, s2), s2
+    raw, st, _ = run_shifted(env, name, make)
+    if st.get("t_first") is None or raw is None:
+        raise RuntimeError(f"run {name}: the reference was never placed")
+    if raw["time"][-1] < st["t_first"] + (first_stop if kind != "full" else 0) - 1e-9:
+        raise RuntimeError(f"run {name}: stopped at {raw['time'][-1]:.4e} s")
+    return raw, st
+
+
+def watch_state(env, name, event):
+    """Sets event once the run's pre-run part has read its first frequency."""
+    path = os.path.join(env.work, name + ".json")
+    while not event.is_set():
+        try:
+            st = json.load(open(path))
+            if st.get("name") == name and "f" in st["codes"][0]:
+                event.set()
+                return
+        except (OSError, ValueError, KeyError, IndexError):
+            pass
+        time.sleep(2)
 
 
 def parallel(jobs):
@@ -471,390 +991,256 @@ def parallel(jobs):
         return [f.result() for f in futs]
 
 
-# ----------------------------------------------------------------------------- measures
-def freq_between(raw, key, vdd, t_a, t_b, pair=True):
-    """Frequency from the rising edges of a tap and of its opposite tap (t0 and t4: two
-    edges a period) between t_a and t_b."""
-    e = crossings(raw["time"], raw[key], vdd / 2, True, t_a, t_b)
-    k4 = key.replace("t0)", "t4)")
-    if pair and k4 != key and k4 in raw:
-        e = np.sort(np.concatenate([e, crossings(raw["time"], raw[k4], vdd / 2, True, t_a, t_b)]))
-        per_edge = 0.5
-    else:
-        per_edge = 1.0
-    if len(e) < 2:
-        raise RuntimeError(f"{key}: fewer than 2 edges between {t_a:.3e} and {t_b:.3e} s")
-    return per_edge * (len(e) - 1) / (e[-1] - e[0]), e
-
-
-def freq_taps(raw, vdd, t_a, t_b):
-    """Frequency in a short window: whole periods of each of the eight taps (each tap's
-    first and last rising edge in the window), averaged over the taps that have two."""
-    per = []
-    for k in range(8):
-        e = crossings(raw["time"], raw[f"v(t{k})"], vdd / 2, True, t_a, t_b)
-        if len(e) >= 2:
-            per.append((e[-1] - e[0]) / (len(e) - 1))
-    if not per:
-        raise RuntimeError(f"no tap has a whole period between {t_a:.3e} and {t_b:.3e} s")
-    return 1.0 / np.mean(per)
-
-
-def phase_errors(raw, vdd, t_from, t_to=None, refine=True):
-    """Per reference edge in [t_from, t_to]: (t_ref, t_fb - t_ref), nearest fb edge."""
-    t = raw["time"]
-    ref = crossings(t, raw["v(ref)"], vdd / 2, True, t_from, t_to)
-    fb = crossings(t, raw["v(fb)"], vdd / 2, True, refine=refine)
-    if len(fb) == 0 or len(ref) == 0:
-        raise RuntimeError("no fb or reference edges")
-    if fb[-1] < ref[-1] - T_REF / 2:
-        raise RuntimeError("fb stopped before the reference")
-    out = [(tr, fb[np.argmin(np.abs(fb - tr))] - tr) for tr in ref]
-    return np.array(out)
-
-
-def settle_figures(err, t_start):
-    """settle: from t_start to the first reference edge from which on every |e| <= 25 ps;
-    hold: the largest |e| over the last 30 reference edges."""
-    e = np.abs(err[:, 1])
-    k_set = None
-    for k in range(len(e)):
-        if (e[k:] <= SETTLE_BAND).all():
-            k_set = k
-            break
-    if k_set is None or len(e) - k_set < HOLD_CYCLES:
-        settle = None                  # never settled, or not held for 30 cycles in the run
-    else:
-        settle = err[k_set, 0] - t_start
-    return settle, e[-HOLD_CYCLES:].max()
-
-
-def gains_for(kdco):
-    """Tracking gains from the measured DCO gain: KP the power of two nearest 80 kHz of
-    DCO frequency (in LSB), KI = KP/32."""
-    kp = 6 + int(round(math.log2(80e3 / kdco)))
-    kp = max(3, min(10, kp))
-    return kp, max(0, kp - 5)
-
-
-# ----------------------------------------------------------------------------- flows
-def band_sweep(env, dco="tr", fit=None):
-    """Band code stepped in time on the DCO alone, split over two runs; the first ends with
-    a code step for the DAC's time constant.  Returns {band: (f at the low search code,
-    f at the high)} and tau."""
-    groups = [list(range(0, 6)), list(range(6, 11)), list(range(11, 16))]
-    jobs, metas = [], []
-    for gi, g in enumerate(groups):
-        text, segs, t_end = band_deck(f"band{gi}", env, g, dco, fit,
-                                      tau_band=8 if gi == 1 else None)
-        metas.append(segs)
-        jobs.append(lambda gi=gi, text=text, t_end=t_end: run_deck(f"band{gi}", text, env, t_end))
-    raws = parallel(jobs)
-    table, tau = {}, None
-    vtab = {}
-    for gi, (raw, segs) in enumerate(zip(raws, metas)):
-        for b, c, t, w, meas in segs:
-            if meas:
-                f = freq_taps(raw, env.vdd, t + BAND_SKIP, t + w)
-                table.setdefault(b, {})[c] = f
-                if "v(xdco.vring)" in raw:
-                    vtab.setdefault(b, {})[c] = mean_between(raw, "v(xdco.vring)", t + BAND_SKIP, t + w)
-        if gi == 1:
-            (_, _, t_lo, w_lo, _), (_, _, t_step, w_hi, _) = segs[-2], segs[-1]
-            tau = dac_tau(raw, env.vdd, t_lo, t_step, t_step + w_hi)
-    band_sweep.vring = {b: (v[SEARCH_CODES[0]], v[SEARCH_CODES[1]]) for b, v in vtab.items()}
-    return {b: (v[SEARCH_CODES[0]], v[SEARCH_CODES[1]]) for b, v in table.items()}, tau
-
-
-def mean_between(raw, key, t_a, t_b):
-    t = raw["time"]
-    m = (t >= t_a) & (t <= t_b)
-    return float(np.trapezoid(raw[key][m], t[m]) / (t[m][-1] - t[m][0]))
-
-
-def interp_code(pair, code):
-    """Linear in the fine code between the two search codes."""
-    c0, c1 = SEARCH_CODES
-    return pair[0] + (code - c0) * (pair[1] - pair[0]) / (c1 - c0)
-
-
-def dac_tau(raw, vdd, t_a, t_step, t_b):
-    """The DAC's code-step time constant from the phase that the DCO loses after a step:
-    for t well after the step, phase(t) = phase(t_step) + f_b (t - t_step) - (f_b - f_a) tau,
-    with f_a and f_b from the last 4 ns before the step and before t_b."""
-    e = crossings(raw["time"], raw["v(t0)"], vdd / 2, True, t_step - 5e-9, t_b)
-    k = np.arange(len(e))
-    bef, aft = e < t_step, e > t_b - 5e-9
-    f_a = (bef.sum() - 1) / (e[bef][-1] - e[bef][0])
-    f_b = (aft.sum() - 1) / (e[aft][-1] - e[aft][0])
-    k_step = k[bef][-1] + f_a * (t_step - e[bef][-1])          # phase at the step, in cycles
-    lost = np.mean(k_step + f_b * (e[aft] - t_step) - k[aft])
-    return max(lost / (f_b - f_a), 1e-12)
-
-
-def rail_estimates(band, codes):
-    """The ring rail's running mean at each code, from the band sweep (DCO alone)."""
-    pair = getattr(band_sweep, "vring", {}).get(band)
-    return tuple(interp_code(pair, c) if pair else None for c in codes)
-
-
-def choose_band(table):
-    """The band whose fine range holds the target nearest its middle, and a code estimate."""
-    best = None
-    c_lo, c_hi = SEARCH_CODES
-    for b, (f_lo, f_hi) in sorted(table.items()):
-        k = (f_hi - f_lo) / (c_hi - c_lo)
-        c = c_lo + (F_TARGET - f_lo) / k
-        score = abs(c - 2048)
-        if best is None or score < best[0]:
-            best = (score, b, c, k)
-    _, b, c, k = best
-    if not 0 <= c <= 4095:
-        raise RuntimeError(f"no band reaches {F_TARGET / 1e6:.3f} MHz (nearest: band {b}, code {c:.0f})")
-    return b, c, k
-
-
-def band_step(table, b):
-    """Relative step between band b and its neighbours, at the middle of the search codes."""
-    mid = {bb: 0.5 * (v[0] + v[1]) for bb, v in table.items()}
-    steps = [mid[bb + 1] / mid[bb] - 1 for bb in (b - 1, b) if bb in mid and bb + 1 in mid]
-    return float(np.mean(steps))
-
-
-def pre_runs(env, tag, band, codes, fit=None, analog=False, bbpd="beh", div="beh", dco="beh",
-             vrings=(None, None)):
-    """Free-running pre-runs, loop open, at two fine codes: f and fb's first rising edges."""
-    # fb's first edge: a period after the reset on the behavioural divider, after the 4th
-    # mux cycle on the transistor one (spice/divider.sp)
-    t_stop = T_DIV + (28e-9 if (analog or div == "tr") else 1.3 * N_DIV / F_TARGET)
-    runs = [Run(f"{tag}{i + 1}", analog=analog, bbpd=bbpd, div=div, dco=dco, fit=fit,
-                band=band, code=c, t_stop=t_stop, vring=vrings[i]) for i, c in enumerate(codes)]
-    raws = parallel([lambda r=r: simulate(r, env) for r in runs])
-    out, vr = [], []
-    for raw in raws:
-        key_v = "v(xan.xdco.vring)" if analog else "v(xdco.vring)"
-        vr.append(mean_between(raw, key_v, T_RUNNING, t_stop) if key_v in raw else None)
-        if "v(xdco.ph)" in raw:         # the behavioural DCO: its phase, exactly
-            ph = sample(raw, "v(xdco.ph)", [T_RUNNING, t_stop])
-            f = (ph[1] - ph[0]) / (t_stop - T_RUNNING)
-        else:
-            key = "v(xan.t0)" if analog else "v(t0)"
-            f, _ = freq_between(raw, key, env.vdd, T_RUNNING, t_stop)
-        fb = crossings(raw["time"], raw["v(fb)"], env.vdd / 2, True, T_DIV)
-        if len(fb) < 1:
-            raise RuntimeError(f"{tag}: no fb edge after the divider's reset")
-        out.append((f, fb))
-    (f1, fb1), (f2, fb2) = out
-    kdco = (f2 - f1) / (codes[1] - codes[0])
-    code = int(round(codes[0] + (F_TARGET - f1) / kdco))
-    if not 0 <= code <= 4095:
-        raise RuntimeError(f"{tag}: the target needs fine code {code}")
-    x = (code - codes[0]) / (codes[1] - codes[0])
-    t_fb = [fb1[0] + x * (fb2[0] - fb1[0])]
-    vring = None if vr[0] is None else vr[0] + x * (vr[1] - vr[0])
-    return dict(f1=f1, f2=f2, kdco=kdco, code=code, t_fb=t_fb, codes=codes, vring=vring)
-
-
-def settling_run(env, tag, band, pre, fit=None, analog=False, bbpd="beh", div="beh", dco="beh",
-                 t_run=3.2e-6, tmax=None, checkpoint=None):
-    """From the presets, tracking gear, the reference placed START_OFFSET after fb's first
-    edge; returns figures and the per-cycle trajectory."""
-    if t_run < 3.2e-6 and tag != "dev":
-        raise ValueError("the settling run must outlast the 3 us limit with its 30 hold cycles")
-    kp, ki = gains_for(pre["kdco"])
-    t_first = pre["t_fb"][0] + START_OFFSET
-    run = Run(tag, analog=analog, bbpd=bbpd, div=div, dco=dco, fit=fit, band=band,
-              code=pre["code"], kp_trk=kp, ki_trk=ki, t_ref=t_first, t_close=t_first + 30e-9,
-              t_stop=t_first + t_run, tmax=tmax, vring=pre.get("vring"),
-              checkpoints=tuple(np.arange(t_first + checkpoint, t_first + t_run, checkpoint))
-              if checkpoint else ())
-    with open(os.path.join(env.work, f"{tag}.start"), "w") as fh:
-        fh.write(f"{t_first:.15e} {pre['code']} {kp} {ki}\n")
-    raw = simulate(run, env)
-    err = phase_errors(raw, env.vdd, t_first - 1e-9, run.t_stop - 2e-9)
-    settle, hold = settle_figures(err, t_first)
-    codes = code_at(raw, err[:, 0] + T_REF - 2e-9, env.vdd)
-    np.savetxt(os.path.join(env.work, f"{tag}.csv"),
-               np.column_stack([err[:, 0] - t_first, err[:, 1], codes]),
-               header="t_s,phase_error_s,fine_code", delimiter=",", fmt="%.9e")
-    return dict(settle=settle, hold=hold, e0=err[0, 1], kp=kp, ki=ki, err=err, codes=codes,
-                n=len(err), t_run=t_run)
-
-
-DRY_FIT = dict(fc=F_TARGET * 1.0003, kdco=20e3, c0=2048, bref=8, bstep=0.04, tau=2e-9)
-
-
-def step_run(env, band, pre, tag="step", dry=False):
-    """Ten reference cycles on mudlark_analog, from the presets, the reference STEP_OFFSET
-    after fb's first edge: count_errors, sign_errors, analog power."""
-    kp, ki = gains_for(pre["kdco"])
-    t_first = pre["t_fb"][0] + STEP_OFFSET
-    t_stop = t_first + STEP_CYCLES * T_REF + 6e-9
-    run = Run(tag, analog=not dry, fit=DRY_FIT, band=band, code=pre["code"], kp_trk=kp,
-              ki_trk=ki, t_ref=t_first, t_close=t_first + 30e-9, t_stop=t_stop, tmax=10e-12,
-              save_taps=True, vring=pre.get("vring"))
-    raw = simulate(run, env)
+# ----------------------------------------------------------------------------- figures
+def step_figures(env, raw, st):
+    """count_errors, sign_errors and power from the step run; the start's phase error and
+    fb's drift."""
     t = raw["time"]
     vdd = env.vdd
-    tp = "t" if dry else "xan.t"
-    # count: tap rising edges (all eight taps) in each divider period
+    tp = "xan.t" if st["analog"] else "t"
+    t_first = st["t_first"]
+    # count: tap rising edges (all eight taps) in each divider period, every period of the run
     fb = crossings(t, raw["v(fb)"], vdd / 2, True, T_DIV)
-    taps = np.sort(np.concatenate([crossings(t, raw[f"v({tp}{i})"], vdd / 2, True, T_DIV)
+    taps = np.sort(np.concatenate([crossings(t, raw[f"v({tp}{i})"], vdd / 2, True, T_F0)
                                    for i in range(8)]))
-    # the DCO's phase in taps, interpolated between tap edges: a divider period is the
-    # number of tap edges between two fb edges, read without caring where fb sits between taps
     fb = fb[(fb > taps[0]) & (fb < taps[-1])]
     idx = np.interp(fb, taps, np.arange(len(taps)))
     counts = [int(round(b - a)) for a, b in zip(idx[:-1], idx[1:])]
     count_errors = sum(1 for c in counts if c != TAPS_PER_PERIOD)
+    closed = [c for a, c in zip(fb[:-1], counts) if a >= t_first - T_REF / 2]
     # sign: decision at reference edge k, correction at edge k+1 (dn, and the code's move)
     err = phase_errors(raw, vdd, t_first - 1e-9, t_first + (STEP_CYCLES - 1) * T_REF + 1e-9)
     sign_errors = 0
     rows = []
     for k, (tr, e) in enumerate(err):
         t_upd = tr + T_REF
+        if t_upd + 2e-9 > t[-1]:
+            raise RuntimeError(f"step run: cycle {k}'s correction lies after the run's end")
         before = code_at(raw, [t_upd - 2e-9], vdd)[0]
-        after = code_at(raw, [t_upd + 5e-9], vdd)[0]
-        dn = sample(raw, "v(dn)", [t_upd + 5e-9])[0] > vdd / 2
+        after = code_at(raw, [t_upd + 2e-9], vdd)[0]       # d_cosim's outputs: 1 ns late
+        dn = sample(raw, "v(dn)", [t_upd + 2e-9])[0] > vdd / 2
         want_dn = e < 0                 # fb before ref: the DCO is fast, the code must fall
         wrong = (dn != want_dn) or (want_dn and after > before) or (not want_dn and after < before)
         sign_errors += int(wrong)
-        rows.append((k, e, before, after, int(dn), int(wrong)))
-    np.savetxt(os.path.join(env.work, f"{tag}.csv"), np.array(rows, dtype=float),
-               header="k,phase_error_s,code_before,code_after,dn,wrong", delimiter=",",
+        # the BBPD's decision, retimed on ref falling: which side made a wrong sign
+        early = sample(raw, "v(early)", [tr + T_REF / 2 + 5e-9])[0] > vdd / 2
+        rows.append((k, e, before, after, int(dn), int(wrong), int(early)))
+    np.savetxt(os.path.join(env.work, f"{st['name']}.csv"), np.array(rows, dtype=float),
+               header="k,phase_error_s,code_before,code_after,dn,wrong,early", delimiter=",",
                fmt="%.9e")
-    # power: average over the closed-loop cycles; the whole scaled by 600/596.875, an upper
-    # bound (only the part that switches with the DCO scales with its frequency)
+    # power: over the ten closed-loop cycles, scaled by 600/596.875 (an upper bound: only the
+    # part that switches with the DCO scales with its frequency)
     m = (t >= t_first) & (t <= t_first + STEP_CYCLES * T_REF)
     i_avg = -np.trapezoid(raw["i(vdda)"][m], t[m]) / (t[m][-1] - t[m][0])
-    p_mw = i_avg * vdd * 1e3 * 600e6 / F_TARGET
-    wrong_ps = [r[1] * 1e12 for r in rows if r[5]]
-    return dict(count_errors=count_errors, periods=len(counts), sign_errors=sign_errors,
-                wrong_ps=wrong_ps, counts_seen=sorted(set(counts)),
-                cycles=len(rows), power_mw=p_mw, p_raw=i_avg * vdd * 1e3, e0=err[0, 1],
-                counts=counts)
+    e_ps = err[:, 1] * 1e12
+    # fb's drift: the open loop's, from the preset's measured frequency, and the closed loop's
+    # mean slope over the ten cycles
+    drift_open = -(st["f_preset"] - F_TARGET) / F_TARGET * T_REF * 1e12
+    drift_closed = float(np.polyfit(np.arange(len(e_ps)), e_ps, 1)[0])
+    return dict(count_errors=count_errors, periods=len(counts), closed_periods=len(closed),
+                sign_errors=sign_errors, wrong_ps=[r[1] * 1e12 for r in rows if r[5]],
+                wrong_pd=[(r[6] == 1) != (r[1] < 0) for r in rows if r[5]],
+                counts_seen=sorted(set(counts)), cycles=len(rows),
+                power_mw=i_avg * vdd * 1e3 * 600e6 / F_TARGET, p_raw=i_avg * vdd * 1e3,
+                e_ps=e_ps, drift_open=drift_open, drift_closed=drift_closed,
+                codes=[int(r[2]) for r in rows] + [int(rows[-1][3])])
 
 
-def fit_from(pre, table, band, tau):
-    """Behavioural DCO parameters: the target code's frequency and the gain from the pre-run
-    of the transistor deck, the band step from the band sweep, tau from the code step."""
-    return dict(fc=pre["f1"], kdco=pre["kdco"], c0=pre["codes"][0], bref=band,
-                bstep=band_step(table, band), tau=tau, tedge=30e-12)
+def settle_result(env, raw, st):
+    err = phase_errors(raw, env.vdd, st["t_first"] - 1e-9, raw["time"][-1] - 2e-9)
+    settle, hold, held = settle_figures(err, st["t_first"])
+    codes = code_at(raw, err[:, 0] + T_REF - 2e-9, env.vdd)
+    np.savetxt(os.path.join(env.work, f"{st['name']}.csv"),
+               np.column_stack([err[:, 0] - st["t_first"], err[:, 1], codes]),
+               header="t_s,phase_error_s,fine_code", delimiter=",", fmt="%.9e")
+    return dict(settle=settle, hold=hold, held=held, e0=err[0, 1], n=len(err),
+                t_run=raw["time"][-1] - st["t_first"])
+
+
+def fit_from(band, pre):
+    """Behavioural DCO parameters: the frequency at the starting code and the gain from the
+    pre-run part of the transistor loop (the secant of its two codes where it read two far
+    enough apart, else the band run's gain), the band step and tau from the band run."""
+    meas = [h for h in pre["codes"] if "f" in h]
+    k = pre["kdco"]
+    if len(meas) >= 2 and abs(meas[-1]["code"] - meas[0]["code"]) >= 8:
+        k = (meas[-1]["f"] - meas[0]["f"]) / (meas[-1]["code"] - meas[0]["code"])
+    return dict(fc=meas[0]["f"], kdco=k, c0=meas[0]["code"], bref=band["band"],
+                bstep=band["bstep"], tau=band["tau"], tedge=30e-12)
+
+
+DRY_FIT = dict(fc=F_TARGET * 1.0003, kdco=20e3, c0=2048, bref=8, bstep=0.058, tau=2e-9,
+               tedge=30e-12)
+
+
+def say_band(band):
+    say(f"band run (transistor DCO with bias_gen alone, taps loaded as in the top, 25 ps):"
+        f" band {band['band']}, f({band['code_a']}) {band['f_a'] / 1e6:.4f} MHz,"
+        f" f({band['code_b']}) {band['f_b'] / 1e6:.4f} MHz, gain {band['kdco'] / 1e3:.2f} kHz"
+        f" per LSB, DAC code-step tau {band['tau'] * 1e9:.2f} ns, target code {band['code']}"
+        + (f", rail {band['rail']:.5f} V" if band.get("rail") else "")
+        + f", {len(band['points'])} search points")
+
+
+def say_pre(st, what):
+    meas = [h for h in st["codes"] if "f" in h]
+    parts = [f"f({h['code']}) {h['f'] / 1e6:.5f} MHz" for h in meas]
+    first = meas[0]
+    steady = ""
+    if "f_halves" in first:
+        a, b = first["f_halves"]
+        steady = f"; first read's halves differ by {(b - a) / first['f'] * 1e6:+.1f} ppm"
+    if first.get("rail") is not None and st.get("rail") is not None:
+        steady += (f", rail {first['rail']:.5f} V running against {st['rail']:.5f} V at the"
+                   f" start")
+    say(f"{what} pre-run part (loop open, preset held): " + ", ".join(parts) + steady
+        + f"; preset code {st['preset_code']} ({st['resid']:+.2f} LSB from the target by the"
+        f" last read); reference placed {st['offset'] * 1e12:.1f} ps after the predicted fb"
+        f" edge at {st['t_fb_pred'] * 1e9:.3f} ns (the taps' predictions within"
+        f" {st['fb_pred_spread'] * 1e12:.2f} ps)")
 
 
 # ----------------------------------------------------------------------------- modes
 def mode_bench(env, args):
     dry = args.dry
-    table, tau = band_sweep(env, *(("beh", DRY_FIT) if dry else ("tr", None)))
-    band, c_est, k_est = choose_band(table)
-    say(f"band sweep (transistor DCO with bias_gen): band {band}, code near {c_est:.0f},"
-        f" gain near {k_est / 1e3:.2f} kHz per LSB, DAC code-step tau {tau * 1e9:.2f} ns")
-    c = int(round(c_est))
-    codes = (max(0, c - 48), min(4095, c + 48))
-    vrings = rail_estimates(band, codes)
-    pre = pre_runs(env, "pre", band, codes, analog=not dry, fit=DRY_FIT, vrings=vrings)
-    say(f"transistor pre-run (mudlark_analog, loop open): f({codes[0]}) {pre['f1'] / 1e6:.4f} MHz,"
-        f" f({codes[1]}) {pre['f2'] / 1e6:.4f} MHz, gain {pre['kdco'] / 1e3:.3f} kHz per LSB,"
-        f" preset code {pre['code']}")
-    fit = fit_from(pre, table, band, tau)
+    band = band_run(env, *(("beh", DRY_FIT) if dry else ("tr", None)))
+    say_band(band)
+    if abs(band["extrapolation"]) > 1.5:
+        raise RuntimeError(f"band run: target code {band['code']} lies far outside the"
+                           f" codes read ({band['code_a']}, {band['code_b']})")
+    kp, ki = gains_for(band["kdco"])
+    started = threading.Event()
+    step_fit = DRY_FIT if dry else None
+
+    def step():
+        try:
+            return loop_run(env, "step", "step", band["band"], band["code"], band["kdco"],
+                            rail=band.get("rail"), fit=step_fit, started=started,
+                            settle_code=settle_time(band))
+        finally:
+            started.set()
 
     def behavioural():
-        bpre = pre_runs(env, "beh_pre", band, codes, fit=fit, bbpd=args.bbpd)
-        return bpre, settling_run(env, "settle", band, bpre, fit=fit, bbpd=args.bbpd)
+        started.wait()
+        pre = json.load(open(os.path.join(env.work, "step.json")))
+        if not pre.get("codes") or "f" not in pre["codes"][0]:
+            raise RuntimeError("the step run's pre-run part gave no frequency")
+        fit = fit_from(band, pre)
+        raw, st = loop_run(env, "settle", "settle", band["band"], band["code"], fit["kdco"],
+                           fit=fit, bbpd=args.bbpd)
+        return fit, st, settle_result(env, raw, st)
 
-    if args.no_step:                   # hand runs: the behavioural settling run alone
-        bpre, se = behavioural()
-        report(env, pre, bpre, se, None, args)
-        return
-    jobs = [lambda: step_run(env, band, pre, dry=dry), behavioural]
-    st, (bpre, se) = parallel(jobs)
-    report(env, pre, bpre, se, st, args)
+    # one after the other: one ngspice process at a time, so that signoff's three corners
+    # side by side make three (the settling run needs the step run's pre-run part anyway)
+    raw_step, st_step = step()
+    fit, st_set, se = behavioural()
+    fig = step_figures(env, raw_step, st_step)
+    report(env, band, st_step, fig, fit, st_set, se, args)
 
 
-def report(env, pre, bpre, se, st, args):
-    kp, ki = se["kp"], se["ki"]
+def report(env, band, st_step, st, fit, st_set, se, args):
+    kp, ki = st_set["kp"], st_set["ki"]
+    say_pre(st_step, "step run (mudlark_analog on transistors, 25 ps)")
     bb = "transistor" if args.bbpd == "tr" else "behavioural"
+    say_pre(st_set, "settling run")
     say(f"settle_us and hold_error_ps: settling run (behavioural DCO and divider fitted to the"
-        f" transistor runs of this corner, {bb} BBPD, loop filter RTL in d_cosim),"
-        f" preset code {bpre['code']}, initial fb - ref {se['e0'] * 1e12:.1f} ps,"
-        f" tracking KP 2^{kp - 6} LSB, KI 2^{ki - 6} LSB, {se['n']} reference cycles")
-    if st is not None:
-        say(f"count_errors: step run on transistors (mudlark_analog), {st['periods']} divider"
-            f" periods, each counted in tap edges against {TAPS_PER_PERIOD}")
-        say(f"count_errors: tap edges per divider period seen: {st['counts_seen']}")
-        say(f"sign_errors: step run on transistors, {st['cycles']} reference cycles from"
-            f" fb - ref {st['e0'] * 1e12:.1f} ps" +
-            ("" if not st["wrong_ps"] else ", wrong at fb - ref (ps) " +
-             ", ".join(f"{w:.2f}" for w in st["wrong_ps"])))
-        say(f"analog_power_mw: step run on transistors, VDD power of mudlark_analog with"
-            f" clk_out into 1 pF, {st['p_raw']:.3f} mW at 596.875 MHz scaled by 600/596.875 (whole)")
-    say("loop_minutes: wall time of this bench at this corner")
+        f" step run's pre-run part at this corner: {fit['fc'] / 1e6:.5f} MHz at code"
+        f" {fit['c0']}, {fit['kdco'] / 1e3:.2f} kHz per LSB; {bb} BBPD, loop filter RTL in"
+        f" d_cosim, 10 ps), preset code {st_set['preset_code']}, initial fb - ref"
+        f" {se['e0'] * 1e12:.1f} ps, tracking KP 2^{kp - 6} LSB, KI 2^{ki - 6} LSB,"
+        f" {se['n']} reference cycles")
+    e = st["e_ps"]
+    say(f"step run start: fb - ref at the first reference edges {e[0]:.2f}, {e[1]:.2f},"
+        f" {e[2]:.2f} ps (asked {-st_step['offset'] * 1e12:.1f}, checked within"
+        f" {STEP_WINDOW[0] * 1e12:.0f} to {STEP_WINDOW[1] * 1e12:.0f} ps); fb's drift at the"
+        f" preset code, loop open, from the pre-run's frequency {st['drift_open']:+.2f} ps a"
+        f" cycle, {10 * st['drift_open']:+.1f} ps over the ten cycles (checked within"
+        f" {DRIFT_MAX * 1e12:.1f} ps, under the step); closed, mean slope over the ten cycles"
+        f" {st['drift_closed']:+.2f} ps a cycle; codes {st['codes']}")
+    say(f"count_errors: step run on transistors (mudlark_analog), {st['periods']} divider"
+        f" periods ({st['closed_periods']} in the closed cycles), each counted in tap edges"
+        f" against {TAPS_PER_PERIOD}; seen {st['counts_seen']}")
+    say(f"sign_errors: step run on transistors, {st['cycles']} reference cycles from"
+        f" fb - ref {e[0]:.1f} ps" +
+        ("" if not st["wrong_ps"] else ", wrong at fb - ref (ps) " +
+         ", ".join(f"{w:.2f}" + (" (the BBPD's decision)" if pd else " (the filter's move)")
+                   for w, pd in zip(st["wrong_ps"], st["wrong_pd"]))))
+    say(f"analog_power_mw: step run on transistors, VDD power of mudlark_analog with clk_out"
+        f" into 1 pF over the ten cycles, {st['p_raw']:.3f} mW at 596.875 MHz scaled by"
+        f" 600/596.875 (whole)")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"loop_minutes: wall time of this bench at this corner; CPU time of its runs (ngspice"
+        f" with Icarus in d_cosim) {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} minutes, at most"
+        f" {MAX_PROCS} ngspice process at once")
+    if RETRIES:
+        say("operating points retried at a shifted code: " + "; ".join(RETRIES))
     if se["settle"] is None:
-        say("settle_us: not settled (or not held 30 cycles) within the run; printed as the run's length")
+        say("settle_us: not settled (or not held 30 cycles) within the run; printed as the"
+            " run's length")
         settle = se["t_run"] * 1e6
     else:
         settle = se["settle"] * 1e6
     print(f"settle_us = {settle:.4f}")
     print(f"hold_error_ps = {se['hold'] * 1e12:.3f}")
-    if st is not None:
-        print(f"count_errors = {st['count_errors']}")
-        print(f"sign_errors = {st['sign_errors']}")
-        print(f"analog_power_mw = {st['power_mw']:.4f}")
+    print(f"count_errors = {st['count_errors']}")
+    print(f"sign_errors = {st['sign_errors']}")
+    print(f"analog_power_mw = {st['power_mw']:.4f}")
+    lo, hi = STEP_WINDOW
+    if not lo <= -e[0] * 1e-12 <= hi:
+        raise RuntimeError(f"the step run did not start with a {lo * 1e12:.0f}-{hi * 1e12:.0f} ps"
+                           f" step (fb - ref {e[0]:.2f} ps)")
+    if abs(10 * st["drift_open"]) > DRIFT_MAX * 1e12:
+        raise RuntimeError(f"the step run did not start in lock: fb drifts"
+                           f" {10 * st['drift_open']:+.1f} ps over ten cycles at the preset code")
 
 
 def mode_beh(env, args):
-    """Development: the behavioural loop on an assumed DCO (no transistor DCO needed)."""
-    fit = dict(fc=F_TARGET * 1.0003, kdco=20e3, c0=2048, bref=8, bstep=0.04, tau=2e-9)
-    pre = pre_runs(env, "beh_pre", 8, (2000, 2096), fit=fit, bbpd=args.bbpd, div=args.div)
-    say(f"behavioural pre-run: gain {pre['kdco'] / 1e3:.3f} kHz per LSB, preset code {pre['code']}")
-    se = settling_run(env, "dev", 8, pre, fit=fit, bbpd=args.bbpd, div=args.div,
-                      t_run=args.t_run * 1e-6)
-    report(env, pre, pre, se, None, args)
+    """Development: the behavioural settling run on an assumed DCO (no transistor run)."""
+    raw, st = loop_run(env, "dev", "settle", 8, 2048, DRY_FIT["kdco"], fit=dict(DRY_FIT),
+                       bbpd=args.bbpd)
+    se = settle_result(env, raw, st)
+    say_pre(st, "behavioural settling run")
+    settled = "no" if se["settle"] is None else f"at {se['settle'] * 1e6:.3f} us"
+    say(f"settling run: initial fb - ref {se['e0'] * 1e12:.1f} ps, {se['n']} cycles,"
+        f" settled {settled}, hold {se['hold'] * 1e12:.2f} ps")
 
 
 def mode_sweep(env, args):
-    """Development: the band sweep alone, printed as a table."""
-    table, tau = band_sweep(env)
-    for b, (f_lo, f_hi) in sorted(table.items()):
-        say(f"band {b:2d}: f({SEARCH_CODES[0]}) {f_lo / 1e6:8.3f} MHz, f({SEARCH_CODES[1]})"
-            f" {f_hi / 1e6:8.3f} MHz, gain {(f_hi - f_lo) / (SEARCH_CODES[1] - SEARCH_CODES[0]) / 1e3:.2f} kHz per LSB")
-    say(f"DAC code-step tau {tau * 1e9:.3f} ns")
-    band, c, k = choose_band(table)
-    say(f"band {band}, code near {c:.0f}")
+    """Development: the band run alone."""
+    band = band_run(env)
+    for p in band["points"]:
+        say(f"search point: band {p['band']}, code {p['code']}, {p['f'] / 1e6:.4f} MHz"
+            + (f", rail {p['rail']:.5f} V forced {p['forced']}" if p.get("rail") else ""))
+    say_band(band)
 
 
 def mode_partial(env, args):
     """The whole transistor loop's settling run as far as it has gone (full_part.raw)."""
-    t_first = float(open(os.path.join(env.work, "full.start")).read().split()[0])
+    st = json.load(open(os.path.join(env.work, "full.json")))
+    if st.get("t_first") is None:
+        raise RuntimeError("the whole loop has not placed its reference yet")
     raw = read_raw(os.path.join(env.work, "full_part.raw"))
     t_end = raw["time"][-1]
-    err = phase_errors(raw, env.vdd, t_first - 1e-9, t_end - 2e-9)
-    settle, hold = settle_figures(err, t_first)
-    codes = code_at(raw, err[:, 0] + T_REF - 2e-9, env.vdd)
-    np.savetxt(os.path.join(env.work, "full_part.csv"),
-               np.column_stack([err[:, 0] - t_first, err[:, 1], codes]),
-               header="t_s,phase_error_s,fine_code", delimiter=",", fmt="%.9e")
-    say(f"whole transistor loop, partial: {(t_end - t_first) * 1e6:.3f} us of the run,"
-        f" {len(err)} reference cycles, first fb - ref {err[0, 1] * 1e12:.1f} ps")
-    say("settled (|fb - ref| <= 25 ps from then on, 30 cycles held): " +
-        ("no" if settle is None else f"at {settle * 1e6:.3f} us"))
-    say(f"largest |fb - ref| over the last 30 cycles so far: {hold * 1e12:.2f} ps")
+    err = phase_errors(raw, env.vdd, st["t_first"] - 1e-9, t_end - 2e-9)
+    settle, hold, held = settle_figures(err, st["t_first"])
+    say(f"whole transistor loop, partial: {(t_end - st['t_first']) * 1e6:.3f} us of the closed"
+        f" run, {len(err)} reference cycles, first fb - ref {err[0, 1] * 1e12:.1f} ps,"
+        f" last {err[-1, 1] * 1e12:.1f} ps, {held} cycles held within 25 ps")
 
 
 def mode_full(env, args):
-    """The whole transistor loop: presets from its own pre-run, then its settling run."""
-    table, tau = band_sweep(env)
-    band, c_est, k_est = choose_band(table)
-    c = int(round(c_est))
-    codes = (max(0, c - 48), min(4095, c + 48))
-    pre = pre_runs(env, "pre", band, codes, analog=True, vrings=rail_estimates(band, codes))
-    say(f"transistor pre-run: band {band}, gain {pre['kdco'] / 1e3:.3f} kHz per LSB,"
-        f" preset code {pre['code']}")
-    se = settling_run(env, "full", band, pre, analog=True, t_run=args.t_run * 1e-6,
-                      checkpoint=0.1e-6)
-    bb = "transistor"
-    say(f"settle_us and hold_error_ps: whole transistor loop (mudlark_analog, loop filter RTL in"
-        f" d_cosim), initial fb - ref {se['e0'] * 1e12:.1f} ps, {se['n']} reference cycles")
+    """The whole transistor loop: the band run, then one run of mudlark_analog: pre-run part,
+    then the settling run from the presets with the reference 100 ps off fb, ended once
+    settled and held 30 cycles (plus a margin), or at 3 us plus 30 cycles."""
+    band = band_run(env)
+    say_band(band)
+    raw, st = loop_run(env, "full", "full", band["band"], band["code"], band["kdco"],
+                       rail=band.get("rail"), settle_code=settle_time(band))
+    say_pre(st, "whole transistor loop (mudlark_analog, 25 ps)")
+    se = settle_result(env, raw, st)
+    say(f"settle_us and hold_error_ps: whole transistor loop (mudlark_analog, loop filter RTL"
+        f" in d_cosim), initial fb - ref {se['e0'] * 1e12:.1f} ps, {se['n']} reference cycles,"
+        f" {se['held']} held within 25 ps at the end")
     settle = se["settle"] * 1e6 if se["settle"] is not None else float("nan")
     print(f"settle_us = {settle:.4f}")
     print(f"hold_error_ps = {se['hold'] * 1e12:.3f}")
@@ -862,25 +1248,26 @@ def mode_full(env, args):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["beh", "bench", "full", "sweep", "partial"])
-    ap.add_argument("--corner", default="tt")
+    ap.add_argument("mode", choices=["bench", "full", "beh", "sweep", "partial", "stage"])
+    ap.add_argument("name", nargs="?", help="stage: the paused run's name")
+    ap.add_argument("--corner", default="tt", choices=["tt", "slow", "fast"])
     ap.add_argument("--work")
     ap.add_argument("--header")
     ap.add_argument("--netlist")
     ap.add_argument("--bbpd", default="tr", choices=["beh", "tr"],
                     help="the settling run's BBPD: transistors (default) or behavioural")
-    ap.add_argument("--div", default="beh", choices=["beh", "tr"])
     ap.add_argument("--dry", action="store_true",
-                    help="behavioural stand-ins for every transistor run (the bench's mechanics)")
-    ap.add_argument("--no-step", action="store_true",
-                    help="hand runs: skip the transistor step run")
-    ap.add_argument("--t-run", type=float, default=3.2, help="settling run length, us")
+                    help="bench mechanics on behavioural stand-ins (no transistor DCO or top)")
     args = ap.parse_args()
+    if args.mode == "stage":
+        mode_stage(args)
+        return
     t_start = time.time()
-    env = Env(args)
-    {"beh": mode_beh, "bench": mode_bench, "full": mode_full, "sweep": mode_sweep,
+    env = Env(args, bench=args.mode == "bench")
+    {"bench": mode_bench, "full": mode_full, "beh": mode_beh, "sweep": mode_sweep,
      "partial": mode_partial}[args.mode](env, args)
-    print(f"loop_minutes = {(time.time() - t_start) / 60:.2f}")
+    if args.mode == "bench":
+        print(f"loop_minutes = {(time.time() - t_start) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -548,3 +548,47 @@ edge now states the clkc delay.
 Run: signoff sim divider at slow (build/run/h-div2/so_slow, build/run/lead/div_slow); hand run of
 the (19,3) deck at slow with the counter's clock saved (build/run/h-div3/h1, top_b); signoff sim
 divider at slow after the fix (build/run/h-div3/slow).
+
+### loop bench: the band run's first point read 16 % fast at slow
+What failed: at slow the first search point (band 8, code 2048, rail left free) read
+519.0 MHz against the dco bench's 446.9 MHz, so the band step seemed below one and the search
+went to band 0 at code 4095, where the ring did not run in the read window.  The kick of that
+point (p0 low, p4 at VDD/2) had also failed its operating point at slow.
+Cause: a 7 ns point reads 3 to 7 ns after the start, while the rail still falls from its
+operating-point value (no running mean to force it to yet).
+Fix: the first point runs 25 ns and reads its last 8 ns (460.3 MHz at slow, the rail settled);
+a failed operating point is retried with the other kick (p4 at VDD), then at a shifted code.
+Run: loop bench at slow through signoff (build/run/h-loop3/slow), scratch decks opslow/a-d.
+
+### loop bench: the tt run hit the bench's 40-minute time-out
+What failed: the loop bench at tt through signoff was stopped at 40 minutes, in the step run's
+closed part (35 CPU-minutes in the step run alone, with the settling run beside it).
+Cause: the step run's pre-run part chased a DCO that drifts up after its start (+0.1 MHz over
+the first 150 ns at tt: codes 1559, 1557, 1554, 1552, 1551, each read 28 ns to the next fb
+edge), so the reference was placed at 170 ns; the closed part (402.5 ns) costs about 3.1 s of
+CPU a simulated ns on the machine under load.
+Fix: reads after a code change wait four DAC time constants (band run) and read 10 ns, and only
+the last one runs on to an fb edge; the settling run follows the step run (one ngspice process
+a bench, so three corners side by side make three); the bench's minutes raised to 110.
+Run: loop bench at tt through signoff (build/run/h-loop3/tt, first attempt).
+
+### loop bench: the step run's operating point failed at every kick and code tried
+What failed: at tt the step run (the whole analog top) failed its operating point at codes
+1557, 1558 and 1559 with both tap kicks (p0 low and p4 at VDD/2 or at VDD), after the divider
+cells changed; the same deck had converged at 1559 an hour before.
+Cause: the taps' initial condition beside the rail's makes the hard operating point; with the
+rail's alone it converges by dynamic gmin stepping (scratch deck optt/v1).
+Fix: a third kick: no initial condition on the taps, 300 uA for 40 ps drawn out of p0 at 5 ps
+(the ring at its balance point starts within about 2 ns); it comes second in the retries.
+Run: loop bench at tt through signoff (build/run/h-loop3/tt, second attempt), scratch optt.
+
+### loop bench: the step run's pre-run part chased a drifting DCO at slow
+What failed: at slow the pre-run part read six codes (1643 to 1637) over 170 ns and was still
+1.1 LSB fast: the DCO drifted up about 24 kHz (1 LSB) between reads, as fast as each read moved
+the code, and the reference would have been placed after the run's tstop.
+Cause: after its start the DCO drifts up (about 0.9 kHz a ns at slow over the first 170 ns),
+and each new code was aimed at the last read's frequency.
+Fix: the next code also takes the drift rate of the last two reads (their change less the
+gain's part), carried to the middle of the next read (at most 5 LSB); up to eight reads; the
+run's tstop leaves 600 ns for the pre-run part (it costs nothing: the stage ends the run).
+Run: loop bench at slow through signoff (build/run/h-loop3/slow, third attempt).

@@ -1,38 +1,48 @@
-# The whole transistor loop at tt (make loop-full CORNER=tt)
+# The whole transistor loop (make loop-full CORNER=tt)
 
 The specification's closed loop with every analog block on transistors: `mudlark_analog`
 (all ten leaf cells as schematics, no behavioural element), the loop filter's RTL in XSPICE
 d_cosim, (m, n) = (23, 7), 596.875 MHz. `make loop-full CORNER=tt` runs
-`benches/loop/run.sh full`: the band sweep (transistor DCO with bias_gen), the transistor
-pre-runs of this deck at two fine codes (loop open, the filter held by its preset), then the
-settling run: presets, tracking gear (start-in-tracking, KP 4 LSB, KI 1/8 LSB from the
-measured gain of 19.8 kHz per LSB), the reference placed 100 ps after fb's first edge,
-3.2 us. The run writes what it has every 100 ns (`full_part.raw`);
-`python3 benches/loop/loop.py partial --work DIR` reads that out.
+`benches/loop/run.sh full`: the loop bench's band run (the transistor DCO with bias_gen alone,
+one short deck a search point), then one run of `mudlark_analog`: its pre-run part (loop open,
+the filter held by its preset) reads the DCO at the band run's code and moves the preset code
+until the frequency is within 0.75 LSB of the target, then places the reference 100 ps after
+the next fb edge and releases the preset (tracking gear from the start, gains from the band
+run's measured gain), and runs until |fb - ref| has stayed within 25 ps for 30 cycles plus a
+margin, or 3 us plus those cycles. The run pauses every five reference cycles and writes what
+it has (`full_part.raw`); `python3 benches/loop/loop.py partial --work DIR` reads that out.
 
-## The recorded run
+## What exists and what did not run
 
-- Ran: the settling run of `benches/loop/loop.py full` at tt, on the netlists of the ten
-  cells at commit 6ed891b, with the loop bench's own band sweep and pre-runs of the same
-  decks (read again, unchanged), by hand outside signoff with the kit's tt corner
-  (the header that `benches/loop/header.sh tt` writes).
-- Presets from the pre-run: band 11, fine code 1490 (f(1240) 591.937 MHz, f(1336)
-  593.836 MHz); the ring rail starts at its running mean from the pre-runs.
-- Time: about 11 s of CPU for each simulated ns (1295 PSP devices, 10 ps largest step,
-  under the load of other runs on the machine), so the 3.2 us run needs some 10 hours of
-  one core. The helper's session ended long before that: **the run did not finish, and no
-  settle_us or hold_error_ps from the whole transistor loop is claimed.**
-- What it reached (first checkpoint, 0.1 us of the closed loop, 3 reference cycles):
-  fb - ref at the BBPD's inputs -88.4, -81.0, -65.8 ps, fine code 1490, 1486, 1485: the
-  loop corrects in the right direction from its start.
+- **Not run on the present cells.** The whole transistor loop has not run on the DCO current
+  feed of commit 8275396 (regulated base, new bias_gen) or on any later cells. No settle_us or
+  hold_error_ps of the whole transistor loop is claimed.
+- Its cost: the step run of the loop bench (the same top, the same deck, 25 ps largest step)
+  takes about 3.1 s of CPU a simulated ns at tt on a loaded machine, so 3.2 us of settling is
+  some 2.8 hours of one core, plus the pre-run part.
+- In its place the loop bench (signoff, every corner) has the specification's two-run form:
+  ten reference cycles of `mudlark_analog` on transistors started in lock with a 17.5 ps step
+  (count_errors, sign_errors, analog_power_mw) and the settling run on the behavioural DCO and
+  divider fitted to that run's pre-run part (settle_us, hold_error_ps). Its figures and their
+  runs are in the bench's output (`signoff sim signoff/mudlark.toml loop --corner C`).
+
+## The earlier partial run (older cells)
+
+- Ran: the settling run of the whole loop at tt on the cells of commit 6ed891b (the DCO feed
+  before commit 8275396), 10 ps largest step, by hand outside signoff with the kit's tt corner.
+- Presets: band 11, fine code 1490; about 11 s of CPU a simulated ns under load; the run was
+  stopped after its first checkpoint (0.1 us of the closed loop, 3 reference cycles):
+  fb - ref -88.4, -81.0, -65.8 ps at the BBPD's inputs, fine code 1490, 1486, 1485, so the loop
+  corrected in the right direction from its start. It says nothing of the present cells.
 
 ## Failures met on the way (each in the project's failure notes)
 
 - The operating point of the whole top failed without `rshunt` (100 Mohm from every node).
 - The DCO drifted 0.6% over 100 ns after its start until the ring rail got an initial
   condition at its running mean.
-- The first checkpoint scheme stopped at every resume (a met `stop when` stays armed); each
-  stop is now deleted before the next.
-- The reference was placed 88 ps, not 100 ps, after fb: fb's edge time is extrapolated from
-  the pre-runs (codes 1240 and 1336) out to code 1490, since the band sweep's code estimate
-  (1288) was taken on a drifting DCO; the same offset shows in the loop bench's step run.
+- Checkpoints of a long run stopped it at the first one (a met `stop when` stays armed).
+- The ring's operating point fails at some codes and corners; the run is then retried with the
+  other kick, then one LSB off.
+- The reference was placed 88 ps, not 100 ps, after fb when the band sweep's code was read on
+  a drifting DCO; the pre-run part now reads the frequency of the code in use until it is
+  within 0.75 LSB.
