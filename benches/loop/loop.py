@@ -421,6 +421,7 @@ BAND_STEP = 64                         # the gain's code step
 BAND_HOLD = 12e-9                      # final run: the code held (read from 4 ns), stepped ...
 BAND_AFTER = 26e-9                     # ... and read 14 to 26 ns after the step
 BAND_MAX_POINTS = 9
+BAND_IN_BAND = 5                       # search points in one band before the final run
 NOM_GAIN_PPM = 32e-6                   # fine gain per LSB, a first guess (dco bench, tt)
 NOM_BAND_STEP = 1.058                  # band step, a first guess
 
@@ -514,7 +515,17 @@ def band_stage(st, raw):
         f_b = freq_window(raw, pre, vdd, BAND_HOLD + 14e-9, t_end)
         k = (f_b - f_a) / (c_b - c_a)
         tau = dac_tau(raw, pre, vdd, 4e-9, BAND_HOLD, t_end)
-        res = dict(band=st["band"], code_a=c_a, code_b=c_b, f_a=f_a, f_b=f_b, kdco=k, tau=tau)
+        # a final run whose start disturbs its reads (at slow, after a failed operating point
+        # with the tap kick, the current kick's later start gave -9.9 kHz per LSB): the gain
+        # outside 0.5 to 2.5 times the first guess, or tau below 0.2 ns, is not used; the
+        # first guess stands in (said in the bench's text line), the pre-run part reads on
+        fallback = not (0.5 <= k / (NOM_GAIN_PPM * f_a) <= 2.5) or not tau > 0.2e-9
+        if fallback:
+            log(f"band run: final run's gain {k / 1e3:.2f} kHz per LSB, tau {tau * 1e9:.2f} ns"
+                " not used")
+            k, tau = NOM_GAIN_PPM * f_a, SETTLE_CODE / 4
+        res = dict(band=st["band"], code_a=c_a, code_b=c_b, f_a=f_a, f_b=f_b, kdco=k, tau=tau,
+                   fallback=fallback)
         if tr:
             res["rail_a"] = rail_window(raw, pre, vdd, 4e-9, BAND_HOLD)
             res["rail_b"] = rail_window(raw, pre, vdd, BAND_HOLD + 14e-9, t_end)
@@ -556,17 +567,24 @@ def band_stage(st, raw):
         return band_values(st, tr)
     if best != last["band"]:
         best = last["band"]                        # two bands alike: keep the last one
-    if len(pts) >= BAND_MAX_POINTS:
-        raise RuntimeError("band run: the search did not settle in "
-                           f"{BAND_MAX_POINTS} points")
     code = int(np.clip(round(last["code"] + (F_TARGET - last["f"]) / (NOM_GAIN_PPM * last["f"])),
                        0, 4095))
     rail_ok = (not tr) or (last["forced"] is not None and abs(last["rail"] - last["forced"]) < 0.15e-3)
-    if abs(code - last["code"]) <= 3 and rail_ok:
-        # settled: the final run, the code stepped toward the middle for the gain
+    in_band = 0
+    for p in reversed(pts):
+        if p["band"] != last["band"]:
+            break
+        in_band += 1
+    settled = abs(code - last["code"]) <= 3 and rail_ok
+    # a short point reads to about 20 LSB at slow (the forced rail's start differs a little
+    # from run to run): after BAND_IN_BAND points in one band, or BAND_MAX_POINTS in all, the
+    # final run takes the last estimate; its 8 ns hold read sets the target code, and the
+    # step run's pre-run part reads on from there
+    if settled or in_band >= BAND_IN_BAND or len(pts) >= BAND_MAX_POINTS:
         st["final"] = True
-        st["code"] = last["code"]
-        st["code_b"] = last["code"] + (BAND_STEP if last["code"] < 2048 else -BAND_STEP)
+        st["code"] = last["code"] if settled else code
+        st["search_settled"] = bool(settled)
+        st["code_b"] = st["code"] + (BAND_STEP if st["code"] < 2048 else -BAND_STEP)
         st["rail"] = last["rail"] if tr else None
         return band_values(st, tr, final=True)
     st.update(code=code, rail=last["rail"] if tr else None)
@@ -1077,7 +1095,8 @@ def say_band(band):
     say(f"band run (transistor DCO with bias_gen alone, taps loaded as in the top, 25 ps):"
         f" band {band['band']}, f({band['code_a']}) {band['f_a'] / 1e6:.4f} MHz,"
         f" f({band['code_b']}) {band['f_b'] / 1e6:.4f} MHz, gain {band['kdco'] / 1e3:.2f} kHz"
-        f" per LSB, DAC code-step tau {band['tau'] * 1e9:.2f} ns, target code {band['code']}"
+        f" per LSB{' (first guess: the final run gave no sound gain)' if band.get('fallback') else ''},"
+        f" DAC code-step tau {band['tau'] * 1e9:.2f} ns, target code {band['code']}"
         + (f", rail {band['rail']:.5f} V" if band.get("rail") else "")
         + f", {len(band['points'])} search points")
 

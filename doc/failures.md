@@ -592,3 +592,15 @@ Fix: the next code also takes the drift rate of the last two reads (their change
 gain's part), carried to the middle of the next read (at most 5 LSB); up to eight reads; the
 run's tstop leaves 600 ns for the pre-run part (it costs nothing: the stage ends the run).
 Run: loop bench at slow through signoff (build/run/h-loop3/slow, third attempt).
+
+### loop bench: the band run's search did not settle at slow
+What failed: at slow the search read band 13 nine times without two estimates within 3 LSB
+(the 7 ns points scatter by about 20 LSB there), and the bench stopped; in the next attempt
+the final run, started with the current kick after a failed operating point, read
+-9.9 kHz per LSB and a target code far outside its two codes.
+Cause: short points at slow read the DCO while its rail and the DAC still settle from the
+forced start, a little differently each run.
+Fix: after five points in one band (or nine in all) the final run takes the last estimate;
+a final gain outside 0.5 to 2.5 times the first guess (or a DAC tau under 0.2 ns) is replaced
+by the first guess, said in the bench's text line; the step run's pre-run part reads on.
+Run: loop bench at slow through signoff (build/run/h-loop3/slow, fourth and fifth attempts).
