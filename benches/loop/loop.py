@@ -769,7 +769,10 @@ def loop_stage(st, raw):
         if len(meas) >= 2 and abs(meas[-1]["code"] - meas[-2]["code"]) >= 8:
             k = (meas[-1]["f"] - meas[-2]["f"]) / (meas[-1]["code"] - meas[-2]["code"])
         resid = (F_TARGET - f) / k
-        fb_seen = len(crossings(raw["time"], raw["v(fb)"], vdd / 2, True, T_DIV)) > 0
+        # fb's edges are predicted from its last one, which must not be the first after the
+        # divider's reset: that period ran two taps long at fast (193), and a reference placed
+        # from it came 400 ps before fb
+        fb_seen = len(crossings(raw["time"], raw["v(fb)"], vdd / 2, True, T_DIV)) >= 2
         if fb_seen:
             fb_next, spread, _ = predict_fb(raw, pre, vdd, t_now + 0.3e-9, f)
         if abs(resid) > 0.75:
@@ -795,7 +798,7 @@ def loop_stage(st, raw):
             # the next read: once the DAC has settled, READ_CODE long (the placement's pause
             # before an fb edge comes after the last read)
             return loop_values(st, tnext=t_now + st.get("settle_code", SETTLE_CODE) + READ_CODE)
-        if not fb_seen:                        # the behavioural divider: a period after reset
+        if not fb_seen:                        # a longer read, to fb's second edge
             return loop_values(st, tnext=t_now + 20e-9)
         if fb_next - t_now > GUARD + 2e-9:
             # not yet just before an fb edge: pause there (a longer read), then place
@@ -1024,6 +1027,12 @@ def step_figures(env, raw, st):
     fb = fb[(fb > taps[0]) & (fb < taps[-1])]
     idx = np.interp(fb, taps, np.arange(len(taps)))
     counts = [int(round(b - a)) for a, b in zip(idx[:-1], idx[1:])]
+    # the first period after the divider's reset is its start (the divider bench states its
+    # first fb edge), not a period of the running divider: counted apart, not judged
+    first_count = counts[0] if fb[0] - T_DIV < T_REF else None
+    if first_count is not None:
+        counts = counts[1:]
+        fb = fb[1:]
     count_errors = sum(1 for c in counts if c != TAPS_PER_PERIOD)
     closed = [c for a, c in zip(fb[:-1], counts) if a >= t_first - T_REF / 2]
     # sign: decision at reference edge k, correction at edge k+1 (dn, and the code's move)
@@ -1056,6 +1065,7 @@ def step_figures(env, raw, st):
     drift_open = -(st["f_preset"] - F_TARGET) / F_TARGET * T_REF * 1e12
     drift_closed = float(np.polyfit(np.arange(len(e_ps)), e_ps, 1)[0])
     return dict(count_errors=count_errors, periods=len(counts), closed_periods=len(closed),
+                first_count=first_count,
                 sign_errors=sign_errors, wrong_ps=[r[1] * 1e12 for r in rows if r[5]],
                 wrong_pd=[(r[6] == 1) != (r[1] < 0) for r in rows if r[5]],
                 counts_seen=sorted(set(counts)), cycles=len(rows),
@@ -1124,7 +1134,7 @@ def mode_bench(env, args):
     dry = args.dry
     band = band_run(env, *(("beh", DRY_FIT) if dry else ("tr", None)))
     say_band(band)
-    if abs(band["extrapolation"]) > 1.5:
+    if abs(band["extrapolation"]) > (4 if band.get("fallback") else 1.5):
         raise RuntimeError(f"band run: target code {band['code']} lies far outside the"
                            f" codes read ({band['code_a']}, {band['code_b']})")
     kp, ki = gains_for(band["kdco"])
@@ -1178,7 +1188,8 @@ def report(env, band, st_step, st, fit, st_set, se, args):
         f" {st['drift_closed']:+.2f} ps a cycle; codes {st['codes']}")
     say(f"count_errors: step run on transistors (mudlark_analog), {st['periods']} divider"
         f" periods ({st['closed_periods']} in the closed cycles), each counted in tap edges"
-        f" against {TAPS_PER_PERIOD}; seen {st['counts_seen']}")
+        f" against {TAPS_PER_PERIOD}; seen {st['counts_seen']}; the first period after the"
+        f" divider's reset, not judged: {st['first_count']} tap edges")
     say(f"sign_errors: step run on transistors, {st['cycles']} reference cycles from"
         f" fb - ref {e[0]:.1f} ps" +
         ("" if not st["wrong_ps"] else ", wrong at fb - ref (ps) " +

@@ -604,3 +604,15 @@ Fix: after five points in one band (or nine in all) the final run takes the last
 a final gain outside 0.5 to 2.5 times the first guess (or a DAC tau under 0.2 ns) is replaced
 by the first guess, said in the bench's text line; the step run's pre-run part reads on.
 Run: loop bench at slow through signoff (build/run/h-loop3/slow, fourth and fifth attempts).
+
+### loop bench: the step run at fast started 400 ps off fb, and counted one 193-tap period
+What failed: at fast the step run's first fb - ref was +400.1 ps (asked -17.5 ps), and
+count_errors was 1: the divider's first period after its reset had 193 tap edges, every later
+one 191.
+Cause: the reference was placed at 48 ns from fb's only edge so far, the first after the
+divider's reset, which is two taps (419 ps) long; the count took that start-up period as a
+period of the running divider.
+Fix: the reference is placed from fb's second edge on (a longer read while waiting); the first
+period after the reset is counted apart and printed, not judged (the divider bench states the
+first fb edge after reset).
+Run: loop bench at fast through signoff (build/run/h-loop3/fast_attempt1).
