@@ -235,8 +235,8 @@ def predict_fb(raw, pre, vdd, t_after, f_now):
     t_fb = fb[-1]
     preds = []
     for e in tap_edges(raw, pre, vdd, T_F0):
-        if len(e) < 3 or e[0] > t_fb:
-            continue
+        if len(e) < 3 or e[0] > t_fb or e[-1] <= t_fb:
+            continue                                   # a tap with no edge after fb's
         i = np.searchsorted(e, t_fb)                   # e[i-1] <= t_fb < e[i]
         frac = (t_fb - e[i - 1]) / (e[i] - e[i - 1])    # phase of fb within this tap's cycle
         ph_fb = (i - 1) + frac

@@ -616,3 +616,10 @@ Fix: the reference is placed from fb's second edge on (a longer read while waiti
 period after the reset is counted apart and printed, not judged (the divider bench states the
 first fb edge after reset).
 Run: loop bench at fast through signoff (build/run/h-loop3/fast_attempt1).
+
+### loop bench: fb's prediction failed when fb's last edge came after a tap's last edge
+What failed: the step run at slow stopped in its pre-run part with an IndexError.
+Cause: a pause fell between fb's edge and the next edge of one tap; the prediction looked for
+that tap's edge after fb, which the run had not reached.
+Fix: such a tap is left out of the prediction (the others carry it).
+Run: loop bench at slow through signoff (build/run/h-loop3/slow, sixth attempt).
