@@ -623,3 +623,17 @@ Cause: a pause fell between fb's edge and the next edge of one tap; the predicti
 that tap's edge after fb, which the run had not reached.
 Fix: such a tap is left out of the prediction (the others carry it).
 Run: loop bench at slow through signoff (build/run/h-loop3/slow, sixth attempt).
+
+### loop bench: fb ran 77 ps early over the step run's ten cycles at tt (open)
+What failed: the tt step run started in lock (fb - ref -17.3 ps at the first reference edge,
++4.9 ps of open-loop drift over ten cycles from the preset read), but fb - ref went -17.3,
+-20.5, -20.7, -26.4, -30.5, -37.3, -44.9, -56.1, -66.3, -76.8 ps while the code fell only from
+1585 to 1579 (every correction of the right sign, every period 191 taps).
+Cause: after its start the DCO keeps drifting up (the pre-run part read about +1 kHz a ns over
+its first 90 ns), about 4 to 6 LSB over the ten cycles, faster than the tracking gear's
+integral (KI 1/8 LSB a cycle) follows.  The bench's drift check uses the open-loop estimate
+at the preset read, which passed.
+Fix: not made.  The DCO's start drift (bias_gen and dco_dac of commit 8275396) wants a cause
+in the DCO bench; the step run could also start later (a longer free-running part) or check
+the closed part's slope.
+Run: loop bench at tt through signoff (build/run/h-loop3/tt, the run that finished).
