@@ -45,3 +45,41 @@ tracking (a run of 21 or more in 32 fair decisions has probability 6e-6); in TRA
 the run or count test needs three consecutive failed windows. The false-trip rate is to be
 checked in the model with the budgeted noise and 2 mV of 1 MHz supply ripple over at least
 2^16 reference cycles. Pending key: ``lock_detect_false_trip``.
+
+Case 3: acquisition starts at an arbitrary phase
+------------------------------------------------
+
+*Held.* The divider is restarted only in SEARCH, so after FREQ's 36 cycles off target ACQUIRE
+may start anywhere within about ±20 ns. A bang-bang loop in the acquisition gear, computed as
+the loop filter computes it (``model/acquire_start_phase.py``: KP 64, KI 8 LSB, 20 kHz per LSB,
+600 MHz, started in frequency), holds within its 250 ps pull-in band after 54 reference cycles
+from 5 ns, 183 (7.3 µs) from 15 ns and 233 (9.3 µs) from 20 ns, against 1.2 µs budgeted for
+acquisition.
+
+Rule (``doc/logic.md``): on entry to ACQUIRE the divider is restarted at a reference edge with
+a preset that skips the release latency the divider bench measures (the fourth t0 rise plus
+0.38–0.75 ns), so fb starts within about one DCO period; lock-time cases from the worst phase.
+Pending key: ``acquire_start_phase``.
+
+Case 4: the cycle counter loads tap 0 alone
+-------------------------------------------
+
+*Held for the plan, already handled in the build.* The plan's equal-load rule names only an
+out_buf input stage or its dummy on each tap, and the cycle counter's input is on t0. Its
+input is one inverter gate (Wp 2 µm, Wn 1 µm, L 0.13 µm, read in the cycle counter's netlist);
+``spice/dco.sp`` already places a stand-in of that gate on t1 to t7, beside the out_buf
+stand-ins on t1–t3 and t5–t7, so each tap drives the same gate load; no simulation was run for
+this case. The part the case asks of the taps bench, the real cycle counter in it, goes into
+that bench's description (not built yet). Pending key: ``taps_bench``.
+
+Case 5: the edge count is ambiguous in lock
+-------------------------------------------
+
+*Held.* In lock fb's edges sit on the reference's, so a count of fb edges sampled on the
+reference's rising edge gains or loses the window's end edges at random: over 10,000 windows of
+32 cycles with 8.5 ps of jitter, 5,021 counted 31 or 33 (``model/acquire_start_phase.py``,
+fixed seed); sampled on the falling edge, none.
+
+Rule (``doc/logic.md``): the lock detector's fb count is sampled on the reference's falling
+edge and passed to the rising-edge logic. Pending key: ``lock_count_sampling``.
+

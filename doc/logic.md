@@ -35,3 +35,29 @@ its model case exist.
 - Model cases that cover it: the false-trip rate over at least 2^16 reference cycles in lock
   with the budgeted jitter and with 2 mV of 1 MHz supply ripple (zero trips); a slipping loop
   must still never claim lock (review R3).
+
+## Start of acquisition
+
+- **Divider restarted at the reference edge.** On entry to ACQUIRE the logic restarts the
+  divider (`div_rst_n` low for three reference-synchronised DCO cycles, released at a reference
+  edge) with the modulus counter's count preset so that the first fb edge comes one period
+  N·T after the release, less the release latency. The divider bench measures that latency:
+  the first fb edge follows the fourth t0 rise after the release by 0.53, 0.75 and 0.38 ns at
+  tt, slow and fast, so the preset skips those four DCO cycles and fb starts within about one
+  DCO period of the reference, not anywhere in ±20 ns after the 36 cycles of FREQ.
+- Model cases that cover it: lock time from the worst start phase (±T_ref/2) at every corner,
+  beside the plan's few settings. Without the restart, the acquisition gear (KP 64, KI 8 LSB at
+  20 kHz per LSB) needs 183 reference cycles (7.3 µs) from a 15 ns start and 233 (9.3 µs) from
+  20 ns to hold within its 250 ps pull-in band (`model/acquire_start_phase.py`), against the
+  1.2 µs budgeted.
+
+## Lock detect: the edge count
+
+- **Count sampled half a period away.** The fb Gray counter that the lock detector reads is
+  sampled on the reference's falling edge, half a reference period from the locked fb edge,
+  and passed to the ref-rising logic through the synchroniser. Sampled on the rising edge, on
+  which fb's edges sit in lock, a 32-cycle window counts 31, 32 or 33 at random: about one
+  window in two is not 32 with 8.5 ps of jitter (`model/acquire_start_phase.py`, 10,000
+  windows, fixed seed), against none sampled on the falling edge.
+- Model cases that cover it: the count test in lock with noise (no failed window), and with
+  the fb-to-ref path skew of the layout.
