@@ -45,10 +45,9 @@ bench yet shows "not built" and is on `signoff/pending`.
 
 Runs: **dco** `signoff sim … dco` at commit 8275396 (build/run/lead/dco_{tt,slow,fast});
 **divider** at commit e5b9b2f (build/run/h-div3/{tt,slow,fast}); **outbuf** at commit d7a9445
-(build/run/lead/ob_{tt,slow,fast}); **loop** at tt at commit 179f09e's bench on the cells of
-8275396 (build/run/h-loop3/tt; its count figure re-read with the committed code, see below), at
-fast the step run's raw file read by hand (build/run/h-loop3/fast; signoff's run was stopped
-before its settling run), at slow no figure. CI's own run (`make check`) repeats them all.
+(build/run/lead/ob_{tt,slow,fast}); **loop** from CI's run, `.ci/run` on a clean clone of commit
+cfe8328 (`make check`, build/signoff/mudlark in that clone). That CI run gave the same dco and
+divider figures to the last digit printed.
 
 | row (limit) | tt | slow | fast | run |
 |---|---|---|---|---|
@@ -62,11 +61,11 @@ before its settling run), at slow no figure. CI's own run (`make check`) repeats
 | divider_error ≤ 2 ps | 0.23 | 0.33 | 0.28 | divider |
 | duty_low ≥ 45 % | 49.57 | 49.61 | 49.72 | outbuf, 1 pF |
 | duty_high ≤ 55 % | 49.67 | 49.80 | 49.91 | outbuf, 1 pF (runt_pulses 0 at each corner) |
-| loop_settle ≤ 3 µs | 0.56 | missed: no figure | not run | loop, behavioural settling run (fitted DCO and divider, transistor BBPD, RTL in d_cosim) |
-| loop_hold ≤ 25 ps | 14.5 | missed: no figure | not run | loop, behavioural settling run |
-| loop_count = 0 | 0 (printed 1 by the run: the first period after reset, 193 taps, now counted apart; every running period 191) | missed: no figure | 0 (hand read) | loop, step run on transistors |
-| loop_sign = 0 | 0 | missed: no figure | **missed: 4** (hand read) | loop, step run on transistors |
-| power_analog ≤ 50 mW (tt) | 4.80 | — | — | loop, step run, ×600/596.875 |
+| loop_settle ≤ 3 µs | 0.56 | missed: no figure | 0.48 | loop, behavioural settling run (fitted DCO and divider, transistor BBPD, RTL in d_cosim) |
+| loop_hold ≤ 25 ps | 14.5 | missed: no figure | 17.2 | loop, behavioural settling run |
+| loop_count = 0 | 0 | missed: no figure | 0 | loop, step run on transistors (the first period after the divider's reset, 193 taps, is counted apart; every running period 191) |
+| loop_sign = 0 | 0 | missed: no figure | **missed: 4** | loop, step run on transistors |
+| power_analog ≤ 50 mW (tt) | 4.80 | — | (5.52) | loop, step run, ×600/596.875 |
 | tap_spacing, tap_start, model_match, lock_time, jitter_frac, jitter_int, spur, supply_jitter, power_logic, logic_bench, logic_reset, flow_slack, flow_violations | not built | | | on `signoff/pending` |
 
 Other figures (dco bench, tt / slow / fast): DAC 64-LSB code step 10–90 % 3.5 / 6.7 / 2.4 ns;
@@ -107,7 +106,7 @@ Measured alone on this machine (8 cores), one ngspice thread a process:
 | outbuf | 1 | 1.1–1.3 min | same | build/run/lead/ob_* |
 | loop | 1 at a time | 42 min (tt) | 41.6 min (band run 2.5, step run 33, settling run 6.4) | build/run/h-loop3/tt |
 
-`make check` runs every bench at tt, slow and fast side by side, then the fault's divider
-bench; CI's wall time on a clean clone is recorded below.
-
-@@CI@@
+`make check` runs every bench at tt, slow and fast side by side, and the fault's divider bench.
+CI (`.ci/run` on a clean clone of commit cfe8328, this machine, 8 cores, empty HOME): **57 min
+39 s** wall, SIGNOFF OPEN (spec 3093 s, of which the loop bench 41.6–43.6 min a corner; the
+fault 363 s).

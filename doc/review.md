@@ -16,7 +16,7 @@ is in the README's results table with the run that made it.
 | R7 | end bands declared failures | model cases at 595 MHz slow and 405 MHz fast; cal_fail case | open: logic and model work (on signoff/pending) |
 | R8 | no output gate | `outbuf` bench: `runt_pulses` with oe opened and closed at several phases | covered for the cell: `runt_pulses` 0 at tt / slow / fast with oe opened and closed, duty 49.57–49.67 / 49.61–49.80 / 49.72–49.91 % into 1 pF (outbuf bench, signoff sim at commit d7a9445); the model's reprogramming, relock and disable cases wait for the model; a find: the oe synchroniser has no clear, so up to two cycles may pass when the DCO starts (on signoff/pending as out_buf_oe_clear) |
 | R9 | ring start-up unguarded | `dco` bench: `start_ns` with no initial conditions at the extreme codes, every corner (row dco_start); tap_start with mismatch not built yet | partly: `start_ns` 23.0 / 31.2 / 19.2 ns at tt / slow / fast, no initial conditions, both extreme codes (dco bench, commit 8275396; row dco_start met); tap_start with mismatch samples waits for the taps bench (signoff/pending) |
-| R10 | transistor loop does not fit CI | `loop` bench: two-run form, each figure naming its run; `make loop-full` recorded | partly: the `loop` bench is the two-run form (behavioural settling run fitted at that corner; ten reference cycles on `mudlark_analog` on transistors started in lock, 17.5 ps step) and prints the run of each figure; tt met (settle 0.56 µs, hold 14.5 ps, sign 0, count 0 on re-read, build/run/h-loop3/tt); fast: 4 sign errors (hand read); slow: no figure; 42 CPU-minutes a corner; `make loop-full` not run on the present cells (all on signoff/pending) |
+| R10 | transistor loop does not fit CI | `loop` bench: two-run form, each figure naming its run; `make loop-full` recorded | partly: the `loop` bench is the two-run form (behavioural settling run fitted at that corner; ten reference cycles on `mudlark_analog` on transistors started in lock, 17.5 ps step) and prints the run of each figure; tt met (settle 0.56 µs, hold 14.5 ps, count 0, sign 0); fast: settle 0.48 µs, hold 17.2 ps, count 0, 4 sign errors; slow: no figure (CI's run of commit cfe8328); 42–44 CPU-minutes a corner; `make loop-full` not run on the present cells (all on signoff/pending) |
 | R11 | presets from block decks miss the loop deck | `loop` bench: presets from a free-running pre-run of the same deck at that corner | partly: presets from the pre-run part of the same transistor deck at that corner; at tt the step run began at −17.3 ps as asked, but the DCO's start drift walked it to −77 ps over ten cycles; at slow the preset did not settle in 8 reads (signoff/pending: loop_settle, loop_start_drift) |
 | R12 | bias filter breaks the ready time | `dco` bench: `ready_ns` and `fast_step_pct` | covered: `ready_ns` 657 / 790 / 523 ns and `fast_step_pct` −0.11 / −0.10 / −0.22 % at tt / slow / fast (dco bench, commit 8275396); the noise-budget line waits for the model (signoff/pending) |
 | R13 | band overlap does not close in the fastest bands | `dco` bench: `overlap_min_pct` at every corner (row band_overlap), graded thermometer loads | covered: `overlap_min_pct` 10.9 / 10.2 / 11.5 % at tt / slow / fast (dco bench, commit 8275396; row band_overlap met at every corner); 15 graded thermometer loads in dco_core |
