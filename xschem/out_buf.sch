@@ -12,15 +12,19 @@ oe passes three kit flops clocked on t0 falling (n0a). Set pulses are enabled by
 is forced reset while f2 OR f3 is low: on opening the reset lets go one t0 cycle before the first set,
 on closing the sets stop one cycle before the forced reset. Either changes half a t0 period away
 from a set pulse and after the latch has been reset, so no runt reaches clk_out.
-At power-up the latch and flops may start in any state: with oe = 0 a stale enable may pass up
-to two pulses, and the output is held low from the third t0 period after the taps start.
+Power-up: rst_n (the DCO enable in the analog top, low while the ring is stopped and raised before
+its first edge) clears the three flops, and off = NAND(rel, rst_n) gates the driver chain's first
+stage (a NOR of qb and off), so clk_out is low while rst_n is low or the flops read 0, whatever the
+latch holds; the latch is reset by the first t4 rise, long before oe can pass f2. With oe = 0 the
+flops read 0 from the ring's first edge, and clk_out makes no pulse.
 The last driver sits on its own supply branch vdd_drv (10 Ohm rppd from vdd, 15 pF cap_cmim).} -700 -1100 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -700 -800 0 0 {name=p1 lab=t0}
 C {devices/ipin.sym} -700 -780 0 0 {name=p2 lab=t4}
 C {devices/ipin.sym} -700 -760 0 0 {name=p3 lab=oe}
-C {devices/opin.sym} -700 -740 0 0 {name=p4 lab=clk_out}
-C {devices/iopin.sym} -700 -720 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -700 -700 0 0 {name=p6 lab=vss}
+C {devices/ipin.sym} -700 -740 0 0 {name=p7 lab=rst_n}
+C {devices/opin.sym} -700 -720 0 0 {name=p4 lab=clk_out}
+C {devices/iopin.sym} -700 -700 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -700 -680 0 0 {name=p6 lab=vss}
 T {tap receivers: exactly the fixed tap receiver, Wp 2u, Wn 1u, L 0.13u; each drives one kit inv_1} -40 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MPR0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l1 lab=t0}
@@ -108,23 +112,25 @@ C {devices/lab_pin.sym} 1320 -330 0 0 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 1320 -300 0 0 {name=l154 lab=vdd}
 C {devices/lab_pin.sym} 1320 -270 0 0 {name=l155 lab=q}
 T {oe synchroniser: three kit flops on t0 falling (n0a rising); f1 may go
-metastable and has a whole t0 period to resolve before f2 takes it} 200 -200 0 0 0.2 0.2 {}
+metastable and has a whole t0 period to resolve before f2 takes it.
+RESET_B on rst_n: cleared at once while the ring is stopped; oe is 0 when rst_n rises, so the
+clear's release against the first t0 edges cannot load a 1} 200 -200 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 -100 0 0 {name=xf1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 210 -120 0 0 {name=l49 lab=n0a}
 C {devices/lab_pin.sym} 210 -100 0 0 {name=l50 lab=oe}
-C {devices/lab_pin.sym} 210 -80 0 0 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 210 -80 0 0 {name=l51 lab=rst_n}
 C {devices/lab_pin.sym} 390 -120 0 0 {name=l52 lab=f1}
 C {devices/lab_pin.sym} 390 -100 0 0 {name=l53 lab=f1_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 -100 0 0 {name=xf2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 510 -120 0 0 {name=l54 lab=n0a}
 C {devices/lab_pin.sym} 510 -100 0 0 {name=l55 lab=f1}
-C {devices/lab_pin.sym} 510 -80 0 0 {name=l56 lab=vdd}
+C {devices/lab_pin.sym} 510 -80 0 0 {name=l56 lab=rst_n}
 C {devices/lab_pin.sym} 690 -120 0 0 {name=l57 lab=f2}
 C {devices/lab_pin.sym} 690 -100 0 0 {name=l58 lab=f2_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 -100 0 0 {name=xf3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} 810 -120 0 0 {name=l59 lab=n0a}
 C {devices/lab_pin.sym} 810 -100 0 0 {name=l60 lab=f2}
-C {devices/lab_pin.sym} 810 -80 0 0 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 810 -80 0 0 {name=l61 lab=rst_n}
 C {devices/lab_pin.sym} 990 -120 0 0 {name=l62 lab=f3}
 C {devices/lab_pin.sym} 990 -100 0 0 {name=l63 lab=f3_n}
 T {ens = f2 AND f3 enables the sets; rel = f2 OR f3 releases the forced reset} 1100 -200 0 0 0.2 0.2 {}
@@ -137,11 +143,13 @@ C {devices/lab_pin.sym} 1140 30 0 0 {name=l67 lab=f2}
 C {devices/lab_pin.sym} 1140 70 0 0 {name=l68 lab=f3}
 C {devices/lab_pin.sym} 1260 50 0 0 {name=l69 lab=rel}
 T {tapered chain from qb (three inversions: clk_out = q), fan-out about 5, 5 and 9:
-2u/1u, 10u/5u, then 50u/25u into 1 pF (rise and fall about 100 ps).
-A dummy 2u/1u inverter on q loads the latch as the chain loads qb} 1400 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -800 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+a NOR of qb and off (series PMOS 4u + 4u, as strong as the 2u of an inverter; NMOS 1u each),
+10u/5u, then 50u/25u into 1 pF (rise and fall about 100 ps). off = 1 holds c1 low, clk_out low.
+The off PMOS sits at the rail, so c1m stays at vdd while the output runs and qb's edges see
+only their own device. A dummy 4u/1u inverter on q loads the latch as the chain loads qb} 1400 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -800 0 0 {name=MP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -800 0 0 {name=l70 lab=qb}
-C {devices/lab_pin.sym} 1520 -830 0 0 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} 1520 -830 0 0 {name=l71 lab=c1m}
 C {devices/lab_pin.sym} 1520 -800 0 0 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 1520 -770 0 0 {name=l73 lab=c1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -650 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -169,7 +177,7 @@ C {devices/lab_pin.sym} 1880 -650 0 0 {name=l90 lab=c2}
 C {devices/lab_pin.sym} 1920 -680 0 0 {name=l91 lab=clk_out}
 C {devices/lab_pin.sym} 1920 -650 0 0 {name=l92 lab=vss}
 C {devices/lab_pin.sym} 1920 -620 0 0 {name=l93 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -450 0 0 {name=MPD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -450 0 0 {name=MPD l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -450 0 0 {name=l94 lab=q}
 C {devices/lab_pin.sym} 1520 -480 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 1520 -450 0 0 {name=l96 lab=vdd}
@@ -189,7 +197,7 @@ C {sg13g2_pr/cap_cmim.sym} 1950 -300 0 0 {name=C1 model=cap_cmim w=70e-6 l=70e-6
 C {devices/lab_pin.sym} 1950 -330 0 0 {name=l104 lab=vdd_drv}
 C {devices/lab_pin.sym} 1950 -270 0 0 {name=l105 lab=vss}
 T {Estimated wire loads (logic about 40 x 20 um, driver 30 x 20 um beside it):
-t0b and t4b equal (2 fF); n0a 3 fF (to three flops); local nets 1 fF; latch nets 2 fF;
+t0b and t4b equal (2 fF); n0a 3 fF (to three flops); local nets 1 fF (off too); latch nets 2 fF;
 c1 2 fF; c2 5 fF (spread over the wide driver's ten fingers)} -700 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -700 450 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} -700 420 0 0 {name=l106 lab=t0b}
@@ -257,3 +265,22 @@ C {devices/lab_pin.sym} 1600 480 0 0 {name=l163 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 450 0 0 {name=CW22 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 1400 420 0 0 {name=l148 lab=qd}
 C {devices/lab_pin.sym} 1400 480 0 0 {name=l149 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -800 0 0 {name=MP1O l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -800 0 0 {name=l164 lab=off}
+C {devices/lab_pin.sym} 2120 -830 0 0 {name=l165 lab=vdd}
+C {devices/lab_pin.sym} 2120 -800 0 0 {name=l166 lab=vdd}
+C {devices/lab_pin.sym} 2120 -770 0 0 {name=l167 lab=c1m}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -650 0 0 {name=MN1O l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -650 0 0 {name=l168 lab=off}
+C {devices/lab_pin.sym} 2120 -680 0 0 {name=l169 lab=c1}
+C {devices/lab_pin.sym} 2120 -650 0 0 {name=l170 lab=vss}
+C {devices/lab_pin.sym} 2120 -620 0 0 {name=l171 lab=vss}
+T {off = NAND(rel, rst_n), a kit nand2_1: 1 while rst_n is low (at once, whatever the
+flops hold) or while the flops read 0; it changes with rel only while the latch is reset} 1400 -100 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1500 50 0 0 {name=xoff VDD=vdd VSS=vss prefix=sg13g2_}
+C {devices/lab_pin.sym} 1440 30 0 0 {name=l172 lab=rel}
+C {devices/lab_pin.sym} 1440 70 0 0 {name=l173 lab=rst_n}
+C {devices/lab_pin.sym} 1560 50 0 0 {name=l174 lab=off}
+C {sg13g2_pr/cap_cpara.sym} 1700 450 0 0 {name=CW25 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1700 420 0 0 {name=l175 lab=off}
+C {devices/lab_pin.sym} 1700 480 0 0 {name=l176 lab=vss}
