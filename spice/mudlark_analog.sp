@@ -24,5 +24,5 @@ xdco dco_en fast iref_dco band0 band1 band2 band3
 xdiv t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 n0 n1 n2 frac_en div_rst_n fb vdd vss divider
 xpd ref fb early vdd vss bbpd
 xcnt t0 cnt_gate cnt_clear q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd vss cycle_counter
-xout t0 t4 oe clk_out vdd vss out_buf
+xout t0 t4 oe dco_en clk_out vdd vss out_buf
 .ends mudlark_analog
