@@ -637,3 +637,31 @@ Fix: not made.  The DCO's start drift (bias_gen and dco_dac of commit 8275396) w
 in the DCO bench; the step run could also start later (a longer free-running part) or check
 the closed part's slope.
 Run: loop bench at tt through signoff (build/run/h-loop3/tt, the run that finished).
+
+### out_buf: pulses with oe = 0 from the worst power-up state (design review, second turn, R21)
+What failed: the cell before the clear (as at commit a05ad3b), on the cold-start outbuf bench at
+tt, whose second copy starts with each oe flop holding 1 and the latch set (forced by .ic):
+pulses_oe_low = 5 (three at 400 MHz, two at 600 MHz) and runt_pulses = 3; the copy started from
+the simulator's operating point made none.
+Cause: the three oe flops have no clear, so a stale 1 lets set pulses through until two t0 falling
+edges flush it, and the latch's set state reaches clk_out from t = 0.
+Fix: a clear, attempt 1 below, then the gate in the driver chain.
+Run: hand run of the outbuf bench of commit e46557d on that cell (wrapped with an open clear
+input), tt, build/run/outbuf/h1 (oldbench.sp).
+
+### out_buf: the flops' clear alone leaves the latch's power-up state on clk_out (attempt 1)
+What failed: RESET_B of the three oe flops on the new clear rst_n, the rest of the cell unchanged:
+pulses_oe_low = 2 and runt_pulses = 2 at tt, one pulse a frequency in the copy started with the
+latch set: clk_out high from t = 0 to the first t4 rise (about 3.9 ns at 600 MHz).
+Cause: the latch's forced reset is a 1 um PMOS on qb (MPF) against the nand2_2's stacked
+pull-down: with the flops cleared it lifts qb only to 0.27 V and cannot flip a set latch, which
+only the first reset pulse from t4 clears. The simulator's own operating point also leaves the
+latch set (tt), so the state is not a contrived one.
+Fix: the driver chain's first stage is a NOR of qb and off = NAND(rel, rst_n) (series PMOS
+4u + 4u, as strong as the inverter's 2u; NMOS 1u each; the dummy on q widened to 4u/1u to match):
+clk_out is held low while rst_n is low or the flops read 0, whatever the latch holds. off moves
+with rel only while the latch is reset, and with rst_n only while the flops read 0, so the gate
+adds no runt. pulses_oe_low = 0 and runt_pulses = 0 at tt, slow and fast; duty 49.1-49.4 % at tt
+(49.6-49.7 % before: the stacked PMOS slows the rising edge by a few ps).
+Run: hand run at tt, build/run/outbuf/h1 (clronly.sp, clr1.sp); signoff sim outbuf at tt, slow
+and fast, commit ae40c54 (build/run/outbuf/tt, slow, fast).
