@@ -3,10 +3,12 @@
 * on its own supply:
 *   xdut  starts from the operating point that the simulator gives; its clear rst_n rises 0.5 ns
 *         before the taps start, as the analog top raises the DCO enable before the ring's
-*         first edge, and falls 2 T after the synchroniser has closed at the end;
+*         first edge; it falls 1.95 T after oe's last closing, while f3 still holds 1 (the
+*         top lowers it two reference cycles after oe);
 *   xdutb starts from the worst power-up state, forced by .ic: each oe flop holding 1 (master and
 *         slave) and the latch set (clk_out would be high); its clear rises with the taps already
-*         running, at the first t0 falling edge of appreciable swing (the flops' clock edge).
+*         running, at the first t0 falling edge of appreciable swing (the flops' clock edge),
+*         and falls 2.45 T after oe's last closing, once the synchroniser has flushed.
 * The taps start from rest (0 V) and the ring's start is modelled by their swing, which grows
 * from 0 to VDD over the first two periods: the first edges reach the receivers at part swing.
 * t0 and t4 are VDD pulses T/2 apart with 30 ps edges; oe is 0 from t = 0, then opens and closes
