@@ -111,6 +111,7 @@ module mudlark_ctrl (
     // ---- sequencer, lock detector, loop filter ----
     logic        run, preset, ld_run, lk_pass, lk_fail, lk_rail, frac_act;
     logic [11:0] preset_fine;
+    logic [3:0]  kp_use, ki_use;
     logic [4:0]  m_act;
     logic [2:0]  n_act;
     assign run = en_s & enable;
@@ -118,10 +119,10 @@ module mudlark_ctrl (
     mudlark_seq u_seq (
         .clk(ref_clk), .rst_n(rst_ref_n), .run, .ovr, .start_track, .man_band, .man_fine,
         .div_wr, .m_reg, .n_reg, .frac_reg, .win_search, .search_code, .gain_nom,
-        .margin(rail_margin), .acq_limit, .fb_count_r, .count, .fine, .lk_pass, .lk_fail,
+        .margin(rail_margin), .acq_limit, .kp_acq, .ki_acq, .kp_trk, .ki_trk, .fb_count_r, .count, .fine, .lk_pass, .lk_fail,
         .lk_rail, .ref_lost(ref_lost_s), .ref_ack, .bias_en, .fast, .dco_en, .band, .div_rst_n,
         .cnt_gate, .cnt_clear, .oe(oe_q), .lock(lock_q), .lol(lol_q), .cal_fail(cal_fail_q),
-        .m_act, .n_act, .frac_act, .preset, .preset_fine, .gear, .ld_run, .state, .last_count,
+        .m_act, .n_act, .frac_act, .preset, .preset_fine, .gear, .kp_use, .ki_use, .ld_run, .state, .last_count,
         .band_moves, .retries
     );
 
@@ -134,7 +135,8 @@ module mudlark_ctrl (
     logic dlf_dn, dlf_track;
     dlf u_dlf (
         .clk(ref_clk), .rst_n(rst_ref_n), .early, .gear, .preset,
-        .start_track(ovr & start_track), .preset_fine, .kp_acq, .ki_acq, .kp_trk, .ki_trk,
+        .start_track(ovr & start_track), .preset_fine, .kp_acq(kp_use), .ki_acq(ki_use), .kp_trk,
+        .ki_trk,
         .fine, .dn(dlf_dn), .track(dlf_track)
     );
 

@@ -3,7 +3,8 @@
 // preset from here) and holds the band search (SAR) and the frequency step's counts.
 //
 //   OFF -> BIAS (bias_en, fast; 25 cycles) -> DCO (dco_en; 8 cycles, fast = 0 at its end)
-//       -> SEARCH -> FREQ -> ARST (divider restart) -> ACQUIRE -> TRACK;  FAIL;  STOP; HOLD
+//       -> SEARCH -> FREQ -> ARST (divider restart) -> ACQUIRE -> SHIFT -> TRACK;
+//   FAIL;  STOP;  HOLD
 //
 // SEARCH: 4-bit SAR from band 8 at the search code.  A step sets the trial band with the
 //   divider held (div_rst_n = 0), releases the divider on the next reference edge, and reads
@@ -22,7 +23,14 @@
 //   stays preset until the first decision that compares a running fb (one cycle after the
 //   release), then ACQUIRE.  With ovr and start_track, TRACK directly in the tracking gear.
 // ACQUIRE: the dlf in the acquisition gear; the lock detector's acquisition test (run limit 6)
-//   shifts the gear and enters TRACK.  No pass within acq_limit x 32 cycles, or the code at a
+//   starts the gear shift (SHIFT).
+// SHIFT: the gains step from the acquisition gear's exponents to the tracking gear's, one
+//   exponent every 4 cycles (KP 64 -> 2 LSB and KI 8 -> 1/32 LSB: 8 steps, 32 cycles), given to
+//   the dlf on its acquisition-gain inputs; then the dlf's tracking gear (gear = 1) and TRACK.
+//   Taken at once, the shift leaves the integrator where the acquisition gear's limit cycle
+//   happened to be, tens of LSB off, which the tracking gear's 1/32 LSB integral pulls in only
+//   over hundreds of cycles of long runs; stepped, it leaves it within about one LSB
+//   (doc/calc/gear_shift.py).  No pass within acq_limit x 32 cycles, or the code at a
 //   rail for 16 cycles, is a failed acquisition: the search restarts; the third in a row is FAIL.
 // TRACK: the first passing window sets lock, and oe rises with it.  Three failed windows in a
 //   row, or the code at a rail for 16 cycles, is a loss of lock: lol (if lock was set) and the
@@ -55,6 +63,10 @@ module mudlark_seq (
     input  logic [11:0] gain_nom,
     input  logic [7:0]  margin,
     input  logic [4:0]  acq_limit,
+    input  logic [3:0]  kp_acq,        // gear exponents (registers)
+    input  logic [3:0]  ki_acq,
+    input  logic [3:0]  kp_trk,
+    input  logic [3:0]  ki_trk,
     // measurements
     input  logic [7:0]  fb_count_r,    // fb edges since the divider's release, sampled on ref rising
     input  logic [9:0]  count,         // cycle counter, read after the gate falls
@@ -83,6 +95,8 @@ module mudlark_seq (
     output logic        preset,
     output logic [11:0] preset_fine,
     output logic        gear,          // 1: tracking
+    output logic [3:0]  kp_use,        // to the dlf's acquisition-gain inputs (stepped in SHIFT)
+    output logic [3:0]  ki_use,
     output logic        ld_run,
     // status
     output logic [3:0]  state,
@@ -92,7 +106,8 @@ module mudlark_seq (
 );
     typedef enum logic [3:0] {
         S_OFF = 4'd0, S_BIAS = 4'd1, S_DCO = 4'd2, S_SEARCH = 4'd3, S_FREQ = 4'd4,
-        S_ARST = 4'd5, S_ACQ = 4'd6, S_TRACK = 4'd7, S_FAIL = 4'd8, S_STOP = 4'd9, S_HOLD = 4'd10
+        S_ARST = 4'd5, S_ACQ = 4'd6, S_TRACK = 4'd7, S_FAIL = 4'd8, S_STOP = 4'd9, S_HOLD = 4'd10,
+        S_SHIFT = 4'd11
     } st_t;
     typedef enum logic [2:0] {
         F_SET = 3'd0, F_OPEN = 3'd1, F_GATE = 3'd2, F_WAIT = 3'd3, F_CALC = 3'd4
@@ -102,7 +117,8 @@ module mudlark_seq (
         GO_NONE, GO_STOP, GO_HOLD, GO_SEARCH, GO_FREQ, GO_ARST, GO_FAIL, GO_DCO
     } go_t;
 
-    localparam logic [3:0] BAND_MID = 4'd8;
+    localparam logic [3:0] BAND_MID   = 4'd8;
+    localparam logic [9:0] GEAR_STEP  = 10'd4;     // cycles per exponent step in SHIFT
 
     // State and its working registers.
     st_t         st, st_d;
@@ -127,6 +143,7 @@ module mudlark_seq (
     logic [2:0]  n_act_d;
     logic        frac_act_d;
     logic [9:0]  last_count_d;
+    logic [3:0]  kp_use_d, ki_use_d;
 
     // Frequency-step arithmetic.
     logic [9:0]  target;
@@ -141,7 +158,7 @@ module mudlark_seq (
 
     logic running;                     // the loop is calibrating or running
     assign running = (st == S_SEARCH) || (st == S_FREQ) || (st == S_ARST) || (st == S_ACQ)
-                     || (st == S_TRACK) || (st == S_HOLD);
+                     || (st == S_TRACK) || (st == S_HOLD) || (st == S_SHIFT);
     assign ld_run  = (st == S_ACQ) || (st == S_TRACK);
     assign state   = st;
 
@@ -167,6 +184,7 @@ module mudlark_seq (
         preset_fine_d = preset_fine;  gear_d = gear;
         m_act_d = m_act;  n_act_d = n_act;  frac_act_d = frac_act;
         last_count_d = last_count;
+        kp_use_d = kp_acq;  ki_use_d = ki_acq;
         go = GO_NONE;  go_hold_to = T_SEARCH;  go_retune = 1'b0;
         go_band = band;  go_code = preset_fine;
         res_new = res;  lost = 1'b0;  lost_acq = 1'b0;  ref_event = 1'b0;
@@ -286,9 +304,22 @@ module mudlark_seq (
                 S_ACQ: begin
                     tmr_d = tmr + 10'd1;
                     if (lk_pass) begin
-                        st_d = S_TRACK;  gear_d = 1'b1;  fails_d = '0;
+                        st_d = S_SHIFT;  tmr_d = '0;
                     end else if (lk_rail || tmr == {acq_limit, 5'd0} - 10'd1) begin
                         lost = 1'b1;
+                    end
+                end
+                S_SHIFT: begin
+                    kp_use_d = kp_use;  ki_use_d = ki_use;
+                    tmr_d = tmr + 10'd1;
+                    if (kp_use == kp_trk && ki_use == ki_trk) begin
+                        st_d = S_TRACK;  gear_d = 1'b1;  fails_d = '0;
+                    end else if (tmr == GEAR_STEP - 10'd1) begin
+                        tmr_d = '0;
+                        if (kp_use > kp_trk)      kp_use_d = kp_use - 4'd1;
+                        else if (kp_use < kp_trk) kp_use_d = kp_use + 4'd1;
+                        if (ki_use > ki_trk)      ki_use_d = ki_use - 4'd1;
+                        else if (ki_use < ki_trk) ki_use_d = ki_use + 4'd1;
                     end
                 end
                 S_TRACK: begin
@@ -393,6 +424,7 @@ module mudlark_seq (
             preset <= 1'b1;  preset_fine <= 12'd456;  gear <= 1'b0;
             m_act <= 5'd24;  n_act <= '0;  frac_act <= 1'b1;
             last_count <= '0;
+            kp_use <= 4'd12;  ki_use <= 4'd9;
         end else begin
             st <= st_d;  ph <= ph_d;  tmr <= tmr_d;  bit_i <= bit_i_d;  res <= res_d;
             cidx <= cidx_d;  retune <= retune_d;  c0 <= c0_d;  c1 <= c1_d;  code0 <= code0_d;
@@ -406,5 +438,6 @@ module mudlark_seq (
             preset <= preset_d;  preset_fine <= preset_fine_d;  gear <= gear_d;
             m_act <= m_act_d;  n_act <= n_act_d;  frac_act <= frac_act_d;
             last_count <= last_count_d;
+            kp_use <= kp_use_d;  ki_use <= ki_use_d;
         end
 endmodule
