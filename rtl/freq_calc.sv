@@ -1,21 +1,29 @@
 // freq_calc: the arithmetic of the frequency step FREQ (the architecture, section 4; design
-// review R1), combinational.  The cycle counter counts DCO cycles over 16 reference cycles, so
-// the target count is 16 (m + n/8) = 16 m + 2 n (integer mode: 16 m); one count is 1/16 of the
-// reference, 1.5625 MHz of DCO frequency.
+// review R1).  The cycle counter counts DCO cycles over 16 reference cycles, so the target count
+// is 16 (m + n/8) = 16 m + 2 n (integer mode: 16 m); one count is 1/16 of the reference,
+// 1.5625 MHz of DCO frequency.
 //
-//   first move:  code1 = code0 + round(err0 * G_nom),       err0 = target - c0
-//   last move:   code2 = code1 + round(err1 * dF / dC),      err1 = target - c1,
-//                dF = code1 - code0, dC = c1 - c0  (the measured gain, LSB per count)
+//   first move (second = 0): code = code0 + s(err0) * floor((|err0| * G + 8) / 16)
+//   last move  (second = 1): code = code1 + s(err1) * floor((|err1| * |dF| + |dC|/2) / |dC|)
+//       err = target - count,  dF = code1 - code0,  dC = c1 - c0  (the measured gain dF/dC)
 //
-// G_nom is the register's nominal gain (LSB per count, 8.4 fixed point).  The measured gain is
-// used when it is sound: |dC| >= 2 counts and dF of the same sign as dC (a larger code runs
-// faster); else the last move uses G_nom too.  The guard band 4 * margin keeps the final code
-// far enough from the rails for the acquisition gear's swing and the count's +-1 (the lock
-// detector asks for margin); a code beyond it is a saturation: sat_hi (the target lies above
-// this band) or sat_lo (below).  code1_out flags a first move beyond the guard (used when a
-// retune asks whether the new target lies inside the present band).
+// G is the register's nominal gain (LSB per count, 8.4 fixed point).  The measured gain is used
+// when it is sound: |dC| >= 2 counts and dF of the same sign as dC (a larger code runs faster);
+// else the last move uses G too.  Rounding is to nearest, half away from zero, on the
+// magnitude.  One 10 x 12 multiplier serves every move.  The measured-gain quotient comes from a
+// restoring divider, two quotient bits a cycle (7 cycles, started by div_start; need_div says
+// when it is used); it saturates at 16383, far beyond the code range.  Every other result is
+// ready in the cycle its inputs are.
+//
+// The guard band, 4 * margin, keeps the final code far enough from the rails for the
+// acquisition gear's swing and the count's +-1 (the lock detector asks for margin); a code
+// beyond it is a saturation: sat_hi (the target lies above this band) or sat_lo (below).
 `timescale 1ps / 1fs
 module freq_calc (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        second,      // 0: first move, 1: last move
+    input  logic        div_start,   // start the divider (second move, need_div)
     input  logic [4:0]  m,
     input  logic [2:0]  n,
     input  logic        frac,
@@ -26,63 +34,83 @@ module freq_calc (
     input  logic [11:0] gain_nom,    // LSB per count, 8.4 fixed point
     input  logic [7:0]  margin,      // the lock detector's rail margin, LSB
     output logic [9:0]  target,
-    output logic [11:0] move1_code,  // code1 to use, clamped to 0..4095
-    output logic        code1_out,   // the first move lands beyond the guard band
-    output logic [11:0] final_code,  // code2, clamped
-    output logic        sat_hi,
-    output logic        sat_lo
+    output logic        need_div,    // the last move uses the measured gain (divider)
+    output logic        div_done,    // the divider's quotient is ready (until the next start)
+    output logic [11:0] code_new,    // the moved code, clamped to 0..4095
+    output logic        sat_hi,      // the moved code lies above the guard band
+    output logic        sat_lo       // ... below it
 );
-    localparam int CW = 24;                          // signed width of the code sums
-    logic signed [CW-1:0] guard, top;
-    assign guard = CW'(margin) <<< 2;
-    assign top   = CW'(4095) - guard;
-
     assign target = frac ? ({1'b0, m, 4'b0} + {6'b0, n, 1'b0}) : {1'b0, m, 4'b0};
 
-    // round(e * g / 16) for a signed count error e (11 bits) and the 8.4 gain g
-    function automatic logic signed [CW-1:0] nominal_move(input logic signed [10:0] e);
-        logic signed [23:0] p;
-        p = e * $signed({1'b0, gain_nom});
-        return CW'((p + 24'sd8) >>> 4);
-    endfunction
+    // Count error, measured changes.
+    logic signed [10:0] err, d_c;
+    logic signed [12:0] d_f;
+    logic [9:0]         a_err, a_dc;
+    logic [11:0]        a_df;
+    assign err   = $signed({1'b0, target}) - $signed({1'b0, second ? c1 : c0});
+    assign d_c   = $signed({1'b0, c1}) - $signed({1'b0, c0});
+    assign d_f   = $signed({1'b0, code1}) - $signed({1'b0, code0});
+    assign a_err = err < 0 ? 10'(-err) : 10'(err);
+    assign a_dc  = d_c < 0 ? 10'(-d_c) : 10'(d_c);
+    assign a_df  = d_f < 0 ? 12'(-d_f) : 12'(d_f);
+    assign need_div = second && ((d_c >= 11'sd2 && d_f > 13'sd0) || (d_c <= -11'sd2 && d_f < 13'sd0));
 
-    function automatic logic [11:0] clamp(input logic signed [CW-1:0] x);
-        if (x < 0)              return 12'd0;
-        else if (x > CW'(4095)) return 12'd4095;
-        else                    return x[11:0];
-    endfunction
+    // One multiplier: |err| * G, or |err| * |dF| for the measured gain.
+    logic [21:0] prod;
+    logic [13:0] q_nom;
+    assign prod  = a_err * (need_div ? a_df : gain_nom);
+    assign q_nom = 14'((prod + 22'd8) >> 4);
 
-    // First move.
-    logic signed [10:0]   err0;
-    logic signed [CW-1:0] code1_raw;
-    assign err0       = $signed({1'b0, target}) - $signed({1'b0, c0});
-    assign code1_raw  = CW'(code0) + nominal_move(err0);
-    assign move1_code = clamp(code1_raw);
-    assign code1_out  = (code1_raw < guard) || (code1_raw > top);
+    // Divider: (prod + |dC|/2) / |dC|, two bits a cycle, quotient bits 13..0.
+    logic [22:0] rem;
+    logic [9:0]  den;
+    logic [13:0] q_div;
+    logic [2:0]  step;              // pairs of bits still to do
+    logic        busy;
+    logic [22:0] rem1, rem2;
+    logic        b1, b0;
+    always_comb begin
+        // bit 2k+1, then bit 2k, k = step - 1
+        b1   = rem >= ({13'd0, den} << (2 * step - 1));
+        rem1 = b1 ? rem - ({13'd0, den} << (2 * step - 1)) : rem;
+        b0   = rem1 >= ({13'd0, den} << (2 * step - 2));
+        rem2 = b0 ? rem1 - ({13'd0, den} << (2 * step - 2)) : rem1;
+    end
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            rem <= '0;  den <= 10'd1;  q_div <= '0;  step <= '0;  busy <= 1'b0;  div_done <= 1'b0;
+        end else if (div_start) begin
+            rem      <= {1'b0, prod} + {14'd0, a_dc[9:1]};
+            den      <= (a_dc == 10'd0) ? 10'd1 : a_dc;
+            q_div    <= '0;
+            step     <= 3'd7;
+            busy     <= 1'b1;
+            div_done <= 1'b0;
+        end else if (busy) begin
+            if (step == 3'd7 && {1'b0, rem} >= ({14'd0, den} << 14)) begin
+                q_div    <= 14'h3FFF;                          // saturate
+                busy     <= 1'b0;
+                div_done <= 1'b1;
+            end else begin
+                q_div    <= {q_div[11:0], b1, b0};
+                rem      <= rem2;
+                step     <= step - 3'd1;
+                if (step == 3'd1) begin
+                    busy     <= 1'b0;
+                    div_done <= 1'b1;
+                end
+            end
+        end
 
-    // Last move.
-    logic signed [10:0]   err1, d_c;
-    logic signed [12:0]   d_f;
-    logic [9:0]           a_err1, a_dc;
-    logic [11:0]          a_df;
-    logic [21:0]          num, quo;
-    logic [9:0]           den;
-    logic                 gain_ok;
-    logic signed [CW-1:0] move2, code2_raw;
-    assign err1    = $signed({1'b0, target}) - $signed({1'b0, c1});
-    assign d_c     = $signed({1'b0, c1}) - $signed({1'b0, c0});
-    assign d_f     = $signed({1'b0, code1}) - $signed({1'b0, code0});
-    assign a_err1  = err1 < 0 ? 10'(-err1) : 10'(err1);
-    assign a_dc    = d_c < 0 ? 10'(-d_c) : 10'(d_c);
-    assign a_df    = d_f < 0 ? 12'(-d_f) : 12'(d_f);
-    assign gain_ok = (d_c >= 11'sd2 && d_f > 13'sd0) || (d_c <= -11'sd2 && d_f < 13'sd0);
-    // |err1| * |dF| / |dC|, rounded to nearest; its sign is err1's (dF and dC agree).
-    assign num  = a_err1 * a_df;
-    assign den  = gain_ok ? a_dc : 10'd1;
-    assign quo  = (num + 22'(den >> 1)) / 22'(den);
-    assign move2     = gain_ok ? (err1 < 0 ? -CW'(quo) : CW'(quo)) : nominal_move(err1);
-    assign code2_raw = CW'(code1) + move2;
-    assign final_code = clamp(code2_raw);
-    assign sat_hi     = code2_raw > top;
-    assign sat_lo     = code2_raw < guard;
+    // The moved code.
+    logic [13:0]        q;
+    logic signed [17:0] code_raw, guard, top;
+    assign q        = need_div ? q_div : q_nom;
+    assign code_raw = $signed({6'd0, second ? code1 : code0})
+                      + (err < 0 ? -$signed({4'd0, q}) : $signed({4'd0, q}));
+    assign guard    = $signed({8'd0, margin, 2'b00});
+    assign top      = 18'sd4095 - guard;
+    assign code_new = code_raw < 0 ? 12'd0 : (code_raw > 18'sd4095 ? 12'd4095 : code_raw[11:0]);
+    assign sat_hi   = code_raw > top;
+    assign sat_lo   = code_raw < guard;
 endmodule

@@ -109,7 +109,7 @@ module mudlark_ctrl (
     assign fb_count_f = gray2bin(gray_f);
 
     // ---- sequencer, lock detector, loop filter ----
-    logic        run, preset, ld_run, lk_pass, lk_fail, lk_rail, frac_act;
+    logic        run, preset, ld_run, ld_gear, lk_pass, lk_fail, lk_rail, frac_act;
     logic [11:0] preset_fine;
     logic [3:0]  kp_use, ki_use;
     logic [4:0]  m_act;
@@ -122,12 +122,12 @@ module mudlark_ctrl (
         .margin(rail_margin), .acq_limit, .kp_acq, .ki_acq, .kp_trk, .ki_trk, .fb_count_r, .count, .fine, .lk_pass, .lk_fail,
         .lk_rail, .ref_lost(ref_lost_s), .ref_ack, .bias_en, .fast, .dco_en, .band, .div_rst_n,
         .cnt_gate, .cnt_clear, .oe(oe_q), .lock(lock_q), .lol(lol_q), .cal_fail(cal_fail_q),
-        .m_act, .n_act, .frac_act, .preset, .preset_fine, .gear, .kp_use, .ki_use, .ld_run, .state, .last_count,
+        .m_act, .n_act, .frac_act, .preset, .preset_fine, .gear, .kp_use, .ki_use, .ld_run, .ld_gear, .state, .last_count,
         .band_moves, .retries
     );
 
     lock_detect u_lock (
-        .clk(ref_clk), .rst_n(rst_ref_n), .run(ld_run), .gear, .early, .fine,
+        .clk(ref_clk), .rst_n(rst_ref_n), .run(ld_run), .gear(ld_gear), .early, .fine,
         .fb_count(fb_count_f), .window(lock_window), .run_acq, .run_trk, .margin(rail_margin),
         .pass(lk_pass), .fail(lk_fail), .rail_hold(lk_rail)
     );

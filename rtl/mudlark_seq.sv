@@ -12,7 +12,8 @@
 //   rising-edge synchroniser, two cycles later): a count below W keeps the trial bit (the band
 //   at the search code runs at or below the target).  W + 3 cycles a step.
 // FREQ: a count is: code set (cnt_clear = 1), clear released, gate open for 16 reference
-//   cycles, read one cycle after the gate falls, then the move (freq_calc): 20 cycles.  Two
+//   cycles, read one cycle after the gate falls, then the move (freq_calc): 20 cycles; the last
+//   move waits 7 more for the divider when it uses the measured gain.  Two
 //   counts; a final code inside the guard band goes to ARST; a saturation moves one band that
 //   way and repeats FREQ from the search code (at most two band moves a calibration); at band
 //   0 or 15, or with the moves spent, FAIL.  A retune (m, n or mode written while the loop
@@ -30,9 +31,11 @@
 //   Taken at once, the shift leaves the integrator where the acquisition gear's limit cycle
 //   happened to be, tens of LSB off, which the tracking gear's 1/32 LSB integral pulls in only
 //   over hundreds of cycles of long runs; stepped, it leaves it within about one LSB
-//   (doc/calc/gear_shift.py).  No pass within acq_limit x 32 cycles, or the code at a
+//   (doc/calc/gear_shift.py).  The lock qualification window (the tracking gear's rules: run
+//   limit 20, windows back to back) starts with the shift and spans it; if it passed, lock and
+//   oe rise as TRACK begins.  Three failed windows in a row in SHIFT are a failed acquisition.  No pass within acq_limit x 32 cycles, or the code at a
 //   rail for 16 cycles, is a failed acquisition: the search restarts; the third in a row is FAIL.
-// TRACK: the first passing window sets lock, and oe rises with it.  Three failed windows in a
+// TRACK: lock set (from the shift's window, or the first passing window), and oe with it.  Three failed windows in a
 //   row, or the code at a rail for 16 cycles, is a loss of lock: lol (if lock was set) and the
 //   search restarts.  Before lock, such a loss is a failed acquisition.
 // HOLD: one cycle with oe low and the loop open (dlf preset to the present code) before any
@@ -97,7 +100,8 @@ module mudlark_seq (
     output logic        gear,          // 1: tracking
     output logic [3:0]  kp_use,        // to the dlf's acquisition-gain inputs (stepped in SHIFT)
     output logic [3:0]  ki_use,
-    output logic        ld_run,
+    output logic        ld_run,        // the lock detector runs
+    output logic        ld_gear,       // ... by the tracking gear's rules (SHIFT, TRACK)
     // status
     output logic [3:0]  state,
     output logic [9:0]  last_count,
@@ -110,7 +114,7 @@ module mudlark_seq (
         S_SHIFT = 4'd11
     } st_t;
     typedef enum logic [2:0] {
-        F_SET = 3'd0, F_OPEN = 3'd1, F_GATE = 3'd2, F_WAIT = 3'd3, F_CALC = 3'd4
+        F_SET = 3'd0, F_OPEN = 3'd1, F_GATE = 3'd2, F_WAIT = 3'd3, F_CALC = 3'd4, F_DIV = 3'd5
     } fph_t;
     typedef enum logic [1:0] {T_SEARCH = 2'd0, T_FREQ = 2'd1, T_ARST = 2'd2} hold_t;
     typedef enum logic [2:0] {
@@ -131,7 +135,8 @@ module mudlark_seq (
     logic [9:0]  c0, c0_d, c1, c1_d;   // FREQ: counts
     logic [11:0] code0, code0_d;       // FREQ: code of the first count
     logic [1:0]  moves_d, retries_d;
-    logic [1:0]  fails, fails_d;       // TRACK: failed windows in a row
+    logic [1:0]  fails, fails_d;       // SHIFT, TRACK: failed windows in a row
+    logic        qual, qual_d;         // SHIFT: the qualifying window passed
     hold_t       hold_to, hold_to_d;
     logic        ack_d;
     // pins, next values
@@ -147,19 +152,20 @@ module mudlark_seq (
 
     // Frequency-step arithmetic.
     logic [9:0]  target;
-    logic [11:0] move1_code, final_code;
-    logic        code1_out, sat_hi, sat_lo;
+    logic [11:0] code_new;
+    logic        sat_hi, sat_lo, need_div, div_done, div_start;
     freq_calc u_calc (
-        .m(m_act), .n(n_act), .frac(frac_act), .c0(c0), .c1(c1),
-        .code0(cidx ? code0 : preset_fine), .code1(preset_fine), .gain_nom(gain_nom),
-        .margin(margin), .target(target), .move1_code(move1_code), .code1_out(code1_out),
-        .final_code(final_code), .sat_hi(sat_hi), .sat_lo(sat_lo)
+        .clk, .rst_n, .second(cidx), .div_start, .m(m_act), .n(n_act), .frac(frac_act),
+        .c0(c0), .c1(c1), .code0(cidx ? code0 : preset_fine), .code1(preset_fine),
+        .gain_nom(gain_nom), .margin(margin), .target(target), .need_div, .div_done,
+        .code_new, .sat_hi, .sat_lo
     );
 
     logic running;                     // the loop is calibrating or running
     assign running = (st == S_SEARCH) || (st == S_FREQ) || (st == S_ARST) || (st == S_ACQ)
                      || (st == S_TRACK) || (st == S_HOLD) || (st == S_SHIFT);
-    assign ld_run  = (st == S_ACQ) || (st == S_TRACK);
+    assign ld_run  = (st == S_ACQ) || (st == S_SHIFT) || (st == S_TRACK);
+    assign ld_gear = (st == S_SHIFT) || (st == S_TRACK);
     assign state   = st;
 
     go_t         go;
@@ -177,6 +183,7 @@ module mudlark_seq (
         st_d = st;  ph_d = ph;  tmr_d = tmr;  bit_i_d = bit_i;  res_d = res;
         cidx_d = cidx;  retune_d = retune;  c0_d = c0;  c1_d = c1;  code0_d = code0;
         moves_d = band_moves;  retries_d = retries;  fails_d = fails;  hold_to_d = hold_to;
+        qual_d = qual;
         ack_d = ref_ack;
         bias_en_d = bias_en;  fast_d = fast;  dco_en_d = dco_en;  band_d = band;
         div_rst_n_d = div_rst_n;  cnt_gate_d = cnt_gate;  cnt_clear_d = cnt_clear;
@@ -187,6 +194,7 @@ module mudlark_seq (
         kp_use_d = kp_acq;  ki_use_d = ki_acq;
         go = GO_NONE;  go_hold_to = T_SEARCH;  go_retune = 1'b0;
         go_band = band;  go_code = preset_fine;
+        div_start = 1'b0;
         res_new = res;  lost = 1'b0;  lost_acq = 1'b0;  ref_event = 1'b0;
 
         // Reference-loss handshake: one event for each loss, taken when the reference is back.
@@ -267,14 +275,18 @@ module mudlark_seq (
                             cnt_clear_d  = 1'b1;
                             ph_d         = F_CALC;
                         end
-                        default: begin // F_CALC
+                        default: begin // F_CALC, F_DIV
                             if (!cidx) begin
-                                if (retune && code1_out) begin
+                                if (retune && (sat_hi || sat_lo)) begin
                                     go = GO_SEARCH;
                                 end else begin
-                                    code0_d = preset_fine;  preset_fine_d = move1_code;
+                                    code0_d = preset_fine;  preset_fine_d = code_new;
                                     cidx_d = 1'b1;  ph_d = F_SET;
                                 end
+                            end else if (fph_t'(ph) == F_CALC && need_div) begin
+                                div_start = 1'b1;  ph_d = F_DIV;   // the measured gain's quotient
+                            end else if (fph_t'(ph) == F_DIV && !div_done) begin
+                                ;                                  // dividing
                             end else if (sat_hi || sat_lo) begin
                                 if (band_moves != 2'd2 && (sat_hi ? band != 4'd15 : band != 4'd0)) begin
                                     band_d  = sat_hi ? band + 4'd1 : band - 4'd1;
@@ -284,7 +296,7 @@ module mudlark_seq (
                                     go = GO_FAIL;
                                 end
                             end else begin
-                                go = GO_ARST;  go_code = final_code;
+                                go = GO_ARST;  go_code = code_new;
                             end
                         end
                     endcase
@@ -304,7 +316,7 @@ module mudlark_seq (
                 S_ACQ: begin
                     tmr_d = tmr + 10'd1;
                     if (lk_pass) begin
-                        st_d = S_SHIFT;  tmr_d = '0;
+                        st_d = S_SHIFT;  tmr_d = '0;  qual_d = 1'b0;  fails_d = '0;
                     end else if (lk_rail || tmr == {acq_limit, 5'd0} - 10'd1) begin
                         lost = 1'b1;
                     end
@@ -312,8 +324,21 @@ module mudlark_seq (
                 S_SHIFT: begin
                     kp_use_d = kp_use;  ki_use_d = ki_use;
                     tmr_d = tmr + 10'd1;
+                    // the lock qualification runs through the shift, by the tracking rules
+                    if (lk_rail) begin
+                        lost = 1'b1;
+                    end else if (lk_pass) begin
+                        qual_d = 1'b1;  fails_d = '0;
+                    end else if (lk_fail) begin
+                        qual_d = 1'b0;
+                        if (fails == 2'd2) lost = 1'b1;
+                        else               fails_d = fails + 2'd1;
+                    end
                     if (kp_use == kp_trk && ki_use == ki_trk) begin
-                        st_d = S_TRACK;  gear_d = 1'b1;  fails_d = '0;
+                        st_d = S_TRACK;  gear_d = 1'b1;
+                        if (qual_d) begin
+                            lock_d = 1'b1;  lol_d = 1'b0;  retries_d = '0;
+                        end
                     end else if (tmr == GEAR_STEP - 10'd1) begin
                         tmr_d = '0;
                         if (kp_use > kp_trk)      kp_use_d = kp_use - 4'd1;
@@ -416,7 +441,7 @@ module mudlark_seq (
         if (!rst_n) begin
             st <= S_OFF;  ph <= '0;  tmr <= '0;  bit_i <= '0;  res <= '0;
             cidx <= 1'b0;  retune <= 1'b0;  c0 <= '0;  c1 <= '0;  code0 <= '0;
-            band_moves <= '0;  retries <= '0;  fails <= '0;  hold_to <= T_SEARCH;
+            band_moves <= '0;  retries <= '0;  fails <= '0;  hold_to <= T_SEARCH;  qual <= 1'b0;
             ref_ack <= 1'b0;
             bias_en <= 1'b0;  fast <= 1'b0;  dco_en <= 1'b0;  band <= BAND_MID;
             div_rst_n <= 1'b0;  cnt_gate <= 1'b0;  cnt_clear <= 1'b1;
@@ -428,7 +453,7 @@ module mudlark_seq (
         end else begin
             st <= st_d;  ph <= ph_d;  tmr <= tmr_d;  bit_i <= bit_i_d;  res <= res_d;
             cidx <= cidx_d;  retune <= retune_d;  c0 <= c0_d;  c1 <= c1_d;  code0 <= code0_d;
-            band_moves <= moves_d;  retries <= retries_d;  fails <= fails_d;
+            band_moves <= moves_d;  retries <= retries_d;  fails <= fails_d;  qual <= qual_d;
             hold_to <= hold_to_d;  ref_ack <= ack_d;
             bias_en <= bias_en_d;  fast <= fast_d;  dco_en <= dco_en_d;  band <= band_d;
             div_rst_n <= div_rst_n_d;  cnt_gate <= cnt_gate_d;  cnt_clear <= cnt_clear_d;

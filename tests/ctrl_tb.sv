@@ -8,7 +8,9 @@
 //     bench's figures in round numbers), times (1 + drift), and times (1 + slip) while the
 //     loop is closed (ACQUIRE, TRACK: a DCO that the loop cannot pull, for the slipping cases);
 //   - fb: held low while div_rst_n is low; its first rising edge one divider period
-//     N / f (N = m + n/8) after the release, then every period, 50 % duty;
+//     N / f (N = m + n/8) after the release, then every period, 50 % duty; the DCO's phase is
+//     integrated across code changes; each edge 50 ps late with a seeded 8.5 ps rms jitter
+//     (clipped to 0..100 ps), the jitter the architecture budgets;
 //   - early: fb sampled on ref rising, passed on ref falling (the BBPD's retiming flop); a
 //     case may force it;
 //   - count: DCO cycles while cnt_gate is high, floor(f * t_gate + u) with a seeded u in [0, 1),
@@ -77,9 +79,11 @@ module ctrl_tb;
     // every N DCO cycles, 50 % duty.  The DCO's phase is integrated: the code, band and divider
     // setting change on reference edges, and the frequency with them, mid-period.
     event    f_changed;
+    real     fb_jitter_ps = 8.5;      // rms, each fb edge (the architecture's jitter budget)
+    int      jit_seed = 11;
     always @(posedge ref_clk) begin #1; -> f_changed; end
     always begin : divider
-        real     ph, f_cur, thr, dt;
+        real     ph, f_cur, thr, dt, jit;
         realtime t_upd;
         int      k_half;
         fb = 1'b0;
@@ -97,7 +101,10 @@ module ctrl_tb;
             ph = ph + f_cur * ($realtime - t_upd) * 1.0e-12;
             t_upd = $realtime;
             if (ph >= thr - 1.0e-6) begin
-                fb = (k_half % 2 == 0);                    // rises at k N, falls at (k + 1/2) N
+                // rises at k N, falls at (k + 1/2) N; each edge 50 ps late with its jitter
+                jit = 50.0 + $dist_normal(jit_seed, 0, $rtoi(fb_jitter_ps * 10.0)) / 10.0;
+                jit = jit < 0.0 ? 0.0 : (jit > 100.0 ? 100.0 : jit);
+                fb <= #(jit) (k_half % 2 == 0);
                 k_half++;
             end
             f_cur = f_now();
@@ -252,6 +259,12 @@ module ctrl_tb;
         q = a / b;
         if ((a % b != 0) && ((a < 0) != (b < 0))) q = q - 1;
         return int'(q);
+    endfunction
+    // the move by the nominal gain (1068 / 16 LSB a count), rounded half away from zero
+    function automatic int nominal_move(input int e);
+        int q;
+        q = floor_div(longint'(e < 0 ? -e : e) * 1068 + 8, 16);
+        return e < 0 ? -q : q;
     endfunction
     function automatic int clamp_code(input int x);
         return x < 0 ? 0 : (x > 4095 ? 4095 : x);
@@ -422,7 +435,7 @@ module ctrl_tb;
             int tgt, e0, e1, c1_exp, dfv, dcv, q, c2;
             tgt = 16 * 24;
             e0 = tgt - cnt_c[0];
-            c1_exp = clamp_code(cnt_code[0] + floor_div(longint'(e0) * 1068 + 8, 16));
+            c1_exp = clamp_code(cnt_code[0] + nominal_move(e0));
             check(cnt_code[0] == 456, $sformatf("first count at code %0d (456)", cnt_code[0]));
             check(cnt_code[1] == c1_exp, $sformatf("first move to %0d, expected %0d (count %0d)",
                                                     cnt_code[1], c1_exp, cnt_c[0]));
@@ -434,7 +447,7 @@ module ctrl_tb;
                               dcv < 0 ? -dcv : dcv);
                 c2 = cnt_code[1] + (e1 < 0 ? -q : q);
             end else begin
-                c2 = cnt_code[1] + floor_div(longint'(e1) * 1068 + 8, 16);
+                c2 = cnt_code[1] + nominal_move(e1);
             end
             check(arst_code[0] == clamp_code(c2), $sformatf("last move to %0d, expected %0d (counts %0d %0d)",
                                                             arst_code[0], clamp_code(c2), cnt_c[0], cnt_c[1]));
@@ -472,16 +485,19 @@ module ctrl_tb;
 
         // ---------------------------------------------------------------------------------
         begin_case("lock_holds_two_bad_windows");
-        // in lock, a run of 22 equal decisions and then 22 of the other (the phase comes back)
-        // fails at most two windows in a row: lock and oe stay, lol stays low
+        // in lock, a run of 21 equal decisions, 21 of the other (the phase comes back), then
+        // four alternating: each run breaks the limit of 20 at one decision only, so at most
+        // two windows in a row fail: lock and oe stay, lol stays low
         cycles(100);
         @(negedge ref_clk);
         force_early = 1'b1; forced_value = 1'b1;
-        cycles(22);
-        @(negedge ref_clk);
+        repeat (21) @(negedge ref_clk);
         forced_value = 1'b0;
-        cycles(22);
-        @(negedge ref_clk);
+        repeat (21) @(negedge ref_clk);
+        repeat (4) begin
+            forced_value = ~forced_value;
+            @(negedge ref_clk);
+        end
         force_early = 1'b0;
         t0 = $realtime;
         k = 0;
