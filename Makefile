@@ -11,7 +11,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER     ?= tt
 
-.PHONY: all netlists rtl test-rtl loop loop-full check clean
+.PHONY: all netlists rtl test-rtl loop loop-full check clean logic-synth test-logic
 all: netlists rtl loop
 
 # The test: signoff run, whole, on each configuration in signoff/ (only SIGNOFF PASS is signed
@@ -52,6 +52,30 @@ test-rtl: build/rtl/dlf_tb.vvp
 
 build/rtl/dlf_tb.vvp: rtl/dlf.sv tests/dlf_tb.sv | build/rtl
 	iverilog -g2012 -o $@ rtl/dlf.sv tests/dlf_tb.sv
+
+# ---- The logic, mudlark_ctrl (rtl/): unit bench, reset test, synthesis ----
+CTRL_SRC := rtl/reset_sync.sv rtl/cdc_sync.sv rtl/fb_monitor.sv rtl/mudlark_regs.sv rtl/freq_calc.sv \
+            rtl/lock_detect.sv rtl/mudlark_seq.sv rtl/dlf.sv rtl/mudlark_ctrl.sv
+
+# The logic's directed self-checking unit bench (tests/ctrl_tb.sv) and its Icarus reset test
+# (tests/ctrl_reset_tb.sv, unknown_outputs = 0).  Each vvp exits non-zero on a failure.
+test-logic: build/rtl/ctrl_tb.vvp build/rtl/ctrl_reset_tb.vvp
+	vvp -n build/rtl/ctrl_tb.vvp | tee build/rtl/ctrl_tb.log; exit $${PIPESTATUS[0]}
+	grep -q '^ctrl_tb failures = 0$$' build/rtl/ctrl_tb.log
+	vvp -n build/rtl/ctrl_reset_tb.vvp | tee build/rtl/ctrl_reset_tb.log; exit $${PIPESTATUS[0]}
+	grep -q '^unknown_outputs = 0$$' build/rtl/ctrl_reset_tb.log
+
+build/rtl/ctrl_tb.vvp: $(CTRL_SRC) tests/ctrl_tb.sv | build/rtl
+	iverilog -g2012 -o $@ $(CTRL_SRC) tests/ctrl_tb.sv
+
+build/rtl/ctrl_reset_tb.vvp: $(CTRL_SRC) tests/ctrl_reset_tb.sv | build/rtl
+	iverilog -g2012 -o $@ $(CTRL_SRC) tests/ctrl_reset_tb.sv
+
+# Yosys (read_slang) onto sg13g2_stdcell, typical corner: prints cells, latches (0 required),
+# flops and area; the netlist goes to build/logic/.  abc needs a short TMPDIR and a TERM.
+logic-synth: $(CTRL_SRC) rtl/synth.tcl
+	mkdir -p build/logic
+	TMPDIR=/tmp TERM=xterm yosys -q -l build/logic/synth.log -c rtl/synth.tcl
 
 # The loop bench at one corner through signoff (band run, step run on the analog top,
 # behavioural settling run; see benches/loop/run.sh).

@@ -61,39 +61,38 @@ module freq_calc (
     assign prod  = a_err * (need_div ? a_df : gain_nom);
     assign q_nom = 14'((prod + 22'd8) >> 4);
 
-    // Divider: (prod + |dC|/2) / |dC|, two bits a cycle, quotient bits 13..0.
-    logic [22:0] rem;
-    logic [9:0]  den;
+    // Divider: (prod + |dC|/2) / |dC|, two bits a cycle, quotient bits 13..0.  The divisor is
+    // held shifted (dsh = |dC| << (2k + 1) for the pair of bits 2k+1, 2k) and moves right by two
+    // each cycle, so each cycle is two compare-subtracts with no shifter.
+    logic [23:0] rem, dsh;
     logic [13:0] q_div;
     logic [2:0]  step;              // pairs of bits still to do
     logic        busy;
-    logic [22:0] rem1, rem2;
+    logic [23:0] rem1, rem2;
     logic        b1, b0;
-    always_comb begin
-        // bit 2k+1, then bit 2k, k = step - 1
-        b1   = rem >= ({13'd0, den} << (2 * step - 1));
-        rem1 = b1 ? rem - ({13'd0, den} << (2 * step - 1)) : rem;
-        b0   = rem1 >= ({13'd0, den} << (2 * step - 2));
-        rem2 = b0 ? rem1 - ({13'd0, den} << (2 * step - 2)) : rem1;
-    end
+    assign b1   = rem >= dsh;
+    assign rem1 = b1 ? rem - dsh : rem;
+    assign b0   = rem1 >= (dsh >> 1);
+    assign rem2 = b0 ? rem1 - (dsh >> 1) : rem1;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            rem <= '0;  den <= 10'd1;  q_div <= '0;  step <= '0;  busy <= 1'b0;  div_done <= 1'b0;
+            rem <= '0;  dsh <= '0;  q_div <= '0;  step <= '0;  busy <= 1'b0;  div_done <= 1'b0;
         end else if (div_start) begin
-            rem      <= {1'b0, prod} + {14'd0, a_dc[9:1]};
-            den      <= (a_dc == 10'd0) ? 10'd1 : a_dc;
+            rem      <= {2'b00, prod} + {15'd0, a_dc[9:1]};
+            dsh      <= {1'b0, (a_dc == 10'd0) ? 10'd1 : a_dc, 13'd0};
             q_div    <= '0;
             step     <= 3'd7;
             busy     <= 1'b1;
             div_done <= 1'b0;
         end else if (busy) begin
-            if (step == 3'd7 && {1'b0, rem} >= ({14'd0, den} << 14)) begin
-                q_div    <= 14'h3FFF;                          // saturate
+            if (step == 3'd7 && rem >= (dsh << 1)) begin
+                q_div    <= 14'h3FFF;                          // quotient >= 2^14: saturate
                 busy     <= 1'b0;
                 div_done <= 1'b1;
             end else begin
                 q_div    <= {q_div[11:0], b1, b0};
                 rem      <= rem2;
+                dsh      <= dsh >> 2;
                 step     <= step - 3'd1;
                 if (step == 3'd1) begin
                     busy     <= 1'b0;
