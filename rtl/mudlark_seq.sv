@@ -29,9 +29,9 @@
 //   exponent every 4 cycles (KP 64 -> 2 LSB and KI 8 -> 1/32 LSB: 8 steps, 32 cycles), given to
 //   the dlf on its acquisition-gain inputs; then the dlf's tracking gear (gear = 1) and TRACK.
 //   Taken at once, the shift leaves the integrator where the acquisition gear's limit cycle
-//   happened to be, tens of LSB off, which the tracking gear's 1/32 LSB integral pulls in only
-//   over hundreds of cycles of long runs; stepped, it leaves it within about one LSB
-//   (doc/calc/gear_shift.py).  The lock qualification window (the tracking gear's rules: run
+//   happened to be, up to about 10 LSB off, which the tracking gear's 1/32 LSB integral pulls in
+//   only over hundreds of cycles of runs far over 20; stepped, it leaves it within about one
+//   LSB (doc/calc/gear_shift.py).  The lock qualification window (the tracking gear's rules: run
 //   limit 20, windows back to back) starts with the shift and spans it; if it passed, lock and
 //   oe rise as TRACK begins.  Three failed windows in a row in SHIFT are a failed acquisition.  No pass within acq_limit x 32 cycles, or the code at a
 //   rail for 16 cycles, is a failed acquisition: the search restarts; the third in a row is FAIL.
