@@ -49,6 +49,10 @@ module mudlark_ctrl (
     output logic        lol,
     output logic        cal_fail
 );
+    // The search code at reset: the fine code about 2 % in frequency above the fine range's
+    // bottom (the design review, second turn, case 1; its derivation in doc/logic.md).
+    localparam logic [11:0] SEARCH_CODE_RST = 12'd456;
+
     // ---- reference domain: reset, enable ----
     logic rst_ref_n, en_s;
     reset_sync u_rst (.clk(ref_clk), .arst_n(rst_n), .rst_n(rst_ref_n));
@@ -67,7 +71,7 @@ module mudlark_ctrl (
     logic [3:0]  state;
     logic [9:0]  last_count;
     logic [1:0]  band_moves, retries;
-    mudlark_regs u_regs (
+    mudlark_regs #(.SEARCH_CODE_RST(SEARCH_CODE_RST)) u_regs (
         .clk(ref_clk), .rst_n(rst_ref_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
         .pready, .pslverr, .enable, .ovr, .start_track, .m(m_reg), .n(n_reg), .frac(frac_reg),
         .div_wr, .kp_acq, .ki_acq, .kp_trk, .ki_trk, .win_search, .search_code, .gain_nom,
@@ -116,7 +120,7 @@ module mudlark_ctrl (
     logic [2:0]  n_act;
     assign run = en_s & enable;
 
-    mudlark_seq u_seq (
+    mudlark_seq #(.SEARCH_CODE_RST(SEARCH_CODE_RST)) u_seq (
         .clk(ref_clk), .rst_n(rst_ref_n), .run, .ovr, .start_track, .man_band, .man_fine,
         .div_wr, .m_reg, .n_reg, .frac_reg, .win_search, .search_code, .gain_nom,
         .margin(rail_margin), .acq_limit, .kp_acq, .ki_acq, .kp_trk, .ki_trk, .fb_count_r, .count, .fine, .lk_pass, .lk_fail,

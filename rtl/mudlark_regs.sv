@@ -24,7 +24,9 @@
 //                calibration [17:16] failed acquisitions since the last lock
 //   any other address, and a write to CAL: refused.
 `timescale 1ps / 1fs
-module mudlark_regs (
+module mudlark_regs #(
+    parameter logic [11:0] SEARCH_CODE_RST = 12'd456   // search code at reset (doc/logic.md)
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        psel,
@@ -122,7 +124,7 @@ module mudlark_regs (
             kp_trk      <= 4'd7;
             ki_trk      <= 4'd1;
             win_search  <= 4'd8;
-            search_code <= 12'd456;
+            search_code <= SEARCH_CODE_RST;
             gain_nom    <= 12'd1068;
             lock_window <= 6'd32;
             run_acq     <= 5'd6;

@@ -48,7 +48,9 @@
 // Reference loss (ref_lost, from the fb domain, synchronised): acknowledged on the reference's
 //   return; if the loop was running, a loss of lock and a restart from SEARCH.
 `timescale 1ps / 1fs
-module mudlark_seq (
+module mudlark_seq #(
+    parameter logic [11:0] SEARCH_CODE_RST = 12'd456   // the register's reset value
+) (
     input  logic        clk,           // ref_clk
     input  logic        rst_n,
     input  logic        run,           // en pin (synchronised) and the enable bit
@@ -446,7 +448,7 @@ module mudlark_seq (
             bias_en <= 1'b0;  fast <= 1'b0;  dco_en <= 1'b0;  band <= BAND_MID;
             div_rst_n <= 1'b0;  cnt_gate <= 1'b0;  cnt_clear <= 1'b1;
             oe <= 1'b0;  lock <= 1'b0;  lol <= 1'b0;  cal_fail <= 1'b0;
-            preset <= 1'b1;  preset_fine <= 12'd456;  gear <= 1'b0;
+            preset <= 1'b1;  preset_fine <= SEARCH_CODE_RST;  gear <= 1'b0;
             m_act <= 5'd24;  n_act <= '0;  frac_act <= 1'b1;
             last_count <= '0;
             kp_use <= 4'd12;  ki_use <= 4'd9;
