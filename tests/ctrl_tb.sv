@@ -357,20 +357,20 @@ module ctrl_tb;
         for (int i = 0; i < 4; i++) begin
             k = (i == 0) ? 15 : (i == 1) ? 25 : (i == 2) ? 0 : 31;
             apb_write(A_DIV, div_word(k, 0, 1), e);
-            check(e, $sformatf("m = %0d not answered with pslverr", k));
+            check(e, $sformatf("m %0d not answered with pslverr", k));
         end
-        apb_write(A_DIV, div_word(24, 1, 1), e);  check(e, "m = 24, n = 1 not refused");
-        apb_write(A_DIV, div_word(24, 7, 0), e);  check(e, "m = 24, n = 7 (integer mode) not refused");
+        apb_write(A_DIV, div_word(24, 1, 1), e);  check(e, "(m, n) (24, 1) not refused");
+        apb_write(A_DIV, div_word(24, 7, 0), e);  check(e, "(m, n) (24, 7), integer mode, not refused");
         apb_read(A_DIV, v);    check(v == div_word(24, 0, 1), $sformatf("DIV changed by a refused write: %h", v));
         apb_read(A_STATUS, v); check(v[3], "error bit not set by a refused write");
         wr(A_STATUS, 32'h8);
         apb_read(A_STATUS, v); check(!v[3], "error bit not cleared by writing 1");
-        apb_write(A_DIV, div_word(16, 7, 1), e);  check(!e, "m = 16, n = 7 refused");
-        apb_read(A_DIV, v);    check(v == div_word(16, 7, 1), "m = 16, n = 7 not taken");
-        apb_write(A_DIV, div_word(23, 7, 0), e);  check(!e, "m = 23, n = 7, integer mode refused");
-        apb_write(A_DIV, div_word(24, 0, 0), e);  check(!e, "m = 24, n = 0 refused");
+        apb_write(A_DIV, div_word(16, 7, 1), e);  check(!e, "(m, n) (16, 7) refused");
+        apb_read(A_DIV, v);    check(v == div_word(16, 7, 1), "(m, n) (16, 7) not taken");
+        apb_write(A_DIV, div_word(23, 7, 0), e);  check(!e, "(m, n) (23, 7), integer mode, refused");
+        apb_write(A_DIV, div_word(24, 0, 0), e);  check(!e, "(m, n) (24, 0) refused");
         apb_read(A_STATUS, v); check(!v[3], "error bit set by accepted writes");
-        apb_write(A_SEARCH, 32'h01C8_0000, e);    check(e, "W = 0 not refused");
+        apb_write(A_SEARCH, 32'h01C8_0000, e);    check(e, "W 0 not refused");
         apb_write(A_LOCK, {8'd32, 3'd0, 5'd20, 3'd0, 5'd6, 2'd0, 6'd7}, e); check(e, "window 7 not refused");
         apb_write(A_LOCK, {8'd32, 3'd0, 5'd0, 3'd0, 5'd6, 2'd0, 6'd32}, e); check(e, "run limit 0 not refused");
         apb_write(A_FSTEP, 32'd0, e);             check(e, "gain 0 not refused");
@@ -416,7 +416,7 @@ module ctrl_tb;
                                                       rel_band[i], trials[i]));
         for (int i = 1; i < rel_time.size(); i++)
             check(rel_time[i] - rel_time[i - 1] == 11 * T_REF,
-                  $sformatf("step %0d: %0.1f cycles after the last (W + 3 = 11)", i,
+                  $sformatf("step %0d: %0.1f cycles after the last (W + 3, 11)", i,
                             (rel_time[i] - rel_time[i - 1]) / T_REF));
         check(arst_band.size() > 0 && arst_band[0] == b_exp,
               $sformatf("search ended on band %0d, expected %0d", arst_band.size() ? arst_band[0] : -1, b_exp));
@@ -802,7 +802,8 @@ module ctrl_tb;
     // a bench that hangs is a failure, by count of reference cycles
     initial begin
         repeat (400000) @(posedge ref_clk or negedge ref_clk);
-        $display("ctrl_tb failures = %0d (bench stopped at its cycle limit)", failures + 1);
+        $display("ctrl_tb: stopped at its cycle limit (400000 reference edges), counted a failure");
+        $display("ctrl_tb failures = %0d", failures + 1);
         $fatal(1, "ctrl_tb: cycle limit");
     end
 endmodule
