@@ -16,12 +16,17 @@
 //    ref_lost is a flop: the top gates oe and lock with it directly, since the reference
 //    domain stops with the reference.  This part is cleared while dco_en is low (the ring
 //    stopped, fb quiet).
+// The domain's resets are the sequencer's div_rst_n and dco_en, flops that the reset pin
+// clears asynchronously (through the reference domain's reset) and that stay low until the
+// ring and the divider run, so fb is quiet whenever they are released.  Taking them from flops
+// rather than from rst_n also gives the domain a reset edge when rst_n sits low from the first
+// instant (a simulation that starts it at 0 makes no edge on it): the first reference edge
+// then clears div_rst_n and dco_en, and with them this domain.
 `timescale 1ps / 1fs
 module fb_monitor (
     input  logic       fb,          // divider output: the domain's clock
-    input  logic       rst_n,       // the rst_n pin, asynchronous (fb is quiet in reset)
-    input  logic       div_rst_n,   // divider reset from the sequencer: clears the edge counter
-    input  logic       dco_en,      // ring enabled: the reference-loss part runs
+    input  logic       div_rst_n,   // divider reset (sequencer flop): clears the edge counter
+    input  logic       dco_en,      // ring enabled (sequencer flop): the reference-loss part runs
     input  logic [2:0] ref_gray,    // reference-edge count, Gray code (reference domain)
     input  logic       ref_ack,     // the reference domain saw ref_lost (reference domain)
     output logic [7:0] fb_gray,     // fb edges since the divider's restart, Gray code
@@ -30,7 +35,7 @@ module fb_monitor (
     // Edge counter: binary count and its Gray code, both in flops.
     logic       cnt_rst_n;
     logic [7:0] fb_bin;
-    assign cnt_rst_n = rst_n & div_rst_n;
+    assign cnt_rst_n = div_rst_n;
     always_ff @(posedge fb or negedge cnt_rst_n)
         if (!cnt_rst_n) begin
             fb_bin  <= '0;
@@ -45,7 +50,7 @@ module fb_monitor (
     logic [2:0] rg_s, rg_last;      // synchronised reference count, and its last value
     logic       ack_s;
     logic [3:0] quiet;              // fb cycles with no reference edge seen, saturates at 8
-    assign rl_rst_n = rst_n & dco_en;
+    assign rl_rst_n = dco_en;
     cdc_sync #(.W(3)) u_rg  (.clk(fb), .rst_n(rl_rst_n), .d(ref_gray), .q(rg_s));
     cdc_sync #(.W(1)) u_ack (.clk(fb), .rst_n(rl_rst_n), .d(ref_ack),  .q(ack_s));
     always_ff @(posedge fb or negedge rl_rst_n)

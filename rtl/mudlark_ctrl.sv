@@ -94,7 +94,7 @@ module mudlark_ctrl (
 
     logic [7:0] fb_gray, gray_r, gray_f, fb_count_r, fb_count_f;
     fb_monitor u_fb (
-        .fb, .rst_n, .div_rst_n, .dco_en, .ref_gray, .ref_ack, .fb_gray, .ref_lost(ref_lost_fb)
+        .fb, .div_rst_n, .dco_en, .ref_gray, .ref_ack, .fb_gray, .ref_lost(ref_lost_fb)
     );
     // band search: sampled on ref rising (the edges the divider is released and read on)
     cdc_sync #(.W(8)) u_cnt_r (.clk(ref_clk), .rst_n(rst_ref_n), .d(fb_gray), .q(gray_r));

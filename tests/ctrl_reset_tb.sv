@@ -8,7 +8,10 @@
 //   3. fb, early, count undriven while the logic starts (en high): the 36 cycles of BIAS and
 //      DCO, before the ring runs and the divider is released (beyond them the loop reads
 //      fb and count, which a running analog top drives);
-//   4. a reset asserted in the middle of a start, between two reference edges.
+//   4. a reset asserted in the middle of a start, between two reference edges;
+//   5. a second instance whose rst_n is 0 from the first instant (a declaration's initial
+//      value: no edge on it, as a simulation top may start): every output known from the
+//      first reference edge on.
 // Prints one line per output that was ever unknown, then "unknown_outputs = N" (the number of
 // outputs ever unknown); exits with $fatal when N > 0.
 `timescale 1ps / 1fs
@@ -33,6 +36,36 @@ module ctrl_reset_tb;
     wire  [2:0]  n;
 
     mudlark_ctrl dut (.*);
+
+    // 5: the same inputs, rst_n low from the first instant with no edge, released later
+    logic        rst0_n = 1'b0;
+    wire  [31:0] prdata0;
+    wire         pready0, pslverr0, bias_en0, fast0, dco_en0, div_rst_n0, frac_en0, cnt_gate0;
+    wire         cnt_clear0, oe0, lock0, lol0, cal_fail0;
+    wire  [3:0]  band0, d0;
+    wire  [11:0] fine0;
+    wire  [2:0]  n0;
+    mudlark_ctrl dut0 (
+        .ref_clk, .rst_n(rst0_n), .en, .psel, .penable, .pwrite, .paddr, .pwdata,
+        .prdata(prdata0), .pready(pready0), .pslverr(pslverr0), .fb, .early, .count,
+        .bias_en(bias_en0), .fast(fast0), .dco_en(dco_en0), .band(band0), .fine(fine0), .d(d0),
+        .n(n0), .frac_en(frac_en0), .div_rst_n(div_rst_n0), .cnt_gate(cnt_gate0),
+        .cnt_clear(cnt_clear0), .oe(oe0), .lock(lock0), .lol(lol0), .cal_fail(cal_fail0)
+    );
+    int bad0 = 0, samples0 = 0;
+    bit first_edge_seen = 1'b0;
+    always @(posedge ref_clk) first_edge_seen <= 1'b1;
+    always @(posedge ref_clk or negedge ref_clk) if (first_edge_seen) begin
+        #1;
+        samples0++;
+        if ((^{prdata0, pready0, pslverr0, bias_en0, fast0, dco_en0, band0, fine0, d0, n0,
+               frac_en0, div_rst_n0, cnt_gate0, cnt_clear0, oe0, lock0, lol0, cal_fail0}) === 1'bx) begin
+            if (bad0 == 0) $display("  unknown output of the instance reset from the first instant, at %0.3f us",
+                                    $realtime / 1.0e6);
+            bad0++;
+        end
+    end
+    initial #(T_REF * 30) rst0_n = 1'b1;
 
     bit ref_on = 1'b0;
     always #(T_REF / 2) if (ref_on) ref_clk = ~ref_clk;
@@ -126,6 +159,10 @@ module ctrl_reset_tb;
         #1 sample();
 
         n_bad = 0;
+        if (bad0 != 0) begin
+            n_bad++;
+            $display("  instance reset from the first instant: unknown in %0d of %0d samples", bad0, samples0);
+        end
         for (int i = 0; i < 18; i++) if (bad[i] != 0) begin
             n_bad++;
             $display("  %s unknown in %0d of %0d samples", names[i], bad[i], samples);
