@@ -637,3 +637,74 @@ Fix: not made.  The DCO's start drift (bias_gen and dco_dac of commit 8275396) w
 in the DCO bench; the step run could also start later (a longer free-running part) or check
 the closed part's slope.
 Run: loop bench at tt through signoff (build/run/h-loop3/tt, the run that finished).
+
+### logic: the tracking gear never qualified lock after the gear shift taken at once
+What failed: in the unit bench the loop reached TRACK at 600 MHz but every tracking window failed
+its run test (decisions stuck late for 31 cycles and more), three windows dropped it, and the
+search restarted for ever: no lock in any case that needed one.
+Cause: the acquisition gear (KP 64, KI 8 LSB) holds phase in a limit cycle of about +-80 LSB
+of code; switched at once, the tracking gear starts from wherever the integrator was in that
+cycle, up to about 10 LSB off the DCO's target, and its 1/32 LSB integral needs hundreds of
+cycles of long runs to pull that in (doc/calc/gear_shift.py: longest run 553).
+Fix: a SHIFT state that steps KP and KI one exponent every 4 cycles from the acquisition
+values to the tracking values (within 1.1 LSB, longest run 13; 2 or 3 cycles a step still
+leave runs over 20). The steps go to the dlf's acquisition-gain inputs, so rtl/dlf.sv and its
+d_cosim build are unchanged.
+Run: the unit bench's first version (not committed) on commit 0a9b7fe's RTL; the shift's calculation.
+
+### logic unit bench: the DCO's phase taken from the code at each fb period's start (attempt 1)
+What failed: after the stepped shift the tracking gear still started about 8 LSB off in the
+unit bench, though the shift's calculation lands within about one LSB.
+Cause: the bench's divider computed each fb period from the code at the period's start; an fb
+edge just before a reference edge then saw the dlf's new code one period late, an fb edge just
+after it at once: a latency that depends on the decision's sign, which biased the acquisition
+limit cycle. A circuit's DCO changes frequency at the reference edge, mid-period.
+Fix: the bench integrates the DCO's phase across every code, band and divider change (an event
+each reference edge); the loop then locks as the calculation says.
+Run: unit bench before commit 6280118 (no lock at 600 MHz) and at it (every case passes).
+
+### logic: lock 8.8 us from en with the qualifying window after the shift
+What failed: the unit bench locked 600 MHz in 8.82 us from en, against the architecture's
+6.9 us budget and the 10 us limit, leaving about 1 us, less than one band move costs.
+Cause: the stepped gear shift added 33 cycles before the tracking gear's qualifying window.
+Fix: the qualifying window runs through the shift by the tracking gear's rules (run limit 20,
+windows back to back, three failed windows a loss); lock and oe rise as TRACK begins if it
+passed: 7.82 us. One window still qualifies lock.
+Run: unit bench at commits 6280118 (8.82 us) and 09fb3bd (7.82 us).
+
+### logic: the frequency step's arithmetic as one combinational block (attempt 1)
+What failed: the first synthesis gave 6533 generic cells, 4158 of them in freq_calc.
+Cause: two 11 x 12 multipliers, a 10 x 12 multiplier and a 22/10 combinational divider, for a
+result needed once a calibration.
+Fix: one shared 10 x 12 magnitude multiplier and a restoring divider that makes two quotient
+bits a cycle (7 cycles, only when the measured gain is used): 4110 mapped cells in all, about
+1900 of them in freq_calc.
+Run: Yosys (read_slang) at commits 0a9b7fe and 09fb3bd.
+
+### logic: the divider's variable shifts taken for the cost of freq_calc (attempt 2)
+What failed: holding the divisor pre-shifted in a register, in place of shifting it by the step
+each cycle, left freq_calc at about 1900 cells (1859 before, 1917 after).
+Cause: the shifters were not the cost; the multiplier (about 700 cells), the 24-bit compare and
+subtract pair and the code arithmetic are.
+Fix: kept (no shifter in the datapath, same cycles); freq_calc left at that size.
+Run: Yosys with the hierarchy kept, scratch copies of rtl/freq_calc.sv (build/run/logic).
+
+### logic unit bench: the lock count's sampling edge not tested without jitter
+What failed: the slip "fb count sampled on ref rising" (the design review, second turn, case 5)
+passed every case of the unit bench once the loop held lock cleanly.
+Cause: with no noise, the tracking gear's limit cycle has period 2, so both ends of a 32-cycle
+window see fb on the same side of the reference edge and the count is always 32.
+Fix: each fb edge in the bench carries a seeded 8.5 ps rms jitter (the architecture's jitter
+budget); the slip then loses lock in three cases, and it is the logic's planted fault
+(tests/faults/lock_count_rising.patch).
+Run: unit bench on scratch copies of the RTL at commit 09fb3bd (build/run/logic/mut).
+
+### logic: the fb domain's outputs unknown when rst_n starts at 0 with no edge
+What failed: in the first unit bench run lol was unknown from reset on (lock and oe would be with
+it), and the model's top starts its rst_n at 0 the same way.
+Cause: the fb domain's flops were reset by rst_n & dco_en; a variable's initial value makes no
+event, so no negedge reached them, and fb (their clock) is quiet until the ring runs.
+Fix: the fb domain is reset by the sequencer's div_rst_n and dco_en alone: flops that rst_n
+clears at once and that make their edge on the first reference edge. The reset test has a phase
+for it (a second instance, rst_n 0 from the first instant), which the old RTL fails.
+Run: reset test (tests/ctrl_reset_tb.sv) at commit 690c87a, and the same test on commit cb253e3's RTL.
