@@ -167,7 +167,7 @@ module ctrl_reset_tb;
             n_bad++;
             $display("  %s unknown in %0d of %0d samples", names[i], bad[i], samples);
         end
-        $display("ctrl_reset_tb samples = %0d", samples);
+        $display("reset_samples = %0d", samples);
         $display("unknown_outputs = %0d", n_bad);
         if (n_bad != 0) $fatal(1, "ctrl_reset_tb: %0d outputs unknown", n_bad);
         $finish;
