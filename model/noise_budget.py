@@ -113,7 +113,8 @@ K_BEFORE_PER = 3.0        # periods measured before the K step
 K_STEP_A = 10e-6          # A: the current step into vring (about 1% of the ring current)
 K_WAIT = 3e-9             # s: after the K step, before the 'after' window
 K_AFTER_PER = 3.5         # periods after K_WAIT (3 measured)
-STEPS_PER_PERIOD = 100    # isf.sp's time step, T / 100 (twice as fine moved no kick by 0.5%)
+STEPS_PER_PERIOD = 100    # isf.sp's time step, T / 100 (T / 80 moved Gamma_rms and Gamma_dc by under 1%,
+                          # the flicker L(1 MHz) by 0.9 dB, and saved only 7% of the CPU time)
 N_BIAS = 16               # bias points over the cycle for the ring's noise
 NOISE_SWEEP = "dec 5 1k 1g"
 DAC_SWEEP = "dec 10 1k 1g"
