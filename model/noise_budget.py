@@ -11,6 +11,11 @@ estimate (the architecture, sections 5 and 6).
     noise_budget.py plot DIR OUT.png [--model-total-ps X] [--params P.json]
                                                phase noise by source, free-running and in the loop
 
+P.json may hold kp_lsb, ki_lsb (the tracking gear's gains, LSB) and kdco_hz_per_lsb (the DCO's
+gain near 600 MHz); each one missing takes the stated default (KP 2, KI 1/32, 24 kHz per LSB).
+The whole run costs about 3.3 CPU-minutes a corner (one ngspice thread at a time: code 17-21 s,
+isf 91-100 s, twin 78-88 s, the noise decks 3 s; tt, slow and fast, shared machine).
+
 The decks take the corner from $SIGNOFF_HEADER, the cells from $SIGNOFF_NETLIST and the levels
 above from the project's spice/dco.sp. Nothing printed contains " = ": the model bench judges
 such lines, and these are estimates, not rows.
@@ -1144,7 +1149,7 @@ def cmd_plot(d, out, total_ps, params):
     ax0.set_title("ISF of a ring node, 20 ps kicks of %.1f fC (dotted: mean)" % (Q_KICK * 1e15),
                   fontsize=8.5)
     ax0.grid(True, lw=0.3, color="0.85")
-    ax0.legend(fontsize=6.5, loc="lower center")
+    ax0.legend(fontsize=6.5, loc="upper center")
     colours = {"ring_thermal": "tab:red", "ring_flicker": "tab:orange", "bias_dac": "tab:blue",
                "reference": "tab:green"}
     total_free = np.zeros_like(f)

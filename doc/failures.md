@@ -637,3 +637,50 @@ Fix: not made.  The DCO's start drift (bias_gen and dco_dac of commit 8275396) w
 in the DCO bench; the step run could also start later (a longer free-running part) or check
 the closed part's slope.
 Run: loop bench at tt through signoff (build/run/h-loop3/tt, the run that finished).
+
+### noise budget: the ISF deck's operating point did not converge at band 15
+What failed: the code deck of model/noise_budget.py (the DCO with bias_gen, en high and fast low
+from the operating point, band 15 first) failed dynamic gmin, true gmin and source stepping and
+then sat in the transient operating point for 17 minutes (killed).
+Cause: with only p0 and p4 held by .ic, the crossed four-stage ring's balance point and the
+regulated DAC had to be found together; at band 12 the same deck had converged by gmin stepping.
+Fix: .ic holds every ring node and the rail at a snapshot of the running ring (shares of the rail,
+from a tt run); the operating point then solves only the bias and DAC. Converged at tt, slow and
+fast at once.
+Run: build/run/noise/tt1 (hand run at tt).
+
+### noise budget: attempt 1, the DCO's drift read as kick shifts in a single run
+What failed: impulse sensitivity from one kicked transient, every crossing fitted with one common
+period and an offset for each kick-free segment: crossing fit residual 188 fs rms, and double
+kicks gave -229% to +249% of twice a single kick's shift.
+Cause: started from its operating point the DCO's period drifts by about 0.7 ps over the 190 ns
+run (1665.7 to 1665.0 ps at tt); over a kick spacing that moved each segment's offset by up to
+0.8 ps, as much as a kick.
+Fix: not this one (attempt 2 below).
+Run: build/run/noise/tt1 (tt).
+
+### noise budget: attempt 2, a polynomial drift in the single run
+What failed: the same fit with a drift polynomial of degree 2 to 6 over the run: residual 22-50 fs
+rms; against a kick-free twin run the shifts were off by up to 0.33 ps (kicks of 0.05-3.4 ps).
+Cause: the drift and each kick's slow tail (the rail's part, a few percent of the shift over
+several periods) cannot be told apart within one run.
+Fix: a kick-free twin deck with the same sources and breakpoints at zero charge (so both take the
+same time steps): the twin and the kicked run agree to 0.00 fs before the first kick, and double
+kicks give twice a single kick's shift within +-1% at tt (-3.3% to +5.9% at slow, -1.0% to
++2.4% at fast). Costs a second transient: about 3.3 CPU-minutes a corner in all.
+Run: build/run/noise/tt2 (twin by hand), then tt3, slow1, fast1 (the script, commit dfc4149).
+
+### dco_dac and bias_gen: the rail current's noise is about eight times its jitter budget
+What failed: the noise budget puts the bias and DAC current noise at L(1 MHz) -86.5 / -87.0 /
+-86.2 dBc/Hz at 600 MHz (tt / slow / fast), 22-24 ps rms from 10 kHz to 12.5 MHz inside the
+linearised tracking loop (KP 2 LSB, KI 1/32 LSB, 24 kHz per LSB, BBPD input 6 ps rms), against
+the architecture's 3 ps for this line (section 5) and the specification's 18 ps for all of the
+jitter. The ring's own thermal and flicker noise is 2.2-2.7 ps there (budget 4 ps).
+Cause: 115-123 pA/rtHz of current noise into the rail at 1 MHz, flat from about 1 to 10 MHz
+(df/dI of the rail 0.42-0.46 MHz per uA). Largest shares at 1 MHz (tt): the thermal noise of the
+gate filter's own resistor xdac.xr1, 21% (the filter's kT/C sits on the gate of the 1 mA base
+source), bias_gen's xm2, xm1 and xm1n, 31%, and the DAC's reference branch xmk0 and xmld, 14%:
+the design review's R12 case (about -88 dBc/Hz unfiltered) is still there with the filter in.
+Fix: not made here (the DAC's and bias's cells); the noise budget prints the largest shares at
+1 MHz and keeps every device's at 10 kHz, 100 kHz, 1 MHz and 10 MHz in its isf.json.
+Run: model/noise_budget.py at commit 01aedf6 (tt, build/run/noise/tt3) and dfc4149 (slow1, fast1).
