@@ -1,21 +1,24 @@
 * dco bench, DAC part: bias_gen + dco_dac into a voltage source standing in for the ring's rail.
 * run.sh puts the title, the sign-off header, the cells' netlists and spice/dco.sp before this body
 * and .end after it; the body carries its own circuit and prints its own figures.
-*  DC (operating points, fast = 1 so the filter resistors carry no error, tight tolerances):
+*  DC (operating points, fast = 1 so the filter resistors carry no error, tight tolerances; one operating
+*  point a code, each from its own start, and each checked to carry its code on the pins):
 *    i_base_ua    code 0;  i_lsb_na  (code 4095 - code 0) / 4095
-*    dnl_msb_lsb  (I(2048) - I(2047)) / i_lsb - 1, the binary MSB transition
+*    (the DAC's DNL at every carry and segment boundary is the linearity part's, benches/dco/dnl.sp)
 *    rout_kohm    code 4095, vring from 0.78 to 0.82 V (the ring's rail at 1-1.1 mA: 0.77 V at tt,
 *                 0.80-0.82 V at slow); rout_070_kohm the same around 0.70 V
 *  Transient (one run, no initial conditions; vring held at 0.77 V):
 *    ready_ns        en of bias_gen and dco_dac rises at 5 ns with fast = 1 and code 2047: the time
 *                    after which the output stays within 0.1% of its operating-point value
 *    fast_step_pct   fast falls at 1.0 us: output at 1.35 us against 0.995 us, in %
-*    code steps      1.40 us 2047 -> 2048 (the MSB carry): dac_carry_glitch_fc, the charge of the
-*                    output's excursion from its settled value over the next 95 ns;
-*                    1.50 us 2048 -> 2052 (4 LSB) and 1.55 us 2052 -> 4 (MSB off): 10-90% times;
+*    code steps      1.40 us 2047 -> 2048 (a segment boundary: segment 8 on, the 255 units of the
+*                    binary part off): dac_carry_glitch_fc, the charge of the output's excursion from
+*                    its settled value over the next 95 ns;
+*                    1.50 us 2048 -> 2052 (4 LSB) and 1.55 us 2052 -> 4 (bit 11 off: segments 8-15
+*                    off): 10-90% times;
 *                    dac_fixed_rail_step_ns is the larger of the two 10-90% times (on a held
 *                    rail; the running-ring figure dac_step_tau_ns comes from the pushing deck);
-*                    dac_msb_settle_1pct_ns: the MSB-off step to within 1% of its size
+*                    dac_msb_settle_1pct_ns: the bit-11-off step to within 1% of its size
 * A failed measure prints "failed", which the bench refuses as a number.
 vdd vdd 0 {vdd}
 ven en 0 dc {vdd} pwl(0 0 5n 0 5.1n {vdd})
@@ -27,9 +30,9 @@ xb en fast iref iaux vdd 0 bias_gen
 xauxload iaux iaux vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 xd en fast iref f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vring vdd 0 dco_dac
 * vring is held 20 mV under the source at 1 mA; r_out is read from the source voltage.
-* code sources. Bits 0, 1, 3..10 share va, bit 11 is vc, bit 2 is va plus vd2: the DC sweep of va
-* and vc visits codes 0, 2047, 2048 and 4095; in the transient the code is 2047 until 1.40 us,
-* 2048 until 1.50 us, 2052 until 1.55 us, then 4 (50 ps edges).
+* code sources. Bits 0, 1, 3..10 share va, bit 11 is vc, bit 2 is va plus vd2: the operating points
+* set va and vc to visit codes 0, 2047, 2048 and 4095; in the transient the code is 2047 until
+* 1.40 us, 2048 until 1.50 us, 2052 until 1.55 us, then 4 (50 ps edges).
 va fa 0 dc 0 pwl(0 {vdd} 1.4u {vdd} 1.40005u 0)
 vc f11 0 dc 0 pwl(0 0 1.4u 0 1.40005u {vdd} 1.55u {vdd} 1.55005u 0)
 vd2 d2 0 dc 0 pwl(0 0 1.5u 0 1.50005u {vdd})
@@ -46,28 +49,70 @@ e9 f9 0 fa 0 1
 e10 f10 0 fa 0 1
 .control
 set numdgt=10
-* ---- DC: codes 0, 2047, 2048, 4095 (sweep points 0, 2, 6, 8) at vring = 0.77 V, fast = 1
+* ---- DC: codes 0, 2047, 2048, 4095 at vring = 0.77 V, fast = 1: one operating point each (a DC sweep
+* through half-level pins once converged to a false state); each checked to carry its code on f0 and f11
 option reltol=1e-6 abstol=1e-14 vntol=1e-9
 op
 let hi = v(vdd)
 set hiv = "$&hi"
 let hh = hi / 2
 set hhv = "$&hh"
-dc va 0 $hiv $hhv vc 0 $hiv $hhv
-let ic = i(vr)
-let lsb = (ic[8] - ic[0]) / 4095
-let dnl = (ic[6] - ic[2]) / lsb - 1
-let iba = ic[0] * 1e6
+set dcbad = 0
+* code 0
+alter va dc = 0
+alter vc dc = 0
+op
+let c0 = i(vr)
+set c0v = "$&c0"
+if v(f0) > $hhv
+  set dcbad = 1
+end
+if v(f11) > $hhv
+  set dcbad = 1
+end
+* code 2047 (the ready time's reference)
+alter va dc = $hiv
+alter vc dc = 0
+op
+let c2047 = i(vr)
+set c2047v = "$&c2047"
+if v(f0) < $hhv
+  set dcbad = 1
+end
+if v(f11) > $hhv
+  set dcbad = 1
+end
+* code 2048
+alter va dc = 0
+alter vc dc = $hiv
+op
+if v(f0) > $hhv
+  set dcbad = 1
+end
+if v(f11) < $hhv
+  set dcbad = 1
+end
+* code 4095
+alter va dc = $hiv
+alter vc dc = $hiv
+op
+let c4095 = i(vr)
+set c4095v = "$&c4095"
+if v(f0) < $hhv
+  set dcbad = 1
+end
+if v(f11) < $hhv
+  set dcbad = 1
+end
+let lsb = ($c4095v - $c0v) / 4095
+let iba = $c0v * 1e6
 let lsbn = lsb * 1e9
-let ifsu = (ic[8] - ic[0]) * 1e6
-let iref2047 = ic[2]
+let ifsu = ($c4095v - $c0v) * 1e6
 set ibav = "$&iba"
 set lsbv = "$&lsbn"
 set ifsv = "$&ifsu"
-set dnlv = "$&dnl"
+
 * ---- r_out at code 4095, around 0.80 V and around 0.70 V
-alter va dc = $hiv
-alter vc dc = $hiv
 dc vr 0.68 0.82 0.02
 let ir = i(vr)
 let rout = (0.04 / (ir[5] - ir[7])) / 1000
@@ -93,8 +138,8 @@ let ta90 = -1e30
 let tb10 = -1e30
 let tb90 = -1e30
 let ts1 = -1e30
-let lo = dc1.iref2047 * 0.999
-let up = dc1.iref2047 * 1.001
+let lo = $c2047v * 0.999
+let up = $c2047v * 1.001
 meas tran tlo when iout=lo cross=last to=0.995u
 meas tran tup when iout=up cross=last to=0.995u
 meas tran ipre find iout at=0.995u
@@ -138,10 +183,14 @@ end
 * ---- figures
 let rdy = ready * 1e9
 let qfc = qcarry * 1e15
-echo "i_base_ua = $ibav"
-echo "i_fine_fs_ua = $ifsv"
-echo "i_lsb_na = $lsbv"
-echo "dnl_msb_lsb = $dnlv"
+if $dcbad > 0
+  echo "i_base_ua = failed"
+  echo "i_lsb_na = failed"
+else
+  echo "i_base_ua = $ibav"
+  echo "i_fine_fs_ua = $ifsv"
+  echo "i_lsb_na = $lsbv"
+end
 echo "rout_070_kohm = $rout70v"
 echo "rout_kohm = $routv"
 if bad > 0

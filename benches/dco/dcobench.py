@@ -2,13 +2,14 @@
 """dco bench helper, called by benches/dco/run.sh.
 
   dcobench.py wave1     write the range, start and (if present) dac decks into $SIGNOFF_DIR
-  dcobench.py wave2     from the range results, write the static-pushing and tone decks
+  dcobench.py wave2     from the range results, write the static-pushing, tone and DAC linearity decks
   dcobench.py figures   read every log and print the figures as "name = number"
 
 Each deck is built from parts in benches/dco/: a title, the sign-off header and cell netlists,
-spice/dco.sp, the case's .param line, the bench circuit (circuit.sp, except for tone.sp and
-dac.sp, which carry their own), and the sub-deck body with its @STIMULUS@, @MEASURES@ and @NAME@
-filled in (each alone on its line). A sub-deck reports raw measures as "M name = value"; dac.sp prints its own figures.
+spice/dco.sp, the case's .param line, the bench circuit (circuit.sp, except for tone.sp, dac.sp and
+dnl.sp, which carry their own), and the sub-deck body with its @STIMULUS@, @MEASURES@ and @NAME@
+filled in (each alone on its line). A sub-deck reports raw measures as "M name = value"; dac.sp and
+dnl.sp print their own figures.
 Any missing or non-numeric measure makes 'figures' exit non-zero: no figure is ever printed from
 a failed measure.
 """
@@ -50,8 +51,14 @@ STEP_SMALL = 64     # LSB: the small step (one LSB moves the ring by under 0.1 p
                     # response of this linear path has the same shape at 64 LSB)
 STEP_PERIODS = 16   # periods after each code step
 PUSH_STEPS = (("n", 0.0), ("p", 0.01), ("m", -0.01))
-DAC_FIGURES = ("dac_fixed_rail_step_ns", "rout_kohm", "ready_ns", "fast_step_pct", "i_base_ua",
-               "i_lsb_na", "dnl_msb_lsb")
+DAC_FIGURES = ("dac_fixed_rail_step_ns", "dac_msb_settle_1pct_ns", "dac_carry_glitch_fc", "rout_kohm",
+               "ready_ns", "fast_step_pct", "i_base_ua", "i_lsb_na")
+# the linearity deck's figures (benches/dco/dnl.sp prints them); dac_dnl_min_lsb is the row's and is
+# printed last, with the other judged figures
+DNL_FIGURES = ("dac_dnl_points", "dac_dnl_vring_v", "dac_dnl_lsb_na", "dac_dnl_carry_min_lsb",
+               "dac_dnl_segment_min_lsb", "dac_dnl_top_carry_min_lsb", "dac_dnl_max_lsb",
+               "dac_dnl_worst_code")
+DNL_TARGET = 600.0  # MHz: the linearity deck holds the rail at the running rail of this code
 
 
 def die(msg):
@@ -250,6 +257,34 @@ def step_codes(fine):
     return fine, small, small ^ 2048
 
 
+def dnl_transitions():
+    """(a, b, kind) of every judged code step: kind 0 a binary carry 2^k - 1 -> 2^k (k = 0..7), kind 1 a
+    segment boundary 256 j - 1 -> 256 j (j = 1..15, the carries of bits 8..11), kind 2 a binary carry on
+    top of the 15 segments, 3840 + 2^k - 1 -> 3840 + 2^k."""
+    out = [(2 ** k - 1, 2 ** k, 0) for k in range(8)]
+    out += [(256 * j - 1, 256 * j, 1) for j in range(1, 16)]
+    out += [(3840 + 2 ** k - 1, 3840 + 2 ** k, 2) for k in range(8)]
+    return out
+
+
+def dnl_deck(vr):
+    """The DAC's linearity deck (benches/dco/dnl.sp): one DC sweep of an index over codes 0, 4095 and
+    the pairs of dnl_transitions(), on a rail held at vr."""
+    codes = [0, 4095]
+    kinds = [-1, -1]
+    for a, b, kind in dnl_transitions():
+        codes += [a, b]
+        kinds += [kind, kind]
+    stim = []
+    for i in range(12):
+        table = ", ".join("%d, %d" % (n, (c >> i) & 1) for n, c in enumerate(codes))
+        stim.append("bf%d f%d 0 v={vdd}*pwl(v(idx), %s)" % (i, i, table))
+    meas = ["compose expect values " + " ".join("%d" % c for c in codes),
+            "compose kinds values " + " ".join("%d" % k for k in kinds)]
+    return build("dnl", "dnl.sp", {"vring": "%.5g" % vr},
+                 {"STIMULUS": "\n".join(stim), "MEASURES": "\n".join(meas)}, circuit=False)
+
+
 def wave2():
     res = range_results()
     codes = {}
@@ -290,6 +325,7 @@ def wave2():
         stim = "\n".join("vf%d f%d 0 {%d*vdd}" % (i, i, v) for i, v in enumerate(bits(fine, 12)))
         names.append(build("tone%d" % tgt, "tone.sp", {"vring": "%.5g" % vr},
                            {"STIMULUS": stim}, circuit=False))
+    names.append(dnl_deck(codes["%d" % DNL_TARGET]["vr"]))
     with open(os.path.join(RUN, "codes.json"), "w") as fh:
         json.dump(codes, fh, indent=1)
     print("\n".join(names))
@@ -403,6 +439,25 @@ def start_time(name):
 
 
 # ---------------------------------------------------------------- figures
+def read_figures(name, keys):
+    """The figures that a sub-deck printing its own figures (dac.sp, dnl.sp) wrote to its log as
+    "key = number"; a missing key or a non-number ("failed") stops the bench."""
+    path = os.path.join(RUN, name + ".log")
+    if not os.path.exists(path):
+        die("no log for sub-deck %s" % name)
+    text = open(path, errors="replace").read()
+    vals = {}
+    for key in keys:
+        m = re.findall(r"^%s\s*=\s*(\S+)\s*$" % key, text, flags=re.M)
+        try:
+            vals[key] = float(m[-1])
+        except (IndexError, ValueError):
+            die("%s.sp printed no number for %s" % (name, key))
+        if not math.isfinite(vals[key]):
+            die("%s.sp printed no number for %s" % (name, key))
+    return vals
+
+
 def figures():
     out = []
     res = range_results()
@@ -504,20 +559,21 @@ def figures():
         out.append(("%s_ns" % name, ts * 1e9))
         worst_start = max(worst_start, ts)
     # the DAC's own figures (dac.sp prints them itself), passed on
-    dac_log = os.path.join(RUN, "dac.log")
-    if os.path.exists(dac_log):
-        text = open(dac_log, errors="replace").read()
-        for key in DAC_FIGURES:
-            m = re.findall(r"^%s\s*=\s*(\S+)\s*$" % key, text, flags=re.M)
-            try:
-                out.append((key, float(m[-1])))
-            except (IndexError, ValueError):
-                die("dac.sp printed no number for %s" % key)
+    dac = read_figures("dac", DAC_FIGURES)
+    out += [(key, dac[key]) for key in DAC_FIGURES]
+    # the DAC's linearity (dnl.sp prints its figures; a point whose pins did not carry the code asked
+    # for, or a missing figure, fails the bench)
+    dnl = read_figures("dnl", DNL_FIGURES + ("dac_dnl_points_missed", "dac_dnl_min_lsb"))
+    if dnl["dac_dnl_points_missed"] != 0:
+        die("dnl: %d sweep points did not carry the code asked for" % dnl["dac_dnl_points_missed"])
+    if dnl["dac_dnl_points"] != 2 + 2 * len(dnl_transitions()):
+        die("dnl: %d sweep points, not %d" % (dnl["dac_dnl_points"], 2 + 2 * len(dnl_transitions())))
+    out += [(key, dnl[key]) for key in DNL_FIGURES]
     # the judged rows last, once each
     out += [("f_min_mhz", f_min / 1e6), ("f_max_mhz", f_max / 1e6),
             ("overlap_min_pct", min(overlaps)),
             ("pushing_pct_per_pct", worst_static), ("pushing_tone_pct_per_pct", worst_tone),
-            ("start_ns", worst_start * 1e9)]
+            ("start_ns", worst_start * 1e9), ("dac_dnl_min_lsb", dnl["dac_dnl_min_lsb"])]
     for k, v in out:
         print("%s = %.6g" % (k, v))
     if unsettled:

@@ -10,8 +10,8 @@
 * pushing from each window, and accepts the read only when the two windows agree (the drift
 * between them is printed; see dcobench.py).
 * Code steps (only the nominal deck at the 600 MHz code, where the STEPON line sets stepon = 1):
-* after the windows the fine code steps by +64 LSB at tstep1 and then toggles bit 11 (the MSB) at
-* tstep2; the taps p0, p4 are written out and run.sh reads the ring's per-period frequency around
+* after the windows the fine code steps by +64 LSB at tstep1 and then toggles bit 11 (eight of the
+* DAC's 15 segments) at tstep2; the taps p0, p4 are written out and run.sh reads the ring's per-period frequency around
 * each step and its 10-90% time (dac_step_tau_ns, the larger of the two).
 * Parameters: dv, tw0, nwin, tstep, tstop, tstep1, tstep2.
 vdd vdd 0 {vdd*(1+dv)}

@@ -6,7 +6,9 @@
 #   wave 2: push400/500/600 (static +-1% VDD, whole DCO on transistors, rail started at its
 #           running mean, two windows that must agree; the nominal 600 MHz deck also steps the
 #           fine code for the running-ring step response) and tone400/500/600 (.ac of bias_gen +
-#           dco_dac: the 1 MHz supply tone), at the codes nearest 400, 500 and 600 MHz of wave 1
+#           dco_dac: the 1 MHz supply tone), at the codes nearest 400, 500 and 600 MHz of wave 1;
+#           dnl (benches/dco/dnl.sp: the DAC's DNL at every binary carry and segment boundary, one DC
+#           sweep on a rail held at the running rail of the 600 MHz code)
 # A sub-deck part is a deck body: run.sh puts a title, .include of $SIGNOFF_HEADER,
 # $SIGNOFF_NETLIST and spice/dco.sp, and a .param line before it, and .end after it.
 # Exits non-zero when any simulation fails or any needed measure is missing.
