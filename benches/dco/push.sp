@@ -26,6 +26,10 @@ vfast fast 0 {vdd}
 .csparam nw={nwin}
 .csparam ts1={tstep1}
 @STEPON@
+* 1 TOhm from every node to ground (1 pA at 1 V, below the devices' own leakage): with the segmented
+* DAC's decoder and dump loop the kicked ring's operating point at VDD - 1% failed both gmin steppings
+* and source stepping at tt (push400_m); the three decks of a code carry it alike
+.options rshunt=1e12
 .tran {tstep} {tstop}
 .control
 run
