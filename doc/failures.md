@@ -637,3 +637,69 @@ Fix: not made.  The DCO's start drift (bias_gen and dco_dac of commit 8275396) w
 in the DCO bench; the step run could also start later (a longer free-running part) or check
 the closed part's slope.
 Run: loop bench at tt through signoff (build/run/h-loop3/tt, the run that finished).
+
+### dco_dac: the binary fine DAC was not monotonic at its MSB carry
+What failed: with no mismatch, the DNL at 2047 -> 2048 was -2.52 / -6.06 / -1.49 LSB at tt / slow /
+fast (the current fell by a step), -1.10 / -2.41 LSB at the bit-10 carry and -0.22 / -0.43 at bit 9
+(design review, second turn, R18).
+Cause: the switches, not the cascode or the base cell (xb moves 0.1 mV over the whole code). Each
+bit's switch was one finger 2^k x 0.047 um wide (bits 0 and 1 at 0.15 um). In the kit's lv PMOS the
+on-resistance per width of one finger depends on its width: 1340 Ohm um at 0.15 um, 2100-2440 from
+0.3 to 12 um, 3340 / 5040 / 6330 at 24 / 48 / 96 um (tt, Vsg 1.05 V). The MSB's switch dropped 8 mV,
+the middle bits' 2.7 mV, bit 0's 0.5 mV; the MSB's 2048 units worked at 5 mV less of their 0.15 V
+drain-source voltage and, weakly saturated at L = 0.5 um, ran 0.2% weak: 4 LSB against the rest.
+With the on-switches 50 times wider, or one 0.15 um switch per unit, every carry came within
+0.002 LSB (tt, slow).
+Fix: every switch built from 0.3u/0.13u fingers, one per 8 source units (at least one), so every
+finger carries the same current; the top 4 bits segmented into 15 unary segments.
+Run: scratch DC decks of bias_gen + dco_dac on a held rail (build/run/dac/s1, probe.py), tt and slow.
+
+### dco_dac: segmented DAC, attempt 1: glitches at the segment boundaries
+What failed: the first segmented cell (unit fingers, decoder and drivers at minimum size, MD's gate
+on gc) had DNL -0.005 LSB (tt), but the output's excursion at a boundary carried 6-10 fC at mid-code
+and 18-32 fC at 3071 -> 3072 and 3839 -> 3840 (held rail, tt; the binary cell 26-96 fC), and near
+the top a step was still 0.4-0.8 uA off 40 ns later.
+Cause: (1) the binary bits switched 250-300 ps before the segment (the decoder's v lines drive seven
+gates, and a segment's 32-finger switch hung on a minimum inverter); (2) the dump node doff sat at
+gc + Vsg(MD, I_off): 5 mV above xb at code 0, 41 mV below it at 2047, 126 mV below at 3839, so a
+switched cell's drain moved by that much and its drain node's charge came out of the output (with
+doff forced to xb by an ideal source every boundary carried 7 fC).
+Fix: drivers sized to their switches, the binary path's first inverter at L = 0.26 um (skew about
+50 ps or less at tt), and doff regulated to xb's level (next note): 1-5 fC at every boundary, tt,
+slow and fast.
+Run: scratch transients on a held rail (build/run/dac/s1, glitch.py, delays.py, tail.py).
+
+### dco_dac: dump regulation, attempts 1 and 2
+What failed: attempt 1, a common-gate amplifier MA2 from doff (gate on iref) with a mirror into
+MD's gate: near full scale (code 4032) the off current, 3.3 uA, is less than MA2's 7.5 uA; the loop
+railed, doff fell, and the output was 3 uA off for tens of ns. Attempt 2, with a dummy segment: a
+segment switched off at 4095 -> 3840 swung doff by 26 mV for a few ns; MA2's gate capacitance passed
+it to iref (0.7 mV) and the main amplifier to xb (0.9 mV), and the output missed by 60 LSB for
+10 ns; with gd's 1.6 pF cap drawn in (the scratch version had that MOS cap's gate on VDD, so no
+cap), doff was still 18 mV off after 10 ns.
+Cause: attempt 1, MA2 needs its current from doff at every code; attempt 2, a bias line shared with
+the main loop, and a slow dump loop.
+Fix: a 16th dummy segment (256 units, always into doff), MA2's gate on its own line irf (iref
+through 50 kOhm, 0.4 pF to VDD), gd's cap 0.4 pF. 4095 -> 3840 now comes within 2 LSB after 15 ns
+with no ringing (tt); the binary cell left 26 LSB there that the gate filter held for microseconds.
+Run: scratch transients, fast = 0, held rail (build/run/dac/s1, tail.py), tt.
+
+### dco bench DAC part: a DC sweep through half-level pins converged to a false state
+What failed: with the segmented cell the DAC part printed dnl_msb_lsb = 4597 and no ready time (tt).
+Cause: its DC sweep stepped the code pins through 0.6 V; from there the point at code 2047 failed
+gmin and source stepping, and ngspice went on with the pins at 0 V; nothing in the deck saw it.
+Fix: the DAC part takes one operating point a code, each checked to carry its code on f0 and f11;
+the new linearity part (dnl.sp) sweeps an index whose every point sets full-level pins and checks
+that each point carries the code asked for (else its figures print "failed").
+Run: the DAC part by hand at tt (build/run/dac/s1/trs_tt).
+
+### dco bench: a static-pushing deck's operating point failed with the segmented DAC
+What failed: the first tt run of the dco bench on the segmented DAC stopped in wave 2: push400_m
+(band 5, fine 1615, VDD - 1%) failed both gmin steppings and source stepping ("timestep too small"
+at the transient operating point), so no figure came out.
+Cause: the kicked ring's operating point (taps' and rail's initial conditions) was already a hard
+one (the loop bench's notes); the DAC's decoder and dump loop add high-gain nodes to it.
+Fix: every static-pushing deck carries rshunt = 1 TOhm (1 pA at 1 V); by hand push400_m then
+converged (so did another kick without it); the three decks of a code carry it alike.
+Run: dco bench at tt through signoff sim (build/run/dac/dco_tt, commit e0bb791); hand runs in
+build/run/dac/op_try.
