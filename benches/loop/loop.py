@@ -13,21 +13,28 @@ Runs
   band   the transistor DCO with bias_gen alone (each tap loaded as in the analog top), a
          chain of short runs, one deck each: the band nearest the target, a code near it,
          and the ring rail's running mean there (each run forces the rail to the last
-         run's running mean during its operating point, until it holds); then the
-         code stepped by 64 LSB: the gain, the DAC's code-step time constant, the rail at
-         both codes.  Largest step 25 ps, as the transistor loop runs.
-  step   mudlark_analog on transistors, one run (25 ps largest step): a free-running
-         pre-run part, loop open and the loop filter held by its preset, at the band run's
-         code (review R11: presets from the same deck at this corner); the preset code set
-         from the measured frequency, the reference placed STEP_OFFSET after the next fb
-         edge, the preset released: ten reference cycles started in lock (review R10).
+         run's running mean during its operating point, until it holds); then the plate
+         run (the off band loads' running charge, below) and the final run, the code stepped
+         by 64 LSB with the plates at that charge: the gain, the DAC's code-step time
+         constant, the rail at both codes.  Largest step 25 ps, as the transistor loop runs.
+         The gain is the one measured gain of the bench (review R19): the step run's preset
+         moves, the behavioural DCO and both runs' tracking gains (KP, KI) come from it.
+  step   mudlark_analog on transistors, one run (25 ps largest step), started settled:
+         bias_gen and dco_dac from their operating point (en and fast high: their DC state),
+         the ring rail at its running mean, the off plates at their running charge, so the
+         DCO does not drift (review R15); a free-running pre-run part, loop open and the loop
+         filter held by its preset, at the band run's code (review R11: presets from the same
+         deck at this corner); the preset code set from the measured frequency, the reference
+         placed STEP_OFFSET after the next fb edge, the preset released: ten reference
+         cycles started near lock (review R10).  step_hold_ps (every judged cycle),
          count_errors, sign_errors, analog_power_mw.
-  settle the settling run on the behavioural DCO and divider fitted to the step run's
-         pre-run part (transistor BBPD, 10 ps largest step), the same structure with the
-         reference placed START_OFFSET after fb, ended once |fb - ref| has stayed within
-         25 ps for 30 cycles plus a margin (or at 3 us plus those cycles): settle_us,
-         hold_error_ps.
+  settle the settling run on the behavioural DCO and divider (frequency from the step run's
+         first pre-run read, the band run's gain; transistor BBPD, 10 ps largest step), the
+         same structure with the reference placed START_OFFSET after fb, ended once
+         |fb - ref| has stayed within 25 ps for 30 cycles plus a margin (or at 3 us plus
+         those cycles): settle_us, hold_error_ps.
   full   the settling run on mudlark_analog (make loop-full): the same, on transistors.
+Each run's CPU time goes to stderr as it ends, and a sum by run at the end.
 Figures are printed once each as 'name = number'; the lines before them name the run that
 made each figure.  Any other line avoids ' = '.
 """
@@ -73,8 +80,12 @@ FULL_MARGIN = 3
 T_DIV = 4e-9                           # the divider's reset is released
 T_F0 = 3e-9                            # pre-run frequency window starts (the DCO is kicked at 0)
 T_STAGE1 = 30e-9                       # pre-run part: first read-out
+T_READ0 = 12e-9                        # pre-run part: the first read starts (the current kick's
+                                       # ring reaches its full swing by about 10 ns: a read from
+                                       # 3 ns ran 550 ppm fast in its first half at tt)
 SETTLE_CODE = 12e-9                    # after a code change: the DAC's step, 95 % (band run tau)
-READ_CODE = 10e-9                      # pre-run part: a read after a code change, at least
+READ_CODE = 16e-9                      # pre-run part: a read after a code change, at least
+                                       # (10 ns reads scatter by about 1 LSB at 25 ps steps)
 PRE_CAP = 600e-9                       # the pre-run part's room in the run's tstop (costs
                                        # nothing: the run ends where the stage stops it)
 MAX_READS = 8                          # pre-run part: frequency reads before giving up
@@ -446,7 +457,117 @@ def kick_lines(pre, kick):
             f"ikick {pre}xdco.p0 0 pulse(0 300u 5p 5p 5p 40p 1)"]
 
 
-def band_deck(env, name, v, dco="tr", fit=None, kick="half"):
+# ----------------------------------------------------------------------------- band loads' plates
+# dco_core's band loads are cmim capacitors whose bottom plate goes to vss through an NMOS switch.
+# A load that is off leaves its plate with no DC path (the switch's leakage and rshunt alone), so
+# the operating point puts the plate wherever those leave it, while the running ring, whose node
+# swings the plate through the cap, holds it at another level: each negative swing below about
+# -0.2 V turns the off switch on backwards (and forward-biases its drain junction), pumping the
+# plate up with a time constant near 60 ns, and above that level only rshunt (100 Mohm on about
+# 17 fF, 1.7 us) and leakage bring it down.  Started from the operating point, the plates moved
+# the tt DCO +145 kHz over 200 ns and then -0.27 kHz a ns for the next microsecond, with every
+# node of bias_gen and dco_dac within 10 uV of its operating point (failure notes).  Every run
+# of the transistor DCO therefore gives each off plate an initial condition at the running
+# level: the plate's charge, set as its offset o = v(plate) - v(ring node) at the operating
+# point, so that its running mean is the ring node's running mean plus o.  The equilibrium
+# offset comes from the plate run below, on the same DCO and loads at this corner.
+PLATE_LEVELS = [0.08 + 0.04 * i for i in range(8)]   # plate ICs, times the rail: one per node
+PLATE_RUN = 36e-9
+PLATE_WINDOWS = ((6e-9, 16e-9), (26e-9, 36e-9))      # plate means, to a rate
+PLATE_TRIES = [(0, "current"), (0, "half"), (1, "current"), (1, "half"), (0, "full"),
+               (-1, "current")]
+
+
+def off_loads(band):
+    """dco_core's load j (1..15) is on when band <= 15 - j: the off ones."""
+    return list(range(16 - band, 16))
+
+
+def ring_op(kick, p_bal, vdd):
+    """Each ring node's value at the operating point: the current kick leaves the ring at its
+    balance point p_bal; a tap kick forces p0 and p4, and (with plates) the others at p_bal."""
+    p = [p_bal] * 8
+    if kick != "current":
+        p[0] = 0.0
+        p[4] = vdd / 2 if kick == "half" else vdd
+    return p
+
+
+def plate_lines(pre, band, plates, kick, vdd, levels=None):
+    """Initial conditions of the off plates: p_op(k) + o_eq (levels: absolute plate values,
+    one per ring node, for the plate run), and of the untouched ring nodes under a tap kick."""
+    if plates is None or not off_loads(band):
+        return []
+    L = ["* the off band loads' plates at their running charge (see the plate run)"]
+    p_op = ring_op(kick, plates["p_bal"], vdd)
+    ics = []
+    if kick != "current":
+        ics += [f"v({pre}xdco.p{k})={p_op[k]:.6f}" for k in (1, 2, 3, 5, 6, 7)]
+    for j in off_loads(band):
+        for k in range(8):
+            v = levels[k] if levels is not None else p_op[k] + plates["o_eq"]
+            ics.append(f"v({pre}xdco.xcore.n{j}[{k}])={v:.6f}")
+    for i in range(0, len(ics), 6):
+        L.append(".ic " + " ".join(ics[i:i + 6]))
+    return L
+
+
+def plate_run(env, band, code, rail):
+    """The plates' running charge: the DCO alone (as a band run point, the rail forced at its
+    running mean) at the target's band and code, each ring node's off plates started at their
+    own level (PLATE_LEVELS times the rail); each node's plate mean is read over two windows,
+    and the equilibrium offset o_eq is where the rate, against the offset from the ring node's
+    operating-point value, crosses zero (pumped up below, leaking down above).  A range with
+    no crossing is moved and run again (three runs at most)."""
+    if not off_loads(band):
+        return None
+    shift = 0.0
+    for attempt in range(3):
+        levels = [rail * (x + shift) for x in PLATE_LEVELS]
+        name = f"plates{attempt}"
+        v = band_values(dict(vdd=env.vdd, band=band, code=code, rail=rail, points=[1]), True)
+        v.update(tlen=PLATE_RUN)
+
+        def make(shift_code, kick, v=v):
+            vv = dict(v)
+            vv.update({f"fine{i}": env.vdd * b
+                       for i, b in enumerate(bits(code + shift_code, 12))})
+            # the reference p_bal under a tap kick: half the rail (the others forced there)
+            pl = dict(p_bal=0.4875 * rail, o_eq=0.0)
+            return band_deck(env, name, vv, "tr", None, kick, plates=pl, levels=levels), None
+        raw, _, sh = run_shifted(env, name, make, tries=PLATE_TRIES)
+        kick = LAST_KICK[0]
+        t = raw["time"]
+        p_op = [float(raw[f"v(xdco.p{k})"][0]) for k in range(8)]
+        p_bal = float(np.mean(p_op)) if kick == "current" else 0.4875 * rail
+        e = crossings(t, raw["v(t0)"], env.vdd / 2, True, 3e-9)
+        wins = []
+        for a, b in PLATE_WINDOWS:
+            ee = e[(e >= a) & (e <= b)]
+            if len(ee) < 2:
+                raise RuntimeError(f"plate run: no whole t0 period in {a * 1e9:.0f}-{b * 1e9:.0f} ns")
+            wins.append((ee[0], ee[-1]))
+        dt = 0.5 * (wins[1][0] + wins[1][1] - wins[0][0] - wins[0][1])
+        pts = []
+        for k in range(8):
+            m = [np.mean([mean_between(raw, f"v(xdco.xcore.n{j}[{k}])", a, b)
+                          for j in off_loads(band)]) for a, b in wins]
+            pts.append((levels[k] - p_op[k], (m[1] - m[0]) / dt))
+        os.remove(os.path.join(env.work, name + ".raw"))
+        pts.sort()
+        log("plate run: offset and rate " + ", ".join(f"{o:+.4f} V {r * 1e-6:+.3f} mV/ns"
+                                                       for o, r in pts))
+        for (o1, r1), (o2, r2) in zip(pts[:-1], pts[1:]):
+            if r1 > 0 >= r2:
+                o_eq = o1 + r1 * (o2 - o1) / (r1 - r2)
+                return dict(o_eq=o_eq, p_bal=p_bal, band=band, code=code + sh, kick=kick,
+                            points=pts, runs=attempt + 1)
+        shift += 0.24 if pts[-1][1] > 0 else -0.24
+    raise RuntimeError("plate run: no equilibrium of the off plates in three ranges")
+
+
+def band_deck(env, name, v, dco="tr", fit=None, kick="half", plates=None,
+              levels=None):
     """One point of the band run: the DCO alone, band and fine code from DC sources written
     into the deck (values v of band_values), every tap loaded as in the analog top; with the
     transistor DCO, the rail is forced to v['rail'] through a switch that opens 10 ps into the
@@ -472,6 +593,8 @@ def band_deck(env, name, v, dco="tr", fit=None, kick="half"):
         if kick_ic("", kick):
             L.append(".ic " + kick_ic("", kick))
         L += kick_lines("", kick)
+        band = sum(int(v[f"band{i}"] > vdd / 2) << i for i in range(4))
+        L += plate_lines("", band, plates, kick, vdd, levels)
         forced = v["rcpulse"][0] > 0.5
         L += ["* the rail's initial condition: v_rail through srail while vrc is high (the",
               "* operating point and the first 10 ps of the run; vrc low: left free)",
@@ -488,6 +611,9 @@ def band_deck(env, name, v, dco="tr", fit=None, kick="half"):
                 L.append(f"xrp{k}_{j} vdda t{k} vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1")
                 L.append(f"xrn{k}_{j} 0 t{k} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1")
     saves = [f"t{i}" for i in range(8)] + (["xdco.vring"] if dco == "tr" else ["xdco.ph"])
+    if levels is not None:                      # the plate run: ring nodes and off plates
+        saves += [f"xdco.p{k}" for k in range(8)]
+        saves += [f"xdco.xcore.n{j}[{k}]" for j in off_loads(band) for k in range(8)]
     L += [".options rshunt=1e8", f".tran 1p {v['tlen']:.4e} 0 {TMAX_TR:.3e}", ".control",
           "set num_threads=1", "set xtrtol=7", "save " + " ".join(saves), "run",
           f"write {name}.raw", ".endc", ".end"]
@@ -610,6 +736,12 @@ def band_values(st, tr, final=False):
 
 
 # ----------------------------------------------------------------------------- loop runs
+# bias_gen's and dco_dac's slow nodes (gate lines, the regulated base's gate, the Vgs/R
+# follower's gate): the step run shows them at their operating point over the whole run
+SETTLED_NODES = ["xan.xdco.xdac.vb", "xan.xdco.xdac.vff", "xan.xdco.xdac.gc",
+                 "xan.xbias.h", "xan.xbias.pc"]
+
+
 def loop_deck(env, name, st):
     """One run of the loop: mudlark_analog on transistors (st['analog']) or the behavioural
     DCO and divider (fit), the loop filter's RTL in d_cosim, and the control that pauses for
@@ -627,6 +759,7 @@ def loop_deck(env, name, st):
         kick = st.get("kick", "half")
         L.append(f".ic {kick_ic('xan.', kick)} v(xan.xdco.vring)={st['rail']:.6f}")
         L += kick_lines("xan.", kick)
+        L += plate_lines("xan.", st["band"], st.get("plates"), kick, env.vdd)
     L.append("* divider reset, released at T_DIV")
     L.append(f"v_div_rst_n div_rst_n 0 {pwl_levels([(0, 0), (T_DIV, 1)], env.vdd)}")
     L.append("* reference: 40 ps edges, no edge until the run places it (alter of td)")
@@ -641,7 +774,7 @@ def loop_deck(env, name, st):
         L.append("+ d0 d1 d2 d3 n0 n1 n2 frac_en div_rst_n cnt_gate cnt_clear oe early fb")
         L.append("+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 clk_out vdda 0 mudlark_analog")
         L.append("cload clk_out 0 1p")
-        taps = [f"xan.t{i}" for i in range(8)] + ["xan.xdco.vring"]
+        taps = [f"xan.t{i}" for i in range(8)] + ["xan.xdco.vring"] + SETTLED_NODES
     else:
         taps = " ".join(f"t{i}" for i in range(8))
         L += dco_lines("beh", st["fit"])
@@ -741,11 +874,10 @@ def loop_values(st, go=1, tnext=None):
 
 
 def loop_stage(st, raw):
-    """Pre-run part: at each pause read the frequency of the code in use (from T_F0, or from
+    """Pre-run part: at each pause read the frequency of the code in use (from T_READ0, or from
     SETTLE_CODE after the code was set), and move the preset code by the residual over the
-    gain (the secant of two codes read 8 LSB or more apart, else the band run's gain: an
-    interpolation, or a step of a few LSB beyond the last code read) until the residual is
-    within 0.75 LSB; then place the reference `offset` after the next fb edge, from a pause
+    band run's gain until the residual is within 0.75 LSB; then place the reference
+    `offset` after the next fb edge, from a pause
     GUARD before it.  Closed part: stop at the end (step, settle), or once settled and held
     30 cycles plus FULL_MARGIN (full)."""
     vdd, pre = st["vdd"], ("xan." if st["analog"] else "")
@@ -753,7 +885,7 @@ def loop_stage(st, raw):
     hist = st["codes"]                         # [{code, t_set, f, t_from, t_to}]
     if st.get("t_first") is None:
         cur = hist[-1]
-        t_from = T_F0 if len(hist) == 1 else cur["t_set"] + st.get("settle_code", SETTLE_CODE)
+        t_from = T_READ0 if len(hist) == 1 else cur["t_set"] + st.get("settle_code", SETTLE_CODE)
         f = freq_window(raw, pre, vdd, t_from, t_now)
         cur.update(f=f, t_from=t_from, t_to=t_now)
         if len(hist) == 1:                     # the start: is the DCO steady? (rail IC)
@@ -764,10 +896,7 @@ def loop_stage(st, raw):
             cur["rail"] = rail_window(raw, pre, vdd, t_from, t_now)
         log(f"{st['name']}: code {cur['code']}: {f / 1e6:.5f} MHz over {t_from * 1e9:.1f}-"
             f"{t_now * 1e9:.1f} ns")
-        meas = [h for h in hist if "f" in h]
-        k = st["kdco"]
-        if len(meas) >= 2 and abs(meas[-1]["code"] - meas[-2]["code"]) >= 8:
-            k = (meas[-1]["f"] - meas[-2]["f"]) / (meas[-1]["code"] - meas[-2]["code"])
+        k = st["kdco"]                         # the band run's gain (review R19)
         resid = (F_TARGET - f) / k
         # fb's edges are predicted from its last one, which must not be the first after the
         # divider's reset: that period ran two taps long at fast (193), and a reference placed
@@ -779,18 +908,9 @@ def loop_stage(st, raw):
             if len(hist) >= MAX_READS:
                 raise RuntimeError(f"{st['name']}: the preset code did not settle in"
                                    f" {MAX_READS} reads")
-            # the DCO drifts after its start (up, about 1 kHz a ns at slow for 150 ns): the rate
-            # from the last two reads (their frequency change less the gain's part), carried
-            # to the middle of the next read, at most 5 LSB
-            drift = 0.0
-            if len(meas) >= 2:
-                a, b = meas[-2], meas[-1]
-                dt = 0.5 * (b["t_from"] + b["t_to"] - a["t_from"] - a["t_to"])
-                rate = ((b["f"] - a["f"]) - st["kdco"] * (b["code"] - a["code"])) / dt
-                ahead = 0.5 * (t_now - t_from) + st.get("settle_code", SETTLE_CODE) + READ_CODE / 2
-                drift = float(np.clip(rate * ahead / st["kdco"], -5, 5))
-                cur["drift_lsb"] = drift
-            want = int(round(cur["code"] + resid - drift))
+            # the next code from the residual alone: the DCO starts settled (the off plates'
+            # charge), so no drift is carried forward
+            want = int(round(cur["code"] + resid))
             if not 0 <= want <= 4095:
                 raise RuntimeError(f"{st['name']}: the target needs fine code {want}")
             hist.append(dict(code=want, t_set=t_now))
@@ -859,13 +979,18 @@ class OpFailed(RuntimeError):
     pass
 
 
-def run_shifted(env, name, make, state=None):
-    """run_deck on make(shift, kick) for each (shift, kick) of OP_TRIES in turn, until one runs.
-    Returns (raw, state, shift)."""
-    for shift, kick in OP_TRIES:
+LAST_KICK = [None]
+CPU_BY_RUN = {}                        # CPU seconds of each run (retries added in)                     # the kick of the last run that got through
+
+
+def run_shifted(env, name, make, state=None, tries=None):
+    """run_deck on make(shift, kick) for each (shift, kick) of OP_TRIES (or tries) in turn,
+    until one runs.  Returns (raw, state, shift); LAST_KICK holds the kick used."""
+    for shift, kick in (tries or OP_TRIES):
         text, st0 = make(shift, kick)
         try:
             raw, st = run_deck(env, name, text, st0)
+            LAST_KICK[0] = kick
             return raw, st, shift
         except OpFailed as exc:
             log(f"{exc}; the next kick or code next")
@@ -888,6 +1013,7 @@ def run_deck(env, name, text, state=None):
     with open(deck, "w") as fh:
         fh.write(text)
     t0 = time.time()
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     envv = dict(os.environ, PDK="ihp-sg13g2")
     log_path = os.path.join(env.work, name + ".log")
     op_failed = False
@@ -907,6 +1033,10 @@ def run_deck(env, name, text, state=None):
                     proc.wait()
                     op_failed = True
         rc = proc.returncode
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
+    CPU_BY_RUN[name] = CPU_BY_RUN.get(name, 0.0) + cpu
+    log(f"run {name}: {time.time() - t0:.0f} s wall, {cpu:.0f} s CPU (ngspice, Icarus, stages)")
     with open(log_path, errors="replace") as fh:
         text_log = fh.read()
     if (op_failed or "operating point could not be simulated" in text_log
@@ -917,7 +1047,6 @@ def run_deck(env, name, text, state=None):
         raise RuntimeError(f"run {name}: {st['error']}")
     if rc != 0:
         raise RuntimeError(f"run {name}: ngspice failed (exit {rc}), see {name}.log")
-    log(f"run {name}: {time.time() - t0:.0f} s wall")
     data = read_raw(raw) if os.path.exists(raw) else None
     return data, st
 
@@ -932,12 +1061,18 @@ def band_run(env, dco="tr", fit=None):
     k = 0
     while vals.get("go", 0) > 0.5:
         name = f"band{k}"
-        def make(shift, kick, vals=vals):
+        final = bool(st.get("final")) and dco == "tr"
+        if final and "plates" not in st:
+            # the final run (the gain) starts with the off plates at their running charge
+            st["plates"] = plate_run(env, st["band"], st["code"], st["rail"])
+        plates = st.get("plates") if final else None
+
+        def make(shift, kick, vals=vals, plates=plates):
             v = dict(vals)
             code = st["code"] + shift
             v.update({f"fine{i}": env.vdd * b for i, b in enumerate(bits(code, 12))})
-            return band_deck(env, name, v, dco, fit, kick), None
-        raw, _, shift = run_shifted(env, name, make)
+            return band_deck(env, name, v, dco, fit, kick, plates=plates), None
+        raw, _, shift = run_shifted(env, name, make, tries=PLATE_TRIES if plates else None)
         st["code"] += shift
         if raw is None:
             raise RuntimeError(f"band run: {name} wrote no data (see {name}.log)")
@@ -948,6 +1083,7 @@ def band_run(env, dco="tr", fit=None):
         raise RuntimeError("band run: no result")
     res = st["result"]
     res["points"] = st["points"]
+    res["plates"] = st.get("plates")
     return res
 
 
@@ -957,19 +1093,21 @@ def settle_time(band):
     return float(min(max(4 * band["tau"], 6e-9), 20e-9))
 
 
-def loop_run(env, name, kind, band, code, kdco, rail=None, fit=None, bbpd="tr", started=None,
-             settle_code=SETTLE_CODE):
-    """One loop run (see loop_deck and loop_stage); started, an event set once its pre-run
-    part has read its first frequency."""
+def loop_run(env, name, kind, band, code, kdco, gains, rail=None, fit=None, bbpd="tr",
+             started=None, settle_code=SETTLE_CODE, plates=None):
+    """One loop run (see loop_deck and loop_stage); gains, the tracking gains (KP, KI
+    exponents) derived once from the measured gain kdco; plates, the off plates' running
+    charge (transistor DCO); started, an event set once its pre-run part has read its first
+    frequency."""
     analog = fit is None
-    kp, ki = gains_for(kdco)
+    kp, ki = gains
     first_stop, cap = {"step": (STEP_CYCLES * T_REF + 2.5e-9, None),
                        "settle": (FULL_CHECK * T_REF, FULL_CAP),
                        "full": (FULL_CHECK * T_REF, FULL_CAP)}[kind]
     st = dict(kind=kind, name=name, vdd=env.vdd, analog=analog, band=band, code=code,
               kdco=kdco, rail=rail, fit=fit, bbpd=bbpd, kp=kp, ki=ki,
               codes=[dict(code=code, t_set=0.0)], tmax=TMAX_TR if analog else TMAX_BEH,
-              offset=STEP_OFFSET if kind == "step" else START_OFFSET,
+              offset=STEP_OFFSET if kind == "step" else START_OFFSET, plates=plates,
               first_stop=first_stop, t_cap=PRE_CAP + (cap or first_stop),
               settle_code=settle_code)
     path = os.path.join(env.work, name + ".json")
@@ -983,7 +1121,7 @@ def loop_run(env, name, kind, band, code, kdco, rail=None, fit=None, bbpd="tr", 
         s2["code"] += shift
         s2["codes"][0]["code"] += shift
         return loop_deck(env, name, s2), s2
-    raw, st, _ = run_shifted(env, name, make)
+    raw, st, _ = run_shifted(env, name, make, tries=PLATE_TRIES if plates else None)
     if st.get("t_first") is None or raw is None:
         raise RuntimeError(f"run {name}: the reference was never placed")
     if raw["time"][-1] < st["t_first"] + (first_stop if kind != "full" else 0) - 1e-9:
@@ -1060,6 +1198,15 @@ def step_figures(env, raw, st):
     m = (t >= t_first) & (t <= t_first + STEP_CYCLES * T_REF)
     i_avg = -np.trapezoid(raw["i(vdda)"][m], t[m]) / (t[m][-1] - t[m][0])
     e_ps = err[:, 1] * 1e12
+    # bias and DAC: each slow node's mean over the last pre-run read (the preset code) against
+    # the judged cycles
+    last = [h for h in st["codes"] if "f" in h][-1]
+    settled = {}
+    for n in SETTLED_NODES:
+        if f"v({n})" in raw:
+            a = mean_between(raw, f"v({n})", last["t_from"], last["t_to"])
+            b = mean_between(raw, f"v({n})", t_first, t_first + STEP_CYCLES * T_REF)
+            settled[n] = (b - a) * 1e6
     # fb's drift: the open loop's, from the preset's measured frequency, and the closed loop's
     # mean slope over the ten cycles
     drift_open = -(st["f_preset"] - F_TARGET) / F_TARGET * T_REF * 1e12
@@ -1071,6 +1218,7 @@ def step_figures(env, raw, st):
                 counts_seen=sorted(set(counts)), cycles=len(rows),
                 power_mw=i_avg * vdd * 1e3 * 600e6 / F_TARGET, p_raw=i_avg * vdd * 1e3,
                 e_ps=e_ps, drift_open=drift_open, drift_closed=drift_closed,
+                step_hold=float(np.max(np.abs(e_ps))), settled=settled,
                 codes=[int(r[2]) for r in rows] + [int(rows[-1][3])])
 
 
@@ -1086,14 +1234,11 @@ def settle_result(env, raw, st):
 
 
 def fit_from(band, pre):
-    """Behavioural DCO parameters: the frequency at the starting code and the gain from the
-    pre-run part of the transistor loop (the secant of its two codes where it read two far
-    enough apart, else the band run's gain), the band step and tau from the band run."""
+    """Behavioural DCO parameters: the frequency at the starting code from the step run's
+    pre-run part (the transistor top, started settled), the gain, the band step and tau from
+    the band run (review R19: the one measured gain of both runs)."""
     meas = [h for h in pre["codes"] if "f" in h]
-    k = pre["kdco"]
-    if len(meas) >= 2 and abs(meas[-1]["code"] - meas[0]["code"]) >= 8:
-        k = (meas[-1]["f"] - meas[0]["f"]) / (meas[-1]["code"] - meas[0]["code"])
-    return dict(fc=meas[0]["f"], kdco=k, c0=meas[0]["code"], bref=band["band"],
+    return dict(fc=meas[0]["f"], kdco=band["kdco"], c0=meas[0]["code"], bref=band["band"],
                 bstep=band["bstep"], tau=band["tau"], tedge=30e-12)
 
 
@@ -1137,15 +1282,18 @@ def mode_bench(env, args):
     if abs(band["extrapolation"]) > (4 if band.get("fallback") else 1.5):
         raise RuntimeError(f"band run: target code {band['code']} lies far outside the"
                            f" codes read ({band['code_a']}, {band['code_b']})")
-    kp, ki = gains_for(band["kdco"])
+    # review R19: one measured gain, the band run's on the transistor DCO at this corner (its
+    # 64-LSB step at the target code, the off plates at their running charge), serves the step
+    # run, the settling run's behavioural DCO and both runs' tracking gains, derived here once
+    gains = gains_for(band["kdco"])
     started = threading.Event()
     step_fit = DRY_FIT if dry else None
 
     def step():
         try:
             return loop_run(env, "step", "step", band["band"], band["code"], band["kdco"],
-                            rail=band.get("rail"), fit=step_fit, started=started,
-                            settle_code=settle_time(band))
+                            gains, rail=band.get("rail"), fit=step_fit, started=started,
+                            settle_code=settle_time(band), plates=band.get("plates"))
         finally:
             started.set()
 
@@ -1156,7 +1304,7 @@ def mode_bench(env, args):
             raise RuntimeError("the step run's pre-run part gave no frequency")
         fit = fit_from(band, pre)
         raw, st = loop_run(env, "settle", "settle", band["band"], band["code"], fit["kdco"],
-                           fit=fit, bbpd=args.bbpd)
+                           gains, fit=fit, bbpd=args.bbpd)
         return fit, st, settle_result(env, raw, st)
 
     # one after the other: one ngspice process at a time, so that signoff's three corners
@@ -1172,9 +1320,25 @@ def report(env, band, st_step, st, fit, st_set, se, args):
     say_pre(st_step, "step run (mudlark_analog on transistors, 25 ps)")
     bb = "transistor" if args.bbpd == "tr" else "behavioural"
     say_pre(st_set, "settling run")
-    say(f"settle_us and hold_error_ps: settling run (behavioural DCO and divider fitted to the"
-        f" step run's pre-run part at this corner: {fit['fc'] / 1e6:.5f} MHz at code"
-        f" {fit['c0']}, {fit['kdco'] / 1e3:.2f} kHz per LSB; {bb} BBPD, loop filter RTL in"
+    pl = band.get("plates")
+    if pl:
+        say(f"start state: bias_gen and dco_dac from the operating point with en and fast high"
+            f" (their DC state, which the sequencer's BIAS and DCO states reach on silicon), the"
+            f" ring rail at its running mean, and the off band loads' plates (band {pl['band']},"
+            f" {len(off_loads(pl['band']))} loads a node) at their running charge: offset"
+            f" {pl['o_eq'] * 1e3:+.1f} mV from the ring node's operating-point value"
+            f" {pl['p_bal']:.4f} V (plate run, DCO alone at code {pl['code']}, {pl['runs']}"
+            f" run(s), {pl['kick']} kick)")
+    if st.get("settled"):
+        say("step run, bias and DAC nodes: mean over the judged cycles less the mean over the"
+            " last pre-run read, at the preset code (uV): " + ", ".join(f"{n.replace('xan.', '')} {d:+.1f}"
+                                            for n, d in st["settled"].items()))
+    say(f"one measured gain (review R19): the band run's {band['kdco'] / 1e3:.2f} kHz per LSB"
+        f" sets the step run's preset moves, the behavioural DCO's gain and both runs'"
+        f" tracking gains, KP 2^{kp - 6} LSB and KI 2^{ki - 6} LSB")
+    say(f"settle_us and hold_error_ps: settling run (behavioural DCO and divider: frequency"
+        f" {fit['fc'] / 1e6:.5f} MHz at code {fit['c0']} from the step run's first pre-run"
+        f" read, gain {fit['kdco'] / 1e3:.2f} kHz per LSB from the band run; {bb} BBPD, loop filter RTL in"
         f" d_cosim, 10 ps), preset code {st_set['preset_code']}, initial fb - ref"
         f" {se['e0'] * 1e12:.1f} ps, tracking KP 2^{kp - 6} LSB, KI 2^{ki - 6} LSB,"
         f" {se['n']} reference cycles")
@@ -1186,6 +1350,9 @@ def report(env, band, st_step, st, fit, st_set, se, args):
         f" cycle, {10 * st['drift_open']:+.1f} ps over the ten cycles (checked within"
         f" {DRIFT_MAX * 1e12:.1f} ps, under the step); closed, mean slope over the ten cycles"
         f" {st['drift_closed']:+.2f} ps a cycle; codes {st['codes']}")
+    say(f"step_hold_ps: step run on transistors (mudlark_analog), the largest |fb - ref| over"
+        f" its {len(e)} judged reference cycles, from {st_step['t_first'] * 1e9:.1f} ns:"
+        f" {', '.join(f'{x:.1f}' for x in e)} ps")
     say(f"count_errors: step run on transistors (mudlark_analog), {st['periods']} divider"
         f" periods ({st['closed_periods']} in the closed cycles), each counted in tap edges"
         f" against {TAPS_PER_PERIOD}; seen {st['counts_seen']}; the first period after the"
@@ -1198,6 +1365,11 @@ def report(env, band, st_step, st, fit, st_set, se, args):
     say(f"analog_power_mw: step run on transistors, VDD power of mudlark_analog with clk_out"
         f" into 1 pF over the ten cycles, {st['p_raw']:.3f} mW at 596.875 MHz scaled by"
         f" 600/596.875 (whole)")
+    groups = {}
+    for n, c in CPU_BY_RUN.items():
+        g = n.rstrip("0123456789")
+        groups[g] = groups.get(g, 0.0) + c
+    log("CPU by run (minutes): " + ", ".join(f"{g} {c / 60:.2f}" for g, c in groups.items()))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     say(f"loop_minutes: wall time of this bench at this corner; CPU time of its runs (ngspice"
         f" with Icarus in d_cosim) {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} minutes, at most"
@@ -1214,6 +1386,7 @@ def report(env, band, st_step, st, fit, st_set, se, args):
     print(f"hold_error_ps = {se['hold'] * 1e12:.3f}")
     print(f"count_errors = {st['count_errors']}")
     print(f"sign_errors = {st['sign_errors']}")
+    print(f"step_hold_ps = {st['step_hold']:.3f}")
     print(f"analog_power_mw = {st['power_mw']:.4f}")
     lo, hi = STEP_WINDOW
     if not lo <= -e[0] * 1e-12 <= hi:
@@ -1226,7 +1399,8 @@ def report(env, band, st_step, st, fit, st_set, se, args):
 
 def mode_beh(env, args):
     """Development: the behavioural settling run on an assumed DCO (no transistor run)."""
-    raw, st = loop_run(env, "dev", "settle", 8, 2048, DRY_FIT["kdco"], fit=dict(DRY_FIT),
+    raw, st = loop_run(env, "dev", "settle", 8, 2048, DRY_FIT["kdco"],
+                       gains_for(DRY_FIT["kdco"]), fit=dict(DRY_FIT),
                        bbpd=args.bbpd)
     se = settle_result(env, raw, st)
     say_pre(st, "behavioural settling run")
@@ -1265,7 +1439,8 @@ def mode_full(env, args):
     band = band_run(env)
     say_band(band)
     raw, st = loop_run(env, "full", "full", band["band"], band["code"], band["kdco"],
-                       rail=band.get("rail"), settle_code=settle_time(band))
+                       gains_for(band["kdco"]), rail=band.get("rail"),
+                       settle_code=settle_time(band), plates=band.get("plates"))
     say_pre(st, "whole transistor loop (mudlark_analog, 25 ps)")
     se = settle_result(env, raw, st)
     say(f"settle_us and hold_error_ps: whole transistor loop (mudlark_analog, loop filter RTL"
