@@ -429,9 +429,15 @@ BAND_FIRST = 25e-9                     # the first point: the rail left free, so
 BAND_RUN = 7e-9                        # one point of the search: 3 ns to settle (the kick's
 BAND_READ = 4e-9                       # ringing), 4 ns read
 BAND_STEP = 64                         # the gain's code step
-BAND_HOLD = 12e-9                      # final run: the code held (read from 4 ns), stepped ...
+BAND_HOLD = 24e-9                      # final run: the code held (read from BAND_HOLD_READ),
+BAND_HOLD_READ = 14e-9                 # stepped ... (the current kick's ring swings in full from
+                                       # about 10 ns: at slow its periods ran 600.4 to 593.5 MHz
+                                       # over the first 10 ns at a held code)
 BAND_AFTER = 26e-9                     # ... and read 14 to 26 ns after the step
 BAND_MAX_POINTS = 9
+KICK_LATE = 12e-9                      # a search point started by the current kick runs this much
+                                       # longer (its ring reaches full swing by about 10 ns; 7 ns
+                                       # points so started read 3 MHz fast at slow)
 BAND_IN_BAND = 5                       # search points in one band before the final run
 NOM_GAIN_PPM = 32e-6                   # fine gain per LSB, a first guess (dco bench, tt)
 NOM_BAND_STEP = 1.058                  # band step, a first guess
@@ -472,8 +478,9 @@ def kick_lines(pre, kick):
 # point, so that its running mean is the ring node's running mean plus o.  The equilibrium
 # offset comes from the plate run below, on the same DCO and loads at this corner.
 PLATE_LEVELS = [0.08 + 0.04 * i for i in range(8)]   # plate ICs, times the rail: one per node
-PLATE_RUN = 36e-9
-PLATE_WINDOWS = ((6e-9, 16e-9), (26e-9, 36e-9))      # plate means, to a rate
+PLATE_RUN = 40e-9
+PLATE_WINDOWS = ((12e-9, 22e-9), (30e-9, 40e-9))     # plate means, to a rate (from 12 ns: the
+                                                     # current kick's ring has its full swing)
 PLATE_TRIES = [(0, "current"), (0, "half"), (1, "current"), (1, "half"), (0, "full"),
                (-1, "current")]
 
@@ -637,10 +644,10 @@ def band_stage(st, raw):
         # the final run: the code held BAND_HOLD, stepped by BAND_STEP, read after it
         c_a, c_b = st["code"], st["code_b"]
         t_end = raw["time"][-1]
-        f_a = freq_window(raw, pre, vdd, 4e-9, BAND_HOLD)
+        f_a = freq_window(raw, pre, vdd, BAND_HOLD_READ, BAND_HOLD)
         f_b = freq_window(raw, pre, vdd, BAND_HOLD + 14e-9, t_end)
         k = (f_b - f_a) / (c_b - c_a)
-        tau = dac_tau(raw, pre, vdd, 4e-9, BAND_HOLD, t_end)
+        tau = dac_tau(raw, pre, vdd, BAND_HOLD_READ, BAND_HOLD, t_end)
         # a final run whose start disturbs its reads (at slow, after a failed operating point
         # with the tap kick, the current kick's later start gave -9.9 kHz per LSB): the gain
         # outside 0.5 to 2.5 times the first guess, or tau below 0.2 ns, is not used; the
@@ -653,7 +660,7 @@ def band_stage(st, raw):
         res = dict(band=st["band"], code_a=c_a, code_b=c_b, f_a=f_a, f_b=f_b, kdco=k, tau=tau,
                    fallback=fallback)
         if tr:
-            res["rail_a"] = rail_window(raw, pre, vdd, 4e-9, BAND_HOLD)
+            res["rail_a"] = rail_window(raw, pre, vdd, BAND_HOLD_READ, BAND_HOLD)
             res["rail_b"] = rail_window(raw, pre, vdd, BAND_HOLD + 14e-9, t_end)
         c0 = int(round(c_a + (F_TARGET - f_a) / k))
         if not 0 <= c0 <= 4095:
@@ -1069,6 +1076,8 @@ def band_run(env, dco="tr", fit=None):
 
         def make(shift, kick, vals=vals, plates=plates):
             v = dict(vals)
+            if kick == "current" and not v.get("step"):
+                v["tlen"] += KICK_LATE               # a search point reads its last ns
             code = st["code"] + shift
             v.update({f"fine{i}": env.vdd * b for i, b in enumerate(bits(code, 12))})
             return band_deck(env, name, v, dco, fit, kick, plates=plates), None

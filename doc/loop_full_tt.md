@@ -4,25 +4,33 @@ The specification's closed loop with every analog block on transistors: `mudlark
 (all ten leaf cells as schematics, no behavioural element), the loop filter's RTL in XSPICE
 d_cosim, (m, n) = (23, 7), 596.875 MHz. `make loop-full CORNER=tt` runs
 `benches/loop/run.sh full`: the loop bench's band run (the transistor DCO with bias_gen alone,
-one short deck a search point), then one run of `mudlark_analog`: its pre-run part (loop open,
-the filter held by its preset) reads the DCO at the band run's code and moves the preset code
-until the frequency is within 0.75 LSB of the target, then places the reference 100 ps after
-the next fb edge and releases the preset (tracking gear from the start, gains from the band
-run's measured gain), and runs until |fb - ref| has stayed within 25 ps for 30 cycles plus a
-margin, or 3 us plus those cycles. The run pauses every five reference cycles and writes what
-it has (`full_part.raw`); `python3 benches/loop/loop.py partial --work DIR` reads that out.
+one short deck a search point, then the plate run and the final run that measures the gain),
+then one run of `mudlark_analog`. That run starts settled as the bench's step run does:
+bias_gen and dco_dac at their operating point (en and fast high), the ring rail at its running
+mean, and the off band loads' bottom plates at their running charge from the plate run (the
+DCO's start drift came from those plates; the project's failure notes). Its pre-run part (loop
+open, the filter held by its preset) reads the DCO at the band run's code and moves the preset
+code by the band run's gain until the frequency is within 0.75 LSB of the target, then places
+the reference 100 ps after the next fb edge and releases the preset (tracking gear from the
+start, KP and KI derived once from the band run's gain, as in the bench's two runs), and runs
+until |fb - ref| has stayed within 25 ps for 30 cycles plus a margin, or 3 us plus those cycles.
+The run pauses every five reference cycles and writes what it has (`full_part.raw`);
+`python3 benches/loop/loop.py partial --work DIR` reads that out.
 
 ## What exists and what did not run
 
 - **Not run on the present cells.** The whole transistor loop has not run on the DCO current
-  feed of commit 8275396 (regulated base, new bias_gen) or on any later cells. No settle_us or
-  hold_error_ps of the whole transistor loop is claimed.
+  feed of commit 8275396 (regulated base, new bias_gen) or on any later cells, nor with the
+  plates' initial conditions. No settle_us or hold_error_ps of the whole transistor loop is
+  claimed. The make target's code path (band run with the plate run, the top's deck with the
+  plates, one gain) is the step run's, which the loop bench runs at every corner.
 - Its cost: the step run of the loop bench (the same top, the same deck, 25 ps largest step)
-  takes about 3.1 s of CPU a simulated ns at tt on a loaded machine, so 3.2 us of settling is
-  some 2.8 hours of one core, plus the pre-run part.
+  takes about 1.9 s of CPU a simulated ns at tt alone on the machine (17.0 CPU-minutes for
+  533 ns, loop bench at tt, build/run/loop/tt1 of branch h/loop) and about 3.1 s loaded, so
+  3.2 us of settling is some 1.7 to 2.8 hours of one core, plus the pre-run part.
 - In its place the loop bench (signoff, every corner) has the specification's two-run form:
-  ten reference cycles of `mudlark_analog` on transistors started in lock with a 17.5 ps step
-  (count_errors, sign_errors, analog_power_mw) and the settling run on the behavioural DCO and
+  ten reference cycles of `mudlark_analog` on transistors started near lock with a 17.5 ps step
+  (step_hold_ps, count_errors, sign_errors, analog_power_mw) and the settling run on the behavioural DCO and
   divider fitted to that run's pre-run part (settle_us, hold_error_ps). Its figures and their
   runs are in the bench's output (`signoff sim signoff/mudlark.toml loop --corner C`).
 
@@ -46,3 +54,6 @@ it has (`full_part.raw`); `python3 benches/loop/loop.py partial --work DIR` read
 - The reference was placed 88 ps, not 100 ps, after fb when the band sweep's code was read on
   a drifting DCO; the pre-run part now reads the frequency of the code in use until it is
   within 0.75 LSB.
+- The DCO drifted about 1 kHz a ns after its start, then fell slowly, with bias_gen and
+  dco_dac still: the off band loads' floating plates settling; the runs now start them at
+  their running charge.
