@@ -637,3 +637,72 @@ Fix: not made.  The DCO's start drift (bias_gen and dco_dac of commit 8275396) w
 in the DCO bench; the step run could also start later (a longer free-running part) or check
 the closed part's slope.
 Run: loop bench at tt through signoff (build/run/h-loop3/tt, the run that finished).
+
+### loop bench: the DCO's start drift came from the off band loads' floating plates
+What failed: the note "fb ran 77 ps early over the step run's ten cycles at tt (open)": after
+its start the transistor DCO drifted up by about 1 kHz a ns, faster than the tracking integral
+follows, so the step run's ten cycles did not show lock held on transistors (review R15).
+Cause: not bias_gen or dco_dac. A 1.2 us run of the DCO alone with bias_gen, started from the
+loop deck's operating point (tt, band 12, code 1558, the rail at its running mean), held every
+node of bias_gen and dco_dac (the gate lines vb, vbf, vf, vff, the regulated base's gc and xb,
+the amplifier, mirror and dump nodes, bias_gen's core, cascode, start-up and follower nodes) and
+the rail within 10 uV of their operating point (means over 20 ns windows), while the frequency
+rose from 596.863 to 597.008 MHz over the first 200 ns (time constant near 60 ns) and then
+fell about 0.27 kHz a ns, to 596.74 MHz at 1.2 us. Saving every node for 160 ns showed what
+moves: the bottom plates of the off band loads (12 a ring node at band 12). An off load's plate
+has no DC path but its switch's leakage and rshunt, so the operating point leaves it where
+those and the kick's ring node put it (0.345 V on p0..p3, 0.06 V on p4..p7); running, the ring
+node swings it through the cap, each dip below about -0.2 V turns the off switch on backwards
+and forward-biases its drain junction, which pumps the plate up (about 60 ns), and only rshunt
+(100 Mohm on about 17 fF, 1.7 us) and leakage bring it down. The plate's level sets the
+switch's junction capacitance in series with the load, so the frequency. The bias and DAC's
+ready time (657 ns from enable, dco bench) plays no part here: the loop decks start them at
+their operating point, which is the state the sequencer's BIAS and DCO states reach.
+Fix: initial conditions on the plates at their running charge. The plate run (the DCO alone,
+the target's band and code, the current kick) starts each ring node's off plates at one of eight
+levels and reads each one's rate of change; the offset from the ring node's operating-point
+value where the rate crosses zero (-228 mV from 0.374 V at tt) is then given to every off plate
+in the band run's final run and in the step run (and make loop-full). So started, the DCO alone
+held 596.55 MHz within +-0.03 MHz (the read's scatter) from 20 to 380 ns with no trend (plates
+at 0.16 V), and in the tt step run fb - ref stayed within 24 ps over all ten cycles.
+On silicon the same pumping holds: a plate left above its running level when its load switches
+off (during band search) comes down only by leakage (microseconds to milliseconds); a DC path
+for the off plates (a weak keeper) would remove that. It is a finding on dco_core, not edited
+here.
+Run: hand runs build/run/loop/drift_tt (drift.sp 1.2 us, all.sp every node 160 ns, eq4.sp
+levels, eq5.sp plates at 0.16 V, 400 ns), cells of commit a05ad3b; loop bench at tt through
+signoff (build/run/loop/tt1, commit 0109686).
+
+### loop bench: plates pulled to one level through switches (attempt 1)
+What failed: the off plates pulled to 0.181 V through 100 kOhm switches for the first 20 ns and
+then released: each node's plates jumped by up to 30 mV at the release and kept moving (n4 of
+p0 -36 mV, n9 of p5 +18 mV over 340 ns), and the DCO drifted -0.3 kHz a ns, about four times
+what the tracking integral (KI 1/8 LSB a reference cycle, about 0.08 kHz a ns) follows.
+Cause: a pulled plate carries the pump's current through the pull, so its mean while pulled is
+not its free running level; the pulls also loaded the ring (561 MHz while pulled).
+Fix: initial conditions on the plates (their charge) in place of a pull (the note above).
+Run: hand runs eq2.sp and eq3.sp in build/run/loop/drift_tt.
+
+### loop bench: the band run's gain read 25.0 kHz per LSB on the drifting DCO
+What failed: the band run's final run read 25.02 kHz per LSB at tt (band 12, codes 1552 and
+1616), while the settling run took 28.6 kHz per LSB from a secant of two pre-run reads: two
+gains for one DCO, and KP 4 against 2 LSB (review R19).
+Cause: both read the DCO while its off plates settled (the note above): the final run's held
+code 4 to 12 ns after the operating point and its stepped code 26 to 38 ns, so the drift of
+those first tens of ns (several kHz a ns) added about 0.3 MHz to a 64-LSB step.
+Fix: the final run starts with the plates at their running charge (20.08 kHz per LSB at tt),
+and that one measured gain sets the step run's preset moves, the behavioural DCO's gain and
+both runs' tracking gains (KP 4 LSB, KI 1/8 LSB at tt).
+Run: loop bench's band run at tt before and after (build/run/loop/sweep_tt, sweep_tt2).
+
+### loop bench: reads started by the current kick ran fast for 10 ns
+What failed: with the current kick first (it keeps every ring node at the balance point, so the
+plates' offset is known), the tt step run's first read over 3-30 ns had halves 550 ppm apart and
+sent the preset code the wrong way; at slow the final run read -15.9 kHz per LSB and two search
+points so started read 3 MHz fast.
+Cause: from the balance point the ring's swing grows over about 10 ns (at slow its periods ran
+600.4 to 593.5 MHz over the first 10 ns at a held code), and those reads began at 3 to 4 ns.
+Fix: the first pre-run read from 12 ns, the final run's held code read from 14 to 24 ns, search
+points started by the current kick 12 ns longer, the plate run's windows from 12 ns.
+Run: loop bench at tt and slow through signoff (build/run/loop/tt1, slow1), a hand run of the
+slow final run (build/run/loop/slowdbg).
