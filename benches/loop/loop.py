@@ -79,10 +79,11 @@ FULL_CHECK = 5
 FULL_MARGIN = 3
 T_DIV = 4e-9                           # the divider's reset is released
 T_F0 = 3e-9                            # pre-run frequency window starts (the DCO is kicked at 0)
-T_STAGE1 = 30e-9                       # pre-run part: first read-out
-T_READ0 = 12e-9                        # pre-run part: the first read starts (the current kick's
-                                       # ring reaches its full swing by about 10 ns: a read from
-                                       # 3 ns ran 550 ppm fast in its first half at tt)
+T_STAGE1 = 36e-9                       # pre-run part: first read-out
+T_READ0 = 20e-9                        # pre-run part: the first read starts (the current kick's
+                                       # ring settles by about 20 ns: at slow its 4 ns windows ran
+                                       # 598.0, 596.5, 596.7, 596.9 MHz from 8 to 24 ns; a read
+                                       # from 3 ns ran 550 ppm fast in its first half at tt)
 SETTLE_CODE = 12e-9                    # after a code change: the DAC's step, 95 % (band run tau)
 READ_CODE = 16e-9                      # pre-run part: a read after a code change, at least
                                        # (10 ns reads scatter by about 1 LSB at 25 ps steps)
@@ -1243,11 +1244,11 @@ def settle_result(env, raw, st):
 
 
 def fit_from(band, pre):
-    """Behavioural DCO parameters: the frequency at the starting code from the step run's
-    pre-run part (the transistor top, started settled), the gain, the band step and tau from
+    """Behavioural DCO parameters: the frequency at the preset code from the step run's last
+    pre-run read (the transistor top, started settled), the gain, the band step and tau from
     the band run (review R19: the one measured gain of both runs)."""
     meas = [h for h in pre["codes"] if "f" in h]
-    return dict(fc=meas[0]["f"], kdco=band["kdco"], c0=meas[0]["code"], bref=band["band"],
+    return dict(fc=meas[-1]["f"], kdco=band["kdco"], c0=meas[-1]["code"], bref=band["band"],
                 bstep=band["bstep"], tau=band["tau"], tedge=30e-12)
 
 
@@ -1346,7 +1347,7 @@ def report(env, band, st_step, st, fit, st_set, se, args):
         f" sets the step run's preset moves, the behavioural DCO's gain and both runs'"
         f" tracking gains, KP 2^{kp - 6} LSB and KI 2^{ki - 6} LSB")
     say(f"settle_us and hold_error_ps: settling run (behavioural DCO and divider: frequency"
-        f" {fit['fc'] / 1e6:.5f} MHz at code {fit['c0']} from the step run's first pre-run"
+        f" {fit['fc'] / 1e6:.5f} MHz at code {fit['c0']} from the step run's last pre-run"
         f" read, gain {fit['kdco'] / 1e3:.2f} kHz per LSB from the band run; {bb} BBPD, loop filter RTL in"
         f" d_cosim, 10 ps), preset code {st_set['preset_code']}, initial fb - ref"
         f" {se['e0'] * 1e12:.1f} ps, tracking KP 2^{kp - 6} LSB, KI 2^{ki - 6} LSB,"
