@@ -40,13 +40,15 @@ def main():
     a2.grid(alpha=0.3)
     if step:
         s = np.loadtxt(step, delimiter=",", comments="#")
-        k, e, after = s[:, 0], s[:, 1] * 1e12, s[:, 3]
+        k, e, before, after = s[:, 0], s[:, 1] * 1e12, s[:, 2], s[:, 3]
         b1, b2 = ax[0, 1], ax[1, 1]
         b1.plot(k, e, "o-", ms=4, lw=0.8)
         b1.axhspan(-25, 25, color="tab:green", alpha=0.12)
         b1.set_title("step run: mudlark_analog on transistors", fontsize=9)
         b1.grid(alpha=0.3)
-        b2.step(k + 1, after, where="post", lw=0.9, color="tab:red")
+        # the code before the first edge, then each edge's update, which lands one edge later
+        b2.step(np.append(k, k[-1] + 1), np.append(before[:1], after), where="post", lw=0.9,
+                color="tab:red")
         b2.set_xlabel("reference cycle")
         b2.grid(alpha=0.3)
     fig.suptitle(f"mudlark-phase, (m, n) = (23, 7), 596.875 MHz: {label}", fontsize=9)

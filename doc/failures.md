@@ -690,10 +690,12 @@ gains for one DCO, and KP 4 against 2 LSB (review R19).
 Cause: both read the DCO while its off plates settled (the note above): the final run's held
 code 4 to 12 ns after the operating point and its stepped code 26 to 38 ns, so the drift of
 those first tens of ns (several kHz a ns) added about 0.3 MHz to a 64-LSB step.
-Fix: the final run starts with the plates at their running charge (20.08 kHz per LSB at tt),
-and that one measured gain sets the step run's preset moves, the behavioural DCO's gain and
-both runs' tracking gains (KP 4 LSB, KI 1/8 LSB at tt).
-Run: loop bench's band run at tt before and after (build/run/loop/sweep_tt, sweep_tt2).
+Fix: the final run starts with the plates at their running charge and reads the held code from
+14 ns (the next note): 23.72 kHz per LSB at tt (20.08 while it still read from 4 ns after the
+current kick), and that one measured gain sets the step run's preset moves, the behavioural
+DCO's gain and both runs' tracking gains (KP 4 LSB, KI 1/8 LSB at every corner).
+Run: loop bench's band run at tt before and after (build/run/loop/sweep_tt, sweep_tt2, and the
+bench through signoff, build/run/loop/tt2).
 
 ### loop bench: reads started by the current kick ran fast for 10 ns
 What failed: with the current kick first (it keeps every ring node at the balance point, so the
