@@ -25,13 +25,14 @@ The run pauses every five reference cycles and writes what it has (`full_part.ra
   claimed. The make target's code path (band run with the plate run, the top's deck with the
   plates, one gain) is the step run's, which the loop bench runs at every corner.
 - Its cost: the step run of the loop bench (the same top, the same deck, 25 ps largest step)
-  takes about 1.9 s of CPU a simulated ns at tt alone on the machine (17.0 CPU-minutes for
-  533 ns, loop bench at tt, build/run/loop/tt1 of branch h/loop) and about 3.1 s loaded, so
-  3.2 us of settling is some 1.7 to 2.8 hours of one core, plus the pre-run part.
+  takes about 1.8 s of CPU a simulated ns at tt alone on the machine (17.0 CPU-minutes for
+  573 ns; loop bench at tt, commit 227cc96, build/run/loop/tt2) and about 3.1 s loaded, so
+  3.2 us of settling is some 1.6 to 2.8 hours of one core, plus the pre-run part.
 - In its place the loop bench (signoff, every corner) has the specification's two-run form:
   ten reference cycles of `mudlark_analog` on transistors started near lock with a 17.5 ps step
-  (step_hold_ps, count_errors, sign_errors, analog_power_mw) and the settling run on the behavioural DCO and
-  divider fitted to that run's pre-run part (settle_us, hold_error_ps). Its figures and their
+  (step_hold_ps, count_errors, sign_errors, analog_power_mw) and the settling run on the
+  behavioural DCO and divider (that run's frequency, the band run's gain: settle_us,
+  hold_error_ps). Its figures and their
   runs are in the bench's output (`signoff sim signoff/mudlark.toml loop --corner C`).
 
 ## The earlier partial run (older cells)
