@@ -805,3 +805,20 @@ Fix: the fb domain is reset by the sequencer's div_rst_n and dco_en alone: flops
 clears at once and that make their edge on the first reference edge. The reset test has a phase
 for it (a second instance, rst_n 0 from the first instant), which the old RTL fails.
 Run: reset test (tests/ctrl_reset_tb.sv) at commit 690c87a, and the same test on commit cb253e3's RTL.
+
+### loop bench: the step run's BBPD said "late" with fb up to 14.5 ps early (open)
+What failed: with the DCO steady, the step runs hold near zero, and there the transistor BBPD
+decided "late" (early = 0) while fb led the reference: at tt three times (fb - ref -0.24, -8.31,
+-14.51 ps), at slow twice (-8.52, -8.66 ps), at fast never, so loop_sign is missed at tt and
+slow. At slow the loop's lock point sat near -10 ps and, after the one correction of +8 LSB
+(KP 4 LSB at 26.86 kHz per LSB, about 14 ps of fb a cycle), fb - ref reached -31.4 ps in the
+tenth cycle: step_hold_ps 31.41, over its 25 ps (tt 24.24, fast 23.09).
+Cause: not settled here. The wrong decisions all fall on the side where fb leads by up to about
+15 ps, as the -9 ps offset seen at fast before (design review, second turn, R17), whose cause
+(edge thresholds, the reference's 40 ps edge against the VDD/2 crossing that the bench calls
+the edge, fb's load) the divider work separates. The earlier step runs never held near zero
+(the DCO walked off), so the offset showed only at fast.
+Fix: none in the loop bench: the rows stand as measured, and the BBPD's offset goes to the
+divider work (R17).
+Run: loop bench through signoff at commit 227cc96: tt (build/run/loop/tt2), slow
+(build/run/loop/slow3); fast at commit c05e372 with the same loop.py (build/run/loop/fast1).
