@@ -1,0 +1,90 @@
+// The model bench's cases on the real-number model (model/mudlark_model.sv): one case a run,
+// chosen by plusargs, its results printed as "R name value" lines for benches/model/bench.py.
+//
+//   +params=FILE       the fitted parameters (model/fit.py)
+//   +m=M +n=N +frac=F  the setting (DIV register: m, n, 1 fractional / 0 integer)
+//   +ref_phase_ps=P    the reference's first rising edge (the start phase)
+//   +case=lock         edge mode, noise on: en rises at 2 us; runs to en + 20 us; prints the
+//                      lock time by the specification's rule (the architecture, section 5), or
+//                      -1 when not locked, the assertion count, runts and lol rises
+//   +case=jitter       phase mode, noise on: en at 2 us; once locked (by en + 20 us) waits
+//                      +settle=K reference cycles (1024), then writes the output time error for
+//                      +cycles=C cycles (65536) into +te=FILE (+os=S samples a cycle); prints
+//                      the lol rises and the assertion count over the record
+//   +ripple_mv=A +ripple_hz=F   supply ripple (peak mV) for either case
+//   +seed=S            the noise seed (fixed by the bench)
+`timescale 1ps / 1fs
+module cases;
+    mudlark_model m();
+
+    string  kind, te_file;
+    integer mm, nn, fr, settle, cycles, os, lol_rises, sd;
+    real    phase, ripple_mv, ripple_hz, t_end, lt;
+    logic   err;
+    longint k0;
+
+    initial lol_rises = 0;
+    always @(posedge m.lol) lol_rises = lol_rises + 1;
+
+    initial begin
+        if (!$value$plusargs("case=%s", kind)) kind = "lock";
+        if (!$value$plusargs("m=%d", mm)) mm = 23;
+        if (!$value$plusargs("n=%d", nn)) nn = 7;
+        if (!$value$plusargs("frac=%d", fr)) fr = 1;
+        if (!$value$plusargs("ref_phase_ps=%f", phase)) phase = 1000.0;
+        if (!$value$plusargs("ripple_mv=%f", ripple_mv)) ripple_mv = 0.0;
+        if (!$value$plusargs("ripple_hz=%f", ripple_hz)) ripple_hz = 1.0e6;
+        if (!$value$plusargs("seed=%d", sd)) sd = 1;
+        m.seed_value = sd;
+        if (!$value$plusargs("settle=%d", settle)) settle = 1024;
+        if (!$value$plusargs("cycles=%d", cycles)) cycles = 65536;
+        if (!$value$plusargs("os=%d", os)) os = 1;
+        if (!$value$plusargs("te=%s", te_file)) te_file = "te.txt";
+        m.ref_phase_ps = phase;
+        m.ripple_v = ripple_mv * 1e-3;
+        m.ripple_hz = ripple_hz;
+        m.noise_on = 1'b1;
+        m.ref_jitter = 1'b1;
+        m.edges = (kind == "lock");
+        #(500e3);
+        m.rst_n = 1'b1;
+        m.set_divider(mm, nn, fr[0], err);
+        if (err) begin
+            $display("R refused 1");
+            $finish(1);
+        end
+        #(2e6 - $realtime);
+        m.en = 1'b1;
+        if (kind == "lock") begin
+            #(20e6);
+            lt = m.lock_time_us();
+            $display("R lock_us %.4f", lt);
+        end else begin
+            t_end = $realtime + 20e6;
+            while ($realtime < t_end && m.lock_time_us() < 0.0) #(40e3);
+            lt = m.lock_time_us();
+            $display("R lock_us %.4f", lt);
+            if (lt < 0.0) begin
+                $display("R no_lock 1");
+                $display("R asserts %0d", mudlark_model_pkg::assert_errors);
+                $finish(1);
+            end
+            repeat (settle) @(posedge m.ref_clk);
+            lol_rises = 0;
+            m.te_open(te_file, os);
+            k0 = m.ref_k;
+            wait (m.ref_k - k0 >= cycles);
+            m.te_close();
+            $display("R lock_end %0d", m.lock);
+        end
+        $display("R lol_rises %0d", lol_rises);
+        $display("R runts %0d", m.runts);
+        $display("R div_errors %0d", m.div_errors);
+        $display("R metastable %0d", m.xpd.metastable);
+        $display("R asserts %0d", mudlark_model_pkg::assert_errors);
+        $display("R band %0d", m.band);
+        $display("R fine %0d", m.fine);
+        $display("R cal_fail %0d", m.cal_fail);
+        $finish;
+    end
+endmodule

@@ -1,0 +1,320 @@
+#!/usr/bin/env python3
+"""Fit the real-number model's parameters from the model bench's block decks at one corner.
+
+  python3 model/fit.py DIR NOISE_JSON     reads DIR/{ring_lo,ring_hi,ring_mid,dac,bbpd,div}.log
+                                          (benches/model/decks.py) and the noise JSON, writes
+                                          DIR/params.json and DIR/params.txt, and prints the
+                                          fitted figures as text lines (no figure: the bench
+                                          decides what it prints as 'name = number')
+  python3 model/fit.py --txt P.json OUT   writes the model's text parameter file from a
+                                          parameter JSON (model/step.py uses it)
+
+params.json holds every key of the text file (mudlark_model_pkg's load() reads it), each from
+a named deck; 'source' says which. The keys (SI units):
+  vdd_nom                     the corner's supply
+  bias_i0, bias_ready         iref's settled value (a scale: the DAC follows iref / bias_i0) and
+                              the ready time of bias_gen + dco_dac (dac deck, fast = 1)
+  dac_i0, dac_i1              ring current at fine 0 and 4095 (mean over the bands, ring decks)
+  dac_w[12]                   share of (dac_i1 - dac_i0) added by each bit (dac deck, held rail)
+  dac_tau                     code-step time constant on the running ring (10-90 % / ln 9)
+  dac_fast_step               relative current step when fast opens (dac deck)
+  dac_y0, dac_yinf, dac_ytau  supply path of the DAC current: (dI/I)/dV static, and the
+                              one-pole fit through the .ac point at 1 MHz (fast = 0)
+  ring[b][j] = (I, f)         band b at fine 0, 2048, 4095 (ring decks)
+  ring_push                   the ring's own pushing (static step less the DAC's share)
+  ring_start                  dco_dac en to the ring running: the row dco_start's limit, 250 ns
+                              (the sequencer's DCO state is 320 ns; not measured here)
+  tap_err[8]                  each restored tap's edge against t0 + k T/8 (ring_mid, 600 MHz band)
+  div_fb_delay, div_first_rises, div_first_hops
+                              fb after its launching mux_out rise; the release's first fb rise in
+                              mux_out rises and pointer hops (div deck)
+  ptr_delay                   the select flop's delay after its tap falls: an estimate, 50 ps; it
+                              moves no edge (the select lands inside its 3T/8 window either way)
+  bbpd_offset, bbpd_window    fb - ref where the decision flips, and the bisection's last
+                              bracket, an upper bound of the metastable window (bbpd deck)
+  ob_sync                     oe's synchroniser depth in out_buf (two flops, from the cell)
+  noise_f0, noise_white, noise_flicker, ref_floor_dbc
+                              the noise JSON summed over its sources (every figure an estimate)
+"""
+import json
+import math
+import os
+import sys
+
+STEP_CODES = (2048, 2560)
+
+
+def die(msg):
+    print("fit.py: " + msg, file=sys.stderr)
+    sys.exit(1)
+
+
+def read_meas(path):
+    if not os.path.exists(path):
+        die("no log %s" % path)
+    vals = {}
+    for line in open(path, errors="replace"):
+        if line.startswith("M ") and " = " in line:
+            k, v = line[2:].split(" = ", 1)
+            try:
+                vals[k.strip()] = float(v.split()[0])
+            except (ValueError, IndexError):
+                vals[k.strip()] = None
+    if vals.get("done") != 1.0:
+        die("%s did not run to its end" % path)
+    return vals
+
+
+def need(vals, key, where):
+    v = vals.get(key)
+    if v is None or not math.isfinite(v):
+        die("measure %s of %s failed" % (key, where))
+    return v
+
+
+def ring_points(d, name):
+    v = read_meas(os.path.join(d, name + ".log"))
+    out = {}
+    for b in range(16):
+        tag = "b%02d" % b
+        ta, tb, we = (need(v, "%s_%s" % (q, tag), name) for q in ("ta", "tb", "we"))
+        if not ta < tb < we:
+            die("band %d of %s: no whole period in its window" % (b, name))
+        out[b] = {"f": 1.0 / need(v, "per_" + tag, name), "i": need(v, "ir_" + tag, name),
+                  "vr": need(v, "vr_" + tag, name)}
+    return out, v
+
+
+def parabola_slope(pts, i):
+    """d ln f / d ln I at current i of the parabola in ln I through three (I, f) points."""
+    x = [math.log(p[0]) for p in pts]
+    y = [math.log(p[1]) for p in pts]
+    u = math.log(i)
+    d0 = y[0] * ((u - x[1]) + (u - x[2])) / ((x[0] - x[1]) * (x[0] - x[2]))
+    d1 = y[1] * ((u - x[0]) + (u - x[2])) / ((x[1] - x[0]) * (x[1] - x[2]))
+    d2 = y[2] * ((u - x[0]) + (u - x[1])) / ((x[2] - x[0]) * (x[2] - x[1]))
+    return d0 + d1 + d2
+
+
+def parabola(pts, i):
+    x = [math.log(p[0]) for p in pts]
+    y = [math.log(p[1]) for p in pts]
+    u = math.log(i)
+    return math.exp(y[0] * (u - x[1]) * (u - x[2]) / ((x[0] - x[1]) * (x[0] - x[2]))
+                    + y[1] * (u - x[0]) * (u - x[2]) / ((x[1] - x[0]) * (x[1] - x[2]))
+                    + y[2] * (u - x[0]) * (u - x[1]) / ((x[2] - x[0]) * (x[2] - x[1])))
+
+
+def fit(d, noise_path):
+    p, src, notes = {}, {}, []
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    p["vdd_nom"] = vdd
+    src["vdd_nom"] = "the corner"
+    lo, _ = ring_points(d, "ring_lo")
+    hi, _ = ring_points(d, "ring_hi")
+    mid, mv = ring_points(d, "ring_mid")
+    tail = json.load(open(os.path.join(d, "tail.json")))
+    b6 = tail["band"]
+    p["ring"] = [[[lo[b]["i"], lo[b]["f"]], [mid[b]["i"], mid[b]["f"]], [hi[b]["i"], hi[b]["f"]]]
+                 for b in range(16)]
+    src["ring"] = "ring_lo, ring_mid, ring_hi"
+    for b in range(16):
+        if not lo[b]["i"] < mid[b]["i"] < hi[b]["i"] or not lo[b]["f"] < mid[b]["f"] < hi[b]["f"]:
+            die("band %d: the ring's current or frequency is not monotonic over fine 0/2048/4095" % b)
+    p["dac_i0"] = sum(lo[b]["i"] for b in range(16)) / 16
+    p["dac_i1"] = sum(hi[b]["i"] for b in range(16)) / 16
+    src["dac_i0"] = src["dac_i1"] = "ring_lo, ring_hi (mean over the bands)"
+
+    # DAC on a held rail
+    dv = read_meas(os.path.join(d, "dac.log"))
+    i0 = need(dv, "i_c0", "dac")
+    i1 = need(dv, "i_c4095", "dac")
+    p["dac_w"] = [(need(dv, "i_b%d" % k, "dac") - i0) / (i1 - i0) for k in range(12)]
+    src["dac_w"] = "dac (operating points at codes 0, 2^k, 4095, fast = 1)"
+    lsb = (i1 - i0) / 4095
+    dnl = []
+    for k in range(1, 12):
+        step = sum(p["dac_w"][:k]) * (i1 - i0)            # I(2^k - 1) - I(0), bits additive
+        dnl.append((need(dv, "i_b%d" % k, "dac") - i0 - step) / lsb - 1)
+    notes.append("dac: carry DNL from the additive bit weights, worst %.2f LSB (an estimate of "
+                 "the model's steps, not the row dac_monotonic)" % min(dnl))
+    iop = need(dv, "iop", "dac")
+    tlo, tup = need(dv, "tlo", "dac"), need(dv, "tup", "dac")
+    ipre, ipost = need(dv, "ipre", "dac"), need(dv, "ipost", "dac")
+    if abs(ipre / iop - 1) > 1e-3:
+        die("dac: the output was not within 0.1 %% of its operating point by 0.995 us (%.3f %%)"
+            % ((ipre / iop - 1) * 100))
+    p["bias_ready"] = max(tlo, tup) - 5e-9
+    p["bias_i0"] = 20e-6
+    src["bias_ready"] = "dac (en at 5 ns, fast = 1, code 2048: last crossing of +-0.1 %)"
+    src["bias_i0"] = "the architecture's 20 uA: a scale only"
+    p["dac_fast_step"] = ipost / ipre - 1
+    src["dac_fast_step"] = "dac (fast falls at 1.0 us, read at 1.35 us)"
+    idc = need(dv, "ac_idc", "dac")
+    y0 = need(dv, "y0r", "dac") / idc
+    y1 = complex(need(dv, "y1r", "dac"), need(dv, "y1i", "dac")) / idc
+    w = 2 * math.pi * 1e6
+    tau = (y1.real - y0) / (w * y1.imag) if y1.imag != 0 else float("nan")
+    if math.isfinite(tau) and tau > 0:
+        yinf = y1.real + y1.imag / (w * tau)
+        src["dac_ytau"] = "dac .ac: one pole through the 1 Hz and 1 MHz points, exact at both"
+    else:
+        # no real one-pole fit: a pure gain of the tone's magnitude (conservative at 1 MHz)
+        tau, yinf = 1e-12, abs(y1)
+        y0 = abs(y1)
+        src["dac_ytau"] = "dac .ac: no one-pole fit; the 1 MHz magnitude as a flat gain"
+    p["dac_y0"], p["dac_yinf"], p["dac_ytau"] = y0, yinf, tau
+    src["dac_y0"] = src["dac_yinf"] = src["dac_ytau"]
+
+    # running-ring code step (ring_mid's tail at band b6)
+    cr = []
+    k = 1
+    while ("step_%d" % k) in mv:
+        v = mv["step_%d" % k]
+        if v is None or not math.isfinite(v):
+            die("ring_mid: step crossing %d failed" % k)
+        cr.append(v)
+        k += 1
+    ts = need(mv, "step_t", "ring_mid")
+    pts = [(0.5 * (a + b), 1.0 / (b - a)) for a, b in zip(cr, cr[1:])]
+    before = [f for t, f in pts if t < ts][-3:]
+    after = [f for t, f in pts][-4:]
+    if len(before) < 3 or len(after) < 4:
+        die("ring_mid: too few periods about the code step")
+    f0, f1 = sum(before) / 3, sum(after) / 4
+    seg = [(t, f) for t, f in pts if t > ts - 2.0 / f0]
+
+    def cross(level, last):
+        hit = None
+        for (ta, fa), (tb, fb) in zip(seg, seg[1:]):
+            if (fa - level) * (fb - level) <= 0 and fa != fb:
+                hit = ta + (level - fa) * (tb - ta) / (fb - fa)
+                if not last:
+                    return hit
+        return hit
+    t10, t90 = cross(f0 + 0.1 * (f1 - f0), False), cross(f0 + 0.9 * (f1 - f0), True)
+    if t10 is None or t90 is None or t90 <= t10:
+        die("ring_mid: no 10-90 % time read about the code step")
+    p["dac_tau"] = (t90 - t10) / math.log(9)
+    src["dac_tau"] = "ring_mid: code %d -> %d at band %d on the running ring, (10-90 %%) / ln 9" % (
+        STEP_CODES[0], STEP_CODES[1], b6)
+    # the step's size against the parabola's prediction (a check that the read saw the step)
+    x_step = sum(p["dac_w"][kk] for kk in range(12) if (STEP_CODES[1] >> kk) & 1)
+    i_after = p["dac_i0"] + (p["dac_i1"] - p["dac_i0"]) * x_step
+    notes.append("ring_mid: code step read %.3f %% against %.3f %% from the fitted tuning" % (
+        (f1 / f0 - 1) * 100, (parabola(p["ring"][b6], i_after) / mid[b6]["f"] - 1) * 100))
+
+    # static pushing at code 2560 of band b6, fast = 1; the DAC's share from y0
+    nw = 4
+    fpre = nw / (need(mv, "pre_c", "ring_mid") - need(mv, "pre_b", "ring_mid"))
+    fpre1 = nw / (need(mv, "pre_b", "ring_mid") - need(mv, "pre_a", "ring_mid"))
+    fpo1 = nw / (need(mv, "post_b", "ring_mid") - need(mv, "post_a", "ring_mid"))
+    fpo2 = nw / (need(mv, "post_c", "ring_mid") - need(mv, "post_b", "ring_mid"))
+    ddv = need(mv, "push_dv", "ring_mid")
+    total = (fpo2 / fpre - 1) / ddv
+    settle = abs(fpo2 / fpo1 - 1) / ddv
+    s6 = parabola_slope(p["ring"][b6], i_after)
+    dac_share = s6 * y0 * vdd
+    p["ring_push"] = total - dac_share
+    src["ring_push"] = "ring_mid: +1 %% supply step at band %d, code %d (fast = 1), less s * y0 * VDD" % (
+        b6, STEP_CODES[1])
+    tone = abs(p["ring_push"] + s6 * y1 * vdd)
+    notes.append("pushing at band %d code %d: static %.4f %%/%% (windows after the step differ by "
+                 "%.4f %%/%%, before it by %.4f), DAC share %.4f, ring %.4f, 1 MHz tone %.4f %%/%%"
+                 % (b6, STEP_CODES[1], total, settle, abs(fpre / fpre1 - 1) / ddv, dac_share,
+                    p["ring_push"], tone))
+    p["ring_start"] = 250e-9
+    src["ring_start"] = "the row dco_start's limit (not measured by this bench)"
+
+    # taps
+    taps = [need(mv, "tap%d" % k, "ring_mid") for k in range(9)]
+    per = taps[8] - taps[0]
+    p["tap_err"] = [taps[k] - (taps[0] + k * per / 8) for k in range(8)]
+    src["tap_err"] = "ring_mid: restored taps at band %d, fine 2048 (no mismatch)" % b6
+
+    # divider
+    dd = read_meas(os.path.join(d, "div.log"))
+    T = need(dd, "period", "div")
+    e1 = need(dd, "e1", "div")
+    mx = [need(dd, "mx%d" % k, "div") for k in (1, 2, 3)]
+    fbs = [need(dd, "fb%d" % k, "div") for k in (1, 2, 3)]
+    taps_first = int(round((mx[0] - e1) / (T / 8)))
+    steady = [(mx[k + 1] - mx[k]) / (T / 8) for k in (0, 1)]
+    p["div_fb_delay"] = fbs[1] - mx[1]
+    p["div_first_rises"] = taps_first // 8 + 1
+    p["div_first_hops"] = taps_first % 8
+    src["div_fb_delay"] = src["div_first_rises"] = src["div_first_hops"] = \
+        "div: (23, 7) at 600 MHz, rst_n released 100 ps before a rise of t0"
+    notes.append("divider: first fb rise %.3f ns after the release (launching mux edge %d taps after "
+                 "the release's first t0 rise; one period N T is %.3f ns); later periods %.2f and %.2f taps"
+                 % ((fbs[0] - (e1 - 100e-12)) * 1e9, taps_first, 23.875 * T * 1e9, steady[0], steady[1]))
+    for s in steady:
+        if abs(s - 191) > 0.1:
+            die("div: a steady period of %.2f taps, 191 expected" % s)
+    p["ptr_delay"] = 50e-12
+    src["ptr_delay"] = "an estimate (moves no edge)"
+
+    # BBPD
+    bb = read_meas(os.path.join(d, "bbpd.log"))
+    if need(bb, "early_lo", "bbpd") < 0.6 or need(bb, "early_hi", "bbpd") > 0.6:
+        die("bbpd: the decision does not read early for fb 20 ps before ref and late 20 ps after")
+    tl, th = need(bb, "thr_lo", "bbpd"), need(bb, "thr_hi", "bbpd")
+    p["bbpd_offset"] = 0.5 * (tl + th)
+    p["bbpd_window"] = th - tl
+    src["bbpd_offset"] = src["bbpd_window"] = "bbpd: bisection on ideal 40 ps edges, 16 steps"
+    p["ob_sync"] = 2
+    src["ob_sync"] = "out_buf's two synchroniser flops"
+
+    # noise
+    nz = json.load(open(noise_path))
+    srcs = nz["sources"]
+    p["noise_f0"] = float(nz["f0_hz"])
+    p["noise_white"] = sum(float(s.get("white_hz2_per_hz", 0.0)) for k, s in srcs.items() if k != "reference")
+    p["noise_flicker"] = sum(float(s.get("flicker_hz2", 0.0)) for k, s in srcs.items() if k != "reference")
+    p["ref_floor_dbc"] = float(srcs["reference"]["phase_floor_dbc_hz"])
+    src["noise_f0"] = src["noise_white"] = src["noise_flicker"] = src["ref_floor_dbc"] = \
+        "%s (estimate: %s)" % (noise_path, nz.get("estimate"))
+    kd = (hi[b6]["f"] - lo[b6]["f"]) / 4095
+    p["_figures"] = {"band_600": b6, "kdco_hz_per_lsb": kd, "pushing_static": total,
+                     "pushing_tone": tone, "dac_carry_dnl_min_lsb": min(dnl)}
+    p["_source"] = src
+    return p, notes
+
+
+def write_txt(p, out):
+    lines = ["# model parameters, written by model/fit.py (generated; do not edit)"]
+    for k, v in p.items():
+        if k.startswith("_"):
+            continue
+        if k == "ring":
+            for b in range(16):
+                for j in range(3):
+                    lines.append("ring %d %d %.9g %.9g" % (b, j, v[b][j][0], v[b][j][1]))
+        elif isinstance(v, list):
+            for i, x in enumerate(v):
+                lines.append("%s %d %.9g" % (k, i, x))
+        elif isinstance(v, int):
+            lines.append("%s %d" % (k, v))
+        else:
+            lines.append("%s %.9g" % (k, v))
+    lines.append("end")
+    # the package reads words: comments are not allowed in the file itself
+    with open(out, "w") as fh:
+        fh.write("\n".join(lines[1:]) + "\n")
+
+
+def main():
+    if sys.argv[1] == "--txt":
+        write_txt(json.load(open(sys.argv[2])), sys.argv[3])
+        return
+    d, noise = sys.argv[1], sys.argv[2]
+    p, notes = fit(d, noise)
+    json.dump(p, open(os.path.join(d, "params.json"), "w"), indent=1)
+    write_txt(p, os.path.join(d, "params.txt"))
+    for n in notes:
+        assert " = " not in n
+        print("fit: " + n)
+
+
+if __name__ == "__main__":
+    main()
