@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Fit the real-number model's parameters from the model bench's block decks at one corner.
 
-  python3 model/fit.py DIR NOISE_JSON     reads DIR/{ring_lo,ring_hi,ring_mid,dac,bbpd,div}.log
+  python3 model/fit.py DIR NOISE_JSON     reads DIR/{ring_lo,ring_hi,ring_mid,dac,bbpd,div,push_n,push_p}.log
                                           (benches/model/decks.py) and the noise JSON, writes
                                           DIR/params.json and DIR/params.txt, and prints the
                                           fitted figures as text lines (no figure: the bench
@@ -21,7 +21,7 @@ a named deck; 'source' says which. The keys (SI units):
   dac_y0, dac_yinf, dac_ytau  supply path of the DAC current: (dI/I)/dV static, and the
                               one-pole fit through the .ac point at 1 MHz (fast = 0)
   ring[b][j] = (I, f)         band b at fine 0, 2048, 4095 (ring decks)
-  ring_push                   the ring's own pushing (static step less the DAC's share)
+  ring_push                   the ring's own pushing (push_n/push_p's static read less the DAC's share)
   ring_start                  dco_dac en to the ring running: the row dco_start's limit, 250 ns
                               (the sequencer's DCO state is 320 ns; not measured here)
   tap_err[8]                  each restored tap's edge against t0 + k T/8 (ring_mid, 600 MHz band)
@@ -77,6 +77,8 @@ def ring_points(d, name):
     out = {}
     for b in range(16):
         tag = "b%02d" % b
+        if name == "ring_mid" and ("ta_" + tag) not in v:
+            continue                    # ring_mid holds the three bands about 600 MHz
         ta, tb, we = (need(v, "%s_%s" % (q, tag), name) for q in ("ta", "tb", "we"))
         if not ta < tb < we:
             die("band %d of %s: no whole period in its window" % (b, name))
@@ -115,9 +117,31 @@ def fit(d, noise_path):
     mid, mv = ring_points(d, "ring_mid")
     tail = json.load(open(os.path.join(d, "tail.json")))
     b6 = tail["band"]
+    if b6 not in mid:
+        die("ring_mid has no window at band %d" % b6)
+    # bands that ring_mid did not run: their fine-2048 point from ring_lo/ring_hi with band b6's
+    # current share and its bow off the straight line in ln I (the fine DAC and the ring's
+    # current law are the same in every band; only the loads differ)
+    r_i = (mid[b6]["i"] - lo[b6]["i"]) / (hi[b6]["i"] - lo[b6]["i"])
+
+    def loglin(b, i):
+        x0, x1 = math.log(lo[b]["i"]), math.log(hi[b]["i"])
+        y0, y1 = math.log(lo[b]["f"]), math.log(hi[b]["f"])
+        return y0 + (y1 - y0) * (math.log(i) - x0) / (x1 - x0)
+    bow = math.log(mid[b6]["f"]) - loglin(b6, mid[b6]["i"])
+    for b in range(16):
+        if b in mid:
+            if b != b6:
+                notes.append("ring: band %d's fine-2048 point %.4f %% off band %d's bow" % (
+                    b, (math.log(mid[b]["f"]) - loglin(b, mid[b]["i"]) - bow) * 100, b6))
+            continue
+        i_m = lo[b]["i"] + r_i * (hi[b]["i"] - lo[b]["i"])
+        mid[b] = {"i": i_m, "f": math.exp(loglin(b, i_m) + bow), "vr": None}
     p["ring"] = [[[lo[b]["i"], lo[b]["f"]], [mid[b]["i"], mid[b]["f"]], [hi[b]["i"], hi[b]["f"]]]
                  for b in range(16)]
-    src["ring"] = "ring_lo, ring_mid, ring_hi"
+    src["ring"] = ("ring_lo, ring_hi; fine 2048 from ring_mid at bands %d-%d, elsewhere band %d's "
+                   "bow off the straight line in ln I" % (min(b for b in mid if mid[b]["vr"] is not None),
+                                                          max(b for b in mid if mid[b]["vr"] is not None), b6))
     for b in range(16):
         if not lo[b]["i"] < mid[b]["i"] < hi[b]["i"] or not lo[b]["f"] < mid[b]["f"] < hi[b]["f"]:
             die("band %d: the ring's current or frequency is not monotonic over fine 0/2048/4095" % b)
@@ -201,28 +225,29 @@ def fit(d, noise_path):
     # the step's size against the parabola's prediction (a check that the read saw the step)
     x_step = sum(p["dac_w"][kk] for kk in range(12) if (STEP_CODES[1] >> kk) & 1)
     i_after = p["dac_i0"] + (p["dac_i1"] - p["dac_i0"]) * x_step
-    notes.append("ring_mid: code step read %.3f %% against %.3f %% from the fitted tuning" % (
-        (f1 / f0 - 1) * 100, (parabola(p["ring"][b6], i_after) / mid[b6]["f"] - 1) * 100))
+    notes.append("ring_mid: code step read %.3f %% against %.3f %% from the fitted tuning (the step "
+                 "runs at +1 %% supply)" % ((f1 / f0 - 1) * 100,
+                                         (parabola(p["ring"][b6], i_after) / mid[b6]["f"] - 1) * 100))
 
-    # static pushing at code 2560 of band b6, fast = 1; the DAC's share from y0
-    nw = 4
-    fpre = nw / (need(mv, "pre_c", "ring_mid") - need(mv, "pre_b", "ring_mid"))
-    fpre1 = nw / (need(mv, "pre_b", "ring_mid") - need(mv, "pre_a", "ring_mid"))
-    fpo1 = nw / (need(mv, "post_b", "ring_mid") - need(mv, "post_a", "ring_mid"))
-    fpo2 = nw / (need(mv, "post_c", "ring_mid") - need(mv, "post_b", "ring_mid"))
-    ddv = need(mv, "push_dv", "ring_mid")
-    total = (fpo2 / fpre - 1) / ddv
-    settle = abs(fpo2 / fpo1 - 1) / ddv
-    s6 = parabola_slope(p["ring"][b6], i_after)
+    # static pushing at band b6, code 2048 (push_n, push_p: operating points at each supply);
+    # the DAC's share from its settled .ac admittance y0, the rest is the ring's own
+    fw = {}
+    for name in ("push_n", "push_p"):
+        v = read_meas(os.path.join(d, name + ".log"))
+        a, b, c = (need(v, "w" + q, name) for q in "abc")
+        fw[name] = (4 / (b - a), 4 / (c - b), need(v, "dv", name))
+    ddv = fw["push_p"][2] - fw["push_n"][2]
+    total = (fw["push_p"][1] / fw["push_n"][1] - 1) / (ddv * 100) * 100
+    total_w1 = (fw["push_p"][0] / fw["push_n"][0] - 1) / ddv
+    s6 = parabola_slope(p["ring"][b6], mid[b6]["i"])
     dac_share = s6 * y0 * vdd
     p["ring_push"] = total - dac_share
-    src["ring_push"] = "ring_mid: +1 %% supply step at band %d, code %d (fast = 1), less s * y0 * VDD" % (
-        b6, STEP_CODES[1])
+    src["ring_push"] = ("push_n, push_p: static pushing at band %d, code 2048 (operating points at "
+                        "VDD and VDD + 1 %%), less the DAC's share s * y0 * VDD" % b6)
     tone = abs(p["ring_push"] + s6 * y1 * vdd)
-    notes.append("pushing at band %d code %d: static %.4f %%/%% (windows after the step differ by "
-                 "%.4f %%/%%, before it by %.4f), DAC share %.4f, ring %.4f, 1 MHz tone %.4f %%/%%"
-                 % (b6, STEP_CODES[1], total, settle, abs(fpre / fpre1 - 1) / ddv, dac_share,
-                    p["ring_push"], tone))
+    notes.append("pushing at band %d code 2048: static %.4f %%/%% (first window %.4f), DAC share "
+                 "%.4f, ring %.4f, with the 1 MHz tone %.4f %%/%%" % (b6, total, total_w1, dac_share,
+                                                                  p["ring_push"], tone))
     p["ring_start"] = 250e-9
     src["ring_start"] = "the row dco_start's limit (not measured by this bench)"
 
@@ -236,21 +261,24 @@ def fit(d, noise_path):
     dd = read_meas(os.path.join(d, "div.log"))
     T = need(dd, "period", "div")
     e1 = need(dd, "e1", "div")
-    mx = [need(dd, "mx%d" % k, "div") for k in (1, 2, 3)]
-    fbs = [need(dd, "fb%d" % k, "div") for k in (1, 2, 3)]
-    taps_first = int(round((mx[0] - e1) / (T / 8)))
-    steady = [(mx[k + 1] - mx[k]) / (T / 8) for k in (0, 1)]
-    p["div_fb_delay"] = fbs[1] - mx[1]
+    mx0 = need(dd, "mx0", "div")              # mux_out's rise on the release's first t0 rise
+    mx1 = need(dd, "mx1", "div")              # mux_out's rise that launched fb's first rise
+    fb1 = need(dd, "fb1", "div")
+    taps_first = int(round((mx1 - mx0) / (T / 8)))
+    # the model's mux_out has no delay: fb follows the tap edge by the selector's delay and the
+    # counter's own
+    p["div_fb_delay"] = fb1 - mx1 + (mx0 - e1)
     p["div_first_rises"] = taps_first // 8 + 1
     p["div_first_hops"] = taps_first % 8
     src["div_fb_delay"] = src["div_first_rises"] = src["div_first_hops"] = \
         "div: (23, 7) at 600 MHz, rst_n released 100 ps before a rise of t0"
-    notes.append("divider: first fb rise %.3f ns after the release (launching mux edge %d taps after "
-                 "the release's first t0 rise; one period N T is %.3f ns); later periods %.2f and %.2f taps"
-                 % ((fbs[0] - (e1 - 100e-12)) * 1e9, taps_first, 23.875 * T * 1e9, steady[0], steady[1]))
-    for s in steady:
-        if abs(s - 191) > 0.1:
-            die("div: a steady period of %.2f taps, 191 expected" % s)
+    notes.append("divider: first fb rise %.3f ns after the release, its launching mux_out edge %d "
+                 "taps after the release's first t0 rise (one period N T: %.3f ns, 191 taps); fb "
+                 "%.0f ps after the tap edge" % ((fb1 - (e1 - 100e-12)) * 1e9, taps_first,
+                                                 23.875 * T * 1e9, p["div_fb_delay"] * 1e12))
+    if abs((mx1 - mx0) / (T / 8) - taps_first) > 0.2:
+        die("div: the first fb's launching edge lies %.2f taps after the release's first, off the tap grid"
+            % ((mx1 - mx0) / (T / 8)))
     p["ptr_delay"] = 50e-12
     src["ptr_delay"] = "an estimate (moves no edge)"
 

@@ -9,7 +9,9 @@
 // Hooks for benches (variables and tasks of this module, by hierarchical name):
 //   reference   ref_hz (25e6), ref_phase_ps (first rising edge), ref_jitter (1: the reference's
 //               white phase floor from the parameter file), tasks ref_stop(), ref_start()
-//               (restarts with the same period, first edge one period after the call).
+//               (restarts with the same period, first edge one period after the call);
+//               ref_step_ps = X delays the next rising edge and every later one by X ps (a
+//               phase step: fb - ref falls by X).
 //   supply      ripple_v (peak, V) and ripple_hz: vdd = vdd_nom + ripple_v sin(2 pi ripple_hz t).
 //   noise       noise_on (0/1), seed_value (fixed; every stream is derived from it).
 //   DCO         dco_shift: relative offset of the whole tuning (0 in the product): a target the
@@ -46,8 +48,9 @@ module mudlark_model;
     integer seed_value = 1;
     real    dco_shift = 0.0;
     logic   edges = 1'b1;
-    logic   rst_n = 1'b0;
-    logic   en = 1'b0;
+    logic   rst_n;                      // high at time 0, low from 1 ps: a clean falling edge for
+    logic   en = 1'b0;                  // every asynchronous reset (a bench releases it)
+    initial begin rst_n = 1'b1; #1 rst_n = 1'b0; end
     integer m_set = 24, n_set = 0;      // what set_divider() last wrote (for N and the checks)
     logic   frac_set = 1'b1;
 
@@ -119,7 +122,8 @@ module mudlark_model;
                     .mux_out(mux_out), .vdd(vdd), .vss(vss),
                     .r_t(r_t), .r_ph(r_ph), .r_f(r_f), .r_seq(r_seq),
                     .te0(te[0]), .te1(te[1]), .te2(te[2]), .te3(te[3]),
-                    .te4(te[4]), .te5(te[5]), .te6(te[6]), .te7(te[7]), .mux_ph(mux_ph));
+                    .te4(te[4]), .te5(te[5]), .te6(te[6]), .te7(te[7]), .run_n(div_rst_n),
+                    .mux_ph(mux_ph));
     pointer xptr (.t0(t[0]), .t1(t[1]), .t2(t[2]), .t3(t[3]), .t4(t[4]), .t5(t[5]), .t6(t[6]), .t7(t[7]),
                   .mux_out(mux_out), .fb(fb), .n0(n[0]), .n1(n[1]), .n2(n[2]), .frac_en(frac_en),
                   .rst_n(div_rst_n),
@@ -152,6 +156,7 @@ module mudlark_model;
 
     // ------------------------------------------------------------------ reference
     logic   ref_run = 1'b1;
+    real    ref_step_ps = 0.0;          // > 0: the next edge and every later one come this much later
     real    ref_t0;                     // ps, the ideal edge grid's origin
     longint ref_k = 0;                  // ideal rising edges so far
     event   ref_edge_ideal;             // at each ideal rising edge (time ref_ideal)
@@ -176,6 +181,10 @@ module mudlark_model;
                             / (6.283185307179586 * ref_hz) * 1e12;
                     j = 5.0 * sigma + sigma * gauss(STREAM_REF);
                     if (j < 0.0) j = 0.0;
+                end
+                if (ref_step_ps > 0.0) begin          // a phase step: this edge and all after it
+                    #(ref_step_ps);
+                    ref_step_ps = 0.0;
                 end
                 if (j > 0.0) #(j);
                 ref_clk = 1'b1;
@@ -214,8 +223,14 @@ module mudlark_model;
         @(negedge ref_clk);
         psel = 0; penable = 0;
     endtask
+    // writes DIV and reads it back; err is 1 when the write was refused (pslverr) or did not
+    // take (the read-back differs)
     task automatic set_divider(input integer m, input integer nn, input logic frac, output logic err);
-        apb_write(8'h04, (frac << 12) | ((nn & 7) << 8) | (m & 31), err);
+        logic [31:0] v, rd;
+        v = (frac << 12) | ((nn & 7) << 8) | (m & 31);
+        apb_write(8'h04, v, err);
+        apb_read(8'h04, rd);
+        if ((rd & 32'h171f) !== v) err = 1'b1;
         if (!err) begin m_set = m; n_set = nn; frac_set = frac; end
     endtask
     function automatic real n_div();

@@ -22,7 +22,7 @@ module out_buf
     assign clk_out = t0 & g;
 
     always @(negedge t0) begin
-        if (((^(oe)) === 1'bx)) fail("out_buf", "oe unknown at a t0 fall");
+        if (((^(oe)) === 1'bx) && $realtime > 0.0) fail("out_buf", "oe unknown at a t0 fall");
         sync = {sync[6:0], oe === 1'b1};
     end
     always @(g) if (t0 === 1'b1) fail("out_buf", "gate moved while t0 was high");

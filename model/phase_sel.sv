@@ -8,7 +8,8 @@
 // mux_ph (model-only) is the ideal phase of mux_out's last rise, j + k/8 in cycles, which the
 // divider's period check reads in taps.
 // Checks: the select is one-hot; it changes only while the old and the new tap are both low
-// (else mux_out would show a runt or an extra edge, which this view passes on as it would be).
+// (else mux_out would show a runt or an extra edge, which this view passes on as it would be),
+// except when the divider's reset moves it (the counter is held then).
 `timescale 1ps / 1fs
 module phase_sel
     import mudlark_model_pkg::*;
@@ -21,6 +22,7 @@ module phase_sel
     input  real    r_t, r_ph, r_f,
     input  integer r_seq,
     input  real    te0, te1, te2, te3, te4, te5, te6, te7,
+    input  logic   run_n,               // the divider's rst_n: the window check holds while it is low
     output real    mux_ph
 );
     logic [7:0] s;
@@ -58,7 +60,7 @@ module phase_sel
         if (((^(s)) === 1'bx) || $countones(s) != 1)
             fail("phase_sel", $sformatf("select %b is not one-hot", s));
         else if (onehot_index(s) != sel) begin
-            if (r_f > 0.0) begin
+            if (r_f > 0.0 && run_n === 1'b1) begin
                 real po, pn;
                 po = tap_phase(sel);
                 pn = tap_phase(onehot_index(s));

@@ -48,6 +48,7 @@ module cases;
         m.edges = (kind == "lock");
         #(500e3);
         m.rst_n = 1'b1;
+        repeat (4) @(posedge m.ref_clk);            // the logic's reset synchroniser
         m.set_divider(mm, nn, fr[0], err);
         if (err) begin
             $display("R refused 1");

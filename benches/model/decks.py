@@ -5,12 +5,13 @@
                               loaded as in the analog top), sixteen bands at fine 0 / 4095
   decks.py tail DIR           ring_mid: at fine 2048 the band nearest 600 MHz (from ring_lo and
                               ring_hi) and its two neighbours, then on that band the eight taps'
-                              crossings, a code step 2048 -> 2560 on the running ring, a +1 %
-                              supply step
+                              crossings and a code step 2048 -> 2560 on the running ring
   decks.py blocks DIR         dac (bias_gen + dco_dac on a held rail: bit weights, ready time,
                               the step when fast opens, the supply's .ac at 1 Hz and 1 MHz),
                               bbpd (decision threshold by bisection), div (the divider's
-                              release latency on an ideal eight-phase source)
+                              release latency on an ideal eight-phase source), push_n and push_p
+                              (static pushing at the band nearest 600 MHz, code 2048: operating
+                              points at VDD and VDD + 1 %)
 Each deck includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the project's spice/*.sp by absolute
 path, writes "M name = value" lines into its log (never a figure), and prints "failed" for a
 measure that failed, which model/fit.py refuses. Every deck: one thread, trapezoidal rule.
@@ -29,8 +30,7 @@ TRUN = 25e-9            # the kicked ring and the DAC on its running rail settle
 STEP_CODES = (2048, 2560)   # running-ring code step (512 LSB, about 1.3 % of f)
 STEP_PERIODS = 24       # periods read after the code step (about 40 ns at 600 MHz)
 PUSH_DV = 0.01          # supply step, relative
-PUSH_WAIT = 8e-9        # after the supply step (fast = 1: the DAC's gate filter is shorted)
-PUSH_NWIN = 4           # periods in each of the two windows after the supply step
+PUSH_NWIN = 4           # periods in each of the two windows of a static pushing deck
 
 
 def f_est(band):
@@ -107,7 +107,8 @@ def ring_deck(name, fine, tail=None):
         bands = [b for b in (tail["band"] - 1, tail["band"], tail["band"] + 1) if 0 <= b <= 15]
     wins, t_end = band_windows(TRUN, bands)
     meas, stim = [], []
-    band_pts = [(0.0, wins[0][2])] + [(w[0], w[2]) for w in wins[1:]]
+    # band 0 from the operating point (it converges there), then each window's band
+    band_pts = [(0.0, 0)] + [(w[0], w[2]) for w in wins]
     fine_pts = [(0.0, fine)]
     vdd_expr = "{vdd}"
     if tail:
@@ -116,10 +117,7 @@ def ring_deck(name, fine, tail=None):
         t_tap = t_end + TSET + 2e-9          # 3 ns on the band before the tap read
         t_s = t_tap + 3.0 / (0.8 * f_est(b6))
         fine_pts.append((t_s, STEP_CODES[1]))
-        t_v = t_s + STEP_PERIODS / tail["f"] + 2e-9
-        t_w = t_v + PUSH_WAIT
-        t_end = t_w + (2 * PUSH_NWIN + 2) / (0.8 * f_est(b6))
-        vdd_expr = "pwl(0 {vdd} %.6g {vdd} %.6g {vdd*%g})" % (t_v, t_v + 20e-12, 1 + PUSH_DV)
+        t_end = t_s + (STEP_PERIODS + 2) / tail["f"] + 1e-9
     for i in range(4):
         stim.append("vb%d b%d 0 %s" % (i, i, pwl([(t, bits(b, 4)[i]) for t, b in band_pts])))
     for i in range(12):
@@ -150,22 +148,31 @@ def ring_deck(name, fine, tail=None):
         meas.append("  let k = k + 1")
         meas.append("end")
         meas.append('echo "M step_t = %.6g"' % t_s)
-        # the supply step: two windows of PUSH_NWIN periods before it and two after it
-        nw = PUSH_NWIN
-        t_pre = t_v - (2 * nw + 1.5) / tail["f"]
-        for tag, t_from in (("pre", t_pre), ("post", t_w)):
-            meas.append("meas tran %s_a when v(xdco.p0)=v(xdco.p4) rise=1 from=%.6g" % (tag, t_from))
-            meas.append("meas tran %s_b when v(xdco.p0)=v(xdco.p4) rise=%d from=%.6g" % (tag, nw + 1, t_from))
-            meas.append("meas tran %s_c when v(xdco.p0)=v(xdco.p4) rise=%d from=%.6g" % (tag, 2 * nw + 1, t_from))
-            for q in "abc":
-                meas.append('echo "M %s_%s = $&%s_%s"' % (tag, q, tag, q))
-        meas.append('echo "M push_t = %.6g"' % t_v)
-        meas.append('echo "M push_dv = %g"' % PUSH_DV)
     fmax = f_est(15) * 1.6
     lines = head(name, ["dco.sp"])
     lines += ["vdd vdd 0 %s" % vdd_expr, RING_CIRCUIT] + stim
     lines += [".tran %.3g %.6g" % (1.0 / (40 * fmax), t_end), ".control", "run"] + meas
     lines += ['echo "M done = 1"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def push_deck(name, band, fine, vring, f, dv):
+    """Static pushing (the dco bench's method): band and code fixed, VDD = vdd (1 + dv), the
+    operating point taken at that supply (so the bias and the DAC's gate filter sit at their
+    settled values), the ring kicked with its rail at its running mean (ring_mid), two windows
+    of PUSH_NWIN periods from 5 ns."""
+    t0 = 5e-9
+    tstop = t0 + (2 * PUSH_NWIN + 2) / f
+    lines = head(name, ["dco.sp"])
+    lines += ["vdd vdd 0 {vdd*%g}" % (1 + dv), RING_CIRCUIT,
+              ".ic v(xdco.vring)=%.5g" % vring]
+    lines += ["vb%d b%d 0 {%d*vdd}" % (i, i, v) for i, v in enumerate(bits(band, 4))]
+    lines += ["vf%d f%d 0 {%d*vdd}" % (i, i, v) for i, v in enumerate(bits(fine, 12))]
+    lines += [".tran %.3g %.6g" % (1.0 / (50 * f), tstop), ".control", "run"]
+    for q, k in (("a", 1), ("b", PUSH_NWIN + 1), ("c", 2 * PUSH_NWIN + 1)):
+        lines.append("meas tran w%s when v(xdco.p0)=v(xdco.p4) rise=%d from=%.6g" % (q, k, t0))
+        lines.append('echo "M w%s = $&w%s"' % (q, q))
+    lines += ['echo "M dv = %g"' % dv, 'echo "M done = 1"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -256,11 +263,12 @@ def bbpd_deck():
 def div_deck():
     """The divider (spice/divider.sp) on an ideal eight-phase source at 600 MHz, (m, n) = (23, 7),
     fractional: rst_n released 100 ps before a rise of t0 (that rise is the release's first);
-    read t0's rises, mux_out's rises and fb's first three rises."""
+    read t0's first rise after the release and mux_out's next rise (the selector's delay),
+    fb's first rise and the mux_out rise that launched it."""
     f = 600e6
     T = 1.0 / f
-    t_rel = 20 * T - 100e-12
-    tstop = t_rel + 3.2 * 23.875 * T + 2e-9
+    t_rel = 4 * T - 100e-12
+    tstop = t_rel + 1.15 * 23.875 * T + 1e-9
     lines = head("div", ["divider.sp"])
     lines += ["vdd vdd 0 {vdd}"]
     for k in range(8):
@@ -271,9 +279,12 @@ def div_deck():
     lines += ["vfrac frac_en 0 {vdd}",
               "vrst rst_n 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (t_rel, t_rel + 30e-12),
               "xdiv t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 n0 n1 n2 frac_en rst_n fb vdd 0 divider",
-              ".tran 5p %.6g" % tstop, ".control", "run",
-              "meas tran e1 when v(t0)={vdd/2} rise=1 from=%.6g" % t_rel]
-    for k in (1, 2, 3):
+              ".tran 20p %.6g" % tstop, ".control", "run",
+              "meas tran e1 when v(t0)={vdd/2} rise=1 from=%.6g" % t_rel,
+              # mux_out follows t0 (s0 held) from the release's first rise: its delay
+              "meas tran mx0 when v(xdiv.mux_out)={vdd/2} rise=1 from=$&e1",
+              'echo "M mx0 = $&mx0"']
+    for k in (1,):
         lines.append("meas tran fb%d when v(fb)={vdd/2} rise=%d from=%.6g" % (k, k, t_rel))
         lines.append("meas tran mx%d when v(xdiv.mux_out)={vdd/2} rise=last from=%.6g to=$&fb%d" % (k, t_rel, k))
         lines.append('echo "M fb%d = $&fb%d"' % (k, k))
@@ -331,10 +342,13 @@ def main():
         vr = mid.get("vr_b%02d" % tail["band"])
         if vr is None:
             sys.exit("decks.py: ring_mid has no rail voltage at band %d" % tail["band"])
-        open(os.path.join(d, "dac.sp"), "w").write(dac_deck(STEP_CODES[1], vr))
+        open(os.path.join(d, "dac.sp"), "w").write(dac_deck(STEP_CODES[0], vr))
         open(os.path.join(d, "bbpd.sp"), "w").write(bbpd_deck())
         open(os.path.join(d, "div.sp"), "w").write(div_deck())
-        print("dac\nbbpd\ndiv")
+        for name, dv in (("push_n", 0.0), ("push_p", PUSH_DV)):
+            open(os.path.join(d, name + ".sp"), "w").write(
+                push_deck(name, tail["band"], STEP_CODES[0], vr, tail["f"], dv))
+        print("dac\nbbpd\ndiv\npush_n\npush_p")
     else:
         sys.exit("decks.py: unknown step %s" % what)
 
