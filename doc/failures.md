@@ -637,3 +637,147 @@ Fix: not made.  The DCO's start drift (bias_gen and dco_dac of commit 8275396) w
 in the DCO bench; the step run could also start later (a longer free-running part) or check
 the closed part's slope.
 Run: loop bench at tt through signoff (build/run/h-loop3/tt, the run that finished).
+
+### out_buf: pulses with oe = 0 from the worst power-up state (design review, second turn, R21)
+What failed: the cell before the clear (as at commit a05ad3b), on the cold-start outbuf bench at
+tt, whose second copy starts with each oe flop holding 1 and the latch set (forced by .ic):
+pulses_oe_low = 5 (three at 400 MHz, two at 600 MHz) and runt_pulses = 3; the copy started from
+the simulator's operating point made none.
+Cause: the three oe flops have no clear, so a stale 1 lets set pulses through until two t0 falling
+edges flush it, and the latch's set state reaches clk_out from t = 0.
+Fix: a clear, attempt 1 below, then the gate in the driver chain.
+Run: hand run of the outbuf bench of commit e46557d on that cell (wrapped with an open clear
+input), tt, build/run/outbuf/h1 (oldbench.sp).
+
+### out_buf: the flops' clear alone leaves the latch's power-up state on clk_out (attempt 1)
+What failed: RESET_B of the three oe flops on the new clear rst_n, the rest of the cell unchanged:
+pulses_oe_low = 2 and runt_pulses = 2 at tt, one pulse a frequency in the copy started with the
+latch set: clk_out high from t = 0 to the first t4 rise (about 3.9 ns at 600 MHz).
+Cause: the latch's forced reset is a 1 um PMOS on qb (MPF) against the nand2_2's stacked
+pull-down: with the flops cleared it lifts qb only to 0.27 V and cannot flip a set latch, which
+only the first reset pulse from t4 clears. The simulator's own operating point also leaves the
+latch set (tt), so the state is not a contrived one.
+Fix: the driver chain's first stage is a NOR of qb and off = NAND(rel, rst_n) (series PMOS
+4u + 4u, as strong as the inverter's 2u; NMOS 1u each; the dummy on q widened to 4u/1u to match):
+clk_out is held low while rst_n is low or the flops read 0, whatever the latch holds. off moves
+with rel only while the latch is reset, and with rst_n only while the flops read 0, so the gate
+adds no runt. pulses_oe_low = 0 and runt_pulses = 0 at tt, slow and fast; duty 49.1-49.4 % at tt
+(49.6-49.7 % before: the stacked PMOS slows the rising edge by a few ps).
+Run: hand run at tt, build/run/outbuf/h1 (clronly.sp, clr1.sp); signoff sim outbuf at tt, slow
+and fast, commit ae40c54 (build/run/outbuf/tt, slow, fast).
+### logic: the tracking gear never qualified lock after the gear shift taken at once
+What failed: in the unit bench the loop reached TRACK at 600 MHz but every tracking window failed
+its run test (decisions stuck late for 31 cycles and more), three windows dropped it, and the
+search restarted for ever: no lock in any case that needed one.
+Cause: the acquisition gear (KP 64, KI 8 LSB) holds phase in a limit cycle of about +-80 LSB
+of code; switched at once, the tracking gear starts from wherever the integrator was in that
+cycle, up to about 10 LSB off the DCO's target, and its 1/32 LSB integral needs hundreds of
+cycles of long runs to pull that in (doc/calc/gear_shift.py: longest run 553).
+Fix: a SHIFT state that steps KP and KI one exponent every 4 cycles from the acquisition
+values to the tracking values (within 1.1 LSB, longest run 13; 2 or 3 cycles a step still
+leave runs over 20). The steps go to the dlf's acquisition-gain inputs, so rtl/dlf.sv and its
+d_cosim build are unchanged.
+Run: the unit bench's first version (not committed) on commit 0a9b7fe's RTL; the shift's calculation.
+
+### logic unit bench: the DCO's phase taken from the code at each fb period's start (attempt 1)
+What failed: after the stepped shift the tracking gear still started about 8 LSB off in the
+unit bench, though the shift's calculation lands within about one LSB.
+Cause: the bench's divider computed each fb period from the code at the period's start; an fb
+edge just before a reference edge then saw the dlf's new code one period late, an fb edge just
+after it at once: a latency that depends on the decision's sign, which biased the acquisition
+limit cycle. A circuit's DCO changes frequency at the reference edge, mid-period.
+Fix: the bench integrates the DCO's phase across every code, band and divider change (an event
+each reference edge); the loop then locks as the calculation says.
+Run: unit bench before commit 6280118 (no lock at 600 MHz) and at it (every case passes).
+
+### logic: lock 8.8 us from en with the qualifying window after the shift
+What failed: the unit bench locked 600 MHz in 8.82 us from en, against the architecture's
+6.9 us budget and the 10 us limit, leaving about 1 us, less than one band move costs.
+Cause: the stepped gear shift added 33 cycles before the tracking gear's qualifying window.
+Fix: the qualifying window runs through the shift by the tracking gear's rules (run limit 20,
+windows back to back, three failed windows a loss); lock and oe rise as TRACK begins if it
+passed: 7.82 us. One window still qualifies lock.
+Run: unit bench at commits 6280118 (8.82 us) and 09fb3bd (7.82 us).
+
+### logic: the frequency step's arithmetic as one combinational block (attempt 1)
+What failed: the first synthesis gave 6533 generic cells, 4158 of them in freq_calc.
+Cause: two 11 x 12 multipliers, a 10 x 12 multiplier and a 22/10 combinational divider, for a
+result needed once a calibration.
+Fix: one shared 10 x 12 magnitude multiplier and a restoring divider that makes two quotient
+bits a cycle (7 cycles, only when the measured gain is used): 4110 mapped cells in all, about
+1900 of them in freq_calc.
+Run: Yosys (read_slang) at commits 0a9b7fe and 09fb3bd.
+
+### logic: the divider's variable shifts taken for the cost of freq_calc (attempt 2)
+What failed: holding the divisor pre-shifted in a register, in place of shifting it by the step
+each cycle, left freq_calc at about 1900 cells (1859 before, 1917 after).
+Cause: the shifters were not the cost; the multiplier (about 700 cells), the 24-bit compare and
+subtract pair and the code arithmetic are.
+Fix: kept (no shifter in the datapath, same cycles); freq_calc left at that size.
+Run: Yosys with the hierarchy kept, scratch copies of rtl/freq_calc.sv (build/run/logic).
+
+### logic unit bench: the lock count's sampling edge not tested without jitter
+What failed: the slip "fb count sampled on ref rising" (the design review, second turn, case 5)
+passed every case of the unit bench once the loop held lock cleanly.
+Cause: with no noise, the tracking gear's limit cycle has period 2, so both ends of a 32-cycle
+window see fb on the same side of the reference edge and the count is always 32.
+Fix: each fb edge in the bench carries a seeded 8.5 ps rms jitter (the architecture's jitter
+budget); the slip then loses lock in three cases, and it is the logic's planted fault
+(tests/faults/lock_count_rising.patch).
+Run: unit bench on scratch copies of the RTL at commit 09fb3bd (build/run/logic/mut).
+
+### logic: the fb domain's outputs unknown when rst_n starts at 0 with no edge
+What failed: in the first unit bench run lol was unknown from reset on (lock and oe would be with
+it), and the model's top starts its rst_n at 0 the same way.
+Cause: the fb domain's flops were reset by rst_n & dco_en; a variable's initial value makes no
+event, so no negedge reached them, and fb (their clock) is quiet until the ring runs.
+Fix: the fb domain is reset by the sequencer's div_rst_n and dco_en alone: flops that rst_n
+clears at once and that make their edge on the first reference edge. The reset test has a phase
+for it (a second instance, rst_n 0 from the first instant), which the old RTL fails.
+Run: reset test (tests/ctrl_reset_tb.sv) at commit 690c87a, and the same test on commit cb253e3's RTL.
+### noise budget: the ISF deck's operating point did not converge at band 15
+What failed: the code deck of model/noise_budget.py (the DCO with bias_gen, en high and fast low
+from the operating point, band 15 first) failed dynamic gmin, true gmin and source stepping and
+then sat in the transient operating point for 17 minutes (killed).
+Cause: with only p0 and p4 held by .ic, the crossed four-stage ring's balance point and the
+regulated DAC had to be found together; at band 12 the same deck had converged by gmin stepping.
+Fix: .ic holds every ring node and the rail at a snapshot of the running ring (shares of the rail,
+from a tt run); the operating point then solves only the bias and DAC. Converged at tt, slow and
+fast at once.
+Run: build/run/noise/tt1 (hand run at tt).
+
+### noise budget: attempt 1, the DCO's drift read as kick shifts in a single run
+What failed: impulse sensitivity from one kicked transient, every crossing fitted with one common
+period and an offset for each kick-free segment: crossing fit residual 188 fs rms, and double
+kicks gave -229% to +249% of twice a single kick's shift.
+Cause: started from its operating point the DCO's period drifts by about 0.7 ps over the 190 ns
+run (1665.7 to 1665.0 ps at tt); over a kick spacing that moved each segment's offset by up to
+0.8 ps, as much as a kick.
+Fix: not this one (attempt 2 below).
+Run: build/run/noise/tt1 (tt).
+
+### noise budget: attempt 2, a polynomial drift in the single run
+What failed: the same fit with a drift polynomial of degree 2 to 6 over the run: residual 22-50 fs
+rms; against a kick-free twin run the shifts were off by up to 0.33 ps (kicks of 0.05-3.4 ps).
+Cause: the drift and each kick's slow tail (the rail's part, a few percent of the shift over
+several periods) cannot be told apart within one run.
+Fix: a kick-free twin deck with the same sources and breakpoints at zero charge (so both take the
+same time steps): the twin and the kicked run agree to 0.00 fs before the first kick, and double
+kicks give twice a single kick's shift within +-1% at tt (-3.3% to +5.9% at slow, -1.0% to
++2.4% at fast). Costs a second transient: about 3.3 CPU-minutes a corner in all.
+Run: build/run/noise/tt2 (twin by hand), then tt3, slow1, fast1 (the script, commit dfc4149).
+
+### dco_dac and bias_gen: the rail current's noise is about eight times its jitter budget
+What failed: the noise budget puts the bias and DAC current noise at L(1 MHz) -86.5 / -87.0 /
+-86.2 dBc/Hz at 600 MHz (tt / slow / fast), 22-24 ps rms from 10 kHz to 12.5 MHz inside the
+linearised tracking loop (KP 2 LSB, KI 1/32 LSB, 24 kHz per LSB, BBPD input 6 ps rms), against
+the architecture's 3 ps for this line (section 5) and the specification's 18 ps for all of the
+jitter. The ring's own thermal and flicker noise is 2.2-2.7 ps there (budget 4 ps).
+Cause: 115-123 pA/rtHz of current noise into the rail at 1 MHz, flat from about 1 to 10 MHz
+(df/dI of the rail 0.42-0.46 MHz per uA). Largest shares at 1 MHz (tt): the thermal noise of the
+gate filter's own resistor xdac.xr1, 21% (the filter's kT/C sits on the gate of the 1 mA base
+source), bias_gen's xm2, xm1 and xm1n, 31%, and the DAC's reference branch xmk0 and xmld, 14%:
+the design review's R12 case (about -88 dBc/Hz unfiltered) is still there with the filter in.
+Fix: not made here (the DAC's and bias's cells); the noise budget prints the largest shares at
+1 MHz and keeps every device's at 10 kHz, 100 kHz, 1 MHz and 10 MHz in its isf.json.
+Run: model/noise_budget.py at commit 01aedf6 (tt, build/run/noise/tt3) and dfc4149 (slow1, fast1).
