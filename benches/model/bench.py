@@ -155,7 +155,7 @@ def vvp(name, args):
         m = re.match(r"^R (\w+) (\S+)$", line)
         if m:
             res[m.group(1)] = float(m.group(2))
-    if "asserts" not in res and "no_lock" not in res:
+    if "asserts" not in res:
         die("%s: the model run ended without its results (see %s.vlog)" % (name, name))
     asserts = [l for l in text.splitlines() if l.startswith("ASSERT")]
     for a in asserts[:3]:
@@ -249,9 +249,9 @@ def main():
         r = vvp("jitter_" + tag, ["+case=jitter", "+m=%d" % m, "+n=%d" % n, "+frac=%d" % fr,
                                   "+os=4", "+te=" + te, next_seed()] + extra)
         if r.get("no_lock"):
-            die("jitter run %s did not lock by en + 20 us" % tag)
+            say("jitter run %s: not locked by en + 20 us; the record starts there all the same" % tag)
         if r.get("lock_end") != 1:
-            say("jitter run %s: lock fell during the record" % tag)
+            say("jitter run %s: lock was low at the record's end" % tag)
         d = read_te(te)
         if len(d) < 4 * 65536:
             die("jitter run %s: %d samples, %d expected" % (tag, len(d), 4 * 65536))

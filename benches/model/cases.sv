@@ -7,7 +7,7 @@
 //   +case=lock         edge mode, noise on: en rises at 2 us; runs to en + 20 us; prints the
 //                      lock time by the specification's rule (the architecture, section 5), or
 //                      -1 when not locked, the assertion count, runts and lol rises
-//   +case=jitter       phase mode, noise on: en at 2 us; once locked (by en + 20 us) waits
+//   +case=jitter       phase mode, noise on: en at 2 us; once locked (or at en + 20 us) waits
 //                      +settle=K reference cycles (1024), then writes the output time error for
 //                      +cycles=C cycles (65536) into +te=FILE (+os=S samples a cycle); prints
 //                      the lol rises and the assertion count over the record
@@ -65,11 +65,9 @@ module cases;
             while ($realtime < t_end && m.lock_time_us() < 0.0) #(40e3);
             lt = m.lock_time_us();
             $display("R lock_us %.4f", lt);
-            if (lt < 0.0) begin
-                $display("R no_lock 1");
-                $display("R asserts %0d", mudlark_model_pkg::assert_errors);
-                $finish(1);
-            end
+            // not locked by en + 20 us: the record is taken all the same (the figure is then a
+            // miss, not a crash)
+            if (lt < 0.0) $display("R no_lock 1");
             repeat (settle) @(posedge m.ref_clk);
             lol_rises = 0;
             m.te_open(te_file, os);
