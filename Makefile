@@ -95,5 +95,19 @@ loop-full: netlists rtl
 	    --netlist $(CURDIR)/$(LOOP_FULL)/cells.spice --work $(CURDIR)/$(LOOP_FULL) \
 	    2>&1 | tee $(LOOP_FULL)/result.txt; exit $${PIPESTATUS[0]}
 
+# ---- the model (benches/model, model/*.sv): the model bench at one corner through signoff
+# (block decks, fit, the real-number model around the RTL, the noise budget), and a compile
+# check of the model with the logic.
+MODEL_SV := model/mudlark_model_pkg.sv model/bias_gen.sv model/dco_dac.sv model/dco_core.sv \
+            model/tap_buf.sv model/phase_sel.sv model/pointer.sv model/mod_counter.sv \
+            model/cycle_counter.sv model/bbpd.sv model/out_buf.sv model/mudlark_model.sv
+.PHONY: model model-build
+model: netlists
+	signoff sim signoff/mudlark.toml model --corner $(CORNER) --out build/model/$(CORNER) -j 1
+
+model-build: build/rtl/model_cases.vvp
+build/rtl/model_cases.vvp: $(MODEL_SV) $(CTRL_SRC) benches/model/cases.sv | build/rtl
+	iverilog -g2012 -o $@ $(MODEL_SV) $(CTRL_SRC) benches/model/cases.sv
+
 clean:
 	rm -rf build

@@ -22,7 +22,10 @@ Steps
     jitter runs (phase mode, noise on, fixed seeds, 2^16 reference cycles after lock and 1024
       cycles of settling): tt only: (24,0) and (23,7) fractional, integer m = 24; every corner:
       (24,0) with 2 mV peak at 1 MHz on the supply (the DAC's measured supply path, fast = 0,
-      and the ring's own pushing).
+      and the ring's own pushing);
+    beside the rows, with no noise: every lock case (lock_noiseless_us), the supply run
+      (supply_jitter_noiseless_pp_ps) and at tt (23,7) (jitter_frac_noiseless_ps): the loop, the
+      logic, the DAC's steps and the tap errors by themselves.
  4. figures.
 Integrated jitter: the output's time error TE_k at each ideal reference edge (once a reference
 cycle, 25 MHz), its one-sided spectrum (Welch, Hann, 2^15-sample segments, half overlap)
@@ -239,10 +242,24 @@ def main():
         worst = max(worst, lt if lt >= 0 else 20.0)
         asserts += int(r.get("asserts", 0))
         runts += int(r.get("runts", 0))
+    # the same cases with no noise (the DCO's and the reference's): what the loop and the logic
+    # do by themselves, printed beside the rows (lock_noiseless_us)
+    worst_nl = 0.0
+    for tag, m, n, fr, ph in lock_cases:
+        r = vvp("lock_nl_" + tag, ["+case=lock", "+m=%d" % m, "+n=%d" % n, "+frac=%d" % fr,
+                                   "+ref_phase_ps=%g" % ph, "+noise=0", next_seed()])
+        lt = r.get("lock_us", -1.0)
+        say("lock case %s with no noise: %s" % (tag, ("%.3f us" % lt) if lt >= 0 else "not locked by en + 20 us"))
+        worst_nl = max(worst_nl, lt if lt >= 0 else 20.0)
+        asserts += int(r.get("asserts", 0))
+    figs.append(("lock_noiseless_us", worst_nl))
     jit = []
     if CORNER == "tt":
         jit += [("frac_24_0", 24, 0, 1, []), ("frac_23_7", 23, 7, 1, []), ("int_24", 24, 0, 0, [])]
-    jit += [("supply_24_0", 24, 0, 1, ["+ripple_mv=2", "+ripple_hz=1e6"])]
+    jit += [("supply_24_0", 24, 0, 1, ["+ripple_mv=2", "+ripple_hz=1e6"]),
+            ("supply_nl_24_0", 24, 0, 1, ["+ripple_mv=2", "+ripple_hz=1e6", "+noise=0"])]
+    if CORNER == "tt":
+        jit += [("nl_23_7", 23, 7, 1, ["+noise=0"])]
     jres = {}
     for tag, m, n, fr, extra in jit:
         te = os.path.join(RUN, "te_%s.txt" % tag)
@@ -282,12 +299,17 @@ def main():
         figs += [("jitter_frac_24_0_ps", jres["frac_24_0"][0]), ("jitter_frac_23_7_ps", jres["frac_23_7"][0]),
                  ("jitter_frac_os4_ps", max(jres["frac_24_0"][1], jres["frac_23_7"][1])),
                  ("jitter_int_os4_ps", jres["int_24"][1])]
-    d = jres["supply_24_0"][2]
-    te = d[:, 1] - np.mean(d[:, 1])
-    per = 25 * 4
-    nper = len(te) // per
-    folded = te[: nper * per].reshape(nper, per).mean(axis=0)
-    spp = float(folded.max() - folded.min())
+    def fold_pp(d):
+        te = d[:, 1] - np.mean(d[:, 1])
+        per = 25 * 4
+        nper = len(te) // per
+        folded = te[: nper * per].reshape(nper, per).mean(axis=0)
+        return float(folded.max() - folded.min()), te
+    spp, te = fold_pp(jres["supply_24_0"][2])
+    spp_nl, _ = fold_pp(jres["supply_nl_24_0"][2])
+    figs.append(("supply_jitter_noiseless_pp_ps", spp_nl))
+    if CORNER == "tt":
+        figs.append(("jitter_frac_noiseless_ps", jres["nl_23_7"][0]))
     figs += [("supply_run_te_pp_ps", float(te.max() - te.min())),
              ("supply_run_jitter_ps", jres["supply_24_0"][0]),
              ("model_assert_failures", asserts), ("lol_rises_in_lock", lol_lock), ("runt_pulses", runts)]

@@ -12,13 +12,14 @@
 //                      +cycles=C cycles (65536) into +te=FILE (+os=S samples a cycle); prints
 //                      the lol rises and the assertion count over the record
 //   +ripple_mv=A +ripple_hz=F   supply ripple (peak mV) for either case
-//   +seed=S            the noise seed (fixed by the bench)
+//   +seed=S            the noise seed (fixed by the bench); +noise=0: no noise (the DCO's, the
+//                      reference's), for the noiseless comparison runs
 `timescale 1ps / 1fs
 module cases;
     mudlark_model m();
 
     string  kind, te_file;
-    integer mm, nn, fr, settle, cycles, os, lol_rises, sd;
+    integer mm, nn, fr, settle, cycles, os, lol_rises, sd, nz;
     real    phase, ripple_mv, ripple_hz, t_end, lt;
     logic   err;
     longint k0;
@@ -43,8 +44,9 @@ module cases;
         m.ref_phase_ps = phase;
         m.ripple_v = ripple_mv * 1e-3;
         m.ripple_hz = ripple_hz;
-        m.noise_on = 1'b1;
-        m.ref_jitter = 1'b1;
+        if (!$value$plusargs("noise=%d", nz)) nz = 1;
+        m.noise_on = nz[0];
+        m.ref_jitter = nz[0];
         m.edges = (kind == "lock");
         #(500e3);
         m.rst_n = 1'b1;

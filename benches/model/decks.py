@@ -261,18 +261,20 @@ def bbpd_deck():
 
 
 def div_deck():
-    """The divider (spice/divider.sp) on an ideal eight-phase source at 600 MHz, (m, n) = (23, 7),
+    """The divider (spice/divider.sp) on an ideal, smooth eight-phase source at 600 MHz, (m, n) = (23, 7),
     fractional: rst_n released 100 ps before a rise of t0 (that rise is the release's first);
     read t0's first rise after the release and mux_out's next rise (the selector's delay),
     fb's first rise and the mux_out rise that launched it."""
     f = 600e6
     T = 1.0 / f
-    t_rel = 4 * T - 100e-12
+    t_rel = 4 * T - 100e-12                # 100 ps before the fifth rise of t0
     tstop = t_rel + 1.15 * 23.875 * T + 1e-9
     lines = head("div", ["divider.sp"])
     lines += ["vdd vdd 0 {vdd}"]
+    # smooth taps (no breakpoints): tap k = VDD/2 (1 + tanh(8 sin(2 pi f (t - k T/8)))), 10-90 %
+    # edges of about 75 ps at 600 MHz, rising through VDD/2 at k T/8 + j T
     for k in range(8):
-        lines.append("vt%d t%d 0 pulse(0 {vdd} %.6g 30p 30p %.6g %.6g)" % (k, k, k * T / 8, T / 2 - 30e-12, T))
+        lines.append("bt%d t%d 0 v={vdd/2*(1+tanh(8*sin(6.283185307*%.6g*(time-%.6g))))}" % (k, k, f, k * T / 8))
     d, n = 23 - 16, 7
     lines += ["vd%d d%d 0 {%d*vdd}" % (i, i, b) for i, b in enumerate(bits(d, 4))]
     lines += ["vn%d n%d 0 {%d*vdd}" % (i, i, b) for i, b in enumerate(bits(n, 3))]

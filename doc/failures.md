@@ -781,3 +781,72 @@ the design review's R12 case (about -88 dBc/Hz unfiltered) is still there with t
 Fix: not made here (the DAC's and bias's cells); the noise budget prints the largest shares at
 1 MHz and keeps every device's at 10 kHz, 100 kHz, 1 MHz and 10 MHz in its isf.json.
 Run: model/noise_budget.py at commit 01aedf6 (tt, build/run/noise/tt3) and dfc4149 (slow1, fast1).
+
+### model: attempt 1, cancellable waits made every edge twice as costly
+What failed: each view that makes an edge from the ring's phase waited in a fork (the edge's
+time, or a move of the ring bus) with join_any and disable fork; Icarus took 5 us an edge, about
+90 s for the 2^16 reference cycles of one jitter run, beside a budget of about 10 CPU-minutes for
+the whole bench.
+Cause: a fork, its join and its disable cost about as much as all the edge's arithmetic.
+Fix: plan the edge from the bus, wait plainly, and on waking fire only if the edge is still due
+under the bus as it is then (else wait the remainder); an edge whose ring sped up meanwhile comes
+late by at most |df/f| of the half cycle waited (under 0.1 ps for the tracking gear's steps).
+With a 10 ns model step (white frequency noise to 50 MHz) a jitter run takes 40 s.
+Run: hand runs of model/phase_sel.sv on a fixed bus (0.57 s to 0.31 s for 120,000 edges).
+
+### model: $isunknown on ports read unknown while they were 0 and 1
+What failed: the pointer's check of n and frac_en at fb's rise fired once in 15 us with every
+bit known (Icarus 13).
+Cause: not found; $isunknown of a concatenation of input ports misread in that event.
+Fix: every known-value check is a reduction XOR compared with x (^v === 1'bx).
+Run: hand run of the model with a stand-in for the logic, (23, 7), tt hand parameters.
+
+### model: the logic's asynchronous resets never fired
+What failed: closed around mudlark_ctrl the model hung at 3.84 us: the band code went unknown in
+the band search, and the ring's frequency with it.
+Cause: the top declared rst_n with the value 0, which gives no falling edge in Icarus, so the
+fb edge counter (reset only by a falling edge of rst_n & div_rst_n) stayed unknown.
+Fix: rst_n is 1 at time 0 and falls at 1 ps, so every asynchronous reset sees an edge; the
+register writes wait four reference cycles for the logic's reset synchroniser, and the DIV write
+is read back (a write in the synchroniser's cycles was lost without an error).
+Run: hand runs of benches/model/cases.sv at tt (hand and fitted parameters).
+
+### model bench: attempt 1, the supply step read in a running deck was not the static pushing
+What failed: a +1 % supply step on the running DCO (band 12, code 2048, fast = 1) read
+0.132 %/% 8 ns after the step and 0.110 %/% 24 ns after it, against 0.0166 %/% from operating
+points taken at each supply (and the dco bench's settled 0.016 %/% at tt).
+Cause: the step's response was still moving (the bias and the DAC's gate lines settle over
+microseconds; the cap to VDD holds the gates for the fast part), so the read was neither static
+nor the 1 MHz value.
+Fix: static pushing from two short decks with the operating point at VDD and VDD + 1 %
+(push_n, push_p, 20 CPU-s); the DAC's part at 1 MHz from its .ac admittance, as the dco bench
+does. Tone pushing 0.0174 %/% at tt.
+Run: build/run/model/hand_tt (tt, by hand).
+
+### model bench: decks that did not converge or cost too much
+What failed: (1) ring_mid started on band 11 failed its operating point (gmin and source
+stepping) and sat in the transient operating point for minutes; (2) the bbpd deck's bisection
+lost its bracket (vectors made before a transient are not seen after it) and took 108 s; (3) the
+divider's release deck took 620 s with 5 ps steps over three fb periods.
+Cause: (1) the ring's operating point converges from band 0 only; (2) each transient is a plot
+of its own; 41 ns runs at 5 ps; (3) eight pulse sources' breakpoints and a long run.
+Fix: (1) every ring deck holds band 0 until its first window; (2) the bracket in ngspice
+variables, 8 ns runs (ref falls 4 ns after it rises), 12 steps: 6 s; (3) 20 ps steps, one fb
+period: 95 s (still the bench's largest deck).
+Run: build/run/model/hand_tt and build/run/model/tt1 (tt).
+
+### loop (model): lock over 10 us, and loss of lock in the tracking gear
+What failed: the model around mudlark_ctrl (commit e7e3d38 with the logic of 41fce27, hand noise
+estimate) locked (23, 7) at tt in 13.9-19.2 us from two reference phases and not at all by
+en + 20 us from the other two, nor integer 24 and 16, (16, 2) or the top of band 10; once
+locked in the tracking gear it lost lock every 20-25 us (98 lol rises in a jitter run) with
+|fb - ref| under 60 ps and the code 4 LSB wide.
+Cause (seen in the runs, not settled): the divider's first fb edge 24 taps after its release
+(5.6 ns, not N T) biases the band search's edge count by one, so the search ends a band low and
+the frequency step saturates and moves a band (about 2 us); the acquisition gear (KP 64, KI 8 LSB
+at 23.6 kHz per LSB) swings +-4 ns and +-0.6 % for 4-6 us before its lock test passes; in the
+tracking gear the DCO's flicker wander gives runs of equal decisions over the run limit, and
+three failed windows drop lock (the second review's case 2).
+Fix: not in the model: the divider's reset state (N T to the first edge), the acquisition gains
+and the lock detector's limits against the measured noise; the model bench shows each.
+Run: model bench at tt through signoff, build/run/model/tt1 (commit e7e3d38).
