@@ -163,14 +163,14 @@ def fit(d, noise_path):
     notes.append("dac: carry DNL from the additive bit weights, worst %.2f LSB (an estimate of "
                  "the model's steps, not the row dac_monotonic)" % min(dnl))
     iop = need(dv, "iop", "dac")
-    tlo, tup = need(dv, "tlo", "dac"), need(dv, "tup", "dac")
+    tready = need(dv, "tready", "dac")
     ipre, ipost = need(dv, "ipre", "dac"), need(dv, "ipost", "dac")
     if abs(ipre / iop - 1) > 1e-3:
         die("dac: the output was not within 0.1 %% of its operating point by 0.995 us (%.3f %%)"
             % ((ipre / iop - 1) * 100))
-    p["bias_ready"] = max(tlo, tup) - 5e-9
+    p["bias_ready"] = tready - 5e-9
     p["bias_i0"] = 20e-6
-    src["bias_ready"] = "dac (en at 5 ns, fast = 1, code 2048: last crossing of +-0.1 %)"
+    src["bias_ready"] = "dac (en at 5 ns, fast = 1, code 2048: the last time 0.1 % or more off)"
     src["bias_i0"] = "the architecture's 20 uA: a scale only"
     p["dac_fast_step"] = ipost / ipre - 1
     src["dac_fast_step"] = "dac (fast falls at 1.0 us, read at 1.35 us)"

@@ -212,12 +212,12 @@ def dac_deck(code, vring):
                              "tran 1n 1.4u",
                              "let iout = -i(vrail)",
                              "let iop = $iopv",
-                             "let lo = iop * 0.999", "let up = iop * 1.001",
-                             "meas tran tlo when iout=lo cross=last to=0.995u",
-                             "meas tran tup when iout=up cross=last to=0.995u",
+                             # the last time the output is 0.1 % or more off its operating point
+                             "let dev = abs(iout / iop - 1)",
+                             "meas tran tready when dev=1e-3 cross=last to=0.995u",
                              "meas tran ipre find iout at=0.995u",
                              "meas tran ipost find iout at=1.35u",
-                             'echo "M iop = $&iop"', 'echo "M tlo = $&tlo"', 'echo "M tup = $&tup"',
+                             'echo "M iop = $&iop"', 'echo "M tready = $&tready"',
                              'echo "M ipre = $&ipre"', 'echo "M ipost = $&ipost"',
                              'echo "M done = 1"', ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
