@@ -850,3 +850,11 @@ three failed windows drop lock (the second review's case 2).
 Fix: not in the model: the divider's reset state (N T to the first edge), the acquisition gains
 and the lock detector's limits against the measured noise; the model bench shows each.
 Run: model bench at tt through signoff, build/run/model/tt1 (commit e7e3d38).
+
+### model bench: the ready-time read failed at slow
+What failed: the dac deck's ready time, the last crossing of +0.1 % and of -0.1 % of the
+operating point, found no +0.1 % crossing at slow (the output approaches from below), and the
+bench stopped on ngspice's error (build/run/model/slow3, commit 0c99034).
+Cause: a two-sided read assumed an overshoot.
+Fix: the last time |I/I_op - 1| is 1e-3 or more, one crossing at every corner.
+Run: the model bench at slow through signoff (build/run/model/slow3).
