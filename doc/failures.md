@@ -858,3 +858,12 @@ bench stopped on ngspice's error (build/run/model/slow3, commit 0c99034).
 Cause: a two-sided read assumed an overshoot.
 Fix: the last time |I/I_op - 1| is 1e-3 or more, one crossing at every corner.
 Run: the model bench at slow through signoff (build/run/model/slow3).
+
+### model bench: the four reference phases gave one start
+What failed: the lock cases of (23, 7) from reference phases 0, 1/4, 1/2 and 3/4 of T_ref gave the
+same lock time to the nanosecond with no noise (14.241 us, tt, build/run/model/tt3).
+Cause: everything the logic does runs on the reference, and the ring starts a fixed time after
+dco_en, so shifting the reference shifts the whole start alike; fb's phase at ACQUIRE does not move.
+Fix: not yet made: vary the ring's phase at its start (a fraction of a DCO period, where the
+divider's release on a reference edge leaves fb) in place of the reference's phase.
+Run: model bench at tt, commit 0c99034.
