@@ -61,7 +61,7 @@ def main():
                         "+frac=%d" % a.frac, "+band=%d" % a.band, "+fine=%d" % a.fine,
                         "+step_ps=%g" % a.step_ps, "+cycles=%d" % a.cycles, "+pre=%d" % a.pre,
                         "+noise=%d" % a.noise], cwd=a.work, capture_output=True, text=True)
-    rows = [l.split() for l in r.stdout.splitlines() if l.startswith("E ")]
+    rows = [l.split()[1:] for l in r.stdout.splitlines() if l.startswith("E ")]
     asserts = [l.split()[2] for l in r.stdout.splitlines() if l.startswith("S asserts")]
     if r.returncode or len(rows) < a.cycles or not asserts:
         sys.exit("step.py: the model run failed or stopped early:\n" + r.stdout[-3000:] + r.stderr[-2000:])
