@@ -15,9 +15,13 @@
 // when it is used); it saturates at 16383, far beyond the code range.  Every other result is
 // ready in the cycle its inputs are.
 //
-// The guard band, 4 * margin, keeps the final code far enough from the rails for the
-// acquisition gear's swing and the count's +-1 (the lock detector asks for margin); a code
-// beyond it is a saturation: sat_hi (the target lies above this band) or sat_lo (below).
+// The guard band, KP_acq + 4 * margin (256 LSB at reset), keeps the final code far enough from
+// the rails for the acquisition gear: its limit cycle swings the code by KP_acq about the
+// target, the target lies within about one count (67-100 LSB) of the final code, and the lock
+// detector's rail test asks for the margin beyond that; a final code nearer a rail would hold the
+// acquisition test off for good.  A code beyond the guard is a saturation: sat_hi (the target
+// lies above this band) or sat_lo (below).  At the bottom the guard (about 1.1 % in frequency)
+// stays below the search code's 2 %, so a target the search placed is never refused there.
 `timescale 1ps / 1fs
 module freq_calc (
     input  logic        clk,
@@ -33,6 +37,7 @@ module freq_calc (
     input  logic [11:0] code1,
     input  logic [11:0] gain_nom,    // LSB per count, 8.4 fixed point
     input  logic [7:0]  margin,      // the lock detector's rail margin, LSB
+    input  logic [3:0]  kp_acq,      // the acquisition gear's KP, exponent (2^e / 64 LSB)
     output logic [9:0]  target,
     output logic        need_div,    // the last move uses the measured gain (divider)
     output logic        div_done,    // the divider's quotient is ready (until the next start)
@@ -107,7 +112,9 @@ module freq_calc (
     assign q        = need_div ? q_div : q_nom;
     assign code_raw = $signed({6'd0, second ? code1 : code0})
                       + (err < 0 ? -$signed({4'd0, q}) : $signed({4'd0, q}));
-    assign guard    = $signed({8'd0, margin, 2'b00});
+    logic [9:0]         kp_lsb;     // KP_acq in whole LSB: 2^(e - 6), 0 below e = 6
+    assign kp_lsb   = (kp_acq >= 4'd6) ? (10'd1 << (kp_acq - 4'd6)) : 10'd0;
+    assign guard    = $signed({8'd0, margin, 2'b00}) + $signed({8'd0, kp_lsb});
     assign top      = 18'sd4095 - guard;
     assign code_new = code_raw < 0 ? 12'd0 : (code_raw > 18'sd4095 ? 12'd4095 : code_raw[11:0]);
     assign sat_hi   = code_raw > top;

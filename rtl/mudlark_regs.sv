@@ -7,9 +7,11 @@
 //   0x00 CTRL    [0] enable (1)  [1] ovr, manual band/fine (0)  [2] start_track (0)
 //   0x04 DIV     [4:0] m (24)  [10:8] n (0)  [12] frac, 1 fractional (1)
 //                refused: m outside 16..24, or m = 24 with n != 0
-//   0x08 GAIN    dlf exponents, 2^e/64 LSB: [3:0] kp_acq (12: 64 LSB)  [7:4] ki_acq (9: 8 LSB)
-//                [11:8] kp_trk (7: 2 LSB)  [15:12] ki_trk (1: 1/32 LSB); refused: an exponent > 15
-//                cannot be written (4 bits), so never
+//   0x08 GAIN    dlf exponents, 2^e/64 LSB: [3:0] kp_acq (13: 128 LSB)  [7:4] ki_acq (9: 8 LSB)
+//                [11:8] kp_trk (8: 4 LSB)  [15:12] ki_trk (3: 1/8 LSB); refused: an exponent > 15
+//                cannot be written (4 bits), so never.  Reset values for a DCO of 23-27 kHz per
+//                LSB near 600 MHz (doc/logic.md: KP_acq above the frequency step's residual,
+//                KP_trk the power of two nearest 80 kHz, KI = KP/16 and KP/32)
 //   0x0C SEARCH  [3:0] W, band-search window in reference cycles (8; 0 refused)
 //                [27:16] search code (456)
 //   0x10 FSTEP   [11:0] nominal DCO gain for the frequency step, fine LSB per count of the
@@ -119,10 +121,10 @@ module mudlark_regs #(
             n           <= 3'd0;
             frac        <= 1'b1;
             div_wr      <= 1'b0;
-            kp_acq      <= 4'd12;
+            kp_acq      <= 4'd13;
             ki_acq      <= 4'd9;
-            kp_trk      <= 4'd7;
-            ki_trk      <= 4'd1;
+            kp_trk      <= 4'd8;
+            ki_trk      <= 4'd3;
             win_search  <= 4'd8;
             search_code <= SEARCH_CODE_RST;
             gain_nom    <= 12'd1068;

@@ -24,17 +24,24 @@
 //   stays preset until the first decision that compares a running fb (one cycle after the
 //   release), then ACQUIRE.  With ovr and start_track, TRACK directly in the tracking gear.
 // ACQUIRE: the dlf in the acquisition gear; the lock detector's acquisition test (run limit 6)
-//   starts the gear shift (SHIFT).
-// SHIFT: the gains step from the acquisition gear's exponents to the tracking gear's, one
-//   exponent every 4 cycles (KP 64 -> 2 LSB and KI 8 -> 1/32 LSB: 8 steps, 32 cycles), given to
-//   the dlf on its acquisition-gain inputs; then the dlf's tracking gear (gear = 1) and TRACK.
-//   Taken at once, the shift leaves the integrator where the acquisition gear's limit cycle
-//   happened to be, up to about 10 LSB off, which the tracking gear's 1/32 LSB integral pulls in
-//   only over hundreds of cycles of runs far over 20; stepped, it leaves it within about one
-//   LSB (doc/calc/gear_shift.py).  The lock qualification window (the tracking gear's rules: run
-//   limit 20, windows back to back) starts with the shift and spans it; if it passed, lock and
-//   oe rise as TRACK begins.  Three failed windows in a row in SHIFT are a failed acquisition.  No pass within acq_limit x 32 cycles, or the code at a
-//   rail for 16 cycles, is a failed acquisition: the search restarts; the third in a row is FAIL.
+//   starts the gear shift (SHIFT).  The code held at a rail for 16 cycles means the target lies
+//   beyond this band (the frequency step's last move extrapolated the measured gain too far):
+//   one band that way and FREQ again, as a saturated frequency step does (a band move; at band 0
+//   or 15, or with both moves spent, a failed acquisition).
+// SHIFT: the gains step from the acquisition gear's exponents to the tracking gear's, given to
+//   the dlf on its acquisition-gain inputs: every GEAR_STEP (5) cycles KP and KI each step one
+//   exponent toward their tracking values while KP differs from its own; once KP is there, KI
+//   takes its tracking value at the next step (KP 128 -> 4 LSB with KI 8 -> 1/4 LSB, then
+//   KI 1/8 LSB: 6 steps, 31 cycles); then the dlf's tracking gear (gear = 1) and TRACK.  While
+//   KP and KI step together, the loop keeps KP/KI = 16, so the integrator converges in about 16
+//   cycles and follows each halving of KP; taken at once, the shift leaves it where the
+//   acquisition gear's limit cycle happened to be, tens of LSB off, far outside the tracking
+//   KP (doc/calc/gear_shift.py).  The lock qualification window (the tracking gear's rules: run
+//   limit 20, windows back to back) starts with the shift and spans it; lock and oe rise at its
+//   end if it passed (or at a later pass).  Three failed windows in a row in SHIFT are a failed
+//   acquisition.  No pass within acq_limit x 32 cycles, or the code at a rail for 16 cycles
+//   with no band move left, is a failed acquisition: the search restarts; the third in a row
+//   is FAIL.
 // TRACK: lock set (from the shift's window, or the first passing window), and oe with it.  Three failed windows in a
 //   row, or the code at a rail for 16 cycles, is a loss of lock: lol (if lock was set) and the
 //   search restarts.  Before lock, such a loss is a failed acquisition.
@@ -124,7 +131,7 @@ module mudlark_seq #(
     } go_t;
 
     localparam logic [3:0] BAND_MID   = 4'd8;
-    localparam logic [9:0] GEAR_STEP  = 10'd4;     // cycles per exponent step in SHIFT
+    localparam logic [9:0] GEAR_STEP  = 10'd5;     // cycles per exponent step in SHIFT (KP/KI = 16: tau 16 cycles)
 
     // State and its working registers.
     st_t         st, st_d;
@@ -159,7 +166,7 @@ module mudlark_seq #(
     freq_calc u_calc (
         .clk, .rst_n, .second(cidx), .div_start, .m(m_act), .n(n_act), .frac(frac_act),
         .c0(c0), .c1(c1), .code0(cidx ? code0 : preset_fine), .code1(preset_fine),
-        .gain_nom(gain_nom), .margin(margin), .target(target), .need_div, .div_done,
+        .gain_nom(gain_nom), .margin(margin), .kp_acq(kp_acq), .target(target), .need_div, .div_done,
         .code_new, .sat_hi, .sat_lo
     );
 
@@ -179,6 +186,7 @@ module mudlark_seq #(
     logic        lost;                 // a loss of lock or a failed acquisition this cycle
     logic        lost_acq;             // ... counted as a failed acquisition
     logic        ref_event;            // ... by a lost reference (not counted)
+    logic        reopen;               // ACQUIRE left for FREQ in the next band (code at a rail)
 
     always_comb begin
         // hold everything by default
@@ -197,7 +205,7 @@ module mudlark_seq #(
         go = GO_NONE;  go_hold_to = T_SEARCH;  go_retune = 1'b0;
         go_band = band;  go_code = preset_fine;
         div_start = 1'b0;
-        res_new = res;  lost = 1'b0;  lost_acq = 1'b0;  ref_event = 1'b0;
+        res_new = res;  lost = 1'b0;  lost_acq = 1'b0;  ref_event = 1'b0;  reopen = 1'b0;
 
         // Reference-loss handshake: one event for each loss, taken when the reference is back.
         if (ref_lost && !ref_ack)      ack_d = 1'b1;
@@ -319,6 +327,15 @@ module mudlark_seq #(
                     tmr_d = tmr + 10'd1;
                     if (lk_pass) begin
                         st_d = S_SHIFT;  tmr_d = '0;  qual_d = 1'b0;  fails_d = '0;
+                    end else if (lk_rail && !ovr && band_moves != 2'd2
+                                 && (fine == 12'd4095 ? band != 4'd15 : band != 4'd0)) begin
+                        // the acquisition gear ran the code into a rail: the target lies beyond
+                        // this band's fine range (the frequency step's last move extrapolated
+                        // the measured gain too far): one band that way, FREQ again
+                        band_d  = (fine == 12'd4095) ? band + 4'd1 : band - 4'd1;
+                        moves_d = band_moves + 2'd1;
+                        go      = GO_FREQ;
+                        reopen  = 1'b1;
                     end else if (lk_rail || tmr == {acq_limit, 5'd0} - 10'd1) begin
                         lost = 1'b1;
                     end
@@ -343,10 +360,13 @@ module mudlark_seq #(
                         end
                     end else if (tmr == GEAR_STEP - 10'd1) begin
                         tmr_d = '0;
-                        if (kp_use > kp_trk)      kp_use_d = kp_use - 4'd1;
-                        else if (kp_use < kp_trk) kp_use_d = kp_use + 4'd1;
-                        if (ki_use > ki_trk)      ki_use_d = ki_use - 4'd1;
-                        else if (ki_use < ki_trk) ki_use_d = ki_use + 4'd1;
+                        if (kp_use == kp_trk) begin
+                            ki_use_d = ki_trk;             // KP there: KI to its tracking value
+                        end else begin
+                            kp_use_d = (kp_use > kp_trk) ? kp_use - 4'd1 : kp_use + 4'd1;
+                            if (ki_use > ki_trk)      ki_use_d = ki_use - 4'd1;
+                            else if (ki_use < ki_trk) ki_use_d = ki_use + 4'd1;
+                        end
                     end
                 end
                 S_TRACK: begin
@@ -422,10 +442,10 @@ module mudlark_seq #(
             default: ;
         endcase
         // Leaving the running loop: open it at the present code, close the count, drop lock.
-        if (go == GO_STOP || go == GO_HOLD || go == GO_FAIL) begin
+        if (go == GO_STOP || go == GO_HOLD || go == GO_FAIL || reopen) begin
             preset_d = 1'b1;  gear_d = 1'b0;  lock_d = 1'b0;
             cnt_gate_d = 1'b0;  cnt_clear_d = 1'b1;
-            if (preset == 1'b0) preset_fine_d = fine;
+            if (preset == 1'b0 && !reopen) preset_fine_d = fine;
         end
         // The divider setting: followed while stopped; taken at each (re)start.
         if (st_d == S_OFF || st_d == S_BIAS || st_d == S_DCO || st_d == S_STOP || st_d == S_FAIL
@@ -451,7 +471,7 @@ module mudlark_seq #(
             preset <= 1'b1;  preset_fine <= SEARCH_CODE_RST;  gear <= 1'b0;
             m_act <= 5'd24;  n_act <= '0;  frac_act <= 1'b1;
             last_count <= '0;
-            kp_use <= 4'd12;  ki_use <= 4'd9;
+            kp_use <= 4'd13;  ki_use <= 4'd9;
         end else begin
             st <= st_d;  ph <= ph_d;  tmr <= tmr_d;  bit_i <= bit_i_d;  res <= res_d;
             cidx <= cidx_d;  retune <= retune_d;  c0 <= c0_d;  c1 <= c1_d;  code0 <= code0_d;

@@ -345,7 +345,7 @@ module ctrl_tb;
         restart_dut();
         apb_read(A_CTRL, v);   check(v == 32'h1, $sformatf("CTRL reset %h", v));
         apb_read(A_DIV, v);    check(v == div_word(24, 0, 1), $sformatf("DIV reset %h", v));
-        apb_read(A_GAIN, v);   check(v == 32'h179C, $sformatf("GAIN reset %h", v));
+        apb_read(A_GAIN, v);   check(v == 32'h389D, $sformatf("GAIN reset %h", v));
         apb_read(A_SEARCH, v); check(v == {4'd0, 12'd456, 12'd0, 4'd8}, $sformatf("SEARCH reset %h", v));
         apb_read(A_FSTEP, v);  check(v == 32'd1068, $sformatf("FSTEP reset %h", v));
         apb_read(A_LOCK, v);   check(v == {8'd32, 3'd0, 5'd20, 3'd0, 5'd6, 2'd0, 6'd32},
@@ -542,7 +542,7 @@ module ctrl_tb;
         check(oe === 1'b0, "oe high with lol");
         @(negedge ref_clk);
         force_early = 1'b0;
-        wr(A_GAIN, 32'h179C);
+        wr(A_GAIN, 32'h389D);
         wait_lock(1000, ok);
         check(ok, "no relock after the rail");
         end_case();
