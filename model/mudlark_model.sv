@@ -16,6 +16,11 @@
 //   noise       noise_on (0/1), seed_value (fixed; every stream is derived from it).
 //   DCO         dco_shift: relative offset of the whole tuning (0 in the product): a target the
 //               DCO cannot reach (cal_fail), a DCO off its fit (a slipping loop, band step off).
+//               ring_delay_ps: the ring's enable (dco_dac's en) follows dco_en this much later
+//               (0 in the product): the ring starts that much later, so its phase against the
+//               reference at every later time moves by ring_delay_ps times its start frequency
+//               (the start phase of a lock case; the logic runs on the reference, so moving the
+//               reference alone moves everything alike).
 //   edge mode   edges (1): the ring nodes, taps and clk_out toggle (runt monitor on); 0: phase
 //               mode, only mux_out and fb toggle (long jitter runs; the divider, the cycle
 //               counter and the output time error run from the ring's phase in both modes).
@@ -47,6 +52,7 @@ module mudlark_model;
     logic   noise_on = 1'b0;
     integer seed_value = 1;
     real    dco_shift = 0.0;
+    real    ring_delay_ps = 0.0;
     logic   edges = 1'b1;
     logic   rst_n;                      // high at time 0, low from 1 ps: a clean falling edge for
     logic   en = 1'b0;                  // every asynchronous reset (a bench releases it)
@@ -100,9 +106,12 @@ module mudlark_model;
         .oe(oe), .lock(lock), .lol(lol), .cal_fail(cal_fail));
 
     // ------------------------------------------------------------------ the analog top
+    // dco_en as the ring sees it: ring_delay_ps later (a transport delay; 0 in the product)
+    logic dco_en_ring = 1'b0;
+    always @(dco_en) dco_en_ring <= #(ring_delay_ps) dco_en;
     bias_gen xbias (.en(bias_en), .fast(fast), .iref_dco(iref_dco), .iref_aux(iref_aux),
                     .vdd(vdd), .vss(vss), .tick(tick));
-    dco_dac xdac (.en(dco_en), .fast(fast), .iref(iref_dco),
+    dco_dac xdac (.en(dco_en_ring), .fast(fast), .iref(iref_dco),
                   .f0(fine[0]), .f1(fine[1]), .f2(fine[2]), .f3(fine[3]), .f4(fine[4]),
                   .f5(fine[5]), .f6(fine[6]), .f7(fine[7]), .f8(fine[8]), .f9(fine[9]),
                   .f10(fine[10]), .f11(fine[11]), .vring(vring), .vdd(vdd), .vss(vss), .tick(tick));

@@ -3,7 +3,9 @@
 //
 //   +params=FILE       the fitted parameters (model/fit.py)
 //   +m=M +n=N +frac=F  the setting (DIV register: m, n, 1 fractional / 0 integer)
-//   +ref_phase_ps=P    the reference's first rising edge (the start phase)
+//   +ref_phase_ps=P    the reference's first rising edge
+//   +ring_delay_ps=D   the ring starts D ps later against dco_en (the start phase: the ring's
+//                      phase against the reference moves by D times its start frequency)
 //   +case=lock         edge mode, noise on: en rises at 2 us; runs to en + 20 us; prints the
 //                      lock time by the specification's rule (the architecture, section 5), or
 //                      -1 when not locked, the assertion count, runts and lol rises
@@ -20,7 +22,7 @@ module cases;
 
     string  kind, te_file;
     integer mm, nn, fr, settle, cycles, os, lol_rises, sd, nz;
-    real    phase, ripple_mv, ripple_hz, t_end, lt;
+    real    phase, ring_dly, ripple_mv, ripple_hz, t_end, lt;
     logic   err;
     longint k0;
 
@@ -33,6 +35,7 @@ module cases;
         if (!$value$plusargs("n=%d", nn)) nn = 7;
         if (!$value$plusargs("frac=%d", fr)) fr = 1;
         if (!$value$plusargs("ref_phase_ps=%f", phase)) phase = 1000.0;
+        if (!$value$plusargs("ring_delay_ps=%f", ring_dly)) ring_dly = 0.0;
         if (!$value$plusargs("ripple_mv=%f", ripple_mv)) ripple_mv = 0.0;
         if (!$value$plusargs("ripple_hz=%f", ripple_hz)) ripple_hz = 1.0e6;
         if (!$value$plusargs("seed=%d", sd)) sd = 1;
@@ -42,6 +45,7 @@ module cases;
         if (!$value$plusargs("os=%d", os)) os = 1;
         if (!$value$plusargs("te=%s", te_file)) te_file = "te.txt";
         m.ref_phase_ps = phase;
+        m.ring_delay_ps = ring_dly;
         m.ripple_v = ripple_mv * 1e-3;
         m.ripple_hz = ripple_hz;
         if (!$value$plusargs("noise=%d", nz)) nz = 1;
