@@ -13,8 +13,11 @@ Steps
     script exists, else the hand-written estimate tests/cases/noise_hand_estimate.json (said so).
  2. fit (model/fit.py) -> params.txt.
  3. model runs (benches/model/cases.sv on model/*.sv and rtl/*.sv, Icarus):
-    lock cases, every corner (edge mode, noise on, runs to en + 20 us): (23,7) from four
-      reference phases (the start phase: 0, 1/4, 1/2, 3/4 of T_ref), integer m = 24 and m = 16,
+    lock cases, every corner (edge mode, noise on, runs to en + 20 us): (23,7) from eight
+      start phases (the ring started 0, 1/8, ..., 7/8 of its start period later against the
+      reference: everything the logic does runs on the reference, so only the ring's phase
+      against it varies the start; the other cases take one start phase each, spread over
+      the period), integer m = 24 and m = 16,
       (16,2) 406.25 MHz (the range's low end, "405 MHz"), (20,4), and both ends of a band: the
       band whose fine range tops out nearest below 600 MHz, a target just above its bottom and one
       just below its top (the top one starts the frequency step a band's fine range off, since
@@ -183,6 +186,16 @@ def band_cases(params):
     return out
 
 
+def start_period_ps(params):
+    """The ring's period at its start (band 8 at the search code, 456: the logic's reset values),
+    from the fitted tuning of band 8 between fine 0 and 2048 (near enough to spread the start
+    phases evenly over one period)."""
+    ring = params["ring"]
+    f0, f1 = ring[8][0][1], ring[8][1][1]
+    f = f0 + (f1 - f0) * 456.0 / 2048.0
+    return 1e12 / f
+
+
 def main():
     if not RUN:
         die("SIGNOFF_DIR is not set")
@@ -224,16 +237,18 @@ def main():
     def next_seed():
         seed[0] += 1
         return "+seed=%d" % seed[0]
-    lock_cases = [("frac_23_7_ph%d" % i, 23, 7, 1, 1000.0 + i * 10000.0) for i in range(4)]
-    lock_cases += [("int_24", 24, 0, 0, 1000.0), ("int_16", 16, 0, 0, 1000.0),
-                   ("frac_16_2", 16, 2, 1, 1000.0), ("frac_20_4", 20, 4, 1, 1000.0)]
-    lock_cases += [(tag, m, n, 1, 1000.0) for tag, m, n in band_cases(params)]
+    t_start = start_period_ps(params)
+    lock_cases = [("frac_23_7_ph%d" % i, 23, 7, 1, i * t_start / 8.0) for i in range(8)]
+    others = [("int_24", 24, 0, 0), ("int_16", 16, 0, 0), ("frac_16_2", 16, 2, 1), ("frac_20_4", 20, 4, 1)]
+    others += [(tag, m, n, 1) for tag, m, n in band_cases(params)]
+    # one start phase each, 3/8 of the start period apart (every eighth in turn)
+    lock_cases += [(tag, m, n, fr, ((3 * k) % 8) * t_start / 8.0) for k, (tag, m, n, fr) in enumerate(others)]
     worst, asserts, lol_lock, runts = 0.0, 0, 0, 0
     for tag, m, n, fr, ph in lock_cases:
         r = vvp("lock_" + tag, ["+case=lock", "+m=%d" % m, "+n=%d" % n, "+frac=%d" % fr,
-                                "+ref_phase_ps=%g" % ph, next_seed()])
+                                "+ring_delay_ps=%.1f" % ph, next_seed()])
         lt = r.get("lock_us", -1.0)
-        say("lock case %s: (m, n) (%d, %d) %s, reference phase %.0f ps: %s, band %d fine %d, "
+        say("lock case %s: (m, n) (%d, %d) %s, ring start %.0f ps late: %s, band %d fine %d, "
             "assertion failures %d, runts %d" % (tag, m, n, "fractional" if fr else "integer", ph,
                                                  ("%.3f us" % lt) if lt >= 0 else "not locked by en + 20 us",
                                                  r.get("band", -1), r.get("fine", -1), r.get("asserts", -1),
@@ -247,7 +262,7 @@ def main():
     worst_nl = 0.0
     for tag, m, n, fr, ph in lock_cases:
         r = vvp("lock_nl_" + tag, ["+case=lock", "+m=%d" % m, "+n=%d" % n, "+frac=%d" % fr,
-                                   "+ref_phase_ps=%g" % ph, "+noise=0", next_seed()])
+                                   "+ring_delay_ps=%.1f" % ph, "+noise=0", next_seed()])
         lt = r.get("lock_us", -1.0)
         say("lock case %s with no noise: %s" % (tag, ("%.3f us" % lt) if lt >= 0 else "not locked by en + 20 us"))
         worst_nl = max(worst_nl, lt if lt >= 0 else 20.0)
