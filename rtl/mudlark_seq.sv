@@ -274,7 +274,7 @@ module mudlark_seq #(
                 S_FREQ: begin
                     case (fph_t'(ph))
                         F_SET:  begin cnt_clear_d = 1'b0;  ph_d = F_OPEN; end
-                        F_OPEN: begin cnt_gate_d = 1'b1;  tmr_d = '0;  ph_d = F_GATE; end
+                        F_OPEN: begin cnt_gate_d = 1'b1;  div_rst_n_d = 1'b1;  tmr_d = '0;  ph_d = F_GATE; end
                         F_GATE: begin
                             tmr_d = tmr + 10'd1;
                             if (tmr == 10'd15) begin cnt_gate_d = 1'b0;  ph_d = F_WAIT; end
@@ -423,7 +423,10 @@ module mudlark_seq #(
             end
             GO_FREQ: begin
                 st_d = S_FREQ;  ph_d = F_SET;  cidx_d = 1'b0;  retune_d = go_retune;
-                div_rst_n_d = 1'b1;
+                // a retune holds the divider while its new m and n reach the pins (F_SET) and
+                // releases it in F_OPEN: never a change inside a running period, where the
+                // modulus counter and the pointer would take them a flop delay apart
+                div_rst_n_d = !go_retune;
                 if (go_retune) moves_d = '0;
                 else           preset_fine_d = search_code;
             end
@@ -449,7 +452,8 @@ module mudlark_seq #(
         end
         // The divider setting: followed while stopped; taken at each (re)start.
         if (st_d == S_OFF || st_d == S_BIAS || st_d == S_DCO || st_d == S_STOP || st_d == S_FAIL
-            || go == GO_SEARCH || (go == GO_FREQ && go_retune) || go == GO_ARST) begin
+            || go == GO_SEARCH || (st == S_FREQ && retune && !cidx && fph_t'(ph) == F_SET)
+            || go == GO_ARST) begin
             m_act_d = m_reg;  n_act_d = n_reg;  frac_act_d = frac_reg;
         end
         // Stopped: the codes the DCO will start from.

@@ -703,7 +703,7 @@ module ctrl_tb;
         begin_case("mode_change");
         // fractional (19,4) to integer 19: frac_en low and n = 0 at the divider, relock at 475 MHz
         wr(A_DIV, div_word(19, 4, 0));
-        cycles(3);
+        cycles(4);                      // HOLD, FREQ's first cycle with the divider held
         check(frac_en === 1'b0 && n == 3'd0, $sformatf("integer mode: frac_en %b n %0d", frac_en, n));
         wait_lock(1000, ok);
         check(ok, "no relock in integer mode");
@@ -711,7 +711,7 @@ module ctrl_tb;
         check(t_us < 0.05 && t_us > -0.05, $sformatf("integer-mode DCO %+0.3f %% off 475 MHz", t_us));
         // back to fractional
         wr(A_DIV, div_word(19, 4, 1));
-        cycles(3);
+        cycles(4);
         check(frac_en === 1'b1 && n == 3'd4, "fractional mode not restored at the divider");
         wait_lock(1000, ok);
         check(ok, "no relock in fractional mode");
