@@ -71,6 +71,19 @@ build/rtl/ctrl_tb.vvp: $(CTRL_SRC) tests/ctrl_tb.sv | build/rtl
 build/rtl/ctrl_reset_tb.vvp: $(CTRL_SRC) tests/ctrl_reset_tb.sv | build/rtl
 	iverilog -g2012 -o $@ $(CTRL_SRC) tests/ctrl_reset_tb.sv
 
+# The logic bench through signoff (the bench around the model and the reset test, no corners):
+# failures and unknown_outputs.  `make logic-params RUN=DIR COMMIT=C` rewrites its parameter
+# file tests/cases/logic_params_tt.txt from a model bench run folder at tt (its spec/model/tt)
+# made at commit C.
+.PHONY: logic-bench logic-params
+logic-bench:
+	signoff sim signoff/mudlark.toml logic --out build/logic-bench -j 1
+
+logic-params:
+	@test -n "$(RUN)" -a -n "$(COMMIT)" || { echo "give RUN=<the model bench's run folder at tt> COMMIT=<its commit>"; exit 1; }
+	python3 benches/logic/make_params.py $(RUN) tests/cases/logic_params_tt.txt --run-name $(RUN) \
+	    --commit $(COMMIT)
+
 # Yosys (read_slang) onto sg13g2_stdcell, typical corner: prints cells, latches (0 required),
 # flops and area; the netlist goes to build/logic/.  abc needs a short TMPDIR and a TERM.
 logic-synth: $(CTRL_SRC) rtl/synth.tcl
