@@ -614,6 +614,31 @@ module ctrl_tb;
         end_case();
 
         // ---------------------------------------------------------------------------------
+        begin_case("acquire_rail_band_move");
+        // a target the frequency step leaves near the top of its band (search code 3500, so the
+        // search picks band 10 for 568.75 MHz and the step ends near code 3800), and a DCO that
+        // drifts 1.5 % slow as ACQUIRE begins: the target now lies 100 codes above the top,
+        // the acquisition gear runs the code into its top rail, and after 16 cycles there the
+        // logic moves one band up and repeats FREQ (a band move, not a failed acquisition)
+        restart_dut();
+        clear_records();
+        wr(A_SEARCH, {4'd0, 12'd3500, 12'd0, 4'd8});
+        wr(A_DIV, div_word(22, 6, 1));
+        @(negedge ref_clk);
+        en = 1'b1;
+        wait_state(S_ARST, 400, ok);
+        b_exp = band;
+        drift = -(4195.0 - fine) / 25600.0;
+        wait_state(S_FREQ, 400, ok);
+        check(ok && band == b_exp + 1, $sformatf("FREQ again on band %0d after the rail (%0d expected)", band, b_exp + 1));
+        apb_read(A_CAL, v);
+        check(v[13:12] == 2'd1 && v[17:16] == 2'd0,
+              $sformatf("%0d band moves (1), %0d failed acquisitions (0) as FREQ starts again", v[13:12], v[17:16]));
+        wait_lock(1000, ok);
+        check(ok, "no lock after the band move from ACQUIRE");
+        end_case();
+
+        // ---------------------------------------------------------------------------------
         begin_case("cal_fail_band15");
         // the DCO too slow for 600 MHz: search ends on band 15, the step saturates high: FAIL
         restart_dut();
