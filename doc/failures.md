@@ -1019,3 +1019,89 @@ dco_en, so shifting the reference shifts the whole start alike; fb's phase at AC
 Fix: not yet made: vary the ring's phase at its start (a fraction of a DCO period, where the
 divider's release on a reference edge leaves fb) in place of the reference's phase.
 Run: model bench at tt, commit 0c99034.
+
+### logic: the acquisition gear swung for microseconds (KP 64 beside KI 8 LSB)
+What failed: in the model around the logic, with no noise, the acquisition gear swung about
++-4 ns and +-0.6 % for 4-6 us before its test passed; lock took 11-15.9 us at tt or none by
+en + 20 us (model bench, build/run/model/tt3 of the model work, commit 0c99034; hand runs of
+(23,7) at tt, build/run/logic2/it0).
+Cause: the acquisition gear's KP (64 LSB) lay below what ACQUIRE starts with: the frequency
+step's residual (about one count, 67-100 LSB) and, with the divider on main, fb about 7 ns late.
+The integral (KI 8 LSB, KP/KI = 8) then slewed the phase, overshot, and each half swing cut the
+frequency error at the crossing by only 2 KP.
+Fix: KP 128 LSB with KI 8 LSB (KP above the residual: capture at the first crossing, then a
+sliding loop with a 16-cycle time constant); noise-off lock of (23,7) at tt 9.4-11.6 us with the
+present divider (its band move and 7 ns start included) and 7.8 us with the divider's reset
+state put into the model's parameters by hand (hand runs, build/run/logic2/it0).
+
+### logic: gear shift every 4 cycles left the integrator off the target (attempt 1)
+What failed: with KP 128 / KI 8 acquiring and the shift stepping KP and KI every 4 cycles to the
+tracking gear's KP 2 / KI 1/32 LSB, (20,0) at tt from one of eight start phases, with the noise
+scaled to the jitter budget, lost lock 95 cycles after lock rose (hand run, build/run/logic2/it0).
+Cause: the shift left the integrator 2.1 LSB below the target, about the tracking KP: the
+proportional step could not reverse the phase, and the 1/32 LSB integral needed 64 cycles: one
+run of 64 decisions, three failed windows, lol. Stepping both gains keeps KP/KI = 16 (a 16-cycle
+time constant), while the error has to halve with each step of KP.
+Fix: a step every 5 cycles, KI set to its tracking value once KP is there, and the tracking
+gear at KP 4 / KI 1/8 LSB (next note); no loss of lock in the 56 lock runs at tt and 112 at slow and fast
+(hand runs).
+
+### logic: the tracking gear at KP 2 LSB could not follow the budgeted noise
+What failed: a 2^16-cycle run in lock at tt, (23,7), the DCO noise scaled to the architecture's
+jitter budget and 2 mV of 1 MHz on the supply: runs over 20 in 137 of 2048 windows, three in a
+row five times, lol after about 1200 us (hand run, build/run/logic2/it0).
+Cause: the budgeted noise walks the phase about 2 ps rms a reference cycle (white frequency noise
+of about 80 Hz^2/Hz at 600 MHz, with flicker beside it); KP 2 LSB moves fb 3.1 ps a cycle
+(23.6 kHz per LSB), too close to follow it.
+Fix: tracking KP 4 LSB, KI 1/8 LSB (the loop bench's rule: the power of two nearest 80 kHz,
+KI = KP/32): 7.35 ps rms, longest run 16, no failed window; with the full budgeted noise of the
+logic bench's parameter file 8.0 ps rms, 1-2 failed windows of 2048, no lol.
+
+### logic: a target near the top of a band ran the acquisition gear into the rail
+What failed: (23,1), 578 MHz, just under the top of band 10 at tt, with the divider on main:
+cal_fail after three failed acquisitions (hand runs with the model bench's tt parameters).
+Cause: the frequency step ended at code 3885, inside its guard (4 margin = 128 LSB from the
+rail), but the acquisition gear's limit cycle (KP 128 LSB) and its slew from fb's 7 ns start
+held the code at 4095 for 16 cycles each time: a failed acquisition, a search that ended the
+same way, and FAIL.
+Fix: the guard is KP_acq + 4 margin (256 LSB at reset): such a code is a saturation, and the
+frequency step moves a band (locked in 11.2-11.4 us with the present divider).
+
+### logic: the frequency step's last move fell short of a target out of the band's reach
+What failed: (16,0) at slow with the divider on main, from one of eight start phases: no lock by
+en + 20 us (hand runs with the model's slow parameters, build/run/model/slow4 of the model work).
+Cause: the search ended a band low (the divider's release latency); the measured gain of a
+2136-LSB first move, extrapolated to the top of band 5 where the tuning compresses, put the last
+code at 3711; the target lay beyond 4095, and each acquisition ran into the rail: three failed
+acquisitions.
+Fix: a code held at a rail for 16 cycles in ACQUIRE moves one band that way and repeats FREQ, as
+a saturated step does (within the two band moves): every case of the eight start phases then
+locked at slow (11.8-14.2 us with the present divider).
+
+### logic: a retune changed m and n inside a running divider period
+What failed: the logic bench's retune from (23,4) to (17,0): the model's divider assertion "period
+of 184 taps, 136 expected" (build/run/logic2/lb0).
+Cause: HOLD to FREQ changed d and n with the divider running; the modulus counter takes m at its
+launching mux edge and the pointer takes n at fb's rise about 0.5 ns later, so a change between
+them gave one period of the old m with the new n.
+Fix: attempt 1 held the divider through HOLD; its reset then fell on the edge that dropped oe,
+which the rule "oe low a whole cycle before any pin moves" forbids (the unit bench missed five
+cases). Attempt 2: the divider is held from the edge entering FREQ, the new m and n reach the
+pins on the next edge, and it runs again as the first count's gate opens (the unit bench waits
+one more cycle for the pins).
+
+### logic bench: string case labels ran the wrong case in Icarus
+What failed: the first logic bench chose its case with a case statement on a string; every case
+from the fourth on ran the R1 case (Icarus 13 printed an operand-width error and went on).
+Cause: Icarus does not compare strings in a case statement (nor in a string comparison passed
+straight as a task argument).
+Fix: the case name is turned into a number by if statements and the case statement uses the
+numbers.
+
+### model bench: the four reference phases gave one start (fixed)
+What failed: see the note "the four reference phases gave one start" above.
+Fix: a model hook, ring_delay_ps: the ring's enable follows dco_en that much later, so the ring's
+phase against the reference moves by ring_delay_ps times its start frequency; (23,7) runs from
+eight start phases, 0 to 7/8 of the ring's period at band 8 and the search code, and the other
+lock cases one phase each, spread over the period. At tt the eight phases give 9.5-11.6 us with
+the divider on main and 7.8 us with its reset state put in by hand (hand runs).

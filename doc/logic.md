@@ -38,7 +38,7 @@ keeps its value), sets the error bit STATUS[3], and answers that access with `ps
 |---|---|---|---|
 | 0x00 | CTRL | [0] enable (1); [1] ovr, manual band and code (0); [2] start_track (0) | never |
 | 0x04 | DIV | [4:0] m (24); [10:8] n (0); [12] frac, 1 fractional (1) | m outside 16–24, or m = 24 with n ≠ 0 (in either mode) |
-| 0x08 | GAIN | dlf exponents, 2^e/64 LSB: [3:0] KP acquisition (12: 64 LSB); [7:4] KI acquisition (9: 8 LSB); [11:8] KP tracking (7: 2 LSB); [15:12] KI tracking (1: 1/32 LSB) | never |
+| 0x08 | GAIN | dlf exponents, 2^e/64 LSB: [3:0] KP acquisition (13: 128 LSB); [7:4] KI acquisition (9: 8 LSB); [11:8] KP tracking (8: 4 LSB); [15:12] KI tracking (3: 1/8 LSB) | never |
 | 0x0C | SEARCH | [3:0] W, band-search window in reference cycles (8); [27:16] search code (456) | W = 0 |
 | 0x10 | FSTEP | [11:0] nominal DCO gain for the frequency step, fine LSB per count, 8.4 fixed point (1068: 66.75) | 0 |
 | 0x14 | LOCK | [5:0] window (32); [12:8] run limit, acquisition (6); [20:16] run limit, tracking (20); [31:24] rail margin, LSB (32) | window < 8, a run limit of 0 |
@@ -54,9 +54,19 @@ search step); the search code, MAN and CTRL's ovr and start_track at the next st
 BIAS, 2 DCO, 3 SEARCH, 4 FREQ, 5 ARST, 6 ACQUIRE, 7 TRACK, 8 FAIL, 9 STOP, 10 HOLD, 11 SHIFT.
 
 **Reset values, and how they were chosen.**
-- Gains: the architecture's, section 4 (KP 64, KI 8 LSB acquiring; KP 2, KI 1/32 LSB
-  tracking), for a DCO of about 23–25 kHz per LSB near 600 MHz (the dco bench's gain, 23.6 /
-  23.2 / 23.4 kHz per LSB at tt / slow / fast, in the README's results).
+- Gains, set from the measured DCO gain (23.6 / 23.2 / 23.4 kHz per LSB near 600 MHz at tt /
+  slow / fast, dco bench, README; 23.7 kHz per LSB in the model bench's fit at tt), as the
+  architecture, section 4, asks, not from its nominal figures (KP 64 / KI 8 acquiring, KP 2 /
+  KI 1/32 tracking, the first cut's reset values); each choice is shown below (acquisition and
+  gear shift) with its runs:
+  - acquisition KP 128 LSB (0.5 %, 200 ps of fb a cycle), KI 8 LSB: KP above the frequency
+    step's residual (about one count, 67-100 LSB), so the loop captures at its first phase
+    crossing; KP/KI = 16, the integrator's time constant 16 cycles;
+  - tracking KP 4 LSB (94 kHz, 6.3 ps of fb a cycle), KI 1/8 LSB: KP the power of two nearest
+    80 kHz, as the loop bench sets it from its band run, so that one gain serves the model and
+    the transistor runs (second review, R19); with the noise of the architecture's jitter budget
+    the DCO's phase walks about 2 ps a cycle, which KP 2 LSB (3.1 ps a cycle) could not follow;
+    KI = KP/32.
 - Search code 456 *(case 1)*: the fine code about 2 % in frequency above the fine range's
   bottom. The dco bench's tuning is not a line in the code: fitted as f ∝ (1 + code/k)^e with
   k ≈ 16,000 and e ≈ 0.71 (`model/band_search_reach.py`, on the dco bench's range decks at tt,
@@ -88,8 +98,8 @@ FAIL (cal_fail; from FREQ, or the third failed acquisition)   STOP (run low, fro
 | SEARCH | band search (below) | after 4 steps: FREQ |
 | FREQ | frequency step (below) | ARST; a band move; FAIL; SEARCH (retune outside the band) |
 | ARST | divider held one cycle, released on a reference edge | two cycles later: ACQUIRE (ovr with start_track: TRACK in the tracking gear) |
-| ACQUIRE | dlf in the acquisition gear | acquisition test passes: SHIFT; no pass in 256 cycles, or the code at a rail 16 cycles: a failed acquisition |
-| SHIFT | gains stepped to the tracking gear's | 8 steps of 4 cycles: TRACK, with lock if the qualifying window passed |
+| ACQUIRE | dlf in the acquisition gear | acquisition test passes: SHIFT; the code at a rail 16 cycles: a band move and FREQ again (none left, or band 0 or 15: a failed acquisition); no pass in 256 cycles: a failed acquisition |
+| SHIFT | gains stepped to the tracking gear's | 6 steps of 5 cycles and one more: TRACK, with lock once the qualifying window (32 cycles from the shift's start) passed |
 | TRACK | tracking gear; `lock`, `oe` | loss of lock: HOLD, then SEARCH |
 | HOLD | `oe` low, loop open at the present code, one cycle | SEARCH, FREQ (retune) or ARST (ovr) |
 | STOP | `oe` low | two cycles later: OFF (`dco_en`, `bias_en` low) |
@@ -106,8 +116,14 @@ FAIL (cal_fail; from FREQ, or the third failed acquisition)   STOP (run low, fro
 - **Retune**: a write that changes m, n or mode in FREQ, ARST, ACQUIRE, SHIFT or TRACK goes
   through HOLD to FREQ at the present band and code, whose first count is "one count": if the
   first move (error over the nominal gain) lands inside the band's guarded fine range, FREQ
-  carries on from that count; else the search starts. In SEARCH the search restarts; in FAIL the
-  DCO restarts; while stopped the divider setting simply follows the register.
+  carries on from that count; else the search starts. The divider is held (`div_rst_n` low)
+  from the edge that enters FREQ; the new m and n reach its pins on the next edge, and it runs
+  again as the first count's gate opens: a change inside a running period would reach the
+  modulus counter (which takes m at its launching mux edge) and the pointer (which takes n at
+  fb's rise, about 0.5 ns later) on either side of that period's boundary, and give one period
+  of the old m with the new n (the model's divider assertion saw 184 taps for (23,4) to (17,0)).
+  In SEARCH the search restarts; in FAIL the DCO restarts; while stopped the divider setting
+  simply follows the register.
 - **Loss of lock** restarts from SEARCH (with ovr: from ARST at MAN's codes). A loss before lock
   was set (in ACQUIRE or SHIFT, or in TRACK before its first pass) is a failed acquisition; the
   third in a row is FAIL. Lock clears that count.
@@ -137,9 +153,14 @@ the gate opens).
 - Last move: code2 = code1 + s(e1)·⌊(|e1|·|ΔF| + |ΔC|/2)/|ΔC|⌋, e1 = T − c1, ΔF = code1 − code0,
   ΔC = c1 − c0, the measured gain ΔF/ΔC; used when |ΔC| ≥ 2 and ΔF has ΔC's sign, else the
   nominal gain again. The division takes 7 more cycles (two quotient bits a cycle).
-- **Saturation**: a code2 outside the guard band [4·margin, 4095 − 4·margin] (128 LSB at reset)
-  is a saturation: the guard leaves room for the acquisition gear's swing and the count's ±1
-  (the ideal code lies within about ±100 LSB of code2) inside the lock detector's rail margin.
+- **Saturation**: a code2 outside the guard band [g, 4095 − g], g = KP_acq + 4·margin (256 LSB at
+  reset), is a saturation: the acquisition gear's limit cycle swings the code by KP_acq about
+  the target, the target lies within about one count (67–100 LSB) of code2, and the lock
+  detector's rail test asks for the margin beyond that; a code2 nearer a rail would hold the
+  acquisition test off for good (the first cut's guard, 4·margin = 128 LSB, let (23,1) at the top
+  of band 10 run into the rail three times and FAIL). At the bottom the guard, about 1.1 % in
+  frequency, stays under the search code's 2 %, so no target that the search placed is refused
+  there.
   In bands 1–14 the band moves one step that way and FREQ repeats from the search code, **at most
   two band moves a calibration**; saturation at band 0 (low) or 15 (high), or with both moves
   spent, is **FAIL**: `cal_fail` = 1, lock = 0, `oe` = 0, the DCO parked (`dco_en` low, band
@@ -156,18 +177,58 @@ the frequency step's code through the edge after the release, and takes its firs
 the next edge: the BBPD's decision on fb's first edge (fb sampled at ref↑, retimed on ref↓).
 The search's restarts assume the same release latency.
 
-### Gear shift (SHIFT)
+With the divider cell on main today the first fb edge follows the release by about 24 taps
+(5.6 ns at tt) instead of N·T, so (a) each search step counts one edge too many over its W
+cycles and the search ends a band low (by up to about 12 % in frequency at W = 8), which the
+frequency step then corrects with a band move (about 1.9 µs), and (b) ACQUIRE starts with fb
+about 7 ns late, which the acquisition gear pulls in over 30 to 45 cycles. The logic locks
+either way; the lock time below names both.
 
-The acquisition test (below, run limit 6) starts the gear shift: the exponents step from the
-acquisition gear's to the tracking gear's one step every 4 cycles, KP and KI together (KP 12 → 7,
-KI 9 → 1 at reset: 8 steps, 33 cycles), fed to the dlf's acquisition-gain inputs; then the dlf's
-tracking gear (gear = 1). Taken at once, the shift leaves the integrator where the acquisition
-gear's limit cycle happened to be, up to about 10 LSB from the DCO's target, and the tracking
-gear's 1/32 LSB integral then needs hundreds of cycles of runs far over 20 (longest 553 in 2000
-runs); stepped every 4 cycles it lands within 1.1 LSB, with no run over 13
-(`doc/calc/gear_shift.py`, 2000 runs, fixed seeds, with the loop's one-cycle latency; every 2 or
-3 cycles leaves some runs over 20). The lock qualification window runs through the shift by the
-tracking gear's rules, so the shift costs no extra window.
+A code held at a rail in ACQUIRE (16 cycles) means that the target lies beyond the band's fine
+range: the frequency step's last move extrapolates the measured gain, and over a long move at
+the top of the range (the tuning compresses there) it can fall short; at slow, (16,0) with the
+present divider ended the frequency step at code 3711 of band 5 with the target out of reach.
+The logic then moves one band that way and repeats FREQ, as for a saturated step (a band move of
+the two allowed); only with none left, or at band 0 or 15, is it a failed acquisition.
+
+### Acquisition and gear shift (ACQUIRE, SHIFT)
+
+The gains are set from the DCO's measured gain, G ≈ 1.57 ps of fb a reference cycle for each
+LSB of code off the target (23.6 kHz per LSB at 600 MHz, T = 40 ns).
+
+- **Acquisition gear: KP 128 LSB, KI 8 LSB.** ACQUIRE starts with the frequency step's residual
+  (about one count, ±67 to ±100 LSB) and a phase error (fb's first edge, within a DCO period
+  with the divider's reset state). A bang-bang loop with one cycle of latency captures without
+  a swing when, at its first phase crossing, the code's frequency error is below KP: the
+  proportional step then reverses the phase at once and the loop slides along zero, its
+  integrator converging with a time constant of KP/KI cycles. The first cut's KP 64 beside KI 8
+  (KP/KI = 8) was below the residual: the integral slewed the phase, each half swing cut the
+  frequency error at the crossing by only 2·KP, and the model showed ±4 ns and ±0.6 % for 4–6 µs
+  (noise-off lock 11–15.9 µs at tt, or none by 20 µs). KP 128 covers the residual; KI stays
+  8 LSB, so KP/KI = 16 (a sliding time constant of 16 cycles); KI 4 (KP/KI = 32) or KP 256
+  leave the integrator too far off when the shift begins (`doc/calc/gear_shift.py`).
+- **Tracking gear: KP 4 LSB, KI 1/8 LSB.** With the noise of the architecture's jitter budget
+  (each random source at its line: ring 4 ps, bias and DAC 3 ps inside the loop) the DCO's phase
+  walks about 2 ps a reference cycle; KP 2 LSB moves fb 3.1 ps a cycle, and in the model the
+  loop fell behind the walk: runs over 20 in 137 of 2048 windows and a loss of lock within
+  2^16 cycles ((23,7), tt, 2 mV of 1 MHz ripple). KP 4 LSB (6.3 ps a cycle): 8.0 ps rms,
+  1 to 2 failed windows of 2048 and no loss of lock (the false-trip case of the logic bench).
+- **Shift**: the acquisition test (run limit 6, below) starts it. Every 5 cycles KP and KI each
+  step one exponent toward their tracking values while KP differs from its own (KP 128 → 4 LSB,
+  KI 8 → 1/4 LSB: 5 steps); once KP is there, KI takes its tracking value (1/8 LSB) at the next
+  step: 6 steps, 31 cycles; then the dlf's tracking gear (gear = 1). Stepping KP and KI together
+  keeps KP/KI = 16, so the integrator follows each halving of KP (its error must halve within
+  a step: 16·ln 2 ≈ 11 cycles at worst, but the acquisition test passes only once the error is
+  a fraction of KP). Taken at once, the shift leaves the integrator tens of LSB off; every 4
+  cycles with the tracking gear at KP 2 / KI 1/32, (20,0) at tt lost lock 95 cycles after it
+  was declared (the integrator 2.1 LSB below the target: a run of 64 decisions). The lock
+  qualification window (tracking rules: run limit 20) starts with the shift and closes one
+  cycle after it; lock and oe rise at its close if it passed, so the shift costs no time.
+
+`doc/calc/gear_shift.py` (a loop of one step a cycle with the dlf's arithmetic and the one cycle
+of latency, 441 starts: phase −2.5 to 8 ns, residual ±120 LSB, gain ×0.75 to ×1.3, 2 ps a cycle
+of phase walk) gives 95 cycles from ACQUIRE to lock at worst for starts within 2.5 ns (89 at the
+95th percentile), 140 for all, and no run over 20 after lock; the first cut's gears 148 / 252.
 
 ## Lock detect *(review R3; cases 2 and 5)*
 
