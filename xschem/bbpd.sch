@@ -25,9 +25,13 @@ C {devices/lab_pin.sym} -20 -250 0 0 {name=l5 lab=fb}
 C {devices/lab_pin.sym} 20 -280 0 0 {name=l6 lab=fbb}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 -220 0 0 {name=l8 lab=vss}
-T {fb delay stage 0.5u/0.25u, then 3.44u/1.72u below: together they make the fb path
+T {fb delay stage 0.5u/0.25u, then 3.2u/1.6u below: together they make the fb path
 slower than the ref path by the amplifier's sampling delay (about 60 ps at tt).
-Their widths are the offset trim: +0.35 ps at tt in the scratch sweep} 160 -600 0 0 0.2 0.2 {}
+Their widths are the offset trim, set with the real fb (the divider's driver and loads, 10-90 %
+edge 50 ps at tt) against the loop bench's reference (40 ps linear edge), at a converged
+time step: the divider bench's bbpd_offset_ps. 3.44u/1.72u, trimmed on an ideal fast fb,
+left the threshold at -4.7 / -4.5 / -3.6 ps (tt / slow / fast); the threshold moves about
++18 ps per um of this stage's P (narrower: fb's path faster), and -0.26 ps per ps of fb's edge} 160 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MPF2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l9 lab=fbb}
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l10 lab=vdd}
@@ -38,13 +42,13 @@ C {devices/lab_pin.sym} 180 -250 0 0 {name=l13 lab=fbb}
 C {devices/lab_pin.sym} 220 -280 0 0 {name=l14 lab=f2}
 C {devices/lab_pin.sym} 220 -250 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 220 -220 0 0 {name=l16 lab=vss}
-T {fb delay stage 3.44u/1.72u (offset trim, see above)} -40 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MPF3 l=0.13u w=3.44u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fb delay stage 3.2u/1.6u (offset trim, see above)} -40 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MPF3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=l118 lab=f2}
 C {devices/lab_pin.sym} 20 -80 0 0 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 20 -50 0 0 {name=l120 lab=vdd}
 C {devices/lab_pin.sym} 20 -20 0 0 {name=l121 lab=f3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNF3 l=0.13u w=1.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNF3 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l122 lab=f2}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l123 lab=f3}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l124 lab=vss}
