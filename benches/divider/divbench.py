@@ -5,48 +5,38 @@ their logs into figures.  Used by benches/divider/run.sh:
     divbench.py decks     write the decks into $SIGNOFF_DIR, print their names (longest first)
     divbench.py figures   read the logs, print 'name = number' lines; exit 1 on a failed run
 
-Cases (the architecture, section 6): (m, n) = (16,0) (16,1) (16,7) (19,3) (20,4) (23,7) (24,0) in
-fractional mode and (21,3) in integer mode (frac_en = 0 with n set: must divide by 21), each at
-400 MHz and at 1.1 x the corner's top DCO frequency.
-
-What it covers, and why it is enough (the architecture, section 5: a few minutes a corner):
-- Decks: each case from its own reset, but (16,0) (16,1) (16,7) in one chain: the pointer loads n
-  at the first mux edge after fb rises, so n changes half a period before a boundary and the period
-  after it is already the new case's, and the pointer carries its position on. Cases of different
-  m are not chained: the first fb edge after reset comes 2.5 ps earlier for m = 24 than for the
-  other m (tt), so the one period where m changes to or from 24 is off by that much ((23,7) to
-  (24,0), top frequency, tt: -2.4 ps), the periods before and after it exact (build/run/h-div2).
-- Reset: rst_n rises with a rising edge of t0 (E1), clear of the divider's clock edges at every
-  corner (case.sp). The periods are judged from the first fb rise after the release, wherever it
-  falls (the t0 cycle of the first fb edge is not specified, the BBPD takes the phase as it comes);
-  the figures first_fb_ps and first_fb_edge give the t0 rise E_k that it follows and the delay
-  from it (E4 and 0.4-0.75 ns, fast to slow).
-- Periods: one a case at both frequencies. In the m = 16 chain (16,1) hops 0->1 and (16,7)
-  1->2 ... 7->0, so every hop is made at each frequency. The first period after reset is a normal
-  one: in the divider bench at tt (build/run/h-div/so, 10 ps steps, pulse taps) the first period
-  of every case matched the second within 0.2 ps. DIVIDER_FULL=1 measures 8 periods for every odd
-  n and 2 for the rest (every tap once the tap of a period boundary; a recorded run, not CI).
-- A period is wrong when it is off (m + n/8)*T by more than T/16, when an fb edge is missing (an
-  expected rise with no measured rise within T/2 of it) or when a surplus fb rise falls inside it.
-- Time step: the taps are smooth (tanh of a sine, 60 ps edges) and set no breakpoints, so the
-  step stays at its largest value: T/80 at 400 MHz, T/40 at the top frequency, a whole number of
-  steps in T/8, so every tap's edges meet the time grid alike, and each tap edge spans about two
-  steps. With 30 ps edges (one step) the simulator cut steps often at the fast corner (441 cuts in
-  the m = 16 chain at 400 MHz) and each cut shifted the grid, so the taps' edges met it unalike:
-  mux cycles off by up to 7 ps and the (16,7) period by -6.6 ps, numerical only (T/120 or T/160
-  on the same edges: 0.2 ps). With 60 ps edges at T/80: 40 cuts, every mux cycle within 0.9 ps,
-  the periods within 0.01 ps, and 30% less CPU (hand runs at fast, build/run/h-div3/h1). T/64 on
-  60 ps edges is again too coarse (766 cuts, 3 ps). A slower tap edge only adds to the receivers'
-  delay, alike on every tap, and takes 30 ps from the 3T/8 window in which a select latch may
-  change (the harder case).
-- The BBPD's sign with the real fb (review R2): a deck of its own, (16,0) at 400 MHz (fb period
-  40 ns = T_ref), six reference phases in one fb period, see sign.sp. Its periods are not judged, so
-  its step is T/48: the BBPD's decisions move the time grid (rejected steps), which at T/96 moved
-  the periods about them by 1.5-2.8 ps when the BBPD sat in a judged chain (tt).
-- The cycle counter at the top frequency: counter.sp, its own designer's sub-deck (only its
-  frequency line is set here).
+Decks (the architecture, section 6; the design review, second turn, R17 and R20, and its second
+reading, case 3):
+- top: eight dividers on one ideal eight-phase source at 1.1 x the corner's top DCO frequency, the
+  bench's (m, n) pairs (16,0) (16,1) (16,7) (19,3) (20,4) (23,7) (24,0) in fractional mode, (21,3) in
+  integer mode (frac_en = 0 with n set: must divide by 21), and (17,5); slot 0 runs (16,0) then
+  (16,7): n changes half a period before the boundary, so the pointer takes it there and carries its
+  position on (the hops 0->1 ... 6->7 come in the restart interval, 7->0 ... 5->6 in the (16,7) period).
+- mid: four dividers at 500 MHz, m = 16 and 17, fractional and integer mode in turn.
+- pd: one divider at the loop's setting, (23,7) at 596.875 MHz (N T = 40 ns, one reference period),
+  with the real bbpd on fb: the decision threshold against the loop bench's reference (bbpd_offset_ps)
+  and the decision sign over +-T_ref/2 (review R2), see pd.sp.
+- counter: the cycle counter at the top frequency (counter.sp, its own designer's sub-deck).
+Restart: every divider is held in reset from the start (the taps run) and released at its own phase of
+the taps: in the top and mid decks slot k of K is released (k + 1/2) T/K after a rising edge of t0, six
+tap periods in, so the releases of a deck cover one DCO period evenly (eight at the top frequency, four
+at 500 MHz, one in the pd deck). The divider counts its first
+period from the release (spice/divider.sp): fb's first rising edge is due N T after the release
+(first_edge_error_ps: the worst |fb's first rise - release - N T| over the 13 releases, release and fb
+at VDD/2; first_edge_error_tdco the worst in DCO periods; it must stay within one DCO period,
+restart_misses counts those that do not), and every
+period after it is judged: the first period after each release is one of the periods counted in
+wrong_periods and period_error_ps (restart_periods_wrong repeats its part of wrong_periods).
+A period is wrong when it is off (m + n/8) T by more than T/16, when an fb edge is missing (an expected
+rise with no measured rise within T/2 of it) or when a surplus fb rise falls inside it.
+Time step: the taps are smooth (tanh of a sine) and set no breakpoints, so the step stays at its
+largest value, T/GRID (about 30 ps in the top and mid decks), a whole number of steps in T/8, and each
+tap edge (10-90 %) spans two steps, so every tap's edges meet the time grid alike and a step that the
+simulator cuts moves an edge by a fraction of a ps (failure notes: 30 ps edges on one step left 6.6 ps
+in a period at fast; 60 ps on two steps, 0.01 ps; a 42 or 50 ps step at 500 MHz left 6 to 12 ps). The
+pd deck runs at 42 ps and holds the step at 2 ps near fb's two judged edges (pd.sp).
+CPU, one process a deck (build/run/divider/bench_*): see the failure note on this bench's budget.
 """
-import math
 import os
 import re
 import sys
@@ -60,37 +50,36 @@ ROOT = os.getcwd()
 # Chosen by the corner's name, or by its supply (1.2 V tt, 1.14 V slow, 1.26 V fast) otherwise.
 F_DCO_TOP_MHZ = {'tt': 771.784, 'slow': 732.279, 'fast': 830.082}
 F_TOP_MHZ = {c: round(1.1 * f, 1) for c, f in F_DCO_TOP_MHZ.items()}
-F_LOW_MHZ = 400.0
-FULL = os.environ.get('DIVIDER_FULL', '0') == '1'
+F_MID_MHZ = 500.0
+F_PD_MHZ = 596.875
 T0D = 0.25e-9
-# the taps' 10-90% edge: about two of the largest time steps (case.sp)
-TAP_EDGE = 60e-12
-# largest time step: T divided by this (a whole number of steps in T/8)
-GRID = {'low': 80, 'top': 40}
-# the chains: (m, n, frac_en, periods at 400 MHz, periods at the top frequency)
-CHAINS = {
-    'a': [(16, 0, 1, 1, 1), (16, 1, 1, 1, 1), (16, 7, 1, 1, 1)],
-    'b': [(19, 3, 1, 1, 1)],
-    'c': [(20, 4, 1, 1, 1)],
-    'd': [(23, 7, 1, 1, 1)],
-    'e': [(21, 3, 0, 1, 1)],
-    'f': [(24, 0, 1, 1, 1)],
-    'sign': [(16, 0, 1, 1, 1)],      # the BBPD's deck, not judged
+GRID = {'top': 40, 'mid': 64, 'pd': 40}   # largest time step T/GRID: 29.5 / 31.3 / 41.9 ps at tt
+EDGE_STEPS = 2           # the taps' 10-90 % edge, in largest steps
+REL_PERIODS = 6          # the releases come this many tap periods in (reset five mux cycles or more)
+# slots: a list of cases (m, n, frac_en, judged periods) run by one divider from one reset
+SLOTS = {
+    'top': [[(16, 0, 1, 1), (16, 7, 1, 1)], [(16, 1, 1, 2)], [(19, 3, 1, 1)], [(20, 4, 1, 1)],
+            [(23, 7, 1, 1)], [(24, 0, 1, 1)], [(21, 3, 0, 1)], [(17, 5, 1, 1)]],
+    'mid': [[(16, 1, 1, 1)], [(16, 4, 0, 1)], [(17, 5, 1, 1)], [(17, 6, 0, 1)]],
+    'pd': [[(23, 7, 1, 1)]],
 }
-JUDGED = ('a', 'b', 'c', 'd', 'e', 'f')
-SIGN_GRID = 48
-# delay from E4 (the 4th t0 rise, E1 the release) to the first fb rise, for placing the codes' changes
-# and the reference: 520-526 ps at tt, 738-742 ps at slow (400 MHz) and 374-385 ps at fast with
-# 30 ps tap edges (build/run/h-div2/so_tt, so_slow, so_fast); the 60 ps edges put it 4-11 ps later
-# (530-534, 747-753, 383-387 ps: build/run/h-div3/tt, slow, fast), a small part of the half period
-# and the 0.3 ns by which the codes' changes and the reference's phases clear an fb edge
-D_EST = {'tt': 0.523e-9, 'slow': 0.740e-9, 'fast': 0.380e-9}
-# the reference: (index of the expected fb rise, phase from it), 1 ns high, read 0.5 ns after it falls
-SIGN_PLAN = [(0, 0.3e-9), (0, 8e-9), (0, 19e-9), (1, -19e-9), (1, -8e-9), (1, -0.3e-9)]
-REF_HIGH = 1e-9
-REF_READ = 0.5e-9
-EDGE = 30e-12            # 10-90% of the reference's edges (sign deck)
+# delay from a rising edge of the selected tap to fb's rise (VDD/2 to VDD/2), for placing the pd deck's
+# time grid and its sign references: 541 / 768 / 389 ps at tt / slow / fast (hand runs of the pd deck's
+# divider with a 2 ps step at its edges, build/run/divider/r17 h2t, h2s, h2c); the grid spans 1 ns
+# before to 0.4 ns after the predicted edge, the sign references clear fb's edges by 0.3 ns or more
+D_FB = {'tt': 0.541e-9, 'slow': 0.768e-9, 'fast': 0.389e-9}
 CODE_TAU = 200e-12       # the codes' smooth steps (10-90% 440 ps)
+REL_EDGE = 40e-12        # the resets' 10-90 % edge
+# pd deck: offset copies (fb - ref phases, ps), the copy on fb itself, the fine step near fb's edges
+OFFSET_PS = list(range(-8, 9, 2))
+OFFSET_ON_FB = 0
+FINE_STEP = 2e-12
+OFFSET_HIGH = 2e-9       # the offset references' high time (their decision is read after they fall)
+# sign copies: (index of fb's rise, phase from it), 1 ns high, read 0.5 ns after they fall
+SIGN_PLAN = [(0, 0.3e-9), (0, 8e-9), (0, 19e-9), (1, -19e-9), (1, -8e-9), (1, -0.3e-9)]
+SIGN_HIGH = 1e-9
+SIGN_READ = 0.5e-9
+SIGN_EDGE = 30e-12
 SKIP_PS = 20.0
 
 
@@ -102,41 +91,43 @@ def corner():
     return min((abs(v - x), k) for k, x in (('tt', 1.2), ('slow', 1.14), ('fast', 1.26)))[1]
 
 
-def freqs(c):
-    return {'low': F_LOW_MHZ, 'top': F_TOP_MHZ[c]}
+def freq(c, deck):
+    return {'top': F_TOP_MHZ[c], 'mid': F_MID_MHZ, 'pd': F_PD_MHZ}[deck]
 
 
-def periods(case, which):
-    m, n, fe, np_low, np_top = case
-    if FULL:
-        return 8 if (fe and n % 2) else 2
-    return np_low if which == 'low' else np_top
+def nof(case):
+    m, n, fe = case[:3]
+    return m + (n / 8 if fe else 0)
 
 
 def case_name(fmhz, m, n, fe):
     return 'case_%d_%d_%d%s' % (round(fmhz), m, n, '' if fe else 'i')
 
 
-def chain_name(which, key):
-    return 'chain_%s_%s' % (which, key)
+def release(deck, k, per):
+    """Release time of slot k: (k + 1/2) T/K after a rising edge of t0, K slots in the deck (top, mid);
+    in the pd deck a quarter period before a falling edge of t0, so the edge that takes it is known (the
+    prediction)."""
+    if deck == 'pd':
+        return T0D + (REL_PERIODS + 0.25) * per
+    return T0D + REL_PERIODS * per + (k + 0.5) * per / len(SLOTS[deck])
 
 
-def plan(c, which, key):
-    """Expected fb rises of a chain: list of (case, N, start time, periods), the rise times, E4."""
-    per = 1e-6 / freqs(c)[which]
-    e4 = T0D + 6 * per
-    t = e4 + D_EST[c]
+def plan(c, deck, k):
+    """Slot k: list of (case, N, expected start of its first period, periods), expected rises, release."""
+    per = 1e-6 / freq(c, deck)
+    trel = release(deck, k, per)
+    cases = SLOTS[deck][k]
+    t = trel + nof(cases[0]) * per         # fb's first rise: N T after the release
     rises = [t]
-    cases = []
-    for case in CHAINS[key]:
-        m, n, fe = case[:3]
-        nexp = m + (n / 8 if fe else 0)
-        np_ = 1 if key == 'sign' else periods(case, which)
-        cases.append((case, nexp, t, np_))
-        for _ in range(np_):
+    out = []
+    for case in cases:
+        nexp = nof(case)
+        out.append((case, nexp, t, case[3]))
+        for _ in range(case[3]):
             t += nexp * per
             rises.append(t)
-    return cases, rises, e4, per
+    return out, rises, trel, per
 
 
 def header(title):
@@ -169,11 +160,13 @@ def step_source(name, node, levels):
     return 'b%s %s 0 v = {vdd}*(%d\n+ %s)' % (name, node, v0, '\n+ '.join(terms))
 
 
-def codes(cases, per):
-    """d0..d3, n0..n2, frac_en: each case's code from half a period before its first boundary."""
+def slot_lines(c, deck, k):
+    """Codes, reset and divider of slot k; each case's code from half a period before its first
+    boundary (the first case's from the start)."""
+    cases, rises, trel, per = plan(c, deck, k)
     bits = {('d%d' % b): [] for b in range(4)}
     bits.update({('n%d' % b): [] for b in range(3)})
-    bits['frac_en'] = []
+    bits['fe'] = []
     prev = None
     for case, nexp, start, np_ in cases:
         m, n, fe = case[:3]
@@ -182,56 +175,136 @@ def codes(cases, per):
             bits['d%d' % b].append((t, ((m - 16) >> b) & 1))
         for b in range(3):
             bits['n%d' % b].append((t, (n >> b) & 1))
-        bits['frac_en'].append((t, fe))
+        bits['fe'].append((t, fe))
         prev = nexp
-    out = []
+    what = ' then '.join(str(case[:3]) for case, *_ in cases)
+    L = ['* slot %d: %s, released at %.4f ns' % (k, what, trel * 1e9)]
     for node, levels in bits.items():
-        out.append(step_source(node if node != 'frac_en' else 'fe', node, levels))
-    return '\n'.join(out)
+        L.append(step_source('%s_%d' % (node, k), '%s_%d' % (node, k), levels))
+    L.append('brst_%d rst_%d 0 v = {vdd}*0.5*(1 + tanh((time - %.6e)/%.3e))'
+             % (k, k, trel, REL_EDGE / 2.197))
+    L.append('xdiv_%d t0 t1 t2 t3 t4 t5 t6 t7 d0_%d d1_%d d2_%d d3_%d n0_%d n1_%d n2_%d fe_%d rst_%d %s'
+             ' vdd 0 divider' % ((k,) + (k,) * 9 + ('fb' if deck == 'pd' else 'fb_%d' % k,)))
+    return '\n'.join(L), trel, rises
 
 
-def sign_parts(rises):
-    """The reference source, its read times, for the chain that carries the BBPD."""
-    tau = EDGE / 2.197
-    ups = [rises[i] + ph for i, ph in SIGN_PLAN]
-    terms = ['0.5*(tanh((time - %.6e)/%.3e) - tanh((time - %.6e)/%.3e))'
-             % (r, tau, r + REF_HIGH, tau) for r in ups]
-    ref = 'bref ref 0 v = {vdd}*(' + '\n+ + '.join(terms) + ')'
-    reads = [r + REF_HIGH + REF_READ for r in ups]
-    net, ctl = part('sign.sp').split('* ---- control part')
-    net = net.split('* ---- netlist part')[1].split('\n', 1)[1].replace('@REF@', ref)
-    ctl = ctl.split('\n', 1)[1].replace('@NREF@', str(len(ups)))
-    ctl = ctl.replace('@READS@', 'compose tread values ' + ' '.join('%.6e' % t for t in reads))
-    return net, ctl, reads[-1]
+def fb_node(deck, k):
+    return 'fb' if deck == 'pd' else 'fb_%d' % k
 
 
-def chain_deck(c, which, key, name, sign=False):
-    fmhz = freqs(c)[which]
-    cases, rises, e4, per = plan(c, which, key)
-    body = part('case.sp').replace('@CODES@', codes(cases, per))
-    tstop = rises[-1] + per / 2
-    pd, pdread = '', ''
-    if sign:
-        pd, pdread, tlast = sign_parts(rises)
-        tstop = max(tstop, tlast + per / 2)
-    tmax = per / (SIGN_GRID if sign else GRID[which])
-    body = (body.replace('@PD@', pd).replace('@PDREAD@', pdread)
+def slot_measures(deck, k, trel, nr):
+    fb = fb_node(deck, k)
+    return '\n'.join([
+        'let trel_%d = -1' % k,
+        'meas tran trel_%d when v(rst_%d)=$&vh rise=1' % (k, k),
+        'echo "trel %d"' % k,
+        'print trel_%d' % k,
+        'let j = 1',
+        'while j <= %d' % nr,
+        '  let trise = -1',
+        '  meas tran trise when v(%s)=$&vh rise=$&j td=%.6e' % (fb, trel),
+        '  echo "fbrise %d $&j"' % k,
+        '  print trise',
+        '  let tfall = -1',
+        '  meas tran tfall when v(%s)=$&vh fall=$&j td=%.6e' % (fb, trel),
+        '  echo "fbfall %d $&j"' % k,
+        '  print tfall',
+        '  let j = j + 1',
+        'end'])
+
+
+def restart_deck(c, deck):
+    fmhz = freq(c, deck)
+    per = 1e-6 / fmhz
+    tmax = per / GRID[deck]
+    slots, meas, saves = [], [], []
+    tstop = 0.0
+    for k in range(len(SLOTS[deck])):
+        text, trel, rises = slot_lines(c, deck, k)
+        slots.append(text)
+        meas.append(slot_measures(deck, k, trel, len(rises) + 1))
+        saves.append('v(fb_%d) v(rst_%d)' % (k, k))
+        tstop = max(tstop, rises[-1] + per / 2)
+    body = (part('restart.sp').replace('@SLOTS@', '\n'.join(slots)).replace('@SAVES@', ' '.join(saves))
+            .replace('@MEASURES@', '\n'.join(meas)).replace('@TMAX@', '%.9e' % tmax)
+            .replace('@TSTOP@', '%.6e' % tstop))
+    write(deck, header('divider bench: restart deck %s at %g MHz, corner %s' % (deck, fmhz, c))
+          + '.param f=%.6e t0d=%.3e tr=%.3e\n' % (fmhz * 1e6, T0D, EDGE_STEPS * tmax) + body + '.end\n')
+    return tstop / tmax * len(SLOTS[deck])
+
+
+def pd_predict(c):
+    """Predicted fb rises of the pd deck: released a quarter period before a falling edge F of t0,
+    the count leaves its reset state at the rising edge after F (spice/divider.sp), and fb rises
+    D_FB after the m-th rising edge of the selected tap counting that one (n hops of T/8 on the way)."""
+    cases, rises, trel, per = plan(c, 'pd', 0)
+    m, n, fe = cases[0][0][:3]
+    tfall = T0D + (REL_PERIODS + 0.5) * per
+    fb1 = tfall + per / 2 + (m - 1) * per + (n * per / 8 if fe else 0) + D_FB[c]
+    return fb1, fb1 + cases[0][1] * per, trel, per, cases[0][1]
+
+
+def pd_deck(c):
+    fmhz = F_PD_MHZ
+    fb1, fb2, trel, per, nexp = pd_predict(c)
+    tmax = per / GRID['pd']
+    text, _, rises = slot_lines(c, 'pd', 0)
+    # offset copies: ref_j crosses VDD/2 at v(tb) - phase_j; a linear 0-100 % ramp of 40 ps as the loop
+    # bench's reference, high OFFSET_HIGH
+    off, meas, saves = [], [], []
+    hi = OFFSET_HIGH / 40e-12
+    for j, ph in enumerate(OFFSET_PS):
+        a = '(time - v(tb) + %.4e + 20e-12)/40e-12' % (ph * 1e-12)
+        off.append('bro_%d refo_%d 0 v = vdd*min(max(%s, 0), 1)*(1 - min(max(%s - %g, 0), 1))'
+                   % (j, j, a, a, hi))
+        off.append('xpdo_%d refo_%d %s earlyo_%d vdd 0 bbpd' % (j, j, 'fb' if ph == OFFSET_ON_FB else 'fbc', j))
+        saves.append('v(refo_%d) v(earlyo_%d)' % (j, j))
+        meas += ['let tro = -1', 'meas tran tro when v(refo_%d)=$&vh rise=1' % j,
+                 'echo "offref %d"' % j, 'print tro', 'let tread = tro + %.4e' % (OFFSET_HIGH + 0.5e-9),
+                 'let ve = -10', 'meas tran ve find v(earlyo_%d) at=$&tread' % j,
+                 'echo "offearly %d"' % j, 'print ve']
+    # the sign copy: one bbpd on fb's copy, six reference pulses placed from the predicted fb rises
+    pred = [fb1, fb2]
+    tau = SIGN_EDGE / 2.197
+    ups = [pred[i] + ph for i, ph in SIGN_PLAN]
+    terms = ['0.5*(tanh((time - %.6e)/%.3e) - tanh((time - %.6e)/%.3e))' % (r, tau, r + SIGN_HIGH, tau)
+             for r in ups]
+    sgn = ['brs refs 0 v = {vdd}*(' + '\n+ + '.join(terms) + ')',
+           'xpds refs fbc earlys vdd 0 bbpd']
+    saves.append('v(refs) v(earlys)')
+    for j, r in enumerate(ups):
+        meas += ['let trs = -1', 'meas tran trs when v(refs)=$&vh rise=%d' % (j + 1),
+                 'echo "signref %d"' % j, 'print trs', 'let tread = trs + %.4e' % (SIGN_HIGH + SIGN_READ),
+                 'let ve = -10', 'meas tran ve find v(earlys) at=$&tread',
+                 'echo "signearly %d"' % j, 'print ve']
+    # the fine time step near both judged fb edges: breakpoints every FINE_STEP
+    pts = []
+    for t0 in (fb1, fb2):
+        t = t0 - 1.0e-9
+        while t < t0 + 0.4e-9:
+            pts.append(t)
+            t += 2 * FINE_STEP if t < t0 - 0.15e-9 else FINE_STEP
+    grid = ['vgrid gridn 0 pwl(0 0']
+    for i in range(0, len(pts), 6):
+        grid.append('+ ' + ' '.join('%.6e %d' % (x, (i + q) % 2) for q, x in enumerate(pts[i:i + 6])))
+    grid[-1] += ')'
+    saves.append('v(rst_0)')
+    slot_meas = slot_measures('pd', 0, trel, len(rises) + 1)
+    tstop = max(fb2 + 40e-12 + OFFSET_HIGH + 1.0e-9, pred[1] + SIGN_HIGH + SIGN_READ + 0.5e-9, rises[-1] + per / 2)
+    body = (part('pd.sp').replace('@SLOTS@', text).replace('@OFFSET@', '\n'.join(off))
+            .replace('@SIGN@', '\n'.join(sgn)).replace('@GRID@', '\n'.join(grid))
+            .replace('@SAVES@', ' '.join(saves)).replace('@MEASURES@', slot_meas + '\n' + '\n'.join(meas))
+            .replace('@TPAUSE@', '%.6e' % (fb1 + 0.5e-9)).replace('@TREL@', '%.6e' % trel)
+            .replace('@NT@', '%.9e' % (nexp * per))
             .replace('@TMAX@', '%.9e' % tmax).replace('@TSTOP@', '%.6e' % tstop))
-    what = ' '.join(case_name(fmhz, *case[:3]) for case, *_ in cases)
-    write(name, header('divider bench: %s at %g MHz, corner %s: %s' % (name, fmhz, c, what))
-          + '.param f=%.6e t0d=%.3e tr=%.3e nr=%d\n' % (fmhz * 1e6, T0D, TAP_EDGE, len(rises) + 2)
-          + body + '.end\n')
-    return tstop / tmax
+    write('pd', header('divider bench: bbpd deck at %g MHz, corner %s' % (fmhz, c))
+          + '.param f=%.6e t0d=%.3e tr=%.3e\n' % (fmhz * 1e6, T0D, EDGE_STEPS * tmax) + body + '.end\n')
+    return tstop / tmax * 3
 
 
 def decks():
     c = corner()
-    names = []
-    for which in ('low', 'top'):
-        for key in JUDGED:
-            name = chain_name(which, key)
-            names.append((chain_deck(c, which, key, name), name))
-    names.append((chain_deck(c, 'low', 'sign', 'sign', sign=True), 'sign'))
+    names = [(restart_deck(c, 'top'), 'top'), (restart_deck(c, 'mid'), 'mid'), (pd_deck(c), 'pd')]
     # the cycle counter at the top tap frequency (sub-deck written by the counter's designer)
     ftop = F_TOP_MHZ[c]
     cnt = part('counter.sp')
@@ -253,11 +326,11 @@ def readlog(name):
         return f.read()
 
 
-def pairs(text, key):
-    """Values printed as 'KEY k' then 'name = value' (ngspice's print, 15 digits) on the next line."""
+def tagged(text, key):
+    """Values printed as 'KEY a [b]' then 'name = value' (ngspice's print) on the next line."""
     out = {}
-    for k, v in re.findall(r'^%s (\d+)\n\w+ = (\S+)$' % key, text, re.M):
-        out[int(k)] = float(v)
+    for a, b, v in re.findall(r'^%s (\d+)(?: (\d+))?\n\w+ = (\S+)$' % key, text, re.M):
+        out[(int(a), int(b)) if b else int(a)] = float(v)
     return out
 
 
@@ -266,80 +339,121 @@ def nearest(values, t, tol):
     return best if best is not None and abs(best - t) <= tol else None
 
 
+def judge_slot(c, deck, k, text, lines, acc):
+    """The restart interval and the periods of slot k; adds to acc; False when a measure is missing."""
+    cases, rises_exp, trel_plan, per = plan(c, deck, k)
+    fmhz = freq(c, deck)
+    trel = tagged(text, 'trel').get(k, -1)
+    rise = sorted(v for (s, j), v in tagged(text, 'fbrise').items() if s == k and v > 0)
+    fall = sorted(v for (s, j), v in tagged(text, 'fbfall').items() if s == k and v > 0)
+    if trel <= 0:
+        print('divider bench: %s slot %d: its reset release was not measured' % (deck, k), file=sys.stderr)
+        return False
+    cname0 = case_name(fmhz, *cases[0][0][:3])
+    tag = '%s_%s' % (deck, cname0)
+    # restart: fb's first rise after the release, against release + N T
+    start = rise[0] if rise else None
+    n1 = cases[0][1]
+    if start is None:
+        acc['misses'] += 1
+        print('divider bench: %s slot %d: no fb rise after the release' % (deck, k), file=sys.stderr)
+    else:
+        err = start - trel - n1 * per
+        acc['first'].append((abs(err), abs(err) / per, tag))
+        if abs(err) >= per:
+            acc['misses'] += 1
+            print('divider bench: %s slot %d: fb rose %.1f ps from release + N T (T = %.1f ps)'
+                  % (deck, k, err * 1e12, per * 1e12), file=sys.stderr)
+        lines.append('%s_first_edge_error_ps = %.1f' % (tag, err * 1e12))
+    first = True
+    for case, nexp, _, np_ in cases:
+        cname = '%s_%s' % (deck, case_name(fmhz, *case[:3]))
+        cw, cerr, highs = 0, 0.0, []
+        for p in range(np_):
+            exp_end = (start if start is not None else trel + n1 * per) + nexp * per
+            end = nearest(rise, exp_end, per / 2)
+            if start is None or end is None:
+                cw += 1
+                print('divider bench: %s: period %d has no fb rise at its %s' %
+                      (cname, p + 1, 'start' if start is None else 'end'), file=sys.stderr)
+            else:
+                err = (end - start - nexp * per) * 1e12
+                extra = [r for r in rise if start + 1e-12 < r < end - 1e-12]
+                cerr = max(cerr, abs(err))
+                if abs(err) > per * 1e12 / 16 or extra:
+                    cw += 1
+                    print('divider bench: %s: period %d off by %.1f ps, %d surplus fb rises'
+                          % (cname, p + 1, err, len(extra)), file=sys.stderr)
+                fl = [f for f in fall if start < f < end]
+                if fl:
+                    highs.append(fl[0] - start)
+            if first and cw:
+                acc['restart_wrong'] += 1
+            first = False
+            start = end
+        acc['wrong'] += cw
+        acc['worst'] = max(acc['worst'], cerr)
+        lines.append('%s_wrong = %d' % (cname, cw))
+        lines.append('%s_error_ps = %.3f' % (cname, cerr))
+        if highs:
+            lines.append('%s_duty_pct = %.2f' % (cname, 100 * max(highs) / (nexp * per)))
+    return True
+
+
 def figures():
     c = corner()
     ok = True
-    wrong = 0
-    worst = 0.0
-    first = []
+    acc = dict(wrong=0, worst=0.0, misses=0, restart_wrong=0, first=[])
     lines = []
-    for which in ('low', 'top'):
-        fmhz = freqs(c)[which]
-        for key in JUDGED:
-            name = chain_name(which, key)
-            cases, rises_exp, e4, per = plan(c, which, key)
-            text = readlog(name)
-            if text is None or 'case_done' not in text:
-                print('divider bench: %s did not finish; see %s.log' % (name, name), file=sys.stderr)
+    for deck in ('top', 'mid', 'pd'):
+        text = readlog(deck)
+        done = 'pd_done' if deck == 'pd' else 'restart_done'
+        if text is None or done not in text:
+            print('divider bench: deck %s did not finish; see %s.log' % (deck, deck), file=sys.stderr)
+            ok = False
+            continue
+        for k in range(len(SLOTS[deck])):
+            ok &= judge_slot(c, deck, k, text, lines, acc)
+    # the BBPD: threshold and sign with the real fb (pd deck)
+    text = readlog('pd')
+    if text is not None and 'pd_done' in text:
+        vdd = float(os.environ.get('SIGNOFF_VDD', '1.2'))
+        fbr = sorted(v for (s, j), v in tagged(text, 'fbrise').items() if s == 0 and v > 0)
+        if len(fbr) < 2:
+            # the divider itself gave no second fb edge: counted in wrong_periods above; the bbpd's
+            # figures have no fb to be measured against and are not printed
+            print('divider bench: the pd deck\'s divider gave %d fb rises: no bbpd figures (see its'
+                  ' wrong periods)' % len(fbr), file=sys.stderr)
+            text = None
+    if text is not None and 'pd_done' in text:
+        offref, offearly = tagged(text, 'offref'), tagged(text, 'offearly')
+        pts = []
+        for j in range(len(OFFSET_PS)):
+            tr, ve = offref.get(j, -1), offearly.get(j, -10)
+            if tr <= 0 or ve < -5:
+                print('divider bench: offset decision %d not measured' % j, file=sys.stderr)
                 ok = False
                 continue
-            trel = float(re.search(r'^trel\n\w+ = (\S+)$', text, re.M).group(1))
-            rise = sorted(v for v in pairs(text, 'fbrise').values() if v > 0)
-            fall = sorted(v for v in pairs(text, 'fbfall').values() if v > 0)
-            # the first rise after the release (E1, a t0 rise) starts the judged periods, wherever
-            # it falls: the t0 cycle of the first fb edge after reset is not specified (the BBPD
-            # takes the phase as it comes); printed as the t0 rise E_k it follows and the delay
-            start = rise[0] if rise else None
-            if start is not None:
-                k = int((start - trel) // per)
-                d = (start - trel - k * per) * 1e12
-                first.append(d)
-                cname0 = case_name(fmhz, *cases[0][0][:3])
-                lines.append('%s_first_fb_ps = %.1f' % (cname0, d))
-                lines.append('%s_first_fb_edge = %d' % (cname0, k + 1))
-            exp_start = rises_exp[0]
-            for case, nexp, _, np_ in cases:
-                cname = case_name(fmhz, *case[:3])
-                cw, cerr, highs = 0, 0.0, []
-                for k in range(np_):
-                    exp_end = (start if start is not None else exp_start) + nexp * per
-                    end = nearest(rise, exp_end, per / 2)
-                    if start is None or end is None:
-                        cw += 1
-                        print('divider bench: %s: period %d has no fb rise at its %s' %
-                              (cname, k + 1, 'start' if start is None else 'end'), file=sys.stderr)
-                    else:
-                        err = (end - start - nexp * per) * 1e12
-                        extra = [r for r in rise if start + 1e-12 < r < end - 1e-12]
-                        cerr = max(cerr, abs(err))
-                        if abs(err) > per * 1e12 / 16 or extra:
-                            cw += 1
-                            print('divider bench: %s: period %d off by %.1f ps, %d surplus fb rises'
-                                  % (cname, k + 1, err, len(extra)), file=sys.stderr)
-                        fl = [f for f in fall if start < f < end]
-                        if fl:
-                            highs.append(fl[0] - start)
-                    exp_start, start = exp_end, end
-                wrong += cw
-                worst = max(worst, cerr)
-                lines.append('%s_wrong = %d' % (cname, cw))
-                lines.append('%s_error_ps = %.3f' % (cname, cerr))
-                if highs:
-                    lines.append('%s_duty_pct = %.2f' % (cname, 100 * max(highs) / (nexp * per)))
-    # BBPD sign
-    text = readlog('sign')
-    if text is None or 'sign_done' not in text:
-        print('divider bench: the BBPD sign run did not finish (is the bbpd cell built?); see sign.log',
-              file=sys.stderr)
-        ok = False
-    else:
-        fbr = sorted(v for v in pairs(text, 'fbrise').values() if v > 0)
-        vdd = float(os.environ.get('SIGNOFF_VDD', '1.2'))
-        refr, early = pairs(text, 'refrise'), pairs(text, 'early')
+            pts.append(((fbr[1] - tr) * 1e12, 1 if ve > vdd / 2 else 0))
+        pts.sort()
+        # early = 1 (fb first) for phases below the threshold, 0 above it: exactly one change
+        changes = [i for i in range(1, len(pts)) if pts[i][1] != pts[i - 1][1]]
+        print('divider bench: bbpd offset decisions (fb - ref ps, early): '
+              + ', '.join('%+.2f %d' % p for p in pts), file=sys.stderr)
+        if len(pts) == len(OFFSET_PS):
+            if len(changes) != 1 or pts[0][1] != 1:
+                print('divider bench: the bbpd threshold is not bracketed once by the offset copies'
+                      ' (%+.0f to %+.0f ps)' % (OFFSET_PS[0], OFFSET_PS[-1]), file=sys.stderr)
+                ok = False
+            else:
+                i = changes[0]
+                lines.append('bbpd_offset_ps = %.2f' % (0.5 * (pts[i - 1][0] + pts[i][0])))
+                lines.append('bbpd_offset_step_ps = %.2f' % (pts[i][0] - pts[i - 1][0]))
+        refr, early = tagged(text, 'signref'), tagged(text, 'signearly')
         errs, used = 0, 0
-        for j in range(1, len(SIGN_PLAN) + 1):
-            tref, ve = refr.get(j, -1), early.get(j - 1, -10)
-            if tref <= 0 or ve < -5 or not fbr:
+        for j in range(len(SIGN_PLAN)):
+            tref, ve = refr.get(j, -1), early.get(j, -10)
+            if tref <= 0 or ve < -5:
                 print('divider bench: sign decision %d not measured' % j, file=sys.stderr)
                 ok = False
                 continue
@@ -365,16 +479,20 @@ def figures():
     else:
         lines.append('counter_errors = %d' % round(float(mo.group(1))))
     lines.append('f_top_mhz = %g' % F_TOP_MHZ[c])
-    if first:
-        lines.append('first_fb_min_ps = %.1f' % min(first))
-        lines.append('first_fb_max_ps = %.1f' % max(first))
+    if acc['first']:
+        worst = max(acc['first'])
+        print('divider bench: the worst first fb edge after a release: %s' % worst[2], file=sys.stderr)
+        lines.append('first_edge_error_ps = %.1f' % (worst[0] * 1e12))
+        lines.append('first_edge_error_tdco = %.3f' % max(f[1] for f in acc['first']))
+    lines.append('restart_misses = %d' % acc['misses'])
+    lines.append('restart_periods_wrong = %d' % acc['restart_wrong'])
     for ln in lines:
         print(ln)
     if not ok:
         return 1
     # the two rows' figures, once, at the end
-    print('period_error_ps = %.3f' % worst)
-    print('wrong_periods = %d' % wrong)
+    print('period_error_ps = %.3f' % acc['worst'])
+    print('wrong_periods = %d' % acc['wrong'])
     return 0
 
 

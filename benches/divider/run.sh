@@ -1,12 +1,12 @@
 #!/bin/bash
 # divider bench (command bench, the architecture, section 6): builds its sub-decks from the parts in
-# benches/divider/ (case.sp: one case, or the m = 16 cases in a chain, at one frequency, six decks a
-# frequency; sign.sp: the BBPD's decision sign with the real fb, a deck of its own; counter.sp: the
-# cycle counter at the top frequency), runs them with at most four ngspice processes at a time
-# (DIVIDER_BENCH_JOBS lowers it), and prints the figures as "name = number": per-case figures,
+# benches/divider/ (restart.sp: the top and mid decks, eight dividers each released at its own phase of
+# the taps; pd.sp: the bbpd's threshold and sign with the real fb; counter.sp: the cycle counter at the
+# top frequency), runs them with at most four ngspice processes at a time (DIVIDER_BENCH_JOBS lowers
+# it), and prints the figures as "name = number": per-case figures, the restart figures, bbpd_offset_ps,
 # bbpd_sign_errors, counter_errors, and last the rows' figures period_error_ps and wrong_periods.
 # Exits non-zero when a simulation fails or a needed measure is missing (a missing fb edge of a
-# running divider is a wrong period, not a failure). About 13 CPU-minutes a corner (14 decks).
+# running divider is a wrong period, not a failure). About 16 CPU-minutes a corner (four decks).
 set -u
 here=benches/divider
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
