@@ -637,3 +637,87 @@ Fix: not made.  The DCO's start drift (bias_gen and dco_dac of commit 8275396) w
 in the DCO bench; the step run could also start later (a longer free-running part) or check
 the closed part's slope.
 Run: loop bench at tt through signoff (build/run/h-loop3/tt, the run that finished).
+
+### divider: the first period after a short reset ran 193 taps (design review, second turn, R20)
+What failed: in the loop bench's step run (tt, fast) the divider's first period after its reset ran
+193 tap edges, every later one 191 ((23,7)); the divider bench, which released rst_n on a rise of t0
+after three tap periods of reset, saw none.
+Cause: not the release's phase: eight releases spread over one DCO period on ideal taps, after three
+tap periods of reset, gave 191.00 taps in every first period (tt, 596.875 MHz). It was the reset's
+length against the two cells' reset paths. The pointer took rst_n directly (the hop counter's clear,
+synchronous on mux_out, and the hop and hold gates), the modulus counter through two flops on clkc.
+The loop bench releases rst_n at 4 ns, two mux edges after the ring starts: the pointer was reset and
+released within them, while the counter's reset arrived only after the release. So the counter's
+power-up count raised fb just after the pointer's release; the pointer took it for a period boundary,
+loaded n = 7 and hopped; the counter's late reset pulled fb low again, and its first real fb edge
+reloaded the hop counter with hops still left: nine hops in the first period. Reproduced with the
+whole analog top and the loop bench's start (fb rises 10.0, 50.5, 90.5 ns: 193.0, 191.0 taps).
+Fix: every reset path taken on a mux_out edge and fb held low from a reset to the first period
+boundary (the restart of the next note): the same start gives fb at 44.6, 84.7, 124.7 ns, 191.0 and
+191.0 taps. A reset of fewer than two mux edges can still leave the counter's power-up state
+(spice/divider.sp says so); the logic's resets last a reference cycle.
+Run: hand runs at tt (build/run/divider/r20 a1, b1; build/run/divider/r20loop c1, c2).
+
+### divider: fb's first edge came 3.5 DCO periods after a release, not one divider period (second review, case 3)
+What failed: released on a reference edge, the divider's first fb edge followed the fourth t0 rise
+after the release by 0.53 / 0.75 / 0.38 ns (tt / slow / fast), so at ACQUIRE fb started anywhere in
++-20 ns of the reference, and the first period after the release depended on its phase.
+Cause: the counter's reset state was the end of a period (i = 7, q1 held low) behind a two-flop
+synchroniser on clkc, so its release latency (about three mux cycles) started a fresh period.
+Attempt 1 (worked out, not built): hold i = 0 and q1q2 = 00 (cycle 0 skipped) and keep the two-flop
+synchroniser: the first boundary comes m - 2 mux cycles after the count's release for m = 16-23 but
+m - 3 for m = 24, whose cycle 0 divides by 3; and the rising-edge capture leaves the first edge's
+error in [-T + 0.16 ns, +0.16 ns), up to 0.9 T at the top frequency.
+Fix: the reset state is cycle 0 after its first mux edge for every m: i = 0, q1 low, and FF2 holds
+q2 = dl3 (cycle 0 divides by 3 exactly when d = 8), so the state is 00 or 01 as that cycle's own;
+rst_n is taken by one TSPC flop on the falling edge of mux_out (ck1), half a cycle before the count's
+first edge, so the first boundary is the (m-1)th rising edge after it and fb rises N T after the
+release within about +-T/2 (centred near +0.25 ns at tt). fen (an SR latch cleared in reset, set in
+cycle 7) holds fb low until that boundary. The pointer's hop counter is loaded with n through the
+reset and makes the first period's hops just after its own release. Divider bench, 13 releases a
+corner: first_edge_error_tdco 0.647 at tt (the rest: the report of this work), every first period
+exact.
+Run: signoff sim divider at tt, slow, fast (build/run/divider/b1_tt, b1_slow, b1_fast).
+
+### bbpd: the decision threshold with the real fb sat at -4.7 / -4.5 / -3.6 ps, and at -10.6 ps with the loop's step (R17)
+What failed: in the transistor loop at fast, 4 of 10 cycles were decided late at fb - ref of -3 to
+-9 ps; the bbpd's own scratch bench had given +0.4 ps.
+Cause: two parts, separated on one deck: the real divider at (23,7) and 596.875 MHz, fb loaded as in
+the analog top, references made as the loop bench makes its own (40 ps linear edge), fb - ref taken
+at VDD/2 as the loop bench takes it. (1) The time step: with the loop's 25 ps largest step the
+threshold sat at -10.6 ps at fast; with 5 ps everywhere at -3.8 ps; with a 2 ps or 1 ps step near
+fb's edges at -3.6 ps. The coarse step delays fb's simulated edge (by 18 ps at a 42 ps step, fast)
+and the decision by different amounts: about 7 ps of the loop's offset are the simulator's. Besides,
+a pulse source altered during a run, as the loop bench places its reference, gets no breakpoints
+(ngspice registers a pulse's next corner only at a time point on one of its own corners), so its
+40 ps edge is stepped over. (2) The circuit: at a converged step the threshold sat at -4.7 / -4.5 /
+-3.6 ps (tt / slow / fast). The fb receiver's delay grows with fb's edge time (an ideal linear fb at
+tt: +2.6 ps with a 30 ps edge, -10.4 ps with 80 ps); the real fb's 10-90 % edge is 50 / 70 / 37 ps,
+and the cell had been trimmed on a fast ideal fb.
+Fix: (2) in the cell: the fb delay stage 3.44u/1.72u -> 3.2u/1.6u (about +18 ps per um of its P):
+bbpd_offset_ps -0.98 at tt (the divider bench's pd deck; slow and fast in the report of this work).
+(1) lies in the loop bench's measurement, which this work does not edit: its step run needs a step of
+2 to 5 ps near each reference edge, and a reference that gets breakpoints.
+Run: hand runs at tt, slow, fast (build/run/divider/r17: f25, f05, h2c, h1f, h2t, h2s; ideal-fb decks
+i30l, i80l; trim decks v3.44, v3.0, v2.6, v3.2).
+
+### divider bench: references placed by altering pulses got no time points; B-sources on a node failed the first time point
+What failed: in the pd deck's first form the offset references were pulse sources placed in a pause
+(alter), and a pulse train of breakpoints altered the same way was to hold a 2 ps step near fb's edge:
+the time points near the edge stayed 25 ps apart. B-source references timed from an altered DC source
+then stopped the run at its first time point (timestep too small).
+Cause: ngspice registers a pulse's next breakpoint only at a time point on one of its own corners, so
+an altered pulse gets none; under uic the node of the timing source starts at 0 V at the first time
+point, so every B-source ramp started at once.
+Fix: the references are B-sources timed from one DC source (altered in the pause), with .ic v(tb)=1;
+the fine step comes from a PWL source of breakpoints written into the deck around the predicted edges.
+Run: hand runs at fast (build/run/divider/r17 g2, h2, t1-t6).
+
+### divider bench: a 42 or 50 ps step at 500 MHz left 6 to 12 ps in a period
+What failed: the mid deck (500 MHz) with T/40 (50 ps) and T/48 (42 ps) steps and 100 / 83 ps tap edges
+gave period errors of 1 to 12 ps and 6 to 8 ps (divider_error missed), while the top deck at 29.5 ps
+and the pd deck at 42 ps with a 2 ps step near fb's edges were within 0.05 ps.
+Cause: numerical, as in the earlier notes: a coarse step delays the divider's internal edges unalike;
+with T/80 (25 ps) the same deck gave 0.01 to 0.05 ps.
+Fix: T/64 (31 ps) and 62 ps tap edges at 500 MHz: 0.01 to 0.03 ps.
+Run: signoff sim divider at tt (build/run/divider/bench_tt, two attempts); hand run build/run/divider/midtest.
