@@ -25,9 +25,11 @@ a named deck; 'source' says which. The keys (SI units):
   ring_start                  dco_dac en to the ring running: the row dco_start's limit, 250 ns
                               (the sequencer's DCO state is 320 ns; not measured here)
   tap_err[8]                  each restored tap's edge against t0 + k T/8 (ring_mid, 600 MHz band)
-  div_fb_delay, div_first_rises, div_first_hops
+  div_fb_delay, div_first_rises, div_first_hops, div_first_m, div_first_n
                               fb after its launching mux_out rise; the release's first fb rise in
-                              mux_out rises and pointer hops (div deck)
+                              mux_out rises and pointer hops (div deck), measured at (m, n) =
+                              (div_first_m, div_first_n) = (23, 7): the model moves them with the
+                              setting (the cell counts its release as a period boundary)
   ptr_delay                   the select flop's delay after its tap falls: an estimate, 50 ps; it
                               moves no edge (the select lands inside its 3T/8 window either way)
   bbpd_offset, bbpd_window    fb - ref where the decision flips, and the bisection's last
@@ -270,7 +272,9 @@ def fit(d, noise_path):
     p["div_fb_delay"] = fb1 - mx1 + (mx0 - e1)
     p["div_first_rises"] = taps_first // 8 + 1
     p["div_first_hops"] = taps_first % 8
+    p["div_first_m"], p["div_first_n"] = 23, 7   # the div deck's setting (decks.py, fractional)
     src["div_fb_delay"] = src["div_first_rises"] = src["div_first_hops"] = \
+        src["div_first_m"] = src["div_first_n"] = \
         "div: (23, 7) at 600 MHz, rst_n released 100 ps before a rise of t0"
     notes.append("divider: first fb rise %.3f ns after the release, its launching mux_out edge %d "
                  "taps after the release's first t0 rise (one period N T: %.3f ns, 191 taps); fb "

@@ -7,7 +7,9 @@
 // so fb is high for floor(m/2) of the m mux cycles of a period (duty near 50 %, the BBPD's
 // sign right over +-T_ref/2). After rst_n rises the first fb rise comes on the
 // div_first_rises-th mux_out rise (the cell's release latency as the model bench's divider
-// deck measures it; the pointer makes div_first_hops hops before it).
+// deck measures it; the pointer makes div_first_hops hops before it), measured at the deck's
+// (div_first_m, div_first_n); for another m that count moves by m - div_first_m, since the
+// cell counts its release as a period boundary (with div_first_m = 0, a fixed latency).
 // Checks: d within 0..8 (m 16..24) at each boundary; fb's duty within 40-60 % of each period
 // after the first.
 `timescale 1ps / 1fs
@@ -26,6 +28,7 @@ module mod_counter
     integer gen = 0;
     real    t_rise = -1.0, t_fall = -1.0;
     integer periods = 0;
+    integer first_at = 1;               // the mux_out rise that ends the first period
 
     initial fb = 1'b0;
 
@@ -51,11 +54,14 @@ module mod_counter
         first = 1'b1;
         periods = 0;
     end
-    always @(posedge rst_n) m_cur = take_m();
+    always @(posedge rst_n) begin
+        m_cur = take_m();
+        first_at = (div_first_m > 0) ? div_first_rises + (m_cur - div_first_m) : div_first_rises;
+    end
 
     always @(posedge mux_out) if (rst_n === 1'b1) begin
         c = c + 1;
-        if ((first && c == div_first_rises) || (!first && c == m_cur)) begin
+        if ((first && c == first_at) || (!first && c == m_cur)) begin
             c = 0;
             first = 1'b0;
             m_cur = take_m();

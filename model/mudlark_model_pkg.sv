@@ -36,6 +36,12 @@ package mudlark_model_pkg;
     real div_fb_delay;              // s, fb rising after the mux_out edge that launches it
     integer div_first_rises;        // mux_out rises from the release's first to fb's first rise
     integer div_first_hops;         // pointer hops before fb's first rise after a release
+    // the divider's (m, n) at which the two above were measured; 0 (absent): the release's
+    // latency is fixed, the same for every (m, n); else the first period follows the setting:
+    // (m - div_first_m) more mux cycles and (n - div_first_n) more hops than measured, since the
+    // cell counts its release as a period boundary (spice/divider.sp)
+    integer div_first_m = 0;
+    integer div_first_n = 0;
     real ptr_delay;                 // s, select flop delay after its tap's falling edge
     // bbpd
     real bbpd_offset;               // s, fb - ref at which the decision flips (early for fb - ref below it)
@@ -143,6 +149,8 @@ package mudlark_model_pkg;
             else if (key == "div_fb_delay")   r = $fscanf(fd, "%f", div_fb_delay);
             else if (key == "div_first_rises") r = $fscanf(fd, "%d", div_first_rises);
             else if (key == "div_first_hops") r = $fscanf(fd, "%d", div_first_hops);
+            else if (key == "div_first_m")    r = $fscanf(fd, "%d", div_first_m);
+            else if (key == "div_first_n")    r = $fscanf(fd, "%d", div_first_n);
             else if (key == "ptr_delay")      r = $fscanf(fd, "%f", ptr_delay);
             else if (key == "bbpd_offset")    r = $fscanf(fd, "%f", bbpd_offset);
             else if (key == "bbpd_window")    r = $fscanf(fd, "%f", bbpd_window);

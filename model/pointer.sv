@@ -8,7 +8,9 @@
 // periods. Tap k+1 falls T/8 after tap k (mux_out) fell; the new select must land before tap k
 // rises again, a window of 3T/8 less the flop's delay, which phase_sel checks.
 // rst_n low holds s0 and no hop; after its release the pointer makes div_first_hops hops before
-// fb's first rise (as the cell's reset state has it, from the model bench's divider deck).
+// fb's first rise (as the cell's reset state has it, from the model bench's divider deck), or,
+// with div_first_m set, div_first_hops + n - div_first_n (n the setting at the release, 0 in
+// integer mode): the cell loads its hop counter with n through the reset.
 `timescale 1ps / 1fs
 module pointer
     import mudlark_model_pkg::*;
@@ -41,7 +43,17 @@ module pointer
     always @(negedge rst_n) begin
         sel = 0; hops = 0; gen = gen + 1;
     end
-    always @(posedge rst_n) hops = div_first_hops;
+    always @(posedge rst_n) begin
+        if (div_first_m > 0) begin
+            hops = div_first_hops - div_first_n + (frac_en ? {n2, n1, n0} : 0);
+            if (hops < 0) begin
+                fail("pointer", $sformatf("first period's hops %0d below 0 (n %0d, the fit's n %0d)",
+                                          hops, frac_en ? {n2, n1, n0} : 0, div_first_n));
+                hops = 0;
+            end
+        end else
+            hops = div_first_hops;
+    end
 
     always @(posedge fb) if (rst_n) begin
         if ((^{frac_en, n2, n1, n0}) === 1'bx) fail("pointer", $sformatf("n or frac_en unknown at fb (%b %b%b%b)", frac_en, n2, n1, n0));
