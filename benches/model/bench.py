@@ -334,7 +334,7 @@ def main():
     if nb:
         tot = jres["frac_23_7"][0] if CORNER == "tt" else jres["supply_24_0"][0]
         pj = os.path.join(RUN, "noise_loop.json")    # the tracking gear at its reset gains
-        json.dump({"kp_lsb": 2.0, "ki_lsb": 1.0 / 32, "kdco_hz_per_lsb": f6["kdco_hz_per_lsb"]},
+        json.dump({"kp_lsb": 4.0, "ki_lsb": 1.0 / 8, "kdco_hz_per_lsb": f6["kdco_hz_per_lsb"]},
                   open(pj, "w"))
         out = run("noise_budget report", [sys.executable, nb, "report", ndir, "--model-total-ps",
                                           "%.4f" % tot, "--params", pj], cwd=ROOT)
