@@ -1188,3 +1188,28 @@ Cause: numerical, as in the earlier notes: a coarse step delays the divider's in
 with T/80 (25 ps) the same deck gave 0.01 to 0.05 ps.
 Fix: T/64 (31 ps) and 62 ps tap edges at 500 MHz: 0.01 to 0.03 ps.
 Run: signoff sim divider at tt (build/run/divider/bench_tt, two attempts); hand run build/run/divider/midtest.
+
+### model bench: the first runs after the divider's merge read the old divider
+What failed: the model bench at tt and slow right after main's divider work was merged
+(build/run/logic2/m2_tt, m2_slow, commit 3c7dbcf) fitted a first fb rise 5.6 ns after the
+release (24 taps), the old cell's latency, and gave the same figures as before the merge.
+Cause: the cells' netlists in build/xschem, which the runs read, were older than the merge;
+`make netlists` had not been run again.
+Fix: `make netlists rtl` before each model bench run after a merge; the next runs (m3_tt,
+m3_fast) fitted 191 taps, one period N T (40.28 ns after the release at tt).
+
+### model: the divider's first period after a release was the fit's 191 taps for every (m, n)
+What failed: with the divider's reset state fitted (191 taps, one period N T at the div deck's
+(23,7)), the noise-off lock cases at (23,7) took 7.4-8.4 us, but (16,0) took 15.8 us at tt and
+17.3 us at fast, (16,2) 14.0 / 13.7 us and (19,6) 12.0 us at fast (model bench,
+build/run/logic2/m3_tt, m3_fast, commit 3c7dbcf): ACQUIRE began with fb about 18-20 ns off the
+reference, a rail in ACQUIRE moved a band, and the acquisition gear's integral slewed the rest.
+Cause: the model's divider (model/mod_counter.sv, model/pointer.sv) took the release's latency as
+a fixed count of mux_out rises and hops, as measured at (23,7): right for the old cell, whose
+latency was fixed, but the present cell counts its release as a period boundary, so its first
+period is 8m + n taps for every setting (spice/divider.sp; the divider bench's restart decks).
+At (16,0) the model's first period ran 191 taps instead of 128, fb 63 taps (19.7 ns) late.
+Fix: fit.py records the div deck's setting (div_first_m 23, div_first_n 7) and the model moves the
+first period's count by m - 23 mux cycles and its hops by n - 7 (no keys: a fixed latency, as
+before). Noise-off, the fourteen lock cases then took 7.4-8.6 us at tt and fast (hand runs with
+the m3 fits, build/run/logic2/it1).

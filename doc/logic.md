@@ -177,12 +177,12 @@ the frequency step's code through the edge after the release, and takes its firs
 the next edge: the BBPD's decision on fb's first edge (fb sampled at ref↑, retimed on ref↓).
 The search's restarts assume the same release latency.
 
-With the divider cell on main today the first fb edge follows the release by about 24 taps
-(5.6 ns at tt) instead of N·T, so (a) each search step counts one edge too many over its W
-cycles and the search ends a band low (by up to about 12 % in frequency at W = 8), which the
-frequency step then corrects with a band move (about 1.9 µs), and (b) ACQUIRE starts with fb
-about 7 ns late, which the acquisition gear pulls in over 30 to 45 cycles. The logic locks
-either way; the lock time below names both.
+The divider cell now does so (its reset state: the release counts as a period boundary;
+the model bench's div deck at tt: first fb rise 40.28 ns after the release, one period N·T =
+39.79 ns, 191 taps, run build/run/logic2/m3_tt). The first cut's cell raised fb about 24 taps
+(5.6 ns) after the release; the search then counted one edge too many in each step and ended a
+band low, which the frequency step corrected with a band move (about 1.9 µs), and ACQUIRE began
+with fb about 7 ns late; the logic locked that way too, in 9.5–11.6 µs at tt (hand runs).
 
 A code held at a rail in ACQUIRE (16 cycles) means that the target lies beyond the band's fine
 range: the frequency step's last move extrapolates the measured gain, and over a long move at
@@ -273,12 +273,25 @@ count is then 16 m. `d` = m − 16. The divider pins change only at a start or t
 ## Lock time
 
 From `en` rising, in reference cycles: 3 (synchroniser) + 25 (BIAS) + 8 (DCO) + 44 (search) +
-40 (two counts; 47 with the measured gain's division) + 2 (ARST) + at least 32 (acquisition
-test; more while the acquisition gear pulls in) + 33 (shift, the qualifying window inside) ≈
-195 cycles, 7.8 µs, against the architecture's 6.9 µs budget and the 10 µs limit; each band
-move adds about 47 cycles (1.9 µs). The unit bench's stimulus (a DCO on a line, 8.5 ps of fb
-jitter) locks 600 MHz in 7.82 µs from `en` (unit bench, commit 690c87a,
-`build/run/logic/690c87a_test-logic`); the specification's figure comes from the model.
+47 (two counts with the measured gain's division) + 2 (ARST) + at least 32 (acquisition test;
+more while the acquisition gear pulls in) + 31 (shift, the qualifying window inside) ≈ 192
+cycles, 7.7 µs, against the architecture's 6.9 µs budget (section 5) and the 10 µs limit; each
+band move adds about 47 cycles (1.9 µs). By phase, in the model with no noise (hand runs with
+the tt fit, build/run/logic2/it1): (23,7) locks in 7.44 µs: en to the search's start 1.42 µs,
+search 1.76 µs, frequency step 1.60 µs, ARST 0.08 µs, ACQUIRE 1.32 µs, shift 1.24 µs; (16,0)
+in 8.56 µs: the frequency step 1.92 µs and ACQUIRE 2.12 µs, the rest alike. The spread of the
+lock cases lies in the frequency step and in ACQUIRE.
+
+The model bench's fourteen lock cases ((23,7) from eight start phases of the ring against the
+reference, (24,0), (16,0), (16,2), (20,4) and both ends of the band nearest below 600 MHz), with
+no noise, the logic of this document and the divider's reset state (commit 677dceb):
+7.44–8.52 µs at tt, 7.76–8.52 µs at slow (build/run/logic2/m4_tt, m4_slow), and 7.4–8.4 µs at
+fast (hand runs on the m3_fast fit with the model's first period following the setting,
+build/run/logic2/it1). With the noise as measured in the cells of that commit (bias and DAC
+noise about eight times its budget) the tracking gear does not hold lock: lock_us 20 (no lock by
+en + 20 µs in some cases) at tt and slow; the logic bench, with the noise scaled to the jitter
+budget, locks every case in 7.48–8.44 µs (build/run/logic2/lb2). The unit bench's stimulus (a
+DCO on a line, 8.5 ps of fb jitter) locks 600 MHz in 7.82 µs from `en` (commit 690c87a).
 
 ## Verification
 
