@@ -285,11 +285,11 @@ lock cases lies in the frequency step and in ACQUIRE.
 The model bench's fourteen lock cases ((23,7) from eight start phases of the ring against the
 reference, (24,0), (16,0), (16,2), (20,4) and both ends of the band nearest below 600 MHz), with
 no noise, the logic of this document and the divider's reset state (commit 677dceb):
-7.44–8.52 µs at tt, 7.76–8.52 µs at slow (build/run/logic2/m4_tt, m4_slow), and 7.4–8.4 µs at
-fast (hand runs on the m3_fast fit with the model's first period following the setting,
-build/run/logic2/it1). With the noise as measured in the cells of that commit (bias and DAC
-noise about eight times its budget) the tracking gear does not hold lock: lock_us 20 (no lock by
-en + 20 µs in some cases) at tt and slow; the logic bench, with the noise scaled to the jitter
+7.44–8.52 µs at tt, 7.76–8.52 µs at slow and 7.76–8.36 µs at fast (build/run/logic2/m4_tt,
+m4_slow at commit 677dceb; m4_fast at commit 3eb41e6, which changes only the noise estimate's
+gains). With the noise as measured in the cells of those commits (bias and DAC noise about eight
+times its budget) the tracking gear does not hold lock: lock_us 20 (no lock by en + 20 µs in
+some cases) at every corner; the logic bench, with the noise scaled to the jitter
 budget, locks every case in 7.48–8.44 µs (build/run/logic2/lb2). The unit bench's stimulus (a
 DCO on a line, 8.5 ps of fb jitter) locks 600 MHz in 7.82 µs from `en` (commit 690c87a).
 
