@@ -11,6 +11,9 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 .ic v(xdco.p0)=0 v(xdco.p4)=0.6
 * fast = 1 throughout: the DAC's gate filter is shorted, which leaves every static current as it is
+* rshunt 1 TOhm (1 pA at 1 V, as in the pushing decks): the operating point of the kicked ring with the DAC's
+* second reference stage failed gmin and source stepping at fine 2048 without it (tt)
+.options rshunt=1e12
 vfast fast 0 {vdd}
 @STIMULUS@
 .csparam vh={vdd/2}
