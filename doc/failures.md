@@ -846,3 +846,101 @@ Fix: every static-pushing deck carries rshunt = 1 TOhm (1 pA at 1 V); by hand pu
 converged (so did another kick without it); the three decks of a code carry it alike.
 Run: dco bench at tt through signoff sim (build/run/dac/dco_tt, commit e0bb791); hand runs in
 build/run/dac/op_try.
+
+### dco_dac and bias_gen: where the rail current's noise came from (measured)
+What failed: 114.7 pA/rtHz into the ring rail at 1 MHz from bias_gen and dco_dac (tt), 23.0 ps rms
+inside the tracking loop (noise budget, BBPD input 6 ps), against 3 ps for this line.
+Cause: a .noise of bias_gen + dco_dac at the 600 MHz code on a held rail, read by device and by
+noise part, at 10 kHz, 100 kHz, 1 MHz and 10 MHz (weighted by the linearised loop, every band from
+30 kHz to 10 MHz carried 13-27% of the in-loop jitter, so no band could be left unfiltered):
+- the gate line vbf: R1's thermal noise, 52 pA at 1 MHz and 1.1 nA at 10 kHz, through its RC
+  (about 9.5 pF, corner 45 kHz) times MB's gm, 14.9 mS at 0.91 mA (gm/I 16.3 /V; moderate
+  inversion, not the 26 mS first estimated; the mechanism holds);
+- MCB, the MOS cap on vbf: 24 pA flat, all of it PSP's induced gate noise (part igig): a MOS cap
+  at Vsg 0.42 V is near threshold, a lossy cap whose channel noise reaches its gate. Not the
+  tunnelling shot noise (its gate current, 0.08 nA, makes 0.005 pA/rtHz) and not an artefact of
+  the model: a real cost of MOS caps near threshold (MCF on vff the same);
+- bias_gen's core (M2, M1, M1N, R0: 43, 37, 27, 22 pA) by two paths: vb through R1's RC (at
+  10-100 kHz) and the cascode line iref, which is MA's gate: xb follows it, and MB's output
+  conductance (0.6 mS) turns it into current (rising with frequency; at 1 MHz the larger path);
+- the nb line (MK0, MND, MLN) and MLD: the amplifier's load ML is a 16-fold mirror of mlg, and its
+  current reaches the output through the 1 : 8 mirror, so mlg's noise appears twice over;
+- MB's own noise, 22 pA (channel 16, flicker 13, induced gate 6): what a 0.9 mA source with 0.16 V
+  across it cannot go far below (its channel noise stays 13-16 pA for any geometry at that Vds).
+rppd lists its noise twice (device and body part), one source: the total agrees.
+Fix: the redesign below.
+Run: hand .noise probes of the cells of commit 79937a8 (build/run/dacnoise/probe/base), and
+model/noise_budget.py at tt (build/run/dacnoise/nb_tt0).
+
+### dco_dac: gate leakage through the filter resistors moves the DCO after fast opens (a find)
+What failed: with fast = 0 the operating point puts vbf 0.31 mV above vb and vff 0.17 mV above vf
+(tt): the current settles 0.51 / 0.66 / 0.99 % lower than with fast = 1 (tt / slow / fast). The
+dco bench's fast step (-0.11 % at tt) reads it 0.35 us after opening, when a tenth has come; the
+rest comes with R1 C1 = 3.5 us, about 0.04 % a us when the tracking gear starts (about 4.5 us
+later): 0.4 LSB a reference cycle at 600 MHz, more than the tracking integral (1/32 LSB a cycle)
+follows. Likely a part of the loop's start drift (pending loop_start_drift), not shown there.
+Cause: gate tunnelling current of the thin-oxide PMOS in the kit's model, 1.1e-12 A/um2 at
+Vsg 0.43 V (MB 0.8 nA at tt, 1.7 nA at fast for 720 um2), and at 125 C the fast switches' junction
+leakage, all carried by R1 and R2. The drop is I_g R, so a filter resistor large enough for noise
+moves the DCO; the slope is I_g (gm/I) / C whatever R is.
+Fix: partly. The redesign leaves -0.35 / -0.55 / -0.57 % with R1 C1 = 18 us (about 0.015 % a us
+at the tracking gear's start, tt). Not made: supplying the leakage without the filter resistor.
+Run: op pairs fast = 1 / fast = 0 at tt, slow, fast (build/run/dacnoise/probe/st_base, st_S1).
+
+### dco_dac: leakage compensation by an NMOS gate on vbf (attempt 1)
+What failed: an NMOS 7u x 7u with its gate on vbf and its channel on vss, whose tunnelling current
+flows out of vbf, cancelled MB's leakage at tt (step -0.14 %) but not at slow (-0.55 %) and
+overcompensated at fast (+0.40 %).
+Cause: the NMOS at Vgs 0.7 V and the PMOS at Vsg 0.5 V tunnel at ratios that move by about two
+over the corners, and the NMOS's current follows VDD (vbf does).
+Fix: not used.
+Run: build/run/dacnoise/probe/st_v6.
+
+### dco_dac: low-noise feed, MB in moderate inversion with the first cut's Sooch offset (attempt 1)
+What failed: MB 360 x 2u/1u (gm/I 9.8 /V) left RA's offset too large: at slow MB took 0.26 V and
+MBC 0.07 V (triode), r_out 14 kOhm. With RA at 10 um MB fell into triode at tt (Vds 0.14 V,
+vdss 0.18 V, gds 1.7 mS) and the amplifier's noise on xb came through: 6.4 ps.
+Cause: MB's saturation voltage rises from 0.18 V at tt to 0.23 V at slow while the rail leaves
+0.33 V at slow for MB and MBC.
+Fix: RA 16 um and MBC twice as wide (its saturation voltage 20 mV lower): MB saturated at tt
+(0.20 V), mild triode at slow with r_out 274 kOhm at code 4095 (DAC part).
+Run: hand probes, build/run/dacnoise/probe/ra10, rb14, rb16, rc16, rc18.
+
+### dco_dac: an RC filter on the amplifier load's line mlg (attempt 2)
+What failed: 1 MOhm and 3 pF between mlg and ML's gate removed the nb line's noise but its own
+resistor noise (129 nV below its 53 kHz corner, times ML's gm over 8) cost about as much.
+Fix: ML's gate on vbf, 98 units of MB's 2u/1u (240 uA that track MB's density): the load's line
+is the already-filtered base line; its leakage adds to MB's on R1.
+Run: build/run/dacnoise/probe/v5, v10.
+
+### dco_dac: 59 pF on the base line charged from bias_gen (attempts 3-7, the ready time)
+What failed, in turn, against ready <= 1 us (review R12), code-step times and glitch (R4):
+- attempt 3, MA on an RC-filtered cascode line with no fast switch: the DAC had not started
+  at 1 us (the line's 10 us);
+- attempt 4, bias_gen's DCO sink ten times larger (200 uA) and the Sooch diode with it: at tt
+  vbf was still 2.4 mV behind at 1 us (a 4 um PMOS switch at Vsg 0.68 V); with a 16 um switch
+  tt passed (919 ns) but at slow bias_gen's core started 0.3 us later (the larger sink's gates on
+  its d line), ready failed and the step when fast opened was +0.65 %;
+- attempt 5, the twelvefold second reference stage inside dco_dac with a PMOS switch: at slow
+  vbf was 38 mV behind vb2 at 1 us (vb2 at 0.61 V: a PMOS switch with its gate on vss is barely
+  on);
+- attempt 6, transmission-gate switch: at slow the first stage settled late, loaded by the
+  second stage's cascode gates on iref (M2A's 4u/2u unit, 1500 um2);
+- attempt 7, the filtered cascode line ira at 3 pF with a 1 um PMOS switch: ira was not settled
+  when fast opened and relaxed over 6 us, xb with it: the 4-LSB code step read 28 ns and the
+  boundary glitch -13 fC; with MK/M2 at L = 2 um the MSB step took 23 ns to 1 % (mirror pole).
+Cause: a 20 uA diode (0.2 mS) needs about 3 us to settle 59 pF to 0.01 %, and every switch and
+line in the start path must be settled too.
+Fix: the second reference stage (MX, ND/NDC, NS/NSC, M1B/M2B/RB: 240 uA, 0.58 mW at tt) with
+4u/0.5u and 4u/1u cascode units, transmission-gate switches on vbf and ira, ira at 6 pF, MK/M2
+kept at L = 1 um: ready 731 / 954 / 522 ns, 4-LSB step 1.8 / 1.7 / 1.3 ns, glitch -2.3 / -1.2 /
+-2.4 fC (tt / slow / fast), bias_gen unchanged.
+Run: the dco bench's DAC part by hand (build/run/dacnoise/probe/dac_k10, dac_A_slow, dac_W5_*,
+dac_W8_*, dac_T8_*, dac_U*_*, dac_S1_*).
+
+### bias_gen: filters on its core's lines to the DCO sink (attempt 8, not made)
+What failed: RC filters on the gate lines of M5N (d) and MQP (t) took 0.9 ps off with 10 MOhm and
+5 pF (ideal), but with rppd-sized 2 MOhm and 2 pF they added noise (the resistors' own noise
+below a 40 kHz corner), and 10 MOhm of rppd is about 19000 um2.
+Fix: bias_gen left as it was; its noise now reaches the rail only through the filtered lines.
+Run: build/run/dacnoise/probe/v8, bg_none, bg_df, bg_both.
