@@ -29,7 +29,10 @@ vfast fast 0 {vdd}
 * 1 TOhm from every node to ground (1 pA at 1 V, below the devices' own leakage): with the segmented
 * DAC's decoder and dump loop the kicked ring's operating point at VDD - 1% failed both gmin steppings
 * and source stepping at tt (push400_m); the three decks of a code carry it alike
-.options rshunt=1e12
+* reltol 1e-4: at the default 1e-3 the ring's period wanders by 0.3-0.6 ps over tens of ns with an
+* ideal current source too (fast, 500 MHz code, band 8), more than the 0.2 ps the settle check resolves;
+* at 1e-4 the two windows of the three decks drift alike (build/run/dacnoise/probe2/p500f)
+.options rshunt=1e12 reltol=1e-4
 .tran {tstep} {tstop}
 .control
 run
