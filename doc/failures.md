@@ -944,3 +944,33 @@ What failed: RC filters on the gate lines of M5N (d) and MQP (t) took 0.9 ps off
 below a 40 kHz corner), and 10 MOhm of rppd is about 19000 um2.
 Fix: bias_gen left as it was; its noise now reaches the rail only through the filtered lines.
 Run: build/run/dacnoise/probe/v8, bg_none, bg_df, bg_both.
+
+### dco bench: the static-pushing read at fast, 500 MHz, not settled (the bench's accuracy)
+What failed: at the fast corner the dco bench stopped with "pushing read not settled at 500 MHz
+(windows differ by 0.0265 %/%)", so every dco row read "not measured" there (the settle check
+asks 0.01 %/%, about 0.2 ps of the 2 ns period).
+Cause: not the DAC. The low-noise feed lowered the base current at fast (811 against 872 uA), so
+the 500 MHz code moved from band 7 fine 1722 to band 8 fine 1645. There, at the decks' default
+reltol of 1e-3, the ring's period wanders by 0.3-0.6 ps over tens of ns; the wander stays with an
+ideal 896 uA source in place of the DAC, while vbf and vff hold to 1 uV and gc and xb settle in
+about 20 ns. At reltol 1e-5 the period settles smoothly (0.27 ps over 36 ns, the rail's tail);
+at 1e-4 the two windows of the three decks drift alike (-0.06 to -0.09 ps) and the read agrees
+to 0.001 %/%.
+Fix: the static-pushing decks run at reltol 1e-4 (about 3.4 times their CPU time).
+Run: dco bench at fast through signoff sim (build/run/dacnoise/dco2_fast, commit 2cf4c33);
+hand runs of push500_n/p/m at 1e-3, 1e-4, 1e-5 and with an ideal source
+(build/run/dacnoise/probe2/p500f).
+
+### dco_dac: the bias and DAC line still over its 3 ps (the low-noise feed's result)
+What failed: the redesigned feed brings the rail current noise to 21.7 / 24.0 / 22.1 pA/rtHz at
+1 MHz (tt / slow / fast) from 115 before, but inside the loop it is still 4.67 / 4.08 / 5.08 ps
+rms (noise budget, BBPD input 6 ps), against the architecture's 3 ps line (section 5); the ring's
+own lines read 2.68 / 2.62 / 2.12 ps in the same runs, which leaves 4.22 / 4.26 / 4.53 ps for this
+line inside the 8.5 ps total (ring and this line together within 5 ps): met at slow only.
+Cause: MB itself carries 53-62 % at 1 MHz (its channel noise: 0.9 mA with about 0.2 V across,
+the headroom the rail leaves at slow), then the amplifier's mirror MK (11 %) and MA (5-6 %);
+the filtered lines (R1 3-6 %, R2 3 % at fast) are no longer the issue.
+Fix: not made in this part. Left: a lower ring current at 600 MHz (the ring's design), or
+source degeneration of MB where the slow corner's headroom is re-planned.
+Run: model/noise_budget.py at tt, slow, fast (build/run/dacnoise/nb2_tt, nb2_slow at commit
+2cf4c33, nb2_fast at 82fffed; the cells are the same).
