@@ -283,15 +283,21 @@ in 8.56 µs: the frequency step 1.92 µs and ACQUIRE 2.12 µs, the rest alike. T
 lock cases lies in the frequency step and in ACQUIRE.
 
 The model bench's fourteen lock cases ((23,7) from eight start phases of the ring against the
-reference, (24,0), (16,0), (16,2), (20,4) and both ends of the band nearest below 600 MHz), with
-no noise, the logic of this document and the divider's reset state (commit 677dceb):
-7.44–8.52 µs at tt, 7.76–8.52 µs at slow and 7.76–8.36 µs at fast (build/run/logic2/m4_tt,
-m4_slow at commit 677dceb; m4_fast at commit 3eb41e6, which changes only the noise estimate's
-gains). With the noise as measured in the cells of those commits (bias and DAC noise about eight
-times its budget) the tracking gear does not hold lock: lock_us 20 (no lock by en + 20 µs in
-some cases) at every corner; the logic bench, with the noise scaled to the jitter
-budget, locks every case in 7.48–8.44 µs (build/run/logic2/lb2). The unit bench's stimulus (a
-DCO on a line, 8.5 ps of fb jitter) locks 600 MHz in 7.82 µs from `en` (commit 690c87a).
+reference, (24,0), (16,0), (16,2), (20,4) and both ends of the band nearest below 600 MHz), on
+the low-noise dco_dac with the noise as measured (commit 8a7dffd, `signoff sim … model`):
+
+| corner | lock_us (worst of 14) | range | with no noise | run |
+|---|---|---|---|---|
+| tt | 8.401 | 7.761–8.401 | 7.761–8.521 | build/run/logic2/m5_tt |
+| slow | 8.441 | 7.761–8.441 | 7.441–8.481 | build/run/logic2/m5_slow |
+| fast | 8.401 | 7.761–8.401 | 7.761–8.441 | build/run/logic2/m5_fast (commit 64497a9, the same model and cells) |
+
+All within the 10 µs limit; no loss of lock in the jitter runs, no runt, no model assertion.
+Before the low-noise dco_dac (bias and DAC noise about eight times its budget) the tracking gear
+did not hold lock (lock_us 20 at every corner, build/run/logic2/m4_*), while the noise-off cases
+took 7.44–8.52 µs. The logic bench, with the noise scaled to the jitter budget, locks every case
+in 7.80–8.48 µs (build/run/logic2/lb3). The unit bench's stimulus (a DCO on a line, 8.5 ps of fb
+jitter) locks 600 MHz in 7.82 µs from `en` (commit 690c87a).
 
 ## Verification
 
@@ -323,6 +329,9 @@ DCO on a line, 8.5 ps of fb jitter) locks 600 MHz in 7.82 µs from `en` (commit 
   wires, gave 11.1 ns of slack on the reference clock (not the flow's sign-off).
 - The planted fault `tests/faults/lock_count_rising.patch` samples the lock detector's count on
   ref↑ (case 5); with it the unit bench misses three cases (lock lost while locked; run on a
-  patched copy of commit 690c87a's tree, `build/run/logic/690c87a_fault`). In the specification's logic bench around the model
-  (not built yet) the case meant to catch it is the false-trip count in lock with the budgeted
-  noise (zero trips over 2^16 cycles), and the lock-time cases (lock rising for good).
+  patched copy of commit 690c87a's tree, `build/run/logic/690c87a_fault`). The logic bench
+  around the model (`signoff sim … logic`, benches/logic/) catches it: on a patched copy of
+  commit f21244c's tree, failures 3, cases false_trip (728 of 1463 windows failed, 76 lol rises
+  over 2^16 cycles in lock) and r7_high_slow (lock lost within 200 cycles) missed, every case run
+  to its end (build/run/logic2/fault4); unpatched, failures 0 and unknown_outputs 0
+  (build/run/logic2/lb3).
