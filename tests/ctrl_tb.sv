@@ -345,7 +345,7 @@ module ctrl_tb;
         restart_dut();
         apb_read(A_CTRL, v);   check(v == 32'h1, $sformatf("CTRL reset %h", v));
         apb_read(A_DIV, v);    check(v == div_word(24, 0, 1), $sformatf("DIV reset %h", v));
-        apb_read(A_GAIN, v);   check(v == 32'h179C, $sformatf("GAIN reset %h", v));
+        apb_read(A_GAIN, v);   check(v == 32'h389D, $sformatf("GAIN reset %h", v));
         apb_read(A_SEARCH, v); check(v == {4'd0, 12'd456, 12'd0, 4'd8}, $sformatf("SEARCH reset %h", v));
         apb_read(A_FSTEP, v);  check(v == 32'd1068, $sformatf("FSTEP reset %h", v));
         apb_read(A_LOCK, v);   check(v == {8'd32, 3'd0, 5'd20, 3'd0, 5'd6, 2'd0, 6'd32},
@@ -542,7 +542,7 @@ module ctrl_tb;
         check(oe === 1'b0, "oe high with lol");
         @(negedge ref_clk);
         force_early = 1'b0;
-        wr(A_GAIN, 32'h179C);
+        wr(A_GAIN, 32'h389D);
         wait_lock(1000, ok);
         check(ok, "no relock after the rail");
         end_case();
@@ -611,6 +611,31 @@ module ctrl_tb;
         check(v[13:12] == 2'd1, $sformatf("%0d band moves (1)", v[13:12]));
         check(band == b_exp - 1, $sformatf("locked on band %0d, the search's was %0d", band, b_exp));
         check(ok, "no lock after the band step down");
+        end_case();
+
+        // ---------------------------------------------------------------------------------
+        begin_case("acquire_rail_band_move");
+        // a target the frequency step leaves near the top of its band (search code 3500, so the
+        // search picks band 10 for 568.75 MHz and the step ends near code 3800), and a DCO that
+        // drifts 1.5 % slow as ACQUIRE begins: the target now lies 100 codes above the top,
+        // the acquisition gear runs the code into its top rail, and after 16 cycles there the
+        // logic moves one band up and repeats FREQ (a band move, not a failed acquisition)
+        restart_dut();
+        clear_records();
+        wr(A_SEARCH, {4'd0, 12'd3500, 12'd0, 4'd8});
+        wr(A_DIV, div_word(22, 6, 1));
+        @(negedge ref_clk);
+        en = 1'b1;
+        wait_state(S_ARST, 400, ok);
+        b_exp = band;
+        drift = -(4195.0 - fine) / 25600.0;
+        wait_state(S_FREQ, 400, ok);
+        check(ok && band == b_exp + 1, $sformatf("FREQ again on band %0d after the rail (%0d expected)", band, b_exp + 1));
+        apb_read(A_CAL, v);
+        check(v[13:12] == 2'd1 && v[17:16] == 2'd0,
+              $sformatf("%0d band moves (1), %0d failed acquisitions (0) as FREQ starts again", v[13:12], v[17:16]));
+        wait_lock(1000, ok);
+        check(ok, "no lock after the band move from ACQUIRE");
         end_case();
 
         // ---------------------------------------------------------------------------------
@@ -703,7 +728,7 @@ module ctrl_tb;
         begin_case("mode_change");
         // fractional (19,4) to integer 19: frac_en low and n = 0 at the divider, relock at 475 MHz
         wr(A_DIV, div_word(19, 4, 0));
-        cycles(3);
+        cycles(4);                      // HOLD, FREQ's first cycle with the divider held
         check(frac_en === 1'b0 && n == 3'd0, $sformatf("integer mode: frac_en %b n %0d", frac_en, n));
         wait_lock(1000, ok);
         check(ok, "no relock in integer mode");
@@ -711,7 +736,7 @@ module ctrl_tb;
         check(t_us < 0.05 && t_us > -0.05, $sformatf("integer-mode DCO %+0.3f %% off 475 MHz", t_us));
         // back to fractional
         wr(A_DIV, div_word(19, 4, 1));
-        cycles(3);
+        cycles(4);
         check(frac_en === 1'b1 && n == 3'd4, "fractional mode not restored at the divider");
         wait_lock(1000, ok);
         check(ok, "no relock in fractional mode");
