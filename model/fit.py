@@ -41,6 +41,7 @@ a named deck; 'source' says which. The keys (SI units):
 import json
 import math
 import os
+import re
 import sys
 
 STEP_CODES = (2048, 2560)
@@ -55,13 +56,17 @@ def read_meas(path):
     if not os.path.exists(path):
         die("no log %s" % path)
     vals = {}
+    # A figure line is "M name = value" (the decks' echo). ngspice's own text may be cut by a
+    # note on the other stream ("... and TNO" / "M = 27.000000"): a line with no name is that,
+    # not a figure.
     for line in open(path, errors="replace"):
-        if line.startswith("M ") and " = " in line:
-            k, v = line[2:].split(" = ", 1)
+        m = re.match(r"^M ([A-Za-z_]\w*) = (.*)$", line)
+        if m:
+            k, v = m.group(1), m.group(2)
             try:
-                vals[k.strip()] = float(v.split()[0])
+                vals[k] = float(v.split()[0])
             except (ValueError, IndexError):
-                vals[k.strip()] = None
+                vals[k] = None
     if vals.get("done") != 1.0:
         die("%s did not run to its end" % path)
     return vals

@@ -19,6 +19,7 @@ measure that failed, which model/fit.py refuses. Every deck: one thread, trapezo
 import json
 import math
 import os
+import re
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -298,13 +299,15 @@ def div_deck():
 
 def read_meas(path):
     vals = {}
+    # "M name = value" only: a line with no name is ngspice's own text cut by a note on the
+    # other stream (model/fit.py's read_meas says the same).
     for line in open(path, errors="replace"):
-        if line.startswith("M ") and " = " in line:
-            k, v = line[2:].split(" = ", 1)
+        m = re.match(r"^M ([A-Za-z_]\w*) = (.*)$", line)
+        if m:
             try:
-                vals[k.strip()] = float(v.split()[0])
+                vals[m.group(1)] = float(m.group(2).split()[0])
             except (ValueError, IndexError):
-                vals[k.strip()] = None
+                vals[m.group(1)] = None
     return vals
 
 
