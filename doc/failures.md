@@ -1340,3 +1340,17 @@ Fix: not made in this part. Left: a lower ring current at 600 MHz (the ring's de
 source degeneration of MB where the slow corner's headroom is re-planned.
 Run: model/noise_budget.py at tt, slow, fast (build/run/dacnoise/nb2_tt, nb2_slow at commit
 2cf4c33, nb2_fast at 82fffed; the cells are the same).
+
+### model bench: the fit crashed on a line of ngspice's own text (fault run)
+What failed: on a copy with tests/faults/dac_cap_to_vss.patch applied, the model bench stopped
+in model/fit.py with "not enough values to unpack" and gave no figure (a bench crash, not a
+catch).
+Cause: ngspice's "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000" was cut by gmin
+stepping notes from the other stream into "... and TNO" and "M = 27.000000"; fit.py and
+benches/model/decks.py took every line starting "M " with " = " as a figure line.
+Fix: both read only "M name = value" lines (a name is required); a figure line that does not
+parse still gives None and the fit stops on it. With the fix the fault's run finished: tone
+pushing 6.70 %/% against 0.04 clean, the supply runs not locked by en + 20 us, supply_jitter far
+over its limit.
+Run: signoff sim ... model --corner tt on a patched clone (build/run/fault_tt in that clone, commit
+bb45f36 plus the patch).
