@@ -34,6 +34,14 @@ Runs
          |fb - ref| has stayed within 25 ps for 30 cycles plus a margin (or at 3 us plus
          those cycles): settle_us, hold_error_ps.
   full   the settling run on mudlark_analog (make loop-full): the same, on transistors.
+  bbpd   the BBPD alone on ideal 40 ps edges: its decision threshold by bisection (the model's
+         bbpd_offset).
+  model  the real-number model (model/step.py: model/*.sv around mudlark_ctrl in Icarus) from
+         the step run's start (band, preset code, gains, fb - ref at the first decision, the tap
+         of the first judged fb edge), its parameters (P.json) from this bench's runs at this
+         corner; model_error_pct, the larger of the pull-in time's difference and the rms
+         difference of the trajectories e_k, each relative to the step run's own (row
+         model_match; the architecture, section 6).
 Each run's CPU time goes to stderr as it ends, and a sum by run at the end.
 Figures are printed once each as 'name = number'; the lines before them name the run that
 made each figure.  Any other line avoids ' = '.
@@ -783,6 +791,9 @@ def loop_deck(env, name, st):
         L.append("+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 clk_out vdda 0 mudlark_analog")
         L.append("cload clk_out 0 1p")
         taps = [f"xan.t{i}" for i in range(8)] + ["xan.xdco.vring"] + SETTLED_NODES
+        # the divider's selector output and selects: its latency and the tap that launches
+        # each fb edge, for the model (divider_figures)
+        taps += ["xan.xdiv.mux_out"] + [f"xan.xdiv.s{i}" for i in range(8)]
     else:
         taps = " ".join(f"t{i}" for i in range(8))
         L += dco_lines("beh", st["fit"])
@@ -1284,6 +1295,315 @@ def say_pre(st, what):
         f" {st['fb_pred_spread'] * 1e12:.2f} ps)")
 
 
+# ----------------------------------------------------------------------------- model against transistors
+# Row model_match (the architecture, section 6): the real-number model (model/*.sv around the
+# logic) against the step run on transistors, from the same start: the same corner, band, preset
+# code, gains and step.  The model's parameters (P.json, the keys of model/fit.py) come from this
+# bench's own runs at this corner: the DCO's frequency at the preset code (the step run's last
+# pre-run read), its gain and the DAC's code-step time constant (band run), the taps' time errors
+# and the divider's latency (step run), the BBPD's threshold (bbpd deck below); what no run here
+# reaches is set as model/fit.py sets it or to zero, each said in P.json's '_source'.
+MODEL_STEP = os.path.join(ROOT, "model", "step.py")
+P_KEYS = ["vdd_nom", "bias_i0", "bias_ready", "dac_i0", "dac_i1", "dac_w", "dac_tau",
+          "dac_fast_step", "dac_y0", "dac_yinf", "dac_ytau", "ring", "ring_push", "ring_start",
+          "tap_err", "div_fb_delay", "div_first_rises", "div_first_hops", "ptr_delay",
+          "bbpd_offset", "bbpd_window", "ob_sync", "noise_f0", "noise_white", "noise_flicker",
+          "ref_floor_dbc"]
+DAC_SPAN = (0.5e-3, 1.5e-3)            # the model's DAC current at codes 0 and 4095: a scale only
+
+
+def bbpd_deck(env):
+    """The BBPD alone on ideal edges: ref with the loop's 40 ps edge rising at 2 ns (VDD/2), fb
+    rising at 2 ns + x with the same edge; ref falls at 6 ns (the retiming edge).  Bisection on x
+    over [-20, +20] ps, 12 steps (10 fs): early reads 1 for fb before the threshold.  The loop's
+    largest step (25 ps); each step one 8 ns transient."""
+    L = ["mudlark-phase loop bench: run bbpd (the BBPD's threshold on ideal edges)"]
+    L += env.includes(True, [])
+    half = REF_EDGE / 2
+    L += ["vdd vdd 0 {vdd}",
+          f"vref ref 0 pwl(0 0 {2e-9 - half:.6e} 0 {2e-9 + half:.6e} {{vdd}}"
+          f" {6e-9 - half:.6e} {{vdd}} {6e-9 + half:.6e} 0)",
+          f"vfb fb 0 pwl(0 0 {{{2e-9 - half:.6e}+x}} 0 {{{2e-9 + half:.6e}+x}} {{vdd}})",
+          ".param x=0",
+          "xpd ref fb early vdd 0 bbpd",
+          ".control", "set num_threads=1",
+          "set lo = -20e-12", "set hi = 20e-12",
+          "alterparam x = -20e-12", "reset", f"tran 1p 8n 0 {TMAX_TR:.3e}",
+          "meas tran elo find v(early) at=7.9n", 'echo "M early_lo = $&elo"',
+          "alterparam x = 20e-12", "reset", f"tran 1p 8n 0 {TMAX_TR:.3e}",
+          "meas tran ehi find v(early) at=7.9n", 'echo "M early_hi = $&ehi"',
+          "repeat 12",
+          "  let mid = ($lo + $hi) / 2",
+          '  set midv = "$&mid"',
+          "  alterparam x = $midv",
+          "  reset",
+          f"  tran 1p 8n 0 {TMAX_TR:.3e}",
+          "  meas tran em find v(early) at=7.9n",
+          f"  if em > {0.5 * env.vdd:.4f}",
+          "    set lo = $midv",
+          "  else",
+          "    set hi = $midv",
+          "  end",
+          "end",
+          'echo "M thr_lo = $lo"', 'echo "M thr_hi = $hi"', 'echo "M done = 1"',
+          ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def bbpd_run(env):
+    """The BBPD's threshold at this corner: (offset, window) as model/fit.py defines them."""
+    run_deck(env, "bbpd", bbpd_deck(env))
+    vals = {}
+    for line in open(os.path.join(env.work, "bbpd.log"), errors="replace"):
+        if line.startswith("M ") and " = " in line:
+            k, v = line[2:].split(" = ", 1)
+            try:
+                vals[k.strip()] = float(v.split()[0])
+            except (ValueError, IndexError):
+                vals[k.strip()] = None
+    if vals.get("done") != 1.0 or any(vals.get(k) is None for k in
+                                      ("early_lo", "early_hi", "thr_lo", "thr_hi")):
+        raise RuntimeError("bbpd run: a measure failed, see bbpd.log")
+    if not (vals["early_lo"] > 0.5 * env.vdd and vals["early_hi"] < 0.5 * env.vdd):
+        raise RuntimeError("bbpd run: early does not read 1 for fb 20 ps before ref and 0 after")
+    return dict(offset=0.5 * (vals["thr_lo"] + vals["thr_hi"]),
+                window=vals["thr_hi"] - vals["thr_lo"])
+
+
+def divider_figures(env, raw, st, fig):
+    """The divider and the taps in the step run, as the model needs them.  From the selector's
+    output mux_out and its selects: each fb rise's launching mux_out rise (the last before it),
+    the tap selected there and that tap's rising edge before it; div_fb_delay, fb after that
+    tap edge (the model's mux_out has no delay of its own), mean over the running periods;
+    div_first_rises and div_first_hops, the mux_out rises from the reset's release to the first
+    fb's launching one and the select's moves among them; the tap that launched each judged fb
+    edge.  The taps' time errors: each tap's rising edges against t0's plus k T/8, over the
+    last pre-run read (the preset code)."""
+    vdd, t = env.vdd, raw["time"]
+    t_rel = T_DIV + 10e-12                      # div_rst_n's 20 ps edge through VDD/2
+    fb = crossings(t, raw["v(fb)"], vdd / 2, True, t_rel)
+    mux = crossings(t, raw["v(xan.xdiv.mux_out)"], vdd / 2, True, t_rel)
+    te = [crossings(t, raw[f"v(xan.t{k})"], vdd / 2, True, T_F0) for k in range(8)]
+
+    def sel_at(tt):
+        on = [k for k in range(8) if sample(raw, f"v(xan.xdiv.s{k})", [tt])[0] > vdd / 2]
+        if len(on) != 1:
+            raise RuntimeError(f"divider: the select is not one-hot at {tt * 1e9:.4f} ns ({on})")
+        return on[0]
+    rows = []
+    for f in fb:
+        m = mux[mux < f]
+        if len(m) == 0:
+            raise RuntimeError("divider: an fb rise with no mux_out rise before it")
+        k = sel_at(m[-1])
+        e = te[k][te[k] <= m[-1]]
+        if len(e) == 0:
+            raise RuntimeError(f"divider: no edge of tap {k} before mux_out's rise")
+        rows.append(dict(t=f, mux=m[-1], tap=k, delay=f - e[-1], mux_delay=m[-1] - e[-1]))
+    if len(rows) < 4:
+        raise RuntimeError("divider: fewer than four fb rises in the step run")
+    run = rows[1:]
+    delays = np.array([r["delay"] for r in run])
+    first = rows[0]
+    m_first = mux[mux <= first["mux"]]
+    sels = [sel_at(t_rel)] + [sel_at(x) for x in m_first]
+    hops = sum(1 for a, b in zip(sels[:-1], sels[1:]) if a != b)
+    # the tap of the fb edge nearest each judged reference edge
+    t_ref = [st["t_first"] + k * T_REF for k in range(len(fig["e_ps"]))]
+    judged = [rows[int(np.argmin([abs(r["t"] - tr) for r in rows]))] for tr in t_ref]
+    # taps' time errors at the preset code
+    last = [h for h in st["codes"] if "f" in h][-1]
+    per = 1.0 / last["f"]
+    errs, spread = [], []
+    e0 = te[0][(te[0] >= last["t_from"]) & (te[0] <= last["t_to"] - per)]
+    for k in range(8):
+        d = []
+        for x in e0:
+            nxt = te[k][(te[k] >= x - per / 16) & (te[k] < x + per - per / 16)]
+            if len(nxt) == 1:
+                d.append(nxt[0] - x - k * per / 8)
+        if len(d) < 4:
+            raise RuntimeError(f"divider: tap {k} has too few edges in the last pre-run read")
+        errs.append(float(np.mean(d)))
+        spread.append(float(np.std(d)))
+    return dict(fb_delay=float(delays.mean()), fb_delay_ptp=float(np.ptp(delays)),
+                mux_delay=float(np.mean([r["mux_delay"] for r in run])),
+                first_rises=len(m_first), first_hops=hops,
+                first_fb_ns=(first["t"] - t_rel) * 1e9, first_tap=first["tap"],
+                judged_taps=[r["tap"] for r in judged], tap_err=errs, tap_err_std=spread,
+                n_edges=len(e0))
+
+
+def model_params(env, band, st, div, pd):
+    """P.json for the model's step run: the keys of model/fit.py, each from this bench's runs
+    at this corner where one measures it ('_source' says where)."""
+    b, c = st["band"], st["preset_code"]
+    f_p, k = st["f_preset"], band["kdco"]
+    i0, i1 = DAC_SPAN
+
+    def cur(code):
+        return i0 + (i1 - i0) * code / 4095
+    codes = sorted({max(0, c - BAND_STEP), c, min(4095, c + BAND_STEP)})
+    if len(codes) != 3:
+        raise RuntimeError(f"model: no three tuning points about code {c}")
+    ring = [[[cur(x), (f_p + k * (x - c)) * (1 + band["bstep"]) ** (bb - b)] for x in codes]
+            for bb in range(16)]
+    p = dict(vdd_nom=env.vdd, bias_i0=20e-6, bias_ready=1e-9, dac_i0=i0, dac_i1=i1,
+             dac_w=[2.0 ** j / 4095 for j in range(12)], dac_tau=band["tau"],
+             dac_fast_step=0.0, dac_y0=0.0, dac_yinf=0.0, dac_ytau=1e-6, ring=ring,
+             ring_push=0.0, ring_start=250e-9, tap_err=div["tap_err"],
+             div_fb_delay=div["fb_delay"], div_first_rises=int(div["first_rises"]),
+             div_first_hops=int(div["first_hops"]), ptr_delay=50e-12,
+             bbpd_offset=pd["offset"], bbpd_window=pd["window"], ob_sync=2,
+             noise_f0=F_TARGET, noise_white=0.0, noise_flicker=0.0, ref_floor_dbc=-150.0)
+    p["_source"] = dict(
+        vdd_nom="the corner",
+        bias_i0="model/fit.py's scale (the architecture's 20 uA)",
+        bias_ready="1 ns stands in for zero: the step run starts bias_gen and dco_dac at their "
+                   "operating point, settled from its start (the model's form needs a time)",
+        dac_i0="a scale: the model's DAC is linear over DAC_SPAN; only f(code) enters the run",
+        dac_i1="as dac_i0", dac_w="binary weights 2^j/4095 (linear; the step run's codes cross "
+                                  "no segment boundary of weight)",
+        dac_tau="band run: the DAC's code-step time constant on the running ring (final run)",
+        dac_fast_step="0: the step run holds fast at 1 throughout, so the frequency read at the "
+                      "preset code is the one its loop sees",
+        dac_y0="0: no supply ripple in the step run", dac_yinf="as dac_y0", dac_ytau="as dac_y0",
+        ring=f"band {b}: the step run's last pre-run read at the preset code {c} and the band "
+             f"run's gain, at codes {codes}; other bands scaled by the band run's band step (not "
+             "reached)",
+        ring_push="0: no supply ripple", ring_start="model/fit.py's value (dco_start's limit)",
+        tap_err="step run: each tap's rising edges against t0 + k T/8 over the last pre-run read",
+        div_fb_delay="step run: fb after the edge of the tap that launched it, running periods",
+        div_first_rises="step run: mux_out rises from the divider's release to the first fb's "
+                        "launching one",
+        div_first_hops="step run: the select's moves before the first fb rise",
+        ptr_delay="model/fit.py's estimate (moves no edge)",
+        bbpd_offset="bbpd run: bisection on ideal 40 ps edges at this corner",
+        bbpd_window="bbpd run: the bisection's last bracket",
+        ob_sync="out_buf's two synchroniser flops (not reached)",
+        noise_f0="the target; noise off in the step run",
+        noise_white="0: noise off (the transistor run is noiseless)",
+        noise_flicker="0: noise off", ref_floor_dbc="not used (the reference's jitter is off)")
+    miss = [key for key in P_KEYS if key not in p]
+    if miss:
+        raise RuntimeError("model: P.json lacks " + ", ".join(miss))
+    return p
+
+
+def zero_crossing(e):
+    """The step's pull-in time in reference cycles: the first k with e_k of the other sign than
+    e_0 (or zero), linearly interpolated between cycles k - 1 and k; None if none."""
+    s = np.sign(e[0])
+    for k in range(1, len(e)):
+        if np.sign(e[k]) != s:
+            return (k - 1) + e[k - 1] / (e[k - 1] - e[k])
+    return None
+
+
+def model_compare(e_t, e_m):
+    """model_error_pct: the larger of the pull-in time's difference and the rms trajectory
+    difference, each relative to the transistor run's own figure (see the report's lines)."""
+    e_t, e_m = np.asarray(e_t, float), np.asarray(e_m, float)
+    n = len(e_t)
+    z_t, z_m = zero_crossing(e_t), zero_crossing(e_m)
+    lower = z_t is None                         # the transistors never pulled in: a bound
+    zt = float(n - 1) if z_t is None else z_t
+    zm = float(n - 1) if z_m is None else z_m
+    settle_pct = abs(zm - zt) / zt * 100
+    d = e_m[1:] - e_t[1:]
+    rms_d = float(np.sqrt(np.mean(d ** 2)))
+    rms_t = float(np.sqrt(np.mean(e_t[1:] ** 2)))
+    rms_pct = rms_d / rms_t * 100
+    return dict(z_t=z_t, z_m=z_m, settle_pct=settle_pct, lower=lower, rms_d=rms_d,
+                rms_t=rms_t, rms_pct=rms_pct, err_pct=max(settle_pct, rms_pct),
+                worst=float(np.max(np.abs(d))), k_worst=int(np.argmax(np.abs(d))) + 1)
+
+
+def model_run(env, band, st, fig, div, pd, gains):
+    """Writes P.json, runs model/step.py from the step run's start and compares."""
+    p = model_params(env, band, st, div, pd)
+    path = os.path.join(env.work, "P.json")
+    json.dump(p, open(path, "w"), indent=1)
+    kp, ki = gains
+    work = os.path.join(env.work, "model_step")
+    cmd = [sys.executable, MODEL_STEP, "--params", path, "--band", str(st["band"]),
+           "--fine", str(st["preset_code"]), "--kp-trk", str(kp), "--ki-trk", str(ki),
+           "--e0-ps", f"{fig['e_ps'][0]:.6f}", "--tap", str(div["judged_taps"][0]),
+           "--cycles", str(len(fig["e_ps"])), "--m", str(M), "--n", str(NFRAC), "--frac", "1",
+           "--work", work]
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_BY_RUN["model"] = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
+    with open(os.path.join(env.work, "model_step.log"), "w") as fh:
+        fh.write(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    if r.returncode:
+        raise RuntimeError("model: model/step.py failed, see model_step.log: "
+                           + (r.stderr.strip().splitlines() or ["no message"])[-1])
+    rows = [l.split()[1:] for l in r.stdout.splitlines() if l.startswith("e_k ")]
+    if len(rows) != len(fig["e_ps"]):
+        raise RuntimeError("model: model/step.py printed %d cycles, not %d" % (len(rows), len(fig["e_ps"])))
+    e_m = [float(x[1]) for x in rows]
+    codes_m = [int(x[2]) for x in rows]
+    start = [l for l in r.stdout.splitlines() if l.startswith("model start")]
+    asserts = [int(l.split()[-1]) for l in r.stdout.splitlines() if l.startswith("step_run assertion failures")]
+    if not start or not asserts:
+        raise RuntimeError("model: model/step.py's output lacks its start or assertion line")
+    if asserts[0]:
+        raise RuntimeError(f"model: {asserts[0]} assertion failures in the model's step run")
+    res = model_compare(fig["e_ps"], e_m)
+    res.update(e_m=e_m, codes_m=codes_m, start=start[0], asserts=asserts[0], params=p)
+    return res
+
+
+def say_model(st_step, fig, mc):
+    """The model's text lines (every figure's run named; no ' = ')."""
+    p, div, pd = mc["params"], mc["div"], mc["pd"]
+    kp, ki = st_step["kp"], st_step["ki"]
+    n = len(fig["e_ps"])
+    say(f"model_error_pct: the real-number model (model/*.sv around the logic mudlark_ctrl in"
+        f" Icarus, noise off, model/step.py) against the step run on transistors, from its start:"
+        f" band {st_step['band']}, the loop open at the preset code {st_step['preset_code']}, then"
+        f" closed in the tracking gear (KP 2^{kp - 6} LSB, KI 2^{ki - 6} LSB) with fb - ref"
+        f" {fig['e_ps'][0]:.2f} ps at the first decision, {n} reference cycles")
+    say(f"model parameters (P.json in the run folder), from this bench's runs at this corner:"
+        f" the DCO at the preset code {st_step['f_preset'] / 1e6:.5f} MHz (step run, last"
+        f" pre-run read), gain {st_step['kdco'] / 1e3:.2f} kHz per LSB and the DAC's code-step"
+        f" time constant"
+        f" {p['dac_tau'] * 1e9:.2f} ns (band run); the BBPD's threshold"
+        f" {pd['offset'] * 1e12:+.2f} ps, bracket {pd['window'] * 1e15:.1f} fs (bbpd run, ideal 40 ps"
+        f" edges); the divider's fb {div['fb_delay'] * 1e12:.1f} ps after its launching tap edge"
+        f" (spread {div['fb_delay_ptp'] * 1e12:.1f} ps over the running periods), its first fb"
+        f" {div['first_fb_ns']:.3f} ns after the release on mux_out rise {div['first_rises']}"
+        f" after {div['first_hops']} select moves (step run); the taps' time errors against t0"
+        f" ({', '.join(f'{x * 1e12:+.2f}' for x in div['tap_err'])} ps, each the mean of"
+        f" {div['n_edges']} edges, scatter up to {max(div['tap_err_std']) * 1e12:.2f} ps; step run,"
+        f" last pre-run read); fast, supply and noise as the step run has them (held, none)")
+    say(mc["start"] + f"; the transistors' judged fb edges came from taps {div['judged_taps']}")
+    say("e_k transistors (step run, ps), cycles 0-%d: %s" % (n - 1, ", ".join(f"{x:.2f}" for x in fig["e_ps"])))
+    say("e_k model (ps), cycles 0-%d: %s" % (n - 1, ", ".join(f"{x:.2f}" for x in mc["e_m"])))
+    say("codes in use during each cycle, transistors: %s; model: %s"
+        % (", ".join(str(c) for c in fig["codes"][:n]), ", ".join(str(c) for c in mc["codes_m"])))
+    zt = "none within the run (its length, 9 cycles, taken: a lower bound of the error)" \
+        if mc["z_t"] is None else f"{mc['z_t']:.3f} cycles"
+    zm = "none within the run (9 cycles taken)" if mc["z_m"] is None else f"{mc['z_m']:.3f} cycles"
+    d_p = 2.0 ** (kp - 6) * st_step["kdco"] / F_TARGET * T_REF * 1e12     # KP's phase a cycle
+    say(f"model_error_pct, settling: the step's pull-in time, from the first judged reference"
+        f" edge to the first zero crossing of e_k (linear between the cycles on either side),"
+        f" transistors {zt}, model {zm}: the difference is {mc['settle_pct']:.1f} % of the"
+        f" transistors' (a pull-in time, not a time into a band: with one cycle of latency the"
+        f" bang-bang loop's settled limit cycle reaches about twice the phase that KP moves fb"
+        f" in a cycle, 2 x {d_p:.2f} ps here, as large as the step itself, so a band that the"
+        f" settled loop stays within would hold the start as well; the first correction acts"
+        f" from the second reference edge, so the pull-in time is over one cycle)")
+    say(f"model_error_pct, trajectory: rms of e_k(model) - e_k(transistors) over cycles 1-{n - 1}"
+        f" (cycle 0 is equal by construction) {mc['rms_d']:.2f} ps against the transistors' own"
+        f" rms over those cycles {mc['rms_t']:.2f} ps: {mc['rms_pct']:.1f} % (the divisor includes"
+        f" cycle 1, which holds most of the 15-20 ps step, so it is never near zero); largest"
+        f" difference {mc['worst']:.2f} ps at cycle {mc['k_worst']}")
+    say(f"model_error_pct: the larger of the two; step_run assertion failures {mc['asserts']}")
+
+
 # ----------------------------------------------------------------------------- modes
 def mode_bench(env, args):
     dry = args.dry
@@ -1322,10 +1642,24 @@ def mode_bench(env, args):
     raw_step, st_step = step()
     fit, st_set, se = behavioural()
     fig = step_figures(env, raw_step, st_step)
-    report(env, band, st_step, fig, fit, st_set, se, args)
+    # the model against the step run (row model_match): its own BBPD deck, then P.json from
+    # this bench's runs and the model's step run from the same start; a failure here is
+    # reported after the other figures, and the bench then exits non-zero
+    mc, mc_err = None, None
+    if dry:
+        mc_err = "the model is not compared in a dry run (no transistor step run)"
+    else:
+        try:
+            div = divider_figures(env, raw_step, st_step, fig)
+            pd = bbpd_run(env)
+            mc = model_run(env, band, st_step, fig, div, pd, gains)
+            mc.update(div=div, pd=pd)
+        except Exception as exc:                # noqa: BLE001 - reported, then the bench fails
+            mc_err = f"{type(exc).__name__}: {exc}"
+    report(env, band, st_step, fig, fit, st_set, se, args, mc, mc_err)
 
 
-def report(env, band, st_step, st, fit, st_set, se, args):
+def report(env, band, st_step, st, fit, st_set, se, args, mc=None, mc_err=None):
     kp, ki = st_set["kp"], st_set["ki"]
     say_pre(st_step, "step run (mudlark_analog on transistors, 25 ps)")
     bb = "transistor" if args.bbpd == "tr" else "behavioural"
@@ -1398,7 +1732,12 @@ def report(env, band, st_step, st, fit, st_set, se, args):
     print(f"sign_errors = {st['sign_errors']}")
     print(f"step_hold_ps = {st['step_hold']:.3f}")
     print(f"analog_power_mw = {st['power_mw']:.4f}")
+    if mc is not None:
+        say_model(st_step, st, mc)
+        print(f"model_error_pct = {mc['err_pct']:.2f}")
     lo, hi = STEP_WINDOW
+    if mc_err is not None:
+        raise RuntimeError("model_error_pct: the model's comparison did not run: " + mc_err)
     if not lo <= -e[0] * 1e-12 <= hi:
         raise RuntimeError(f"the step run did not start with a {lo * 1e12:.0f}-{hi * 1e12:.0f} ps"
                            f" step (fb - ref {e[0]:.2f} ps)")
