@@ -1377,8 +1377,12 @@ def divider_figures(env, raw, st, fig):
     tap edge (the model's mux_out has no delay of its own), mean over the running periods;
     div_first_rises and div_first_hops, the mux_out rises from the reset's release to the first
     fb's launching one and the select's moves among them; the tap that launched each judged fb
-    edge.  The taps' time errors: each tap's rising edges against t0's plus k T/8, over the
-    last pre-run read (the preset code)."""
+    edge.  The taps' time errors as the divider sees them: each tap's rising edges against
+    t0's plus k T/8 over the last pre-run read (the preset code), plus the selector's path
+    from that tap: mux_out's rise after the selected tap's edge, over every mux_out rise of the
+    pre-run part (the pointer hops through all eight taps in each period), less its mean over
+    the taps (the model's selector has matched paths; its common part is in div_fb_delay).
+    Only the pre-run part (loop open) serves these, never the judged cycles."""
     vdd, t = env.vdd, raw["time"]
     t_rel = T_DIV + 10e-12                      # div_rst_n's 20 ps edge through VDD/2
     fb = crossings(t, raw["v(fb)"], vdd / 2, True, t_rel)
@@ -1426,11 +1430,27 @@ def divider_figures(env, raw, st, fig):
             raise RuntimeError(f"divider: tap {k} has too few edges in the last pre-run read")
         errs.append(float(np.mean(d)))
         spread.append(float(np.std(d)))
+    # the selector's path from each tap, over the pre-run part's mux_out rises
+    paths = {k: [] for k in range(8)}
+    for x in mux[mux < st["t_first"] - T_REF / 2]:
+        on = [k for k in range(8) if sample(raw, f"v(xan.xdiv.s{k})", [x])[0] > vdd / 2]
+        if len(on) != 1:
+            continue                            # a select in motion: not read
+        e = te[on[0]][te[on[0]] <= x]
+        if len(e):
+            paths[on[0]].append(x - e[-1])
+    if any(len(v) == 0 for v in paths.values()):
+        raise RuntimeError("divider: a tap selected by no mux_out rise of the pre-run part: "
+                           + str({k: len(v) for k, v in paths.items()}))
+    path = np.array([np.mean(paths[k]) for k in range(8)])
+    path_dev = path - path.mean()
     return dict(fb_delay=float(delays.mean()), fb_delay_ptp=float(np.ptp(delays)),
+                path_dev=[float(x) for x in path_dev], path_n=[len(paths[k]) for k in range(8)],
+                tap_own=errs, tap_err=[float(a + b) for a, b in zip(errs, path_dev)],
                 mux_delay=float(np.mean([r["mux_delay"] for r in run])),
                 first_rises=len(m_first), first_hops=hops,
                 first_fb_ns=(first["t"] - t_rel) * 1e9, first_tap=first["tap"],
-                judged_taps=[r["tap"] for r in judged], tap_err=errs, tap_err_std=spread,
+                judged_taps=[r["tap"] for r in judged], tap_err_std=spread,
                 n_edges=len(e0))
 
 
@@ -1472,7 +1492,9 @@ def model_params(env, band, st, div, pd):
              f"run's gain, at codes {codes}; other bands scaled by the band run's band step (not "
              "reached)",
         ring_push="0: no supply ripple", ring_start="model/fit.py's value (dco_start's limit)",
-        tap_err="step run: each tap's rising edges against t0 + k T/8 over the last pre-run read",
+        tap_err="step run, pre-run part: each tap's rising edges against t0 + k T/8 over the last "
+                "read, plus the selector's path from that tap (mux_out after the tap's edge) less "
+                "its mean over the taps",
         div_fb_delay="step run: fb after the edge of the tap that launched it, running periods",
         div_first_rises="step run: mux_out rises from the divider's release to the first fb's "
                         "launching one",
@@ -1575,10 +1597,14 @@ def say_model(st_step, fig, mc):
         f" edges); the divider's fb {div['fb_delay'] * 1e12:.1f} ps after its launching tap edge"
         f" (spread {div['fb_delay_ptp'] * 1e12:.1f} ps over the running periods), its first fb"
         f" {div['first_fb_ns']:.3f} ns after the release on mux_out rise {div['first_rises']}"
-        f" after {div['first_hops']} select moves (step run); the taps' time errors against t0"
-        f" ({', '.join(f'{x * 1e12:+.2f}' for x in div['tap_err'])} ps, each the mean of"
-        f" {div['n_edges']} edges, scatter up to {max(div['tap_err_std']) * 1e12:.2f} ps; step run,"
-        f" last pre-run read); fast, supply and noise as the step run has them (held, none)")
+        f" after {div['first_hops']} select moves (step run); the taps' time errors as the divider"
+        f" sees them ({', '.join(f'{x * 1e12:+.2f}' for x in div['tap_err'])} ps): each tap's own"
+        f" against t0 ({', '.join(f'{x * 1e12:+.2f}' for x in div['tap_own'])} ps, means of"
+        f" {div['n_edges']} edges, scatter up to {max(div['tap_err_std']) * 1e12:.2f} ps, last"
+        f" pre-run read) plus the selector's path from it less the mean"
+        f" ({', '.join(f'{x * 1e12:+.2f}' for x in div['path_dev'])} ps, over"
+        f" {', '.join(str(x) for x in div['path_n'])} mux_out rises of the pre-run part); fast,"
+        f" supply and noise as the step run has them (held, none)")
     say(mc["start"] + f"; the transistors' judged fb edges came from taps {div['judged_taps']}")
     say("e_k transistors (step run, ps), cycles 0-%d: %s" % (n - 1, ", ".join(f"{x:.2f}" for x in fig["e_ps"])))
     say("e_k model (ps), cycles 0-%d: %s" % (n - 1, ", ".join(f"{x:.2f}" for x in mc["e_m"])))
