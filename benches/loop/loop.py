@@ -1574,6 +1574,11 @@ def model_run(env, band, st, fig, div, pd, gains):
     if asserts[0]:
         raise RuntimeError(f"model: {asserts[0]} assertion failures in the model's step run")
     res = model_compare(fig["e_ps"], e_m)
+    n = len(e_m)
+    np.savetxt(os.path.join(env.work, "model.csv"),
+               np.column_stack([np.arange(n), fig["e_ps"], e_m, fig["codes"][:n], codes_m]),
+               header="k,e_transistors_ps,e_model_ps,code_transistors,code_model", delimiter=",",
+               fmt=["%d", "%.4f", "%.4f", "%d", "%d"])
     res.update(e_m=e_m, codes_m=codes_m, start=start[0], asserts=asserts[0], params=p)
     return res
 
