@@ -19,7 +19,8 @@ Runs
          constant, the rail at both codes.  Largest step 25 ps, as the transistor loop runs.
          The gain is the one measured gain of the bench (review R19): the step run's preset
          moves, the behavioural DCO and both runs' tracking gains (KP, KI) come from it.
-  step   mudlark_analog on transistors, one run (25 ps largest step), started settled:
+  step   mudlark_analog on transistors, one run (25 ps largest step, 5 ps near each
+         reference edge: GRID_STEP below), started settled:
          bias_gen and dco_dac from their operating point (en and fast high: their DC state),
          the ring rail at its running mean, the off plates at their running charge, so the
          DCO does not drift (review R15); a free-running pre-run part, loop open and the loop
@@ -98,9 +99,27 @@ READ_CODE = 16e-9                      # pre-run part: a read after a code chang
 PRE_CAP = 600e-9                       # the pre-run part's room in the run's tstop (costs
                                        # nothing: the run ends where the stage stops it)
 MAX_READS = 8                          # pre-run part: frequency reads before giving up
-GUARD = 1.5e-9                         # the reference is placed from a pause this long before fb
+GUARD = 3.5e-9                         # the reference is placed from a pause this long before fb
+                                       # (the keep-alive point after it must come before the
+                                       # first edge's fine window: KEEP + 1.2 ns at most)
 TMAX_TR = 25e-12                       # largest step, transistor DCO (see below)
 TMAX_BEH = 10e-12                      # largest step, behavioural DCO and divider
+# Near each reference edge every loop run takes a fine step (design review, second turn, R17: at
+# the loop's 25 ps step the BBPD's threshold with the real fb sat 7 ps off its converged value,
+# since a coarse step delays fb's simulated edge and the decision by different amounts).  The
+# reference is a PWL source, so it has breakpoints at its own edges (a pulse source altered in a
+# pause gets none), with a breakpoint every GRID_STEP from the launching tap edge of the fb edge
+# that meets it (GRID_LEAD before it) to GRID_AFTER past it: after each breakpoint ngspice cuts
+# the step to a tenth of the interval and then doubles it, so the steps there are 1.25, 2.5, 5
+# and 3.75 ps, 5 ps at most.  The edge's own 40 ps ramp has points at -20, -10, 0, +10, +20 ps.
+# ngspice-45 registers an altered PWL source's next point only at a breakpoint, so until the
+# reference is placed its PWL carries a keep-alive point every KEEP from T_STAGE1 on.
+GRID_STEP = 12.5e-12
+GRID_LEAD = 0.1e-9                     # the window opens this long before the launching tap edge
+GRID_AFTER = 0.25e-9                   # ... and closes this long after the reference edge (the
+                                       # BBPD's sampling and regeneration)
+GRID_BEFORE_BEH = 0.35e-9              # behavioural divider (no selector path): window before
+KEEP = 2e-9
 # Why 25 ps on transistors: about 67 time points a DCO cycle; the trapezoidal rule's phase
 # error shifts the ring's frequency by 0.045 % against 10 ps (tt), the same in the band run,
 # the pre-run part and the closed part of one run, so it cancels in the presets; the BBPD's
@@ -149,8 +168,9 @@ def read_raw(path):
 
 
 def write_values(path, values):
-    """A one-point ASCII raw file of named values (lists become vectors of 7, for pulses)."""
-    width = 7
+    """A one-point ASCII raw file of named values (lists become vectors of 7, for pulses, or
+    of the longest list's length; shorter ones are padded with their last value)."""
+    width = max([7] + [len(v) for v in values.values() if isinstance(v, (list, tuple))])
     cols = {}
     for k, v in values.items():
         v = list(v) if isinstance(v, (list, tuple)) else [v]
@@ -289,7 +309,7 @@ def dac_tau(raw, pre, vdd, t_a, t_step, t_b):
 
 def phase_errors(raw, vdd, t_from, t_to=None):
     """Per reference edge in [t_from, t_to]: (t_ref, t_fb - t_ref), nearest fb edge.  The
-    reference is a pulse source (linear edges): its crossing is read linearly."""
+    reference is a PWL source with a point at each VDD/2 crossing: read linearly."""
     t = raw["time"]
     ref = crossings(t, raw["v(ref)"], vdd / 2, True, t_from, t_to, refine=False)
     fb = crossings(t, raw["v(fb)"], vdd / 2, True)
@@ -630,7 +650,7 @@ def band_deck(env, name, v, dco="tr", fit=None, kick="half", plates=None,
     if levels is not None:                      # the plate run: ring nodes and off plates
         saves += [f"xdco.p{k}" for k in range(8)]
         saves += [f"xdco.xcore.n{j}[{k}]" for j in off_loads(band) for k in range(8)]
-    L += [".options rshunt=1e8", f".tran 1p {v['tlen']:.4e} 0 {TMAX_TR:.3e}", ".control",
+    L += [".options rshunt=1e8 klu", f".tran 1p {v['tlen']:.4e} 0 {TMAX_TR:.3e}", ".control",
           "set num_threads=1", "set xtrtol=7", "save " + " ".join(saves), "run",
           f"write {name}.raw", ".endc", ".end"]
     return "\n".join(L) + "\n"
@@ -778,9 +798,10 @@ def loop_deck(env, name, st):
         L += plate_lines("xan.", st["band"], st.get("plates"), kick, env.vdd)
     L.append("* divider reset, released at T_DIV")
     L.append(f"v_div_rst_n div_rst_n 0 {pwl_levels([(0, 0), (T_DIV, 1)], env.vdd)}")
-    L.append("* reference: 40 ps edges, no edge until the run places it (alter of td)")
-    L.append(f"vref ref 0 pulse(0 {{vdd}} 1 {REF_EDGE:.3e} {REF_EDGE:.3e}"
-             f" {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})")
+    L.append("* reference: 40 ps edges, no edge until the run places it (alter of its PWL:")
+    L.append("* its edges and the fine step's breakpoints; keep-alive points until then)")
+    pts = " ".join(f"{x:.6e} 0" for x in keep_points(st["t_cap"]))
+    L.append(f"vref ref 0 pwl(0 0 {pts})")
     L += dlf_lines(st, env)
     fine = " ".join(f"fine{i}" for i in range(12))
     if analog:
@@ -805,17 +826,20 @@ def loop_deck(env, name, st):
     saves = ["ref", "fb", "early", "dn", "preset"] + [f"fine{i}" for i in range(12)] + taps
     saves.append("i(vdda)")
     tmax = st["tmax"]
-    L += [".options rshunt=1e8", f".tran 1p {st['t_cap']:.6e} 0 {tmax:.3e}", ".control",
+    # the stage writes NAME_ref.raw (the reference's PWL) when it places the reference; it is
+    # loaded first, then NAME_next.raw, whose vectors the loop reads
+    ref_alter = [f"load {name}_next.raw", "if refnew[0] > 0.5", f"  load {name}_ref.raw",
+                 "  alter @vref[pwl] = refpwl", f"  load {name}_next.raw", "end"]
+    L += [".options rshunt=1e8 klu", f".tran 1p {st['t_cap']:.6e} 0 {tmax:.3e}", ".control",
           "set num_threads=1", "set xtrtol=7", "save " + " ".join(saves),
           f"stop when time > {T_STAGE1:.4e}", "run",
           "set runplot = $curplot",
           f"write {name}_part.raw",
-          f"shell {sys.executable} {SELF} stage {name}",
-          f"load {name}_next.raw",
-          "while go[0] > 0.5"]
+          f"shell {sys.executable} {SELF} stage {name}"]
+    L += ref_alter
+    L += ["while go[0] > 0.5"]
     L += [f"  alter v_pf{i} dc = pf{i}[0]" for i in range(12)]
-    L += ["  alter @vref[pulse] = refpulse",
-          "  alter @v_preset[pulse] = prepulse",
+    L += ["  alter @v_preset[pulse] = prepulse",
           "  let tn = tnext[0]",
           "  set tnext = $&tn",
           "  setplot $runplot",
@@ -823,9 +847,9 @@ def loop_deck(env, name, st):
           "  stop when time > $tnext",
           "  resume",
           f"  write {name}_part.raw",
-          f"  shell {sys.executable} {SELF} stage {name}",
-          f"  load {name}_next.raw",
-          "end",
+          f"  shell {sys.executable} {SELF} stage {name}"]
+    L += ["  " + x for x in ref_alter]
+    L += ["end",
           "setplot $runplot",
           f"write {name}.raw",
           ".endc", ".end"]
@@ -878,16 +902,74 @@ def dlf_lines(st, env):
     return L
 
 
-def loop_values(st, go=1, tnext=None):
+def keep_points(t_to):
+    """The reference's keep-alive points (0 V) before it is placed: every KEEP from T_STAGE1."""
+    n = int((t_to - T_STAGE1) / KEEP) + 1
+    return [T_STAGE1 + KEEP * i for i in range(n)]
+
+
+def ref_pwl(st, t_pause):
+    """The reference's PWL once placed: the keep-alive points up to the first one after the
+    pause (already a breakpoint, at which ngspice registers the next point of the new list),
+    then each edge k (VDD/2 at t_first + k T_REF, 0 to 100 % in REF_EDGE) with its fine window
+    of breakpoints, and each falling edge (VDD/2 at T_REF/2 later) by its corners and middle.
+    Returns the flat list (t0, v0, t1, v1, ...) and the window's lead before each edge."""
+    vdd, t0 = st["vdd"], st["t_first"]
+    lead = st["grid_lead"]
+    keep = [x for x in keep_points(t_pause + KEEP) if x <= t_pause + KEEP]
+    keep = [x for x in keep if x <= t_pause] + [x for x in keep if x > t_pause][:1]
+    if keep[-1] >= t0 - lead - GRID_STEP:
+        raise RuntimeError(f"the reference's keep-alive point at {keep[-1] * 1e9:.3f} ns does not"
+                           f" come before the first edge's fine window ({(t0 - lead) * 1e9:.3f} ns)")
+    half = REF_EDGE / 2
+    n_edges = int(math.ceil((st["t_cap"] - t0) / T_REF)) + 1
+    pts = [(0.0, 0.0)] + [(x, 0.0) for x in keep]
+    for k in range(n_edges):
+        e = t0 + k * T_REF
+        before = [e - half - GRID_STEP * j for j in range(int(math.ceil((lead - half) / GRID_STEP)), 0, -1)]
+        after = [e + half + GRID_STEP * j for j in range(1, int(math.ceil((GRID_AFTER - half) / GRID_STEP)) + 1)]
+        ramp = [e - half, e - half / 2, e, e + half / 2, e + half]
+        pts += [(x, 0.0) for x in before]
+        pts += [(x, vdd * (x - (e - half)) / REF_EDGE) for x in ramp]
+        pts += [(x, vdd) for x in after]
+        f = e + T_REF / 2
+        pts += [(f - half, vdd), (f, vdd / 2), (f + half, 0.0)]
+    flat = []
+    for x, v in pts:
+        flat += [x, v]
+    ts = flat[0::2]
+    if any(b <= a for a, b in zip(ts[:-1], ts[1:])):
+        raise RuntimeError("the reference's PWL times are not increasing")
+    return flat
+
+
+def fb_lead(raw, pre, vdd):
+    """The fine window's lead before a reference edge: the last fb rise's delay after its
+    launching tap edge (the select that is on at mux_out's last rise before it, and that tap's
+    last edge before that), plus GRID_LEAD; the behavioural divider has no selector path."""
+    if f"v({pre}xdiv.mux_out)" not in raw:
+        return GRID_BEFORE_BEH
+    t = raw["time"]
+    fb = crossings(t, raw["v(fb)"], vdd / 2, True, T_DIV)
+    mux = crossings(t, raw[f"v({pre}xdiv.mux_out)"], vdd / 2, True, T_DIV)
+    m = mux[mux < fb[-1]] if len(fb) else []
+    if len(m) == 0:
+        raise RuntimeError("fb's launching mux_out edge not found for the fine window")
+    on = [k for k in range(8) if sample(raw, f"v({pre}xdiv.s{k})", [m[-1]])[0] > vdd / 2]
+    if len(on) != 1:
+        raise RuntimeError("fb's launching tap not found for the fine window")
+    e = crossings(t, raw[f"v({pre}t{on[0]})"], vdd / 2, True, T_F0)
+    e = e[e <= m[-1]]
+    return float(fb[-1] - e[-1]) + GRID_LEAD
+
+
+def loop_values(st, go=1, tnext=None, refnew=0):
     vdd = st["vdd"]
-    v = dict(go=go, tnext=tnext if tnext is not None else 1.0)
+    v = dict(go=go, tnext=tnext if tnext is not None else 1.0, refnew=refnew)
     v.update({f"pf{i}": vdd * b for i, b in enumerate(bits(st["code"], 12))})
     if st.get("t_first") is not None:
-        td = st["t_first"] - REF_EDGE / 2
-        v["refpulse"] = [0, vdd, td, REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF]
         v["prepulse"] = [vdd, 0, st["t_first"] + 30e-9, 20e-12, 20e-12, 1, 2]
     else:
-        v["refpulse"] = [0, vdd, 1, REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF]
         v["prepulse"] = [vdd, 0, 1, 20e-12, 20e-12, 1, 2]
     return v
 
@@ -943,10 +1025,15 @@ def loop_stage(st, raw):
             # not yet just before an fb edge: pause there (a longer read), then place
             return loop_values(st, tnext=fb_next - GUARD)
         st.update(t_fb_pred=fb_next, fb_pred_spread=spread, t_first=fb_next + st["offset"],
-                  f_preset=f, preset_code=st["code"], k_used=k, resid=resid)
+                  f_preset=f, preset_code=st["code"], k_used=k, resid=resid,
+                  grid_lead=fb_lead(raw, pre, vdd))
+        flat = ref_pwl(st, t_now)
+        write_values(f"{st['name']}_ref.raw", {"refpwl": flat})
+        st["ref_points"] = len(flat) // 2
         log(f"{st['name']}: preset code {st['code']} ({resid:+.2f} LSB), reference at"
-            f" {st['t_first'] * 1e9:.4f} ns (fb predicted {fb_next * 1e9:.4f} ns)")
-        return loop_values(st, tnext=st["t_first"] + st["first_stop"])
+            f" {st['t_first'] * 1e9:.4f} ns (fb predicted {fb_next * 1e9:.4f} ns), fine step from"
+            f" {st['grid_lead'] * 1e12:.0f} ps before each edge")
+        return loop_values(st, tnext=st["t_first"] + st["first_stop"], refnew=1)
     # closed part
     if st["kind"] == "step":
         return loop_values(st, go=0)
@@ -1023,7 +1110,8 @@ def run_deck(env, name, text, state=None):
     deck = os.path.join(env.work, name + ".sp")
     raw = os.path.join(env.work, name + ".raw")
     for stale in (raw, os.path.join(env.work, name + "_part.raw"),
-                  os.path.join(env.work, name + "_next.raw")):
+                  os.path.join(env.work, name + "_next.raw"),
+                  os.path.join(env.work, name + "_ref.raw")):
         if os.path.exists(stale):
             os.remove(stale)
     if state is not None:
@@ -1316,7 +1404,9 @@ def bbpd_deck(env):
     """The BBPD alone on ideal edges: ref with the loop's 40 ps edge rising at 2 ns (VDD/2), fb
     rising at 2 ns + x with the same edge; ref falls at 6 ns (the retiming edge).  Bisection on x
     over [-20, +20] ps, 12 steps (10 fs): early reads 1 for fb before the threshold.  The loop's
-    largest step (25 ps); each step one 8 ns transient."""
+    largest step (25 ps), and its fine step near the edge (a breakpoint every GRID_STEP from
+    GRID_BEFORE_BEH before ref's edge to GRID_AFTER after it, as the loop runs have); each step
+    one 8 ns transient."""
     L = ["mudlark-phase loop bench: run bbpd (the BBPD's threshold on ideal edges)"]
     L += env.includes(True, [])
     half = REF_EDGE / 2
@@ -1325,7 +1415,11 @@ def bbpd_deck(env):
           f" {6e-9 - half:.6e} {{vdd}} {6e-9 + half:.6e} 0)",
           f"vfb fb 0 pwl(0 0 {{{2e-9 - half:.6e}+x}} 0 {{{2e-9 + half:.6e}+x}} {{vdd}})",
           ".param x=0",
-          "xpd ref fb early vdd 0 bbpd",
+          "xpd ref fb early vdd 0 bbpd"]
+    grid = np.arange(2e-9 - GRID_BEFORE_BEH, 2e-9 + GRID_AFTER + GRID_STEP / 2, GRID_STEP)
+    L += ["* the fine step near the edge: breakpoints (a PWL into a resistor)",
+          "vgrid gridn 0 pwl(0 0 " + " ".join(f"{x:.6e} {i % 2}" for i, x in enumerate(grid)) + ")",
+          "rgrid gridn 0 1k",
           ".control", "set num_threads=1",
           "set lo = -20e-12", "set hi = 20e-12",
           "alterparam x = -20e-12", "reset", f"tran 1p 8n 0 {TMAX_TR:.3e}",
@@ -1692,7 +1786,8 @@ def mode_bench(env, args):
 
 def report(env, band, st_step, st, fit, st_set, se, args, mc=None, mc_err=None):
     kp, ki = st_set["kp"], st_set["ki"]
-    say_pre(st_step, "step run (mudlark_analog on transistors, 25 ps)")
+    say_pre(st_step, "step run (mudlark_analog on transistors, 25 ps, 5 ps near each reference"
+                     " edge)")
     bb = "transistor" if args.bbpd == "tr" else "behavioural"
     say_pre(st_set, "settling run")
     pl = band.get("plates")
@@ -1821,7 +1916,7 @@ def mode_full(env, args):
     raw, st = loop_run(env, "full", "full", band["band"], band["code"], band["kdco"],
                        gains_for(band["kdco"]), rail=band.get("rail"),
                        settle_code=settle_time(band), plates=band.get("plates"))
-    say_pre(st, "whole transistor loop (mudlark_analog, 25 ps)")
+    say_pre(st, "whole transistor loop (mudlark_analog, 25 ps, 5 ps near each reference edge)")
     se = settle_result(env, raw, st)
     say(f"settle_us and hold_error_ps: whole transistor loop (mudlark_analog, loop filter RTL"
         f" in d_cosim), initial fb - ref {se['e0'] * 1e12:.1f} ps, {se['n']} reference cycles,"
