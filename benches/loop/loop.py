@@ -99,26 +99,32 @@ READ_CODE = 16e-9                      # pre-run part: a read after a code chang
 PRE_CAP = 600e-9                       # the pre-run part's room in the run's tstop (costs
                                        # nothing: the run ends where the stage stops it)
 MAX_READS = 8                          # pre-run part: frequency reads before giving up
-GUARD = 3.5e-9                         # the reference is placed from a pause this long before fb
-                                       # (the keep-alive point after it must come before the
-                                       # first edge's fine window: KEEP + 1.2 ns at most)
+GUARD = 2.8e-9                         # the reference is placed from a pause this long before fb
+                                       # (the keep-alive point after the pause, KEEP at most,
+                                       # must come before the first edge's fine window)
 TMAX_TR = 25e-12                       # largest step, transistor DCO (see below)
 TMAX_BEH = 10e-12                      # largest step, behavioural DCO and divider
 # Near each reference edge every loop run takes a fine step (design review, second turn, R17: at
 # the loop's 25 ps step the BBPD's threshold with the real fb sat 7 ps off its converged value,
 # since a coarse step delays fb's simulated edge and the decision by different amounts).  The
 # reference is a PWL source, so it has breakpoints at its own edges (a pulse source altered in a
-# pause gets none), with a breakpoint every GRID_STEP from the launching tap edge of the fb edge
-# that meets it (GRID_LEAD before it) to GRID_AFTER past it: after each breakpoint ngspice cuts
-# the step to a tenth of the interval and then doubles it, so the steps there are 1.25, 2.5, 5
-# and 3.75 ps, 5 ps at most.  The edge's own 40 ps ramp has points at -20, -10, 0, +10, +20 ps.
-# ngspice-45 registers an altered PWL source's next point only at a breakpoint, so until the
-# reference is placed its PWL carries a keep-alive point every KEEP from T_STAGE1 on.
-GRID_STEP = 12.5e-12
-GRID_LEAD = 0.1e-9                     # the window opens this long before the launching tap edge
-GRID_AFTER = 0.25e-9                   # ... and closes this long after the reference edge (the
-                                       # BBPD's sampling and regeneration)
-GRID_BEFORE_BEH = 0.35e-9              # behavioural divider (no selector path): window before
+# pause gets none), with a breakpoint every GRID_STEP from GRID_BEFORE before each rising edge
+# (fb's whole edge, for |fb - ref| up to 100 ps) to GRID_AFTER past it (the BBPD's sampling and
+# regeneration): after each breakpoint ngspice cuts the step to a tenth of the smaller of the
+# interval and the last step, then doubles it, so the steps there run from about 0.4 to 5 ps
+# (2 ps on average; a 12.5 ps interval gave up to 6.4 ps, build/run/loopmodel/dry1).  The
+# edge's own 40 ps ramp is on the same grid (points at -20, -10, 0, +10 and +20 ps).  fb's timing and shape at the detector
+# come from this window; fb's launching tap edge and path lie before it, and their time step
+# only moves fb's edge, which e_k reads on the same waveform as the BBPD decides on.
+# ngspice-45 registers an altered PWL source's next point only at a breakpoint, so the PWL
+# carries a keep-alive point (0 V, or VDD while high) every KEEP from the start to the run's end,
+# the same before and after the reference is placed: each breakpoint (its first step a tenth
+# of the usual, backward Euler) moves the ring's phase a little (+47 ppm of frequency with one
+# every 2 ns at tt, build/run/loopmodel/L2_tt), so the pre-run reads that set the preset and the
+# closed cycles must see the same ones.  The fine windows come in the closed cycles alone.
+GRID_STEP = 10e-12
+GRID_BEFORE = 0.2e-9
+GRID_AFTER = 0.25e-9
 KEEP = 2e-9
 # Why 25 ps on transistors: about 67 time points a DCO cycle; the trapezoidal rule's phase
 # error shifts the ring's frequency by 0.045 % against 10 ps (tt), the same in the band run,
@@ -800,8 +806,10 @@ def loop_deck(env, name, st):
     L.append(f"v_div_rst_n div_rst_n 0 {pwl_levels([(0, 0), (T_DIV, 1)], env.vdd)}")
     L.append("* reference: 40 ps edges, no edge until the run places it (alter of its PWL:")
     L.append("* its edges and the fine step's breakpoints; keep-alive points until then)")
-    pts = " ".join(f"{x:.6e} 0" for x in keep_points(st["t_cap"]))
-    L.append(f"vref ref 0 pwl(0 0 {pts})")
+    pts = [f"{x:.6e} 0" for x in keep_points(st["t_cap"])]
+    L.append("vref ref 0 pwl(0 0")
+    L += ["+ " + " ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
+    L.append("+ )")
     L += dlf_lines(st, env)
     fine = " ".join(f"fine{i}" for i in range(12))
     if analog:
@@ -903,64 +911,50 @@ def dlf_lines(st, env):
 
 
 def keep_points(t_to):
-    """The reference's keep-alive points (0 V) before it is placed: every KEEP from T_STAGE1."""
-    n = int((t_to - T_STAGE1) / KEEP) + 1
-    return [T_STAGE1 + KEEP * i for i in range(n)]
+    """The reference's keep-alive points: every KEEP from KEEP to t_to."""
+    return [KEEP * i for i in range(1, int(t_to / KEEP) + 1)]
 
 
 def ref_pwl(st, t_pause):
-    """The reference's PWL once placed: the keep-alive points up to the first one after the
-    pause (already a breakpoint, at which ngspice registers the next point of the new list),
-    then each edge k (VDD/2 at t_first + k T_REF, 0 to 100 % in REF_EDGE) with its fine window
-    of breakpoints, and each falling edge (VDD/2 at T_REF/2 later) by its corners and middle.
-    Returns the flat list (t0, v0, t1, v1, ...) and the window's lead before each edge."""
+    """The reference's PWL once placed (flat list t0, v0, t1, v1, ...): each rising edge k (VDD/2
+    at t_first + k T_REF, 0 to 100 % in REF_EDGE) with its fine window of breakpoints, each
+    falling edge (VDD/2 T_REF/2 later) by its corners and middle, and the keep-alive points
+    between them (those within GRID_STEP of an edge's points dropped).  The first keep-alive
+    point after the pause, already registered, must come before the first window."""
     vdd, t0 = st["vdd"], st["t_first"]
-    lead = st["grid_lead"]
-    keep = [x for x in keep_points(t_pause + KEEP) if x <= t_pause + KEEP]
-    keep = [x for x in keep if x <= t_pause] + [x for x in keep if x > t_pause][:1]
-    if keep[-1] >= t0 - lead - GRID_STEP:
-        raise RuntimeError(f"the reference's keep-alive point at {keep[-1] * 1e9:.3f} ns does not"
-                           f" come before the first edge's fine window ({(t0 - lead) * 1e9:.3f} ns)")
     half = REF_EDGE / 2
+    keep = keep_points(st["t_cap"])
+    nxt = [x for x in keep if x > t_pause]
+    if nxt and nxt[0] >= t0 - GRID_BEFORE - GRID_STEP:
+        raise RuntimeError(f"the reference's keep-alive point at {nxt[0] * 1e9:.3f} ns does not"
+                           f" come before the first edge's fine window ({(t0 - GRID_BEFORE) * 1e9:.3f} ns)")
     n_edges = int(math.ceil((st["t_cap"] - t0) / T_REF)) + 1
-    pts = [(0.0, 0.0)] + [(x, 0.0) for x in keep]
+    pts = []
     for k in range(n_edges):
         e = t0 + k * T_REF
-        before = [e - half - GRID_STEP * j for j in range(int(math.ceil((lead - half) / GRID_STEP)), 0, -1)]
-        after = [e + half + GRID_STEP * j for j in range(1, int(math.ceil((GRID_AFTER - half) / GRID_STEP)) + 1)]
-        ramp = [e - half, e - half / 2, e, e + half / 2, e + half]
-        pts += [(x, 0.0) for x in before]
-        pts += [(x, vdd * (x - (e - half)) / REF_EDGE) for x in ramp]
-        pts += [(x, vdd) for x in after]
+        nb = int(math.ceil((GRID_BEFORE - half) / GRID_STEP))
+        na = int(math.ceil((GRID_AFTER - half) / GRID_STEP))
+        pts += [(e - half - GRID_STEP * j, 0.0) for j in range(nb, 0, -1)]
+        pts += [(x, vdd * (x - (e - half)) / REF_EDGE)
+                for x in (e - half, e - half / 2, e, e + half / 2, e + half)]
+        pts += [(e + half + GRID_STEP * j, vdd) for j in range(1, na + 1)]
         f = e + T_REF / 2
         pts += [(f - half, vdd), (f, vdd / 2), (f + half, 0.0)]
+    # keep-alive points between: the level the reference has there
+    spans = [(pts[i][0], pts[i + 1][0], pts[i][1]) for i in range(len(pts) - 1)
+             if pts[i + 1][0] - pts[i][0] > 2 * GRID_STEP and pts[i][1] == pts[i + 1][1]]
+    extra = [(0.0, 0.0)] + [(x, 0.0) for x in keep if x < pts[0][0] - GRID_STEP]
+    for a_, b_, lvl in spans:
+        extra += [(x, lvl) for x in keep if a_ + GRID_STEP < x < b_ - GRID_STEP]
+    extra += [(x, 0.0) for x in keep if x > pts[-1][0] + GRID_STEP]
+    pts = sorted(pts + extra)
+    ts = [x for x, _ in pts]
+    if any(b_ <= a_ for a_, b_ in zip(ts[:-1], ts[1:])):
+        raise RuntimeError("the reference's PWL times are not increasing")
     flat = []
     for x, v in pts:
         flat += [x, v]
-    ts = flat[0::2]
-    if any(b <= a for a, b in zip(ts[:-1], ts[1:])):
-        raise RuntimeError("the reference's PWL times are not increasing")
     return flat
-
-
-def fb_lead(raw, pre, vdd):
-    """The fine window's lead before a reference edge: the last fb rise's delay after its
-    launching tap edge (the select that is on at mux_out's last rise before it, and that tap's
-    last edge before that), plus GRID_LEAD; the behavioural divider has no selector path."""
-    if f"v({pre}xdiv.mux_out)" not in raw:
-        return GRID_BEFORE_BEH
-    t = raw["time"]
-    fb = crossings(t, raw["v(fb)"], vdd / 2, True, T_DIV)
-    mux = crossings(t, raw[f"v({pre}xdiv.mux_out)"], vdd / 2, True, T_DIV)
-    m = mux[mux < fb[-1]] if len(fb) else []
-    if len(m) == 0:
-        raise RuntimeError("fb's launching mux_out edge not found for the fine window")
-    on = [k for k in range(8) if sample(raw, f"v({pre}xdiv.s{k})", [m[-1]])[0] > vdd / 2]
-    if len(on) != 1:
-        raise RuntimeError("fb's launching tap not found for the fine window")
-    e = crossings(t, raw[f"v({pre}t{on[0]})"], vdd / 2, True, T_F0)
-    e = e[e <= m[-1]]
-    return float(fb[-1] - e[-1]) + GRID_LEAD
 
 
 def loop_values(st, go=1, tnext=None, refnew=0):
@@ -1004,7 +998,9 @@ def loop_stage(st, raw):
         # from it came 400 ps before fb
         fb_seen = len(crossings(raw["time"], raw["v(fb)"], vdd / 2, True, T_DIV)) >= 2
         if fb_seen:
-            fb_next, spread, _ = predict_fb(raw, pre, vdd, t_now + 0.3e-9, f)
+            # the next fb edge at least GUARD - 0.5 ns ahead: the keep-alive point after this
+            # pause comes before the first edge's fine window (ref_pwl)
+            fb_next, spread, _ = predict_fb(raw, pre, vdd, t_now + GUARD - 0.5e-9, f)
         if abs(resid) > 0.75:
             if len(hist) >= MAX_READS:
                 raise RuntimeError(f"{st['name']}: the preset code did not settle in"
@@ -1025,14 +1021,12 @@ def loop_stage(st, raw):
             # not yet just before an fb edge: pause there (a longer read), then place
             return loop_values(st, tnext=fb_next - GUARD)
         st.update(t_fb_pred=fb_next, fb_pred_spread=spread, t_first=fb_next + st["offset"],
-                  f_preset=f, preset_code=st["code"], k_used=k, resid=resid,
-                  grid_lead=fb_lead(raw, pre, vdd))
+                  f_preset=f, preset_code=st["code"], k_used=k, resid=resid)
         flat = ref_pwl(st, t_now)
         write_values(f"{st['name']}_ref.raw", {"refpwl": flat})
         st["ref_points"] = len(flat) // 2
         log(f"{st['name']}: preset code {st['code']} ({resid:+.2f} LSB), reference at"
-            f" {st['t_first'] * 1e9:.4f} ns (fb predicted {fb_next * 1e9:.4f} ns), fine step from"
-            f" {st['grid_lead'] * 1e12:.0f} ps before each edge")
+            f" {st['t_first'] * 1e9:.4f} ns (fb predicted {fb_next * 1e9:.4f} ns)")
         return loop_values(st, tnext=st["t_first"] + st["first_stop"], refnew=1)
     # closed part
     if st["kind"] == "step":
@@ -1405,7 +1399,7 @@ def bbpd_deck(env):
     rising at 2 ns + x with the same edge; ref falls at 6 ns (the retiming edge).  Bisection on x
     over [-20, +20] ps, 12 steps (10 fs): early reads 1 for fb before the threshold.  The loop's
     largest step (25 ps), and its fine step near the edge (a breakpoint every GRID_STEP from
-    GRID_BEFORE_BEH before ref's edge to GRID_AFTER after it, as the loop runs have); each step
+    GRID_BEFORE before ref's edge to GRID_AFTER after it, as the loop runs have); each step
     one 8 ns transient."""
     L = ["mudlark-phase loop bench: run bbpd (the BBPD's threshold on ideal edges)"]
     L += env.includes(True, [])
@@ -1416,7 +1410,7 @@ def bbpd_deck(env):
           f"vfb fb 0 pwl(0 0 {{{2e-9 - half:.6e}+x}} 0 {{{2e-9 + half:.6e}+x}} {{vdd}})",
           ".param x=0",
           "xpd ref fb early vdd 0 bbpd"]
-    grid = np.arange(2e-9 - GRID_BEFORE_BEH, 2e-9 + GRID_AFTER + GRID_STEP / 2, GRID_STEP)
+    grid = np.arange(2e-9 - GRID_BEFORE, 2e-9 + GRID_AFTER + GRID_STEP / 2, GRID_STEP)
     L += ["* the fine step near the edge: breakpoints (a PWL into a resistor)",
           "vgrid gridn 0 pwl(0 0 " + " ".join(f"{x:.6e} {i % 2}" for i, x in enumerate(grid)) + ")",
           "rgrid gridn 0 1k",
