@@ -35,8 +35,9 @@ Runs
          |fb - ref| has stayed within 25 ps for 30 cycles plus a margin (or at 3 us plus
          those cycles): settle_us, hold_error_ps.
   full   the settling run on mudlark_analog (make loop-full): the same, on transistors.
-  bbpd   the BBPD alone on ideal 40 ps edges: its decision threshold by bisection (the model's
-         bbpd_offset).
+  bbpd   the BBPD alone, the reference's 40 ps edge against fb's own edge copied from the step
+         run (its rehearsed edge), the loop's fine step: its decision threshold by bisection (the
+         model's bbpd_offset; on an ideal 40 ps fb edge it sat 7 ps higher at tt).
   model  the real-number model (model/step.py: model/*.sv around mudlark_ctrl in Icarus) from
          the step run's start (band, preset code, gains, fb - ref at the first decision, the tap
          of the first judged fb edge), its parameters (P.json) from this bench's runs at this
@@ -99,7 +100,7 @@ READ_CODE = 16e-9                      # pre-run part: a read after a code chang
 PRE_CAP = 600e-9                       # the pre-run part's room in the run's tstop (costs
                                        # nothing: the run ends where the stage stops it)
 MAX_READS = 8                          # pre-run part: frequency reads before giving up
-GUARD = 2.8e-9                         # the reference is placed from a pause this long before fb
+GUARD = 4.8e-9                         # the reference is placed from a pause this long before fb
                                        # (the keep-alive point after the pause, KEEP at most,
                                        # must come before the first edge's fine window)
 TMAX_TR = 25e-12                       # largest step, transistor DCO (see below)
@@ -120,12 +121,16 @@ TMAX_BEH = 10e-12                      # largest step, behavioural DCO and divid
 # carries a keep-alive point (0 V, or VDD while high) every KEEP from the start to the run's end,
 # the same before and after the reference is placed: each breakpoint (its first step a tenth
 # of the usual, backward Euler) moves the ring's phase a little (+47 ppm of frequency with one
-# every 2 ns at tt, build/run/loopmodel/L2_tt), so the pre-run reads that set the preset and the
-# closed cycles must see the same ones.  The fine windows come in the closed cycles alone.
+# every 2 ns at tt, build/run/loopmodel/L2_tt), so the band run, the pre-run reads that set the
+# preset and the closed cycles all see the same ones.  The fine window itself moves fb's edge
+# (2.7 ps earlier at tt, 3.9 at fast, 0.9 at slow than predicted from coarse-stepped edges, so
+# the step came out 20.2 and 21.4 ps, build/run/loopmodel/L2_*): before the reference is placed,
+# one fb edge is rehearsed, simulated with a fine window (and no reference edge), and the
+# placement predicts from it.
 GRID_STEP = 10e-12
 GRID_BEFORE = 0.2e-9
 GRID_AFTER = 0.25e-9
-KEEP = 2e-9
+KEEP = 4e-9
 # Why 25 ps on transistors: about 67 time points a DCO cycle; the trapezoidal rule's phase
 # error shifts the ring's frequency by 0.045 % against 10 ps (tt), the same in the band run,
 # the pre-run part and the closed part of one run, so it cancels in the presets; the BBPD's
@@ -652,6 +657,11 @@ def band_deck(env, name, v, dco="tr", fit=None, kick="half", plates=None,
             for j in range(n):
                 L.append(f"xrp{k}_{j} vdda t{k} vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1")
                 L.append(f"xrn{k}_{j} 0 t{k} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1")
+    # the keep-alive breakpoints that the loop runs have (KEEP, see GRID_STEP): the frequency
+    # read here at a code is then the one the step run reads at it
+    kp_ = [f"{x:.6e} 0" for x in keep_points(v["tlen"])]
+    L += ["* keep-alive breakpoints every KEEP, as in the loop runs", "vkeep keepn 0 pwl(0 0"]
+    L += ["+ " + " ".join(kp_[i:i + 8]) for i in range(0, len(kp_), 8)] + ["+ )", "rkeep keepn 0 1k"]
     saves = [f"t{i}" for i in range(8)] + (["xdco.vring"] if dco == "tr" else ["xdco.ph"])
     if levels is not None:                      # the plate run: ring nodes and off plates
         saves += [f"xdco.p{k}" for k in range(8)]
@@ -915,31 +925,34 @@ def keep_points(t_to):
     return [KEEP * i for i in range(1, int(t_to / KEEP) + 1)]
 
 
-def ref_pwl(st, t_pause):
+def ref_pwl(st, t_pause, rehearse=None):
     """The reference's PWL once placed (flat list t0, v0, t1, v1, ...): each rising edge k (VDD/2
     at t_first + k T_REF, 0 to 100 % in REF_EDGE) with its fine window of breakpoints, each
     falling edge (VDD/2 T_REF/2 later) by its corners and middle, and the keep-alive points
     between them (those within GRID_STEP of an edge's points dropped).  The first keep-alive
-    point after the pause, already registered, must come before the first window."""
-    vdd, t0 = st["vdd"], st["t_first"]
+    point after the pause, already registered, must come before the first window.  rehearse:
+    the time of a would-be reference edge; its fine window alone, the reference held at 0 V."""
+    vdd, t0 = st["vdd"], (st["t_first"] if rehearse is None else rehearse)
     half = REF_EDGE / 2
     keep = keep_points(st["t_cap"])
     nxt = [x for x in keep if x > t_pause]
     if nxt and nxt[0] >= t0 - GRID_BEFORE - GRID_STEP:
         raise RuntimeError(f"the reference's keep-alive point at {nxt[0] * 1e9:.3f} ns does not"
                            f" come before the first edge's fine window ({(t0 - GRID_BEFORE) * 1e9:.3f} ns)")
-    n_edges = int(math.ceil((st["t_cap"] - t0) / T_REF)) + 1
+    n_edges = 1 if rehearse is not None else int(math.ceil((st["t_cap"] - t0) / T_REF)) + 1
+    lvl = 0.0 if rehearse is not None else vdd
     pts = []
     for k in range(n_edges):
         e = t0 + k * T_REF
         nb = int(math.ceil((GRID_BEFORE - half) / GRID_STEP))
         na = int(math.ceil((GRID_AFTER - half) / GRID_STEP))
         pts += [(e - half - GRID_STEP * j, 0.0) for j in range(nb, 0, -1)]
-        pts += [(x, vdd * (x - (e - half)) / REF_EDGE)
+        pts += [(x, lvl * (x - (e - half)) / REF_EDGE)
                 for x in (e - half, e - half / 2, e, e + half / 2, e + half)]
-        pts += [(e + half + GRID_STEP * j, vdd) for j in range(1, na + 1)]
-        f = e + T_REF / 2
-        pts += [(f - half, vdd), (f, vdd / 2), (f + half, 0.0)]
+        pts += [(e + half + GRID_STEP * j, lvl) for j in range(1, na + 1)]
+        if rehearse is None:
+            f = e + T_REF / 2
+            pts += [(f - half, vdd), (f, vdd / 2), (f + half, 0.0)]
     # keep-alive points between: the level the reference has there
     spans = [(pts[i][0], pts[i + 1][0], pts[i][1]) for i in range(len(pts) - 1)
              if pts[i + 1][0] - pts[i][0] > 2 * GRID_STEP and pts[i][1] == pts[i + 1][1]]
@@ -993,10 +1006,12 @@ def loop_stage(st, raw):
             f"{t_now * 1e9:.1f} ns")
         k = st["kdco"]                         # the band run's gain (review R19)
         resid = (F_TARGET - f) / k
-        # fb's edges are predicted from its last one, which must not be the first after the
-        # divider's reset: that period ran two taps long at fast (193), and a reference placed
-        # from it came 400 ps before fb
-        fb_seen = len(crossings(raw["time"], raw["v(fb)"], vdd / 2, True, T_DIV)) >= 2
+        # fb's edges are predicted from its last one; the first after the divider's reset now
+        # ends an exact period (design review, second turn, R20: the divider holds fb low from
+        # its reset to the first period boundary, N T after the release), so it serves (before
+        # R20 that period ran two taps long at fast, and a reference placed from it came 400 ps
+        # before fb)
+        fb_seen = len(crossings(raw["time"], raw["v(fb)"], vdd / 2, True, T_DIV)) >= 1
         if fb_seen:
             # the next fb edge at least GUARD - 0.5 ns ahead: the keep-alive point after this
             # pause comes before the first edge's fine window (ref_pwl)
@@ -1015,8 +1030,23 @@ def loop_stage(st, raw):
             # the next read: once the DAC has settled, READ_CODE long (the placement's pause
             # before an fb edge comes after the last read)
             return loop_values(st, tnext=t_now + st.get("settle_code", SETTLE_CODE) + READ_CODE)
-        if not fb_seen:                        # a longer read, to fb's second edge
+        if not fb_seen:                        # a longer read, to fb's first edge
             return loop_values(st, tnext=t_now + 20e-9)
+        # the rehearsal: one fb edge simulated with a fine window, at the code in use, and the
+        # placement's prediction made from it (its last fb edge); the read goes on through it
+        reh = st.get("rehearsal")
+        fb_last = crossings(raw["time"], raw["v(fb)"], vdd / 2, True, T_DIV)[-1]
+        if reh is None or reh["code"] != st["code"] or abs(fb_last - reh["t"]) > 0.2e-9:
+            if reh is not None and reh["code"] == st["code"] and fb_last < reh["t"]:
+                raise RuntimeError(f"{st['name']}: the rehearsed fb edge at {reh['t'] * 1e9:.3f} ns"
+                                   f" did not come by {t_now * 1e9:.3f} ns")
+            st["rehearsal"] = dict(t=fb_next, code=st["code"])
+            flat = ref_pwl(st, t_now, rehearse=fb_next + st["offset"])
+            write_values(f"{st['name']}_ref.raw", {"refpwl": flat})
+            log(f"{st['name']}: fb edge at {fb_next * 1e9:.4f} ns rehearsed with the fine window")
+            return loop_values(st, tnext=fb_next + 1e-9, refnew=1)
+        st["rehearsal"]["fb"] = float(fb_last)
+        st["rehearsal"]["shift"] = float(fb_last - reh["t"])
         if fb_next - t_now > GUARD + 2e-9:
             # not yet just before an fb edge: pause there (a longer read), then place
             return loop_values(st, tnext=fb_next - GUARD)
@@ -1374,7 +1404,9 @@ def say_pre(st, what):
         + f"; preset code {st['preset_code']} ({st['resid']:+.2f} LSB from the target by the"
         f" last read); reference placed {st['offset'] * 1e12:.1f} ps after the predicted fb"
         f" edge at {st['t_fb_pred'] * 1e9:.3f} ns (the taps' predictions within"
-        f" {st['fb_pred_spread'] * 1e12:.2f} ps)")
+        f" {st['fb_pred_spread'] * 1e12:.2f} ps), predicted from the fb edge at"
+        f" {st['rehearsal']['fb'] * 1e9:.3f} ns, rehearsed with the fine window (it came"
+        f" {st['rehearsal']['shift'] * 1e12:+.2f} ps from its coarse-step prediction)")
 
 
 # ----------------------------------------------------------------------------- model against transistors
@@ -1394,21 +1426,47 @@ P_KEYS = ["vdd_nom", "bias_i0", "bias_ready", "dac_i0", "dac_i1", "dac_w", "dac_
 DAC_SPAN = (0.5e-3, 1.5e-3)            # the model's DAC current at codes 0 and 4095: a scale only
 
 
-def bbpd_deck(env):
-    """The BBPD alone on ideal edges: ref with the loop's 40 ps edge rising at 2 ns (VDD/2), fb
-    rising at 2 ns + x with the same edge; ref falls at 6 ns (the retiming edge).  Bisection on x
+FB_WAVE = (-0.15e-9, 0.2e-9, 2e-12)    # fb's own edge for the bbpd run: from, to, spacing
+
+
+def fb_wave(env, raw, st):
+    """fb's own rising edge from the step run: its rehearsed edge (loop open, fine window, no
+    reference edge near it), v(fb) every FB_WAVE[2] from FB_WAVE[0] to FB_WAVE[1] about its
+    VDD/2 crossing (the raw's steps there are 5 ps at most: linear between them)."""
+    t = raw["time"]
+    reh = st.get("rehearsal") or {}
+    if "fb" not in reh:
+        raise RuntimeError("fb's rehearsed edge is missing from the step run's state")
+    c = crossings(t, raw["v(fb)"], env.vdd / 2, True, reh["fb"] - 0.1e-9, reh["fb"] + 0.1e-9)
+    if len(c) != 1:
+        raise RuntimeError("fb's rehearsed edge: not one VDD/2 crossing")
+    rel = np.arange(FB_WAVE[0], FB_WAVE[1] + FB_WAVE[2] / 2, FB_WAVE[2])
+    return rel, np.interp(c[0] + rel, t, raw["v(fb)"])
+
+
+def bbpd_deck(env, fbw=None):
+    """The BBPD alone: ref with the loop's 40 ps edge rising at 2 ns (VDD/2), fb rising through
+    VDD/2 at 2 ns + x, either with the same ideal edge or (fbw) with fb's own edge from the step
+    run (fb_wave); ref falls at 6 ns (the retiming edge).  Bisection on x
     over [-20, +20] ps, 12 steps (10 fs): early reads 1 for fb before the threshold.  The loop's
     largest step (25 ps), and its fine step near the edge (a breakpoint every GRID_STEP from
     GRID_BEFORE before ref's edge to GRID_AFTER after it, as the loop runs have); each step
     one 8 ns transient."""
-    L = ["mudlark-phase loop bench: run bbpd (the BBPD's threshold on ideal edges)"]
+    L = ["mudlark-phase loop bench: run bbpd (the BBPD's threshold)"]
     L += env.includes(True, [])
     half = REF_EDGE / 2
     L += ["vdd vdd 0 {vdd}",
           f"vref ref 0 pwl(0 0 {2e-9 - half:.6e} 0 {2e-9 + half:.6e} {{vdd}}"
           f" {6e-9 - half:.6e} {{vdd}} {6e-9 + half:.6e} 0)",
-          f"vfb fb 0 pwl(0 0 {{{2e-9 - half:.6e}+x}} 0 {{{2e-9 + half:.6e}+x}} {{vdd}})",
-          ".param x=0",
+          ".param x=0"]
+    if fbw is None:
+        L.append(f"vfb fb 0 pwl(0 0 {{{2e-9 - half:.6e}+x}} 0 {{{2e-9 + half:.6e}+x}} {{vdd}})")
+    else:
+        rel, val = fbw
+        pts = [f"{{{2e-9 + a:.6e}+x}} {v:.6f}" for a, v in zip(rel, val)]
+        L.append(f"vfb fb 0 pwl(0 {val[0]:.6f}")
+        L += ["+ " + " ".join(pts[i:i + 6]) for i in range(0, len(pts), 6)] + ["+ )"]
+    L += [
           "xpd ref fb early vdd 0 bbpd"]
     grid = np.arange(2e-9 - GRID_BEFORE, 2e-9 + GRID_AFTER + GRID_STEP / 2, GRID_STEP)
     L += ["* the fine step near the edge: breakpoints (a PWL into a resistor)",
@@ -1438,9 +1496,9 @@ def bbpd_deck(env):
     return "\n".join(L) + "\n"
 
 
-def bbpd_run(env):
+def bbpd_run(env, fbw=None):
     """The BBPD's threshold at this corner: (offset, window) as model/fit.py defines them."""
-    run_deck(env, "bbpd", bbpd_deck(env))
+    run_deck(env, "bbpd", bbpd_deck(env, fbw))
     vals = {}
     for line in open(os.path.join(env.work, "bbpd.log"), errors="replace"):
         if line.startswith("M ") and " = " in line:
@@ -1588,7 +1646,8 @@ def model_params(env, band, st, div, pd):
                         "launching one",
         div_first_hops="step run: the select's moves before the first fb rise",
         ptr_delay="model/fit.py's estimate (moves no edge)",
-        bbpd_offset="bbpd run: bisection on ideal 40 ps edges at this corner",
+        bbpd_offset="bbpd run: bisection, the reference's 40 ps edge against fb's own edge from"
+                    " the step run, at this corner",
         bbpd_window="bbpd run: the bisection's last bracket",
         ob_sync="out_buf's two synchroniser flops (not reached)",
         noise_f0="the target; noise off in the step run",
@@ -1686,8 +1745,9 @@ def say_model(st_step, fig, mc):
         f" pre-run read), gain {st_step['kdco'] / 1e3:.2f} kHz per LSB and the DAC's code-step"
         f" time constant"
         f" {p['dac_tau'] * 1e9:.2f} ns (band run); the BBPD's threshold"
-        f" {pd['offset'] * 1e12:+.2f} ps, bracket {pd['window'] * 1e15:.1f} fs (bbpd run, ideal 40 ps"
-        f" edges); the divider's fb {div['fb_delay'] * 1e12:.1f} ps after its launching tap edge"
+        f" {pd['offset'] * 1e12:+.2f} ps, bracket {pd['window'] * 1e15:.1f} fs (bbpd run, fb's own edge"
+        f" from the step run's rehearsed edge against the reference's 40 ps"
+        f" edge, the loop's fine step); the divider's fb {div['fb_delay'] * 1e12:.1f} ps after its launching tap edge"
         f" (spread {div['fb_delay_ptp'] * 1e12:.1f} ps over the running periods), its first fb"
         f" {div['first_fb_ns']:.3f} ns after the release on mux_out rise {div['first_rises']}"
         f" after {div['first_hops']} select moves (step run); the taps' time errors as the divider"
@@ -1770,7 +1830,7 @@ def mode_bench(env, args):
     else:
         try:
             div = divider_figures(env, raw_step, st_step, fig)
-            pd = bbpd_run(env)
+            pd = bbpd_run(env, fb_wave(env, raw_step, st_step))
             mc = model_run(env, band, st_step, fig, div, pd, gains)
             mc.update(div=div, pd=pd)
         except Exception as exc:                # noqa: BLE001 - reported, then the bench fails
