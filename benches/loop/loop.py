@@ -837,8 +837,11 @@ def loop_deck(env, name, st):
         taps = " ".join(f"t{i}" for i in range(8))
         L += dco_lines("beh", st["fit"])
         L.append("* divider: behavioural view, reading the behavioural DCO's phase")
+        # fb's edge as the step run's real fb has it (the BBPD's threshold follows fb's edge
+        # rate: +10.3 ps on an ideal 40 ps edge at slow); divider_beh's default without one
+        edge = f" tedge={st['fb_edge']:.4e}" if st.get("fb_edge") else ""
         L.append(f"xdiv {taps} d0 d1 d2 d3 n0 n1 n2 frac_en div_rst_n fb vdda 0 xdco.ph"
-                 f" divider_beh fnom={F_TARGET:.6e} tdel=0")
+                 f" divider_beh fnom={F_TARGET:.6e} tdel=0{edge}")
         L.append("xpd ref fb early vdda 0 " + ("bbpd_beh" if st["bbpd"] == "beh" else "bbpd"))
         taps = [f"t{i}" for i in range(8)] + ["xdco.ph"]
     saves = ["ref", "fb", "early", "dn", "preset"] + [f"fine{i}" for i in range(12)] + taps
@@ -1227,7 +1230,7 @@ def settle_time(band):
 
 
 def loop_run(env, name, kind, band, code, kdco, gains, rail=None, fit=None, bbpd="tr",
-             started=None, settle_code=SETTLE_CODE, plates=None):
+             started=None, settle_code=SETTLE_CODE, plates=None, fb_edge=None):
     """One loop run (see loop_deck and loop_stage); gains, the tracking gains (KP, KI
     exponents) derived once from the measured gain kdco; plates, the off plates' running
     charge (transistor DCO); started, an event set once its pre-run part has read its first
@@ -1242,7 +1245,7 @@ def loop_run(env, name, kind, band, code, kdco, gains, rail=None, fit=None, bbpd
               codes=[dict(code=code, t_set=0.0)], tmax=TMAX_TR if analog else TMAX_BEH,
               offset=STEP_OFFSET if kind == "step" else START_OFFSET, plates=plates,
               first_stop=first_stop, t_cap=PRE_CAP + (cap or first_stop),
-              settle_code=settle_code)
+              settle_code=settle_code, fb_edge=fb_edge)
     path = os.path.join(env.work, name + ".json")
     if os.path.exists(path):
         os.remove(path)
@@ -1812,14 +1815,21 @@ def mode_bench(env, args):
         if not pre.get("codes") or "f" not in pre["codes"][0]:
             raise RuntimeError("the step run's pre-run part gave no frequency")
         fit = fit_from(band, pre)
+        # fb's edge for the behavioural divider: the step run's rehearsed fb edge, its 20-80 %
+        # time over 0.6 (divider_beh's tedge is 0 to 100 %)
+        fb_edge = None
+        if not dry:
+            rel, val = fb_wave(env, raw_step, st_step)
+            c20, c80 = (crossings(rel, val, env.vdd * lv, True, -1.0)[0] for lv in (0.2, 0.8))
+            fb_edge = float(c80 - c20) / 0.6
         raw, st = loop_run(env, "settle", "settle", band["band"], band["code"], fit["kdco"],
-                           gains, fit=fit, bbpd=args.bbpd)
+                           gains, fit=fit, bbpd=args.bbpd, fb_edge=fb_edge)
         return fit, st, settle_result(env, raw, st)
 
     # one after the other: one ngspice process at a time, so that signoff's three corners
     # side by side make three (the settling run needs the step run's pre-run part anyway)
     raw_step, st_step = step()
-    fit, st_set, se = behavioural()
+    fit, st_set, se = behavioural()   # reads raw_step and st_step (fb's edge)
     fig = step_figures(env, raw_step, st_step)
     # the model against the step run (row model_match): its own BBPD deck, then P.json from
     # this bench's runs and the model's step run from the same start; a failure here is
