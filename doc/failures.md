@@ -1229,3 +1229,59 @@ Fix: not made in this part. Left: a lower ring current at 600 MHz (the ring's de
 source degeneration of MB where the slow corner's headroom is re-planned.
 Run: model/noise_budget.py at tt, slow, fast (build/run/dacnoise/nb2_tt, nb2_slow at commit
 2cf4c33, nb2_fast at 82fffed; the cells are the same).
+
+### loop bench: the fine step near the reference edges, attempt 1: breakpoints moved the DCO by 47 ppm
+What failed: the first form of the fine step (design review, second turn, R17) made the reference a PWL
+source, altered in the placement's pause, with a breakpoint every 12.5 ps from fb's launching tap edge
+to 0.25 ns past each reference edge, and keep-alive breakpoints every 2 ns only until the placement
+(ngspice-45 registers an altered PWL's next point only at a breakpoint; a pulse source altered in a pause
+gets none, as the divider notes say). The pre-run read at code 1535 ran 596.90821 MHz against 596.88038 MHz
+without the keep-alive points (+47 ppm, about 2 LSB), so the preset was off for the closed cycles, which
+had none; the step run needed one more code read; and the 0.65 to 0.87 ns windows cost about a quarter
+more time points in the closed part.
+Cause: at each breakpoint ngspice cuts the step to a tenth and takes one backward-Euler step, and each such
+restart advances the ring's phase a little; the frequency read by the pre-run then differs from the one
+the closed cycles run at. A window that opens at the launching tap edge fine-steps the selector path, whose
+step error only moves fb's edge (e_k reads the same waveform as the BBPD decides on).
+Fix: keep-alive breakpoints through the whole run (and in the band decks), every 4 ns, so the band run,
+the pre-run reads and the closed cycles see the same ones; windows from 0.2 ns before to 0.25 ns after each
+reference edge (fb's whole edge for |fb - ref| up to 100 ps, and the BBPD's sampling). A 12.5 ps grid gave
+steps up to 6.4 ps (after each breakpoint ngspice starts at a tenth of the smaller of the interval and the
+last step, then doubles): 10 ps gives 0.4 to 5 ps.
+Run: loop bench at tt through signoff, stopped in its step run (build/run/loopmodel/L2_tt, first of two
+runs in that folder, commit a9e7e21); breakpoint decks build/run/loopmodel/bp (a, b, c, d, e1-e4);
+dry run build/run/loopmodel/dry1.
+
+### loop bench: the fine step, attempt 2: the step came out 20.2 and 21.4 ps
+What failed: with the windows and the keep-alive points through the run (commit 2d6bf51) the step run
+started at fb - ref -20.22 ps at tt and -21.41 ps at fast (asked -17.5, checked within 15 to 20 ps), and
+the bench stopped on its check; slow started at -18.37 ps.
+Cause: the fine window itself moves fb's simulated edge earlier (2.7 / 0.9 / 3.9 ps at tt / slow / fast)
+against an edge predicted from coarse-stepped edges.
+Fix: before the reference is placed, one fb edge is rehearsed with a fine window (the reference held low),
+and the placement predicts from that edge: -17.30 / -18.12 / -18.81 ps (build/run/loopmodel/L3_*).
+Run: loop bench at tt, slow, fast through signoff (build/run/loopmodel/L2_tt, L2_slow, L2_fast).
+
+### loop bench (model): the BBPD's threshold on an ideal fb edge stood 7 ps off the loop's
+What failed: model_error_pct 85 % at tt and 122 % at slow at the 25 ps step (commit d469ff8, build/run/
+loopmodel/tt1, slow1), and 43 % / 99 % / 29 % at tt / slow / fast with the fine step (L2_*). The
+transistors' decisions turned at fb - ref of about -3 ps while the model's BBPD, fitted on ideal 40 ps
+edges, turned at -0.28 ps at the coarse step and at +4.58 / +10.31 ps (tt / slow) at the fine step, so
+the model turned one cycle later and the trajectories parted after the first zero crossing.
+Cause: the BBPD's fb delay chain follows fb's edge rate (the divider notes on R17); the real fb's edge is
+slower than the ideal one (20-80 % over 0.6: 53.5 / 75.7 / 40.2 ps at tt / slow / fast).
+Fix: the bbpd run takes fb's own edge from the step run (the rehearsed edge, loop open, copied every 2 ps)
+against the reference's 40 ps edge, with the loop's fine step: -2.65 / -3.75 / +0.94 ps; model_error_pct
+20.85 / 51.13 / 25.65 % (L3_*, commit 1e360fb). Still missed: the transistor run keeps one wrong decision
+at every corner (-4.18, -3.87, -0.29 ps), so its trajectory turns once more where the model's does not.
+Run: loop bench at tt, slow, fast through signoff (build/run/loopmodel/L2_*, L3_*); hand bbpd runs
+(build/run/loopmodel/bbpdtest).
+
+### loop bench: the settling run at slow limit-cycled about +10 ps with the fine step
+What failed: settle_us 4.28 (at most 3) and hold_error_ps 25.425 (at most 25) at slow (L3_slow): the
+behavioural loop settled into a cycle from -6 to +28 ps.
+Cause: the settling run's behavioural divider drives fb with its default 30 ps edge, on which the
+transistor BBPD's threshold sits near +10 ps at slow once the decision is fine-stepped.
+Fix: the behavioural fb edge from the step run's real fb (tedge = its 20-80 % time over 0.6); see the
+bench's runs of commit 64f0740.
+Run: loop bench at slow through signoff (build/run/loopmodel/L3_slow).
