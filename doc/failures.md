@@ -1285,3 +1285,18 @@ transistor BBPD's threshold sits near +10 ps at slow once the decision is fine-s
 Fix: the behavioural fb edge from the step run's real fb (tedge = its 20-80 % time over 0.6); see the
 bench's runs of commit 64f0740.
 Run: loop bench at slow through signoff (build/run/loopmodel/L3_slow).
+
+### loop bench: with the low-noise dco_dac the pre-run's reads wander and the bench runs 25-29 CPU-minutes (open)
+What failed: after the low-noise dco_dac was merged (commit 64f0740), the step run's pre-run reads moved
+by 1-2 LSB between reads at one code and kept stepping the code (slow: 1846, 1845, 1842, 1841, 1840,
+1839), so the reference was placed at 164.6 / 284.8 / 244.5 ns (tt / slow / fast) against 124.6 ns
+before; the bench took 25.1 / 26.3 / 29.2 CPU-minutes (at most 25). model_error_pct rose to 27.52 /
+65.32 / 65.27 % (20.85 / 51.13 / 25.65 % with the earlier DAC): at slow the transistors pulled in 1.7
+cycles later than the model, at fast the transistors' code stayed up two cycles longer.
+Cause: not settled here. The reads suggest a code step that settles more slowly than the band run's
+one time constant (1.40 / 2.23 / 1.95 ns), which both the pre-run's read wait and the model's dac_tau
+take from the band run; a slow tail of the DAC's step would also slow the transistors' corrections
+against the model's.
+Fix: none yet; the next step is to read the DAC's step response over tens of ns in the band run and
+give the model and the read wait its slow part.
+Run: loop bench at tt, slow, fast through signoff (build/run/loopmodel/L4_tt, L4_slow, L4_fast).
