@@ -19,7 +19,8 @@ Runs
          constant, the rail at both codes.  Largest step 25 ps, as the transistor loop runs.
          The gain is the one measured gain of the bench (review R19): the step run's preset
          moves, the behavioural DCO and both runs' tracking gains (KP, KI) come from it.
-  step   mudlark_analog on transistors, one run (25 ps largest step), started settled:
+  step   mudlark_analog on transistors, one run (25 ps largest step, 5 ps near each
+         reference edge: GRID_STEP below), started settled:
          bias_gen and dco_dac from their operating point (en and fast high: their DC state),
          the ring rail at its running mean, the off plates at their running charge, so the
          DCO does not drift (review R15); a free-running pre-run part, loop open and the loop
@@ -34,6 +35,15 @@ Runs
          |fb - ref| has stayed within 25 ps for 30 cycles plus a margin (or at 3 us plus
          those cycles): settle_us, hold_error_ps.
   full   the settling run on mudlark_analog (make loop-full): the same, on transistors.
+  bbpd   the BBPD alone, the reference's 40 ps edge against fb's own edge copied from the step
+         run (its rehearsed edge), the loop's fine step: its decision threshold by bisection (the
+         model's bbpd_offset; on an ideal 40 ps fb edge it sat 7 ps higher at tt).
+  model  the real-number model (model/step.py: model/*.sv around mudlark_ctrl in Icarus) from
+         the step run's start (band, preset code, gains, fb - ref at the first decision, the tap
+         of the first judged fb edge), its parameters (P.json) from this bench's runs at this
+         corner; model_error_pct, the larger of the pull-in time's difference and the rms
+         difference of the trajectories e_k, each relative to the step run's own (row
+         model_match; the architecture, section 6).
 Each run's CPU time goes to stderr as it ends, and a sum by run at the end.
 Figures are printed once each as 'name = number'; the lines before them name the run that
 made each figure.  Any other line avoids ' = '.
@@ -90,9 +100,37 @@ READ_CODE = 16e-9                      # pre-run part: a read after a code chang
 PRE_CAP = 600e-9                       # the pre-run part's room in the run's tstop (costs
                                        # nothing: the run ends where the stage stops it)
 MAX_READS = 8                          # pre-run part: frequency reads before giving up
-GUARD = 1.5e-9                         # the reference is placed from a pause this long before fb
+GUARD = 4.8e-9                         # the reference is placed from a pause this long before fb
+                                       # (the keep-alive point after the pause, KEEP at most,
+                                       # must come before the first edge's fine window)
 TMAX_TR = 25e-12                       # largest step, transistor DCO (see below)
 TMAX_BEH = 10e-12                      # largest step, behavioural DCO and divider
+# Near each reference edge every loop run takes a fine step (design review, second turn, R17: at
+# the loop's 25 ps step the BBPD's threshold with the real fb sat 7 ps off its converged value,
+# since a coarse step delays fb's simulated edge and the decision by different amounts).  The
+# reference is a PWL source, so it has breakpoints at its own edges (a pulse source altered in a
+# pause gets none), with a breakpoint every GRID_STEP from GRID_BEFORE before each rising edge
+# (fb's whole edge, for |fb - ref| up to 100 ps) to GRID_AFTER past it (the BBPD's sampling and
+# regeneration): after each breakpoint ngspice cuts the step to a tenth of the smaller of the
+# interval and the last step, then doubles it, so the steps there run from about 0.4 to 5 ps
+# (2 ps on average; a 12.5 ps interval gave up to 6.4 ps, build/run/loopmodel/dry1).  The
+# edge's own 40 ps ramp is on the same grid (points at -20, -10, 0, +10 and +20 ps).  fb's timing and shape at the detector
+# come from this window; fb's launching tap edge and path lie before it, and their time step
+# only moves fb's edge, which e_k reads on the same waveform as the BBPD decides on.
+# ngspice-45 registers an altered PWL source's next point only at a breakpoint, so the PWL
+# carries a keep-alive point (0 V, or VDD while high) every KEEP from the start to the run's end,
+# the same before and after the reference is placed: each breakpoint (its first step a tenth
+# of the usual, backward Euler) moves the ring's phase a little (+47 ppm of frequency with one
+# every 2 ns at tt, build/run/loopmodel/L2_tt), so the band run, the pre-run reads that set the
+# preset and the closed cycles all see the same ones.  The fine window itself moves fb's edge
+# (2.7 ps earlier at tt, 3.9 at fast, 0.9 at slow than predicted from coarse-stepped edges, so
+# the step came out 20.2 and 21.4 ps, build/run/loopmodel/L2_*): before the reference is placed,
+# one fb edge is rehearsed, simulated with a fine window (and no reference edge), and the
+# placement predicts from it.
+GRID_STEP = 10e-12
+GRID_BEFORE = 0.2e-9
+GRID_AFTER = 0.25e-9
+KEEP = 4e-9
 # Why 25 ps on transistors: about 67 time points a DCO cycle; the trapezoidal rule's phase
 # error shifts the ring's frequency by 0.045 % against 10 ps (tt), the same in the band run,
 # the pre-run part and the closed part of one run, so it cancels in the presets; the BBPD's
@@ -141,8 +179,9 @@ def read_raw(path):
 
 
 def write_values(path, values):
-    """A one-point ASCII raw file of named values (lists become vectors of 7, for pulses)."""
-    width = 7
+    """A one-point ASCII raw file of named values (lists become vectors of 7, for pulses, or
+    of the longest list's length; shorter ones are padded with their last value)."""
+    width = max([7] + [len(v) for v in values.values() if isinstance(v, (list, tuple))])
     cols = {}
     for k, v in values.items():
         v = list(v) if isinstance(v, (list, tuple)) else [v]
@@ -281,7 +320,7 @@ def dac_tau(raw, pre, vdd, t_a, t_step, t_b):
 
 def phase_errors(raw, vdd, t_from, t_to=None):
     """Per reference edge in [t_from, t_to]: (t_ref, t_fb - t_ref), nearest fb edge.  The
-    reference is a pulse source (linear edges): its crossing is read linearly."""
+    reference is a PWL source with a point at each VDD/2 crossing: read linearly."""
     t = raw["time"]
     ref = crossings(t, raw["v(ref)"], vdd / 2, True, t_from, t_to, refine=False)
     fb = crossings(t, raw["v(fb)"], vdd / 2, True)
@@ -618,11 +657,16 @@ def band_deck(env, name, v, dco="tr", fit=None, kick="half", plates=None,
             for j in range(n):
                 L.append(f"xrp{k}_{j} vdda t{k} vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1")
                 L.append(f"xrn{k}_{j} 0 t{k} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1")
+    # the keep-alive breakpoints that the loop runs have (KEEP, see GRID_STEP): the frequency
+    # read here at a code is then the one the step run reads at it
+    kp_ = [f"{x:.6e} 0" for x in keep_points(v["tlen"])]
+    L += ["* keep-alive breakpoints every KEEP, as in the loop runs", "vkeep keepn 0 pwl(0 0"]
+    L += ["+ " + " ".join(kp_[i:i + 8]) for i in range(0, len(kp_), 8)] + ["+ )", "rkeep keepn 0 1k"]
     saves = [f"t{i}" for i in range(8)] + (["xdco.vring"] if dco == "tr" else ["xdco.ph"])
     if levels is not None:                      # the plate run: ring nodes and off plates
         saves += [f"xdco.p{k}" for k in range(8)]
         saves += [f"xdco.xcore.n{j}[{k}]" for j in off_loads(band) for k in range(8)]
-    L += [".options rshunt=1e8", f".tran 1p {v['tlen']:.4e} 0 {TMAX_TR:.3e}", ".control",
+    L += [".options rshunt=1e8 klu", f".tran 1p {v['tlen']:.4e} 0 {TMAX_TR:.3e}", ".control",
           "set num_threads=1", "set xtrtol=7", "save " + " ".join(saves), "run",
           f"write {name}.raw", ".endc", ".end"]
     return "\n".join(L) + "\n"
@@ -770,9 +814,12 @@ def loop_deck(env, name, st):
         L += plate_lines("xan.", st["band"], st.get("plates"), kick, env.vdd)
     L.append("* divider reset, released at T_DIV")
     L.append(f"v_div_rst_n div_rst_n 0 {pwl_levels([(0, 0), (T_DIV, 1)], env.vdd)}")
-    L.append("* reference: 40 ps edges, no edge until the run places it (alter of td)")
-    L.append(f"vref ref 0 pulse(0 {{vdd}} 1 {REF_EDGE:.3e} {REF_EDGE:.3e}"
-             f" {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})")
+    L.append("* reference: 40 ps edges, no edge until the run places it (alter of its PWL:")
+    L.append("* its edges and the fine step's breakpoints; keep-alive points until then)")
+    pts = [f"{x:.6e} 0" for x in keep_points(st["t_cap"])]
+    L.append("vref ref 0 pwl(0 0")
+    L += ["+ " + " ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
+    L.append("+ )")
     L += dlf_lines(st, env)
     fine = " ".join(f"fine{i}" for i in range(12))
     if analog:
@@ -783,28 +830,37 @@ def loop_deck(env, name, st):
         L.append("+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 clk_out vdda 0 mudlark_analog")
         L.append("cload clk_out 0 1p")
         taps = [f"xan.t{i}" for i in range(8)] + ["xan.xdco.vring"] + SETTLED_NODES
+        # the divider's selector output and selects: its latency and the tap that launches
+        # each fb edge, for the model (divider_figures)
+        taps += ["xan.xdiv.mux_out"] + [f"xan.xdiv.s{i}" for i in range(8)]
     else:
         taps = " ".join(f"t{i}" for i in range(8))
         L += dco_lines("beh", st["fit"])
         L.append("* divider: behavioural view, reading the behavioural DCO's phase")
+        # fb's edge as the step run's real fb has it (the BBPD's threshold follows fb's edge
+        # rate: +10.3 ps on an ideal 40 ps edge at slow); divider_beh's default without one
+        edge = f" tedge={st['fb_edge']:.4e}" if st.get("fb_edge") else ""
         L.append(f"xdiv {taps} d0 d1 d2 d3 n0 n1 n2 frac_en div_rst_n fb vdda 0 xdco.ph"
-                 f" divider_beh fnom={F_TARGET:.6e} tdel=0")
+                 f" divider_beh fnom={F_TARGET:.6e} tdel=0{edge}")
         L.append("xpd ref fb early vdda 0 " + ("bbpd_beh" if st["bbpd"] == "beh" else "bbpd"))
         taps = [f"t{i}" for i in range(8)] + ["xdco.ph"]
     saves = ["ref", "fb", "early", "dn", "preset"] + [f"fine{i}" for i in range(12)] + taps
     saves.append("i(vdda)")
     tmax = st["tmax"]
-    L += [".options rshunt=1e8", f".tran 1p {st['t_cap']:.6e} 0 {tmax:.3e}", ".control",
+    # the stage writes NAME_ref.raw (the reference's PWL) when it places the reference; it is
+    # loaded first, then NAME_next.raw, whose vectors the loop reads
+    ref_alter = [f"load {name}_next.raw", "if refnew[0] > 0.5", f"  load {name}_ref.raw",
+                 "  alter @vref[pwl] = refpwl", f"  load {name}_next.raw", "end"]
+    L += [".options rshunt=1e8 klu", f".tran 1p {st['t_cap']:.6e} 0 {tmax:.3e}", ".control",
           "set num_threads=1", "set xtrtol=7", "save " + " ".join(saves),
           f"stop when time > {T_STAGE1:.4e}", "run",
           "set runplot = $curplot",
           f"write {name}_part.raw",
-          f"shell {sys.executable} {SELF} stage {name}",
-          f"load {name}_next.raw",
-          "while go[0] > 0.5"]
+          f"shell {sys.executable} {SELF} stage {name}"]
+    L += ref_alter
+    L += ["while go[0] > 0.5"]
     L += [f"  alter v_pf{i} dc = pf{i}[0]" for i in range(12)]
-    L += ["  alter @vref[pulse] = refpulse",
-          "  alter @v_preset[pulse] = prepulse",
+    L += ["  alter @v_preset[pulse] = prepulse",
           "  let tn = tnext[0]",
           "  set tnext = $&tn",
           "  setplot $runplot",
@@ -812,9 +868,9 @@ def loop_deck(env, name, st):
           "  stop when time > $tnext",
           "  resume",
           f"  write {name}_part.raw",
-          f"  shell {sys.executable} {SELF} stage {name}",
-          f"  load {name}_next.raw",
-          "end",
+          f"  shell {sys.executable} {SELF} stage {name}"]
+    L += ["  " + x for x in ref_alter]
+    L += ["end",
           "setplot $runplot",
           f"write {name}.raw",
           ".endc", ".end"]
@@ -867,16 +923,63 @@ def dlf_lines(st, env):
     return L
 
 
-def loop_values(st, go=1, tnext=None):
+def keep_points(t_to):
+    """The reference's keep-alive points: every KEEP from KEEP to t_to."""
+    return [KEEP * i for i in range(1, int(t_to / KEEP) + 1)]
+
+
+def ref_pwl(st, t_pause, rehearse=None):
+    """The reference's PWL once placed (flat list t0, v0, t1, v1, ...): each rising edge k (VDD/2
+    at t_first + k T_REF, 0 to 100 % in REF_EDGE) with its fine window of breakpoints, each
+    falling edge (VDD/2 T_REF/2 later) by its corners and middle, and the keep-alive points
+    between them (those within GRID_STEP of an edge's points dropped).  The first keep-alive
+    point after the pause, already registered, must come before the first window.  rehearse:
+    the time of a would-be reference edge; its fine window alone, the reference held at 0 V."""
+    vdd, t0 = st["vdd"], (st["t_first"] if rehearse is None else rehearse)
+    half = REF_EDGE / 2
+    keep = keep_points(st["t_cap"])
+    nxt = [x for x in keep if x > t_pause]
+    if nxt and nxt[0] >= t0 - GRID_BEFORE - GRID_STEP:
+        raise RuntimeError(f"the reference's keep-alive point at {nxt[0] * 1e9:.3f} ns does not"
+                           f" come before the first edge's fine window ({(t0 - GRID_BEFORE) * 1e9:.3f} ns)")
+    n_edges = 1 if rehearse is not None else int(math.ceil((st["t_cap"] - t0) / T_REF)) + 1
+    lvl = 0.0 if rehearse is not None else vdd
+    pts = []
+    for k in range(n_edges):
+        e = t0 + k * T_REF
+        nb = int(math.ceil((GRID_BEFORE - half) / GRID_STEP))
+        na = int(math.ceil((GRID_AFTER - half) / GRID_STEP))
+        pts += [(e - half - GRID_STEP * j, 0.0) for j in range(nb, 0, -1)]
+        pts += [(x, lvl * (x - (e - half)) / REF_EDGE)
+                for x in (e - half, e - half / 2, e, e + half / 2, e + half)]
+        pts += [(e + half + GRID_STEP * j, lvl) for j in range(1, na + 1)]
+        if rehearse is None:
+            f = e + T_REF / 2
+            pts += [(f - half, vdd), (f, vdd / 2), (f + half, 0.0)]
+    # keep-alive points between: the level the reference has there
+    spans = [(pts[i][0], pts[i + 1][0], pts[i][1]) for i in range(len(pts) - 1)
+             if pts[i + 1][0] - pts[i][0] > 2 * GRID_STEP and pts[i][1] == pts[i + 1][1]]
+    extra = [(0.0, 0.0)] + [(x, 0.0) for x in keep if x < pts[0][0] - GRID_STEP]
+    for a_, b_, lvl in spans:
+        extra += [(x, lvl) for x in keep if a_ + GRID_STEP < x < b_ - GRID_STEP]
+    extra += [(x, 0.0) for x in keep if x > pts[-1][0] + GRID_STEP]
+    pts = sorted(pts + extra)
+    ts = [x for x, _ in pts]
+    if any(b_ <= a_ for a_, b_ in zip(ts[:-1], ts[1:])):
+        raise RuntimeError("the reference's PWL times are not increasing")
+    flat = []
+    for x, v in pts:
+        flat += [x, v]
+    return flat
+
+
+def loop_values(st, go=1, tnext=None, refnew=0):
     vdd = st["vdd"]
-    v = dict(go=go, tnext=tnext if tnext is not None else 1.0)
+    v = dict(go=go, tnext=tnext if tnext is not None else 1.0, refnew=refnew)
     v.update({f"pf{i}": vdd * b for i, b in enumerate(bits(st["code"], 12))})
     if st.get("t_first") is not None:
-        td = st["t_first"] - REF_EDGE / 2
-        v["refpulse"] = [0, vdd, td, REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF]
         v["prepulse"] = [vdd, 0, st["t_first"] + 30e-9, 20e-12, 20e-12, 1, 2]
     else:
-        v["refpulse"] = [0, vdd, 1, REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF]
         v["prepulse"] = [vdd, 0, 1, 20e-12, 20e-12, 1, 2]
     return v
 
@@ -906,12 +1009,16 @@ def loop_stage(st, raw):
             f"{t_now * 1e9:.1f} ns")
         k = st["kdco"]                         # the band run's gain (review R19)
         resid = (F_TARGET - f) / k
-        # fb's edges are predicted from its last one, which must not be the first after the
-        # divider's reset: that period ran two taps long at fast (193), and a reference placed
-        # from it came 400 ps before fb
-        fb_seen = len(crossings(raw["time"], raw["v(fb)"], vdd / 2, True, T_DIV)) >= 2
+        # fb's edges are predicted from its last one; the first after the divider's reset now
+        # ends an exact period (design review, second turn, R20: the divider holds fb low from
+        # its reset to the first period boundary, N T after the release), so it serves (before
+        # R20 that period ran two taps long at fast, and a reference placed from it came 400 ps
+        # before fb)
+        fb_seen = len(crossings(raw["time"], raw["v(fb)"], vdd / 2, True, T_DIV)) >= 1
         if fb_seen:
-            fb_next, spread, _ = predict_fb(raw, pre, vdd, t_now + 0.3e-9, f)
+            # the next fb edge at least GUARD - 0.5 ns ahead: the keep-alive point after this
+            # pause comes before the first edge's fine window (ref_pwl)
+            fb_next, spread, _ = predict_fb(raw, pre, vdd, t_now + GUARD - 0.5e-9, f)
         if abs(resid) > 0.75:
             if len(hist) >= MAX_READS:
                 raise RuntimeError(f"{st['name']}: the preset code did not settle in"
@@ -926,16 +1033,34 @@ def loop_stage(st, raw):
             # the next read: once the DAC has settled, READ_CODE long (the placement's pause
             # before an fb edge comes after the last read)
             return loop_values(st, tnext=t_now + st.get("settle_code", SETTLE_CODE) + READ_CODE)
-        if not fb_seen:                        # a longer read, to fb's second edge
+        if not fb_seen:                        # a longer read, to fb's first edge
             return loop_values(st, tnext=t_now + 20e-9)
+        # the rehearsal: one fb edge simulated with a fine window, at the code in use, and the
+        # placement's prediction made from it (its last fb edge); the read goes on through it
+        reh = st.get("rehearsal")
+        fb_last = crossings(raw["time"], raw["v(fb)"], vdd / 2, True, T_DIV)[-1]
+        if reh is None or reh["code"] != st["code"] or abs(fb_last - reh["t"]) > 0.2e-9:
+            if reh is not None and reh["code"] == st["code"] and fb_last < reh["t"]:
+                raise RuntimeError(f"{st['name']}: the rehearsed fb edge at {reh['t'] * 1e9:.3f} ns"
+                                   f" did not come by {t_now * 1e9:.3f} ns")
+            st["rehearsal"] = dict(t=fb_next, code=st["code"])
+            flat = ref_pwl(st, t_now, rehearse=fb_next + st["offset"])
+            write_values(f"{st['name']}_ref.raw", {"refpwl": flat})
+            log(f"{st['name']}: fb edge at {fb_next * 1e9:.4f} ns rehearsed with the fine window")
+            return loop_values(st, tnext=fb_next + 1e-9, refnew=1)
+        st["rehearsal"]["fb"] = float(fb_last)
+        st["rehearsal"]["shift"] = float(fb_last - reh["t"])
         if fb_next - t_now > GUARD + 2e-9:
             # not yet just before an fb edge: pause there (a longer read), then place
             return loop_values(st, tnext=fb_next - GUARD)
         st.update(t_fb_pred=fb_next, fb_pred_spread=spread, t_first=fb_next + st["offset"],
                   f_preset=f, preset_code=st["code"], k_used=k, resid=resid)
+        flat = ref_pwl(st, t_now)
+        write_values(f"{st['name']}_ref.raw", {"refpwl": flat})
+        st["ref_points"] = len(flat) // 2
         log(f"{st['name']}: preset code {st['code']} ({resid:+.2f} LSB), reference at"
             f" {st['t_first'] * 1e9:.4f} ns (fb predicted {fb_next * 1e9:.4f} ns)")
-        return loop_values(st, tnext=st["t_first"] + st["first_stop"])
+        return loop_values(st, tnext=st["t_first"] + st["first_stop"], refnew=1)
     # closed part
     if st["kind"] == "step":
         return loop_values(st, go=0)
@@ -1012,7 +1137,8 @@ def run_deck(env, name, text, state=None):
     deck = os.path.join(env.work, name + ".sp")
     raw = os.path.join(env.work, name + ".raw")
     for stale in (raw, os.path.join(env.work, name + "_part.raw"),
-                  os.path.join(env.work, name + "_next.raw")):
+                  os.path.join(env.work, name + "_next.raw"),
+                  os.path.join(env.work, name + "_ref.raw")):
         if os.path.exists(stale):
             os.remove(stale)
     if state is not None:
@@ -1104,7 +1230,7 @@ def settle_time(band):
 
 
 def loop_run(env, name, kind, band, code, kdco, gains, rail=None, fit=None, bbpd="tr",
-             started=None, settle_code=SETTLE_CODE, plates=None):
+             started=None, settle_code=SETTLE_CODE, plates=None, fb_edge=None):
     """One loop run (see loop_deck and loop_stage); gains, the tracking gains (KP, KI
     exponents) derived once from the measured gain kdco; plates, the off plates' running
     charge (transistor DCO); started, an event set once its pre-run part has read its first
@@ -1119,7 +1245,7 @@ def loop_run(env, name, kind, band, code, kdco, gains, rail=None, fit=None, bbpd
               codes=[dict(code=code, t_set=0.0)], tmax=TMAX_TR if analog else TMAX_BEH,
               offset=STEP_OFFSET if kind == "step" else START_OFFSET, plates=plates,
               first_stop=first_stop, t_cap=PRE_CAP + (cap or first_stop),
-              settle_code=settle_code)
+              settle_code=settle_code, fb_edge=fb_edge)
     path = os.path.join(env.work, name + ".json")
     if os.path.exists(path):
         os.remove(path)
@@ -1281,7 +1407,383 @@ def say_pre(st, what):
         + f"; preset code {st['preset_code']} ({st['resid']:+.2f} LSB from the target by the"
         f" last read); reference placed {st['offset'] * 1e12:.1f} ps after the predicted fb"
         f" edge at {st['t_fb_pred'] * 1e9:.3f} ns (the taps' predictions within"
-        f" {st['fb_pred_spread'] * 1e12:.2f} ps)")
+        f" {st['fb_pred_spread'] * 1e12:.2f} ps), predicted from the fb edge at"
+        f" {st['rehearsal']['fb'] * 1e9:.3f} ns, rehearsed with the fine window (it came"
+        f" {st['rehearsal']['shift'] * 1e12:+.2f} ps from its coarse-step prediction)")
+
+
+# ----------------------------------------------------------------------------- model against transistors
+# Row model_match (the architecture, section 6): the real-number model (model/*.sv around the
+# logic) against the step run on transistors, from the same start: the same corner, band, preset
+# code, gains and step.  The model's parameters (P.json, the keys of model/fit.py) come from this
+# bench's own runs at this corner: the DCO's frequency at the preset code (the step run's last
+# pre-run read), its gain and the DAC's code-step time constant (band run), the taps' time errors
+# and the divider's latency (step run), the BBPD's threshold (bbpd deck below); what no run here
+# reaches is set as model/fit.py sets it or to zero, each said in P.json's '_source'.
+MODEL_STEP = os.path.join(ROOT, "model", "step.py")
+P_KEYS = ["vdd_nom", "bias_i0", "bias_ready", "dac_i0", "dac_i1", "dac_w", "dac_tau",
+          "dac_fast_step", "dac_y0", "dac_yinf", "dac_ytau", "ring", "ring_push", "ring_start",
+          "tap_err", "div_fb_delay", "div_first_rises", "div_first_hops", "ptr_delay",
+          "bbpd_offset", "bbpd_window", "ob_sync", "noise_f0", "noise_white", "noise_flicker",
+          "ref_floor_dbc"]
+DAC_SPAN = (0.5e-3, 1.5e-3)            # the model's DAC current at codes 0 and 4095: a scale only
+
+
+FB_WAVE = (-0.15e-9, 0.2e-9, 2e-12)    # fb's own edge for the bbpd run: from, to, spacing
+
+
+def fb_wave(env, raw, st):
+    """fb's own rising edge from the step run: its rehearsed edge (loop open, fine window, no
+    reference edge near it), v(fb) every FB_WAVE[2] from FB_WAVE[0] to FB_WAVE[1] about its
+    VDD/2 crossing (the raw's steps there are 5 ps at most: linear between them)."""
+    t = raw["time"]
+    reh = st.get("rehearsal") or {}
+    if "fb" not in reh:
+        raise RuntimeError("fb's rehearsed edge is missing from the step run's state")
+    c = crossings(t, raw["v(fb)"], env.vdd / 2, True, reh["fb"] - 0.1e-9, reh["fb"] + 0.1e-9)
+    if len(c) != 1:
+        raise RuntimeError("fb's rehearsed edge: not one VDD/2 crossing")
+    rel = np.arange(FB_WAVE[0], FB_WAVE[1] + FB_WAVE[2] / 2, FB_WAVE[2])
+    return rel, np.interp(c[0] + rel, t, raw["v(fb)"])
+
+
+def bbpd_deck(env, fbw=None):
+    """The BBPD alone: ref with the loop's 40 ps edge rising at 2 ns (VDD/2), fb rising through
+    VDD/2 at 2 ns + x, either with the same ideal edge or (fbw) with fb's own edge from the step
+    run (fb_wave); ref falls at 6 ns (the retiming edge).  Bisection on x
+    over [-20, +20] ps, 12 steps (10 fs): early reads 1 for fb before the threshold.  The loop's
+    largest step (25 ps), and its fine step near the edge (a breakpoint every GRID_STEP from
+    GRID_BEFORE before ref's edge to GRID_AFTER after it, as the loop runs have); each step
+    one 8 ns transient."""
+    L = ["mudlark-phase loop bench: run bbpd (the BBPD's threshold)"]
+    L += env.includes(True, [])
+    half = REF_EDGE / 2
+    L += ["vdd vdd 0 {vdd}",
+          f"vref ref 0 pwl(0 0 {2e-9 - half:.6e} 0 {2e-9 + half:.6e} {{vdd}}"
+          f" {6e-9 - half:.6e} {{vdd}} {6e-9 + half:.6e} 0)",
+          ".param x=0"]
+    if fbw is None:
+        L.append(f"vfb fb 0 pwl(0 0 {{{2e-9 - half:.6e}+x}} 0 {{{2e-9 + half:.6e}+x}} {{vdd}})")
+    else:
+        rel, val = fbw
+        pts = [f"{{{2e-9 + a:.6e}+x}} {v:.6f}" for a, v in zip(rel, val)]
+        L.append(f"vfb fb 0 pwl(0 {val[0]:.6f}")
+        L += ["+ " + " ".join(pts[i:i + 6]) for i in range(0, len(pts), 6)] + ["+ )"]
+    L += [
+          "xpd ref fb early vdd 0 bbpd"]
+    grid = np.arange(2e-9 - GRID_BEFORE, 2e-9 + GRID_AFTER + GRID_STEP / 2, GRID_STEP)
+    L += ["* the fine step near the edge: breakpoints (a PWL into a resistor)",
+          "vgrid gridn 0 pwl(0 0 " + " ".join(f"{x:.6e} {i % 2}" for i, x in enumerate(grid)) + ")",
+          "rgrid gridn 0 1k",
+          ".control", "set num_threads=1",
+          "set lo = -20e-12", "set hi = 20e-12",
+          "alterparam x = -20e-12", "reset", f"tran 1p 8n 0 {TMAX_TR:.3e}",
+          "meas tran elo find v(early) at=7.9n", 'echo "M early_lo = $&elo"',
+          "alterparam x = 20e-12", "reset", f"tran 1p 8n 0 {TMAX_TR:.3e}",
+          "meas tran ehi find v(early) at=7.9n", 'echo "M early_hi = $&ehi"',
+          "repeat 12",
+          "  let mid = ($lo + $hi) / 2",
+          '  set midv = "$&mid"',
+          "  alterparam x = $midv",
+          "  reset",
+          f"  tran 1p 8n 0 {TMAX_TR:.3e}",
+          "  meas tran em find v(early) at=7.9n",
+          f"  if em > {0.5 * env.vdd:.4f}",
+          "    set lo = $midv",
+          "  else",
+          "    set hi = $midv",
+          "  end",
+          "end",
+          'echo "M thr_lo = $lo"', 'echo "M thr_hi = $hi"', 'echo "M done = 1"',
+          ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def bbpd_run(env, fbw=None):
+    """The BBPD's threshold at this corner: (offset, window) as model/fit.py defines them."""
+    run_deck(env, "bbpd", bbpd_deck(env, fbw))
+    vals = {}
+    for line in open(os.path.join(env.work, "bbpd.log"), errors="replace"):
+        if line.startswith("M ") and " = " in line:
+            k, v = line[2:].split(" = ", 1)
+            try:
+                vals[k.strip()] = float(v.split()[0])
+            except (ValueError, IndexError):
+                vals[k.strip()] = None
+    if vals.get("done") != 1.0 or any(vals.get(k) is None for k in
+                                      ("early_lo", "early_hi", "thr_lo", "thr_hi")):
+        raise RuntimeError("bbpd run: a measure failed, see bbpd.log")
+    if not (vals["early_lo"] > 0.5 * env.vdd and vals["early_hi"] < 0.5 * env.vdd):
+        raise RuntimeError("bbpd run: early does not read 1 for fb 20 ps before ref and 0 after")
+    return dict(offset=0.5 * (vals["thr_lo"] + vals["thr_hi"]),
+                window=vals["thr_hi"] - vals["thr_lo"])
+
+
+def divider_figures(env, raw, st, fig):
+    """The divider and the taps in the step run, as the model needs them.  From the selector's
+    output mux_out and its selects: each fb rise's launching mux_out rise (the last before it),
+    the tap selected there and that tap's rising edge before it; div_fb_delay, fb after that
+    tap edge (the model's mux_out has no delay of its own), mean over the running periods;
+    div_first_rises and div_first_hops, the mux_out rises from the reset's release to the first
+    fb's launching one and the select's moves among them; the tap that launched each judged fb
+    edge.  The taps' time errors as the divider sees them: each tap's rising edges against
+    t0's plus k T/8 over the last pre-run read (the preset code), plus the selector's path
+    from that tap: mux_out's rise after the selected tap's edge, over every mux_out rise of the
+    pre-run part (the pointer hops through all eight taps in each period), less its mean over
+    the taps (the model's selector has matched paths; its common part is in div_fb_delay).
+    Only the pre-run part (loop open) serves these, never the judged cycles."""
+    vdd, t = env.vdd, raw["time"]
+    t_rel = T_DIV + 10e-12                      # div_rst_n's 20 ps edge through VDD/2
+    fb = crossings(t, raw["v(fb)"], vdd / 2, True, t_rel)
+    mux = crossings(t, raw["v(xan.xdiv.mux_out)"], vdd / 2, True, t_rel)
+    te = [crossings(t, raw[f"v(xan.t{k})"], vdd / 2, True, T_F0) for k in range(8)]
+
+    def sel_at(tt):
+        on = [k for k in range(8) if sample(raw, f"v(xan.xdiv.s{k})", [tt])[0] > vdd / 2]
+        if len(on) != 1:
+            raise RuntimeError(f"divider: the select is not one-hot at {tt * 1e9:.4f} ns ({on})")
+        return on[0]
+    rows = []
+    for f in fb:
+        m = mux[mux < f]
+        if len(m) == 0:
+            raise RuntimeError("divider: an fb rise with no mux_out rise before it")
+        k = sel_at(m[-1])
+        e = te[k][te[k] <= m[-1]]
+        if len(e) == 0:
+            raise RuntimeError(f"divider: no edge of tap {k} before mux_out's rise")
+        rows.append(dict(t=f, mux=m[-1], tap=k, delay=f - e[-1], mux_delay=m[-1] - e[-1]))
+    if len(rows) < 4:
+        raise RuntimeError("divider: fewer than four fb rises in the step run")
+    run = rows[1:]
+    delays = np.array([r["delay"] for r in run])
+    first = rows[0]
+    m_first = mux[mux <= first["mux"]]
+    sels = [sel_at(t_rel)] + [sel_at(x) for x in m_first]
+    hops = sum(1 for a, b in zip(sels[:-1], sels[1:]) if a != b)
+    # the tap of the fb edge nearest each judged reference edge
+    t_ref = [st["t_first"] + k * T_REF for k in range(len(fig["e_ps"]))]
+    judged = [rows[int(np.argmin([abs(r["t"] - tr) for r in rows]))] for tr in t_ref]
+    # taps' time errors at the preset code
+    last = [h for h in st["codes"] if "f" in h][-1]
+    per = 1.0 / last["f"]
+    errs, spread = [], []
+    e0 = te[0][(te[0] >= last["t_from"]) & (te[0] <= last["t_to"] - per)]
+    for k in range(8):
+        d = []
+        for x in e0:
+            nxt = te[k][(te[k] >= x - per / 16) & (te[k] < x + per - per / 16)]
+            if len(nxt) == 1:
+                d.append(nxt[0] - x - k * per / 8)
+        if len(d) < 4:
+            raise RuntimeError(f"divider: tap {k} has too few edges in the last pre-run read")
+        errs.append(float(np.mean(d)))
+        spread.append(float(np.std(d)))
+    # the selector's path from each tap, over the pre-run part's mux_out rises
+    paths = {k: [] for k in range(8)}
+    for x in mux[mux < st["t_first"] - T_REF / 2]:
+        on = [k for k in range(8) if sample(raw, f"v(xan.xdiv.s{k})", [x])[0] > vdd / 2]
+        if len(on) != 1:
+            continue                            # a select in motion: not read
+        e = te[on[0]][te[on[0]] <= x]
+        if len(e):
+            paths[on[0]].append(x - e[-1])
+    if any(len(v) == 0 for v in paths.values()):
+        raise RuntimeError("divider: a tap selected by no mux_out rise of the pre-run part: "
+                           + str({k: len(v) for k, v in paths.items()}))
+    path = np.array([np.mean(paths[k]) for k in range(8)])
+    path_dev = path - path.mean()
+    return dict(fb_delay=float(delays.mean()), fb_delay_ptp=float(np.ptp(delays)),
+                path_dev=[float(x) for x in path_dev], path_n=[len(paths[k]) for k in range(8)],
+                tap_own=errs, tap_err=[float(a + b) for a, b in zip(errs, path_dev)],
+                mux_delay=float(np.mean([r["mux_delay"] for r in run])),
+                first_rises=len(m_first), first_hops=hops,
+                first_fb_ns=(first["t"] - t_rel) * 1e9, first_tap=first["tap"],
+                judged_taps=[r["tap"] for r in judged], tap_err_std=spread,
+                n_edges=len(e0))
+
+
+def model_params(env, band, st, div, pd):
+    """P.json for the model's step run: the keys of model/fit.py, each from this bench's runs
+    at this corner where one measures it ('_source' says where)."""
+    b, c = st["band"], st["preset_code"]
+    f_p, k = st["f_preset"], band["kdco"]
+    i0, i1 = DAC_SPAN
+
+    def cur(code):
+        return i0 + (i1 - i0) * code / 4095
+    codes = sorted({max(0, c - BAND_STEP), c, min(4095, c + BAND_STEP)})
+    if len(codes) != 3:
+        raise RuntimeError(f"model: no three tuning points about code {c}")
+    ring = [[[cur(x), (f_p + k * (x - c)) * (1 + band["bstep"]) ** (bb - b)] for x in codes]
+            for bb in range(16)]
+    p = dict(vdd_nom=env.vdd, bias_i0=20e-6, bias_ready=1e-9, dac_i0=i0, dac_i1=i1,
+             dac_w=[2.0 ** j / 4095 for j in range(12)], dac_tau=band["tau"],
+             dac_fast_step=0.0, dac_y0=0.0, dac_yinf=0.0, dac_ytau=1e-6, ring=ring,
+             ring_push=0.0, ring_start=250e-9, tap_err=div["tap_err"],
+             div_fb_delay=div["fb_delay"], div_first_rises=int(div["first_rises"]),
+             div_first_hops=int(div["first_hops"]), ptr_delay=50e-12,
+             bbpd_offset=pd["offset"], bbpd_window=pd["window"], ob_sync=2,
+             noise_f0=F_TARGET, noise_white=0.0, noise_flicker=0.0, ref_floor_dbc=-150.0)
+    p["_source"] = dict(
+        vdd_nom="the corner",
+        bias_i0="model/fit.py's scale (the architecture's 20 uA)",
+        bias_ready="1 ns stands in for zero: the step run starts bias_gen and dco_dac at their "
+                   "operating point, settled from its start (the model's form needs a time)",
+        dac_i0="a scale: the model's DAC is linear over DAC_SPAN; only f(code) enters the run",
+        dac_i1="as dac_i0", dac_w="binary weights 2^j/4095 (linear; the step run's codes cross "
+                                  "no segment boundary of weight)",
+        dac_tau="band run: the DAC's code-step time constant on the running ring (final run)",
+        dac_fast_step="0: the step run holds fast at 1 throughout, so the frequency read at the "
+                      "preset code is the one its loop sees",
+        dac_y0="0: no supply ripple in the step run", dac_yinf="as dac_y0", dac_ytau="as dac_y0",
+        ring=f"band {b}: the step run's last pre-run read at the preset code {c} and the band "
+             f"run's gain, at codes {codes}; other bands scaled by the band run's band step (not "
+             "reached)",
+        ring_push="0: no supply ripple", ring_start="model/fit.py's value (dco_start's limit)",
+        tap_err="step run, pre-run part: each tap's rising edges against t0 + k T/8 over the last "
+                "read, plus the selector's path from that tap (mux_out after the tap's edge) less "
+                "its mean over the taps",
+        div_fb_delay="step run: fb after the edge of the tap that launched it, running periods",
+        div_first_rises="step run: mux_out rises from the divider's release to the first fb's "
+                        "launching one",
+        div_first_hops="step run: the select's moves before the first fb rise",
+        ptr_delay="model/fit.py's estimate (moves no edge)",
+        bbpd_offset="bbpd run: bisection, the reference's 40 ps edge against fb's own edge from"
+                    " the step run, at this corner",
+        bbpd_window="bbpd run: the bisection's last bracket",
+        ob_sync="out_buf's two synchroniser flops (not reached)",
+        noise_f0="the target; noise off in the step run",
+        noise_white="0: noise off (the transistor run is noiseless)",
+        noise_flicker="0: noise off", ref_floor_dbc="not used (the reference's jitter is off)")
+    miss = [key for key in P_KEYS if key not in p]
+    if miss:
+        raise RuntimeError("model: P.json lacks " + ", ".join(miss))
+    return p
+
+
+def zero_crossing(e):
+    """The step's pull-in time in reference cycles: the first k with e_k of the other sign than
+    e_0 (or zero), linearly interpolated between cycles k - 1 and k; None if none."""
+    s = np.sign(e[0])
+    for k in range(1, len(e)):
+        if np.sign(e[k]) != s:
+            return (k - 1) + e[k - 1] / (e[k - 1] - e[k])
+    return None
+
+
+def model_compare(e_t, e_m):
+    """model_error_pct: the larger of the pull-in time's difference and the rms trajectory
+    difference, each relative to the transistor run's own figure (see the report's lines)."""
+    e_t, e_m = np.asarray(e_t, float), np.asarray(e_m, float)
+    n = len(e_t)
+    z_t, z_m = zero_crossing(e_t), zero_crossing(e_m)
+    lower = z_t is None                         # the transistors never pulled in: a bound
+    zt = float(n - 1) if z_t is None else z_t
+    zm = float(n - 1) if z_m is None else z_m
+    settle_pct = abs(zm - zt) / zt * 100
+    d = e_m[1:] - e_t[1:]
+    rms_d = float(np.sqrt(np.mean(d ** 2)))
+    rms_t = float(np.sqrt(np.mean(e_t[1:] ** 2)))
+    rms_pct = rms_d / rms_t * 100
+    return dict(z_t=z_t, z_m=z_m, settle_pct=settle_pct, lower=lower, rms_d=rms_d,
+                rms_t=rms_t, rms_pct=rms_pct, err_pct=max(settle_pct, rms_pct),
+                worst=float(np.max(np.abs(d))), k_worst=int(np.argmax(np.abs(d))) + 1)
+
+
+def model_run(env, band, st, fig, div, pd, gains):
+    """Writes P.json, runs model/step.py from the step run's start and compares."""
+    p = model_params(env, band, st, div, pd)
+    path = os.path.join(env.work, "P.json")
+    json.dump(p, open(path, "w"), indent=1)
+    kp, ki = gains
+    work = os.path.join(env.work, "model_step")
+    cmd = [sys.executable, MODEL_STEP, "--params", path, "--band", str(st["band"]),
+           "--fine", str(st["preset_code"]), "--kp-trk", str(kp), "--ki-trk", str(ki),
+           "--e0-ps", f"{fig['e_ps'][0]:.6f}", "--tap", str(div["judged_taps"][0]),
+           "--cycles", str(len(fig["e_ps"])), "--m", str(M), "--n", str(NFRAC), "--frac", "1",
+           "--work", work]
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_BY_RUN["model"] = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
+    with open(os.path.join(env.work, "model_step.log"), "w") as fh:
+        fh.write(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    if r.returncode:
+        raise RuntimeError("model: model/step.py failed, see model_step.log: "
+                           + (r.stderr.strip().splitlines() or ["no message"])[-1])
+    rows = [l.split()[1:] for l in r.stdout.splitlines() if l.startswith("e_k ")]
+    if len(rows) != len(fig["e_ps"]):
+        raise RuntimeError("model: model/step.py printed %d cycles, not %d" % (len(rows), len(fig["e_ps"])))
+    e_m = [float(x[1]) for x in rows]
+    codes_m = [int(x[2]) for x in rows]
+    start = [l for l in r.stdout.splitlines() if l.startswith("model start")]
+    asserts = [int(l.split()[-1]) for l in r.stdout.splitlines() if l.startswith("step_run assertion failures")]
+    if not start or not asserts:
+        raise RuntimeError("model: model/step.py's output lacks its start or assertion line")
+    if asserts[0]:
+        raise RuntimeError(f"model: {asserts[0]} assertion failures in the model's step run")
+    res = model_compare(fig["e_ps"], e_m)
+    n = len(e_m)
+    np.savetxt(os.path.join(env.work, "model.csv"),
+               np.column_stack([np.arange(n), fig["e_ps"], e_m, fig["codes"][:n], codes_m]),
+               header="k,e_transistors_ps,e_model_ps,code_transistors,code_model", delimiter=",",
+               fmt=["%d", "%.4f", "%.4f", "%d", "%d"])
+    res.update(e_m=e_m, codes_m=codes_m, start=start[0], asserts=asserts[0], params=p)
+    return res
+
+
+def say_model(st_step, fig, mc):
+    """The model's text lines (every figure's run named; no ' = ')."""
+    p, div, pd = mc["params"], mc["div"], mc["pd"]
+    kp, ki = st_step["kp"], st_step["ki"]
+    n = len(fig["e_ps"])
+    say(f"model_error_pct: the real-number model (model/*.sv around the logic mudlark_ctrl in"
+        f" Icarus, noise off, model/step.py) against the step run on transistors, from its start:"
+        f" band {st_step['band']}, the loop open at the preset code {st_step['preset_code']}, then"
+        f" closed in the tracking gear (KP 2^{kp - 6} LSB, KI 2^{ki - 6} LSB) with fb - ref"
+        f" {fig['e_ps'][0]:.2f} ps at the first decision, {n} reference cycles")
+    say(f"model parameters (P.json in the run folder), from this bench's runs at this corner:"
+        f" the DCO at the preset code {st_step['f_preset'] / 1e6:.5f} MHz (step run, last"
+        f" pre-run read), gain {st_step['kdco'] / 1e3:.2f} kHz per LSB and the DAC's code-step"
+        f" time constant"
+        f" {p['dac_tau'] * 1e9:.2f} ns (band run); the BBPD's threshold"
+        f" {pd['offset'] * 1e12:+.2f} ps, bracket {pd['window'] * 1e15:.1f} fs (bbpd run, fb's own edge"
+        f" from the step run's rehearsed edge against the reference's 40 ps"
+        f" edge, the loop's fine step); the divider's fb {div['fb_delay'] * 1e12:.1f} ps after its launching tap edge"
+        f" (spread {div['fb_delay_ptp'] * 1e12:.1f} ps over the running periods), its first fb"
+        f" {div['first_fb_ns']:.3f} ns after the release on mux_out rise {div['first_rises']}"
+        f" after {div['first_hops']} select moves (step run); the taps' time errors as the divider"
+        f" sees them ({', '.join(f'{x * 1e12:+.2f}' for x in div['tap_err'])} ps): each tap's own"
+        f" against t0 ({', '.join(f'{x * 1e12:+.2f}' for x in div['tap_own'])} ps, means of"
+        f" {div['n_edges']} edges, scatter up to {max(div['tap_err_std']) * 1e12:.2f} ps, last"
+        f" pre-run read) plus the selector's path from it less the mean"
+        f" ({', '.join(f'{x * 1e12:+.2f}' for x in div['path_dev'])} ps, over"
+        f" {', '.join(str(x) for x in div['path_n'])} mux_out rises of the pre-run part); fast,"
+        f" supply and noise as the step run has them (held, none)")
+    say(mc["start"] + f"; the transistors' judged fb edges came from taps {div['judged_taps']}")
+    say("e_k transistors (step run, ps), cycles 0-%d: %s" % (n - 1, ", ".join(f"{x:.2f}" for x in fig["e_ps"])))
+    say("e_k model (ps), cycles 0-%d: %s" % (n - 1, ", ".join(f"{x:.2f}" for x in mc["e_m"])))
+    say("codes in use during each cycle, transistors: %s; model: %s"
+        % (", ".join(str(c) for c in fig["codes"][:n]), ", ".join(str(c) for c in mc["codes_m"])))
+    zt = "none within the run (its length, 9 cycles, taken: a lower bound of the error)" \
+        if mc["z_t"] is None else f"{mc['z_t']:.3f} cycles"
+    zm = "none within the run (9 cycles taken)" if mc["z_m"] is None else f"{mc['z_m']:.3f} cycles"
+    d_p = 2.0 ** (kp - 6) * st_step["kdco"] / F_TARGET * T_REF * 1e12     # KP's phase a cycle
+    say(f"model_error_pct, settling: the step's pull-in time, from the first judged reference"
+        f" edge to the first zero crossing of e_k (linear between the cycles on either side),"
+        f" transistors {zt}, model {zm}: the difference is {mc['settle_pct']:.1f} % of the"
+        f" transistors' (a pull-in time, not a time into a band: with one cycle of latency the"
+        f" bang-bang loop's settled limit cycle reaches about twice the phase that KP moves fb"
+        f" in a cycle, 2 x {d_p:.2f} ps here, as large as the step itself, so a band that the"
+        f" settled loop stays within would hold the start as well; the first correction acts"
+        f" from the second reference edge, so the pull-in time is over one cycle)")
+    say(f"model_error_pct, trajectory: rms of e_k(model) - e_k(transistors) over cycles 1-{n - 1}"
+        f" (cycle 0 is equal by construction) {mc['rms_d']:.2f} ps against the transistors' own"
+        f" rms over those cycles {mc['rms_t']:.2f} ps: {mc['rms_pct']:.1f} % (the divisor includes"
+        f" cycle 1, which holds most of the 15-20 ps step, so it is never near zero); largest"
+        f" difference {mc['worst']:.2f} ps at cycle {mc['k_worst']}")
+    say(f"model_error_pct: the larger of the two; step_run assertion failures {mc['asserts']}")
 
 
 # ----------------------------------------------------------------------------- modes
@@ -1313,21 +1815,43 @@ def mode_bench(env, args):
         if not pre.get("codes") or "f" not in pre["codes"][0]:
             raise RuntimeError("the step run's pre-run part gave no frequency")
         fit = fit_from(band, pre)
+        # fb's edge for the behavioural divider: the step run's rehearsed fb edge, its 20-80 %
+        # time over 0.6 (divider_beh's tedge is 0 to 100 %)
+        fb_edge = None
+        if not dry:
+            rel, val = fb_wave(env, raw_step, st_step)
+            c20, c80 = (crossings(rel, val, env.vdd * lv, True, -1.0)[0] for lv in (0.2, 0.8))
+            fb_edge = float(c80 - c20) / 0.6
         raw, st = loop_run(env, "settle", "settle", band["band"], band["code"], fit["kdco"],
-                           gains, fit=fit, bbpd=args.bbpd)
+                           gains, fit=fit, bbpd=args.bbpd, fb_edge=fb_edge)
         return fit, st, settle_result(env, raw, st)
 
     # one after the other: one ngspice process at a time, so that signoff's three corners
     # side by side make three (the settling run needs the step run's pre-run part anyway)
     raw_step, st_step = step()
-    fit, st_set, se = behavioural()
+    fit, st_set, se = behavioural()   # reads raw_step and st_step (fb's edge)
     fig = step_figures(env, raw_step, st_step)
-    report(env, band, st_step, fig, fit, st_set, se, args)
+    # the model against the step run (row model_match): its own BBPD deck, then P.json from
+    # this bench's runs and the model's step run from the same start; a failure here is
+    # reported after the other figures, and the bench then exits non-zero
+    mc, mc_err = None, None
+    if dry:
+        mc_err = "the model is not compared in a dry run (no transistor step run)"
+    else:
+        try:
+            div = divider_figures(env, raw_step, st_step, fig)
+            pd = bbpd_run(env, fb_wave(env, raw_step, st_step))
+            mc = model_run(env, band, st_step, fig, div, pd, gains)
+            mc.update(div=div, pd=pd)
+        except Exception as exc:                # noqa: BLE001 - reported, then the bench fails
+            mc_err = f"{type(exc).__name__}: {exc}"
+    report(env, band, st_step, fig, fit, st_set, se, args, mc, mc_err)
 
 
-def report(env, band, st_step, st, fit, st_set, se, args):
+def report(env, band, st_step, st, fit, st_set, se, args, mc=None, mc_err=None):
     kp, ki = st_set["kp"], st_set["ki"]
-    say_pre(st_step, "step run (mudlark_analog on transistors, 25 ps)")
+    say_pre(st_step, "step run (mudlark_analog on transistors, 25 ps, 5 ps near each reference"
+                     " edge)")
     bb = "transistor" if args.bbpd == "tr" else "behavioural"
     say_pre(st_set, "settling run")
     pl = band.get("plates")
@@ -1398,7 +1922,12 @@ def report(env, band, st_step, st, fit, st_set, se, args):
     print(f"sign_errors = {st['sign_errors']}")
     print(f"step_hold_ps = {st['step_hold']:.3f}")
     print(f"analog_power_mw = {st['power_mw']:.4f}")
+    if mc is not None:
+        say_model(st_step, st, mc)
+        print(f"model_error_pct = {mc['err_pct']:.2f}")
     lo, hi = STEP_WINDOW
+    if mc_err is not None:
+        raise RuntimeError("model_error_pct: the model's comparison did not run: " + mc_err)
     if not lo <= -e[0] * 1e-12 <= hi:
         raise RuntimeError(f"the step run did not start with a {lo * 1e12:.0f}-{hi * 1e12:.0f} ps"
                            f" step (fb - ref {e[0]:.2f} ps)")
@@ -1451,7 +1980,7 @@ def mode_full(env, args):
     raw, st = loop_run(env, "full", "full", band["band"], band["code"], band["kdco"],
                        gains_for(band["kdco"]), rail=band.get("rail"),
                        settle_code=settle_time(band), plates=band.get("plates"))
-    say_pre(st, "whole transistor loop (mudlark_analog, 25 ps)")
+    say_pre(st, "whole transistor loop (mudlark_analog, 25 ps, 5 ps near each reference edge)")
     se = settle_result(env, raw, st)
     say(f"settle_us and hold_error_ps: whole transistor loop (mudlark_analog, loop filter RTL"
         f" in d_cosim), initial fb - ref {se['e0'] * 1e12:.1f} ps, {se['n']} reference cycles,"
