@@ -6,79 +6,112 @@ with eight taps (sixteen graded bands, a 12-bit fine DAC) feeds a multi-phase di
 divides by m + n/8 by hopping one tap later on n of every m DCO cycles, so the fraction needs
 no sigma-delta modulator. A bang-bang phase detector compares the divided clock with the
 reference, and a digital loop filter with two gears (acquisition, tracking) sets the fine code.
-Every analog block is a transistor-level schematic on the kit's sg13_lv devices; the loop filter
-is synthesisable SystemVerilog. This is the first cut: the whole loop on transistors, not yet
-drawn, and the logic around the loop filter (sequencer, band search, lock detect) not yet built.
+Every analog block is a transistor-level schematic on the kit's sg13_lv devices. The logic
+around the loop, `mudlark_ctrl` (registers, start-up sequencer, band search, frequency step,
+gear shift, lock and loss-of-lock detect, reference-loss detect, mode and `oe`), is
+synthesisable SystemVerilog with the loop filter inside. A real-number SystemVerilog model of
+every analog block, fitted by its bench from the block decks at each corner, closes the loop
+around that logic in Icarus for lock time, jitter and supply jitter; `model/noise_budget.py`
+estimates the phase noise by source. Nothing is drawn yet: every row is judged on the schematic
+with estimated wire loads.
 
 ## Block diagram
 
 ```
- ref 25 MHz ─┬─────────────────► bbpd ─early──────────────► dlf (rtl/dlf.sv) ─fine[11:0]─┐
+ ref 25 MHz ─┬─────────────────► bbpd ─early──────────────► dlf ─fine[11:0]───────────────┐
              │                    ▲ fb (≈50% duty)                                        │
              │        mod_counter ┴◄─ mux_out ◄─ phase_sel ◄─ s[7:0] ◄─ pointer ◄─ fb, n  │
              │        (÷m)                         ▲ t[7:0] (restored taps, equal loads)  │
              │                                     │                                      │
              │  bias_gen ─iref─► dco_dac ─vring─► dco_core ─p[7:0]─► tap_buf ×8 ─┬─► t0,t4 ─► out_buf ─► clk_out
-             │                    ▲ fine[11:0] ◄───┼──────────────────────────────│──────────────────────┘
-             │                                     ▲ band[3:0]                    └─► t0 ─► cycle_counter ─► q[9:0]
-             ▼
-      mudlark_ctrl (not built yet): registers, sequencer, band search, frequency step, lock detect
+             │    ▲ bias_en       ▲ fine, fast     ▲ band[3:0]  (dco_en)          │            ▲ oe, rst_n = dco_en
+             │    │               │                │                              └─► t0 ─► cycle_counter ─► q[9:0]
+             ▼    │               │                │                                                   │
+      mudlark_ctrl (rtl/mudlark_ctrl.sv, dlf inside): registers, sequencer OFF → BIAS → DCO → SEARCH →
+      FREQ → ACQUIRE → SHIFT → TRACK, band search and frequency step on q, divider restart (div_rst_n, m, n),
+      lock / lol, reference loss, oe
 ```
 
 | file | what it is |
 |---|---|
 | `xschem/*.sch` | the ten leaf cells: bias_gen, dco_dac, dco_core, tap_buf, phase_sel, pointer, mod_counter, cycle_counter, bbpd, out_buf (a reason beside each size, wire-load estimates on internal nets) |
 | `spice/dco.sp`, `spice/divider.sp`, `spice/mudlark_analog.sp` | the levels above, hand-written SPICE; `mudlark_analog` is the analog top |
-| `spice/beh/*.sp` | behavioural views of the DCO (eight taps), the divider and the BBPD, for the fitted settling run |
-| `rtl/dlf.sv`, `rtl/dlf_cosim.sv` | the loop filter (two gears, e = −1 when early, integrator fraction bits, saturating 12-bit fine code, preset with start-in-tracking) and its d_cosim wrapper |
-| `benches/` | plain ngspice benches: `dco`, `divider`, `outbuf.sp`, `loop` |
+| `spice/beh/*.sp` | behavioural views of the DCO (eight taps), the divider and the BBPD, for the loop bench's fitted settling run |
+| `rtl/*.sv`, `rtl/synth.tcl` | the logic `mudlark_ctrl` and its blocks, the loop filter `dlf` and its d_cosim wrapper; Yosys script (`doc/logic.md`: register map, sequencer, gears, lock detect) |
+| `model/*.sv`, `model/fit.py`, `model/step.py` | the real-number model: one view a block, the top `mudlark_model` around `mudlark_ctrl`, the fit from block decks, the step-response run for model_match |
+| `model/noise_budget.py` | impulse sensitivity and `.noise` into phase noise and in-loop jitter by source (estimates) |
+| `benches/` | plain ngspice benches `dco`, `divider`, `outbuf.sp`, `loop`; the `model` bench (block decks, fit, model in Icarus); the `logic` bench (fifteen self-checking cases around the model, the reset test) |
 | `signoff/mudlark.toml`, `signoff/mudlark.limits.toml`, `signoff/pending` | the sign-off configuration, the locked limits (an unchanged copy), the open items |
-| `tests/dlf_tb.sv`, `tests/faults/` | the loop filter's Icarus bench; the planted circuit fault |
-| `doc/` | failure notes, design-review table, tuning curves, lock transient, the whole-loop record |
+| `tests/` | Icarus unit benches of the loop filter and the logic, the reset test; `tests/faults/` the planted faults (divider, logic, dco_dac); `tests/cases/` test inputs written here (the logic bench's parameters, generated by `benches/logic/make_params.py`) |
+| `doc/` | failure notes, design-review table, logic description, tuning curves, lock transient, phase noise by source, the whole-loop record |
 
 ## Results
 
 Schematic (no layout extracted; wire loads estimated), from `signoff sim` of each bench at
 each corner (tt: 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, −40 °C). Each
-figure names its run: the commit and the bench. A row not met shows "missed"; a row with no
-bench yet shows "not built" and is on `signoff/pending`.
+figure names its run (the commit and the bench); run folders are those of the work tree that
+ran them. A row not met shows "missed"; a row with no bench yet shows "not built"; both are on
+`signoff/pending`.
 
-Runs: **dco** `signoff sim … dco` at commit 8275396 (build/run/lead/dco_{tt,slow,fast});
-**divider** at commit e5b9b2f (build/run/h-div3/{tt,slow,fast}); **outbuf** at commit d7a9445
-(build/run/lead/ob_{tt,slow,fast}); **loop** from CI's run, `.ci/run` on a clean clone of commit
-cfe8328 (`make check`, build/signoff/mudlark in that clone). That CI run gave the same dco and
-divider figures to the last digit printed.
+Runs: **dco** at commit 82fffed (the low-noise dco_dac; run folders dco3_{tt,slow,fast});
+**divider** at commit d01600a (tt, fast; b1_*) and 6089a18 (slow; b2_slow); **outbuf** at
+commit 2d08e8a; **loop** at commit 64f0740 (the low-noise dco_dac; L4_{tt,slow,fast}); **model** at commit 8a7dffd (tt, slow) and 64497a9 (fast,
+the same model and cells; m5_*); **logic** at commit f21244c (lb3). The cells of the divider and
+outbuf benches are unchanged since their runs; the loop and model benches ran on the present
+dco_dac.
 
 | row (limit) | tt | slow | fast | run |
 |---|---|---|---|---|
-| band_floor, f_min ≤ 400 MHz | 281.6 | 256.4 | 319.3 | dco |
-| band_ceiling, f_max ≥ 600 MHz | 771.8 | 732.3 | 830.1 | dco |
-| band_overlap ≥ 3 % | 10.9 | 10.2 | 11.5 | dco |
-| pushing_slow ≤ 0.1 %/% (slow only) | (0.016) | **0.029** | (0.027) | dco, settled static read, worst of 400/500/600 MHz |
-| pushing with 2 mV 1 MHz tone (printed, no row) | 0.027 | 0.024 | 0.040 | dco |
-| dco_start ≤ 250 ns | 23.0 | 31.2 | 19.2 | dco, no initial conditions, extreme codes |
+| band_floor, f_min ≤ 400 MHz | 270.8 | 254.2 | 302.0 | dco |
+| band_ceiling, f_max ≥ 600 MHz | 749.7 | 729.1 | 795.7 | dco |
+| band_overlap ≥ 3 % | 11.91 | 10.62 | 12.92 | dco |
+| pushing_slow ≤ 0.1 %/% (slow only) | (0.046) | **0.058** | (0.060) | dco, settled static read, worst of 400/500/600 MHz |
+| dco_start ≤ 250 ns | 18.8 | 24.3 | 15.8 | dco, no initial conditions, extreme codes |
+| dac_monotonic, DNL ≥ −0.5 LSB | −0.0037 | −0.0053 | −0.0029 | dco, every binary carry and segment boundary, no mismatch |
 | divider_exact, wrong periods = 0 | 0 | 0 | 0 | divider |
-| divider_error ≤ 2 ps | 0.23 | 0.33 | 0.28 | divider |
-| duty_low ≥ 45 % | 49.57 | 49.61 | 49.72 | outbuf, 1 pF |
-| duty_high ≤ 55 % | 49.67 | 49.80 | 49.91 | outbuf, 1 pF (runt_pulses 0 at each corner) |
-| loop_settle ≤ 3 µs | 0.56 | missed: no figure | 0.48 | loop, behavioural settling run (fitted DCO and divider, transistor BBPD, RTL in d_cosim) |
-| loop_hold ≤ 25 ps | 14.5 | missed: no figure | 17.2 | loop, behavioural settling run |
-| loop_count = 0 | 0 | missed: no figure | 0 | loop, step run on transistors (the first period after the divider's reset, 193 taps, is counted apart; every running period 191) |
-| loop_sign = 0 | 0 | missed: no figure | **missed: 4** | loop, step run on transistors |
-| power_analog ≤ 50 mW (tt) | 4.80 | — | (5.52) | loop, step run, ×600/596.875 |
-| tap_spacing, tap_start, model_match, lock_time, jitter_frac, jitter_int, spur, supply_jitter, power_logic, logic_bench, logic_reset, flow_slack, flow_violations | not built | | | on `signoff/pending` |
+| divider_error ≤ 2 ps | 0.052 | 0.154 | 0.100 | divider |
+| duty_low ≥ 45 % | 49.10 | 49.06 | 49.40 | outbuf, 1 pF |
+| duty_high ≤ 55 % | 49.36 | 49.43 | 49.70 | outbuf, 1 pF (runt 0, pulses with oe low 0 from a cold start) |
+| loop_settle ≤ 3 µs | 0.44 | 0.40 | 0.44 | loop, behavioural settling run (fitted DCO and divider, transistor BBPD, RTL in d_cosim) |
+| loop_hold ≤ 25 ps | 14.67 | 17.73 | 14.48 | loop, behavioural settling run |
+| loop_count = 0 | 0 | 0 | 0 | loop, step run on transistors (ten judged reference cycles after a settled start) |
+| loop_sign = 0 | **missed: 1** | **missed: 1** | 0 | loop, step run on transistors (wrong decisions at fb − ref of −2.68 and −3.79 ps) |
+| loop_near_lock ≤ 25 ps | 18.34 | 20.27 | 18.76 | loop, step run, largest \|fb − ref\| over every judged cycle (first step −16.3 / −18.7 / −18.8 ps) |
+| model_match ≤ 20 % | **missed: 27.52** | **missed: 65.32** | **missed: 65.27** | loop, the model's step run against the transistors' (rms trajectory part; best 20.85 % at tt before the low-noise dco_dac, commit 1e360fb) |
+| power_analog ≤ 50 mW (tt) | 5.41 | (5.03) | (6.20) | loop, step run |
+| lock_time ≤ 10 µs | 8.401 | 8.441 | 8.401 | model, worst of 14 cases (integer and fractional, both band ends, a band step off, eight start phases), noise as measured |
+| jitter_frac ≤ 18 ps (tt) | 8.530 | — | — | model, worst of (24,0) and (23,7), 2^16 reference cycles, an estimate |
+| jitter_int ≤ 15 ps (tt, stretch) | 8.522 | — | — | model |
+| supply_jitter ≤ 65 ps pp | 10.12 | 13.35 | 6.06 | model, 2 mV 1 MHz ripple, pushing from the bench's .ac of bias_gen + dco_dac |
+| logic_bench, failures = 0 | 0 | | | logic (no corners: the model bench runs the corners), 15 of 15 cases pass |
+| logic_reset, unknown outputs = 0 | 0 | | | logic, Icarus reset test |
+| tap_spacing, tap_start, spur, power_logic, flow_slack, flow_violations | not built | | | on `signoff/pending` (layout and flow work) |
 
-Other figures (dco bench, tt / slow / fast): DAC 64-LSB code step 10–90 % 3.5 / 6.7 / 2.4 ns;
-cascode r_out 3.9 MΩ / 497 kΩ / 5.1 MΩ; ready time 657 / 790 / 523 ns; step when `fast` opens
-−0.11 / −0.10 / −0.22 %; ring rail at 600 MHz 0.770 / 0.812 / 0.722 V; DCO gain near 600 MHz
-23.6 / 23.2 / 23.4 kHz per LSB. Divider: BBPD sign with the real fb 0 errors of 6 phases at each
-corner. Loop at tt: the step run started at fb − ref = −17.3 ps and walked to −76.8 ps over its
-ten cycles with every correction of the right sign (the DCO's start drift, on `signoff/pending`).
+Other figures. **dco** (tt / slow / fast, commit 82fffed): ready time 750 / 980 / 533 ns; step
+when `fast` opens, read 0.35 µs after, 0.001 / 0.002 / 0.006 % (the settled step, from op pairs
+by hand, −0.34 / −0.55 / −0.57 %: on `signoff/pending`); DAC code step on the running ring τ
+3.98 / 7.49 / 3.53 ns; cascode r_out 5158 / 322 / 7142 kΩ; DCO gain near 600 MHz 24.1 / 23.6 /
+25.3 kHz per LSB. **Noise budget** (`model/noise_budget.py`, estimates, loop linearised at KP 2,
+KI 1/32 LSB; runs nb2_*, commit 2cf4c33 for tt and slow, 82fffed for fast, the same cells):
+bias and DAC noise into the rail 21.7 / 24.0 / 22.1 pA/√Hz at 1 MHz (115 before the low-noise
+feed), in the loop 4.67 / 4.08 / 5.08 ps; ring thermal and flicker 2.68 / 2.62 / 2.12 ps;
+reference 0.67 ps; random sources together 5.4 / 4.9 / 5.5 ps. **Divider**: first fb edge after
+a release within 0.647 / 0.681 / 0.544 DCO periods of N·T over thirteen release phases,
+restart misses 0; BBPD threshold with the real fb (bbpd_offset_ps) −0.98 / +0.99 / −1.10 ps.
+**Logic**: `make logic-synth` 4194 cells, 0 latches, 425 flops on sg13g2_stdcell (commit
+690c87a); `make test-logic` 21 cases pass, unknown_outputs 0.
+**Loop**: one DCO gain from the band run serves the settling run, the step run and the model
+(26.27 / 27.29 / 25.22 kHz per LSB, KP 4 LSB, KI 1/8 LSB); the step run starts settled (the off
+band loads' plates at their running charge from a plate run, bias and DAC from their operating
+point) and judges ten cycles after the reference is placed at 164.6 / 284.8 / 244.5 ns.
 The whole transistor loop (`make loop-full`) has not run on the present cells
 (`doc/loop_full_tt.md`).
 
-Tuning curves: `doc/dco_tuning.png` (dco bench, tt, commit 8275396). Lock transient:
-`doc/lock_transient.png` (an earlier tt settling run, named on the plot).
+Plots: tuning curves `doc/dco_tuning.png` (dco bench, tt, commit 8275396, the earlier current
+feed); lock transient `doc/lock_transient.png` (a tt settling run of the loop bench, named on
+the plot); phase noise by source `doc/phase_noise.png` (noise budget run nb2_tt, commit 2cf4c33);
+model against transistors `doc/model_step.png` (loop bench runs L4_*, drawn by
+`benches/loop/plot_model.py`).
 
 ## Commands
 
@@ -87,26 +120,33 @@ Tuning curves: `doc/dco_tuning.png` (dco bench, tt, commit 8275396). Lock transi
 - `make check` is the test: `signoff run`, whole, on each configuration in `signoff/` (today
   `signoff/mudlark.toml`). CI runs it through `.ci/run`, which installs what it uses and prints
   `signoff/pending`.
-- `make test-rtl` runs the loop filter's self-checking Icarus bench; `make loop-full CORNER=tt`
-  runs the whole transistor loop (hours a corner; its record is `doc/loop_full_tt.md`).
+- `make test-rtl` and `make test-logic` run the loop filter's and the logic's self-checking
+  Icarus benches (and the logic's reset test); `make logic-synth` synthesises `mudlark_ctrl`
+  with Yosys (read_slang) and prints its cell and latch counts; `make logic-bench` and
+  `make model CORNER=tt` run the logic and model benches through `signoff sim`;
+  `make loop-full CORNER=tt` runs the whole transistor loop (hours a corner; its record is
+  `doc/loop_full_tt.md`).
 
 The project needs the sign-off command **`signoff`** (on this machine's PATH; `signoff help`),
-beside ngspice 45, xschem, Icarus and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is
-the verdict: **only SIGNOFF PASS is signed off.** SIGNOFF OPEN means that everything that
-failed is on `signoff/pending`, which is what the first cut reaches; it is not a sign-off.
+beside ngspice 45, xschem, Icarus, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line
+is the verdict: **only SIGNOFF PASS is signed off.** SIGNOFF OPEN means that everything that
+failed is on `signoff/pending`; it is not a sign-off.
 
 ## Bench run times
 
-Measured alone on this machine (8 cores), one ngspice thread a process:
+One ngspice thread a process. CPU a corner is measured by each bench (its own printout or
+`/usr/bin/time`); "wall alone" was measured with the machine otherwise quiet, "shared" with other
+helpers' runs on the same 8 cores.
 
-| bench | processes inside | wall a corner | CPU a corner | run |
+| bench | processes inside | CPU a corner | wall | run |
 |---|---|---|---|---|
-| dco | 3 (DCO_BENCH_JOBS) | 8.5 min (tt), 10–11 min with 2 (slow, fast) | about 22 min | build/run/lead/dco_* |
-| divider | 2–4 (DIVIDER_BENCH_JOBS) | 4–7 min | 13–14 min | build/run/h-div3/* |
-| outbuf | 1 | 1.1–1.3 min | same | build/run/lead/ob_* |
-| loop | 1 at a time | 42 min (tt) | 41.6 min (band run 2.5, step run 33, settling run 6.4) | build/run/h-loop3/tt |
+| dco | 1 (DCO_BENCH_JOBS=1) | 15–20 min | shared | dco3_* (commit 82fffed) |
+| divider | 4 (DIVIDER_BENCH_JOBS) | 15–17 min | about 9 min alone | b1_*, b2_slow |
+| outbuf | 1 | 1.7–1.8 min | same, shared | outbuf/{tt,slow,fast} (commit 2d08e8a) |
+| loop | 1 at a time | 25.1 / 26.3 / 29.2 min (step run 20.5) | shared | L4_* (commit 64f0740) |
+| model | 1 | 15.1 / 11.2 / 12.6 min | shared | m5_* |
+| logic | 1 | 1.4 min (no corners) | shared | lb3 |
 
-`make check` runs every bench at tt, slow and fast side by side, and the fault's divider bench.
-CI (`.ci/run` on a clean clone of commit cfe8328, this machine, 8 cores, empty HOME): **57 min
-39 s** wall, SIGNOFF OPEN (spec 3093 s, of which the loop bench 41.6–43.6 min a corner; the
-fault 363 s).
+`make check` runs every bench at tt, slow and fast side by side, and the three faults (the
+divider bench for the pointer fault, the model bench for the dco_dac fault, the logic bench for
+the logic fault). @@CITIME

@@ -1,26 +1,43 @@
 # Design review findings and what covers them
 
-The design review of the plan found R1–R14 (the design review of the architecture); each fix
-is in the plan. This table names, for each finding, the test or run of this project that
+The design review of the plan found R1–R14 and the review of the first cut R15–R21 (the design
+review of the architecture); each fix is in the plan. This table names, for each finding, the test or run of this project that
 covers it, and its status now. "Covered" means the named run exists and was run; its figure
 is in the README's results table with the run that made it.
 
 | id | finding | test or run that covers it here | status |
 |---|---|---|---|
-| R1 | bang-bang loop cannot pull in what band search leaves | model cases a full band step off, both band ends, every corner (lock_time) | open: logic and model work (mudlark_ctrl, model not built; on signoff/pending) |
+| R1 | bang-bang loop cannot pull in what band search leaves | model bench: lock cases a full band step off and at both band ends, every corner (lock_time); logic bench cases r1_band_low, r1_band_high, r1_step_off | covered: lock_us 8.401 / 8.441 / 8.401 µs at tt / slow / fast, worst of fourteen cases (model bench, signoff sim at commit 8a7dffd for tt and slow, 64497a9 for fast; run folders m5_*); the three logic-bench cases pass (logic bench, commit f21244c, run lb3) |
 | R2 | narrow fb pulse gives the BBPD the wrong sign | `divider` bench: `bbpd_sign_errors` with the real fb and real bbpd over ±T_ref/2; mod_counter's fb duty | covered: `bbpd_sign_errors` 0 of 6 reference phases over ±T_ref/2 (±0.3, ±8, ±19 ns) with the real fb into the real bbpd at tt, slow and fast; periods exact (divider_exact 0, divider_error 0.23 / 0.33 / 0.28 ps at tt / slow / fast; divider bench, signoff sim at commit a1ea98e) |
-| R3 | lock detector reads cycle slipping as lock | logic bench and model case with a slipping loop | open: logic and model work (on signoff/pending) |
+| R3 | lock detector reads cycle slipping as lock | logic bench cases r3_slip_runs and r3_slip_count (a DCO the loop cannot pull: lock never rises); unit bench case of the run test | covered: both cases pass, lock never rises (logic bench, commit f21244c, run lb3) |
 | R4 | DAC's RC filter inside the loop | `dco` bench: `dac_step_tau_ns` (code-step response, no filter in the code path); the behavioural DCO's lag τ in the loop | covered: `dac_step_tau_ns` 3.5 / 6.7 / 3.3 ns at tt / slow / fast (dco bench, signoff sim at commit 8275396), against the 40 ns reference period; the behavioural DCO in the loop carries the measured lag |
 | R5 | supply path that static pushing misses | `dco` bench: `pushing_pct_per_pct` (static) and `pushing_tone_pct_per_pct` (2 mV 1 MHz tone), filter cap returned to VDD | covered: static pushing 0.016 / 0.029 / 0.027 %/%, with the 2 mV 1 MHz tone 0.027 / 0.024 / 0.040 %/% at tt / slow / fast (dco bench, commit 8275396); the tone figure is printed, its row (supply_jitter) waits for the model |
 | R6 | out_buf loads two of the eight taps | `spice/dco.sp` puts equal receiver dummies on every tap; out_buf has its own decap; the `taps` bench (tap_spacing) is not built yet | partly: loads built; tap_spacing on signoff/pending |
-| R7 | end bands declared failures | model cases at 595 MHz slow and 405 MHz fast; cal_fail case | open: logic and model work (on signoff/pending) |
-| R8 | no output gate | `outbuf` bench: `runt_pulses` with oe opened and closed at several phases | covered for the cell: `runt_pulses` 0 at tt / slow / fast with oe opened and closed, duty 49.57–49.67 / 49.61–49.80 / 49.72–49.91 % into 1 pF (outbuf bench, signoff sim at commit d7a9445); the model's reprogramming, relock and disable cases wait for the model; a find: the oe synchroniser has no clear, so up to two cycles may pass when the DCO starts (on signoff/pending as out_buf_oe_clear) |
+| R7 | end bands declared failures | logic bench cases r7_low_fast (405 MHz on fast-like tuning), r7_high_slow (595 MHz on slow-like tuning), r7_unreachable (cal_fail, lock 0, oe 0); model lock cases at every corner | covered: the three cases pass, cal_fail at 5.28 µs for the unreachable target (logic bench, commit f21244c, run lb3) |
+| R8 | no output gate | `outbuf` bench: `runt_pulses` with oe opened and closed at several phases | covered for the cell: `runt_pulses` 0 at tt / slow / fast with oe opened and closed, duty 49.57–49.67 / 49.61–49.80 / 49.72–49.91 % into 1 pF (outbuf bench, signoff sim at commit d7a9445); the model's reprogramming, relock and disable cases wait for the model; the oe synchroniser's missing clear is R21 below; the logic bench's mode_change, retune_in_band, retune_new_band and enable_cycle cases see no runt on clk_out (commit f21244c, run lb3) |
 | R9 | ring start-up unguarded | `dco` bench: `start_ns` with no initial conditions at the extreme codes, every corner (row dco_start); tap_start with mismatch not built yet | partly: `start_ns` 23.0 / 31.2 / 19.2 ns at tt / slow / fast, no initial conditions, both extreme codes (dco bench, commit 8275396; row dco_start met); tap_start with mismatch samples waits for the taps bench (signoff/pending) |
 | R10 | transistor loop does not fit CI | `loop` bench: two-run form, each figure naming its run; `make loop-full` recorded | partly: the `loop` bench is the two-run form (behavioural settling run fitted at that corner; ten reference cycles on `mudlark_analog` on transistors started in lock, 17.5 ps step) and prints the run of each figure; tt met (settle 0.56 µs, hold 14.5 ps, count 0, sign 0); fast: settle 0.48 µs, hold 17.2 ps, count 0, 4 sign errors; slow: no figure (CI's run of commit cfe8328); 42–44 CPU-minutes a corner; `make loop-full` not run on the present cells (all on signoff/pending) |
 | R11 | presets from block decks miss the loop deck | `loop` bench: presets from a free-running pre-run of the same deck at that corner | partly: presets from the pre-run part of the same transistor deck at that corner; at tt the step run began at −17.3 ps as asked, but the DCO's start drift walked it to −77 ps over ten cycles; at slow the preset did not settle in 8 reads (signoff/pending: loop_settle, loop_start_drift) |
-| R12 | bias filter breaks the ready time | `dco` bench: `ready_ns` and `fast_step_pct` | covered: `ready_ns` 657 / 790 / 523 ns and `fast_step_pct` −0.11 / −0.10 / −0.22 % at tt / slow / fast (dco bench, commit 8275396); the noise-budget line waits for the model (signoff/pending) |
+| R12 | bias filter breaks the ready time | `dco` bench: `ready_ns` and `fast_step_pct` | covered: `ready_ns` 657 / 790 / 523 ns and `fast_step_pct` −0.11 / −0.10 / −0.22 % at tt / slow / fast (dco bench, commit 8275396); the noise-budget line waits for the model (signoff/pending); after the low-noise feed (second review of the first cut's noise, below): ready_ns 750 / 980 / 533 ns, fast_step_pct 0.001 / 0.002 / 0.006 % read 0.35 µs after opening (dco bench, commit 82fffed); the settled step is −0.34 / −0.55 / −0.57 % (gate leakage through R1, op pairs by hand): over the plan's 0.3 %, on signoff/pending as dac_fast_settle |
 | R13 | band overlap does not close in the fastest bands | `dco` bench: `overlap_min_pct` at every corner (row band_overlap), graded thermometer loads | covered: `overlap_min_pct` 10.9 / 10.2 / 11.5 % at tt / slow / fast (dco bench, commit 8275396; row band_overlap met at every corner); 15 graded thermometer loads in dco_core |
 | R14 | cascode misses its pushing share at 0.3 V headroom | `dco` bench: `rout_kohm` at the slow corner; `pushing_pct_per_pct` (row pushing_slow) | covered: `rout_kohm` 3897 / 497 / 5143 kΩ at tt / slow / fast, static pushing at slow 0.029 %/% (row pushing_slow met; dco bench, commit 8275396); regulated base in dco_dac |
 
+| R15 | the transistor loop has not shown that it holds lock (judged cycles before the ready time; the DCO drifts) | `loop` bench: the step run starts settled (a plate run puts the off band loads' bottom plates at their running charge, bias and DAC start from their operating point: initial conditions from a settled operating point of the same deck), then at least ten judged cycles; `step_hold_ps` (row loop_near_lock) | covered: step_hold_ps 18.34 / 20.27 / 18.76 ps at tt / slow / fast (row loop_near_lock met), loop_count 0, from a first step of −16.3 / −18.7 / −18.8 ps (loop bench, signoff sim at commit 64f0740, runs L4_*); the drift's cause: the off band loads' bottom plates float in dco_core and charge after the start (on signoff/pending as dco_core_off_plates, for the drawn core) |
+| R16 | no loop figure at slow | `loop` bench at slow with the R15 start | covered: every loop row has a figure at slow: settle 0.40 µs, hold 17.73 ps, near-lock 20.27 ps, count 0, sign 1 (missed), model_match 65.32 % (missed) (loop bench, commit 64f0740, L4_slow) |
+| R17 | BBPD acts offset by −9 ps in the loop | `divider` bench: `bbpd_offset_ps` with the real fb against the loop bench's reference; `loop` bench: a 5 ps time step from fb's launching tap edge to 0.25 ns past each reference edge, the reference a PWL source with breakpoints at its edges (the 25 ps step had moved the threshold by about 7 ps) | partly: the bench part is fixed (the 25 ps step had moved the threshold by about 7 ps); bbpd_offset_ps −0.98 / +0.99 / −1.10 ps in the divider bench after the fb delay trim 3.44u/1.72u → 3.2u/1.6u (commits d01600a, 6089a18); in the loop the threshold on fb's own slower edge is −2.65 / −3.75 / +0.94 ps and loop_sign is 1 / 1 / 0 (L4_*): the circuit part, the threshold following fb's edge rate, stays on signoff/pending (loop_sign) |
+| R18 | fine DAC not monotonic | `dco` bench: `dac_dnl_min_lsb` (row dac_monotonic) over every binary carry and segment boundary; 8 binary bits and 15 unary segments | covered: −0.0037 / −0.0053 / −0.0029 LSB at tt / slow / fast with the low-noise feed (dco bench, commit 82fffed), −0.005 / −0.009 / −0.004 before it; the mismatch form waits for the taps bench (signoff/pending: dco_dac_mismatch) |
+| R19 | two tracking gains | `loop` bench: one gain from its band run for the settling run, the step run and the model's P.json | covered: the band run's 26.27 / 27.29 / 25.22 kHz per LSB at tt / slow / fast sets both runs' presets and tracking gains (KP 4, KI 1/8 LSB, as the logic's tracking gear) and the model's P.json (loop bench, commit 64f0740); model_match itself is missed (27.52 / 65.32 / 65.27 %, on signoff/pending) |
+| R20 | the divider's first period after reset | `divider` bench: thirteen releases over a DCO period at the top frequency and 500 MHz (restart decks): `first_edge_error_tdco`, `restart_misses`, `restart_periods_wrong` | covered: reset paths on mux_out and fen holding fb low give a first edge N·T after the release: first_edge_error_tdco 0.647 / 0.681 / 0.544 DCO periods, restart_misses 0, restart_periods_wrong 0, wrong_periods 0 at tt / slow / fast (divider bench, commits d01600a for tt and fast, 6089a18 for slow) |
+| R21 | out_buf's oe flops have no clear | `outbuf` bench from a cold start with oe = 0: `pulses_oe_low` | covered: out_buf's flops cleared by rst_n (dco_en): pulses_oe_low 0, runt 0, duty 49.10–49.36 / 49.06–49.43 / 49.40–49.70 % at tt / slow / fast (outbuf bench, commit 2d08e8a) |
+| N1 | (a find of this project) bias and DAC current noise into the ring rail eight times its line: 23 ps in the loop | `model/noise_budget.py` at tt, slow, fast (also inside the model bench) | partly: a second reference stage, R1 270 kΩ and 59 pF of MIM on the base line, MB 2u/1u: 115 → 21.7 pA/√Hz at 1 MHz, 4.67 / 4.08 / 5.08 ps in the loop at tt / slow / fast against the plan's 3 ps line (noise budget runs nb2_*, commits 2cf4c33 and 82fffed); the random sources together 5.4 / 4.9 / 5.5 ps, inside the 8.5 ps total; jitter_frac met (8.53 ps, model bench tt, commit 8a7dffd); the line stays on signoff/pending as bias_dac_noise |
+
 The second review's cases (issue "Cases from a second review of the plan") are recorded in
-`doc/design_review.rst`.
+`doc/design_review.rst`; what covers each:
+
+| case | finding | test or run that covers it here | status |
+|---|---|---|---|
+| 1 | band search ends on a band that cannot reach the target | logic: search at 2% above the fine bottom (code 456), a band step on a saturated frequency step in bands 1–14; unit bench band_search_sar and acquire_rail_band_move; logic bench r1_* and r7_* | covered (logic bench, commit f21244c, run lb3; `make test-logic`) |
+| 2 | ordinary jitter trips the run-length test | lock detect: run limit 20 in tracking, lol after three failed windows; logic bench false_trip: 2^16 reference cycles (2048 windows) in lock with the budgeted noise and 2 mV of 1 MHz ripple | covered: 0 failed windows, 0 lol (logic bench, commit f21244c, run lb3) |
+| 3 | acquisition starts at an arbitrary phase | divider's ACQUIRE restart (R20: first edge within a DCO period); model lock cases from eight start phases of the ring | covered: first_edge_error_tdco ≤ 0.681 (divider bench); lock_us ≤ 8.441 µs over the start phases at every corner (model bench) |
+| 4 | the cycle counter loads tap 0 alone | equal gate stand-ins on t1–t7 in `spice/dco.sp`; the taps bench holds the real cycle_counter | partly: loads built; the taps bench is not built (signoff/pending: taps_bench) |
+| 5 | the edge count is ambiguous in lock | lock detect samples the fb count on the reference's falling edge; fault `tests/faults/lock_count_rising.patch` | covered: logic bench false_trip passes; with the fault applied to a copy the logic bench gives failures = 3 (false_trip 728 of 1463 windows failed, r7_high_slow lost lock) (run fault4, commit f21244c); signoff's fault run in CI |
