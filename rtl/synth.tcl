@@ -7,7 +7,8 @@
 yosys -import
 set pdk  $::env(PDK_ROOT)
 set lib  "$pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-set out  "build/logic"
+# out: build/logic, or $SYNTH_OUT when a bench gives its own run folder
+set out  [expr {[info exists ::env(SYNTH_OUT)] ? $::env(SYNTH_OUT) : "build/logic"}]
 file mkdir $out
 set srcs {rtl/reset_sync.sv rtl/cdc_sync.sv rtl/fb_monitor.sv rtl/mudlark_regs.sv
           rtl/freq_calc.sv rtl/lock_detect.sv rtl/mudlark_seq.sv rtl/dlf.sv rtl/mudlark_ctrl.sv}

@@ -11,7 +11,10 @@ Run by benches/logic/run.sh from the project's root, working in $SIGNOFF_DIR:
     RTL rtl/*.sv, Icarus): one run a case, fixed seeds; each case prints its checks, and the
     bench prints one text line a case, pass or miss, with the checks that failed;
     failures = the failed checks of every case (a case that fails stays in as a listed miss);
- 3. the Icarus reset test of the logic (tests/ctrl_reset_tb.sv): unknown_outputs = N.
+ 3. the Icarus reset test of the logic (tests/ctrl_reset_tb.sv): unknown_outputs = N;
+ 4. Yosys (read_slang, rtl/synth.tcl) onto sg13g2_stdcell at the typical corner: logic_cells = N
+    and logic_latches = N printed; a latch counts as a failed check (the logic has none by
+    design), a synthesis that prints no counts is no result.
 A run that ends without its last line (a crash, a time-out of the simulator, a missing file) is
 no result: the bench says which and exits non-zero.  Each run's CPU time goes to stderr.
 """
@@ -134,6 +137,26 @@ def main():
         for l in text.splitlines():
             if l.strip() and " = " not in l and not l.startswith("VCD") and "$finish" not in l:
                 say("  reset test: " + l.strip())
+    # 3. synthesis: cell and latch counts
+    sdir = os.path.join(RUN, "synth")
+    os.makedirs(sdir, exist_ok=True)
+    os.environ.update(SYNTH_OUT=sdir, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
+    rc, text = run("yosys synth", ["yosys", "-q", "-l", os.path.join(sdir, "synth.log"), "-c",
+                                   "rtl/synth.tcl"], os.path.join(RUN, "yosys.log"))
+    syn = {k: re.search(r"^%s = (\d+)" % k, text, re.M) for k in ("cells", "latches", "flops")}
+    if not (syn["cells"] and syn["latches"]):
+        crashed.append("synthesis")
+        say("synthesis: no result (no cell or latch count; exit %d; see yosys.log)" % rc)
+    else:
+        ncell, nlat = int(syn["cells"].group(1)), int(syn["latches"].group(1))
+        say("synthesis (Yosys, read_slang, sg13g2_stdcell typical): %d cells, %d latches, %s flops"
+            % (ncell, nlat, syn["flops"].group(1) if syn["flops"] else "no count of"))
+        if nlat:
+            failures += nlat
+            missed.append("synthesis (%d latches)" % nlat)
+        elif rc != 0:
+            crashed.append("synthesis")
+            say("synthesis: exit %d with no latch; see yosys.log" % rc)
     cpu = sum(CPU.values())
     log("CPU by run: " + ", ".join("%s %.1f s" % kv for kv in CPU.items()))
     if crashed:
@@ -142,6 +165,8 @@ def main():
     print("failures = %d" % failures)
     print("cases_missed = %d" % len(missed))
     print("unknown_outputs = %d" % int(m.group(1)))
+    print("logic_cells = %d" % ncell)
+    print("logic_latches = %d" % nlat)
     print("cpu_s = %.1f" % cpu)
 
 

@@ -98,8 +98,9 @@ feed), in the loop 4.67 / 4.08 / 5.08 ps; ring thermal and flicker 2.68 / 2.62 /
 reference 0.67 ps; random sources together 5.4 / 4.9 / 5.5 ps. **Divider**: first fb edge after
 a release within 0.647 / 0.681 / 0.544 DCO periods of N·T over thirteen release phases,
 restart misses 0; BBPD threshold with the real fb (bbpd_offset_ps) −0.98 / +0.99 / −1.10 ps.
-**Logic**: `make logic-synth` 4194 cells, 0 latches, 425 flops on sg13g2_stdcell (commit
-690c87a); `make test-logic` 21 cases pass, unknown_outputs 0.
+**Logic**: Yosys (read_slang) onto sg13g2_stdcell, typical: 4271 cells, 0 latches, 425 flops
+(logic bench, which runs rtl/synth.tcl, at commit @@LBCOMMIT); `make test-logic` 21 cases pass,
+unknown_outputs 0 (commit f21244c).
 **Loop**: one DCO gain from the band run serves the settling run, the step run and the model
 (26.27 / 27.29 / 25.22 kHz per LSB, KP 4 LSB, KI 1/8 LSB); the step run starts settled (the off
 band loads' plates at their running charge from a plate run, bias and DAC from their operating
@@ -112,6 +113,20 @@ feed); lock transient `doc/lock_transient.png` (a tt settling run of the loop be
 the plot); phase noise by source `doc/phase_noise.png` (noise budget run nb2_tt, commit 2cf4c33);
 model against transistors `doc/model_step.png` (loop bench runs L4_*, drawn by
 `benches/loop/plot_model.py`).
+
+## Where the build departs from the plan
+
+- `out_buf` has a fifth signal pin: `t0 t4 oe rst_n clk_out vdd vss`; `rst_n` (tied to
+  `dco_en` in `mudlark_analog`) clears the oe flops, so they read 0 from the ring's first edge
+  (the plan's "by a clear", review R21).
+- The sequencer has a SHIFT state between ACQUIRE and TRACK: the gear is stepped every 5
+  reference cycles from the acquisition gains to the tracking gains, KI last, with the lock test
+  gating each step (`doc/logic.md`, `doc/calc/gear_shift.py`).
+- The gear gains, set from the measured DCO gain as the plan says: acquisition KP 128, KI 8 LSB;
+  tracking KP 4, KI 1/8 LSB (the plan's "≈ 2 and 1/32" could not follow the budgeted noise;
+  `doc/failures.md`, the logic's notes).
+- `dco_dac` draws 0.5 mA more for its low-noise feed (a second 240 µA reference stage and the
+  regulation's mirrors; 59 pF of MIM on the base line, about 0.054 mm² more).
 
 ## Commands
 
@@ -145,7 +160,7 @@ helpers' runs on the same 8 cores.
 | outbuf | 1 | 1.7–1.8 min | same, shared | outbuf/{tt,slow,fast} (commit 2d08e8a) |
 | loop | 1 at a time | 25.1 / 26.3 / 29.2 min (step run 20.5) | shared | L4_* (commit 64f0740) |
 | model | 1 | 15.1 / 11.2 / 12.6 min | shared | m5_* |
-| logic | 1 | 1.4 min (no corners) | shared | lb3 |
+| logic | 1 | 1.6 min (no corners; synthesis 6 s) | 1.6 min alone | lb3; @@LBCOMMIT with synthesis |
 
 `make check` runs every bench at tt, slow and fast side by side, and the three faults (the
 divider bench for the pointer fault, the model bench for the dco_dac fault, the logic bench for
