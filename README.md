@@ -99,7 +99,7 @@ reference 0.67 ps; random sources together 5.4 / 4.9 / 5.5 ps. **Divider**: firs
 a release within 0.647 / 0.681 / 0.544 DCO periods of N·T over thirteen release phases,
 restart misses 0; BBPD threshold with the real fb (bbpd_offset_ps) −0.98 / +0.99 / −1.10 ps.
 **Logic**: Yosys (read_slang) onto sg13g2_stdcell, typical: 4271 cells, 0 latches, 425 flops
-(logic bench, which runs rtl/synth.tcl, at commit @@LBCOMMIT); `make test-logic` 21 cases pass,
+(logic bench, which runs rtl/synth.tcl, at commit eb31861); `make test-logic` 21 cases pass,
 unknown_outputs 0 (commit f21244c).
 **Loop**: one DCO gain from the band run serves the settling run, the step run and the model
 (26.27 / 27.29 / 25.22 kHz per LSB, KP 4 LSB, KI 1/8 LSB); the step run starts settled (the off
@@ -160,7 +160,7 @@ helpers' runs on the same 8 cores.
 | outbuf | 1 | 1.7–1.8 min | same, shared | outbuf/{tt,slow,fast} (commit 2d08e8a) |
 | loop | 1 at a time | 25.1 / 26.3 / 29.2 min (step run 20.5) | shared | L4_* (commit 64f0740) |
 | model | 1 | 15.1 / 11.2 / 12.6 min | shared | m5_* |
-| logic | 1 | 1.6 min (no corners; synthesis 6 s) | 1.6 min alone | lb3; @@LBCOMMIT with synthesis |
+| logic | 1 | 1.6 min (no corners; synthesis 6 s) | 1.6 min alone | lb3; eb31861 with synthesis |
 
 `make check` runs every bench at tt, slow and fast side by side, and the three faults (the
 divider bench for the pointer fault, the model bench for the dco_dac fault, the logic bench for
