@@ -20,7 +20,6 @@ no result: the bench says which and exits non-zero.  Each run's CPU time goes to
 """
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -41,24 +40,10 @@ CASES = ["r1_band_low", "r1_band_high", "r1_step_off", "r3_slip_runs", "r3_slip_
 SEED = 20261301
 CPU = {}
 
-
-def log(msg):
-    print("logic bench: " + msg, file=sys.stderr, flush=True)
-
-
-def say(msg):
-    assert " = " not in msg
-    print(msg, flush=True)
-
-
-def die(msg):
-    log(msg)
-    sys.exit(1)
-
-
-def child_cpu():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import benchio  # noqa: E402
+from benchio import child_cpu, die, log, say  # noqa: E402,F401
+benchio.NAME = "logic bench"
 
 
 def run(name, cmd, out):

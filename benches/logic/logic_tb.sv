@@ -358,20 +358,18 @@ module logic_tb;
         // ---------------------------------------------------------------------------------
         C_MODE_CHANGE: begin
             start_and_lock(22, 4, 1'b1, ok);
-            ref_cycles(64);
-            m.set_divider(22, 0, 1'b0, err);
-            t0 = $realtime;
-            wait_lock(20.0, ok, t_lock);
-            check(ok && m.frac_en === 1'b0 && m.n == 3'd0, "to_integer",
-                  $sformatf("integer 22: relocked %b %.3f us after the write, frac_en %b n %0d", ok,
-                            t_lock - t0 / 1e6, m.frac_en, m.n));
-            ref_cycles(64);
-            m.set_divider(22, 4, 1'b1, err);
-            t0 = $realtime;
-            wait_lock(20.0, ok, t_lock);
-            check(ok && m.frac_en === 1'b1 && m.n == 3'd4, "to_fractional",
-                  $sformatf("(22, 4): relocked %b %.3f us after the write, frac_en %b n %0d", ok,
-                            t_lock - t0 / 1e6, m.frac_en, m.n));
+            // to integer 22, then back to (22, 4) fractional: each relocks in its mode
+            for (int k = 0; k < 2; k++) begin
+                ref_cycles(64);
+                m.set_divider(22, (k == 0) ? 0 : 4, (k == 1), err);
+                t0 = $realtime;
+                wait_lock(20.0, ok, t_lock);
+                check(ok && m.frac_en === (k == 1) && m.n == ((k == 0) ? 3'd0 : 3'd4),
+                      (k == 0) ? "to_integer" : "to_fractional",
+                      $sformatf("%s: relocked %b %.3f us after the write, frac_en %b n %0d",
+                                (k == 0) ? "integer 22" : "(22, 4)", ok, t_lock - t0 / 1e6,
+                                m.frac_en, m.n));
+            end
             hold_check(100);
         end
         // ---------------------------------------------------------------------------------

@@ -47,7 +47,6 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -67,24 +66,10 @@ SV = ["model/mudlark_model_pkg.sv", "model/bias_gen.sv", "model/dco_dac.sv", "mo
       "rtl/mudlark_ctrl.sv", "benches/model/cases.sv"]
 CPU = {}
 
-
-def log(msg):
-    print("model bench: " + msg, file=sys.stderr, flush=True)
-
-
-def say(msg):
-    assert " = " not in msg
-    print(msg, flush=True)
-
-
-def die(msg):
-    log(msg)
-    sys.exit(1)
-
-
-def child_cpu():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import benchio  # noqa: E402
+from benchio import child_cpu, die, log, say  # noqa: E402,F401
+benchio.NAME = "model bench"
 
 
 def run(name, cmd, out=None, cwd=None, ok=(0,)):
