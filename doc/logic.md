@@ -324,7 +324,10 @@ jitter) locks 600 MHz in 7.82 µs from `en` (commit 690c87a).
   retune without HOLD).
 - `make logic-synth`: Yosys with read_slang onto `sg13g2_stdcell_typ_1p20V_25C.lib`: 4194 cells,
   0 latches, 425 flops, 57,772 µm² (commit 690c87a, `build/run/logic/690c87a_logic-synth`). The
-  frequency step's arithmetic is about 1900 of the cells (its multiplier about 700). A timing
+  frequency step's arithmetic is about 1900 of the cells (its multiplier about 700). The logic as
+  built now (the gears and the retune's pins, commits 836b4db-d2c3df3): 4271 cells, 0 latches, 425
+  flops, 58,316 µm²; the logic bench runs the same script and prints the counts (a latch is a
+  failed check; a run of the logic bench through signoff sim at commit eb31861). A timing
   look at the slow library (1.08 V, 125 °C) with OpenSTA on that netlist, ideal clocks and no
   wires, gave 11.1 ns of slack on the reference clock (not the flow's sign-off).
 - The planted fault `tests/faults/lock_count_rising.patch` samples the lock detector's count on
