@@ -1502,8 +1502,13 @@ def bbpd_deck(env, fbw=None):
 def bbpd_run(env, fbw=None):
     """The BBPD's threshold at this corner: (offset, window) as model/fit.py defines them."""
     run_deck(env, "bbpd", bbpd_deck(env, fbw))
+    return bbpd_result(os.path.join(env.work, "bbpd.log"), env.vdd)
+
+
+def bbpd_result(path, vdd):
+    """The bbpd run's threshold from its log (path): (offset, window)."""
     vals = {}
-    for line in open(os.path.join(env.work, "bbpd.log"), errors="replace"):
+    for line in open(path, errors="replace"):
         if line.startswith("M ") and " = " in line:
             k, v = line[2:].split(" = ", 1)
             try:
@@ -1513,7 +1518,7 @@ def bbpd_run(env, fbw=None):
     if vals.get("done") != 1.0 or any(vals.get(k) is None for k in
                                       ("early_lo", "early_hi", "thr_lo", "thr_hi")):
         raise RuntimeError("bbpd run: a measure failed, see bbpd.log")
-    if not (vals["early_lo"] > 0.5 * env.vdd and vals["early_hi"] < 0.5 * env.vdd):
+    if not (vals["early_lo"] > 0.5 * vdd and vals["early_hi"] < 0.5 * vdd):
         raise RuntimeError("bbpd run: early does not read 1 for fb 20 ps before ref and 0 after")
     return dict(offset=0.5 * (vals["thr_lo"] + vals["thr_hi"]),
                 window=vals["thr_hi"] - vals["thr_lo"])
@@ -1790,6 +1795,9 @@ def say_model(st_step, fig, mc):
 def mode_bench(env, args):
     dry = args.dry
     band = band_run(env, *(("beh", DRY_FIT) if dry else ("tr", None)))
+    # the band run's result, for `loop.py model DIR` (the model's comparison redone on this folder)
+    json.dump(band, open(os.path.join(env.work, "band.json"), "w"), indent=1,
+              default=lambda o: o.tolist() if hasattr(o, "tolist") else float(o))
     say_band(band)
     if abs(band["extrapolation"]) > (4 if band.get("fallback") else 1.5):
         raise RuntimeError(f"band run: target code {band['code']} lies far outside the"
@@ -1839,13 +1847,68 @@ def mode_bench(env, args):
         mc_err = "the model is not compared in a dry run (no transistor step run)"
     else:
         try:
-            div = divider_figures(env, raw_step, st_step, fig)
-            pd = bbpd_run(env, fb_wave(env, raw_step, st_step))
-            mc = model_run(env, band, st_step, fig, div, pd, gains)
-            mc.update(div=div, pd=pd)
+            mc = model_compare_run(env, band, raw_step, st_step, fig, gains,
+                                   lambda: bbpd_run(env, fb_wave(env, raw_step, st_step)))
         except Exception as exc:                # noqa: BLE001 - reported, then the bench fails
             mc_err = f"{type(exc).__name__}: {exc}"
     report(env, band, st_step, fig, fit, st_set, se, args, mc, mc_err)
+
+
+def model_compare_run(env, band, raw_step, st_step, fig, gains, threshold):
+    """The model against the step run: the divider's figures from the step run, the BBPD's
+    threshold (threshold(): the bbpd run, or its log read again), P.json and the model's run."""
+    div = divider_figures(env, raw_step, st_step, fig)
+    pd = threshold()
+    mc = model_run(env, band, st_step, fig, div, pd, gains)
+    mc.update(div=div, pd=pd)
+    return mc
+
+
+class FolderEnv:
+    """The model mode's view of a finished bench run: its corner and supply from the step run's
+    state; env.work is the output folder (never the run folder, which stays as the bench left
+    it)."""
+
+    def __init__(self, run_dir, out, vdd):
+        self.run_dir, self.work, self.vdd = run_dir, out, vdd
+        os.makedirs(out, exist_ok=True)
+
+
+def mode_model(args):
+    """The model's comparison redone on a finished bench run folder (args.name) through the
+    functions the bench uses: the step run's raw data and state (step.raw, step.json), the bbpd
+    run's log read again (bbpd.log: its deck depends only on the step run), the band run's
+    result (band.json; folders written before it was kept give the band run's gain from the
+    step run's state and its time constant and band step from the run's own P.json, which
+    the bench wrote from the band run), the gains from the step run's state.  Prints the
+    model's lines and model_error_pct as the bench prints them; P.json, model.csv and the
+    model's run go into --work (default DIR/model_redo)."""
+    run_dir = os.path.abspath(args.name)
+    st_step = json.load(open(os.path.join(run_dir, "step.json")))
+    out = os.path.abspath(args.work or os.path.join(run_dir, "model_redo"))
+    if out == run_dir:
+        raise RuntimeError("model mode: --work must not be the run folder")
+    env = FolderEnv(run_dir, out, st_step["vdd"])
+    bpath = os.path.join(run_dir, "band.json")
+    if os.path.exists(bpath):
+        band = json.load(open(bpath))
+        src = "band.json"
+    else:
+        p_old = json.load(open(os.path.join(run_dir, "P.json")))
+        ring = p_old["ring"]
+        b = st_step["band"]
+        lo = min(b, 14)
+        band = dict(kdco=st_step["kdco"], tau=p_old["dac_tau"],
+                    bstep=ring[lo + 1][1][1] / ring[lo][1][1] - 1)
+        src = "the step run's state (gain) and the run's own P.json (tau, band step)"
+    raw_step = read_raw(os.path.join(run_dir, "step.raw"))
+    fig = step_figures(env, raw_step, st_step)
+    gains = (st_step["kp"], st_step["ki"])
+    mc = model_compare_run(env, band, raw_step, st_step, fig, gains,
+                           lambda: bbpd_result(os.path.join(run_dir, "bbpd.log"), env.vdd))
+    say(f"model mode: the comparison redone on {run_dir} (band run from {src}), output in {out}")
+    say_model(st_step, fig, mc)
+    print(f"model_error_pct = {mc['err_pct']:.2f}")
 
 
 def report(env, band, st_step, st, fit, st_set, se, args, mc=None, mc_err=None):
@@ -1992,8 +2055,9 @@ def mode_full(env, args):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["bench", "full", "beh", "sweep", "partial", "stage"])
-    ap.add_argument("name", nargs="?", help="stage: the paused run's name")
+    ap.add_argument("mode", choices=["bench", "full", "beh", "sweep", "partial", "stage", "model"])
+    ap.add_argument("name", nargs="?", help="stage: the paused run's name; model: a finished"
+                    " bench run's folder (its step.raw, step.json, bbpd.log)")
     ap.add_argument("--corner", default="tt", choices=["tt", "slow", "fast"])
     ap.add_argument("--work")
     ap.add_argument("--header")
@@ -2005,6 +2069,11 @@ def main():
     args = ap.parse_args()
     if args.mode == "stage":
         mode_stage(args)
+        return
+    if args.mode == "model":
+        if not args.name:
+            raise RuntimeError("model mode: name the run folder")
+        mode_model(args)
         return
     t_start = time.time()
     env = Env(args, bench=args.mode == "bench")
