@@ -1424,3 +1424,45 @@ against the model's.
 Fix: none yet; the next step is to read the DAC's step response over tens of ns in the band run and
 give the model and the read wait its slow part.
 Run: loop bench at tt, slow, fast through signoff (build/run/loopmodel/L4_tt, L4_slow, L4_fast).
+
+### loop bench (model): the DCO's drift from the pre-run reads, attempt 1 (model_match)
+What failed: the DCO's drift at a held code, a least-squares line in time through the step run's
+pre-run reads (each read less the band run's gain times its code's distance from the preset),
+applied to the model from the first judged edge on (a tuning offset set every nanosecond), moved
+model_error_pct from 27.52 / 65.32 / 65.27 % to 19.41 / 85.48 / 55.64 % at tt / slow / fast (slopes
++32.7 / +614.9 / -16.3 Hz per ns): better at two corners, worse at slow.
+Cause: the reads do not measure a drift. Between reads the frequency departs from the band run's gain
+by 20-80 kHz a code step (1-3 LSB), as large as any drift over the pre-run; at slow the first read
+(28 ns) alone sets most of the slope, three times the 0.1-0.2 kHz per ns that the same code shows
+later in the run.
+Fix: none; the drift was not committed.
+Run: `loop.py model` on the loop bench runs of commit 64f0740 (build/run/loopmodel/L4_tt, L4_slow,
+L4_fast), output in build/run/loopmodel/redo1; model mode of commit 5d84ec1.
+
+### loop bench (model): the code step's gain from the pre-run reads, attempt 2 (model_match)
+What failed: the model's tuning from the gain of the step run's own pre-run code steps (least squares
+of frequency step against code step over the reads) in place of the band run's 64-LSB gain:
+35.4 / 11.3 / 46.4 kHz per LSB against 26.3 / 27.3 / 25.2; model_error_pct 80.04 / 61.59 / 109.06 %.
+Cause: the pre-run's steps are 1-3 LSB, so the fixed 20-80 kHz departure of each step sets the fit;
+in the closed cycles the 8-LSB up steps follow the band run's gain (26.9 / 24.4 kHz per LSB at slow /
+fast, 22.5 at tt) and the first 5-LSB down steps do not (15 / 31 / 21 kHz per LSB).
+Fix: none; not committed.
+Run: as attempt 1, output in build/run/loopmodel/redo2.
+
+### loop bench (model): what the transistor DCO does that the model does not (open)
+What failed: model_error_pct stays 27.52 / 65.32 / 65.27 % (L4_*, redone by `loop.py model` at commit
+5d84ec1, build/run/loopmodel/redo0, identical P.json and model.csv).
+Cause, as far as the step run's data (L4_*) locate it: the fine code's steps move the ring's rail
+evenly (slow: 10.6 uV per LSB, 1839 to 1835 to 1834 to 1842 and in the pre-run), and the DAC's
+weights at DC are binary within 0.6 % (the model bench's params at each corner); but the ring's
+frequency at one rail voltage and one cascode gate (gc) is not one: at slow, code 1842 runs at
+596.91 MHz at 90 ns and at 597.01 MHz at 550 ns with the rail within 10 uV of itself, and the first
+down step (1839 to 1834) moved the frequency 77 kHz where the band run's gain gives 136. Between
+steps a held code holds within about 0.1 kHz per ns. So the ring's load depends on its history, with a
+response that differs between up and down steps; the off band loads' floating plates (their charge
+pumped by the ring nodes' swing) fit this, and the model's DCO has no such state.
+Fix: none here. Next: save the off loads' plate nodes in the step run and read their charge against
+the rail's steps; if the plates move, the circuit needs their potential held (design review, R15),
+not a model of the drift.
+Run: step run data of L4_tt, L4_slow, L4_fast read again (frequency over 10 and 20 ns windows from
+tap t0, rail and cascode-gate means, codes from the fine pins).
