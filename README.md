@@ -139,7 +139,8 @@ model against transistors `doc/model_step.png` (loop bench runs L4_*, drawn by
   Icarus benches (and the logic's reset test); `make logic-synth` synthesises `mudlark_ctrl`
   with Yosys (read_slang) and prints its cell and latch counts; `make logic-bench` and
   `make model CORNER=tt` run the logic and model benches through `signoff sim`;
-  `make loop-full CORNER=tt` runs the whole transistor loop (hours a corner; its record is
+  `python3 benches/loop/loop.py model DIR` redoes the loop bench's model comparison on a
+  finished run folder (seconds); `make loop-full CORNER=tt` runs the whole transistor loop (hours a corner; its record is
   `doc/loop_full_tt.md`).
 
 The project needs the sign-off command **`signoff`** (on this machine's PATH; `signoff help`),

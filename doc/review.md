@@ -22,7 +22,7 @@ is in the README's results table with the run that made it.
 | R13 | band overlap does not close in the fastest bands | `dco` bench: `overlap_min_pct` at every corner (row band_overlap), graded thermometer loads | covered: `overlap_min_pct` 10.9 / 10.2 / 11.5 % at tt / slow / fast (dco bench, commit 8275396; row band_overlap met at every corner); 15 graded thermometer loads in dco_core |
 | R14 | cascode misses its pushing share at 0.3 V headroom | `dco` bench: `rout_kohm` at the slow corner; `pushing_pct_per_pct` (row pushing_slow) | covered: `rout_kohm` 3897 / 497 / 5143 kΩ at tt / slow / fast, static pushing at slow 0.029 %/% (row pushing_slow met; dco bench, commit 8275396); regulated base in dco_dac |
 
-| R15 | the transistor loop has not shown that it holds lock (judged cycles before the ready time; the DCO drifts) | `loop` bench: the step run starts settled (a plate run puts the off band loads' bottom plates at their running charge, bias and DAC start from their operating point: initial conditions from a settled operating point of the same deck), then at least ten judged cycles; `step_hold_ps` (row loop_near_lock) | covered: step_hold_ps 18.34 / 20.27 / 18.76 ps at tt / slow / fast (row loop_near_lock met), loop_count 0, from a first step of −16.3 / −18.7 / −18.8 ps (loop bench, signoff sim at commit 64f0740, runs L4_*); the drift's cause: the off band loads' bottom plates float in dco_core and charge after the start (on signoff/pending as dco_core_off_plates, for the drawn core) |
+| R15 | the transistor loop has not shown that it holds lock (judged cycles before the ready time; the DCO drifts) | `loop` bench: the step run starts settled (a plate run puts the off band loads' bottom plates at their running charge, bias and DAC start from their operating point: initial conditions from a settled operating point of the same deck), then at least ten judged cycles; `step_hold_ps` (row loop_near_lock) | covered: step_hold_ps 18.34 / 20.27 / 18.76 ps at tt / slow / fast (row loop_near_lock met), loop_count 0, from a first step of −16.3 / −18.7 / −18.8 ps (loop bench, signoff sim at commit 64f0740, runs L4_*); the drift's cause: the off band loads' bottom plates float in dco_core and charge after the start (on signoff/pending as dco_core_off_plates, for the drawn core); with the low-noise dco_dac the ring's frequency at one rail voltage still moves by up to 100 kHz (170 ppm) within the step run at slow, history-dependent (the model_match notes in doc/failures.md): holding lock is shown, a DCO free of drift is not |
 | R16 | no loop figure at slow | `loop` bench at slow with the R15 start | covered: every loop row has a figure at slow: settle 0.40 µs, hold 17.73 ps, near-lock 20.27 ps, count 0, sign 1 (missed), model_match 65.32 % (missed) (loop bench, commit 64f0740, L4_slow) |
 | R17 | BBPD acts offset by −9 ps in the loop | `divider` bench: `bbpd_offset_ps` with the real fb against the loop bench's reference; `loop` bench: a 5 ps time step from fb's launching tap edge to 0.25 ns past each reference edge, the reference a PWL source with breakpoints at its edges (the 25 ps step had moved the threshold by about 7 ps) | partly: the bench part is fixed (the 25 ps step had moved the threshold by about 7 ps); bbpd_offset_ps −0.98 / +0.99 / −1.10 ps in the divider bench after the fb delay trim 3.44u/1.72u → 3.2u/1.6u (commits d01600a, 6089a18); in the loop the threshold on fb's own slower edge is −2.65 / −3.75 / +0.94 ps and loop_sign is 1 / 1 / 0 (L4_*): the circuit part, the threshold following fb's edge rate, stays on signoff/pending (loop_sign) |
 | R18 | fine DAC not monotonic | `dco` bench: `dac_dnl_min_lsb` (row dac_monotonic) over every binary carry and segment boundary; 8 binary bits and 15 unary segments | covered: −0.0037 / −0.0053 / −0.0029 LSB at tt / slow / fast with the low-noise feed (dco bench, commit 82fffed), −0.005 / −0.009 / −0.004 before it; the mismatch form waits for the taps bench (signoff/pending: dco_dac_mismatch) |
