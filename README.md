@@ -165,4 +165,9 @@ helpers' runs on the same 8 cores.
 
 `make check` runs every bench at tt, slow and fast side by side, and the three faults (the
 divider bench for the pointer fault, the model bench for the dco_dac fault, the logic bench for
-the logic fault). @@CITIME
+the logic fault).
+CI (`.ci/run` on a clean clone of commit cc786b3, this machine, 8 cores, empty HOME, one model
+bench of a hand check sharing its first ten minutes): **83 min 34 s** wall, SIGNOFF OPEN
+(spec 3505 s, faults 1506 s, the three faults caught). Over the issue's aim of 45 minutes: signoff
+ran the benches a few at a time (load 2-8), the loop bench's three corners one after another
+in part, and the faults after the rows; within the 120-minute limit.
