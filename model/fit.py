@@ -52,21 +52,27 @@ def die(msg):
     sys.exit(1)
 
 
-def read_meas(path):
-    if not os.path.exists(path):
-        die("no log %s" % path)
+def parse_meas(path):
+    """The figure lines of a deck's log: {name: value}, None for a value that does not parse.
+    A figure line is "M name = value" (the decks' echo). ngspice's own text may be cut by a note
+    on the other stream ("... and TNO" / "M = 27.000000"): a line with no name is that, not a
+    figure.  The model bench's decks (benches/model/decks.py) and the loop bench's bbpd run
+    (benches/loop/loop.py) read their logs with it too."""
     vals = {}
-    # A figure line is "M name = value" (the decks' echo). ngspice's own text may be cut by a
-    # note on the other stream ("... and TNO" / "M = 27.000000"): a line with no name is that,
-    # not a figure.
     for line in open(path, errors="replace"):
         m = re.match(r"^M ([A-Za-z_]\w*) = (.*)$", line)
         if m:
-            k, v = m.group(1), m.group(2)
             try:
-                vals[k] = float(v.split()[0])
+                vals[m.group(1)] = float(m.group(2).split()[0])
             except (ValueError, IndexError):
-                vals[k] = None
+                vals[m.group(1)] = None
+    return vals
+
+
+def read_meas(path):
+    if not os.path.exists(path):
+        die("no log %s" % path)
+    vals = parse_meas(path)
     if vals.get("done") != 1.0:
         die("%s did not run to its end" % path)
     return vals

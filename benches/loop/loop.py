@@ -63,6 +63,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from fit import parse_meas  # noqa: E402  (a deck's "M name = value" lines, as model/fit.py reads them)
 SELF = os.path.abspath(__file__)
 F_REF = 25e6
 T_REF = 1.0 / F_REF
@@ -1507,14 +1509,7 @@ def bbpd_run(env, fbw=None):
 
 def bbpd_result(path, vdd):
     """The bbpd run's threshold from its log (path): (offset, window)."""
-    vals = {}
-    for line in open(path, errors="replace"):
-        if line.startswith("M ") and " = " in line:
-            k, v = line[2:].split(" = ", 1)
-            try:
-                vals[k.strip()] = float(v.split()[0])
-            except (ValueError, IndexError):
-                vals[k.strip()] = None
+    vals = parse_meas(path)
     if vals.get("done") != 1.0 or any(vals.get(k) is None for k in
                                       ("early_lo", "early_hi", "thr_lo", "thr_hi")):
         raise RuntimeError("bbpd run: a measure failed, see bbpd.log")

@@ -19,10 +19,11 @@ measure that failed, which model/fit.py refuses. Every deck: one thread, trapezo
 import json
 import math
 import os
-import re
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from fit import parse_meas as read_meas  # noqa: E402  (the decks' logs, read as model/fit.py reads them)
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 F_REF = 25e6
 TARGET = 600e6
@@ -295,20 +296,6 @@ def div_deck():
     lines += ['echo "M e1 = $&e1"', 'echo "M t_rel = %.6g"' % t_rel, 'echo "M period = %.6g"' % T,
               'echo "M done = 1"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def read_meas(path):
-    vals = {}
-    # "M name = value" only: a line with no name is ngspice's own text cut by a note on the
-    # other stream (model/fit.py's read_meas says the same).
-    for line in open(path, errors="replace"):
-        m = re.match(r"^M ([A-Za-z_]\w*) = (.*)$", line)
-        if m:
-            try:
-                vals[m.group(1)] = float(m.group(2).split()[0])
-            except (ValueError, IndexError):
-                vals[m.group(1)] = None
-    return vals
 
 
 def ring_points(d, name):
