@@ -11,12 +11,12 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER     ?= tt
 
-.PHONY: all netlists rtl test-rtl loop loop-full check clean logic-synth test-logic
+.PHONY: all netlists rtl test-rtl loop loop-full check clean logic-synth test-logic layout
 all: netlists rtl loop
 
 # The test: signoff run, whole, on each configuration in signoff/ (only SIGNOFF PASS is signed
 # off; SIGNOFF OPEN means every miss is on signoff/pending). Builds everything first.
-check: netlists rtl
+check: netlists rtl layout
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 netlists: $(NETLISTS)
@@ -33,6 +33,21 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 
 build/xschem:
 	mkdir -p $@
+
+# ---- the drawn DCO core: layout/dco_core.tcl in Magic (batch) writes build/layout/dco_core.gds
+# (and dco_core.mag, magic.log); the GDS is built, never committed.  A script that stops early
+# leaves no GDS, and the rule fails.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/dco_core.gds
+
+build/layout/dco_core.gds: layout/dco_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	: > build/layout/stdin.txt
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dco_core.tcl < build/layout/stdin.txt \
+	    > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q '^dco_core.tcl: wrote' build/layout/magic.log && test -s $@ || \
+	    { tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
 
 # The loop filter for XSPICE d_cosim (Icarus through ivlng): the decks' .model card reads
 # $ROOT/build/rtl/dlf_cosim.vvp.

@@ -56,12 +56,9 @@ C {devices/lab_pin.sym} 380 100 0 0 {name=l13 lab=p3,p2,p1,p0,p7,p6,p5,p4}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l14 lab=p7,p6,p5,p4,p3,p2,p1,p0}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l16 lab=vss}
-T {wire load per ring node, layout estimate: ~150 um of M2/M3 from the stage
-to its latch, the next stage, 15 load capacitors and the tap buffer (~0.2 fF/um), 30 fF,
-plus 10 fF for the load capacitors' top-plate straps: 40 fF.} 760 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW[7:0] model=cparasitic C=40f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l17 lab=p7,p6,p5,p4,p3,p2,p1,p0}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l18 lab=vss}
+T {wire load per ring node: drawn now (layout/dco_core.tcl); the extracted netlist carries it.
+The loop was designed on an estimate of 40 fF a node (about 150 um of M2/M3 to the latch, the
+next stage, 15 load capacitors and the tap buffer, plus the load capacitors' top-plate straps).} 760 -300 0 0 0.2 0.2 {}
 T {fixed load, band 15's capacitance with the devices and the
 wire: sets the top band to about 790 MHz at 1.1 mA (tt).
 18 fF on p1..p7; p0 gets 19 fF: the deliberate start-up
@@ -76,13 +73,10 @@ C {devices/lab_pin.sym} 1100 -30 0 0 {name=l21 lab=p0}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l22 lab=vss}
 T {vring decoupling: 1 pF holds the rail between the ring's 16 edges a cycle;
 with the ring's 190 ohm rail resistance it is a 0.2 ns pole, far above the loop.
-Wire on vring: 20 fF (rail strap over the four stages).} 960 200 0 0 0.2 0.2 {}
+Wire on vring: drawn (the extracted netlist carries it).} 960 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=CVR model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l23 lab=vring}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=CWR model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1100 270 0 0 {name=l25 lab=vring}
-C {devices/lab_pin.sym} 1100 330 0 0 {name=l26 lab=vss}
 T {band loads: C_j = 12.0 fF * 1.0586^(j-1) (cmim, square), top plate on the ring node, bottom plate
 to an NMOS switch to vss, so the switch sees full VDD gate drive whatever the ring's swing.
 Switch width 1 um per 15 fF: R_on * C_j about 10 ps against T/8 of 170-380 ps.
@@ -254,7 +248,4 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2100 800 0 0 {name=XDH[6:0] VDD=vdd VSS=v
 C {devices/lab_pin.sym} 2040 780 0 0 {name=l230 lab=b3}
 C {devices/lab_pin.sym} 2040 820 0 0 {name=l231 lab=g6,g5,g4,b2,g2,g1,g0}
 C {devices/lab_pin.sym} 2160 800 0 0 {name=l232 lab=on1,on2,on3,on4,on5,on6,on7}
-T {wire on each switch line: 8 gates spread over the eight nodes' load rows, ~40 um, 5 fF.} 2400 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 900 0 0 {name=CWS[15:1] model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2500 870 0 0 {name=l233 lab=on15,on14,on13,on12,on11,on10,on9,on8,on7,on6,on5,on4,on3,on2,on1}
-C {devices/lab_pin.sym} 2500 930 0 0 {name=l234 lab=vss}
+T {switch lines on1..on15: drawn, one M3 line a load row (the extracted netlist carries their wire).} 2400 740 0 0 0.2 0.2 {}
