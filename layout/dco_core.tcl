@@ -85,9 +85,12 @@ proc place {def name x y} {
     identify $name
 }
 # a MOS of the kit: own guard ring (p+ on an NMOS, n+ in the n-well on a PMOS), gates joined by
-# the generator, gate contact on top only.  w is the finger width, as the generator takes it.
+# the generator, gate contacts at both ends (with the bottom one left out, the ring comes within
+# 0.22 um of the gate and pSD.i/pSD.j fail).  w is the finger width, as the generator takes it.
+# The device is centred on (x, y): strips at x +-(l + 0.38) k, gate contacts at y +-(w/2 + 0.22),
+# ring's Metal1 band from w/2 + 0.51 to w/2 + 0.67.
 proc mos {type w nf name x y} {
-    set d [devdef sg13_lv_$type w $w l 0.13 nf $nf guard 1 conn_gates 1 botc 0]
+    set d [devdef sg13_lv_$type w $w l 0.13 nf $nf guard 1 conn_gates 1]
     place $d $name $x $y
 }
 proc mim {w name x y} {
@@ -117,7 +120,7 @@ set XV [expr {$XA - 2.5}]      ;# vring riser (TM1 from CVR down to the PMOS rai
 set XS [expr {$XA - 1.0}]      ;# vss strap (M2)
 set XE [expr {$XA + 8 * $CP}]  ;# right edge of the columns
 set yN 14.0                    ;# NMOS row centre
-set yP [expr {$yN + 8.5}]      ;# PMOS row centre (n-well 1.6 um above the NMOS p+ rings)
+set yP [expr {$yN + 8.8}]      ;# PMOS row centre (n-well 1.6 um above the NMOS rings' p-well)
 set yJ 27.5                    ;# output spine's turn up to the column strap
 set yA 30.0                    ;# array bottom
 # bus: 17 M3 tracks, pitch 0.6: vss shields on even tracks, p_i on track 2i+1
@@ -147,18 +150,25 @@ for {set k 0} {$k < 8} {incr k} {
         # sources: onto the row's rail (vss or vring), drawn below for the whole row
         foreach dx {-0.51 0.51} { V 2 3 [expr {$xi + $dx}] [expr {$yc - 0.8}] }
         V 2 3 [expr {$xl + 0.255}] [expr {$yc - 0.8}]
-        # gate straps: ring inverter (p_(k+3)) and latch (p_(k+4))
-        R m3 [expr {$x + 1.1}] [expr {$yc + 1.975}] [expr {$x + 3.3}] [expr {$yc + 2.275}]
-        foreach dx {-0.765 -0.255 0.255 0.765} { V 2 3 [expr {$xi + $dx}] [expr {$yc + 2.125}] }
-        R m3 [expr {$x + 5.4}] [expr {$yc + 2.975}] [expr {$x + 6.6}] [expr {$yc + 3.275}]
-        V 2 3 $xl [expr {$yc + 3.125}]
-        V 3 4 [expr {$x + 1.45}] [expr {$yc + 2.125}]
-        V 3 4 [expr {$x + 6.3}] [expr {$yc + 3.125}]
+        # gate straps: ring inverter (p_(k+3)) and latch (p_(k+4)); Metal2 bars over the
+        # generator's gate pads at both ends (one pad alone is under Metal2's minimum area)
+        R m3 [expr {$x + 1.1}] [expr {$yc + 2.07}] [expr {$x + 3.3}] [expr {$yc + 2.37}]
+        foreach dx {-0.765 -0.255 0.255 0.765} { V 2 3 [expr {$xi + $dx}] [expr {$yc + 2.22}] }
+        R m3 [expr {$x + 5.4}] [expr {$yc + 3.07}] [expr {$x + 6.6}] [expr {$yc + 3.37}]
+        V 2 3 $xl [expr {$yc + 3.22}]
+        foreach yg [list [expr {$yc + 2.22}] [expr {$yc - 2.22}]] {
+            R m2 [expr {$xi - 0.865}] [expr {$yg - 0.145}] [expr {$xi + 0.865}] [expr {$yg + 0.145}]
+        }
+        foreach yg [list [expr {$yc + 3.22}] [expr {$yc - 2.22}]] {
+            R m2 [expr {$xl - 0.3}] [expr {$yg - 0.145}] [expr {$xl + 0.3}] [expr {$yg + 0.145}]
+        }
+        V 3 4 [expr {$x + 1.45}] [expr {$yc + 2.22}]
+        V 3 4 [expr {$x + 6.3}] [expr {$yc + 3.22}]
         V 3 4 [expr {$x + 4.0}] [expr {$yc + 0.8}]
     }
     # spines (M4, 0.3 um), all from the bus bottom: A = inverter input, B = latch input, O = output
-    R m4 [expr {$x + 1.3}] 0.0 [expr {$x + 1.6}] [expr {$yP + 2.325}]
-    R m4 [expr {$x + 6.15}] 0.0 [expr {$x + 6.45}] [expr {$yP + 3.325}]
+    R m4 [expr {$x + 1.3}] 0.0 [expr {$x + 1.6}] [expr {$yP + 2.42}]
+    R m4 [expr {$x + 6.15}] 0.0 [expr {$x + 6.45}] [expr {$yP + 3.42}]
     R m4 [expr {$x + 3.85}] 0.0 [expr {$x + 4.15}] [expr {$yJ + 0.25}]
     V 3 4 [expr {$x + 1.45}] [yp [expr {($k + 3) % 8}]]
     V 3 4 [expr {$x + 6.3}] [yp [expr {($k + 4) % 8}]]
@@ -170,17 +180,21 @@ for {set k 0} {$k < 8} {incr k} {
 }
 # NMOS row: p+ rings and sources on vss; PMOS row: n+ rings and sources on vring
 foreach {yc xl} [list $yN [expr {$XS - 0.2}] $yP [expr {$XV - 0.2}]] {
-    R m1 $xl [expr {$yc - 2.8}] [expr {$XE - 2.0}] [expr {$yc - 2.45}]
+    # the ring rail overlaps the rings' bottom band by 0.07 um (0.29 um together): one widened past 0.3 um
+    # would need 0.22 um to the gate bar 0.185 um inside the ring (M1.e)
+    R m1 $xl [expr {$yc - 2.80}] [expr {$XE - 2.0}] [expr {$yc - 2.6}]
     R m3 [expr {$xl - 0.1}] [expr {$yc - 0.95}] [expr {$XE - 2.0}] [expr {$yc - 0.65}]
 }
-V 1 2 $XS [expr {$yN - 2.625}]
+R m1 [expr {$XS - 0.2}] [expr {$yN - 2.935}] [expr {$XS + 0.2}] [expr {$yN - 2.535}]
+V 1 2 $XS [expr {$yN - 2.735}]
 V 2 3 $XS [expr {$yN - 0.8}]
-R m2 [expr {$XV - 0.1}] [expr {$yP - 2.8}] [expr {$XV + 0.1}] [expr {$yP - 0.65}]
-V 1 2 $XV [expr {$yP - 2.625}]
+R m2 [expr {$XV - 0.15}] [expr {$yP - 2.9}] [expr {$XV + 0.15}] [expr {$yP - 0.65}]
+R m1 [expr {$XV - 0.2}] [expr {$yP - 2.935}] [expr {$XV + 0.2}] [expr {$yP - 2.535}]
+V 1 2 $XV [expr {$yP - 2.735}]
 V 2 3 $XV [expr {$yP - 0.8}]
 V 3 6 $XV [expr {$yP - 0.8}]
 # one n-well for all sixteen PMOS, on vring (tied by their n+ rings)
-R nwell [expr {$XA + 0.21}] [expr {$yP - 2.955}] [expr {$XE - $CP + 6.825}] [expr {$yP + 3.955}]
+R nwell [expr {$XA + 0.21}] [expr {$yP - 3.05}] [expr {$XE - $CP + 6.825}] [expr {$yP + 4.05}]
 
 # ---------------------------------------------------------------- loads
 # row 0: fixed loads CF, bottom plate to vss through an M5 tab and a stack onto the row's M3 line
@@ -205,21 +219,29 @@ for {set j 1} {$j <= 15} {incr j} {
     set ws [lindex $SW_LIST [expr {$j - 1}]]
     set h [expr {$w + 2.0}]
     set yc [expr {$yb + $h / 2.0}]
-    set ygate [expr {$yc + $ws / 2.0 + 0.125}]
+    set ygate [expr {$yc + $ws / 2.0 + 0.22}]
     lappend YROW $ygate
-    R m1 [expr {$XS - 0.2}] [expr {$yc - $ws / 2.0 - 0.8}] [expr {$XE - 6.5}] [expr {$yc - $ws / 2.0 - 0.45}]
+    R m1 [expr {$XS - 0.2}] [expr {$yc - $ws / 2.0 - 0.80}] [expr {$XE - 6.5}] [expr {$yc - $ws / 2.0 - 0.6}]
     R m3 [expr {$WD + 0.6 * $j - 0.15}] [expr {$ygate - 0.15}] [expr {$XE - 7.3}] [expr {$ygate + 0.15}]
     for {set k 0} {$k < 8} {incr k} {
         set x [expr {$XA + $k * $CP}]
         mim $w C${j}_$k [expr {$x + 5.6}] $yc
         mos nmos $ws 1 MS${j}_$k [expr {$x + 1.3}] $yc
         # source strip to the ring (M1 bridge)
-        R m1 [expr {$x + 1.6}] [expr {$yc - 0.195}] [expr {$x + 2.05}] [expr {$yc + 0.005}]
-        # gate onto on_j
+        R m1 [expr {$x + 1.6}] [expr {$yc - 0.1}] [expr {$x + 2.05}] [expr {$yc + 0.1}]
+        # drain and source strips' Metal2 widened away from the gate (a 0.8 um strip alone is
+        # under Metal2's minimum area)
+        set hb [expr {$ws / 2.0 - 0.135}]
+        R m2 [expr {$x + 0.7}] [expr {$yc - $hb}] [expr {$x + 1.145}] [expr {$yc + $hb}]
+        R m2 [expr {$x + 1.455}] [expr {$yc - $hb}] [expr {$x + 1.9}] [expr {$yc + $hb}]
+        # gate onto on_j (Metal2 pads over both gate contacts: Metal2's minimum area)
+        foreach yg [list $ygate [expr {2 * $yc - $ygate}]] {
+            R m2 [expr {$x + 1.0}] [expr {$yg - 0.145}] [expr {$x + 1.6}] [expr {$yg + 0.145}]
+        }
         V 2 3 [expr {$x + 1.3}] $ygate
         # drain up to the plate
-        V 2 5 [expr {$x + 1.045}] [expr {$yc - 0.095}]
-        R m5 [expr {$x + 0.795}] [expr {$yc - 0.345}] [expr {$x + 5.6 - $w / 2.0 - 0.3}] [expr {$yc + 0.155}]
+        V 2 5 [expr {$x + 1.045}] $yc
+        R m5 [expr {$x + 0.795}] [expr {$yc - 0.25}] [expr {$x + 5.6 - $w / 2.0 - 0.3}] [expr {$yc + 0.25}]
     }
     set yb [expr {$yb + $h}]
 }
@@ -236,7 +258,8 @@ for {set j 1} {$j <= 15} {incr j} {
     set w [lindex $CW_LIST [expr {$j - 1}]]
     set ws [lindex $SW_LIST [expr {$j - 1}]]
     set yc [expr {$yb + ($w + 2.0) / 2.0}]
-    V 1 2 $XS [expr {$yc - $ws / 2.0 - 0.625}]
+    R m1 [expr {$XS - 0.2}] [expr {$yc - $ws / 2.0 - 0.935}] [expr {$XS + 0.2}] [expr {$yc - $ws / 2.0 - 0.535}]
+    V 1 2 $XS [expr {$yc - $ws / 2.0 - 0.735}]
     set yb [expr {$yb + $w + 2.0}]
 }
 
@@ -247,7 +270,7 @@ set s [expr {$CVR + 1.2}]
 mim $CVR CVR [expr {$xc0 + $s / 2.0}] [expr {$yv0 + $s / 2.0}]
 # top plate (vring): TM1 tab to the riser at XV
 R m6 [expr {$xc0 + 19.0}] [expr {$yv0 + 0.8}] [expr {$XV + 0.8}] [expr {$yv0 + 2.6}]
-R m6 [expr {$XV - 0.8}] [expr {$yP - 1.6}] [expr {$XV + 0.8}] [expr {$yv0 + 2.6}]
+R m6 [expr {$XV - 0.85}] [expr {$yP - 1.6}] [expr {$XV + 0.85}] [expr {$yv0 + 2.6}]
 # bottom plate (vss): M5 tab to the vss strap at row 0's line
 R m5 [expr {$xc0 + $s - 0.5}] [expr {$yc0 - 0.3}] [expr {$XS + 0.3}] [expr {$yc0 + 0.3}]
 V 3 5 $XS $yc0
@@ -305,9 +328,10 @@ set XG4X $x
 set VERT {}
 proc vert {x y1 y2 net} {
     # y1 at the pin, y2 at the track; a short line runs on past the track to 0.72 um (M2.d)
+    set x [g $x]
     if {abs($y2 - $y1) < 0.52} { set y2 [expr {$y2 > $y1 ? $y1 + 0.52 : $y1 - 0.52}] }
     if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
-    R m2 [expr {$x - 0.1}] [expr {$y1 - 0.1}] [expr {$x + 0.1}] [expr {$y2 + 0.1}]
+    R m2 [expr {$x - 0.1}] [expr {$y1 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
     lappend ::VERT [list $x $y1 $y2 $net]
 }
 set XMAX(0) 0; set XMAX(1) 0
@@ -363,7 +387,7 @@ foreach {name cell cx conns} $ROW0 {
             set lx [g $best]
         }
         if {$lx != $px} {
-            R m2 [expr {min($lx, $px) - 0.1}] [expr {$py - 0.1}] [expr {max($lx, $px) + 0.1}] [expr {$py + 0.1}]
+            R m2 [expr {min($lx, $px) - 0.15}] [expr {$py - 0.1}] [expr {max($lx, $px) + 0.15}] [expr {$py + 0.1}]
         }
         set ch [expr {$dir eq "d" ? 0 : 1}]
         vert $lx $py $TRK($ch,$net) $net
@@ -393,7 +417,7 @@ foreach a $VERT {
 for {set j 1} {$j <= 15} {incr j} {
     set xr [expr {$WD + 0.6 * $j}]
     set yr [lindex $YROW [expr {$j - 1}]]
-    R m2 [expr {$xr - 0.1}] [expr {$TRK(2,on$j) - 0.1}] [expr {$xr + 0.1}] [expr {$yr + 0.1}]
+    R m2 [expr {$xr - 0.1}] [expr {$TRK(2,on$j) - 0.15}] [expr {$xr + 0.1}] [expr {$yr + 0.15}]
     V 2 3 $xr $TRK(2,on$j)
     V 2 3 $xr $yr
 }
