@@ -1466,3 +1466,50 @@ the rail's steps; if the plates move, the circuit needs their potential held (de
 not a model of the drift.
 Run: step run data of L4_tt, L4_slow, L4_fast read again (frequency over 10 and 20 ns windows from
 tap t0, rail and cascode-gate means, codes from the fine pins).
+
+### dco_core layout: the decoder's pins open in the first extraction
+What failed: `signoff extract signoff/dco_core.toml dco_core` on the first layout: 193 nets in the
+layout against 186; ports b0..b3 lacked gates, eight decoder nets unmatched.
+Cause: a via centre off the 5 nm grid (a pin centre such as 4.1025 um) had each edge of its 0.2 um
+region rounded apart, leaving 0.195 um, under the cut size: Magic wrote no Via1 there.
+Fix: layout/dco_core.tcl rounds a via's centre to the grid before its edges (paint_vias).
+
+### dco_core layout: DRC attempt 1 (365 errors in the kit's KLayout deck)
+What failed: pSD.i and pSD.j (25), M2.d (172), M2.c1 (68), V2.c1 (100); run build/run/drc1.
+Cause: with the bottom gate contact left out (botc 0) the kit's generator draws the guard ring 0.22
+um from the gate (pSD); the generator's lone gate pads and the 0.8-0.95 um switch strips are under
+Metal2's 0.144 um2; Metal2 lines ended 0.1 um past a 0.19 um cut's centre (0.005 um end cap).
+Fix: gate contacts at both ends (the device offsets redone for the centred device), Metal2 bars over
+the gate pads and the strips widened away from the gate, line ends 0.15 um past a cut's centre.
+
+### dco_core layout: DRC attempt 2 (LVS short of vring, the ring nodes and the substrate)
+What failed: after attempt 1's changes the extraction found vring and p0..p7 shorted to vss.
+Cause: the latch's bottom gate Metal2 bar was placed with the top bar's 1 um offset, across its
+drain and source strips.
+Fix: the latch's bars at its own gate contacts (y + 3.22 and y - 2.22 of the row centre).
+
+### dco_core layout: DRC attempt 3 (M1.b, then M1.e)
+What failed: conn_gates 0 (to get rid of an M1.e at the four-finger devices' bottom gate bar) gave 12
+M1.b: the generator's separate gate pads sit 0.08 um apart at a 0.51 um finger pitch (build/run/drc3).
+Back on conn_gates 1, M1.e stayed (build/run/drc4).
+Cause: the device alone is clean; the ring rail of Metal1 laid 0.35 um over the rings' bottom band
+widened it past 0.3 um, and a line that wide needs 0.22 um to the gate bar 0.185 um inside the ring.
+Fix: the rail overlaps the band by 0.07 um (0.29 um together); clean in build/run/drc5.
+
+### core bench: attempt 1 (time step too small at a band step)
+What failed: the core bench at tt stopped at 72 ns ("Timestep too small ... vb3#branch"), bands 6-15
+unmeasured (build/run/core1).
+Cause: 50 ps band-code edges into the decoder's gates on four bits at once.
+Fix: 200 ps code edges and rshunt 1 TOhm (as in the dco bench's range decks); build/run/core2.
+
+### dco_core layout: wiring capacitance per ring node over the loop's 40 fF estimate (open)
+What failed: the extracted core carries 69.3-70.7 fF of wire per ring node (p0..p7, equal within
+1.5 %) against the 40 fF a node that the schematic carried and the loop was designed on; of it about
+39 fF to vss, 12 fF to vring, 10-12 fF to the other ring nodes, 6.6 fF to the band loads' bottom
+plates (extraction of commit 37a90c2).
+Cause: each node's bus track runs 73 um between two vss shields, its three M4 spines cross all 17
+bus tracks, and its TM1 strap runs over every load's Metal5 plate of its column (the fixed load's
+plate is vss).
+Fix: none yet; the core still overlaps by 11.7-13.6 % (core bench, all three corners) and spans
+254-746 MHz. Next: shields only where a track has a ring node beside it, spines cut at their own
+track, and the strap narrowed to the TopVia1 columns over the plates.
