@@ -15,13 +15,16 @@
 # Symmetry: the eight columns are one tile repeated by translation, so every node has the same
 # stage, the same latch, the same sixteen loads and the same top-plate strap.  The ring hops go
 # through an eight-track bus under the stages: every track runs the full width between two vss
-# shield tracks, and every column drops three M4 spines (output, inverter input, latch input) of
-# one length over the whole bus, so each node carries one track, three full-height spines and the
-# same via count whatever its place in p0 -> p5 -> p2 -> ... -> p3.  Translation (not mirroring) was
-# chosen because a mirrored pair would give two kinds of column (drain left or right of the gate)
-# and so two wirings; the bus makes the hop lengths equal in capacitance, which is what sets T/8.
-# Left alone: column 0 and column 7 each have one neighbour column instead of two (their TM1 straps
-# are 8.9 um apart; the coupling is to other ring nodes and is small against the loads).
+# shield tracks, and every column drops three M4 spines (its output, its inverter's input, its
+# latch's input), each over the whole bus, so each node carries one track and one spine of each
+# kind (its own column's output spine, column k-3's inverter spine, column k-4's latch spine) and
+# the same via count, whatever its place in p0 -> p5 -> p2 -> ... -> p3.  Translation (not
+# mirroring) was chosen because a mirrored pair would give two kinds of column (drain left or
+# right of the gate) and so two wirings; the bus makes the hops equal in capacitance, which is what
+# sets T/8 (extracted: 69.3 to 70.7 fF of wire a node, commit 37a90c2).
+# Left alone: column 0 and column 7 each have one neighbour column instead of two: their nodes p0
+# and p7 couple 10.2 fF to other ring nodes against 12.4 fF, and 2.2 fF more to vss (the vss strap,
+# the edge), so their totals stay within 1.5 % of the others'.
 
 set PDK_ROOT $env(PDK_ROOT)
 set OUT [expr {[info exists env(DCO_LAYOUT_OUT)] ? $env(DCO_LAYOUT_OUT) : "build/layout"}]
