@@ -1513,3 +1513,14 @@ plate is vss).
 Fix: none yet; the core still overlaps by 11.7-13.6 % (core bench, all three corners) and spans
 254-746 MHz. Next: shields only where a track has a ring node beside it, spines cut at their own
 track, and the strap narrowed to the TopVia1 columns over the plates.
+
+### dco bench on the extracted core: push600_m's operating point at tt (open)
+What failed: `signoff sim signoff/mudlark.toml dco --corner tt` with dco_core's layout key (run
+build/run/dco_ext_tt, commit eb655db, two processes): every deck but push600_m finished; push600_m
+(VDD - 1 %, the 600 MHz code, now band 15 near fine 2048) failed gmin and source stepping and sat in
+ngspice's transient operating point for 27 CPU-minutes (2.5 minutes on the schematic core), so it
+was stopped and the bench failed (measure tend of push600_m), with no pushing, start or DNL figures.
+Cause: not found; the extracted core's 2,000 wiring capacitors to vss and between nodes, at the top
+band's code, are the difference from the schematic run.
+Fix: none here (the dco bench and re-centring are the recentre part's); its range decks' figures at
+tt are in the commit message of 4ae4c97.
