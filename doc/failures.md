@@ -1466,3 +1466,43 @@ the rail's steps; if the plates move, the circuit needs their potential held (de
 not a model of the drift.
 Run: step run data of L4_tt, L4_slow, L4_fast read again (frequency over 10 and 20 ns windows from
 tap t0, rail and cascode-gate means, codes from the fine pins).
+
+### taps bench: dco_en right after the supply ramp left the ring still for 95 ns (attempt 1)
+What failed: the first start run enabled dco_dac 5 ns after a 20 ns supply ramp, with bias_gen
+enabled by the same ramp; at tt (sample 1) no tap had crossed VDD/2 a second time by 120 ns, and all
+eight restored taps sat high (the rail at 0 V: both inputs of every tap_buf equal).
+Cause: from a cold ramp bias_gen delivers next to no current for about 250 ns (bias_gen + dco_dac on
+a 0.77 V rail, dco_dac enabled at 25 ns: 0.2 uA at 200 ns, 0.37 mA at 300 ns, 0.94 mA at 1.5 us), so
+the start measured from such an enable is bias_gen's start, which the sequencer keeps out of the DCO's
+by its BIAS state (25 reference cycles before dco_en, the architecture, section 4).
+Fix: the start run follows the sequencer: bias_en with the supplies' ramp, dco_en 1 us later; the
+start is timed from dco_en, as the row says. That microsecond runs at a 200 ps largest step (the ring
+still), so the start run has its own step, apart from the search and measure runs.
+Run: build/run/taps/try1 (signoff sim, tt, samples 1 and 2, stopped) and build/run/taps/probe/b1.sp
+(by hand).
+
+### taps bench: the search run's operating point failed with everything enabled (attempt 2)
+What failed: the first search run (supplies, bias, dco_dac and the code on from the operating point,
+the ring to be kicked by a current pulse) stopped at its operating point: gmin and source stepping
+failed with a singular matrix at dco_dac's R1 (tt, sample 1), so no search read was made; the
+deck's loop then ran the same search again on the answer left from before.
+Cause: the deck carried rshunt = 1 Tohm (the dco bench's range decks' value); the analog top with
+the divider, counter and out_buf enabled needs the loop bench's 100 Mohm to converge. And a stage
+that failed left its last answer in place.
+Fix: rshunt = 1e8, as the loop bench's runs of the same analog top (operating point then found at
+vring 1.019 V, the ring's static point); each stage removes its answer file first and writes the
+loop's end, with the error, on any failure, so the bench stops and exits non-zero.
+Run: build/run/taps/try2 (signoff sim, tt, sample 1), build/run/taps/op/o1-o3 (operating points by
+hand at 1e8 and 1e12, with and without a nodeset on the rail).
+
+### taps bench: a 1 ns largest step failed during bias_gen's wake-up (attempt 3)
+What failed: with the run's largest step at 1 ns outside the timing window, two tt samples stopped
+with "timestep too small" while bias_gen woke up from the ramp and before dco_en (at 66 ns, node
+xan.xdiv.xsel.tb0, try3 sample 2 with rshunt 1e8; at 540 ns, node xan.xcnt.t0b, try4 sample 2): no
+figure from those samples.
+Cause: not settled; both nodes are first inverters on a restored tap, which sits near mid-rail while
+the ring's rail is still at 0 V, so a large step lands on a steep, barely stable point of a
+receiver. The same samples ran through at a 200 ps largest step (build/run/taps/op/s2a, to 120 ns).
+Fix: largest step 200 ps outside the window (about 150 CPU-seconds more a sample for the quiet
+microsecond).
+Run: build/run/taps/try3, try4 (signoff sim, tt), build/run/taps/op/s2a, s2b (by hand).
