@@ -167,12 +167,15 @@ def deck(band, fine):
           "vlo lo 0 0",
           "* DCO enable: the sequencer's DCO state, T_BIAS after the BIAS state (bias_en with the ramp)",
           "ven dco_en 0 pwl(0 0 %.6e 0 %.6e {vdd})" % (T_EN, T_EN + 50e-12),
-          "* code pins: the supply times a 0/1 control source (altered in the run's pauses), so no pin",
-          "* sits above the supply during the ramp and a code step is one time step long"]
+          "* code pins: the supply times a 0/1 control source (altered in the run's pauses) through a",
+          "* 100 ps RC, so no pin sits above the supply during the ramp and a code step takes about",
+          "* 220 ps (10-90 %; the core bench stopped on 50 ps band edges, failure notes)"]
     for i, v in enumerate(bits(band, 4)):
-        L += ["vcb%d cb%d 0 dc %d" % (i, i, v), "bb%d band%d 0 v=v(vdd)*v(cb%d)" % (i, i, i)]
+        L += ["vcb%d cb%d 0 dc %d" % (i, i, v), "rcb%d cb%d cbf%d 1k" % (i, i, i),
+              "ccb%d cbf%d 0 0.1p" % (i, i), "bb%d band%d 0 v=v(vdd)*v(cbf%d)" % (i, i, i)]
     for i, v in enumerate(bits(fine, 12)):
-        L += ["vcf%d cf%d 0 dc %d" % (i, i, v), "bf%d fine%d 0 v=v(vdd)*v(cf%d)" % (i, i, i)]
+        L += ["vcf%d cf%d 0 dc %d" % (i, i, v), "rcf%d cf%d cff%d 1k" % (i, i, i),
+              "ccf%d cff%d 0 0.1p" % (i, i), "bf%d fine%d 0 v=v(vdd)*v(cff%d)" % (i, i, i)]
     t_rel = T_EN + T_REL_AFTER_EN
     L += ["* bias_en = fast = vdd; d = 0 (m = 16); n = 7, frac_en, cnt_gate, oe: high (ehi follows vdd)",
           "ehi hi 0 vdd 0 1",
