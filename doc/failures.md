@@ -1552,3 +1552,20 @@ plate is vss).
 Fix: none yet; the core still overlaps by 11.7-13.6 % (core bench, all three corners) and spans
 254-746 MHz. Next: shields only where a track has a ring node beside it, spines cut at their own
 track, and the strap narrowed to the TopVia1 columns over the plates.
+
+### taps: the tap spacing at the selector output misses its 8 ps on the schematic core (open)
+What failed: spacing_error_ps 28.47 and 27.66 ps (samples 1 and 3, tt, schematic core, commit
+30670ee's bench, build/run/taps/try4) against the row's 8 ps and the plan's 6 ps budget; start_ns
+14.4 / 16.1 ns met.
+Cause, by level (the bench prints each tap's error at the ring, at the tap buffers and at mux_out):
+the tap buffers. Tap buffer output less ring, per tap, sample 3: -19.6, +4.9, +1.3, +8.2, -9.8,
++1.0, +3.6 ps for taps 1-7 (about 9 ps rms); selector (mux_out less tap buffer) -3.6 to +1.3 ps
+(about 2 ps rms); the ring's own spacing 4.8 / 6.0 ps (the plan's ring line 4 ps). The patterns
+differ from sample to sample, so it is mismatch, not load. tap_buf turns a 0.75 V ring swing
+into a CMOS edge through a 4u/0.13u input pair and 1u/0.13u cross-coupled PMOS (Pelgrom: about 5
+and 6 mV sigma a device in the kit's mismatch models) on the ring's slow edge.
+Fix: not made here (tap_buf is not this part's block). What would: tap_buf devices of about four
+times the area each (for example input pair 8u/0.26u, cross-coupled PMOS 2u/0.26u, halving the
+sigma) or an input stage on the differential crossing p_k - p_(k+4) with more gain before the
+latch; the spacing budget allows about 2 ps rms of tap buffer for 8 ps over 16 samples.
+Run: signoff sim ... taps --corner tt --samples 3 (sample 2 stopped, see attempt 3).
