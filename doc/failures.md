@@ -1466,3 +1466,106 @@ the rail's steps; if the plates move, the circuit needs their potential held (de
 not a model of the drift.
 Run: step run data of L4_tt, L4_slow, L4_fast read again (frequency over 10 and 20 ns windows from
 tap t0, rail and cascode-gate means, codes from the fine pins).
+
+### taps bench: dco_en right after the supply ramp left the ring still for 95 ns (attempt 1)
+What failed: the first start run enabled dco_dac 5 ns after a 20 ns supply ramp, with bias_gen
+enabled by the same ramp; at tt (sample 1) no tap had crossed VDD/2 a second time by 120 ns, and all
+eight restored taps sat high (the rail at 0 V: both inputs of every tap_buf equal).
+Cause: from a cold ramp bias_gen delivers next to no current for about 250 ns (bias_gen + dco_dac on
+a 0.77 V rail, dco_dac enabled at 25 ns: 0.2 uA at 200 ns, 0.37 mA at 300 ns, 0.94 mA at 1.5 us), so
+the start measured from such an enable is bias_gen's start, which the sequencer keeps out of the DCO's
+by its BIAS state (25 reference cycles before dco_en, the architecture, section 4).
+Fix: the start run follows the sequencer: bias_en with the supplies' ramp, dco_en 1 us later; the
+start is timed from dco_en, as the row says. That microsecond runs at a 200 ps largest step (the ring
+still), so the start run has its own step, apart from the search and measure runs.
+Run: build/run/taps/try1 (signoff sim, tt, samples 1 and 2, stopped) and build/run/taps/probe/b1.sp
+(by hand).
+
+### taps bench: the search run's operating point failed with everything enabled (attempt 2)
+What failed: the first search run (supplies, bias, dco_dac and the code on from the operating point,
+the ring to be kicked by a current pulse) stopped at its operating point: gmin and source stepping
+failed with a singular matrix at dco_dac's R1 (tt, sample 1), so no search read was made; the
+deck's loop then ran the same search again on the answer left from before.
+Cause: the deck carried rshunt = 1 Tohm (the dco bench's range decks' value); the analog top with
+the divider, counter and out_buf enabled needs the loop bench's 100 Mohm to converge. And a stage
+that failed left its last answer in place.
+Fix: rshunt = 1e8, as the loop bench's runs of the same analog top (operating point then found at
+vring 1.019 V, the ring's static point); each stage removes its answer file first and writes the
+loop's end, with the error, on any failure, so the bench stops and exits non-zero.
+Run: build/run/taps/try2 (signoff sim, tt, sample 1), build/run/taps/op/o1-o3 (operating points by
+hand at 1e8 and 1e12, with and without a nodeset on the rail).
+
+### taps bench: a 1 ns largest step failed during bias_gen's wake-up (attempt 3)
+What failed: with the run's largest step at 1 ns outside the timing window, two tt samples stopped
+with "timestep too small" while bias_gen woke up from the ramp and before dco_en (at 66 ns, node
+xan.xdiv.xsel.tb0, try3 sample 2 with rshunt 1e8; at 540 ns, node xan.xcnt.t0b, try4 sample 2): no
+figure from those samples.
+Cause: not settled; both nodes are first inverters on a restored tap, which sits near mid-rail while
+the ring's rail is still at 0 V, so a large step lands on a steep, barely stable point of a
+receiver. The same samples ran through at a 200 ps largest step (build/run/taps/op/s2a, to 120 ns).
+Fix: largest step 200 ps outside the window (about 150 CPU-seconds more a sample for the quiet
+microsecond).
+Run: build/run/taps/try3, try4 (signoff sim, tt), build/run/taps/op/s2a, s2b (by hand).
+### dco_core layout: the decoder's pins open in the first extraction
+What failed: `signoff extract signoff/dco_core.toml dco_core` on the first layout: 193 nets in the
+layout against 186; ports b0..b3 lacked gates, eight decoder nets unmatched.
+Cause: a via centre off the 5 nm grid (a pin centre such as 4.1025 um) had each edge of its 0.2 um
+region rounded apart, leaving 0.195 um, under the cut size: Magic wrote no Via1 there.
+Fix: layout/dco_core.tcl rounds a via's centre to the grid before its edges (paint_vias).
+
+### dco_core layout: DRC attempt 1 (365 errors in the kit's KLayout deck)
+What failed: pSD.i and pSD.j (25), M2.d (172), M2.c1 (68), V2.c1 (100); run build/run/drc1.
+Cause: with the bottom gate contact left out (botc 0) the kit's generator draws the guard ring 0.22
+um from the gate (pSD); the generator's lone gate pads and the 0.8-0.95 um switch strips are under
+Metal2's 0.144 um2; Metal2 lines ended 0.1 um past a 0.19 um cut's centre (0.005 um end cap).
+Fix: gate contacts at both ends (the device offsets redone for the centred device), Metal2 bars over
+the gate pads and the strips widened away from the gate, line ends 0.15 um past a cut's centre.
+
+### dco_core layout: DRC attempt 2 (LVS short of vring, the ring nodes and the substrate)
+What failed: after attempt 1's changes the extraction found vring and p0..p7 shorted to vss.
+Cause: the latch's bottom gate Metal2 bar was placed with the top bar's 1 um offset, across its
+drain and source strips.
+Fix: the latch's bars at its own gate contacts (y + 3.22 and y - 2.22 of the row centre).
+
+### dco_core layout: DRC attempt 3 (M1.b, then M1.e)
+What failed: conn_gates 0 (to get rid of an M1.e at the four-finger devices' bottom gate bar) gave 12
+M1.b: the generator's separate gate pads sit 0.08 um apart at a 0.51 um finger pitch (build/run/drc3).
+Back on conn_gates 1, M1.e stayed (build/run/drc4).
+Cause: the device alone is clean; the ring rail of Metal1 laid 0.35 um over the rings' bottom band
+widened it past 0.3 um, and a line that wide needs 0.22 um to the gate bar 0.185 um inside the ring.
+Fix: the rail overlaps the band by 0.07 um (0.29 um together); clean in build/run/drc5.
+
+### core bench: attempt 1 (time step too small at a band step)
+What failed: the core bench at tt stopped at 72 ns ("Timestep too small ... vb3#branch"), bands 6-15
+unmeasured (build/run/core1).
+Cause: 50 ps band-code edges into the decoder's gates on four bits at once.
+Fix: 200 ps code edges and rshunt 1 TOhm (as in the dco bench's range decks); build/run/core2.
+
+### dco_core layout: wiring capacitance per ring node over the loop's 40 fF estimate (open)
+What failed: the extracted core carries 69.3-70.7 fF of wire per ring node (p0..p7, equal within
+1.5 %) against the 40 fF a node that the schematic carried and the loop was designed on; of it about
+39 fF to vss, 12 fF to vring, 10-12 fF to the other ring nodes, 6.6 fF to the band loads' bottom
+plates (extraction of commit 37a90c2).
+Cause: each node's bus track runs 73 um between two vss shields, its three M4 spines cross all 17
+bus tracks, and its TM1 strap runs over every load's Metal5 plate of its column (the fixed load's
+plate is vss).
+Fix: none yet; the core still overlaps by 11.7-13.6 % (core bench, all three corners) and spans
+254-746 MHz. Next: shields only where a track has a ring node beside it, spines cut at their own
+track, and the strap narrowed to the TopVia1 columns over the plates.
+
+### taps: the tap spacing at the selector output misses its 8 ps on the schematic core (open)
+What failed: spacing_error_ps 28.47 and 27.66 ps (samples 1 and 3, tt, schematic core, commit
+30670ee's bench, build/run/taps/try4) against the row's 8 ps and the plan's 6 ps budget; start_ns
+14.4 / 16.1 ns met.
+Cause, by level (the bench prints each tap's error at the ring, at the tap buffers and at mux_out):
+the tap buffers. Tap buffer output less ring, per tap, sample 3: -19.6, +4.9, +1.3, +8.2, -9.8,
++1.0, +3.6 ps for taps 1-7 (about 9 ps rms); selector (mux_out less tap buffer) -3.6 to +1.3 ps
+(about 2 ps rms); the ring's own spacing 4.8 / 6.0 ps (the plan's ring line 4 ps). The patterns
+differ from sample to sample, so it is mismatch, not load. tap_buf turns a 0.75 V ring swing
+into a CMOS edge through a 4u/0.13u input pair and 1u/0.13u cross-coupled PMOS (Pelgrom: about 5
+and 6 mV sigma a device in the kit's mismatch models) on the ring's slow edge.
+Fix: not made here (tap_buf is not this part's block). What would: tap_buf devices of about four
+times the area each (for example input pair 8u/0.26u, cross-coupled PMOS 2u/0.26u, halving the
+sigma) or an input stage on the differential crossing p_k - p_(k+4) with more gain before the
+latch; the spacing budget allows about 2 ps rms of tap buffer for 8 ps over 16 samples.
+Run: signoff sim ... taps --corner tt --samples 3 (sample 2 stopped, see attempt 3).
