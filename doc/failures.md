@@ -1569,3 +1569,35 @@ times the area each (for example input pair 8u/0.26u, cross-coupled PMOS 2u/0.26
 sigma) or an input stage on the differential crossing p_k - p_(k+4) with more gain before the
 latch; the spacing budget allows about 2 ps rms of tap buffer for 8 ps over 16 samples.
 Run: signoff sim ... taps --corner tt --samples 3 (sample 2 stopped, see attempt 3).
+
+### tap_buf: the cross-coupled level shifter's rising delay under mismatch (7.2 ps sigma)
+What failed: the tap buffers' share of the tap spacing error (the taps bench, samples 1 and 3 at
+tt, tap buffer output less ring about 9 ps rms). Own check (24 copies of tap_buf on one period of
+the ring's p0/p4 waveform, taken from the taps bench's sample 3 at 600 MHz and repeated, each into
+the tap load; mismatch sections at tt, seed 3; build/run/tapbuf/mc): rising delay 380 ps after the
+differential crossing, sigma 7.2 ps, span 28 ps over the 24 copies.
+Cause: the cross-coupled stage switches where the rising input's NMOS overpowers the PMOS at full
+drive, a single-ended threshold high on the ring's slow edge, not at the crossing; the 380 ps of
+delay is mostly that contention, so every device's threshold and length mismatch (minimum-length
+devices, the kit's 2 nm length sigma is 1.5 % of 0.13 um) moves the edge by picoseconds.
+Fix: a PMOS differential pair with a current-mirror load (decision at the crossing, about 7 mV/ps
+differential) and two inverters, no latch (below).
+
+### tap_buf: attempt 1, pair and mirror with a minimum mirror and a small first inverter
+What failed: rising-delay sigma 5.5 ps (own check, tt, seed 3), delay 235 ps.
+Cause: the 1u/0.26u mirror with a 2u/0.5u tail (about 80 uA) slews b slowly from the rail it was
+driven to in the last half cycle, and a 1u/1u first inverter drove the 9 um output inverter: the
+delay was slew and fan-out, and slew time moves with the mirror's and tail's current mismatch.
+Fix: a wider tail (8-14u/0.26u, gate on vss), a 3u/0.26u mirror, a first inverter of 1.5u/3u
+(low threshold, meets b early where it is steepest).
+
+### tap_buf: attempt 2, larger device areas in the redesigned buffer
+What failed: at 14u tail, 6u/0.13u pair, 3u/0.26u mirror the rising-delay sigma stands at 1.9 ps
+(tt, seed 3; 1.4 ps at seed 5; 2.0 ps at slow with the tt ring waveform) against the 1.4 ps a
+buffer that the brief's 2 ps rms of spacing needs. Four times the area in one group at a time
+(pair 12u/0.26u; mirror 6u/0.52u; first inverter 3u/6u at 0.26u; output inverter 12u/6u at
+0.26u) gave 1.7, 1.9, 1.8 and 2.1 ps: no group dominates, within the estimate's own spread
+(24 copies, about 15 %); the pair at four times the area also put 83 fF on each ring node.
+Cause: what is left is spread over the slewing of b (tail and mirror current) and the two
+inverters; the pair is no longer the limit.
+Fix: kept the 14u/6u/3u sizes (24 fF a ring node, as the old buffer's 23); not closed here.
