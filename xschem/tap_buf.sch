@@ -98,3 +98,13 @@ C {devices/lab_pin.sym} 1360 30 0 0 {name=l42 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1460 0 0 0 {name=CZ model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l43 lab=z}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l44 lab=vss}
+T {neutralising capacitor, 3 fF (cmim 1.42 um square) from inb to z: b swings by about VDD
+against inb through MP2's gate-drain overlap, so the charge the buffer takes from a ring node moves
+with VDD and with it the ring's frequency (+0.107 fF a % of VDD a ring node at slow, against the
+earlier buffer's +0.060 without its MIMs, which gave 0.018 %/% of frequency); z swings opposite to
+b by VDD and cancels most of it: +0.027 fF a % at slow (nominal models, ideal ring waveform). MP1's
+drain a is the mirror's diode and moves little, so in needs none. The ring node's load of two
+buffers is 25.4 fF at slow (the earlier buffer 22.6).} 1100 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 300 0 0 {name=CN model=cap_cmim w=1.42u l=1.42u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 270 0 0 {name=l45 lab=inb}
+C {devices/lab_pin.sym} 1260 330 0 0 {name=l46 lab=z}
