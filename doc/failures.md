@@ -1601,3 +1601,24 @@ buffer that the brief's 2 ps rms of spacing needs. Four times the area in one gr
 Cause: what is left is spread over the slewing of b (tail and mirror current) and the two
 inverters; the pair is no longer the limit.
 Fix: kept the 14u/6u/3u sizes (24 fF a ring node, as the old buffer's 23); not closed here.
+
+### tap_buf: attempt 3, the redesigned buffer on the taps bench (spacing met at the buffers, start-up fails)
+What failed: the taps bench (tt, samples 1-4, extracted dco_core, commit 53583f0, before the
+neutralising MIM; build/run/tapbuf/T1) gave figures for sample 3 only: spacing_error_ps 12.22
+(was 27.66 with the earlier buffer), spacing_tapbuf_ps 5.54 (was 24.10), spacing_ring_ps 3.95,
+start_ns 13.87. Samples 1 and 4 stopped with "the window has 1 mux edges with no single select bit
+high"; sample 2 stopped on a failed time step at 324.7 ns (node xan.xcnt.t0b, bias start-up, as
+with the earlier buffer at 539.8 ns in the taps bench's own try4).
+Cause: in samples 1 and 4 the pointer lost its one-hot select while the ring started (sample 4:
+s0 -> s0 s1 -> s1 -> none at 1033.57 ns, about 13.5 ns after dco_en, the ring's first edges
+coming in an irregular order), and with no select high mux_out stops, so the pointer, clocked
+on mux_out, stays with no tap selected until mux_out floats through VDD/2 (about 1181 ns). The
+earlier buffer's runs (try4, samples 1 and 3) went through the same start with several selects
+high for a moment but s0 kept. The pointer's hops during the divider's reset are the open
+question (not this block); with the new buffer every tap sits high while the ring is at rest and
+its first edges come about 260 ps earlier. In sample 3 the buffer's own share (tap buffer less
+ring, taps 1-7) is 0.3, -4.3, -2.2, -0.5, -1.3, -3.3, -1.4 ps (about 2.3 ps rms, from about 9),
+and the selector's (mux_out less tap buffer) 4.4, -2.3, -2.1, -5.6, -0.5, -4.0, -2.5 ps is now
+the larger part of the 12.22 ps.
+Fix: none made in time; a pointer that cannot lose its one-hot (or a reset held until the ring's
+taps run in order) is needed before the taps bench can judge this buffer on every sample.
