@@ -1467,6 +1467,45 @@ not a model of the drift.
 Run: step run data of L4_tt, L4_slow, L4_fast read again (frequency over 10 and 20 ns windows from
 tap t0, rail and cascode-gate means, codes from the fine pins).
 
+### taps bench: dco_en right after the supply ramp left the ring still for 95 ns (attempt 1)
+What failed: the first start run enabled dco_dac 5 ns after a 20 ns supply ramp, with bias_gen
+enabled by the same ramp; at tt (sample 1) no tap had crossed VDD/2 a second time by 120 ns, and all
+eight restored taps sat high (the rail at 0 V: both inputs of every tap_buf equal).
+Cause: from a cold ramp bias_gen delivers next to no current for about 250 ns (bias_gen + dco_dac on
+a 0.77 V rail, dco_dac enabled at 25 ns: 0.2 uA at 200 ns, 0.37 mA at 300 ns, 0.94 mA at 1.5 us), so
+the start measured from such an enable is bias_gen's start, which the sequencer keeps out of the DCO's
+by its BIAS state (25 reference cycles before dco_en, the architecture, section 4).
+Fix: the start run follows the sequencer: bias_en with the supplies' ramp, dco_en 1 us later; the
+start is timed from dco_en, as the row says. That microsecond runs at a 200 ps largest step (the ring
+still), so the start run has its own step, apart from the search and measure runs.
+Run: build/run/taps/try1 (signoff sim, tt, samples 1 and 2, stopped) and build/run/taps/probe/b1.sp
+(by hand).
+
+### taps bench: the search run's operating point failed with everything enabled (attempt 2)
+What failed: the first search run (supplies, bias, dco_dac and the code on from the operating point,
+the ring to be kicked by a current pulse) stopped at its operating point: gmin and source stepping
+failed with a singular matrix at dco_dac's R1 (tt, sample 1), so no search read was made; the
+deck's loop then ran the same search again on the answer left from before.
+Cause: the deck carried rshunt = 1 Tohm (the dco bench's range decks' value); the analog top with
+the divider, counter and out_buf enabled needs the loop bench's 100 Mohm to converge. And a stage
+that failed left its last answer in place.
+Fix: rshunt = 1e8, as the loop bench's runs of the same analog top (operating point then found at
+vring 1.019 V, the ring's static point); each stage removes its answer file first and writes the
+loop's end, with the error, on any failure, so the bench stops and exits non-zero.
+Run: build/run/taps/try2 (signoff sim, tt, sample 1), build/run/taps/op/o1-o3 (operating points by
+hand at 1e8 and 1e12, with and without a nodeset on the rail).
+
+### taps bench: a 1 ns largest step failed during bias_gen's wake-up (attempt 3)
+What failed: with the run's largest step at 1 ns outside the timing window, two tt samples stopped
+with "timestep too small" while bias_gen woke up from the ramp and before dco_en (at 66 ns, node
+xan.xdiv.xsel.tb0, try3 sample 2 with rshunt 1e8; at 540 ns, node xan.xcnt.t0b, try4 sample 2): no
+figure from those samples.
+Cause: not settled; both nodes are first inverters on a restored tap, which sits near mid-rail while
+the ring's rail is still at 0 V, so a large step lands on a steep, barely stable point of a
+receiver. The same samples ran through at a 200 ps largest step (build/run/taps/op/s2a, to 120 ns).
+Fix: largest step 200 ps outside the window (about 150 CPU-seconds more a sample for the quiet
+microsecond).
+Run: build/run/taps/try3, try4 (signoff sim, tt), build/run/taps/op/s2a, s2b (by hand).
 ### dco_core layout: the decoder's pins open in the first extraction
 What failed: `signoff extract signoff/dco_core.toml dco_core` on the first layout: 193 nets in the
 layout against 186; ports b0..b3 lacked gates, eight decoder nets unmatched.
@@ -1524,3 +1563,72 @@ Cause: not found; the extracted core's 2,000 wiring capacitors to vss and betwee
 band's code, are the difference from the schematic run.
 Fix: none here (the dco bench and re-centring are the recentre part's); its range decks' figures at
 tt are in the commit message of 4ae4c97.
+### taps: the tap spacing at the selector output misses its 8 ps on the schematic core (open)
+What failed: spacing_error_ps 28.47 and 27.66 ps (samples 1 and 3, tt, schematic core, commit
+30670ee's bench, build/run/taps/try4) against the row's 8 ps and the plan's 6 ps budget; start_ns
+14.4 / 16.1 ns met.
+Cause, by level (the bench prints each tap's error at the ring, at the tap buffers and at mux_out):
+the tap buffers. Tap buffer output less ring, per tap, sample 3: -19.6, +4.9, +1.3, +8.2, -9.8,
++1.0, +3.6 ps for taps 1-7 (about 9 ps rms); selector (mux_out less tap buffer) -3.6 to +1.3 ps
+(about 2 ps rms); the ring's own spacing 4.8 / 6.0 ps (the plan's ring line 4 ps). The patterns
+differ from sample to sample, so it is mismatch, not load. tap_buf turns a 0.75 V ring swing
+into a CMOS edge through a 4u/0.13u input pair and 1u/0.13u cross-coupled PMOS (Pelgrom: about 5
+and 6 mV sigma a device in the kit's mismatch models) on the ring's slow edge.
+Fix: not made here (tap_buf is not this part's block). What would: tap_buf devices of about four
+times the area each (for example input pair 8u/0.26u, cross-coupled PMOS 2u/0.26u, halving the
+sigma) or an input stage on the differential crossing p_k - p_(k+4) with more gain before the
+latch; the spacing budget allows about 2 ps rms of tap buffer for 8 ps over 16 samples.
+Run: signoff sim ... taps --corner tt --samples 3 (sample 2 stopped, see attempt 3).
+
+### tap_buf: the cross-coupled level shifter's rising delay under mismatch (7.2 ps sigma)
+What failed: the tap buffers' share of the tap spacing error (the taps bench, samples 1 and 3 at
+tt, tap buffer output less ring about 9 ps rms). Own check (24 copies of tap_buf on one period of
+the ring's p0/p4 waveform, taken from the taps bench's sample 3 at 600 MHz and repeated, each into
+the tap load; mismatch sections at tt, seed 3; build/run/tapbuf/mc): rising delay 380 ps after the
+differential crossing, sigma 7.2 ps, span 28 ps over the 24 copies.
+Cause: the cross-coupled stage switches where the rising input's NMOS overpowers the PMOS at full
+drive, a single-ended threshold high on the ring's slow edge, not at the crossing; the 380 ps of
+delay is mostly that contention, so every device's threshold and length mismatch (minimum-length
+devices, the kit's 2 nm length sigma is 1.5 % of 0.13 um) moves the edge by picoseconds.
+Fix: a PMOS differential pair with a current-mirror load (decision at the crossing, about 7 mV/ps
+differential) and two inverters, no latch (below).
+
+### tap_buf: attempt 1, pair and mirror with a minimum mirror and a small first inverter
+What failed: rising-delay sigma 5.5 ps (own check, tt, seed 3), delay 235 ps.
+Cause: the 1u/0.26u mirror with a 2u/0.5u tail (about 80 uA) slews b slowly from the rail it was
+driven to in the last half cycle, and a 1u/1u first inverter drove the 9 um output inverter: the
+delay was slew and fan-out, and slew time moves with the mirror's and tail's current mismatch.
+Fix: a wider tail (8-14u/0.26u, gate on vss), a 3u/0.26u mirror, a first inverter of 1.5u/3u
+(low threshold, meets b early where it is steepest).
+
+### tap_buf: attempt 2, larger device areas in the redesigned buffer
+What failed: at 14u tail, 6u/0.13u pair, 3u/0.26u mirror the rising-delay sigma stands at 1.9 ps
+(tt, seed 3; 1.4 ps at seed 5; 2.0 ps at slow with the tt ring waveform) against the 1.4 ps a
+buffer that the brief's 2 ps rms of spacing needs. Four times the area in one group at a time
+(pair 12u/0.26u; mirror 6u/0.52u; first inverter 3u/6u at 0.26u; output inverter 12u/6u at
+0.26u) gave 1.7, 1.9, 1.8 and 2.1 ps: no group dominates, within the estimate's own spread
+(24 copies, about 15 %); the pair at four times the area also put 83 fF on each ring node.
+Cause: what is left is spread over the slewing of b (tail and mirror current) and the two
+inverters; the pair is no longer the limit.
+Fix: kept the 14u/6u/3u sizes (24 fF a ring node, as the old buffer's 23); not closed here.
+
+### tap_buf: attempt 3, the redesigned buffer on the taps bench (spacing met at the buffers, start-up fails)
+What failed: the taps bench (tt, samples 1-4, extracted dco_core, commit 53583f0, before the
+neutralising MIM; build/run/tapbuf/T1) gave figures for sample 3 only: spacing_error_ps 12.22
+(was 27.66 with the earlier buffer), spacing_tapbuf_ps 5.54 (was 24.10), spacing_ring_ps 3.95,
+start_ns 13.87. Samples 1 and 4 stopped with "the window has 1 mux edges with no single select bit
+high"; sample 2 stopped on a failed time step at 324.7 ns (node xan.xcnt.t0b, bias start-up, as
+with the earlier buffer at 539.8 ns in the taps bench's own try4).
+Cause: in samples 1 and 4 the pointer lost its one-hot select while the ring started (sample 4:
+s0 -> s0 s1 -> s1 -> none at 1033.57 ns, about 13.5 ns after dco_en, the ring's first edges
+coming in an irregular order), and with no select high mux_out stops, so the pointer, clocked
+on mux_out, stays with no tap selected until mux_out floats through VDD/2 (about 1181 ns). The
+earlier buffer's runs (try4, samples 1 and 3) went through the same start with several selects
+high for a moment but s0 kept. The pointer's hops during the divider's reset are the open
+question (not this block); with the new buffer every tap sits high while the ring is at rest and
+its first edges come about 260 ps earlier. In sample 3 the buffer's own share (tap buffer less
+ring, taps 1-7) is 0.3, -4.3, -2.2, -0.5, -1.3, -3.3, -1.4 ps (about 2.3 ps rms, from about 9),
+and the selector's (mux_out less tap buffer) 4.4, -2.3, -2.1, -5.6, -0.5, -4.0, -2.5 ps is now
+the larger part of the 12.22 ps.
+Fix: none made in time; a pointer that cannot lose its one-hot (or a reset held until the ring's
+taps run in order) is needed before the taps bench can judge this buffer on every sample.
