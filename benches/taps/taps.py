@@ -27,9 +27,12 @@ condition anywhere:
            pauses at each slot's end and the next code comes from the reads (band by the band
            ratio, fine by the measured or nominal gain), until one reads within F_TOL of 600 MHz;
            after the last slot the best read's code is set. Slots after the search ended keep
-           the code. The divider runs from T_REL_AFTER_EN on, in fractional mode (m, n) = (16, 7).
-  measure  from SETTLE_M after the last slot, a window of N + 9 DCO periods (at least one whole
-           burst of the selector's hops, below) with a breakpoint every GRID (a PWL into a
+           the code. The divider is held in reset meanwhile (as the logic holds it through
+           its band search and frequency step) and released at T_REL, 2 ns after the last slot,
+           in fractional mode (m, n) = (16, 7).
+  measure  from just before the first fb rise after the release (one period N T later), a
+           window of N + 9 DCO periods (one whole burst of the selector's hops at least, below)
+           with a breakpoint every GRID (a PWL into a
            resistor): about four time points a GRID, 200 a cycle at 600 MHz (kit notes: 200 a
            cycle for timing edges). The spacing figures come from this window.
 
@@ -122,7 +125,6 @@ READ = 10e-9                     # each slot's read: its last 10 ns (six periods
                                  # let the DAC's code step settle (tau 4 / 7.5 / 3.5 ns at tt / slow /
                                  # fast, the dco bench's dac_step_tau_ns)
 MAX_READS = 4
-SETTLE_M = 14e-9                 # after the last slot, before the window
 F_TOL = 0.005                    # a read within 0.5 % of 600 MHz ends the search (the figures scale
                                  # with T: 0.5 % of them; reads 14 ns after a code step still see the
                                  # DAC step's slow tail, so a tighter search chases it)
@@ -133,11 +135,18 @@ K_NOM = 4.0e-5                   # relative fine gain a LSB near 600 MHz (24 kHz
 FINE_LO, FINE_HI = 200, 3895     # fine codes the search keeps to before it moves a band
 # the nominal 600 MHz code of each corner (dco bench, schematic core, commit 82fffed, runs dco3_*)
 CODE0 = {"tt": (12, 2695), "slow": (13, 2087), "fast": (11, 2198)}
-T_REL_AFTER_EN = 20e-9           # divider reset released (the ring running)
+# divider reset: held through the search (the ring's code steps, a band step above all, come while
+# the logic holds the divider; the divider needs at least five tap periods of reset with the taps
+# running, and a release 20 ns after dco_en, 5 ns after the ring started, left one sample with no
+# select bit high: failure notes), released after the last code change
+T_REL = T_EN + T_S0 + MAX_READS * SLOT + 2e-9
 GRID = 33e-12                    # breakpoint spacing in the window: steps of about 3, 7, 13, 10 ps
                                  # after each point (ngspice cuts the step to a tenth at a breakpoint)
-T_WIN = T_EN + T_S0 + MAX_READS * SLOT + SETTLE_M
-WIN_LEN = 1.03 * (N_DIV + 9) / F_TARGET     # one whole burst at least, for up to 3 % below 600 MHz
+# the window: from just before the first fb rise after the release (one period N T after it, the
+# divider notes) over N + 9 DCO periods, so the first burst lies wholly inside, for a DCO up to 3 %
+# below 600 MHz
+T_WIN = T_REL + 0.97 * N_DIV / F_TARGET
+WIN_LEN = 1.03 * (N_DIV + 9) / F_TARGET
 T_END = T_WIN + WIN_LEN
 
 SAVE = (["dco_en", "fb", "xan.xdiv.mux_out", "xan.xdco.vring", "i(vdd)"]
@@ -176,10 +185,10 @@ def deck(band, fine):
     for i, v in enumerate(bits(fine, 12)):
         L += ["vcf%d cf%d 0 dc %d" % (i, i, v), "rcf%d cf%d cff%d 1k" % (i, i, i),
               "ccf%d cff%d 0 0.1p" % (i, i), "bf%d fine%d 0 v=v(vdd)*v(cff%d)" % (i, i, i)]
-    t_rel = T_EN + T_REL_AFTER_EN
+    t_rel = T_REL
     L += ["* bias_en = fast = vdd; d = 0 (m = 16); n = 7, frac_en, cnt_gate, oe: high (ehi follows vdd)",
           "ehi hi 0 vdd 0 1",
-          "* divider reset: released T_REL_AFTER_EN after dco_en (the ring running)",
+          "* divider reset: released at T_REL, after the search's last code change",
           "vrst div_rst_n 0 pwl(0 0 %.6e 0 %.6e {vdd})" % (t_rel, t_rel + 50e-12),
           "* the analog top: ref low, cnt_clear low",
           "xan lo vdd vdd dco_en band0 band1 band2 band3",
@@ -399,11 +408,27 @@ def measure_figures():
 
 
 def dnl_figures(vr):
-    """The DAC's linearity deck on this sample (the dco bench's deck and its figure names)."""
+    """The DAC's linearity deck on this sample (the dco bench's deck and its figure names). Where
+    its sweep does not converge on a sample (tt sample 6: the jump from code 0 to 4095, all
+    steppings failed), it runs once more with rshunt 1 Tohm on every node (1 pA at 1 V against a
+    52 nA LSB), said on the output; a second failure stops the bench."""
     name = dcobench.dnl_deck(vr)
+    path = os.path.join(RUN, name + ".sp")
     with open(os.path.join(RUN, name + ".log"), "w") as fh:
         r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUN, stdout=fh, stderr=subprocess.STDOUT)
-    if r.returncode != 0:
+    if r.returncode != 0 or "simulation(s) aborted" in open(os.path.join(RUN, name + ".log"),
+                                                              errors="replace").read():
+        text = open(path).read().replace("\n.control\n", "\n.options rshunt=1e12\n.control\n", 1)
+        if ".options rshunt=1e12" not in text:
+            die("the DAC's linearity deck has no control block to put rshunt before")
+        shutil.copy(os.path.join(RUN, name + ".log"), os.path.join(RUN, name + "_first.log"))
+        with open(path, "w") as fh:
+            fh.write(text)
+        say("the DAC's linearity deck did not converge; run again with rshunt 1 Tohm (%s_first.log)" % name)
+        with open(os.path.join(RUN, name + ".log"), "w") as fh:
+            r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUN, stdout=fh, stderr=subprocess.STDOUT)
+    if r.returncode != 0 or "simulation(s) aborted" in open(os.path.join(RUN, name + ".log"),
+                                                              errors="replace").read():
         die("the DAC's linearity deck failed (exit %d); see %s.log" % (r.returncode, name))
     keys = dcobench.DNL_FIGURES + ("dac_dnl_points_missed", "dac_dnl_min_lsb")
     text = open(os.path.join(RUN, name + ".log"), errors="replace").read()

@@ -1569,3 +1569,25 @@ times the area each (for example input pair 8u/0.26u, cross-coupled PMOS 2u/0.26
 sigma) or an input stage on the differential crossing p_k - p_(k+4) with more gain before the
 latch; the spacing budget allows about 2 ps rms of tap buffer for 8 ps over 16 samples.
 Run: signoff sim ... taps --corner tt --samples 3 (sample 2 stopped, see attempt 3).
+
+### taps bench: the divider released 5 ns after the ring started lost its select (attempt 4)
+What failed: on the extracted core at tt, sample 4 had one mux_out edge after dco_en and then none:
+every select bit low from about 10 ns after the divider's release, so the window held no edge and
+the sample gave no figure (build/run/taps/X1_tt, commit 9a892c6).
+Cause: the bench released div_rst_n 20 ns after dco_en, about 5 ns after the ring started: fewer
+than the five tap periods of reset with the taps running that the divider asks (spice/divider.sp),
+while the search's band steps were still to come. The logic holds the divider through band search
+and the frequency step and restarts it after them.
+Fix: the divider is held in reset through the search and released 2 ns after its last slot (the
+ring then running for over 100 ns); the window starts one period N T after the release.
+Run: build/run/taps/X1_tt (signoff sim, tt, 16 samples, stopped after 5 had finished).
+
+### taps bench: the DAC's linearity deck did not converge on one sample (attempt 5)
+What failed: on tt sample 6 the dco bench's linearity deck (reltol 1e-7) stopped at its second sweep
+point (code 0 to 4095): gmin and source stepping failed ("trouble with node xb.enb"), so the sample
+gave no dac_dnl_min_lsb and the bench failed.
+Cause: that sample's mismatch; the deck carries no shunt conductance.
+Fix: where the deck aborts, the bench runs it once more with rshunt 1 Tohm (1 pA at 1 V against a
+52 nA LSB) and says so; on sample 6: -7.20 LSB at code 3840, 3.75 CPU-minutes
+(build/run/taps/dnl6, by hand).
+Run: build/run/taps/X1_tt sample 6.
