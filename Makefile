@@ -86,6 +86,12 @@ build/rtl/ctrl_tb.vvp: $(CTRL_SRC) tests/ctrl_tb.sv | build/rtl
 build/rtl/ctrl_reset_tb.vvp: $(CTRL_SRC) tests/ctrl_reset_tb.sv | build/rtl
 	iverilog -g2012 -o $@ $(CTRL_SRC) tests/ctrl_reset_tb.sv
 
+# The taps bench with the fine DAC's linearity deck on each of its 16 mismatch samples (the find
+# dco_dac_mismatch: dac_dnl_min_lsb a sample); CI's signoff run leaves that deck out.
+.PHONY: taps-dnl
+taps-dnl: netlists layout
+	TAPS_DNL=1 signoff sim signoff/mudlark.toml taps --samples 16 --out build/taps-dnl -j 4
+
 # The logic bench through signoff (the bench around the model and the reset test, no corners):
 # failures and unknown_outputs.  `make logic-params RUN=DIR COMMIT=C` rewrites its parameter
 # file tests/cases/logic_params_tt.txt from a model bench run folder at tt (its spec/model/tt)

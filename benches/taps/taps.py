@@ -71,7 +71,8 @@ The fine DAC's DNL under mismatch (the find dco_dac_mismatch): a second deck, th
 linearity deck (benches/dco/dnl.sp, built by dcobench.dnl_deck: bias_gen + dco_dac, rail held at
 the measure run's mean vring, every binary carry and segment boundary), on the same header, so the
 DAC there is a mismatch sample drawn from the same seed (its own deck: not the same draw as the
-DAC instance of taps.sp). dac_dnl_min_lsb.
+DAC instance of taps.sp). dac_dnl_min_lsb. Only with TAPS_DNL=1 in the environment (`make
+taps-dnl`): no row judges it, so the signoff run of the rows leaves it out.
 
   taps.py bench          the bench (run.sh; signoff's environment)
   taps.py stage read     called by ngspice from the deck's control block at each slot's end
@@ -478,9 +479,15 @@ def bench():
     f = 1.0 / mf["period"]
     say("window: band %d fine %d, mux edges %.2f to %.2f ns, %d edges, %d hops; ngspice CPU %.0f s"
         % (st["band"], st["fine"], mf["t_a"] * 1e9, mf["t_end"] * 1e9, mf["edges"], mf["hops"], cpu_main))
-    cpu1 = benchio.child_cpu()
-    dnl = dnl_figures(mf["vring"])
-    cpu_dnl = benchio.child_cpu() - cpu1
+    # The DAC's linearity deck under the sample's mismatch is the find dco_dac_mismatch's run, not
+    # a row's: it runs only with TAPS_DNL=1 (make taps-dnl), which keeps CI's taps bench to the
+    # rows' own run (1-4 CPU-minutes less a sample, and no run of a deck that no row judges).
+    dnl = None
+    cpu_dnl = 0.0
+    if os.environ.get("TAPS_DNL") == "1":
+        cpu1 = benchio.child_cpu()
+        dnl = dnl_figures(mf["vring"])
+        cpu_dnl = benchio.child_cpu() - cpu1
     out = [("band", st["band"]), ("fine", st["fine"]), ("f_mhz", f / 1e6),
            ("vring_v", mf["vring"]), ("ivdd_ma", mf["ivdd"] * 1e3), ("search_reads", len(st["reads"]))]
     out += [("tap_err%d_ps" % k, e * 1e12) for k, e in enumerate(mf["errs"])]
@@ -490,12 +497,14 @@ def bench():
             ("spacing_tapbuf_ps", spacing_max(mf["buf_errs"]) * 1e12),
             ("hop_spacing_error_ps", max(abs(x) for x in mf["hop_err"]) * 1e12),
             ("tap_edge_spread_ps", max(mf["spread"]) * 1e12)]
-    out += [(k, dnl[k]) for k in dcobench.DNL_FIGURES]
+    if dnl is not None:
+        out += [(k, dnl[k]) for k in dcobench.DNL_FIGURES]
     out += [("cpu_main_s", cpu_main), ("cpu_dnl_s", cpu_dnl)]
     if ts is not None:
         out.append(("start_ns", ts * 1e9))
-    out += [("spacing_error_ps", spacing_max(mf["errs"]) * 1e12),
-            ("dac_dnl_min_lsb", dnl["dac_dnl_min_lsb"])]
+    out += [("spacing_error_ps", spacing_max(mf["errs"]) * 1e12)]
+    if dnl is not None:
+        out += [("dac_dnl_min_lsb", dnl["dac_dnl_min_lsb"])]
     for k, v in out:
         print("%s = %.6g" % (k, v), flush=True)
     if ts is None:
