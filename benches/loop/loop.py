@@ -1822,7 +1822,7 @@ def mode_bench(env, args):
         # time over 0.6 (divider_beh's tedge is 0 to 100 %)
         fb_edge = None
         if not dry:
-            rel, val = fb_wave(env, raw_step, st_step)
+            rel, val = fbw
             c20, c80 = (crossings(rel, val, env.vdd * lv, True, -1.0)[0] for lv in (0.2, 0.8))
             fb_edge = float(c80 - c20) / 0.6
         raw, st = loop_run(env, "settle", "settle", band["band"], band["code"], fit["kdco"],
@@ -1832,7 +1832,10 @@ def mode_bench(env, args):
     # one after the other: one ngspice process at a time, so that signoff's three corners
     # side by side make three (the settling run needs the step run's pre-run part anyway)
     raw_step, st_step = step()
-    fit, st_set, se = behavioural()   # reads raw_step and st_step (fb's edge)
+    # fb's own edge from the step run (its rehearsed edge), read once: the settling run's
+    # behavioural divider takes its edge time from it, the bbpd run its shape
+    fbw = None if dry else fb_wave(env, raw_step, st_step)
+    fit, st_set, se = behavioural()   # reads fbw (fb's edge)
     fig = step_figures(env, raw_step, st_step)
     # the model against the step run (row model_match): its own BBPD deck, then P.json from
     # this bench's runs and the model's step run from the same start; a failure here is
@@ -1843,7 +1846,7 @@ def mode_bench(env, args):
     else:
         try:
             mc = model_compare_run(env, band, raw_step, st_step, fig, gains,
-                                   lambda: bbpd_run(env, fb_wave(env, raw_step, st_step)))
+                                   lambda: bbpd_run(env, fbw))
         except Exception as exc:                # noqa: BLE001 - reported, then the bench fails
             mc_err = f"{type(exc).__name__}: {exc}"
     report(env, band, st_step, fig, fit, st_set, se, args, mc, mc_err)
