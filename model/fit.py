@@ -28,7 +28,8 @@ a named deck; 'source' says which. The keys (SI units):
   div_fb_delay, div_first_rises, div_first_hops, div_first_m, div_first_n
                               fb after its launching mux_out rise; the release's first fb rise in
                               mux_out rises and pointer hops (div deck), measured at (m, n) =
-                              (div_first_m, div_first_n) = (23, 7): the model moves them with the
+                              (div_first_m, div_first_n), the deck's own (its div_m, div_n
+                              lines; 23, 7): the model moves them with the
                               setting (the cell counts its release as a period boundary)
   ptr_delay                   the select flop's delay after its tap falls: an estimate, 50 ps; it
                               moves no edge (the select lands inside its 3T/8 window either way)
@@ -283,14 +284,18 @@ def fit(d, noise_path):
     p["div_fb_delay"] = fb1 - mx1 + (mx0 - e1)
     p["div_first_rises"] = taps_first // 8 + 1
     p["div_first_hops"] = taps_first % 8
-    p["div_first_m"], p["div_first_n"] = 23, 7   # the div deck's setting (decks.py, fractional)
+    dm, dn = need(dd, "div_m", "div"), need(dd, "div_n", "div")   # the div deck's own setting
+    if dm != int(dm) or dn != int(dn):
+        die("div: the deck's (m, n) = (%g, %g) is not a whole pair" % (dm, dn))
+    p["div_first_m"], p["div_first_n"] = int(dm), int(dn)
     src["div_fb_delay"] = src["div_first_rises"] = src["div_first_hops"] = \
         src["div_first_m"] = src["div_first_n"] = \
-        "div: (23, 7) at 600 MHz, rst_n released 100 ps before a rise of t0"
+        "div: (%d, %d) at 600 MHz, rst_n released 100 ps before a rise of t0" % (int(dm), int(dn))
     notes.append("divider: first fb rise %.3f ns after the release, its launching mux_out edge %d "
-                 "taps after the release's first t0 rise (one period N T: %.3f ns, 191 taps); fb "
+                 "taps after the release's first t0 rise (one period N T: %.3f ns, %d taps); fb "
                  "%.0f ps after the tap edge" % ((fb1 - (e1 - 100e-12)) * 1e9, taps_first,
-                                                 23.875 * T * 1e9, p["div_fb_delay"] * 1e12))
+                                                 (dm + dn / 8.0) * T * 1e9, int(8 * dm + dn),
+                                                 p["div_fb_delay"] * 1e12))
     if abs((mx1 - mx0) / (T / 8) - taps_first) > 0.2:
         die("div: the first fb's launching edge lies %.2f taps after the release's first, off the tap grid"
             % ((mx1 - mx0) / (T / 8)))

@@ -262,8 +262,11 @@ def bbpd_deck():
     return "\n".join(lines) + "\n"
 
 
+DIV_M, DIV_N = 23, 7                   # the div deck's (m, n): fractional, 23.875
+
+
 def div_deck():
-    """The divider (spice/divider.sp) on an ideal, smooth eight-phase source at 600 MHz, (m, n) = (23, 7),
+    """The divider (spice/divider.sp) on an ideal, smooth eight-phase source at 600 MHz, (m, n) = (DIV_M, DIV_N),
     fractional: rst_n released 100 ps before a rise of t0 (that rise is the release's first);
     read t0's first rise after the release and mux_out's next rise (the selector's delay),
     fb's first rise and the mux_out rise that launched it."""
@@ -277,7 +280,7 @@ def div_deck():
     # edges of about 75 ps at 600 MHz, rising through VDD/2 at k T/8 + j T
     for k in range(8):
         lines.append("bt%d t%d 0 v={vdd/2*(1+tanh(8*sin(6.283185307*%.6g*(time-%.6g))))}" % (k, k, f, k * T / 8))
-    d, n = 23 - 16, 7
+    d, n = DIV_M - 16, DIV_N
     lines += ["vd%d d%d 0 {%d*vdd}" % (i, i, b) for i, b in enumerate(bits(d, 4))]
     lines += ["vn%d n%d 0 {%d*vdd}" % (i, i, b) for i, b in enumerate(bits(n, 3))]
     lines += ["vfrac frac_en 0 {vdd}",
@@ -293,7 +296,9 @@ def div_deck():
         lines.append("meas tran mx%d when v(xdiv.mux_out)={vdd/2} rise=last from=%.6g to=$&fb%d" % (k, t_rel, k))
         lines.append('echo "M fb%d = $&fb%d"' % (k, k))
         lines.append('echo "M mx%d = $&mx%d"' % (k, k))
+    # the deck's own (m, n), read by model/fit.py for the model's first divider period
     lines += ['echo "M e1 = $&e1"', 'echo "M t_rel = %.6g"' % t_rel, 'echo "M period = %.6g"' % T,
+              'echo "M div_m = %d"' % DIV_M, 'echo "M div_n = %d"' % DIV_N,
               'echo "M done = 1"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
