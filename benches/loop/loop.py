@@ -791,8 +791,11 @@ def band_values(st, tr, final=False):
 
 # ----------------------------------------------------------------------------- loop runs
 # bias_gen's and dco_dac's slow nodes (gate lines, the regulated base's gate, the Vgs/R
-# follower's gate): the step run shows them at their operating point over the whole run
+# follower's gate; the low-noise feed's second reference stage vb2 and iref2 and the base
+# source's filtered gate vbf, R1 C1 = 18 us): the step run shows them at their operating point
+# over the whole run
 SETTLED_NODES = ["xan.xdco.xdac.vb", "xan.xdco.xdac.vff", "xan.xdco.xdac.gc",
+                 "xan.xdco.xdac.vb2", "xan.xdco.xdac.iref2", "xan.xdco.xdac.vbf",
                  "xan.xbias.h", "xan.xbias.pc"]
 
 
