@@ -24,14 +24,19 @@ RUN = os.environ.get("SIGNOFF_DIR", "")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
 # Tuning-curve estimate used only to size the measuring windows and time steps: band b at fine 0
-# runs near 290 * 1.059^b MHz at tt; slow runs about 12% lower. Windows allow 1/0.8 of the
-# estimated period, and a measure that falls outside its window fails the bench.
+# runs near 290 * 1.059^b MHz at tt on the schematic core; slow runs about 12% lower, and an
+# extracted ring runs at 0.45 to 0.8 of its bare schematic (kit notes). Windows allow 1/WIN_LOW
+# of the estimated period (band 0 at fine 0 down to 189 MHz), and a measure that falls outside
+# its window fails the bench.
+WIN_LOW = 0.65
+
+
 def f_est_mhz(band):
     return 290.0 * 1.059 ** band
 
 
 def t_max(band):
-    return 1e-6 / (0.8 * f_est_mhz(band))
+    return 1e-6 / (WIN_LOW * f_est_mhz(band))
 
 
 FINES = (0, 2048, 4095)
