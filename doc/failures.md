@@ -1466,3 +1466,16 @@ the rail's steps; if the plates move, the circuit needs their potential held (de
 not a model of the drift.
 Run: step run data of L4_tt, L4_slow, L4_fast read again (frequency over 10 and 20 ns windows from
 tap t0, rail and cascode-gate means, codes from the fine pins).
+
+### dco bench: a tone measure lost to a note cut into its echo line (extracted core)
+What failed: the dco bench on the extracted dco_core (commit ddccdf6) stopped in its figures step at
+tt ("measure idc of tone400 failed") and at slow ("measure y0i of tone400 failed"), after every
+deck had run.
+Cause: run.sh wrote ngspice's standard output and error stream into one log; the output is
+buffered and the error stream is not, so a note of the operating point ("Note: Starting dynamic
+gmin stepping", error stream) landed inside an echo line: "M y0i = -5.95738E-09Note: ...",
+"M idc Note: ...". The bench reads only whole "M name = value" lines, so the measure was missing
+(and a cut could as well have split a number).
+Fix: the error stream goes to NAME.err, the log holds the standard output alone (commit edd601f);
+the same tone deck run by hand with the streams apart printed all five measures whole.
+Run: build/run/recentre/dco_tt and dco_slow (their tone400.log).
