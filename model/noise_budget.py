@@ -534,9 +534,13 @@ def run_decks(d, names, jobs):
     while pending or running:
         while pending and len(running) < jobs:
             name = pending.pop(0)
+            # standard output (the "M name value" lines) into NAME.log, the error stream into
+            # NAME.err, so that no note lands inside a measure's line
             log = open(os.path.join(d, name + ".log"), "w")
+            errf = open(os.path.join(d, name + ".err"), "w")
             p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=d, stdout=log,
-                                 stderr=subprocess.STDOUT, env=envr)
+                                 stderr=errf, env=envr)
+            errf.close()
             running[p.pid] = (name, p, log, time.time())
         pid, status, ru = os.wait4(-1, 0)
         if pid not in running:
@@ -550,10 +554,11 @@ def run_decks(d, names, jobs):
         with open(os.path.join(d, "cpu.txt"), "a") as fh:
             fh.write("%s %.2f\n" % (name, cpu))
         text = open(os.path.join(d, name + ".log"), errors="replace").read()
+        text += "\n" + open(os.path.join(d, name + ".err"), errors="replace").read()
         bad = re.search(r"^(Error|.*simulation\(s\) aborted|.*Simulation interrupted)", text,
                         flags=re.M | re.I)
         if p.returncode != 0 or bad:
-            print("noise_budget: simulation %s failed (exit %s%s); see %s.log"
+            print("noise_budget: simulation %s failed (exit %s%s); see %s.log and .err"
                   % (name, p.returncode, ", " + bad.group(0).strip() if bad else "", name),
                   file=sys.stderr)
             ok = False

@@ -72,13 +72,17 @@ from benchio import child_cpu, die, log, say  # noqa: E402,F401
 benchio.NAME = "model bench"
 
 
-def run(name, cmd, out=None, cwd=None, ok=(0,)):
+def run(name, cmd, out=None, cwd=None, ok=(0,), err=None):
+    """err: a file for the error stream apart (else it joins the output)."""
     c0, w0 = child_cpu(), time.time()
     fh = open(out, "w") if out else None
+    fe = open(err, "w") if err else None
     p = subprocess.run(cmd, cwd=cwd or RUN, stdout=fh or subprocess.PIPE,
-                       stderr=subprocess.STDOUT, text=True)
+                       stderr=fe or subprocess.STDOUT, text=True)
     if fh:
         fh.close()
+    if fe:
+        fe.close()
     cpu = child_cpu() - c0
     CPU[name] = CPU.get(name, 0.0) + cpu
     log("%s: %.1f s CPU, %.1f s wall, exit %d" % (name, cpu, time.time() - w0, p.returncode))
@@ -88,8 +92,13 @@ def run(name, cmd, out=None, cwd=None, ok=(0,)):
 
 
 def spice(name):
-    text = run(name, ["ngspice", "-b", name + ".sp"], out=os.path.join(RUN, name + ".log"))
-    bad = [l for l in text.splitlines() if re.match(r"^\s*(Error|error)\b", l)]
+    # the decks' "M name = value" lines (standard output) into NAME.log, ngspice's error stream
+    # (notes, warnings, errors) into NAME.err: in one file a note could land inside an echo line
+    # (the dco bench lost a measure so, doc/failures.md)
+    err = os.path.join(RUN, name + ".err")
+    text = run(name, ["ngspice", "-b", name + ".sp"], out=os.path.join(RUN, name + ".log"), err=err)
+    text_err = open(err, errors="replace").read()
+    bad = [l for l in (text + "\n" + text_err).splitlines() if re.match(r"^\s*(Error|error)\b", l)]
     if bad:
         die("%s: ngspice reported: %s" % (name, bad[0]))
     if "M done = 1" not in text:
