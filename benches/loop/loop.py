@@ -1154,38 +1154,47 @@ def run_deck(env, name, text, state=None):
     t0 = time.time()
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     envv = dict(os.environ, PDK="ihp-sg13g2")
+    # ngspice's standard output (the decks' echo lines: the bbpd run's "M name = value") into
+    # NAME.log, its error stream (notes, warnings, errors) into NAME.err: in one file a note
+    # could land inside an echo line (the dco bench lost a measure so, doc/failures.md)
     log_path = os.path.join(env.work, name + ".log")
+    err_path = os.path.join(env.work, name + ".err")
+
+    def both():
+        text = ""
+        for path in (log_path, err_path):
+            with open(path, errors="replace") as fh:
+                text += fh.read() + "\n"
+        return text
     op_failed = False
-    with open(log_path, "w") as logf:
+    with open(log_path, "w") as logf, open(err_path, "w") as errf:
         proc = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=env.work, stdout=logf,
-                                stderr=subprocess.STDOUT, env=envv)
+                                stderr=errf, env=envv)
         # both gmin steppings failed once ngspice starts source stepping: that converged once
         # (slow) into a state whose ring did not run, and the transient operating point after
         # it runs for many minutes on the ring (or ends in "timestep too small"); the run is
         # stopped there and the caller tries the next kick or code (see OP_TRIES)
         while proc.poll() is None:
             time.sleep(1)
-            with open(log_path, errors="replace") as fh:
-                text_now = fh.read()
-                if "Starting source stepping" in text_now or "Transient op started" in text_now:
-                    proc.kill()
-                    proc.wait()
-                    op_failed = True
+            text_now = both()
+            if "Starting source stepping" in text_now or "Transient op started" in text_now:
+                proc.kill()
+                proc.wait()
+                op_failed = True
         rc = proc.returncode
     ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
     CPU_BY_RUN[name] = CPU_BY_RUN.get(name, 0.0) + cpu
     log(f"run {name}: {time.time() - t0:.0f} s wall, {cpu:.0f} s CPU (ngspice, Icarus, stages)")
-    with open(log_path, errors="replace") as fh:
-        text_log = fh.read()
+    text_log = both()
     if (op_failed or "operating point could not be simulated" in text_log
             or "initial timepoint" in text_log):
-        raise OpFailed(f"run {name}: the operating point failed, see {name}.log")
+        raise OpFailed(f"run {name}: the operating point failed, see {name}.log and {name}.err")
     st = json.load(open(os.path.join(env.work, name + ".json"))) if state is not None else None
     if st is not None and st.get("error"):
         raise RuntimeError(f"run {name}: {st['error']}")
     if rc != 0:
-        raise RuntimeError(f"run {name}: ngspice failed (exit {rc}), see {name}.log")
+        raise RuntimeError(f"run {name}: ngspice failed (exit {rc}), see {name}.log and {name}.err")
     data = read_raw(raw) if os.path.exists(raw) else None
     return data, st
 
