@@ -256,6 +256,16 @@ def ics_line(vr):
     return ".ic v(xdco.p0)=0 v(xdco.p4)=0.6 v(xdco.vring)=%.5g" % vr
 
 
+def kick_ics_lines(vr):
+    """The current kick in place of the taps' initial condition (benches/dco/rundeck.py runs it where
+    that operating point fails): the rail at its running mean as in ics_line, the ring at its balance
+    point, which the operating point finds, and 300 uA for 40 ps out of p0 at 5 ps to start it (the
+    loop bench's current kick; the first full swing about 2 ns later at tt, inside TRUN)."""
+    return ("* the current kick (the operating point with the taps' initial condition failed)\n"
+            ".ic v(xdco.vring)=%.5g\n"
+            "ikick xdco.p0 0 pulse(0 300u 5p 5p 5p 40p 1)" % vr)
+
+
 def step_codes(fine):
     """Fine codes of the step deck: the code itself, +64 LSB, then bit 11 toggled."""
     small = min(fine + STEP_SMALL, 4095)
@@ -323,9 +333,13 @@ def wave2():
                 tstop = t_win_end + 0.3e-9
                 stim = const_code_sources(b, fine)
             params.update({"tstop": "%.6g" % tstop, "tstep1": "%.6g" % ts1, "tstep2": "%.6g" % ts2})
-            names.append(build("push%d_%s" % (tgt, tag), "push.sp", params,
-                               {"STIMULUS": stim, "ICS": ics_line(vr),
-                                "STEPON": ".csparam stepon=%d" % (1 if step else 0)}))
+            name = "push%d_%s" % (tgt, tag)
+            subs = {"STIMULUS": stim, "ICS": ics_line(vr), "NAME": name,
+                    "STEPON": ".csparam stepon=%d" % (1 if step else 0)}
+            names.append(build(name, "push.sp", params, subs))
+            # the same deck with the current kick, run in its place by rundeck.py where the
+            # operating point with the taps' initial condition fails
+            build(name + ".kick", "push.sp", params, dict(subs, ICS=kick_ics_lines(vr)))
         codes["%d" % tgt]["tstop"] = t_win_end + 0.3e-9
         stim = "\n".join("vf%d f%d 0 {%d*vdd}" % (i, i, v) for i, v in enumerate(bits(fine, 12)))
         names.append(build("tone%d" % tgt, "tone.sp", {"vring": "%.5g" % vr},
@@ -574,6 +588,11 @@ def figures():
     if dnl["dac_dnl_points"] != 2 + 2 * len(dnl_transitions()):
         die("dnl: %d sweep points, not %d" % (dnl["dac_dnl_points"], 2 + 2 * len(dnl_transitions())))
     out += [(key, dnl[key]) for key in DNL_FIGURES]
+    # decks that ran with the current kick (rundeck.py), said in a text line
+    kicked = sorted(n[:-len(".retry")] for n in os.listdir(RUN) if n.endswith(".retry"))
+    if kicked:
+        print("dco bench: run with the current kick, their operating point with the taps' initial"
+              " condition having failed: " + ", ".join(kicked))
     # the judged rows last, once each
     out += [("f_min_mhz", f_min / 1e6), ("f_max_mhz", f_max / 1e6),
             ("overlap_min_pct", min(overlaps)),

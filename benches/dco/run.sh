@@ -22,9 +22,11 @@ runall() {   # run the decks named on stdin, three at a time; a failed run leave
     # ngspice's standard output (the decks' echo lines, which dcobench.py reads) goes to NAME.log
     # and its error stream (notes, warnings, errors) to NAME.err: in one file, a note cut into an
     # echo line at the output buffer's edge ("M y0i = -5.95738E-09Note: Starting dynamic gmin
-    # stepping", "M idc Note: ..."), and the bench lost that measure
-    xargs -r -P "${DCO_BENCH_JOBS:-3}" -I{} sh -c 'cd "$SIGNOFF_DIR" && rm -f {}.failed &&
-        { ngspice -b {}.sp > {}.log 2> {}.err || touch {}.failed; }'
+    # stepping", "M idc Note: ..."), and the bench lost that measure. benches/dco/rundeck.py runs
+    # each deck so, and stops a run whose operating point falls to source stepping and runs
+    # NAME.kick.sp in its place where the bench wrote one
+    xargs -r -P "${DCO_BENCH_JOBS:-3}" -I{} sh -c 'rm -f "$SIGNOFF_DIR"/{}.failed &&
+        { python3 benches/dco/rundeck.py {} || touch "$SIGNOFF_DIR"/{}.failed; }'
     for f in "$SIGNOFF_DIR"/*.failed; do
         [ -e "$f" ] || continue
         echo "dco bench: simulation $(basename "$f" .failed) failed; see its .log and .err" >&2
