@@ -1479,3 +1479,19 @@ gmin stepping", error stream) landed inside an echo line: "M y0i = -5.95738E-09N
 Fix: the error stream goes to NAME.err, the log holds the standard output alone (commit edd601f);
 the same tone deck run by hand with the streams apart printed all five measures whole.
 Run: build/run/recentre/dco_tt and dco_slow (their tone400.log).
+
+### dco bench: a pushing deck's operating point on the extracted core (push500_p at tt)
+What failed: on the extracted dco_core, the +1 % supply deck at the 500 MHz code at tt
+(push500_p, band and code from the range decks) failed both gmin steppings and source stepping
+with the taps' initial condition (p0 at 0 V, p4 at 0.6 V, the rail at its running mean), and
+ngspice went on to its transient operating point, which on the running ring had taken 12
+CPU-minutes without an end when the run was stopped; the other eleven pushing decks at three
+corners converged.
+Cause: the forced kick on the tap pair is a hard operating point for the bistable latches (the
+same failure at VDD - 1 % on the schematic was what rshunt cured); the extracted core's
+junction and wiring loads move it.
+Fix: each deck runs through benches/dco/rundeck.py, which stops a run once the error stream shows
+source stepping and runs the same deck with the loop bench's current kick (the operating point at
+the ring's balance point, then 300 uA for 40 ps out of p0); the bench names such decks; the
+two-window settle check still judges the read.
+Run: build/run/recentre/dco2_tt (push500_p.err; commit edd601f).
