@@ -6,12 +6,13 @@
 ngspice -b NAME.sp, its standard output (the deck's echo lines) into NAME.log and its error
 stream into NAME.err.  An operating point that fails both gmin steppings goes on to source
 stepping and then to a transient operating point, which on the running ring takes tens of
-minutes (push500_p at tt on the extracted core: 12 CPU-minutes and not done); once the error
-stream shows either, the run is stopped.  If NAME.kick.sp exists (the same deck with the current
-kick in place of the taps' initial condition: the operating point keeps the ring at its balance
-point, which converges, and a 40 ps current pulse out of p0 starts it, as in the loop bench), it
-runs in its place into the same NAME.log and NAME.err, and NAME.retry says so.  Exits non-zero
-when the run (or its retry) fails.
+minutes (push500_p at tt on the extracted core: 12 CPU-minutes and not done).  Where NAME.kick.sp
+exists (the pushing decks: the same deck with the current kick in place of the taps' initial
+condition; the operating point keeps the ring at its balance point, which converges, and a 40 ps
+current pulse out of p0 starts it, as in the loop bench), the run is stopped once the error
+stream shows source stepping, NAME.kick.sp runs in its place into the same NAME.log and NAME.err,
+and NAME.retry says so.  Other decks run to their end as before.  Exits non-zero when the run (or
+its retry) fails.
 """
 import os
 import subprocess
@@ -21,11 +22,14 @@ import time
 OP_FAILING = ("Starting source stepping", "Transient op started")
 
 
-def run(deck, name):
+def run(deck, name, watch):
+    """watch: stop the run once its operating point falls to source stepping."""
     with open(name + ".log", "w") as out, open(name + ".err", "w") as err:
         p = subprocess.Popen(["ngspice", "-b", deck], stdout=out, stderr=err)
         while p.poll() is None:
             time.sleep(0.5)
+            if not watch:
+                continue
             text = open(name + ".err", errors="replace").read()
             if any(s in text for s in OP_FAILING):
                 p.kill()
@@ -40,12 +44,13 @@ def main():
     for stale in (name + ".retry",):
         if os.path.exists(stale):
             os.remove(stale)
-    res = run(name + ".sp", name)
-    if res == "op" and os.path.exists(name + ".kick.sp"):
+    kick = os.path.exists(name + ".kick.sp")
+    res = run(name + ".sp", name, watch=kick)
+    if res == "op":
         with open(name + ".retry", "w") as fh:
             fh.write("the operating point with the taps' initial condition failed (source stepping"
                      " reached); run again with the current kick (%s.kick.sp)\n" % name)
-        res = run(name + ".kick.sp", name)
+        res = run(name + ".kick.sp", name, watch=True)
     if res != "ok":
         print("dco bench: %s: %s" % (name, "the operating point failed" if res == "op"
                                      else "ngspice failed"), file=sys.stderr)
