@@ -256,6 +256,11 @@ def ics_line(vr):
     return ".ic v(xdco.p0)=0 v(xdco.p4)=0.6 v(xdco.vring)=%.5g" % vr
 
 
+KICK_WAIT = 15e-9   # the current kick's ring needs about 20 ns to settle (the loop bench reads from
+                    # 20 ns after it): at TRUN alone its first window read push500_p at tt 0.063 %/%
+                    # off its second, and the settle check refused it
+
+
 def kick_ics_lines(vr):
     """The current kick in place of the taps' initial condition (benches/dco/rundeck.py runs it where
     that operating point fails): the rail at its running mean as in ics_line, the ring at its balance
@@ -338,8 +343,11 @@ def wave2():
                     "STEPON": ".csparam stepon=%d" % (1 if step else 0)}
             names.append(build(name, "push.sp", params, subs))
             # the same deck with the current kick, run in its place by rundeck.py where the
-            # operating point with the taps' initial condition fails
-            build(name + ".kick", "push.sp", params, dict(subs, ICS=kick_ics_lines(vr)))
+            # operating point with the taps' initial condition fails; its windows start KICK_WAIT
+            # later (the code-step deck has none: its steps are timed from the windows)
+            if not step:
+                kp = dict(params, tw0="%.6g" % (tw0 + KICK_WAIT), tstop="%.6g" % (tstop + KICK_WAIT))
+                build(name + ".kick", "push.sp", kp, dict(subs, ICS=kick_ics_lines(vr)))
         codes["%d" % tgt]["tstop"] = t_win_end + 0.3e-9
         stim = "\n".join("vf%d f%d 0 {%d*vdd}" % (i, i, v) for i, v in enumerate(bits(fine, 12)))
         names.append(build("tone%d" % tgt, "tone.sp", {"vring": "%.5g" % vr},
