@@ -1495,3 +1495,13 @@ source stepping and runs the same deck with the loop bench's current kick (the o
 the ring's balance point, then 300 uA for 40 ps out of p0); the bench names such decks; the
 two-window settle check still judges the read.
 Run: build/run/recentre/dco2_tt (push500_p.err; commit edd601f).
+
+### dco bench: the current kick's pushing read not settled (the operating-point fix, attempt 1)
+What failed: with rundeck.py's retry (commit 61ba09f), push500_p at tt ran with the current kick, and
+its two windows differed by 0.063 %/% (first 0.112, second 0.049 %/%; the settle check allows
+0.01), so the bench refused the read (build/run/recentre/dco3_tt).
+Cause: the kick deck kept the windows of the tap-kick deck, from TRUN = 5 ns; the current kick
+starts the ring from its balance point and its swing and rail take about 20 ns to settle (the loop
+bench reads from 20 ns after the same kick).
+Fix: the kick variant starts its windows 15 ns later (20 ns) and runs 15 ns longer; the code-step
+deck at 600 MHz has no variant (its steps are timed from its windows).
