@@ -78,7 +78,11 @@ MAX_PROCS = 1                          # ngspice processes of this bench at once
 SETTLE_BAND = 25e-12                   # |fb - ref| band of settle_us
 HOLD_CYCLES = 30
 START_OFFSET = 100e-12                 # settling runs: reference placed this far after fb
-STEP_OFFSET = 17.5e-12                 # step run: 15 to 20 ps
+STEP_OFFSET = 16e-12                   # step run: 15 to 20 ps asked; the step lands later than
+                                       # placed by the ring's run over one reference period after
+                                       # the rehearsed edge, by +0.58 / +3.16 / +0.40 ps at tt /
+                                       # slow / fast on the extracted core at 17.5 ps (-20.66 ps
+                                       # at slow, outside the window): aimed 1.5 ps low
 STEP_WINDOW = (15e-12, 20e-12)
 STEP_CYCLES = 10
 DRIFT_MAX = 12.5e-12                   # step run: fb's open-loop drift over the ten cycles, at
