@@ -1505,3 +1505,29 @@ starts the ring from its balance point and its swing and rail take about 20 ns t
 bench reads from 20 ns after the same kick).
 Fix: the kick variant starts its windows 15 ns later (20 ns) and runs 15 ns longer; the code-step
 deck at 600 MHz has no variant (its steps are timed from its windows).
+
+### loop bench: the model's comparison stopped on the divider's select at the release (slow, extracted core)
+What failed: the loop bench at slow on the extracted core (commit 17daa0b, build/run/recentre/loop_slow)
+ran its band, step and settling runs, then stopped in the model's comparison: "divider: the select
+is not one-hot at 4.0100 ns ([0, 1])"; the bench exited non-zero and signoff took no row from it.
+Cause: divider_figures read the select the pointer holds at the divider's release at the release
+instant itself (4.01 ns); there s1 was falling through VDD/2 on its own tap's edge (it had stayed
+high beside s0 through the reset, from the operating point, until that edge), a timing coincidence
+of the extracted ring's phase at slow.
+Fix: the select at the release is the first one-hot sample from the release on, before mux_out's
+first rise (commit d1a15e3); on that run it reads s0, and the first period's figures come out as the
+model bench's fit has them (24 mux_out rises, 7 select moves).
+
+### loop bench: the step run's start outside the 15-20 ps window at slow (extracted core)
+What failed: the rerun at slow (commit d1a15e3, build/run/recentre/loop2_slow) placed the reference
+17.5 ps after the predicted fb edge and fb - ref came -20.66 ps at the first judged edge; the bench
+refuses a start outside 15-20 ps and exited non-zero (its other figures: settle 0.60 us, hold 18.07
+ps, count 0, sign 2 at -1.03 and -1.51 ps, near_lock 20.66 ps, power 5.035 mW, model_error_pct
+about 33 %).
+Cause: the placement predicts fb one reference period (40 ns) after the rehearsed edge from the
+last pre-run read's frequency; at slow 600 MHz lies in band 15, where all fifteen band loads of a
+node are off and their plates float (the find dco_core_off_plates), and the held code's frequency
+wandered by about +-80 ppm between reads (596.85 to 596.98 MHz), 3 ps over 40 ns. The landed step
+exceeded the placed one at every corner (+0.58 / +3.16 / +0.40 ps at tt / slow / fast).
+Fix: the reference is placed 16 ps after the predicted edge (commit 91a6bbb), still a 15-20 ps step
+asked; the circuit's cause (floating off plates) is the core's, left open.
