@@ -1511,9 +1511,9 @@ What failed: the loop bench at slow on the extracted core (commit 17daa0b, build
 ran its band, step and settling runs, then stopped in the model's comparison: "divider: the select
 is not one-hot at 4.0100 ns ([0, 1])"; the bench exited non-zero and signoff took no row from it.
 Cause: divider_figures read the select the pointer holds at the divider's release at the release
-instant itself (4.01 ns); there s1 was falling through VDD/2 on its own tap's edge (it had stayed
-high beside s0 through the reset, from the operating point, until that edge), a timing coincidence
-of the extracted ring's phase at slow.
+instant itself (4.01 ns); there s1, which had risen beside s0 at 3.65 ns (after t1's falling edge,
+with t0 and t1 both low), was falling back through VDD/2, a timing coincidence of the extracted
+ring's phase at slow.
 Fix: the select at the release is the first one-hot sample from the release on, before mux_out's
 first rise (commit d1a15e3); on that run it reads s0, and the first period's figures come out as the
 model bench's fit has them (24 mux_out rises, 7 select moves).
