@@ -24,14 +24,19 @@ RUN = os.environ.get("SIGNOFF_DIR", "")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
 # Tuning-curve estimate used only to size the measuring windows and time steps: band b at fine 0
-# runs near 290 * 1.059^b MHz at tt; slow runs about 12% lower. Windows allow 1/0.8 of the
-# estimated period, and a measure that falls outside its window fails the bench.
+# runs near 290 * 1.059^b MHz at tt on the schematic core; slow runs about 12% lower, and an
+# extracted ring runs at 0.45 to 0.8 of its bare schematic (kit notes). Windows allow 1/WIN_LOW
+# of the estimated period (band 0 at fine 0 down to 189 MHz), and a measure that falls outside
+# its window fails the bench.
+WIN_LOW = 0.65
+
+
 def f_est_mhz(band):
     return 290.0 * 1.059 ** band
 
 
 def t_max(band):
-    return 1e-6 / (0.8 * f_est_mhz(band))
+    return 1e-6 / (WIN_LOW * f_est_mhz(band))
 
 
 FINES = (0, 2048, 4095)
@@ -251,6 +256,21 @@ def ics_line(vr):
     return ".ic v(xdco.p0)=0 v(xdco.p4)=0.6 v(xdco.vring)=%.5g" % vr
 
 
+KICK_WAIT = 15e-9   # the current kick's ring needs about 20 ns to settle (the loop bench reads from
+                    # 20 ns after it): at TRUN alone its first window read push500_p at tt 0.063 %/%
+                    # off its second, and the settle check refused it
+
+
+def kick_ics_lines(vr):
+    """The current kick in place of the taps' initial condition (benches/dco/rundeck.py runs it where
+    that operating point fails): the rail at its running mean as in ics_line, the ring at its balance
+    point, which the operating point finds, and 300 uA for 40 ps out of p0 at 5 ps to start it (the
+    loop bench's current kick; the first full swing about 2 ns later at tt, inside TRUN)."""
+    return ("* the current kick (the operating point with the taps' initial condition failed)\n"
+            ".ic v(xdco.vring)=%.5g\n"
+            "ikick xdco.p0 0 pulse(0 300u 5p 5p 5p 40p 1)" % vr)
+
+
 def step_codes(fine):
     """Fine codes of the step deck: the code itself, +64 LSB, then bit 11 toggled."""
     small = min(fine + STEP_SMALL, 4095)
@@ -318,9 +338,16 @@ def wave2():
                 tstop = t_win_end + 0.3e-9
                 stim = const_code_sources(b, fine)
             params.update({"tstop": "%.6g" % tstop, "tstep1": "%.6g" % ts1, "tstep2": "%.6g" % ts2})
-            names.append(build("push%d_%s" % (tgt, tag), "push.sp", params,
-                               {"STIMULUS": stim, "ICS": ics_line(vr),
-                                "STEPON": ".csparam stepon=%d" % (1 if step else 0)}))
+            name = "push%d_%s" % (tgt, tag)
+            subs = {"STIMULUS": stim, "ICS": ics_line(vr), "NAME": name,
+                    "STEPON": ".csparam stepon=%d" % (1 if step else 0)}
+            names.append(build(name, "push.sp", params, subs))
+            # the same deck with the current kick, run in its place by rundeck.py where the
+            # operating point with the taps' initial condition fails; its windows start KICK_WAIT
+            # later (the code-step deck has none: its steps are timed from the windows)
+            if not step:
+                kp = dict(params, tw0="%.6g" % (tw0 + KICK_WAIT), tstop="%.6g" % (tstop + KICK_WAIT))
+                build(name + ".kick", "push.sp", kp, dict(subs, ICS=kick_ics_lines(vr)))
         codes["%d" % tgt]["tstop"] = t_win_end + 0.3e-9
         stim = "\n".join("vf%d f%d 0 {%d*vdd}" % (i, i, v) for i, v in enumerate(bits(fine, 12)))
         names.append(build("tone%d" % tgt, "tone.sp", {"vring": "%.5g" % vr},
@@ -569,6 +596,11 @@ def figures():
     if dnl["dac_dnl_points"] != 2 + 2 * len(dnl_transitions()):
         die("dnl: %d sweep points, not %d" % (dnl["dac_dnl_points"], 2 + 2 * len(dnl_transitions())))
     out += [(key, dnl[key]) for key in DNL_FIGURES]
+    # decks that ran with the current kick (rundeck.py), said in a text line
+    kicked = sorted(n[:-len(".retry")] for n in os.listdir(RUN) if n.endswith(".retry"))
+    if kicked:
+        print("dco bench: run with the current kick, their operating point with the taps' initial"
+              " condition having failed: " + ", ".join(kicked))
     # the judged rows last, once each
     out += [("f_min_mhz", f_min / 1e6), ("f_max_mhz", f_max / 1e6),
             ("overlap_min_pct", min(overlaps)),

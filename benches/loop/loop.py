@@ -78,7 +78,11 @@ MAX_PROCS = 1                          # ngspice processes of this bench at once
 SETTLE_BAND = 25e-12                   # |fb - ref| band of settle_us
 HOLD_CYCLES = 30
 START_OFFSET = 100e-12                 # settling runs: reference placed this far after fb
-STEP_OFFSET = 17.5e-12                 # step run: 15 to 20 ps
+STEP_OFFSET = 16e-12                   # step run: 15 to 20 ps asked; the step lands later than
+                                       # placed by the ring's run over one reference period after
+                                       # the rehearsed edge, by +0.58 / +3.16 / +0.40 ps at tt /
+                                       # slow / fast on the extracted core at 17.5 ps (-20.66 ps
+                                       # at slow, outside the window): aimed 1.5 ps low
 STEP_WINDOW = (15e-12, 20e-12)
 STEP_CYCLES = 10
 DRIFT_MAX = 12.5e-12                   # step run: fb's open-loop drift over the ten cycles, at
@@ -791,8 +795,11 @@ def band_values(st, tr, final=False):
 
 # ----------------------------------------------------------------------------- loop runs
 # bias_gen's and dco_dac's slow nodes (gate lines, the regulated base's gate, the Vgs/R
-# follower's gate): the step run shows them at their operating point over the whole run
+# follower's gate; the low-noise feed's second reference stage vb2 and iref2 and the base
+# source's filtered gate vbf, R1 C1 = 18 us): the step run shows them at their operating point
+# over the whole run
 SETTLED_NODES = ["xan.xdco.xdac.vb", "xan.xdco.xdac.vff", "xan.xdco.xdac.gc",
+                 "xan.xdco.xdac.vb2", "xan.xdco.xdac.iref2", "xan.xdco.xdac.vbf",
                  "xan.xbias.h", "xan.xbias.pc"]
 
 
@@ -1151,38 +1158,47 @@ def run_deck(env, name, text, state=None):
     t0 = time.time()
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     envv = dict(os.environ, PDK="ihp-sg13g2")
+    # ngspice's standard output (the decks' echo lines: the bbpd run's "M name = value") into
+    # NAME.log, its error stream (notes, warnings, errors) into NAME.err: in one file a note
+    # could land inside an echo line (the dco bench lost a measure so, doc/failures.md)
     log_path = os.path.join(env.work, name + ".log")
+    err_path = os.path.join(env.work, name + ".err")
+
+    def both():
+        text = ""
+        for path in (log_path, err_path):
+            with open(path, errors="replace") as fh:
+                text += fh.read() + "\n"
+        return text
     op_failed = False
-    with open(log_path, "w") as logf:
+    with open(log_path, "w") as logf, open(err_path, "w") as errf:
         proc = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=env.work, stdout=logf,
-                                stderr=subprocess.STDOUT, env=envv)
+                                stderr=errf, env=envv)
         # both gmin steppings failed once ngspice starts source stepping: that converged once
         # (slow) into a state whose ring did not run, and the transient operating point after
         # it runs for many minutes on the ring (or ends in "timestep too small"); the run is
         # stopped there and the caller tries the next kick or code (see OP_TRIES)
         while proc.poll() is None:
             time.sleep(1)
-            with open(log_path, errors="replace") as fh:
-                text_now = fh.read()
-                if "Starting source stepping" in text_now or "Transient op started" in text_now:
-                    proc.kill()
-                    proc.wait()
-                    op_failed = True
+            text_now = both()
+            if "Starting source stepping" in text_now or "Transient op started" in text_now:
+                proc.kill()
+                proc.wait()
+                op_failed = True
         rc = proc.returncode
     ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
     CPU_BY_RUN[name] = CPU_BY_RUN.get(name, 0.0) + cpu
     log(f"run {name}: {time.time() - t0:.0f} s wall, {cpu:.0f} s CPU (ngspice, Icarus, stages)")
-    with open(log_path, errors="replace") as fh:
-        text_log = fh.read()
+    text_log = both()
     if (op_failed or "operating point could not be simulated" in text_log
             or "initial timepoint" in text_log):
-        raise OpFailed(f"run {name}: the operating point failed, see {name}.log")
+        raise OpFailed(f"run {name}: the operating point failed, see {name}.log and {name}.err")
     st = json.load(open(os.path.join(env.work, name + ".json"))) if state is not None else None
     if st is not None and st.get("error"):
         raise RuntimeError(f"run {name}: {st['error']}")
     if rc != 0:
-        raise RuntimeError(f"run {name}: ngspice failed (exit {rc}), see {name}.log")
+        raise RuntimeError(f"run {name}: ngspice failed (exit {rc}), see {name}.log and {name}.err")
     data = read_raw(raw) if os.path.exists(raw) else None
     return data, st
 
@@ -1559,7 +1575,16 @@ def divider_figures(env, raw, st, fig):
     delays = np.array([r["delay"] for r in run])
     first = rows[0]
     m_first = mux[mux <= first["mux"]]
-    sels = [sel_at(t_rel)] + [sel_at(x) for x in m_first]
+    # the select the pointer holds at the release: the first one-hot sample from the release on,
+    # before mux_out's first rise (a select bit may be on its own tap's edge at the release: at
+    # slow on the extracted core s1 was falling through VDD/2 at 4.01 ns, s0 held)
+    t_hold = t[(t >= t_rel) & (t < mux[0])]
+    held = [tt for tt in t_hold
+            if sum(sample(raw, f"v(xan.xdiv.s{k})", [tt])[0] > vdd / 2 for k in range(8)) == 1]
+    if not held:
+        raise RuntimeError("divider: the select is not one-hot between the release and mux_out's"
+                           " first rise")
+    sels = [sel_at(held[0])] + [sel_at(x) for x in m_first]
     hops = sum(1 for a, b in zip(sels[:-1], sels[1:]) if a != b)
     # the tap of the fb edge nearest each judged reference edge
     t_ref = [st["t_first"] + k * T_REF for k in range(len(fig["e_ps"]))]
@@ -1822,7 +1847,7 @@ def mode_bench(env, args):
         # time over 0.6 (divider_beh's tedge is 0 to 100 %)
         fb_edge = None
         if not dry:
-            rel, val = fb_wave(env, raw_step, st_step)
+            rel, val = fbw
             c20, c80 = (crossings(rel, val, env.vdd * lv, True, -1.0)[0] for lv in (0.2, 0.8))
             fb_edge = float(c80 - c20) / 0.6
         raw, st = loop_run(env, "settle", "settle", band["band"], band["code"], fit["kdco"],
@@ -1832,7 +1857,10 @@ def mode_bench(env, args):
     # one after the other: one ngspice process at a time, so that signoff's three corners
     # side by side make three (the settling run needs the step run's pre-run part anyway)
     raw_step, st_step = step()
-    fit, st_set, se = behavioural()   # reads raw_step and st_step (fb's edge)
+    # fb's own edge from the step run (its rehearsed edge), read once: the settling run's
+    # behavioural divider takes its edge time from it, the bbpd run its shape
+    fbw = None if dry else fb_wave(env, raw_step, st_step)
+    fit, st_set, se = behavioural()   # reads fbw (fb's edge)
     fig = step_figures(env, raw_step, st_step)
     # the model against the step run (row model_match): its own BBPD deck, then P.json from
     # this bench's runs and the model's step run from the same start; a failure here is
@@ -1843,7 +1871,7 @@ def mode_bench(env, args):
     else:
         try:
             mc = model_compare_run(env, band, raw_step, st_step, fig, gains,
-                                   lambda: bbpd_run(env, fb_wave(env, raw_step, st_step)))
+                                   lambda: bbpd_run(env, fbw))
         except Exception as exc:                # noqa: BLE001 - reported, then the bench fails
             mc_err = f"{type(exc).__name__}: {exc}"
     report(env, band, st_step, fig, fit, st_set, se, args, mc, mc_err)

@@ -1653,3 +1653,67 @@ Fix: where the deck aborts, the bench runs it once more with rshunt 1 Tohm (1 pA
 52 nA LSB) and says so; on sample 6: -7.20 LSB at code 3840, 3.75 CPU-minutes
 (build/run/taps/dnl6, by hand).
 Run: build/run/taps/X1_tt sample 6.
+### dco bench: a tone measure lost to a note cut into its echo line (extracted core)
+What failed: the dco bench on the extracted dco_core (commit ddccdf6) stopped in its figures step at
+tt ("measure idc of tone400 failed") and at slow ("measure y0i of tone400 failed"), after every
+deck had run.
+Cause: run.sh wrote ngspice's standard output and error stream into one log; the output is
+buffered and the error stream is not, so a note of the operating point ("Note: Starting dynamic
+gmin stepping", error stream) landed inside an echo line: "M y0i = -5.95738E-09Note: ...",
+"M idc Note: ...". The bench reads only whole "M name = value" lines, so the measure was missing
+(and a cut could as well have split a number).
+Fix: the error stream goes to NAME.err, the log holds the standard output alone (commit edd601f);
+the same tone deck run by hand with the streams apart printed all five measures whole.
+Run: build/run/recentre/dco_tt and dco_slow (their tone400.log).
+
+### dco bench: a pushing deck's operating point on the extracted core (push500_p at tt)
+What failed: on the extracted dco_core, the +1 % supply deck at the 500 MHz code at tt
+(push500_p, band and code from the range decks) failed both gmin steppings and source stepping
+with the taps' initial condition (p0 at 0 V, p4 at 0.6 V, the rail at its running mean), and
+ngspice went on to its transient operating point, which on the running ring had taken 12
+CPU-minutes without an end when the run was stopped; the other eleven pushing decks at three
+corners converged.
+Cause: the forced kick on the tap pair is a hard operating point for the bistable latches (the
+same failure at VDD - 1 % on the schematic was what rshunt cured); the extracted core's
+junction and wiring loads move it.
+Fix: each deck runs through benches/dco/rundeck.py, which stops a run once the error stream shows
+source stepping and runs the same deck with the loop bench's current kick (the operating point at
+the ring's balance point, then 300 uA for 40 ps out of p0); the bench names such decks; the
+two-window settle check still judges the read.
+Run: build/run/recentre/dco2_tt (push500_p.err; commit edd601f).
+
+### dco bench: the current kick's pushing read not settled (the operating-point fix, attempt 1)
+What failed: with rundeck.py's retry (commit 61ba09f), push500_p at tt ran with the current kick, and
+its two windows differed by 0.063 %/% (first 0.112, second 0.049 %/%; the settle check allows
+0.01), so the bench refused the read (build/run/recentre/dco3_tt).
+Cause: the kick deck kept the windows of the tap-kick deck, from TRUN = 5 ns; the current kick
+starts the ring from its balance point and its swing and rail take about 20 ns to settle (the loop
+bench reads from 20 ns after the same kick).
+Fix: the kick variant starts its windows 15 ns later (20 ns) and runs 15 ns longer; the code-step
+deck at 600 MHz has no variant (its steps are timed from its windows).
+
+### loop bench: the model's comparison stopped on the divider's select at the release (slow, extracted core)
+What failed: the loop bench at slow on the extracted core (commit 17daa0b, build/run/recentre/loop_slow)
+ran its band, step and settling runs, then stopped in the model's comparison: "divider: the select
+is not one-hot at 4.0100 ns ([0, 1])"; the bench exited non-zero and signoff took no row from it.
+Cause: divider_figures read the select the pointer holds at the divider's release at the release
+instant itself (4.01 ns); there s1, which had risen beside s0 at 3.65 ns (after t1's falling edge,
+with t0 and t1 both low), was falling back through VDD/2, a timing coincidence of the extracted
+ring's phase at slow.
+Fix: the select at the release is the first one-hot sample from the release on, before mux_out's
+first rise (commit d1a15e3); on that run it reads s0, and the first period's figures come out as the
+model bench's fit has them (24 mux_out rises, 7 select moves).
+
+### loop bench: the step run's start outside the 15-20 ps window at slow (extracted core)
+What failed: the rerun at slow (commit d1a15e3, build/run/recentre/loop2_slow) placed the reference
+17.5 ps after the predicted fb edge and fb - ref came -20.66 ps at the first judged edge; the bench
+refuses a start outside 15-20 ps and exited non-zero (its other figures: settle 0.60 us, hold 18.07
+ps, count 0, sign 2 at -1.03 and -1.51 ps, near_lock 20.66 ps, power 5.035 mW, model_error_pct
+about 33 %).
+Cause: the placement predicts fb one reference period (40 ns) after the rehearsed edge from the
+last pre-run read's frequency; at slow 600 MHz lies in band 15, where all fifteen band loads of a
+node are off and their plates float (the find dco_core_off_plates), and the held code's frequency
+wandered by about +-80 ppm between reads (596.85 to 596.98 MHz), 3 ps over 40 ns. The landed step
+exceeded the placed one at every corner (+0.58 / +3.16 / +0.40 ps at tt / slow / fast).
+Fix: the reference is placed 16 ps after the predicted edge (commit 91a6bbb), still a 15-20 ps step
+asked; the circuit's cause (floating off plates) is the core's, left open.
