@@ -39,5 +39,16 @@ The second review's cases (issue "Cases from a second review of the plan") are r
 | 1 | band search ends on a band that cannot reach the target | logic: search at 2% above the fine bottom (code 456), a band step on a saturated frequency step in bands 1–14; unit bench band_search_sar and acquire_rail_band_move; logic bench r1_* and r7_* | covered (logic bench, commit f21244c, run lb3; `make test-logic`) |
 | 2 | ordinary jitter trips the run-length test | lock detect: run limit 20 in tracking, lol after three failed windows; logic bench false_trip: 2^16 reference cycles (2048 windows) in lock with the budgeted noise and 2 mV of 1 MHz ripple | covered: 0 failed windows, 0 lol (logic bench, commit f21244c, run lb3) |
 | 3 | acquisition starts at an arbitrary phase | divider's ACQUIRE restart (R20: first edge within a DCO period); model lock cases from eight start phases of the ring | covered: first_edge_error_tdco ≤ 0.681 (divider bench); lock_us ≤ 8.441 µs over the start phases at every corner (model bench) |
-| 4 | the cycle counter loads tap 0 alone | equal gate stand-ins on t1–t7 in `spice/dco.sp`; the taps bench holds the real cycle_counter | partly: loads built; the taps bench is not built (signoff/pending: taps_bench) |
+| 4 | the cycle counter loads tap 0 alone | equal gate stand-ins on t1–t7 in `spice/dco.sp`; the taps bench (`benches/taps/`) holds the real cycle_counter on t0 beside out_buf and the divider, 16 mismatch samples on the extracted core | covered: the taps bench runs the analog top with the real cycle_counter; its figures in CI's run are in the README (tap_spacing on `signoff/pending`) |
 | 5 | the edge count is ambiguous in lock | lock detect samples the fb count on the reference's falling edge; fault `tests/faults/lock_count_rising.patch` | covered: logic bench false_trip passes; with the fault applied to a copy the logic bench gives failures = 3 (false_trip 728 of 1463 windows failed, r7_high_slow lost lock) (run fault4, commit f21244c); signoff's fault run in CI |
+
+Findings of the layout issue (the drawn core back in the loop), read from its runs by the lead:
+
+| id | finding | test or run that covers it here | status |
+|---|---|---|---|
+| L1 | the drawn core's wiring, 69.3–70.7 fF a ring node, is 1.74 times the 40 fF the loop was designed on | signoff run of `signoff/dco_core.toml` (dco_core.wiring_fF), the dco bench on the extracted core | open: the band rows hold (core_overlap 12.88 / 11.75 / 13.58 %; band_ceiling at slow 660.07 MHz on the first extraction); find `dco_core_wiring` on `signoff/pending` |
+| L2 | every tap must see the same wiring | `layout/dco_core.tcl`: eight columns, one tile repeated by translation, ring hops through a bus of full-length tracks between vss shields, three full-height spines a column | covered by construction; extracted node capacitances equal within 1.5 % (p0..p7); the ring's own spacing 2.6–5.4 ps under mismatch (taps bench, spacing_ring_ps) |
+| L3 | the level-shifting tap buffer turns threshold mismatch into 20–36 ps of tap spacing error | taps bench, 16 samples (spacing_tapbuf_ps beside spacing_error_ps) | fixed in part: tap_buf redesigned (PMOS pair and mirror, no latch), its share from about 9 to about 2 ps rms a tap; tap_spacing stays on `signoff/pending` with CI's figure |
+| L4 | the pointer can lose its one-hot select when the divider runs while the ring starts; the state is absorbing | taps bench (the divider held until the search ends, as the sequencer does) | open: find `pointer_start_select`; sample 4 of the taps bench stops on it even with the divider held until the search ends (tap_start on `signoff/pending`); the pointer does not recover by itself |
+| L5 | the fine DAC is not monotonic under mismatch (−3 to −11 LSB at segment boundaries) | `make taps-dnl` (the taps bench with the DAC's linearity deck on each sample) | open: find `dco_dac_mismatch` |
+| L6 | a planted layout slip must be caught | fault `tests/faults/band_switch_open.patch` (the band switches' drains stop at Metal4) in `signoff/dco_core.toml` | covered: caught by LVS (306 nets against 186), in the drawn block's signoff run |
