@@ -1579,12 +1579,12 @@ def divider_figures(env, raw, st, fig):
     # before mux_out's first rise (a select bit may be on its own tap's edge at the release: at
     # slow on the extracted core s1 was falling through VDD/2 at 4.01 ns, s0 held)
     t_hold = t[(t >= t_rel) & (t < mux[0])]
-    held = [tt for tt in t_hold
-            if sum(sample(raw, f"v(xan.xdiv.s{k})", [tt])[0] > vdd / 2 for k in range(8)) == 1]
-    if not held:
+    high = sum((sample(raw, f"v(xan.xdiv.s{k})", t_hold) > vdd / 2).astype(int) for k in range(8))
+    one_hot = np.nonzero(high == 1)[0]
+    if len(one_hot) == 0:
         raise RuntimeError("divider: the select is not one-hot between the release and mux_out's"
                            " first rise")
-    sels = [sel_at(held[0])] + [sel_at(x) for x in m_first]
+    sels = [sel_at(t_hold[one_hot[0]])] + [sel_at(x) for x in m_first]
     hops = sum(1 for a, b in zip(sels[:-1], sels[1:]) if a != b)
     # the tap of the fb edge nearest each judged reference edge
     t_ref = [st["t_first"] + k * T_REF for k in range(len(fig["e_ps"]))]
