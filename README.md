@@ -62,23 +62,28 @@ between vss shields (the reason is beside the code).
 ## Results
 
 **On the drawn core.** Every bench of `signoff/mudlark.toml` now simulates the extracted dco_core
-(capacitance only) beside the redesigned tap_buf (a PMOS pair with mirror load, no latch). The
-whole set of rows at tt, slow and fast on this state is CI's run (the section "Bench run times"
-names it). Hand runs on the extracted core before the last two changes (the DRC-clean drawing and
-the new tap_buf), by row, tt / slow / fast (h/recentre, first LVS drawing at commit 98fb395, 65.8-67.2
-fF a node; runs dco4_tt, dco2_slow, dco2_fast, loop_tt, loop3_slow, loop_fast, model_*): band_floor
-262.33 / 248.03 / 290.45 MHz; band_ceiling 670.38 / 660.07 / 704.13; band_overlap 12.81 / 11.67 /
-13.50 %; pushing (static) 0.057 / 0.0556 / 0.074 %/%; dco_start 18.04 / 24.26 / 15.13 ns; loop_settle
-0.36 / 0.60 / 0.40 µs; loop_hold 18.17 / 18.29 / 14.74 ps; loop_count 0 / 0 / 0; loop_sign 1 / 1 / 1
-(missed); loop_near_lock 18.08 / 19.16 / 18.89 ps; model_match 59.64 / 37.58 / 9.21 % (missed at tt and
-slow); power_analog 5.40 / 5.04 / 6.18 mW; lock_time 8.321 / 8.481 / 8.361 µs; jitter_frac 8.720 ps,
-jitter_int 8.548 ps (tt); supply_jitter 10.07 / 15.11 / 4.44 ps pp; logic bench 0 failures. The drawn
-core alone (signoff/dco_core.toml): DRC 0, LVS match, core_overlap 12.88 / 11.75 / 13.58 %. The final
-drawing (69.3-70.7 fF a node) with the new tap_buf: band 15 at slow reaches about 630 MHz at the top
-code (range decks of dco5_slow, h/recentre, on main 1d59dba), so band_ceiling holds and the plan's
-660 MHz line does not. Taps bench (tt, hand run of commit 6504fe4): spacing_error_ps 11.17 / 7.78 /
-8.47 ps on samples 1-3 (missed), start_ns 13.97 / 13.85 / 13.81 ns, sample 4 stopped by the pointer's
-lost select (both rows on `signoff/pending`).
+(capacitance only) beside the redesigned tap_buf (a PMOS pair with mirror load, no latch).
+CI's run on a clean clone of commit 84cf1ab (`.ci/run`, 89 min 28 s; **SIGNOFF FAIL** for
+`signoff/mudlark.toml`, SIGNOFF PASS for `signoff/dco_core.toml`), by row, tt / slow / fast:
+band_floor 256.95 / 243.67 / 283.59 MHz; band_ceiling 636.98 / 630.80 / 667.25 MHz (the plan's 660
+MHz line missed at tt and slow); band_overlap 13.04 / 11.96 / 13.79 %; pushing_slow 0.031 %/%;
+dco_start 18.21 / 23.50 / 15.14 ns; dac_monotonic −0.0037 / −0.0053 / −0.0029 LSB; divider_exact 0;
+divider_error 0.052 / 0.154 / 0.100 ps; duty 49.06–49.70 %; lock_time 8.321 / 8.361 / 8.361 µs;
+jitter_frac 8.31 ps, jitter_int 8.24 ps (tt); supply_jitter 5.48 / 3.31 / 8.82 ps pp; logic_bench 0,
+logic_reset 0; core_overlap 12.88 / 11.75 / 13.58 %. Taps (16 samples at tt): tap_spacing 4.71–17.29
+ps over 14 samples (missed), tap_start 13.54–14.49 ns over 14 samples; samples 4 and 15 stopped.
+**The loop bench gave no value at any corner** (slow: the step run's operating point; tt and fast:
+the select read at the divider's release), so its rows fail; before stopping it printed at tt /
+fast: settle 0.44 / 0.40 µs, hold 15.12 / 15.35 ps, count 0 / 0, sign 0 / 1, near lock 17.14 /
+16.81 ps, analog power 7.30 / 9.48 mW. The faults: three of three caught in `signoff/mudlark.toml`,
+the layout fault by LVS. (Signoff's values table labels every netlist "schematic"; its notes list
+the cells simulated from SPICE without dco_core, which is extracted.)
+
+Hand runs on the extracted core before the last two changes (the DRC-clean drawing and the new
+tap_buf), tt / slow / fast (branch h/recentre, first LVS drawing at commit 98fb395; runs loop_tt,
+loop3_slow, loop_fast): loop_settle 0.36 / 0.60 / 0.40 µs; loop_hold 18.17 / 18.29 / 14.74 ps;
+loop_count 0; loop_sign 1 / 1 / 1 (missed); loop_near_lock 18.08 / 19.16 / 18.89 ps; model_match
+59.64 / 37.58 / 9.21 %; power_analog 5.40 / 5.04 / 6.18 mW.
 
 **The table below is the schematic's** (no layout extracted; wire loads estimated), from `signoff sim` of each bench at
 each corner (tt: 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, −40 °C). Each
@@ -198,12 +203,18 @@ helpers' runs on the same 8 cores.
 | loop | 1 at a time | 25.1 / 26.3 / 29.2 min (step run 20.5) | shared | L4_* (commit 64f0740) |
 | model | 1 | 15.1 / 11.2 / 12.6 min | shared | m5_* |
 | logic | 1 | 1.6 min (no corners; synthesis 6 s) | 1.6 min alone | lb3; eb31861 with synthesis |
+| taps | 1 a sample, 16 samples at tt | 10–19 min a sample (ngspice alone) | shared | X2_tt of branch h/taps (commit 8a5a95d) |
+| core (`signoff/dco_core.toml`) | 1 | about 2 min | shared | core2, core_slow, core_fast of branch h/layout |
 
 `make check` runs every bench at tt, slow and fast side by side, and the three faults (the
 divider bench for the pointer fault, the model bench for the dco_dac fault, the logic bench for
 the logic fault).
-CI (`.ci/run` on a clean clone of commit cc786b3, this machine, 8 cores, empty HOME, one model
-bench of a hand check sharing its first ten minutes): **83 min 34 s** wall, SIGNOFF OPEN
+CI (`.ci/run` on a clean clone of commit 84cf1ab, this machine, 8 cores, empty HOME, two helpers'
+runs sharing it at first): **89 min 28 s** wall, SIGNOFF PASS for the drawn core (`signoff/dco_core.toml`,
+about 2 minutes), SIGNOFF FAIL for `signoff/mudlark.toml` (spec 3716 s, faults 1551 s, three faults
+caught; the loop bench gave no value at any corner, its rows now on `signoff/pending`). The earlier
+run, on a clean clone of commit cc786b3 (one model bench of a hand check sharing its first ten
+minutes): 83 min 34 s wall, SIGNOFF OPEN
 (spec 3505 s, faults 1506 s, the three faults caught). Over the issue's aim of 45 minutes: signoff
 ran the benches a few at a time (load 2-8), the loop bench's three corners one after another
 in part, and the faults after the rows; within the 120-minute limit.
