@@ -1717,3 +1717,17 @@ wandered by about +-80 ppm between reads (596.85 to 596.98 MHz), 3 ps over 40 ns
 exceeded the placed one at every corner (+0.58 / +3.16 / +0.40 ps at tt / slow / fast).
 Fix: the reference is placed 16 ps after the predicted edge (commit 91a6bbb), still a 15-20 ps step
 asked; the circuit's cause (floating off plates) is the core's, left open.
+
+### loop and taps: the present state in CI (drawn core, redesigned tap_buf), open
+What failed: CI's run on a clean clone of 84cf1ab (89 min 28 s) took no value from the loop bench
+at tt, slow or fast: at slow the step run's operating point failed at every kick and code shift; at
+tt and fast the bench printed its figures (settle 0.44 / 0.40 us, hold 15.12 / 15.35 ps) and then
+stopped in the model comparison, no select sample between the divider's release and mux_out's first
+rise being one-hot. The taps bench stopped on samples 4 (the pointer's lost select) and 15 (a failed
+time step at 558 ns in the bias start-up). The loop bench had run through on the first LVS drawing
+with the earlier tap_buf; neither the DRC-clean drawing nor the new tap_buf had been through it
+before CI.
+Cause: not settled. The select read fails where the pointer raises s1 beside s0 for about 0.4 ns
+before the release (the find pointer_start_select); the operating point at slow with the new tap_buf
+(a static differential pair on every tap) is not examined.
+Fix: none yet; the rows are on the pending list with these figures.
