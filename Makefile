@@ -145,3 +145,15 @@ build/rtl/model_cases.vvp: $(MODEL_SV) $(CTRL_SRC) benches/model/cases.sv | buil
 
 clean:
 	rm -rf build
+
+# ---- The logic's flow: mudlark_ctrl through the kit's stock OpenROAD flow ($FLOW_HOME), corners
+# slow and fast, 5 % derate (flow/config.mk, flow/constraint.sdc), into build/flow; `make
+# flow-bench` runs the flow bench through signoff (timing by corner, violations, power).
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+.PHONY: flow flow-bench
+flow:
+	bash flow/run.sh build/flow
+
+flow-bench:
+	signoff sim signoff/mudlark.toml flow --out build/flow-bench -j 1
