@@ -157,12 +157,21 @@ def main():
     results(text, "power", ["done"])
     if rc != 0:
         die("power: exit %d (see power.log)" % rc)
-    m = re.search(r"^Annotated\s.*?(\d+)\s+(\d+)\s+(\d+)", text, re.M)
     try:
         power = json.load(open(pjson))
-        total_w = float(power["Total"]["total"]) if "Total" in power else float(power["total"]["total"])
+        total_w = float(power["Total"]["total"])
+        clock_w = float(power["Clock"]["total"])
     except (OSError, ValueError, KeyError) as e:
         die("power: no total in %s (%s)" % (pjson, e))
+    # pins whose switching the VCD gave (the ports: the flat routed netlist keeps no module
+    # scopes to match the RTL's inner signals) and pins whose switching OpenSTA propagated
+    vcd_pins = re.search(r"^vcd\s+(\d+)", text, re.M)
+    unann = re.search(r"^unannotated\s+(\d+)", text, re.M)
+    if not vcd_pins or int(vcd_pins.group(1)) == 0:
+        die("power: the VCD annotated no pin (see power.log)")
+    say("power: typical corner, %s pins switching from the VCD (every port: clocks, the register port, "
+        "early, count), %s propagated by OpenSTA from them; the clock trees' share %.1f %%"
+        % (vcd_pins.group(1), unann.group(1) if unann else "an unreported number of", 100 * clock_w / total_w))
 
     # figures
     viol = {"drc_errors": drc, "unrouted_nets": int(d["unrouted"]), "antenna_nets": int(d["antenna"])}
@@ -180,6 +189,7 @@ def main():
         print("%s = %d" % (k, v))
     print("violations = %d" % sum(viol.values()))
     print("logic_power_mw = %.4f" % (total_w * 1e3))
+    print("clock_power_mw = %.4f" % (clock_w * 1e3))
     print("cells = %d" % d["cells"])
     print("cell_area_um2 = %.1f" % d["cell_area_um2"])
     print("core_area_um2 = %.1f" % d["core_area_um2"])
