@@ -1731,3 +1731,32 @@ Cause: not settled. The select read fails where the pointer raises s1 beside s0 
 before the release (the find pointer_start_select); the operating point at slow with the new tap_buf
 (a static differential pair on every tap) is not examined.
 Fix: none yet; the rows are on the pending list with these figures.
+
+### flow: the detailed router's time on mudlark_ctrl (attempt 1 and 2)
+What failed: the stock flow on mudlark_ctrl (flow/config.mk, 45 % utilisation, place density
+0.60) took 12.3 minutes of wall and 20.9 CPU-minutes with two threads, 9.5 minutes of it in the
+detailed router, against the architecture's 10 minutes for the flow (hand run of flow/run.sh,
+commit 2c9274b, build/flow). The router began with 2283 violations (Metal2 spacing 687 and shorts
+840 among them) and needed five iterations to reach 0. Attempt 2, 35 % utilisation and place
+density 0.50 (build/flow2), began with 2308 and took 10.1 minutes in the router (13.5 minutes in
+all): the violations do not come from crowding.
+Cause: the global router puts 93 mm of the 193 mm of wire on Metal2 and 88 mm on Metal3, with 9 mm
+on Metal4 and 3 mm on Metal5; the first violations sit on Metal2 beside the cells' Metal1 pins.
+Fix: none yet; the result is clean (0 DRC, 0 antenna, 0 unrouted) and the 45 % floorplan is kept.
+A lighter Metal4 and Metal5 adjustment than Metal2's, to move wire up, is the next thing to try.
+
+### flow bench: the locked loop's switching on the routed netlist (attempts 1 and 2)
+What failed: report_power with the RTL's VCD (the model's lock run at 600 MHz, scope cases/m/ctrl)
+took switching for 126 pins of 20,599, the ports only (hand run on build/flow, commit 2c9274b,
+build/run/t1): the routed netlist is flat and keeps no module scope, so the RTL's inner signals
+(u_fb.fb_bin and the like) match nothing. Attempt 1: the model around the routed netlist itself
+(6_final.v with the kit's cell models, their specify blocks removed in a run-time copy, for
+Icarus) stopped at once with the DIV write refused (R refused 1), cause not settled (a zero-delay
+race of the gate-level registers against the model's register-port driver is suspected). Attempt
+2: the VCD's inner scopes folded into dotted names in the ctrl scope (u_cnt_f.q1 and so on, as the
+flat netlist names the register outputs): still 126 pins; read_vcd matches a scope's variables to
+pins of instances, not to nets.
+Fix: kept the RTL's VCD as asked (ports from the locked run; OpenSTA propagates the rest from
+them); the bench prints the annotated pin count and the clock trees' share (51.6 % of 1.35 mW on
+the hand run), which the VCD's clocks fix exactly. The logic's power is 27 times under the row's
+50 mW, so the propagated data activity does not decide the row.
