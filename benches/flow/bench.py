@@ -145,8 +145,8 @@ def main():
         die("the model's lock run dumped no locked window (exit %d; see dump.log)" % rc)
     if r.get("vcd_lock") != "1":
         die("lock fell inside the dumped window (see dump.log): not the locked loop's activity")
-    say("switching: the model's lock run at 600 MHz (m 24, integer), locked at %s us, dumped from %s to %s us"
-        % (r.get("lock_us"), r["vcd_start_us"], r["vcd_end_us"]))
+    say("switching: the model's lock run at 600 MHz (m 24, integer), lock rose at %s us, dumped from %s to %s us"
+        % (r.get("lock_rise_us"), r["vcd_start_us"], r["vcd_end_us"]))
 
     # 5. power at the typical corner
     pjson = os.path.join(RUN, "power.json")

@@ -2,9 +2,9 @@
 // second top beside the model bench's cases (benches/model/cases.sv), run with +case=lock at
 // 600 MHz (+m=24 +n=0 +frac=0: 24 x 25 MHz, integer mode): once lock has risen and
 // +settle=K reference cycles (32) have passed, it dumps every signal of the logic instance
-// cases.m.ctrl into +vcd=FILE (ctrl.vcd) for +cycles=C reference cycles (200; cases ends the run at en + 20 us), prints
-// "R vcd_start_us T", "R vcd_end_us T" and "R vcd_lock L" (lock over the window: 1 when held
-// all through) and ends the run.  A run in which lock never rises ends with cases' own $finish
+// cases.m.ctrl into +vcd=FILE (ctrl.vcd) for +cycles=C reference cycles (200; cases ends the
+// run at en + 20 us), prints "R lock_rise_us T" (lock's rise), "R vcd_start_us T",
+// "R vcd_end_us T" and "R vcd_lock L" (1 when lock held all through the window) and ends the run.  A run in which lock never rises ends with cases' own $finish
 // at en + 20 us and prints no vcd line (the bench reads that as no result).
 `timescale 1ps / 1fs
 module dump;
@@ -16,6 +16,7 @@ module dump;
         if (!$value$plusargs("cycles=%d", cycles)) cycles = 200;
         drops = 0;
         wait (cases.m.lock === 1'b1);
+        $display("R lock_rise_us %.4f", $realtime / 1e6);
         repeat (settle) @(posedge cases.m.ref_clk);
         $dumpfile(vcd_file);
         $dumpvars(0, cases.m.ctrl);
