@@ -1760,3 +1760,14 @@ Fix: kept the RTL's VCD as asked (ports from the locked run; OpenSTA propagates 
 them); the bench prints the annotated pin count and the clock trees' share (51.6 % of 1.35 mW on
 the hand run), which the VCD's clocks fix exactly. The logic's power is 27 times under the row's
 50 mW, so the propagated data activity does not decide the row.
+
+### flow: the detailed router's time on mudlark_ctrl (attempt 3)
+What failed: a route-only rerun of the flow bench's result (build/run/flow2, commit acc167c, copied
+to build/flow3) with per-layer adjustments (Metal2 0.45, Metal3 0.3, Metal4 and Metal5 0.15) from
+the make command line began with the same 2283 violations and was stopped: the global router still
+derated every layer by 34 %, so the command line's FASTROUTE_TCL never reached it.
+Cause: that run's own congestion report shows no crowding to move: Metal2 36 %, Metal3 28 %,
+Metal4 3 %, Metal5 1 % of the derated tracks used, no overflow anywhere; the detailed router's
+first violations are local to the cells' pins on Metal2, which a layer adjustment does not change.
+Fix: none; the flow stays as committed (12.3 minutes of wall with two threads on build/run/flow2,
+about 10 of them in the detailed router), and the flow bench's minutes (45) cover CI's load.
