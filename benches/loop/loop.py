@@ -489,12 +489,18 @@ NOM_GAIN_PPM = 32e-6                   # fine gain per LSB, a first guess (dco b
 NOM_BAND_STEP = 1.058                  # band step, a first guess
 
 
-def kick_ic(pre, kick):
+def kick_ic(pre, kick, rail=None):
     """The ring's kick, an initial condition on one tap pair: p0 low and p4 at VDD/2 (half),
     or p4 at VDD (full), forms for where the first fails the operating point; none for the
-    current kick (kick_lines)."""
+    current kick (kick_lines).  The snapshot (snap) sets all eight ring nodes as the running
+    ring has them at one instant: p0-p3 at the rail, p4-p7 at 0 (p_k lags p0 by k/8 of a
+    period), so every tap buffer and every tap is decided at the operating point (the loop
+    runs, with the divider's state, see divider_state)."""
     if kick == "current":
         return ""
+    if kick == "snap":
+        p = ring_op(kick, None, None, rail)
+        return " ".join(f"v({pre}xdco.p{k})={p[k]:.6f}" for k in range(8))
     p4 = "{vdd/2}" if kick == "half" else "{vdd}"
     return f"v({pre}xdco.p0)=0 v({pre}xdco.p4)={p4}"
 
@@ -536,9 +542,12 @@ def off_loads(band):
     return list(range(16 - band, 16))
 
 
-def ring_op(kick, p_bal, vdd):
+def ring_op(kick, p_bal, vdd, rail=None):
     """Each ring node's value at the operating point: the current kick leaves the ring at its
-    balance point p_bal; a tap kick forces p0 and p4, and (with plates) the others at p_bal."""
+    balance point p_bal; a tap kick forces p0 and p4, and (with plates) the others at p_bal;
+    the snapshot forces p0-p3 to the rail and p4-p7 to 0."""
+    if kick == "snap":
+        return [rail] * 4 + [0.0] * 4
     p = [p_bal] * 8
     if kick != "current":
         p[0] = 0.0
@@ -546,15 +555,15 @@ def ring_op(kick, p_bal, vdd):
     return p
 
 
-def plate_lines(pre, band, plates, kick, vdd, levels=None):
+def plate_lines(pre, band, plates, kick, vdd, levels=None, rail=None):
     """Initial conditions of the off plates: p_op(k) + o_eq (levels: absolute plate values,
     one per ring node, for the plate run), and of the untouched ring nodes under a tap kick."""
     if plates is None or not off_loads(band):
         return []
     L = ["* the off band loads' plates at their running charge (see the plate run)"]
-    p_op = ring_op(kick, plates["p_bal"], vdd)
+    p_op = ring_op(kick, plates["p_bal"], vdd, rail)
     ics = []
-    if kick != "current":
+    if kick not in ("current", "snap"):
         ics += [f"v({pre}xdco.p{k})={p_op[k]:.6f}" for k in (1, 2, 3, 5, 6, 7)]
     for j in off_loads(band):
         for k in range(8):
@@ -617,6 +626,82 @@ def plate_run(env, band, code, rail):
                             points=pts, runs=attempt + 1)
         shift += 0.24 if pts[-1][1] > 0 else -0.24
     raise RuntimeError("plate run: no equilibrium of the off plates in three ranges")
+
+
+# ----------------------------------------------------------------------------- divider's state
+# The divider's pointer and counter are clocked (TSPC) stages: with the taps static their
+# dynamic nodes have no DC path but leakage and rshunt, and the analog top's operating point
+# failed with them at slow on the drawn core with the redesigned tap_buf (both gmin steppings,
+# "check node xan.xdiv.xptr.pb2"), while the same deck without the divider converged (failure
+# notes).  The loop runs therefore start the ring from a snapshot (kick "snap": p0-p3 at the
+# rail, p4-p7 at 0, so t0-t3 high and t4-t7 low) and give every node of the divider the value
+# that the divider alone reaches in that state: the divider on ideal taps (8 phases at
+# F_TARGET, 40 ps edges) with its reset held, DIV_STATE_PERIODS tap periods, the taps then
+# stopped where t0-t3 are high and t4-t7 low (7/16 of a period after t0's rise) and held for
+# DIV_STATE_HOLD; its nodes' last values become .ic lines, so the operating point holds the
+# divider where its own reset put it and the rest of the top converges around it.
+DIV_STATE_PERIODS = 12                 # reset held with the taps running: the reset's two
+                                       # stages on mux_out and the pointer's start need five
+DIV_STATE_HOLD = 3e-9                  # the taps stopped: dynamic nodes settle to leakage
+DIV_STATE_EDGE = 40e-12
+
+
+def divider_state(env):
+    """The divider-alone run above; writes div_state.inc (.ic lines of xan.xdiv's nodes) in
+    the run folder and returns its path.  Raises unless the run ends with s0 alone high."""
+    path = os.path.join(env.work, "div_state.inc")
+    vdd = env.vdd
+    T = 1.0 / F_TARGET
+    t_stop = DIV_STATE_PERIODS * T + 7 * T / 16
+    t_end = t_stop + DIV_STATE_HOLD
+    name = "divstate"
+    L = [f"mudlark-phase loop bench: run {name} (the divider alone in reset, its taps stopped"
+         " in the ring's snapshot)"]
+    L += env.includes(True, ["divider.sp"])
+    L += ["vdd vdd 0 {vdd}"]
+    L += [x for x in static_pins(band=None)
+          if x.split()[0][2:] in ("d0", "d1", "d2", "d3", "n0", "n1", "n2", "frac_en")
+          or x.startswith("*")]
+    L += ["* reset held throughout", "v_rst rst_n 0 0",
+          "* ideal taps: t_k lags t0 by k/8 of a period, stopped at t0-t3 high, t4-t7 low"]
+    h = DIV_STATE_EDGE / 2
+    for k in range(8):
+        pts = ["0 0"]
+        rise = k * T / 8
+        while rise < t_stop:
+            if rise > h:
+                pts += [f"{rise - h:.6e} 0", f"{rise + h:.6e} {{vdd}}"]
+            fall = rise + T / 2
+            if fall < t_stop:
+                pts += [f"{fall - h:.6e} {{vdd}}", f"{fall + h:.6e} 0"]
+            rise += T
+        L.append(f"vt{k} t{k} 0 pwl(" + pts[0])
+        L += ["+ " + " ".join(pts[i:i + 6]) for i in range(1, len(pts), 6)]
+        L.append("+ )")
+    L.append("xdiv t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 n0 n1 n2 frac_en rst_n fb vdd 0 divider")
+    # only the last 0.2 ns are written (every node of the divider)
+    L += [".options rshunt=1e8 klu", f".tran 1p {t_end:.4e} {t_end - 0.2e-9:.4e} 20p",
+          ".control", "set num_threads=1", "run", f"write {name}.raw", ".endc", ".end"]
+    raw, _ = run_deck(env, name, "\n".join(L) + "\n")
+    if raw is None:
+        raise RuntimeError(f"run {name} wrote no data (see {name}.log)")
+    os.remove(os.path.join(env.work, name + ".raw"))
+    taps = [float(raw[f"v(t{k})"][-1]) > vdd / 2 for k in range(8)]
+    sel = [float(raw[f"v(xdiv.s{k})"][-1]) > vdd / 2 for k in range(8)]
+    if taps != [True] * 4 + [False] * 4:
+        raise RuntimeError(f"run {name}: the taps did not stop in the snapshot ({taps})")
+    if sel != [True] + [False] * 7:
+        raise RuntimeError(f"run {name}: the divider's reset left the select at {sel}, not s0")
+    ics = [f"v(xan.{k[2:-1]})={float(v[-1]):.6f}" for k, v in raw.items()
+           if k.startswith("v(xdiv.") and "#" not in k]
+    with open(path, "w") as fh:
+        fh.write(f"* the divider's nodes at the end of run {name} (written by benches/loop/loop.py,"
+                 " divider_state)\n")
+        for i in range(0, len(ics), 6):
+            fh.write(".ic " + " ".join(ics[i:i + 6]) + "\n")
+    log(f"divider state: {len(ics)} nodes of the divider from run {name} (reset held, taps"
+        f" stopped at t0-t3 high; s0 alone high)")
+    return path
 
 
 def band_deck(env, name, v, dco="tr", fit=None, kick="half", plates=None,
@@ -818,9 +903,13 @@ def loop_deck(env, name, st):
     L += START_TEXT.splitlines()
     if analog:
         kick = st.get("kick", "half")
-        L.append(f".ic {kick_ic('xan.', kick)} v(xan.xdco.vring)={st['rail']:.6f}")
+        L.append(f".ic {kick_ic('xan.', kick, st['rail'])} v(xan.xdco.vring)={st['rail']:.6f}")
         L += kick_lines("xan.", kick)
-        L += plate_lines("xan.", st["band"], st.get("plates"), kick, env.vdd)
+        L += plate_lines("xan.", st["band"], st.get("plates"), kick, env.vdd, rail=st["rail"])
+        if kick == "snap":
+            L.append("* the divider's nodes as the divider alone holds them in reset with its taps")
+            L.append("* stopped in the ring's snapshot (see divider_state)")
+            L.append(f".include {st['div_state']}")
     L.append("* divider reset, released at T_DIV")
     L.append(f"v_div_rst_n div_rst_n 0 {pwl_levels([(0, 0), (T_DIV, 1)], env.vdd)}")
     L.append("* reference: 40 ps edges, no edge until the run places it (alter of its PWL:")
@@ -1114,6 +1203,10 @@ def mode_stage(args):
 # bench's text lines.
 OP_TRIES = [(0, "half"), (0, "current"), (1, "half"), (1, "current"), (0, "full"),
             (-1, "current")]
+# the analog top's loop runs: the snapshot with the divider's state first (see divider_state),
+# then the DCO's own forms
+LOOP_TRIES = [(0, "snap"), (1, "snap")] + [(0, "current"), (0, "half"), (1, "current"),
+                                           (1, "half"), (0, "full"), (-1, "current")]
 RETRIES = []
 
 
@@ -1269,13 +1362,17 @@ def loop_run(env, name, kind, band, code, kdco, gains, rail=None, fit=None, bbpd
         os.remove(path)
     if started is not None:
         threading.Thread(target=watch_state, args=(env, name, started), daemon=True).start()
+    if analog:
+        st["div_state"] = divider_state(env)
+
     def make(shift, kick):
         s2 = json.loads(json.dumps(st))
         s2["kick"] = kick
         s2["code"] += shift
         s2["codes"][0]["code"] += shift
         return loop_deck(env, name, s2), s2
-    raw, st, _ = run_shifted(env, name, make, tries=PLATE_TRIES if plates else None)
+    raw, st, _ = run_shifted(env, name, make, tries=LOOP_TRIES if analog else
+                             PLATE_TRIES if plates else None)
     if st.get("t_first") is None or raw is None:
         raise RuntimeError(f"run {name}: the reference was never placed")
     if raw["time"][-1] < st["t_first"] + (first_stop if kind != "full" else 0) - 1e-9:
@@ -1949,6 +2046,12 @@ def report(env, band, st_step, st, fit, st_set, se, args, mc=None, mc_err=None):
             f" {pl['o_eq'] * 1e3:+.1f} mV from the ring node's operating-point value"
             f" {pl['p_bal']:.4f} V (plate run, DCO alone at code {pl['code']}, {pl['runs']}"
             f" run(s), {pl['kick']} kick)")
+    if st_step.get("kick") == "snap":
+        say("step run start: the ring from a snapshot (p0-p3 at the rail, p4-p7 at 0, so every"
+            " tap decided) and every node of the divider at the value the divider alone holds in"
+            " reset with its taps stopped in that snapshot (run divstate)")
+    elif st_step.get("kick"):
+        say(f"step run start: the {st_step['kick']} kick (the snapshot's operating point failed)")
     if st.get("settled"):
         say("step run, bias and DAC nodes: mean over the judged cycles less the mean over the"
             " last pre-run read, at the preset code (uV): " + ", ".join(f"{n.replace('xan.', '')} {d:+.1f}"
