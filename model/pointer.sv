@@ -7,10 +7,12 @@
 // so each of the first n mux cycles after fb lasts 9T/8 and a divider period is m + n/8 DCO
 // periods. Tap k+1 falls T/8 after tap k (mux_out) fell; the new select must land before tap k
 // rises again, a window of 3T/8 less the flop's delay, which phase_sel checks.
-// rst_n low holds s0 and no hop; after its release the pointer makes div_first_hops hops before
-// fb's first rise (as the cell's reset state has it, from the model bench's divider deck), or,
-// with div_first_m set, div_first_hops + n - div_first_n (n the setting at the release, 0 in
-// integer mode): the cell loads its hop counter with n through the reset.
+// rst_n low holds s0 and no hop at once, with no mux_out edge (the cell's reset is asserted by rst_n
+// itself and forces s0 statically); the cell's one-hot restore (no p bit high: s0 and p0 set) has no
+// counterpart here, the select being one-hot by construction (1 << sel). After its release the
+// pointer makes div_first_hops hops before fb's first rise (as the cell's reset state has it, from
+// the model bench's divider deck), or, with div_first_m set, div_first_hops + n - div_first_n (n the
+// setting at the release, 0 in integer mode): the cell loads its hop counter with n through the reset.
 `timescale 1ps / 1fs
 module pointer
     import mudlark_model_pkg::*;
