@@ -1731,3 +1731,20 @@ Cause: not settled. The select read fails where the pointer raises s1 beside s0 
 before the release (the find pointer_start_select); the operating point at slow with the new tap_buf
 (a static differential pair on every tap) is not examined.
 Fix: none yet; the rows are on the pending list with these figures.
+
+### loop bench: the step run's operating point at slow on the drawn core with the redesigned tap_buf
+What failed: in CI's run of 84cf1ab at slow the step run's operating point fell to source stepping
+at every kick and code shift (six tries, about 70 s each; "singular matrix: check node
+n.xan.xout.xmn3...#NOI"), so the loop bench gave no value at slow.
+Cause: found on CI's own slow deck by hand (build/run/optest): without the divider the analog top's
+operating point converged (dynamic gmin), without out_buf or without the cycle counter it still
+failed ("check node xan.xdiv.xptr.pb2"), and with all eight ring nodes held in a running snapshot
+(every tap decided: t0-t3 at 1.14 V, t4-t7 at 0) it still failed. The divider's pointer and counter
+are clocked stages whose dynamic nodes, with the taps static, have no DC path but leakage and
+rshunt; at slow (125 C) Newton's iteration and both gmin steppings did not find them. Why the
+earlier tap_buf's runs got through was not examined.
+Fix: the loop runs start the ring from that snapshot (p0-p3 at the rail, p4-p7 at 0) and give every
+node of the divider the value the divider alone reaches in reset with ideal taps stopped in the same
+snapshot (run divstate, 382 nodes, about 25 s CPU); the bench fails if that run does not end with
+s0 alone high. The step run's operating point then converged at slow and tt (dynamic gmin), and the
+ring ran at 597 MHz from 1.1 ns (hand run at slow, 30 ns). Commit ebc0d80.
