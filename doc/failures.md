@@ -1738,7 +1738,7 @@ at every kick and code shift (six tries, about 70 s each; "singular matrix: chec
 n.xan.xout.xmn3...#NOI"), so the loop bench gave no value at slow.
 Cause: found on CI's own slow deck by hand (build/run/optest): without the divider the analog top's
 operating point converged (dynamic gmin), without out_buf or without the cycle counter it still
-failed ("check node xan.xdiv.xptr.pb2"), and with all eight ring nodes held in a running snapshot
+failed (without the counter: "check node xan.xdiv.xptr.pb2"), and with all eight ring nodes held in a running snapshot
 (every tap decided: t0-t3 at 1.14 V, t4-t7 at 0) it still failed. The divider's pointer and counter
 are clocked stages whose dynamic nodes, with the taps static, have no DC path but leakage and
 rshunt; at slow (125 C) Newton's iteration and both gmin steppings did not find them. Why the
