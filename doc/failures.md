@@ -1748,3 +1748,15 @@ node of the divider the value the divider alone reaches in reset with ideal taps
 snapshot (run divstate, 382 nodes, about 25 s CPU); the bench fails if that run does not end with
 s0 alone high. The step run's operating point then converged at slow and tt (dynamic gmin), and the
 ring ran at 597 MHz from 1.1 ns (hand run at slow, 30 ns). Commit ebc0d80.
+
+### loop bench: loop_sign and model_match on the drawn core with the redesigned tap_buf and pointer (open)
+What failed: with the step run's start fixed and the pointer's fix merged, the loop bench gave every
+row at tt / slow / fast (commit 457c9c6, build/run/loop/{tt,slow,fast}); missed: sign_errors 2 / 1 / 1
+(wrong at fb - ref -1.10 and -1.83 ps at tt, -3.70 at slow, -2.92 at fast; the bbpd run's threshold
+on fb's own edge -2.65 / -3.75 / +0.96 ps) and model_error_pct 90.04 / 78.64 / 107.2 %.
+Cause: not settled. At fast the transistors' and the model's codes agree through cycle 8, yet the
+phase error's slope differs by about 1.5 to 2.5 ps a cycle at one code (the transistor DCO about
+one LSB slower in the closed cycles than the pre-run read at the preset code gives the model); at tt
+and slow the trajectories also part where one decision lies within about 1 ps of the BBPD's
+threshold (the circuit part of review R17, not fixed).
+Fix: none; the rows stay on the pending list with these figures.
