@@ -1771,3 +1771,31 @@ Metal4 3 %, Metal5 1 % of the derated tracks used, no overflow anywhere; the det
 first violations are local to the cells' pins on Metal2, which a layer adjustment does not change.
 Fix: none; the flow stays as committed (12.3 minutes of wall with two threads on build/run/flow2,
 about 10 of them in the detailed router), and the flow bench's minutes (45) cover CI's load.
+### loop bench: the step run's operating point at slow on the drawn core with the redesigned tap_buf
+What failed: in CI's run of 84cf1ab at slow the step run's operating point fell to source stepping
+at every kick and code shift (six tries, about 70 s each; "singular matrix: check node
+n.xan.xout.xmn3...#NOI"), so the loop bench gave no value at slow.
+Cause: found on CI's own slow deck by hand (build/run/optest): without the divider the analog top's
+operating point converged (dynamic gmin), without out_buf or without the cycle counter it still
+failed (without the counter: "check node xan.xdiv.xptr.pb2"), and with all eight ring nodes held in a running snapshot
+(every tap decided: t0-t3 at 1.14 V, t4-t7 at 0) it still failed. The divider's pointer and counter
+are clocked stages whose dynamic nodes, with the taps static, have no DC path but leakage and
+rshunt; at slow (125 C) Newton's iteration and both gmin steppings did not find them. Why the
+earlier tap_buf's runs got through was not examined.
+Fix: the loop runs start the ring from that snapshot (p0-p3 at the rail, p4-p7 at 0) and give every
+node of the divider the value the divider alone reaches in reset with ideal taps stopped in the same
+snapshot (run divstate, 382 nodes, about 25 s CPU); the bench fails if that run does not end with
+s0 alone high. The step run's operating point then converged at slow and tt (dynamic gmin), and the
+ring ran at 597 MHz from 1.1 ns (hand run at slow, 30 ns). Commit ebc0d80.
+
+### loop bench: loop_sign and model_match on the drawn core with the redesigned tap_buf and pointer (open)
+What failed: with the step run's start fixed and the pointer's fix merged, the loop bench gave every
+row at tt / slow / fast (commit 457c9c6, build/run/loop/{tt,slow,fast}); missed: sign_errors 2 / 1 / 1
+(wrong at fb - ref -1.10 and -1.83 ps at tt, -3.70 at slow, -2.92 at fast; the bbpd run's threshold
+on fb's own edge -2.65 / -3.75 / +0.96 ps) and model_error_pct 90.04 / 78.64 / 107.2 %.
+Cause: not settled. At fast the transistors' and the model's codes agree through cycle 8, yet the
+phase error's slope differs by about 1.5 to 2.5 ps a cycle at one code (the transistor DCO about
+one LSB slower in the closed cycles than the pre-run read at the preset code gives the model); at tt
+and slow the trajectories also part where one decision lies within about 1 ps of the BBPD's
+threshold (the circuit part of review R17, not fixed).
+Fix: none; the rows stay on the pending list with these figures.
