@@ -1731,3 +1731,40 @@ Cause: not settled. The select read fails where the pointer raises s1 beside s0 
 before the release (the find pointer_start_select); the operating point at slow with the new tap_buf
 (a static differential pair on every tap) is not examined.
 Fix: none yet; the rows are on the pending list with these figures.
+### pointer: the select lost while the ring starts, and the empty state absorbing (find pointer_start_select)
+What failed: on the drawn core with the redesigned tap_buf the divider's select was not one-hot at the
+start: in CI's run on a clean clone of 84cf1ab the loop bench at tt had no select bit high from 0.6 ns
+to 8.16 ns (its reset released at 4 ns), so no sample between the release and mux_out's first rise was
+one-hot and the model's comparison stopped (build/signoff/mudlark/spec/loop/tt, step.raw); the taps
+bench's sample 4 went s0 -> s0 s6 -> s0 s7 -> s0 -> s0 s1 -> s1 -> s2 -> none at 1033.0-1033.8 ns,
+13 ns after dco_en and while div_rst_n was still low (released at 1163 ns), and stayed with no select
+and no mux_out edge until 1196 ns (.../taps/tt_sample_4, taps.raw).
+Cause: the pointer's reset reached its devices only through the synchroniser, two TSPC flops clocked
+by mux_out (rst = !rsq). Before the ring runs there is no mux_out edge, so rsq keeps whatever the
+operating point or the supply ramp left in it (high in both runs): the pointer was not in reset while
+div_rst_n was low. The ring's first edges, in an irregular order with the new tap_buf (every tap high
+at rest), then opened the select latches' tap windows on a pointer whose p flops held no defined
+position, and once no p bit was high nothing could set a select, mux_out stopped, and nothing clocked
+the flops again: the state was absorbing. The reset could not break it either, since it needs mux_out
+edges to act. Shown on the cells alone (tests/cases/pointer_start.sp, ideal taps at rest for 5 ns and
+then running, tt): with the old pointer a divider whose reset was low but whose rsq was high, p and s
+empty, hopped s4 -> s5 -> s6 -> s7 -> s0 while the taps started and went empty at 6.3 ns, with no
+mux_out edge or fb to 150 ns (build/run/pointer/start0); its operating point also gave all eight selects
+high at t = 0 in the other divider.
+Fix (xschem/pointer.sch): rst = !(rst_n & rsq), a NAND in place of the inverter, so the reset acts
+with rst_n at once and is still released two mux_out edges after rst_n rises (R20 kept); while rst is
+high it clears sx1..sx7 (MSNR) and sets s0 (MSQR) statically, with no tap window, so s0 alone is held
+through the reset whatever the taps do and mux_out follows t0, which clocks the synchroniser, the p
+flops and the hop counter; and a restore: when no p bit is high (two NOR4 with long PMOS stacks, pea &
+peb) slice 0 acts as in reset (rs0 = !(rst | pea & peb)): s0 is set in its window and p0 loaded at the
+next mux_out edge. An empty select with one p bit high was never absorbing (sx_k is pulled up
+statically, so s_k refills in its own window).
+Runs (tt, commit 7feb24f): the start deck: the held divider shows s0 alone from t = 0, taps at rest
+and starting, fb periods 17.375 T after the release; the empty one restored p0 and s0 and divides by
+17.375 from fb's first edge at 34.29 ns (build/run/pointer/start1); rs0 stayed above 1.14 V in
+running (the empty detector never fires on a hop). Divider bench: divider_exact 0, divider_error 0.2 ps
+(build/run/pointer/div_tt; CI's 0.052 ps: only the pd deck's single period moved, 0.020 -> 0.200 ps,
+with its first edge 132.7 -> 129.9 ps; the top and mid decks within 0.01 ps). Taps bench, sample 4 by
+hand (CI's header of that sample, CI's cells with the new pointer; build/run/pointer/taps4): values
+again: spacing_error_ps 6.38, start_ns 14.39, 24 mux edges in the window with 12 hops; s0 held alone
+from the supply ramp through the ring's start at about 1033 ns.
