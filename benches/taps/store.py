@@ -5,15 +5,17 @@ the specification's row spur: "tap errors measured on the same sample").
 Key. A sample's measurement is fixed by what makes it, so the store is keyed by the content of
 those files, never by the commit: sha256 over
   - $SIGNOFF_HEADER (the corner's model sections, `.option seed=N`, temperature, supply) and
-    $SIGNOFF_NETLIST (the cells, the extracted dco_core among them), and every file either of
-    them reads by `.lib` or `.include` (the kit's model files);
-  - the bench's own code and decks: benches/taps/taps.py, this file, spice/dco.sp,
+    $SIGNOFF_NETLIST (the cells, the extracted dco_core among them), each less its whole-line
+    comments ('*' first: signoff heads the netlist with the name of the bench it was written
+    for, "* The cells of bench taps", which changes no simulation), and every file either of
+    them reads by `.lib` or `.include` (the kit's model files, whole);
+  - the bench's own code and decks: benches/taps/taps.py, spice/dco.sp,
     spice/divider.sp, spice/mudlark_analog.sp, and the modules taps.py imports for its figures
     (benches/benchio.py, benches/loop/loop.py, benches/dco/dcobench.py);
   - the environment taps.py reads: SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_SEED,
     TAPS_DNL.
 A change to any of them is another key, so a stored result is never read for a sample it does
-not belong to.
+not belong to. This file is not in the key: it runs `taps.py measure` and changes nothing in it.
 
 Layout, under build/taps_store/ (TAPS_STORE in the environment moves it):
   KEY.lock          the exclusive lock (fcntl.flock) of the key
@@ -48,7 +50,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 TAPS_PY = os.path.join(HERE, "taps.py")
 
-CODE = ["benches/taps/taps.py", "benches/taps/store.py", "spice/dco.sp", "spice/divider.sp",
+CODE = ["benches/taps/taps.py", "spice/dco.sp", "spice/divider.sp",
         "spice/mudlark_analog.sp", "benches/benchio.py", "benches/loop/loop.py",
         "benches/dco/dcobench.py"]
 ENV = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED", "TAPS_DNL"]
@@ -89,7 +91,8 @@ def key():
         path = os.environ.get(var)
         if not path or not os.path.isfile(path):
             raise RuntimeError("%s is not set or not a file" % var)
-        add(var, open(path, "rb").read())
+        text = open(path, "rb").read().splitlines()
+        add(var, b"\n".join(ln for ln in text if ln.strip() and not ln.lstrip().startswith(b"*")))
         for inc in _included(path):
             if not os.path.isfile(inc):
                 raise RuntimeError("%s reads %s, which is not a file" % (path, inc))
