@@ -92,6 +92,15 @@ build/rtl/ctrl_reset_tb.vvp: $(CTRL_SRC) tests/ctrl_reset_tb.sv | build/rtl
 taps-dnl: netlists layout
 	TAPS_DNL=1 signoff sim signoff/mudlark.toml taps --samples 16 --out build/taps-dnl -j 4
 
+# ---- spur: the spur bench's 16 samples with the taps bench's (they share each sample's taps
+# measurement through build/taps_store/), and doc/spur_spectrum.png from one spur run folder:
+# `make spur-plot SPUR_RUN=DIR SPUR_LABEL="bench, sample, commit, folder"`.
+.PHONY: spur spur-plot
+spur: netlists layout
+	signoff sim signoff/mudlark.toml taps spur --samples 16 --out build/spur -j 2
+spur-plot:
+	python3 benches/spur/plot_spur.py $(SPUR_RUN) doc/spur_spectrum.png "$(SPUR_LABEL)"
+
 # The logic bench through signoff (the bench around the model and the reset test, no corners):
 # failures and unknown_outputs.  `make logic-params RUN=DIR COMMIT=C` rewrites its parameter
 # file tests/cases/logic_params_tt.txt from a model bench run folder at tt (its spec/model/tt)

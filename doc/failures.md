@@ -1731,3 +1731,20 @@ Cause: not settled. The select read fails where the pointer raises s1 beside s0 
 before the release (the find pointer_start_select); the operating point at slow with the new tap_buf
 (a static differential pair on every tap) is not examined.
 Fix: none yet; the rows are on the pending list with these figures.
+
+### spur: the taps store's key differed between the taps and spur benches (attempt 1)
+What failed: the first run of both benches on samples 1 and 2 (signoff sim, taps then spur a minute
+later; folders removed) made four keys in the taps store, not two, so the spur bench started its own
+taps measurement of each sample beside the taps bench's (stopped by hand).
+Cause: signoff writes $SIGNOFF_NETLIST for each bench with a first line naming the bench ("* The
+cells of bench taps"); the key hashed the whole file.
+Fix: the key hashes the header and the netlist less their whole-line comments (no simulation reads
+them); the two benches' files of sample 1 then gave one key.
+
+### spur: the loop-open known case ran about a hundred times slower with only the codes held (attempt 1)
+What failed: the known case (one tap's error, loop opened once locked) with only band and fine
+forced wrote 102 fb edges in a minute (the closed-loop runs write 4096 reference cycles in 3 s).
+Cause: not traced in full; with the loop open the logic loses lock and runs its restart (search,
+divider reset) against forced codes, and the divider's pins then follow the logic.
+Fix: the case holds the analog side apart from the logic: the ring's current (vring), band, d, n,
+frac_en and the divider's reset are forced at the moment the loop is opened; 4096 fb edges in 2.9 s.
