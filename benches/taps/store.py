@@ -27,10 +27,11 @@ Layout, under build/taps_store/ (TAPS_STORE in the environment moves it):
 Protocol (get): take the key's lock, exclusive, waiting while another process holds it; with
 the lock held, read KEY/result.json; when there is none, run the measurement here
 (`taps.py measure` with SIGNOFF_DIR = KEY/) and store its result, failed or not; release the
-lock. Only a process that runs the measurement holds the lock while it runs, and it takes no
-other lock, so no two processes wait on each other. A process that dies holding the lock loses
-it with its file (the kernel releases a flock on close), leaving no result.json: the next
-process runs the measurement again from an emptied folder. A failed measurement is stored as
+lock. Only a process that runs the measurement holds the lock while it runs (with the
+measurement's own process, which inherits it), and it takes no other lock, so no two processes
+wait on each other. A process that dies holding the lock loses it once its measurement has ended
+too (the kernel releases a flock when its last descriptor closes), leaving no result.json: the
+next process runs the measurement again from an emptied folder. A failed measurement is stored as
 failed with its reason, so the other bench fails the same way without running it again.
 
 check(result) gives the reason a result can't serve (a failed measurement, a figure missing),
@@ -134,15 +135,19 @@ def _read(path):
         return json.load(fh)
 
 
-def _measure(kdir, who, parts):
-    """Run taps.py measure in kdir (lock held by the caller) and store its result."""
+def _measure(kdir, who, parts, lock_fd):
+    """Run taps.py measure in kdir (lock held by the caller) and store its result. The
+    measurement inherits the lock's descriptor, so the lock stays held while it runs even where
+    the caller is killed alone (a waiter then finds no result and runs it again, never beside a
+    measurement that still writes into the folder)."""
     shutil.rmtree(kdir, ignore_errors=True)
     os.makedirs(kdir)
     env = dict(os.environ, SIGNOFF_DIR=kdir)
     out_p, err_p = os.path.join(kdir, "measure.out"), os.path.join(kdir, "measure.err")
     t0 = time.time()
     with open(out_p, "w") as fo, open(err_p, "w") as fe:
-        p = subprocess.run([sys.executable, TAPS_PY, "measure"], cwd=ROOT, env=env, stdout=fo, stderr=fe)
+        p = subprocess.run([sys.executable, TAPS_PY, "measure"], cwd=ROOT, env=env, stdout=fo, stderr=fe,
+                           pass_fds=(lock_fd,))
     wall = time.time() - t0
     out, err = open(out_p, errors="replace").read(), open(err_p, errors="replace").read()
     res = {"key": os.path.basename(kdir), "made_by": who, "returncode": p.returncode,
@@ -190,7 +195,7 @@ def get(who, log):
             if os.path.isdir(kdir):
                 log("store %s: a folder with no result (a measurement that did not end): run again" % k[:16])
             log("store %s: measuring here" % k[:16])
-            res = _measure(kdir, who, parts)
+            res = _measure(kdir, who, parts, lk.fileno())
             how = "measured here (%s, %.0f s)" % (res["status"], res["wall_s"])
         fcntl.flock(lk, fcntl.LOCK_UN)
     return res, how, kdir
