@@ -210,8 +210,10 @@ def deck(band, fine):
     L.append("vgrid gridn 0 pwl(0 0")
     L += ["+ " + " ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
     L += ["+ )", "rgrid gridn 0 1k",
-          "* rshunt 1 Tohm on every node (as the dco bench's range decks)",
-          ".options klu rshunt=1e12",
+          "* rshunt 1 Tohm on every node (as the dco bench's range decks); ngspice's own sparse solver,",
+          "* not KLU: with KLU tt sample 15 stopped on a time step too small at 558 ns in the BIAS",
+          "* microsecond (ring at rest), the same deck without it ran on (failure notes)",
+          ".options rshunt=1e12",
           ".tran 1p %.6e 0 %.3g" % (T_END, TMAX_RUN),
           ".control",
           "set num_threads=1",

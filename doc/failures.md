@@ -1748,3 +1748,13 @@ Cause: not traced in full; with the loop open the logic loses lock and runs its 
 divider reset) against forced codes, and the divider's pins then follow the logic.
 Fix: the case holds the analog side apart from the logic: the ring's current (vring), band, d, n,
 frac_en and the divider's reset are forced at the moment the loop is opened; 4096 fb edges in 2.9 s.
+
+### taps: sample 15 stopped on a time step too small in the BIAS microsecond
+What failed: CI's taps bench at tt sample 15 (run of 84cf1ab) stopped at 558.127 ns, time step
+2.5e-22, "trouble with node xan.xcnt.t0b", with the ring at rest (dco_en rises at 1.02 us); the
+search never started.
+Cause: the KLU solver of the deck (`.options klu`): the same deck cut at 700 ns on the same header
+(seed 15) stopped at the same 558.127 ns with KLU and ran through without it, at about the same
+cost a point (build/run/spur/p15, p15_base.sp and p15_noklu.sp of branch h/spur).
+Fix: taps.sp runs on ngspice's own sparse solver (`.options rshunt=1e12`, no klu); sample 15 run
+again whole through the store (see the spur bench's report).
