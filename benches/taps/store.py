@@ -13,7 +13,9 @@ those files, never by the commit: sha256 over
     spice/divider.sp, spice/mudlark_analog.sp, and the modules taps.py imports for its figures
     (benches/benchio.py, benches/loop/loop.py, benches/dco/dcobench.py);
   - the environment taps.py reads: SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_SEED,
-    TAPS_DNL.
+    TAPS_DNL; and what sets up ngspice outside the deck: the SPICE_* variables and
+    $HOME/.spiceinit (where the kit's OSDI models are loaded by hand; a run without them fails,
+    and that failure must not stand for a run that has them).
 A change to any of them is another key, so a stored result is never read for a sample it does
 not belong to. This file is not in the key: it runs `taps.py measure` and changes nothing in it.
 
@@ -100,8 +102,10 @@ def key():
             add("%s:%s" % (var, inc), open(inc, "rb").read())
     for rel in CODE:
         add(rel, open(os.path.join(ROOT, rel), "rb").read())
-    for var in ENV:
+    for var in ENV + sorted(v for v in os.environ if v.startswith("SPICE_")):
         add("env:" + var, os.environ.get(var, "<unset>").encode())
+    init = os.path.join(os.path.expanduser("~"), ".spiceinit")
+    add("~/.spiceinit", open(init, "rb").read() if os.path.isfile(init) else b"<none>")
     return h.hexdigest(), parts
 
 
