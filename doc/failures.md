@@ -1758,3 +1758,26 @@ Cause: the KLU solver of the deck (`.options klu`): the same deck cut at 700 ns 
 cost a point (build/run/spur/p15, p15_base.sp and p15_noklu.sp of branch h/spur).
 Fix: taps.sp runs on ngspice's own sparse solver (`.options rshunt=1e12`, no klu); sample 15 run
 again whole through the store (see the spur bench's report).
+
+### spur: a by-hand run stored a failed taps measurement under a key blind to ngspice's set-up (attempt 2 of the key)
+What failed: the spur bench run by hand on tt sample 15 (no signoff, no .spiceinit) stored the
+measurement as failed in 2 s ("Unknown model type psp103va"); the taps bench then read and failed
+the same way, as the store means it to, but a signoff run with the same header and netlist would
+have read that failure too.
+Cause: the key covered the header, netlist, code and SIGNOFF_* variables, not how ngspice is set up
+outside the deck (the kit's OSDI models come from a .spiceinit or signoff's own set-up).
+Fix: the key also holds the SPICE_* variables and ~/.spiceinit; the failed entry was removed and
+sample 15 run again by hand with HOME at a folder holding the kit's .spiceinit.
+
+### spur: the worst fractional spur misses -35 dBc on tt samples 1 and 2
+What failed: spur.worst_dbc -34.12 dBc (sample 1, n = 7) and -33.82 dBc (sample 2, n = 1), both at
+3.125 MHz (f_ref/8), m = 23 (build/run/spur/C_spur12, commit ddef489; D_after12 the same).
+Cause: the noiseless bang-bang loop's own limit cycle (output time error about 8 ps rms; free tones
+at 2.6-4.0 MHz of -35 to -38 dBc with no tap pattern behind them) is pulled onto f_ref/8 by the
+tap-error pattern of the fb edges, so the line there is set by the limit cycle's size, not by the
+pattern's: a pattern line of 1.2 ps at the fb edges (sample 2, n = 3) gives 9.2 ps at the output,
+one of 5.1 ps gives 11.2 ps. With every tap error 0 no fractional offset exceeds -55 dBc; n = 2
+and 6 (pattern at 6.25 MHz, away from the limit cycle) stay near -67 dBc.
+Fix: none in this bench (it measures what the loop does). Open for the loop: a smaller tracking
+step (KP of 4 LSB in the logic bench's parameters, 2 LSB in the architecture, section 4) shrinks
+the limit cycle; the tap spacing row itself misses (11.2 ps on sample 1).
