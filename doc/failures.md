@@ -1779,5 +1779,5 @@ pattern's: a pattern line of 1.2 ps at the fb edges (sample 2, n = 3) gives 9.2 
 one of 5.1 ps gives 11.2 ps. With every tap error 0 no fractional offset exceeds -55 dBc; n = 2
 and 6 (pattern at 6.25 MHz, away from the limit cycle) stay near -67 dBc.
 Fix: none in this bench (it measures what the loop does). Open for the loop: a smaller tracking
-step (KP of 4 LSB in the logic bench's parameters, 2 LSB in the architecture, section 4) shrinks
+step (the register block's reset tracking KP of 4 LSB; the architecture, section 4, says about 2 LSB) shrinks
 the limit cycle; the tap spacing row itself misses (11.2 ps on sample 1).
