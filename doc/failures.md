@@ -1757,7 +1757,8 @@ Cause: the KLU solver of the deck (`.options klu`): the same deck cut at 700 ns 
 (seed 15) stopped at the same 558.127 ns with KLU and ran through without it, at about the same
 cost a point (build/run/spur/p15, p15_base.sp and p15_noklu.sp of branch h/spur).
 Fix: taps.sp runs on ngspice's own sparse solver (`.options rshunt=1e12`, no klu); sample 15 run
-again whole through the store (see the spur bench's report).
+again whole by hand through the store (commit 3add7ba, build/run/spur/s15_taps and s15_spur of
+branch h/spur): it ran to its end, spacing_error_ps 11.328, start_ns 13.63, 882 s wall on one core.
 
 ### spur: a by-hand run stored a failed taps measurement under a key blind to ngspice's set-up (attempt 2 of the key)
 What failed: the spur bench run by hand on tt sample 15 (no signoff, no .spiceinit) stored the
