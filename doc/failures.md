@@ -1836,3 +1836,53 @@ with its first edge 132.7 -> 129.9 ps; the top and mid decks within 0.01 ps). Ta
 hand (CI's header of that sample, CI's cells with the new pointer; build/run/pointer/taps4): values
 again: spacing_error_ps 6.38, start_ns 14.39, 24 mux edges in the window with 12 hops; s0 held alone
 from the supply ramp through the ring's start at about 1033 ns.
+### spur: the taps store's key differed between the taps and spur benches (attempt 1)
+What failed: the first run of both benches on samples 1 and 2 (signoff sim, taps then spur a minute
+later; folders removed) made four keys in the taps store, not two, so the spur bench started its own
+taps measurement of each sample beside the taps bench's (stopped by hand).
+Cause: signoff writes $SIGNOFF_NETLIST for each bench with a first line naming the bench ("* The
+cells of bench taps"); the key hashed the whole file.
+Fix: the key hashes the header and the netlist less their whole-line comments (no simulation reads
+them); the two benches' files of sample 1 then gave one key.
+
+### spur: the loop-open known case ran about a hundred times slower with only the codes held (attempt 1)
+What failed: the known case (one tap's error, loop opened once locked) with only band and fine
+forced wrote 102 fb edges in a minute (the closed-loop runs write 4096 reference cycles in 3 s).
+Cause: not traced in full; with the loop open the logic loses lock and runs its restart (search,
+divider reset) against forced codes, and the divider's pins then follow the logic.
+Fix: the case holds the analog side apart from the logic: the ring's current (vring), band, d, n,
+frac_en and the divider's reset are forced at the moment the loop is opened; 4096 fb edges in 2.9 s.
+
+### taps: sample 15 stopped on a time step too small in the BIAS microsecond
+What failed: CI's taps bench at tt sample 15 (run of 84cf1ab) stopped at 558.127 ns, time step
+2.5e-22, "trouble with node xan.xcnt.t0b", with the ring at rest (dco_en rises at 1.02 us); the
+search never started.
+Cause: the KLU solver of the deck (`.options klu`): the same deck cut at 700 ns on the same header
+(seed 15) stopped at the same 558.127 ns with KLU and ran through without it, at about the same
+cost a point (build/run/spur/p15, p15_base.sp and p15_noklu.sp of branch h/spur).
+Fix: taps.sp runs on ngspice's own sparse solver (`.options rshunt=1e12`, no klu); sample 15 run
+again whole by hand through the store (commit 3add7ba, build/run/spur/s15_taps and s15_spur of
+branch h/spur): it ran to its end, spacing_error_ps 11.328, start_ns 13.63, 882 s wall on one core.
+
+### spur: a by-hand run stored a failed taps measurement under a key blind to ngspice's set-up (attempt 2 of the key)
+What failed: the spur bench run by hand on tt sample 15 (no signoff, no .spiceinit) stored the
+measurement as failed in 2 s ("Unknown model type psp103va"); the taps bench then read and failed
+the same way, as the store means it to, but a signoff run with the same header and netlist would
+have read that failure too.
+Cause: the key covered the header, netlist, code and SIGNOFF_* variables, not how ngspice is set up
+outside the deck (the kit's OSDI models come from a .spiceinit or signoff's own set-up).
+Fix: the key also holds the SPICE_* variables and ~/.spiceinit; the failed entry was removed and
+sample 15 run again by hand with HOME at a folder holding the kit's .spiceinit.
+
+### spur: the worst fractional spur misses -35 dBc on tt samples 1 and 2
+What failed: spur.worst_dbc -34.12 dBc (sample 1, n = 7) and -33.82 dBc (sample 2, n = 1), both at
+3.125 MHz (f_ref/8), m = 23 (build/run/spur/C_spur12, commit ddef489; D_after12 the same).
+Cause: the noiseless bang-bang loop's own limit cycle (output time error about 8 ps rms; free tones
+at 2.6-4.0 MHz of -35 to -38 dBc with no tap pattern behind them) is pulled onto f_ref/8 by the
+tap-error pattern of the fb edges, so the line there is set by the limit cycle's size, not by the
+pattern's: a pattern line of 1.2 ps at the fb edges (sample 2, n = 3) gives 9.2 ps at the output,
+one of 5.1 ps gives 11.2 ps. With every tap error 0 no fractional offset exceeds -55 dBc; n = 2
+and 6 (pattern at 6.25 MHz, away from the limit cycle) stay near -67 dBc.
+Fix: none in this bench (it measures what the loop does). Open for the loop: a smaller tracking
+step (the register block's reset tracking KP of 4 LSB; the architecture, section 4, says about 2 LSB) shrinks
+the limit cycle; the tap spacing row itself misses (11.2 ps on sample 1).
