@@ -1768,3 +1768,10 @@ with its first edge 132.7 -> 129.9 ps; the top and mid decks within 0.01 ps). Ta
 hand (CI's header of that sample, CI's cells with the new pointer; build/run/pointer/taps4): values
 again: spacing_error_ps 6.38, start_ns 14.39, 24 mux edges in the window with 12 hops; s0 held alone
 from the supply ramp through the ring's start at about 1033 ns.
+Further runs (commit 7feb24f): divider bench at slow: divider_exact 0, divider_error 0.148 ps, first edge
+within 0.681 T (build/run/pointer/div_slow); at fast: 0, 0.090 ps, 0.544 T (build/run/pointer/div_fast).
+The fault pointer_old_tap (rewritten to the same slip on the new schematic) applied to a scratch clone
+is caught at tt: wrong_periods 9, divider_exact missed (build/run/pointer/fault_div_tt). Loop bench at tt
+(extracted dco_core, build/run/pointer/loop_tt): runs through with the select read unchanged: settle_us
+0.4, hold_error_ps 14.982, count_errors 0, sign_errors 0, step_hold_ps 17.506, analog_power_mw 7.3028;
+model_error_pct 35.34 (pull-in 16.8 %, trajectory 35.3 %), over the 20 % of model_match (not this fix's).
