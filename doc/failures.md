@@ -1886,3 +1886,10 @@ and 6 (pattern at 6.25 MHz, away from the limit cycle) stay near -67 dBc.
 Fix: none in this bench (it measures what the loop does). Open for the loop: a smaller tracking
 step (the register block's reset tracking KP of 4 LSB; the architecture, section 4, says about 2 LSB) shrinks
 the limit cycle; the tap spacing row itself misses (11.2 ps on sample 1).
+Further runs (commit 7feb24f): divider bench at slow: divider_exact 0, divider_error 0.148 ps, first edge
+within 0.681 T (build/run/pointer/div_slow); at fast: 0, 0.090 ps, 0.544 T (build/run/pointer/div_fast).
+The fault pointer_old_tap (rewritten to the same slip on the new schematic) applied to a scratch clone
+is caught at tt: wrong_periods 9, divider_exact missed (build/run/pointer/fault_div_tt). Loop bench at tt
+(extracted dco_core, build/run/pointer/loop_tt): runs through with the select read unchanged: settle_us
+0.4, hold_error_ps 14.982, count_errors 0, sign_errors 0, step_hold_ps 17.506, analog_power_mw 7.3028;
+model_error_pct 35.34 (pull-in 16.8 %, trajectory 35.3 %), over the 20 % of model_match (not this fix's).
