@@ -8,7 +8,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := bias_gen dco_dac dco_core tap_buf phase_sel pointer mod_counter cycle_counter bbpd out_buf
 NETLISTS   := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS    := $(wildcard signoff/*.toml)
-CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS    := $(filter-out %.limits.toml signoff/spur.toml,$(CONFIGS))
 CORNER     ?= tt
 
 .PHONY: all netlists rtl test-rtl loop loop-full check clean logic-synth test-logic layout
@@ -92,12 +92,14 @@ build/rtl/ctrl_reset_tb.vvp: $(CTRL_SRC) tests/ctrl_reset_tb.sv | build/rtl
 taps-dnl: netlists layout
 	TAPS_DNL=1 signoff sim signoff/mudlark.toml taps --samples 16 --out build/taps-dnl -j 4
 
-# ---- spur: the spur bench's 16 samples with the taps bench's (they share each sample's taps
-# measurement through build/taps_store/), and doc/spur_spectrum.png from one spur run folder:
+# ---- spur: the spur bench's 16 samples (signoff/spur.toml; each sample measures its own taps,
+# so about 15-25 CPU-minutes a sample; SPUR_JOBS at a time), and doc/spur_spectrum.png from one
+# spur run folder:
 # `make spur-plot SPUR_RUN=DIR SPUR_LABEL="bench, sample, commit, folder"`.
 .PHONY: spur spur-plot
+SPUR_JOBS ?= 4
 spur: netlists layout
-	signoff sim signoff/mudlark.toml taps spur --samples 16 --out build/spur -j 2
+	signoff sim signoff/spur.toml spur --samples 16 --out build/spur -j $(SPUR_JOBS)
 spur-plot:
 	python3 benches/spur/plot_spur.py $(SPUR_RUN) doc/spur_spectrum.png "$(SPUR_LABEL)"
 

@@ -8,9 +8,9 @@ cells and environment (SIGNOFF_HEADER with the sample's seed, SIGNOFF_NETLIST, S
 
 1. The sample's tap errors. The taps bench's own measurement of this sample (benches/taps/taps.py:
    the analog top on transistors, tap_err0_ps .. tap_err7_ps: each restored tap's edge at the
-   selector output against k T/8 after tap 0's, at 600 MHz, (m, n) = (16, 7)), taken from the taps
-   store (benches/taps/store.py), which runs it here when neither bench has yet. A failed
-   measurement or a stored result missing a figure fails this bench for the sample.
+   selector output against k T/8 after tap 0's, at 600 MHz, (m, n) = (16, 7)), run here again in
+   the subfolder taps/ (the same header, netlist and seed, so the same mismatch draws; benches
+   share no results). A failed measurement or one missing a figure fails this bench for the sample.
 2. The model. The real-number model (model/*.sv around the logic mudlark_ctrl, Icarus; the
    cases in benches/spur/spur_case.sv) with the parameters the logic bench uses, the model
    bench's fit at the typical corner (tests/cases/logic_params_tt.txt, its comment lines
@@ -51,7 +51,7 @@ cells and environment (SIGNOFF_HEADER with the sample's seed, SIGNOFF_NETLIST, S
 
   spur.py bench                        the bench (signoff's environment)
   spur.py model DIR e0,e1,...,e7       the model part alone on given tap errors (ps) in DIR
-                                       (development: CI's taps figures before a store exists)
+                                       (development: given tap errors, e.g. a taps run's)
 Figures are printed once each as 'name = number'; other lines avoid ' = '. The bench exits
 non-zero when a simulation or a check fails or the measurement can't serve.
 """
@@ -272,21 +272,34 @@ def model_part(run, errs_ps):
 
 
 def bench():
-    import store
+    """The sample's own taps measurement (taps.py measure in the subfolder taps/ of this run's
+    folder: the same header, netlist and seed as the taps bench's run of the sample, so the same
+    mismatch draws; measured again here, since benches share no results), then the model part."""
     run = os.environ.get("SIGNOFF_DIR", "")
     if not run:
         die("SIGNOFF_DIR is not set")
-    try:
-        res, how, kdir = store.get("spur bench", log)
-    except (OSError, RuntimeError) as exc:
-        die("taps store: %s" % exc)
-    store.copy_into(kdir, run)
-    say("the sample's taps measurement (seed %s): %s" % (os.environ.get("SIGNOFF_SEED", "none"), how))
-    say("its folder: " + kdir)
-    bad = store.check(res)
-    if bad:
-        die(bad)
-    vals = store.figures(res["stdout"])
+    tdir = os.path.join(run, "taps")
+    os.makedirs(tdir, exist_ok=True)
+    say("the sample's taps measurement (seed %s) in %s" % (os.environ.get("SIGNOFF_SEED", "none"), tdir))
+    with open(os.path.join(tdir, "measure.out"), "w") as out, \
+            open(os.path.join(tdir, "measure.err"), "w") as err:
+        r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "taps", "taps.py"), "measure"],
+                           cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=tdir), stdout=out, stderr=err)
+    text = open(os.path.join(tdir, "measure.out")).read()
+    if r.returncode != 0:
+        die("the taps measurement of this sample failed (exit %d); see taps/measure.err" % r.returncode)
+    vals = {}
+    for line in text.splitlines():
+        if line.count(" = ") == 1:
+            k, v = line.split(" = ")
+            try:
+                vals[k.strip()] = float(v)
+            except ValueError:
+                die("the taps measurement printed an unparsed figure line: %r" % line)
+    need = ["tap_err%d_ps" % k for k in range(8)] + ["f_mhz", "spacing_error_ps"]
+    missing = [k for k in need if k not in vals]
+    if missing:
+        die("the taps measurement printed no %s" % ", ".join(missing))
     errs = [vals["tap_err%d_ps" % k] for k in range(8)]
     say("taps measurement: %.3f MHz, spacing error %.3f ps" % (vals["f_mhz"], vals["spacing_error_ps"]))
     model_part(run, errs)

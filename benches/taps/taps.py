@@ -74,13 +74,9 @@ DAC there is a mismatch sample drawn from the same seed (its own deck: not the s
 DAC instance of taps.sp). dac_dnl_min_lsb. Only with TAPS_DNL=1 in the environment (`make
 taps-dnl`): no row judges it, so the signoff run of the rows leaves it out.
 
-  taps.py bench          the bench (run.sh; signoff's environment): the sample's measurement
-                         through the taps store (benches/taps/store.py), run here or read from
-                         the store where the spur bench ran it first on the same sample; its
-                         output and error streams replayed as they were, its exit code kept, the
-                         small files (taps.sp, taps.log, ...) copied into $SIGNOFF_DIR, the raw
-                         files left in the store (taps_store.txt names the folder)
-  taps.py measure        the measurement itself, in $SIGNOFF_DIR (the store's folder of the key)
+  taps.py bench          the bench (run.sh; signoff's environment): the measurement itself, in
+                         $SIGNOFF_DIR
+  taps.py measure        the same measurement (the spur bench runs it in a folder of its own)
   taps.py stage read     called by ngspice from the deck's control block at each slot's end
 
 Figures are printed once each as 'name = number'; other lines avoid ' = '. The bench exits
@@ -540,33 +536,8 @@ def stage(kind):
         raise
 
 
-def bench():
-    """The taps bench: the sample's measurement from the store (run here when no process has
-    stored it yet), replayed."""
-    import store
-    if not RUN:
-        die("SIGNOFF_DIR is not set")
-    try:
-        res, how, kdir = store.get("taps bench", log)
-    except (OSError, RuntimeError) as exc:
-        die("taps store: %s" % exc)
-    log("the sample's measurement: %s; folder %s" % (how, kdir))
-    store.copy_into(kdir, RUN)
-    sys.stderr.write(res.get("stderr", ""))
-    sys.stderr.flush()
-    sys.stdout.write(res.get("stdout", ""))
-    sys.stdout.flush()
-    if res.get("status") != "ok":
-        die("the measurement failed: %s" % res.get("reason", "no reason stored"))
-    bad = store.check(res)
-    if bad:
-        die(bad)
-
-
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["bench"]:
-        bench()
-    elif sys.argv[1:2] == ["measure"]:
+    if sys.argv[1:2] in (["bench"], ["measure"]):
         measure()
     elif sys.argv[1:2] == ["stage"]:
         stage(sys.argv[2])

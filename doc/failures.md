@@ -1893,3 +1893,14 @@ is caught at tt: wrong_periods 9, divider_exact missed (build/run/pointer/fault_
 (extracted dco_core, build/run/pointer/loop_tt): runs through with the select read unchanged: settle_us
 0.4, hold_error_ps 14.982, count_errors 0, sign_errors 0, step_hold_ps 17.506, analog_power_mw 7.3028;
 model_error_pct 35.34 (pull-in 16.8 %, trajectory 35.3 %), over the 20 % of model_match (not this fix's).
+
+### spur and taps: the taps store broke the kit notes' rule that benches share no results
+What failed: the taps store (benches/taps/store.py) let the spur bench read each sample's taps
+measurement from the taps bench's run, keyed by a hash of header, netlist and set-up; the kit
+notes say benches share no results and write no cache, and the key needed two fixes of its own
+(the notes above).
+Cause: the spur bench was built to save the taps measurement's 11-20 CPU-minutes a sample.
+Fix: the store is removed; the spur bench runs the sample's taps measurement itself in its own
+run folder (taps/ under SIGNOFF_DIR) and then the model part. Its 16 samples now cost about
+16 x 20 CPU-minutes, so it moves out of CI's signoff run into signoff/spur.toml (`make spur`),
+its figures recorded with their run; the row stays on the open list until such a run meets it.
