@@ -1,0 +1,120 @@
+# mudlark-phase datasheet
+
+A fractional bang-bang PLL clock generator IP for IHP SG13G2 at 1.2 V: 400 to 600 MHz from a
+25 MHz reference, f_out = (m + n/8) · 25 MHz, with no sigma-delta modulator: the divider hops
+one tap of an eight-phase ring DCO later on n of every m DCO cycles. It calibrates itself at
+every start (band search, a counted frequency step, then a two-gear bang-bang loop) and reports
+lock, loss of lock and a failed calibration.
+
+Every figure here names the run that made it. "CI" is the project's sign-off run (`.ci/run`,
+`make check`: `signoff run` on `signoff/dco_core.toml` and `signoff/mudlark.toml`); the table
+of rows by corner is written by `doc/datasheet.py` from one such run's values file. A figure
+from a hand run names its commit and run folder. Figures of the model and the noise budget are
+estimates, labelled so.
+
+## Blocks
+
+| block | what it is | view |
+|---|---|---|
+| bias_gen | current reference with start-up, two 20 µA sinks (the DAC's and a spare) | schematic |
+| dco_dac | PMOS current source into the ring's rail vring, I = I_base + code · I_lsb, 12-bit segmented code, a low-noise filtered base line (`fast` shorts the filters at start-up) | schematic |
+| dco_core | four-stage differential ring (eight taps), 16 graded bands of switched loads, band decoder | **drawn** (Magic), extracted |
+| tap_buf ×8 | a tap's restoring buffer: PMOS pair with mirror load and two inverters, equal load on every tap | schematic |
+| phase_sel, pointer, mod_counter | the m + n/8 divider: eight-way tap selector, one-hot pointer, ÷m counter | schematic |
+| bbpd | bang-bang phase detector: a StrongARM sense amplifier samples fb against VDD/2 on the reference's rising edge | schematic |
+| cycle_counter | 10-bit ripple counter of DCO cycles on t0 over a gated window, for the band search and the frequency step | schematic |
+| out_buf | the output clock from t0 and t4 (T/2 apart, set and reset) into the rated 1 pF, `oe` without runts | schematic |
+| mudlark_ctrl | the logic: registers, sequencer, band search, frequency step, loop filter with two gears, lock / loss-of-lock, reference loss | SystemVerilog, synthesised and routed (OpenROAD) |
+
+## Pins
+
+The IP is delivered as two parts that connect pin for pin: the logic `mudlark_ctrl` (routed
+standard cells) and the analog top `mudlark_analog` (hand-written SPICE level over the leaf cells).
+
+
+| pin | dir | what it does |
+|---|---|---|
+| ref_clk | in | 25 MHz reference; clocks the logic and the register port |
+| rst_n | in | asynchronous reset of the logic, active low |
+| en | in | enable: high starts OFF → BIAS → DCO → SEARCH → FREQ → ACQUIRE → SHIFT → TRACK |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | APB-style register port (clocked by ref_clk) |
+| prdata[31:0], pready, pslverr | out | register read data; pready always 1; pslverr on a refused write |
+| clk_out | out | the clock, 400–600 MHz into up to 1 pF, gated by `oe` without runts |
+| lock, lol, cal_fail | out | lock, loss of lock, calibration failed (target out of reach) |
+| vdd, vss | supply | 1.2 V; the analog top's rail is fed from vdd through the DAC |
+
+Between the logic and the analog top (inside the IP): bias_en, fast, dco_en, band[3:0],
+fine[11:0], d[3:0] (m = 16 + d), n[2:0], frac_en, div_rst_n, cnt_gate, cnt_clear, oe (to the
+analog top); fb, early, count[9:0] (back to the logic).
+
+## Registers
+
+32-bit registers at byte addresses; the whole map with reset values and how each was chosen is
+in the logic description, section Registers.
+
+| addr | name | use |
+|---|---|---|
+| 0x00 | CTRL | enable, manual band and code (ovr), start in the tracking gear |
+| 0x04 | DIV | m (16–24), n (0–7), fractional mode; m = 24 with n ≠ 0 refused; a change while running retunes |
+| 0x08 | GAIN | loop filter exponents: KP, KI for acquisition and tracking (reset 128, 8 and 4, 1/8 LSB) |
+| 0x0C | SEARCH | band-search window, search code |
+| 0x10 | FSTEP | nominal DCO gain for the frequency step (fine LSB a count) |
+| 0x14 | LOCK | lock window, run limits, rail margin |
+| 0x18 | ACQ | acquisition limit |
+| 0x1C | MAN | manual band and fine code |
+| 0x20 | STATUS | lock, lol, cal_fail, error bit, band, fine, state, reference lost, gear |
+| 0x24 | CAL | last count, band moves, failed acquisitions |
+
+## Integer and fractional modes
+
+The DIV register sets the mode; the same loop, gains and calibration serve both. Figures from
+«REL» unless named otherwise.
+
+| | integer | fractional |
+|---|---|---|
+| setting | n = 0 (or frac = 0), m = 16 … 24 | frac = 1, m = 16 … 23, n = 1 … 7 |
+| output | 400 … 600 MHz | 403.125 … 596.875 MHz |
+| step | 25 MHz (the reference) | 3.125 MHz (f_ref / 8); with the integer settings every 3.125 MHz step from 400 to 600 MHz |
+| how | mod_counter divides by m; the pointer stays on one tap | on n of every m DCO cycles the pointer hops one tap later (T/8), so fb's period is (m + n/8) T: no sigma-delta, no divider quantisation noise |
+| lock time, from enable (lock_time ≤ 10 µs) | «LOCKINT» | «LOCKFRAC» |
+| jitter, rms, 2^16 reference cycles, model with the noise of every source (estimate) | jitter_int «JINT» ps at (24, 0), tt (≤ 15 ps, stretch) | jitter_frac «JFRAC» ps at (23, 7), tt (≤ 18 ps) |
+| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | «SPUR» |
+| supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | «SUPJ» (worst of the model bench's cases) | |
+| power at tt, 1.2 V | analog «PAN» mW (loop bench, 600 MHz, into the out_buf's load) + logic «PLOG» mW (flow bench, routed, 600 MHz lock run) = «PTOT» mW (goal ≤ «PGOAL» mW) | the same within the logic's activity |
+
+Start-up in both modes: OFF → BIAS (1 µs, the bias and DAC filters with `fast` shorting them) →
+DCO (ring start) → SEARCH (band search on the cycle counter) → FREQ (a counted frequency step on the
+fine code) → ACQUIRE (acquisition gear) → SHIFT (gear steps every 5 reference cycles) → TRACK (lock
+and `oe` rise together). A write to DIV while running retunes (HOLD, then FREQ); a target out of
+every band ends in FAIL with `cal_fail`.
+
+## Area
+
+| part | area | run |
+|---|---|---|
+| dco_core, drawn (Magic), the ring, latches, 15 band loads a node, band decoder | 115.6 × 117.7 µm = «COREAREA» µm² | «CORERUN» |
+| mudlark_ctrl, routed (OpenROAD, sg13g2_stdcell) | die «DIE» µm², core «CORE» µm², cells «CELLAREA» µm² («CELLS» cells, 45 % utilisation) | «REL», flow bench |
+| the other analog cells (bias_gen, dco_dac with 59 pF of MIM, tap_buf, divider, bbpd, cycle_counter, out_buf) | not drawn: schematics with estimated wire loads; dco_dac's MIM alone is about 0.054 mm² | — |
+
+## Rows by corner
+
+<!-- rows: begin -->
+<!-- rows: end -->
+
+@@ROWNOTES@@
+
+## Plots
+
+| plot | what | run |
+|---|---|---|
+| [dco_tuning.png](dco_tuning.png) | tuning curves, the sixteen bands over the fine code | dco bench, tt, commit 8275396 (the schematic core with the earlier current feed) |
+| [lock_transient.png](lock_transient.png) | lock transient: fine code and phase error from enable | a tt settling run of the loop bench, named on the plot |
+| [phase_noise.png](phase_noise.png) | phase noise by source (ring, bias and DAC, reference), estimates | `model/noise_budget.py`, run nb2_tt, commit 2cf4c33 |
+| [model_step.png](model_step.png) | the model's step response against the transistors' | loop bench runs L4_*, commit 64f0740, `benches/loop/plot_model.py` |
+| [spur_spectrum.png](spur_spectrum.png) | the output's time-error spectrum with the fractional spurs marked | spur bench, tt sample 2, build/run/spur/C_spur12, commit ddef489 |
+| [dco_core_layout.png](dco_core_layout.png) | the drawn DCO core | `layout/png.py`, commit 37a90c2 |
+| [logic_layout.png](logic_layout.png) | the routed logic | the flow's final routing image, build/run/flow2, commit acc167c |
+
+## Open items
+
+@@OPEN@@
