@@ -1904,3 +1904,32 @@ Fix: the store is removed; the spur bench runs the sample's taps measurement its
 run folder (taps/ under SIGNOFF_DIR) and then the model part. Its 16 samples now cost about
 16 x 20 CPU-minutes, so it moves out of CI's signoff run into signoff/spur.toml (`make spur`),
 its figures recorded with their run; the row stays on the open list until such a run meets it.
+
+### spur: the tracking gear's gains against the fractional spur (attempts 1 to 3, open)
+What failed: spur.worst_dbc misses -35 dBc at the register block's reset gains (tracking KP 4 LSB,
+KI 1/8 LSB): -33.84 dBc at 3.125 MHz, n = 7, on tt sample 2's tap errors (0, -7.63, -1.58, 1.72,
+5.88, 3.88, 2.19, -1.38 ps, the taps bench's figures of that sample in the release read of commit
+4a7770d's earlier try), model part alone (`spur.py model`, branch h/spurkp commit a17abe5, run
+build/run/spur/K0_base_s2).
+Cause: the spur is the tap-error pattern at f_ref/8 carried through the loop: with every tap error
+0 no fractional offset exceeds -55 dBc; with the pattern, the tracking gear follows it (3.125 MHz
+lies inside the bang-bang loop's tracking range at KP 4 LSB, 6.3 ps of fb a cycle) and writes it
+onto the output (10.8 ps at n = 7).
+Attempts, each on the same tap errors, the tracking gear's exponents written into GAIN before
+enable (development option of branch h/spurkp, not the product's reset):
+1. KP 2 LSB, KI 1/16 LSB (K1_kp7ki2_s2): worst -40.42 dBc (n = 1), TE rms 2.9-4.6 ps: met on this
+   sample; but the logic bench's false_trip case (the budgeted noise, 2 mV of 1 MHz ripple, 2^16
+   reference cycles locked; its own seed; commit f9cd2f6 of h/spurkp, build/run/ft/F1_kp7ki2) loses
+   lock once: 125 of 2043 windows failed, lock low in 164 cycles.
+2. KP 4 LSB, KI 1/16 LSB (K2_kp8ki2_s2): worst -33.84 dBc (n = 7), as at the reset: the integral
+   gain does not set the line; KP does.
+3. KP 2 LSB, KI 1/8 LSB (K3_kp7ki3_s2): worst -39.68 dBc (n = 1): met on this sample; false_trip on
+   its own seed holds lock with 60 of 2048 windows failed (F3_kp7ki3), but on two more seeds
+   (F3_kp7ki3_seed1, _seed2) it loses lock once each (68 and 61 windows failed, lock low in 160 and
+   171 cycles); the reset gains on the same three seeds: 0 windows failed, no loss of lock
+   (F0_base, F0_base_seed1, F0_base_seed2).
+Fix: none kept. A tracking KP of 2 LSB meets the spur on sample 2 but loses lock under the budgeted
+noise (the walk of about 2 ps a cycle against 3.1 ps a step, as the logic description says for KP 2
+/ KI 1/32); the gain route trades the spur row against lock. What is left is the cause itself: the
+tap errors (tap_spacing missed, up to 17 ps), i.e. the selector's and the ring's path mismatch at
+larger area. The row stays pending with -33.84 dBc as the best figure at the product's gains.
