@@ -1908,8 +1908,8 @@ its figures recorded with their run; the row stays on the open list until such a
 ### spur: the tracking gear's gains against the fractional spur (attempts 1 to 3, open)
 What failed: spur.worst_dbc misses -35 dBc at the register block's reset gains (tracking KP 4 LSB,
 KI 1/8 LSB): -33.84 dBc at 3.125 MHz, n = 7, on tt sample 2's tap errors (0, -7.63, -1.58, 1.72,
-5.88, 3.88, 2.19, -1.38 ps, the taps bench's figures of that sample in the release read of commit
-4a7770d's earlier try), model part alone (`spur.py model`, branch h/spurkp commit a17abe5, run
+5.88, 3.88, 2.19, -1.38 ps, the taps bench's figures of that sample in an earlier release read of
+commit 4a7770d, whose folder a machine restart removed), model part alone (`spur.py model`, branch h/spurkp commit a17abe5, run
 build/run/spur/K0_base_s2).
 Cause: the spur is the tap-error pattern at f_ref/8 carried through the loop: with every tap error
 0 no fractional offset exceeds -55 dBc; with the pattern, the tracking gear follows it (3.125 MHz
