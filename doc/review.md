@@ -42,7 +42,7 @@ The second review's cases (issue "Cases from a second review of the plan") are r
 | 4 | the cycle counter loads tap 0 alone | equal gate stand-ins on t1–t7 in `spice/dco.sp`; the taps bench (`benches/taps/`) holds the real cycle_counter on t0 beside out_buf and the divider, 16 mismatch samples on the extracted core | covered: the taps bench runs the analog top with the real cycle_counter; its figures in CI's run are in the README (tap_spacing on `signoff/pending`) |
 | 5 | the edge count is ambiguous in lock | lock detect samples the fb count on the reference's falling edge; fault `tests/faults/lock_count_rising.patch` | covered: logic bench false_trip passes; with the fault applied to a copy the logic bench gives failures = 3 (false_trip 728 of 1463 windows failed, r7_high_slow lost lock) (run fault4, commit f21244c); signoff's fault run in CI |
 
-Findings of the layout issue (the drawn core back in the loop), read from its runs by the lead:
+Findings of the layout issue (the drawn core back in the loop), labelled by reading each run's record:
 
 | id | finding | test or run that covers it here | status |
 |---|---|---|---|
