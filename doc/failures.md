@@ -1911,10 +1911,11 @@ KI 1/8 LSB): -33.84 dBc at 3.125 MHz, n = 7, on tt sample 2's tap errors (0, -7.
 5.88, 3.88, 2.19, -1.38 ps, the taps bench's figures of that sample in an earlier release read of
 commit 4a7770d, whose folder a machine restart removed), model part alone (`spur.py model`, branch h/spurkp commit a17abe5, run
 build/run/spur/K0_base_s2).
-Cause: the spur is the tap-error pattern at f_ref/8 carried through the loop: with every tap error
-0 no fractional offset exceeds -55 dBc; with the pattern, the tracking gear follows it (3.125 MHz
-lies inside the bang-bang loop's tracking range at KP 4 LSB, 6.3 ps of fb a cycle) and writes it
-onto the output (10.8 ps at n = 7).
+Cause: as the note above says, the noiseless bang-bang loop's own limit cycle, pulled onto f_ref/8
+by the tap-error pattern of the fb edges: with every tap error 0 no fractional offset exceeds
+-55 dBc, but with the pattern the line's size is the limit cycle's, set by the tracking step KP
+(6.3 ps of fb a cycle at 4 LSB), not by the pattern's size: at n = 1 samples 6 and 11, with
+different tap errors, give the same 11.485 ps (-33.61 dBc; runs R_s6, R_s11 below).
 Attempts, each on the same tap errors, the tracking gear's exponents written into GAIN before
 enable (development option of branch h/spurkp, not the product's reset):
 1. KP 2 LSB, KI 1/16 LSB (K1_kp7ki2_s2): worst -40.42 dBc (n = 1), TE rms 2.9-4.6 ps: met on this
@@ -1930,6 +1931,9 @@ enable (development option of branch h/spurkp, not the product's reset):
    (F0_base, F0_base_seed1, F0_base_seed2).
 Fix: none kept. A tracking KP of 2 LSB meets the spur on sample 2 but loses lock under the budgeted
 noise (the walk of about 2 ps a cycle against 3.1 ps a step, as the logic description says for KP 2
-/ KI 1/32); the gain route trades the spur row against lock. What is left is the cause itself: the
-tap errors (tap_spacing missed, up to 17 ps), i.e. the selector's and the ring's path mismatch at
-larger area. The row stays pending with -33.84 dBc as the best figure at the product's gains.
+/ KI 1/32): the gain route trades the spur row against lock. Smaller tap errors (tap_spacing is
+missed too, up to 17 ps) would weaken the pull but do not set the line's size; breaking the limit
+cycle's pull onto f_ref/8 at the reset KP (a dither of the tracking step, say) is not built. The
+row stays pending; at the product's gains the worst of the release read's measured samples gives
+the figure on the open list. A user may write the tracking KP of 2 LSB into GAIN where the spur
+matters more than lock margin (the datasheet says so).
