@@ -62,97 +62,63 @@ between vss shields (the reason is beside the code).
 
 ## Results
 
-**On the drawn core.** Every bench of `signoff/mudlark.toml` now simulates the extracted dco_core
-(capacitance only) beside the redesigned tap_buf (a PMOS pair with mirror load, no latch).
-CI's run on a clean clone of commit 84cf1ab (`.ci/run`, 89 min 28 s; **SIGNOFF FAIL** for
-`signoff/mudlark.toml`, SIGNOFF PASS for `signoff/dco_core.toml`), by row, tt / slow / fast:
-band_floor 256.95 / 243.67 / 283.59 MHz; band_ceiling 636.98 / 630.80 / 667.25 MHz (the plan's 660
-MHz line missed at tt and slow); band_overlap 13.04 / 11.96 / 13.79 %; pushing_slow 0.031 %/%;
-dco_start 18.21 / 23.50 / 15.14 ns; dac_monotonic −0.0037 / −0.0053 / −0.0029 LSB; divider_exact 0;
-divider_error 0.052 / 0.154 / 0.100 ps; duty 49.06–49.70 %; lock_time 8.321 / 8.361 / 8.361 µs;
-jitter_frac 8.31 ps, jitter_int 8.24 ps (tt); supply_jitter 5.48 / 3.31 / 8.82 ps pp; logic_bench 0,
-logic_reset 0; core_overlap 12.88 / 11.75 / 13.58 %. Taps (16 samples at tt): tap_spacing 4.71–17.29
-ps over 14 samples (missed), tap_start 13.54–14.49 ns over 14 samples; samples 4 and 15 stopped.
-**The loop bench gave no value at any corner** (slow: the step run's operating point; tt and fast:
-the select read at the divider's release), so its rows fail; before stopping it printed at tt /
-fast: settle 0.44 / 0.40 µs, hold 15.12 / 15.35 ps, count 0 / 0, sign 0 / 1, near lock 17.14 /
-16.81 ps, analog power 7.30 / 9.48 mW. The faults: three of three caught in `signoff/mudlark.toml`,
-the layout fault by LVS. (Signoff's values table labels every netlist "schematic"; its notes list
-the cells simulated from SPICE without dco_core, which is extracted.)
+**The release read** (the issue's step 5): `signoff run signoff/mudlark.toml --release` on a clean
+clone of commit 4a7770d (the product of aaff2fc, which only changed `.ci/run`), this machine,
+/work/rel3, 2026-12-23, after `make netlists rtl layout`; the drawn core's own configuration,
+`signoff/dco_core.toml`, ran beside it: **SIGNOFF PASS** (dco_core.area_um2 13,610). For
+`signoff/mudlark.toml` the read gives @@VERDICT@@. What it refuses:
 
-Hand runs on the extracted core before the last two changes (the DRC-clean drawing and the new
-tap_buf), tt / slow / fast (branch h/recentre, first LVS drawing at commit 98fb395; runs loop_tt,
-loop3_slow, loop_fast): loop_settle 0.36 / 0.60 / 0.40 µs; loop_hold 18.17 / 18.29 / 14.74 ps;
-loop_count 0; loop_sign 1 / 1 / 1 (missed); loop_near_lock 18.08 / 19.16 / 18.89 ps; model_match
-59.64 / 37.58 / 9.21 %; power_analog 5.40 / 5.04 / 6.18 mW.
+@@REFUSES@@
 
-**The table below is the schematic's** (no layout extracted; wire loads estimated), from `signoff sim` of each bench at
-each corner (tt: 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, −40 °C). Each
-figure names its run (the commit and the bench); run folders are those of the work tree that
-ran them. A row not met shows "missed"; a row with no bench yet shows "not built"; both are on
-`signoff/pending`.
+Every row by corner, with its limit and status, is in the datasheet's table (`doc/datasheet.md`,
+section Rows by corner, written by `doc/datasheet.py` from this read's values file); the open
+items, each with its figure, cause and attempts, are `signoff/pending`. In brief, tt / slow /
+fast (release read; signoff's table labels every netlist "schematic", though dco_core is
+simulated extracted in every bench):
 
-Runs: **dco** at commit 82fffed (the low-noise dco_dac; run folders dco3_{tt,slow,fast});
-**divider** at commit d01600a (tt, fast; b1_*) and 6089a18 (slow; b2_slow); **outbuf** at
-commit 2d08e8a; **loop** at commit 64f0740 (the low-noise dco_dac; L4_{tt,slow,fast}); **model** at commit 8a7dffd (tt, slow) and 64497a9 (fast,
-the same model and cells; m5_*); **logic** at commit f21244c (lb3). The cells of the divider and
-outbuf benches are unchanged since their runs; the loop and model benches ran on the present
-dco_dac.
+- Met: band_floor 256.95 / 243.67 / 283.59 MHz; band_ceiling 636.98 / 630.80 / 667.25 MHz;
+  band_overlap 13.04 / 11.96 / 13.79 %; pushing_slow 0.031 %/%; dco_start 18.21 / 23.50 / 15.14
+  ns; dac_monotonic −0.0037 / −0.0053 / −0.0029 LSB; divider_exact 0; divider_error 0.200 /
+  0.148 / 0.090 ps; duty 49.06–49.70 %; loop_settle 0.40 / 0.52 / 0.40 µs; loop_hold 16.33 /
+  15.41 / 17.17 ps; loop_count 0; loop_near_lock 20.36 / 18.75 / 16.43 ps; lock_time 8.321 /
+  8.361 / 8.361 µs; jitter_frac 8.33 ps and jitter_int 8.24 ps at tt (model estimates);
+  supply_jitter 5.52 / 3.34 / 8.82 ps pp; power_analog 7.31 mW at tt; power_logic 1.349 mW;
+  logic_bench 0; logic_reset 0; flow_slack 0.0478 ns (hold at fast; setup 6.45 / 7.37 ns at
+  slow / fast); flow_violations 0; the power goal 8.65 mW (7.31 + 1.35).
+- Missed: loop_sign 2 / 1 / 1; model_match 90.04 / 78.64 / 107.2 %; tap_spacing and tap_start
+  (16 samples at tt): @@TAPSLINE@@; spur (not judged in CI, see below).
 
-| row (limit) | tt | slow | fast | run |
-|---|---|---|---|---|
-| band_floor, f_min ≤ 400 MHz | 270.8 | 254.2 | 302.0 | dco |
-| band_ceiling, f_max ≥ 600 MHz | 749.7 | 729.1 | 795.7 | dco |
-| band_overlap ≥ 3 % | 11.91 | 10.62 | 12.92 | dco |
-| pushing_slow ≤ 0.1 %/% (slow only) | (0.046) | **0.058** | (0.060) | dco, settled static read, worst of 400/500/600 MHz |
-| dco_start ≤ 250 ns | 18.8 | 24.3 | 15.8 | dco, no initial conditions, extreme codes |
-| dac_monotonic, DNL ≥ −0.5 LSB | −0.0037 | −0.0053 | −0.0029 | dco, every binary carry and segment boundary, no mismatch |
-| divider_exact, wrong periods = 0 | 0 | 0 | 0 | divider |
-| divider_error ≤ 2 ps | 0.052 | 0.154 | 0.100 | divider |
-| duty_low ≥ 45 % | 49.10 | 49.06 | 49.40 | outbuf, 1 pF |
-| duty_high ≤ 55 % | 49.36 | 49.43 | 49.70 | outbuf, 1 pF (runt 0, pulses with oe low 0 from a cold start) |
-| loop_settle ≤ 3 µs | 0.44 | 0.40 | 0.44 | loop, behavioural settling run (fitted DCO and divider, transistor BBPD, RTL in d_cosim) |
-| loop_hold ≤ 25 ps | 14.67 | 17.73 | 14.48 | loop, behavioural settling run |
-| loop_count = 0 | 0 | 0 | 0 | loop, step run on transistors (ten judged reference cycles after a settled start) |
-| loop_sign = 0 | **missed: 1** | **missed: 1** | 0 | loop, step run on transistors (wrong decisions at fb − ref of −2.68 and −3.79 ps) |
-| loop_near_lock ≤ 25 ps | 18.34 | 20.27 | 18.76 | loop, step run, largest \|fb − ref\| over every judged cycle (first step −16.3 / −18.7 / −18.8 ps) |
-| model_match ≤ 20 % | **missed: 27.52** | **missed: 65.32** | **missed: 65.27** | loop, the model's step run against the transistors' (rms trajectory part; best 20.85 % at tt before the low-noise dco_dac, commit 1e360fb) |
-| power_analog ≤ 50 mW (tt) | 5.41 | (5.03) | (6.20) | loop, step run |
-| lock_time ≤ 10 µs | 8.401 | 8.441 | 8.401 | model, worst of 14 cases (integer and fractional, both band ends, a band step off, eight start phases), noise as measured |
-| jitter_frac ≤ 18 ps (tt) | 8.530 | — | — | model, worst of (24,0) and (23,7), 2^16 reference cycles, an estimate |
-| jitter_int ≤ 15 ps (tt, stretch) | 8.522 | — | — | model |
-| supply_jitter ≤ 65 ps pp | 10.12 | 13.35 | 6.06 | model, 2 mV 1 MHz ripple, pushing from the bench's .ac of bias_gen + dco_dac |
-| logic_bench, failures = 0 | 0 | | | logic (no corners: the model bench runs the corners), 15 of 15 cases pass |
-| logic_reset, unknown outputs = 0 | 0 | | | logic, Icarus reset test |
-| tap_spacing, tap_start | extracted core only: see above | | | taps bench, on `signoff/pending` |
-| spur, power_logic, flow_slack, flow_violations | not built | | | on `signoff/pending` (issue 8) |
+**The logic's flow** (flow bench, release read): mudlark_ctrl routed on sg13g2_stdcell, 6,041
+cells, cell area 80,138 µm², core 168,326 µm², die 200,534 µm²; worst slack 0.0478 ns (hold at
+fast), 0 DRC, 0 unrouted, 0 antenna, 0 slew, cap, fanout or hold violations; 1.349 mW at tt with
+the model's lock-run switching at 600 MHz (0.695 mW of it the clock trees); 11.7 minutes of wall,
+19.9 CPU-minutes (two threads).
 
-Other figures. **dco** (tt / slow / fast, commit 82fffed): ready time 750 / 980 / 533 ns; step
-when `fast` opens, read 0.35 µs after, 0.001 / 0.002 / 0.006 % (the settled step, from op pairs
-by hand, −0.34 / −0.55 / −0.57 %: on `signoff/pending`); DAC code step on the running ring τ
-3.98 / 7.49 / 3.53 ns; cascode r_out 5158 / 322 / 7142 kΩ; DCO gain near 600 MHz 24.1 / 23.6 /
-25.3 kHz per LSB. **Noise budget** (`model/noise_budget.py`, estimates, loop linearised at KP 2,
-KI 1/32 LSB; runs nb2_*, commit 2cf4c33 for tt and slow, 82fffed for fast, the same cells):
-bias and DAC noise into the rail 21.7 / 24.0 / 22.1 pA/√Hz at 1 MHz (115 before the low-noise
-feed), in the loop 4.67 / 4.08 / 5.08 ps; ring thermal and flicker 2.68 / 2.62 / 2.12 ps;
-reference 0.67 ps; random sources together 5.4 / 4.9 / 5.5 ps. **Divider**: first fb edge after
-a release within 0.647 / 0.681 / 0.544 DCO periods of N·T over thirteen release phases,
-restart misses 0; BBPD threshold with the real fb (bbpd_offset_ps) −0.98 / +0.99 / −1.10 ps.
-**Logic**: Yosys (read_slang) onto sg13g2_stdcell, typical: 4271 cells, 0 latches, 425 flops
-(logic bench, which runs rtl/synth.tcl, at commit eb31861); `make test-logic` 21 cases pass,
-unknown_outputs 0 (commit f21244c).
-**Loop**: one DCO gain from the band run serves the settling run, the step run and the model
-(26.27 / 27.29 / 25.22 kHz per LSB, KP 4 LSB, KI 1/8 LSB); the step run starts settled (the off
-band loads' plates at their running charge from a plate run, bias and DAC from their operating
-point) and judges ten cycles after the reference is placed at 164.6 / 284.8 / 244.5 ns.
-The whole transistor loop (`make loop-full`) has not run on the present cells
+**The spur** (row spur, outside CI): the spur bench runs each sample's taps measurement again, 16
+× 11–20 CPU-minutes, so it runs from `signoff/spur.toml` by `make spur`, not in CI's signoff run;
+`make spur` on all 16 samples was not run in this issue. Its figures: −34.12 / −33.82 / −34.05 dBc
+on samples 1, 2 and 15 (the bench, commit ddef489 of branch h/spur, build/run/spur/C_spur12 and
+s15_spur); its model part on the release read's measured samples' tap errors: @@SPURLINE@@
+(`spur.py model`, branch h/spurkp commit f9cd2f6, build/run/spur/R_s*). Missed against −35 dBc:
+the noiseless bang-bang limit cycle, sized by the tracking KP, is pulled onto f_ref/8 by the tap
+pattern; a tracking KP of 2 LSB meets it on sample 2 (−39.68 dBc) but loses lock under the
+budgeted noise (failure notes, the spur against the tracking gear's gains). Plot:
+`doc/spur_spectrum.png`.
+
+**The faults**: @@FAULTS@@
+
+Other figures (release read unless named). **dco**: tuning 16 bands, 256.95–636.98 MHz at tt.
+**Noise budget** (`model/noise_budget.py`, estimates, runs nb2_*, commits 2cf4c33 and 82fffed):
+bias and DAC noise in the loop 4.67 / 4.08 / 5.08 ps; ring thermal and flicker 2.68 / 2.62 /
+2.12 ps; reference 0.67 ps. **Loop**: CPU 27.0 / 24.8 / 27.1 minutes a corner (step run 21.8 /
+19.2 / 21.7). The whole transistor loop (`make loop-full`) has not run on the present cells
 (`doc/loop_full_tt.md`).
 
-Plots: tuning curves `doc/dco_tuning.png` (dco bench, tt, commit 8275396, the earlier current
-feed); lock transient `doc/lock_transient.png` (a tt settling run of the loop bench, named on
-the plot); phase noise by source `doc/phase_noise.png` (noise budget run nb2_tt, commit 2cf4c33);
-model against transistors `doc/model_step.png` (loop bench runs L4_*, drawn by
-`benches/loop/plot_model.py`).
+Plots (each names its run in the datasheet's table of plots): tuning curves
+`doc/dco_tuning.png`; lock transient `doc/lock_transient.png`; phase noise by source
+`doc/phase_noise.png`; model against transistors `doc/model_step.png`; spur spectrum
+`doc/spur_spectrum.png`; the drawn core `doc/dco_core_layout.png`; the routed logic
+`doc/logic_layout.png`.
 
 ## Where the build departs from the plan
 

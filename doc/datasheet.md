@@ -68,7 +68,7 @@ in the logic description, section Registers.
 ## Integer and fractional modes
 
 The DIV register sets the mode; the same loop, gains and calibration serve both. Figures from
-«REL» unless named otherwise.
+the release read (`signoff run signoff/mudlark.toml --release` on a clean clone of commit 4a7770d, /work/rel3, 2026-12-23) unless named otherwise.
 
 | | integer | fractional |
 |---|---|---|
@@ -76,11 +76,11 @@ The DIV register sets the mode; the same loop, gains and calibration serve both.
 | output | 400 … 600 MHz | 403.125 … 596.875 MHz |
 | step | 25 MHz (the reference) | 3.125 MHz (f_ref / 8); with the integer settings every 3.125 MHz step from 400 to 600 MHz |
 | how | mod_counter divides by m; the pointer stays on one tap | on n of every m DCO cycles the pointer hops one tap later (T/8), so fb's period is (m + n/8) T: no sigma-delta, no divider quantisation noise |
-| lock time, from enable (lock_time ≤ 10 µs) | «LOCKINT» | «LOCKFRAC» |
-| jitter, rms, 2^16 reference cycles, model with the noise of every source (estimate) | jitter_int «JINT» ps at (24, 0), tt (≤ 15 ps, stretch) | jitter_frac «JFRAC» ps at (23, 7), tt (≤ 18 ps) |
-| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | «SPUR» |
-| supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | «SUPJ» (worst of the model bench's cases) | |
-| power at tt, 1.2 V | analog «PAN» mW (loop bench, 600 MHz, into the out_buf's load) + logic «PLOG» mW (flow bench, routed, 600 MHz lock run) = «PTOT» mW (goal ≤ «PGOAL» mW) | the same within the logic's activity |
+| lock time, from enable (lock_time ≤ 10 µs) | worst 8.041 / 8.361 / 8.361 µs at tt / slow / fast ((24, 0) and (16, 0), model bench with noise) | worst 8.321 / 8.361 / 8.161 µs at tt / slow / fast (twelve cases: (23, 7) at eight ring start phases, (16, 2), (20, 4), (19, 6), (23, 1)) |
+| jitter, rms, 2^16 reference cycles, model with the noise of every source (estimate) | jitter_int 8.24 ps at (24, 0), tt (≤ 15 ps, stretch) | jitter_frac 8.33 ps at (23, 7), tt (≤ 18 ps) |
+| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | **missed**: −33.56 dBc worst at f_ref/8 (3.125 MHz), m = 23, over the release read's measured samples (the spur bench's model part on each sample's tap errors, branch h/spurkp commit f9cd2f6, build/run/spur/R_s*); −34.12 dBc on sample 1 in the spur bench itself (commit ddef489, build/run/spur/C_spur12); limit −35 dBc |
+| supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | 5.52 / 3.34 / 8.82 ps pp at tt / slow / fast (worst of the model bench's cases) | |
+| power at tt, 1.2 V | analog 7.31 mW (loop bench, 600 MHz, into the out_buf's load) + logic 1.35 mW (flow bench, routed, 600 MHz lock run) = 8.65 mW (goal ≤ 50 mW) | the same within the logic's activity |
 
 Start-up in both modes: OFF → BIAS (1 µs, the bias and DAC filters with `fast` shorting them) →
 DCO (ring start) → SEARCH (band search on the cycle counter) → FREQ (a counted frequency step on the
@@ -92,8 +92,8 @@ every band ends in FAIL with `cal_fail`.
 
 | part | area | run |
 |---|---|---|
-| dco_core, drawn (Magic), the ring, latches, 15 band loads a node, band decoder | 115.6 × 117.7 µm = «COREAREA» µm² | «CORERUN» |
-| mudlark_ctrl, routed (OpenROAD, sg13g2_stdcell) | die «DIE» µm², core «CORE» µm², cells «CELLAREA» µm² («CELLS» cells, 45 % utilisation) | «REL», flow bench |
+| dco_core, drawn (Magic), the ring, latches, 15 band loads a node, band decoder | 115.6 × 117.7 µm = 13,610 µm² | `signoff run signoff/dco_core.toml` beside the release read (same clone), SIGNOFF PASS |
+| mudlark_ctrl, routed (OpenROAD, sg13g2_stdcell) | die 200,534 µm², core 168,326 µm², cells 80,138 µm² (6,041 cells; the floorplan set at 45 % utilisation in flow/config.mk) | the release read (`signoff run signoff/mudlark.toml --release` on a clean clone of commit 4a7770d, /work/rel3, 2026-12-23), flow bench |
 | the other analog cells (bias_gen, dco_dac with 59 pF of MIM, tap_buf, divider, bbpd, cycle_counter, out_buf) | not drawn: schematics with estimated wire loads; dco_dac's MIM alone is about 0.054 mm² | — |
 
 ## Rows by corner

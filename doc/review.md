@@ -49,6 +49,19 @@ Findings of the layout issue (the drawn core back in the loop), labelled by read
 | L1 | the drawn core's wiring, 69.3–70.7 fF a ring node, is 1.74 times the 40 fF the loop was designed on | signoff run of `signoff/dco_core.toml` (dco_core.wiring_fF), the dco bench on the extracted core | open: the band rows hold (core_overlap 12.88 / 11.75 / 13.58 %; band_ceiling at slow 660.07 MHz on the first extraction); find `dco_core_wiring` on `signoff/pending` |
 | L2 | every tap must see the same wiring | `layout/dco_core.tcl`: eight columns, one tile repeated by translation, ring hops through a bus of full-length tracks between vss shields, three full-height spines a column | covered by construction; extracted node capacitances equal within 1.5 % (p0..p7); the ring's own spacing 2.6–5.4 ps under mismatch (taps bench, spacing_ring_ps) |
 | L3 | the level-shifting tap buffer turns threshold mismatch into 20–36 ps of tap spacing error | taps bench, 16 samples (spacing_tapbuf_ps beside spacing_error_ps) | fixed in part: tap_buf redesigned (PMOS pair and mirror, no latch), its share from about 9 to about 2 ps rms a tap; tap_spacing stays on `signoff/pending` with CI's figure |
-| L4 | the pointer can lose its one-hot select when the divider runs while the ring starts; the state is absorbing | taps bench (the divider held until the search ends, as the sequencer does) | open: find `pointer_start_select`; sample 4 of the taps bench stops on it even with the divider held until the search ends (tap_start on `signoff/pending`); the pointer does not recover by itself |
+| L4 | the pointer can lose its one-hot select when the divider runs while the ring starts; the state is absorbing | pointer: reset through a NAND with rst_n (acts before any mux_out edge), s0 held statically in reset, a one-hot restore on an empty select (commit 7feb24f); the start deck tests/cases/pointer_start.sp; taps bench sample 4 | covered: sample 4 measured in the release read (spacing_error_ps 6.42, commit 4a7770d, /work/rel3); the start deck restores p0 and s0 from an empty pointer (build/run/pointer/start1, commit 7feb24f); find pointer_start_select removed from `signoff/pending` |
 | L5 | the fine DAC is not monotonic under mismatch (−3 to −11 LSB at segment boundaries) | `make taps-dnl` (the taps bench with the DAC's linearity deck on each sample) | open: find `dco_dac_mismatch` |
 | L6 | a planted layout slip must be caught | fault `tests/faults/band_switch_open.patch` (the band switches' drains stop at Metal4) in `signoff/dco_core.toml` | covered: caught by LVS (306 nets against 186), in the drawn block's signoff run |
+
+Findings of the flow, spur and datasheet issue, labelled by reading each run's record:
+
+| id | finding | test or run that covers it here | status |
+|---|---|---|---|
+| F1 | the logic's flow takes 11.7–14.2 minutes of wall against the plan's 10 | flow bench (flow_wall_min), three recorded attempts (failure notes, flow) | open: find `flow_wall_time`; 11.7 minutes in the release read; the result is clean |
+| F2 | report_power takes the lock run's switching for the 126 port pins only (flat netlist) | flow bench (the annotated pin count is printed) | open: find `flow_vcd_annotation`; power_logic 1.349 mW against 50 mW, its clock trees (0.695 mW) exact |
+| F3 | the fractional spur misses −35 dBc: the noiseless limit cycle pulled onto f_ref/8 by the tap pattern | spur bench (samples 1, 2, 15), its model part on the release read's samples, three gain attempts with the logic bench's false_trip case | open: row spur on `signoff/pending` with its figures; the gain route trades the row against lock |
+| F4 | the taps store shared results between benches, against the kit notes | the spur bench measures its own taps (commit 4a7770d) | fixed: store removed; the spur bench moved to `signoff/spur.toml`, outside CI (`spur_bench` on `signoff/pending`) |
+| F5 | the taps bench stopped on a time step too small in the BIAS microsecond (samples 5 and 10 in the release read) | taps bench, 16 samples | @@F5@@ |
+| F6 | loop_sign and model_match stay missed on the drawn core | loop bench, three corners (release read) | open: 2 / 1 / 1 wrong decisions; 90.04 / 78.64 / 107.2 % (review R17's circuit part not fixed) |
+| F7 | the loop bench gave no value at any corner on the drawn core with the new tap_buf (CI of 84cf1ab) | loop bench, three corners | fixed by the pointer's reset and restore (commit 7feb24f, L4) and the step run's operating point at slow (failure notes, loop bench at slow): values at every corner in the release read (settle, hold, count, near lock, power met) |
+
