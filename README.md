@@ -98,12 +98,12 @@ the model's lock-run switching at 600 MHz (0.695 mW of it the clock trees); 11.7
 × 11–20 CPU-minutes, so it runs from `signoff/spur.toml` by `make spur`, not in CI's signoff run;
 `make spur` on all 16 samples was not run in this issue. Its figures: −34.12 / −33.82 / −34.05 dBc
 on samples 1, 2 and 15 (the bench, commit ddef489 of branch h/spur, build/run/spur/C_spur12 and
-s15_spur); its model part on the release read's measured samples' tap errors: @@SPURLINE@@
+s15_spur); its model part on the release read's measured samples' tap errors: worst −33.56 dBc (sample 3), −33.56 to −36.25 dBc over the 14 measured samples, 12 of them over −35 dBc
 (`spur.py model`, branch h/spurkp commit f9cd2f6, build/run/spur/R_s*). Missed against −35 dBc:
 the noiseless bang-bang limit cycle, sized by the tracking KP, is pulled onto f_ref/8 by the tap
 pattern; a tracking KP of 2 LSB meets it on sample 2 (−39.68 dBc) but loses lock under the
 budgeted noise (failure notes, the spur against the tracking gear's gains). Plot:
-`doc/spur_spectrum.png`.
+`doc/spur_spectrum.png` (sample 3, build/run/spur/R_s3).
 
 **The faults**: @@FAULTS@@
 

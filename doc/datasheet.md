@@ -78,7 +78,7 @@ the release read (`signoff run signoff/mudlark.toml --release` on a clean clone 
 | how | mod_counter divides by m; the pointer stays on one tap | on n of every m DCO cycles the pointer hops one tap later (T/8), so fb's period is (m + n/8) T: no sigma-delta, no divider quantisation noise |
 | lock time, from enable (lock_time ≤ 10 µs) | worst 8.041 / 8.361 / 8.361 µs at tt / slow / fast ((24, 0) and (16, 0), model bench with noise) | worst 8.321 / 8.361 / 8.161 µs at tt / slow / fast (twelve cases: (23, 7) at eight ring start phases, (16, 2), (20, 4), (19, 6), (23, 1)) |
 | jitter, rms, 2^16 reference cycles, model with the noise of every source (estimate) | jitter_int 8.24 ps at (24, 0), tt (≤ 15 ps, stretch) | jitter_frac 8.33 ps at (23, 7), tt (≤ 18 ps) |
-| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | **missed**: −33.56 dBc worst at f_ref/8 (3.125 MHz), m = 23, over the release read's measured samples (the spur bench's model part on each sample's tap errors, branch h/spurkp commit f9cd2f6, build/run/spur/R_s*); −34.12 dBc on sample 1 in the spur bench itself (commit ddef489, build/run/spur/C_spur12); limit −35 dBc |
+| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | **missed**: −33.56 dBc worst at f_ref/8 (3.125 MHz), m = 23, over the 14 samples measured in the release read (sample 3; 12 of 14 miss; the spur bench's model part on each sample's tap errors, branch h/spurkp commit f9cd2f6, build/run/spur/R_s*); −34.12 dBc on sample 1 in the spur bench itself (commit ddef489, build/run/spur/C_spur12); limit −35 dBc |
 | supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | 5.52 / 3.34 / 8.82 ps pp at tt / slow / fast (worst of the model bench's cases) | |
 | power at tt, 1.2 V | analog 7.31 mW (loop bench, 600 MHz, into the out_buf's load) + logic 1.35 mW (flow bench, routed, 600 MHz lock run) = 8.65 mW (goal ≤ 50 mW) | the same within the logic's activity |
 
@@ -101,7 +101,12 @@ every band ends in FAIL with `cal_fail`.
 <!-- rows: begin -->
 <!-- rows: end -->
 
-@@ROWNOTES@@
+Notes on the table. Signoff's values table labels every netlist "schematic"; dco_core is
+simulated extracted (capacitance only) in every bench, the other cells from their schematics
+with estimated wire loads. tap_spacing and tap_start are sampled rows: @@TAPSNOTE@@ spur has no
+value in this read: its bench runs outside CI's signoff run (`make spur`, `signoff/spur.toml`);
+its figures are in the modes table above and on the open list. core_overlap is the drawn core's
+own row (`signoff/dco_core.toml`, beside the release read).
 
 ## Plots
 
@@ -111,10 +116,34 @@ every band ends in FAIL with `cal_fail`.
 | [lock_transient.png](lock_transient.png) | lock transient: fine code and phase error from enable | a tt settling run of the loop bench, named on the plot |
 | [phase_noise.png](phase_noise.png) | phase noise by source (ring, bias and DAC, reference), estimates | `model/noise_budget.py`, run nb2_tt, commit 2cf4c33 |
 | [model_step.png](model_step.png) | the model's step response against the transistors' | loop bench runs L4_*, commit 64f0740, `benches/loop/plot_model.py` |
-| [spur_spectrum.png](spur_spectrum.png) | the output's time-error spectrum with the fractional spurs marked | spur bench, tt sample 2, build/run/spur/C_spur12, commit ddef489 |
+| [spur_spectrum.png](spur_spectrum.png) | the output's spur spectrum (sidebands in dBc) at the worst n with the fractional offsets marked, beside the same n with every tap error 0 | the spur bench's model part on tt sample 3, the worst of the 14 samples measured in the release read (branch h/spurkp commit f9cd2f6, build/run/spur/R_s3), `benches/spur/plot_spur.py` |
 | [dco_core_layout.png](dco_core_layout.png) | the drawn DCO core | `layout/png.py`, commit 37a90c2 |
 | [logic_layout.png](logic_layout.png) | the routed logic | the flow's final routing image, build/run/flow2, commit acc167c |
 
 ## Open items
 
-@@OPEN@@
+As they stand after the release read; each is a row of `signoff/pending` with its figure, cause
+and attempts.
+
+- **loop_sign** (missed: 2 / 1 / 1 wrong decisions at tt / slow / fast): the BBPD reads phase
+  errors within about 4 ps with the wrong sign in the transistor loop (review R17's circuit part,
+  the threshold following fb's slow edge, not fixed). The loop locks and holds (loop_hold,
+  loop_near_lock met); the wrong decisions are single cycles.
+- **model_match** (missed: 90.04 / 78.64 / 107.2 %): the model's step trajectory differs from
+  the transistors' by about as much as the trajectory itself over cycles 1–9; lock time and
+  jitter, which come from the model, are estimates on that account.
+- **tap_spacing** (missed) and **tap_start**: @@TAPSOPEN@@
+- **spur** (missed: −33.56 dBc against −35 dBc, outside CI): the noiseless bang-bang limit
+  cycle, sized by the tracking KP, is pulled onto f_ref/8 by the tap pattern. Writing the tracking
+  KP exponent 7 (2 LSB) into GAIN[11:8] gives −39.68 dBc on sample 2 (model), but under the
+  budgeted noise the loop then loses lock about once in 2^16 reference cycles (logic bench's
+  false_trip case, two of three seeds); the reset keeps 4 LSB.
+- **spur_bench**: the spur bench is not part of CI's run (16 × 20 CPU-minutes); `make spur` on
+  all 16 samples was not run in this release.
+- **loop_cpu**, **loop_full**: the loop bench takes 24.8–27.1 CPU-minutes a corner (the issue's
+  25); the whole transistor loop has not run on the present cells.
+- Finds (the plan's budgets): the DCO's power (tap_buf about 2.8 mW at tt against the plan's
+  2.5 mW for the DCO), bias and DAC noise 4.1–5.1 ps against the plan's 3 ps line (the jitter rows
+  met), the fine DAC not monotonic under mismatch (−3 to −11 LSB at segment boundaries), the drawn
+  core's wiring (69–71 fF a ring node against 40 fF), the off band loads' floating plates, the
+  flow's wall time (11.7 minutes against 10) and its power annotation (port pins only).
