@@ -66,9 +66,20 @@ between vss shields (the reason is beside the code).
 clone of commit 4a7770d (the product of aaff2fc, which only changed `.ci/run`), this machine,
 /work/rel3, 2026-12-23, after `make netlists rtl layout`; the drawn core's own configuration,
 `signoff/dco_core.toml`, ran beside it: **SIGNOFF PASS** (dco_core.area_um2 13,610). For
-`signoff/mudlark.toml` the read gives @@VERDICT@@. What it refuses:
+`signoff/mudlark.toml` the read gives **SIGNOFF FAIL** ("not signed off"; lock 2 of 2, spec 23 of 28 items in 4665 s, goals 1 of 2, faults 3 of 3 caught in 1782 s; power_total_mw 8.6539). What it refuses:
 
-@@REFUSES@@
+- tap_spacing and tap_start: an error, "2 of 16 runs gave no value" (tt samples 5 and 10 stopped
+  on a time step too small before the ring starts), so neither row is judged;
+- loop_sign: 2 at tt, 3 values from 1 to 2 (at most 0);
+- model_match: 107.2 % at fast, 3 values from 78.64 to 107.2 (at most 20);
+- spur: "there is no [[bench]] named spur" (its bench runs outside CI, from `signoff/spur.toml`);
+- goals: the open list's row for power_total_mw, since nothing failed under it (8.65 mW against
+  50): removed from `signoff/pending` after this read, with the rows of loop_settle, loop_hold,
+  loop_count, loop_near_lock, power_analog, power_logic, flow_slack and flow_violations, all met.
+
+A release read takes nothing as open: each of these would stand as a pending row in CI's plain run,
+and at a release only rows that three recorded attempts show out of reach may stand (marked so in
+the locked limits, which this project cannot change).
 
 Every row by corner, with its limit and status, is in the datasheet's table (`doc/datasheet.md`,
 section Rows by corner, written by `doc/datasheet.py` from this read's values file); the open
@@ -86,7 +97,7 @@ simulated extracted in every bench):
   logic_bench 0; logic_reset 0; flow_slack 0.0478 ns (hold at fast; setup 6.45 / 7.37 ns at
   slow / fast); flow_violations 0; the power goal 8.65 mW (7.31 + 1.35).
 - Missed: loop_sign 2 / 1 / 1; model_match 90.04 / 78.64 / 107.2 %; tap_spacing and tap_start
-  (16 samples at tt): @@TAPSLINE@@; spur (not judged in CI, see below).
+  (16 samples at tt): tap_spacing 4.09–16.83 ps over 14 samples (eight over 8 ps), tap_start 13.55–14.41 ns over 14 samples (met where measured); samples 5 and 10 stopped on a time step too small before the ring starts, so both rows fail; spur (not judged in CI, see below).
 
 **The logic's flow** (flow bench, release read): mudlark_ctrl routed on sg13g2_stdcell, 6,041
 cells, cell area 80,138 µm², core 168,326 µm², die 200,534 µm²; worst slack 0.0478 ns (hold at
@@ -105,7 +116,7 @@ pattern; a tracking KP of 2 LSB meets it on sample 2 (−39.68 dBc) but loses lo
 budgeted noise (failure notes, the spur against the tracking gear's gains). Plot:
 `doc/spur_spectrum.png` (sample 3, build/run/spur/R_s3).
 
-**The faults**: @@FAULTS@@
+**The faults**: three of three caught in `signoff/mudlark.toml` in the release read (the pointer slip by divider_exact, the dco_dac filter capacitor to vss by supply_jitter, the lock detector's rising-edge count by logic_bench; 1782 s), and the layout fault by LVS in `signoff/dco_core.toml`. The flow has no planted fault of its own; the logic's fault is the one the logic bench catches.
 
 Other figures (release read unless named). **dco**: tuning 16 bands, 256.95–636.98 MHz at tt.
 **Noise budget** (`model/noise_budget.py`, estimates, runs nb2_*, commits 2cf4c33 and 82fffed):
@@ -174,21 +185,14 @@ helpers' runs on the same 8 cores.
 | dco | 1 (DCO_BENCH_JOBS=1) | 15–20 min | shared | dco3_* (commit 82fffed) |
 | divider | 4 (DIVIDER_BENCH_JOBS) | 15–17 min | about 9 min alone | b1_*, b2_slow |
 | outbuf | 1 | 1.7–1.8 min | same, shared | outbuf/{tt,slow,fast} (commit 2d08e8a) |
-| loop | 1 at a time | 25.1 / 26.3 / 29.2 min (step run 20.5) | shared | L4_* (commit 64f0740) |
-| model | 1 | 15.1 / 11.2 / 12.6 min | shared | m5_* |
+| loop | 1 at a time | 27.0 / 24.8 / 27.1 min (step run 21.8 / 19.2 / 21.7) | shared | release read (commit 4a7770d, /work/rel3) |
+| model | 1 | 17.2 / 13.9 / 14.5 min | shared | release read |
+| flow | the stock flow with 2 threads, then OpenSTA and OpenROAD reads | 19.9 min (no corners) | 11.7 min, shared | release read |
+| spur (outside CI) | 1 a sample: its taps measurement, then the model part (about 1 CPU-minute) | 11–20 min a sample | shared | C_spur12 of branch h/spur (commit ddef489) |
 | logic | 1 | 1.6 min (no corners; synthesis 6 s) | 1.6 min alone | lb3; eb31861 with synthesis |
 | taps | 1 a sample, 16 samples at tt | 10–19 min a sample (ngspice alone) | shared | X2_tt of branch h/taps (commit 8a5a95d) |
 | core (`signoff/dco_core.toml`) | 1 | about 2 min | shared | core2, core_slow, core_fast of branch h/layout |
 
 `make check` runs every bench at tt, slow and fast side by side, and the three faults (the
 divider bench for the pointer fault, the model bench for the dco_dac fault, the logic bench for
-the logic fault).
-CI (`.ci/run` on a clean clone of commit 84cf1ab, this machine, 8 cores, empty HOME, two helpers'
-runs sharing it at first): **89 min 28 s** wall, SIGNOFF PASS for the drawn core (`signoff/dco_core.toml`,
-about 2 minutes), SIGNOFF FAIL for `signoff/mudlark.toml` (spec 3716 s, faults 1551 s, three faults
-caught; the loop bench gave no value at any corner, its rows now on `signoff/pending`). The earlier
-run, on a clean clone of commit cc786b3 (one model bench of a hand check sharing its first ten
-minutes): 83 min 34 s wall, SIGNOFF OPEN
-(spec 3505 s, faults 1506 s, the three faults caught). Over the issue's aim of 45 minutes: signoff
-ran the benches a few at a time (load 2-8), the loop bench's three corners one after another
-in part, and the faults after the rows; within the 120-minute limit.
+the logic fault). @@CI@@

@@ -99,11 +99,47 @@ every band ends in FAIL with `cal_fail`.
 ## Rows by corner
 
 <!-- rows: begin -->
+Rows by corner from the release read of commit 4a7770d (`signoff run signoff/mudlark.toml --release` on a clean clone, /work/rel3, 2026-12-23; core_overlap from `signoff run signoff/dco_core.toml` in the same clone) (table written by `doc/datasheet.py` from that run's
+values.csv; tt: 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, −40 °C;
+a sampled row gives the least and greatest over its samples at tt).
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| band_floor: lowest DCO frequency: band 0 at the lowest fine code | ≤ 400 MHz | 256.9 | 243.7 | 283.6 | met |
+| band_ceiling: highest DCO frequency: band 15 at the highest fine code | ≥ 600 MHz | 637 | 630.8 | 667.2 | met |
+| band_overlap: smallest overlap of two adjacent bands over all 15 pairs, as a share of the upper band's lowest frequency | ≥ 3 % | 13.04 | 11.96 | 13.79 | met |
+| pushing_slow: magnitude of DCO frequency change per 1% of supply, worst of the codes for 400, 500 and 600 MHz | ≤ 0.1 %/% | — | 0.03099 | — | met |
+| dco_start: own: from dco_dac enable (bias running, no initial conditions) until all eight taps swing in order at the extreme codes | ≤ 250 ns | 18.21 | 23.5 | 15.14 | met |
+| dac_monotonic: own (design review, second turn): most negative DNL of the 12-bit fine DAC, no mismatch, over every carry of its binary bits (codes 2^k - 1 to 2^k) and every segment boundary: a bang-bang loop needs a monotonic fine code | ≥ -0.5 LSB | -0.003674 | -0.005321 | -0.002879 | met |
+| tap_spacing: largest \|spacing - T/8\| of the eight tap spacings at the selector output, 600 MHz, no trim | ≤ 8 ps | not measured | — | — | not measured, pending |
+| tap_start: own: ring start-up on each mismatch sample, from dco_dac enable after the supplies ramp, no initial conditions | ≤ 250 ns | not measured | — | — | not measured, pending |
+| divider_exact: divider periods off m + n/8 by more than T/16, over the bench's (m, n) pairs and both modes | ≤ 0 | 0 | 0 | 0 | met |
+| divider_error: largest \|period - (m + n/8) T\| over the bench's (m, n) pairs | ≤ 2 ps | 0.2 | 0.148 | 0.09 | met |
+| duty_low: own: lowest output duty cycle into the rated load, 400 to 600 MHz | ≥ 45 % | 49.1 | 49.06 | 49.4 | met |
+| duty_high: own: highest output duty cycle into the rated load, 400 to 600 MHz | ≤ 55 % | 49.36 | 49.43 | 49.7 | met |
+| loop_settle: settling run from preset codes and a phase error (transistors, or the fitted behavioural DCO and divider where a corner would take over 30 minutes): time until \|fb - ref\| stays within 25 ps | ≤ 3 us | 0.4 | 0.52 | 0.4 | met |
+| loop_hold: largest \|fb - ref\| over the last 30 reference cycles of the settling run | ≤ 25 ps | 16.33 | 15.41 | 17.17 | met |
+| loop_count: transistor loop: divider periods that are not m + n/8 DCO periods (counted in taps) | ≤ 0 | 0 | 0 | 0 | met |
+| loop_sign: transistor loop: reference cycles whose code correction has the wrong sign for the measured phase error | ≤ 0 | 2 | 1 | 1 | missed, pending |
+| loop_near_lock: own (design review, second turn): transistor loop (mudlark_analog, no behavioural element) started near lock after the DCO's ready time: largest \|fb - ref\| over every judged cycle of the step run, at least ten | ≤ 25 ps | 20.36 | 18.75 | 16.43 | met |
+| model_match: model against transistors on the phase-step response, same corner, codes and step | ≤ 20 % | 90.04 | 78.64 | 107.2 | missed, pending |
+| lock_time: lock from enable, band search included, worst of integer and fractional settings | ≤ 10 us | 8.321 | 8.361 | 8.361 | met |
+| jitter_frac: estimate: rms jitter 10 kHz to 12.5 MHz, fractional mode, worst of (m, n) = (24, 0) and (23, 7) | ≤ 18 ps | 8.334 | — | — | met |
+| jitter_int: estimate: rms jitter 10 kHz to 12.5 MHz, integer mode at 600 MHz | ≤ 15 ps | 8.242 | — | — | met (stretch) |
+| spur: worst fractional spur over n = 1 to 7, tap errors measured on the same sample | ≤ -35 dBc | not measured | — | — | not measured, pending |
+| supply_jitter: peak-to-peak jitter for 2 mV peak supply ripple at 1 MHz, pushing measured with a 1 MHz supply tone, at 600 MHz | ≤ 65 ps | 5.518 | 3.337 | 8.824 | met |
+| power_analog: analog blocks in the locked transistor loop, scaled to 600 MHz | ≤ 50 mW | 7.305 | — | — | met |
+| power_logic: logic from the routed netlist with the locked loop's activity | ≤ 50 mW | 1.349 | — | — | met |
+| logic_bench: failed checks of the self-checking bench around the model, calibration-failure case included | ≤ 0 | 0 | — | — | met |
+| logic_reset: outputs unknown after reset in Icarus | ≤ 0 | 0 | — | — | met |
+| flow_slack: worst setup or hold slack of the routed logic at slow and fast, 5% derate | ≥ 0 ns | 0.0478 | — | — | met |
+| flow_violations: routing and antenna violations of the routed logic | ≤ 0 | 0 | — | — | met |
+| core_overlap: the extracted core alone, fed on vring by ideal currents equal to the fine DAC's lowest and highest at that corner: smallest overlap of two adjacent bands over all 15 pairs | ≥ 3 % | 12.88 | 11.75 | 13.58 | met |
 <!-- rows: end -->
 
 Notes on the table. Signoff's values table labels every netlist "schematic"; dco_core is
 simulated extracted (capacitance only) in every bench, the other cells from their schematics
-with estimated wire loads. tap_spacing and tap_start are sampled rows: @@TAPSNOTE@@ spur has no
+with estimated wire loads. tap_spacing and tap_start are sampled rows: in this read 14 of 16 samples gave values (tap_spacing 4.09 to 16.83 ps, eight samples over 8 ps; tap_start 13.55 to 14.41 ns, met where measured), samples 5 and 10 stopped on a time step too small before the ring starts, so the table shows them not measured. spur has no
 value in this read: its bench runs outside CI's signoff run (`make spur`, `signoff/spur.toml`);
 its figures are in the modes table above and on the open list. core_overlap is the drawn core's
 own row (`signoff/dco_core.toml`, beside the release read).
@@ -132,7 +168,7 @@ and attempts.
 - **model_match** (missed: 90.04 / 78.64 / 107.2 %): the model's step trajectory differs from
   the transistors' by about as much as the trajectory itself over cycles 1–9; lock time and
   jitter, which come from the model, are estimates on that account.
-- **tap_spacing** (missed) and **tap_start**: @@TAPSOPEN@@
+- **tap_spacing** (missed) and **tap_start**: the tap spacing error at the selector output is 4.09–16.83 ps over 14 samples, eight over the 8 ps row (the selector's and the ring's path mismatch; the redesigned tap_buf took its own share from about 9 to 3–7 ps); tap_start is met on the 14 samples measured; samples 5 and 10 stop on a numerical time-step collapse in the taps bench before the ring starts (cause not settled), so neither row is met in this read. The tap errors are what pulls the limit cycle onto f_ref/8 (spur, below).
 - **spur** (missed: −33.56 dBc against −35 dBc, outside CI): the noiseless bang-bang limit
   cycle, sized by the tracking KP, is pulled onto f_ref/8 by the tap pattern. Writing the tracking
   KP exponent 7 (2 LSB) into GAIN[11:8] gives −39.68 dBc on sample 2 (model), but under the
