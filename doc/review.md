@@ -61,7 +61,7 @@ Findings of the flow, spur and datasheet issue, labelled by reading each run's r
 | F2 | report_power takes the lock run's switching for the 126 port pins only (flat netlist) | flow bench (the annotated pin count is printed) | open: find `flow_vcd_annotation`; power_logic 1.349 mW against 50 mW, its clock trees (0.695 mW) exact |
 | F3 | the fractional spur misses −35 dBc: the noiseless limit cycle pulled onto f_ref/8 by the tap pattern | spur bench (samples 1, 2, 15), its model part on the release read's samples, three gain attempts with the logic bench's false_trip case | open: row spur on `signoff/pending` with its figures; the gain route trades the row against lock |
 | F4 | the taps store shared results between benches, against the kit notes | the spur bench measures its own taps (commit 4a7770d) | fixed: store removed; the spur bench moved to `signoff/spur.toml`, outside CI (`spur_bench` on `signoff/pending`) |
-| F5 | the taps bench stopped on a time step too small in the BIAS microsecond (samples 5 and 10 in the release read) | taps bench, 16 samples | @@F5@@ |
+| F5 | the taps bench stopped on a time step too small in the BIAS microsecond (samples 5 and 10 in the release read) | taps bench, 16 samples | open: three recorded attempts (the solver, Gear, reltol; failure notes), none kept; tap_spacing and tap_start on `signoff/pending` |
 | F6 | loop_sign and model_match stay missed on the drawn core | loop bench, three corners (release read) | open: 2 / 1 / 1 wrong decisions; 90.04 / 78.64 / 107.2 % (review R17's circuit part not fixed) |
 | F7 | the loop bench gave no value at any corner on the drawn core with the new tap_buf (CI of 84cf1ab) | loop bench, three corners | fixed by the pointer's reset and restore (commit 7feb24f, L4) and the step run's operating point at slow (failure notes, loop bench at slow): values at every corner in the release read (settle, hold, count, near lock, power met) |
 
