@@ -195,4 +195,12 @@ helpers' runs on the same 8 cores.
 
 `make check` runs every bench at tt, slow and fast side by side, and the three faults (the
 divider bench for the pointer fault, the model bench for the dco_dac fault, the logic bench for
-the logic fault). @@CI@@
+the logic fault). CI (`.ci/run` with HOME unset, on a clean clone of
+commit 5e62911, this machine, 8 cores, /work/x2 beside ../shared, 2026-12-23): **97 min 47 s** wall,
+exit 0; SIGNOFF PASS for the drawn core (`signoff/dco_core.toml`); **SIGNOFF OPEN** for
+`signoff/mudlark.toml` (spec 23 of 28 items in 4261 s, the five open ones those of the release
+read above, each on `signoff/pending`; goals 1 of 1; faults 3 of 3 caught in 1504 s): not signed
+off. Within the 120-minute limit but over the specification's aim of 30 minutes (`ci_time` on
+`signoff/pending`): signoff runs the benches a few at a time, the loop bench's three corners (27
+CPU-minutes each) and the 16 taps samples are most of the rows' 71 minutes, and the faults run
+after the rows (25 minutes, the dco_dac fault's model bench most of it).
