@@ -9,7 +9,7 @@ target then lies outside the chosen band's fine range [f(b, 0), f(b, 4095)].
 The DCO is taken as the dco bench's fit of f(band, fine) (MHz), by corner:
     f = a * r**band * (1 + fine/k)**e
 fitted (log least squares, rms 0.05 / 0.14 / 0.18 %) from the dco bench's range decks (signoff
-sim, schematic, at tt, slow and fast on the current feed of commit 8275396, build/run/lead/dco_*).  Prints the failing settings for a search at
+sim, schematic, at tt, slow and fast on the current feed of commit 8275396, its run folders dco_*).  Prints the failing settings for a search at
 mid-code and at a code about 2% in frequency above the fine range's bottom.
 """
 FITS = {  # corner: (a MHz, r, k LSB, e)

@@ -37,13 +37,13 @@ C {devices/lab_pin.sym} -420 -300 0 0 {name=l1 lab=t7,t6,t5,t4,t3,t2,t1,t0}
 C {devices/lab_pin.sym} -380 -330 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -380 -300 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} -380 -270 0 0 {name=l4 lab=tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
-T {receiver P 2u: fixed by the lead for every tap receiver} -360 -320 0 0 0.2 0.2 {}
+T {receiver P 2u: the one inverter load that every tap sees (the dummies in spice/dco.sp are sized to it)} -360 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -180 0 0 {name=MRN[7:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -420 -180 0 0 {name=l5 lab=t7,t6,t5,t4,t3,t2,t1,t0}
 C {devices/lab_pin.sym} -380 -210 0 0 {name=l6 lab=tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
 C {devices/lab_pin.sym} -380 -180 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -380 -150 0 0 {name=l8 lab=vss}
-T {receiver N 1u: fixed by the lead (one inverter load on each tap)} -360 -200 0 0 0.2 0.2 {}
+T {receiver N 1u: the same on every tap (one inverter load on each tap)} -360 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -400 -60 0 0 {name=CTB[7:0] model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} -400 -90 0 0 {name=l9 lab=tb7,tb6,tb5,tb4,tb3,tb2,tb1,tb0}
 C {devices/lab_pin.sym} -400 -30 0 0 {name=l10 lab=vss}

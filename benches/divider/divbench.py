@@ -45,8 +45,8 @@ HERE = os.path.join('benches', 'divider')
 ROOT = os.getcwd()
 
 # Top frequency of each corner: 1.1 x the dco bench's band_ceiling (band 15, fine 4095): 771.784 MHz
-# at tt (build/run/lead/dco_tt), 732.279 MHz at slow (build/run/lead/dco_slow), 830.082 MHz at fast
-# (build/run/lead/dco_fast), the dco bench through signoff sim with the current-fed DAC and bias_gen.
+# at tt, 732.279 MHz at slow, 830.082 MHz at fast: the dco bench through signoff sim with the
+# current-fed DAC and bias_gen at commit 8275396 (its run folders dco_tt, dco_slow, dco_fast).
 # Chosen by the corner's name, or by its supply (1.2 V tt, 1.14 V slow, 1.26 V fast) otherwise.
 F_DCO_TOP_MHZ = {'tt': 771.784, 'slow': 732.279, 'fast': 830.082}
 F_TOP_MHZ = {c: round(1.1 * f, 1) for c, f in F_DCO_TOP_MHZ.items()}

@@ -19,7 +19,8 @@
 //   asserts      no failed assertion of any model view;
 //   div_periods  every divider period m + n/8 (the model's monitor).
 //
-// Cases (the issue's list; the design review's R1, R3, R7 and the second turn's cases):
+// Cases (the logic's cases of the architecture, sections 4 and 6; the design review's R1, R3, R7
+// and the second turn's cases):
 //   r1_band_low, r1_band_high   a target just above the bottom and just below the top of the
 //                fine range of the band whose range tops out nearest below 600 MHz (the model
 //                bench's band cases); r1_step_off  a target just below the next band's frequency
