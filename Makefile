@@ -8,15 +8,16 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := bias_gen dco_dac dco_core tap_buf phase_sel pointer mod_counter cycle_counter bbpd out_buf
 NETLISTS   := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS    := $(wildcard signoff/*.toml)
-CONFIGS    := $(filter-out %.limits.toml signoff/spur.toml,$(CONFIGS))
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER     ?= tt
 
-.PHONY: all netlists rtl test-rtl loop loop-full check clean logic-synth test-logic layout
+.PHONY: all netlists rtl test-rtl loop loop-full check clean logic-synth test-logic layout test-spur
 all: netlists rtl loop
 
-# The test: signoff run, whole, on each configuration in signoff/ (only SIGNOFF PASS is signed
-# off; SIGNOFF OPEN means every miss is on signoff/pending). Builds everything first.
-check: netlists rtl layout
+# The test: the spur measurement's own test, then signoff run, whole, on each configuration in
+# signoff/ (only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on signoff/pending).
+# Builds everything first.
+check: netlists rtl layout test-spur
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 netlists: $(NETLISTS)
@@ -92,16 +93,16 @@ build/rtl/ctrl_reset_tb.vvp: $(CTRL_SRC) tests/ctrl_reset_tb.sv | build/rtl
 taps-dnl: netlists layout
 	TAPS_DNL=1 signoff sim signoff/mudlark.toml taps --samples 16 --out build/taps-dnl -j 4
 
-# ---- spur: the spur bench's 16 samples (signoff/spur.toml; each sample measures its own taps,
-# so about 15-25 CPU-minutes a sample; SPUR_JOBS at a time), and doc/spur_spectrum.png from one
-# spur run folder:
+# The test of the fractional spur's measurement (tests/spur_test.sh: the known case with the loop
+# open, a missing and a garbled tap-error file); about 10 CPU-seconds.
+test-spur:
+	bash tests/spur_test.sh
+
+# doc/spur_spectrum.png from one taps bench sample's run folder (its spur part's records):
 # `make spur-plot SPUR_RUN=DIR SPUR_LABEL="bench, sample, commit, folder"`.
-.PHONY: spur spur-plot
-SPUR_JOBS ?= 4
-spur: netlists layout
-	signoff sim signoff/spur.toml spur --samples 16 --out build/spur -j $(SPUR_JOBS)
+.PHONY: spur-plot
 spur-plot:
-	python3 benches/spur/plot_spur.py $(SPUR_RUN) doc/spur_spectrum.png "$(SPUR_LABEL)"
+	python3 benches/taps/plot_spur.py $(SPUR_RUN) doc/spur_spectrum.png "$(SPUR_LABEL)"
 
 # The logic bench through signoff (the bench around the model and the reset test, no corners):
 # failures and unknown_outputs.  `make logic-params RUN=DIR COMMIT=C` rewrites its parameter

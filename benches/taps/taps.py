@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""The taps bench of mudlark-phase: tap spacing at the selector output and ring start-up, on one
-mismatch sample (rows tap_spacing and tap_start; the architecture, sections 5 and 6).
+"""The taps bench of mudlark-phase: tap spacing at the selector output and ring start-up on one
+mismatch sample, then the fractional spur from that sample's tap errors (rows tap_spacing,
+tap_start and spur; the architecture, sections 5 and 6; the design review, R28 and R29).
 
 signoff runs it once for each sample (SIGNOFF_SEED) through benches/taps/run.sh; the header it
 gives (SIGNOFF_HEADER) loads the kit's mismatch sections (mos_tt_mismatch, res_typ_mismatch,
 cap_typ_mismatch, ...) and `.option seed=N`, so every MOS, rppd and cap_cmim instance draws its own
-deviations from that seed. Everything below runs in one ngspice process, one deck (taps.sp), so the
-whole bench is one draw: "a run is one sample, and keeps its mismatch across alterparam and reset".
+deviations from that seed; a second run of the sample (below) carries the same header, netlist
+and circuit, so it is the same draw.
 
 The circuit is the analog top as built (spice/mudlark_analog.sp over spice/dco.sp and
 spice/divider.sp): bias_gen, dco_dac, dco_core, the eight tap_buf with their tap loads, the
@@ -15,73 +16,75 @@ out_buf on t0/t4 with oe high into 1 pF, and the BBPD on fb (reference held low)
 only nets of that level and the ports of dco_core (p0..p7), so it is the same whether dco_core is
 the schematic or the extracted layout.
 
-One run, in the one process, as the product starts (the architecture, section 4), with no initial
-condition anywhere:
-  start    the supplies ramp from 0 to VDD in T_RAMP; bias_en and fast follow the supply (the
-           sequencer's BIAS state); dco_en rises T_BIAS later (its DCO state) and the ring starts
-           from rest. Largest step TMAX_RUN: the truncation-error control sets the step once the
-           ring runs (its order and swing are judged, not its timing). start_ns.
-  search   the DCO to 600 MHz, in MAX_READS slots of SLOT from T_S0 after dco_en: in each slot the
-           code is set at its start (the first slot's is this corner's nominal 600 MHz code, held
-           from the start) and the ring's frequency read over its last READ on p0 - p4; the run
-           pauses at each slot's end and the next code comes from the reads (band by the band
-           ratio, fine by the measured or nominal gain), until one reads within F_TOL of 600 MHz;
-           after the last slot the best read's code is set. Slots after the search ended keep
-           the code. The divider is held in reset meanwhile (as the logic holds it through
-           its band search and frequency step) and released at T_REL, 2 ns after the last slot,
-           in fractional mode (m, n) = (16, 7).
-  measure  from just before the first fb rise after the release (one period N T later), a
-           window of N + 9 DCO periods (one whole burst of the selector's hops at least, below)
-           with a breakpoint every GRID (a PWL into a
+One run, in one ngspice process (taps.sp), from an operating point, as the product stands at the
+end of its BIAS state (the architecture, section 4): supply at VDD, bias_en and fast high
+(bias_gen and dco_dac's reference and filtered gate lines settled), the nominal 600 MHz code on
+its pins, dco_en low (dco_dac's output stage off and vring pulled to vss: the ring at rest), the
+divider held in reset. No initial condition anywhere.
+  start    dco_en rises at T_EN and the ring starts from rest (start_ns).
+  search   the code for 600 MHz on this sample from a short read of the running ring: the run
+           pauses at the end of the read (READ, ending READ_ENDS after T_EN), the read's
+           frequency on p0 - p4 is forecast to the window by the ring's measured drift (DRIFT1),
+           and a forecast more than F_TOL off 600 MHz moves the fine code by the nominal gain
+           (a band where the code would leave FINE_LO..FINE_HI). The divider's reset is released
+           at T_REL, before the read, in fractional mode (m, n) = (16, 7); it runs through the
+           code step. Largest step TMAX_RUN (with trtol 30 it sets the step once the ring runs).
+  measure  a window about the divider's first fb rise with a breakpoint every GRID (a PWL into a
            resistor): about four time points a GRID, 200 a cycle at 600 MHz (kit notes: 200 a
            cycle for timing edges). The spacing figures come from this window.
+Where the window runs more than F_FAIL off 600 MHz, the run is made once more from the operating
+point with the code moved by the window's own error (runs = 2); the figures are the second
+run's.
 
 How the selector is stepped and where edges are timed (tap_spacing). With n = 7 the pointer hops
 one tap later on each of the first seven mux cycles after each fb rise, so in every divider
 period (16 + 7/8 DCO periods) the selector passes all eight taps in turn, tap s, s+1, ..., s+7 on
 eight successive mux_out rising edges, then holds s+7 for the rest of the period (the product's
-own fractional operation, every select change made in the pointer's both-low window). Every
-rising VDD/2 crossing of mux_out (the selector's output, xan.xdiv.mux_out) in the window is timed
-(a cubic through the two time points either side) and assigned to the tap whose select bit s_k
-is high at that instant (exactly one must be). Each crossing's phase is taken against the ring's
-own time base, the rising zero crossings of the differential tap p0 - p4 (smooth, so they
-interpolate to far below 0.1 ps): phase = (t - tp_j) / (tp_(j+1) - tp_j) of the ring cycle it
-falls in. Per tap k, ph_k is the mean over all its edges in the window (held and hopping alike;
-tap_edge_spread_ps prints the largest spread of one tap's edges); then
+own fractional operation, every select change made in the pointer's both-low window). The window
+(T_WIN, T_END below) holds one whole burst about the first fb rise after the release, with a ring
+crossing either side of each tap's edge. Every rising VDD/2 crossing of mux_out (the
+selector's output, xan.xdiv.mux_out) in the window is timed (a cubic through the two time points
+either side) and assigned to the tap whose select bit s_k is high at that instant (exactly one
+must be). Each crossing's phase is taken against the ring's own time base, the rising zero
+crossings of the differential tap p0 - p4 (smooth, so they interpolate to far below 0.1 ps):
+phase = (t - tp_j) / (tp_(j+1) - tp_j) of the ring cycle it falls in. Per tap k, ph_k is the
+mean over all its edges in the window (held and hopping alike; tap_edge_spread_ps prints the
+largest spread of one tap's edges); then
     tap_err_k = wrap(ph_k - ph_0 - k/8) * T          (signed: tap k's edge against k*T/8 from
-                                                      tap 0's, as the spur bench reads them)
+                                                      tap 0's, as the spur part reads them)
     spacing_k - T/8 = tap_err_(k+1) - tap_err_k      (k = 0..7, tap_err_8 = tap_err_0 = 0)
     spacing_error_ps = max over k of |spacing_k - T/8|
-with T the mean ring period over the window (f_mhz = 1/T). The window holds two whole divider
-periods from the window's start (each tap is timed through at least one hop; every edge of the window is
-used). The selector's own path mismatch (its receiver inverters and
-tristate drivers, one set a tap) lies between the ring and mux_out, so it is inside the figure.
-For finding a miss's cause the same errors are printed at the ring (p_k - p_(k+4), rising zero
-crossings) and at the tap buffers' outputs (t_k, rising VDD/2): spacing_ring_ps and
-spacing_tapbuf_ps are those levels' largest |spacing - T/8|.
+with T the mean ring period over the window (f_mhz = 1/T). The selector's own path mismatch lies
+between the ring and mux_out, so it is inside the figure. For finding a miss's cause the same
+errors are printed at the ring (p_k - p_(k+4), rising zero crossings) and at the tap buffers'
+outputs (t_k, rising VDD/2): spacing_ring_ps and spacing_tapbuf_ps are those levels' largest
+|spacing - T/8|.
 
-start_ns (tap_start): the dco bench's criterion (benches/dco/dcobench.py, start_time): from
-dco_en's rising VDD/2 crossing until all eight restored taps swing in order, i.e. from some rising
-crossing on, the taps' rising crossings follow each other t_k, t_(k+1), ... to the end of the run
-over at least four whole periods, every tap swinging below 10 % and above 90 % of VDD between its
-own rising crossings, every spacing within 0.5 to 1.5 T/8; the start is the eighth crossing of the
-first such cycle.
+start_ns (tap_start): the dco bench's criterion (benches/dco/dcobench.py, start_time) on the
+run: from dco_en's rising VDD/2 crossing until all eight restored taps swing in order,
+i.e. from some rising crossing on, the taps' rising crossings follow each other t_k, t_(k+1), ...
+to the end of the run over at least four whole periods, every tap swinging below 10 % and above
+90 % of VDD between its own rising crossings, every spacing within 0.5 to 1.5 T/8; the start is
+the eighth crossing of the first such cycle.
+
+The spur (row spur, figure spur_worst_dbc): the eight tap errors go into tap_errors.txt in the
+run folder, and benches/taps/spur.py runs the real-number model on them (m = 23, n = 1...7, the
+model's budgeted noise on with fixed seeds, the noiseless figure beside it; that file's
+docstring says how), in the same run folder.
 
 The fine DAC's DNL under mismatch (the find dco_dac_mismatch): a second deck, the dco bench's
 linearity deck (benches/dco/dnl.sp, built by dcobench.dnl_deck: bias_gen + dco_dac, rail held at
-the measure run's mean vring, every binary carry and segment boundary), on the same header, so the
+the window's mean vring, every binary carry and segment boundary), on the same header, so the
 DAC there is a mismatch sample drawn from the same seed (its own deck: not the same draw as the
 DAC instance of taps.sp). dac_dnl_min_lsb. Only with TAPS_DNL=1 in the environment (`make
 taps-dnl`): no row judges it, so the signoff run of the rows leaves it out.
 
-  taps.py bench          the bench (run.sh; signoff's environment): the measurement itself, in
-                         $SIGNOFF_DIR
-  taps.py measure        the same measurement (the spur bench runs it in a folder of its own)
-  taps.py stage read     called by ngspice from the deck's control block at each slot's end
+  taps.py bench          the bench (run.sh; signoff's environment), in $SIGNOFF_DIR
+  taps.py stage          called by ngspice from the deck's control block at the read's end
 
 Figures are printed once each as 'name = number'; other lines avoid ' = '. The bench exits
-non-zero when a simulation fails, a read is missing, the ring did not start, or the DCO could not
-be brought within F_FAIL of 600 MHz.
+non-zero when a simulation fails, a read is missing, the ring did not start, the DCO could not
+be brought within F_FAIL of 600 MHz, or the spur part fails.
 """
 import json
 import math
@@ -97,10 +100,12 @@ ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "loop"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "dco"))
+sys.path.insert(0, HERE)
 import benchio  # noqa: E402
 from benchio import log, say, die  # noqa: E402
 from loop import read_raw, write_values, crossings  # noqa: E402  (raw files, timed crossings)
 import dcobench  # noqa: E402  (the start criterion and the DAC's linearity deck)
+import spur  # noqa: E402  (the spur part)
 
 benchio.NAME = "taps bench"
 RUN = os.environ.get("SIGNOFF_DIR", "")
@@ -109,48 +114,64 @@ CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 SELF = os.path.abspath(__file__)
 
 F_TARGET = 600e6
+T0 = 1.0 / F_TARGET
 M, NFRAC = 16, 7                 # (m, n): every period passes all eight taps (see above)
 N_DIV = M + NFRAC / 8.0
-T_RAMP = 20e-9                   # supplies 0 -> VDD; bias_en (and fast) follow the supply: the
-                                 # sequencer's BIAS state
-T_BIAS = 1e-6                    # the sequencer's BIAS state lasts 25 reference cycles before dco_en
-                                 # (the architecture, section 4); from a cold ramp bias_gen delivers
-                                 # no current for about 250 ns (build/run/taps/probe/b1.sp, tt)
-T_EN = T_RAMP + T_BIAS           # dco_en rises
-TMAX_RUN = 200e-12               # largest step outside the window: about 26 points a cycle where
-                                 # the ring runs (truncation-error control), about 5000 points for
-                                 # the microsecond of bias start-up (at 1 ns, two of five tt samples
-                                 # stopped there on a time step too small: failure notes)
-# search slots (times after dco_en)
-T_S0 = 45e-9                     # the first slot starts (the ring starts in about 15 ns at tt)
-SLOT = 24e-9
-READ = 10e-9                     # each slot's read: its last 10 ns (six periods); the 14 ns before it
-                                 # let the DAC's code step settle (tau 4 / 7.5 / 3.5 ns at tt / slow /
-                                 # fast, the dco bench's dac_step_tau_ns)
-MAX_READS = 4
-F_TOL = 0.005                    # a read within 0.5 % of 600 MHz ends the search (the figures scale
-                                 # with T: 0.5 % of them; reads 14 ns after a code step still see the
-                                 # DAC step's slow tail, so a tighter search chases it)
+T_EN = 1e-9                      # dco_en rises, after the operating point
+TMAX_RUN = 64e-12                # largest step outside the window: 26 points a cycle at 600 MHz (kit
+                                 # notes: 50 a cycle for a frequency; here only the search's reads,
+                                 # which steer the code to within F_TOL, and the run-up to the
+                                 # window); with trtol 30 this bound sets the step once the ring runs
+                                 # (at the default trtol, 7, the step was about 34 ps and the run-up
+                                 # took 1.5 times the points: build/run/taps/opx, r1 against r2)
+# the search: one read of the running ring at a fixed time (the run's pause), whose forecast for
+# the window is its mean frequency moved by the ring's drift to the window; a forecast off 600 MHz
+# by more than F_TOL moves the code by the nominal gain at the read's end. The ring drifts down
+# after a start from rest, fast at first (the off band loads' plates charge, the design review,
+# R22): at one code, 614 MHz 24-33 ns after dco_en and 600.7 MHz over the window's 54-72 ns (tt
+# sample 1, build/run/taps/op2 at commit c56f8a5): DRIFT1. Where the window still runs more than
+# F_FAIL off 600 MHz, the run is made once more from the operating point with the code moved by
+# the window's own error.
+READ = 10e-9                     # the read: six periods, in the start's ringing's tail
+READ_ENDS = (T_EN + 32e-9,)
+DRIFT1 = -0.022
+F_TOL = 0.005                    # the figures scale with T: 0.5 % of them
 F_FAIL = 0.01                    # the window must run within 1 % of 600 MHz
-BAND_RATIO = 1.0585              # band step at fine 2048, tt (dco bench range decks, dco3_tt,
-                                 # commit 82fffed: 296.7 to 692.7 MHz over 15 steps)
-K_NOM = 4.0e-5                   # relative fine gain a LSB near 600 MHz (24 kHz / 600 MHz, README)
+BAND_RATIO = 1.045               # band step at fine 2048 between bands 14 and 15, tt (the model
+                                 # bench's ring decks on the extracted core: 561.9 and 587.4 MHz, run
+                                 # build/run/base/model_tt at commit c56f8a5)
+K_NOM = 4.0e-5                   # relative fine gain a LSB near 600 MHz (24 kHz / 600 MHz, the same
+                                 # ring decks: band 15, fine 2048 to 4095)
 FINE_LO, FINE_HI = 200, 3895     # fine codes the search keeps to before it moves a band
-# the nominal 600 MHz code of each corner (dco bench, schematic core, commit 82fffed, runs dco3_*)
-CODE0 = {"tt": (12, 2695), "slow": (13, 2087), "fast": (11, 2198)}
-# divider reset: held through the search (the ring's code steps, a band step above all, come while
-# the logic holds the divider; the divider needs at least five tap periods of reset with the taps
-# running, and a release 20 ns after dco_en, 5 ns after the ring started, left one sample with no
-# select bit high: failure notes), released after the last code change
-T_REL = T_EN + T_S0 + MAX_READS * SLOT + 2e-9
+# the nominal 600 MHz code (the sampled rows run at the typical corner alone): band 15 of the
+# extracted core, at the fine code whose read forecasts 600 MHz for the window on the mean of tt
+# samples 1 and 2 (614.0 and 606.0 MHz at fine 1820 22-32 ns after dco_en, build/run/taps/op4 at
+# commit ff1c922; DRIFT1, K_NOM). The model bench's ring decks, settled, put 600 MHz near fine
+# 2583 of band 15 (536.1, 587.4 and 637.0 MHz at fine 0, 2048 and 4095, run
+# build/run/base/model_tt, commit c56f8a5): the analog top's ring runs faster for its first 100 ns
+# after a start
+CODE0 = (15, 1960)
+# the divider's reset is released at T_REL, once the taps have run for over five tap periods (a
+# release 5 ns after the ring started left one sample with no select bit high: failure notes); the
+# divider runs through the search (a code step moves only the ring's speed)
+T_REL = T_EN + 24e-9
+# the window: about fb's first rise after the release, one divider period N T after it (the
+# restart is a period boundary: the divider bench's first_edge_error_tdco, 0.54-0.68 periods, and
+# fb's own delay), within FB_SLACK periods either way (tt samples 1 and 2 with a read's code step in
+# between: +0.35 and -0.43 periods, build/run/taps/op4). After a fb rise the selector holds its tap
+# two mux cycles more (edges 0.85 and 1.84 periods after the rise) and then hops through the other
+# seven on the next seven mux edges (2.96 ... 9.67 periods after it), one mux period, 9T/8, apart
+# (the same run): the window runs from one period before the held tap's last edge, for the earliest
+# rise, to one period after the seventh hop, for the latest, so each tap has an edge inside with a
+# ring crossing either side.
+FB_SLACK = 0.6
+T_FB1 = T_REL + N_DIV * T0
+T_WIN = T_FB1 + (1.84 - 1.0 - FB_SLACK) * T0
+T_END = T_FB1 + (9.67 + 1.0 + FB_SLACK) * T0
+WIN_LEN = T_END - T_WIN
+WIN_GUARD = 0.1e-9               # crossings are timed from this long after the grid starts
 GRID = 33e-12                    # breakpoint spacing in the window: steps of about 3, 7, 13, 10 ps
                                  # after each point (ngspice cuts the step to a tenth at a breakpoint)
-# the window: from just before the first fb rise after the release (one period N T after it, the
-# divider notes) over N + 9 DCO periods, so the first burst lies wholly inside, for a DCO up to 3 %
-# below 600 MHz
-T_WIN = T_REL + 0.97 * N_DIV / F_TARGET
-WIN_LEN = 1.03 * (N_DIV + 9) / F_TARGET
-T_END = T_WIN + WIN_LEN
 
 SAVE = (["dco_en", "fb", "xan.xdiv.mux_out", "xan.xdco.vring", "i(vdd)"]
         + ["xan.t%d" % k for k in range(8)] + ["xan.xdco.p%d" % k for k in range(8)]
@@ -171,28 +192,28 @@ def code_alters():
 def deck(band, fine):
     inc = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     inc += [os.path.join(ROOT, "spice", f) for f in ("dco.sp", "divider.sp", "mudlark_analog.sp")]
-    stage = "shell %s %s stage read" % (sys.executable, SELF)
+    stage = "shell %s %s stage" % (sys.executable, SELF)
     L = ["mudlark-phase taps bench: the analog top on one mismatch sample (benches/taps/taps.py)"]
     L += [".include %s" % p for p in inc]
-    L += ["* supply: ramped from 0 (no initial condition anywhere; the operating point is all at 0 V)",
-          "vdd vdd 0 pwl(0 0 %.6e {vdd})" % T_RAMP,
+    L += ["* supply at VDD from the operating point (no initial condition anywhere)",
+          "vdd vdd 0 {vdd}",
           "vlo lo 0 0",
-          "* DCO enable: the sequencer's DCO state, T_BIAS after the BIAS state (bias_en with the ramp)",
+          "* DCO enable: low in the operating point (the ring at rest), rising at T_EN",
           "ven dco_en 0 pwl(0 0 %.6e 0 %.6e {vdd})" % (T_EN, T_EN + 50e-12),
-          "* code pins: the supply times a 0/1 control source (altered in the run's pauses) through a",
-          "* 100 ps RC, so no pin sits above the supply during the ramp and a code step takes about",
-          "* 220 ps (10-90 %; the core bench stopped on 50 ps band edges, failure notes)"]
+          "* code pins: the supply times a 0/1 control source (altered in the run's pauses) through",
+          "* a 100 ps RC, so a code step takes about 220 ps (10-90 %; the core bench stopped on 50 ps",
+          "* band edges, failure notes)"]
     for i, v in enumerate(bits(band, 4)):
         L += ["vcb%d cb%d 0 dc %d" % (i, i, v), "rcb%d cb%d cbf%d 1k" % (i, i, i),
               "ccb%d cbf%d 0 0.1p" % (i, i), "bb%d band%d 0 v=v(vdd)*v(cbf%d)" % (i, i, i)]
     for i, v in enumerate(bits(fine, 12)):
         L += ["vcf%d cf%d 0 dc %d" % (i, i, v), "rcf%d cf%d cff%d 1k" % (i, i, i),
               "ccf%d cff%d 0 0.1p" % (i, i), "bf%d fine%d 0 v=v(vdd)*v(cff%d)" % (i, i, i)]
-    t_rel = T_REL
-    L += ["* bias_en = fast = vdd; d = 0 (m = 16); n = 7, frac_en, cnt_gate, oe: high (ehi follows vdd)",
+    L += ["* the divider's reset, released at T_REL",
+          "vrst div_rst_n 0 pwl(0 0 %.6e 0 %.6e {vdd})" % (T_REL, T_REL + 50e-12),
+          "* bias_en = fast = vdd (the end of the BIAS state); d = 0 (m = 16); n = 7, frac_en,",
+          "* cnt_gate, oe: high",
           "ehi hi 0 vdd 0 1",
-          "* divider reset: released at T_REL, after the search's last code change",
-          "vrst div_rst_n 0 pwl(0 0 %.6e 0 %.6e {vdd})" % (t_rel, t_rel + 50e-12),
           "* the analog top: ref low, cnt_clear low",
           "xan lo vdd vdd dco_en band0 band1 band2 band3",
           "+ " + " ".join("fine%d" % i for i in range(12)),
@@ -206,15 +227,20 @@ def deck(band, fine):
     L.append("vgrid gridn 0 pwl(0 0")
     L += ["+ " + " ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
     L += ["+ )", "rgrid gridn 0 1k",
-          "* rshunt 1 Tohm on every node (as the dco bench's range decks); ngspice's own sparse solver,",
-          "* not KLU: with KLU tt sample 15 stopped on a time step too small at 558 ns in the BIAS",
-          "* microsecond (ring at rest), the same deck without it ran on (failure notes)",
-          ".options rshunt=1e12",
+          "* rshunt 100 Mohm on every node, as the loop bench's runs of the same analog top: with 1 Tohm",
+          "* the operating point of the whole top (ring at rest, divider in reset) failed in gmin and",
+          "* source stepping and in the transient operating point (the off band loads' switch nodes",
+          "* have no other DC path; failure notes); 10 nA at 1 V against a ring current of about 1 mA.",
+          "* KLU: 110 against 155 ms a time point with ngspice's own sparse solver (failure notes; the",
+          "* time-step stops that KLU met were in the supply ramp's microsecond, which the operating",
+          "* point removed). trtol 30 with the largest step TMAX_RUN: the step is TMAX_RUN where the",
+          "* ring runs, the grid's in the window",
+          ".options rshunt=1e8 klu trtol=30",
           ".tran 1p %.6e 0 %.3g" % (T_END, TMAX_RUN),
           ".control",
           "set num_threads=1",
           "save " + " ".join(SAVE),
-          "stop when time > %.6e" % (T_EN + T_S0 + SLOT),
+          "stop when time > %.6e" % READ_ENDS[0],
           "run",
           "set runplot = $curplot",
           "write part.raw",
@@ -232,7 +258,8 @@ def deck(band, fine):
           "  " + stage,
           "  load stage.raw",
           "end",
-          "* the last answer: the code for the window (go = 0); then the run to its end"]
+          "* the last answer's code for the rest of the run, to its end",
+          ]
     L += code_alters()
     L += ["setplot $runplot",
           "delete all",
@@ -261,35 +288,29 @@ def save_state(st):
     os.replace(state_path() + ".tmp", state_path())
 
 
-def ring_freq(raw, t_a, t_b):
-    """Mean frequency of the ring over [t_a, t_b] from the rising zero crossings of p0 - p4."""
+def ring_read(raw, t_a, t_b):
+    """A read of the ring over [t_a, t_b]: (mean frequency, forecast for the window), or (None,
+    None) where the ring does not run."""
     d = raw["v(xan.xdco.p0)"] - raw["v(xan.xdco.p4)"]
     tp = crossings(raw["time"], d, 0.0, True, t_a, t_b)
     if len(tp) < 4:
-        return None
-    return (len(tp) - 1) / (tp[-1] - tp[0])
+        return None, None
+    f_mean = (len(tp) - 1) / (tp[-1] - tp[0])
+    return f_mean, f_mean * (1 + DRIFT1)
 
 
-def next_code(reads):
-    """The next (band, fine) from the reads so far: [(band, fine, f)]."""
-    b, c, f = reads[-1]
+def next_code(b, c, f):
+    """The code that moves a forecast f at code (b, c) to 600 MHz."""
     err = math.log(F_TARGET / f)
-    k = K_NOM
-    same = [(cc, ff) for bb, cc, ff in reads[:-1] if bb == b and cc != c]
-    if same:
-        cc, ff = same[-1]
-        k_meas = math.log(f / ff) / (c - cc)
-        if 0.2 * K_NOM < k_meas < 5 * K_NOM:
-            k = k_meas
-    c_new = c + err / k
+    c_new = c + err / K_NOM
     if FINE_LO <= c_new <= FINE_HI or (b == 0 and c_new < FINE_LO) or (b == 15 and c_new > FINE_HI):
         return b, int(round(min(max(c_new, 0), 4095)))
     # move the band so that the target falls near mid-code
-    db = int(round((err - k * (2048 - c)) / math.log(BAND_RATIO)))
+    db = int(round((err - K_NOM * (2048 - c)) / math.log(BAND_RATIO)))
     if db == 0:
         db = 1 if c_new > FINE_HI else -1
     b_new = min(max(b + db, 0), 15)
-    c_new = 2048 + (err - (b_new - b) * math.log(BAND_RATIO) - k * (2048 - c)) / K_NOM
+    c_new = 2048 + (err - (b_new - b) * math.log(BAND_RATIO) - K_NOM * (2048 - c)) / K_NOM
     return b_new, int(round(min(max(c_new, FINE_LO), FINE_HI)))
 
 
@@ -303,33 +324,46 @@ def code_values(band, fine):
 
 
 def stage_read():
-    """At the end of search slot i: read the slot, then the next slot's code (go = 1) or the
-    window's code (go = 0)."""
+    """At the end of read i: the read and its forecast, the code for the run on (moved where the
+    forecast is off by more than F_TOL), and the next pause (go = 0 after the last read: the deck
+    then runs to its end)."""
     st = load_state()
     i = len(st["reads"])
     raw = read_raw(os.path.join(RUN, "part.raw"))
-    t_slot = T_EN + T_S0 + i * SLOT
     t_end = raw["time"][-1]
-    if t_end < t_slot + SLOT - 0.5 * TMAX_RUN:
-        raise RuntimeError("the run stopped at %.3f ns, short of slot %d's end (%.3f ns): a failed "
-                           "time step" % (t_end * 1e9, i, (t_slot + SLOT) * 1e9))
-    f = ring_freq(raw, t_slot + SLOT - READ, t_slot + SLOT)
-    st["reads"].append((st["band"], st["fine"], f if f else float("nan")))
-    done = (f is None or abs(f / F_TARGET - 1) <= F_TOL or i + 1 >= MAX_READS)
+    if t_end < READ_ENDS[i] - 0.5 * TMAX_RUN:
+        raise RuntimeError("the run stopped at %.3f ns, short of read %d's end (%.3f ns): a failed "
+                           "time step" % (t_end * 1e9, i, READ_ENDS[i] * 1e9))
+    f, f_ahead = ring_read(raw, READ_ENDS[i] - READ, READ_ENDS[i])
     if f is None:
-        st["search_note"] = "slot %d: the ring did not run" % i
-    if done:
-        good = [r for r in st["reads"] if math.isfinite(r[2])]
-        if good:
-            best = min(good, key=lambda r: abs(r[2] / F_TARGET - 1))
-            st["band"], st["fine"] = best[0], best[1]
-        st["search_done"] = True
-    else:
-        st["band"], st["fine"] = next_code(st["reads"])
+        raise RuntimeError("read %d: the ring does not run" % i)
+    st["reads"].append((st["band"], st["fine"], f, f_ahead))
+    if st["correct"] and abs(f_ahead / F_TARGET - 1) > F_TOL:
+        st["band"], st["fine"] = next_code(st["band"], st["fine"], f_ahead)
+    last = i + 1 >= len(READ_ENDS)
+    st["search_done"] = last
     save_state(st)
     vals = code_values(st["band"], st["fine"])
-    vals.update({"go": 0.0 if done else 1.0, "tnext": t_slot + 2 * SLOT})
+    vals.update({"go": 0.0 if last else 1.0, "tnext": READ_ENDS[min(i + 1, len(READ_ENDS) - 1)]})
     write_values(os.path.join(RUN, "stage.raw"), vals)
+
+
+def stage():
+    """A stage never leaves the deck's loop running on an old answer: stage.raw is removed first,
+    and any failure writes the loop's end (go = 0) with the error in the state."""
+    path = os.path.join(RUN, "stage.raw")
+    if os.path.exists(path):
+        os.remove(path)
+    try:
+        stage_read()
+    except BaseException as exc:  # noqa: BLE001  (die's SystemExit too: the bench reports it)
+        st = load_state() if os.path.exists(state_path()) else {}
+        st["error"] = "stage: %s: %s" % (type(exc).__name__, exc)
+        save_state(st)
+        vals = code_values(*CODE0)
+        vals.update({"go": 0.0, "tnext": 0.0})
+        write_values(path, vals)
+        raise
 
 
 # ----------------------------------------------------------------------------- figures
@@ -373,9 +407,14 @@ def measure_figures():
     if t[-1] < T_END - 0.5 * TMAX_RUN:
         die("the run stopped at %.3f ns, short of its end (%.3f ns)" % (t[-1] * 1e9, T_END * 1e9))
     half = VDD / 2
+    # every crossing from the grid's own points: WIN_GUARD after the grid starts, so that the cubic
+    # through the two points either side of a crossing never takes a point of the coarse run-up
+    # (an edge 0.12 ns into the window, timed against a ring crossing from before it, read 28 ps
+    # off its tap's other edges: failure notes)
+    t_a = T_WIN + WIN_GUARD
     d = raw["v(xan.xdco.p0)"] - raw["v(xan.xdco.p4)"]
-    tp = crossings(t, d, 0.0, True, T_WIN - 3e-9)
-    mux = crossings(t, raw["v(xan.xdiv.mux_out)"], half, True, T_WIN, T_END)
+    tp = crossings(t, d, 0.0, True, t_a)
+    mux = crossings(t, raw["v(xan.xdiv.mux_out)"], half, True, t_a, T_END)
     if len(tp) < 4 or len(mux) < 8:
         die("the window holds %d ring cycles and %d mux edges" % (len(tp), len(mux)))
     if tp[-1] < mux[-1]:
@@ -399,8 +438,8 @@ def measure_figures():
     hop_err = [(mux[i + 1] - mux[i]) - 9.0 * period / 8.0 for i in hops]
     # the same errors at the ring (p_k - p_(k+4)) and at the tap buffers (t_k)
     ring_edges = [crossings(t, raw["v(xan.xdco.p%d)" % k] - raw["v(xan.xdco.p%d)" % ((k + 4) % 8)],
-                            0.0, True, T_WIN, tp[-1]) for k in range(8)]
-    buf_edges = [crossings(t, raw["v(xan.t%d)" % k], half, True, T_WIN, tp[-1]) for k in range(8)]
+                            0.0, True, t_a, tp[-1]) for k in range(8)]
+    buf_edges = [crossings(t, raw["v(xan.t%d)" % k], half, True, t_a, tp[-1]) for k in range(8)]
     ring_errs, _ = errors_from_edges(tp, ring_edges, period)
     buf_errs, _ = errors_from_edges(tp, buf_edges, period)
     m = (t >= tp[0]) & (t <= tp[-1])
@@ -453,39 +492,59 @@ def dnl_figures(vr):
     return vals
 
 
-def measure():
-    if not RUN:
-        die("SIGNOFF_DIR is not set")
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if key not in os.environ:
-            die("%s is not set" % key)
-    band, fine = CODE0.get(CORNER, CODE0["tt"])
+def run_once(band, fine, correct):
+    """taps.sp from the operating point at (band, fine); correct: the read may move the code.
+    Returns the stage's last state and the run's CPU seconds."""
     with open(os.path.join(RUN, "taps.sp"), "w") as fh:
         fh.write(deck(band, fine))
-    save_state({"reads": [], "band": band, "fine": fine})
-    log("corner %s, seed %s: taps.sp" % (CORNER, os.environ.get("SIGNOFF_SEED", "none")))
+    save_state({"reads": [], "band": band, "fine": fine, "correct": correct})
     cpu0 = benchio.child_cpu()
     with open(os.path.join(RUN, "taps.log"), "w") as fh:
         r = subprocess.run(["ngspice", "-b", "taps.sp"], cwd=RUN, stdout=fh, stderr=subprocess.STDOUT)
-    cpu_main = benchio.child_cpu() - cpu0
+    cpu = benchio.child_cpu() - cpu0
     st = load_state()
     if st.get("error"):
         die(st["error"] + "; see taps.log")
     if r.returncode != 0 or not st.get("search_done"):
         die("taps.sp failed (exit %d, search %s); see taps.log"
             % (r.returncode, "ended" if st.get("search_done") else "not ended"))
-    for i, (b, c, f) in enumerate(st["reads"]):
-        say("search slot %d: band %d fine %d, %.3f MHz" % (i, b, c, f / 1e6))
-    if st.get("search_note"):
-        say("search: " + st["search_note"])
-    ts = dcobench.start_time("start")
+    for i, (b, c, f, fa) in enumerate(st["reads"]):
+        say("read %d: band %d fine %d, %.3f MHz, forecast for the window %.3f MHz%s"
+            % (i, b, c, f / 1e6, fa / 1e6, "" if correct else " (the code kept)"))
+    return st, cpu
+
+
+def measure():
+    if not RUN:
+        die("SIGNOFF_DIR is not set")
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if key not in os.environ:
+            die("%s is not set" % key)
+    log("corner %s, seed %s: taps.sp" % (CORNER, os.environ.get("SIGNOFF_SEED", "none")))
+    st, cpu_main = run_once(CODE0[0], CODE0[1], True)
     mf = measure_figures()
     f = 1.0 / mf["period"]
-    say("window: band %d fine %d, mux edges %.2f to %.2f ns, %d edges, %d hops; ngspice CPU %.0f s"
-        % (st["band"], st["fine"], mf["t_a"] * 1e9, mf["t_end"] * 1e9, mf["edges"], mf["hops"], cpu_main))
+    runs = 1
+    if abs(f / F_TARGET - 1) > F_FAIL:
+        # once more from the operating point, the code moved by the window's own error
+        band, fine = next_code(st["band"], st["fine"], f)
+        say("window at %.3f MHz (band %d fine %d), more than %.0f %% from 600 MHz: run again at band %d "
+            "fine %d" % (f / 1e6, st["band"], st["fine"], F_FAIL * 100, band, fine))
+        for name in ("taps.log", "taps.raw", "start.dat"):
+            os.replace(os.path.join(RUN, name), os.path.join(RUN, "first_" + name))
+        st, cpu2 = run_once(band, fine, False)
+        cpu_main += cpu2
+        mf = measure_figures()
+        f = 1.0 / mf["period"]
+        runs = 2
+    ts = dcobench.start_time("start")
+    say("window %.2f to %.2f ns: band %d fine %d, mux edges %.2f to %.2f ns, %d edges, %d hops; "
+        "ngspice CPU %.0f s, %d run%s" % (T_WIN * 1e9, T_END * 1e9, st["band"], st["fine"], mf["t_a"] * 1e9,
+                                         mf["t_end"] * 1e9, mf["edges"], mf["hops"], cpu_main, runs,
+                                         "" if runs == 1 else "s"))
     # The DAC's linearity deck under the sample's mismatch is the find dco_dac_mismatch's run, not
     # a row's: it runs only with TAPS_DNL=1 (make taps-dnl), which keeps CI's taps bench to the
-    # rows' own run (1-4 CPU-minutes less a sample, and no run of a deck that no row judges).
+    # rows' own runs (1-4 CPU-minutes less a sample, and no run of a deck that no row judges).
     dnl = None
     cpu_dnl = 0.0
     if os.environ.get("TAPS_DNL") == "1":
@@ -493,7 +552,7 @@ def measure():
         dnl = dnl_figures(mf["vring"])
         cpu_dnl = benchio.child_cpu() - cpu1
     out = [("band", st["band"]), ("fine", st["fine"]), ("f_mhz", f / 1e6),
-           ("vring_v", mf["vring"]), ("ivdd_ma", mf["ivdd"] * 1e3), ("search_reads", len(st["reads"]))]
+           ("vring_v", mf["vring"]), ("ivdd_ma", mf["ivdd"] * 1e3), ("runs", runs)]
     out += [("tap_err%d_ps" % k, e * 1e12) for k, e in enumerate(mf["errs"])]
     out += [("ring_err%d_ps" % k, e * 1e12) for k, e in enumerate(mf["ring_errs"])]
     out += [("tapbuf_err%d_ps" % k, e * 1e12) for k, e in enumerate(mf["buf_errs"])]
@@ -516,30 +575,16 @@ def measure():
             % ((T_END - T_EN) * 1e9))
     if abs(f / F_TARGET - 1) > F_FAIL:
         die("the window ran at %.3f MHz, more than %.0f %% from 600 MHz" % (f / 1e6, F_FAIL * 100))
-
-
-def stage(kind):
-    """A stage never leaves the deck's loop running on an old answer: stage.raw is removed first,
-    and any failure writes the loop's end (go = 0) with the error in the state."""
-    path = os.path.join(RUN, "stage.raw")
-    if os.path.exists(path):
-        os.remove(path)
-    try:
-        {"read": stage_read}[kind]()
-    except BaseException as exc:  # noqa: BLE001  (die's SystemExit too: the bench reports it)
-        st = load_state() if os.path.exists(state_path()) else {}
-        st["error"] = "stage %s: %s: %s" % (kind, type(exc).__name__, exc)
-        save_state(st)
-        vals = code_values(*CODE0.get(CORNER, CODE0["tt"]))
-        vals.update({"go": 0.0, "tnext": 0.0})
-        write_values(path, vals)
-        raise
+    # the spur from this sample's tap errors (benches/taps/spur.py)
+    tap_file = os.path.join(RUN, "tap_errors.txt")
+    spur.write_tap_file(tap_file, [e * 1e12 for e in mf["errs"]])
+    spur.model_part(RUN, tap_file)
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] in (["bench"], ["measure"]):
+    if sys.argv[1:2] == ["bench"]:
         measure()
     elif sys.argv[1:2] == ["stage"]:
-        stage(sys.argv[2])
+        stage()
     else:
-        die("usage: taps.py bench | measure | stage read")
+        die("usage: taps.py bench | stage")

@@ -1,9 +1,12 @@
-// The spur bench's cases on the real-number model (model/mudlark_model.sv, closed around the
-// logic): one case a run, chosen by plusargs; results as "R name value" lines for
-// benches/spur/spur.py. Noise off (the DCO's, the reference's), phase mode (only mux_out and fb
-// toggle: the output time error runs from the ring's phase as in edge mode).
+// The fractional spur's cases on the real-number model (model/mudlark_model.sv, closed around
+// the logic), run by the taps bench's spur part (benches/taps/spur.py): one case a run, chosen
+// by plusargs; results as "R name value" lines. Phase mode (only mux_out and fb toggle: the
+// output time error runs from the ring's phase as in edge mode).
 //
 //   +params=FILE     the parameter file, with this sample's tap errors (spur.py writes it)
+//   +noise=0|1       the model's noise (the DCO's and the reference's, at the parameter file's
+//                    budgeted levels) off or on (default off)
+//   +seed=S          the noise seed (fixed by spur.py)
 //   +m=M +n=N        the fractional setting (frac = 1)
 //   +settle=K        reference cycles waited after lock (1024)
 //   +cycles=C        reference cycles recorded (4096)
@@ -22,7 +25,7 @@ module spur_case;
     mudlark_model m();
 
     string  kind, te_file, fb_file;
-    integer mm, nn, settle, cycles, os, fd, k, lol_rises;
+    integer mm, nn, settle, cycles, os, fd, k, lol_rises, nz, sd;
     real    lt, t_end;
     logic   err;
     logic [11:0] fine_hold;
@@ -43,10 +46,12 @@ module spur_case;
         if (!$value$plusargs("os=%d", os)) os = 8;
         if (!$value$plusargs("te=%s", te_file)) te_file = "te.txt";
         if (!$value$plusargs("fb=%s", fb_file)) fb_file = "fb.txt";
-        m.noise_on = 1'b0;
-        m.ref_jitter = 1'b0;
+        if (!$value$plusargs("noise=%d", nz)) nz = 0;
+        if (!$value$plusargs("seed=%d", sd)) sd = 1;
+        m.noise_on = nz[0];
+        m.ref_jitter = nz[0];
         m.edges = 1'b0;
-        m.seed_value = 1;
+        m.seed_value = sd;
         #(500e3);
         m.rst_n = 1'b1;
         repeat (4) @(posedge m.ref_clk);            // the logic's reset synchroniser

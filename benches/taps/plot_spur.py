@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""doc/spur_spectrum.png from one spur bench run folder (the generator of that PNG).
+"""doc/spur_spectrum.png from one taps bench sample's run folder (the generator of that PNG).
 
   plot_spur.py RUN_DIR [OUT.png] [LABEL]
 
-RUN_DIR is a spur bench run's folder (spur.json and the te_*.txt records it wrote). The plot: the
-output's phase-modulation sidebands (dBc, each bin's tone read as 20 log10(pi f_out A), the bench's
-own spectrum) against offset for the worst n of that sample, with the same n's run with every
-tap error 0 behind it, the fractional offsets marked, and the row's limit. LABEL (the run:
-bench, sample, commit, folder) goes into the title.
+RUN_DIR is the run folder of one taps bench sample (spur.json and the te_*.txt records that its
+spur part, benches/taps/spur.py, wrote). The plot: the output's phase-modulation sidebands (dBc,
+each bin's tone read as 20 log10(pi f_out A), the spur part's own spectrum) against offset for the
+worst n of that sample with the model's budgeted noise on (the row's run), the same n's noiseless
+run behind it, the fractional offsets marked, and the row's limit. LABEL (the run: bench, sample,
+commit, folder) goes into the title.
 """
 import json
 import os
@@ -39,10 +40,10 @@ def main():
     w = max(rec["runs"], key=lambda r: r["worst"][2])
     n, f_out = w["n"], w["f_out"]
     f, s = sidebands(os.path.join(run, "te_n%d.txt" % n), f_out, rec["cycles"], rec["os"])
-    fz, sz = sidebands(os.path.join(run, "te_zero_n%d.txt" % n), f_out, rec["cycles"], rec["os"])
+    fz, sz = sidebands(os.path.join(run, "te_nl_n%d.txt" % n), f_out, rec["cycles_noiseless"], rec["os"])
     fig, ax = plt.subplots(figsize=(7.5, 4.2), dpi=100)
-    ax.semilogx(fz[1:] / 1e6, sz[1:], color="0.7", lw=0.8, label="same n, every tap error 0")
-    ax.semilogx(f[1:] / 1e6, s[1:], color="C0", lw=0.8, label="sample's tap errors")
+    ax.semilogx(fz[1:] / 1e6, sz[1:], color="0.7", lw=0.8, label="same n, noiseless")
+    ax.semilogx(f[1:] / 1e6, s[1:], color="C0", lw=0.8, label="budgeted noise on (the row's run)")
     fs = [x[0] / 1e6 for x in w["spurs"]]
     ss = [x[2] for x in w["spurs"]]
     ax.plot(fs, ss, "o", mfc="none", color="C3", ms=5, label="fractional offsets q f_ref g/8")
@@ -53,8 +54,8 @@ def main():
     ax.set_ylim(-120, -20)
     ax.set_xlabel("offset from the carrier (MHz)")
     ax.set_ylabel("sideband (dBc)")
-    ax.set_title("Output spur spectrum, m = 23, n = %d (%.3f MHz), noiseless model, 2^12 cycles\n%s\n"
-                 "(benches/spur/plot_spur.py)" % (n, f_out / 1e6, label), fontsize=8)
+    ax.set_title("Output spur spectrum, m = 23, n = %d (%.3f MHz), the sample's tap errors, 2^12 cycles\n%s\n"
+                 "(benches/taps/plot_spur.py)" % (n, f_out / 1e6, label), fontsize=8)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()
