@@ -1938,7 +1938,7 @@ row stays pending; at the product's gains the worst of the release read's measur
 the figure on the open list. A user may write the tracking KP of 2 LSB into GAIN where the spur
 matters more than lock margin (the datasheet says so).
 
-### taps: samples 5 and 10 stopped on a time step too small in the BIAS microsecond (open)
+### taps: samples 5 and 10 stopped on a time step too small in the BIAS microsecond (fixed by the operating-point start)
 What failed: in the release read (signoff run --release on a clean clone of 4a7770d, /work/rel3) the
 taps bench stopped at tt sample 5 at 425.804 ns ("trouble with node xan.xcnt.clear_b") and sample 10
 at 856.286 ns ("xan.xcnt.t0b"), time step 2.5e-22, the ring at rest before dco_en; both rows
@@ -1956,3 +1956,79 @@ there and the change reverted; 3 reltol 1e-4: sample 5's cut deck ran through 50
 at about 1.35 times the cost, the whole bench not run (16 samples at 1.35 times is beyond the
 bench's minutes under CI's load). The bench stays on trapezoidal integration; the two samples
 stay without a value and both rows on the open list.
+What removed them (the design review, R29): the bench no longer simulates that microsecond. It
+starts from an operating point with the bias and the DAC's reference and filters settled and the
+ring at rest (dco_en low), and the ring is started by dco_en (the taps bench's notes below); no
+time point falls in a state where the ring's rail sits at 0 V with the taps at mid-rail for
+microseconds. Samples 5 and 10 give values in the new bench (build/run/taps/t16, commit 9484b7a).
+
+
+### taps bench: the analog top's operating point failed at rshunt 1 Tohm (the operating-point start)
+What failed: the first deck that starts from an operating point (supply at VDD, bias and DAC on,
+dco_en low, divider in reset) stopped there on tt sample 1: dynamic and true gmin stepping, source
+stepping and the transient operating point all failed ("Timestep too small; initial timepoint:
+trouble with node band2"), so the run gave nothing.
+Cause: nodes with no DC path but rshunt at 1 Tohm: the off band loads' switch nodes in dco_core
+(the design review, R22) among them. A .nodeset of every node from a converged operating point did
+not help at 1 Tohm (the same failure).
+Fix: rshunt 100 Mohm on every node, the loop bench's value for the same analog top (10 nA at 1 V
+against a ring current of about 1 mA): dynamic gmin stepping converges in about 35 CPU-seconds.
+Runs: build/run/taps/op1 (signoff sim, commit c56f8a5), build/run/taps/opx (a8, a12, r4, by hand).
+
+### taps bench: the nominal 600 MHz code was the schematic core's
+What failed: the first search started at band 12, fine 2695, and read 541 and 535 MHz on tt samples
+1 and 2 (build/run/taps/op1); the search spent its reads moving a band.
+Cause: that code was the dco bench's on the schematic core (commit 82fffed); the extracted core runs
+at about 0.87 of it, and at tt 600 MHz lies in band 15 (536 to 637 MHz, the model bench's ring decks,
+build/run/base/model_tt).
+Fix: the nominal code from the extracted core, band 15, centred on the reads of tt samples 1 and 2.
+
+### taps bench: after a start from rest the ring drifts 2 % in 60 ns, so reads after code steps did not settle
+What failed: a search by reads 24 ns apart (the bench's earlier slot search, then a separate search
+run before a measure run) chased its own reads: on tt sample 1, 623.6, 594.2 and 594.5 MHz at fine
+2583, 1618 and 1812 (a +194 LSB step moved the read by 0.28 MHz), and the measure run started fresh
+at 1812 then ran at 601.2 MHz, 1.1 % off the search's last read (build/run/taps/op2). A search that
+also released the divider at its end took three reads and 14 CPU-minutes to reach 107 ns, before
+its window, on tt sample 1 (build/run/taps/op3, stopped there).
+Cause: after dco_en the rail rings (the ring at 642 MHz 17 ns after dco_en, settled by about 25
+ns) and the ring then drifts down, fast at first: at one code 614 MHz 24-33 ns after dco_en and
+600.7 MHz over 54-72 ns, still falling about 0.2 MHz a ns (op2, tt sample 1). A read after a code
+step sees the drift on top of the step. The drift is the off band loads' plates charging (the
+design review, R22), which the next repair of the DCO removes.
+Fix: one read at a fixed time, 22-32 ns after dco_en, forecast to the window by that measured
+drift (-2.2 %), one code step at the read's end, the divider released before the read, the window
+about the first fb rise (50-70 ns after dco_en); where the window still runs more than 1 % off
+600 MHz the run is made once more from the operating point with the code moved by the window's own
+error. tt samples 1 and 2 then ran at 601.1 and 600.0 MHz in one run each (build/run/taps/op5).
+While the drift lasts, the window sees the ring slowing by about 0.5 % over its 18 ns: two windows
+of one sample (op4, about fb's second rise just after a code step, against op5) differ by up to
+1.8 ps a tap, 1.3 ps in spacing_error_ps (sample 1: 10.05 against 11.32 ps).
+
+### taps bench: a time grid that follows the search (attempt, not kept)
+What failed: to place the window's breakpoints after a search of unknown length, a PWL or PULSE
+grid source altered in a pause made no breakpoints (a test deck by hand); an XSPICE square
+oscillator switched on by an altered control source did make them, but held the step at about
+12.5 ps over the whole run, not only in the window: 7827 time points to 107 ns (op3).
+Cause: the square model takes part in the step control while it runs at 1 Hz as well.
+Fix: a fixed schedule (one read, the window about the first fb rise), so the window's place is
+known when the deck is written and its grid is a PWL again.
+
+### taps bench: edges at the window's start timed against the coarse run-up
+What failed: tap 7's first edge in a window read 28 ps later in its cycle than its next two
+(tap_edge_spread_ps 28.2, op2 sample 1), which moved tap 7's mean error by several ps.
+Cause: the edge lay 0.12 ns into the window; the cubic through the two time points either side of
+its crossing, and the ring crossing that brackets it, took points of the run-up (64 ps steps).
+Fix: crossings are timed from 0.1 ns after the window's start (WIN_GUARD) and each tap's edge must
+have ring crossings from the window on both sides; the window is set so that each tap has one.
+
+### taps bench: the window's grid against its CPU
+What failed: at about 90 CPU-ms a time point for the whole analog top while the ring runs (1900
+PSP devices; 40 ns from a start at 64 ps steps took 86 CPU-seconds with its operating point, quiet
+machine), the bench's 5 CPU-minute aim a sample does not hold: 295-318 CPU-seconds of ngspice and
+69 of the model on tt samples 1 and 2 (op5).
+Cause: the window's 200 points a cycle (a breakpoint every 33 ps) are about 70 % of the time points.
+A 50 ps grid saved 16 % of the CPU but moved spacing_error_ps by 0.63 ps (10.68 against 10.05 ps
+on tt sample 1: build/run/taps/exp/s1g50 against op4); a 200 ps largest step before the window
+ran the ring 3.3 % fast and saved no CPU (more Newton iterations a point; opx g2 against g0).
+Fix: none kept beyond the window's length (11 periods about the first fb rise, 13.9 before); the
+33 ps grid stays; the miss is on the open list (taps_cpu).
