@@ -9,6 +9,9 @@
   python3 model/fit.py --txt P.json OUT   writes the model's text parameter file from a
                                           parameter JSON (model/step.py uses it)
 
+Its pieces dac_weights, supply_path, code_step, pushing and noise_params (below) are the supply
+bench's fit as well (benches/supply/supply.py).
+
 params.json holds every key of the text file (mudlark_model_pkg's load() reads it), each from
 a named deck; 'source' says which. The keys (SI units):
   vdd_nom                     the corner's supply
@@ -121,6 +124,111 @@ def parabola(pts, i):
                     + y[2] * (u - x[0]) * (u - x[1]) / ((x[2] - x[0]) * (x[2] - x[1])))
 
 
+# ---------------------------------------------------------------- pieces (the supply bench,
+# benches/supply/supply.py, fits its own decks with them too)
+def dac_weights(dv):
+    """The DAC deck's held-rail operating points (fast = 1): each bit's share of the span
+    I(4095) - I(0), and the carry DNL (LSB) that additive bits with those weights would give at
+    each carry 2^k - 1 -> 2^k."""
+    i0 = need(dv, "i_c0", "dac")
+    i1 = need(dv, "i_c4095", "dac")
+    w = [(need(dv, "i_b%d" % k, "dac") - i0) / (i1 - i0) for k in range(12)]
+    lsb = (i1 - i0) / 4095
+    dnl = []
+    for k in range(1, 12):
+        step = sum(w[:k]) * (i1 - i0)            # I(2^k - 1) - I(0), bits additive
+        dnl.append((need(dv, "i_b%d" % k, "dac") - i0 - step) / lsb - 1)
+    return w, dnl
+
+
+def supply_path(dv):
+    """The DAC's supply admittance (dI/I per volt of VDD) from the dac deck's .ac at 1 Hz and
+    1 MHz (fast = 0): y0 (static), y1 (complex, at 1 MHz) and the model's one-pole form
+    (yinf, ytau) through both points; where no real pole fits, the 1 MHz magnitude as a flat
+    gain (y0 = yinf = |y1|, conservative at 1 MHz)."""
+    idc = need(dv, "ac_idc", "dac")
+    y0 = need(dv, "y0r", "dac") / idc
+    y1 = complex(need(dv, "y1r", "dac"), need(dv, "y1i", "dac")) / idc
+    w = 2 * math.pi * 1e6
+    tau = (y1.real - y0) / (w * y1.imag) if y1.imag != 0 else float("nan")
+    if math.isfinite(tau) and tau > 0:
+        yinf = y1.real + y1.imag / (w * tau)
+        source = "dac .ac: one pole through the 1 Hz and 1 MHz points, exact at both"
+    else:
+        # no real one-pole fit: a pure gain of the tone's magnitude (conservative at 1 MHz)
+        tau, yinf = 1e-12, abs(y1)
+        y0 = abs(y1)
+        source = "dac .ac: no one-pole fit; the 1 MHz magnitude as a flat gain"
+    return {"y0": y0, "y1": y1, "yinf": yinf, "ytau": tau, "idc": idc, "source": source}
+
+
+def code_step(mv, name):
+    """A code step on the running ring (its "step_k" crossings and "step_t"): the time constant
+    (10-90 %) / ln 9 of the period-by-period frequency, and the mean frequencies before (the
+    last three periods) and after (the record's last four)."""
+    cr = []
+    k = 1
+    while ("step_%d" % k) in mv:
+        v = mv["step_%d" % k]
+        if v is None or not math.isfinite(v):
+            die("%s: step crossing %d failed" % (name, k))
+        cr.append(v)
+        k += 1
+    ts = need(mv, "step_t", name)
+    pts = [(0.5 * (a + b), 1.0 / (b - a)) for a, b in zip(cr, cr[1:])]
+    before = [f for t, f in pts if t < ts][-3:]
+    after = [f for t, f in pts][-4:]
+    if len(before) < 3 or len(after) < 4:
+        die("%s: too few periods about the code step" % name)
+    f0, f1 = sum(before) / 3, sum(after) / 4
+    seg = [(t, f) for t, f in pts if t > ts - 2.0 / f0]
+
+    def cross(level, last):
+        hit = None
+        for (ta, fa), (tb, fb) in zip(seg, seg[1:]):
+            if (fa - level) * (fb - level) <= 0 and fa != fb:
+                hit = ta + (level - fa) * (tb - ta) / (fb - fa)
+                if not last:
+                    return hit
+        return hit
+    t10, t90 = cross(f0 + 0.1 * (f1 - f0), False), cross(f0 + 0.9 * (f1 - f0), True)
+    if t10 is None or t90 is None or t90 <= t10:
+        die("%s: no 10-90 %% time read about the code step" % name)
+    return (t90 - t10) / math.log(9), f0, f1
+
+
+def pushing(d, slope, y0, y1, vdd):
+    """Static pushing from the push_n and push_p decks (operating points at VDD and
+    VDD (1 + dv), two windows of four periods each; the second window is the figure), in %/%;
+    the DAC's share slope * y0 * VDD (slope = d ln f / d ln I of the ring at that band and
+    current, y0 the DAC's static supply admittance), the ring's own pushing the rest, and the
+    pushing with the 1 MHz tone |ring + slope * y1 * VDD| (y1 the DAC's admittance at 1 MHz)."""
+    fw = {}
+    for name in ("push_n", "push_p"):
+        v = read_meas(os.path.join(d, name + ".log"))
+        a, b, c = (need(v, "w" + q, name) for q in "abc")
+        fw[name] = (4 / (b - a), 4 / (c - b), need(v, "dv", name))
+    ddv = fw["push_p"][2] - fw["push_n"][2]
+    total = (fw["push_p"][1] / fw["push_n"][1] - 1) / (ddv * 100) * 100
+    total_w1 = (fw["push_p"][0] / fw["push_n"][0] - 1) / ddv
+    dac_share = slope * y0 * vdd
+    ring = total - dac_share
+    return {"static": total, "static_w1": total_w1, "dac_share": dac_share, "ring": ring,
+            "tone": abs(ring + slope * y1 * vdd), "f_n": fw["push_n"][1]}
+
+
+def noise_params(noise_path):
+    """The model's noise keys from a noise JSON (model/noise_budget.py's, or the hand-written
+    estimate): every source but the reference summed; and a source line."""
+    nz = json.load(open(noise_path))
+    srcs = nz["sources"]
+    p = {"noise_f0": float(nz["f0_hz"]),
+         "noise_white": sum(float(s.get("white_hz2_per_hz", 0.0)) for k, s in srcs.items() if k != "reference"),
+         "noise_flicker": sum(float(s.get("flicker_hz2", 0.0)) for k, s in srcs.items() if k != "reference"),
+         "ref_floor_dbc": float(srcs["reference"]["phase_floor_dbc_hz"])}
+    return p, "%s (estimate: %s)" % (noise_path, nz.get("estimate"))
+
+
 def fit(d, noise_path):
     p, src, notes = {}, {}, []
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -165,15 +273,8 @@ def fit(d, noise_path):
 
     # DAC on a held rail
     dv = read_meas(os.path.join(d, "dac.log"))
-    i0 = need(dv, "i_c0", "dac")
-    i1 = need(dv, "i_c4095", "dac")
-    p["dac_w"] = [(need(dv, "i_b%d" % k, "dac") - i0) / (i1 - i0) for k in range(12)]
+    p["dac_w"], dnl = dac_weights(dv)
     src["dac_w"] = "dac (operating points at codes 0, 2^k, 4095, fast = 1)"
-    lsb = (i1 - i0) / 4095
-    dnl = []
-    for k in range(1, 12):
-        step = sum(p["dac_w"][:k]) * (i1 - i0)            # I(2^k - 1) - I(0), bits additive
-        dnl.append((need(dv, "i_b%d" % k, "dac") - i0 - step) / lsb - 1)
     notes.append("dac: carry DNL from the additive bit weights, worst %.2f LSB (an estimate of "
                  "the model's steps, not the row dac_monotonic)" % min(dnl))
     iop = need(dv, "iop", "dac")
@@ -188,52 +289,14 @@ def fit(d, noise_path):
     src["bias_i0"] = "the architecture's 20 uA: a scale only"
     p["dac_fast_step"] = ipost / ipre - 1
     src["dac_fast_step"] = "dac (fast falls at 1.0 us, read at 1.35 us)"
-    idc = need(dv, "ac_idc", "dac")
-    y0 = need(dv, "y0r", "dac") / idc
-    y1 = complex(need(dv, "y1r", "dac"), need(dv, "y1i", "dac")) / idc
-    w = 2 * math.pi * 1e6
-    tau = (y1.real - y0) / (w * y1.imag) if y1.imag != 0 else float("nan")
-    if math.isfinite(tau) and tau > 0:
-        yinf = y1.real + y1.imag / (w * tau)
-        src["dac_ytau"] = "dac .ac: one pole through the 1 Hz and 1 MHz points, exact at both"
-    else:
-        # no real one-pole fit: a pure gain of the tone's magnitude (conservative at 1 MHz)
-        tau, yinf = 1e-12, abs(y1)
-        y0 = abs(y1)
-        src["dac_ytau"] = "dac .ac: no one-pole fit; the 1 MHz magnitude as a flat gain"
-    p["dac_y0"], p["dac_yinf"], p["dac_ytau"] = y0, yinf, tau
+    sp = supply_path(dv)
+    y0, y1 = sp["y0"], sp["y1"]
+    p["dac_y0"], p["dac_yinf"], p["dac_ytau"] = sp["y0"], sp["yinf"], sp["ytau"]
+    src["dac_ytau"] = sp["source"]
     src["dac_y0"] = src["dac_yinf"] = src["dac_ytau"]
 
     # running-ring code step (ring_mid's tail at band b6)
-    cr = []
-    k = 1
-    while ("step_%d" % k) in mv:
-        v = mv["step_%d" % k]
-        if v is None or not math.isfinite(v):
-            die("ring_mid: step crossing %d failed" % k)
-        cr.append(v)
-        k += 1
-    ts = need(mv, "step_t", "ring_mid")
-    pts = [(0.5 * (a + b), 1.0 / (b - a)) for a, b in zip(cr, cr[1:])]
-    before = [f for t, f in pts if t < ts][-3:]
-    after = [f for t, f in pts][-4:]
-    if len(before) < 3 or len(after) < 4:
-        die("ring_mid: too few periods about the code step")
-    f0, f1 = sum(before) / 3, sum(after) / 4
-    seg = [(t, f) for t, f in pts if t > ts - 2.0 / f0]
-
-    def cross(level, last):
-        hit = None
-        for (ta, fa), (tb, fb) in zip(seg, seg[1:]):
-            if (fa - level) * (fb - level) <= 0 and fa != fb:
-                hit = ta + (level - fa) * (tb - ta) / (fb - fa)
-                if not last:
-                    return hit
-        return hit
-    t10, t90 = cross(f0 + 0.1 * (f1 - f0), False), cross(f0 + 0.9 * (f1 - f0), True)
-    if t10 is None or t90 is None or t90 <= t10:
-        die("ring_mid: no 10-90 % time read about the code step")
-    p["dac_tau"] = (t90 - t10) / math.log(9)
+    p["dac_tau"], f0, f1 = code_step(mv, "ring_mid")
     src["dac_tau"] = "ring_mid: code %d -> %d at band %d on the running ring, (10-90 %%) / ln 9" % (
         STEP_CODES[0], STEP_CODES[1], b6)
     # the step's size against the parabola's prediction (a check that the read saw the step)
@@ -245,22 +308,14 @@ def fit(d, noise_path):
 
     # static pushing at band b6, code 2048 (push_n, push_p: operating points at each supply);
     # the DAC's share from its settled .ac admittance y0, the rest is the ring's own
-    fw = {}
-    for name in ("push_n", "push_p"):
-        v = read_meas(os.path.join(d, name + ".log"))
-        a, b, c = (need(v, "w" + q, name) for q in "abc")
-        fw[name] = (4 / (b - a), 4 / (c - b), need(v, "dv", name))
-    ddv = fw["push_p"][2] - fw["push_n"][2]
-    total = (fw["push_p"][1] / fw["push_n"][1] - 1) / (ddv * 100) * 100
-    total_w1 = (fw["push_p"][0] / fw["push_n"][0] - 1) / ddv
     s6 = parabola_slope(p["ring"][b6], mid[b6]["i"])
-    dac_share = s6 * y0 * vdd
-    p["ring_push"] = total - dac_share
+    pu = pushing(d, s6, y0, y1, vdd)
+    total, tone = pu["static"], pu["tone"]
+    p["ring_push"] = pu["ring"]
     src["ring_push"] = ("push_n, push_p: static pushing at band %d, code 2048 (operating points at "
                         "VDD and VDD + 1 %%), less the DAC's share s * y0 * VDD" % b6)
-    tone = abs(p["ring_push"] + s6 * y1 * vdd)
     notes.append("pushing at band %d code 2048: static %.4f %%/%% (first window %.4f), DAC share "
-                 "%.4f, ring %.4f, with the 1 MHz tone %.4f %%/%%" % (b6, total, total_w1, dac_share,
+                 "%.4f, ring %.4f, with the 1 MHz tone %.4f %%/%%" % (b6, total, pu["static_w1"], pu["dac_share"],
                                                                   p["ring_push"], tone))
     p["ring_start"] = 250e-9
     src["ring_start"] = "the row dco_start's limit (not measured by this bench)"
@@ -314,14 +369,10 @@ def fit(d, noise_path):
     src["ob_sync"] = "out_buf's two synchroniser flops"
 
     # noise
-    nz = json.load(open(noise_path))
-    srcs = nz["sources"]
-    p["noise_f0"] = float(nz["f0_hz"])
-    p["noise_white"] = sum(float(s.get("white_hz2_per_hz", 0.0)) for k, s in srcs.items() if k != "reference")
-    p["noise_flicker"] = sum(float(s.get("flicker_hz2", 0.0)) for k, s in srcs.items() if k != "reference")
-    p["ref_floor_dbc"] = float(srcs["reference"]["phase_floor_dbc_hz"])
-    src["noise_f0"] = src["noise_white"] = src["noise_flicker"] = src["ref_floor_dbc"] = \
-        "%s (estimate: %s)" % (noise_path, nz.get("estimate"))
+    nz, nsrc = noise_params(noise_path)
+    p.update(nz)
+    for k in nz:
+        src[k] = nsrc
     kd = (hi[b6]["f"] - lo[b6]["f"]) / 4095
     p["_figures"] = {"band_600": b6, "kdco_hz_per_lsb": kd, "pushing_static": total,
                      "pushing_tone": tone, "dac_carry_dnl_min_lsb": min(dnl)}
