@@ -12,6 +12,9 @@
                               release latency on an ideal eight-phase source), push_n and push_p
                               (static pushing at the band nearest 600 MHz, code 2048: operating
                               points at VDD and VDD + 1 %)
+The supply bench (benches/supply/supply.py) writes its decks with these same writers: its own
+tune_deck (below: one band, three fine codes on the running ring), dac_deck's supply admittance
+alone (no bit weights, no ready-time transient), and push_deck.
 Each deck includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the project's spice/*.sp by absolute
 path, writes "M name = value" lines into its log (never a figure), and prints "failed" for a
 measure that failed, which model/fit.py refuses. Every deck: one thread, trapezoidal rule.
@@ -178,12 +181,14 @@ def push_deck(name, band, fine, vring, f, dv):
     return "\n".join(lines) + "\n"
 
 
-def dac_deck(code, vring):
-    """bias_gen + dco_dac into a held rail. DC: codes 0, 2^k, 4095 (fast = 1); .ac at 1 Hz and
-    1 MHz of i(vrail)/v(vdd) at `code` with fast = 0 (the gate filter in, its cap as drawn);
-    transient: en rises at 5 ns (fast = 1, code 2048): ready time to within 0.1 %; fast falls at
-    1.0 us: the step, read at 1.35 us."""
-    lines = head("dac")
+def dac_deck(code, vring, full=True, name="dac"):
+    """bias_gen + dco_dac into a held rail. DC (full): codes 0, 2^k, 4095 (fast = 1); at `code`
+    the operating points with fast = 1 and fast = 0 (ac_iop1, ac_idc: the settled step when fast
+    opens) and the .ac at 1 Hz and 1 MHz of i(vrail)/v(vdd) with fast = 0 (the gate filter in,
+    its cap as drawn); transient (full): en rises at 5 ns (fast = 1, code 2048): ready time to
+    within 0.1 %; fast falls at 1.0 us: the step, read at 1.35 us. full = False: only the
+    operating points and the .ac at `code` (the supply bench)."""
+    lines = head(name)
     lines += ["vdd vdd 0 dc {vdd} ac 1",
               "ven en 0 dc {vdd} pwl(0 0 5n 0 5.02n {vdd})",
               "vfast fast 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.00002u 0)",
@@ -197,16 +202,20 @@ def dac_deck(code, vring):
     def set_code(c):
         return ["alter vf%d dc = %s" % (i, "$hiv" if (c >> i) & 1 else "0") for i in range(12)]
     ctl += ["op", "let hi = v(vdd)", 'set hiv = "$&hi"']
-    for c, tag in [(0, "c0")] + [(1 << k, "b%d" % k) for k in range(12)] + [(4095, "c4095")]:
+    for c, tag in ([(0, "c0")] + [(1 << k, "b%d" % k) for k in range(12)] + [(4095, "c4095")]) * full:
         ctl += set_code(c) + ["op", "let i_%s = -i(vrail)" % tag, 'echo "M i_%s = $&i_%s"' % (tag, tag)]
     # the supply's admittance at the tone's code, fast = 0, DC operating point at nominal
-    ctl += set_code(code) + ["alter vfast dc = 0", "op", "let idc = -i(vrail)",
+    ctl += set_code(code) + ["op", "let iop1 = -i(vrail)", 'echo "M ac_iop1 = $&iop1"',
+                             "alter vfast dc = 0", "op", "let idc = -i(vrail)",
                              'echo "M ac_idc = $&idc"',
                              "ac lin 1 1 1", "let y0r = -real(i(vrail))", "let y0i = -imag(i(vrail))",
                              'echo "M y0r = $&y0r"', 'echo "M y0i = $&y0i"',
                              "ac lin 1 1e6 1e6", "let y1r = -real(i(vrail))", "let y1i = -imag(i(vrail))",
                              'echo "M y1r = $&y1r"', 'echo "M y1i = $&y1i"',
                              'echo "M ac_code = %d"' % code]
+    if not full:
+        ctl += ['echo "M done = 1"', ".endc", ".end"]
+        return "\n".join(lines + ctl) + "\n"
     # transient at code 2048 from no bias: ready time and the step when fast opens
     ctl += set_code(2048) + ["alter vfast dc = $hiv", "op", "let iop = -i(vrail)",
                              'set iopv = "$&iop"',
@@ -299,6 +308,63 @@ def div_deck():
     # the deck's own (m, n), read by model/fit.py for the model's first divider period
     lines += ['echo "M e1 = $&e1"', 'echo "M t_rel = %.6g"' % t_rel, 'echo "M period = %.6g"' % T,
               'echo "M div_m = %d"' % DIV_M, 'echo "M div_n = %d"' % DIV_N,
+              'echo "M done = 1"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+TUNE_START = 14e-9      # the kicked ring and its rail settle at the first code (within about 2e-4
+                        # of f by 13 ns at tt, band 15, code 2048)
+TUNE_SETTLE = 12e-9     # a code step of 1280 LSB settles on the running ring (a 512-LSB step's
+                        # overshoot, 4 % of the step at 9 ns, is gone by 12 ns at tt)
+TUNE_WIN = 6e-9         # a window: at least three rises (two whole periods) down to TUNE_F_LOW
+TUNE_F_LOW = 500e6      # the lowest frequency a window allows
+TUNE_BAND_AT = 0.2e-9   # the band switched on from band 0 (the operating point's band)
+
+
+def tune_deck(name, band, codes):
+    """The ring's tuning on one band in one transient (the supply bench): fine codes[0] from
+    the start (the ring kicked as in ring_deck, its operating point at band 0, the band from
+    TUNE_BAND_AT), codes[1] from T1, codes[2] from T2, each held
+    TUNE_SETTLE before a window of TUNE_WIN at its end. Each window j: its first, second and
+    last rise of the differential ring node (ta_j, tc_j, tb_j; whole periods from ta_j to tb_j)
+    and the ring's current and rail voltage averaged over them (ir_j, vr_j). The step at T2
+    read period by period as ring_mid's tail reads its step (step_k crossings from four
+    TUNE_F_LOW periods before it to the end, step_t)."""
+    t1 = TUNE_START + TUNE_WIN
+    t2 = t1 + TUNE_SETTLE + TUNE_WIN
+    t_end = t2 + TUNE_SETTLE + TUNE_WIN
+    wins = [(TUNE_START, t1), (t1 + TUNE_SETTLE, t2), (t2 + TUNE_SETTLE, t_end)]
+    fine_pts = [(0.0, codes[0]), (t1, codes[1]), (t2, codes[2])]
+    lines = head(name, ["dco.sp"])
+    lines += ["vdd vdd 0 {vdd}", RING_CIRCUIT]
+    # band 0 in the operating point (it converges there, as in ring_deck; band 15 at fine 1024
+    # does not), the band itself from TUNE_BAND_AT
+    band_pts = [(0.0, 0), (TUNE_BAND_AT, band)]
+    lines += ["vb%d b%d 0 %s" % (i, i, pwl([(t, bits(b, 4)[i]) for t, b in band_pts])) for i in range(4)]
+    lines += ["vf%d f%d 0 %s" % (i, i, pwl([(t, bits(c, 12)[i]) for t, c in fine_pts])) for i in range(12)]
+    fmax = f_est(15) * 1.6
+    lines += [".tran %.3g %.6g" % (1.0 / (40 * fmax), t_end), ".control", "run"]
+    node = "v(xdco.p0)=v(xdco.p4)"
+    for j, (ws, we) in enumerate(wins):
+        lines += ["meas tran ta_%d when %s rise=1 from=%.6g to=%.6g" % (j, node, ws, we),
+                  "meas tran tc_%d when %s rise=2 from=%.6g to=%.6g" % (j, node, ws, we),
+                  "meas tran tb_%d when %s rise=last from=%.6g to=%.6g" % (j, node, ws, we),
+                  "meas tran ir_%d avg i(v.xdco.vir) from=$&ta_%d to=$&tb_%d" % (j, j, j),
+                  "meas tran vr_%d avg v(xdco.vring) from=$&ta_%d to=$&tb_%d" % (j, j, j)]
+        for q in ("ta", "tc", "tb", "ir", "vr"):
+            lines.append('echo "M %s_%d = $&%s_%d"' % (q, j, q, j))
+        lines += ['echo "M code_%d = %d"' % (j, codes[j]), 'echo "M ws_%d = %.6g"' % (j, ws),
+                  'echo "M we_%d = %.6g"' % (j, we)]
+    # the step at t2, every rise from four slow periods before it to the last
+    t_from = t2 - 4.0 / TUNE_F_LOW
+    lines += ["meas tran sl when %s rise=last from=%.6g" % (node, t_from),
+              "let k = 1", "let sx = 0",
+              "while k <= 100",
+              "  meas tran sx when %s rise=$&k from=%.6g" % (node, t_from),
+              '  echo "M step_$&k = $&sx"',
+              "  if sx >= sl", "    break", "  end",
+              "  let k = k + 1", "end",
+              'echo "M step_t = %.6g"' % t2, 'echo "M band = %d"' % band,
               'echo "M done = 1"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
