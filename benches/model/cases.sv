@@ -16,12 +16,17 @@
 //   +ripple_mv=A +ripple_hz=F   supply ripple (peak mV) for either case
 //   +seed=S            the noise seed (fixed by the bench); +noise=0: no noise (the DCO's, the
 //                      reference's), for the noiseless comparison runs
+//   +man_band=B +man_fine=C   start at band B and fine code C in the tracking gear, with no band
+//                      search, frequency step or acquisition: MAN written with (B, C) and CTRL
+//                      with enable, ovr and start_track before en rises (doc/logic.md,
+//                      Registers), so the sequencer runs BIAS -> DCO -> ARST -> TRACK (the supply
+//                      bench: only the measured band runs)
 `timescale 1ps / 1fs
 module cases;
     mudlark_model m();
 
     string  kind, te_file;
-    integer mm, nn, fr, settle, cycles, os, lol_rises, sd, nz;
+    integer mm, nn, fr, settle, cycles, os, lol_rises, sd, nz, mb, mf;
     real    phase, ring_dly, ripple_mv, ripple_hz, t_end, lt;
     logic   err;
     longint k0;
@@ -59,6 +64,18 @@ module cases;
         if (err) begin
             $display("R refused 1");
             $finish(1);
+        end
+        if ($value$plusargs("man_band=%d", mb)) begin
+            if (!$value$plusargs("man_fine=%d", mf)) begin
+                $display("R refused 1");
+                $finish(1);
+            end
+            m.apb_write(8'h1C, ((mf & 12'hfff) << 16) | (mb & 15), err);     // MAN: band, fine
+            if (!err) m.apb_write(8'h00, 32'h3, err);                       // CTRL: enable, ovr
+            if (err) begin
+                $display("R refused 1");
+                $finish(1);
+            end
         end
         #(2e6 - $realtime);
         m.en = 1'b1;
