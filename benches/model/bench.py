@@ -23,12 +23,13 @@ Steps
       just below its top (the top one starts the frequency step a band's fine range off, since
       the search compares bands 2 % above the bottom);
     jitter runs (phase mode, noise on, fixed seeds, 2^16 reference cycles after lock and 1024
-      cycles of settling): tt only: (24,0) and (23,7) fractional, integer m = 24; every corner:
-      (24,0) with 2 mV peak at 1 MHz on the supply (the DAC's measured supply path, fast = 0,
-      and the ring's own pushing);
-    beside the rows, with no noise: every lock case (lock_noiseless_us), the supply run
-      (supply_jitter_noiseless_pp_ps) and at tt (23,7) (jitter_frac_noiseless_ps): the loop, the
-      logic, the DAC's steps and the tap errors by themselves.
+      cycles of settling): every corner: (24,0) fractional (at slow and fast the noise budget's
+      model total); tt only: (23,7) fractional and integer m = 24;
+    beside the rows, with no noise: every lock case (lock_noiseless_us) and at tt (23,7)
+      (jitter_frac_noiseless_ps): the loop, the logic, the DAC's steps and the tap errors by
+      themselves.
+    The supply run (row supply_jitter) is the supply bench's (benches/supply), which runs only
+    the decks that set the supply path (the design review, R30).
  4. figures.
 Integrated jitter: the output's time error TE_k at each ideal reference edge (once a reference
 cycle, 25 MHz), its one-sided spectrum (Welch, Hann, 2^15-sample segments, half overlap)
@@ -38,10 +39,8 @@ summed from 10 kHz to 12.5 MHz. Sampling at 25 MHz folds the time error's conten
 (*_os4_ps); their difference is the aliasing left. The free-running ring's white frequency
 noise above 12.5 MHz, which the loop does not touch, folds in about W / (f0^2 * 12.5 MHz) s^2
 (printed as alias_white_est_ps, an estimate).
-Supply jitter: the supply run's TE folded on the tone's period (25 reference cycles, 100
-samples with four a cycle) and averaged over the run's 2621 periods: the part locked to the
-tone; its peak-to-peak is supply_jitter_pp_ps. The run's whole TE peak-to-peak (noise included)
-is printed beside it (supply_run_te_pp_ps).
+The noise budget's report takes the model's time-domain total as the BBPD's input: (23,7) at tt,
+(24,0) at slow and fast (neither with supply ripple).
 """
 import json
 import math
@@ -262,13 +261,9 @@ def main():
         worst_nl = max(worst_nl, lt if lt >= 0 else 20.0)
         asserts += int(r.get("asserts", 0))
     figs.append(("lock_noiseless_us", worst_nl))
-    jit = []
+    jit = [("frac_24_0", 24, 0, 1, [])]
     if CORNER == "tt":
-        jit += [("frac_24_0", 24, 0, 1, []), ("frac_23_7", 23, 7, 1, []), ("int_24", 24, 0, 0, [])]
-    jit += [("supply_24_0", 24, 0, 1, ["+ripple_mv=2", "+ripple_hz=1e6"]),
-            ("supply_nl_24_0", 24, 0, 1, ["+ripple_mv=2", "+ripple_hz=1e6", "+noise=0"])]
-    if CORNER == "tt":
-        jit += [("nl_23_7", 23, 7, 1, ["+noise=0"])]
+        jit += [("frac_23_7", 23, 7, 1, []), ("int_24", 24, 0, 0, []), ("nl_23_7", 23, 7, 1, ["+noise=0"])]
     jres = {}
     for tag, m, n, fr, extra in jit:
         te = os.path.join(RUN, "te_%s.txt" % tag)
@@ -303,30 +298,19 @@ def main():
     W = p["noise_white"]
     alias = math.sqrt(W / (p["noise_f0"] ** 2) / 12.5e6) * 1e12
     figs.append(("alias_white_est_ps", alias))
+    figs.append(("jitter_frac_24_0_ps", jres["frac_24_0"][0]))
     if CORNER == "tt":
         jf = max(jres["frac_24_0"][0], jres["frac_23_7"][0])
-        figs += [("jitter_frac_24_0_ps", jres["frac_24_0"][0]), ("jitter_frac_23_7_ps", jres["frac_23_7"][0]),
+        figs += [("jitter_frac_23_7_ps", jres["frac_23_7"][0]),
                  ("jitter_frac_os4_ps", max(jres["frac_24_0"][1], jres["frac_23_7"][1])),
                  ("jitter_int_os4_ps", jres["int_24"][1])]
-    def fold_pp(d):
-        te = d[:, 1] - np.mean(d[:, 1])
-        per = 25 * 4
-        nper = len(te) // per
-        folded = te[: nper * per].reshape(nper, per).mean(axis=0)
-        return float(folded.max() - folded.min()), te
-    spp, te = fold_pp(jres["supply_24_0"][2])
-    spp_nl, _ = fold_pp(jres["supply_nl_24_0"][2])
-    figs.append(("supply_jitter_noiseless_pp_ps", spp_nl))
-    if CORNER == "tt":
         figs.append(("jitter_frac_noiseless_ps", jres["nl_23_7"][0]))
-    figs += [("supply_run_te_pp_ps", float(te.max() - te.min())),
-             ("supply_run_jitter_ps", jres["supply_24_0"][0]),
-             ("model_assert_failures", asserts), ("lol_rises_in_lock", lol_lock), ("runt_pulses", runts)]
+    figs += [("model_assert_failures", asserts), ("lol_rises_in_lock", lol_lock), ("runt_pulses", runts)]
     cpu_total = sum(CPU.values())
     log("CPU by step: " + ", ".join("%s %.1f s" % kv for kv in CPU.items()))
     log("CPU total %.1f s" % cpu_total)
     if nb:
-        tot = jres["frac_23_7"][0] if CORNER == "tt" else jres["supply_24_0"][0]
+        tot = jres["frac_23_7"][0] if CORNER == "tt" else jres["frac_24_0"][0]
         pj = os.path.join(RUN, "noise_loop.json")    # the tracking gear at its reset gains
         json.dump({"kp_lsb": 4.0, "ki_lsb": 1.0 / 8, "kdco_hz_per_lsb": f6["kdco_hz_per_lsb"]},
                   open(pj, "w"))
@@ -341,7 +325,6 @@ def main():
     if CORNER == "tt":
         print("jitter_frac_ps = %.6g" % jf)
         print("jitter_int_ps = %.6g" % jres["int_24"][0])
-    print("supply_jitter_pp_ps = %.6g" % spp)
     print("lock_us = %.6g" % worst)
     print("cpu_s = %.1f" % cpu_total)
 
