@@ -195,7 +195,7 @@ def main():
             hi = mid
     c_deck = int(round(0.5 * (lo + hi)))
     vr_deck = interp3(codes, [q["vr"] for q in pts], c_deck)
-    say("dac and push decks at fine %d, where the ring runs at 600 MHz with fast = 1 as in the decks "
+    say("dac and push decks at fine %d, where the ring runs at 600 MHz with fast high as in the decks "
         "(interpolated in the code), rail %.4f V" % (c_deck, vr_deck))
 
     # 2. the DAC's supply path; 3. static pushing
