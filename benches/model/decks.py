@@ -321,7 +321,7 @@ TUNE_F_LOW = 500e6      # the lowest frequency a window allows
 TUNE_BAND_AT = 0.2e-9   # the band switched on from band 0 (the operating point's band)
 
 
-def tune_deck(name, band, codes):
+def tune_deck(name, band, codes, f):
     """The ring's tuning on one band in one transient (the supply bench): fine codes[0] from
     the start (the ring kicked as in ring_deck, its operating point at band 0, the band from
     TUNE_BAND_AT), codes[1] from T1, codes[2] from T2, each held
@@ -329,7 +329,8 @@ def tune_deck(name, band, codes):
     last rise of the differential ring node (ta_j, tc_j, tb_j; whole periods from ta_j to tb_j)
     and the ring's current and rail voltage averaged over them (ir_j, vr_j). The step at T2
     read period by period as ring_mid's tail reads its step (step_k crossings from four
-    TUNE_F_LOW periods before it to the end, step_t)."""
+    TUNE_F_LOW periods before it to the end, step_t). Time step 1/(50 f), as push_deck's at its
+    frequency f."""
     t1 = TUNE_START + TUNE_WIN
     t2 = t1 + TUNE_SETTLE + TUNE_WIN
     t_end = t2 + TUNE_SETTLE + TUNE_WIN
@@ -342,8 +343,7 @@ def tune_deck(name, band, codes):
     band_pts = [(0.0, 0), (TUNE_BAND_AT, band)]
     lines += ["vb%d b%d 0 %s" % (i, i, pwl([(t, bits(b, 4)[i]) for t, b in band_pts])) for i in range(4)]
     lines += ["vf%d f%d 0 %s" % (i, i, pwl([(t, bits(c, 12)[i]) for t, c in fine_pts])) for i in range(12)]
-    fmax = f_est(15) * 1.6
-    lines += [".tran %.3g %.6g" % (1.0 / (40 * fmax), t_end), ".control", "run"]
+    lines += [".tran %.3g %.6g" % (1.0 / (50 * f), t_end), ".control", "run"]
     node = "v(xdco.p0)=v(xdco.p4)"
     for j, (ws, we) in enumerate(wins):
         lines += ["meas tran ta_%d when %s rise=1 from=%.6g to=%.6g" % (j, node, ws, we),

@@ -11,7 +11,8 @@ model bench's fit code (model/fit.py); the model runs are the model bench's jitt
 
 Steps
  1. ring_tune (decks.tune_deck): the DCO with bias_gen as the model bench's ring decks have it,
-    band 15, fine 1024, 2304, 3584 in one transient on the running ring: the three tuning
+    band 15, fine 1024, 2304, 3584 in one transient on the running ring (time step 1/50 of a
+    600 MHz period, as the push decks): the three tuning
     points (ring current, frequency, rail voltage) and the code step 2304 -> 3584 read period
     by period (the DAC's lag on the running ring, dac_tau).
     Band 15 is the band that holds 600 MHz: the logic's band search keeps the highest band
@@ -170,7 +171,7 @@ def main():
     say("supply bench at corner %s, run folder %s" % (CORNER, RUN))
 
     # 1. band 15's tuning on the running ring
-    open(os.path.join(RUN, "ring_tune.sp"), "w").write(decks.tune_deck("ring_tune", BAND, TUNE_CODES))
+    open(os.path.join(RUN, "ring_tune.sp"), "w").write(decks.tune_deck("ring_tune", BAND, TUNE_CODES, F_TARGET))
     mb.spice("ring_tune")
     pts, tau, _, _ = tune_points()
     for q in pts:
