@@ -1956,3 +1956,45 @@ there and the change reverted; 3 reltol 1e-4: sample 5's cut deck ran through 50
 at about 1.35 times the cost, the whole bench not run (16 samples at 1.35 times is beyond the
 bench's minutes under CI's load). The bench stays on trapezoidal integration; the two samples
 stay without a value and both rows on the open list.
+
+### supply bench: the first deck hung in its operating point at band 15, fine 1024
+What failed: the supply bench's tuning deck (band 15 and fine 1024 held from the start) failed
+dynamic gmin, true gmin and source stepping and ran on until signoff's time-out (10 minutes) with
+no period read.
+Cause: as for the noise budget's ISF deck above: the crossed ring's balance point and the DAC at
+band 15 do not converge together from the operating point at that code.
+Fix: the operating point at band 0, where the model bench's ring decks take theirs, and band 15
+switched on at 0.2 ns; the deck then runs in 65-98 CPU-seconds.
+Run: supply bench at tt (build/run/supply/s0_tt, the work tree on commit c56f8a5).
+
+### supply bench: the start in the tracking gear never locked
+What failed: the model started in the tracking gear at a preset band and code (CTRL ovr and
+start_track, MAN band 15 and the 600 MHz code; doc/logic.md, Registers) never locked at tt: three
+failed acquisitions, then FAIL with the DCO parked, so the supply run's record was the parked
+ring's time error.
+Cause: the divider's release puts fb's first edge up to a DCO period plus fb's delay off the
+reference (548 ps in that run); the tracking gear (KP 4 LSB, about 6 ps of fb a cycle) pulls that
+in over about a hundred cycles of one sign, past the tracking run limit (20), so each lock window
+fails, and three failures are a failed acquisition.
+Fix: ovr alone (CTRL enable and ovr): ACQUIRE from MAN's band and code, then SHIFT and TRACK, as the
+product runs after its frequency step; locked at 4.08 us at tt, slow and fast.
+Run: hand runs of the model bench's jitter case on the logic bench's tt parameter file
+(build/run/supply/probe_tt, the work tree on commit c56f8a5), then the supply bench at tt, slow and
+fast (build/run/supply/s3, commit 908d98c).
+
+### supply bench: the record's length (design note)
+What was weighed: the model bench's supply run recorded 2^16 reference cycles (about 100
+CPU-seconds, 65 with no noise), more than the supply bench's 4 CPU-minutes hold beside its decks.
+The bench records 2^14 cycles with noise and 2^12 with none. The same bench with 2^16 cycles for
+both (SUPPLY_BENCH_CYCLES=65536; commit 666fb61, build/run/supply/long_tt) at tt: jitter_pp_ps
+3.627 ps over the whole record against 3.413 ps over its first 2^14 cycles (the bench's own record,
+the same seed), 3.995 / 3.915 / 4.178 ps over its other three quarters, 4.074 ps over 2^13;
+noiseless 11.305 ps over 2^16 against 11.289 ps over 2^12 (a limit cycle locked to the tone). So
+2^14 cycles stay within 0.6 ps of the whole record, and 2^12 with no noise within 0.02 ps; the
+model runs take 23-28 CPU-seconds a corner instead of 173 (build/run/supply/s4, commit 666fb61).
+Also seen: the static pushing read by the push decks (the model bench's method, at the default
+tolerances) moved from 0.0180 to 0.0135 %/% at tt between two runs whose tuning deck's time step
+differed (27.5 and 33 ps), which moved the push decks' code by 2 LSB and their starting rail by
+0.1 mV (build/run/supply/s3/spec/supply/tt, commit 908d98c, against long_tt), the tone pushing from
+0.0180 to 0.0148 %/% and jitter_pp_ps from 4.79 to 3.41 ps: the ring's own pushing is a few
+thousandths of a %/% under the DAC's share, at the decks' resolution; the row's limit is 65 ps.
