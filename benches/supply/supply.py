@@ -12,9 +12,9 @@ model bench's fit code (model/fit.py); the model runs are the model bench's jitt
 Steps
  1. ring_tune (decks.tune_deck): the DCO with bias_gen as the model bench's ring decks have it,
     band 15, fine 1024, 2304, 3584 in one transient on the running ring (time step 1/50 of a
-    600 MHz period, as the push decks): the three tuning
-    points (ring current, frequency, rail voltage) and the code step 2304 -> 3584 read period
-    by period (the DAC's lag on the running ring, dac_tau).
+    600 MHz period, as the push decks): the three tuning points (ring current, frequency, rail
+    voltage) and the code step 2304 -> 3584 read period by period (the DAC's lag on the running
+    ring, dac_tau).
     Band 15 is the band that holds 600 MHz: the logic's band search keeps the highest band
     whose frequency at the search code (456) is at or below the target (doc/logic.md, band
     search), and the bench requires f(1024) <= 600 MHz <= f(3584) at band 15: the search code
@@ -24,16 +24,16 @@ Steps
  2. dac (decks.dac_deck's supply part alone: not its bit weights, not its 1.4 us ready-time
     transient): bias_gen + dco_dac into the rail held at its running value at the 600 MHz code
     (the code where ring_tune, with fast = 1, reads 600 MHz, interpolated; the locked loop, with
-    fast = 0, sits higher by the fast step and carries the same current): operating points there with fast = 1 and 0 (the settled step
-    when fast opens) and the .ac at 1 Hz and 1 MHz with fast = 0: the DAC's supply admittance.
+    fast = 0, sits higher by the fast step and carries the same current): operating points there
+    with fast = 1 and 0 (the settled step when fast opens) and the .ac at 1 Hz and 1 MHz with
+    fast = 0: the DAC's supply admittance.
  3. push_n, push_p (decks.push_deck): static pushing at band 15 and the 600 MHz code, operating
     points at VDD and VDD + 1 %.
  4. parameters (model/fit.py's pieces), each measured here or taken as follows:
       measured: band 15's tuning (ring_tune); dac_i0 and dac_i1, the line in the code through
         the ring's measured currents at fine 1024 and 3584 (the current at 2304 printed as a
-        check); dac_tau (ring_tune's step); dac_fast_step (dac:
-        the settled operating-point step at the 600 MHz code; the record runs tens of us after
-        fast opens); dac_y0, dac_yinf, dac_ytau (dac .ac); ring_push (push_n and push_p less the
+        check); dac_tau (ring_tune's step); dac_fast_step (dac: the settled operating-point step
+        at the 600 MHz code; the record runs tens of us after fast opens); dac_y0, dac_yinf, dac_ytau (dac .ac); ring_push (push_n and push_p less the
         DAC's share, as model/fit.py).
       taken, with no bearing on the figure:
         dac_w: binary weights, bit k adds 2^k / 4095 of the span (the cell's binary bits and

@@ -1988,7 +1988,7 @@ CPU-seconds, 65 with no noise), more than the supply bench's 4 CPU-minutes hold 
 The bench records 2^14 cycles with noise and 2^12 with none. The same bench with 2^16 cycles for
 both (SUPPLY_BENCH_CYCLES=65536; commit 666fb61, build/run/supply/long_tt) at tt: jitter_pp_ps
 3.627 ps over the whole record against 3.413 ps over its first 2^14 cycles (the bench's own record,
-the same seed), 3.995 / 3.915 / 4.178 ps over its other three quarters, 4.074 ps over 2^13;
+the same seed), 3.995 / 3.915 / 4.178 ps over its other three quarters, 4.074 ps over its first 2^13;
 noiseless 11.305 ps over 2^16 against 11.289 ps over 2^12 (a limit cycle locked to the tone). So
 2^14 cycles stay within 0.6 ps of the whole record, and 2^12 with no noise within 0.02 ps; the
 model runs take 23-28 CPU-seconds a corner instead of 173 (build/run/supply/s4, commit 666fb61).
