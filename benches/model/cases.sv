@@ -16,11 +16,12 @@
 //   +ripple_mv=A +ripple_hz=F   supply ripple (peak mV) for either case
 //   +seed=S            the noise seed (fixed by the bench); +noise=0: no noise (the DCO's, the
 //                      reference's), for the noiseless comparison runs
-//   +man_band=B +man_fine=C   start at band B and fine code C in the tracking gear, with no band
-//                      search, frequency step or acquisition: MAN written with (B, C) and CTRL
-//                      with enable, ovr and start_track before en rises (doc/logic.md,
-//                      Registers), so the sequencer runs BIAS -> DCO -> ARST -> TRACK (the supply
-//                      bench: only the measured band runs)
+//   +man_band=B +man_fine=C   start at band B and fine code C with no band search or frequency
+//                      step: MAN written with (B, C) and CTRL with enable and ovr before en rises
+//                      (doc/logic.md, Registers), so the sequencer runs BIAS -> DCO -> ARST ->
+//                      ACQUIRE -> SHIFT -> TRACK at that band and code (the supply bench: only the
+//                      measured band runs; with start_track too the tracking gear could not pull
+//                      in the release's phase error, doc/failures.md)
 `timescale 1ps / 1fs
 module cases;
     mudlark_model m();
