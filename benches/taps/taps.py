@@ -157,17 +157,19 @@ CODE0 = (15, 1960)
 T_REL = T_EN + 24e-9
 # the window: about fb's first rise after the release, one divider period N T after it (the
 # restart is a period boundary: the divider bench's first_edge_error_tdco, 0.54-0.68 periods, and
-# fb's own delay), within FB_SLACK periods either way (tt samples 1 and 2 with a read's code step in
-# between: +0.35 and -0.43 periods, build/run/taps/op4). After a fb rise the selector holds its tap
-# two mux cycles more (edges 0.85 and 1.84 periods after the rise) and then hops through the other
-# seven on the next seven mux edges (2.96 ... 9.67 periods after it), one mux period, 9T/8, apart
-# (the same run): the window runs from one period before the held tap's last edge, for the earliest
-# rise, to one period after the seventh hop, for the latest, so each tap has an edge inside with a
-# ring crossing either side.
-FB_SLACK = 0.6
+# fb's own delay), within FB_SLACK periods either way (-0.67 to +0.54 periods over the 16 tt
+# samples with the read's code step in between, build/run/taps/t16 at commit 9484b7a). After a fb
+# rise the selector holds its tap two mux cycles more (its last held edge 1.82-1.84 periods after
+# the rise) and then hops through the other seven on the next seven mux edges, one mux period, 9T/8,
+# apart (the seventh 9.68-9.75 periods after it; the same run). The window runs from one period
+# before the held tap's last edge, for the earliest rise, to 1.1 periods after the seventh hop, for
+# the latest, so each tap has an edge inside with a ring crossing either side (a hop edge can fall
+# just after a crossing of p0 - p4, so the next one is a whole period on: tt sample 8 lost its last
+# hop's bracket by 0.03 ns in a window 0.6 periods shorter, the same run).
+FB_SLACK = 0.8
 T_FB1 = T_REL + N_DIV * T0
-T_WIN = T_FB1 + (1.84 - 1.0 - FB_SLACK) * T0
-T_END = T_FB1 + (9.67 + 1.0 + FB_SLACK) * T0
+T_WIN = T_FB1 + (1.82 - 1.0 - FB_SLACK) * T0
+T_END = T_FB1 + (9.75 + 1.1 + FB_SLACK) * T0
 WIN_LEN = T_END - T_WIN
 WIN_GUARD = 0.1e-9               # crossings are timed from this long after the grid starts
 GRID = 33e-12                    # breakpoint spacing in the window: steps of about 3, 7, 13, 10 ps
