@@ -2074,3 +2074,15 @@ differed (27.5 and 33 ps), which moved the push decks' code by 2 LSB and their s
 0.1 mV (build/run/supply/s3/spec/supply/tt, commit 908d98c, against long_tt), the tone pushing from
 0.0180 to 0.0148 %/% and jitter_pp_ps from 4.79 to 3.41 ps: the ring's own pushing is a few
 thousandths of a %/% under the DAC's share, at the decks' resolution; the row's limit is 65 ps.
+
+### taps bench: tt sample 8 lost its last hop's bracket in the window
+What failed: in the bench's first run on all 16 samples (signoff sim, build/run/taps/t16, commit
+9484b7a) sample 8 gave no value: "a tap was not passed in the window (edges a tap: [1, 1, 1, 1, 1, 1,
+0, 3])", so tap_spacing, tap_start and spur had 15 values.
+Cause: its first fb rise came 0.54 periods after the nominal (the read had moved the code by +708
+LSB, the largest step of the 16), and its seventh hop's mux edge, 9.75 periods after the rise,
+fell 6 ps after a crossing of p0 - p4, so the next crossing, needed to place it in its cycle, lay
+0.03 ns past the window's end. The other samples' rises spread from -0.67 to +0.35 periods.
+Fix: the window's slack 0.8 periods either way and 1.1 periods after the seventh hop (commit
+eba1db4, 11.6 periods in all); sample 8 by hand on its own header and netlist from that run
+(build/run/taps/exp/s8): spacing_error_ps 11.38, start_ns 13.71, spur_worst_dbc -38.84 dBc.

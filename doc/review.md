@@ -31,7 +31,7 @@ is in the README's results table with the run that made it.
 | R21 | out_buf's oe flops have no clear | `outbuf` bench from a cold start with oe = 0: `pulses_oe_low` | covered: out_buf's flops cleared by rst_n (dco_en): pulses_oe_low 0, runt 0, duty 49.10–49.36 / 49.06–49.43 / 49.40–49.70 % at tt / slow / fast (outbuf bench, commit 2d08e8a) |
 | N1 | (a find of this project) bias and DAC current noise into the ring rail eight times its line: 23 ps in the loop | `model/noise_budget.py` at tt, slow, fast (also inside the model bench) | partly: a second reference stage, R1 270 kΩ and 59 pF of MIM on the base line, MB 2u/1u: 115 → 21.7 pA/√Hz at 1 MHz, 4.67 / 4.08 / 5.08 ps in the loop at tt / slow / fast against the plan's 3 ps line (noise budget runs nb2_*, commits 2cf4c33 and 82fffed); the random sources together 5.4 / 4.9 / 5.5 ps, inside the 8.5 ps total; jitter_frac met (8.53 ps, model bench tt, commit 8a7dffd); the line stays on signoff/pending as bias_dac_noise |
 
-The second review's cases (issue "Cases from a second review of the plan") are recorded in
+The second review's cases ("Cases from a second review of the plan") are recorded in
 `doc/design_review.rst`; what covers each:
 
 | case | finding | test or run that covers it here | status |
@@ -42,26 +42,48 @@ The second review's cases (issue "Cases from a second review of the plan") are r
 | 4 | the cycle counter loads tap 0 alone | equal gate stand-ins on t1–t7 in `spice/dco.sp`; the taps bench (`benches/taps/`) holds the real cycle_counter on t0 beside out_buf and the divider, 16 mismatch samples on the extracted core | covered: the taps bench runs the analog top with the real cycle_counter; its figures in CI's run are in the README (tap_spacing on `signoff/pending`) |
 | 5 | the edge count is ambiguous in lock | lock detect samples the fb count on the reference's falling edge; fault `tests/faults/lock_count_rising.patch` | covered: logic bench false_trip passes; with the fault applied to a copy the logic bench gives failures = 3 (false_trip 728 of 1463 windows failed, r7_high_slow lost lock) (run fault4, commit f21244c); signoff's fault run in CI |
 
-Findings of the layout issue (the drawn core back in the loop), labelled by reading each run's record:
+Findings of the layout work (the drawn core back in the loop), labelled by reading each run's record:
 
 | id | finding | test or run that covers it here | status |
 |---|---|---|---|
 | L1 | the drawn core's wiring, 69.3–70.7 fF a ring node, is 1.74 times the 40 fF the loop was designed on | signoff run of `signoff/dco_core.toml` (dco_core.wiring_fF), the dco bench on the extracted core | open: the band rows hold (core_overlap 12.88 / 11.75 / 13.58 %; band_ceiling at slow 660.07 MHz on the first extraction); find `dco_core_wiring` on `signoff/pending` |
 | L2 | every tap must see the same wiring | `layout/dco_core.tcl`: eight columns, one tile repeated by translation, ring hops through a bus of full-length tracks between vss shields, three full-height spines a column | covered by construction; extracted node capacitances equal within 1.5 % (p0..p7); the ring's own spacing 2.6–5.4 ps under mismatch (taps bench, spacing_ring_ps) |
 | L3 | the level-shifting tap buffer turns threshold mismatch into 20–36 ps of tap spacing error | taps bench, 16 samples (spacing_tapbuf_ps beside spacing_error_ps) | fixed in part: tap_buf redesigned (PMOS pair and mirror, no latch), its share from about 9 to about 2 ps rms a tap; tap_spacing stays on `signoff/pending` with CI's figure |
-| L4 | the pointer can lose its one-hot select when the divider runs while the ring starts; the state is absorbing | pointer: reset through a NAND with rst_n (acts before any mux_out edge), s0 held statically in reset, a one-hot restore on an empty select (commit 7feb24f); the start deck tests/cases/pointer_start.sp; taps bench sample 4 | covered: sample 4 measured in the release read (spacing_error_ps 6.42, commit 4a7770d, /work/rel3); the start deck restores p0 and s0 from an empty pointer (build/run/pointer/start1, commit 7feb24f); find pointer_start_select removed from `signoff/pending` |
+| L4 | the pointer can lose its one-hot select when the divider runs while the ring starts; the state is absorbing | pointer: reset through a NAND with rst_n (acts before any mux_out edge), s0 held statically in reset, a one-hot restore on an empty select (commit 7feb24f); the start deck tests/cases/pointer_start.sp; taps bench sample 4 | covered: sample 4 measured in the release read (spacing_error_ps 6.42, commit 4a7770d, the release read's clone); the start deck restores p0 and s0 from an empty pointer (build/run/pointer/start1, commit 7feb24f); find pointer_start_select removed from `signoff/pending` |
 | L5 | the fine DAC is not monotonic under mismatch (−3 to −11 LSB at segment boundaries) | `make taps-dnl` (the taps bench with the DAC's linearity deck on each sample) | open: find `dco_dac_mismatch` |
 | L6 | a planted layout slip must be caught | fault `tests/faults/band_switch_open.patch` (the band switches' drains stop at Metal4) in `signoff/dco_core.toml` | covered: caught by LVS (306 nets against 186), in the drawn block's signoff run |
 
-Findings of the flow, spur and datasheet issue, labelled by reading each run's record:
+Findings of the flow, spur and datasheet work, labelled by reading each run's record:
 
 | id | finding | test or run that covers it here | status |
 |---|---|---|---|
 | F1 | the logic's flow takes 11.7–14.2 minutes of wall against the plan's 10 | flow bench (flow_wall_min), three recorded attempts (failure notes, flow) | open: find `flow_wall_time`; 11.7 minutes in the release read; the result is clean |
 | F2 | report_power takes the lock run's switching for the 126 port pins only (flat netlist) | flow bench (the annotated pin count is printed) | open: find `flow_vcd_annotation`; power_logic 1.349 mW against 50 mW, its clock trees (0.695 mW) exact |
-| F3 | the fractional spur misses −35 dBc: the noiseless limit cycle pulled onto f_ref/8 by the tap pattern | spur bench (samples 1, 2, 15), its model part on the release read's samples, three gain attempts with the logic bench's false_trip case | open: row spur on `signoff/pending` with its figures; the gain route trades the row against lock |
-| F4 | the taps store shared results between benches, against the kit notes | the spur bench measures its own taps (commit 4a7770d) | fixed: store removed; the spur bench moved to `signoff/spur.toml`, outside CI (`spur_bench` on `signoff/pending`) |
-| F5 | the taps bench stopped on a time step too small in the BIAS microsecond (samples 5 and 10 in the release read) | taps bench, 16 samples | open: three recorded attempts (the solver, Gear, reltol; failure notes), none kept; tap_spacing and tap_start on `signoff/pending` |
+| F3 | the fractional spur misses −35 dBc: the noiseless limit cycle pulled onto f_ref/8 by the tap pattern | spur bench (samples 1, 2, 15), its model part on the release read's samples, three gain attempts with the logic bench's false_trip case | fixed by judging the row with the model's budgeted noise (R28): −36.20 to −45.64 dBc over the 16 samples (taps bench, build/run/taps/t16, commit 9484b7a); the noiseless line, −33.61 to −36.71 dBc, is printed beside it |
+| F4 | the taps store shared results between benches, against the kit notes | the spur bench measures its own taps (commit 4a7770d) | fixed: store removed (commit 4a7770d); the spur bench and signoff/spur.toml are gone too: the taps bench runs the spur part on each sample's own tap errors (commit 9484b7a) |
+| F5 | the taps bench stopped on a time step too small in the BIAS microsecond (samples 5 and 10 in the release read) | taps bench, 16 samples | fixed by the operating-point start (R29): every sample gives a value (build/run/taps/t16, commit 9484b7a) |
 | F6 | loop_sign and model_match stay missed on the drawn core | loop bench, three corners (release read) | open: 2 / 1 / 1 wrong decisions; 90.04 / 78.64 / 107.2 % (review R17's circuit part not fixed) |
 | F7 | the loop bench gave no value at any corner on the drawn core with the new tap_buf (CI of 84cf1ab) | loop bench, three corners | fixed by the pointer's reset and restore (commit 7feb24f, L4) and the step run's operating point at slow (failure notes, loop bench at slow): values at every corner in the release read (settle, hold, count, near lock, power met) |
 
+
+Findings of the review of the built specification (R22–R30, and R31–R33 from the cases run on the
+logic inside the model; the design review of the architecture), labelled by reading each record:
+
+| id | finding | test or run that covers it here | status |
+|---|---|---|---|
+| R22 | the off band loads' switch nodes in dco_core float: the ring's frequency depends on its history | the taps bench measures the drift after a start from rest (614 MHz 24-33 ns after dco_en, 600.7 MHz at 54-72 ns at one code, tt sample 1, build/run/taps/op2); the keeper and the core drawn again, the dco bench's `drift_ppm` | open: the keeper is not built (find `dco_core_off_plates` on `signoff/pending`); the DCO's repair builds it |
+| R23 | every device of the per-tap path at L = 0.13 µm: the L sigma sets the spacing error; the selector's receivers add a stage | taps bench, 16 samples (spacing_error_ps, with spacing_ring_ps and spacing_tapbuf_ps beside it) | open: tap_spacing 4.02–16.52 ps, nine of 16 samples over 8 ps (build/run/taps/t16, commit 9484b7a, and exp/s8, commit eba1db4; row on `signoff/pending`); the DCO's repair sizes the path |
+| R24 | tap_buf has no enable: 5.1 mA with the IP disabled | row power_down (loop.disabled_ua, an operating point of the disabled top) | open: not built (`mudlark:spec:power_down` on `signoff/pending`); comes with tap_buf's enable |
+| R25 | the fine DAC's weak-inversion units: not monotonic under mismatch | `make taps-dnl` (the taps bench with the DAC's linearity deck on each sample) | open: find `dco_dac_mismatch`; the row-column unary DAC is not built |
+| R26 | the BBPD's threshold follows fb's edge (four inverters against two) | row bbpd_offset (divider.bbpd_offset_ps), loop_sign judged against the measured threshold | open in part: bbpd_offset is judged by the divider bench and met (−0.80 / 0.99 / −0.91 ps at tt / slow / fast, 2 ps bisection step, build/run/base/div_*, commit 2b45d4e); the identical receiver chains and the signs against the threshold are not built (`bbpd_offset_circuit`, `mudlark:spec:loop_sign` on `signoff/pending`) |
+| R27 | model_match compares two noiseless closed-loop trajectories past their first crossing | the model driven by the transistors' decisions, per-cycle phase change compared | open: not built (`mudlark:spec:model_match` on `signoff/pending`) |
+| R28 | the spur judged on a noiseless model, where the limit cycle locks onto the tap pattern; the spur bench measured every sample's taps a second time, outside CI | the taps bench's spur part (benches/taps/spur.py) on each sample's own tap errors: m = 23, n = 1…7, the model's budgeted noise on with fixed seeds, 2^12 cycles, the floor per bin printed (at least 10 dB under the limit or the part fails), the noiseless figure beside it; figure taps.spur_worst_dbc; `tests/spur_test.sh` (the known case with the loop open within 0.5 dB, a missing and a garbled tap file refused) in `make check` | covered: spur −36.20 to −45.64 dBc over the 16 samples (worst sample 1, n = 3), floor −57.3 to −59.5 dBc; noiseless −33.61 to −36.71 dBc (build/run/taps/t16, commit 9484b7a; sample 8 −38.84 dBc in exp/s8, commit eba1db4); the dither of the tracking step was not needed |
+| R29 | the taps bench simulated the sequencer's bias microsecond; two samples stopped on a time step too small | the taps bench from an operating point (bias and DAC on, ring at rest, started by dco_en; one read for the 600 MHz code; the window about the first fb rise) | covered: every one of the 16 samples gives a value (build/run/taps/t16 and exp/s8); tap_start 13.23–14.08 ns; 5.9–7.4 CPU-minutes a sample against the plan's 5 (`taps_cpu` on `signoff/pending`) |
+| R30 | CI at about two hours: the taps bench, the spur bench outside CI, the DAC fault rerunning the whole model bench | the supply bench (benches/supply: band 15's tuning at three codes, the DAC's supply admittance, the static pushing, the model's supply run from a preset code, 2^14 cycles) with figure supply.jitter_pp_ps; the DAC fault through it; the taps bench (R29); CI's time in the README | covered in part: supply_jitter 3.41 / 2.37 / 7.02 ps at tt / slow / fast in 168–193 CPU-seconds a corner (branch h/supply commit 666fb61, build/run/supply/s4); the DAC fault fails the row at every corner (the loop does not lock: 990000 ps; fault_tt, fault_sf); CI's time: README; the other faults on short benches and CI under 45 minutes are later work |
+| R31 | rst_n while locked: oe, dco_en and bias_en fall together, a cut pulse on clk_out | a logic-bench case | open: not built |
+| R32 | the reference stops with the count gate open: the cycle counter overflows | a logic-bench case | open: not built |
+| R33 | GAIN takes any exponent | a logic-bench case, out-of-range gains refused | open: not built |
+
+Also seen in that review and not built yet: p0's extra 1 fF in the ring and the tap dummies
+without the receivers' Miller charge (the per-tap path's repair), and the crossings before the
+corners (slow and cold, fast and hot at low supply, the passives against the transistors): not run.
