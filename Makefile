@@ -16,9 +16,21 @@ all: netlists rtl loop
 
 # The test: the spur measurement's own test, then signoff run, whole, on each configuration in
 # signoff/ (only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on signoff/pending).
-# Builds everything first.
+# Builds everything first. The configurations run side by side (the drawn core's takes about 4
+# minutes beside mudlark's hour), each into build/check/NAME.log, printed whole when all have
+# ended; the target fails when any signoff run does (SIGNOFF FAIL or ERROR).
 check: netlists rtl layout test-spur
-	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+	@mkdir -p build/check; pids=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config (build/check/$$name.log)"; \
+	    signoff run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 netlists: $(NETLISTS)
 

@@ -1,6 +1,8 @@
 #!/bin/bash
-# dco bench (command bench): builds sub-decks from the parts in benches/dco/, runs them with at
-# most three ngspice processes at a time (DCO_BENCH_JOBS sets it), and prints the figures as "name = number".
+# dco bench (command bench): builds sub-decks from the parts in benches/dco/, runs them one ngspice
+# process at a time (DCO_BENCH_JOBS raises it: signoff already runs eight bench runs at once on 8
+# cores, and three processes a corner there only slowed the loop bench, the longest run, by
+# oversubscribing the cores: CI of commit 3ed1f00), and prints the figures as "name = number".
 #   wave 1: start_lo/start_hi (no initial conditions, 270 ns), range0..3 (16 bands x fine
 #           0/2048/4095), dac (benches/dco/dac.sp: the DAC's code step, r_out, ready time, fast step)
 #   wave 2: push400/500/600 (static +-1% VDD, whole DCO on transistors, rail started at its
@@ -18,14 +20,14 @@ here=benches/dco
 py=${PYTHON:-python3}
 fail=0
 
-runall() {   # run the decks named on stdin, three at a time; a failed run leaves NAME.failed
+runall() {   # run the decks named on stdin, DCO_BENCH_JOBS at a time; a failed run leaves NAME.failed
     # ngspice's standard output (the decks' echo lines, which dcobench.py reads) goes to NAME.log
     # and its error stream (notes, warnings, errors) to NAME.err: in one file, a note cut into an
     # echo line at the output buffer's edge ("M y0i = -5.95738E-09Note: Starting dynamic gmin
     # stepping", "M idc Note: ..."), and the bench lost that measure. benches/dco/rundeck.py runs
     # each deck so, and stops a run whose operating point falls to source stepping and runs
     # NAME.kick.sp in its place where the bench wrote one
-    xargs -r -P "${DCO_BENCH_JOBS:-3}" -I{} sh -c 'rm -f "$SIGNOFF_DIR"/{}.failed &&
+    xargs -r -P "${DCO_BENCH_JOBS:-1}" -I{} sh -c 'rm -f "$SIGNOFF_DIR"/{}.failed &&
         { python3 benches/dco/rundeck.py {} || touch "$SIGNOFF_DIR"/{}.failed; }'
     for f in "$SIGNOFF_DIR"/*.failed; do
         [ -e "$f" ] || continue
