@@ -68,7 +68,7 @@ in the logic description, section Registers.
 ## Integer and fractional modes
 
 The DIV register sets the mode; the same loop, gains and calibration serve both. Figures from
-the release read (`signoff run signoff/mudlark.toml --release` on a clean clone of commit 4a7770d, /work/rel3, 2026-12-23) unless named otherwise.
+the release read (`signoff run signoff/mudlark.toml --release` on a clean clone of commit 4a7770d, 2026-12-23) unless named otherwise.
 
 | | integer | fractional |
 |---|---|---|
@@ -78,8 +78,8 @@ the release read (`signoff run signoff/mudlark.toml --release` on a clean clone 
 | how | mod_counter divides by m; the pointer stays on one tap | on n of every m DCO cycles the pointer hops one tap later (T/8), so fb's period is (m + n/8) T: no sigma-delta, no divider quantisation noise |
 | lock time, from enable (lock_time ≤ 10 µs) | worst 8.041 / 8.361 / 8.361 µs at tt / slow / fast ((24, 0) and (16, 0), model bench with noise) | worst 8.321 / 8.361 / 8.161 µs at tt / slow / fast (twelve cases: (23, 7) at eight ring start phases, (16, 2), (20, 4), (19, 6), (23, 1)) |
 | jitter, rms, 2^16 reference cycles, model with the noise of every source (estimate) | jitter_int 8.24 ps at (24, 0), tt (≤ 15 ps, stretch) | jitter_frac 8.33 ps at (23, 7), tt (≤ 18 ps) |
-| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | **missed**: −33.56 dBc worst at f_ref/8 (3.125 MHz), m = 23, over the 14 samples measured in the release read (sample 3; 12 of 14 miss; the spur bench's model part on each sample's tap errors, branch h/spurkp commit f9cd2f6, build/run/spur/R_s*); −34.12 dBc on sample 1 in the spur bench itself (commit ddef489, build/run/spur/C_spur12); limit −35 dBc |
-| supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | 5.52 / 3.34 / 8.82 ps pp at tt / slow / fast (worst of the model bench's cases) | |
+| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | met with the model's budgeted noise: −36.20 dBc worst at f_ref/8 (3.125 MHz), m = 23, n = 3, tt sample 1; −36.20 to −45.64 dBc over the 16 samples, each on its own measured tap errors (taps bench, build/run/taps/t16, commit 9484b7a; sample 8 in build/run/taps/exp/s8, commit eba1db4); noiseless −33.61 to −36.71 dBc beside it (the bang-bang limit cycle pulled onto f_ref/8 by the tap pattern, which the DCO's own noise breaks up); limit −35 dBc |
+| supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | 3.41 / 2.37 / 7.02 ps pp at tt / slow / fast, (24, 0) (supply bench, branch h/supply commit 666fb61, build/run/supply/s4) | |
 | power at tt, 1.2 V | analog 7.31 mW (loop bench, 600 MHz, into the out_buf's load) + logic 1.35 mW (flow bench, routed, 600 MHz lock run) = 8.65 mW (goal ≤ 50 mW) | the same within the logic's activity |
 
 Start-up in both modes: OFF → BIAS (1 µs, the bias and DAC filters with `fast` shorting them) →
@@ -93,7 +93,7 @@ every band ends in FAIL with `cal_fail`.
 | part | area | run |
 |---|---|---|
 | dco_core, drawn (Magic), the ring, latches, 15 band loads a node, band decoder | 115.6 × 117.7 µm = 13,610 µm² | `signoff run signoff/dco_core.toml` beside the release read (same clone), SIGNOFF PASS |
-| mudlark_ctrl, routed (OpenROAD, sg13g2_stdcell) | die 200,534 µm², core 168,326 µm², cells 80,138 µm² (6,041 cells; the floorplan set at 45 % utilisation in flow/config.mk) | the release read (`signoff run signoff/mudlark.toml --release` on a clean clone of commit 4a7770d, /work/rel3, 2026-12-23), flow bench |
+| mudlark_ctrl, routed (OpenROAD, sg13g2_stdcell) | die 200,534 µm², core 168,326 µm², cells 80,138 µm² (6,041 cells; the floorplan set at 45 % utilisation in flow/config.mk) | the release read (`signoff run signoff/mudlark.toml --release` on a clean clone of commit 4a7770d, 2026-12-23), flow bench |
 | the other analog cells (bias_gen, dco_dac with 59 pF of MIM, tap_buf, divider, bbpd, cycle_counter, out_buf) | not drawn: schematics with estimated wire loads; dco_dac's MIM alone is about 0.054 mm² | — |
 
 ## Rows by corner
@@ -152,7 +152,7 @@ own row (`signoff/dco_core.toml`, beside the release read).
 | [lock_transient.png](lock_transient.png) | lock transient: fine code and phase error from enable | a tt settling run of the loop bench, named on the plot |
 | [phase_noise.png](phase_noise.png) | phase noise by source (ring, bias and DAC, reference), estimates | `model/noise_budget.py`, run nb2_tt, commit 2cf4c33 |
 | [model_step.png](model_step.png) | the model's step response against the transistors' | loop bench runs L4_*, commit 64f0740, `benches/loop/plot_model.py` |
-| [spur_spectrum.png](spur_spectrum.png) | the output's spur spectrum (sidebands in dBc) at the worst n with the fractional offsets marked, beside the same n with every tap error 0 | the spur bench's model part on tt sample 3, the worst of the 14 samples measured in the release read (branch h/spurkp commit f9cd2f6, build/run/spur/R_s3), `benches/spur/plot_spur.py` |
+| [spur_spectrum.png](spur_spectrum.png) | the output's spur spectrum (sidebands in dBc) at the worst n with the fractional offsets marked, with the model's budgeted noise on (the row's run), beside the same n noiseless | the taps bench's spur part on tt sample 1, the worst of the 16 (build/run/taps/t16, commit 9484b7a), `benches/taps/plot_spur.py` |
 | [dco_core_layout.png](dco_core_layout.png) | the drawn DCO core | `layout/png.py`, commit 37a90c2 |
 | [logic_layout.png](logic_layout.png) | the routed logic | the flow's final routing image, build/run/flow2, commit acc167c |
 

@@ -2086,3 +2086,19 @@ fell 6 ps after a crossing of p0 - p4, so the next crossing, needed to place it 
 Fix: the window's slack 0.8 periods either way and 1.1 periods after the seventh hop (commit
 eba1db4, 11.6 periods in all); sample 8 by hand on its own header and netlist from that run
 (build/run/taps/exp/s8): spacing_error_ps 11.38, start_ns 13.71, spur_worst_dbc -38.84 dBc.
+
+### CI: 122 minutes on a clean clone of commit 3ed1f00, the loop bench starting late and slowed
+What failed: `.ci/run` with HOME unset on a clean clone of commit 3ed1f00 (../shared beside it) took
+122 min 9 s (exit 0, SIGNOFF OPEN, faults 3 of 3), over the 120-minute limit and the 80 minutes
+aimed at: the rows 5486 s, the faults 1633 s.
+Cause: signoff starts the runs eight at a time in the order of the locked rows (bench_order on the
+open list): the dco bench's three corners and the first taps samples first, then divider and
+outbuf; the loop bench's corners started at 35-39 minutes and took 52-57 minutes of wall (27-31
+CPU-minutes alone), since the dco bench ran three ngspice processes a corner and the divider bench
+four, 14 to 21 processes on 8 cores in the first 55 minutes (load average 14); the taps samples
+took 9-13 minutes of wall each against 6 alone. In the faults, signoff ran each fault's corners two
+at a time, so the pointer fault's divider bench took two rounds of 13-14 minutes.
+Fix: the dco bench one process a corner, the divider bench two (its top deck, 7.5-8.6 CPU-minutes,
+sets its wall time alone), the two configurations of `make check` side by side (the drawn core's
+four minutes no longer before mudlark's run): commit 40532ed. Timeline from the run folders'
+times (build/signoff/mudlark/spec/*/*, that clone).
