@@ -2,6 +2,7 @@
 """dco bench helper, called by benches/dco/run.sh.
 
   dcobench.py wave1     write the range, start and (if present) dac decks into $SIGNOFF_DIR
+  dcobench.py wave1b    write again to 270 ns the start decks whose first run did not decide
   dcobench.py wave2     from the range results, write the static-pushing, tone and DAC linearity decks
   dcobench.py figures   read every log and print the figures as "name = number"
 
@@ -48,7 +49,17 @@ TRUN_R = 25e-9      # range decks: the ring starts (kick) and the DAC settles on
 TSET = 1e-9         # settling after a code step (the DAC switches straight into vring)
 START_CODES = {"start_lo": (0, 0), "start_hi": (15, 4095)}
 T_START = 270e-9    # start decks run 20 ns past the 250 ns limit: four whole periods at band 0
+T_START_FIRST = 100e-9  # the start decks' first run; a start read in it counts only with
+START_PERIODS_FIRST = 16    # this many whole periods in order after it, else the deck runs again
+                    # to T_START: the ring started in 11.5-23.5 ns at the three corners (CI of
+                    # commit 40532ed, build/run/dco/j2_*) and band 0 runs at 244-284 MHz, so 16
+                    # periods end by 90 ns; the first run, about a third of the long one, decides
 TARGETS = (400.0, 500.0, 600.0)
+# Static pushing at 400, 500 and 600 MHz (with the tone) where the specification judges it, the
+# slow corner (row pushing_slow); at the other corners the 600 MHz code only (its three decks, the
+# code-step response and the tone): the supply bench reads the supply path at 600 MHz at every
+# corner besides. An unnamed corner runs all three.
+PUSH_ALL_CORNERS = ("slow",)
 NWIN = 4            # whole periods in each of the two pushing windows
 SETTLE_TOL = 0.01   # %/%: the two windows' pushing must agree to this, or the read is not settled
 STEP_TARGET = 600.0 # the code-step response is read on the ring running at this code
@@ -159,9 +170,16 @@ def start_deck(name, band, fine, tstop):
     return build(name, "start.sp", params, {"STIMULUS": const_code_sources(band, fine)})
 
 
+def push_targets():
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner in PUSH_ALL_CORNERS or corner not in ("tt", "fast"):
+        return TARGETS
+    return (STEP_TARGET,)
+
+
 def wave1():
     # longest first: four slots take them in this order
-    names = [start_deck(name, band, fine, T_START) for name, (band, fine) in START_CODES.items()]
+    names = [start_deck(name, band, fine, T_START_FIRST) for name, (band, fine) in START_CODES.items()]
     names += [range_deck(fine) for fine in FINES]
     if os.path.exists(os.path.join(HERE, "dac.sp")):
         names.append(build("dac", "dac.sp", {}, {}, circuit=False))
@@ -305,11 +323,22 @@ def dnl_deck(vr):
                  {"STIMULUS": "\n".join(stim), "MEASURES": "\n".join(meas)}, circuit=False)
 
 
+def wave1b():
+    """The start decks whose first run did not show a start with START_PERIODS_FIRST periods in
+    order after it: written again to T_START, their names printed for a second run."""
+    names = []
+    for name, (band, fine) in START_CODES.items():
+        ts, periods, t_end = start_time(name)
+        if t_end < T_START and (ts is None or periods < START_PERIODS_FIRST):
+            names.append(start_deck(name, band, fine, T_START))
+    print("\n".join(names))
+
+
 def wave2():
     res = range_results()
     codes = {}
     names = []
-    for tgt in TARGETS:
+    for tgt in push_targets():
         b, fine = code_for(res, tgt * 1e6)
         s, vr, ir, f = local_slope(res, b, fine)
         codes["%d" % tgt] = {"band": b, "fine": fine, "slope": s, "vr": vr, "ir": ir, "f": f}
@@ -422,7 +451,8 @@ def rising(t, v, level):
 
 
 def start_time(name):
-    """Time from en rising (50%) until all eight taps swing in order, or None.
+    """(start, whole periods in order from it to the end of the run, end of the run); start is the
+    time from en rising (50%) until all eight taps swing in order, or None.
 
     "Swing in order": from some rising VDD/2 crossing of a tap onwards, the rising crossings of
     all eight taps follow each other in tap order t_k, t_(k+1), ... (mod 8) up to the end of
@@ -438,11 +468,11 @@ def start_time(name):
     t_en = t_en[0]
     ev = sorted((tc, k) for k in range(8) for tc in rising(t, taps[k], VDD / 2))
     if len(ev) < 40:
-        return None
+        return None, 0, t[-1]
     # last four periods set T
     t0s = [tc for tc, k in ev if k == 0]
     if len(t0s) < 5:
-        return None
+        return None, 0, t[-1]
     period = (t0s[-1] - t0s[-5]) / 4.0
     n = len(ev)
     # walk back from the end while the order and the spacing hold
@@ -453,7 +483,7 @@ def start_time(name):
             break
         i -= 1
     if n - i < 33:        # fewer than four whole periods in order at the end of the run
-        return None
+        return None, 0, t[-1]
     # full swing of each tap between its successive rising crossings in the ordered region
     t_first = ev[i][0]
     for k in range(8):
@@ -461,8 +491,8 @@ def start_time(name):
         for ca, cb in zip(cr, cr[1:]):
             seg = [v for tt, v in zip(t, taps[k]) if ca <= tt <= cb]
             if not seg or min(seg) > 0.1 * VDD or max(seg) < 0.9 * VDD:
-                return None
-    return ev[i + 7][0] - t_en
+                return None, 0, t[-1]
+    return ev[i + 7][0] - t_en, (n - i - 1) // 8, t[-1]
 
 
 # ---------------------------------------------------------------- figures
@@ -517,7 +547,7 @@ def figures():
     worst_static = 0.0
     worst_tone = 0.0
     unsettled = []
-    for tgt in TARGETS:
+    for tgt in push_targets():
         c = codes["%d" % tgt]
         fw = {}
         for tag, dv in PUSH_STEPS:
@@ -579,11 +609,14 @@ def figures():
     # start-up
     worst_start = 0.0
     for name in START_CODES:
-        ts = start_time(name)
+        ts, periods, t_end = start_time(name)
         if ts is None:
             die("%s: the ring was not running in order by the end of the run (%.0f ns)"
-                % (name, T_START * 1e9))
-        out.append(("%s_ns" % name, ts * 1e9))
+                % (name, t_end * 1e9))
+        if t_end < T_START and periods < START_PERIODS_FIRST:
+            die("%s: %d periods in order in the first run and no second run" % (name, periods))
+        out += [("%s_ns" % name, ts * 1e9), ("%s_periods_in_order" % name, periods),
+                ("%s_run_ns" % name, t_end * 1e9)]
         worst_start = max(worst_start, ts)
     # the DAC's own figures (dac.sp prints them itself), passed on
     dac = read_figures("dac", DAC_FIGURES)
@@ -604,8 +637,10 @@ def figures():
     # the judged rows last, once each
     out += [("f_min_mhz", f_min / 1e6), ("f_max_mhz", f_max / 1e6),
             ("overlap_min_pct", min(overlaps)),
-            ("pushing_pct_per_pct", worst_static), ("pushing_tone_pct_per_pct", worst_tone),
             ("start_ns", worst_start * 1e9), ("dac_dnl_min_lsb", dnl["dac_dnl_min_lsb"])]
+    if push_targets() == TARGETS:
+        # the worst of the three codes: printed only where all three ran (row pushing_slow)
+        out += [("pushing_pct_per_pct", worst_static), ("pushing_tone_pct_per_pct", worst_tone)]
     for k, v in out:
         print("%s = %.6g" % (k, v))
     if unsettled:
@@ -615,4 +650,4 @@ def figures():
 if __name__ == "__main__":
     if not RUN:
         die("SIGNOFF_DIR is not set")
-    {"wave1": wave1, "wave2": wave2, "figures": figures}[sys.argv[1]]()
+    {"wave1": wave1, "wave1b": wave1b, "wave2": wave2, "figures": figures}[sys.argv[1]]()

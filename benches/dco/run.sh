@@ -1,11 +1,13 @@
 #!/bin/bash
-# dco bench (command bench): builds sub-decks from the parts in benches/dco/, runs them one ngspice
-# process at a time (DCO_BENCH_JOBS raises it: signoff already runs eight bench runs at once on 8
-# cores, and three processes a corner there only slowed the loop bench, the longest run, by
-# oversubscribing the cores: CI of commit 3ed1f00), and prints the figures as "name = number".
-#   wave 1: start_lo/start_hi (no initial conditions, 270 ns), range0..3 (16 bands x fine
+# dco bench (command bench): builds sub-decks from the parts in benches/dco/, runs them through
+# benches/jobs.py (the first at once, each further one while the machine has an idle core: signoff
+# already runs eight bench runs at once on 8 cores, and three processes a corner there only slowed
+# the loop bench, the longest run, by oversubscribing the cores: CI of commit 3ed1f00), and prints
+# the figures as "name = number".
+#   wave 1: start_lo/start_hi (no initial conditions, 90 ns; run again to 270 ns when the first run
+#           shows fewer than 16 periods in order after the start), range0..3 (16 bands x fine
 #           0/2048/4095), dac (benches/dco/dac.sp: the DAC's code step, r_out, ready time, fast step)
-#   wave 2: push400/500/600 (static +-1% VDD, whole DCO on transistors, rail started at its
+#   wave 2: push400/500/600 at slow, push600 elsewhere (static +-1% VDD, whole DCO on transistors, rail started at its
 #           running mean, two windows that must agree; the nominal 600 MHz deck also steps the
 #           fine code for the running-ring step response) and tone400/500/600 (.ac of bias_gen +
 #           dco_dac: the 1 MHz supply tone), at the codes nearest 400, 500 and 600 MHz of wave 1;
@@ -20,14 +22,14 @@ here=benches/dco
 py=${PYTHON:-python3}
 fail=0
 
-runall() {   # run the decks named on stdin, DCO_BENCH_JOBS at a time; a failed run leaves NAME.failed
+runall() {   # run the decks named on stdin (benches/jobs.py); a failed run leaves NAME.failed
     # ngspice's standard output (the decks' echo lines, which dcobench.py reads) goes to NAME.log
     # and its error stream (notes, warnings, errors) to NAME.err: in one file, a note cut into an
     # echo line at the output buffer's edge ("M y0i = -5.95738E-09Note: Starting dynamic gmin
     # stepping", "M idc Note: ..."), and the bench lost that measure. benches/dco/rundeck.py runs
     # each deck so, and stops a run whose operating point falls to source stepping and runs
     # NAME.kick.sp in its place where the bench wrote one
-    xargs -r -P "${DCO_BENCH_JOBS:-1}" -I{} sh -c 'rm -f "$SIGNOFF_DIR"/{}.failed &&
+    $py benches/jobs.py 'rm -f "$SIGNOFF_DIR"/{}.failed &&
         { python3 benches/dco/rundeck.py {} || touch "$SIGNOFF_DIR"/{}.failed; }'
     for f in "$SIGNOFF_DIR"/*.failed; do
         [ -e "$f" ] || continue
@@ -37,6 +39,9 @@ runall() {   # run the decks named on stdin, DCO_BENCH_JOBS at a time; a failed 
 }
 
 decks=$($py $here/dcobench.py wave1) || exit 1
+echo "$decks" | runall
+[ $fail = 0 ] || exit 1
+decks=$($py $here/dcobench.py wave1b) || exit 1
 echo "$decks" | runall
 [ $fail = 0 ] || exit 1
 decks=$($py $here/dcobench.py wave2) || exit 1

@@ -7,12 +7,14 @@ their logs into figures.  Used by benches/divider/run.sh:
 
 Decks (the architecture, section 6; the design review, second turn, R17 and R20, and its second
 reading, case 3):
-- top: eight dividers on one ideal eight-phase source at 1.1 x the corner's top DCO frequency, the
+- top (four parts of two slots, top_0 .. top_3, each a deck): eight dividers, each slot on the ideal
+  eight-phase source at 1.1 x the corner's top DCO frequency, the
   bench's (m, n) pairs (16,0) (16,1) (16,7) (19,3) (20,4) (23,7) (24,0) in fractional mode, (21,3) in
   integer mode (frac_en = 0 with n set: must divide by 21), and (17,5); slot 0 runs (16,0) then
   (16,7): n changes half a period before the boundary, so the pointer takes it there and carries its
   position on (the hops 0->1 ... 6->7 come in the restart interval, 7->0 ... 5->6 in the (16,7) period).
-- mid: four dividers at 500 MHz, m = 16 and 17, fractional and integer mode in turn.
+- mid (two parts, mid_0 and mid_1): four dividers at 500 MHz, m = 16 and 17, fractional and integer
+  mode in turn.
 - pd: one divider at the loop's setting, (23,7) at 596.875 MHz (N T = 40 ns, one reference period),
   with the real bbpd on fb: the decision threshold against the loop bench's reference (bbpd_offset_ps)
   and the decision sign over +-T_ref/2 (review R2), see pd.sp.
@@ -63,6 +65,11 @@ SLOTS = {
     'mid': [[(16, 1, 1, 1)], [(16, 4, 0, 1)], [(17, 5, 1, 1)], [(17, 6, 0, 1)]],
     'pd': [[(23, 7, 1, 1)]],
 }
+# the top and mid decks run as parts of consecutive slots, each part a deck of its own on its own copy
+# of the ideal source (the dividers share nothing but the source, so a slot's waveform is the same in
+# any part): the top deck was the bench's longest run (7.5-8.6 CPU-minutes), so the bench's wall
+# time, and the pointer fault's run after the rows, now follows the pd deck, its longest part
+PARTS = {'top': 4, 'mid': 2}
 # delay from a rising edge of the selected tap to fb's rise (VDD/2 to VDD/2), for placing the pd deck's
 # time grid and its sign references: 541 / 768 / 389 ps at tt / slow / fast (hand runs of the pd deck's
 # divider with a 2 ps step at its edges, build/run/divider/r17 h2t, h2s, h2c); the grid spans 1 ns
@@ -213,25 +220,44 @@ def slot_measures(deck, k, trel, nr):
         'end'])
 
 
+def part_slots(deck, j):
+    """Slots of part j of a restart deck: PARTS[deck] parts of consecutive slots."""
+    n, p = len(SLOTS[deck]), PARTS[deck]
+    return [k for k in range(n) if k * p // n == j]
+
+
+def part_names(deck):
+    return ['%s_%d' % (deck, j) for j in range(PARTS[deck])]
+
+
 def restart_deck(c, deck):
+    """Writes the restart deck's parts (each its own slots on its own copy of the source); returns
+    [(cost, name)], the cost in time points times dividers."""
     fmhz = freq(c, deck)
     per = 1e-6 / fmhz
     tmax = per / GRID[deck]
-    slots, meas, saves = [], [], []
-    tstop = 0.0
-    for k in range(len(SLOTS[deck])):
-        text, trel, rises = slot_lines(c, deck, k)
-        slots.append(text)
-        meas.append(slot_measures(deck, k, trel, len(rises) + 1))
-        saves.append('v(fb_%d) v(rst_%d)' % (k, k))
-        # the first edge may come up to a DCO period from release + N T (the later ones follow it)
-        tstop = max(tstop, rises[-1] + 1.5 * per)
-    body = (part('restart.sp').replace('@SLOTS@', '\n'.join(slots)).replace('@SAVES@', ' '.join(saves))
-            .replace('@MEASURES@', '\n'.join(meas)).replace('@TMAX@', '%.9e' % tmax)
-            .replace('@TSTOP@', '%.6e' % tstop))
-    write(deck, header('divider bench: restart deck %s at %g MHz, corner %s' % (deck, fmhz, c))
-          + '.param f=%.6e t0d=%.3e tr=%.3e\n' % (fmhz * 1e6, T0D, EDGE_STEPS * tmax) + body + '.end\n')
-    return tstop / tmax * len(SLOTS[deck])
+    out = []
+    for j, name in enumerate(part_names(deck)):
+        slots, meas, saves = [], [], []
+        tstop = 0.0
+        for k in part_slots(deck, j):
+            text, trel, rises = slot_lines(c, deck, k)
+            slots.append(text)
+            meas.append(slot_measures(deck, k, trel, len(rises) + 1))
+            saves.append('v(fb_%d) v(rst_%d)' % (k, k))
+            # the first edge may come up to a DCO period from release + N T (the later ones follow it)
+            tstop = max(tstop, rises[-1] + 1.5 * per)
+        body = (part('restart.sp').replace('@SLOTS@', '\n'.join(slots))
+                .replace('@SAVES@', ' '.join(saves))
+                .replace('@MEASURES@', '\n'.join(meas)).replace('@TMAX@', '%.9e' % tmax)
+                .replace('@TSTOP@', '%.6e' % tstop))
+        write(name, header('divider bench: restart deck %s, part %d of %d (slots %s), at %g MHz,'
+                           ' corner %s' % (deck, j + 1, PARTS[deck],
+                                           ' '.join(map(str, part_slots(deck, j))), fmhz, c))
+              + '.param f=%.6e t0d=%.3e tr=%.3e\n' % (fmhz * 1e6, T0D, EDGE_STEPS * tmax) + body
+              + '.end\n')
+        out.append((tstop / tmax * len(part_slots(deck, j)), name))
+    return out
 
 
 def pd_predict(c):
@@ -305,7 +331,7 @@ def pd_deck(c):
 
 def decks():
     c = corner()
-    names = [(restart_deck(c, 'top'), 'top'), (restart_deck(c, 'mid'), 'mid'), (pd_deck(c), 'pd')]
+    names = restart_deck(c, 'top') + restart_deck(c, 'mid') + [(pd_deck(c), 'pd')]
     # the cycle counter at the top tap frequency (sub-deck written by the counter's designer)
     ftop = F_TOP_MHZ[c]
     cnt = part('counter.sp')
@@ -407,12 +433,18 @@ def figures():
     acc = dict(wrong=0, worst=0.0, misses=0, restart_wrong=0, first=[])
     lines = []
     for deck in ('top', 'mid', 'pd'):
-        text = readlog(deck)
+        names = part_names(deck) if deck in PARTS else [deck]
         done = 'pd_done' if deck == 'pd' else 'restart_done'
-        if text is None or done not in text:
-            print('divider bench: deck %s did not finish; see %s.log' % (deck, deck), file=sys.stderr)
-            ok = False
+        texts = [readlog(name) for name in names]
+        for name, text in zip(names, texts):
+            if text is None or done not in text:
+                print('divider bench: deck %s did not finish; see %s.log' % (name, name),
+                      file=sys.stderr)
+                ok = False
+        if not all(text is not None and done in text for text in texts):
             continue
+        # the measures are tagged by slot (trel k, fbrise k j): the parts' logs read as one
+        text = '\n'.join(texts)
         for k in range(len(SLOTS[deck])):
             ok &= judge_slot(c, deck, k, text, lines, acc)
     # the BBPD: threshold and sign with the real fb (pd deck)

@@ -2102,3 +2102,33 @@ Fix: the dco bench one process a corner, the divider bench two (its top deck, 7.
 sets its wall time alone), the two configurations of `make check` side by side (the drawn core's
 four minutes no longer before mudlark's run): commit 40532ed. Timeline from the run folders'
 times (build/signoff/mudlark/spec/*/*, that clone).
+
+### CI: 123 minutes on a clean clone of commit 40532ed, the dco bench's fast corner timed out
+What failed: `.ci/run` with HOME unset on a clean clone of commit 40532ed took 122 min 48 s and
+exited 2: the dco bench at fast had not finished after its 60 minutes (band_floor, band_ceiling,
+band_overlap, dco_start and dac_monotonic gave no value there: SIGNOFF FAIL); the rows 5824 s, the
+faults 1534 s (3 of 3 caught).
+Cause: the schedule's fix was only half one. The dco bench's corners ran their decks one at a
+time, 49, 55 and over 60 minutes of wall, but in minutes 34 to 55 the loop bench's three corners,
+the divider bench's two processes a corner and the dco bench's three made 12 to 15 ngspice
+processes on 8 cores, so every run was slowed (the loop's step run 38.6-43.6 CPU-minutes against
+21.8 alone); the loop corners started at 34-44 minutes and took 53-59 minutes. In the faults the
+pointer fault's divider bench took two rounds of corners, 12.8 minutes each, its top deck 12-13
+CPU-minutes. Eight copies of one pushing deck at once on a quiet machine each took 1.28 times its
+time alone (134.9-161.7 s against 113.3 s): the cores are real, the slowdown was the
+oversubscription.
+Fix: `benches/jobs.py` runs the dco and divider benches' decks, a further one only while a core
+is idle (the runnable count of /proc/loadavg), so no bench oversubscribes the cores in the rows
+and the fault runs take the cores left idle after them; the divider's top deck runs as four
+decks of two dividers and the mid deck as two (same slots, same figures within 0.01 ps: the row
+figures at tt unchanged, build/run/divider/p1), so its wall time follows the pd deck (5.7 minutes
+at tt with the eight decks at once against about 9 before).
+The dco bench, whose three corners are the first runs signoff starts, took 43.3 CPU-minutes at tt
+(build/run/dco/j1, the decks eight at once), not the 17-22 its configuration comment held: the nine
+static-pushing decks at reltol 1e-4 about 17 of it and the two start decks (270 ns each, the ring
+running from 14-24 ns) about 11. Its start decks now run to 100 ns first and again to 270 ns only
+when fewer than 16 periods in order follow the start (row figures unchanged at slow and fast,
+build/run/dco/j2_*: 23.50 and 15.14 ns, 17 and 22 periods in a first run to 90 ns), and the 400 and 500 MHz
+pushing decks run at slow only, where row pushing_slow judges them (the 600 MHz deck, its code-step
+response and its tone stay at every corner, and the supply bench reads the supply path at 600 MHz
+at every corner): 31.9 / 36.4 CPU-minutes at fast / slow, run side by side.
