@@ -1,7 +1,9 @@
 # mudlark-phase build.  `make` builds everything and runs the typical-corner loop;
 # `make check` is the project's test: signoff run, whole, on each configuration in signoff/.
 SHELL      := /bin/bash
-PDK_ROOT   ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: the folder that holds the ihp-sg13g2 kit)
+endif
 PDK        := ihp-sg13g2
 export PDK_ROOT PDK
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -173,7 +175,6 @@ clean:
 # ---- The logic's flow: mudlark_ctrl through the kit's stock OpenROAD flow ($FLOW_HOME), corners
 # slow and fast, 5 % derate (flow/config.mk, flow/constraint.sdc), into build/flow; `make
 # flow-bench` runs the flow bench through signoff (timing by corner, violations, power).
-FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 .PHONY: flow flow-bench
 flow:

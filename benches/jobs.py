@@ -6,10 +6,16 @@ idle core, as make -l does with the load.
 signoff already runs eight bench runs at once on eight cores, so a bench that starts several
 simulations of its own while the others run only oversubscribes the cores and slows every run,
 the longest (the loop bench's corners) with them; after the rows, when the fault runs leave cores
-idle, the same bench takes them. The idle count is the kernel's runnable count (/proc/loadavg, its
-fourth field, less this runner) at its lowest over one second, against the cores this process may
-use; at most MAX_JOBS commands at once (all the cores unless set). The commands' own results do not
-depend on how many run at once: each is a simulation of its own.
+idle, the same bench takes them. A core counts as idle when the kernel's runnable count
+(/proc/loadavg, its fourth field, less this runner) at its lowest over one second stays under the
+cores this process may use at every check for IDLE_S seconds: a core that frees when one of
+signoff's runs ends is taken by signoff's next run within a few seconds (CI of commit 00c911b, where
+a one-second look let the divider bench start a second deck a corner there, eleven ngspice
+processes on eight cores); at most MAX_JOBS commands at once (all the cores unless set). The
+commands run at nice NICE, so that where the cores are still oversubscribed (signoff's own eight runs
+beside a second dco_core run, the flow's second thread) the other benches' runs, the loop bench's
+corners among them, go first. The commands' own results do not depend on how many run at once or
+at what priority: each is a simulation of its own.
 
 Exit status: 0 when every command exited 0, else 1 (the benches also mark a failed run in a file of
 their own and check those).
@@ -20,6 +26,8 @@ import sys
 import time
 
 CORES = len(os.sched_getaffinity(0))
+IDLE_S = 15          # seconds a core must stay idle before a further command starts
+NICE = 5
 
 
 def runnable_others():
@@ -42,12 +50,24 @@ def main():
     if limit < 1:
         sys.exit('jobs.py: MAX_JOBS must be 1 or more')
     running, failed = [], 0
+    idle_since = None
     while names or running:
         for p in [p for p in running if p.poll() is not None]:
             running.remove(p)
             failed += p.returncode != 0
-        if names and len(running) < limit and (not running or runnable_others() < CORES):
-            running.append(subprocess.Popen(['bash', '-c', template.replace('{}', names.pop(0))]))
+        start = False
+        if names and len(running) < limit:
+            if not running:
+                start = True
+            elif runnable_others() < CORES:
+                idle_since = idle_since or time.monotonic()
+                start = time.monotonic() - idle_since >= IDLE_S
+            else:
+                idle_since = None
+        if start:
+            running.append(subprocess.Popen(['bash', '-c', template.replace('{}', names.pop(0))],
+                                            preexec_fn=lambda: os.nice(NICE)))
+            idle_since = None
             time.sleep(3)        # let the new simulation show in the runnable count
         else:
             time.sleep(2)

@@ -11,7 +11,7 @@ gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/dco_core.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/dco_core_layout.png"
 commit = sys.argv[3] if len(sys.argv) > 3 else subprocess.check_output(
     ["git", "rev-parse", "--short", "HEAD"], text=True).strip()
-lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+lyp = os.path.join(os.environ.get("PDK_ROOT") or sys.exit("png.py: PDK_ROOT is not set"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")

@@ -645,7 +645,7 @@ def cmd_run(d, jobs):
         if not os.path.exists(os.path.join(d, name + ".sp")):
             die("%s.sp is missing in %s: run 'decks' first" % (name, d))
     if not os.path.exists(os.path.join(d, ".spiceinit")):
-        kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+        kit = os.path.join(os.environ.get("PDK_ROOT") or sys.exit("noise budget: PDK_ROOT is not set"), "ihp-sg13g2", "libs.tech",
                            "ngspice", "osdi")
         with open(os.path.join(d, ".spiceinit"), "w") as fh:
             fh.write(SPICEINIT.format(k=kit))

@@ -30,7 +30,7 @@ import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 RUN = os.environ.get("SIGNOFF_DIR", "")
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ.get("PDK_ROOT") or sys.exit("flow bench: PDK_ROOT is not set")
 LIB = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib")
 LIBS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
         "tt": "sg13g2_stdcell_typ_1p20V_25C.lib"}

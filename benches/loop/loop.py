@@ -412,7 +412,7 @@ class Env:
         if not bench:
             init = os.path.join(self.work, ".spiceinit")
             if not os.path.exists(init):
-                src = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
+                src = os.path.join(os.environ.get("PDK_ROOT") or sys.exit("loop bench: PDK_ROOT is not set"), "ihp-sg13g2",
                                    "libs.tech", "ngspice", ".spiceinit")
                 shutil.copy(src, init)
                 with open(init, "a") as fh:

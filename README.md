@@ -63,8 +63,8 @@ between vss shields (the reason is beside the code).
 ## Results
 
 **The release read** (the issue's step 5): `signoff run signoff/mudlark.toml --release` on a clean
-clone of commit 4a7770d (the product of aaff2fc, which only changed `.ci/run`), this machine,
-/work/rel3, 2026-12-23, after `make netlists rtl layout`; the drawn core's own configuration,
+clone of commit 4a7770d (the product of aaff2fc, which only changed `.ci/run`), on 8 cores,
+2026-12-23, after `make netlists rtl layout`; the drawn core's own configuration,
 `signoff/dco_core.toml`, ran beside it: **SIGNOFF PASS** (dco_core.area_um2 13,610). For
 `signoff/mudlark.toml` the read gives **SIGNOFF FAIL** ("not signed off"; lock 2 of 2, spec 23 of 28 items in 4665 s, goals 1 of 2, faults 3 of 3 caught in 1782 s; power_total_mw 8.6539). What it refuses:
 

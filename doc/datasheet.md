@@ -99,7 +99,7 @@ every band ends in FAIL with `cal_fail`.
 ## Rows by corner
 
 <!-- rows: begin -->
-Rows by corner from the release read of commit 4a7770d (`signoff run signoff/mudlark.toml --release` on a clean clone, /work/rel3, 2026-12-23; core_overlap from `signoff run signoff/dco_core.toml` in the same clone) (table written by `doc/datasheet.py` from that run's
+Rows by corner from the release read of commit 4a7770d (`signoff run signoff/mudlark.toml --release` on a clean clone, 2026-12-23; core_overlap from `signoff run signoff/dco_core.toml` in the same clone) (table written by `doc/datasheet.py` from that run's
 values.csv; tt: 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, −40 °C;
 a sampled row gives the least and greatest over its samples at tt).
 

@@ -1939,7 +1939,7 @@ the figure on the open list. A user may write the tracking KP of 2 LSB into GAIN
 matters more than lock margin (the datasheet says so).
 
 ### taps: samples 5 and 10 stopped on a time step too small in the BIAS microsecond (fixed by the operating-point start)
-What failed: in the release read (signoff run --release on a clean clone of 4a7770d, /work/rel3) the
+What failed: in the release read (signoff run --release on a clean clone of 4a7770d) the
 taps bench stopped at tt sample 5 at 425.804 ns ("trouble with node xan.xcnt.clear_b") and sample 10
 at 856.286 ns ("xan.xcnt.t0b"), time step 2.5e-22, the ring at rest before dco_en; both rows
 tap_spacing and tap_start then have no value on those samples. Sample 15, which stopped the same
@@ -1950,7 +1950,7 @@ integration method, so it is numerical, at a node whose devices carry the sample
 Attempts (sample 5's deck cut at 500 ns, the same header and seed, by hand: build/run/ts5 of the
 work tree h/spurkp): 1 (earlier) ngspice's own sparse solver in place of KLU (sample 15 fixed);
 2 Gear integration: sample 5's cut deck ran through 500 ns at about the same cost (B_gear), but the
-whole bench on Gear (commit 07cfbbc, `signoff sim ... taps --samples 16`, /work/tg) stopped tt
+whole bench on Gear (commit 07cfbbc, `signoff sim ... taps --samples 16`) stopped tt
 sample 2 at 494.256 ns on xan.xcnt.t0b, which trapezoidal integration runs; the run was stopped
 there and the change reverted; 3 reltol 1e-4: sample 5's cut deck ran through 500 ns (C_reltol)
 at about 1.35 times the cost, the whole bench not run (16 samples at 1.35 times is beyond the
