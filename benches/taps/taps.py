@@ -539,7 +539,7 @@ def measure():
         mf = measure_figures()
         f = 1.0 / mf["period"]
         runs = 2
-    ts = dcobench.start_time("start")
+    ts = dcobench.start_time("start")[0]   # (start, periods in order, end of run)
     say("window %.2f to %.2f ns: band %d fine %d, mux edges %.2f to %.2f ns, %d edges, %d hops; "
         "ngspice CPU %.0f s, %d run%s" % (T_WIN * 1e9, T_END * 1e9, st["band"], st["fine"], mf["t_a"] * 1e9,
                                          mf["t_end"] * 1e9, mf["edges"], mf["hops"], cpu_main, runs,

@@ -2132,3 +2132,20 @@ build/run/dco/j2_*: 23.50 and 15.14 ns, 17 and 22 periods in a first run to 90 n
 pushing decks run at slow only, where row pushing_slow judges them (the 600 MHz deck, its code-step
 response and its tone stay at every corner, and the supply bench reads the supply path at 600 MHz
 at every corner): 31.9 / 36.4 CPU-minutes at fast / slow, run side by side.
+
+### CI: the taps bench broken by the dco bench's start criterion returning three values
+What failed: `.ci/run` on a clean clone of commit 00c911b (109 min 0 s, exit 2): every taps sample
+stopped after its ngspice run with "TypeError: can't multiply sequence by non-int of type
+'float'", so tap_spacing, tap_start and spur gave no value (SIGNOFF FAIL); the rest as before, the
+rows 5568 s, the faults 957 s (3 of 3 caught).
+Cause: dcobench.start_time, which the taps bench also calls for tap_start, was changed to return
+(start, periods in order, end of run) for the dco bench's shorter start decks; the taps bench's
+call was not changed with it (the dco bench's runs at fast and slow, which passed, do not run the
+taps bench).
+Fix: the taps bench takes the start from the tuple (its criterion unchanged: sample 1 of that run
+reads 13.397 ns from its own start.dat, as in CI of commit 40532ed). Every caller of a changed
+function is now searched for before a commit.
+Also seen in that run: the loop bench's corners started at 28-31 minutes (the dco bench's corners
+took 27-31 minutes one deck at a time) and took 62-64 minutes, the step run on transistors about
+45 minutes of wall against 22 CPU-minutes alone; so the rows' 93 minutes follow the loop bench, and
+the faults' 16 minutes follow the pointer fault's two rounds of the divider bench.
