@@ -4,6 +4,7 @@ their logs into figures.  Used by benches/divider/run.sh:
 
     divbench.py decks     write the decks into $SIGNOFF_DIR, print their names (longest first)
     divbench.py figures   read the logs, print 'name = number' lines; exit 1 on a failed run
+    divbench.py short-decks, short-figures   the same for the short test (benches/divider/short.sh)
 
 Decks (the architecture, section 6; the design review, second turn, R17 and R20, and its second
 reading, case 3):
@@ -529,10 +530,53 @@ def figures():
     return 0
 
 
+# The short test (benches/divider/short.sh; the pointer fault's own test): the top deck's first
+# part alone, slots 0 and 1, (16,0) then (16,7) and (16,1) in fractional mode, the cases where the
+# pointer hops through every tap; the same deck, measures and judgement as the bench's.
+SHORT_PART = ('top', 0)
+
+
+def short_decks():
+    c = corner()
+    restart_deck(c, SHORT_PART[0])
+    print(part_names(SHORT_PART[0])[SHORT_PART[1]])
+
+
+def short_figures():
+    c = corner()
+    deck, j = SHORT_PART
+    name = part_names(deck)[j]
+    text = readlog(name)
+    if text is None or 'restart_done' not in text:
+        print('divider short test: deck %s did not finish; see %s.log' % (name, name), file=sys.stderr)
+        return 1
+    acc = dict(wrong=0, worst=0.0, misses=0, restart_wrong=0, first=[])
+    lines = []
+    ok = True
+    for k in part_slots(deck, j):
+        ok &= judge_slot(c, deck, k, text, lines, acc)
+    for ln in lines:
+        print(ln)
+    if not ok:
+        print('divider short test: a measure is missing; see %s.log' % name, file=sys.stderr)
+        return 1
+    print('period_error_ps = %.3f' % acc['worst'])
+    print('wrong_periods = %d' % acc['wrong'])
+    if acc['wrong']:
+        print('divider short test: FAILED, %d wrong periods' % acc['wrong'])
+        return 1
+    print('divider short test: passed, no wrong period')
+    return 0
+
+
 if __name__ == '__main__':
     if sys.argv[1:] == ['decks']:
         decks()
     elif sys.argv[1:] == ['figures']:
         sys.exit(figures())
+    elif sys.argv[1:] == ['short-decks']:
+        short_decks()
+    elif sys.argv[1:] == ['short-figures']:
+        sys.exit(short_figures())
     else:
         sys.exit(__doc__)

@@ -44,6 +44,10 @@ Runs
          corner; model_error_pct, the larger of the pull-in time's difference and the rms
          difference of the trajectories e_k, each relative to the step run's own (row
          model_match; the architecture, section 6).
+The runs go one after the other, except the settling run: it needs only the step run's pre-run
+part (its reads and its rehearsed fb edge, read from the part written when the reference is
+placed), so it runs beside the step run's closed cycles; the rehearsed edge is read again from
+the whole step run and must be the same, or the settling run is made again after it.
 Each run's CPU time goes to stderr as it ends, and a sum by run at the end.
 Figures are printed once each as 'name = number'; the lines before them name the run that
 made each figure.  Any other line avoids ' = '.
@@ -58,7 +62,6 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -74,7 +77,8 @@ F_TARGET = N_DIV * F_REF               # 596.875 MHz
 TAPS_PER_PERIOD = 8 * M + NFRAC        # 191 tap edges in one divider period
 FINE_BITS = 12
 REF_EDGE = 40e-12                      # reference edge, 0 to 100 %
-MAX_PROCS = 1                          # ngspice processes of this bench at once
+MAX_PROCS = 2                          # ngspice processes of this bench at once (the settling
+                                       # run beside the step run's closed cycles)
 SETTLE_BAND = 25e-12                   # |fb - ref| band of settle_us
 HOLD_CYCLES = 30
 START_OFFSET = 100e-12                 # settling runs: reference placed this far after fb
@@ -1249,7 +1253,6 @@ def run_deck(env, name, text, state=None):
     with open(deck, "w") as fh:
         fh.write(text)
     t0 = time.time()
-    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     envv = dict(os.environ, PDK="ihp-sg13g2")
     # ngspice's standard output (the decks' echo lines: the bbpd run's "M name = value") into
     # NAME.log, its error stream (notes, warnings, errors) into NAME.err: in one file a note
@@ -1271,16 +1274,22 @@ def run_deck(env, name, text, state=None):
         # (slow) into a state whose ring did not run, and the transient operating point after
         # it runs for many minutes on the ring (or ends in "timestep too small"); the run is
         # stopped there and the caller tries the next kick or code (see OP_TRIES)
-        while proc.poll() is None:
+        # reaped by wait4, whose resource use is this process's own with the stages it ran
+        # (the settling run may run beside the step run: a difference of RUSAGE_CHILDREN
+        # would count the other one's CPU too)
+        while True:
+            pid, status, ru = os.wait4(proc.pid, os.WNOHANG)
+            if pid:
+                break
             time.sleep(1)
             text_now = both()
-            if "Starting source stepping" in text_now or "Transient op started" in text_now:
+            if not op_failed and ("Starting source stepping" in text_now
+                                  or "Transient op started" in text_now):
                 proc.kill()
-                proc.wait()
                 op_failed = True
-        rc = proc.returncode
-    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
+        rc = os.waitstatus_to_exitcode(status)
+        proc.returncode = rc
+    cpu = ru.ru_utime + ru.ru_stime
     CPU_BY_RUN[name] = CPU_BY_RUN.get(name, 0.0) + cpu
     log(f"run {name}: {time.time() - t0:.0f} s wall, {cpu:.0f} s CPU (ngspice, Icarus, stages)")
     text_log = both()
@@ -1341,11 +1350,10 @@ def settle_time(band):
 
 
 def loop_run(env, name, kind, band, code, kdco, gains, rail=None, fit=None, bbpd="tr",
-             started=None, settle_code=SETTLE_CODE, plates=None, fb_edge=None):
+             settle_code=SETTLE_CODE, plates=None, fb_edge=None):
     """One loop run (see loop_deck and loop_stage); gains, the tracking gains (KP, KI
     exponents) derived once from the measured gain kdco; plates, the off plates' running
-    charge (transistor DCO); started, an event set once its pre-run part has read its first
-    frequency."""
+    charge (transistor DCO)."""
     analog = fit is None
     kp, ki = gains
     first_stop, cap = {"step": (STEP_CYCLES * T_REF + 2.5e-9, None),
@@ -1360,8 +1368,6 @@ def loop_run(env, name, kind, band, code, kdco, gains, rail=None, fit=None, bbpd
     path = os.path.join(env.work, name + ".json")
     if os.path.exists(path):
         os.remove(path)
-    if started is not None:
-        threading.Thread(target=watch_state, args=(env, name, started), daemon=True).start()
     if analog:
         st["div_state"] = divider_state(env)
 
@@ -1380,25 +1386,33 @@ def loop_run(env, name, kind, band, code, kdco, gains, rail=None, fit=None, bbpd
     return raw, st
 
 
-def watch_state(env, name, event):
-    """Sets event once the run's pre-run part has read its first frequency."""
-    path = os.path.join(env.work, name + ".json")
-    while not event.is_set():
+def placed_fbw(env, th_step, dry):
+    """Waits until the step run has placed its reference (the end of its pre-run part: the
+    state holds t_first and NAME_part.raw the run up to that pause) or has ended; returns fb's
+    rehearsed edge read from that part (dry: True), or None when the part could not be read
+    before the step run went on (then the settling run follows the step run)."""
+    path = os.path.join(env.work, "step.json")
+    part = os.path.join(env.work, "step_part.raw")
+    snap = os.path.join(env.work, "step_pre.raw")
+    while th_step.is_alive():
         try:
             st = json.load(open(path))
-            if st.get("name") == name and "f" in st["codes"][0]:
-                event.set()
-                return
-        except (OSError, ValueError, KeyError, IndexError):
-            pass
+            placed = st.get("name") == "step" and st.get("t_first") is not None
+        except (OSError, ValueError):
+            placed = False
+        if placed:
+            if dry:
+                return True
+            try:
+                shutil.copyfile(part, snap)
+                raw = read_raw(snap)
+                if float(raw["time"][-1]) < st["t_first"]:
+                    return fb_wave(env, raw, st)
+            except Exception as exc:           # noqa: BLE001 - the sequential path serves
+                log(f"step run's pre-run part not read: {type(exc).__name__}: {exc}")
+            return None
         time.sleep(2)
-
-
-def parallel(jobs):
-    """jobs: callables; at most MAX_PROCS at once; results in order."""
-    with ThreadPoolExecutor(max_workers=MAX_PROCS) as ex:
-        futs = [ex.submit(j) for j in jobs]
-        return [f.result() for f in futs]
+    return None
 
 
 # ----------------------------------------------------------------------------- figures
@@ -1923,19 +1937,9 @@ def mode_bench(env, args):
     # 64-LSB step at the target code, the off plates at their running charge), serves the step
     # run, the settling run's behavioural DCO and both runs' tracking gains, derived here once
     gains = gains_for(band["kdco"])
-    started = threading.Event()
     step_fit = DRY_FIT if dry else None
 
-    def step():
-        try:
-            return loop_run(env, "step", "step", band["band"], band["code"], band["kdco"],
-                            gains, rail=band.get("rail"), fit=step_fit, started=started,
-                            settle_code=settle_time(band), plates=band.get("plates"))
-        finally:
-            started.set()
-
-    def behavioural():
-        started.wait()
+    def behavioural(fbw):
         pre = json.load(open(os.path.join(env.work, "step.json")))
         if not pre.get("codes") or "f" not in pre["codes"][0]:
             raise RuntimeError("the step run's pre-run part gave no frequency")
@@ -1943,7 +1947,7 @@ def mode_bench(env, args):
         # fb's edge for the behavioural divider: the step run's rehearsed fb edge, its 20-80 %
         # time over 0.6 (divider_beh's tedge is 0 to 100 %)
         fb_edge = None
-        if not dry:
+        if fbw is not None:
             rel, val = fbw
             c20, c80 = (crossings(rel, val, env.vdd * lv, True, -1.0)[0] for lv in (0.2, 0.8))
             fb_edge = float(c80 - c20) / 0.6
@@ -1951,13 +1955,49 @@ def mode_bench(env, args):
                            gains, fit=fit, bbpd=args.bbpd, fb_edge=fb_edge)
         return fit, st, settle_result(env, raw, st)
 
-    # one after the other: one ngspice process at a time, so that signoff's three corners
-    # side by side make three (the settling run needs the step run's pre-run part anyway)
-    raw_step, st_step = step()
+    # the step run in a thread; the settling run needs only its pre-run part (the first read
+    # and the rehearsed fb edge), so it runs beside the step run's ten closed cycles, started
+    # once the reference is placed (at most two ngspice processes of this corner at once)
+    box = {}
+
+    def run_step():
+        try:
+            box["step"] = loop_run(env, "step", "step", band["band"], band["code"], band["kdco"],
+                                   gains, rail=band.get("rail"), fit=step_fit,
+                                   settle_code=settle_time(band), plates=band.get("plates"))
+        except BaseException as exc:           # noqa: BLE001 - raised again below
+            box["error"] = exc
+    th_step = threading.Thread(target=run_step)
+    th_step.start()
+    pre_fbw = placed_fbw(env, th_step, dry)
+    th_set = None
+    if pre_fbw is not None:
+        def run_settle():
+            try:
+                box["settle"] = behavioural(None if dry else pre_fbw)
+            except BaseException as exc:       # noqa: BLE001 - raised again below
+                box["settle_error"] = exc
+        th_set = threading.Thread(target=run_settle)
+        th_set.start()
+    th_step.join()
+    if th_set is not None:
+        th_set.join()
+    if "error" in box:
+        raise box["error"]
+    raw_step, st_step = box["step"]
     # fb's own edge from the step run (its rehearsed edge), read once: the settling run's
     # behavioural divider takes its edge time from it, the bbpd run its shape
     fbw = None if dry else fb_wave(env, raw_step, st_step)
-    fit, st_set, se = behavioural()   # reads fbw (fb's edge)
+    same = (pre_fbw is not None and (dry or (np.array_equal(pre_fbw[0], fbw[0])
+                                             and np.array_equal(pre_fbw[1], fbw[1]))))
+    if same and "settle_error" in box:
+        raise box["settle_error"]
+    if same:
+        fit, st_set, se = box["settle"]
+    else:
+        log("settling run: run after the step run (the pre-run part's fb edge was not read"
+            " beside it, or differs from the whole run's)")
+        fit, st_set, se = behavioural(fbw)
     fig = step_figures(env, raw_step, st_step)
     # the model against the step run (row model_match): its own BBPD deck, then P.json from
     # this bench's runs and the model's step run from the same start; a failure here is
@@ -2096,7 +2136,8 @@ def report(env, band, st_step, st, fit, st_set, se, args, mc=None, mc_err=None):
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     say(f"loop_minutes: wall time of this bench at this corner; CPU time of its runs (ngspice"
         f" with Icarus in d_cosim) {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} minutes, at most"
-        f" {MAX_PROCS} ngspice process at once")
+        f" {MAX_PROCS} ngspice processes at once: the settling run beside the step run's closed"
+        f" cycles")
     if RETRIES:
         say("operating points retried at a shifted code: " + "; ".join(RETRIES))
     if se["settle"] is None:
