@@ -17,7 +17,9 @@ CORNER     ?= tt
 all: netlists rtl loop
 
 # The test: the spur measurement's own test, then signoff run, whole, on each configuration in
-# signoff/ (only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on signoff/pending).
+# signoff/ (only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on signoff/pending),
+# and beside them the divider's short test on the design (the pointer fault's own test, which
+# signoff runs on the patched copy: it must pass here).
 # Builds everything first. The configurations run side by side (the drawn core's takes about 4
 # minutes beside mudlark's hour), each into build/check/NAME.log, printed whole when all have
 # ended; the target fails when any signoff run does (SIGNOFF FAIL or ERROR).
@@ -28,10 +30,15 @@ check: netlists rtl layout test-spur
 	    echo "== signoff run $$config (build/check/$$name.log)"; \
 	    signoff run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	echo "== the divider's short test on the design (build/check/divider_short.log)"; \
+	bash benches/divider/short.sh build/check/divider_short > build/check/divider_short.log 2>&1 & \
+	pids="$$pids $$!"; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
 	done; \
+	echo "== the divider's short test on the design (the pointer fault's own test)"; \
+	cat build/check/divider_short.log; \
 	exit $$status
 
 netlists: $(NETLISTS)
