@@ -62,63 +62,64 @@ between vss shields (the reason is beside the code).
 
 ## Results
 
-**The release read** (the issue's step 5): `signoff run signoff/mudlark.toml --release` on a clean
-clone of commit 4a7770d (the product of aaff2fc, which only changed `.ci/run`), on 8 cores,
-2026-12-23, after `make netlists rtl layout`; the drawn core's own configuration,
-`signoff/dco_core.toml`, ran beside it: **SIGNOFF PASS** (dco_core.area_um2 13,610). For
-`signoff/mudlark.toml` the read gives **SIGNOFF FAIL** ("not signed off"; lock 2 of 2, spec 23 of 28 items in 4665 s, goals 1 of 2, faults 3 of 3 caught in 1782 s; power_total_mw 8.6539). What it refuses:
+**CI** (`.ci/run` with HOME unset on a clean clone of commit e6ad2ba, ../shared beside it, 8
+cores, 2026-12-25): **59 min 29 s** of wall, exit 0; the rows 3313 s, the faults 247 s
+(93 % and 7 % of the wall), the unit tests, the spur measurement's test and the netlists under a minute before them.
+`signoff/dco_core.toml`, the drawn core, ran beside it: **SIGNOFF PASS** (dco_core.area_um2 13,610).
+`signoff/mudlark.toml`: **SIGNOFF OPEN** (spec 26 of 30 items; goals 1 of 1; faults 3 of 3
+caught). Every row is judged; the open ones, each on `signoff/pending` with its figure and cause,
+are tap_spacing, loop_sign, model_match and power_down (not built yet). The time is under the 80
+minutes the design review asks for and over the specification's aim of 30 (`ci_time` on
+`signoff/pending`): the loop bench's three corners started 20–21 minutes in, after about 25 other
+runs (the locked rows' order), and took 31–35 minutes of wall (33.1–36.9 CPU-minutes a corner, the
+step run on transistors 26.0–29.9 of it).
 
-- tap_spacing and tap_start: an error, "2 of 16 runs gave no value" (tt samples 5 and 10 stopped
-  on a time step too small before the ring starts), so neither row is judged;
-- loop_sign: 2 at tt, 3 values from 1 to 2 (at most 0);
-- model_match: 107.2 % at fast, 3 values from 78.64 to 107.2 (at most 20);
-- spur: "there is no [[bench]] named spur" (its bench runs outside CI, from `signoff/spur.toml`);
-- goals: the open list's row for power_total_mw, since nothing failed under it (8.65 mW against
-  50): removed from `signoff/pending` after this read, with the rows of loop_settle, loop_hold,
-  loop_count, loop_near_lock, power_analog, power_logic, flow_slack and flow_violations, all met.
-
-A release read takes nothing as open: each of these would stand as a pending row in CI's plain run,
-and at a release only rows that three recorded attempts show out of reach may stand (marked so in
-the locked limits, which this project cannot change).
-
-Every row by corner, with its limit and status, is in the datasheet's table (`doc/datasheet.md`,
-section Rows by corner, written by `doc/datasheet.py` from this read's values file); the open
-items, each with its figure, cause and attempts, are `signoff/pending`. In brief, tt / slow /
-fast (release read; signoff's table labels every netlist "schematic", though dco_core is
-simulated extracted in every bench):
+In short, tt / slow / fast, from that run (every row by corner, with its limit and status, is in the
+datasheet's table, written by `doc/datasheet.py` from this run's values; signoff's table labels
+every netlist "schematic", though dco_core is simulated extracted in every bench):
 
 - Met: band_floor 256.95 / 243.67 / 283.59 MHz; band_ceiling 636.98 / 630.80 / 667.25 MHz;
   band_overlap 13.04 / 11.96 / 13.79 %; pushing_slow 0.031 %/%; dco_start 18.21 / 23.50 / 15.14
-  ns; dac_monotonic −0.0037 / −0.0053 / −0.0029 LSB; divider_exact 0; divider_error 0.200 /
-  0.148 / 0.090 ps; duty 49.06–49.70 %; loop_settle 0.40 / 0.52 / 0.40 µs; loop_hold 16.33 /
-  15.41 / 17.17 ps; loop_count 0; loop_near_lock 20.36 / 18.75 / 16.43 ps; lock_time 8.321 /
-  8.361 / 8.361 µs; jitter_frac 8.33 ps and jitter_int 8.24 ps at tt (model estimates);
-  supply_jitter 5.52 / 3.34 / 8.82 ps pp; power_analog 7.31 mW at tt; power_logic 1.349 mW;
-  logic_bench 0; logic_reset 0; flow_slack 0.0478 ns (hold at fast; setup 6.45 / 7.37 ns at
-  slow / fast); flow_violations 0; the power goal 8.65 mW (7.31 + 1.35).
-- Missed: loop_sign 2 / 1 / 1; model_match 90.04 / 78.64 / 107.2 %; tap_spacing and tap_start
-  (16 samples at tt): tap_spacing 4.09–16.83 ps over 14 samples (eight over 8 ps), tap_start 13.55–14.41 ns over 14 samples (met where measured); samples 5 and 10 stopped on a time step too small before the ring starts, so both rows fail; spur (not judged in CI, see below).
+  ns; dac_monotonic −0.0037 / −0.0053 / −0.0029 LSB; tap_start 13.23–14.08 ns over the 16
+  samples; divider_exact 0; divider_error 0.200 / 0.148 / 0.090 ps; bbpd_offset −0.80 / 0.99 /
+  −0.91 ps; duty 49.06–49.70 %; loop_settle 0.40 / 0.52 / 0.40 µs; loop_hold 16.33 / 15.41 /
+  17.17 ps; loop_count 0; loop_near_lock 20.36 / 18.75 / 16.43 ps; lock_time 8.321 / 8.361 /
+  8.361 µs; jitter_frac 8.33 ps and jitter_int 8.24 ps at tt (model estimates); spur
+  −36.50 to −44.92 dBc over the 16 samples; supply_jitter 3.41 / 2.37 / 7.02 ps pp; power_analog 7.31 mW
+  at tt; power_logic 1.349 mW; logic_bench 0; logic_reset 0; flow_slack 0.0478 ns (hold at
+  fast); flow_violations 0; the power goal 8.65 mW (7.31 + 1.35).
+- Missed: tap_spacing 3.74–16.12 ps, ten of 16 samples over 8 ps; loop_sign 2 / 1 / 1; model_match 90.04 / 78.64 / 107.2 %;
+  power_down not built (its figure comes with tap_buf's enable).
 
-**The logic's flow** (flow bench, release read): mudlark_ctrl routed on sg13g2_stdcell, 6,041
+**Taps and spur** (the taps bench, 16 mismatch samples at tt, each from an operating point with
+the ring at rest, started by `dco_en`; that run): tap_spacing 3.74 to 16.12 ps, ten of the 16 samples over 8 ps (samples 1, 3, 6, 7, 8, 9, 10, 13, 15, 16; worst sample 7), the same 16 values as in CI of commits 3ed1f00 and 40532ed; tap_start 13.23 to 14.08 ns; the ring's share
+2.4–5.3 ps and the tap buffers' 3.0–7.3 ps (build/run/taps/t16, commit 9484b7a). The spur from
+each sample's own eight tap errors through the model at m = 23, n = 1…7, with the model's budgeted
+noise on (fixed seeds, 2^12 reference cycles, the noise floor per bin at least 10 dB under −35
+dBc): −36.50 to −44.92 dBc, met; the noiseless figure printed beside it, −33.61 to −36.08 dBc
+(that run), shows the limit cycle that a noiseless bang-bang loop locks onto the tap
+pattern. Plot: `doc/spur_spectrum.png` (the worst sample of build/run/taps/t16).
+
+**Supply** (the supply bench: band 15's tuning at three codes, the DAC's supply admittance, the
+static pushing, the model's supply run at 600 MHz with 2 mV at 1 MHz; that run): supply_jitter
+3.41 / 2.37 / 7.02 ps pp against 65, in 168–193 CPU-seconds a corner alone (build/run/supply/s4,
+branch h/supply, commit 666fb61).
+
+**The release read** (`signoff run signoff/mudlark.toml --release` on a clean clone of commit
+4a7770d, 2026-12-23, before the taps bench from an operating point and the supply bench): SIGNOFF
+FAIL; it refused tap_spacing and tap_start (two samples stopped on a time step too small), loop_sign,
+model_match and spur (then outside CI), and the open list's row for the met power goal. A release
+read takes nothing as open; it has not been run again.
+
+**The logic's flow** (flow bench, that run; unchanged since the release read): mudlark_ctrl routed on sg13g2_stdcell, 6,041
 cells, cell area 80,138 µm², core 168,326 µm², die 200,534 µm²; worst slack 0.0478 ns (hold at
 fast), 0 DRC, 0 unrouted, 0 antenna, 0 slew, cap, fanout or hold violations; 1.349 mW at tt with
 the model's lock-run switching at 600 MHz (0.695 mW of it the clock trees); 11.7 minutes of wall,
 19.9 CPU-minutes (two threads).
 
-**The spur** (row spur, outside CI): the spur bench runs each sample's taps measurement again, 16
-× 11–20 CPU-minutes, so it runs from `signoff/spur.toml` by `make spur`, not in CI's signoff run;
-`make spur` on all 16 samples was not run in this issue. Its figures: −34.12 / −33.82 / −34.05 dBc
-on samples 1, 2 and 15 (the bench, commit ddef489 of branch h/spur, build/run/spur/C_spur12 and
-s15_spur); its model part on the release read's measured samples' tap errors: worst −33.56 dBc (sample 3), −33.56 to −36.25 dBc over the 14 measured samples, 12 of them over −35 dBc
-(`spur.py model`, branch h/spurkp commit f9cd2f6, build/run/spur/R_s*). Missed against −35 dBc:
-the noiseless bang-bang limit cycle, sized by the tracking KP, is pulled onto f_ref/8 by the tap
-pattern; a tracking KP of 2 LSB meets it on sample 2 (−39.68 dBc) but loses lock under the
-budgeted noise (failure notes, the spur against the tracking gear's gains). Plot:
-`doc/spur_spectrum.png` (sample 3, build/run/spur/R_s3).
+**The faults**: three of three caught in `signoff/mudlark.toml` in that run (the pointer slip by the divider's short test, `benches/divider/short.sh`, which `make check` also runs on the design, where it passes, the dco_dac filter capacitor to vss by supply_jitter through the supply bench, the lock detector's rising-edge count by logic_bench; 247 s), and the layout fault by LVS in `signoff/dco_core.toml`. The flow has no planted fault of its own; the logic's fault is the one the logic bench catches.
 
-**The faults**: three of three caught in `signoff/mudlark.toml` in the release read (the pointer slip by divider_exact, the dco_dac filter capacitor to vss by supply_jitter, the lock detector's rising-edge count by logic_bench; 1782 s), and the layout fault by LVS in `signoff/dco_core.toml`. The flow has no planted fault of its own; the logic's fault is the one the logic bench catches.
-
-Other figures (release read unless named). **dco**: tuning 16 bands, 256.95–636.98 MHz at tt.
+Other figures (release read unless named). **dco**: tuning 16 bands, 256.95–636.98 MHz at tt (CI run above).
 **Noise budget** (`model/noise_budget.py`, estimates, runs nb2_*, commits 2cf4c33 and 82fffed):
 bias and DAC noise in the loop 4.67 / 4.08 / 5.08 ps; ring thermal and flicker 2.68 / 2.62 /
 2.12 ps; reference 0.67 ps. **Loop**: CPU 27.0 / 24.8 / 27.1 minutes a corner (step run 21.8 /
@@ -188,7 +189,7 @@ helpers' runs on the same 8 cores.
 | dco | through `benches/jobs.py`: one deck, a further one while a core is idle | 43.3 min at tt with every deck (13.2 min of wall, the decks eight at once); with the start decks' first run to 100 ns and the 400 and 500 MHz pushing at slow only, 31.9 / 36.4 min at fast / slow, both corners side by side, 11.9 min of wall each (start decks to 90 ns in that run) | 12–13 min on a quiet machine | build/run/dco/j1 (tt), j2_fast, j2_slow |
 | divider | through `benches/jobs.py`: eight decks (the top deck in four parts, the mid deck in two) | 15–17 min as four decks one at a time; 25.2 min with the eight at once | 5.7 min alone, the eight at once | b1_*, b2_slow; build/run/divider/p1 |
 | outbuf | 1 | 1.7–1.8 min | same, shared | outbuf/{tt,slow,fast} (commit 2d08e8a) |
-| loop | 1 at a time | 27.0 / 24.8 / 27.1 min (step run 21.8 / 19.2 / 21.7) | shared | release read (commit 4a7770d) |
+| loop | 1 at a time, the settling run beside the step run's closed cycles | 27.0 / 24.8 / 27.1 min (step run 21.8 / 19.2 / 21.7, release read); 38.9 at tt (step run 31.3, settling run 3.5; `make loop`, build/loop/tt, commit b52907b) | 35.5 min at tt alone (37.2 with the settling run after the step run); 62–64 min in CI of commit 00c911b beside the other runs | release read (commit 4a7770d); build/loop/tt; CI |
 | model | 1 | 17.2 / 13.9 / 14.5 min with the supply runs (release read); without them 31.7 min at tt on a loaded machine (the noise budget's decks 11.1 of it) | shared | release read; build/run/supply/model_tt (branch h/supply, commit 908d98c) |
 | flow | the stock flow with 2 threads, then OpenSTA and OpenROAD reads | 19.9 min (no corners) | 11.7 min, shared | release read |
 | logic | 1 | 1.6 min (no corners; synthesis 6 s) | 1.6 min alone | lb3; eb31861 with synthesis |
@@ -196,14 +197,13 @@ helpers' runs on the same 8 cores.
 | supply | 1 | 188 / 193 / 168 s (tuning deck 75–77, push decks 60–71, model runs 23–28); up to 229 s on a loaded machine | about 3 min alone | build/run/supply/s4 (branch h/supply, commit 666fb61) |
 | core (`signoff/dco_core.toml`) | 1 | about 2 min | shared | core2, core_slow, core_fast of branch h/layout |
 
-`make check` runs every bench at tt, slow and fast side by side, and the three faults (the
-divider bench for the pointer fault, the model bench for the dco_dac fault, the logic bench for
-the logic fault). CI (`.ci/run` with HOME unset, on a clean clone of
-commit 5e62911, this machine, 8 cores, /work/x2 beside ../shared, 2026-12-23): **97 min 47 s** wall,
-exit 0; SIGNOFF PASS for the drawn core (`signoff/dco_core.toml`); **SIGNOFF OPEN** for
-`signoff/mudlark.toml` (spec 23 of 28 items in 4261 s, the five open ones those of the release
-read above, each on `signoff/pending`; goals 1 of 1; faults 3 of 3 caught in 1504 s): not signed
-off. Within the 120-minute limit but over the specification's aim of 30 minutes (`ci_time` on
-`signoff/pending`): signoff runs the benches a few at a time, the loop bench's three corners (27
-CPU-minutes each) and the 16 taps samples are most of the rows' 71 minutes, and the faults run
-after the rows (25 minutes, the dco_dac fault's model bench most of it).
+`make check` runs every bench at tt, slow and fast side by side (signoff starts eight runs at
+once, in the order of the locked rows), then the three faults (the divider's short test for the
+pointer fault, about two CPU-minutes; the supply bench for the dco_dac fault, its corners two at a
+time; the logic bench for the logic fault). CI's runs of `.ci/run` on a clean clone, 8 cores: 122 min 9 s (commit
+3ed1f00), 122 min 48 s (commit 40532ed, the dco bench at fast timed out), 108 min 59 s (commit
+00c911b, the taps bench broken by a changed call), none for commit e00257c (cut off by the
+machine's restart), 59 min 29 s (commit e6ad2ba, the run above; four earlier runs of that
+commit were cut off by the machine's restarts); in the last, the loop bench's corners started at
+20–21 minutes and ended at 51–55, and the faults took 247 s after the rows (failure notes, CI).
+Under the 80 minutes asked, over the specification's aim of 30 (`ci_time` on `signoff/pending`).

@@ -68,7 +68,7 @@ in the logic description, section Registers.
 ## Integer and fractional modes
 
 The DIV register sets the mode; the same loop, gains and calibration serve both. Figures from
-the release read (`signoff run signoff/mudlark.toml --release` on a clean clone of commit 4a7770d, 2026-12-23) unless named otherwise.
+CI's run of commit e6ad2ba (`.ci/run` on a clean clone, 2026-12-24) unless named otherwise; the release read is `signoff run signoff/mudlark.toml --release` on a clean clone of commit 4a7770d, 2026-12-23.
 
 | | integer | fractional |
 |---|---|---|
@@ -78,7 +78,7 @@ the release read (`signoff run signoff/mudlark.toml --release` on a clean clone 
 | how | mod_counter divides by m; the pointer stays on one tap | on n of every m DCO cycles the pointer hops one tap later (T/8), so fb's period is (m + n/8) T: no sigma-delta, no divider quantisation noise |
 | lock time, from enable (lock_time ≤ 10 µs) | worst 8.041 / 8.361 / 8.361 µs at tt / slow / fast ((24, 0) and (16, 0), model bench with noise) | worst 8.321 / 8.361 / 8.161 µs at tt / slow / fast (twelve cases: (23, 7) at eight ring start phases, (16, 2), (20, 4), (19, 6), (23, 1)) |
 | jitter, rms, 2^16 reference cycles, model with the noise of every source (estimate) | jitter_int 8.24 ps at (24, 0), tt (≤ 15 ps, stretch) | jitter_frac 8.33 ps at (23, 7), tt (≤ 18 ps) |
-| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | met with the model's budgeted noise: −36.20 dBc worst at f_ref/8 (3.125 MHz), m = 23, n = 3, tt sample 1; −36.20 to −45.64 dBc over the 16 samples, each on its own measured tap errors (taps bench, build/run/taps/t16, commit 9484b7a; sample 8 in build/run/taps/exp/s8, commit eba1db4); noiseless −33.61 to −36.71 dBc beside it (the bang-bang limit cycle pulled onto f_ref/8 by the tap pattern, which the DCO's own noise breaks up); limit −35 dBc |
+| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | met with the model's budgeted noise: −36.50 to −44.92 dBc over the 16 samples, each on its own measured tap errors (taps bench, CI's run of commit e6ad2ba); −36.20 dBc worst at f_ref/8 (3.125 MHz), m = 23, n = 3, tt sample 1 in build/run/taps/t16 (commit 9484b7a); noiseless −33.61 to −36.08 dBc beside it (CI's run) (the bang-bang limit cycle pulled onto f_ref/8 by the tap pattern, which the DCO's own noise breaks up); limit −35 dBc |
 | supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | 3.41 / 2.37 / 7.02 ps pp at tt / slow / fast, (24, 0) (supply bench, branch h/supply commit 666fb61, build/run/supply/s4) | |
 | power at tt, 1.2 V | analog 7.31 mW (loop bench, 600 MHz, into the out_buf's load) + logic 1.35 mW (flow bench, routed, 600 MHz lock run) = 8.65 mW (goal ≤ 50 mW) | the same within the logic's activity |
 
@@ -99,7 +99,7 @@ every band ends in FAIL with `cal_fail`.
 ## Rows by corner
 
 <!-- rows: begin -->
-Rows by corner from the release read of commit 4a7770d (`signoff run signoff/mudlark.toml --release` on a clean clone, 2026-12-23; core_overlap from `signoff run signoff/dco_core.toml` in the same clone) (table written by `doc/datasheet.py` from that run's
+Rows by corner from CI's run of commit e6ad2ba (`.ci/run` on a clean clone, 2026-12-25; core_overlap from signoff/dco_core.toml in the same clone) (table written by `doc/datasheet.py` from that run's
 values.csv; tt: 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, −40 °C;
 a sampled row gives the least and greatest over its samples at tt).
 
@@ -110,9 +110,9 @@ a sampled row gives the least and greatest over its samples at tt).
 | band_overlap: smallest overlap of two adjacent bands over all 15 pairs, as a share of the upper band's lowest frequency | ≥ 3 % | 13.04 | 11.96 | 13.79 | met |
 | pushing_slow: magnitude of DCO frequency change per 1% of supply, worst of the codes for 400, 500 and 600 MHz | ≤ 0.1 %/% | — | 0.03099 | — | met |
 | dco_start: own: from dco_dac enable (bias running, no initial conditions) until all eight taps swing in order at the extreme codes | ≤ 250 ns | 18.21 | 23.5 | 15.14 | met |
-| dac_monotonic: own (design review, second turn): most negative DNL of the 12-bit fine DAC, no mismatch, over every carry of its binary bits (codes 2^k - 1 to 2^k) and every segment boundary: a bang-bang loop needs a monotonic fine code | ≥ -0.5 LSB | -0.003674 | -0.005321 | -0.002879 | met |
-| tap_spacing: largest \|spacing - T/8\| of the eight tap spacings at the selector output, 600 MHz, no trim | ≤ 8 ps | not measured | — | — | not measured, pending |
-| tap_start: own: ring start-up on each mismatch sample, from dco_dac enable after the supplies ramp, no initial conditions | ≤ 250 ns | not measured | — | — | not measured, pending |
+| dac_monotonic: own (review of the first cut, R18): most negative DNL of the 12-bit fine DAC, no mismatch, over every carry of its binary bits (codes 2^k - 1 to 2^k) and every segment boundary: a bang-bang loop needs a monotonic fine code | ≥ -0.5 LSB | -0.003674 | -0.005321 | -0.002879 | met |
+| tap_spacing: largest \|spacing - T/8\| of the eight tap spacings at the selector output, 600 MHz, no trim | ≤ 8 ps | 3.739 to 16.12 (16 of 16 samples) | — | — | missed, pending |
+| tap_start: own: ring start-up on each mismatch sample, from dco_dac enable after the supplies ramp, no initial conditions | ≤ 250 ns | 13.23 to 14.08 (16 of 16 samples) | — | — | met |
 | divider_exact: divider periods off m + n/8 by more than T/16, over the bench's (m, n) pairs and both modes | ≤ 0 | 0 | 0 | 0 | met |
 | divider_error: largest \|period - (m + n/8) T\| over the bench's (m, n) pairs | ≤ 2 ps | 0.2 | 0.148 | 0.09 | met |
 | duty_low: own: lowest output duty cycle into the rated load, 400 to 600 MHz | ≥ 45 % | 49.1 | 49.06 | 49.4 | met |
@@ -121,13 +121,15 @@ a sampled row gives the least and greatest over its samples at tt).
 | loop_hold: largest \|fb - ref\| over the last 30 reference cycles of the settling run | ≤ 25 ps | 16.33 | 15.41 | 17.17 | met |
 | loop_count: transistor loop: divider periods that are not m + n/8 DCO periods (counted in taps) | ≤ 0 | 0 | 0 | 0 | met |
 | loop_sign: transistor loop: reference cycles whose code correction has the wrong sign for the measured phase error | ≤ 0 | 2 | 1 | 1 | missed, pending |
-| loop_near_lock: own (design review, second turn): transistor loop (mudlark_analog, no behavioural element) started near lock after the DCO's ready time: largest \|fb - ref\| over every judged cycle of the step run, at least ten | ≤ 25 ps | 20.36 | 18.75 | 16.43 | met |
+| loop_near_lock: own (review of the first cut, R15): transistor loop (mudlark_analog, no behavioural element) started near lock after the DCO's ready time: largest \|fb - ref\| over every judged cycle of the step run, at least ten | ≤ 25 ps | 20.36 | 18.75 | 16.43 | met |
+| bbpd_offset: own (review of the built specification, R26): the detector's decision threshold as fb - ref at its pins, the divider's own fb edge against the reference's edge | ≥ -2 ≤ 2 ps | -0.8 | 0.99 | -0.91 | met |
+| power_down: own (review of the built specification, R24): supply current of the analog top with the IP disabled: bias_en, dco_en and oe low, every input static (an operating point) | ≤ 50 uA | not measured | not measured | not measured | not measured, pending |
 | model_match: model against transistors on the phase-step response, same corner, codes and step | ≤ 20 % | 90.04 | 78.64 | 107.2 | missed, pending |
 | lock_time: lock from enable, band search included, worst of integer and fractional settings | ≤ 10 us | 8.321 | 8.361 | 8.361 | met |
 | jitter_frac: estimate: rms jitter 10 kHz to 12.5 MHz, fractional mode, worst of (m, n) = (24, 0) and (23, 7) | ≤ 18 ps | 8.334 | — | — | met |
 | jitter_int: estimate: rms jitter 10 kHz to 12.5 MHz, integer mode at 600 MHz | ≤ 15 ps | 8.242 | — | — | met (stretch) |
-| spur: worst fractional spur over n = 1 to 7, tap errors measured on the same sample | ≤ -35 dBc | not measured | — | — | not measured, pending |
-| supply_jitter: peak-to-peak jitter for 2 mV peak supply ripple at 1 MHz, pushing measured with a 1 MHz supply tone, at 600 MHz | ≤ 65 ps | 5.518 | 3.337 | 8.824 | met |
+| spur: worst fractional spur over n = 1 to 7: the taps bench's own tap errors on each sample, run through the model with its budgeted noise | ≤ -35 dBc | -44.92 to -36.5 (16 of 16 samples) | — | — | met |
+| supply_jitter: peak-to-peak jitter for 2 mV peak supply ripple at 1 MHz, pushing measured with a 1 MHz supply tone, at 600 MHz | ≤ 65 ps | 3.413 | 2.374 | 7.025 | met |
 | power_analog: analog blocks in the locked transistor loop, scaled to 600 MHz | ≤ 50 mW | 7.305 | — | — | met |
 | power_logic: logic from the routed netlist with the locked loop's activity | ≤ 50 mW | 1.349 | — | — | met |
 | logic_bench: failed checks of the self-checking bench around the model, calibration-failure case included | ≤ 0 | 0 | — | — | met |
@@ -139,10 +141,11 @@ a sampled row gives the least and greatest over its samples at tt).
 
 Notes on the table. Signoff's values table labels every netlist "schematic"; dco_core is
 simulated extracted (capacitance only) in every bench, the other cells from their schematics
-with estimated wire loads. tap_spacing and tap_start are sampled rows: in this read 14 of 16 samples gave values (tap_spacing 4.09 to 16.83 ps, eight samples over 8 ps; tap_start 13.55 to 14.41 ns, met where measured), samples 5 and 10 stopped on a time step too small before the ring starts, so the table shows them not measured. spur has no
-value in this read: its bench runs outside CI's signoff run (`make spur`, `signoff/spur.toml`);
-its figures are in the modes table above and on the open list. core_overlap is the drawn core's
-own row (`signoff/dco_core.toml`, beside the release read).
+with estimated wire loads. tap_spacing, tap_start and spur are sampled rows: the taps bench gives
+all three on each of the 16 mismatch samples at tt, the table their least and greatest.
+pushing_slow is judged at slow only (the specification's corner); the dco bench reads the 400 and
+500 MHz codes there and the 600 MHz code at every corner. core_overlap is the drawn core's own row
+(`signoff/dco_core.toml`, beside the same run).
 
 ## Plots
 
@@ -158,26 +161,28 @@ own row (`signoff/dco_core.toml`, beside the release read).
 
 ## Open items
 
-As they stand after the release read; each is a row of `signoff/pending` with its figure, cause
-and attempts.
+As they stand after CI's run of commit e6ad2ba; each is a row of `signoff/pending` with its
+figure, cause and attempts.
 
 - **loop_sign** (missed: 2 / 1 / 1 wrong decisions at tt / slow / fast): the BBPD reads phase
   errors within about 4 ps with the wrong sign in the transistor loop (review R17's circuit part,
-  the threshold following fb's slow edge, not fixed). The loop locks and holds (loop_hold,
-  loop_near_lock met); the wrong decisions are single cycles.
+  the threshold following fb's slow edge, not fixed; the review's R26). The loop locks and holds
+  (loop_hold, loop_near_lock met); the wrong decisions are single cycles.
 - **model_match** (missed: 90.04 / 78.64 / 107.2 %): the model's step trajectory differs from
-  the transistors' by about as much as the trajectory itself over cycles 1–9; lock time and
-  jitter, which come from the model, are estimates on that account.
-- **tap_spacing** (missed) and **tap_start**: the tap spacing error at the selector output is 4.09–16.83 ps over 14 samples, eight over the 8 ps row (the selector's and the ring's path mismatch; the redesigned tap_buf took its own share from about 9 to 3–7 ps); tap_start is met on the 14 samples measured; samples 5 and 10 stop on a numerical time-step collapse in the taps bench before the ring starts (cause not settled), so neither row is met in this read. The tap errors are what pulls the limit cycle onto f_ref/8 (spur, below).
-- **spur** (missed: −33.56 dBc against −35 dBc, outside CI): the noiseless bang-bang limit
-  cycle, sized by the tracking KP, is pulled onto f_ref/8 by the tap pattern. Writing the tracking
-  KP exponent 7 (2 LSB) into GAIN[11:8] gives −39.68 dBc on sample 2 (model), but under the
-  budgeted noise the loop then loses lock about once in 2^16 reference cycles (logic bench's
-  false_trip case, two of three seeds); the reset keeps 4 LSB.
-- **spur_bench**: the spur bench is not part of CI's run (16 × 20 CPU-minutes); `make spur` on
-  all 16 samples was not run in this release.
-- **loop_cpu**, **loop_full**: the loop bench takes 24.8–27.1 CPU-minutes a corner (the issue's
-  25); the whole transistor loop has not run on the present cells.
+  the transistors' by about as much as the trajectory itself over cycles 1–9 (the review's R27:
+  the comparison itself is to be rebuilt); lock time and jitter, which come from the model, are
+  estimates on that account.
+- **tap_spacing** (missed: 3.74–16.12 ps, ten of 16 samples over 8 ps over the 16 samples): every device of each tap's path at
+  L = 0.13 µm (the review's R23); the repair of the per-tap path comes with the DCO's repair.
+  tap_start and spur are met on all 16 samples.
+- **power_down** (not built): the analog top's current with the IP disabled is not printed yet;
+  it comes with tap_buf's enable (the eight buffers draw about 5.1 mA with `dco_en` low, R24).
+- **ci_time**: CI's run of commit e6ad2ba took 59 min 29 s on 8 cores, under the 80 minutes
+  asked and over the specification's aim of 30 (the loop bench's corners take 31–35 minutes of
+  wall from about 20 minutes in).
+- **loop_cpu**, **loop_full**, **taps_cpu**: the loop bench takes 24.8–27.1 CPU-minutes a corner
+  alone (the plan's 25), the taps bench 5.4 a sample (the plan's 5); the whole transistor loop has
+  not run on the present cells.
 - Finds (the plan's budgets): the DCO's power (tap_buf about 2.8 mW at tt against the plan's
   2.5 mW for the DCO), bias and DAC noise 4.1–5.1 ps against the plan's 3 ps line (the jitter rows
   met), the fine DAC not monotonic under mismatch (−3 to −11 LSB at segment boundaries), the drawn

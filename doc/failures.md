@@ -1604,7 +1604,7 @@ Fix: a wider tail (8-14u/0.26u, gate on vss), a 3u/0.26u mirror, a first inverte
 ### tap_buf: attempt 2, larger device areas in the redesigned buffer
 What failed: at 14u tail, 6u/0.13u pair, 3u/0.26u mirror the rising-delay sigma stands at 1.9 ps
 (tt, seed 3; 1.4 ps at seed 5; 2.0 ps at slow with the tt ring waveform) against the 1.4 ps a
-buffer that the brief's 2 ps rms of spacing needs. Four times the area in one group at a time
+buffer that a 2 ps rms spacing target (the redesign's own aim) needs. Four times the area in one group at a time
 (pair 12u/0.26u; mirror 6u/0.52u; first inverter 3u/6u at 0.26u; output inverter 12u/6u at
 0.26u) gave 1.7, 1.9, 1.8 and 2.1 ps: no group dominates, within the estimate's own spread
 (24 copies, about 15 %); the pair at four times the area also put 83 fF on each ring node.
@@ -2149,3 +2149,25 @@ Also seen in that run: the loop bench's corners started at 28-31 minutes (the dc
 took 27-31 minutes one deck at a time) and took 62-64 minutes, the step run on transistors about
 45 minutes of wall against 22 CPU-minutes alone; so the rows' 93 minutes follow the loop bench, and
 the faults' 16 minutes follow the pointer fault's two rounds of the divider bench.
+
+### CI: still over 80 minutes; a run cut off; the pointer fault and the loop's settling run moved off the rows' tail
+What failed: `.ci/run` on a clean clone of commit e00257c was cut off by the machine's restart
+about 40 minutes in (no result; its loop corners had started at 35-37 minutes, later than in CI of
+commit 00c911b, since the taps samples now run whole). CI of commit 00c911b spent 16 minutes on
+the faults after the rows, most of it the pointer fault's divider bench at three corners, two at a
+time, and the loop bench's settling run (3.5 CPU-minutes at tt) ran after its step run at the end
+of the rows, when the loop's corners are the only runs left.
+Cause: the pointer slip needs only one divider that passes every tap to be caught, not the whole
+bench at three corners; the settling run needs only the step run's pre-run part (its reads and its
+rehearsed fb edge).
+Fix: the pointer fault runs the divider's short test (`benches/divider/short.sh`: the bench's
+first top part alone at tt, slots (16,0) then (16,7), and (16,1); 112-118 s; 2 wrong periods on a
+patched copy, none on the design; `make check` runs it on the design beside the signoff runs). The
+loop bench starts the settling run once the step run has placed its reference, reading the
+rehearsed fb edge from the part written there, checks it against the whole run's (or runs the
+settling run again after it), and takes each run's CPU from its own wait4: at tt the figures are
+the same to the last digit, 35.5 minutes of wall against 37.2 (`make loop`, build/loop/tt, commit
+b52907b against e00257c). CI of commit e6ad2ba: 59 min 29 s (the rows 3313 s, the faults
+247 s; the loop's corners from 20-21 to 51-55 minutes, four earlier runs of it cut off by the
+machine's restarts), under 80 and over the specification's aim of 30; what
+remains is the loop bench's and the taps bench's own time (`ci_time` on `signoff/pending`).
