@@ -16,15 +16,21 @@ xdac en fast iref fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fi
 * ammeter: the ring current, read by the benches as i(v.XDCO.vir)
 vir vdac vring 0
 xcore vring band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss dco_core
-* tap buffers: in = p_k, inb = p_(k+4)
-xtb0 p0 p4 t0 vdd vss tap_buf
-xtb1 p1 p5 t1 vdd vss tap_buf
-xtb2 p2 p6 t2 vdd vss tap_buf
-xtb3 p3 p7 t3 vdd vss tap_buf
-xtb4 p4 p0 t4 vdd vss tap_buf
-xtb5 p5 p1 t5 vdd vss tap_buf
-xtb6 p6 p2 t6 vdd vss tap_buf
-xtb7 p7 p3 t7 vdd vss tap_buf
+* tap buffers: in = p_k, inb = p_(k+4); enb = en inverted: with en low their tails are off and
+* every tap is held low (no static current with the DCO disabled)
+* enable inverter: its NMOS holds the eight tails' gates (about 0.3 pF with their overlap) at vss
+* while the DCO runs, 4 um so that the tails' gate sees a few hundred ohms, as the rail it replaces;
+* the PMOS 2 um turns them off within a few ns of en falling
+xenbp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xenbn enb en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xtb0 p0 p4 t0 enb vdd vss tap_buf
+xtb1 p1 p5 t1 enb vdd vss tap_buf
+xtb2 p2 p6 t2 enb vdd vss tap_buf
+xtb3 p3 p7 t3 enb vdd vss tap_buf
+xtb4 p4 p0 t4 enb vdd vss tap_buf
+xtb5 p5 p1 t5 enb vdd vss tap_buf
+xtb6 p6 p2 t6 enb vdd vss tap_buf
+xtb7 p7 p3 t7 enb vdd vss tap_buf
 * Tap loads (review R6). In the analog top every t_k drives one phase_sel input; t0 and t4 also
 * drive out_buf's input stages and t0 the cycle counter. Each such receiver's input is one
 * inverter gate, Wp = 2 um, Wn = 1 um, L = 0.13 um. The dummies below even the taps out:

@@ -12,18 +12,20 @@ near the top of the ring's slow edge (the earlier cross-coupled level shifter: 7
 rising delay under mismatch, now about 1.9 ps; see the failure notes). b rises while in rises
 above inb; two inverters (b -> z -> out) drive the tap line, so out is in phase with in.
 The cell holds no state (no latch, no initial condition needed): it cannot start in a wrong state.
-Eight identical copies: in = p_k, inb = p_(k+4), out = t_k.} -200 -620 0 0 0.3 0.3 {}
+Eight identical copies: in = p_k, inb = p_(k+4), out = t_k; enb is dco_en inverted (high: disabled,
+no current, out held low).} -200 -620 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -360 0 0 {name=p1 lab=in}
 C {devices/ipin.sym} -200 -330 0 0 {name=p2 lab=inb}
 C {devices/opin.sym} -200 -300 0 0 {name=p3 lab=out}
+C {devices/ipin.sym} -200 -210 0 0 {name=p6 lab=enb}
 C {devices/iopin.sym} -200 -270 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -200 -240 0 0 {name=p5 lab=vss}
-T {tail 14u/0.26u, gate on vss: a current source that needs no bias line
-(about 250 uA at tt). Its current sets how fast b slews to the
+T {tail 14u/0.26u, gate on enb (vss while the DCO runs, VDD with dco_en low: no
+tail current when disabled): a current source that needs no bias line (about 250 uA at tt). Its current sets how fast b slews to the
 inverter's threshold, the largest share of the delay, so it is
 wide; L 0.26u halves the kit's length-mismatch share of 0.13u.} -100 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 -260 0 0 {name=MT l=0.26u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 130 -260 0 0 {name=l1 lab=vss}
+C {devices/lab_pin.sym} 130 -260 0 0 {name=l1 lab=enb}
 C {devices/lab_pin.sym} 170 -290 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 170 -260 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 170 -230 0 0 {name=l4 lab=s}
@@ -108,3 +110,11 @@ buffers is 25.4 fF at slow (the earlier buffer 22.6).} 1100 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 300 0 0 {name=CN model=cap_cmim w=1.42u l=1.42u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 270 0 0 {name=l45 lab=inb}
 C {devices/lab_pin.sym} 1260 330 0 0 {name=l46 lab=z}
+T {off clamp 0.3u/0.13u, gate on enb: with the tail off, b would float; the clamp
+holds it at vss, so z is high and out low while disabled. Off while the DCO runs;
+minimum width keeps b's added junction near 0.3 fF (b carries about 4 fF).} 540 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 360 0 0 {name=MNE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 360 0 0 {name=l47 lab=enb}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l48 lab=b}
+C {devices/lab_pin.sym} 620 360 0 0 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 620 390 0 0 {name=l50 lab=vss}
