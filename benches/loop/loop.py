@@ -55,6 +55,7 @@ made each figure.  Any other line avoids ' = '.
 import argparse
 import json
 import math
+import re
 import os
 import resource
 import shutil
@@ -944,7 +945,7 @@ def loop_deck(env, name, st):
         edge = f" tedge={st['fb_edge']:.4e}" if st.get("fb_edge") else ""
         L.append(f"xdiv {taps} d0 d1 d2 d3 n0 n1 n2 frac_en div_rst_n fb vdda 0 xdco.ph"
                  f" divider_beh fnom={F_TARGET:.6e} tdel=0{edge}")
-        L.append("xpd ref fb early vdda 0 " + ("bbpd_beh" if st["bbpd"] == "beh" else "bbpd"))
+        L.append("xpd ref fb vdda early vdda 0 " + ("bbpd_beh" if st["bbpd"] == "beh" else "bbpd"))
         taps = [f"t{i}" for i in range(8)] + ["xdco.ph"]
     saves = ["ref", "fb", "early", "dn", "preset"] + [f"fine{i}" for i in range(12)] + taps
     saves.append("i(vdda)")
@@ -1237,9 +1238,10 @@ def run_shifted(env, name, make, state=None, tries=None):
     raise RuntimeError(f"run {name}: the operating point failed at every kick and code shift")
 
 
-def run_deck(env, name, text, state=None):
+def run_deck(env, name, text, state=None, stepping=False):
     """Write and run one deck (with its state file for the pauses); returns the raw data and
-    the final state.  A failed simulation or stage raises."""
+    the final state.  A failed simulation or stage raises.  stepping: an operating point alone
+    (no transient after it), where ngspice's source stepping is let run."""
     deck = os.path.join(env.work, name + ".sp")
     raw = os.path.join(env.work, name + ".raw")
     for stale in (raw, os.path.join(env.work, name + "_part.raw"),
@@ -1283,7 +1285,7 @@ def run_deck(env, name, text, state=None):
                 break
             time.sleep(1)
             text_now = both()
-            if not op_failed and ("Starting source stepping" in text_now
+            if not op_failed and not stepping and ("Starting source stepping" in text_now
                                   or "Transient op started" in text_now):
                 proc.kill()
                 op_failed = True
@@ -1599,7 +1601,7 @@ def bbpd_deck(env, fbw=None):
         L.append(f"vfb fb 0 pwl(0 {val[0]:.6f}")
         L += ["+ " + " ".join(pts[i:i + 6]) for i in range(0, len(pts), 6)] + ["+ )"]
     L += [
-          "xpd ref fb early vdd 0 bbpd"]
+          "xpd ref fb vdd early vdd 0 bbpd"]
     grid = np.arange(2e-9 - GRID_BEFORE, 2e-9 + GRID_AFTER + GRID_STEP / 2, GRID_STEP)
     L += ["* the fine step near the edge: breakpoints (a PWL into a resistor)",
           "vgrid gridn 0 pwl(0 0 " + " ".join(f"{x:.6e} {i % 2}" for i, x in enumerate(grid)) + ")",
@@ -1626,6 +1628,112 @@ def bbpd_deck(env, fbw=None):
           'echo "M thr_lo = $lo"', 'echo "M thr_hi = $hi"', 'echo "M done = 1"',
           ".endc", ".end"]
     return "\n".join(L) + "\n"
+
+
+def blocks_top():
+    """spice/mudlark_analog.sp as subcircuit mudlark_analog_blocks: the same text, each block's
+    supply pin (vdd, or the divider's switched vdd_div) through an ammeter of its own
+    (v_<instance>), for the disabled run's shares."""
+    text = open(os.path.join(ROOT, "spice", "mudlark_analog.sp")).read()
+    lines = [ln for ln in text.splitlines() if ln.strip() and not ln.startswith("*")]
+    out, names = [], []
+    for ln in lines:
+        m = re.match(r"^(.*\S) (vdd\w*) vss (\w+)$", ln)
+        if m and not ln.startswith(".subckt"):
+            inst = next(l2.split()[0] for l2 in reversed(out + [ln]) if l2.startswith("x"))
+            ln = f"{m.group(1)} {m.group(2)}_{inst} vss {m.group(3)}"
+            names.append((inst, m.group(2)))
+        if ln.startswith(".subckt mudlark_analog "):
+            ln = ln.replace(".subckt mudlark_analog ", ".subckt mudlark_analog_blocks ")
+        if ln.startswith(".ends"):
+            out += [f"v_{n} {rail} {rail}_{n} 0" for n, rail in names]
+            ln = ".ends mudlark_analog_blocks"
+        out.append(ln)
+    if not names:
+        raise RuntimeError("disabled run: no block of spice/mudlark_analog.sp found")
+    return out, [n for n, _ in names]
+
+
+def disabled_deck(env, blocks, rshunt, nodeset=None):
+    """The analog top with the IP disabled (row power_down): an operating point with bias_en,
+    fast, dco_en, oe, frac_en, cnt_gate and div_rst_n low and cnt_clear high (the sequencer's
+    OFF state), every input static (ref low, band 8, fine 0, the divider at (23, 7)), clk_out
+    into its rated load; the supply current of vdda and every node's voltage.  blocks: the same
+    top with an ammeter in each block's vdd.  rshunt: the leak from every node to ground (ohm);
+    nodeset: {node: volts}, the first guess."""
+    L = ["mudlark-phase loop bench: run disabled (the analog top's current with the IP disabled)"]
+    L += env.includes(True, ["dco.sp", "divider.sp", "mudlark_analog.sp"])
+    names = []
+    if blocks:
+        blk, names = blocks_top()
+        L += blk
+    pins = {f"band{i}": b for i, b in enumerate(bits(8, 4))}
+    pins.update({f"fine{i}": 0 for i in range(12)})
+    pins.update({f"d{i}": b for i, b in enumerate(bits(M - 16, 4))})
+    pins.update({f"n{i}": b for i, b in enumerate(bits(NFRAC, 3))})
+    pins.update(ref=0, bias_en=0, fast=0, dco_en=0, oe=0, frac_en=0, div_rst_n=0, cnt_gate=0,
+                cnt_clear=1)
+    L += ["vdda vdda 0 {vdd}"]
+    L += [f"v_{p} {p} 0 {{{'vdd' if b else '0'}}}" for p, b in pins.items()]
+    fine = " ".join(f"fine{i}" for i in range(12))
+    L += ["xan ref bias_en fast dco_en band0 band1 band2 band3", f"+ {fine}",
+          "+ d0 d1 d2 d3 n0 n1 n2 frac_en div_rst_n cnt_gate cnt_clear oe early fb",
+          "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 clk_out vdda 0 "
+          + ("mudlark_analog_blocks" if blocks else "mudlark_analog"),
+          "cload clk_out 0 1p"]
+    for node, volts in sorted((nodeset or {}).items()):
+        L.append(f".nodeset v({node})={volts:.6g}")
+    L += [f".options rshunt={rshunt:g} klu",
+          ".control", "set num_threads=1", "op",
+          "let iua = -i(vdda) * 1e6", 'echo "M disabled_ua = $&iua"']
+    for n in names:
+        L += [f"let s_{n} = i(v.xan.v_{n}) * 1e6", f'echo "M share_{n} = $&s_{n}"']
+    L += ["let ivr = v(xan.xdco.vring)", 'echo "M vring = $&ivr"', "print all > nodes.txt",
+          'echo "M done = 1"', ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+TOP_OUTS = ("early", "fb", "clk_out") + tuple(f"q{i}" for i in range(10))
+
+
+def op_nodes(path):
+    """The node voltages of an OP's `print all` listing: {node: volts}, the top's own nodes and
+    its outputs (names with '#', a device's inner nodes, left out)."""
+    out = {}
+    for line in open(path, errors="replace"):
+        m = re.match(r"^\s*([\w.\[\]]+)\s+=\s+(\S+)\s*$", line)
+        name = m.group(1) if m else ""
+        if "#" not in name and (name.startswith("xan.") or name in TOP_OUTS):
+            out[name] = float(m.group(2))
+    if not out:
+        raise RuntimeError(f"disabled run: no node voltage in {path}")
+    return out
+
+
+def disabled_run(env):
+    """Row power_down: the analog top's supply current in uA with the IP disabled, and each
+    block's share.  The OP converges at tt and slow only with a node leak of 1e8 ohm, whose own
+    current (about 5 uA over the top) would be in the figure; so that OP gives the first guess of
+    the two at 1e12 ohm (1 pA a volt a node): the top alone (the figure) and the top with an
+    ammeter in each block's vdd (the shares; its total must agree with the figure)."""
+    def one(name, blocks, rshunt, guess):
+        run_deck(env, name, disabled_deck(env, blocks, rshunt, guess), stepping=True)
+        v = parse_meas(os.path.join(env.work, name + ".log"))
+        if v.get("done") != 1.0 or v.get("disabled_ua") is None:
+            raise RuntimeError(f"run {name}: the operating point gave no current, see {name}.log")
+        os.replace(os.path.join(env.work, "nodes.txt"), os.path.join(env.work, name + "_nodes.txt"))
+        return v
+    first = one("disabled_guess", False, 1e8, None)
+    guess = op_nodes(os.path.join(env.work, "disabled_guess_nodes.txt"))
+    vals = one("disabled", False, 1e12, guess)
+    vals["guess_ua"] = first["disabled_ua"]
+    blk = one("disabled_blocks", True, 1e12, guess)
+    vals.update({k: x for k, x in blk.items() if k.startswith("share_")})
+    vals["blocks_ua"] = blk["disabled_ua"]
+    if abs(vals["blocks_ua"] - vals["disabled_ua"]) > 0.02 * max(vals["disabled_ua"], 1.0):
+        raise RuntimeError(f"disabled run: the instrumented top draws {vals['blocks_ua']:.3f} uA"
+                           f" against the top's {vals['disabled_ua']:.3f} uA, see disabled*.log")
+    return vals
 
 
 def bbpd_run(env, fbw=None):
@@ -1925,6 +2033,8 @@ def say_model(st_step, fig, mc):
 # ----------------------------------------------------------------------------- modes
 def mode_bench(env, args):
     dry = args.dry
+    # row power_down: one operating point of the analog top with the IP disabled
+    off = None if dry else disabled_run(env)
     band = band_run(env, *(("beh", DRY_FIT) if dry else ("tr", None)))
     # the band run's result, for `loop.py model DIR` (the model's comparison redone on this folder)
     json.dump(band, open(os.path.join(env.work, "band.json"), "w"), indent=1,
@@ -2011,7 +2121,7 @@ def mode_bench(env, args):
                                    lambda: bbpd_run(env, fbw))
         except Exception as exc:                # noqa: BLE001 - reported, then the bench fails
             mc_err = f"{type(exc).__name__}: {exc}"
-    report(env, band, st_step, fig, fit, st_set, se, args, mc, mc_err)
+    report(env, band, st_step, fig, fit, st_set, se, args, mc, mc_err, off)
 
 
 def model_compare_run(env, band, raw_step, st_step, fig, gains, threshold):
@@ -2071,7 +2181,7 @@ def mode_model(args):
     print(f"model_error_pct = {mc['err_pct']:.2f}")
 
 
-def report(env, band, st_step, st, fit, st_set, se, args, mc=None, mc_err=None):
+def report(env, band, st_step, st, fit, st_set, se, args, mc=None, mc_err=None, off=None):
     kp, ki = st_set["kp"], st_set["ki"]
     say_pre(st_step, "step run (mudlark_analog on transistors, 25 ps, 5 ps near each reference"
                      " edge)")
@@ -2152,6 +2262,15 @@ def report(env, band, st_step, st, fit, st_set, se, args, mc=None, mc_err=None):
     print(f"sign_errors = {st['sign_errors']}")
     print(f"step_hold_ps = {st['step_hold']:.3f}")
     print(f"analog_power_mw = {st['power_mw']:.4f}")
+    if off is not None:
+        say(f"disabled_ua: the analog top's supply current in an operating point with the IP"
+            f" disabled (bias_en, fast, dco_en, oe, frac_en, cnt_gate, div_rst_n low, cnt_clear"
+            f" high, ref low, every input static; vring {off['vring'] * 1e3:.1f} mV; node leaks"
+            f" 1e12 ohm, from the OP at 1e8 ohm, {off['guess_ua']:.2f} uA, as the first guess)")
+        shares = sorted((k[6:], v) for k, v in off.items() if k.startswith("share_"))
+        say("disabled_ua by block (uA): " + ", ".join(f"{k} {v:.2f}" for k, v in shares)
+            + f"; the rest (devices outside the blocks) {off['disabled_ua'] - sum(v for _, v in shares):.2f}")
+        print(f"disabled_ua = {off['disabled_ua']:.3f}")
     if mc is not None:
         say_model(st_step, st, mc)
         print(f"model_error_pct = {mc['err_pct']:.2f}")
