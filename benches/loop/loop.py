@@ -111,6 +111,10 @@ READ_CODE = 16e-9                      # pre-run part: a read after a code chang
 PRE_CAP = 600e-9                       # the pre-run part's room in the run's tstop (costs
                                        # nothing: the run ends where the stage stops it)
 MAX_READS = 8                          # pre-run part: frequency reads before giving up
+                                       # (a code asked for again is judged on the pooled reads,
+                                       # below: the reads scatter by about 1 LSB, as much as the
+                                       # 0.75 LSB asked, and at tt on the analog top with the
+                                       # enables the preset hunted 2287-2291 through eight reads)
 GUARD = 4.8e-9                         # the reference is placed from a pause this long before fb
                                        # (the keep-alive point after the pause, KEEP at most,
                                        # must come before the first edge's fine window)
@@ -1087,6 +1091,15 @@ def loop_values(st, go=1, tnext=None, refnew=0):
     return v
 
 
+def pooled_freq(hist, k):
+    """The frequency at the code in use (hist[-1]) from every read after the first (the start's
+    own drift), each moved to that code by the band run's gain k and weighted by its length."""
+    reads = [h for h in hist[1:] if "f" in h]
+    code = hist[-1]["code"]
+    w = [h["t_to"] - h["t_from"] for h in reads]
+    return sum(wi * (h["f"] + k * (code - h["code"])) for wi, h in zip(w, reads)) / sum(w)
+
+
 def loop_stage(st, raw):
     """Pre-run part: at each pause read the frequency of the code in use (from T_READ0, or from
     SETTLE_CODE after the code was set), and move the preset code by the residual over the
@@ -1111,7 +1124,8 @@ def loop_stage(st, raw):
         log(f"{st['name']}: code {cur['code']}: {f / 1e6:.5f} MHz over {t_from * 1e9:.1f}-"
             f"{t_now * 1e9:.1f} ns")
         k = st["kdco"]                         # the band run's gain (review R19)
-        resid = (F_TARGET - f) / k
+        f_est = pooled_freq(hist, k) if cur.get("pooled") else f
+        resid = (F_TARGET - f_est) / k
         # fb's edges are predicted from its last one; the first after the divider's reset now
         # ends an exact period (design review, second turn, R20: the divider holds fb low from
         # its reset to the first period boundary, N T after the release), so it serves (before
@@ -1122,6 +1136,16 @@ def loop_stage(st, raw):
             # the next fb edge at least GUARD - 0.5 ns ahead: the keep-alive point after this
             # pause comes before the first edge's fine window (ref_pwl)
             fb_next, spread, _ = predict_fb(raw, pre, vdd, t_now + GUARD - 0.5e-9, f)
+        want = int(round(cur["code"] + resid))
+        if abs(resid) > 0.75 and not cur.get("pooled") and any(
+                h["code"] == want for h in hist[:-1]):
+            # a code asked for again: the reads scatter as much as the tolerance, so from here the
+            # code is judged on all reads after the first, pooled at this code by the gain
+            f_est = pooled_freq(hist, k)
+            resid = (F_TARGET - f_est) / k
+            cur["pooled"] = True
+            log(f"{st['name']}: code {want} asked for again from code {cur['code']}: the reads"
+                f" pooled at code {cur['code']} {f_est / 1e6:.5f} MHz ({resid:+.2f} LSB)")
         if abs(resid) > 0.75:
             if len(hist) >= MAX_READS:
                 raise RuntimeError(f"{st['name']}: the preset code did not settle in"
@@ -1157,7 +1181,8 @@ def loop_stage(st, raw):
             # not yet just before an fb edge: pause there (a longer read), then place
             return loop_values(st, tnext=fb_next - GUARD)
         st.update(t_fb_pred=fb_next, fb_pred_spread=spread, t_first=fb_next + st["offset"],
-                  f_preset=f, preset_code=st["code"], k_used=k, resid=resid)
+                  f_preset=f_est, preset_code=st["code"], k_used=k, resid=resid,
+                  preset_from="the reads pooled" if cur.get("pooled") else "the last read")
         flat = ref_pwl(st, t_now)
         write_values(f"{st['name']}_ref.raw", {"refpwl": flat})
         st["ref_points"] = len(flat) // 2
@@ -1501,11 +1526,13 @@ def settle_result(env, raw, st):
 
 
 def fit_from(band, pre):
-    """Behavioural DCO parameters: the frequency at the preset code from the step run's last
-    pre-run read (the transistor top, started settled), the gain, the band step and tau from
-    the band run (review R19: the one measured gain of both runs)."""
+    """Behavioural DCO parameters: the frequency at the preset code from the step run's
+    pre-run part (its last read, or its reads pooled; the transistor top, started settled),
+    the gain, the band step and tau from the band run (review R19: the one measured gain of
+    both runs)."""
     meas = [h for h in pre["codes"] if "f" in h]
-    return dict(fc=meas[-1]["f"], kdco=band["kdco"], c0=meas[-1]["code"], bref=band["band"],
+    return dict(fc=pre.get("f_preset", meas[-1]["f"]), kdco=band["kdco"], c0=meas[-1]["code"],
+                bref=band["band"],
                 bstep=band["bstep"], tau=band["tau"], tedge=30e-12)
 
 
@@ -1535,8 +1562,8 @@ def say_pre(st, what):
         steady += (f", rail {first['rail']:.5f} V running against {st['rail']:.5f} V at the"
                    f" start")
     say(f"{what} pre-run part (loop open, preset held): " + ", ".join(parts) + steady
-        + f"; preset code {st['preset_code']} ({st['resid']:+.2f} LSB from the target by the"
-        f" last read); reference placed {st['offset'] * 1e12:.1f} ps after the predicted fb"
+        + f"; preset code {st['preset_code']} ({st['resid']:+.2f} LSB from the target by"
+        f" {st.get('preset_from', 'the last read')}); reference placed {st['offset'] * 1e12:.1f} ps after the predicted fb"
         f" edge at {st['t_fb_pred'] * 1e9:.3f} ns (the taps' predictions within"
         f" {st['fb_pred_spread'] * 1e12:.2f} ps), predicted from the fb edge at"
         f" {st['rehearsal']['fb'] * 1e9:.3f} ns, rehearsed with the fine window (it came"
