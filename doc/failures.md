@@ -2171,3 +2171,47 @@ b52907b against e00257c). CI of commit e6ad2ba: 59 min 29 s (the rows 3313 s, th
 247 s; the loop's corners from 20-21 to 51-55 minutes, four earlier runs of it cut off by the
 machine's restarts), under 80 and over the specification's aim of 30; what
 remains is the loop bench's and the taps bench's own time (`ci_time` on `signoff/pending`).
+
+### power_down: the disabled analog top drew 199 uA at tt once tap_buf had its enable
+What failed: with tap_buf's enable the eight buffers drew nothing with `dco_en` low, yet the
+operating point of the disabled analog top still drew 199 uA at tt (operating points of the
+disabled top run by hand, their folders not kept; the loop bench's disabled run now makes them).
+Cause: three blocks held static currents once the ring had stopped: mod_counter's reset device
+fought the stage-3 pull-up of mcr (mcr sat at 0.43 V, 158 uA through the divider at tt); the
+divider's dynamic TSPC nodes floated with no clock (144 uA at fast); the BBPD's VDD/2 divider drew
+30 uA with no enable.
+Fix: MRS (3.2u PMOS) in series with mcr's stage-3 pull-up, off during reset; the divider on a
+switched supply (200u header off with `dco_en` low, 15 pF of decap, fb clamped low); a header on
+the BBPD's divider and its en on `dco_en`.
+
+### power_down: the disabled operating point depended on where it started
+What failed: the operating point at node leaks of 1e12 ohm did not converge at tt and slow; at
+1e8 ohm the leaks' own current added 5-18 uA to the figure; and the instrumented copy of the top
+(an ammeter in each block's supply) landed on the BBPD output latch's balanced point, 58.8 uA at
+fast, against the plain top's 0.1 uA.
+Cause: a latch with both nodes free has a balanced solution that the solver may find first; a
+0.15u reset device lost to the latch's 1.12u pull-up and left an 80 uA fight.
+Fix: the loop bench takes the OP at 1e8 ohm as the first guess of the two at 1e12 ohm (the top
+alone gives the figure, the instrumented copy the shares, which must agree within 2 %); MQR (1u)
+sets the latch to one state while disabled.
+
+### loop bench: the preset code hunted through eight reads at tt
+What failed: `make loop CORNER=tt` on the analog top with the enables (the circuits and benches of
+commit e509522) stopped in the step run's pre-run part: "the preset code did not settle in 8
+reads" (codes 2288, 2291, 2290, 2289, 2288, 2287, 2288, 2287, after 1204 s of the run).
+Cause: the pre-run's frequency reads scatter by 20-40 kHz from one window to the next (the same in
+CI's run of commit e6ad2ba, 13 ns blocks of t0's periods), about 1 LSB of the band run's gain
+(26.9 kHz), while a code is taken at 0.75 LSB; the enables moved the reads by 8-22 kHz, and the
+search, which had settled on its third code in that CI run, went back and forth between neighbours.
+At 0.75 LSB the open-loop drift check (12.5 ps over the ten cycles) already stands at its edge,
+so the tolerance was not widened.
+Fix: a code asked for a second time is judged on all reads after the first, each moved to the
+code in use by the gain and weighted by its length; the preset frequency (the open-loop drift
+check, the settling run's and the model's DCO) is that pooled figure. Runs that settle without a
+repeat are unchanged. `make loop` at tt, slow and fast on the change before its commit ab1b962
+(build/loop/<corner>; there the settling run's DCO still took the last read, as before):
+tt pooled at code 2289 (+0.06 LSB), fast at 2173 (+0.59 LSB), slow settled without a repeat
+(2492, +0.45 LSB); every loop row met as before but loop_sign (1 / 1 / 1) and model_match
+(58.65 / 62.56 / 55.40 %); power_down 0.273 / 3.979 / 0.101 uA at tt / slow / fast; loop_hold at
+slow 22.13 ps against 15.41 in CI of commit e6ad2ba (the BBPD's threshold there -2.94 against
+-3.75 ps, the divider's fb 8 ps later on its switched supply), still under 25.
