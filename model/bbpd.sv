@@ -14,8 +14,6 @@ module bbpd
 (
     input  logic   ref_clk,             // the cell's pin `ref` (a keyword in SystemVerilog)
     input  logic   fb,
-    input  logic   en,                  // the cell's enable of its VDD/2 reference (dco_en); the
-                                        // model's decision needs no reference, so it reads en nowhere
     output logic   early,
     input  real    vdd, vss,
     // model-only

@@ -142,7 +142,7 @@ module mudlark_model;
                   .te4(te[4]), .te5(te[5]), .te6(te[6]), .te7(te[7]));
     mod_counter xcnt (.mux_out(mux_out), .d0(d[0]), .d1(d[1]), .d2(d[2]), .d3(d[3]),
                       .rst_n(div_rst_n), .fb(fb), .vdd(vdd), .vss(vss));
-    bbpd xpd (.ref_clk(ref_clk), .fb(fb), .en(dco_en_ring), .early(early), .vdd(vdd), .vss(vss), .seed_in(seed_value * 7 + 2));
+    bbpd xpd (.ref_clk(ref_clk), .fb(fb), .early(early), .vdd(vdd), .vss(vss), .seed_in(seed_value * 7 + 2));
     cycle_counter xcc (.t0(t[0]), .gate(cnt_gate), .clear(cnt_clear),
                        .q0(count[0]), .q1(count[1]), .q2(count[2]), .q3(count[3]), .q4(count[4]),
                        .q5(count[5]), .q6(count[6]), .q7(count[7]), .q8(count[8]), .q9(count[9]),

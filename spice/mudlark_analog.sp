@@ -39,7 +39,10 @@ xcdiv vdd_div vss cap_cmim w=70e-6 l=70e-6 m=2
 * fb clamp 0.3u: holds fb (into the BBPD and the logic) low while the divider is off
 xfbclamp fb den_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xdiv t0 t1 t2 t3 t4 t5 t6 t7 d0 d1 d2 d3 n0 n1 n2 frac_en div_rst_n fb vdd_div vss divider
-xpd ref fb dco_en early vdd vss bbpd
+* the BBPD's VDD/2 reference (two 21 kOhm, about 29 uA) stays on with dco_en low: a header on it
+* moved the decision threshold by about 2 ps and a latch preset by about 4 ps more (failure notes),
+* so the row power_down names its share
+xpd ref fb early vdd vss bbpd
 xcnt t0 cnt_gate cnt_clear q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd vss cycle_counter
 xout t0 t4 oe dco_en clk_out vdd vss out_buf
 .ends mudlark_analog

@@ -8,12 +8,9 @@ T {bbpd: bang-bang phase detector. A StrongARM sense amplifier samples fb agains
 a NAND SR latch holds the decision; a kit flop retimes it on ref falling.
 early = 1: fb was high at ref rising, so fb's edge came first and the DCO is fast.
 ref passes two inverters to the amplifier's clock, fb four to its input: the fb path is the
-slower by the amplifier's sampling delay, which puts the decision's time offset near zero.
-en (dco_en): low opens the VDD/2 reference's divider, so the detector draws no static current
-with the IP disabled.} -400 -800 0 0 0.3 0.3 {}
+slower by the amplifier's sampling delay, which puts the decision's time offset near zero.} -400 -800 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -500 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -400 -470 0 0 {name=p2 lab=fb}
-C {devices/ipin.sym} -400 -340 0 0 {name=p6 lab=en}
 C {devices/opin.sym} -400 -440 0 0 {name=p3 lab=early}
 C {devices/iopin.sym} -400 -410 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -380 0 0 {name=p5 lab=vss}
@@ -168,10 +165,10 @@ C {devices/lab_pin.sym} 1810 0 0 0 {name=l84 lab=ql}
 C {devices/lab_pin.sym} 1810 20 0 0 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 1990 -20 0 0 {name=l86 lab=early}
 C {devices/lab_pin.sym} 1990 0 0 0 {name=l87 lab=early_n}
-T {VDD/2 reference: two 21 kOhm rppd (29 uA while en is high),
+T {VDD/2 reference: two 21 kOhm rppd (29 uA),
 600 fF cap_cmim against the amplifier's kickback} 1400 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 350 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1500 320 0 0 {name=l88 lab=vtop}
+C {devices/lab_pin.sym} 1500 320 0 0 {name=l88 lab=vdd}
 C {devices/lab_pin.sym} 1500 380 0 0 {name=l89 lab=vref}
 C {sg13g2_pr/rppd.sym} 1600 350 0 0 {name=R2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 320 0 0 {name=l90 lab=vref}
@@ -223,32 +220,3 @@ C {devices/lab_pin.sym} 1200 730 0 0 {name=l135 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1300 700 0 0 {name=CW14 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 1300 670 0 0 {name=l136 lab=f3}
 C {devices/lab_pin.sym} 1300 730 0 0 {name=l137 lab=vss}
-T {MH 16u/0.13u: the divider's header, on while en is high. About 0.15 kOhm against the divider's
-42 kOhm, so vref sits about 2 mV under VDD/2 (a few tens of fs of threshold at fb's edge at the
-amplifier); with en low R2 takes vref to vss and the input pair's reference side is off.} 1400 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 560 0 0 {name=MH l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1480 560 0 0 {name=l138 lab=enb}
-C {devices/lab_pin.sym} 1520 530 0 0 {name=l139 lab=vdd}
-C {devices/lab_pin.sym} 1520 560 0 0 {name=l140 lab=vdd}
-C {devices/lab_pin.sym} 1520 590 0 0 {name=l141 lab=vtop}
-T {en inverter 0.5u/0.3u: drives MH's gate only; static} 1700 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 560 0 0 {name=MEP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1780 560 0 0 {name=l142 lab=en}
-C {devices/lab_pin.sym} 1820 530 0 0 {name=l143 lab=vdd}
-C {devices/lab_pin.sym} 1820 560 0 0 {name=l144 lab=vdd}
-C {devices/lab_pin.sym} 1820 590 0 0 {name=l145 lab=enb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 680 0 0 {name=MEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1780 680 0 0 {name=l146 lab=en}
-C {devices/lab_pin.sym} 1820 650 0 0 {name=l147 lab=enb}
-C {devices/lab_pin.sym} 1820 680 0 0 {name=l148 lab=vss}
-C {devices/lab_pin.sym} 1820 710 0 0 {name=l149 lab=vss}
-T {MQR 1u/0.13u: sets the output latch to ql high while en is low, so the disabled
-detector has one state (with ck low both latch inputs are high and the latch only holds: its
-balanced point draws tens of uA). It must overpower x2's 1.12u pull-up when the latch holds
-ql low (a 0.15u device lost and left 80 uA flowing); then x1 turns and nothing fights.
-Its drain adds about 1 fF to qlb, which the flop does not sample; off in use.} 2000 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 560 0 0 {name=MQR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2080 560 0 0 {name=l150 lab=enb}
-C {devices/lab_pin.sym} 2120 530 0 0 {name=l151 lab=qlb}
-C {devices/lab_pin.sym} 2120 560 0 0 {name=l152 lab=vss}
-C {devices/lab_pin.sym} 2120 590 0 0 {name=l153 lab=vss}

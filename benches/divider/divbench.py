@@ -285,7 +285,7 @@ def pd_deck(c):
         a = '(time - v(tb) + %.4e + 20e-12)/40e-12' % (ph * 1e-12)
         off.append('bro_%d refo_%d 0 v = vdd*min(max(%s, 0), 1)*(1 - min(max(%s - %g, 0), 1))'
                    % (j, j, a, a, hi))
-        off.append('xpdo_%d refo_%d %s vdd earlyo_%d vdd 0 bbpd' % (j, j, 'fb' if ph == OFFSET_ON_FB else 'fbc', j))
+        off.append('xpdo_%d refo_%d %s earlyo_%d vdd 0 bbpd' % (j, j, 'fb' if ph == OFFSET_ON_FB else 'fbc', j))
         saves.append('v(refo_%d) v(earlyo_%d)' % (j, j))
         meas += ['let tro = -1', 'meas tran tro when v(refo_%d)=$&vh rise=1' % j,
                  'echo "offref %d"' % j, 'print tro', 'let tread = tro + %.4e' % (OFFSET_HIGH + 0.5e-9),
@@ -298,7 +298,7 @@ def pd_deck(c):
     terms = ['0.5*(tanh((time - %.6e)/%.3e) - tanh((time - %.6e)/%.3e))' % (r, tau, r + SIGN_HIGH, tau)
              for r in ups]
     sgn = ['brs refs 0 v = {vdd}*(' + '\n+ + '.join(terms) + ')',
-           'xpds refs fbc vdd earlys vdd 0 bbpd']
+           'xpds refs fbc earlys vdd 0 bbpd']
     saves.append('v(refs) v(earlys)')
     for j, r in enumerate(ups):
         meas += ['let trs = -1', 'meas tran trs when v(refs)=$&vh rise=%d' % (j + 1),

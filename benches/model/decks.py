@@ -244,7 +244,7 @@ def bbpd_deck():
               "vref ref 0 pwl(0 0 1.98n 0 2.02n {vdd} 5.98n {vdd} 6.02n 0)",
               "vfb fb 0 pwl(0 0 {1.98n+x} 0 {2.02n+x} {vdd})",
               ".param x=0",
-              "xpd ref fb vdd early vdd 0 bbpd",
+              "xpd ref fb early vdd 0 bbpd",
               ".control",
               # the bracket lives in ngspice variables: each transient makes a plot of its own
               "set lo = -20e-12", "set hi = 20e-12",

@@ -1,4 +1,4 @@
-* bbpd_beh: behavioural view of the bang-bang phase detector, bbpd's ports (ref fb en early vdd vss).
+* bbpd_beh: behavioural view of the bang-bang phase detector, bbpd's ports (ref fb early vdd vss).
 * fb is sampled on ref rising and the decision retimed on ref falling:
 *   early = 1 when fb's edge came before ref's (fb high at the sampling instant).
 * Sub-ps decisions: the bridges see each input at the simulator's time points, and a deck
@@ -7,9 +7,8 @@
 * at its exact value; fb's bridge is faster than ref's, so fb's change at the same point
 * lands before the clock.  No threshold is one that a PWL point or a ramp's middle can hit
 * exactly: an input equal to it would read unknown.
-* en: the cell's enable of its VDD/2 reference; this view has no reference and leaves it open.
 * Parameter vdd0: the supply, for the thresholds (default the header's vdd).
-.subckt bbpd_beh ref fb en early vdd vss vdd0={vdd}
+.subckt bbpd_beh ref fb early vdd vss vdd0={vdd}
 aref [ref] [dref] bbpd_in_ref
 afb  [fb]  [dfb]  bbpd_in_fb
 .model bbpd_in_ref adc_bridge in_low={0.5*vdd0 - 1e-6} in_high={0.5*vdd0 - 1e-6}
