@@ -949,7 +949,7 @@ def loop_deck(env, name, st):
         edge = f" tedge={st['fb_edge']:.4e}" if st.get("fb_edge") else ""
         L.append(f"xdiv {taps} d0 d1 d2 d3 n0 n1 n2 frac_en div_rst_n fb vdda 0 xdco.ph"
                  f" divider_beh fnom={F_TARGET:.6e} tdel=0{edge}")
-        L.append("xpd ref fb vdda early vdda 0 " + ("bbpd_beh" if st["bbpd"] == "beh" else "bbpd"))
+        L.append("xpd ref fb early vdda 0 " + ("bbpd_beh" if st["bbpd"] == "beh" else "bbpd"))
         taps = [f"t{i}" for i in range(8)] + ["xdco.ph"]
     saves = ["ref", "fb", "early", "dn", "preset"] + [f"fine{i}" for i in range(12)] + taps
     saves.append("i(vdda)")
@@ -1628,7 +1628,7 @@ def bbpd_deck(env, fbw=None):
         L.append(f"vfb fb 0 pwl(0 {val[0]:.6f}")
         L += ["+ " + " ".join(pts[i:i + 6]) for i in range(0, len(pts), 6)] + ["+ )"]
     L += [
-          "xpd ref fb vdd early vdd 0 bbpd"]
+          "xpd ref fb early vdd 0 bbpd"]
     grid = np.arange(2e-9 - GRID_BEFORE, 2e-9 + GRID_AFTER + GRID_STEP / 2, GRID_STEP)
     L += ["* the fine step near the edge: breakpoints (a PWL into a resistor)",
           "vgrid gridn 0 pwl(0 0 " + " ".join(f"{x:.6e} {i % 2}" for i, x in enumerate(grid)) + ")",
@@ -1754,7 +1754,9 @@ def disabled_run(env):
     guess = op_nodes(os.path.join(env.work, "disabled_guess_nodes.txt"))
     vals = one("disabled", False, 1e12, guess)
     vals["guess_ua"] = first["disabled_ua"]
-    blk = one("disabled_blocks", True, 1e12, guess)
+    # the instrumented copy from the top's own solution: from the first guess it landed on the
+    # BBPD output latch's balanced point at fast (58.8 uA against the top's 0.1 uA)
+    blk = one("disabled_blocks", True, 1e12, op_nodes(os.path.join(env.work, "disabled_nodes.txt")))
     vals.update({k: x for k, x in blk.items() if k.startswith("share_")})
     vals["blocks_ua"] = blk["disabled_ua"]
     if abs(vals["blocks_ua"] - vals["disabled_ua"]) > 0.02 * max(vals["disabled_ua"], 1.0):
