@@ -44,6 +44,10 @@ between vss shields (the reason is beside the code).
       lock / lol, reference loss, oe
 ```
 
+With `dco_en` low the analog top is off but for the BBPD's VDD/2 reference (about 29 uA): the
+eight tap buffers' tails and the divider's supply header (200u, with 15 pF of decap on the
+switched rail) are off and fb is held low (row power_down, the loop bench's disabled run).
+
 | file | what it is |
 |---|---|
 | `xschem/*.sch` | the ten leaf cells: bias_gen, dco_dac, dco_core, tap_buf, phase_sel, pointer, mod_counter, cycle_counter, bbpd, out_buf (a reason beside each size, wire-load estimates on internal nets of the cells not drawn) |

@@ -45,7 +45,10 @@ standard cells) and the analog top `mudlark_analog` (hand-written SPICE level ov
 
 Between the logic and the analog top (inside the IP): bias_en, fast, dco_en, band[3:0],
 fine[11:0], d[3:0] (m = 16 + d), n[2:0], frac_en, div_rst_n, cnt_gate, cnt_clear, oe (to the
-analog top); fb, early, count[9:0] (back to the logic).
+analog top); fb, early, count[9:0] (back to the logic). With `dco_en` low (sequencer state OFF)
+the tap buffers' tails and the divider's supply header are off and fb is held low; the BBPD's
+VDD/2 reference (two 21 kOhm) stays on, about 29 uA of the analog top's current then (row
+power_down).
 
 ## Registers
 

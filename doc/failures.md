@@ -2182,7 +2182,7 @@ divider's dynamic TSPC nodes floated with no clock (144 uA at fast); the BBPD's 
 30 uA with no enable.
 Fix: MRS (3.2u PMOS) in series with mcr's stage-3 pull-up, off during reset; the divider on a
 switched supply (200u header off with `dco_en` low, 15 pF of decap, fb clamped low); a header on
-the BBPD's divider and its en on `dco_en`.
+the BBPD's divider and its en on `dco_en` (taken out again: the note on the BBPD's threshold below).
 
 ### power_down: the disabled operating point depended on where it started
 What failed: the operating point at node leaks of 1e12 ohm did not converge at tt and slow; at
@@ -2192,8 +2192,9 @@ fast, against the plain top's 0.1 uA.
 Cause: a latch with both nodes free has a balanced solution that the solver may find first; a
 0.15u reset device lost to the latch's 1.12u pull-up and left an 80 uA fight.
 Fix: the loop bench takes the OP at 1e8 ohm as the first guess of the two at 1e12 ohm (the top
-alone gives the figure, the instrumented copy the shares, which must agree within 2 %); MQR (1u)
-sets the latch to one state while disabled.
+alone gives the figure, the instrumented copy the shares, which must agree within 2 %). MQR (1u)
+then set the latch to one state while disabled; it moved the BBPD's threshold and was taken out
+(note below), and the instrumented copy now starts from the plain top's own solution instead.
 
 ### loop bench: the preset code hunted through eight reads at tt
 What failed: `make loop CORNER=tt` on the analog top with the enables (the circuits and benches of
@@ -2215,3 +2216,20 @@ tt pooled at code 2289 (+0.06 LSB), fast at 2173 (+0.59 LSB), slow settled witho
 (58.65 / 62.56 / 55.40 %); power_down 0.273 / 3.979 / 0.101 uA at tt / slow / fast; loop_hold at
 slow 22.13 ps against 15.41 in CI of commit e6ad2ba (the BBPD's threshold there -2.94 against
 -3.75 ps, the divider's fb 8 ps later on its switched supply), still under 25.
+
+### bbpd: the enable's header and latch preset moved the decision threshold by 2-9 ps
+What failed: CI's run of commit 259f3c9 (54 min 17 s, exit 2) stopped the divider bench at slow:
+"the bbpd threshold is not bracketed once by the offset copies (-8 to +8 ps)"; at tt and fast its
+bbpd_offset read 5.20 and 3.01 ps against -0.80 and -0.91 in CI of commit e6ad2ba (row
+bbpd_offset, within 2 ps).
+Cause: both parts of the BBPD's enable moved it. The divider bench's pd deck run by hand from that
+run's decks (the offset copies' 2 ps grid, folders not kept): MQR (the 1u latch preset on qlb)
+taken out, tt +1.2, slow +2.99, fast -0.99 ps; the header MH taken out as well, tt -0.8, slow
++0.99 ps, as in CI of commit e6ad2ba; MQR with a matched dummy on ql, no change from 259f3c9
+(so not the latch's capacitance alone). The header's 2-4 mV under VDD/2 on the reference is about
+2 ps here, so the reference must sit at VDD/2 itself.
+Fix: the BBPD is back to the cell of commit e6ad2ba (no en pin); its VDD/2 reference, about 29 uA,
+stays on with `dco_en` low and row power_down names its share (the loop bench prints it); the
+disabled run's instrumented copy starts from the top's own solution, where the latch sits in a
+stable state. A switched reference that keeps VDD/2 (matched switches at both ends of the
+divider) is not built.
