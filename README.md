@@ -66,47 +66,48 @@ switched rail) are off and fb is held low (row power_down, the loop bench's disa
 
 ## Results
 
-**CI** (`.ci/run` with HOME unset on a clean clone of commit e6ad2ba, ../shared beside it, 8
-cores, 2026-12-25): **59 min 29 s** of wall, exit 0; the rows 3313 s, the faults 247 s
-(93 % and 7 % of the wall), the unit tests, the spur measurement's test and the netlists under a minute before them.
+**CI** (`.ci/run` with HOME unset on a clean clone of commit 0fdcb52, ../shared beside it, 8
+cores, 2026-12-25): **49 min 17 s** of wall, exit 0; the rows 2777 s, the faults 172 s
+(94 % and 6 % of the wall), the unit tests, the spur measurement's test and the netlists under a minute before them.
 `signoff/dco_core.toml`, the drawn core, ran beside it: **SIGNOFF PASS** (dco_core.area_um2 13,610).
-`signoff/mudlark.toml`: **SIGNOFF OPEN** (spec 26 of 30 items; goals 1 of 1; faults 3 of 3
+`signoff/mudlark.toml`: **SIGNOFF OPEN** (spec 27 of 30 items; goals 1 of 1; faults 3 of 3
 caught). Every row is judged; the open ones, each on `signoff/pending` with its figure and cause,
-are tap_spacing, loop_sign, model_match and power_down (not built yet). The time is under the 80
-minutes the design review asks for and over the specification's aim of 30 (`ci_time` on
-`signoff/pending`): the loop bench's three corners started 20–21 minutes in, after about 25 other
-runs (the locked rows' order), and took 31–35 minutes of wall (33.1–36.9 CPU-minutes a corner, the
-step run on transistors 26.0–29.9 of it).
+are tap_spacing, loop_sign and model_match. The time is under the 80 minutes the design review
+asks for and over the specification's aim of 30 (`ci_time` on `signoff/pending`): the loop
+bench's three corners started 17–18 minutes in, after about 25 other runs (the locked rows'
+order), and took 25–30 minutes of wall (26.1–31.3 CPU-minutes a corner, the step run on
+transistors 20.0–24.9 of it). Only SIGNOFF PASS is signed off.
 
 In short, tt / slow / fast, from that run (every row by corner, with its limit and status, is in the
 datasheet's table, written by `doc/datasheet.py` from this run's values; signoff's table labels
 every netlist "schematic", though dco_core is simulated extracted in every bench):
 
-- Met: band_floor 256.95 / 243.67 / 283.59 MHz; band_ceiling 636.98 / 630.80 / 667.25 MHz;
-  band_overlap 13.04 / 11.96 / 13.79 %; pushing_slow 0.031 %/%; dco_start 18.21 / 23.50 / 15.14
-  ns; dac_monotonic −0.0037 / −0.0053 / −0.0029 LSB; tap_start 13.23–14.08 ns over the 16
-  samples; divider_exact 0; divider_error 0.200 / 0.148 / 0.090 ps; bbpd_offset −0.80 / 0.99 /
-  −0.91 ps; duty 49.06–49.70 %; loop_settle 0.40 / 0.52 / 0.40 µs; loop_hold 16.33 / 15.41 /
-  17.17 ps; loop_count 0; loop_near_lock 20.36 / 18.75 / 16.43 ps; lock_time 8.321 / 8.361 /
-  8.361 µs; jitter_frac 8.33 ps and jitter_int 8.24 ps at tt (model estimates); spur
-  −36.50 to −44.92 dBc over the 16 samples; supply_jitter 3.41 / 2.37 / 7.02 ps pp; power_analog 7.31 mW
+- Met: band_floor 256.95 / 243.67 / 283.58 MHz; band_ceiling 636.94 / 630.79 / 667.25 MHz;
+  band_overlap 13.04 / 11.96 / 13.79 %; pushing_slow 0.031 %/%; dco_start 18.19 / 23.46 / 15.15
+  ns; dac_monotonic −0.0037 / −0.0053 / −0.0029 LSB; tap_start 13.20–14.24 ns over the 16
+  samples; divider_exact 0; divider_error 0.200 / 0.148 / 0.070 ps; bbpd_offset −0.80 / 0.99 /
+  −1.07 ps; duty 49.06–49.70 %; loop_settle 0.40 / 0.44 / 0.36 µs; loop_hold 15.36 / 21.78 /
+  17.63 ps; loop_count 0; loop_near_lock 20.12 / 18.88 / 16.94 ps; power_down 29.62 / 28.83 /
+  34.61 µA (the BBPD's VDD/2 reference 29.35 / 24.87 / 34.51 µA of it); lock_time 8.961 / 8.481 /
+  8.441 µs; jitter_frac 8.32 ps and jitter_int 8.24 ps at tt (model estimates); spur −36.54 to
+  −50.14 dBc over the 16 samples; supply_jitter 3.78 / 1.53 / 6.40 ps pp; power_analog 7.30 mW
   at tt; power_logic 1.349 mW; logic_bench 0; logic_reset 0; flow_slack 0.0478 ns (hold at
-  fast); flow_violations 0; the power goal 8.65 mW (7.31 + 1.35).
-- Missed: tap_spacing 3.74–16.12 ps, ten of 16 samples over 8 ps; loop_sign 2 / 1 / 1; model_match 90.04 / 78.64 / 107.2 %;
-  power_down not built (its figure comes with tap_buf's enable).
+  fast); flow_violations 0; the power goal 8.65 mW (7.30 + 1.35).
+- Missed: tap_spacing 4.58–15.80 ps, ten of 16 samples over 8 ps; loop_sign 1 / 1 / 1;
+  model_match 77.59 / 77.25 / 63.29 %.
 
 **Taps and spur** (the taps bench, 16 mismatch samples at tt, each from an operating point with
-the ring at rest, started by `dco_en`; that run): tap_spacing 3.74 to 16.12 ps, ten of the 16 samples over 8 ps (samples 1, 3, 6, 7, 8, 9, 10, 13, 15, 16; worst sample 7), the same 16 values as in CI of commits 3ed1f00 and 40532ed; tap_start 13.23 to 14.08 ns; the ring's share
+the ring at rest, started by `dco_en`; that run): tap_spacing 4.58 to 15.80 ps, ten of the 16 samples over 8 ps (samples 2, 3, 4, 5, 6, 8, 10, 11, 14, 16; worst sample 11; before the enables, CI of commit e6ad2ba, 3.74 to 16.12 ps, worst sample 7); tap_start 13.20 to 14.24 ns; 3.75–4.41 CPU-minutes a sample; before the enables the ring's share
 2.4–5.3 ps and the tap buffers' 3.0–7.3 ps (build/run/taps/t16, commit 9484b7a). The spur from
 each sample's own eight tap errors through the model at m = 23, n = 1…7, with the model's budgeted
 noise on (fixed seeds, 2^12 reference cycles, the noise floor per bin at least 10 dB under −35
-dBc): −36.50 to −44.92 dBc, met; the noiseless figure printed beside it, −33.61 to −36.08 dBc
+dBc): −36.54 to −50.14 dBc, met; the noiseless figure printed beside it, −33.56 to −35.52 dBc
 (that run), shows the limit cycle that a noiseless bang-bang loop locks onto the tap
 pattern. Plot: `doc/spur_spectrum.png` (the worst sample of build/run/taps/t16).
 
 **Supply** (the supply bench: band 15's tuning at three codes, the DAC's supply admittance, the
 static pushing, the model's supply run at 600 MHz with 2 mV at 1 MHz; that run): supply_jitter
-3.41 / 2.37 / 7.02 ps pp against 65, in 168–193 CPU-seconds a corner alone (build/run/supply/s4,
+3.78 / 1.53 / 6.40 ps pp against 65 (3.41 / 2.37 / 7.02 before the enables), in 168–193 CPU-seconds a corner alone (build/run/supply/s4,
 branch h/supply, commit 666fb61).
 
 **The release read** (`signoff run signoff/mudlark.toml --release` on a clean clone of commit
@@ -121,9 +122,9 @@ fast), 0 DRC, 0 unrouted, 0 antenna, 0 slew, cap, fanout or hold violations; 1.3
 the model's lock-run switching at 600 MHz (0.695 mW of it the clock trees); 11.7 minutes of wall,
 19.9 CPU-minutes (two threads).
 
-**The faults**: three of three caught in `signoff/mudlark.toml` in that run (the pointer slip by the divider's short test, `benches/divider/short.sh`, which `make check` also runs on the design, where it passes, the dco_dac filter capacitor to vss by supply_jitter through the supply bench, the lock detector's rising-edge count by logic_bench; 247 s), and the layout fault by LVS in `signoff/dco_core.toml`. The flow has no planted fault of its own; the logic's fault is the one the logic bench catches.
+**The faults**: three of three caught in `signoff/mudlark.toml` in that run (the pointer slip by the divider's short test, `benches/divider/short.sh`, which `make check` also runs on the design, where it passes, the dco_dac filter capacitor to vss by supply_jitter through the supply bench, the lock detector's rising-edge count by logic_bench; 172 s), and the layout fault by LVS in `signoff/dco_core.toml`. The flow has no planted fault of its own; the logic's fault is the one the logic bench catches.
 
-Other figures (release read unless named). **dco**: tuning 16 bands, 256.95–636.98 MHz at tt (CI run above).
+Other figures (release read unless named). **dco**: tuning 16 bands, 256.95–636.94 MHz at tt (CI run above).
 **Noise budget** (`model/noise_budget.py`, estimates, runs nb2_*, commits 2cf4c33 and 82fffed):
 bias and DAC noise in the loop 4.67 / 4.08 / 5.08 ps; ring thermal and flicker 2.68 / 2.62 /
 2.12 ps; reference 0.67 ps. **Loop**: CPU 27.0 / 24.8 / 27.1 minutes a corner (step run 21.8 /
@@ -207,7 +208,9 @@ pointer fault, about two CPU-minutes; the supply bench for the dco_dac fault, it
 time; the logic bench for the logic fault). CI's runs of `.ci/run` on a clean clone, 8 cores: 122 min 9 s (commit
 3ed1f00), 122 min 48 s (commit 40532ed, the dco bench at fast timed out), 108 min 59 s (commit
 00c911b, the taps bench broken by a changed call), none for commit e00257c (cut off by the
-machine's restart), 59 min 29 s (commit e6ad2ba, the run above; four earlier runs of that
-commit were cut off by the machine's restarts); in the last, the loop bench's corners started at
-20–21 minutes and ended at 51–55, and the faults took 247 s after the rows (failure notes, CI).
+machine's restart), 59 min 29 s (commit e6ad2ba; four earlier runs of that commit were cut off
+by the machine's restarts; the loop's corners from 20–21 to 51–55 minutes, the faults 247 s),
+54 min 17 s (commit 259f3c9, exit 2: the divider bench at slow stopped on the BBPD's threshold
+moved by its enable; failure notes, bbpd), 49 min 17 s (commit 0fdcb52, the run above; the loop's
+corners from 17–18 to 42–46 minutes, the faults 172 s after the rows).
 Under the 80 minutes asked, over the specification's aim of 30 (`ci_time` on `signoff/pending`).

@@ -102,38 +102,38 @@ every band ends in FAIL with `cal_fail`.
 ## Rows by corner
 
 <!-- rows: begin -->
-Rows by corner from CI's run of commit e6ad2ba (`.ci/run` on a clean clone, 2026-12-25; core_overlap from signoff/dco_core.toml in the same clone) (table written by `doc/datasheet.py` from that run's
+Rows by corner from CI's run of commit 0fdcb52 (`.ci/run` on a clean clone, 2026-12-25; core_overlap from signoff/dco_core.toml in the same clone) (table written by `doc/datasheet.py` from that run's
 values.csv; tt: 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, −40 °C;
 a sampled row gives the least and greatest over its samples at tt).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | band_floor: lowest DCO frequency: band 0 at the lowest fine code | ≤ 400 MHz | 256.9 | 243.7 | 283.6 | met |
-| band_ceiling: highest DCO frequency: band 15 at the highest fine code | ≥ 600 MHz | 637 | 630.8 | 667.2 | met |
+| band_ceiling: highest DCO frequency: band 15 at the highest fine code | ≥ 600 MHz | 636.9 | 630.8 | 667.2 | met |
 | band_overlap: smallest overlap of two adjacent bands over all 15 pairs, as a share of the upper band's lowest frequency | ≥ 3 % | 13.04 | 11.96 | 13.79 | met |
-| pushing_slow: magnitude of DCO frequency change per 1% of supply, worst of the codes for 400, 500 and 600 MHz | ≤ 0.1 %/% | — | 0.03099 | — | met |
-| dco_start: own: from dco_dac enable (bias running, no initial conditions) until all eight taps swing in order at the extreme codes | ≤ 250 ns | 18.21 | 23.5 | 15.14 | met |
-| dac_monotonic: own (review of the first cut, R18): most negative DNL of the 12-bit fine DAC, no mismatch, over every carry of its binary bits (codes 2^k - 1 to 2^k) and every segment boundary: a bang-bang loop needs a monotonic fine code | ≥ -0.5 LSB | -0.003674 | -0.005321 | -0.002879 | met |
-| tap_spacing: largest \|spacing - T/8\| of the eight tap spacings at the selector output, 600 MHz, no trim | ≤ 8 ps | 3.739 to 16.12 (16 of 16 samples) | — | — | missed, pending |
-| tap_start: own: ring start-up on each mismatch sample, from dco_dac enable after the supplies ramp, no initial conditions | ≤ 250 ns | 13.23 to 14.08 (16 of 16 samples) | — | — | met |
+| pushing_slow: magnitude of DCO frequency change per 1% of supply, worst of the codes for 400, 500 and 600 MHz | ≤ 0.1 %/% | — | 0.03122 | — | met |
+| dco_start: own: from dco_dac enable (bias running, no initial conditions) until all eight taps swing in order at the extreme codes | ≤ 250 ns | 18.19 | 23.46 | 15.15 | met |
+| dac_monotonic: own (review of the first cut, R18): most negative DNL of the 12-bit fine DAC, no mismatch, over every carry of its binary bits (codes 2^k - 1 to 2^k) and every segment boundary: a bang-bang loop needs a monotonic fine code | ≥ -0.5 LSB | -0.003685 | -0.005322 | -0.00288 | met |
+| tap_spacing: largest \|spacing - T/8\| of the eight tap spacings at the selector output, 600 MHz, no trim | ≤ 8 ps | 4.577 to 15.8 (16 of 16 samples) | — | — | missed, pending |
+| tap_start: own: ring start-up on each mismatch sample, from dco_dac enable after the supplies ramp, no initial conditions | ≤ 250 ns | 13.2 to 14.24 (16 of 16 samples) | — | — | met |
 | divider_exact: divider periods off m + n/8 by more than T/16, over the bench's (m, n) pairs and both modes | ≤ 0 | 0 | 0 | 0 | met |
-| divider_error: largest \|period - (m + n/8) T\| over the bench's (m, n) pairs | ≤ 2 ps | 0.2 | 0.148 | 0.09 | met |
+| divider_error: largest \|period - (m + n/8) T\| over the bench's (m, n) pairs | ≤ 2 ps | 0.2 | 0.148 | 0.07 | met |
 | duty_low: own: lowest output duty cycle into the rated load, 400 to 600 MHz | ≥ 45 % | 49.1 | 49.06 | 49.4 | met |
 | duty_high: own: highest output duty cycle into the rated load, 400 to 600 MHz | ≤ 55 % | 49.36 | 49.43 | 49.7 | met |
-| loop_settle: settling run from preset codes and a phase error (transistors, or the fitted behavioural DCO and divider where a corner would take over 30 minutes): time until \|fb - ref\| stays within 25 ps | ≤ 3 us | 0.4 | 0.52 | 0.4 | met |
-| loop_hold: largest \|fb - ref\| over the last 30 reference cycles of the settling run | ≤ 25 ps | 16.33 | 15.41 | 17.17 | met |
+| loop_settle: settling run from preset codes and a phase error (transistors, or the fitted behavioural DCO and divider where a corner would take over 30 minutes): time until \|fb - ref\| stays within 25 ps | ≤ 3 us | 0.4 | 0.44 | 0.36 | met |
+| loop_hold: largest \|fb - ref\| over the last 30 reference cycles of the settling run | ≤ 25 ps | 15.36 | 21.78 | 17.63 | met |
 | loop_count: transistor loop: divider periods that are not m + n/8 DCO periods (counted in taps) | ≤ 0 | 0 | 0 | 0 | met |
-| loop_sign: transistor loop: reference cycles whose code correction has the wrong sign for the measured phase error | ≤ 0 | 2 | 1 | 1 | missed, pending |
-| loop_near_lock: own (review of the first cut, R15): transistor loop (mudlark_analog, no behavioural element) started near lock after the DCO's ready time: largest \|fb - ref\| over every judged cycle of the step run, at least ten | ≤ 25 ps | 20.36 | 18.75 | 16.43 | met |
-| bbpd_offset: own (review of the built specification, R26): the detector's decision threshold as fb - ref at its pins, the divider's own fb edge against the reference's edge | ≥ -2 ≤ 2 ps | -0.8 | 0.99 | -0.91 | met |
-| power_down: own (review of the built specification, R24): supply current of the analog top with the IP disabled: bias_en, dco_en and oe low, every input static (an operating point) | ≤ 50 uA | not measured | not measured | not measured | not measured, pending |
-| model_match: model against transistors on the phase-step response, same corner, codes and step | ≤ 20 % | 90.04 | 78.64 | 107.2 | missed, pending |
-| lock_time: lock from enable, band search included, worst of integer and fractional settings | ≤ 10 us | 8.321 | 8.361 | 8.361 | met |
-| jitter_frac: estimate: rms jitter 10 kHz to 12.5 MHz, fractional mode, worst of (m, n) = (24, 0) and (23, 7) | ≤ 18 ps | 8.334 | — | — | met |
-| jitter_int: estimate: rms jitter 10 kHz to 12.5 MHz, integer mode at 600 MHz | ≤ 15 ps | 8.242 | — | — | met (stretch) |
-| spur: worst fractional spur over n = 1 to 7: the taps bench's own tap errors on each sample, run through the model with its budgeted noise | ≤ -35 dBc | -44.92 to -36.5 (16 of 16 samples) | — | — | met |
-| supply_jitter: peak-to-peak jitter for 2 mV peak supply ripple at 1 MHz, pushing measured with a 1 MHz supply tone, at 600 MHz | ≤ 65 ps | 3.413 | 2.374 | 7.025 | met |
-| power_analog: analog blocks in the locked transistor loop, scaled to 600 MHz | ≤ 50 mW | 7.305 | — | — | met |
+| loop_sign: transistor loop: reference cycles whose code correction has the wrong sign for the measured phase error | ≤ 0 | 1 | 1 | 1 | missed, pending |
+| loop_near_lock: own (review of the first cut, R15): transistor loop (mudlark_analog, no behavioural element) started near lock after the DCO's ready time: largest \|fb - ref\| over every judged cycle of the step run, at least ten | ≤ 25 ps | 20.12 | 18.88 | 16.93 | met |
+| bbpd_offset: own (review of the built specification, R26): the detector's decision threshold as fb - ref at its pins, the divider's own fb edge against the reference's edge | ≥ -2 ≤ 2 ps | -0.8 | 0.99 | -1.07 | met |
+| power_down: own (review of the built specification, R24): supply current of the analog top with the IP disabled: bias_en, dco_en and oe low, every input static (an operating point) | ≤ 50 uA | 29.62 | 28.83 | 34.61 | met |
+| model_match: model against transistors on the phase-step response, same corner, codes and step | ≤ 20 % | 77.59 | 77.25 | 63.29 | missed, pending |
+| lock_time: lock from enable, band search included, worst of integer and fractional settings | ≤ 10 us | 8.961 | 8.481 | 8.441 | met |
+| jitter_frac: estimate: rms jitter 10 kHz to 12.5 MHz, fractional mode, worst of (m, n) = (24, 0) and (23, 7) | ≤ 18 ps | 8.316 | — | — | met |
+| jitter_int: estimate: rms jitter 10 kHz to 12.5 MHz, integer mode at 600 MHz | ≤ 15 ps | 8.24 | — | — | met (stretch) |
+| spur: worst fractional spur over n = 1 to 7: the taps bench's own tap errors on each sample, run through the model with its budgeted noise | ≤ -35 dBc | -50.14 to -36.54 (16 of 16 samples) | — | — | met |
+| supply_jitter: peak-to-peak jitter for 2 mV peak supply ripple at 1 MHz, pushing measured with a 1 MHz supply tone, at 600 MHz | ≤ 65 ps | 3.784 | 1.535 | 6.401 | met |
+| power_analog: analog blocks in the locked transistor loop, scaled to 600 MHz | ≤ 50 mW | 7.304 | — | — | met |
 | power_logic: logic from the routed netlist with the locked loop's activity | ≤ 50 mW | 1.349 | — | — | met |
 | logic_bench: failed checks of the self-checking bench around the model, calibration-failure case included | ≤ 0 | 0 | — | — | met |
 | logic_reset: outputs unknown after reset in Icarus | ≤ 0 | 0 | — | — | met |
@@ -164,28 +164,29 @@ pushing_slow is judged at slow only (the specification's corner); the dco bench 
 
 ## Open items
 
-As they stand after CI's run of commit e6ad2ba; each is a row of `signoff/pending` with its
+As they stand after CI's run of commit 0fdcb52; each is a row of `signoff/pending` with its
 figure, cause and attempts.
 
-- **loop_sign** (missed: 2 / 1 / 1 wrong decisions at tt / slow / fast): the BBPD reads phase
+- **loop_sign** (missed: 1 / 1 / 1 wrong decisions at tt / slow / fast): the BBPD reads phase
   errors within about 4 ps with the wrong sign in the transistor loop (review R17's circuit part,
   the threshold following fb's slow edge, not fixed; the review's R26). The loop locks and holds
   (loop_hold, loop_near_lock met); the wrong decisions are single cycles.
-- **model_match** (missed: 90.04 / 78.64 / 107.2 %): the model's step trajectory differs from
+- **model_match** (missed: 77.59 / 77.25 / 63.29 %): the model's step trajectory differs from
   the transistors' by about as much as the trajectory itself over cycles 1–9 (the review's R27:
   the comparison itself is to be rebuilt); lock time and jitter, which come from the model, are
   estimates on that account.
-- **tap_spacing** (missed: 3.74–16.12 ps, ten of 16 samples over 8 ps over the 16 samples): every device of each tap's path at
+- **tap_spacing** (missed: 4.58–15.80 ps, ten of the 16 samples over 8 ps): every device of each tap's path at
   L = 0.13 µm (the review's R23); the repair of the per-tap path comes with the DCO's repair.
   tap_start and spur are met on all 16 samples.
-- **power_down** (not built): the analog top's current with the IP disabled is not printed yet;
-  it comes with tap_buf's enable (the eight buffers draw about 5.1 mA with `dco_en` low, R24).
-- **ci_time**: CI's run of commit e6ad2ba took 59 min 29 s on 8 cores, under the 80 minutes
-  asked and over the specification's aim of 30 (the loop bench's corners take 31–35 minutes of
-  wall from about 20 minutes in).
-- **loop_cpu**, **loop_full**, **taps_cpu**: the loop bench takes 24.8–27.1 CPU-minutes a corner
-  alone (the plan's 25), the taps bench 5.4 a sample (the plan's 5); the whole transistor loop has
-  not run on the present cells.
+- **ci_time**: CI's run of commit 0fdcb52 took 49 min 17 s on 8 cores, under the 80 minutes
+  asked and over the specification's aim of 30 (the loop bench's corners take 25–30 minutes of
+  wall from about 17 minutes in).
+- **power_down** is met (29.62 / 28.83 / 34.61 µA against 50): the BBPD's VDD/2 reference, 29.35
+  / 24.87 / 34.51 µA of it, stays on with `dco_en` low, since a header on it moved the detector's
+  threshold (failure notes); the DCO's leakage 0.25 / 3.70 / 0.08 µA, the rest under 0.2 µA.
+- **loop_cpu**, **loop_full**: the loop bench takes 31.3 / 26.1 / 29.4 CPU-minutes at tt / slow /
+  fast in CI's run of commit 0fdcb52 (the plan's 25); the whole transistor loop has not run on the
+  present cells. The taps bench took 3.75–4.41 CPU-minutes a sample in that run (the plan's 5).
 - Finds (the plan's budgets): the DCO's power (tap_buf about 2.8 mW at tt against the plan's
   2.5 mW for the DCO), bias and DAC noise 4.1–5.1 ps against the plan's 3 ps line (the jitter rows
   met), the fine DAC not monotonic under mismatch (−3 to −11 LSB at segment boundaries), the drawn
