@@ -78,7 +78,7 @@ logic inside the model; the design review of the architecture), labelled by read
 | R26 | the BBPD's threshold follows fb's edge (four inverters against two) | row bbpd_offset (divider.bbpd_offset_ps), loop_sign judged against the measured threshold | open in part: bbpd_offset is judged by the divider bench and met (−0.80 / 0.99 / −0.91 ps at tt / slow / fast, 2 ps bisection step, build/run/base/div_*, commit 2b45d4e); the identical receiver chains and the signs against the threshold are not built (`bbpd_offset_circuit`, `mudlark:spec:loop_sign` on `signoff/pending`) |
 | R27 | model_match compares two noiseless closed-loop trajectories past their first crossing | the model driven by the transistors' decisions, per-cycle phase change compared | open: not built (`mudlark:spec:model_match` on `signoff/pending`) |
 | R28 | the spur judged on a noiseless model, where the limit cycle locks onto the tap pattern; the spur bench measured every sample's taps a second time, outside CI | the taps bench's spur part (benches/taps/spur.py) on each sample's own tap errors: m = 23, n = 1…7, the model's budgeted noise on with fixed seeds, 2^12 cycles, the floor per bin printed (at least 10 dB under the limit or the part fails), the noiseless figure beside it; figure taps.spur_worst_dbc; `tests/spur_test.sh` (the known case with the loop open within 0.5 dB, a missing and a garbled tap file refused) in `make check` | covered: spur −36.50 to −44.92 dBc over the 16 samples in CI's run of commit e6ad2ba (noiseless −33.61 to −36.08); earlier −36.20 to −45.64 dBc (worst sample 1, n = 3), floor −57.3 to −59.5 dBc; noiseless −33.61 to −36.71 dBc (build/run/taps/t16, commit 9484b7a; sample 8 −38.84 dBc in exp/s8, commit eba1db4); the dither of the tracking step was not needed |
-| R29 | the taps bench simulated the sequencer's bias microsecond; two samples stopped on a time step too small | the taps bench from an operating point (bias and DAC on, ring at rest, started by dco_en; one read for the 600 MHz code; the window about the first fb rise) | covered: every one of the 16 samples gives a value (build/run/taps/t16 and exp/s8); tap_start 13.23–14.08 ns; 5.9–7.4 CPU-minutes a sample against the plan's 5 (`taps_cpu` on `signoff/pending`) |
+| R29 | the taps bench simulated the sequencer's bias microsecond; two samples stopped on a time step too small | the taps bench from an operating point (bias and DAC on, ring at rest, started by dco_en; one read for the 600 MHz code; the window about the first fb rise) | covered: every one of the 16 samples gives a value (build/run/taps/t16 and exp/s8); tap_start 13.23–14.08 ns; 5.9–7.4 CPU-minutes a sample there against the plan's 5, 3.75–4.41 in CI's run of commit 0fdcb52 (tap_start 13.20–14.24 ns) |
 | R30 | CI at about two hours: the taps bench, the spur bench outside CI, the DAC fault rerunning the whole model bench | the supply bench (benches/supply: band 15's tuning at three codes, the DAC's supply admittance, the static pushing, the model's supply run from a preset code, 2^14 cycles) with figure supply.jitter_pp_ps; the DAC fault through it; the taps bench (R29); CI's time in the README | met: supply_jitter 3.41 / 2.37 / 7.02 ps at tt / slow / fast in 168–193 CPU-seconds a corner (branch h/supply commit 666fb61, build/run/supply/s4; the same figures in CI's run of commit e6ad2ba); the DAC fault fails the row through the supply bench (CI's runs); the taps bench's 16 samples and the spur in CI; CI's time on a clean clone 59 min 29 s (commit e6ad2ba: the rows 3313 s, the faults 247 s), under the 80 minutes; the pointer fault on the divider's short test (`benches/divider/short.sh`, commit b52907b) and the loop's settling run beside its step run in that run; open beyond it: the specification's aim of 30 minutes (`ci_time` on `signoff/pending`), the loop bench's own time |
 | R31 | rst_n while locked: oe, dco_en and bias_en fall together, a cut pulse on clk_out | a logic-bench case | open: not built |
 | R32 | the reference stops with the count gate open: the cycle counter overflows | a logic-bench case | open: not built |
