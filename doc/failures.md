@@ -1335,7 +1335,7 @@ own lines read 2.68 / 2.62 / 2.12 ps in the same runs, which leaves 4.22 / 4.26 
 line inside the 8.5 ps total (ring and this line together within 5 ps): met at slow only.
 Cause: MB itself carries 53-62 % at 1 MHz (its channel noise: 0.9 mA with about 0.2 V across,
 the headroom the rail leaves at slow), then the amplifier's mirror MK (11 %) and MA (5-6 %);
-the filtered lines (R1 3-6 %, R2 3 % at fast) are no longer the issue.
+the filtered lines (R1 3-6 %, R2 3 % at fast) are no longer the cause.
 Fix: not made in this part. Left: a lower ring current at 600 MHz (the ring's design), or
 source degeneration of MB where the slow corner's headroom is re-planned.
 Run: model/noise_budget.py at tt, slow, fast (build/run/dacnoise/nb2_tt, nb2_slow at commit
