@@ -10,7 +10,8 @@
 #   |  eight node columns k = 0..7 (column k is ring node p_k).
 #   A column holds, bottom to top: the bus crossing, the NMOS row (MNI[k], MNL[k]), the PMOS row
 #   (MPI[k], MPL[k], one n-well on vring for all eight columns), row 0 (fixed load CF[k]) and rows
-#   1..15 (band load C_j[k] with its switch MS_j[k] beside it).  CVR sits above the decoder.
+#   1..15 (band load C_j[k] with its switch MS_j[k] beside it and its off-load keeper MK_j[k] under
+#   it, on a vring line that rises through the column).  CVR sits above the decoder.
 #
 # Symmetry: the eight columns are one tile repeated by translation, so every node has the same
 # stage, the same latch, the same sixteen loads and the same top-plate strap.  The ring hops go
@@ -21,7 +22,8 @@
 # the same via count, whatever its place in p0 -> p5 -> p2 -> ... -> p3.  Translation (not
 # mirroring) was chosen because a mirrored pair would give two kinds of column (drain left or
 # right of the gate) and so two wirings; the bus makes the hops equal in capacitance, which is what
-# sets T/8 (extracted: 69.3 to 70.7 fF of wire a node, commit 37a90c2).
+# sets T/8 (extracted: 69.3 to 70.7 fF of wire a node, commit 37a90c2; 69.6 to 70.8 fF with the
+# keepers, commit 5e9d557).
 # Left alone: column 0 and column 7 each have one neighbour column instead of two: their nodes p0
 # and p7 couple 10.2 fF to other ring nodes against 12.4 fF, and 2.2 fF more to vss (the vss strap,
 # the edge), so their totals stay within 1.5 % of the others'.
@@ -96,6 +98,18 @@ proc mos {type w nf name x y} {
     set d [devdef sg13_lv_$type w $w l 0.13 nf $nf guard 1 conn_gates 1]
     place $d $name $x $y
 }
+# the off-load keeper (xschem/dco_core.sch, MK_j[k]): the kit's thick-oxide PMOS, 0.15/2, with its
+# own n+ ring in its own n-well (the generator draws the n-well 0.62 um past the ring and the
+# ThickGateOx over it).  conn_gates 0 and polycov 50: with conn_gates 1 the generator runs the gate
+# contacts' Metal1 out to the strips' centres, 0.095 um from the 0.15 um device's strips (M1.b); at
+# half coverage the gate bars end 0.55 um short of them.  No vias from the generator (its Metal2
+# pads are under Metal2's minimum area): the stacks are drawn here.  Centred on (x, y): drain strip
+# at x - 1.22, source strip at x + 1.22, gate bars (Metal1, 1.03 x 0.16 um) at y +-0.305, ring's
+# Metal1 band from 0.595 to 0.755 above and below, +-1.65 to 1.81 beside; n-well +-2.5 by +-1.445.
+proc keeper {name x y} {
+    set d [devdef sg13_hv_pmos w 0.15 l 2 nf 1 guard 1 conn_gates 0 polycov 50 viasrc 0 viadrn 0 viagate 0]
+    place $d $name $x $y
+}
 proc mim {w name x y} {
     set d [devdef cap_cmim w $w l $w]
     place $d $name $x $y
@@ -112,7 +126,7 @@ box 0 0 0 0
 set CW_LIST {2.83 2.91 2.99 3.08 3.17 3.26 3.36 3.45 3.55 3.65 3.76 3.87 3.98 4.10 4.21}
 set SW_LIST {0.80 0.85 0.90 0.95 1.00 1.05 1.15 1.20 1.25 1.35 1.40 1.50 1.60 1.70 1.80}
 set CF 3.46        ;# fixed load on p1..p7
-set CF0 3.56       ;# p0: the deliberate start-up asymmetry
+set CF0 3.46       ;# p0: the same as p1..p7 (review R23: a larger p0 put 0.5-0.8 ps into every tap spacing)
 set CVR 26.0       ;# vring decoupling
 
 # ---------------------------------------------------------------- floor plan constants
@@ -126,6 +140,12 @@ set yN 14.0                    ;# NMOS row centre
 set yP [expr {$yN + 8.8}]      ;# PMOS row centre (n-well 1.6 um above the NMOS rings' p-well)
 set yJ 27.5                    ;# output spine's turn up to the column strap
 set yA 30.0                    ;# array bottom
+# keeper MK_j[k]: centre 5.75 um right of its column's edge, the middle of the free active between
+# its own switch's ring and the next column's (0.8 um to spare each side of its n-well, NW.f asks
+# 0.24), so it lies under its own load's plate: the MIM sits between Metal5 and TopMetal1, and its
+# Metal5 bottom plate (the switch node) screens everything below it from the plate's top (the ring
+# node).  Its drain then rises straight into that Metal5, with no wire beside anything.
+set XK 5.75
 # bus: 17 M3 tracks, pitch 0.6: vss shields on even tracks, p_i on track 2i+1
 proc ytrack {t} { return [expr {0.6 * $t + 0.3}] }
 proc yp {i} { return [ytrack [expr {2 * $i + 1}]] }
@@ -225,7 +245,7 @@ for {set j 1} {$j <= 15} {incr j} {
     set ygate [expr {$yc + $ws / 2.0 + 0.22}]
     lappend YROW $ygate
     R m1 [expr {$XS - 0.2}] [expr {$yc - $ws / 2.0 - 0.80}] [expr {$XE - 6.5}] [expr {$yc - $ws / 2.0 - 0.6}]
-    R m3 [expr {$WD + 0.6 * $j - 0.15}] [expr {$ygate - 0.15}] [expr {$XE - 7.3}] [expr {$ygate + 0.15}]
+    R m3 [expr {$WD + 0.6 * $j - 0.15}] [expr {$ygate - 0.15}] [expr {$XE - $CP + $XK + 0.15}] [expr {$ygate + 0.15}]
     for {set k 0} {$k < 8} {incr k} {
         set x [expr {$XA + $k * $CP}]
         mim $w C${j}_$k [expr {$x + 5.6}] $yc
@@ -245,10 +265,44 @@ for {set j 1} {$j <= 15} {incr j} {
         # drain up to the plate
         V 2 5 [expr {$x + 1.045}] $yc
         R m5 [expr {$x + 0.795}] [expr {$yc - 0.25}] [expr {$x + 5.6 - $w / 2.0 - 0.3}] [expr {$yc + 0.25}]
+        # keeper MK_j[k], level with the switch's top gate contact so that its top gate bar lies
+        # under on_j: the gate needs no wire of its own, only a stack onto the row's line
+        set xk [expr {$x + $XK}]
+        set yk [expr {$ygate - 0.305}]
+        keeper MK${j}_$k $xk $yk
+        # gate: a Metal1 pad on the top bar (0.16 um holds no Via1), up to on_j
+        R m1 [expr {$xk - 0.15}] [expr {$ygate - 0.105}] [expr {$xk + 0.15}] [expr {$ygate + 0.105}]
+        V 1 3 $xk $ygate
+        # drain: a Metal1 pad over the strip (Metal1's minimum area), Via1, a Metal2 jog 0.4 um down
+        # (the stack's Metal3 pad then keeps 0.35 um from on_j), and a stack up into the plate's own
+        # Metal5 right above: no wire on the switch node but the jog.  With the keeper's ring and
+        # gate under its plate, the switch node's wiring went from 2.0-3.2 to 2.6-3.6 fF (0.4 fF of it
+        # to vring), against the plate's C_j of 12-27 fF.
+        R m1 [expr {$xk - 1.42}] [expr {$yk - 0.15}] [expr {$xk - 1.07}] [expr {$yk + 0.15}]
+        V 1 2 [expr {$xk - 1.245}] $yk
+        R m2 [expr {$xk - 1.445}] [expr {$yk - 0.6}] [expr {$xk - 1.045}] [expr {$yk + 0.2}]
+        V 2 5 [expr {$xk - 1.245}] [expr {$yk - 0.4}]
+        # source and n+ ring: one Metal1 bridge, and Via1 onto the column's vring line
+        R m1 [expr {$xk + 1.07}] [expr {$yk - 0.15}] [expr {$xk + 1.81}] [expr {$yk + 0.15}]
+        V 1 2 [expr {$xk + 1.5}] $yk
     }
     set yb [expr {$yb + $h}]
 }
 set yTop $yb
+# vring up each column to its 15 keepers: Metal2, 0.3 um, over the keepers' source side (x + 7.25),
+# from the PMOS row's vring rail (Metal3, extended 0.5 um on column 7 to reach it).  Metal2
+# because the rows' lines are Metal1 rails and Metal3 on_j, which it crosses at right angles, and
+# because under the plates it is three levels below their Metal5; it runs 0.5 um clear of the
+# column's TopMetal1 strap and under the Metal5 plates, which screen it from the ring node (in the
+# PMOS row it passes 0.65 um from the latch spine, Metal4, for 4 um).  The same line outside the
+# plates (x + 8.6, a Metal1 bridge out to it) gave the switch nodes no less and the ring nodes
+# more.  With the keepers the ring nodes carry 0.2-0.3 fF more wiring than without.
+R m3 [expr {$XE - 2.1}] [expr {$yP - 0.95}] [expr {$XE - 1.5}] [expr {$yP - 0.65}]
+for {set k 0} {$k < 8} {incr k} {
+    set xv [expr {$XA + $k * $CP + $XK + 1.5}]
+    R m2 [expr {$xv - 0.15}] [expr {$yP - 0.95}] [expr {$xv + 0.15}] [expr {$yk + 0.15}]
+    V 2 3 $xv [expr {$yP - 0.8}]
+}
 # column top-plate straps (TM1, 2 um): every load of the column and the output riser
 for {set k 0} {$k < 8} {incr k} {
     set x [expr {$XA + $k * $CP}]

@@ -61,14 +61,15 @@ The loop was designed on an estimate of 40 fF a node (about 150 um of M2/M3 to t
 next stage, 15 load capacitors and the tap buffer, plus the load capacitors' top-plate straps).} 760 -300 0 0 0.2 0.2 {}
 T {fixed load, band 15's capacitance with the devices and the
 wire: sets the top band to about 790 MHz at 1.1 mA (tt).
-18 fF on p1..p7; p0 gets 19 fF: the deliberate start-up
-asymmetry (1 fF of about 260-480 fF, under 0.5% of T/8,
-about 1 ps at 600 MHz) so that the ring leaves its
-balance point when vring rises.} 960 -300 0 0 0.2 0.2 {}
+18 fF on every node. p0 had 19 fF, a deliberate start-up
+asymmetry, which put 0.5-0.8 ps into every tap spacing
+(review R23); the drawn core's own asymmetry (p0 and p7
+have one neighbour column) leaves the balance point as
+vring rises, so start-up holds without it (dco_start).} 960 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CF[7:1] model=cap_cmim w=3.46u l=3.46u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l19 lab=p7,p6,p5,p4,p3,p2,p1}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=CF0 model=cap_cmim w=3.56u l=3.56u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=CF0 model=cap_cmim w=3.46u l=3.46u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l21 lab=p0}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l22 lab=vss}
 T {vring decoupling: 1 pF holds the rail between the ring's 16 edges a cycle;
@@ -249,3 +250,89 @@ C {devices/lab_pin.sym} 2040 780 0 0 {name=l230 lab=b3}
 C {devices/lab_pin.sym} 2040 820 0 0 {name=l231 lab=g6,g5,g4,b2,g2,g1,g0}
 C {devices/lab_pin.sym} 2160 800 0 0 {name=l232 lab=on1,on2,on3,on4,on5,on6,on7}
 T {switch lines on1..on15: drawn, one M3 line a load row (the extracted netlist carries their wire).} 2400 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 250 0 0 {name=MK1[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 250 0 0 {name=l300 lab=on1}
+C {devices/lab_pin.sym} 1420 220 0 0 {name=l301 lab=vring}
+C {devices/lab_pin.sym} 1420 250 0 0 {name=l302 lab=vring}
+C {devices/lab_pin.sym} 1420 280 0 0 {name=l303 lab=n1[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 250 0 0 {name=MK2[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 250 0 0 {name=l304 lab=on2}
+C {devices/lab_pin.sym} 1620 220 0 0 {name=l305 lab=vring}
+C {devices/lab_pin.sym} 1620 250 0 0 {name=l306 lab=vring}
+C {devices/lab_pin.sym} 1620 280 0 0 {name=l307 lab=n2[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 250 0 0 {name=MK3[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 250 0 0 {name=l308 lab=on3}
+C {devices/lab_pin.sym} 1820 220 0 0 {name=l309 lab=vring}
+C {devices/lab_pin.sym} 1820 250 0 0 {name=l310 lab=vring}
+C {devices/lab_pin.sym} 1820 280 0 0 {name=l311 lab=n3[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 250 0 0 {name=MK4[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1980 250 0 0 {name=l312 lab=on4}
+C {devices/lab_pin.sym} 2020 220 0 0 {name=l313 lab=vring}
+C {devices/lab_pin.sym} 2020 250 0 0 {name=l314 lab=vring}
+C {devices/lab_pin.sym} 2020 280 0 0 {name=l315 lab=n4[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 250 0 0 {name=MK5[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 250 0 0 {name=l316 lab=on5}
+C {devices/lab_pin.sym} 2220 220 0 0 {name=l317 lab=vring}
+C {devices/lab_pin.sym} 2220 250 0 0 {name=l318 lab=vring}
+C {devices/lab_pin.sym} 2220 280 0 0 {name=l319 lab=n5[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 250 0 0 {name=MK6[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2380 250 0 0 {name=l320 lab=on6}
+C {devices/lab_pin.sym} 2420 220 0 0 {name=l321 lab=vring}
+C {devices/lab_pin.sym} 2420 250 0 0 {name=l322 lab=vring}
+C {devices/lab_pin.sym} 2420 280 0 0 {name=l323 lab=n6[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 250 0 0 {name=MK7[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2580 250 0 0 {name=l324 lab=on7}
+C {devices/lab_pin.sym} 2620 220 0 0 {name=l325 lab=vring}
+C {devices/lab_pin.sym} 2620 250 0 0 {name=l326 lab=vring}
+C {devices/lab_pin.sym} 2620 280 0 0 {name=l327 lab=n7[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 250 0 0 {name=MK8[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2780 250 0 0 {name=l328 lab=on8}
+C {devices/lab_pin.sym} 2820 220 0 0 {name=l329 lab=vring}
+C {devices/lab_pin.sym} 2820 250 0 0 {name=l330 lab=vring}
+C {devices/lab_pin.sym} 2820 280 0 0 {name=l331 lab=n8[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 250 0 0 {name=MK9[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2980 250 0 0 {name=l332 lab=on9}
+C {devices/lab_pin.sym} 3020 220 0 0 {name=l333 lab=vring}
+C {devices/lab_pin.sym} 3020 250 0 0 {name=l334 lab=vring}
+C {devices/lab_pin.sym} 3020 280 0 0 {name=l335 lab=n9[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 250 0 0 {name=MK10[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3180 250 0 0 {name=l336 lab=on10}
+C {devices/lab_pin.sym} 3220 220 0 0 {name=l337 lab=vring}
+C {devices/lab_pin.sym} 3220 250 0 0 {name=l338 lab=vring}
+C {devices/lab_pin.sym} 3220 280 0 0 {name=l339 lab=n10[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 250 0 0 {name=MK11[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3380 250 0 0 {name=l340 lab=on11}
+C {devices/lab_pin.sym} 3420 220 0 0 {name=l341 lab=vring}
+C {devices/lab_pin.sym} 3420 250 0 0 {name=l342 lab=vring}
+C {devices/lab_pin.sym} 3420 280 0 0 {name=l343 lab=n11[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 250 0 0 {name=MK12[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3580 250 0 0 {name=l344 lab=on12}
+C {devices/lab_pin.sym} 3620 220 0 0 {name=l345 lab=vring}
+C {devices/lab_pin.sym} 3620 250 0 0 {name=l346 lab=vring}
+C {devices/lab_pin.sym} 3620 280 0 0 {name=l347 lab=n12[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 250 0 0 {name=MK13[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3780 250 0 0 {name=l348 lab=on13}
+C {devices/lab_pin.sym} 3820 220 0 0 {name=l349 lab=vring}
+C {devices/lab_pin.sym} 3820 250 0 0 {name=l350 lab=vring}
+C {devices/lab_pin.sym} 3820 280 0 0 {name=l351 lab=n13[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 250 0 0 {name=MK14[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3980 250 0 0 {name=l352 lab=on14}
+C {devices/lab_pin.sym} 4020 220 0 0 {name=l353 lab=vring}
+C {devices/lab_pin.sym} 4020 250 0 0 {name=l354 lab=vring}
+C {devices/lab_pin.sym} 4020 280 0 0 {name=l355 lab=n14[7:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 250 0 0 {name=MK15[7:0] l=2u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4180 250 0 0 {name=l356 lab=on15}
+C {devices/lab_pin.sym} 4220 220 0 0 {name=l357 lab=vring}
+C {devices/lab_pin.sym} 4220 250 0 0 {name=l358 lab=vring}
+C {devices/lab_pin.sym} 4220 280 0 0 {name=l359 lab=n15[7:0]}
+T {off-load keepers MK_j (review R22): with load j off, its switch node n_j had no DC path, so its
+plate charge drifted for microseconds after a start or a band change and the ring's frequency
+depended on its history. MK_j, a thick-oxide PMOS with its gate on the load's own switch line on_j,
+source and body on vring, holds n_j at about the rail with on_j low and is off with on_j high
+(gate at VDD, source at vring: Vgs = +0.4 V, 1 fA).
+0.15u/2u (minimum width, long): 1.10 / 1.53 / 0.85 MOhm at tt / ss / ff, 0.8 V from gate to source
+(own DC sweeps of the kit's models), 6-22 times T/C of the loads at 600 MHz (T/C 70-140 kOhm), so
+the plate keeps its charge through a cycle (the load stays off) and settles in R C = 11-39 ns.
+Thick oxide because a thin-oxide PMOS gives 0.12 MOhm a um of length: a thin one would need about
+10 um of length, where 2 um fits under the load's plate. Its rectified mean sits below vring
+(it conducts more with the plate above the rail), which is a fixed point, not a memory.} 4400 -300 0 0 0.2 0.2 {}
