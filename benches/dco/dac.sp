@@ -48,6 +48,7 @@ e8 f8 0 fa 0 1
 e9 f9 0 fa 0 1
 e10 f10 0 fa 0 1
 .control
+set num_threads=1
 set numdgt=10
 * ---- DC: codes 0, 2047, 2048, 4095 at vring = 0.77 V, fast = 1: one operating point each (a DC sweep
 * through half-level pins once converged to a false state); each checked to carry its code on f0 and f11

@@ -3,7 +3,8 @@
 
   dcobench.py wave1     write the range, start and (if present) dac decks into $SIGNOFF_DIR
   dcobench.py wave1b    write again to 270 ns the start decks whose first run did not decide
-  dcobench.py wave2     from the range results, write the static-pushing, tone and DAC linearity decks
+  dcobench.py wave2     from the range results, write the static-pushing, tone, DAC linearity and drift
+                        decks
   dcobench.py figures   read every log and print the figures as "name = number"
 
 Each deck is built from parts in benches/dco/: a title, the sign-off header and cell netlists,
@@ -42,10 +43,15 @@ def t_max(band):
 
 FINES = (0, 2048, 4095)
 TEN = 1e-9          # DAC en rises
-TRUN = 5e-9         # ring start (kicked by an initial condition, rail at its running mean) before
-                    # the pushing windows
-TRUN_R = 25e-9      # range decks: the ring starts (kick) and the DAC settles on the running rail
-                    # (its regulated cascode answers in a few ns) before the first window
+TRUN = 100e-9       # ring start (kicked by an initial condition, rail at its running mean) before
+                    # the pushing windows: the off loads' switch nodes start at vring (the operating
+                    # point's DC) and settle to their running mean through their keepers in R C =
+                    # 11-39 ns; from 5 ns the two windows of the 600 MHz code at slow (band 15, all
+                    # loads off) differed by 0.0108 %/% against SETTLE_TOL (build/run/keeper/dco_slow,
+                    # commit ef47a70)
+TRUN_R = 100e-9     # range decks: the ring starts (kick), the DAC settles on the running rail (its
+                    # regulated cascode answers in a few ns) and the off loads' switch nodes settle
+                    # (as for TRUN) before the first window, band 15's, where every load is off
 TSET = 1e-9         # settling after a code step (the DAC switches straight into vring)
 START_CODES = {"start_lo": (0, 0), "start_hi": (15, 4095)}
 T_START = 270e-9    # start decks run 20 ns past the 250 ns limit: four whole periods at band 0
@@ -75,6 +81,14 @@ DNL_FIGURES = ("dac_dnl_points", "dac_dnl_vring_v", "dac_dnl_lsb_na", "dac_dnl_c
                "dac_dnl_segment_min_lsb", "dac_dnl_top_carry_min_lsb", "dac_dnl_max_lsb",
                "dac_dnl_worst_code")
 DNL_TARGET = 600.0  # MHz: the linearity deck holds the rail at the running rail of this code
+DRIFT_TARGET = 600.0  # MHz: the drift deck runs the ring at this code on a steady supply
+DRIFT_T1 = 0.4e-6   # its first read starts here: an off load's switch node starts at vring (the
+                    # operating point's DC) and settles to its running mean through its keeper,
+                    # within 1 mV by 0.4 us at slow (one load alone, tests/cases/keeper_plate.sp);
+                    # from 0.1 us the reads differed by 297 ppm at slow, most of it that settling
+                    # (build/run/keeper/dco_slow, commit ef47a70)
+DRIFT_GAP = 1.0e-6  # and its second this much later (the specification's reads at least 1 us apart)
+DRIFT_NWIN = 32     # whole periods a read: 53 ns at 600 MHz, so 1 ppm is 53 fs of the read's length
 
 
 def die(msg):
@@ -130,13 +144,34 @@ def build(name, part, params, subs, circuit=True):
     return name
 
 
+RANGE_ICS = ".ic v(xdco.p0)=0 v(xdco.p4)=0.6"
+RANGE_KICK = ("* the current kick (the operating point with the taps' initial condition failed)\n"
+              "ikick xdco.p0 0 pulse(0 300u 5p 5p 5p 40p 1)")
+
+
 def range_deck(fine):
-    """One deck at one fine code: bands 0 to 15 in turn, a window for each. The fine code
+    """The range deck at one fine code, and beside it the same deck with the current kick in place of
+    the taps' initial condition (run by benches/dco/rundeck.py where that operating point falls to
+    source stepping: with the keepers, range_f4095 at tt and range_f0 with the slow corner's
+    transistors and best-case passives did, hand runs of commit ef47a70), its windows KICK_WAIT
+    later."""
+    build(range_name(fine) + ".kick", "range.sp", *range_parts(fine, TRUN_R + KICK_WAIT, RANGE_KICK))
+    return build(range_name(fine), "range.sp", *range_parts(fine, TRUN_R, RANGE_ICS))
+
+
+def range_name(fine):
+    return "range_f%d" % fine
+
+
+def range_parts(fine, t, ics):
+    """One deck at one fine code: bands 15 down to 0 in turn, a window for each. The fine code
     stays put, since the DAC answers a code step with a tail of tens of ns on the running ring;
-    a band step leaves the DAC alone (vring depends on the current, not on the band)."""
-    t = TRUN_R
+    a band step leaves the DAC alone (vring depends on the current, not on the band). Downwards,
+    each step switches one load on (its switch settles in about 10 ps), and no load is switched
+    off in the deck: an off load's switch node is held by its keeper at R C = 11-39 ns, which a
+    window 1 ns after the step would read half-settled."""
     windows = []
-    for b in range(16):
+    for b in reversed(range(16)):
         length = TSET + 2.0 * t_max(b) + 0.3e-9
         windows.append((t, t + length, b, fine))
         t += length
@@ -160,8 +195,7 @@ def range_deck(fine):
             meas.append('echo "M %s_%s = $&%s_%s"' % (q, tag, q, tag))
         meas.append('echo "M we_%s = %.6g"' % (tag, we))
     params = {"tstep": "%.3g" % (1.0 / (40 * f_est_mhz(15) * 1.25e6)), "tstop": "%.6g" % tstop}
-    return build("range_f%d" % fine, "range.sp", params,
-                 {"STIMULUS": "\n".join(stim), "MEASURES": "\n".join(meas)})
+    return params, {"STIMULUS": "\n".join(stim), "MEASURES": "\n".join(meas), "ICS": ics}
 
 
 def start_deck(name, band, fine, tstop):
@@ -323,6 +357,24 @@ def dnl_deck(vr):
                  {"STIMULUS": "\n".join(stim), "MEASURES": "\n".join(meas)}, circuit=False)
 
 
+def drift_deck(res):
+    """The drift deck (benches/dco/drift.sp): the core and tap buffers at the DRIFT_TARGET code's band,
+    fed by the ring current the range decks read at that code, two reads of DRIFT_NWIN periods
+    DRIFT_GAP apart."""
+    b, fine = code_for(res, DRIFT_TARGET * 1e6)
+    s, vr, ir, f = local_slope(res, b, fine)
+    period = 1.0 / f
+    tw2 = DRIFT_T1 + DRIFT_GAP
+    params = {"iring": "%.6g" % ir, "vring0": "%.5g" % vr,
+              "tw1": "%.6g" % DRIFT_T1, "tw2": "%.6g" % tw2, "nwin": "%d" % DRIFT_NWIN,
+              "tstep": "%.3g" % (period / 50.0),
+              "tstop": "%.6g" % (tw2 + (DRIFT_NWIN + 2) * period / 0.9)}
+    with open(os.path.join(RUN, "drift.json"), "w") as fh:
+        json.dump({"band": b, "fine": fine, "f": f, "ir": ir}, fh)
+    stim = "\n".join("vb%d b%d 0 {%d*vdd}" % (i, i, v) for i, v in enumerate(bits(b, 4)))
+    return build("drift", "drift.sp", params, {"STIMULUS": stim}, circuit=False)
+
+
 def wave1b():
     """The start decks whose first run did not show a start with START_PERIODS_FIRST periods in
     order after it: written again to T_START, their names printed for a second run."""
@@ -382,6 +434,9 @@ def wave2():
         names.append(build("tone%d" % tgt, "tone.sp", {"vring": "%.5g" % vr},
                            {"STIMULUS": stim}, circuit=False))
     names.append(dnl_deck(codes["%d" % DNL_TARGET]["vr"]))
+    # the drift deck is the wave's longest run (16 CPU-minutes at slow): first, so that the others
+    # run beside it
+    names.insert(0, drift_deck(res))
     with open(os.path.join(RUN, "codes.json"), "w") as fh:
         json.dump(codes, fh, indent=1)
     print("\n".join(names))
@@ -629,6 +684,19 @@ def figures():
     if dnl["dac_dnl_points"] != 2 + 2 * len(dnl_transitions()):
         die("dnl: %d sweep points, not %d" % (dnl["dac_dnl_points"], 2 + 2 * len(dnl_transitions())))
     out += [(key, dnl[key]) for key in DNL_FIGURES]
+    # the ring's drift at one code on a steady supply (review R22): the second read against the first
+    v = read_meas("drift")
+    dc = json.load(open(os.path.join(RUN, "drift.json")))
+    ta1, tb1, ta2, tb2 = (need(v, k, "drift") for k in ("ta1", "tb1", "ta2", "tb2"))
+    if not (DRIFT_T1 <= ta1 < tb1 < ta2 < tb2) or ta2 - ta1 < DRIFT_GAP * 0.99:
+        die("drift: reads at %.4g-%.4g s and %.4g-%.4g s are not two reads %.2g s apart"
+            % (ta1, tb1, ta2, tb2, DRIFT_GAP))
+    per1 = need(v, "per1_ps", "drift")
+    dper = need(v, "dper_fs", "drift")
+    out += [("drift_band", dc["band"]), ("drift_fine", dc["fine"]),
+            ("drift_f1_mhz", 1e6 / per1), ("drift_gap_us", (ta2 - ta1) * 1e6),
+            ("drift_vring1_v", need(v, "vr1", "drift")), ("drift_vring2_v", need(v, "vr2", "drift")),
+            ("drift_ppm", -dper * 1e-3 / (per1 + dper * 1e-3) * 1e6)]
     # decks that ran with the current kick (rundeck.py), said in a text line
     kicked = sorted(n[:-len(".retry")] for n in os.listdir(RUN) if n.endswith(".retry"))
     if kicked:

@@ -35,6 +35,7 @@ vfast fast 0 {vdd}
 .options rshunt=1e12 reltol=1e-4
 .tran {tstep} {tstop}
 .control
+set num_threads=1
 run
 let k = 1
 let bad = 0

@@ -12,7 +12,8 @@
 #           fine code for the running-ring step response) and tone400/500/600 (.ac of bias_gen +
 #           dco_dac: the 1 MHz supply tone), at the codes nearest 400, 500 and 600 MHz of wave 1;
 #           dnl (benches/dco/dnl.sp: the DAC's DNL at every binary carry and segment boundary, one DC
-#           sweep on a rail held at the running rail of the 600 MHz code)
+#           sweep on a rail held at the running rail of the 600 MHz code); drift (benches/dco/drift.sp:
+#           the 600 MHz code on a steady supply, two reads of the ring's frequency 1 us apart)
 # A sub-deck part is a deck body: run.sh puts a title, .include of $SIGNOFF_HEADER,
 # $SIGNOFF_NETLIST and spice/dco.sp, and a .param line before it, and .end after it.
 # Exits non-zero when any simulation fails or any needed measure is missing.

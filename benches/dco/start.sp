@@ -9,6 +9,7 @@ vfast fast 0 {vdd}
 @STIMULUS@
 .tran {tstep} {tstop}
 .control
+set num_threads=1
 run
 wrdata @NAME@.dat v(en) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 echo "M done = 1"

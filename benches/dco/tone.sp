@@ -18,6 +18,7 @@ xauxload iaux iaux vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 xdac en fast iref f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 vr vdd 0 dco_dac
 vring vr 0 {vring}
 .control
+set num_threads=1
 op
 let idc = i(vring)
 echo "M idc = $&idc"

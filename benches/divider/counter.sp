@@ -35,6 +35,7 @@ vpf pf 0 {f_t0/1e6}
 xcc t0 gate clear q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 cycle_counter
 .tran 20p {tend}
 .control
+set num_threads=1
 run
 let nexp = v(pn)[0]
 let tra = v(pa)[0]
