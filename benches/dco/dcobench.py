@@ -84,11 +84,12 @@ DNL_TARGET = 600.0  # MHz: the linearity deck holds the rail at the running rail
 DRIFT_TARGET = 600.0  # MHz: the drift deck runs the ring at this code on a steady supply
 DRIFT_T1 = 0.4e-6   # its first read starts here: an off load's switch node starts at vring (the
                     # operating point's DC) and settles to its running mean through its keeper,
-                    # within 1 mV by 0.4 us at slow (one load alone, tests/cases/keeper_plate.sp);
-                    # from 0.1 us the reads differed by 297 ppm at slow, most of it that settling
-                    # (build/run/keeper/dco_slow, commit ef47a70)
+                    # within 1 mV by 0.4 us at slow (one load alone, tests/cases/keeper_plate.sp)
 DRIFT_GAP = 1.0e-6  # and its second this much later (the specification's reads at least 1 us apart)
 DRIFT_NWIN = 32     # whole periods a read: 53 ns at 600 MHz, so 1 ppm is 53 fs of the read's length
+DRIFT_CTAP = 21.6e-15  # the eight tap buffers' load a ring node in the drift deck: the capacitance
+                    # that gives the period the deck reads with the buffers, from the same current at
+                    # slow (benches/dco/drift.sp says how it was found)
 
 
 def die(msg):
@@ -145,22 +146,22 @@ def build(name, part, params, subs, circuit=True):
 
 
 RANGE_ICS = ".ic v(xdco.p0)=0 v(xdco.p4)=0.6"
-RANGE_KICK = ("* the current kick (the operating point with the taps' initial condition failed)\n"
-              "ikick xdco.p0 0 pulse(0 300u 5p 5p 5p 40p 1)")
+# the current kick out of p0 (the loop bench's): 300 uA for 40 ps at 5 ps, from the ring's balance
+# point; the range, pushing and drift decks share it
+KICK_LINE = "ikick xdco.p0 0 pulse(0 300u 5p 5p 5p 40p 1)"
+KICK_NOTE = "* the current kick (the operating point with the taps' initial condition failed)"
+RANGE_KICK = "\n".join((KICK_NOTE, KICK_LINE))
 
 
 def range_deck(fine):
     """The range deck at one fine code, and beside it the same deck with the current kick in place of
     the taps' initial condition (run by benches/dco/rundeck.py where that operating point falls to
     source stepping: with the keepers, range_f4095 at tt and range_f0 with the slow corner's
-    transistors and best-case passives did, hand runs of commit ef47a70), its windows KICK_WAIT
+    transistors and best-case passives did in hand runs), its windows KICK_WAIT
     later."""
-    build(range_name(fine) + ".kick", "range.sp", *range_parts(fine, TRUN_R + KICK_WAIT, RANGE_KICK))
-    return build(range_name(fine), "range.sp", *range_parts(fine, TRUN_R, RANGE_ICS))
-
-
-def range_name(fine):
-    return "range_f%d" % fine
+    name = "range_f%d" % fine
+    build(name + ".kick", "range.sp", *range_parts(fine, TRUN_R + KICK_WAIT, RANGE_KICK))
+    return build(name, "range.sp", *range_parts(fine, TRUN_R, RANGE_ICS))
 
 
 def range_parts(fine, t, ics):
@@ -318,9 +319,7 @@ def kick_ics_lines(vr):
     that operating point fails): the rail at its running mean as in ics_line, the ring at its balance
     point, which the operating point finds, and 300 uA for 40 ps out of p0 at 5 ps to start it (the
     loop bench's current kick; the first full swing about 2 ns later at tt, inside TRUN)."""
-    return ("* the current kick (the operating point with the taps' initial condition failed)\n"
-            ".ic v(xdco.vring)=%.5g\n"
-            "ikick xdco.p0 0 pulse(0 300u 5p 5p 5p 40p 1)" % vr)
+    return "\n".join((KICK_NOTE, ".ic v(xdco.vring)=%.5g" % vr, KICK_LINE))
 
 
 def step_codes(fine):
@@ -358,21 +357,22 @@ def dnl_deck(vr):
 
 
 def drift_deck(res):
-    """The drift deck (benches/dco/drift.sp): the core and tap buffers at the DRIFT_TARGET code's band,
-    fed by the ring current the range decks read at that code, two reads of DRIFT_NWIN periods
-    DRIFT_GAP apart."""
+    """The drift deck (benches/dco/drift.sp): the core with its taps' load DRIFT_CTAP at the
+    DRIFT_TARGET code's band, fed by the ring current the range decks read at that code, two reads
+    of DRIFT_NWIN periods DRIFT_GAP apart."""
     b, fine = code_for(res, DRIFT_TARGET * 1e6)
     s, vr, ir, f = local_slope(res, b, fine)
     period = 1.0 / f
     tw2 = DRIFT_T1 + DRIFT_GAP
-    params = {"iring": "%.6g" % ir, "vring0": "%.5g" % vr,
+    params = {"iring": "%.6g" % ir, "vring0": "%.5g" % vr, "ctap": "%.4g" % DRIFT_CTAP,
               "tw1": "%.6g" % DRIFT_T1, "tw2": "%.6g" % tw2, "nwin": "%d" % DRIFT_NWIN,
               "tstep": "%.3g" % (period / 50.0),
               "tstop": "%.6g" % (tw2 + (DRIFT_NWIN + 2) * period / 0.9)}
     with open(os.path.join(RUN, "drift.json"), "w") as fh:
-        json.dump({"band": b, "fine": fine, "f": f, "ir": ir}, fh)
+        json.dump({"band": b, "fine": fine}, fh)
     stim = "\n".join("vb%d b%d 0 {%d*vdd}" % (i, i, v) for i, v in enumerate(bits(b, 4)))
-    return build("drift", "drift.sp", params, {"STIMULUS": stim}, circuit=False)
+    return build("drift", "drift.sp", params,
+                 {"STIMULUS": stim, "KICK": KICK_LINE.replace("xdco.p0", "p0")}, circuit=False)
 
 
 def wave1b():
@@ -434,7 +434,7 @@ def wave2():
         names.append(build("tone%d" % tgt, "tone.sp", {"vring": "%.5g" % vr},
                            {"STIMULUS": stim}, circuit=False))
     names.append(dnl_deck(codes["%d" % DNL_TARGET]["vr"]))
-    # the drift deck is the wave's longest run (16 CPU-minutes at slow): first, so that the others
+    # the drift deck is the wave's longest run: first, so that the others
     # run beside it
     names.insert(0, drift_deck(res))
     with open(os.path.join(RUN, "codes.json"), "w") as fh:

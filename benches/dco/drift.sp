@@ -1,30 +1,30 @@
 * dco bench, drift part: the ring's frequency at one code on a steady rail, read twice, at tw1 and
 * at tw2 at least 1 us later (review R22: an off band load whose plate has no DC path gives the
-* ring a memory of its history, which no stateless model follows). The core and its eight tap
-* buffers alone, fed by an ideal current on vring equal to the DAC's at the 600 MHz code (the range
-* decks' mean ring current there), so the rail is steady by construction: 16 CPU-minutes at slow
-* against 27 for the whole DCO with its DAC and bias, the drift within 1.3 % of it (hand runs of
-* both decks on the extracted core of commit b79f9f7, build/run/keeper/drift_core_before_slow and
-* drift_before_slow). vring starts at its
-* running mean there and the ring is kicked from its balance point by a 40 ps current pulse, as in
-* the pushing decks. Each read times nwin whole periods of the differential tap p0 - p4 and prints
-* the mean period in ps, the change between the reads in fs, and the mean vring over each read.
-* Parameters: iring, vring0, tw1, tw2, nwin, tstep, tstop.
+* ring a memory of its history, which no stateless model follows). The core alone, fed by an ideal
+* current on vring equal to the DAC's at the 600 MHz code (the range decks' mean ring current
+* there), so the rail is steady by construction. The eight tap buffers are left out and stand as
+* their load, ctap on each ring node: their full-swing output edges set the time step, and the deck
+* ran 2.3 times slower with them (281 against 124 CPU-seconds for 150 and 60 ns at slow; 1666.85 ps
+* with them, 1656.28 ps with 20 fF, 6.76 ps a fF: short runs of the slow corner's deck of commit
+* 8b2feea, build/run/keeper/drcost). vring starts at its running mean there and the ring is kicked
+* from its balance point by a 40 ps current pulse, as in the pushing decks. Each read times nwin
+* whole periods of the differential tap p0 - p4 and prints the mean period in ps, the change
+* between the reads in fs, and the mean vring over each read.
+* Parameters: iring, vring0, ctap, tw1, tw2, nwin, tstep, tstop.
 vdd vdd 0 {vdd}
 iring vdd vring {iring}
 xcore vring b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 dco_core
-* the tap buffers enabled (enb low), each on its tap pair as in spice/dco.sp
-venb enb 0 0
-xtb0 p0 p4 t0 enb vdd 0 tap_buf
-xtb1 p1 p5 t1 enb vdd 0 tap_buf
-xtb2 p2 p6 t2 enb vdd 0 tap_buf
-xtb3 p3 p7 t3 enb vdd 0 tap_buf
-xtb4 p4 p0 t4 enb vdd 0 tap_buf
-xtb5 p5 p1 t5 enb vdd 0 tap_buf
-xtb6 p6 p2 t6 enb vdd 0 tap_buf
-xtb7 p7 p3 t7 enb vdd 0 tap_buf
+* the tap buffers' load: tap_buf's inputs on p_k (in of buffer k, inb of buffer k+4)
+ct0 p0 0 {ctap}
+ct1 p1 0 {ctap}
+ct2 p2 0 {ctap}
+ct3 p3 0 {ctap}
+ct4 p4 0 {ctap}
+ct5 p5 0 {ctap}
+ct6 p6 0 {ctap}
+ct7 p7 0 {ctap}
 .ic v(vring)={vring0}
-ikick p0 0 pulse(0 300u 5p 5p 5p 40p 1)
+@KICK@
 @STIMULUS@
 .csparam w1={tw1}
 .csparam w2={tw2}
