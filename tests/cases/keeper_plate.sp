@@ -3,9 +3,10 @@
 * cmim 4.21 um square) from a ring node driven 0 to vring at 600 MHz to its switch node n, the off
 * NMOS switch (1.8u) from n to vss, the keeper (thick-oxide PMOS 0.15/2, gate low) from n to vring.
 * It prints the mean and the minimum of n over 10 periods at times from 50 ns to 2.9 us.
-* Run of commit 65b69ec: mean 0.700 V at 50 ns, 0.623 at 0.1 us, 0.583 at 0.2 us, 0.5733 at 0.4 us,
-* then 0.5725-0.5734 V to 2.9 us; the minimum 0.184 V (the switch's drain never forward). With the
-* keeper at 0.15/0.45 it is 0.586 V at 50 ns and 0.582 V on.
+* Run of commit 16b099d (build/run/keeper/plate): mean 0.700 V at 50 ns, 0.623 at 0.1 us, 0.583 at
+* 0.2 us, 0.5733 at 0.4 us, then 0.5725-0.5734 V to 2.9 us; the minimum 0.184 V (the switch's drain
+* never forward). With the keeper at 0.15/0.45 (the same deck, l=0.45u) it is 0.586 V at 50 ns and
+* 0.582 V on.
 .lib cornerMOSlv.lib mos_ss
 .lib cornerMOShv.lib mos_ss
 .lib cornerCAP.lib cap_wcs
