@@ -24,6 +24,9 @@ py=${PYTHON:-python3}
 fail=0
 
 runall() {   # run the decks named on stdin (benches/jobs.py); a failed run leaves NAME.failed
+    # and sets fail (runall runs in this shell, fed by a here-string: in a pipe it ran in a
+    # subshell, so a failed deck of wave 1 went on to wave1b, which stopped on its missing data
+    # file, at ss / 1.14 V / -40 C, build/run/cross/ss_cold of commit 8b2feea)
     # ngspice's standard output (the decks' echo lines, which dcobench.py reads) goes to NAME.log
     # and its error stream (notes, warnings, errors) to NAME.err: in one file, a note cut into an
     # echo line at the output buffer's edge ("M y0i = -5.95738E-09Note: Starting dynamic gmin
@@ -40,13 +43,13 @@ runall() {   # run the decks named on stdin (benches/jobs.py); a failed run leav
 }
 
 decks=$($py $here/dcobench.py wave1) || exit 1
-echo "$decks" | runall
+runall <<< "$decks"
 [ $fail = 0 ] || exit 1
 decks=$($py $here/dcobench.py wave1b) || exit 1
-echo "$decks" | runall
+runall <<< "$decks"
 [ $fail = 0 ] || exit 1
 decks=$($py $here/dcobench.py wave2) || exit 1
-echo "$decks" | runall
+runall <<< "$decks"
 [ $fail = 0 ] || exit 1
 $py $here/dcobench.py figures || exit 1
 if [ ! -e $here/dac.sp ]; then
