@@ -52,6 +52,8 @@ TRUN = 100e-9       # ring start (kicked by an initial condition, rail at its ru
 TRUN_R = 100e-9     # range decks: the ring starts (kick), the DAC settles on the running rail (its
                     # regulated cascode answers in a few ns) and the off loads' switch nodes settle
                     # (as for TRUN) before the first window, band 15's, where every load is off
+T_FINE = 5e-9       # the pushing and drift decks run at reltol 1e-4 from this long before their first
+                    # window (benches/dco/push.sp says why), the start before it at 1e-3
 TSET = 1e-9         # settling after a code step (the DAC switches straight into vring)
 START_CODES = {"start_lo": (0, 0), "start_hi": (15, 4095)}
 T_START = 270e-9    # start decks run 20 ns past the 250 ns limit: four whole periods at band 0
@@ -365,7 +367,8 @@ def drift_deck(res):
     period = 1.0 / f
     tw2 = DRIFT_T1 + DRIFT_GAP
     params = {"iring": "%.6g" % ir, "vring0": "%.5g" % vr, "ctap": "%.4g" % DRIFT_CTAP,
-              "tw1": "%.6g" % DRIFT_T1, "tw2": "%.6g" % tw2, "nwin": "%d" % DRIFT_NWIN,
+              "tw1": "%.6g" % DRIFT_T1, "tw2": "%.6g" % tw2, "tfine": "%.6g" % (DRIFT_T1 - T_FINE),
+              "nwin": "%d" % DRIFT_NWIN,
               "tstep": "%.3g" % (period / 50.0),
               "tstop": "%.6g" % (tw2 + (DRIFT_NWIN + 2) * period / 0.9)}
     with open(os.path.join(RUN, "drift.json"), "w") as fh:
@@ -398,7 +401,8 @@ def wave2():
         tw0 = TRUN
         t_win_end = tw0 + (2 * NWIN + 1) * period / 0.9
         for tag, dv in PUSH_STEPS:
-            params = {"dv": "%g" % dv, "tw0": "%.6g" % tw0, "nwin": "%d" % NWIN,
+            params = {"dv": "%g" % dv, "tw0": "%.6g" % tw0, "tfine": "%.6g" % (tw0 - T_FINE),
+                      "nwin": "%d" % NWIN,
                       "tstep": "%.3g" % (period / 50.0)}
             step = tgt == STEP_TARGET and tag == "n"
             if step:
@@ -427,7 +431,8 @@ def wave2():
             # operating point with the taps' initial condition fails; its windows start KICK_WAIT
             # later (the code-step deck has none: its steps are timed from the windows)
             if not step:
-                kp = dict(params, tw0="%.6g" % (tw0 + KICK_WAIT), tstop="%.6g" % (tstop + KICK_WAIT))
+                kp = dict(params, tw0="%.6g" % (tw0 + KICK_WAIT), tfine="%.6g" % (tw0 + KICK_WAIT - T_FINE),
+                          tstop="%.6g" % (tstop + KICK_WAIT))
                 build(name + ".kick", "push.sp", kp, dict(subs, ICS=kick_ics_lines(vr)))
         codes["%d" % tgt]["tstop"] = t_win_end + 0.3e-9
         stim = "\n".join("vf%d f%d 0 {%d*vdd}" % (i, i, v) for i, v in enumerate(bits(fine, 12)))
