@@ -46,9 +46,9 @@ TEN = 1e-9          # DAC en rises
 TRUN = 100e-9       # ring start (kicked by an initial condition, rail at its running mean) before
                     # the pushing windows: the off loads' switch nodes start at vring (the operating
                     # point's DC) and settle to their running mean through their keepers in R C =
-                    # 11-39 ns; from 5 ns the two windows of the 600 MHz code at slow (band 15, all
-                    # loads off) differed by 0.0108 %/% against SETTLE_TOL (build/run/keeper/dco_slow,
-                    # commit ef47a70)
+                    # 11-39 ns and slower; from 5 ns the two windows of the 600 MHz code at slow (band
+                    # 15, all loads off) differed by 0.0138 %/% against SETTLE_TOL, from 100 ns by
+                    # 0.0030 (the decks of commit 8b2feea, build/run/keeper/trun5 and dco_slow)
 TRUN_R = 100e-9     # range decks: the ring starts (kick), the DAC settles on the running rail (its
                     # regulated cascode answers in a few ns) and the off loads' switch nodes settle
                     # (as for TRUN) before the first window, band 15's, where every load is off
