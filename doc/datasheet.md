@@ -150,6 +150,33 @@ pushing_slow is judged at slow only (the specification's corner); the dco bench 
 500 MHz codes there and the 600 MHz code at every corner. core_overlap is the drawn core's own row
 (`signoff/dco_core.toml`, beside the same run).
 
+## Crossings
+
+The dco bench once at the crossings of the specification's ranges, by hand outside CI
+(`signoff sim signoff/crossings.toml dco --corner NAME --out build/run/cross/NAME`), on the core
+with the off-load keepers and the present tap buffers and selector, before any re-centring: runs
+of commit 8b2feea (build/run/cross/NAME). Under the load of other runs each bench reached its
+90 minutes in its second wave; the decks it had not run were then run by hand from the same first
+wave with the decks of commit b8c9261 (the same circuits; the pushing and drift decks' start at
+reltol 1e-3, the drift deck with its taps' load: each folder's wave2_by_hand.txt lists them), and
+`benches/dco/dcobench.py figures` read the folder. The other blocks' crossings are not run yet.
+
+| crossing | f_min | f_max | overlap | start | pushing | DAC DNL | drift | met? |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold: ss, 1.14 V, −40 °C, passives wcs | 196.93 MHz | **513.00 MHz** | 13.65 % | start_hi not run | not read | not read | −27.2 ppm (band 15, fine 4095: 513 MHz) | **no**: f_max under 600 MHz; the bias's operating point failed in start_hi, the DAC deck, and push400_n, push400_p and push500_m with the taps' initial condition and with the kick ("trouble with node xbias.enb") |
+| ff_hot_low: ff, 1.14 V, 125 °C, passives bcs | 297.73 MHz | 667.74 MHz | 12.56 % | 28.4 ns | **0.106 %/%** (500 MHz) | **−2.18 LSB** | −7.5 ppm | band rows yes; pushing over 0.1, the DAC not monotonic; the DAC deck's ready_ns not read (its settling crossing not found), so the figures were read without it |
+| ss_bcs: ss, 1.14 V, 125 °C, passives bcs | 337.99 MHz | 760.80 MHz | 11.58 % | 19.6 ns | **0.306 %/%** (400 MHz; 0.286 and 0.295 at 500 and 600) | −0.0075 LSB | 1.9 ppm | band rows yes; pushing three times the row's 0.1 |
+| ff_wcs: ff, 1.26 V, −40 °C, passives wcs | 206.42 MHz | **524.38 MHz** | 13.48 % | 19.2 ns | 0.088 %/% (500 MHz) | −0.0021 LSB | 6.6 ppm | **no**: f_max under 600 MHz |
+
+Both cold crossings with worst-case passives put the top of the range 13-15 % under 600 MHz: the
+DAC's current comes from bias_gen's constant-gm reference, whose current goes as 1/(µ R²): the
+worst-case resistor and the higher mobility at −40 °C both lower it. The slow corner (ss, wcs,
+125 °C) reads 608.75 MHz on the same core (build/run/keeper/dco_slow, commit 8b2feea). Both
+crossings at 1.14 V with best-case passives push harder than the corners (0.032 %/% at slow in
+that run); not analysed: a likely cause is the higher reference current, which leaves the DAC's
+output less headroom at the low supply. Not mended here; the finds `dco_range_cold_wcs` and `dco_crossing_reads`
+on `signoff/pending`.
+
 ## Plots
 
 | plot | what | run |
@@ -159,7 +186,7 @@ pushing_slow is judged at slow only (the specification's corner); the dco bench 
 | [phase_noise.png](phase_noise.png) | phase noise by source (ring, bias and DAC, reference), estimates | `model/noise_budget.py`, run nb2_tt, commit 2cf4c33 |
 | [model_step.png](model_step.png) | the model's step response against the transistors' | loop bench runs L4_*, commit 64f0740, `benches/loop/plot_model.py` |
 | [spur_spectrum.png](spur_spectrum.png) | the output's spur spectrum (sidebands in dBc) at the worst n with the fractional offsets marked, with the model's budgeted noise on (the row's run), beside the same n noiseless | the taps bench's spur part on tt sample 1, the worst of the 16 (build/run/taps/t16, commit 9484b7a), `benches/taps/plot_spur.py` |
-| [dco_core_layout.png](dco_core_layout.png) | the drawn DCO core | `layout/png.py`, commit 37a90c2 |
+| [dco_core_layout.png](dco_core_layout.png) | the drawn DCO core, with the off-load keepers | `layout/png.py`, the GDS of commit 000f3b1 |
 | [logic_layout.png](logic_layout.png) | the routed logic | the flow's final routing image, build/run/flow2, commit acc167c |
 
 ## Open items

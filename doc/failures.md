@@ -1535,6 +1535,23 @@ Cause: the device alone is clean; the ring rail of Metal1 laid 0.35 um over the 
 widened it past 0.3 um, and a line that wide needs 0.22 um to the gate bar 0.185 um inside the ring.
 Fix: the rail overlaps the band by 0.07 um (0.29 um together); clean in build/run/drc5.
 
+### dco_core layout: the kit generator's 0.15/2 thick-oxide PMOS fails DRC as drawn
+What failed: the off-load keeper (sg13_hv_pmos, w 0.15 l 2, guard ring) from the kit's Magic
+generator with the options the script gives its thin-oxide devices (conn_gates 1, the generator's
+own vias) had 4 errors in the kit's KLayout deck on its own cell: M1.b, M1.d, M2.b, M2.d.
+Cause: at a 0.15 um width the gate contacts' Metal1 lies 0.095 um from the drain and source strips'
+(conn_gates 1 runs it out to the strips' centres, 2.44 um at l = 2 um; with conn_gates 0 at full
+contact coverage its corner is still 0.16 um from them); the strips' Metal1 (0.3 x 0.21 um, 0.26 x
+0.16 um without the vias) and the lone Metal2 via pads are under the minimum areas.
+Fix: conn_gates 0, polycov 50 (the gate bars end 0.55 um short of the strips) and no vias from
+the generator; the script draws a Metal1 pad on the drain strip, a Metal1 bridge from the source
+to the n+ ring, and its own stacks. The cell alone then shows only M1.d on the drain strip, which
+the pad covers in the core; the core passes DRC and LVS (signoff run of `signoff/dco_core.toml`
+at commit 8b2feea, SIGNOFF PASS, build/run/keeper/signoff_8b2feea).
+Run: the kit's deck on the generator's cell alone; the runs of that search were lost with their
+machine before they landed, so the figures above stand without a run here; the core's sign-off
+run is the one that stands.
+
 ### core bench: attempt 1 (time step too small at a band step)
 What failed: the core bench at tt stopped at 72 ns ("Timestep too small ... vb3#branch"), bands 6-15
 unmeasured (build/run/core1).
@@ -2233,3 +2250,75 @@ stays on with `dco_en` low and row power_down names its share (the loop bench pr
 disabled run's instrumented copy starts from the top's own solution, where the latch sits in a
 stable state. A switched reference that keeps VDD/2 (matched switches at both ends of the
 divider) is not built.
+
+### dco_core: the ring's frequency drifted 611 ppm in a microsecond at one code (review R22)
+What failed: the dco bench's drift deck (the 600 MHz code at slow, band 15 with every load off, the
+core with its taps' load on an ideal current, so a steady rail: vring within 3 uV; two reads of 32
+periods from 0.4 and 1.4 us) read the ring 611.5 ppm faster at the second read on the core before
+the keepers (the extraction of commit b79f9f7, the deck of commit 16b099d at the current of the
+keepers' core, build/run/keeper/drift04_before_slow).
+Cause: an off load's switch node had no DC path; its plate's charge walked for microseconds after
+a start, and the off load's capacitance with it.
+Fix: a keeper MK_j[k] on every switch node (thick-oxide PMOS 0.15/2, gate on the load's switch
+line, source and n-well on vring: 0.85-1.53 MOhm, 6-22 times T/C at 600 MHz), drawn under its
+load's plate (dco_core SIGNOFF PASS, commit 8b2feea, build/run/keeper/signoff_8b2feea). After it,
+the same deck on the keepers' core: 3.76 ppm (build/run/keeper/drift04_after_slow); the bench's
+form of commit 8b2feea with the eight tap buffers, 7.5 ppm (build/run/keeper/dco_slow), and with
+its start at reltol 1e-3 (commit b8c9261), 7.5 ppm (build/run/keeper/w2test): a few ppm, the
+size of the reads' numerical floor. A switch node settles from the operating point's vring to its
+running mean within 1 mV by 0.4 us (one load alone: 0.700 V at 50 ns, 0.583 at 0.2 us, 0.5733 at
+0.4 us, then flat to 2.9 us; tests/cases/keeper_plate.sp, run of commit 16b099d in
+build/run/keeper/plate; slower than R C since the keeper saturates while the plate is below
+vring), so the bench's reads start at 0.4 us. Every corner in CI (README).
+
+### dco bench: the range decks' operating point fell to a transient operating point with the keepers
+What failed: on the keepers' core the operating point with the taps' initial condition fails
+gmin stepping and falls to source stepping in range_f2048 at ss / 1.14 V / -40 C with worst-case
+passives and range_f0 at ss / 1.14 V / 125 C with best-case passives (their .retry files in
+build/run/cross/ss_cold and ss_bcs, commit 8b2feea); without the fallback ngspice went on from
+there to a transient operating point, 18 CPU-minutes and not done (range_f4095 at tt in an
+earlier run, lost with its machine).
+Cause: not analysed; the keepers add 120 thick-oxide devices whose nodes the initial condition
+leaves free.
+Fix: the range decks get the pushing decks' current-kick copy (benches/dco/rundeck.py runs it
+where source stepping starts), their windows 15 ns later; both decks above read so.
+
+### dco bench: the pushing windows at slow unsettled on the keepers' core
+What failed: with the windows from 5 ns after the start, the 600 MHz code's two windows at slow
+differ by 0.0138 %/% (push_600_settle_diff) against the bench's 0.01 (0.0024 before the keepers,
+CI of commit 62fee99), so the bench stops (the three decks of commit 8b2feea cut to 5 ns,
+build/run/keeper/trun5).
+Cause: the operating point puts each off load's switch node at vring; running, it settles to
+its rectified mean through its keeper in 11-39 ns, inside the windows that started at 5 ns; the
+600 MHz code at slow is in band 15, all fifteen loads off.
+Fix: the pushing windows and the range decks' first window start at 100 ns: 0.0030 %/% there
+(build/run/keeper/dco_slow, commit 8b2feea).
+
+### DCO crossings: the top of the range misses 600 MHz cold with worst-case passives
+What failed: the dco bench at the crossings (signoff/crossings.toml, by hand, commit 8b2feea, the
+datasheet's crossings table): band 15 at fine 4095 513.00 MHz at ss / 1.14 V / -40 C and 524.38
+MHz at ff / 1.26 V / -40 C, both with wcs passives (build/run/cross/ss_cold and ff_wcs), against
+band_ceiling's 600. At ss_cold the bias's operating point also failed in start_hi, the DAC deck
+and three pushing decks, with the taps' initial condition and with the current kick. At 1.14 V
+with bcs passives the pushing is over the row's 0.1 %/%: 0.306 at ss, 125 C and 0.106 at ff,
+125 C, where the DAC's DNL is also -2.18 LSB (build/run/cross/ss_bcs and ff_hot_low).
+Cause: the DAC's current follows bias_gen's constant-gm reference, 1/(mu R^2); cold raises mu,
+wcs raises R; the three corners pair slow with hot and fast with bcs, so they never met it. The
+pushing and DNL at the low supply are not analysed.
+Fix: not made; the finds dco_range_cold_wcs and dco_crossing_reads on signoff/pending.
+
+### dco bench: more than an hour at slow one deck at a time with the keepers
+What failed: with the windows 100 ns after the start (above) and the drift deck, the slow corner's
+dco bench came to about 20 CPU-minutes of first wave, the drift deck with the eight tap buffers
+(15 minutes of wall on a loaded machine, build/run/keeper/dco_slow, commit 8b2feea) and nine
+pushing decks of about 4.4 CPU-minutes each (85 CPU-seconds for 40 ns, build/run/keeper/rt: r4):
+about 75 CPU-minutes, which signoff's eight runs at once leave to one deck at a time. A CI run of
+this design (lost with its machine before it landed) ended after the bench's 60 minutes.
+Cause: the pushing decks' start grew from 5 to 100 ns and ran, as their windows, at reltol 1e-4;
+the tap buffers' full-swing edges set the drift deck's time step.
+Fix: the drift deck runs the core with its taps' load (21.6 fF a ring node, the same period as the
+buffers at slow): 124 against 281 CPU-seconds for 150 ns (build/run/keeper/drcost); the pushing
+and drift decks run their start at reltol 1e-3 and from 5 ns before the first window at 1e-4
+(2.7 times faster before it: 32 against 85 CPU-seconds for 40 ns, build/run/keeper/rt), so a
+pushing deck takes 2.0-4.1 CPU-minutes and the drift deck 12 (build/run/keeper/w2test, commit
+b8c9261); the dco bench's minutes 90.
