@@ -20,12 +20,13 @@ schematics with estimated wire loads.
 
 ![dco_core layout](doc/dco_core_layout.png)
 
-The drawn core: 115.6 × 117.7 µm, **13,610 µm²** (dco_core.area_um2), 383 devices, wiring
-1136.6 fF in all, 69.3–70.7 fF a ring node (signoff run of `signoff/dco_core.toml` at commit
-4ae4c97 of the layout work; the PNG is drawn by `layout/png.py` from commit 37a90c2's GDS, the
-same geometry). Eight node columns, one tile repeated by translation so that every tap sees the
-same stage, latch, loads and strap; the ring's hops run through a bus of full-length tracks
-between vss shields (the reason is beside the code).
+The drawn core: 115.6 × 117.6 µm, **13,598 µm²** (dco_core.area_um2), 503 devices (with the
+120 off-load keepers), wiring 1387.1 fF in all, 69.6–70.8 fF a ring node (signoff run of
+`signoff/dco_core.toml` at commit 8b2feea, build/run/keeper/signoff_8b2feea, SIGNOFF PASS; the
+node sums read off the extraction in build/run/keeper/dco_slow/netlists; the PNG
+is drawn by `layout/png.py` from the GDS of commit 000f3b1, the same layout). Eight node columns,
+one tile repeated by translation so that every tap sees the same stage, latch, loads, keepers and
+strap; the ring's hops run through a bus of full-length tracks between vss shields (the reason is beside the code).
 
 ## Block diagram
 
@@ -95,6 +96,23 @@ every netlist "schematic", though dco_core is simulated extracted in every bench
   fast); flow_violations 0; the power goal 8.65 mW (7.30 + 1.35).
 - Missed: tap_spacing 4.58–15.80 ps, ten of 16 samples over 8 ps; loop_sign 1 / 1 / 1;
   model_match 77.59 / 77.25 / 63.29 %.
+
+**Since that run: the DCO's keepers** (design review R22; no CI run of this design had finished
+at the time of writing, so the rows above are still those of commit 0fdcb52). Every off band
+load's switch node in dco_core is held by a thick-oxide keeper to vring, drawn under its plate:
+`signoff/dco_core.toml` SIGNOFF PASS on the redrawn core (commit bfe4878; DRC clean, LVS 503
+devices, 1387.1 fF of wiring, the layout fault caught). The dco bench prints `drift_ppm`, the
+ring's frequency at the 600 MHz code on a steady rail read at 0.4 and 1.4 µs: at slow 612.4 ppm
+before the keepers and 0.000003 ppm after (build/run/keeper/drift04_before_slow and
+drift04_after_slow). By hand at slow with the keepers (build/run/keeper/dco_slow, commit
+ef47a70): f_max 607.5 MHz against 630.8 before, f_min 243.4 MHz, overlap 11.25 %. The taps
+samples of CI's unfinished run of commit 8194a4b: tap_spacing 5.88–17.10 ps, eleven of 16 over 8;
+spur −35.36 to −46.92 dBc; tap_start 13.29–14.52 ns. Its loop bench at tt / slow (their
+command logs; fast unfinished): loop_settle 0.48 / 0.44 µs, loop_hold 11.06 / 17.53 ps,
+loop_count 0, loop_near_lock 15.89 / 16.66 ps, loop_sign 3 / 4, model_match 65.96 / 30.59 %,
+power_down 29.62 / 28.83 µA, 46.7 / 36.9 CPU-minutes a corner under load. The crossings of the ranges (the dco bench by
+hand) are in the datasheet: both cold crossings with worst-case passives put the top of the range
+under 600 MHz (513.1 and 524.04 MHz).
 
 **Taps and spur** (the taps bench, 16 mismatch samples at tt, each from an operating point with
 the ring at rest, started by `dco_en`; that run): tap_spacing 4.58 to 15.80 ps, ten of the 16 samples over 8 ps (samples 2, 3, 4, 5, 6, 8, 10, 11, 14, 16; worst sample 11; before the enables, CI of commit e6ad2ba, 3.74 to 16.12 ps, worst sample 7); tap_start 13.20 to 14.24 ns; 3.75–4.41 CPU-minutes a sample; before the enables the ring's share
@@ -212,5 +230,8 @@ machine's restart), 59 min 29 s (commit e6ad2ba; four earlier runs of that commi
 by the machine's restarts; the loop's corners from 20–21 to 51–55 minutes, the faults 247 s),
 54 min 17 s (commit 259f3c9, exit 2: the divider bench at slow stopped on the BBPD's threshold
 moved by its enable; failure notes, bbpd), 49 min 17 s (commit 0fdcb52, the run above; the loop's
-corners from 17–18 to 42–46 minutes, the faults 172 s after the rows).
+corners from 17–18 to 42–46 minutes, the faults 172 s after the rows), none for commit 65b69ec
+(the keepers: ended early after the dco bench timed out at 60 minutes under the load of hand
+runs), none yet for commit 8194a4b (the dco bench's drift deck, 16–27 CPU-minutes a corner, holds
+its slots before the loop's fast corner: over 80 minutes).
 Under the 80 minutes asked, over the specification's aim of 30 (`ci_time` on `signoff/pending`).
