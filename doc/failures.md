@@ -2322,3 +2322,23 @@ and drift decks run their start at reltol 1e-3 and from 5 ns before the first wi
 (2.7 times faster before it: 32 against 85 CPU-seconds for 40 ns, build/run/keeper/rt), so a
 pushing deck takes 2.0-4.1 CPU-minutes and the drift deck 12 (build/run/keeper/w2test, commit
 b8c9261); the dco bench's minutes 90.
+
+### tap_spacing: the per-tap sizing (R23) on branch h/pertap, not merged
+What failed: on branch h/pertap (its failure notes give each step) the selector lost its receiver
+stage (each slice's data pair on its own tap at L 0.2 um, one shared inverter after the common
+node) and tap_buf's timed path went to L 0.16-0.5 um with W raised, the tap dummies as real
+inverters: tap_spacing 4.15-11.51 ps over the 16 tt samples, five over 8 ps (build/run/pertap/t16
+of commit 86a2685; ten over before), and a second selector sizing 5.58-9.83 ps on samples 1-6
+(build/run/pertap/t6v2, commit 4388bfe). On the same cells the divider bench at tt read
+divider_error 4.517 ps against the row's 2 (build/run/pertap/div_tt, commit 108806b; 0.2 ps on
+main), and band_ceiling at slow fell to 608.20 MHz (build/run/pertap/dco_slow, commit 4388bfe).
+Cause: per-tap sigma ring 2.05 ps, tap_buf 1.60, selector 1.00 against the plan's 0.8 each: the
+ring, at L 0.13 um in the drawn core, alone gives 2.5-6.7 ps of spacing error on these samples;
+tap_buf's pair is bounded by the gate charge the ring can carry (at 6u/0.18u the ring ran 6 %
+slower). divider_error is read on the branch as the divider deck's time step on its smooth ideal
+taps, which the removed receivers had sharpened (integer-mode periods off by 1.5-2.7 ps too); not
+shown.
+Fix: not merged, since a met row (divider_error) would be lost with it. Next: the divider decks'
+time step held fine about each judged edge, then the branch's rows again; the ring's devices past
+L 0.13 um need dco_core drawn again.
+

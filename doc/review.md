@@ -72,7 +72,7 @@ logic inside the model; the design review of the architecture), labelled by read
 | id | finding | test or run that covers it here | status |
 |---|---|---|---|
 | R22 | the off band loads' switch nodes in dco_core float: the ring's frequency depends on its history | the dco bench's drift deck (`drift_ppm`: the 600 MHz code on a steady rail, reads at 0.4 and 1.4 µs, every corner); signoff/dco_core.toml on the redrawn core (DRC, LVS, extraction, core_overlap, the layout fault); tests/cases/keeper_plate.sp (one load's settling) | built: a thick-oxide keeper (0.15/2) on each switch node to vring, gated by the load's switch line, drawn under its plate; dco_core SIGNOFF PASS (signoff run at commit 8b2feea, build/run/keeper/signoff_8b2feea); drift at slow from 0.4 to 1.4 µs 611.5 ppm before (build/run/keeper/drift04_before_slow), 3.76 ppm after (build/run/keeper/drift04_after_slow); a switch node settles from the operating point within 0.4 µs (slow, build/run/keeper/plate); every corner in CI (README) |
-| R23 | every device of the per-tap path at L = 0.13 µm: the L sigma sets the spacing error; the selector's receivers add a stage | taps bench, 16 samples (spacing_error_ps, with spacing_ring_ps and spacing_tapbuf_ps beside it) | open: on main tap_spacing 4.58–15.80 ps, ten of 16 samples over 8 ps (CI of commit 0fdcb52); built on branch h/pertap (commit e063370: tap_buf and the selector at L 0.18–0.26 µm with W raised together, the selector's receivers removed, the dummies with their Miller charge): 3.57–10.74 ps, four over 8 ps (that branch's build/run/pertap/t16_e063370), not merged until its band, divider and loop rows have run; the ring's inverters stay at 0.13 µm (the rail's headroom at slow); p0's extra 1 fF removed on main (commit 5e9d557) |
+| R23 | every device of the per-tap path at L = 0.13 µm: the L sigma sets the spacing error; the selector's receivers add a stage | taps bench, 16 samples (spacing_error_ps, with spacing_ring_ps and spacing_tapbuf_ps beside it) | open: on main tap_spacing 4.58–15.80 ps, ten of 16 samples over 8 ps (CI of commit 0fdcb52; CI of this design in the README); on branch h/pertap, not merged (the selector without receivers, tap_buf at L 0.16–0.5 µm, dummies with the receivers' Miller charge): 4.15–11.51 ps, five over 8 (build/run/pertap/t16 of commit 86a2685), but divider_error 4.517 ps there against 2 (build/run/pertap/div_tt, commit 108806b); the ring at L 0.13 µm alone gives 2.5–6.7 ps on these samples (failure notes); p0's extra 1 fF removed on main (commit 000f3b1) |
 | R24 | tap_buf has no enable: 5.1 mA with the IP disabled | row power_down (loop.disabled_ua, an operating point of the disabled top) | met: power_down 29.62 / 28.83 / 34.61 µA at tt / slow / fast against 50 (CI's run of commit 0fdcb52): tap_buf's tail off and its output clamped with `dco_en` low, mod_counter's reset no longer fighting its pull-up (MRS), the divider on a switched supply (200u header, 15 pF decap, fb clamped); the BBPD's VDD/2 reference stays on, 29.35 / 24.87 / 34.51 µA of the figure, named in the loop bench's shares, since a header on it and a latch preset moved its threshold by 2–9 ps (CI's run of commit 259f3c9, failure notes) |
 | R25 | the fine DAC's weak-inversion units: not monotonic under mismatch | `make taps-dnl` (the taps bench with the DAC's linearity deck on each sample) | open: find `dco_dac_mismatch`; the row-column unary DAC is not built |
 | R26 | the BBPD's threshold follows fb's edge (four inverters against two) | row bbpd_offset (divider.bbpd_offset_ps), loop_sign judged against the measured threshold | open in part: bbpd_offset is judged by the divider bench and met (−0.80 / 0.99 / −0.91 ps at tt / slow / fast, 2 ps bisection step, build/run/base/div_*, commit 2b45d4e); the identical receiver chains and the signs against the threshold are not built (`bbpd_offset_circuit`, `mudlark:spec:loop_sign` on `signoff/pending`) |
