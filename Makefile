@@ -10,7 +10,9 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS      := bias_gen dco_dac dco_core tap_buf phase_sel pointer mod_counter cycle_counter bbpd out_buf
 NETLISTS   := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS    := $(wildcard signoff/*.toml)
-CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+# signoff/crossings.toml (mudlark's configuration with the crossings of the specification's
+# ranges) is run by hand, once, before the corners count as closed: not part of the test
+CONFIGS    := $(filter-out %.limits.toml signoff/crossings.toml,$(CONFIGS))
 CORNER     ?= tt
 
 .PHONY: all netlists rtl test-rtl loop loop-full check clean logic-synth test-logic layout test-spur

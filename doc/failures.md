@@ -2342,3 +2342,10 @@ Fix: not merged, since a met row (divider_error) would be lost with it. Next: th
 time step held fine about each judged edge, then the branch's rows again; the ring's devices past
 L 0.13 um need dco_core drawn again.
 
+
+### CI: `make check` ran the crossings' configuration too
+What failed: a CI run of commit a0d8eb6 started `signoff run signoff/crossings.toml` beside the
+two configurations of the test (its log's first lines; the run was ended there, 10 minutes in).
+Cause: the check runs every configuration in signoff/ but the locked limits' copies, and the
+crossings' configuration (mudlark's with four corners more, run by hand once) is one.
+Fix: the Makefile leaves signoff/crossings.toml out of the check.
