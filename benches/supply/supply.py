@@ -11,13 +11,13 @@ model bench's fit code (model/fit.py); the model runs are the model bench's jitt
 
 Steps
  1. ring_tune (decks.tune_deck): the DCO with bias_gen as the model bench's ring decks have it,
-    band 15, fine 1024, 2304, 3584 in one transient on the running ring (time step 1/50 of a
+    band 15, fine 1024, 2432, 3839 in one transient on the running ring (time step 1/50 of a
     600 MHz period, as the push decks): the three tuning points (ring current, frequency, rail
-    voltage) and the code step 2304 -> 3584 read period by period (the DAC's lag on the running
+    voltage) and the code step 2432 -> 3839 read period by period (the DAC's lag on the running
     ring, dac_tau).
     Band 15 is the band that holds 600 MHz: the logic's band search keeps the highest band
     whose frequency at the search code (456) is at or below the target (doc/logic.md, band
-    search), and the bench requires f(1024) <= 600 MHz <= f(3584) at band 15: the search code
+    search), and the bench requires f(1024) <= 600 MHz <= f(3839) at band 15: the search code
     lies below 1024 and the DAC is monotonic by construction, so the search keeps band 15, the
     top band, and 600 MHz lies inside the frequency step's guard band [256, 3839]. Where that
     does not hold the bench stops with no figure.
@@ -31,7 +31,7 @@ Steps
     points at VDD and VDD + 1 %.
  4. parameters (model/fit.py's pieces), each measured here or taken as follows:
       measured: band 15's tuning (ring_tune); dac_i0 and dac_i1, the line in the code through
-        the ring's measured currents at fine 1024 and 3584 (the current at 2304 printed as a
+        the ring's measured currents at fine 1024 and 3839 (the current at 2432 printed as a
         check); dac_tau (ring_tune's step); dac_fast_step (dac: the settled operating-point step
         at the 600 MHz code; the record runs tens of us after fast opens); dac_y0, dac_yinf, dac_ytau (dac .ac); ring_push (push_n and push_p less the
         DAC's share, as model/fit.py).
@@ -95,7 +95,9 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 F_TARGET = 600e6
 M, N = 24, 0
 BAND = 15
-TUNE_CODES = (1024, 2304, 3584)
+TUNE_CODES = (1024, 2432, 3839)   # the top at the guard band's top: with the off-load keepers band 15
+                                  # at slow reads 599.95 MHz at fine 3584 (CI of commit ef43677, its
+                                  # build/signoff/mudlark/spec/supply/slow), 600 MHz near 3590
 GUARD = (256, 3839)                 # the frequency step's guard band at reset (doc/logic.md)
 SUPPLY_CYCLES = 16384               # reference cycles of the noise run's record, and of the
 NOISELESS_CYCLES = 4096             # noiseless run's (a limit cycle locked to the tone); the
