@@ -2349,3 +2349,16 @@ two configurations of the test (its log's first lines; the run was ended there, 
 Cause: the check runs every configuration in signoff/ but the locked limits' copies, and the
 crossings' configuration (mudlark's with four corners more, run by hand once) is one.
 Fix: the Makefile leaves signoff/crossings.toml out of the check.
+
+### supply bench: 600 MHz above band 15's top tuning point at slow with the keepers
+What failed: in CI of commit ef43677 the supply bench at slow stopped: "600 MHz lies outside band
+15's fine 1024-3584 (541.59-599.95 MHz)", so supply_jitter had no value at slow and the dco_dac
+fault could not be judged (SIGNOFF FAIL; CI's build/signoff/mudlark/spec/supply/slow).
+Cause: the keepers' junctions on the off loads' switch nodes slow band 15 at slow by about 3.5 %
+(band_ceiling 630.79 MHz in CI of commit 0fdcb52, 608.75 in CI of commit ef43677), so 600 MHz moved
+above the bench's top tuning point 3584, though still inside the frequency step's guard band
+[256, 3839] that the bench's point stood for.
+Fix: the top tuning point at the guard band's top, 3839 (commit c92c763): at slow f(3839) 606.39
+MHz, the model's 600 MHz code 3662, supply_jitter 2.53 ps pp; at tt 3.89 ps pp (4.66 with the old
+points in CI of commit ef43677); hand runs build/run/keeper/supply_slow and supply_tt. The margin
+under the guard band's top at slow is 177 LSB; the DCO is not re-centred (signoff/pending).
