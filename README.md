@@ -67,64 +67,57 @@ switched rail) are off and fb is held low (row power_down, the loop bench's disa
 
 ## Results
 
-**CI** (`.ci/run` with HOME unset on a clean clone of commit 0fdcb52, ../shared beside it, 8
-cores, 2026-12-25): **49 min 17 s** of wall, exit 0; the rows 2777 s, the faults 172 s
-(94 % and 6 % of the wall), the unit tests, the spur measurement's test and the netlists under a minute before them.
-`signoff/dco_core.toml`, the drawn core, ran beside it: **SIGNOFF PASS** (dco_core.area_um2 13,610).
-`signoff/mudlark.toml`: **SIGNOFF OPEN** (spec 27 of 30 items; goals 1 of 1; faults 3 of 3
-caught). Every row is judged; the open ones, each on `signoff/pending` with its figure and cause,
-are tap_spacing, loop_sign and model_match. The time is under the 80 minutes the design review
-asks for and over the specification's aim of 30 (`ci_time` on `signoff/pending`): the loop
-bench's three corners started 17–18 minutes in, after about 25 other runs (the locked rows'
-order), and took 25–30 minutes of wall (26.1–31.3 CPU-minutes a corner, the step run on
-transistors 20.0–24.9 of it). Only SIGNOFF PASS is signed off.
+**CI** (`.ci/run` with HOME unset on a clean clone of commit ef43677, ../shared beside it, 8
+cores, 2026-12-25, a quiet machine): **73 min 50 s** of wall, **exit 2: not green**.
+`signoff/dco_core.toml`, the drawn core with its keepers: **SIGNOFF PASS** (dco_core.area_um2
+13,598). `signoff/mudlark.toml`: **SIGNOFF FAIL**: the supply bench at slow stopped (600 MHz above
+its top tuning point, fine 3584, once the keepers slowed band 15), so supply_jitter had no value
+at slow and the dco_dac fault could not be judged (faults 2 of 3 caught); the rest of spec 26 of 30,
+the open rows tap_spacing, loop_sign and model_match on `signoff/pending`. The bench's top point is
+now the guard band's top, 3839 (commit c92c763; by hand supply_jitter 2.53 / 3.89 ps pp at slow /
+tt, build/run/keeper/supply_slow and supply_tt); CI has not run on it. Only SIGNOFF PASS is signed
+off.
 
 In short, tt / slow / fast, from that run (every row by corner, with its limit and status, is in the
 datasheet's table, written by `doc/datasheet.py` from this run's values; signoff's table labels
 every netlist "schematic", though dco_core is simulated extracted in every bench):
 
-- Met: band_floor 256.95 / 243.67 / 283.58 MHz; band_ceiling 636.94 / 630.79 / 667.25 MHz;
-  band_overlap 13.04 / 11.96 / 13.79 %; pushing_slow 0.031 %/%; dco_start 18.19 / 23.46 / 15.15
-  ns; dac_monotonic −0.0037 / −0.0053 / −0.0029 LSB; tap_start 13.20–14.24 ns over the 16
+- Met: band_floor 256.44 / 243.53 / 283.37 MHz; band_ceiling 638.16 / 608.75 / 647.21 MHz;
+  band_overlap 13.62 / 11.35 / 13.92 %; pushing_slow 0.033 %/%; dco_start 18.41 / 24.73 / 15.38
+  ns; dac_monotonic −0.0037 / −0.0053 / −0.0029 LSB; tap_start 13.29–14.52 ns over the 16
   samples; divider_exact 0; divider_error 0.200 / 0.148 / 0.070 ps; bbpd_offset −0.80 / 0.99 /
-  −1.07 ps; duty 49.06–49.70 %; loop_settle 0.40 / 0.44 / 0.36 µs; loop_hold 15.36 / 21.78 /
-  17.63 ps; loop_count 0; loop_near_lock 20.12 / 18.88 / 16.94 ps; power_down 29.62 / 28.83 /
-  34.61 µA (the BBPD's VDD/2 reference 29.35 / 24.87 / 34.51 µA of it); lock_time 8.961 / 8.481 /
-  8.441 µs; jitter_frac 8.32 ps and jitter_int 8.24 ps at tt (model estimates); spur −36.54 to
-  −50.14 dBc over the 16 samples; supply_jitter 3.78 / 1.53 / 6.40 ps pp; power_analog 7.30 mW
-  at tt; power_logic 1.349 mW; logic_bench 0; logic_reset 0; flow_slack 0.0478 ns (hold at
-  fast); flow_violations 0; the power goal 8.65 mW (7.30 + 1.35).
-- Missed: tap_spacing 4.58–15.80 ps, ten of 16 samples over 8 ps; loop_sign 1 / 1 / 1;
-  model_match 77.59 / 77.25 / 63.29 %.
+  −1.07 ps; duty 49.06–49.70 %; loop_settle 0.48 / 0.44 / 0.48 µs; loop_hold 11.06 / 17.53 /
+  16.14 ps; loop_count 0; loop_near_lock 15.89 / 16.66 / 19.09 ps; power_down 29.62 / 28.83 /
+  34.61 µA; lock_time 8.401 / 8.481 / 8.121 µs; jitter_frac 9.76 ps and jitter_int 7.91 ps at tt
+  (model estimates); spur −35.36 to −46.92 dBc over the 16 samples; supply_jitter 4.66 / — / 4.62
+  ps pp (slow: no value, above); power_analog 7.29 mW at tt; power_logic 1.349 mW; logic_bench 0;
+  logic_reset 0; flow_slack 0.0478 ns; flow_violations 0; the power goal 8.64 mW.
+- Missed: tap_spacing 5.88–17.10 ps, eleven of 16 samples over 8 ps; loop_sign 3 / 4 / 1;
+  model_match 65.96 / 30.59 / 87.29 %.
 
-**Since that run: the DCO's keepers** (design review R22; no CI run of this design had finished
-at the time of writing, so the rows above are still those of commit 0fdcb52). Every off band
-load's switch node in dco_core is held by a thick-oxide keeper to vring, drawn under its plate:
-`signoff/dco_core.toml` SIGNOFF PASS on the redrawn core (commit bfe4878; DRC clean, LVS 503
-devices, 1387.1 fF of wiring, the layout fault caught). The dco bench prints `drift_ppm`, the
-ring's frequency at the 600 MHz code on a steady rail read at 0.4 and 1.4 µs: at slow 612.4 ppm
-before the keepers and 0.000003 ppm after (build/run/keeper/drift04_before_slow and
-drift04_after_slow). By hand at slow with the keepers (build/run/keeper/dco_slow, commit
-ef47a70): f_max 607.5 MHz against 630.8 before, f_min 243.4 MHz, overlap 11.25 %. The taps
-samples of CI's unfinished run of commit 8194a4b: tap_spacing 5.88–17.10 ps, eleven of 16 over 8;
-spur −35.36 to −46.92 dBc; tap_start 13.29–14.52 ns. Its loop bench at tt / slow (their
-command logs; fast unfinished): loop_settle 0.48 / 0.44 µs, loop_hold 11.06 / 17.53 ps,
-loop_count 0, loop_near_lock 15.89 / 16.66 ps, loop_sign 3 / 4, model_match 65.96 / 30.59 %,
-power_down 29.62 / 28.83 µA, 46.7 / 36.9 CPU-minutes a corner under load. The crossings of the ranges (the dco bench by
-hand) are in the datasheet: both cold crossings with worst-case passives put the top of the range
-under 600 MHz (513.1 and 524.04 MHz).
+**The DCO's keepers** (design review R22): every off band load's switch node in dco_core is held
+by a thick-oxide keeper (0.15/2) to vring, gated by the load's own switch line and drawn under its
+plate. The dco bench prints `drift_ppm`, the ring's frequency at the 600 MHz code on a steady rail
+read at 0.4 and 1.4 µs: in that run −1.89 / 7.51 / 5.70 ppm at tt / slow / fast; at slow 611.5
+ppm on the core before the keepers (build/run/keeper/drift04_before_slow, failure notes). The
+keepers cost band 15 about 3.5 % at slow (band_ceiling 630.79 MHz in CI of commit 0fdcb52); the
+DCO is not re-centred (`dco_centre_slow`). The per-tap sizing of review R23 stands on branch
+h/pertap, not merged (tap_spacing 4.15–11.51 ps there, but divider_error 4.517 ps; failure
+notes). The crossings of the ranges (the dco bench by hand) are in the datasheet: both cold
+crossings with worst-case passives put the top of the range under 600 MHz (513.00 and 524.38
+MHz), and at 1.14 V with best-case passives the pushing is over 0.1 %/%.
 
 **Taps and spur** (the taps bench, 16 mismatch samples at tt, each from an operating point with
-the ring at rest, started by `dco_en`; that run): tap_spacing 4.58 to 15.80 ps, ten of the 16 samples over 8 ps (samples 2, 3, 4, 5, 6, 8, 10, 11, 14, 16; worst sample 11; before the enables, CI of commit e6ad2ba, 3.74 to 16.12 ps, worst sample 7); tap_start 13.20 to 14.24 ns; 3.75–4.41 CPU-minutes a sample; before the enables the ring's share
+the ring at rest, started by `dco_en`; CI of commit 0fdcb52, before the keepers): tap_spacing 4.58 to 15.80 ps, ten of the 16 samples over 8 ps (samples 2, 3, 4, 5, 6, 8, 10, 11, 14, 16; worst sample 11; before the enables, CI of commit e6ad2ba, 3.74 to 16.12 ps, worst sample 7); tap_start 13.20 to 14.24 ns; 3.75–4.41 CPU-minutes a sample; before the enables the ring's share
 2.4–5.3 ps and the tap buffers' 3.0–7.3 ps (build/run/taps/t16, commit 9484b7a). The spur from
 each sample's own eight tap errors through the model at m = 23, n = 1…7, with the model's budgeted
 noise on (fixed seeds, 2^12 reference cycles, the noise floor per bin at least 10 dB under −35
 dBc): −36.54 to −50.14 dBc, met; the noiseless figure printed beside it, −33.56 to −35.52 dBc
-(that run), shows the limit cycle that a noiseless bang-bang loop locks onto the tap
+(CI of commit 0fdcb52), shows the limit cycle that a noiseless bang-bang loop locks onto the tap
 pattern. Plot: `doc/spur_spectrum.png` (the worst sample of build/run/taps/t16).
 
 **Supply** (the supply bench: band 15's tuning at three codes, the DAC's supply admittance, the
-static pushing, the model's supply run at 600 MHz with 2 mV at 1 MHz; that run): supply_jitter
+static pushing, the model's supply run at 600 MHz with 2 mV at 1 MHz; CI of commit 0fdcb52): supply_jitter
 3.78 / 1.53 / 6.40 ps pp against 65 (3.41 / 2.37 / 7.02 before the enables), in 168–193 CPU-seconds a corner alone (build/run/supply/s4,
 branch h/supply, commit 666fb61).
 
@@ -134,13 +127,13 @@ FAIL; it refused tap_spacing and tap_start (two samples stopped on a time step t
 model_match and spur (then outside CI), and the open list's row for the met power goal. A release
 read takes nothing as open; it has not been run again.
 
-**The logic's flow** (flow bench, that run; unchanged since the release read): mudlark_ctrl routed on sg13g2_stdcell, 6,041
+**The logic's flow** (flow bench, CI of commit ef43677; unchanged since the release read): mudlark_ctrl routed on sg13g2_stdcell, 6,041
 cells, cell area 80,138 µm², core 168,326 µm², die 200,534 µm²; worst slack 0.0478 ns (hold at
 fast), 0 DRC, 0 unrouted, 0 antenna, 0 slew, cap, fanout or hold violations; 1.349 mW at tt with
 the model's lock-run switching at 600 MHz (0.695 mW of it the clock trees); 11.7 minutes of wall,
 19.9 CPU-minutes (two threads).
 
-**The faults**: three of three caught in `signoff/mudlark.toml` in that run (the pointer slip by the divider's short test, `benches/divider/short.sh`, which `make check` also runs on the design, where it passes, the dco_dac filter capacitor to vss by supply_jitter through the supply bench, the lock detector's rising-edge count by logic_bench; 172 s), and the layout fault by LVS in `signoff/dco_core.toml`. The flow has no planted fault of its own; the logic's fault is the one the logic bench catches.
+**The faults**: three of three caught in `signoff/mudlark.toml` in CI of commit 0fdcb52, two of three in CI of commit ef43677, where the supply bench at slow gave no value (the pointer slip by the divider's short test, `benches/divider/short.sh`, which `make check` also runs on the design, where it passes, the dco_dac filter capacitor to vss by supply_jitter through the supply bench, the lock detector's rising-edge count by logic_bench; 172 s), and the layout fault by LVS in `signoff/dco_core.toml`. The flow has no planted fault of its own; the logic's fault is the one the logic bench catches.
 
 Other figures (release read unless named). **dco**: tuning 16 bands, 256.95–636.94 MHz at tt (CI run above).
 **Noise budget** (`model/noise_budget.py`, estimates, runs nb2_*, commits 2cf4c33 and 82fffed):
@@ -229,9 +222,8 @@ time; the logic bench for the logic fault). CI's runs of `.ci/run` on a clean cl
 machine's restart), 59 min 29 s (commit e6ad2ba; four earlier runs of that commit were cut off
 by the machine's restarts; the loop's corners from 20–21 to 51–55 minutes, the faults 247 s),
 54 min 17 s (commit 259f3c9, exit 2: the divider bench at slow stopped on the BBPD's threshold
-moved by its enable; failure notes, bbpd), 49 min 17 s (commit 0fdcb52, the run above; the loop's
-corners from 17–18 to 42–46 minutes, the faults 172 s after the rows), none for commit 65b69ec
-(the keepers: ended early after the dco bench timed out at 60 minutes under the load of hand
-runs), none yet for commit 8194a4b (the dco bench's drift deck, 16–27 CPU-minutes a corner, holds
-its slots before the loop's fast corner: over 80 minutes).
-Under the 80 minutes asked, over the specification's aim of 30 (`ci_time` on `signoff/pending`).
+moved by its enable; failure notes, bbpd), 49 min 17 s (commit 0fdcb52, the last green run; the loop's
+corners from 17–18 to 42–46 minutes, the faults 172 s after the rows), 73 min 50 s (commit ef43677,
+exit 2, the run above: the dco bench's corners 44-56 minutes with the keepers' decks, the loop's
+corners ending about 70 minutes in).
+The last green run was under the 80 minutes asked; all are over the specification's aim of 30 (`ci_time` on `signoff/pending`).
