@@ -102,44 +102,44 @@ every band ends in FAIL with `cal_fail`.
 ## Rows by corner
 
 <!-- rows: begin -->
-Rows by corner from CI's run of commit 0fdcb52 (`.ci/run` on a clean clone, 2026-12-25; core_overlap from signoff/dco_core.toml in the same clone) (table written by `doc/datasheet.py` from that run's
+Rows by corner from CI of commit ef43677 (its build/signoff/mudlark/spec and build/signoff/dco_core/spec; SIGNOFF FAIL: supply_jitter has no value there, since the supply bench stopped at slow on its top tuning point (its tt and fast command logs read 4.66 and 4.62 ps pp); mended in commit c92c763: 2.53 / 3.89 ps pp at slow / tt by hand, build/run/keeper/supply_slow and supply_tt) (table written by `doc/datasheet.py` from that run's
 values.csv; tt: 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, −40 °C;
 a sampled row gives the least and greatest over its samples at tt).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| band_floor: lowest DCO frequency: band 0 at the lowest fine code | ≤ 400 MHz | 256.9 | 243.7 | 283.6 | met |
-| band_ceiling: highest DCO frequency: band 15 at the highest fine code | ≥ 600 MHz | 636.9 | 630.8 | 667.2 | met |
-| band_overlap: smallest overlap of two adjacent bands over all 15 pairs, as a share of the upper band's lowest frequency | ≥ 3 % | 13.04 | 11.96 | 13.79 | met |
-| pushing_slow: magnitude of DCO frequency change per 1% of supply, worst of the codes for 400, 500 and 600 MHz | ≤ 0.1 %/% | — | 0.03122 | — | met |
-| dco_start: own: from dco_dac enable (bias running, no initial conditions) until all eight taps swing in order at the extreme codes | ≤ 250 ns | 18.19 | 23.46 | 15.15 | met |
-| dac_monotonic: own (review of the first cut, R18): most negative DNL of the 12-bit fine DAC, no mismatch, over every carry of its binary bits (codes 2^k - 1 to 2^k) and every segment boundary: a bang-bang loop needs a monotonic fine code | ≥ -0.5 LSB | -0.003685 | -0.005322 | -0.00288 | met |
-| tap_spacing: largest \|spacing - T/8\| of the eight tap spacings at the selector output, 600 MHz, no trim | ≤ 8 ps | 4.577 to 15.8 (16 of 16 samples) | — | — | missed, pending |
-| tap_start: own: ring start-up on each mismatch sample, from dco_dac enable after the supplies ramp, no initial conditions | ≤ 250 ns | 13.2 to 14.24 (16 of 16 samples) | — | — | met |
+| band_floor: lowest DCO frequency: band 0 at the lowest fine code | ≤ 400 MHz | 256.4 | 243.5 | 283.4 | met |
+| band_ceiling: highest DCO frequency: band 15 at the highest fine code | ≥ 600 MHz | 638.2 | 608.8 | 647.2 | met |
+| band_overlap: smallest overlap of two adjacent bands over all 15 pairs, as a share of the upper band's lowest frequency | ≥ 3 % | 13.62 | 11.35 | 13.92 | met |
+| pushing_slow: magnitude of DCO frequency change per 1% of supply, worst of the codes for 400, 500 and 600 MHz | ≤ 0.1 %/% | — | 0.03328 | — | met |
+| dco_start: own: from dco_dac enable (bias running, no initial conditions) until all eight taps swing in order at the extreme codes | ≤ 250 ns | 18.41 | 24.73 | 15.38 | met |
+| dac_monotonic: own (review of the first cut, R18): most negative DNL of the 12-bit fine DAC, no mismatch, over every carry of its binary bits (codes 2^k - 1 to 2^k) and every segment boundary: a bang-bang loop needs a monotonic fine code | ≥ -0.5 LSB | -0.003675 | -0.005291 | -0.002896 | met |
+| tap_spacing: largest \|spacing - T/8\| of the eight tap spacings at the selector output, 600 MHz, no trim | ≤ 8 ps | 5.879 to 17.1 (16 of 16 samples) | — | — | missed, pending |
+| tap_start: own: ring start-up on each mismatch sample, from dco_dac enable after the supplies ramp, no initial conditions | ≤ 250 ns | 13.29 to 14.52 (16 of 16 samples) | — | — | met |
 | divider_exact: divider periods off m + n/8 by more than T/16, over the bench's (m, n) pairs and both modes | ≤ 0 | 0 | 0 | 0 | met |
 | divider_error: largest \|period - (m + n/8) T\| over the bench's (m, n) pairs | ≤ 2 ps | 0.2 | 0.148 | 0.07 | met |
 | duty_low: own: lowest output duty cycle into the rated load, 400 to 600 MHz | ≥ 45 % | 49.1 | 49.06 | 49.4 | met |
 | duty_high: own: highest output duty cycle into the rated load, 400 to 600 MHz | ≤ 55 % | 49.36 | 49.43 | 49.7 | met |
-| loop_settle: settling run from preset codes and a phase error (transistors, or the fitted behavioural DCO and divider where a corner would take over 30 minutes): time until \|fb - ref\| stays within 25 ps | ≤ 3 us | 0.4 | 0.44 | 0.36 | met |
-| loop_hold: largest \|fb - ref\| over the last 30 reference cycles of the settling run | ≤ 25 ps | 15.36 | 21.78 | 17.63 | met |
+| loop_settle: settling run from preset codes and a phase error (transistors, or the fitted behavioural DCO and divider where a corner would take over 30 minutes): time until \|fb - ref\| stays within 25 ps | ≤ 3 us | 0.48 | 0.44 | 0.48 | met |
+| loop_hold: largest \|fb - ref\| over the last 30 reference cycles of the settling run | ≤ 25 ps | 11.06 | 17.53 | 16.14 | met |
 | loop_count: transistor loop: divider periods that are not m + n/8 DCO periods (counted in taps) | ≤ 0 | 0 | 0 | 0 | met |
-| loop_sign: transistor loop: reference cycles whose code correction has the wrong sign for the measured phase error | ≤ 0 | 1 | 1 | 1 | missed, pending |
-| loop_near_lock: own (review of the first cut, R15): transistor loop (mudlark_analog, no behavioural element) started near lock after the DCO's ready time: largest \|fb - ref\| over every judged cycle of the step run, at least ten | ≤ 25 ps | 20.12 | 18.88 | 16.93 | met |
+| loop_sign: transistor loop: reference cycles whose code correction has the wrong sign for the measured phase error | ≤ 0 | 3 | 4 | 1 | missed, pending |
+| loop_near_lock: own (review of the first cut, R15): transistor loop (mudlark_analog, no behavioural element) started near lock after the DCO's ready time: largest \|fb - ref\| over every judged cycle of the step run, at least ten | ≤ 25 ps | 15.89 | 16.66 | 19.09 | met |
 | bbpd_offset: own (review of the built specification, R26): the detector's decision threshold as fb - ref at its pins, the divider's own fb edge against the reference's edge | ≥ -2 ≤ 2 ps | -0.8 | 0.99 | -1.07 | met |
 | power_down: own (review of the built specification, R24): supply current of the analog top with the IP disabled: bias_en, dco_en and oe low, every input static (an operating point) | ≤ 50 uA | 29.62 | 28.83 | 34.61 | met |
-| model_match: model against transistors on the phase-step response, same corner, codes and step | ≤ 20 % | 77.59 | 77.25 | 63.29 | missed, pending |
-| lock_time: lock from enable, band search included, worst of integer and fractional settings | ≤ 10 us | 8.961 | 8.481 | 8.441 | met |
-| jitter_frac: estimate: rms jitter 10 kHz to 12.5 MHz, fractional mode, worst of (m, n) = (24, 0) and (23, 7) | ≤ 18 ps | 8.316 | — | — | met |
-| jitter_int: estimate: rms jitter 10 kHz to 12.5 MHz, integer mode at 600 MHz | ≤ 15 ps | 8.24 | — | — | met (stretch) |
-| spur: worst fractional spur over n = 1 to 7: the taps bench's own tap errors on each sample, run through the model with its budgeted noise | ≤ -35 dBc | -50.14 to -36.54 (16 of 16 samples) | — | — | met |
-| supply_jitter: peak-to-peak jitter for 2 mV peak supply ripple at 1 MHz, pushing measured with a 1 MHz supply tone, at 600 MHz | ≤ 65 ps | 3.784 | 1.535 | 6.401 | met |
-| power_analog: analog blocks in the locked transistor loop, scaled to 600 MHz | ≤ 50 mW | 7.304 | — | — | met |
+| model_match: model against transistors on the phase-step response, same corner, codes and step | ≤ 20 % | 65.96 | 30.59 | 87.29 | missed, pending |
+| lock_time: lock from enable, band search included, worst of integer and fractional settings | ≤ 10 us | 8.401 | 8.481 | 8.121 | met |
+| jitter_frac: estimate: rms jitter 10 kHz to 12.5 MHz, fractional mode, worst of (m, n) = (24, 0) and (23, 7) | ≤ 18 ps | 9.764 | — | — | met |
+| jitter_int: estimate: rms jitter 10 kHz to 12.5 MHz, integer mode at 600 MHz | ≤ 15 ps | 7.913 | — | — | met (stretch) |
+| spur: worst fractional spur over n = 1 to 7: the taps bench's own tap errors on each sample, run through the model with its budgeted noise | ≤ -35 dBc | -46.92 to -35.36 (16 of 16 samples) | — | — | met |
+| supply_jitter: peak-to-peak jitter for 2 mV peak supply ripple at 1 MHz, pushing measured with a 1 MHz supply tone, at 600 MHz | ≤ 65 ps | not measured | not measured | not measured | not measured |
+| power_analog: analog blocks in the locked transistor loop, scaled to 600 MHz | ≤ 50 mW | 7.287 | — | — | met |
 | power_logic: logic from the routed netlist with the locked loop's activity | ≤ 50 mW | 1.349 | — | — | met |
 | logic_bench: failed checks of the self-checking bench around the model, calibration-failure case included | ≤ 0 | 0 | — | — | met |
 | logic_reset: outputs unknown after reset in Icarus | ≤ 0 | 0 | — | — | met |
 | flow_slack: worst setup or hold slack of the routed logic at slow and fast, 5% derate | ≥ 0 ns | 0.0478 | — | — | met |
 | flow_violations: routing and antenna violations of the routed logic | ≤ 0 | 0 | — | — | met |
-| core_overlap: the extracted core alone, fed on vring by ideal currents equal to the fine DAC's lowest and highest at that corner: smallest overlap of two adjacent bands over all 15 pairs | ≥ 3 % | 12.88 | 11.75 | 13.58 | met |
+| core_overlap: the extracted core alone, fed on vring by ideal currents equal to the fine DAC's lowest and highest at that corner: smallest overlap of two adjacent bands over all 15 pairs | ≥ 3 % | 13.03 | 11.94 | 13.72 | met |
 <!-- rows: end -->
 
 Notes on the table. Signoff's values table labels every netlist "schematic"; dco_core is
