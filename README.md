@@ -74,8 +74,8 @@ cores, 2026-12-25, a quiet machine): **73 min 50 s** of wall, **exit 2: not gree
 its top tuning point, fine 3584, once the keepers slowed band 15), so supply_jitter had no value
 at slow and the dco_dac fault could not be judged (faults 2 of 3 caught); the rest of spec 26 of 30,
 the open rows tap_spacing, loop_sign and model_match on `signoff/pending`. The bench's top point is
-now the guard band's top, 3839 (commit c92c763; by hand supply_jitter 2.53 / 3.89 ps pp at slow /
-tt, build/run/keeper/supply_slow and supply_tt); CI has not run on it. Only SIGNOFF PASS is signed
+now the guard band's top, 3839 (commit c92c763; by hand supply_jitter 3.89 / 2.53 / 4.02 ps pp at
+tt / slow / fast, build/run/keeper/supply_tt, supply_slow and supply_fast); CI has not run on it. Only SIGNOFF PASS is signed
 off.
 
 In short, tt / slow / fast, from that run (every row by corner, with its limit and status, is in the

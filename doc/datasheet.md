@@ -102,7 +102,7 @@ every band ends in FAIL with `cal_fail`.
 ## Rows by corner
 
 <!-- rows: begin -->
-Rows by corner from CI of commit ef43677 (its build/signoff/mudlark/spec and build/signoff/dco_core/spec; SIGNOFF FAIL: supply_jitter has no value there, since the supply bench stopped at slow on its top tuning point (its tt and fast command logs read 4.66 and 4.62 ps pp); mended in commit c92c763: 2.53 / 3.89 ps pp at slow / tt by hand, build/run/keeper/supply_slow and supply_tt) (table written by `doc/datasheet.py` from that run's
+Rows by corner from CI of commit ef43677 (its build/signoff/mudlark/spec and build/signoff/dco_core/spec; SIGNOFF FAIL: supply_jitter has no value there, since the supply bench stopped at slow on its top tuning point (its tt and fast command logs read 4.66 and 4.62 ps pp); mended in commit c92c763: 3.89 / 2.53 / 4.02 ps pp at tt / slow / fast by hand, build/run/keeper/supply_tt, supply_slow and supply_fast) (table written by `doc/datasheet.py` from that run's
 values.csv; tt: 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, −40 °C;
 a sampled row gives the least and greatest over its samples at tt).
 

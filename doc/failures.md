@@ -2359,6 +2359,7 @@ Cause: the keepers' junctions on the off loads' switch nodes slow band 15 at slo
 above the bench's top tuning point 3584, though still inside the frequency step's guard band
 [256, 3839] that the bench's point stood for.
 Fix: the top tuning point at the guard band's top, 3839 (commit c92c763): at slow f(3839) 606.39
-MHz, the model's 600 MHz code 3662, supply_jitter 2.53 ps pp; at tt 3.89 ps pp (4.66 with the old
-points in CI of commit ef43677); hand runs build/run/keeper/supply_slow and supply_tt. The margin
+MHz, the model's 600 MHz code 3662, supply_jitter 2.53 ps pp; at tt 3.89 and at fast 4.02 ps pp
+(4.66 and 4.62 with the old points in CI of commit ef43677); hand runs build/run/keeper/supply_slow,
+supply_tt and supply_fast. The margin
 under the guard band's top at slow is 177 LSB; the DCO is not re-centred (signoff/pending).
