@@ -52,8 +52,6 @@ TRUN = 100e-9       # ring start (kicked by an initial condition, rail at its ru
 TRUN_R = 100e-9     # range decks: the ring starts (kick), the DAC settles on the running rail (its
                     # regulated cascode answers in a few ns) and the off loads' switch nodes settle
                     # (as for TRUN) before the first window, band 15's, where every load is off
-T_FINE = 5e-9       # the pushing and drift decks run at reltol 1e-4 from this long before their first
-                    # window (benches/dco/push.sp says why), the start before it at 1e-3
 TSET = 1e-9         # settling after a code step (the DAC switches straight into vring)
 START_CODES = {"start_lo": (0, 0), "start_hi": (15, 4095)}
 T_START = 270e-9    # start decks run 20 ns past the 250 ns limit: four whole periods at band 0
@@ -150,7 +148,8 @@ def build(name, part, params, subs, circuit=True):
 RANGE_ICS = ".ic v(xdco.p0)=0 v(xdco.p4)=0.6"
 # the current kick out of p0 (the loop bench's): 300 uA for 40 ps at 5 ps, from the ring's balance
 # point; the range, pushing and drift decks share it
-KICK_LINE = "ikick xdco.p0 0 pulse(0 300u 5p 5p 5p 40p 1)"
+KICK_SOURCE = "ikick %s 0 pulse(0 300u 5p 5p 5p 40p 1)"   # % the node p0's name in the deck
+KICK_LINE = KICK_SOURCE % "xdco.p0"
 KICK_NOTE = "* the current kick (the operating point with the taps' initial condition failed)"
 RANGE_KICK = "\n".join((KICK_NOTE, KICK_LINE))
 
@@ -367,15 +366,12 @@ def drift_deck(res):
     period = 1.0 / f
     tw2 = DRIFT_T1 + DRIFT_GAP
     params = {"iring": "%.6g" % ir, "vring0": "%.5g" % vr, "ctap": "%.4g" % DRIFT_CTAP,
-              "tw1": "%.6g" % DRIFT_T1, "tw2": "%.6g" % tw2, "tfine": "%.6g" % (DRIFT_T1 - T_FINE),
-              "nwin": "%d" % DRIFT_NWIN,
+              "tw1": "%.6g" % DRIFT_T1, "tw2": "%.6g" % tw2, "nwin": "%d" % DRIFT_NWIN,
               "tstep": "%.3g" % (period / 50.0),
               "tstop": "%.6g" % (tw2 + (DRIFT_NWIN + 2) * period / 0.9)}
-    with open(os.path.join(RUN, "drift.json"), "w") as fh:
-        json.dump({"band": b, "fine": fine}, fh)
     stim = "\n".join("vb%d b%d 0 {%d*vdd}" % (i, i, v) for i, v in enumerate(bits(b, 4)))
     return build("drift", "drift.sp", params,
-                 {"STIMULUS": stim, "KICK": KICK_LINE.replace("xdco.p0", "p0")}, circuit=False)
+                 {"STIMULUS": stim, "KICK": KICK_SOURCE % "p0"}, circuit=False)
 
 
 def wave1b():
@@ -401,8 +397,7 @@ def wave2():
         tw0 = TRUN
         t_win_end = tw0 + (2 * NWIN + 1) * period / 0.9
         for tag, dv in PUSH_STEPS:
-            params = {"dv": "%g" % dv, "tw0": "%.6g" % tw0, "tfine": "%.6g" % (tw0 - T_FINE),
-                      "nwin": "%d" % NWIN,
+            params = {"dv": "%g" % dv, "tw0": "%.6g" % tw0, "nwin": "%d" % NWIN,
                       "tstep": "%.3g" % (period / 50.0)}
             step = tgt == STEP_TARGET and tag == "n"
             if step:
@@ -431,8 +426,7 @@ def wave2():
             # operating point with the taps' initial condition fails; its windows start KICK_WAIT
             # later (the code-step deck has none: its steps are timed from the windows)
             if not step:
-                kp = dict(params, tw0="%.6g" % (tw0 + KICK_WAIT), tfine="%.6g" % (tw0 + KICK_WAIT - T_FINE),
-                          tstop="%.6g" % (tstop + KICK_WAIT))
+                kp = dict(params, tw0="%.6g" % (tw0 + KICK_WAIT), tstop="%.6g" % (tstop + KICK_WAIT))
                 build(name + ".kick", "push.sp", kp, dict(subs, ICS=kick_ics_lines(vr)))
         codes["%d" % tgt]["tstop"] = t_win_end + 0.3e-9
         stim = "\n".join("vf%d f%d 0 {%d*vdd}" % (i, i, v) for i, v in enumerate(bits(fine, 12)))
@@ -691,14 +685,14 @@ def figures():
     out += [(key, dnl[key]) for key in DNL_FIGURES]
     # the ring's drift at one code on a steady supply (review R22): the second read against the first
     v = read_meas("drift")
-    dc = json.load(open(os.path.join(RUN, "drift.json")))
+    drift_band, drift_fine = code_for(res, DRIFT_TARGET * 1e6)   # the deck's code, as drift_deck
     ta1, tb1, ta2, tb2 = (need(v, k, "drift") for k in ("ta1", "tb1", "ta2", "tb2"))
     if not (DRIFT_T1 <= ta1 < tb1 < ta2 < tb2) or ta2 - ta1 < DRIFT_GAP * 0.99:
         die("drift: reads at %.4g-%.4g s and %.4g-%.4g s are not two reads %.2g s apart"
             % (ta1, tb1, ta2, tb2, DRIFT_GAP))
     per1 = need(v, "per1_ps", "drift")
     dper = need(v, "dper_fs", "drift")
-    out += [("drift_band", dc["band"]), ("drift_fine", dc["fine"]),
+    out += [("drift_band", drift_band), ("drift_fine", drift_fine),
             ("drift_f1_mhz", 1e6 / per1), ("drift_gap_us", (ta2 - ta1) * 1e6),
             ("drift_vring1_v", need(v, "vr1", "drift")), ("drift_vring2_v", need(v, "vr2", "drift")),
             ("drift_ppm", -dper * 1e-3 / (per1 + dper * 1e-3) * 1e6)]

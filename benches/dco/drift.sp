@@ -10,7 +10,7 @@
 * from its balance point by a 40 ps current pulse, as in the pushing decks. Each read times nwin
 * whole periods of the differential tap p0 - p4 and prints the mean period in ps, the change
 * between the reads in fs, and the mean vring over each read.
-* Parameters: iring, vring0, ctap, tw1, tw2, tfine, nwin, tstep, tstop.
+* Parameters: iring, vring0, ctap, tw1, tw2, nwin, tstep, tstop.
 vdd vdd 0 {vdd}
 iring vdd vring {iring}
 xcore vring b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 dco_core
@@ -30,10 +30,10 @@ ct7 p7 0 {ctap}
 .csparam w2={tw2}
 .csparam nw={nwin}
 * rshunt and reltol as in the pushing decks: at reltol 1e-3 the ring's period wanders by 0.3-0.6 ps
-* over tens of ns (about 200-400 ppm at 600 MHz), the size of what this deck reads, so from tfine,
+* over tens of ns (about 200-400 ppm at 600 MHz), the size of what this deck reads, so from tf, 5 ns
 * before the first read, to the end at 1e-4; the start before it at 1e-3
 .options rshunt=1e12
-.csparam tf={tfine}
+.csparam tf={tw1-5n}
 .save v(p0) v(p4) v(vring)
 .tran {tstep} {tstop}
 .control

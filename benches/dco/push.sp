@@ -13,7 +13,7 @@
 * after the windows the fine code steps by +64 LSB at tstep1 and then toggles bit 11 (eight of the
 * DAC's 15 segments) at tstep2; the taps p0, p4 are written out and run.sh reads the ring's per-period frequency around
 * each step and its 10-90% time (dac_step_tau_ns, the larger of the two).
-* Parameters: dv, tw0, tfine, nwin, tstep, tstop, tstep1, tstep2.
+* Parameters: dv, tw0, nwin, tstep, tstop, tstep1, tstep2.
 vdd vdd 0 {vdd*(1+dv)}
 * en high from the operating point; the ring's balance point is an exact equilibrium, so an
 * initial condition on one tap pair kicks it (start-up itself is the start part's)
@@ -29,17 +29,17 @@ vfast fast 0 {vdd}
 * 1 TOhm from every node to ground (1 pA at 1 V, below the devices' own leakage): with the segmented
 * DAC's decoder and dump loop the kicked ring's operating point at VDD - 1% failed both gmin steppings
 * and source stepping at tt (push400_m); the three decks of a code carry it alike
-* reltol 1e-4 from tfine, 5 ns before the windows: at the default 1e-3 the ring's period wanders by
+* reltol 1e-4 from tf, 5 ns before the windows: at the default 1e-3 the ring's period wanders by
 * 0.3-0.6 ps over tens of ns with an ideal current source too (fast, 500 MHz code, band 8), more
 * than the 0.2 ps the settle check resolves; at 1e-4 the two windows of the three decks drift alike
-* (build/run/dacnoise/probe2/p500f). The start before tfine (the off loads' switch nodes settling)
+* (build/run/dacnoise/probe2/p500f). The start before tf (the off loads' switch nodes settling)
 * runs at 1e-3, 2.7 times faster: windows from 30 ns at slow read 1668.40 / 1667.99 ps so against
 * 1668.44 / 1668.02 ps at 1e-4 throughout (push600_p of the slow corner shortened to 60 ns, the
 * deck of commit 8b2feea, build/run/keeper/rt: q34 and p4); the three 600 MHz decks at slow to
 * their end so read within 0.08 ps of the decks at 1e-4 (build/run/keeper/w2test against
 * build/run/keeper/dco_slow), 2.0-4.1 CPU-minutes a deck
 .options rshunt=1e12
-.csparam tf={tfine}
+.csparam tf={tw0-5n}
 .tran {tstep} {tstop}
 .control
 set num_threads=1

@@ -95,10 +95,10 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 F_TARGET = 600e6
 M, N = 24, 0
 BAND = 15
-TUNE_CODES = (1024, 2432, 3839)   # the top at the guard band's top: with the off-load keepers band 15
-                                  # at slow reads 599.95 MHz at fine 3584 (CI of commit ef43677, its
-                                  # build/signoff/mudlark/spec/supply/slow), 600 MHz near 3590
 GUARD = (256, 3839)                 # the frequency step's guard band at reset (doc/logic.md)
+TUNE_CODES = (1024, 2432, GUARD[1])  # the top at the guard band's top: with the off-load keepers band
+                                  # 15 at slow reads 599.95 MHz at fine 3584 (CI of commit ef43677, its
+                                  # build/signoff/mudlark/spec/supply/slow), 600 MHz near 3590
 SUPPLY_CYCLES = 16384               # reference cycles of the noise run's record, and of the
 NOISELESS_CYCLES = 4096             # noiseless run's (a limit cycle locked to the tone); the
                                     # design note in doc/failures.md: both against 2^16 at tt
