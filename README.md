@@ -103,9 +103,9 @@ ppm on the core before the keepers (build/run/keeper/drift04_before_slow, failur
 keepers cost band 15 about 3.5 % at slow (band_ceiling 630.79 MHz in CI of commit 0fdcb52); the
 DCO is not re-centred (`dco_centre_slow`). The per-tap sizing of review R23 stands on branch
 h/pertap, not merged (tap_spacing 4.15–11.51 ps there, but divider_error 4.517 ps; failure
-notes). The crossings of the ranges (the dco bench by hand) are in the datasheet: both cold
-crossings with worst-case passives put the top of the range under 600 MHz (513.00 and 524.38
-MHz), and at 1.14 V with best-case passives the pushing is over 0.1 %/%.
+notes). The crossings of the ranges (the dco bench by hand) are in the datasheet: at −40 °C
+the top of the range misses 600 MHz at typical transistors and passives too, and with worst-case
+passives by 13-15 % (513.00 and 524.38 MHz), and at 1.14 V with best-case passives the pushing is over 0.1 %/%.
 
 **Taps and spur** (the taps bench, 16 mismatch samples at tt, each from an operating point with
 the ring at rest, started by `dco_en`; CI of commit 0fdcb52, before the keepers): tap_spacing 4.58 to 15.80 ps, ten of the 16 samples over 8 ps (samples 2, 3, 4, 5, 6, 8, 10, 11, 14, 16; worst sample 11; before the enables, CI of commit e6ad2ba, 3.74 to 16.12 ps, worst sample 7); tap_start 13.20 to 14.24 ns; 3.75–4.41 CPU-minutes a sample; before the enables the ring's share

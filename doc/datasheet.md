@@ -79,7 +79,7 @@ CI's run of commit e6ad2ba (`.ci/run` on a clean clone, 2026-12-24) unless named
 | output | 400 … 600 MHz | 403.125 … 596.875 MHz |
 | step | 25 MHz (the reference) | 3.125 MHz (f_ref / 8); with the integer settings every 3.125 MHz step from 400 to 600 MHz |
 | how | mod_counter divides by m; the pointer stays on one tap | on n of every m DCO cycles the pointer hops one tap later (T/8), so fb's period is (m + n/8) T: no sigma-delta, no divider quantisation noise |
-| lock time, from enable (lock_time ≤ 10 µs) | worst 8.041 / 8.361 / 8.361 µs at tt / slow / fast ((24, 0) and (16, 0), model bench with noise) | worst 8.321 / 8.361 / 8.161 µs at tt / slow / fast (twelve cases: (23, 7) at eight ring start phases, (16, 2), (20, 4), (19, 6), (23, 1)) |
+| lock time, from enable (lock_time ≤ 10 µs) | worst 8.041 / 8.361 / 8.361 µs at tt / slow / fast ((24, 0) and (16, 0), model bench with noise) | worst 8.321 / 8.361 / 8.161 µs at tt / slow / fast (twelve cases: (23, 7) at eight ring start phases, (16, 2), (20, 4), (19, 6), (23, 1)); the model has no settling of dco_dac's current after `fast` opens (`dac_fast_settle` on `signoff/pending`): with it the loop loses lock after its first lock at slow and fast |
 | jitter, rms, 2^16 reference cycles, model with the noise of every source (estimate) | jitter_int 8.24 ps at (24, 0), tt (≤ 15 ps, stretch) | jitter_frac 8.33 ps at (23, 7), tt (≤ 18 ps) |
 | fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | met with the model's budgeted noise: −36.50 to −44.92 dBc over the 16 samples, each on its own measured tap errors (taps bench, CI's run of commit e6ad2ba); −36.20 dBc worst at f_ref/8 (3.125 MHz), m = 23, n = 3, tt sample 1 in build/run/taps/t16 (commit 9484b7a); noiseless −33.61 to −36.08 dBc beside it (CI's run) (the bang-bang limit cycle pulled onto f_ref/8 by the tap pattern, which the DCO's own noise breaks up); limit −35 dBc |
 | supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | 3.41 / 2.37 / 7.02 ps pp at tt / slow / fast, (24, 0) (supply bench, branch h/supply commit 666fb61, build/run/supply/s4) | |
@@ -168,7 +168,8 @@ reltol 1e-3, the drift deck with its taps' load: each folder's wave2_by_hand.txt
 | ss_bcs: ss, 1.14 V, 125 °C, passives bcs | 337.99 MHz | 760.80 MHz | 11.58 % | 19.6 ns | **0.306 %/%** (400 MHz; 0.286 and 0.295 at 500 and 600) | −0.0075 LSB | 1.9 ppm | band rows yes; pushing three times the row's 0.1 |
 | ff_wcs: ff, 1.26 V, −40 °C, passives wcs | 206.42 MHz | **524.38 MHz** | 13.48 % | 19.2 ns | 0.088 %/% (500 MHz) | −0.0021 LSB | 6.6 ppm | **no**: f_max under 600 MHz |
 
-Both cold crossings with worst-case passives put the top of the range 13-15 % under 600 MHz: the
+At −40 °C the top of the range misses 600 MHz at typical transistors and passives too (no run of
+the project yet), and by 13-15 % with worst-case passives (the two cold crossings above): the
 DAC's current comes from bias_gen's constant-gm reference, whose current goes as 1/(µ R²): the
 worst-case resistor and the higher mobility at −40 °C both lower it. The slow corner (ss, wcs,
 125 °C) reads 608.75 MHz on the same core (build/run/keeper/dco_slow, commit 8b2feea). Both
