@@ -21,6 +21,8 @@ a named deck; 'source' says which. The keys (SI units):
   dac_w[12]                   share of (dac_i1 - dac_i0) added by each bit (dac deck, held rail)
   dac_tau                     code-step time constant on the running ring (10-90 % / ln 9)
   dac_fast_step               relative current step when fast opens (dac deck)
+  dac_settle, dac_settle_tau  the relative change that follows over tens of microseconds, once
+                              settled, and its time constant (dac deck: settle_fit)
   dac_y0, dac_yinf, dac_ytau  supply path of the DAC current: (dI/I)/dV static, and the
                               one-pole fit through the .ac point at 1 MHz (fast = 0)
   ring[b][j] = (I, f)         band b at fine 0, 2048, 4095 (ring decks)
@@ -126,6 +128,47 @@ def parabola(pts, i):
 
 # ---------------------------------------------------------------- pieces (the supply bench,
 # benches/supply/supply.py, fits its own decks with them too)
+def settle_fit(dv, ipre):
+    """The DAC's output after fast opens, as the model's dco_dac takes it:
+        i(t) / ipre = (1 + step) (1 + settle (1 - exp(-t / tau))),   t from the opening,
+    fitted by least squares to the dac deck's reads (settle_t_K, settle_i_K: means over the
+    100 ns before each time): for each tau on a grid (0.1 to 300 us, 1 % apart) the two linear
+    terms, then the tau of the least residual. A tau at the grid's top is not resolved by the
+    record (the settling would be a slope, its size unknown): refused."""
+    ts, rs = [], []
+    k = 0
+    while "settle_t_%d" % k in dv:
+        ts.append(need(dv, "settle_t_%d" % k, "dac"))
+        rs.append(need(dv, "settle_i_%d" % k, "dac") / ipre - 1)
+        k += 1
+    if len(ts) < 6:
+        die("dac: %d reads after fast opens, 6 at least expected" % len(ts))
+    best = None
+    tau = 0.1e-6
+    while tau <= 300e-6:
+        # r = a + b (1 - exp(-t / tau)): linear least squares in (a, b)
+        g = [1 - math.exp(-t / tau) for t in ts]
+        n, sg, sgg = len(ts), sum(g), sum(x * x for x in g)
+        sr, sgr = sum(rs), sum(x * y for x, y in zip(g, rs))
+        det = n * sgg - sg * sg
+        if det > 0:
+            b = (n * sgr - sg * sr) / det
+            a = (sr - b * sg) / n
+            sse = sum((a + b * x - y) ** 2 for x, y in zip(g, rs))
+            if best is None or sse < best[0]:
+                best = (sse, a, b, tau)
+        tau *= 1.01
+    if best is None:
+        die("dac: no fit of the settling after fast opens")
+    sse, a, b, tau = best
+    if tau > 300e-6 / 1.02:
+        die("dac: the settling after fast opens is not resolved by %.0f us of record (tau at the "
+            "fit's top, 300 us)" % (ts[-1] * 1e6))
+    return {"step": a, "settle": b / (1 + a), "tau": tau, "rms": math.sqrt(sse / len(ts)),
+            "n": len(ts), "t_last": ts[-1],
+            "how": "least squares of step + settle (1 - exp(-t / tau)), tau on a 1 % grid"}
+
+
 def dac_weights(dv):
     """The DAC deck's held-rail operating points (fast = 1): each bit's share of the span
     I(4095) - I(0), and the carry DNL (LSB) that additive bits with those weights would give at
@@ -279,7 +322,7 @@ def fit(d, noise_path):
                  "the model's steps, not the row dac_monotonic)" % min(dnl))
     iop = need(dv, "iop", "dac")
     tready = need(dv, "tready", "dac")
-    ipre, ipost = need(dv, "ipre", "dac"), need(dv, "ipost", "dac")
+    ipre = need(dv, "ipre", "dac")
     if abs(ipre / iop - 1) > 1e-3:
         die("dac: the output was not within 0.1 %% of its operating point by 0.995 us (%.3f %%)"
             % ((ipre / iop - 1) * 100))
@@ -287,8 +330,13 @@ def fit(d, noise_path):
     p["bias_i0"] = 20e-6
     src["bias_ready"] = "dac (en at 5 ns, fast = 1, code 2048: the last time 0.1 % or more off)"
     src["bias_i0"] = "the architecture's 20 uA: a scale only"
-    p["dac_fast_step"] = ipost / ipre - 1
-    src["dac_fast_step"] = "dac (fast falls at 1.0 us, read at 1.35 us)"
+    st = settle_fit(dv, ipre)
+    p["dac_fast_step"], p["dac_settle"], p["dac_settle_tau"] = st["step"], st["settle"], st["tau"]
+    src["dac_fast_step"] = src["dac_settle"] = src["dac_settle_tau"] = (
+        "dac (fast falls at 1.0 us, %d reads to %.0f us after it): %s" % (st["n"], st["t_last"] * 1e6, st["how"]))
+    notes.append("dac: after fast opens, step %.4f %%, then %.4f %% more with tau %.2f us (fit rms %.4f %% "
+                 "over %d reads to %.0f us)" % (st["step"] * 100, st["settle"] * 100, st["tau"] * 1e6,
+                                                st["rms"] * 100, st["n"], st["t_last"] * 1e6))
     sp = supply_path(dv)
     y0, y1 = sp["y0"], sp["y1"]
     p["dac_y0"], p["dac_yinf"], p["dac_ytau"] = sp["y0"], sp["yinf"], sp["ytau"]

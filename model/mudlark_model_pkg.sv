@@ -21,6 +21,9 @@ package mudlark_model_pkg;
     real dac_w[12];                 // share of (i1 - i0) that bit k adds (held-rail operating points)
     real dac_tau;                   // s, first-order lag of a code step on the running ring
     real dac_fast_step;             // relative current step when fast falls
+    real dac_settle;                // relative current change after fast falls, once settled (the
+                                    // gate leakage on the filtered lines settling through the filters)
+    real dac_settle_tau;            // s, its time constant
     real dac_y0;                    // 1/V, (dI/I)/dVDD static (.ac at 1 Hz, fast = 0)
     real dac_yinf;                  // 1/V, the supply path's fast part (fit of the 1 MHz .ac point)
     real dac_ytau;                  // s, the supply path's pole (fit of the 1 MHz .ac point)
@@ -111,10 +114,20 @@ package mudlark_model_pkg;
     // ---------------------------------------------------------------- parameter file
     integer loaded = 0;
 
+    // the keys every parameter file must hold (div_first_m and div_first_n may be left out)
+    localparam int NKEYS = 28;
+    string keys_needed[NKEYS] = '{
+        "vdd_nom", "bias_i0", "bias_ready", "dac_i0", "dac_i1", "dac_w", "dac_tau", "dac_fast_step",
+        "dac_settle", "dac_settle_tau", "dac_y0", "dac_yinf", "dac_ytau", "ring", "ring_push",
+        "ring_start", "tap_err", "div_fb_delay", "div_first_rises", "div_first_hops", "ptr_delay",
+        "bbpd_offset", "bbpd_window", "ob_sync", "noise_f0", "noise_white", "noise_flicker",
+        "ref_floor_dbc"};
+
     function automatic integer load(input string fn);
         integer fd, r, i, j, seen;
         string key;
         real v;
+        bit got[NKEYS];
         fd = $fopen(fn, "r");
         if (fd == 0) begin
             $display("mudlark_model_pkg: cannot open parameter file %s", fn);
@@ -125,6 +138,7 @@ package mudlark_model_pkg;
             r = $fscanf(fd, "%s", key);
             if (r != 1) break;
             seen = seen + 1;
+            for (int k = 0; k < NKEYS; k++) if (keys_needed[k] == key) got[k] = 1'b1;
             if      (key == "vdd_nom")        r = $fscanf(fd, "%f", vdd_nom);
             else if (key == "bias_i0")        r = $fscanf(fd, "%f", bias_i0);
             else if (key == "bias_ready")     r = $fscanf(fd, "%f", bias_ready);
@@ -133,6 +147,8 @@ package mudlark_model_pkg;
             else if (key == "dac_w")        begin r = $fscanf(fd, "%d %f", i, v); dac_w[i] = v; end
             else if (key == "dac_tau")        r = $fscanf(fd, "%f", dac_tau);
             else if (key == "dac_fast_step")  r = $fscanf(fd, "%f", dac_fast_step);
+            else if (key == "dac_settle")     r = $fscanf(fd, "%f", dac_settle);
+            else if (key == "dac_settle_tau") r = $fscanf(fd, "%f", dac_settle_tau);
             else if (key == "dac_y0")         r = $fscanf(fd, "%f", dac_y0);
             else if (key == "dac_yinf")       r = $fscanf(fd, "%f", dac_yinf);
             else if (key == "dac_ytau")       r = $fscanf(fd, "%f", dac_ytau);
@@ -174,6 +190,10 @@ package mudlark_model_pkg;
         $fclose(fd);
         if (!loaded) begin
             $display("mudlark_model_pkg: %s has no closing 'end' line (%0d keys read)", fn, seen);
+            return -1;
+        end
+        for (int k = 0; k < NKEYS; k++) if (!got[k]) begin
+            $display("mudlark_model_pkg: %s lacks the key %s", fn, keys_needed[k]);
             return -1;
         end
         return 0;

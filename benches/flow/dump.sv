@@ -3,9 +3,9 @@
 // 600 MHz (+m=24 +n=0 +frac=0: 24 x 25 MHz, integer mode): once lock has risen and
 // +settle=K reference cycles (32) have passed, it dumps every signal of the logic instance
 // cases.m.ctrl into +vcd=FILE (ctrl.vcd) for +cycles=C reference cycles (200; cases ends the
-// run at en + 20 us), prints "R lock_rise_us T" (lock's rise), "R vcd_start_us T",
+// run at en + 30 us, its run_us), prints "R lock_rise_us T" (lock's rise), "R vcd_start_us T",
 // "R vcd_end_us T" and "R vcd_lock L" (1 when lock held all through the window) and ends the
-// run.  A run in which lock never rises ends with cases' own $finish at en + 20 us and prints no
+// run.  A run in which lock never rises ends with cases' own $finish at en + 30 us and prints no
 // vcd line (the bench reads that as no result).
 `timescale 1ps / 1fs
 module dump;

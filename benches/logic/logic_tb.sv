@@ -200,7 +200,8 @@ module logic_tb;
     // search then ends on this band, and the frequency step moves a whole band step)
     function automatic real f_at(input integer bb, input integer code);
         return mudlark_model_pkg::ring_freq(bb, mudlark_model_pkg::dac_current(code[11:0])
-                                                * (1.0 + mudlark_model_pkg::dac_fast_step));
+                                                * (1.0 + mudlark_model_pkg::dac_fast_step)
+                                                * (1.0 + mudlark_model_pkg::dac_settle));
     endfunction
     task automatic band_target(input integer side, output integer mm, output integer nn, output integer b);
         real best, f, n8;

@@ -1580,7 +1580,7 @@ def say_pre(st, what):
 # reaches is set as model/fit.py sets it or to zero, each said in P.json's '_source'.
 MODEL_STEP = os.path.join(ROOT, "model", "step.py")
 P_KEYS = ["vdd_nom", "bias_i0", "bias_ready", "dac_i0", "dac_i1", "dac_w", "dac_tau",
-          "dac_fast_step", "dac_y0", "dac_yinf", "dac_ytau", "ring", "ring_push", "ring_start",
+          "dac_fast_step", "dac_settle", "dac_settle_tau", "dac_y0", "dac_yinf", "dac_ytau", "ring", "ring_push", "ring_start",
           "tap_err", "div_fb_delay", "div_first_rises", "div_first_hops", "ptr_delay",
           "bbpd_offset", "bbpd_window", "ob_sync", "noise_f0", "noise_white", "noise_flicker",
           "ref_floor_dbc"]
@@ -1892,7 +1892,7 @@ def model_params(env, band, st, div, pd):
             for bb in range(16)]
     p = dict(vdd_nom=env.vdd, bias_i0=20e-6, bias_ready=1e-9, dac_i0=i0, dac_i1=i1,
              dac_w=[2.0 ** j / 4095 for j in range(12)], dac_tau=band["tau"],
-             dac_fast_step=0.0, dac_y0=0.0, dac_yinf=0.0, dac_ytau=1e-6, ring=ring,
+             dac_fast_step=0.0, dac_settle=0.0, dac_settle_tau=1e-6, dac_y0=0.0, dac_yinf=0.0, dac_ytau=1e-6, ring=ring,
              ring_push=0.0, ring_start=250e-9, tap_err=div["tap_err"],
              div_fb_delay=div["fb_delay"], div_first_rises=int(div["first_rises"]),
              div_first_hops=int(div["first_hops"]), ptr_delay=50e-12,
@@ -1909,6 +1909,7 @@ def model_params(env, band, st, div, pd):
         dac_tau="band run: the DAC's code-step time constant on the running ring (final run)",
         dac_fast_step="0: the step run holds fast at 1 throughout, so the frequency read at the "
                       "preset code is the one its loop sees",
+        dac_settle="0: as dac_fast_step", dac_settle_tau="as dac_fast_step (any positive time)",
         dac_y0="0: no supply ripple in the step run", dac_yinf="as dac_y0", dac_ytau="as dac_y0",
         ring=f"band {b}: the step run's last pre-run read at the preset code {c} and the band "
              f"run's gain, at codes {codes}; other bands scaled by the band run's band step (not "

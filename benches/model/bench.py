@@ -13,7 +13,9 @@ Steps
     script exists, else the hand-written estimate tests/cases/noise_hand_estimate.json (said so).
  2. fit (model/fit.py) -> params.txt.
  3. model runs (benches/model/cases.sv on model/*.sv and rtl/*.sv, Icarus):
-    lock cases, every corner (edge mode, noise on, runs to en + 20 us): (23,7) from eight
+    lock cases, every corner (edge mode, noise on, runs to en + RUN_US, 30 us, long enough
+      past a first lock near 8 us to see a loss and the relock after it; the lock time is
+      lock for good, the architecture's rule): (23,7) from eight
       start phases (the ring started 0, 1/8, ..., 7/8 of its start period later against the
       reference: everything the logic does runs on the reference, so only the ring's phase
       against it varies the start; the other cases take one start phase each, spread over
@@ -57,6 +59,7 @@ RUN = os.environ.get("SIGNOFF_DIR", "")
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 F_REF = 25e6
 SEED = 20261222
+RUN_US = 30.0           # a lock case's run from en (the lock time of a case not locked then reads RUN_US)
 SV = ["model/mudlark_model_pkg.sv", "model/bias_gen.sv", "model/dco_dac.sv", "model/dco_core.sv",
       "model/tap_buf.sv", "model/phase_sel.sv", "model/pointer.sv", "model/mod_counter.sv",
       "model/cycle_counter.sv", "model/bbpd.sv", "model/out_buf.sv", "model/mudlark_model.sv",
@@ -236,29 +239,33 @@ def main():
     others += [(tag, m, n, 1) for tag, m, n in band_cases(params)]
     # one start phase each, 3/8 of the start period apart (every eighth in turn)
     lock_cases += [(tag, m, n, fr, ((3 * k) % 8) * t_start / 8.0) for k, (tag, m, n, fr) in enumerate(others)]
-    worst, asserts, lol_lock, runts = 0.0, 0, 0, 0
+    worst, asserts, lol_lock, runts, lol_cases = 0.0, 0, 0, 0, 0
+    run_arg = "+run_us=%g" % RUN_US
     for tag, m, n, fr, ph in lock_cases:
-        r = vvp("lock_" + tag, ["+case=lock", "+m=%d" % m, "+n=%d" % n, "+frac=%d" % fr,
+        r = vvp("lock_" + tag, ["+case=lock", run_arg, "+m=%d" % m, "+n=%d" % n, "+frac=%d" % fr,
                                 "+ring_delay_ps=%.1f" % ph, next_seed()])
-        lt = r.get("lock_us", -1.0)
-        say("lock case %s: (m, n) (%d, %d) %s, ring start %.0f ps late: %s, band %d fine %d, "
-            "assertion failures %d, runts %d" % (tag, m, n, "fractional" if fr else "integer", ph,
-                                                 ("%.3f us" % lt) if lt >= 0 else "not locked by en + 20 us",
-                                                 r.get("band", -1), r.get("fine", -1), r.get("asserts", -1),
-                                                 r.get("runts", -1)))
-        figs.append(("lock_us_" + tag, lt if lt >= 0 else 20.0))
-        worst = max(worst, lt if lt >= 0 else 20.0)
+        lt, l1 = r.get("lock_us", -1.0), r.get("first_lock_us", -1.0)
+        say("lock case %s: (m, n) (%d, %d) %s, ring start %.0f ps late: %s (first lock %s, losses "
+            "of lock after it %d), band %d fine %d, assertion failures %d, runts %d"
+            % (tag, m, n, "fractional" if fr else "integer", ph,
+               ("%.3f us" % lt) if lt >= 0 else "not locked at en + %g us" % RUN_US,
+               ("%.3f us" % l1) if l1 >= 0 else "none", r.get("lol_rises", -1),
+               r.get("band", -1), r.get("fine", -1), r.get("asserts", -1), r.get("runts", -1)))
+        figs.append(("lock_us_" + tag, lt if lt >= 0 else RUN_US))
+        worst = max(worst, lt if lt >= 0 else RUN_US)
         asserts += int(r.get("asserts", 0))
         runts += int(r.get("runts", 0))
+        lol_cases += int(r.get("lol_rises", 0) > 0)
     # the same cases with no noise (the DCO's and the reference's): what the loop and the logic
     # do by themselves, printed beside the rows (lock_noiseless_us)
     worst_nl = 0.0
     for tag, m, n, fr, ph in lock_cases:
-        r = vvp("lock_nl_" + tag, ["+case=lock", "+m=%d" % m, "+n=%d" % n, "+frac=%d" % fr,
+        r = vvp("lock_nl_" + tag, ["+case=lock", run_arg, "+m=%d" % m, "+n=%d" % n, "+frac=%d" % fr,
                                    "+ring_delay_ps=%.1f" % ph, "+noise=0", next_seed()])
         lt = r.get("lock_us", -1.0)
-        say("lock case %s with no noise: %s" % (tag, ("%.3f us" % lt) if lt >= 0 else "not locked by en + 20 us"))
-        worst_nl = max(worst_nl, lt if lt >= 0 else 20.0)
+        say("lock case %s with no noise: %s, losses of lock after the first %d"
+            % (tag, ("%.3f us" % lt) if lt >= 0 else "not locked at en + %g us" % RUN_US, r.get("lol_rises", -1)))
+        worst_nl = max(worst_nl, lt if lt >= 0 else RUN_US)
         asserts += int(r.get("asserts", 0))
     figs.append(("lock_noiseless_us", worst_nl))
     jit = [("frac_24_0", 24, 0, 1, [])]
@@ -292,6 +299,7 @@ def main():
              ("pushing_tone_pct_per_pct", f6["pushing_tone"]),
              ("dac_tau_ns", p["dac_tau"] * 1e9), ("bias_ready_ns", p["bias_ready"] * 1e9),
              ("dac_fast_step_pct", p["dac_fast_step"] * 100),
+             ("dac_settle_pct", p["dac_settle"] * 100), ("dac_settle_tau_us", p["dac_settle_tau"] * 1e6),
              ("bbpd_offset_ps", p["bbpd_offset"] * 1e12), ("bbpd_window_ps", p["bbpd_window"] * 1e12),
              ("div_first_rises", p["div_first_rises"]), ("div_first_hops", p["div_first_hops"]),
              ("tap_err_max_ps", max(abs(x) for x in p["tap_err"]) * 1e12)]
@@ -305,7 +313,8 @@ def main():
                  ("jitter_frac_os4_ps", max(jres["frac_24_0"][1], jres["frac_23_7"][1])),
                  ("jitter_int_os4_ps", jres["int_24"][1])]
         figs.append(("jitter_frac_noiseless_ps", jres["nl_23_7"][0]))
-    figs += [("model_assert_failures", asserts), ("lol_rises_in_lock", lol_lock), ("runt_pulses", runts)]
+    figs += [("model_assert_failures", asserts), ("lol_rises_in_lock", lol_lock), ("runt_pulses", runts),
+             ("lock_cases_lost", lol_cases)]
     cpu_total = sum(CPU.values())
     log("CPU by step: " + ", ".join("%s %.1f s" % kv for kv in CPU.items()))
     log("CPU total %.1f s" % cpu_total)

@@ -6,9 +6,12 @@
 //   +ref_phase_ps=P    the reference's first rising edge
 //   +ring_delay_ps=D   the ring starts D ps later against dco_en (the start phase: the ring's
 //                      phase against the reference moves by D times its start frequency)
-//   +case=lock         edge mode, noise on: en rises at 2 us; runs to en + 20 us; prints the
-//                      lock time by the specification's rule (the architecture, section 5), or
-//                      -1 when not locked, the assertion count, runts and lol rises
+//   +case=lock         edge mode, noise on: en rises at 2 us; runs to en + +run_us=U (30 us:
+//                      long enough past a first lock near 8 us to see a loss, and the relock
+//                      after it); prints the lock time by the specification's rule (the
+//                      architecture, section 5: lock for good), or -1 when not locked at the
+//                      end, the first rise of lock (first_lock_us, -1 when none), the
+//                      assertion count, runts and lol rises (each a loss after a lock)
 //   +case=jitter       phase mode, noise on: en at 2 us; once locked (or at en + 20 us) waits
 //                      +settle=K reference cycles (1024), then writes the output time error for
 //                      +cycles=C cycles (65536) into +te=FILE (+os=S samples a cycle); prints
@@ -28,12 +31,14 @@ module cases;
 
     string  kind, te_file;
     integer mm, nn, fr, settle, cycles, os, lol_rises, sd, nz, mb, mf;
-    real    phase, ring_dly, ripple_mv, ripple_hz, t_end, lt;
+    real    phase, ring_dly, ripple_mv, ripple_hz, t_end, lt, run_us, t_en, t_first_lock;
     logic   err;
     longint k0;
 
     initial lol_rises = 0;
     always @(posedge m.lol) lol_rises = lol_rises + 1;
+    initial t_first_lock = -1.0;
+    always @(posedge m.lock) if (t_first_lock < 0.0) t_first_lock = $realtime;
 
     initial begin
         if (!$value$plusargs("case=%s", kind)) kind = "lock";
@@ -46,6 +51,7 @@ module cases;
         if (!$value$plusargs("ripple_hz=%f", ripple_hz)) ripple_hz = 1.0e6;
         if (!$value$plusargs("seed=%d", sd)) sd = 1;
         m.seed_value = sd;
+        if (!$value$plusargs("run_us=%f", run_us)) run_us = 30.0;
         if (!$value$plusargs("settle=%d", settle)) settle = 1024;
         if (!$value$plusargs("cycles=%d", cycles)) cycles = 65536;
         if (!$value$plusargs("os=%d", os)) os = 1;
@@ -80,10 +86,12 @@ module cases;
         end
         #(2e6 - $realtime);
         m.en = 1'b1;
+        t_en = $realtime;
         if (kind == "lock") begin
-            #(20e6);
+            #(run_us * 1e6);
             lt = m.lock_time_us();
             $display("R lock_us %.4f", lt);
+            $display("R first_lock_us %.4f", t_first_lock < 0.0 ? -1.0 : (t_first_lock - t_en) * 1e-6);
         end else begin
             t_end = $realtime + 20e6;
             while ($realtime < t_end && m.lock_time_us() < 0.0) #(40e3);

@@ -36,6 +36,12 @@ STEP_CODES = (2048, 2560)   # running-ring code step (512 LSB, about 1.3 % of f)
 STEP_PERIODS = 24       # periods read after the code step (about 40 ns at 600 MHz)
 PUSH_DV = 0.01          # supply step, relative
 PUSH_NWIN = 4           # periods in each of the two windows of a static pushing deck
+T_OPEN = 1.0e-6         # dac deck: fast falls (the filters open), 1 us after en, as the sequencer's BIAS
+SETTLE_RUN = 30e-6      # dac deck: the record after the opening (the gate leakage's settling through
+                        # the filters took 18-20 us at slow, so 30 us shows most of it)
+SETTLE_READS = (0.35e-6, 0.7e-6, 1e-6, 1.5e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 8e-6, 10e-6, 13e-6,
+                16e-6, 20e-6, 25e-6, 30e-6)   # dac deck: reads after the opening, each the mean
+                                              # over the 100 ns before it
 
 
 def f_est(band):
@@ -186,12 +192,16 @@ def dac_deck(code, vring, full=True, name="dac"):
     the operating points with fast = 1 and fast = 0 (ac_iop1, ac_idc: the settled step when fast
     opens) and the .ac at 1 Hz and 1 MHz of i(vrail)/v(vdd) with fast = 0 (the gate filter in,
     its cap as drawn); transient (full): en rises at 5 ns (fast = 1, code 2048): ready time to
-    within 0.1 %; fast falls at 1.0 us: the step, read at 1.35 us. full = False: only the
-    operating points and the .ac at `code` (the supply bench)."""
+    within 0.1 %; fast falls at T_OPEN, then SETTLE_RUN of record: the output's mean over the
+    100 ns before each of SETTLE_READS after the opening (settle_t_K, settle_i_K; model/fit.py
+    fits the step and its settling to them). The transient integrates with Gear's method: the
+    trapezoidal rule rang from step to step (+-0.08 % of the output) on the filters' stiff nodes
+    once the long time steps began. full = False: only the operating points and the .ac at
+    `code` (the supply bench)."""
     lines = head(name)
     lines += ["vdd vdd 0 dc {vdd} ac 1",
               "ven en 0 dc {vdd} pwl(0 0 5n 0 5.02n {vdd})",
-              "vfast fast 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.00002u 0)",
+              "vfast fast 0 dc {vdd} pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (T_OPEN, T_OPEN + 20e-12),
               "vrail vr 0 %.5g" % vring,
               "xb en fast iref iaux vdd 0 bias_gen",
               "xauxload iaux iaux vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1",
@@ -219,18 +229,22 @@ def dac_deck(code, vring, full=True, name="dac"):
     # transient at code 2048 from no bias: ready time and the step when fast opens
     ctl += set_code(2048) + ["alter vfast dc = $hiv", "op", "let iop = -i(vrail)",
                              'set iopv = "$&iop"',
-                             "option reltol=1e-5 abstol=1e-13 vntol=1e-7",
-                             "tran 1n 1.4u",
+                             "option reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear",
+                             # steps of at most 5 ns: within 0.0005 % of 1 ns steps over the
+                             # record, 6 times cheaper (bias_gen + dco_dac at slow by hand)
+                             "tran 1n %.6g 0 5n" % (T_OPEN + SETTLE_RUN),
                              "let iout = -i(vrail)",
                              "let iop = $iopv",
                              # the last time the output is 0.1 % or more off its operating point
                              "let dev = abs(iout / iop - 1)",
-                             "meas tran tready when dev=1e-3 cross=last to=0.995u",
-                             "meas tran ipre find iout at=0.995u",
-                             "meas tran ipost find iout at=1.35u",
+                             "meas tran tready when dev=1e-3 cross=last to=%.6g" % (T_OPEN - 5e-9),
+                             "meas tran ipre find iout at=%.6g" % (T_OPEN - 5e-9),
                              'echo "M iop = $&iop"', 'echo "M tready = $&tready"',
-                             'echo "M ipre = $&ipre"', 'echo "M ipost = $&ipost"',
-                             'echo "M done = 1"', ".endc", ".end"]
+                             'echo "M ipre = $&ipre"']
+    for k, dt in enumerate(SETTLE_READS):
+        ctl += ["meas tran si%d avg iout from=%.6g to=%.6g" % (k, T_OPEN + dt - 100e-9, T_OPEN + dt),
+                'echo "M settle_t_%d = %.6g"' % (k, dt), 'echo "M settle_i_%d = $&si%d"' % (k, k)]
+    ctl += ['echo "M done = 1"', ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
 
 

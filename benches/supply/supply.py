@@ -49,7 +49,7 @@ Steps
         bias_ready 500 ns (inside the sequencer's 1 us BIAS state, so that the start-up check
           holds; bias_gen is settled long before the record), bias_i0 20 uA (a scale),
           ring_start 250 ns (the row dco_start's limit), ptr_delay 50 ps, ob_sync 2 (as
-          model/fit.py);
+          model/fit.py); dac_settle 0 (dac_fast_step is already the settled step);
       taken, with a bearing on the figure: the noise (noise_white, noise_flicker, noise_f0,
         ref_floor_dbc): the architecture's jitter budget (section 5) as the logic bench carries
         it (tests/cases/logic_params_tt.txt: the typical corner's noise-budget estimate scaled
@@ -237,6 +237,9 @@ def main():
     iop1, idc = fit.need(dv, "ac_iop1", "dac"), fit.need(dv, "ac_idc", "dac")
     p["dac_fast_step"] = idc / iop1 - 1
     src["dac_fast_step"] = "dac: operating points at fine %d with fast = 1 and 0 (settled)" % c_deck
+    p["dac_settle"], p["dac_settle_tau"] = 0.0, 1e-6
+    src["dac_settle"] = src["dac_settle_tau"] = ("taken: no settling after fast opens, since "
+                                                 "dac_fast_step is already the settled step")
     sp = fit.supply_path(dv)
     p["dac_y0"], p["dac_yinf"], p["dac_ytau"] = sp["y0"], sp["yinf"], sp["ytau"]
     src["dac_y0"] = src["dac_yinf"] = src["dac_ytau"] = sp["source"] + " (fine %d)" % c_deck
