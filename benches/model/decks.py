@@ -231,7 +231,8 @@ def dac_deck(code, vring, full=True, name="dac"):
                              'set iopv = "$&iop"',
                              "option reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear",
                              # steps of at most 5 ns: within 0.0005 % of 1 ns steps over the
-                             # record, 6 times cheaper (bias_gen + dco_dac at slow by hand)
+                             # record, 6 times cheaper (bias_gen + dco_dac at slow, on the cells of
+                             # branch h/settle1, hand runs in build/run/settle/cand)
                              "tran 1n %.6g 0 5n" % (T_OPEN + SETTLE_RUN),
                              "let iout = -i(vrail)",
                              "let iop = $iopv",
