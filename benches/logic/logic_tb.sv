@@ -31,9 +31,10 @@
 //                DCO 2.5 % (runs of about 20) or 10 % (runs of about 5, only the count test
 //                refuses) off its calibration from each divider restart on (R3); lock, oe and
 //                the gear shift never, FAIL after three failed acquisitions
-//   r7_low_fast, r7_high_slow  406.25 MHz with the tuning 13.4 % fast (the fast corner's band
-//                floor over the typical, dco bench) and 596.875 MHz with it 5.1 % slow (the slow
-//                corner's band ceiling over the typical): both lock (R7)
+//   r7_low_fast, r7_high_slow  406.25 MHz with the tuning 10.4 % fast (the fast corner's band
+//                floor over the typical, dco bench) and 596.875 MHz with it 1.2 % slow (the slow
+//                corner's band ceiling over the typical): both lock (R7). The dco bench's figures
+//                on the cells of commit 7318630 (build/run/settle/d8_fast, d8_tt, d7_slow)
 //   r7_unreachable  600 MHz with the tuning 30 % slow (top of band 15 about 540 MHz): cal_fail,
 //                lock 0, oe 0, the DCO parked on band 15
 //   retune_in_band  locked at (23,4), a write of (23,5): FREQ from the present band, no
@@ -310,9 +311,9 @@ module logic_tb;
         // ---------------------------------------------------------------------------------
         C_R7_LOW_FAST, C_R7_HIGH_SLOW: begin
             if (cid == C_R7_LOW_FAST) begin
-                m.dco_shift = 319.3 / 281.6 - 1.0; mm = 16; nn = 2;
+                m.dco_shift = 282.701 / 256.134 - 1.0; mm = 16; nn = 2;
             end else begin
-                m.dco_shift = 732.3 / 771.8 - 1.0; mm = 23; nn = 7;
+                m.dco_shift = 608.236 / 615.688 - 1.0; mm = 23; nn = 7;
             end
             note($sformatf("tuning moved %+.1f %% (the dco bench's band floor at fast, or ceiling at slow, over tt's)",
                            m.dco_shift * 100.0));
