@@ -107,6 +107,16 @@ notes). The crossings of the ranges (the dco bench by hand) are in the datasheet
 the top of the range misses 600 MHz at typical transistors and passives too, and with worst-case
 passives by 13-15 % (513.00 and 524.38 MHz), and at 1.14 V with best-case passives the pushing is over 0.1 %/%.
 
+**The DAC's settling after `fast` opens** (design review R12): the model bench's dac deck records 30 µs after the
+opening and the model's dco_dac carries the fitted settling, its lock cases run to en + 30 µs and lock time is lock for
+good. On the cells before (the model bench of commit db7973f, build/run/settle/m3_*) the current fell −0.35 / −0.48 / −0.59 %
+at tt / slow / fast with tau 14–20 µs, the thin-oxide gate leakage on the filtered lines dropping across R1 and R2, and
+6 / 11 / 14 of the 14 lock cases lost lock in the tracking gear (lock_time up to 21.04 / 25.32 / 22.84 µs). With less
+leakage on those lines (commit 7318630: MB, ML and M1B at 1u/0.5u, ML on its own line, an NMOS-heavy fast switch, R2 300u)
+−0.109 / −0.153 / −0.200 % and lock_time 8.52 / 8.48 / 8.08 µs with no loss of lock (build/run/settle/m5_*, those cells
+less vbl's 10 fF wire load); shortening R1 and R2 instead let 100 kHz–1 MHz bias noise through, which the bang-bang loop
+did not hold (branch h/settle1, failure notes). The margins are thin (`dac_fast_settle` on `signoff/pending`).
+
 **Taps and spur** (the taps bench, 16 mismatch samples at tt, each from an operating point with
 the ring at rest, started by `dco_en`; CI of commit 0fdcb52, before the keepers): tap_spacing 4.58 to 15.80 ps, ten of the 16 samples over 8 ps (samples 2, 3, 4, 5, 6, 8, 10, 11, 14, 16; worst sample 11; before the enables, CI of commit e6ad2ba, 3.74 to 16.12 ps, worst sample 7); tap_start 13.20 to 14.24 ns; 3.75–4.41 CPU-minutes a sample; before the enables the ring's share
 2.4–5.3 ps and the tap buffers' 3.0–7.3 ps (build/run/taps/t16, commit 9484b7a). The spur from
@@ -160,7 +170,10 @@ Plots (each names its run in the datasheet's table of plots): tuning curves
   tracking KP 4, KI 1/8 LSB (the plan's "≈ 2 and 1/32" could not follow the budgeted noise;
   `doc/failures.md`, the logic's notes).
 - `dco_dac` draws 0.5 mA more for its low-noise feed (a second 240 µA reference stage and the
-  regulation's mirrors; 59 pF of MIM on the base line, about 0.054 mm² more).
+  regulation's mirrors; 94 pF of MIM on its gate lines, about 0.063 mm² more). Its gate lines
+  are held to little thin-oxide gate leakage (MB's unit 1u/0.5u, the regulation's load on a line
+  of its own), so that what the leakage drops across the filters once `fast` opens settles
+  within what the tracking gear follows (failure notes, dco_dac).
 
 ## Commands
 

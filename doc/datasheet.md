@@ -79,8 +79,8 @@ CI's run of commit e6ad2ba (`.ci/run` on a clean clone, 2026-12-24) unless named
 | output | 400 … 600 MHz | 403.125 … 596.875 MHz |
 | step | 25 MHz (the reference) | 3.125 MHz (f_ref / 8); with the integer settings every 3.125 MHz step from 400 to 600 MHz |
 | how | mod_counter divides by m; the pointer stays on one tap | on n of every m DCO cycles the pointer hops one tap later (T/8), so fb's period is (m + n/8) T: no sigma-delta, no divider quantisation noise |
-| lock time, from enable (lock_time ≤ 10 µs) | worst 8.041 / 8.361 / 8.361 µs at tt / slow / fast ((24, 0) and (16, 0), model bench with noise) | worst 8.321 / 8.361 / 8.161 µs at tt / slow / fast (twelve cases: (23, 7) at eight ring start phases, (16, 2), (20, 4), (19, 6), (23, 1)); the model has no settling of dco_dac's current after `fast` opens (`dac_fast_settle` on `signoff/pending`): with it the loop loses lock after its first lock at slow and fast |
-| jitter, rms, 2^16 reference cycles, model with the noise of every source (estimate) | jitter_int 8.24 ps at (24, 0), tt (≤ 15 ps, stretch) | jitter_frac 8.33 ps at (23, 7), tt (≤ 18 ps) |
+| lock time, from enable (lock_time ≤ 10 µs), lock for good: the model's dco_dac carries its settling after `fast` opens and each case runs to en + 30 µs | worst 8.161 / 8.201 / 8.081 µs at tt / slow / fast ((24, 0) and (16, 0); the model bench on the cells of commit 7318630 less vbl's wire load, build/run/settle/m5_*) | worst 8.521 / 8.481 / 8.081 µs at tt / slow / fast (twelve cases: (23, 7) at eight ring start phases, (16, 2), (20, 4) and both ends of the band nearest below 600 MHz; the same runs); no loss of lock after the first lock in any case (before the gate-leakage repair of dco_dac up to 21.04 / 25.32 / 22.84 µs, build/run/settle/m3_*) |
+| jitter, rms, 2^16 reference cycles, model with the noise of every source (estimate) | jitter_int 8.51 ps at (24, 0), tt (≤ 15 ps, stretch) | jitter_frac 8.65 ps at (23, 7), tt (≤ 18 ps); both from build/run/settle/m5_tt |
 | fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | met with the model's budgeted noise: −36.50 to −44.92 dBc over the 16 samples, each on its own measured tap errors (taps bench, CI's run of commit e6ad2ba); −36.20 dBc worst at f_ref/8 (3.125 MHz), m = 23, n = 3, tt sample 1 in build/run/taps/t16 (commit 9484b7a); noiseless −33.61 to −36.08 dBc beside it (CI's run) (the bang-bang limit cycle pulled onto f_ref/8 by the tap pattern, which the DCO's own noise breaks up); limit −35 dBc |
 | supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | 3.41 / 2.37 / 7.02 ps pp at tt / slow / fast, (24, 0) (supply bench, branch h/supply commit 666fb61, build/run/supply/s4) | |
 | power at tt, 1.2 V | analog 7.31 mW (loop bench, 600 MHz, into the out_buf's load) + logic 1.35 mW (flow bench, routed, 600 MHz lock run) = 8.65 mW (goal ≤ 50 mW) | the same within the logic's activity |
@@ -97,7 +97,7 @@ every band ends in FAIL with `cal_fail`.
 |---|---|---|
 | dco_core, drawn (Magic), the ring, latches, 15 band loads a node, band decoder | 115.6 × 117.7 µm = 13,610 µm² | `signoff run signoff/dco_core.toml` beside the release read (same clone), SIGNOFF PASS |
 | mudlark_ctrl, routed (OpenROAD, sg13g2_stdcell) | die 200,534 µm², core 168,326 µm², cells 80,138 µm² (6,041 cells; the floorplan set at 45 % utilisation in flow/config.mk) | the release read (`signoff run signoff/mudlark.toml --release` on a clean clone of commit 4a7770d, 2026-12-23), flow bench |
-| the other analog cells (bias_gen, dco_dac with 59 pF of MIM, tap_buf, divider, bbpd, cycle_counter, out_buf) | not drawn: schematics with estimated wire loads; dco_dac's MIM alone is about 0.054 mm² | — |
+| the other analog cells (bias_gen, dco_dac with 94 pF of MIM, tap_buf, divider, bbpd, cycle_counter, out_buf) | not drawn: schematics with estimated wire loads; dco_dac's MIM alone (C1 59, C2 22, CL 7.4, CIA 6 pF) is about 0.063 mm² | the schematic's sizes |
 
 ## Rows by corner
 
@@ -216,7 +216,7 @@ figure, cause and attempts.
   fast in CI's run of commit 0fdcb52 (the plan's 25); the whole transistor loop has not run on the
   present cells. The taps bench took 3.75–4.41 CPU-minutes a sample in that run (the plan's 5).
 - Finds (the plan's budgets): the DCO's power (tap_buf about 2.8 mW at tt against the plan's
-  2.5 mW for the DCO), bias and DAC noise 4.1–5.1 ps against the plan's 3 ps line (the jitter rows
+  2.5 mW for the DCO), bias and DAC noise 4.2–5.2 ps against the plan's 3 ps line (the jitter rows
   met), the fine DAC not monotonic under mismatch (−3 to −11 LSB at segment boundaries), the drawn
   core's wiring (69–71 fF a ring node against 40 fF), the off band loads' floating plates, the
   flow's wall time (11.7 minutes against 10) and its power annotation (port pins only).

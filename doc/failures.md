@@ -2363,3 +2363,75 @@ MHz, the model's 600 MHz code 3662, supply_jitter 2.53 ps pp; at tt 3.89 and at 
 (4.66 and 4.62 with the old points in CI of commit ef43677); hand runs build/run/keeper/supply_slow,
 supply_tt and supply_fast. The margin
 under the guard band's top at slow is 177 LSB; the DCO is not re-centred (signoff/pending).
+
+### dco_dac: the DAC's current settles for tens of microseconds after fast opens, and the loop loses lock after its first lock
+What failed: once the model's dco_dac carries what the dac deck shows after `fast` opens (the
+deck recording 30 us, model/fit.py fitting step + settle (1 - exp(-t/tau))), the model bench's
+lock cases lock first at 7.4-8.6 us and then, in the tracking gear, 6 of 14 at tt, 11 at slow
+and all 14 at fast lose lock once and lock for good only at up to 21.04 / 25.32 / 22.84 us at tt
+/ slow / fast (settle -0.352 / -0.475 / -0.591 % with tau 17.0 / 20.1 / 13.9 us; the model bench
+of commit db7973f, build/run/settle/m3_*). Before, the model applied the step read 0.35 us after
+the opening (0.001-0.006 %) and never drifted.
+Cause: the gate tunnelling current of the thin-oxide PMOS on dco_dac's filtered lines (MB and
+ML on vbf, 1.65 nA at fast for MB alone; the fine cells on vff, 0.69 nA), and at slow the
+junction leakage of the fast switch's PMOS half (70 % of vbf's drop at 125 C), drops across R1
+and R2 once `fast` opens and settles with their R C (14-20 us): at the tracking gear's start,
+about 5 us after the opening, the current still falls about 0.03 %/us at fast, against the
+0.0125 %/us that the tracking integrator (KI 1/8 LSB a cycle) follows. At fast, code 2048, the
+base line's drop is 0.45 % of the current and the fine line's 0.12 % (operating points with
+each resistor shorted in turn, build/run/settle/cand).
+What the loop tolerates (the model's 14 lock cases on the fitted parameters of the same bench at
+slow and fast, build/run/settle/m1_slow and m1_fast, with the settle scaled; build/run/settle/req): at fast x0.5 loses one case, x0.4 and
+x0.35 lose none (worst 8.12 and 8.32 us); at slow x0.5 loses none. And its noise margin is
+small: the model's flicker term x2 holds, x3 already fails lock time at both corners.
+Attempt 1 (branch h/settle1, commit e73cf55, not kept): R1 and R2 cut nine and seven times
+(tau 2-3 us) and the dump regulation's MA2 moved to iref2's line at MA's unit. The settling
+was gone (-0.049 / -0.032 / -0.088 % at tt / slow / fast), but with the filters' corners near
+75 kHz the bias and DAC frequency noise from 100 kHz to 1 MHz rose from 13-17 to 45-52 kHz rms,
+and the model's loop slipped under noise at every corner (lock_us 30 / 25.32 / 29.56 us, the
+jitter runs slipping; build/run/settle/m2_*).
+Attempt 2 (scratch netlist by hand, build/run/settle/cand, c4): C1 and C2 three times (177
+and 66 pF of MIM) with R1 and R2 a third and the second reference stage at three times its
+current: vbf's drop a third (0.113 / 0.228 / 0.150 mV at tt / slow / fast), the noise a little
+lower (4.08 ps in the loop at tt), but the DAC's ready time at slow 1.61 us against the
+sequencer's 1 us (0.98 us now), and the second stage draws 0.96 mA more.
+Finds kept for the next attempt (the same scratch decks): a code step with the filters open
+kicks vff because the dump node doff sits 18-47 mV above xb (the off and on cells' drains
+differ), 0.36 mV for 2048 to 3430 at slow (the current 0.11 % high, relaxing with R2 C2); MA2 on
+iref2's line at MA's unit puts doff within 5 mV of xb and the kick at 0.016 %. MB, ML and M1B
+at 1u/0.5u (the same W/L) cut their gate leakage 2.7-2.9 times at +15 % of the bias and DAC
+noise at 100 kHz (flicker); the fast switch's PMOS half at 4u (dummy 2u) with the NMOS half at
+32u (dummy 16u) cuts vbf's drop at slow 3.7 times and brings the ready time at slow to 0.89 us.
+Attempt 3 (the netlist by hand in a copy of the tree, build/run/settle/m4_*, the cells of the
+fix below with R2 at 600u): MB, ML and M1B at 1u/0.5u, ML on its own line, the NMOS-heavy fast
+switch and R2 halved: settle -0.127 / -0.165 / -0.236 % (tau 13.8 / 17.2 / 11.0 us); lock
+time met at tt and slow (8.52 and 8.56 us), but at fast one case of 14 (int_16) lost lock once
+(lock_us 19.92 us).
+Fix (commit 7318630): as attempt 3 with R2 at 300u (160 kOhm, the fine line's tau near 5 us)
+and MA2 on iref2's line at MA's unit. Settle -0.109 / -0.153 / -0.200 % with tau 13.4 / 18.6 /
+10.7 us at tt / slow / fast; every lock case locks for good at its first lock: lock_us 8.52 /
+8.48 / 8.08 us, no loss of lock; jitter_frac 8.65 ps and jitter_int 8.51 ps at tt (the model
+bench on these cells, build/run/settle/m5_*, without the 10 fF wire load of vbl). The cost:
+the bias and DAC frequency noise from 100 kHz to 1 MHz 23.1 kHz rms at tt against 16.0 (MB's
+flicker, R2's own noise), the noise budget's bias and DAC line 5.03 / 4.15 / 5.19 ps in the loop
+at tt / slow / fast against 4.32 / 3.67 / 4.44 (build/run/settle/m3_*, the cells before). The margins
+are thin on both sides: at fast 0.236 % of settle lost a case (attempt 3) and the loop's noise
+tolerance is about twice the present flicker term (`dac_fast_settle` on signoff/pending).
+
+### logic bench: r7_high_slow could not lock once its parameters came from the present cells
+What failed: with tests/cases/logic_params_tt.txt written again from the model bench at tt (the
+model's new keys for dco_dac's settling; build/run/settle/m7_tt, commit 7318630), the case
+r7_high_slow missed (three checks: (23, 7) not locked by en + 20 us, cal_fail; build/run/settle/l8).
+Cause: the case slows the tuning by a constant, the dco bench's band ceiling at slow over tt's,
+kept from the schematic core (732.3 / 771.8, 5.1 %), while the file it slowed was older still
+(band 15's top 670 MHz at tt, commit d1a15e3). On the present cells band 15 tops out at 617.6
+MHz at tt in the model's fit, and 5.1 % slower is 586 MHz, under the target; the dco bench
+reads 615.69 MHz at tt and 608.24 at slow (1.2 %; build/run/settle/d8_tt, d7_slow). The 638.16
+MHz of CI of commit ef43677 at tt came from a range deck whose operating point failed: its
+current-kick start left the DAC 4.7 % high in the window (1.1025 mA against 1.0533 mA in the model
+bench's ring deck on the same cells, build/run/settle/rng and m3_tt), so the old tt ceiling was not
+the cells'.
+Fix: both factors taken again from the dco bench on the present cells, as the case defines
+them (fast floor 282.70 over tt's 256.13 MHz, +10.4 %; slow ceiling 608.24 over tt's 615.69, -1.2 %):
+the logic bench passes (build/run/settle/l9). The range decks' start by the kick is on
+signoff/pending (dco_range_kick_start).
