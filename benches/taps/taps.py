@@ -34,7 +34,9 @@ divider held in reset. No initial condition anywhere.
            cycle for timing edges). The spacing figures come from this window.
 Where the window runs more than F_FAIL off 600 MHz, the run is made once more from the operating
 point with the code moved by the window's own error (runs = 2); the figures are the second
-run's.
+run's. Where the code is already at the end of its range (band 15 fine 4095 with the window under
+600 MHz), no code reaches 600 MHz on the sample: the bench stops and says so, with the window's
+frequency and the ring's start.
 
 How the selector is stepped and where edges are timed (tap_spacing). With n = 7 the pointer hops
 one tap later on each of the first seven mux cycles after each fb rise, so in every divider
@@ -146,10 +148,11 @@ FINE_LO, FINE_HI = 200, 3895     # fine codes the search keeps to before it move
 # the nominal 600 MHz code (the sampled rows run at the typical corner alone): band 15 of the
 # extracted core, at the fine code whose read forecasts 600 MHz for the window on the mean of tt
 # samples 1 and 2 (614.0 and 606.0 MHz at fine 1820 22-32 ns after dco_en, build/run/taps/op4 at
-# commit ff1c922; DRIFT1, K_NOM). The model bench's ring decks, settled, put 600 MHz near fine
-# 2583 of band 15 (536.1, 587.4 and 637.0 MHz at fine 0, 2048 and 4095, run
-# build/run/base/model_tt, commit c56f8a5): the analog top's ring runs faster for its first 100 ns
-# after a start
+# commit ff1c922; DRIFT1, K_NOM), on the cells of that commit, whose DAC ran high for its first
+# 100 ns after a start. On the present dco_dac (commit 7318630) the ring runs near its settled
+# frequency from the start: the window's 600 MHz code (its code moved by its error at K_NOM) lies
+# at fine 2816 to 4057 on twelve of the 16 tt samples, and four (samples 4, 7, 8, 11) run under 600 MHz at fine 4095 (CI of commit 280f639,
+# a clean clone's build/signoff/mudlark/spec/taps); the read moves the code from CODE0 there
 CODE0 = (15, 1960)
 # the divider's reset is released at T_REL, once the taps have run for over five tap periods (a
 # release 5 ns after the ring started left one sample with no select bit high: failure notes); the
@@ -316,6 +319,12 @@ def next_code(b, c, f):
     return b_new, int(round(min(max(c_new, FINE_LO), FINE_HI)))
 
 
+def code_at_end(band, fine, f):
+    """True where no code moves a window at f nearer 600 MHz: band 15 fine 4095 under it, band 0
+    fine 0 over it."""
+    return (f < F_TARGET and (band, fine) == (15, 4095)) or (f > F_TARGET and (band, fine) == (0, 0))
+
+
 def code_values(band, fine):
     vals = {}
     for i, v in enumerate(bits(band, 4)):
@@ -417,11 +426,16 @@ def measure_figures():
     d = raw["v(xan.xdco.p0)"] - raw["v(xan.xdco.p4)"]
     tp = crossings(t, d, 0.0, True, t_a)
     mux = crossings(t, raw["v(xan.xdiv.mux_out)"], half, True, t_a, T_END)
-    if len(tp) < 4 or len(mux) < 8:
+    if len(tp) < 4:
+        die("the window holds %d ring cycles" % len(tp))
+    period = (tp[-1] - tp[0]) / (len(tp) - 1)
+    if abs(1.0 / (period * F_TARGET) - 1) > F_FAIL:
+        # off 600 MHz: the burst need not lie in the window, so no tap is judged here
+        return dict(period=period, off=True)
+    if len(mux) < 8:
         die("the window holds %d ring cycles and %d mux edges" % (len(tp), len(mux)))
     if tp[-1] < mux[-1]:
         mux = mux[mux < tp[-1]]
-    period = (tp[-1] - tp[0]) / (len(tp) - 1)
     # the tap each mux edge passes: the select bit that is high at its crossing
     sel = np.array([np.interp(mux, t, raw["v(xan.xdiv.s%d)" % k]) for k in range(8)])
     high = sel > half
@@ -448,7 +462,7 @@ def measure_figures():
     vr = float(np.trapezoid(raw["v(xan.xdco.vring)"][m], t[m]) / (t[m][-1] - t[m][0]))
     # supply current over the window's whole ring cycles (the analog top, 1 pF load included)
     ivdd = float(np.trapezoid(-raw["i(vdd)"][m], t[m]) / (t[m][-1] - t[m][0]))
-    return dict(errs=errs, spread=spread, hop_err=hop_err, ring_errs=ring_errs, buf_errs=buf_errs,
+    return dict(off=False, errs=errs, spread=spread, hop_err=hop_err, ring_errs=ring_errs, buf_errs=buf_errs,
                 period=period, vring=vr, ivdd=ivdd, edges=len(mux), hops=len(hops),
                 t_a=float(mux[0]), t_end=float(mux[-1]))
 
@@ -527,7 +541,7 @@ def measure():
     mf = measure_figures()
     f = 1.0 / mf["period"]
     runs = 1
-    if abs(f / F_TARGET - 1) > F_FAIL:
+    if mf["off"] and not code_at_end(st["band"], st["fine"], f):
         # once more from the operating point, the code moved by the window's own error
         band, fine = next_code(st["band"], st["fine"], f)
         say("window at %.3f MHz (band %d fine %d), more than %.0f %% from 600 MHz: run again at band %d "
@@ -540,6 +554,14 @@ def measure():
         f = 1.0 / mf["period"]
         runs = 2
     ts = dcobench.start_time("start")[0]   # (start, periods in order, end of run)
+    if mf["off"]:
+        start = "no start in order" if ts is None else "the ring started in order %.3f ns after dco_en" % (ts * 1e9)
+        if code_at_end(st["band"], st["fine"], f):
+            die("the DCO does not reach 600 MHz on this sample: at band %d fine %d, the end of its code "
+                "range, the window runs at %.3f MHz (%s); no 600 MHz window, so no tap is judged"
+                % (st["band"], st["fine"], f / 1e6, start))
+        die("the window ran at %.3f MHz at band %d fine %d, more than %.0f %% from 600 MHz (%s)"
+            % (f / 1e6, st["band"], st["fine"], F_FAIL * 100, start))
     say("window %.2f to %.2f ns: band %d fine %d, mux edges %.2f to %.2f ns, %d edges, %d hops; "
         "ngspice CPU %.0f s, %d run%s" % (T_WIN * 1e9, T_END * 1e9, st["band"], st["fine"], mf["t_a"] * 1e9,
                                          mf["t_end"] * 1e9, mf["edges"], mf["hops"], cpu_main, runs,
@@ -575,8 +597,6 @@ def measure():
     if ts is None:
         die("the ring was not running in order by the end of the run (%.0f ns after dco_en)"
             % ((T_END - T_EN) * 1e9))
-    if abs(f / F_TARGET - 1) > F_FAIL:
-        die("the window ran at %.3f MHz, more than %.0f %% from 600 MHz" % (f / 1e6, F_FAIL * 100))
     # the spur from this sample's tap errors (benches/taps/spur.py)
     tap_file = os.path.join(RUN, "tap_errors.txt")
     spur.write_tap_file(tap_file, [e * 1e12 for e in mf["errs"]])
