@@ -67,38 +67,39 @@ switched rail) are off and fb is held low (row power_down, the loop bench's disa
 
 ## Results
 
-**CI** (`.ci/run` with HOME unset on a clean clone of commit ef43677, ../shared beside it, 8
-cores, 2026-12-25, a quiet machine): **73 min 50 s** of wall, **exit 2: not green**.
+**CI** (`.ci/run` with HOME unset on a clean clone of commit 280f639, ../shared beside it, 8
+cores, 2026-12-26, a quiet machine): **88 min 25 s** of wall, **exit 2: not green**.
 `signoff/dco_core.toml`, the drawn core with its keepers: **SIGNOFF PASS** (dco_core.area_um2
-13,598). `signoff/mudlark.toml`: **SIGNOFF FAIL**: the supply bench at slow stopped (600 MHz above
-its top tuning point, fine 3584, once the keepers slowed band 15), so supply_jitter had no value
-at slow and the dco_dac fault could not be judged (faults 2 of 3 caught); the rest of spec 26 of 30,
-the open rows tap_spacing, loop_sign and model_match on `signoff/pending`. The bench's top point is
-now the guard band's top, 3839 (commit c92c763; by hand supply_jitter 3.89 / 2.53 / 4.02 ps pp at
-tt / slow / fast, build/run/keeper/supply_tt, supply_slow and supply_fast); CI has not run on it. Only SIGNOFF PASS is signed
-off.
+13,598). `signoff/mudlark.toml`: **SIGNOFF FAIL**: on tt mismatch samples 4, 7, 8 and 11 band 15
+at fine 4095 runs under 600 MHz, so the taps bench stopped there and signoff wrote no value for
+tap_spacing, tap_start and spur (the find `dco_range_mismatch`); the rest of spec 25 of 30 met, the
+open rows loop_sign and model_match on `signoff/pending`; faults 3 of 3 caught. The taps bench now
+says so on such a sample (the code at the end of its range, the window's frequency, the ring's
+start), and tap_start and spur are on `signoff/pending` beside tap_spacing. Only SIGNOFF PASS is
+signed off.
 
 In short, tt / slow / fast, from that run (every row by corner, with its limit and status, is in the
 datasheet's table, written by `doc/datasheet.py` from this run's values; signoff's table labels
 every netlist "schematic", though dco_core is simulated extracted in every bench):
 
-- Met: band_floor 256.44 / 243.53 / 283.37 MHz; band_ceiling 638.16 / 608.75 / 647.21 MHz;
-  band_overlap 13.62 / 11.35 / 13.92 %; pushing_slow 0.033 %/%; dco_start 18.41 / 24.73 / 15.38
-  ns; dac_monotonic −0.0037 / −0.0053 / −0.0029 LSB; tap_start 13.29–14.52 ns over the 16
-  samples; divider_exact 0; divider_error 0.200 / 0.148 / 0.070 ps; bbpd_offset −0.80 / 0.99 /
-  −1.07 ps; duty 49.06–49.70 %; loop_settle 0.48 / 0.44 / 0.48 µs; loop_hold 11.06 / 17.53 /
-  16.14 ps; loop_count 0; loop_near_lock 15.89 / 16.66 / 19.09 ps; power_down 29.62 / 28.83 /
-  34.61 µA; lock_time 8.401 / 8.481 / 8.121 µs; jitter_frac 9.76 ps and jitter_int 7.91 ps at tt
-  (model estimates); spur −35.36 to −46.92 dBc over the 16 samples; supply_jitter 4.66 / — / 4.62
-  ps pp (slow: no value, above); power_analog 7.29 mW at tt; power_logic 1.349 mW; logic_bench 0;
-  logic_reset 0; flow_slack 0.0478 ns; flow_violations 0; the power goal 8.64 mW.
-- Missed: tap_spacing 5.88–17.10 ps, eleven of 16 samples over 8 ps; loop_sign 3 / 4 / 1;
-  model_match 65.96 / 30.59 / 87.29 %.
+- Met: band_floor 256.13 / 241.17 / 282.70 MHz; band_ceiling 615.69 / 608.24 / 646.25 MHz;
+  band_overlap 12.81 / 11.47 / 14.04 %; pushing_slow 0.034 %/%; dco_start 18.69 / 23.84 / 15.68
+  ns; dac_monotonic −0.0139 / −0.0051 / −0.0027 LSB; divider_exact 0; divider_error 0.200 /
+  0.148 / 0.070 ps; bbpd_offset −0.80 / 0.99 / −1.07 ps; duty 49.06–49.70 %; loop_settle 0.52 /
+  0.60 / 0.44 µs; loop_hold 12.38 / 11.16 / 13.80 ps; loop_count 0; loop_near_lock 17.40 / 18.60 /
+  17.75 ps; power_down 29.62 / 28.83 / 34.61 µA; lock_time 8.521 / 8.481 / 8.081 µs with no case
+  losing lock to en + 30 µs; jitter_frac 8.64 ps and jitter_int 8.50 ps at tt (model estimates);
+  supply_jitter 4.74 / 4.78 / 1.18 ps pp; power_analog 7.29 mW at tt; power_logic 1.349 mW;
+  logic_bench 0; logic_reset 0; flow_slack 0.0478 ns; flow_violations 0; the power goal 8.64 mW.
+- Missed: loop_sign 1 / 2 / 1; model_match 38.04 / 46.22 / 56.23 %.
+- No value on four of the 16 samples (the DCO short of 600 MHz there): tap_spacing 7.28–14.70 ps
+  on the other twelve, eleven over 8 ps; tap_start 13.66–14.50 ns and spur −37.10 to −43.97 dBc
+  there, within their limits (the bench's command logs).
 
 **The DCO's keepers** (design review R22): every off band load's switch node in dco_core is held
 by a thick-oxide keeper (0.15/2) to vring, gated by the load's own switch line and drawn under its
 plate. The dco bench prints `drift_ppm`, the ring's frequency at the 600 MHz code on a steady rail
-read at 0.4 and 1.4 µs: in that run −1.89 / 7.51 / 5.70 ppm at tt / slow / fast; at slow 611.5
+read at 0.4 and 1.4 µs: −1.89 / −5.63 / 5.69 ppm at tt / slow / fast in CI of commit 280f639; at slow 611.5
 ppm on the core before the keepers (build/run/keeper/drift04_before_slow, failure notes). The
 keepers cost band 15 about 3.5 % at slow (band_ceiling 630.79 MHz in CI of commit 0fdcb52); the
 DCO is not re-centred (`dco_centre_slow`). The per-tap sizing of review R23 stands on branch
@@ -118,18 +119,23 @@ less vbl's 10 fF wire load); shortening R1 and R2 instead let 100 kHz–1 MHz bi
 did not hold (branch h/settle1, failure notes). The margins are thin (`dac_fast_settle` on `signoff/pending`).
 
 **Taps and spur** (the taps bench, 16 mismatch samples at tt, each from an operating point with
-the ring at rest, started by `dco_en`; CI of commit 0fdcb52, before the keepers): tap_spacing 4.58 to 15.80 ps, ten of the 16 samples over 8 ps (samples 2, 3, 4, 5, 6, 8, 10, 11, 14, 16; worst sample 11; before the enables, CI of commit e6ad2ba, 3.74 to 16.12 ps, worst sample 7); tap_start 13.20 to 14.24 ns; 3.75–4.41 CPU-minutes a sample; before the enables the ring's share
-2.4–5.3 ps and the tap buffers' 3.0–7.3 ps (build/run/taps/t16, commit 9484b7a). The spur from
-each sample's own eight tap errors through the model at m = 23, n = 1…7, with the model's budgeted
-noise on (fixed seeds, 2^12 reference cycles, the noise floor per bin at least 10 dB under −35
-dBc): −36.54 to −50.14 dBc, met; the noiseless figure printed beside it, −33.56 to −35.52 dBc
-(CI of commit 0fdcb52), shows the limit cycle that a noiseless bang-bang loop locks onto the tap
-pattern. Plot: `doc/spur_spectrum.png` (the worst sample of build/run/taps/t16).
+the ring at rest, started by `dco_en`; CI of commit 280f639): on the twelve samples whose DCO
+reaches 600 MHz, tap_spacing 7.28 to 14.70 ps, eleven over 8 ps (worst sample 15), tap_start
+13.66 to 14.50 ns, and the spur from each sample's own eight tap errors through the model at
+m = 23, n = 1…7, with the model's budgeted noise on (fixed seeds, 2^12 reference cycles, the noise
+floor per bin at least 10 dB under −35 dBc), −37.10 to −43.97 dBc. On samples 4, 7, 8 and 11
+band 15 at fine 4095 runs under 600 MHz (589.73 MHz on sample 11): the DAC's full-scale current
+spreads with a sigma of 2.2 % under mismatch (operating points over the 16 seeds, build/run/mm),
+against 2.6 % of range over 600 MHz at tt (`dco_range_mismatch`). The cells before commit 7318630
+spread the same, but their DAC ran about 4.7 % high for the first 100 ns after a start, which is
+when the bench's window runs, so every sample reached 600 MHz there (tap_spacing 5.88–17.10 ps
+over the 16 in CI of commit ef43677). Before the keepers and the enables the ring's share of the
+spacing error was 2.4–5.3 ps and the tap buffers' 3.0–7.3 ps (build/run/taps/t16, commit
+9484b7a). Plot: `doc/spur_spectrum.png` (the worst sample of build/run/taps/t16).
 
 **Supply** (the supply bench: band 15's tuning at three codes, the DAC's supply admittance, the
-static pushing, the model's supply run at 600 MHz with 2 mV at 1 MHz; CI of commit 0fdcb52): supply_jitter
-3.78 / 1.53 / 6.40 ps pp against 65 (3.41 / 2.37 / 7.02 before the enables), in 168–193 CPU-seconds a corner alone (build/run/supply/s4,
-branch h/supply, commit 666fb61).
+static pushing, the model's supply run at 600 MHz with 2 mV at 1 MHz; CI of commit 280f639):
+supply_jitter 4.74 / 4.78 / 1.18 ps pp against 65, in 167–181 CPU-seconds a corner.
 
 **The release read** (`signoff run signoff/mudlark.toml --release` on a clean clone of commit
 4a7770d, 2026-12-23, before the taps bench from an operating point and the supply bench): SIGNOFF
@@ -137,15 +143,15 @@ FAIL; it refused tap_spacing and tap_start (two samples stopped on a time step t
 model_match and spur (then outside CI), and the open list's row for the met power goal. A release
 read takes nothing as open; it has not been run again.
 
-**The logic's flow** (flow bench, CI of commit ef43677; unchanged since the release read): mudlark_ctrl routed on sg13g2_stdcell, 6,041
+**The logic's flow** (flow bench, CI of commit 280f639; unchanged since the release read): mudlark_ctrl routed on sg13g2_stdcell, 6,041
 cells, cell area 80,138 µm², core 168,326 µm², die 200,534 µm²; worst slack 0.0478 ns (hold at
 fast), 0 DRC, 0 unrouted, 0 antenna, 0 slew, cap, fanout or hold violations; 1.349 mW at tt with
-the model's lock-run switching at 600 MHz (0.695 mW of it the clock trees); 11.7 minutes of wall,
-19.9 CPU-minutes (two threads).
+the model's lock-run switching at 600 MHz (0.695 mW of it the clock trees); 17.3 minutes of wall,
+30.4 CPU-minutes (two threads) beside the other runs.
 
-**The faults**: three of three caught in `signoff/mudlark.toml` in CI of commit 0fdcb52, two of three in CI of commit ef43677, where the supply bench at slow gave no value (the pointer slip by the divider's short test, `benches/divider/short.sh`, which `make check` also runs on the design, where it passes, the dco_dac filter capacitor to vss by supply_jitter through the supply bench, the lock detector's rising-edge count by logic_bench; 172 s), and the layout fault by LVS in `signoff/dco_core.toml`. The flow has no planted fault of its own; the logic's fault is the one the logic bench catches.
+**The faults**: three of three caught in `signoff/mudlark.toml` in CI of commit 280f639 (the pointer slip by the divider's short test, `benches/divider/short.sh`, which `make check` also runs on the design, where it passes, the dco_dac filter capacitor to vss by supply_jitter through the supply bench, the lock detector's rising-edge count by logic_bench; 339 s), and the layout fault by LVS in `signoff/dco_core.toml`. The flow has no planted fault of its own; the logic's fault is the one the logic bench catches.
 
-Other figures (release read unless named). **dco**: tuning 16 bands, 256.95–636.94 MHz at tt (CI run above).
+Other figures (release read unless named). **dco**: tuning 16 bands, 256.13–615.69 MHz at tt (CI run above).
 **Noise budget** (`model/noise_budget.py`, estimates, runs nb2_*, commits 2cf4c33 and 82fffed):
 bias and DAC noise in the loop 4.67 / 4.08 / 5.08 ps; ring thermal and flicker 2.68 / 2.62 /
 2.12 ps; reference 0.67 ps. **Loop**: CPU 27.0 / 24.8 / 27.1 minutes a corner (step run 21.8 /
@@ -237,6 +243,8 @@ by the machine's restarts; the loop's corners from 20–21 to 51–55 minutes, t
 54 min 17 s (commit 259f3c9, exit 2: the divider bench at slow stopped on the BBPD's threshold
 moved by its enable; failure notes, bbpd), 49 min 17 s (commit 0fdcb52, the last green run; the loop's
 corners from 17–18 to 42–46 minutes, the faults 172 s after the rows), 73 min 50 s (commit ef43677,
-exit 2, the run above: the dco bench's corners 44-56 minutes with the keepers' decks, the loop's
-corners ending about 70 minutes in).
+exit 2: the dco bench's corners 44-56 minutes with the keepers' decks, the loop's
+corners ending about 70 minutes in), 88 min 25 s (commit 280f639, exit 2, the run above: the model
+bench's corners 27-30 minutes each with its 30 µs DAC deck, its fast corner starting 53 minutes in;
+the dco bench's slow corner 65 minutes).
 The last green run was under the 80 minutes asked; all are over the specification's aim of 30 (`ci_time` on `signoff/pending`).

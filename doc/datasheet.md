@@ -81,9 +81,9 @@ CI's run of commit e6ad2ba (`.ci/run` on a clean clone, 2026-12-24) unless named
 | how | mod_counter divides by m; the pointer stays on one tap | on n of every m DCO cycles the pointer hops one tap later (T/8), so fb's period is (m + n/8) T: no sigma-delta, no divider quantisation noise |
 | lock time, from enable (lock_time ≤ 10 µs), lock for good: the model's dco_dac carries its settling after `fast` opens and each case runs to en + 30 µs | worst 8.161 / 8.201 / 8.081 µs at tt / slow / fast ((24, 0) and (16, 0); the model bench on the cells of commit 7318630 less vbl's wire load, build/run/settle/m5_*) | worst 8.521 / 8.481 / 8.081 µs at tt / slow / fast (twelve cases: (23, 7) at eight ring start phases, (16, 2), (20, 4) and both ends of the band nearest below 600 MHz; the same runs); no loss of lock after the first lock in any case (before the gate-leakage repair of dco_dac up to 21.04 / 25.32 / 22.84 µs, build/run/settle/m3_*) |
 | jitter, rms, 2^16 reference cycles, model with the noise of every source (estimate) | jitter_int 8.51 ps at (24, 0), tt (≤ 15 ps, stretch) | jitter_frac 8.65 ps at (23, 7), tt (≤ 18 ps); both from build/run/settle/m5_tt |
-| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | met with the model's budgeted noise: −36.50 to −44.92 dBc over the 16 samples, each on its own measured tap errors (taps bench, CI's run of commit e6ad2ba); −36.20 dBc worst at f_ref/8 (3.125 MHz), m = 23, n = 3, tt sample 1 in build/run/taps/t16 (commit 9484b7a); noiseless −33.61 to −36.08 dBc beside it (CI's run) (the bang-bang limit cycle pulled onto f_ref/8 by the tap pattern, which the DCO's own noise breaks up); limit −35 dBc |
-| supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | 3.41 / 2.37 / 7.02 ps pp at tt / slow / fast, (24, 0) (supply bench, branch h/supply commit 666fb61, build/run/supply/s4) | |
-| power at tt, 1.2 V | analog 7.31 mW (loop bench, 600 MHz, into the out_buf's load) + logic 1.35 mW (flow bench, routed, 600 MHz lock run) = 8.65 mW (goal ≤ 50 mW) | the same within the logic's activity |
+| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | met with the model's budgeted noise on the twelve tt samples where the DCO reaches 600 MHz: −37.10 to −43.97 dBc, each on its own measured tap errors (taps bench, the command logs of CI's run of commit 280f639); no value on samples 4, 7, 8 and 11, where band 15's top runs under 600 MHz (dco_range_mismatch, open); −36.20 dBc worst at f_ref/8 (3.125 MHz), m = 23, n = 3, tt sample 1 in build/run/taps/t16 (commit 9484b7a); noiseless −33.61 to −36.08 dBc beside it (CI's run) (the bang-bang limit cycle pulled onto f_ref/8 by the tap pattern, which the DCO's own noise breaks up); limit −35 dBc |
+| supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | 4.74 / 4.78 / 1.18 ps pp at tt / slow / fast, (24, 0) (supply bench, CI's run of commit 280f639) | |
+| power at tt, 1.2 V | analog 7.29 mW (loop bench, 600 MHz, into the out_buf's load) + logic 1.35 mW (flow bench, routed, 600 MHz lock run) = 8.64 mW (goal ≤ 50 mW; CI's run of commit 280f639) | the same within the logic's activity |
 
 Start-up in both modes: OFF → BIAS (1 µs, the bias and DAC filters with `fast` shorting them) →
 DCO (ring start) → SEARCH (band search on the cycle counter) → FREQ (a counted frequency step on the
@@ -102,38 +102,38 @@ every band ends in FAIL with `cal_fail`.
 ## Rows by corner
 
 <!-- rows: begin -->
-Rows by corner from CI of commit ef43677 (its build/signoff/mudlark/spec and build/signoff/dco_core/spec; SIGNOFF FAIL: supply_jitter has no value there, since the supply bench stopped at slow on its top tuning point (its tt and fast command logs read 4.66 and 4.62 ps pp); mended in commit c92c763: 3.89 / 2.53 / 4.02 ps pp at tt / slow / fast by hand, build/run/keeper/supply_tt, supply_slow and supply_fast) (table written by `doc/datasheet.py` from that run's
+Rows by corner from CI of commit 280f639 (its build/signoff/mudlark/spec and build/signoff/dco_core/spec; SIGNOFF FAIL: on tt samples 4, 7, 8 and 11 the DCO does not reach 600 MHz, so the taps bench stopped there and signoff wrote no value for tap_spacing, tap_start and spur; the bench's command logs on the other twelve read tap_spacing 7.28 to 14.70 ps, eleven over 8, tap_start 13.66 to 14.50 ns and spur -37.10 to -43.97 dBc; the three rows and the find dco_range_mismatch are on signoff/pending since) (table written by `doc/datasheet.py` from that run's
 values.csv; tt: 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, −40 °C;
 a sampled row gives the least and greatest over its samples at tt).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| band_floor: lowest DCO frequency: band 0 at the lowest fine code | ≤ 400 MHz | 256.4 | 243.5 | 283.4 | met |
-| band_ceiling: highest DCO frequency: band 15 at the highest fine code | ≥ 600 MHz | 638.2 | 608.8 | 647.2 | met |
-| band_overlap: smallest overlap of two adjacent bands over all 15 pairs, as a share of the upper band's lowest frequency | ≥ 3 % | 13.62 | 11.35 | 13.92 | met |
-| pushing_slow: magnitude of DCO frequency change per 1% of supply, worst of the codes for 400, 500 and 600 MHz | ≤ 0.1 %/% | — | 0.03328 | — | met |
-| dco_start: own: from dco_dac enable (bias running, no initial conditions) until all eight taps swing in order at the extreme codes | ≤ 250 ns | 18.41 | 24.73 | 15.38 | met |
-| dac_monotonic: own (review of the first cut, R18): most negative DNL of the 12-bit fine DAC, no mismatch, over every carry of its binary bits (codes 2^k - 1 to 2^k) and every segment boundary: a bang-bang loop needs a monotonic fine code | ≥ -0.5 LSB | -0.003675 | -0.005291 | -0.002896 | met |
-| tap_spacing: largest \|spacing - T/8\| of the eight tap spacings at the selector output, 600 MHz, no trim | ≤ 8 ps | 5.879 to 17.1 (16 of 16 samples) | — | — | missed, pending |
-| tap_start: own: ring start-up on each mismatch sample, from dco_dac enable after the supplies ramp, no initial conditions | ≤ 250 ns | 13.29 to 14.52 (16 of 16 samples) | — | — | met |
+| band_floor: lowest DCO frequency: band 0 at the lowest fine code | ≤ 400 MHz | 256.1 | 241.2 | 282.7 | met |
+| band_ceiling: highest DCO frequency: band 15 at the highest fine code | ≥ 600 MHz | 615.7 | 608.2 | 646.2 | met |
+| band_overlap: smallest overlap of two adjacent bands over all 15 pairs, as a share of the upper band's lowest frequency | ≥ 3 % | 12.81 | 11.47 | 14.04 | met |
+| pushing_slow: magnitude of DCO frequency change per 1% of supply, worst of the codes for 400, 500 and 600 MHz | ≤ 0.1 %/% | — | 0.03406 | — | met |
+| dco_start: own: from dco_dac enable (bias running, no initial conditions) until all eight taps swing in order at the extreme codes | ≤ 250 ns | 18.69 | 23.84 | 15.68 | met |
+| dac_monotonic: own (review of the first cut, R18): most negative DNL of the 12-bit fine DAC, no mismatch, over every carry of its binary bits (codes 2^k - 1 to 2^k) and every segment boundary: a bang-bang loop needs a monotonic fine code | ≥ -0.5 LSB | -0.01388 | -0.00512 | -0.002692 | met |
+| tap_spacing: largest \|spacing - T/8\| of the eight tap spacings at the selector output, 600 MHz, no trim | ≤ 8 ps | not measured | — | — | not measured, pending |
+| tap_start: own: ring start-up on each mismatch sample, from dco_dac enable after the supplies ramp, no initial conditions | ≤ 250 ns | not measured | — | — | not measured, pending |
 | divider_exact: divider periods off m + n/8 by more than T/16, over the bench's (m, n) pairs and both modes | ≤ 0 | 0 | 0 | 0 | met |
 | divider_error: largest \|period - (m + n/8) T\| over the bench's (m, n) pairs | ≤ 2 ps | 0.2 | 0.148 | 0.07 | met |
 | duty_low: own: lowest output duty cycle into the rated load, 400 to 600 MHz | ≥ 45 % | 49.1 | 49.06 | 49.4 | met |
 | duty_high: own: highest output duty cycle into the rated load, 400 to 600 MHz | ≤ 55 % | 49.36 | 49.43 | 49.7 | met |
-| loop_settle: settling run from preset codes and a phase error (transistors, or the fitted behavioural DCO and divider where a corner would take over 30 minutes): time until \|fb - ref\| stays within 25 ps | ≤ 3 us | 0.48 | 0.44 | 0.48 | met |
-| loop_hold: largest \|fb - ref\| over the last 30 reference cycles of the settling run | ≤ 25 ps | 11.06 | 17.53 | 16.14 | met |
+| loop_settle: settling run from preset codes and a phase error (transistors, or the fitted behavioural DCO and divider where a corner would take over 30 minutes): time until \|fb - ref\| stays within 25 ps | ≤ 3 us | 0.52 | 0.6 | 0.44 | met |
+| loop_hold: largest \|fb - ref\| over the last 30 reference cycles of the settling run | ≤ 25 ps | 12.38 | 11.16 | 13.8 | met |
 | loop_count: transistor loop: divider periods that are not m + n/8 DCO periods (counted in taps) | ≤ 0 | 0 | 0 | 0 | met |
-| loop_sign: transistor loop: reference cycles whose code correction has the wrong sign for the measured phase error | ≤ 0 | 3 | 4 | 1 | missed, pending |
-| loop_near_lock: own (review of the first cut, R15): transistor loop (mudlark_analog, no behavioural element) started near lock after the DCO's ready time: largest \|fb - ref\| over every judged cycle of the step run, at least ten | ≤ 25 ps | 15.89 | 16.66 | 19.09 | met |
+| loop_sign: transistor loop: reference cycles whose code correction has the wrong sign for the measured phase error | ≤ 0 | 1 | 2 | 1 | missed, pending |
+| loop_near_lock: own (review of the first cut, R15): transistor loop (mudlark_analog, no behavioural element) started near lock after the DCO's ready time: largest \|fb - ref\| over every judged cycle of the step run, at least ten | ≤ 25 ps | 17.4 | 18.6 | 17.75 | met |
 | bbpd_offset: own (review of the built specification, R26): the detector's decision threshold as fb - ref at its pins, the divider's own fb edge against the reference's edge | ≥ -2 ≤ 2 ps | -0.8 | 0.99 | -1.07 | met |
 | power_down: own (review of the built specification, R24): supply current of the analog top with the IP disabled: bias_en, dco_en and oe low, every input static (an operating point) | ≤ 50 uA | 29.62 | 28.83 | 34.61 | met |
-| model_match: model against transistors on the phase-step response, same corner, codes and step | ≤ 20 % | 65.96 | 30.59 | 87.29 | missed, pending |
-| lock_time: lock from enable, band search included, worst of integer and fractional settings | ≤ 10 us | 8.401 | 8.481 | 8.121 | met |
-| jitter_frac: estimate: rms jitter 10 kHz to 12.5 MHz, fractional mode, worst of (m, n) = (24, 0) and (23, 7) | ≤ 18 ps | 9.764 | — | — | met |
-| jitter_int: estimate: rms jitter 10 kHz to 12.5 MHz, integer mode at 600 MHz | ≤ 15 ps | 7.913 | — | — | met (stretch) |
-| spur: worst fractional spur over n = 1 to 7: the taps bench's own tap errors on each sample, run through the model with its budgeted noise | ≤ -35 dBc | -46.92 to -35.36 (16 of 16 samples) | — | — | met |
-| supply_jitter: peak-to-peak jitter for 2 mV peak supply ripple at 1 MHz, pushing measured with a 1 MHz supply tone, at 600 MHz | ≤ 65 ps | not measured | not measured | not measured | not measured |
-| power_analog: analog blocks in the locked transistor loop, scaled to 600 MHz | ≤ 50 mW | 7.287 | — | — | met |
+| model_match: model against transistors on the phase-step response, same corner, codes and step | ≤ 20 % | 38.04 | 46.22 | 56.23 | missed, pending |
+| lock_time: lock from enable, band search included, worst of integer and fractional settings | ≤ 10 us | 8.521 | 8.481 | 8.081 | met |
+| jitter_frac: estimate: rms jitter 10 kHz to 12.5 MHz, fractional mode, worst of (m, n) = (24, 0) and (23, 7) | ≤ 18 ps | 8.644 | — | — | met |
+| jitter_int: estimate: rms jitter 10 kHz to 12.5 MHz, integer mode at 600 MHz | ≤ 15 ps | 8.504 | — | — | met (stretch) |
+| spur: worst fractional spur over n = 1 to 7: the taps bench's own tap errors on each sample, run through the model with its budgeted noise | ≤ -35 dBc | not measured | — | — | not measured, pending |
+| supply_jitter: peak-to-peak jitter for 2 mV peak supply ripple at 1 MHz, pushing measured with a 1 MHz supply tone, at 600 MHz | ≤ 65 ps | 4.736 | 4.783 | 1.177 | met |
+| power_analog: analog blocks in the locked transistor loop, scaled to 600 MHz | ≤ 50 mW | 7.291 | — | — | met |
 | power_logic: logic from the routed netlist with the locked loop's activity | ≤ 50 mW | 1.349 | — | — | met |
 | logic_bench: failed checks of the self-checking bench around the model, calibration-failure case included | ≤ 0 | 0 | — | — | met |
 | logic_reset: outputs unknown after reset in Icarus | ≤ 0 | 0 | — | — | met |
@@ -145,7 +145,8 @@ a sampled row gives the least and greatest over its samples at tt).
 Notes on the table. Signoff's values table labels every netlist "schematic"; dco_core is
 simulated extracted (capacitance only) in every bench, the other cells from their schematics
 with estimated wire loads. tap_spacing, tap_start and spur are sampled rows: the taps bench gives
-all three on each of the 16 mismatch samples at tt, the table their least and greatest.
+all three on each of the 16 mismatch samples at tt where the DCO reaches 600 MHz, the table their
+least and greatest; where a sample gives none, signoff writes no value for the row.
 pushing_slow is judged at slow only (the specification's corner); the dco bench reads the 400 and
 500 MHz codes there and the 600 MHz code at every corner. core_overlap is the drawn core's own row
 (`signoff/dco_core.toml`, beside the same run).
@@ -192,29 +193,36 @@ on `signoff/pending`.
 
 ## Open items
 
-As they stand after CI's run of commit 0fdcb52; each is a row of `signoff/pending` with its
+As they stand after CI's run of commit 280f639; each is a row of `signoff/pending` with its
 figure, cause and attempts.
 
-- **loop_sign** (missed: 1 / 1 / 1 wrong decisions at tt / slow / fast): the BBPD reads phase
+- **loop_sign** (missed: 1 / 2 / 1 wrong decisions at tt / slow / fast): the BBPD reads phase
   errors within about 4 ps with the wrong sign in the transistor loop (review R17's circuit part,
   the threshold following fb's slow edge, not fixed; the review's R26). The loop locks and holds
   (loop_hold, loop_near_lock met); the wrong decisions are single cycles.
-- **model_match** (missed: 77.59 / 77.25 / 63.29 %): the model's step trajectory differs from
-  the transistors' by about as much as the trajectory itself over cycles 1–9 (the review's R27:
+- **model_match** (missed: 38.04 / 46.22 / 56.23 %): the model's step trajectory differs from
+  the transistors' by about half the trajectory itself over cycles 1–9 (the review's R27:
   the comparison itself is to be rebuilt); lock time and jitter, which come from the model, are
   estimates on that account.
-- **tap_spacing** (missed: 4.58–15.80 ps, ten of the 16 samples over 8 ps): every device of each tap's path at
-  L = 0.13 µm (the review's R23); the repair of the per-tap path comes with the DCO's repair.
-  tap_start and spur are met on all 16 samples.
-- **ci_time**: CI's run of commit 0fdcb52 took 49 min 17 s on 8 cores, under the 80 minutes
-  asked and over the specification's aim of 30 (the loop bench's corners take 25–30 minutes of
-  wall from about 17 minutes in).
-- **power_down** is met (29.62 / 28.83 / 34.61 µA against 50): the BBPD's VDD/2 reference, 29.35
-  / 24.87 / 34.51 µA of it, stays on with `dco_en` low, since a header on it moved the detector's
-  threshold (failure notes); the DCO's leakage 0.25 / 3.70 / 0.08 µA, the rest under 0.2 µA.
-- **loop_cpu**, **loop_full**: the loop bench takes 31.3 / 26.1 / 29.4 CPU-minutes at tt / slow /
-  fast in CI's run of commit 0fdcb52 (the plan's 25); the whole transistor loop has not run on the
-  present cells. The taps bench took 3.75–4.41 CPU-minutes a sample in that run (the plan's 5).
+- **tap_spacing** (missed: 7.28–14.70 ps on twelve of the 16 samples, eleven of them over 8 ps):
+  every device of each tap's path at L = 0.13 µm (the review's R23); the repair of the per-tap
+  path comes with the DCO's repair.
+- **tap_start** and **spur** have no value on samples 4, 7, 8 and 11, and with them tap_spacing:
+  there band 15 at fine 4095 runs under 600 MHz (589.73 MHz on sample 11), so the taps bench has no
+  600 MHz window (dco_range_mismatch: band 15's settled top at tt, 615.69 MHz, lies 2.6 % over 600
+  MHz, and the DAC's full-scale current spreads with a sigma of 2.2 % under mismatch). On the other
+  twelve they are met: 13.66–14.50 ns and −37.10 to −43.97 dBc.
+- **ci_time**: CI's run of commit 280f639 took 88 min 25 s on 8 cores, over the 80 minutes asked
+  and the specification's aim of 30 (the model bench's corners, 27–30 minutes each with the DAC's
+  30 µs deck, and the loop bench's fast corner end last).
+- **power_down** is met (29.62 / 28.83 / 34.61 µA against 50): the BBPD's VDD/2 reference stays on
+  with `dco_en` low, since a header on it moved the detector's threshold (failure notes).
+- **loop_cpu**, **loop_full**: the loop bench takes 49.9 / 40.6 / 53.9 CPU-minutes at tt / slow /
+  fast in CI's run of commit 280f639 (the plan's 25); the whole transistor loop has not run on the
+  present cells.
+- **dac_fast_settle**: dco_dac's current still settles −0.11 / −0.15 / −0.20 %
+  with a time constant of 11–19 µs after `fast` opens; the model's lock cases hold lock with it
+  (none lost at any corner in that run), with thin margins.
 - Finds (the plan's budgets): the DCO's power (tap_buf about 2.8 mW at tt against the plan's
   2.5 mW for the DCO), bias and DAC noise 4.2–5.2 ps against the plan's 3 ps line (the jitter rows
   met), the fine DAC not monotonic under mismatch (−3 to −11 LSB at segment boundaries), the drawn

@@ -2435,3 +2435,24 @@ Fix: both factors taken again from the dco bench on the present cells, as the ca
 them (fast floor 282.70 over tt's 256.13 MHz, +10.4 %; slow ceiling 608.24 over tt's 615.69, -1.2 %):
 the logic bench passes (build/run/settle/l9). The range decks' start by the kick is on
 signoff/pending (dco_range_kick_start).
+
+### taps bench: four mismatch samples lost their 600 MHz window once dco_dac started near its settled current
+What failed: in CI of commit 280f639 (SIGNOFF FAIL) the taps bench stopped on tt samples 4, 7, 8
+and 11, so signoff wrote no value for tap_spacing, tap_start and spur. Samples 4, 7 and 8 stopped
+on "a tap was not passed in the window" at fine 4095; sample 11's window at fine 4095 ran at
+589.73 MHz, more than 1 % under 600 MHz.
+Cause: the DCO does not reach 600 MHz on these samples. The DAC's full-scale current at fine 4095
+(operating points of bias_gen and dco_dac, rail 0.77 V, the taps bench's mismatch header, seeds
+1-16; build/run/mm) spreads 1.012 to 1.096 mA, sigma 2.2 % of the mean, samples 4, 7, 8 and 11
+2.3 to 3.0 % under it, while band 15's settled top at tt is 615.69 MHz, 2.6 % over 600. The cells
+before commit 7318630 spread the same (1.015 to 1.099 mA), but their DAC ran about 4.7 % high for
+the first 100 ns after a start (dco_range_kick_start), when the window runs (53 to 73 ns after
+dco_en): their window's 600 MHz code was near fine 1960, where on the present cells it lies at 2816
+to 4057 on the twelve other samples. On samples 4, 7 and 8 the burst left the window before the
+bench checked the window's frequency, so its message named the taps, not the frequency.
+Fix: the circuit is not mended here: more range at the top belongs with the DCO's range (the cold
+tt range and the crossings); tap_start and spur join tap_spacing on signoff/pending with the find
+dco_range_mismatch. The bench now reads the window's frequency before its taps and, where the code
+is already at the end of its range, stops with the DCO's shortfall named (the window's frequency
+and the ring's start; sample 4: 589.32 MHz, start 14.15 ns, build/run/tapsfix/s4), with no second
+run at the same code; sample 1 gives the same figures as in CI (build/run/tapsfix/s1).
