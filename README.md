@@ -76,7 +76,10 @@ tap_spacing, tap_start and spur (the find `dco_range_mismatch`); the rest of spe
 open rows loop_sign and model_match on `signoff/pending`; faults 3 of 3 caught. The taps bench now
 says so on such a sample (the code at the end of its range, the window's frequency, the ring's
 start), and tap_start and spur are on `signoff/pending` beside tap_spacing. Only SIGNOFF PASS is
-signed off.
+signed off. CI of commit dac7c31 (the taps bench's range stop and these docs, the same way, the
+same day): **89 min 0 s** of wall, exit 0, `signoff/dco_core.toml` SIGNOFF PASS and
+`signoff/mudlark.toml` **SIGNOFF OPEN** (spec 25 of 30, every miss on `signoff/pending`; faults 3
+of 3, 325 s), its figures those of the run above.
 
 In short, tt / slow / fast, from that run (every row by corner, with its limit and status, is in the
 datasheet's table, written by `doc/datasheet.py` from this run's values; signoff's table labels

@@ -455,14 +455,14 @@ Result (dco bench through signoff sim at the commit that put it in): static push
 kOhm / 5.1 MOhm; vring at the top 600 MHz band 0.770 / 0.812 / 0.722 V; 64-LSB code step 10-90%
 in 3.5 / 6.7 / 2.4 ns; ready 657 / 790 / 523 ns; step when fast opens -0.11 / -0.10 / -0.22 %;
 every settle check passed at every corner.
-Run: signoff sim dco at tt, slow and fast (build/run/lead/dco_tt, dco_slow, dco_fast).
+Run: signoff sim dco at tt, slow and fast (its run folders not kept).
 
 ### dco bench and dco_core: two open notes closed by the new feed
 The notes "dco_core: vring above the DAC's headroom at the slow corner (attempt 1, open)" and
 "dco bench: the static pushing read before the DAC settles (open)" are superseded: with the
 feed of attempt 5 vring at slow is 0.812 V (within VDD_min - 0.3 V = 0.84 V) without changing
 the ring, and every pushing read settles within its two-window check at tt, slow and fast
-(signoff sim dco, build/run/lead/dco_tt, dco_slow, dco_fast).
+(signoff sim dco; its run folders not kept).
 
 ### divider bench: 130 CPU-minutes a corner, far over the CI budget
 What failed: the divider bench took 66 minutes of wall time with two processes at tt (about 130
@@ -512,7 +512,7 @@ in the m = 16 chain alone (next note).
 Fix: only the m = 16 cases share a deck (n changes alone); every other case starts from its own
 reset. A change of m in the running loop comes only from a register write, never in lock.
 Run: signoff sim divider at tt and fast (build/run/h-div2/so_tt, so_fast), hand runs at tt
-(build/run/h-div2/t1, t2); build/run/lead/div_fast for the m = 16 chain.
+(build/run/h-div2/t1, t2); a signoff sim divider at fast, its run folder not kept, for the m = 16 chain.
 
 ### divider bench: 30 ps tap edges on one time step left 6.6 ps in a period at fast
 What failed: at the fast corner the m = 16 chain at 400 MHz gave (16,7) -6.64 ps and (16,1)
@@ -545,7 +545,7 @@ at every corner and frequency), judges the periods from the first fb rise after 
 wherever it falls, and prints the t0 rise it follows and the delay (first_fb_edge = 4 at every
 case and corner; 747-753 ps at slow, 383-387 ps at fast). The divider's comment on its first fb
 edge now states the clkc delay.
-Run: signoff sim divider at slow (build/run/h-div2/so_slow, build/run/lead/div_slow); hand run of
+Run: signoff sim divider at slow (build/run/h-div2/so_slow, and a second run whose folder was not kept); hand run of
 the (19,3) deck at slow with the counter's clock saved (build/run/h-div3/h1, top_b); signoff sim
 divider at slow after the fix (build/run/h-div3/slow).
 
