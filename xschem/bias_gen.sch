@@ -4,15 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {bias_gen: current reference with start-up, two 20 uA sinks.
+T {bias_gen: current reference with start-up, two sinks: the DCO's (24 uA at tt) and a spare (20 uA).
 Core: a constant-gm (beta multiplier) loop. Branch 2 is the PMOS diode M2 over a K = 4 NMOS (M2N, source
 resistor R0); branch 1 is the mirror M1 over the NMOS diode M1N. The NMOS sit in weak inversion, so the core
 current is near PTAT over R0: 20 uA at tt, 28 at slow, 17 at fast.
-DCO sink: a quarter of the core (M5N, 5 uA at tt) plus a Vgs/R branch (15 uA at tt): MQN, a copy of M1N at
+DCO sink: a quarter of the core (M5N, 5 uA at tt) plus a Vgs/R branch (18.6 uA at tt): MQN, a copy of M1N at
 the core's current density (fed by MQP/MQC from the core's PMOS line), drives the follower MQF so that
 node g sits at the Vgs of M1N; MQF's whole current flows in RQ, so it is Vgs/R. Summed at iref_dco the two
-move little over the corners (20.5 / 21.1 / 20.2 uA at tt / slow / fast), so the ring's current and rail
-do not rise at slow (review R14: vring <= VDD_min - 0.3 V).
+move little over the corners (23.8 / 24.2 / 23.7 uA at tt / slow / fast), so the ring's current and rail
+do not rise at slow (review R14: vring <= VDD_min - 0.3 V), and the Vgs/R share makes the sum fall only 3-6 %
+from 125 to -40 C (23.1 uA at tt, -40 C; 22.8 at ss, wcs, -40 C), where the PTAT part alone falls by 43 %.
 Supply rejection: every device whose drain sees VDD is cascoded with a regulated or VDD-tracking gate:
 M2N by M2C, regulated by MA2/ML2 (b2 held at Vgs(MA2)); M1 by M1C, whose gate pc = VDD - Vsg(M4) - I R4
 with M4's current from a replica (M3N/M3C) of the output sink; MQP by MQC on the same pc line; the sinks
@@ -253,7 +254,7 @@ C {devices/lab_pin.sym} 2200 780 0 0 {name=l146 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2350 750 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 2350 720 0 0 {name=l147 lab=c3}
 C {devices/lab_pin.sym} 2350 780 0 0 {name=l148 lab=vss}
-T {Vgs/R branch of the DCO sink (15 uA at tt). MQP: 24u/1u, half of M2 (10 uA, PTAT), cascoded by MQC
+T {Vgs/R branch of the DCO sink (18.6 uA at tt). MQP: 24u/1u, half of M2 (10 uA, PTAT), cascoded by MQC
 (2 x 24u/0.5u, M1C's unit at the same density, gate on pc): feeds MQN without the supply moving it.} 3240 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -500 0 0 {name=MQP l=1u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3280 -500 0 0 {name=l149 lab=t}
@@ -279,9 +280,11 @@ C {devices/lab_pin.sym} 3580 -350 0 0 {name=l161 lab=h}
 C {devices/lab_pin.sym} 3620 -380 0 0 {name=l162 lab=iref_dco}
 C {devices/lab_pin.sym} 3620 -350 0 0 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 3620 -320 0 0 {name=l164 lab=g}
-T {RQ: 39u/0.5u rppd, about 21 kOhm: Vgs(M1N)/RQ = 15 uA at tt. Its share against M5N's sets the
-temperature slope: PTAT (M5N) and a Vgs that the ss process lifts at slow (RQ) nearly cancel.} 3540 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 -150 0 0 {name=RQ w=0.5e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RQ: 32u/0.5u rppd, about 17 kOhm: Vgs(M1N)/RQ = 18.6 uA at tt. Its share against M5N's sets the
+temperature slope: PTAT (M5N) and a Vgs that the ss process lifts at slow (RQ) nearly cancel. Its size sets
+the DCO's full scale: with 39u (15 uA, 20.5 uA in all) band 15 at fine 4095 reached only 546 MHz at ss, wcs,
+-40 C (after the DAC's mirror repair); 32u gives 621 MHz there, the lowest top of the crossings.} 3540 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 -150 0 0 {name=RQ w=0.5e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3600 -180 0 0 {name=l165 lab=g}
 C {devices/lab_pin.sym} 3600 -120 0 0 {name=l166 lab=vss}
 T {MQE: en = 0 holds h at vss (MQF off, no current); minimum switch} 3540 260 0 0 0.2 0.2 {}
