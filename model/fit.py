@@ -176,6 +176,17 @@ def dac_weights(dv):
     i0 = need(dv, "i_c0", "dac")
     i1 = need(dv, "i_c4095", "dac")
     w = [(need(dv, "i_b%d" % k, "dac") - i0) / (i1 - i0) for k in range(12)]
+    # an operating point that fell to the transient op took the sources' t = 0 values (en low:
+    # the DAC off, its rail pulled down, the current the other way): a reading of the other sign
+    # than the full scale's, or a bit that does not add, is no reading (failure notes: code 1024
+    # at tt, commit 0224d5d)
+    for k in ["c0"] + ["b%d" % k for k in range(12)]:
+        if not need(dv, "i_" + k, "dac") * i1 > 0:
+            die("dac: the operating point at %s gave %.4g A against %.4g A at 4095: not a reading"
+                % (k, need(dv, "i_" + k, "dac"), i1))
+    if not (abs(i1) > abs(i0) and min(w) > 0):
+        die("dac: a bit weight is not positive (%s): an operating point is not a reading"
+            % ", ".join("%.4g" % x for x in w))
     lsb = (i1 - i0) / 4095
     dnl = []
     for k in range(1, 12):

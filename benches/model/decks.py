@@ -199,6 +199,10 @@ def dac_deck(code, vring, full=True, name="dac"):
     once the long time steps began. full = False: only the operating points and the .ac at
     `code` (the supply bench)."""
     lines = head(name)
+    # rshunt 1 TOhm (1 pA at 1 V, as in the dco bench's decks): without it the operating point at
+    # code 1024 failed gmin and source stepping at tt (commit 0224d5d) and the transient op that
+    # followed took en's value at t = 0, the DAC off (failure notes)
+    lines += [".options rshunt=1e12"]
     lines += ["vdd vdd 0 dc {vdd} ac 1",
               "ven en 0 dc {vdd} pwl(0 0 5n 0 5.02n {vdd})",
               "vfast fast 0 dc {vdd} pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (T_OPEN, T_OPEN + 20e-12),

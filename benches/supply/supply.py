@@ -11,34 +11,35 @@ model bench's fit code (model/fit.py); the model runs are the model bench's jitt
 
 Steps
  1. ring_tune (decks.tune_deck): the DCO with bias_gen as the model bench's ring decks have it,
-    band 15, fine 1024, 2432, 3839 in one transient on the running ring (time step 1/50 of a
+    one band, fine 456, 2148, 3839 in one transient on the running ring (time step 1/50 of a
     600 MHz period, as the push decks): the three tuning points (ring current, frequency, rail
-    voltage) and the code step 2432 -> 3839 read period by period (the DAC's lag on the running
+    voltage) and the code step 2148 -> 3839 read period by period (the DAC's lag on the running
     ring, dac_tau).
-    Band 15 is the band that holds 600 MHz: the logic's band search keeps the highest band
-    whose frequency at the search code (456) is at or below the target (doc/logic.md, band
-    search), and the bench requires f(1024) <= 600 MHz <= f(3839) at band 15: the search code
-    lies below 1024 and the DAC is monotonic by construction, so the search keeps band 15, the
-    top band, and 600 MHz lies inside the frequency step's guard band [256, 3839]. Where that
-    does not hold the bench stops with no figure.
+    The band is the one that the logic's band search keeps: the highest band whose frequency at
+    the search code (456) is at or below the target (doc/logic.md, band search). The bench
+    starts at band 15 and moves down by the bands that f(456) lies over 600 MHz (a band step
+    about 4.5 %), and up again where it went past (ring_tune_bB, one deck a band tried; the one
+    kept is copied to ring_tune). It then requires 600 MHz <= f(3839) at that band, inside the
+    frequency step's guard band [256, 3839]. Where that does not hold the bench stops with no
+    figure.
  2. dac (decks.dac_deck's supply part alone: not its bit weights, not its 1.4 us ready-time
     transient): bias_gen + dco_dac into the rail held at its running value at the 600 MHz code
     (the code where ring_tune, with fast = 1, reads 600 MHz, interpolated; the locked loop, with
     fast = 0, sits higher by the fast step and carries the same current): operating points there
     with fast = 1 and 0 (the settled step when fast opens) and the .ac at 1 Hz and 1 MHz with
     fast = 0: the DAC's supply admittance.
- 3. push_n, push_p (decks.push_deck): static pushing at band 15 and the 600 MHz code, operating
+ 3. push_n, push_p (decks.push_deck): static pushing at that band and the 600 MHz code, operating
     points at VDD and VDD + 1 %.
  4. parameters (model/fit.py's pieces), each measured here or taken as follows:
-      measured: band 15's tuning (ring_tune); dac_i0 and dac_i1, the line in the code through
-        the ring's measured currents at fine 1024 and 3839 (the current at 2432 printed as a
+      measured: the band's tuning (ring_tune); dac_i0 and dac_i1, the line in the code through
+        the ring's measured currents at fine 456 and 3839 (the current at 2148 printed as a
         check); dac_tau (ring_tune's step); dac_fast_step (dac: the settled operating-point step
         at the 600 MHz code; the record runs tens of us after fast opens); dac_y0, dac_yinf, dac_ytau (dac .ac); ring_push (push_n and push_p less the
         DAC's share, as model/fit.py).
       taken, with no bearing on the figure:
         dac_w: binary weights, bit k adds 2^k / 4095 of the span (the cell's binary bits and
           unary segments are exact by construction; the loop moves the code a few tens of LSB);
-        the other fifteen bands: band 15's points (the run never leaves band 15: the logic's
+        the other fifteen bands: the band's points (the run never leaves it: the logic's
           manual override holds it);
         tap_err: 0 (at (24, 0) the pointer never hops, so fb always comes from t0, whose error
           is 0 by definition);
@@ -55,7 +56,7 @@ Steps
         it (tests/cases/logic_params_tt.txt: the typical corner's noise-budget estimate scaled
         to the budget's 4 ps ring and 3 ps bias-and-DAC lines), the same at every corner.
  5. model runs (model/*.sv around rtl/*.sv in Icarus, benches/model/cases.sv's jitter case,
-    phase mode): the logic started with its manual override (MAN: band 15 and the fine code
+    phase mode): the logic started with its manual override (MAN: the band and the fine code
     where the fitted model gives 600 MHz; CTRL: enable and ovr), so that the sequencer runs
     BIAS -> DCO -> ARST -> ACQUIRE -> SHIFT -> TRACK at that band and code with no search or
     frequency step; (24, 0) fractional, 2 mV peak at 1 MHz on the supply; once locked, 1024
@@ -68,8 +69,8 @@ jitter_pp_ps: the noise run's time error folded on the tone's period (25 referen
 samples) and averaged over the record's periods, the part locked to the tone; its peak-to-peak
 (as the model bench computed supply_jitter_pp_ps). jitter_noiseless_pp_ps: the same for the
 noiseless run. pushing_tone_pct_per_pct: |ring_push + s y(1 MHz) VDD|, s = d ln f / d ln I of
-band 15 at the push code's current, y the DAC's admittance (model/fit.py's pushing).
-cpu_s: the bench's own CPU and its child processes'.
+the band at the push code's current, y the DAC's admittance (model/fit.py's pushing).
+band_600: the band kept. cpu_s: the bench's own CPU and its child processes'.
 """
 import json
 import math
@@ -94,11 +95,12 @@ CORNER = mb.CORNER
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 F_TARGET = 600e6
 M, N = 24, 0
-BAND = 15
 GUARD = (256, 3839)                 # the frequency step's guard band at reset (doc/logic.md)
-TUNE_CODES = (1024, 2432, GUARD[1])  # the top at the guard band's top: with the off-load keepers band
-                                  # 15 at slow reads 599.95 MHz at fine 3584 (CI of commit ef43677, its
-                                  # build/signoff/mudlark/spec/supply/slow), 600 MHz near 3590
+SEARCH_CODE = 456                   # the band search's fine code (doc/logic.md)
+TUNE_CODES = (SEARCH_CODE, 2148, GUARD[1])  # the search code, the middle, the guard band's top
+BAND_STEP = 1.045                   # a band step at fine 2048 near 600 MHz (tt: 652.15 over 624.53 MHz,
+                                    # bands 15 and 14; the dco bench, build/run/mend/dco_tt, commit 0224d5d):
+                                    # only where the search starts its next try
 SUPPLY_CYCLES = 16384               # reference cycles of the noise run's record, and of the
 NOISELESS_CYCLES = 4096             # noiseless run's (a limit cycle locked to the tone); the
                                     # design note in doc/failures.md: both against 2^16 at tt
@@ -127,8 +129,8 @@ def interp3(xs, ys, x):
             + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1)))
 
 
-def tune_points():
-    v = fit.read_meas(os.path.join(RUN, "ring_tune.log"))
+def tune_points(name="ring_tune"):
+    v = fit.read_meas(os.path.join(RUN, name + ".log"))
     pts = []
     for j, code in enumerate(TUNE_CODES):
         ta, tc, tb, we = (fit.need(v, "%s_%d" % (q, j), "ring_tune") for q in ("ta", "tc", "tb", "we"))
@@ -152,8 +154,40 @@ def dac_current(p, code, fast_open):
 
 
 def model_f(p, code):
-    """The model's frequency at band 15 and a code, tracking (fast = 0), nominal supply."""
-    return fit.parabola(p["ring"][BAND], dac_current(p, code, True))
+    """The model's frequency at the band (every band holds its points) and a code, tracking
+    (fast = 0), nominal supply."""
+    return fit.parabola(p["ring"][15], dac_current(p, code, True))
+
+
+def find_band():
+    """The logic search's band: the highest whose frequency at the search code is at or below
+    600 MHz, one tuning deck a band tried. Returns the band, its points and its code step."""
+    tried = {}
+    b = 15
+    while True:
+        name = "ring_tune_b%d" % b
+        open(os.path.join(RUN, name + ".sp"), "w").write(decks.tune_deck(name, b, TUNE_CODES, F_TARGET))
+        mb.spice(name)
+        tried[b] = tune_points(name)
+        f0 = tried[b][0][0]["f"]
+        say("ring_tune: band %d fine %d: %.4f MHz" % (b, SEARCH_CODE, f0 / 1e6))
+        if f0 > F_TARGET:
+            if b == 0:
+                die("band 0 runs at %.2f MHz at fine %d, over 600 MHz: no band holds it" % (f0 / 1e6, SEARCH_CODE))
+            step = max(1, int(math.log(f0 / F_TARGET) / math.log(BAND_STEP)))
+            nb = max(b - step, 0)
+            while nb in tried and nb < b - 1:
+                nb += 1
+            b = nb
+            continue
+        if b == 15 or (b + 1 in tried and tried[b + 1][0][0]["f"] > F_TARGET):
+            break
+        b += 1
+    for ext in (".sp", ".log"):
+        src = os.path.join(RUN, "ring_tune_b%d%s" % (b, ext))
+        if os.path.exists(src):
+            open(os.path.join(RUN, "ring_tune" + ext), "w").write(open(src).read())
+    return b, tried[b]
 
 
 def self_cpu():
@@ -172,10 +206,8 @@ def main():
         cycles = (int(os.environ["SUPPLY_BENCH_CYCLES"]),) * 2
     say("supply bench at corner %s, run folder %s" % (CORNER, RUN))
 
-    # 1. band 15's tuning on the running ring
-    open(os.path.join(RUN, "ring_tune.sp"), "w").write(decks.tune_deck("ring_tune", BAND, TUNE_CODES, F_TARGET))
-    mb.spice("ring_tune")
-    pts, tau, _, _ = tune_points()
+    # 1. the band's tuning on the running ring
+    BAND, (pts, tau, _, _) = find_band()
     for q in pts:
         say("ring_tune: band %d fine %d: %.4f MHz over %d periods, ring current %.2f uA, rail %.4f V"
             % (BAND, q["code"], q["f"] / 1e6, q["n"], q["i"] * 1e6, q["vr"]))
@@ -183,8 +215,8 @@ def main():
         die("600 MHz lies outside band %d's fine %d-%d (%.2f-%.2f MHz): the bench's band and codes "
             "do not hold it at this corner" % (BAND, TUNE_CODES[0], TUNE_CODES[2], pts[0]["f"] / 1e6,
                                                pts[2]["f"] / 1e6))
-    say("band %d holds 600 MHz: f(%d) %.2f MHz at or below it (the search code 456 lies lower: the "
-        "search keeps band %d, the top band), f(%d) %.2f MHz above it"
+    say("band %d holds 600 MHz: f(%d) %.2f MHz at or below it (the search keeps band %d, the highest "
+        "such), f(%d) %.2f MHz above it"
         % (BAND, TUNE_CODES[0], pts[0]["f"] / 1e6, BAND, TUNE_CODES[2], pts[2]["f"] / 1e6))
     # the 600 MHz code for the DAC and pushing decks: ln f as a parabola in the code through the
     # three points, solved by bisection; the rail there from the same parabola in vr
@@ -342,6 +374,7 @@ def main():
     for k, v in figs:
         print("%s = %.6g" % (k, v))
     print("jitter_pp_ps = %.6g" % res["supply"][0])
+    print("band_600 = %d" % BAND)
     print("cpu_s = %.1f" % cpu)
 
 

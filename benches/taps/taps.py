@@ -145,15 +145,12 @@ BAND_RATIO = 1.045               # band step at fine 2048 between bands 14 and 1
 K_NOM = 4.0e-5                   # relative fine gain a LSB near 600 MHz (24 kHz / 600 MHz, the same
                                  # ring decks: band 15, fine 2048 to 4095)
 FINE_LO, FINE_HI = 200, 3895     # fine codes the search keeps to before it moves a band
-# the nominal 600 MHz code (the sampled rows run at the typical corner alone): band 15 of the
-# extracted core, at the fine code whose read forecasts 600 MHz for the window on the mean of tt
-# samples 1 and 2 (614.0 and 606.0 MHz at fine 1820 22-32 ns after dco_en, build/run/taps/op4 at
-# commit ff1c922; DRIFT1, K_NOM), on the cells of that commit, whose DAC ran high for its first
-# 100 ns after a start. On the present dco_dac (commit 7318630) the ring runs near its settled
-# frequency from the start: the window's 600 MHz code (its code moved by its error at K_NOM) lies
-# at fine 2816 to 4057 on twelve of the 16 tt samples, and four (samples 4, 7, 8, 11) run under 600 MHz at fine 4095 (CI of commit 280f639,
-# a clean clone's build/signoff/mudlark/spec/taps); the read moves the code from CODE0 there
-CODE0 = (15, 1960)
+# the nominal 600 MHz code (the sampled rows run at the typical corner alone): the dco bench's
+# settled tt curve on the extracted core (band 14: 572.18 MHz at fine 0, 624.53 at fine 2048;
+# build/run/mend/dco_tt at commit 0224d5d), where 600 MHz lies at fine 1112 of band 14. The present
+# dco_dac starts near its settled current, so the window runs near that curve; the read moves the
+# code from CODE0 by each sample's own error
+CODE0 = (14, 1112)
 # the divider's reset is released at T_REL, once the taps have run for over five tap periods (a
 # release 5 ns after the ring started left one sample with no select bit high: failure notes); the
 # divider runs through the search (a code step moves only the ring's speed)
