@@ -2456,3 +2456,41 @@ dco_range_mismatch. The bench now reads the window's frequency before its taps a
 is already at the end of its range, stops with the DCO's shortfall named (the window's frequency
 and the ring's start; sample 4: 589.32 MHz, start 14.15 ns, build/run/tapsfix/s4), with no second
 run at the same code; sample 1 gives the same figures as in CI (build/run/tapsfix/s1).
+
+### DCO range: band 15 missed 600 MHz in the cold at typical silicon
+What failed: band 15 at fine 4095 ran at 572.3 MHz at tt, 1.2 V, -40 C and 572.2 MHz at 1.14 V
+(one window of the range deck's circuit read 101 ns after the start, build/run/top/c0 on the cells
+of commit b8c4ac1; 615.6 MHz at tt, 25 C, where CI reads 615.69), and at ss, wcs, 1.14 V, -40 C at
+512.0 MHz. The project's corners pair -40 C only with ff and best-case passives, so no bench ran
+typical silicon in the cold; the documents gave the cold miss as an effect of worst-case passives.
+Cause: mostly not the reference. bias_gen's DCO sink falls only 4 % from 25 to -40 C at tt (20.47
+to 19.64 uA: its PTAT part falls 27 %, its Vgs/R part rises 4 %), but the DAC's gain fell 4 % more
+(ring current over iref 51.3 to 49.4): in dco_dac's second reference stage the NMOS diode ND sat at
+Vds = Vgs, 0.24 V at 25 C and 0.28 V at -40 C (0.32 V at ss, -40 C), while its mirror NS, under
+the Sooch cascode NSC with the resistor RN, sat at a near-fixed 0.18-0.21 V: NS carried 4 % less
+than ND at 25 C, 8 % less at -40 C and 10 % less at ss, -40 C, 2 % more at 125 C (operating points
+with ammeters in the mirror branches, build/run/top/gain). The ring's frequency per ampere barely
+moves with temperature (586-596 MHz/mA at tt), so band 15's top followed the current.
+Fix (commit 0224d5d): a diode NDC (NSC's size) stacked on ND in RN's place, so NS's drain sits
+where ND's does at every temperature (the ratio 0.98-1.00 at every crossing); that alone gave 603
+MHz at tt, -40 C and 546 MHz at ss, wcs, -40 C (build/run/top/cA). The rest is the full scale:
+bias_gen's RQ 39u to 32u (the DCO sink 20.5 to 23.8 uA at tt, its Vgs/R share up, so the sum falls
+only 3-6 % from 125 to -40 C) and dco_dac's RA 20u to 16.4u (the same Sooch offset at the larger
+current; 20u left the sink's follower 0.03 V at ss, 1.14 V, -40 C). Band 15 at fine 4095 then
+reads 680.7 MHz at tt, -40 C, 621.4 / 635.0 MHz at ss, wcs, -40 C and 1.26 / 1.14 V, 704.5 MHz at
+tt, 25 C, and at least 621 MHz at all twelve crossings of 1.14 / 1.26 V, -40 / 125 C and tt, ss
+(wcs), ff (bcs) (build/run/top/cC); band 0 at fine 0 stays at or under 327 MHz at ff, bcs, 125 C.
+A first try with RQ at 34.5u (build/run/top/cB) left ss, wcs, 1.26 V, -40 C at 592.4 MHz.
+
+### model bench: the DAC deck's operating point at code 1024 took the DAC off, and the loop never locked
+What failed: on the cells of commit 0224d5d the model bench at tt locked in none of its 600 MHz
+cases (lock_us 30 for (23, 7), 24 and integer 16; jitter_frac 160973 ps) and the model asserted
+"ring current not a number or negative" (build/run/mend/model_tt_w10). The fit's bit weight for
+bit 10 was -7.28.
+Cause: in the dac deck every operating point starts over; at code 1024 dynamic gmin, true gmin
+and source stepping all failed, and ngspice's transient operating point that followed took the
+sources at t = 0, where en's waveform is low: the DAC off and the held rail pulled down through
+MVR, +0.79 mA against -1.07 mA. The deck printed that as a reading and the fit took it.
+Fix: the deck carries rshunt 1 TOhm, as the dco bench's decks do (all sixteen operating points
+then converge by gmin stepping, i_b10 -1.0718 mA; build/run/top/opb10, b against a), and the fit
+refuses a reading of the other sign than the full scale's, or a bit weight that is not positive.
