@@ -130,13 +130,14 @@ TMAX_RUN = 64e-12                # largest step outside the window: 26 points a 
 # the window is its mean frequency moved by the ring's drift to the window; a forecast off 600 MHz
 # by more than F_TOL moves the code by the nominal gain at the read's end. The ring drifts down
 # after a start from rest, fast at first (the off band loads' plates charge, the design review,
-# R22): at one code, 614 MHz 24-33 ns after dco_en and 600.7 MHz over the window's 54-72 ns (tt
-# sample 1, build/run/taps/op2 at commit c56f8a5): DRIFT1. Where the window still runs more than
+# R22): at one code, 607.12 MHz 22-32 ns after dco_en and 600.98 MHz over the window's 53-73 ns
+# (tt sample 4 at band 14, fine 1307, build/run/mend/taps_s4 at commit c1396c3; -2.2 % on the cells
+# of commit c56f8a5, whose DAC ran high after a start): DRIFT1. Where the window still runs more than
 # F_FAIL off 600 MHz, the run is made once more from the operating point with the code moved by
 # the window's own error.
 READ = 10e-9                     # the read: six periods, in the start's ringing's tail
 READ_ENDS = (T_EN + 32e-9,)
-DRIFT1 = -0.022
+DRIFT1 = -0.011
 F_TOL = 0.005                    # the figures scale with T: 0.5 % of them
 F_FAIL = 0.01                    # the window must run within 1 % of 600 MHz
 BAND_RATIO = 1.045               # band step at fine 2048 between bands 14 and 15, tt (the model
