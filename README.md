@@ -67,12 +67,15 @@ switched rail) are off and fb is held low (row power_down, the loop bench's disa
 
 ## Results
 
+The CI figures here are of commit 280f639, before the DCO's range over temperature was mended
+(commit 0224d5d; its hand runs are in the paragraph of that name below).
+
 **CI** (`.ci/run` with HOME unset on a clean clone of commit 280f639, ../shared beside it, 8
 cores, 2026-12-26, a quiet machine): **88 min 25 s** of wall, **exit 2: not green**.
 `signoff/dco_core.toml`, the drawn core with its keepers: **SIGNOFF PASS** (dco_core.area_um2
 13,598). `signoff/mudlark.toml`: **SIGNOFF FAIL**: on tt mismatch samples 4, 7, 8 and 11 band 15
 at fine 4095 runs under 600 MHz, so the taps bench stopped there and signoff wrote no value for
-tap_spacing, tap_start and spur (the find `dco_range_mismatch`); the rest of spec 25 of 30 met, the
+tap_spacing, tap_start and spur (the DCO's range, mended since); the rest of spec 25 of 30 met, the
 open rows loop_sign and model_match on `signoff/pending`; faults 3 of 3 caught. The taps bench now
 says so on such a sample (the code at the end of its range, the window's frequency, the ring's
 start), and tap_start and spur are on `signoff/pending` beside tap_spacing. Only SIGNOFF PASS is
@@ -104,12 +107,25 @@ by a thick-oxide keeper (0.15/2) to vring, gated by the load's own switch line a
 plate. The dco bench prints `drift_ppm`, the ring's frequency at the 600 MHz code on a steady rail
 read at 0.4 and 1.4 µs: −1.89 / −5.63 / 5.69 ppm at tt / slow / fast in CI of commit 280f639; at slow 611.5
 ppm on the core before the keepers (build/run/keeper/drift04_before_slow, failure notes). The
-keepers cost band 15 about 3.5 % at slow (band_ceiling 630.79 MHz in CI of commit 0fdcb52); the
-DCO is not re-centred (`dco_centre_slow`). The per-tap sizing of review R23 stands on branch
+keepers cost band 15 about 3.5 % at slow (band_ceiling 630.79 MHz in CI of commit 0fdcb52). The per-tap sizing of review R23 stands on branch
 h/pertap, not merged (tap_spacing 4.15–11.51 ps there, but divider_error 4.517 ps; failure
-notes). The crossings of the ranges (the dco bench by hand) are in the datasheet: at −40 °C
-the top of the range misses 600 MHz at typical transistors and passives too, and with worst-case
-passives by 13-15 % (513.00 and 524.38 MHz), and at 1.14 V with best-case passives the pushing is over 0.1 %/%.
+notes).
+
+**The DCO's range over temperature** (commit 0224d5d): band 15 at fine 4095 reached only 572.3 MHz at
+tt, −40 °C and 512.0 MHz at ss, worst-case passives, 1.14 V, −40 °C on the cells before (one window
+of the range deck's circuit, build/run/top/c0). The cause was mostly dco_dac's second reference
+stage: its NMOS diode ND sat at Vds = Vgs, which rises in the cold, against a near-fixed Vds on its
+mirror NS, so the base current fell 8 % at −40 °C (10 % at ss); bias_gen's sink fell only 4 %. A
+diode NDC stacked on ND now sets NS's drain where ND's is at every temperature, and bias_gen's DCO
+sink is 23.8 µA at tt (RQ 32u; 20.5 before), with dco_dac's RA 16.4u for the same Sooch offset. The
+dco bench by hand on these cells (range decks; build/run/mend/dco_*, build/run/cross/*):
+band_ceiling 704.52 / 678.10 / 755.46 MHz at tt / slow / fast, band_floor 296.00 / 268.82 / 335.09
+MHz, band_overlap 12.07 / 12.27 / 12.59 %; at the crossings the lowest top is 619.73 MHz (ss, wcs,
+1.14 V, −40 °C) and 680.69 MHz at tt, −40 °C, the highest floor 363.74 MHz (ss, bcs, 1.14 V,
+125 °C); the datasheet's crossings table has every crossing. The model bench at tt on them
+(build/run/mend/model_tt): lock_time 8.521 µs, jitter_frac 8.64 ps, jitter_int 8.44 ps, bias and
+DAC noise in the loop 4.34 ps; 600 MHz now lies in band 14 at tt. These figures are hand runs; the
+CI figures in this section are of commit 280f639, before the change.
 
 **The DAC's settling after `fast` opens** (design review R12): the model bench's dac deck records 30 µs after the
 opening and the model's dco_dac carries the fitted settling, its lock cases run to en + 30 µs and lock time is lock for
@@ -122,21 +138,19 @@ less vbl's 10 fF wire load); shortening R1 and R2 instead let 100 kHz–1 MHz bi
 did not hold (branch h/settle1, failure notes). The margins are thin (`dac_fast_settle` on `signoff/pending`).
 
 **Taps and spur** (the taps bench, 16 mismatch samples at tt, each from an operating point with
-the ring at rest, started by `dco_en`; CI of commit 280f639): on the twelve samples whose DCO
-reaches 600 MHz, tap_spacing 7.28 to 14.70 ps, eleven over 8 ps (worst sample 15), tap_start
-13.66 to 14.50 ns, and the spur from each sample's own eight tap errors through the model at
+the ring at rest, started by `dco_en`): on the mended range (the taps bench by hand on the cells of
+commit 0224d5d, build/run/mend/taps, commit 0b509fb) every sample reaches 600 MHz in one run, near
+band 14 fine 1100–1300: tap_spacing 3.79 to 16.67 ps, seven over 8 ps (worst sample 4), tap_start
+12.81 to 13.87 ns, and the spur from each sample's own eight tap errors through the model at
 m = 23, n = 1…7, with the model's budgeted noise on (fixed seeds, 2^12 reference cycles, the noise
-floor per bin at least 10 dB under −35 dBc), −37.10 to −43.97 dBc. On samples 4, 7, 8 and 11
-band 15 at fine 4095 runs under 600 MHz (589.73 MHz on sample 11): the DAC's full-scale current
-spreads with a sigma of 2.2 % under mismatch (operating points over the 16 seeds, build/run/mm),
-against 2.6 % of range over 600 MHz at tt (`dco_range_mismatch`). The cells before commit 7318630
-spread the same, but their DAC ran about 4.7 % high for the first 100 ns after a start, which is
-when the bench's window runs, so every sample reached 600 MHz there (tap_spacing 5.88–17.10 ps
-over the 16 in CI of commit ef43677). Before the keepers and the enables the ring's share of the
-spacing error was 2.4–5.3 ps and the tap buffers' 3.0–7.3 ps (build/run/taps/t16, commit
-9484b7a). Plot: `doc/spur_spectrum.png` (the worst sample of build/run/taps/t16).
+floor per bin at least 10 dB under −35 dBc), −36.50 to −50.12 dBc. In CI of commit 280f639,
+before the mend, four samples ran under 600 MHz at fine 4095 (589.73 MHz on sample 11) and the
+bench had no window there; the other twelve read tap_spacing 7.28 to 14.70 ps. Before the keepers
+and the enables the ring's share of the spacing error was 2.4–5.3 ps and the tap buffers'
+3.0–7.3 ps (build/run/taps/t16, commit 9484b7a). Plot: `doc/spur_spectrum.png` (the worst sample
+of build/run/taps/t16).
 
-**Supply** (the supply bench: band 15's tuning at three codes, the DAC's supply admittance, the
+**Supply** (the supply bench: the tuning of the band that the band search keeps, at three codes, the DAC's supply admittance, the
 static pushing, the model's supply run at 600 MHz with 2 mV at 1 MHz; CI of commit 280f639):
 supply_jitter 4.74 / 4.78 / 1.18 ps pp against 65, in 167–181 CPU-seconds a corner.
 
@@ -178,7 +192,10 @@ Plots (each names its run in the datasheet's table of plots): tuning curves
 - The gear gains, set from the measured DCO gain as the plan says: acquisition KP 128, KI 8 LSB;
   tracking KP 4, KI 1/8 LSB (the plan's "≈ 2 and 1/32" could not follow the budgeted noise;
   `doc/failures.md`, the logic's notes).
-- `dco_dac` draws 0.5 mA more for its low-noise feed (a second 240 µA reference stage and the
+- bias_gen's DCO sink is 23.8 µA at tt, not the plan's 20 µA: the DAC's full scale follows it, and
+  band 15 needs the room to reach 600 MHz at ss with worst-case passives at −40 °C (the spare sink
+  stays at 20 µA).
+- `dco_dac` draws 0.56 mA more for its low-noise feed (a second 285 µA reference stage and the
   regulation's mirrors; 94 pF of MIM on its gate lines, about 0.063 mm² more). Its gate lines
   are held to little thin-oxide gate leakage (MB's unit 1u/0.5u, the regulation's load on a line
   of its own), so that what the leakage drops across the filters once `fast` opens settles

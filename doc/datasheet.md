@@ -16,7 +16,7 @@ estimates, labelled so.
 
 | block | what it is | view |
 |---|---|---|
-| bias_gen | current reference with start-up, two 20 µA sinks (the DAC's and a spare) | schematic |
+| bias_gen | current reference with start-up, two sinks: the DAC's, 23.8 µA at tt (the plan's 20 µA, raised with the DAC's full scale for the range in the cold), and a spare, 20 µA | schematic |
 | dco_dac | PMOS current source into the ring's rail vring, I = I_base + code · I_lsb, 12-bit segmented code, a low-noise filtered base line (`fast` shorts the filters at start-up) | schematic |
 | dco_core | four-stage differential ring (eight taps), 16 graded bands of switched loads, band decoder | **drawn** (Magic), extracted |
 | tap_buf ×8 | a tap's restoring buffer: PMOS pair with mirror load and two inverters, equal load on every tap | schematic |
@@ -81,7 +81,7 @@ CI's run of commit e6ad2ba (`.ci/run` on a clean clone, 2026-12-24) unless named
 | how | mod_counter divides by m; the pointer stays on one tap | on n of every m DCO cycles the pointer hops one tap later (T/8), so fb's period is (m + n/8) T: no sigma-delta, no divider quantisation noise |
 | lock time, from enable (lock_time ≤ 10 µs), lock for good: the model's dco_dac carries its settling after `fast` opens and each case runs to en + 30 µs | worst 8.161 / 8.201 / 8.081 µs at tt / slow / fast ((24, 0) and (16, 0); the model bench on the cells of commit 7318630 less vbl's wire load, build/run/settle/m5_*) | worst 8.521 / 8.481 / 8.081 µs at tt / slow / fast (twelve cases: (23, 7) at eight ring start phases, (16, 2), (20, 4) and both ends of the band nearest below 600 MHz; the same runs); no loss of lock after the first lock in any case (before the gate-leakage repair of dco_dac up to 21.04 / 25.32 / 22.84 µs, build/run/settle/m3_*) |
 | jitter, rms, 2^16 reference cycles, model with the noise of every source (estimate) | jitter_int 8.51 ps at (24, 0), tt (≤ 15 ps, stretch) | jitter_frac 8.65 ps at (23, 7), tt (≤ 18 ps); both from build/run/settle/m5_tt |
-| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | met with the model's budgeted noise on the twelve tt samples where the DCO reaches 600 MHz: −37.10 to −43.97 dBc, each on its own measured tap errors (taps bench, the command logs of CI's run of commit 280f639); no value on samples 4, 7, 8 and 11, where band 15's top runs under 600 MHz (dco_range_mismatch, open); −36.20 dBc worst at f_ref/8 (3.125 MHz), m = 23, n = 3, tt sample 1 in build/run/taps/t16 (commit 9484b7a); noiseless −33.61 to −36.08 dBc beside it (CI's run) (the bang-bang limit cycle pulled onto f_ref/8 by the tap pattern, which the DCO's own noise breaks up); limit −35 dBc |
+| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | met with the model's budgeted noise on all 16 tt samples on the mended range: −36.50 to −50.12 dBc, each on its own measured tap errors (the taps bench by hand, build/run/mend/taps, commit 0b509fb; in CI of commit 280f639 −37.10 to −43.97 dBc on twelve samples, none on the four where the DCO fell short of 600 MHz); −36.20 dBc worst at f_ref/8 (3.125 MHz), m = 23, n = 3, tt sample 1 in build/run/taps/t16 (commit 9484b7a) (the bang-bang limit cycle pulled onto f_ref/8 by the tap pattern, which the DCO's own noise breaks up); limit −35 dBc |
 | supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | 4.74 / 4.78 / 1.18 ps pp at tt / slow / fast, (24, 0) (supply bench, CI's run of commit 280f639) | |
 | power at tt, 1.2 V | analog 7.29 mW (loop bench, 600 MHz, into the out_buf's load) + logic 1.35 mW (flow bench, routed, 600 MHz lock run) = 8.64 mW (goal ≤ 50 mW; CI's run of commit 280f639) | the same within the logic's activity |
 
@@ -100,6 +100,9 @@ every band ends in FAIL with `cal_fail`.
 | the other analog cells (bias_gen, dco_dac with 94 pF of MIM, tap_buf, divider, bbpd, cycle_counter, out_buf) | not drawn: schematics with estimated wire loads; dco_dac's MIM alone (C1 59, C2 22, CL 7.4, CIA 6 pF) is about 0.063 mm² | the schematic's sizes |
 
 ## Rows by corner
+
+The table is CI's run of commit 280f639, before the DCO's range over temperature was mended
+(commit 0224d5d); the band rows on the mended cells are in the crossings table below (hand runs).
 
 <!-- rows: begin -->
 Rows by corner from CI of commit 280f639 (its build/signoff/mudlark/spec and build/signoff/dco_core/spec; SIGNOFF FAIL: on tt samples 4, 7, 8 and 11 the DCO does not reach 600 MHz, so the taps bench stopped there and signoff wrote no value for tap_spacing, tap_start and spur; the bench's command logs on the other twelve read tap_spacing 7.28 to 14.70 ps, eleven over 8, tap_start 13.66 to 14.50 ns and spur -37.10 to -43.97 dBc; the three rows and the find dco_range_mismatch are on signoff/pending since) (table written by `doc/datasheet.py` from that run's
@@ -153,31 +156,66 @@ pushing_slow is judged at slow only (the specification's corner); the dco bench 
 
 ## Crossings
 
-The dco bench once at the crossings of the specification's ranges, by hand outside CI
-(`signoff sim signoff/crossings.toml dco --corner NAME --out build/run/cross/NAME`), on the core
-with the off-load keepers and the present tap buffers and selector, before any re-centring: runs
-of commit 8b2feea (build/run/cross/NAME). Under the load of other runs each bench reached its
-90 minutes in its second wave; the decks it had not run were then run by hand from the same first
-wave with the decks of commit b8c9261 (the same circuits; the pushing and drift decks' start at
-reltol 1e-3, the drift deck with its taps' load: each folder's wave2_by_hand.txt lists them), and
-`benches/dco/dcobench.py figures` read the folder. The other blocks' crossings are not run yet.
+The DCO's range at the crossings of the specification's ranges, on the cells of commit 0224d5d
+(dco_dac's second-stage mirror with the stacked diode NDC, bias_gen's DCO sink at 23.8 µA at tt).
+Two sources, each run by hand outside CI:
 
-| crossing | f_min | f_max | overlap | start | pushing | DAC DNL | drift | met? |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold: ss, 1.14 V, −40 °C, passives wcs | 196.93 MHz | **513.00 MHz** | 13.65 % | start_hi not run | not read | not read | −27.2 ppm (band 15, fine 4095: 513 MHz) | **no**: f_max under 600 MHz; the bias's operating point failed in start_hi, the DAC deck, and push400_n, push400_p and push500_m with the taps' initial condition and with the kick ("trouble with node xbias.enb") |
-| ff_hot_low: ff, 1.14 V, 125 °C, passives bcs | 297.73 MHz | 667.74 MHz | 12.56 % | 28.4 ns | **0.106 %/%** (500 MHz) | **−2.18 LSB** | −7.5 ppm | band rows yes; pushing over 0.1, the DAC not monotonic; the DAC deck's ready_ns not read (its settling crossing not found), so the figures were read without it |
-| ss_bcs: ss, 1.14 V, 125 °C, passives bcs | 337.99 MHz | 760.80 MHz | 11.58 % | 19.6 ns | **0.306 %/%** (400 MHz; 0.286 and 0.295 at 500 and 600) | −0.0075 LSB | 1.9 ppm | band rows yes; pushing three times the row's 0.1 |
-| ff_wcs: ff, 1.26 V, −40 °C, passives wcs | 206.42 MHz | **524.38 MHz** | 13.48 % | 19.2 ns | 0.088 %/% (500 MHz) | −0.0021 LSB | 6.6 ppm | **no**: f_max under 600 MHz |
+- the dco bench at the six crossings of `signoff/crossings.toml` and at the three corners
+  (`signoff sim signoff/crossings.toml dco --corner NAME --out build/run/cross/NAME`, and
+  `signoff/mudlark.toml` into build/run/mend/dco_NAME): every range deck ran (16 bands at fine 0,
+  2048 and 4095; f_min, f_max and the overlap read from them by `benches/dco/dcobench.py`'s range
+  part). The runs went beside eleven others, so the slow corner's and five crossings' stopped at
+  the bench's 90 minutes in their second wave, and ss_cold's ended when its start_lo and dac
+  decks failed their operating point (the bias's, as on the cells before). Pushing, the DAC's DNL,
+  drift and start are therefore not read at the crossings on these cells (`dco_crossing_reads`);
+  tt's and fast's ran whole (start 17.08 / 14.15 ns, dac_monotonic −0.0036 / −0.0029 LSB);
+- one window of the same circuit (bias_gen, the DCO with its tap loads and receivers) at band 15,
+  fine 4095 and at band 0, fine 0, read from 101 ns after the start, at all twelve crossings of
+  1.14 / 1.26 V, −40 / 125 °C and tt (typical passives), ss (worst-case), ff (best-case)
+  (build/run/top/cC and cF).
 
-At −40 °C the top of the range misses 600 MHz at typical transistors and passives too (no run of
-the project yet), and by 13-15 % with worst-case passives (the two cold crossings above): the
-DAC's current comes from bias_gen's constant-gm reference, whose current goes as 1/(µ R²): the
-worst-case resistor and the higher mobility at −40 °C both lower it. The slow corner (ss, wcs,
-125 °C) reads 608.75 MHz on the same core (build/run/keeper/dco_slow, commit 8b2feea). Both
-crossings at 1.14 V with best-case passives push harder than the corners (0.032 %/% at slow in
-that run); not analysed: a likely cause is the higher reference current, which leaves the DAC's
-output less headroom at the low supply. Not mended here; the finds `dco_range_cold_wcs` and `dco_crossing_reads`
-on `signoff/pending`.
+| crossing (dco bench) | f_min | f_max | overlap | met? |
+|---|---|---|---|---|
+| tt, 1.2 V, 25 °C (the corner) | 296.00 MHz | 704.52 MHz | 12.07 % | yes |
+| slow: ss, wcs, 1.14 V, 125 °C | 268.82 MHz | 678.10 MHz | 12.27 % | yes |
+| fast: ff, bcs, 1.26 V, −40 °C | 335.09 MHz | 755.46 MHz | 12.59 % | yes |
+| tt_cold: tt, 1.2 V, −40 °C | 284.45 MHz | 680.69 MHz | 12.63 % | yes |
+| tt_cold_low: tt, 1.14 V, −40 °C | 284.11 MHz | 680.78 MHz | 12.63 % | yes |
+| ss_cold: ss, wcs, 1.14 V, −40 °C | 242.50 MHz | 619.73 MHz | 12.81 % | yes |
+| ff_hot_low: ff, bcs, 1.14 V, 125 °C | 323.28 MHz | 724.95 MHz | 12.93 % | yes |
+| ff_wcs: ff, wcs, 1.26 V, −40 °C (passives against transistors) | 245.11 MHz | 615.01 MHz | 11.70 % | yes |
+| ss_bcs: ss, bcs, 1.14 V, 125 °C (passives against transistors) | 363.74 MHz | 798.72 MHz | 8.54 % | yes |
+
+| crossing (one window) | band 0, fine 0 | band 15, fine 4095 | ≥ 600 MHz at the top, ≤ 400 at the floor? |
+|---|---|---|---|
+| tt, 1.14 V, −40 °C | 284.3 MHz | 680.7 MHz | yes |
+| tt, 1.26 V, −40 °C | 285.0 MHz | 680.9 MHz | yes |
+| tt, 1.14 V, 125 °C | 308.3 MHz (kick) | 726.0 MHz | yes |
+| tt, 1.26 V, 125 °C | 309.8 MHz | 728.5 MHz | yes |
+| ss, wcs, 1.14 V, −40 °C | 242.5 MHz (the dco bench, ss_cold) | 628.4 MHz (kick, read at 290 ns) | yes |
+| ss, wcs, 1.26 V, −40 °C | not read | 621.4 MHz | top yes |
+| ss, wcs, 1.14 V, 125 °C | 268.8 MHz (the dco bench, slow) | 678.0 MHz | yes |
+| ss, wcs, 1.26 V, 125 °C | not read | 671.1 MHz | top yes |
+| ff, bcs, 1.14 V, −40 °C | 334.2 MHz | 753.9 MHz | yes |
+| ff, bcs, 1.26 V, −40 °C | 335.2 MHz | 755.6 MHz | yes |
+| ff, bcs, 1.14 V, 125 °C | 323.4 MHz | 724.8 MHz | yes |
+| ff, bcs, 1.26 V, 125 °C | 326.9 MHz (kick) | 732.0 MHz | yes |
+| ff, wcs, 1.26 V, −40 °C (passives against transistors) | 245.1 MHz (the dco bench, ff_wcs) | 615.1 MHz | yes |
+| ss, bcs, 1.14 V, 125 °C (passives against transistors) | 366.3 MHz | 798.7 MHz (the dco bench, ss_bcs) | yes |
+
+One window (build/run/top/cC for band 15, cF for band 0; the netlists of commit 0224d5d). "(kick)": the operating point with the taps' initial condition failed, so the ring was
+started by a 40 ps current pulse and read from 116 ns, where a kicked start reads the DAC high
+(the find `dco_range_kick_start`: at ss, wcs, 1.14 V, −40 °C 635.0 MHz at 116 ns against 628.4 at
+290 ns); band 0 at ss with worst-case passives at 1.26 V was not read (the window held under two
+periods); the ss floors lie under the ss_bcs floor, the highest.
+
+The lowest top, ss with worst-case passives at −40 °C, keeps the frequency step's guard band:
+band 15's fine code moves the frequency about 1 % over its top 256 LSB (704.52 / 652.15 MHz at
+fine 4095 / 2048 at tt), so 600 MHz lies under fine 3839 wherever band 15 tops out over about
+606 MHz. On the cells before (commit b8c4ac1, one window, build/run/top/c0) band 15's top was
+572.3 MHz at tt, −40 °C and 512.0 MHz at ss, wcs, 1.14 V, −40 °C: dco_dac's second-stage NMOS
+mirror lost 8–10 % of the base current in the cold, and the full scale had no room for it
+(failure notes).
 
 ## Plots
 
@@ -193,8 +231,8 @@ on `signoff/pending`.
 
 ## Open items
 
-As they stand after CI's run of commit 280f639; each is a row of `signoff/pending` with its
-figure, cause and attempts.
+As they stand after CI's run of commit 280f639 and the hand runs of the range mend (commit
+0224d5d); each is a row of `signoff/pending` with its figure, cause and attempts.
 
 - **loop_sign** (missed: 1 / 2 / 1 wrong decisions at tt / slow / fast): the BBPD reads phase
   errors within about 4 ps with the wrong sign in the transistor loop (review R17's circuit part,
@@ -204,14 +242,10 @@ figure, cause and attempts.
   the transistors' by about half the trajectory itself over cycles 1–9 (the review's R27:
   the comparison itself is to be rebuilt); lock time and jitter, which come from the model, are
   estimates on that account.
-- **tap_spacing** (missed: 7.28–14.70 ps on twelve of the 16 samples, eleven of them over 8 ps):
-  every device of each tap's path at L = 0.13 µm (the review's R23); the repair of the per-tap
-  path comes with the DCO's repair.
-- **tap_start** and **spur** have no value on samples 4, 7, 8 and 11, and with them tap_spacing:
-  there band 15 at fine 4095 runs under 600 MHz (589.73 MHz on sample 11), so the taps bench has no
-  600 MHz window (dco_range_mismatch: band 15's settled top at tt, 615.69 MHz, lies 2.6 % over 600
-  MHz, and the DAC's full-scale current spreads with a sigma of 2.2 % under mismatch). On the other
-  twelve they are met: 13.66–14.50 ns and −37.10 to −43.97 dBc.
+- **tap_spacing** (missed: 3.79–16.67 ps over the 16 samples, seven over 8 ps, on the mended range;
+  the taps bench by hand, build/run/mend/taps): every device of each tap's path at L = 0.13 µm (the
+  review's R23); the repair of the per-tap path comes with the DCO's repair. tap_start (12.81–13.87
+  ns) and spur (−36.50 to −50.12 dBc) are met on all 16 there.
 - **ci_time**: CI's run of commit 280f639 took 88 min 25 s on 8 cores, over the 80 minutes asked
   and the specification's aim of 30 (the model bench's corners, 27–30 minutes each with the DAC's
   30 µs deck, and the loop bench's fast corner end last).
@@ -224,7 +258,7 @@ figure, cause and attempts.
   with a time constant of 11–19 µs after `fast` opens; the model's lock cases hold lock with it
   (none lost at any corner in that run), with thin margins.
 - Finds (the plan's budgets): the DCO's power (tap_buf about 2.8 mW at tt against the plan's
-  2.5 mW for the DCO), bias and DAC noise 4.2–5.2 ps against the plan's 3 ps line (the jitter rows
+  2.5 mW for the DCO), bias and DAC noise 4.34 ps at tt on the mended cells (4.2–5.2 ps over the corners before) against the plan's 3 ps line (the jitter rows
   met), the fine DAC not monotonic under mismatch (−3 to −11 LSB at segment boundaries), the drawn
   core's wiring (69–71 fF a ring node against 40 fF), the off band loads' floating plates, the
   flow's wall time (11.7 minutes against 10) and its power annotation (port pins only).

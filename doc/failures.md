@@ -2305,7 +2305,9 @@ with bcs passives the pushing is over the row's 0.1 %/%: 0.306 at ss, 125 C and 
 Cause: the DAC's current follows bias_gen's constant-gm reference, 1/(mu R^2); cold raises mu,
 wcs raises R; the three corners pair slow with hot and fast with bcs, so they never met it. The
 pushing and DNL at the low supply are not analysed.
-Fix: not made; the finds dco_range_cold_wcs and dco_crossing_reads on signoff/pending.
+Fix: not made here; the finds dco_range_cold_wcs and dco_crossing_reads went on signoff/pending.
+The range was mended later (commit 0224d5d; "DCO range: band 15 missed 600 MHz in the cold at
+typical silicon", below): the cause named here, the reference, was the smaller part.
 
 ### dco bench: more than an hour at slow one deck at a time with the keepers
 What failed: with the windows 100 ns after the start (above) and the drift deck, the slow corner's
@@ -2455,7 +2457,8 @@ tt range and the crossings); tap_start and spur join tap_spacing on signoff/pend
 dco_range_mismatch. The bench now reads the window's frequency before its taps and, where the code
 is already at the end of its range, stops with the DCO's shortfall named (the window's frequency
 and the ring's start; sample 4: 589.32 MHz, start 14.15 ns, build/run/tapsfix/s4), with no second
-run at the same code; sample 1 gives the same figures as in CI (build/run/tapsfix/s1).
+run at the same code; sample 1 gives the same figures as in CI (build/run/tapsfix/s1). With the
+range mended (commit 0224d5d) every sample reaches 600 MHz in one run (build/run/mend/taps).
 
 ### DCO range: band 15 missed 600 MHz in the cold at typical silicon
 What failed: band 15 at fine 4095 ran at 572.3 MHz at tt, 1.2 V, -40 C and 572.2 MHz at 1.14 V

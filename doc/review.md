@@ -30,7 +30,8 @@ is in the README's results table with the run that made it.
 | R20 | the divider's first period after reset | `divider` bench: thirteen releases over a DCO period at the top frequency and 500 MHz (restart decks): `first_edge_error_tdco`, `restart_misses`, `restart_periods_wrong` | covered: reset paths on mux_out and fen holding fb low give a first edge N·T after the release: first_edge_error_tdco 0.647 / 0.681 / 0.544 DCO periods, restart_misses 0, restart_periods_wrong 0, wrong_periods 0 at tt / slow / fast (divider bench, commits d01600a for tt and fast, 6089a18 for slow) |
 | R21 | out_buf's oe flops have no clear | `outbuf` bench from a cold start with oe = 0: `pulses_oe_low` | covered: out_buf's flops cleared by rst_n (dco_en): pulses_oe_low 0, runt 0, duty 49.10–49.36 / 49.06–49.43 / 49.40–49.70 % at tt / slow / fast (outbuf bench, commit 2d08e8a) |
 | N1 | (a find of this project) bias and DAC current noise into the ring rail eight times its line: 23 ps in the loop | `model/noise_budget.py` at tt, slow, fast (also inside the model bench) | partly: a second reference stage, R1 270 kΩ and 59 pF of MIM on the base line: 115 → 21.7 pA/√Hz at 1 MHz (MB 2u/1u, commit 82fffed); with MB at 1u/0.5u for its gate leakage (commit 7318630) 5.03 / 4.15 / 5.19 ps in the loop at tt / slow / fast against the plan's 3 ps line (noise budget inside the model bench, build/run/settle/m5_*); the random sources together 5.57 / 4.78 / 5.60 ps; jitter_frac met (8.65 ps, model bench tt, build/run/settle/m5_tt); the line stays on signoff/pending as bias_dac_noise |
-| N2 | (a find of this project) the DCO misses 600 MHz on four of the 16 tt mismatch samples: band 15's settled top leaves 2.6 % against the DAC full scale's 2.2 % sigma | taps bench: its range stop (the window's frequency at fine 4095) | open: samples 4, 7, 8, 11 (589.73 MHz on sample 11, CI of commit 280f639); `dco_range_mismatch` on signoff/pending |
+| N2 | (a find of this project) the DCO misses 600 MHz on four of the 16 tt mismatch samples: band 15's settled top leaves 2.6 % against the DAC full scale's 2.2 % sigma | taps bench: its range stop (the window's frequency at fine 4095) | mended with the range (commit 0224d5d, band 15 at 704.52 MHz at tt): every one of the 16 samples reaches 600 MHz in one run (the taps bench by hand, build/run/mend/taps, commit 0b509fb) |
+| N3 | (a find of this project) band 15 missed 600 MHz at typical silicon, −40 °C (572.3 MHz): dco_dac's second-stage mirror lost 8 % of the base current in the cold | dco bench at tt_cold, tt_cold_low (signoff/crossings.toml) | mended: NDC stacked diode, DCO sink 23.8 µA: 680.69 MHz (build/run/cross/tt_cold, commit 0224d5d) |
 
 The second review's cases ("Cases from a second review of the plan") are recorded in
 `doc/design_review.rst`; what covers each:
@@ -87,4 +88,6 @@ logic inside the model; the design review of the architecture), labelled by read
 
 Also seen in that review and not built yet: p0's extra 1 fF in the ring and the tap dummies
 without the receivers' Miller charge (the per-tap path's repair), and the crossings before the
-corners (slow and cold, fast and hot at low supply, the passives against the transistors): not run.
+corners (slow and cold, fast and hot at low supply, the passives against the transistors): the
+dco bench's range part at six crossings (the datasheet's crossings table); their pushing, DNL,
+drift and start not read on the present cells (`dco_crossing_reads`).
