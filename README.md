@@ -68,7 +68,14 @@ switched rail) are off and fb is held low (row power_down, the loop bench's disa
 ## Results
 
 The CI figures here are of commit 280f639, before the DCO's range over temperature was mended
-(commit 0224d5d; its hand runs are in the paragraph of that name below).
+(commit 0224d5d; its hand runs are in the paragraph of that name below). CI of commit 0c9f8e9 (the
+mended range with these docs, the same way, 2026-12-26): **95 min 19 s**, exit 2,
+`signoff/dco_core.toml` SIGNOFF PASS, `signoff/mudlark.toml` **SIGNOFF FAIL**: power_down read
+335.46 µA at fast, where the disabled run's operating point landed on a contended state of
+out_buf's output flops (`signoff/pending`, power_down); spec 26 of 30, faults 3 of 3. Its band rows
+equal the hand runs below; pushing_slow 0.0867 %/% (0.034 before), supply_jitter 4.82 / 10.40 /
+4.64 ps pp, lock_time 8.521 / 8.321 / 8.401 µs, tap_spacing 3.79–16.67 ps (seven over 8), tap_start
+and spur met on all 16 samples (12.81–13.87 ns, −36.50 to −50.12 dBc).
 
 **CI** (`.ci/run` with HOME unset on a clean clone of commit 280f639, ../shared beside it, 8
 cores, 2026-12-26, a quiet machine): **88 min 25 s** of wall, **exit 2: not green**.

@@ -249,8 +249,11 @@ As they stand after CI's run of commit 280f639 and the hand runs of the range me
 - **ci_time**: CI's run of commit 280f639 took 88 min 25 s on 8 cores, over the 80 minutes asked
   and the specification's aim of 30 (the model bench's corners, 27–30 minutes each with the DAC's
   30 µs deck, and the loop bench's fast corner end last).
-- **power_down** is met (29.62 / 28.83 / 34.61 µA against 50): the BBPD's VDD/2 reference stays on
-  with `dco_en` low, since a header on it moved the detector's threshold (failure notes).
+- **power_down** (missed at fast in CI of commit 0c9f8e9: 335.46 µA; 29.62 / 28.87 µA at tt / slow):
+  the disabled run's operating point landed on a contended state of out_buf's output flops (q high
+  with its clear active), 300.86 µA of it in out_buf; 34.61 µA at fast in CI of commit 280f639. The
+  BBPD's VDD/2 reference stays on with `dco_en` low, since a header on it moved the detector's
+  threshold (failure notes).
 - **loop_cpu**, **loop_full**: the loop bench takes 49.9 / 40.6 / 53.9 CPU-minutes at tt / slow /
   fast in CI's run of commit 280f639 (the plan's 25); the whole transistor loop has not run on the
   present cells.

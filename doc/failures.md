@@ -2497,3 +2497,17 @@ MVR, +0.79 mA against -1.07 mA. The deck printed that as a reading and the fit t
 Fix: the deck carries rshunt 1 TOhm, as the dco bench's decks do (all sixteen operating points
 then converge by gmin stepping, i_b10 -1.0718 mA; build/run/top/opb10, b against a), and the fit
 refuses a reading of the other sign than the full scale's, or a bit weight that is not positive.
+
+### loop bench: the disabled run's operating point on a contended state of out_buf's flops
+What failed: in CI of commit 0c9f8e9 power_down read 335.46 uA at fast (29.62 / 28.87 uA at tt /
+slow; 34.61 uA at fast in CI of commit 280f639), SIGNOFF FAIL.
+Cause: not the changed cells (bias_gen's share 0.002 uA, dco_dac's with the ring 0.079 uA). The
+disabled run takes a first operating point at rshunt 1e8 (46.78 uA, out_buf's q at 0 V) as the
+guess of the one at 1e12; that one landed on out_buf's output flops with q at 1.26 V and qb at
+0.35 V while rst_n low holds their clear, out_buf drawing 300.86 uA and the BBPD 34.51 uA (CI's
+build/signoff/mudlark/spec/loop/fast, disabled_guess_nodes.txt against disabled_nodes.txt). The
+chip does not hold that state once the clear has acted; the bench takes the operating point it
+finds, and the cells' change moved the solver's path.
+Fix: not made; power_down is on signoff/pending with its figure and cause. The mend is the
+disabled run's start (the cleared state held by a short transient from the first guess, or
+nodesets on out_buf's flops), then a CI.
