@@ -2506,8 +2506,9 @@ disabled run takes a first operating point at rshunt 1e8 (46.78 uA, out_buf's q 
 guess of the one at 1e12; that one landed on out_buf's output flops with q at 1.26 V and qb at
 0.35 V while rst_n low holds their clear, out_buf drawing 300.86 uA and the BBPD 34.51 uA (CI's
 build/signoff/mudlark/spec/loop/fast, disabled_guess_nodes.txt against disabled_nodes.txt). The
-chip does not hold that state once the clear has acted; the bench takes the operating point it
-finds, and the cells' change moved the solver's path.
+chip does not hold that state once the clear has acted: the same deck run as a transient from the
+first guess's node voltages settles to 36.0 uA over 1.9-2.0 us (build/run/pd, d_tr2.sp); the bench
+takes the operating point it finds, and the cells' change moved the solver's path.
 Fix: not made; power_down is on signoff/pending with its figure and cause. The mend is the
 disabled run's start (the cleared state held by a short transient from the first guess, or
 nodesets on out_buf's flops), then a CI.
