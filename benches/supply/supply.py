@@ -165,20 +165,20 @@ def find_band():
     tried = {}
     b = 15
     while True:
-        name = "ring_tune_b%d" % b
-        open(os.path.join(RUN, name + ".sp"), "w").write(decks.tune_deck(name, b, TUNE_CODES, F_TARGET))
-        mb.spice(name)
-        tried[b] = tune_points(name)
+        if b not in tried:
+            name = "ring_tune_b%d" % b
+            open(os.path.join(RUN, name + ".sp"), "w").write(decks.tune_deck(name, b, TUNE_CODES, F_TARGET))
+            mb.spice(name)
+            tried[b] = tune_points(name)
+            say("ring_tune: band %d fine %d: %.4f MHz" % (b, SEARCH_CODE, tried[b][0][0]["f"] / 1e6))
         f0 = tried[b][0][0]["f"]
-        say("ring_tune: band %d fine %d: %.4f MHz" % (b, SEARCH_CODE, f0 / 1e6))
         if f0 > F_TARGET:
             if b == 0:
                 die("band 0 runs at %.2f MHz at fine %d, over 600 MHz: no band holds it" % (f0 / 1e6, SEARCH_CODE))
             step = max(1, int(math.log(f0 / F_TARGET) / math.log(BAND_STEP)))
-            nb = max(b - step, 0)
-            while nb in tried and nb < b - 1:
-                nb += 1
-            b = nb
+            # never under a band already read at or below 600 MHz: the search's band is above it
+            below = [t for t in tried if tried[t][0][0]["f"] <= F_TARGET]
+            b = max([b - step, 0] + below)
             continue
         if b == 15 or (b + 1 in tried and tried[b + 1][0][0]["f"] > F_TARGET):
             break
