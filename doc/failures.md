@@ -2512,3 +2512,23 @@ takes the operating point it finds, and the cells' change moved the solver's pat
 Fix: not made; power_down is on signoff/pending with its figure and cause. The mend is the
 disabled run's start (the cleared state held by a short transient from the first guess, or
 nodesets on out_buf's flops), then a CI.
+
+### bias_gen: the core crept up for 1.8 us after en at ff, 1.14 V, 125 C (start-up)
+What failed: the model bench at the crossings ff_hot_low (ff, bcs, 1.14 V, 125 C) and ff_hot
+(1.26 V) stopped in its dac deck: the DAC's output never came within 0.1 % of its operating point
+before fast opened at 1 us (0.376 mA at 1 us against 0.985 mA; the cells of commit d66e20d,
+build/run/ff/model_ff_hot_low, model_ff_hot). By hand, bias_gen + dco_dac from en to 0.1 % of the
+operating point: 2.02 / 1.07 us at ff, 125 C, 1.14 / 1.26 V; 0.50 / 0.68 / 0.87 us at fast / tt /
+slow; 1.44 us at ss, wcs, 1.14 V, -40 C (build/run/ff/start, st_base_*).
+Cause: MS1 (8u/0.5u, gate on t) senses M2's current at a shorter length than M2's 1u; at 125 C
+with ff transistors it carried MS2's 4.3 uA when M2 had 7.7 uA of its 20, so s rose and the
+start-up let go while M1C's gate pc still sat 0.23 V under M1C's source (M4 and R4 hold pc up,
+MS7 at 1u/0.5u pulled it down too weakly): branch 1 was starved (d at 0.105 V against 0.245 V)
+and the loop crept up on its own (ammeters in the deck, build/run/ff/start, amm_ff.sp).
+Tried: MS1 at 8u/1u (M2's length): at fast and at tt, -40 C s then stayed at 0.58-0.70 V at the
+operating point, MS3 and MS7 on, the reference 3 % off (v2, v4); MS3 at 8u: ff, 125 C worse
+(1.18 us, v6); MS7 at 16u: the transient's first operating point failed at ss, -40 C (v5).
+Fix: MS7 at 4u/0.5u: 0.86 / 0.68 us at ff, 125 C, 1.14 / 1.26 V, 0.48 / 0.61 / 0.75 us at fast /
+tt / slow, the operating points unchanged (MS7 is off there; v1). Left: 1.34 us at ss, wcs,
+1.14 V, -40 C, where the core also creeps with the start-up still on (a find on signoff/pending,
+bias_start_ss_cold).
