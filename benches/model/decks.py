@@ -204,7 +204,12 @@ def dac_deck(code, vring, full=True, name="dac"):
     # followed took en's value at t = 0, the DAC off (failure notes)
     lines += [".options rshunt=1e12"]
     lines += ["vdd vdd 0 dc {vdd} ac 1",
-              "ven en 0 dc {vdd} pwl(0 0 5n 0 5.02n {vdd})",
+              # en is DC for the operating points; its rise at 5 ns is given to the transient alone
+              # (alter below): where every operating-point method fails, ngspice's fallback, a
+              # transient operating point, takes the sources at t = 0, and with the rise in the
+              # source that was en low, the DAC off (code 1024 at tt on the cells of commit
+              # 32a1774, failure notes)
+              "ven en 0 dc {vdd}",
               "vfast fast 0 dc {vdd} pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (T_OPEN, T_OPEN + 20e-12),
               "vrail vr 0 %.5g" % vring,
               "xb en fast iref iaux vdd 0 bias_gen",
@@ -233,6 +238,7 @@ def dac_deck(code, vring, full=True, name="dac"):
     # transient at code 2048 from no bias: ready time and the step when fast opens
     ctl += set_code(2048) + ["alter vfast dc = $hiv", "op", "let iop = -i(vrail)",
                              'set iopv = "$&iop"',
+                             "alter @ven[pwl] = [ 0 0 5n 0 5.02n $hiv ]",
                              "option reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear",
                              # steps of at most 5 ns: within 0.0005 % of 1 ns steps over the
                              # record, 6 times cheaper (bias_gen + dco_dac at slow, on the cells of

@@ -2532,3 +2532,42 @@ Fix: MS7 at 4u/0.5u: 0.86 / 0.68 us at ff, 125 C, 1.14 / 1.26 V, 0.48 / 0.61 / 0
 tt / slow, the operating points unchanged (MS7 is off there; v1). Left: 1.34 us at ss, wcs,
 1.14 V, -40 C, where the core also creeps with the start-up still on (a find on signoff/pending,
 bias_start_ss_cold).
+
+### dco_dac: at ff, 125 C the DAC still settled -0.4 % after fast opened, and the loop lost lock after its first lock
+What failed: the model bench at the crossings ff_hot_low and ff_hot (ff, bcs, 125 C, 1.14 / 1.26 V;
+signoff/crossings.toml), on the cells of commit 60e2254 (bias_gen's start-up mended, dco_dac as
+before): dac_settle -0.405 / -0.409 % with tau 11.9 / 12.1 us, 10 and 9 of the 14 lock cases lost
+lock once after their first lock, lock_time 24.801 / 21.161 us against 10 (build/run/ffa/
+model_ff_hot_low, model_ff_hot). At the three corners the model bench had read -0.109 / -0.153 /
+-0.200 % on the cells of commit 7318630 (the earlier repair), which the loop follows.
+Cause: operating points with fast = 1 and 0 at code 1024, an ammeter in every device terminal on
+the filtered lines, and each path taken off the line in turn by a copy of the line's voltage
+(build/run/ff/probe, base_* and iso*): at ff, 1.14 V, 125 C vbf rose 0.410 mV (0.148 at fast), of
+which MB's thin-oxide gate current 1.41 nA (0.67 nA at fast: the tunnelling doubles from -40 to
+125 C), the fast switch's PMOS junctions in the VDD well 0.37 nA, the NMOS junction -0.06 nA;
+vff 0.156 mV (the fine cells' gates 0.98 nA). With MB's gate current taken off vbf the step fell
+from -0.404 to -0.135 %; with ML's off it did not move.
+Fix (commit 32a1774): MB, M1B and ML as thick-oxide PMOS (sg13_hv_pmos 8u/0.5u: no gate
+tunnelling; in moderate inversion at 2.9 uA a unit, 97 % of its current at Vds 0.15 V, its noise
+current at 100 kHz about a third of the thin-oxide unit's, single devices by .noise, build/run/ff/hv),
+the PMOS halves of the vbf and vbl fast switches removed (the thick-oxide diode puts vb2 at
+0.33-0.76 V, where the NMOS halves carry the charging alone), RB 16u -> 3u (the larger Vsg of
+M1B: with RB at 6u the second stage's sink NSC went into triode at ss, 1.14 V, -40 C and the base
+current fell 3.2 %; at 2u the fine cells kept 0.13 V at ff, 1.14 V, 125 C). The model bench on
+those cells (build/run/hv/model_*): dac_settle -0.087 / -0.080 % (tau 6.0 / 5.7 us) at ff_hot_low /
+ff_hot, -0.048 / -0.046 % at slow / fast; no case loses lock at any of them; lock_time 8.201 us at
+ff_hot, 8.721 / 8.361 us at slow / fast. Left: at ff_hot_low the case (16, 2) reads 27.041 us
+with no loss of lock: one fb - ref excursion over 50 ps at 27 us under the model's noise (its
+fixed seed; 32 other seeds give 7.76-8.61 us, build/run/hv/seeds); on signoff/pending
+(crossings_lock_time). The bias and DAC noise in the loop fell (3.79 / 4.15 ps at slow / fast
+against 4.15 / 5.19).
+
+### model bench: the DAC deck's operating point at code 1024 fell to the fallback with en low again
+What failed: on the cells of commit 32a1774 the model bench at tt stopped in its fit: "the
+operating point at b10 gave 0.0007946 A against -0.001262 A at 4095: not a reading"
+(build/run/hv/model_tt).
+Cause: as before (the DAC deck at code 1024): gmin and source stepping failed there, and
+ngspice's fallback, a transient operating point, took en's waveform at t = 0, low.
+Fix: en is a DC source through the operating points, and its rise at 5 ns is set by alter just
+before the transient: the fallback then lands on the running DAC (i_b10 -1.07698 mA, ready time
+564 ns; the same deck by hand, build/run/hv/dacfix, dac_a.sp).
