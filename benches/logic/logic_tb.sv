@@ -31,12 +31,11 @@
 //                DCO 2.5 % (runs of about 20) or 10 % (runs of about 5, only the count test
 //                refuses) off its calibration from each divider restart on (R3); lock, oe and
 //                the gear shift never, FAIL after three failed acquisitions
-//   r7_low_fast, r7_high_slow  406.25 MHz with the tuning 13.2 % fast (the fast corner's band
-//                floor over the typical, dco bench) and 596.875 MHz with it 3.7 % slow (the slow
+//   r7_low_fast, r7_high_slow  406.25 MHz with the tuning 13.7 % fast (the fast corner's band
+//                floor over the typical, dco bench) and 596.875 MHz with it 5.3 % slow (the slow
 //                corner's band ceiling over the typical): both lock (R7). The dco bench's figures
-//                on the cells of commit 0224d5d (build/run/mend/dco_fast, dco_tt; at slow its range
-//                decks, build/run/mend/dco_slow, whose run stopped at its time limit in wave 2)
-//   r7_unreachable  600 MHz with the tuning 30 % slow (top of band 15 about 493 MHz): cal_fail,
+//                on the cells of commit 32a1774 (build/run/hv/dco_fast, dco_tt, dco_slow)
+//   r7_unreachable  600 MHz with the tuning 30 % slow (top of band 15 about 496 MHz): cal_fail,
 //                lock 0, oe 0, the DCO parked on band 15
 //   retune_in_band  locked at (23,4), a write of (23,5): FREQ from the present band, no
 //                search, relock; retune_new_band  locked at (23,4), a write of (17,0): the
@@ -312,9 +311,9 @@ module logic_tb;
         // ---------------------------------------------------------------------------------
         C_R7_LOW_FAST, C_R7_HIGH_SLOW: begin
             if (cid == C_R7_LOW_FAST) begin
-                m.dco_shift = 335.087 / 295.998 - 1.0; mm = 16; nn = 2;
+                m.dco_shift = 336.123 / 295.500 - 1.0; mm = 16; nn = 2;
             end else begin
-                m.dco_shift = 678.104 / 704.523 - 1.0; mm = 23; nn = 7;
+                m.dco_shift = 668.449 / 706.165 - 1.0; mm = 23; nn = 7;
             end
             note($sformatf("tuning moved %+.1f %% (the dco bench's band floor at fast, or ceiling at slow, over tt's)",
                            m.dco_shift * 100.0));
@@ -325,7 +324,7 @@ module logic_tb;
         // ---------------------------------------------------------------------------------
         C_R7_UNREACHABLE: begin
             m.dco_shift = -0.30;
-            note("tuning 30 % slow: band 15 tops out near 493 MHz; target (24, 0) 600 MHz");
+            note("tuning 30 % slow: band 15 tops out near 496 MHz; target (24, 0) 600 MHz");
             start(24, 0, 1'b1);
             wait_state(S_FAIL, 20.0, ok);
             ref_cycles(4);
