@@ -136,13 +136,17 @@ CI figures in this section are of commit 280f639, before the change.
 
 **The DAC's settling after `fast` opens** (design review R12): the model bench's dac deck records 30 µs after the
 opening and the model's dco_dac carries the fitted settling, its lock cases run to en + 30 µs and lock time is lock for
-good. On the cells before (the model bench of commit db7973f, build/run/settle/m3_*) the current fell −0.35 / −0.48 / −0.59 %
-at tt / slow / fast with tau 14–20 µs, the thin-oxide gate leakage on the filtered lines dropping across R1 and R2, and
-6 / 11 / 14 of the 14 lock cases lost lock in the tracking gear (lock_time up to 21.04 / 25.32 / 22.84 µs). With less
-leakage on those lines (commit 7318630: MB, ML and M1B at 1u/0.5u, ML on its own line, an NMOS-heavy fast switch, R2 300u)
-−0.109 / −0.153 / −0.200 % and lock_time 8.52 / 8.48 / 8.08 µs with no loss of lock (build/run/settle/m5_*, those cells
-less vbl's 10 fF wire load); shortening R1 and R2 instead let 100 kHz–1 MHz bias noise through, which the bang-bang loop
-did not hold (branch h/settle1, failure notes). The margins are thin (`dac_fast_settle` on `signoff/pending`).
+good. What leaks onto the filtered gate lines drops across their resistors once `fast` opens and moves the DCO for
+microseconds into the tracking gear; the base source MB, its diode M1B and the regulation's load ML are thick-oxide PMOS
+(no gate tunnelling) and the fast switches on their lines NMOS alone, so the fine cells' gate leakage on vff is what is
+left. The model bench on these cells (commit 32a1774, the bench of commit 6b3c6ff at tt; build/run/hv/model_*): the
+current settles −0.018 / −0.048 / −0.046 % at tt / slow / fast and −0.087 / −0.080 % at ff, 125 °C, 1.14 / 1.26 V (the
+crossings ff_hot_low and ff_hot), no lock case loses lock after its first lock, lock_time 8.321 / 8.721 / 8.361 µs and
+8.201 µs at ff_hot. At ff_hot_low one case of 14, (16, 2), reads 27.041 µs: it locks at 8.201 µs and keeps lock, but
+one fb − ref excursion over 50 ps comes at 27 µs under the model's noise (`crossings_lock_time` on `signoff/pending`).
+With the thin-oxide units (commit 60e2254) the settling at ff, 125 °C was −0.41 % and 10 / 9 of the 14 cases lost lock
+after their first lock (lock_time 24.801 / 21.161 µs; build/run/ffa/model_*); shortening R1 and R2 instead let 100 kHz–1
+MHz bias noise through, which the bang-bang loop did not hold (branch h/settle1, failure notes).
 
 **Taps and spur** (the taps bench, 16 mismatch samples at tt, each from an operating point with
 the ring at rest, started by `dco_en`): on the mended range (the taps bench by hand on the cells of
@@ -203,10 +207,11 @@ Plots (each names its run in the datasheet's table of plots): tuning curves
   band 15 needs the room to reach 600 MHz at ss with worst-case passives at −40 °C (the spare sink
   stays at 20 µA).
 - `dco_dac` draws 0.56 mA more for its low-noise feed (a second 285 µA reference stage and the
-  regulation's mirrors; 94 pF of MIM on its gate lines, about 0.063 mm² more). Its gate lines
-  are held to little thin-oxide gate leakage (MB's unit 1u/0.5u, the regulation's load on a line
-  of its own), so that what the leakage drops across the filters once `fast` opens settles
-  within what the tracking gear follows (failure notes, dco_dac).
+  regulation's mirrors; 94 pF of MIM on its gate lines, about 0.063 mm² more). Its base source MB,
+  that source's diode M1B and the regulation's load ML are thick-oxide PMOS (`sg13_hv_pmos`), which
+  the plan does not name: thin oxide tunnels onto the filtered gate lines, and what it drops across
+  the filters once `fast` opens moved the DCO faster than the tracking gear follows at ff, 125 °C
+  (failure notes, dco_dac).
 
 ## Commands
 

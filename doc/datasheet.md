@@ -79,8 +79,8 @@ CI's run of commit e6ad2ba (`.ci/run` on a clean clone, 2026-12-24) unless named
 | output | 400 … 600 MHz | 403.125 … 596.875 MHz |
 | step | 25 MHz (the reference) | 3.125 MHz (f_ref / 8); with the integer settings every 3.125 MHz step from 400 to 600 MHz |
 | how | mod_counter divides by m; the pointer stays on one tap | on n of every m DCO cycles the pointer hops one tap later (T/8), so fb's period is (m + n/8) T: no sigma-delta, no divider quantisation noise |
-| lock time, from enable (lock_time ≤ 10 µs), lock for good: the model's dco_dac carries its settling after `fast` opens and each case runs to en + 30 µs | worst 8.161 / 8.201 / 8.081 µs at tt / slow / fast ((24, 0) and (16, 0); the model bench on the cells of commit 7318630 less vbl's wire load, build/run/settle/m5_*) | worst 8.521 / 8.481 / 8.081 µs at tt / slow / fast (twelve cases: (23, 7) at eight ring start phases, (16, 2), (20, 4) and both ends of the band nearest below 600 MHz; the same runs); no loss of lock after the first lock in any case (before the gate-leakage repair of dco_dac up to 21.04 / 25.32 / 22.84 µs, build/run/settle/m3_*) |
-| jitter, rms, 2^16 reference cycles, model with the noise of every source (estimate) | jitter_int 8.51 ps at (24, 0), tt (≤ 15 ps, stretch) | jitter_frac 8.65 ps at (23, 7), tt (≤ 18 ps); both from build/run/settle/m5_tt |
+| lock time, from enable (lock_time ≤ 10 µs), lock for good: the model's dco_dac carries its settling after `fast` opens and each case runs to en + 30 µs | worst 7.761 / 8.121 / 8.001 µs at tt / slow / fast, 8.121 / 7.761 µs at ff, 125 °C, 1.26 / 1.14 V ((24, 0) and (16, 0); the model bench on the cells of commit 32a1774, build/run/hv/model_*, tt with the bench of commit 6b3c6ff) | worst 8.321 / 8.721 / 8.361 µs at tt / slow / fast and 8.201 µs at ff, 125 °C, 1.26 V (twelve cases: (23, 7) at eight ring start phases, (16, 2), (20, 4) and both ends of the band nearest below 600 MHz; the same runs); no loss of lock after the first lock in any case at these corners and at ff, 125 °C, 1.14 V, where (16, 2) reads 27.041 µs all the same (one fb − ref excursion over 50 ps at 27 µs under the model's noise; `crossings_lock_time`); the thin-oxide base of commit 60e2254 lost lock there in 10 / 9 of the 14 cases (24.801 / 21.161 µs at 1.14 / 1.26 V, build/run/ffa/model_*) |
+| jitter, rms, 2^16 reference cycles, model with the noise of every source (estimate) | jitter_int 8.13 ps at (24, 0), tt (≤ 15 ps, stretch) | jitter_frac 8.31 ps at (23, 7), tt (≤ 18 ps); both from the model bench on the cells of commit 32a1774, build/run/hv/model_tt2 |
 | fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | met with the model's budgeted noise on all 16 tt samples on the mended range: −36.50 to −50.12 dBc, each on its own measured tap errors (the taps bench by hand, build/run/mend/taps, commit 0b509fb; in CI of commit 280f639 −37.10 to −43.97 dBc on twelve samples, none on the four where the DCO fell short of 600 MHz); −36.20 dBc worst at f_ref/8 (3.125 MHz), m = 23, n = 3, tt sample 1 in build/run/taps/t16 (commit 9484b7a) (the bang-bang limit cycle pulled onto f_ref/8 by the tap pattern, which the DCO's own noise breaks up); limit −35 dBc |
 | supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | 4.74 / 4.78 / 1.18 ps pp at tt / slow / fast, (24, 0) (supply bench, CI's run of commit 280f639) | |
 | power at tt, 1.2 V | analog 7.29 mW (loop bench, 600 MHz, into the out_buf's load) + logic 1.35 mW (flow bench, routed, 600 MHz lock run) = 8.64 mW (goal ≤ 50 mW; CI's run of commit 280f639) | the same within the logic's activity |

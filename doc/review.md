@@ -18,7 +18,7 @@ is in the README's results table with the run that made it.
 | R9 | ring start-up unguarded | `dco` bench: `start_ns` with no initial conditions at the extreme codes, every corner (row dco_start); tap_start with mismatch not built yet | partly: `start_ns` 23.0 / 31.2 / 19.2 ns at tt / slow / fast, no initial conditions, both extreme codes (dco bench, commit 8275396; row dco_start met); tap_start with mismatch samples waits for the taps bench (signoff/pending) |
 | R10 | transistor loop does not fit CI | `loop` bench: two-run form, each figure naming its run; `make loop-full` recorded | partly: the `loop` bench is the two-run form (behavioural settling run fitted at that corner; ten reference cycles on `mudlark_analog` on transistors started in lock, 17.5 ps step) and prints the run of each figure; tt met (settle 0.56 µs, hold 14.5 ps, count 0, sign 0); fast: settle 0.48 µs, hold 17.2 ps, count 0, 4 sign errors; slow: no figure (CI's run of commit cfe8328); 42–44 CPU-minutes a corner; `make loop-full` not run on the present cells (all on signoff/pending) |
 | R11 | presets from block decks miss the loop deck | `loop` bench: presets from a free-running pre-run of the same deck at that corner | partly: presets from the pre-run part of the same transistor deck at that corner; at tt the step run began at −17.3 ps as asked, but the DCO's start drift walked it to −77 ps over ten cycles; at slow the preset did not settle in 8 reads (signoff/pending: loop_settle, loop_start_drift) |
-| R12 | bias filter breaks the ready time | `dco` bench: `ready_ns` and `fast_step_pct`; the model bench's dac deck, 30 us after fast opens (`dac_settle_pct`, `dac_settle_tau_us`), carried into the model's lock cases run to en + 30 us | covered: ready_ns 750 / 980 / 533 ns (dco bench, commit 82fffed); the settling after the opening -0.109 / -0.153 / -0.200 % at tt / slow / fast, lock_us 8.52 / 8.48 / 8.08 us with no loss of lock (build/run/settle/m5_*, commit 7318630's cells less vbl's wire load); before the gate-leakage repair -0.35 to -0.59 % and the loop lost lock in the tracking gear (build/run/settle/m3_*); thin margins on `signoff/pending` (dac_fast_settle) |
+| R12 | bias filter breaks the ready time | `dco` bench: `ready_ns` and `fast_step_pct`; the model bench's dac deck, 30 us after fast opens (`dac_settle_pct`, `dac_settle_tau_us`), carried into the model's lock cases run to en + 30 us; the model bench at the crossings ff_hot_low and ff_hot | covered: ready_ns 565 / 690 / 430 ns at tt / slow / fast (dco bench by hand on the cells of commit 32a1774, build/run/hv/dco_*); the settling after the opening −0.022 / −0.048 / −0.046 % at tt / slow / fast and −0.087 / −0.080 % at ff, 125 °C, 1.14 / 1.26 V, no loss of lock in any case (model bench, build/run/hv/model_*); lock_time at ff_hot_low on `signoff/pending` (crossings_lock_time, a noise excursion) |
 | R13 | band overlap does not close in the fastest bands | `dco` bench: `overlap_min_pct` at every corner (row band_overlap), graded thermometer loads | covered: `overlap_min_pct` 10.9 / 10.2 / 11.5 % at tt / slow / fast (dco bench, commit 8275396; row band_overlap met at every corner); 15 graded thermometer loads in dco_core |
 | R14 | cascode misses its pushing share at 0.3 V headroom | `dco` bench: `rout_kohm` at the slow corner; `pushing_pct_per_pct` (row pushing_slow) | covered: `rout_kohm` 3897 / 497 / 5143 kΩ at tt / slow / fast, static pushing at slow 0.029 %/% (row pushing_slow met; dco bench, commit 8275396); regulated base in dco_dac |
 
@@ -29,9 +29,11 @@ is in the README's results table with the run that made it.
 | R19 | two tracking gains | `loop` bench: one gain from its band run for the settling run, the step run and the model's P.json | covered: the band run's 26.27 / 27.29 / 25.22 kHz per LSB at tt / slow / fast sets both runs' presets and tracking gains (KP 4, KI 1/8 LSB, as the logic's tracking gear) and the model's P.json (loop bench, commit 64f0740); model_match itself is missed (27.52 / 65.32 / 65.27 %, on signoff/pending) |
 | R20 | the divider's first period after reset | `divider` bench: thirteen releases over a DCO period at the top frequency and 500 MHz (restart decks): `first_edge_error_tdco`, `restart_misses`, `restart_periods_wrong` | covered: reset paths on mux_out and fen holding fb low give a first edge N·T after the release: first_edge_error_tdco 0.647 / 0.681 / 0.544 DCO periods, restart_misses 0, restart_periods_wrong 0, wrong_periods 0 at tt / slow / fast (divider bench, commits d01600a for tt and fast, 6089a18 for slow) |
 | R21 | out_buf's oe flops have no clear | `outbuf` bench from a cold start with oe = 0: `pulses_oe_low` | covered: out_buf's flops cleared by rst_n (dco_en): pulses_oe_low 0, runt 0, duty 49.10–49.36 / 49.06–49.43 / 49.40–49.70 % at tt / slow / fast (outbuf bench, commit 2d08e8a) |
-| N1 | (a find of this project) bias and DAC current noise into the ring rail eight times its line: 23 ps in the loop | `model/noise_budget.py` at tt, slow, fast (also inside the model bench) | partly: a second reference stage, R1 270 kΩ and 59 pF of MIM on the base line: 115 → 21.7 pA/√Hz at 1 MHz (MB 2u/1u, commit 82fffed); with MB at 1u/0.5u for its gate leakage (commit 7318630) 5.03 / 4.15 / 5.19 ps in the loop at tt / slow / fast against the plan's 3 ps line (noise budget inside the model bench, build/run/settle/m5_*); the random sources together 5.57 / 4.78 / 5.60 ps; jitter_frac met (8.65 ps, model bench tt, build/run/settle/m5_tt); the line stays on signoff/pending as bias_dac_noise |
+| N1 | (a find of this project) bias and DAC current noise into the ring rail eight times its line: 23 ps in the loop | `model/noise_budget.py` at tt, slow, fast (also inside the model bench) | partly: a second reference stage, R1 270 kΩ and 59 pF of MIM on the base line: 115 → 21.7 pA/√Hz at 1 MHz (MB 2u/1u, commit 82fffed); with the thick-oxide base source (commit 32a1774) 3.76 / 3.79 / 4.15 ps in the loop at tt / slow / fast against the plan's 3 ps line (noise budget inside the model bench, build/run/hv/model_*); jitter_frac met (8.31 ps, model bench tt, build/run/hv/model_tt2); the line stays on signoff/pending as bias_dac_noise |
 | N2 | (a find of this project) the DCO misses 600 MHz on four of the 16 tt mismatch samples: band 15's settled top leaves 2.6 % against the DAC full scale's 2.2 % sigma | taps bench: its range stop (the window's frequency at fine 4095) | mended with the range (commit 0224d5d, band 15 at 704.52 MHz at tt): every one of the 16 samples reaches 600 MHz in one run (the taps bench by hand, build/run/mend/taps, commit 0b509fb) |
 | N3 | (a find of this project) band 15 missed 600 MHz at typical silicon, −40 °C (572.3 MHz): dco_dac's second-stage mirror lost 8 % of the base current in the cold | dco bench at tt_cold, tt_cold_low (signoff/crossings.toml) | mended: NDC stacked diode, DCO sink 23.8 µA: 680.69 MHz (build/run/cross/tt_cold, commit 0224d5d) |
+| N4 | (a find) loss of lock after first lock at ff, 125 °C: thin-oxide gate leakage on vbf settled −0.41 % | model bench, crossings ff_hot_low, ff_hot | mended: thick-oxide MB, M1B, ML: −0.087 / −0.080 %, no loss of lock (build/run/hv) |
+| N5 | (a find) bias_gen crept up for 1.8 µs after en at ff, 1.14 V, 125 °C | start decks by hand (build/run/ff/start); model bench dac deck | mended: MS7 4u, 0.86 µs; 1.34 µs at ss, −40 °C open (bias_start_ss_cold) |
 
 The second review's cases ("Cases from a second review of the plan") are recorded in
 `doc/design_review.rst`; what covers each:
