@@ -140,7 +140,7 @@ good. What leaks onto the filtered gate lines drops across their resistors once 
 microseconds into the tracking gear; the base source MB, its diode M1B and the regulation's load ML are thick-oxide PMOS
 (no gate tunnelling) and the fast switches on their lines NMOS alone, so the fine cells' gate leakage on vff is what is
 left. The model bench on these cells (commit 32a1774, the bench of commit 6b3c6ff at tt; build/run/hv/model_*): the
-current settles −0.018 / −0.048 / −0.046 % at tt / slow / fast and −0.087 / −0.080 % at ff, 125 °C, 1.14 / 1.26 V (the
+current settles −0.022 / −0.048 / −0.046 % at tt / slow / fast and −0.087 / −0.080 % at ff, 125 °C, 1.14 / 1.26 V (the
 crossings ff_hot_low and ff_hot), no lock case loses lock after its first lock, lock_time 8.321 / 8.721 / 8.361 µs and
 8.201 µs at ff_hot. At ff_hot_low one case of 14, (16, 2), reads 27.041 µs: it locks at 8.201 µs and keeps lock, but
 one fb − ref excursion over 50 ps comes at 27 µs under the model's noise (`crossings_lock_time` on `signoff/pending`).
