@@ -124,15 +124,16 @@ of the range deck's circuit, build/run/top/c0). The cause was mostly dco_dac's s
 stage: its NMOS diode ND sat at Vds = Vgs, which rises in the cold, against a near-fixed Vds on its
 mirror NS, so the base current fell 8 % at −40 °C (10 % at ss); bias_gen's sink fell only 4 %. A
 diode NDC stacked on ND now sets NS's drain where ND's is at every temperature, and bias_gen's DCO
-sink is 23.8 µA at tt (RQ 32u; 20.5 before), with dco_dac's RA 16.4u for the same Sooch offset. The
-dco bench by hand on these cells (range decks; build/run/mend/dco_*, build/run/cross/*):
-band_ceiling 704.52 / 678.10 / 755.46 MHz at tt / slow / fast, band_floor 296.00 / 268.82 / 335.09
-MHz, band_overlap 12.07 / 12.27 / 12.59 %; at the crossings the lowest top is 619.73 MHz (ss, wcs,
-1.14 V, −40 °C) and 680.69 MHz at tt, −40 °C, the highest floor 363.74 MHz (ss, bcs, 1.14 V,
-125 °C); the datasheet's crossings table has every crossing. The model bench at tt on them
-(build/run/mend/model_tt): lock_time 8.521 µs, jitter_frac 8.64 ps, jitter_int 8.44 ps, bias and
-DAC noise in the loop 4.34 ps; 600 MHz now lies in band 14 at tt. These figures are hand runs; the
-CI figures in this section are of commit 280f639, before the change.
+sink is 23.8 µA at tt (RQ 32u; 20.5 before), with dco_dac's RA 16.4u for the same Sooch offset. With
+the thick-oxide base source since (commit 32a1774), the dco bench by hand (range decks;
+build/run/hv/dco_*, build/run/hvx/dco_*): band_ceiling 706.17 / 668.45 / 758.67 MHz at tt / slow /
+fast, band_floor 295.50 / 269.06 / 336.12 MHz, band_overlap 11.99 / 10.80 / 12.77 %, pushing_slow
+0.033 %/%; at the crossings the lowest top is 610.24 MHz (ss, wcs, 1.14 V, −40 °C) and 683.57 MHz
+at tt, −40 °C, the highest floor 372.00 MHz (ss, bcs, 1.14 V, 125 °C); the datasheet's crossings
+table has every crossing read. The model bench at tt on these cells (build/run/hv/model_tt2):
+lock_time 8.321 µs, jitter_frac 8.31 ps, jitter_int 8.13 ps, bias and DAC noise in the loop 3.76
+ps; 600 MHz lies in band 14 at tt. These figures are hand runs; the CI figures in this section are
+of commit 280f639, before both changes.
 
 **The DAC's settling after `fast` opens** (design review R12): the model bench's dac deck records 30 µs after the
 opening and the model's dco_dac carries the fitted settling, its lock cases run to en + 30 µs and lock time is lock for

@@ -156,37 +156,41 @@ pushing_slow is judged at slow only (the specification's corner); the dco bench 
 
 ## Crossings
 
-The DCO's range at the crossings of the specification's ranges, on the cells of commit 0224d5d
-(dco_dac's second-stage mirror with the stacked diode NDC, bias_gen's DCO sink at 23.8 µA at tt).
-Two sources, each run by hand outside CI:
+The DCO's range at the crossings of the specification's ranges. Two sources, each run by hand
+outside CI:
 
-- the dco bench at the six crossings of `signoff/crossings.toml` and at the three corners
-  (`signoff sim signoff/crossings.toml dco --corner NAME --out build/run/cross/NAME`, and
-  `signoff/mudlark.toml` into build/run/mend/dco_NAME): every range deck ran (16 bands at fine 0,
-  2048 and 4095; f_min, f_max and the overlap read from them by `benches/dco/dcobench.py`'s range
-  part). The runs went beside eleven others, so the slow corner's and five crossings' stopped at
-  the bench's 90 minutes in their second wave, and ss_cold's ended when its start_lo and dac
-  decks failed their operating point (the bias's, as on the cells before). Pushing, the DAC's DNL,
-  drift and start are therefore not read at the crossings on these cells (`dco_crossing_reads`);
-  tt's and fast's ran whole (start 17.08 / 14.15 ns, dac_monotonic −0.0036 / −0.0029 LSB);
+- the dco bench on the cells of commit 32a1774 (dco_dac's thick-oxide base source) at eight
+  crossings of `signoff/crossings.toml` (`signoff sim signoff/crossings.toml dco --corner NAME --out
+  build/run/hvx/dco_NAME`) and at the three corners (`signoff/mudlark.toml`, build/run/hv/dco_NAME):
+  f_min, f_max and the overlap read from its range decks (16 bands at fine 0, 2048 and 4095) with
+  `benches/dco/dcobench.py`'s range part. The crossings' runs were stopped once their range decks
+  had run, so pushing, the DAC's DNL, drift and start are not read at the crossings on these cells
+  (`dco_crossing_reads`); at ss_cold the fine-2048 range deck failed its operating point (the
+  bias's, as on the cells before), and f_min, f_max and the overlap there come from the fine-0 and
+  fine-4095 decks, which hold all three. The corners ran whole (start 16.69 / 24.03 / 13.69 ns,
+  dac_monotonic −0.0038 / −0.0103 / −0.0026 LSB at tt / slow / fast);
 - one window of the same circuit (bias_gen, the DCO with its tap loads and receivers) at band 15,
   fine 4095 and at band 0, fine 0, read from 101 ns after the start, at all twelve crossings of
-  1.14 / 1.26 V, −40 / 125 °C and tt (typical passives), ss (worst-case), ff (best-case)
-  (build/run/top/cC and cF).
+  1.14 / 1.26 V, −40 / 125 °C and tt (typical passives), ss (worst-case), ff (best-case), on the
+  cells of commit 0224d5d, before the thick-oxide base (build/run/top/cC and cF); not run again on
+  the present cells, where the dco bench's tops moved −1.5 to +0.5 % against those cells' at the
+  crossings both read (+5.3 % at ss, bcs, 125 °C).
 
-| crossing (dco bench) | f_min | f_max | overlap | met? |
+| crossing (dco bench, commit 32a1774) | f_min | f_max | overlap | met? |
 |---|---|---|---|---|
-| tt, 1.2 V, 25 °C (the corner) | 296.00 MHz | 704.52 MHz | 12.07 % | yes |
-| slow: ss, wcs, 1.14 V, 125 °C | 268.82 MHz | 678.10 MHz | 12.27 % | yes |
-| fast: ff, bcs, 1.26 V, −40 °C | 335.09 MHz | 755.46 MHz | 12.59 % | yes |
-| tt_cold: tt, 1.2 V, −40 °C | 284.45 MHz | 680.69 MHz | 12.63 % | yes |
-| tt_cold_low: tt, 1.14 V, −40 °C | 284.11 MHz | 680.78 MHz | 12.63 % | yes |
-| ss_cold: ss, wcs, 1.14 V, −40 °C | 242.50 MHz | 619.73 MHz | 12.81 % | yes |
-| ff_hot_low: ff, bcs, 1.14 V, 125 °C | 323.28 MHz | 724.95 MHz | 12.93 % | yes |
-| ff_wcs: ff, wcs, 1.26 V, −40 °C (passives against transistors) | 245.11 MHz | 615.01 MHz | 11.70 % | yes |
-| ss_bcs: ss, bcs, 1.14 V, 125 °C (passives against transistors) | 363.74 MHz | 798.72 MHz | 8.54 % | yes |
+| tt, 1.2 V, 25 °C (the corner) | 295.50 MHz | 706.17 MHz | 11.99 % | yes |
+| slow: ss, wcs, 1.14 V, 125 °C | 269.06 MHz | 668.45 MHz | 10.80 % | yes |
+| fast: ff, bcs, 1.26 V, −40 °C | 336.12 MHz | 758.67 MHz | 12.77 % | yes |
+| tt_cold: tt, 1.2 V, −40 °C | 284.91 MHz | 683.57 MHz | 12.42 % | yes |
+| tt_cold_low: tt, 1.14 V, −40 °C | 284.50 MHz | 684.28 MHz | 12.30 % | yes |
+| ss_cold: ss, wcs, 1.14 V, −40 °C | 239.37 MHz | 610.24 MHz | 12.44 % | yes |
+| ss_cold_high: ss, wcs, 1.26 V, −40 °C | 245.85 MHz | 624.02 MHz | 12.37 % | yes |
+| ff_hot_low: ff, bcs, 1.14 V, 125 °C | 323.76 MHz | 724.01 MHz | 12.37 % | yes |
+| ff_hot: ff, bcs, 1.26 V, 125 °C | 326.82 MHz | 730.78 MHz | 12.40 % | yes |
+| ff_wcs: ff, wcs, 1.26 V, −40 °C (passives against transistors) | 246.57 MHz | 617.86 MHz | 12.01 % | yes |
+| ss_bcs: ss, bcs, 1.14 V, 125 °C (passives against transistors) | 372.00 MHz | 841.33 MHz | 11.71 % | yes |
 
-| crossing (one window) | band 0, fine 0 | band 15, fine 4095 | ≥ 600 MHz at the top, ≤ 400 at the floor? |
+| crossing (one window, commit 0224d5d) | band 0, fine 0 | band 15, fine 4095 | ≥ 600 MHz at the top, ≤ 400 at the floor? |
 |---|---|---|---|
 | tt, 1.14 V, −40 °C | 284.3 MHz | 680.7 MHz | yes |
 | tt, 1.26 V, −40 °C | 285.0 MHz | 680.9 MHz | yes |
@@ -209,10 +213,10 @@ started by a 40 ps current pulse and read from 116 ns, where a kicked start read
 290 ns); band 0 at ss with worst-case passives at 1.26 V was not read (the window held under two
 periods); the ss floors lie under the ss_bcs floor, the highest.
 
-The lowest top, ss with worst-case passives at −40 °C, keeps the frequency step's guard band:
-band 15's fine code moves the frequency about 1 % over its top 256 LSB (704.52 / 652.15 MHz at
-fine 4095 / 2048 at tt), so 600 MHz lies under fine 3839 wherever band 15 tops out over about
-606 MHz. On the cells before (commit b8c4ac1, one window, build/run/top/c0) band 15's top was
+The lowest top, ss with worst-case passives at −40 °C and 1.14 V (610.24 MHz on the present cells),
+keeps the frequency step's guard band: band 15's fine code moves the frequency about 0.9 % over
+its top 256 LSB (706.17 / 654.11 MHz at fine 4095 / 2048 at tt), so 600 MHz lies under fine 3839
+wherever band 15 tops out over about 606 MHz. On the cells before (commit b8c4ac1, one window, build/run/top/c0) band 15's top was
 572.3 MHz at tt, −40 °C and 512.0 MHz at ss, wcs, 1.14 V, −40 °C: dco_dac's second-stage NMOS
 mirror lost 8–10 % of the base current in the cold, and the full scale had no room for it
 (failure notes).
