@@ -253,19 +253,24 @@ As they stand after CI's run of commit 280f639 and the hand runs of the range me
 - **ci_time**: CI's run of commit 280f639 took 88 min 25 s on 8 cores, over the 80 minutes asked
   and the specification's aim of 30 (the model bench's corners, 27–30 minutes each with the DAC's
   30 µs deck, and the loop bench's fast corner end last).
-- **power_down** (missed at fast in CI of commit 0c9f8e9: 335.46 µA; 29.62 / 28.87 µA at tt / slow):
-  the disabled run's operating point landed on a contended state of out_buf's output flops (q high
-  with its clear active), 300.86 µA of it in out_buf; 34.61 µA at fast in CI of commit 280f639. The
+- **power_down_op_state** (a find): the loop bench's disabled run takes the operating point it
+  finds; in CI of commit 0c9f8e9 it landed at fast on a contended state of out_buf's output flops
+  (335.46 µA); on the present cells 34.61 / 29.62 µA at fast / tt (build/run/hv/loop_*). The
   BBPD's VDD/2 reference stays on with `dco_en` low, since a header on it moved the detector's
   threshold (failure notes).
 - **loop_cpu**, **loop_full**: the loop bench takes 49.9 / 40.6 / 53.9 CPU-minutes at tt / slow /
   fast in CI's run of commit 280f639 (the plan's 25); the whole transistor loop has not run on the
   present cells.
-- **dac_fast_settle**: dco_dac's current still settles −0.11 / −0.15 / −0.20 %
-  with a time constant of 11–19 µs after `fast` opens; the model's lock cases hold lock with it
-  (none lost at any corner in that run), with thin margins.
+- **crossings_lock_time**: at ff, bcs, 1.14 V, 125 °C (a crossing, run by hand) one lock case of
+  14, (16, 2), reads 27.041 µs: it locks at 8.201 µs and keeps lock, but one fb − ref excursion
+  over 50 ps comes at 27 µs under the model's noise (32 other seeds lock it in 7.76–8.61 µs;
+  build/run/hv/model_ff_hot_low, build/run/hv/seeds); the DAC's settling after `fast` opens is
+  −0.022 / −0.048 / −0.046 % at tt / slow / fast and −0.087 / −0.080 % at ff, 125 °C with the
+  thick-oxide base, and no case loses lock after its first lock.
 - Finds (the plan's budgets): the DCO's power (tap_buf about 2.8 mW at tt against the plan's
-  2.5 mW for the DCO), bias and DAC noise 4.34 ps at tt on the mended cells (4.2–5.2 ps over the corners before) against the plan's 3 ps line (the jitter rows
+  2.5 mW for the DCO), bias and DAC noise 3.76 / 3.79 / 4.15 ps at tt / slow / fast with the thick-oxide base (build/run/hv/model_*) against the plan's 3 ps line (the jitter rows
   met), the fine DAC not monotonic under mismatch (−3 to −11 LSB at segment boundaries), the drawn
   core's wiring (69–71 fF a ring node against 40 fF), the off band loads' floating plates, the
-  flow's wall time (11.7 minutes against 10) and its power annotation (port pins only).
+  flow's wall time (11.7 minutes against 10) and its power annotation (port pins only), the bias's
+  start at ss, wcs, 1.14 V, −40 °C (1.34 µs to 0.1 % of its operating point against the plan's 1 µs;
+  bias_start_ss_cold).
