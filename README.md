@@ -67,52 +67,34 @@ switched rail) are off and fb is held low (row power_down, the loop bench's disa
 
 ## Results
 
-The CI figures here are of commit 280f639, before the DCO's range over temperature was mended
-(commit 0224d5d; its hand runs are in the paragraph of that name below). CI of commit 0c9f8e9 (the
-mended range with these docs, the same way, 2026-12-26): **95 min 19 s**, exit 2,
-`signoff/dco_core.toml` SIGNOFF PASS, `signoff/mudlark.toml` **SIGNOFF FAIL**: power_down read
-335.46 µA at fast, where the disabled run's operating point landed on a contended state of
-out_buf's output flops (`signoff/pending`, power_down); spec 26 of 30, faults 3 of 3. Its band rows
-equal the hand runs below; pushing_slow 0.0867 %/% (0.034 before), supply_jitter 4.82 / 10.40 /
-4.64 ps pp, lock_time 8.521 / 8.321 / 8.401 µs, tap_spacing 3.79–16.67 ps (seven over 8), tap_start
-and spur met on all 16 samples (12.81–13.87 ns, −36.50 to −50.12 dBc).
-
-**CI** (`.ci/run` with HOME unset on a clean clone of commit 280f639, ../shared beside it, 8
-cores, 2026-12-26, a quiet machine): **88 min 25 s** of wall, **exit 2: not green**.
-`signoff/dco_core.toml`, the drawn core with its keepers: **SIGNOFF PASS** (dco_core.area_um2
-13,598). `signoff/mudlark.toml`: **SIGNOFF FAIL**: on tt mismatch samples 4, 7, 8 and 11 band 15
-at fine 4095 runs under 600 MHz, so the taps bench stopped there and signoff wrote no value for
-tap_spacing, tap_start and spur (the DCO's range, mended since); the rest of spec 25 of 30 met, the
-open rows loop_sign and model_match on `signoff/pending`; faults 3 of 3 caught. The taps bench now
-says so on such a sample (the code at the end of its range, the window's frequency, the ring's
-start), and tap_start and spur are on `signoff/pending` beside tap_spacing. Only SIGNOFF PASS is
-signed off. CI of commit dac7c31 (the taps bench's range stop and these docs, the same way, the
-same day): **89 min 0 s** of wall, exit 0, `signoff/dco_core.toml` SIGNOFF PASS and
-`signoff/mudlark.toml` **SIGNOFF OPEN** (spec 25 of 30, every miss on `signoff/pending`; faults 3
-of 3, 325 s), its figures those of the run above.
+**CI** (`.ci/run` with HOME unset on a clean clone of commit 510dad5, ../shared beside it, 8
+cores, 2026-12-27): **102 min 49 s** of wall, **exit 0**. `signoff/dco_core.toml`, the drawn core
+with its keepers: **SIGNOFF PASS** (dco_core.area_um2 13,598). `signoff/mudlark.toml`: **SIGNOFF
+OPEN**: spec 27 of 30, the open rows tap_spacing, loop_sign and model_match on `signoff/pending`;
+goals 1 of 1; faults 3 of 3 caught (558 s). Only SIGNOFF PASS is signed off. The commits after it
+change documents and dco_dac's schematic notes only (the netlist is the same).
 
 In short, tt / slow / fast, from that run (every row by corner, with its limit and status, is in the
 datasheet's table, written by `doc/datasheet.py` from this run's values; signoff's table labels
 every netlist "schematic", though dco_core is simulated extracted in every bench):
 
-- Met: band_floor 256.13 / 241.17 / 282.70 MHz; band_ceiling 615.69 / 608.24 / 646.25 MHz;
-  band_overlap 12.81 / 11.47 / 14.04 %; pushing_slow 0.034 %/%; dco_start 18.69 / 23.84 / 15.68
-  ns; dac_monotonic −0.0139 / −0.0051 / −0.0027 LSB; divider_exact 0; divider_error 0.200 /
-  0.148 / 0.070 ps; bbpd_offset −0.80 / 0.99 / −1.07 ps; duty 49.06–49.70 %; loop_settle 0.52 /
-  0.60 / 0.44 µs; loop_hold 12.38 / 11.16 / 13.80 ps; loop_count 0; loop_near_lock 17.40 / 18.60 /
-  17.75 ps; power_down 29.62 / 28.83 / 34.61 µA; lock_time 8.521 / 8.481 / 8.081 µs with no case
-  losing lock to en + 30 µs; jitter_frac 8.64 ps and jitter_int 8.50 ps at tt (model estimates);
-  supply_jitter 4.74 / 4.78 / 1.18 ps pp; power_analog 7.29 mW at tt; power_logic 1.349 mW;
-  logic_bench 0; logic_reset 0; flow_slack 0.0478 ns; flow_violations 0; the power goal 8.64 mW.
-- Missed: loop_sign 1 / 2 / 1; model_match 38.04 / 46.22 / 56.23 %.
-- No value on four of the 16 samples (the DCO short of 600 MHz there): tap_spacing 7.28–14.70 ps
-  on the other twelve, eleven over 8 ps; tap_start 13.66–14.50 ns and spur −37.10 to −43.97 dBc
-  there, within their limits (the bench's command logs).
+- Met: band_floor 295.50 / 269.06 / 336.12 MHz; band_ceiling 706.17 / 668.45 / 758.67 MHz;
+  band_overlap 11.99 / 10.80 / 12.77 %; pushing_slow 0.033 %/%; dco_start 16.69 / 24.03 / 13.69
+  ns; dac_monotonic −0.0038 / −0.0103 / −0.0026 LSB; divider_exact 0; divider_error 0.200 /
+  0.148 / 0.070 ps; bbpd_offset −0.80 / 0.99 / −1.07 ps; duty 49.06–49.70 %; loop_settle 0.48 /
+  0.56 / 0.40 µs; loop_hold 13.70 / 15.91 / 15.03 ps; loop_count 0; loop_near_lock 16.81 / 19.45 /
+  19.04 ps; power_down 29.62 / 28.85 / 34.61 µA; lock_time 8.321 / 8.721 / 8.361 µs with no case
+  losing lock to en + 30 µs; jitter_frac 8.31 ps and jitter_int 8.13 ps at tt (model estimates);
+  supply_jitter 4.78 / 3.02 / 4.73 ps pp; power_analog 7.69 mW at tt; power_logic 1.349 mW;
+  logic_bench 0; logic_reset 0; flow_slack 0.0478 ns; flow_violations 0; the power goal 9.04 mW;
+  tap_start 12.91–13.53 ns and spur −46.88 to −37.31 dBc on all 16 samples.
+- Missed: tap_spacing 2.53–16.46 ps (eleven of 16 samples over 8 ps); loop_sign 0 / 3 / 1;
+  model_match 83.25 / 37.44 / 35.87 %.
 
 **The DCO's keepers** (design review R22): every off band load's switch node in dco_core is held
 by a thick-oxide keeper (0.15/2) to vring, gated by the load's own switch line and drawn under its
 plate. The dco bench prints `drift_ppm`, the ring's frequency at the 600 MHz code on a steady rail
-read at 0.4 and 1.4 µs: −1.89 / −5.63 / 5.69 ppm at tt / slow / fast in CI of commit 280f639; at slow 611.5
+read at 0.4 and 1.4 µs: −1.89 / 3.75 / 7.57 ppm at tt / slow / fast in CI of commit 510dad5; at slow 611.5
 ppm on the core before the keepers (build/run/keeper/drift04_before_slow, failure notes). The
 keepers cost band 15 about 3.5 % at slow (band_ceiling 630.79 MHz in CI of commit 0fdcb52). The per-tap sizing of review R23 stands on branch
 h/pertap, not merged (tap_spacing 4.15–11.51 ps there, but divider_error 4.517 ps; failure
@@ -132,8 +114,8 @@ fast, band_floor 295.50 / 269.06 / 336.12 MHz, band_overlap 11.99 / 10.80 / 12.7
 at tt, −40 °C, the highest floor 372.00 MHz (ss, bcs, 1.14 V, 125 °C); the datasheet's crossings
 table has every crossing read. The model bench at tt on these cells (build/run/hv/model_tt2):
 lock_time 8.321 µs, jitter_frac 8.31 ps, jitter_int 8.13 ps, bias and DAC noise in the loop 3.76
-ps; 600 MHz lies in band 14 at tt. These figures are hand runs; the CI figures in this section are
-of commit 280f639, before both changes.
+ps; 600 MHz lies in band 14 at tt. CI of commit 510dad5 reads the same band rows and lock_time
+(Results above).
 
 **The DAC's settling after `fast` opens** (design review R12): the model bench's dac deck records 30 µs after the
 opening and the model's dco_dac carries the fitted settling, its lock cases run to en + 30 µs and lock time is lock for
@@ -155,16 +137,18 @@ commit 0224d5d, build/run/mend/taps, commit 0b509fb) every sample reaches 600 MH
 band 14 fine 1100–1300: tap_spacing 3.79 to 16.67 ps, seven over 8 ps (worst sample 4), tap_start
 12.81 to 13.87 ns, and the spur from each sample's own eight tap errors through the model at
 m = 23, n = 1…7, with the model's budgeted noise on (fixed seeds, 2^12 reference cycles, the noise
-floor per bin at least 10 dB under −35 dBc), −36.50 to −50.12 dBc. In CI of commit 280f639,
-before the mend, four samples ran under 600 MHz at fine 4095 (589.73 MHz on sample 11) and the
-bench had no window there; the other twelve read tap_spacing 7.28 to 14.70 ps. Before the keepers
+floor per bin at least 10 dB under −35 dBc), −36.50 to −50.12 dBc. In CI of commit 510dad5 (the
+thick-oxide base of dco_dac) every sample reached 600 MHz: tap_spacing 2.53 to 16.46 ps, eleven
+over 8 ps (worst sample 5), tap_start 12.91 to 13.53 ns, spur −46.88 to −37.31 dBc. In CI of
+commit 280f639, before the range's mend, four samples ran under 600 MHz at fine 4095 (589.73 MHz on
+sample 11) and the bench had no window there. Before the keepers
 and the enables the ring's share of the spacing error was 2.4–5.3 ps and the tap buffers'
 3.0–7.3 ps (build/run/taps/t16, commit 9484b7a). Plot: `doc/spur_spectrum.png` (the worst sample
 of build/run/taps/t16).
 
 **Supply** (the supply bench: the tuning of the band that the band search keeps, at three codes, the DAC's supply admittance, the
-static pushing, the model's supply run at 600 MHz with 2 mV at 1 MHz; CI of commit 280f639):
-supply_jitter 4.74 / 4.78 / 1.18 ps pp against 65, in 167–181 CPU-seconds a corner.
+static pushing, the model's supply run at 600 MHz with 2 mV at 1 MHz; CI of commit 510dad5):
+supply_jitter 4.78 / 3.02 / 4.73 ps pp against 65.
 
 **The release read** (`signoff run signoff/mudlark.toml --release` on a clean clone of commit
 4a7770d, 2026-12-23, before the taps bench from an operating point and the supply bench): SIGNOFF
@@ -172,15 +156,15 @@ FAIL; it refused tap_spacing and tap_start (two samples stopped on a time step t
 model_match and spur (then outside CI), and the open list's row for the met power goal. A release
 read takes nothing as open; it has not been run again.
 
-**The logic's flow** (flow bench, CI of commit 280f639; unchanged since the release read): mudlark_ctrl routed on sg13g2_stdcell, 6,041
+**The logic's flow** (flow bench, CI of commit 510dad5; unchanged since the release read): mudlark_ctrl routed on sg13g2_stdcell, 6,041
 cells, cell area 80,138 µm², core 168,326 µm², die 200,534 µm²; worst slack 0.0478 ns (hold at
 fast), 0 DRC, 0 unrouted, 0 antenna, 0 slew, cap, fanout or hold violations; 1.349 mW at tt with
-the model's lock-run switching at 600 MHz (0.695 mW of it the clock trees); 17.3 minutes of wall,
-30.4 CPU-minutes (two threads) beside the other runs.
+the model's lock-run switching at 600 MHz (0.695 mW of it the clock trees); 18.2 minutes of wall,
+32.2 CPU-minutes (two threads) beside the other runs.
 
-**The faults**: three of three caught in `signoff/mudlark.toml` in CI of commit 280f639 (the pointer slip by the divider's short test, `benches/divider/short.sh`, which `make check` also runs on the design, where it passes, the dco_dac filter capacitor to vss by supply_jitter through the supply bench, the lock detector's rising-edge count by logic_bench; 339 s), and the layout fault by LVS in `signoff/dco_core.toml`. The flow has no planted fault of its own; the logic's fault is the one the logic bench catches.
+**The faults**: three of three caught in `signoff/mudlark.toml` in CI of commit 510dad5 (the pointer slip by the divider's short test, `benches/divider/short.sh`, which `make check` also runs on the design, where it passes, the dco_dac filter capacitor to vss by supply_jitter through the supply bench, the lock detector's rising-edge count by logic_bench; 558 s), and the layout fault by LVS in `signoff/dco_core.toml`. The flow has no planted fault of its own; the logic's fault is the one the logic bench catches.
 
-Other figures (release read unless named). **dco**: tuning 16 bands, 256.13–615.69 MHz at tt (CI run above).
+Other figures (release read unless named). **dco**: tuning 16 bands, 295.50–706.17 MHz at tt (CI run above).
 **Noise budget** (`model/noise_budget.py`, estimates, runs nb2_*, commits 2cf4c33 and 82fffed):
 bias and DAC noise in the loop 4.67 / 4.08 / 5.08 ps; ring thermal and flicker 2.68 / 2.62 /
 2.12 ps; reference 0.67 ps. **Loop**: CPU 27.0 / 24.8 / 27.1 minutes a corner (step run 21.8 /
@@ -274,10 +258,12 @@ time; the logic bench for the logic fault). CI's runs of `.ci/run` on a clean cl
 machine's restart), 59 min 29 s (commit e6ad2ba; four earlier runs of that commit were cut off
 by the machine's restarts; the loop's corners from 20–21 to 51–55 minutes, the faults 247 s),
 54 min 17 s (commit 259f3c9, exit 2: the divider bench at slow stopped on the BBPD's threshold
-moved by its enable; failure notes, bbpd), 49 min 17 s (commit 0fdcb52, the last green run; the loop's
+moved by its enable; failure notes, bbpd), 49 min 17 s (commit 0fdcb52, green; the loop's
 corners from 17–18 to 42–46 minutes, the faults 172 s after the rows), 73 min 50 s (commit ef43677,
 exit 2: the dco bench's corners 44-56 minutes with the keepers' decks, the loop's
-corners ending about 70 minutes in), 88 min 25 s (commit 280f639, exit 2, the run above: the model
+corners ending about 70 minutes in), 88 min 25 s (commit 280f639, exit 2: the model
 bench's corners 27-30 minutes each with its 30 µs DAC deck, its fast corner starting 53 minutes in;
-the dco bench's slow corner 65 minutes).
-The last green run was under the 80 minutes asked; all are over the specification's aim of 30 (`ci_time` on `signoff/pending`).
+the dco bench's slow corner 65 minutes), 95 min 19 s (commit 0c9f8e9, exit 2: power_down at fast on
+a contended operating point), 102 min 49 s (commit 510dad5, exit 0, SIGNOFF OPEN, the run above: the
+loop bench's corners 47–55 minutes of wall).
+The runs from commit e6ad2ba to commit ef43677 were under the 80 minutes asked, those since over it; all are over the specification's aim of 30 (`ci_time` on `signoff/pending`).

@@ -81,9 +81,9 @@ CI's run of commit e6ad2ba (`.ci/run` on a clean clone, 2026-12-24) unless named
 | how | mod_counter divides by m; the pointer stays on one tap | on n of every m DCO cycles the pointer hops one tap later (T/8), so fb's period is (m + n/8) T: no sigma-delta, no divider quantisation noise |
 | lock time, from enable (lock_time ≤ 10 µs), lock for good: the model's dco_dac carries its settling after `fast` opens and each case runs to en + 30 µs | worst 7.761 / 8.121 / 8.001 µs at tt / slow / fast, 8.121 / 7.761 µs at ff, 125 °C, 1.26 / 1.14 V ((24, 0) and (16, 0); the model bench on the cells of commit 32a1774, build/run/hv/model_*, tt with the bench of commit 6b3c6ff) | worst 8.321 / 8.721 / 8.361 µs at tt / slow / fast and 8.201 µs at ff, 125 °C, 1.26 V (twelve cases: (23, 7) at eight ring start phases, (16, 2), (20, 4) and both ends of the band nearest below 600 MHz; the same runs); no loss of lock after the first lock in any case at these corners and at ff, 125 °C, 1.14 V, where (16, 2) reads 27.041 µs all the same (one fb − ref excursion over 50 ps at 27 µs under the model's noise; `crossings_lock_time`); the thin-oxide base of commit 60e2254 lost lock there in 10 / 9 of the 14 cases (24.801 / 21.161 µs at 1.14 / 1.26 V, build/run/ffa/model_*) |
 | jitter, rms, 2^16 reference cycles, model with the noise of every source (estimate) | jitter_int 8.13 ps at (24, 0), tt (≤ 15 ps, stretch) | jitter_frac 8.31 ps at (23, 7), tt (≤ 18 ps); both from the model bench on the cells of commit 32a1774, build/run/hv/model_tt2 |
-| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | met with the model's budgeted noise on all 16 tt samples on the mended range: −36.50 to −50.12 dBc, each on its own measured tap errors (the taps bench by hand, build/run/mend/taps, commit 0b509fb; in CI of commit 280f639 −37.10 to −43.97 dBc on twelve samples, none on the four where the DCO fell short of 600 MHz); −36.20 dBc worst at f_ref/8 (3.125 MHz), m = 23, n = 3, tt sample 1 in build/run/taps/t16 (commit 9484b7a) (the bang-bang limit cycle pulled onto f_ref/8 by the tap pattern, which the DCO's own noise breaks up); limit −35 dBc |
-| supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | 4.74 / 4.78 / 1.18 ps pp at tt / slow / fast, (24, 0) (supply bench, CI's run of commit 280f639) | |
-| power at tt, 1.2 V | analog 7.29 mW (loop bench, 600 MHz, into the out_buf's load) + logic 1.35 mW (flow bench, routed, 600 MHz lock run) = 8.64 mW (goal ≤ 50 mW; CI's run of commit 280f639) | the same within the logic's activity |
+| fractional spur (spur ≤ −35 dBc) | none from the divider: every fb edge comes from the same tap | met with the model's budgeted noise on all 16 tt samples: −46.88 to −37.31 dBc, each on its own measured tap errors (CI of commit 510dad5; −36.50 to −50.12 dBc on the cells before, the taps bench by hand, build/run/mend/taps, commit 0b509fb); −36.20 dBc worst at f_ref/8 (3.125 MHz), m = 23, n = 3, tt sample 1 in build/run/taps/t16 (commit 9484b7a) (the bang-bang limit cycle pulled onto f_ref/8 by the tap pattern, which the DCO's own noise breaks up); limit −35 dBc |
+| supply jitter, 2 mV at 1 MHz on vdd (≤ 65 ps pp) | 4.78 / 3.02 / 4.73 ps pp at tt / slow / fast, (24, 0) (supply bench, CI's run of commit 510dad5) | |
+| power at tt, 1.2 V | analog 7.69 mW (loop bench, 600 MHz, into the out_buf's load) + logic 1.35 mW (flow bench, routed, 600 MHz lock run) = 9.04 mW (goal ≤ 50 mW; CI's run of commit 510dad5) | the same within the logic's activity |
 
 Start-up in both modes: OFF → BIAS (1 µs, the bias and DAC filters with `fast` shorting them) →
 DCO (ring start) → SEARCH (band search on the cycle counter) → FREQ (a counted frequency step on the
@@ -101,42 +101,42 @@ every band ends in FAIL with `cal_fail`.
 
 ## Rows by corner
 
-The table is CI's run of commit 280f639, before the DCO's range over temperature was mended
-(commit 0224d5d); the band rows on the mended cells are in the crossings table below (hand runs).
+The table is CI's run of commit 510dad5 (the thick-oxide base of dco_dac, commit 32a1774); the
+crossings are in the table below (hand runs).
 
 <!-- rows: begin -->
-Rows by corner from CI of commit 280f639 (its build/signoff/mudlark/spec and build/signoff/dco_core/spec; SIGNOFF FAIL: on tt samples 4, 7, 8 and 11 the DCO does not reach 600 MHz, so the taps bench stopped there and signoff wrote no value for tap_spacing, tap_start and spur; the bench's command logs on the other twelve read tap_spacing 7.28 to 14.70 ps, eleven over 8, tap_start 13.66 to 14.50 ns and spur -37.10 to -43.97 dBc; the three rows and the find dco_range_mismatch are on signoff/pending since) (table written by `doc/datasheet.py` from that run's
+Rows by corner from CI of commit 510dad5 (a clean clone, HOME unset; its build/signoff/mudlark/spec and build/signoff/dco_core/spec; SIGNOFF OPEN: tap_spacing, loop_sign and model_match open, each on signoff/pending) (table written by `doc/datasheet.py` from that run's
 values.csv; tt: 1.2 V, 25 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, −40 °C;
 a sampled row gives the least and greatest over its samples at tt).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| band_floor: lowest DCO frequency: band 0 at the lowest fine code | ≤ 400 MHz | 256.1 | 241.2 | 282.7 | met |
-| band_ceiling: highest DCO frequency: band 15 at the highest fine code | ≥ 600 MHz | 615.7 | 608.2 | 646.2 | met |
-| band_overlap: smallest overlap of two adjacent bands over all 15 pairs, as a share of the upper band's lowest frequency | ≥ 3 % | 12.81 | 11.47 | 14.04 | met |
-| pushing_slow: magnitude of DCO frequency change per 1% of supply, worst of the codes for 400, 500 and 600 MHz | ≤ 0.1 %/% | — | 0.03406 | — | met |
-| dco_start: own: from dco_dac enable (bias running, no initial conditions) until all eight taps swing in order at the extreme codes | ≤ 250 ns | 18.69 | 23.84 | 15.68 | met |
-| dac_monotonic: own (review of the first cut, R18): most negative DNL of the 12-bit fine DAC, no mismatch, over every carry of its binary bits (codes 2^k - 1 to 2^k) and every segment boundary: a bang-bang loop needs a monotonic fine code | ≥ -0.5 LSB | -0.01388 | -0.00512 | -0.002692 | met |
-| tap_spacing: largest \|spacing - T/8\| of the eight tap spacings at the selector output, 600 MHz, no trim | ≤ 8 ps | not measured | — | — | not measured, pending |
-| tap_start: own: ring start-up on each mismatch sample, from dco_dac enable after the supplies ramp, no initial conditions | ≤ 250 ns | not measured | — | — | not measured, pending |
+| band_floor: lowest DCO frequency: band 0 at the lowest fine code | ≤ 400 MHz | 295.5 | 269.1 | 336.1 | met |
+| band_ceiling: highest DCO frequency: band 15 at the highest fine code | ≥ 600 MHz | 706.2 | 668.4 | 758.7 | met |
+| band_overlap: smallest overlap of two adjacent bands over all 15 pairs, as a share of the upper band's lowest frequency | ≥ 3 % | 11.99 | 10.8 | 12.77 | met |
+| pushing_slow: magnitude of DCO frequency change per 1% of supply, worst of the codes for 400, 500 and 600 MHz | ≤ 0.1 %/% | — | 0.0326 | — | met |
+| dco_start: own: from dco_dac enable (bias running, no initial conditions) until all eight taps swing in order at the extreme codes | ≤ 250 ns | 16.69 | 24.03 | 13.69 | met |
+| dac_monotonic: own (review of the first cut, R18): most negative DNL of the 12-bit fine DAC, no mismatch, over every carry of its binary bits (codes 2^k - 1 to 2^k) and every segment boundary: a bang-bang loop needs a monotonic fine code | ≥ -0.5 LSB | -0.003843 | -0.01028 | -0.002589 | met |
+| tap_spacing: largest \|spacing - T/8\| of the eight tap spacings at the selector output, 600 MHz, no trim | ≤ 8 ps | 2.528 to 16.46 (16 of 16 samples) | — | — | missed, pending |
+| tap_start: own: ring start-up on each mismatch sample, from dco_dac enable after the supplies ramp, no initial conditions | ≤ 250 ns | 12.91 to 13.53 (16 of 16 samples) | — | — | met |
 | divider_exact: divider periods off m + n/8 by more than T/16, over the bench's (m, n) pairs and both modes | ≤ 0 | 0 | 0 | 0 | met |
 | divider_error: largest \|period - (m + n/8) T\| over the bench's (m, n) pairs | ≤ 2 ps | 0.2 | 0.148 | 0.07 | met |
 | duty_low: own: lowest output duty cycle into the rated load, 400 to 600 MHz | ≥ 45 % | 49.1 | 49.06 | 49.4 | met |
 | duty_high: own: highest output duty cycle into the rated load, 400 to 600 MHz | ≤ 55 % | 49.36 | 49.43 | 49.7 | met |
-| loop_settle: settling run from preset codes and a phase error (transistors, or the fitted behavioural DCO and divider where a corner would take over 30 minutes): time until \|fb - ref\| stays within 25 ps | ≤ 3 us | 0.52 | 0.6 | 0.44 | met |
-| loop_hold: largest \|fb - ref\| over the last 30 reference cycles of the settling run | ≤ 25 ps | 12.38 | 11.16 | 13.8 | met |
+| loop_settle: settling run from preset codes and a phase error (transistors, or the fitted behavioural DCO and divider where a corner would take over 30 minutes): time until \|fb - ref\| stays within 25 ps | ≤ 3 us | 0.48 | 0.56 | 0.4 | met |
+| loop_hold: largest \|fb - ref\| over the last 30 reference cycles of the settling run | ≤ 25 ps | 13.7 | 15.91 | 15.03 | met |
 | loop_count: transistor loop: divider periods that are not m + n/8 DCO periods (counted in taps) | ≤ 0 | 0 | 0 | 0 | met |
-| loop_sign: transistor loop: reference cycles whose code correction has the wrong sign for the measured phase error | ≤ 0 | 1 | 2 | 1 | missed, pending |
-| loop_near_lock: own (review of the first cut, R15): transistor loop (mudlark_analog, no behavioural element) started near lock after the DCO's ready time: largest \|fb - ref\| over every judged cycle of the step run, at least ten | ≤ 25 ps | 17.4 | 18.6 | 17.75 | met |
+| loop_sign: transistor loop: reference cycles whose code correction has the wrong sign for the measured phase error | ≤ 0 | 0 | 3 | 1 | missed, pending |
+| loop_near_lock: own (review of the first cut, R15): transistor loop (mudlark_analog, no behavioural element) started near lock after the DCO's ready time: largest \|fb - ref\| over every judged cycle of the step run, at least ten | ≤ 25 ps | 16.8 | 19.45 | 19.04 | met |
 | bbpd_offset: own (review of the built specification, R26): the detector's decision threshold as fb - ref at its pins, the divider's own fb edge against the reference's edge | ≥ -2 ≤ 2 ps | -0.8 | 0.99 | -1.07 | met |
-| power_down: own (review of the built specification, R24): supply current of the analog top with the IP disabled: bias_en, dco_en and oe low, every input static (an operating point) | ≤ 50 uA | 29.62 | 28.83 | 34.61 | met |
-| model_match: model against transistors on the phase-step response, same corner, codes and step | ≤ 20 % | 38.04 | 46.22 | 56.23 | missed, pending |
-| lock_time: lock from enable, band search included, worst of integer and fractional settings | ≤ 10 us | 8.521 | 8.481 | 8.081 | met |
-| jitter_frac: estimate: rms jitter 10 kHz to 12.5 MHz, fractional mode, worst of (m, n) = (24, 0) and (23, 7) | ≤ 18 ps | 8.644 | — | — | met |
-| jitter_int: estimate: rms jitter 10 kHz to 12.5 MHz, integer mode at 600 MHz | ≤ 15 ps | 8.504 | — | — | met (stretch) |
-| spur: worst fractional spur over n = 1 to 7: the taps bench's own tap errors on each sample, run through the model with its budgeted noise | ≤ -35 dBc | not measured | — | — | not measured, pending |
-| supply_jitter: peak-to-peak jitter for 2 mV peak supply ripple at 1 MHz, pushing measured with a 1 MHz supply tone, at 600 MHz | ≤ 65 ps | 4.736 | 4.783 | 1.177 | met |
-| power_analog: analog blocks in the locked transistor loop, scaled to 600 MHz | ≤ 50 mW | 7.291 | — | — | met |
+| power_down: own (review of the built specification, R24): supply current of the analog top with the IP disabled: bias_en, dco_en and oe low, every input static (an operating point) | ≤ 50 uA | 29.62 | 28.85 | 34.61 | met |
+| model_match: model against transistors on the phase-step response, same corner, codes and step | ≤ 20 % | 83.25 | 37.44 | 35.87 | missed, pending |
+| lock_time: lock from enable, band search included, worst of integer and fractional settings | ≤ 10 us | 8.321 | 8.721 | 8.361 | met |
+| jitter_frac: estimate: rms jitter 10 kHz to 12.5 MHz, fractional mode, worst of (m, n) = (24, 0) and (23, 7) | ≤ 18 ps | 8.31 | — | — | met |
+| jitter_int: estimate: rms jitter 10 kHz to 12.5 MHz, integer mode at 600 MHz | ≤ 15 ps | 8.131 | — | — | met (stretch) |
+| spur: worst fractional spur over n = 1 to 7: the taps bench's own tap errors on each sample, run through the model with its budgeted noise | ≤ -35 dBc | -46.88 to -37.31 (16 of 16 samples) | — | — | met |
+| supply_jitter: peak-to-peak jitter for 2 mV peak supply ripple at 1 MHz, pushing measured with a 1 MHz supply tone, at 600 MHz | ≤ 65 ps | 4.784 | 3.018 | 4.727 | met |
+| power_analog: analog blocks in the locked transistor loop, scaled to 600 MHz | ≤ 50 mW | 7.694 | — | — | met |
 | power_logic: logic from the routed netlist with the locked loop's activity | ≤ 50 mW | 1.349 | — | — | met |
 | logic_bench: failed checks of the self-checking bench around the model, calibration-failure case included | ≤ 0 | 0 | — | — | met |
 | logic_reset: outputs unknown after reset in Icarus | ≤ 0 | 0 | — | — | met |
@@ -235,31 +235,31 @@ mirror lost 8–10 % of the base current in the cold, and the full scale had no 
 
 ## Open items
 
-As they stand after CI's run of commit 280f639 and the hand runs of the range mend (commit
-0224d5d); each is a row of `signoff/pending` with its figure, cause and attempts.
+As they stand after CI's run of commit 510dad5 and the hand runs on its cells (the thick-oxide base
+of dco_dac, commit 32a1774); each is a row of `signoff/pending` with its figure, cause and attempts.
 
-- **loop_sign** (missed: 1 / 2 / 1 wrong decisions at tt / slow / fast): the BBPD reads phase
+- **loop_sign** (missed: 0 / 3 / 1 wrong decisions at tt / slow / fast in CI of commit 510dad5): the BBPD reads phase
   errors within about 4 ps with the wrong sign in the transistor loop (review R17's circuit part,
   the threshold following fb's slow edge, not fixed; the review's R26). The loop locks and holds
   (loop_hold, loop_near_lock met); the wrong decisions are single cycles.
-- **model_match** (missed: 38.04 / 46.22 / 56.23 %): the model's step trajectory differs from
+- **model_match** (missed: 83.25 / 37.44 / 35.87 % in CI of commit 510dad5): the model's step trajectory differs from
   the transistors' by about half the trajectory itself over cycles 1–9 (the review's R27:
   the comparison itself is to be rebuilt); lock time and jitter, which come from the model, are
   estimates on that account.
-- **tap_spacing** (missed: 3.79–16.67 ps over the 16 samples, seven over 8 ps, on the mended range;
-  the taps bench by hand, build/run/mend/taps): every device of each tap's path at L = 0.13 µm (the
-  review's R23); the repair of the per-tap path comes with the DCO's repair. tap_start (12.81–13.87
-  ns) and spur (−36.50 to −50.12 dBc) are met on all 16 there.
-- **ci_time**: CI's run of commit 280f639 took 88 min 25 s on 8 cores, over the 80 minutes asked
-  and the specification's aim of 30 (the model bench's corners, 27–30 minutes each with the DAC's
-  30 µs deck, and the loop bench's fast corner end last).
+- **tap_spacing** (missed: 2.53–16.46 ps over the 16 samples, eleven over 8 ps, in CI of commit
+  510dad5): every device of each tap's path at L = 0.13 µm (the
+  review's R23); the repair of the per-tap path comes with the DCO's repair. tap_start (12.91–13.53
+  ns) and spur (−46.88 to −37.31 dBc) are met on all 16 there.
+- **ci_time**: CI's run of commit 510dad5 took 102 min 49 s on 8 cores, over the 80 minutes asked
+  and the specification's aim of 30 (the loop bench's corners 47–55 minutes of wall, the model
+  bench's corners 27–30 minutes each with the DAC's 30 µs deck).
 - **power_down_op_state** (a find): the loop bench's disabled run takes the operating point it
   finds; in CI of commit 0c9f8e9 it landed at fast on a contended state of out_buf's output flops
   (335.46 µA); on the present cells 34.61 / 29.62 µA at fast / tt (build/run/hv/loop_*). The
   BBPD's VDD/2 reference stays on with `dco_en` low, since a header on it moved the detector's
   threshold (failure notes).
-- **loop_cpu**, **loop_full**: the loop bench takes 49.9 / 40.6 / 53.9 CPU-minutes at tt / slow /
-  fast in CI's run of commit 280f639 (the plan's 25); the whole transistor loop has not run on the
+- **loop_cpu**, **loop_full**: the loop bench takes 57.7 / 50.6 / 56.9 CPU-minutes at tt / slow /
+  fast in CI's run of commit 510dad5 (the plan's 25); the whole transistor loop has not run on the
   present cells.
 - **crossings_lock_time**: at ff, bcs, 1.14 V, 125 °C (a crossing, run by hand) one lock case of
   14, (16, 2), reads 27.041 µs: it locks at 8.201 µs and keeps lock, but one fb − ref excursion
