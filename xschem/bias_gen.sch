@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 820 350 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 820 380 0 0 {name=l100 lab=d}
 T {MS7: joins pc to d while s is low (4u/0.5u): opens M1C at start. 4u, not 1u: with 1u, pc stayed
 0.2-0.25 V under M1C's source (M4 and R4 hold it up), branch 1 was starved and the core crept up
-from a quarter of its current once MS1 had lifted s: 1.8 us to run at ff, 1.14 V, 125 C} 1140 260 0 0 0.2 0.2 {}
+from about 40 % of its current once MS1 had lifted s: 1.8 us to run at ff, 1.14 V, 125 C} 1140 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 350 0 0 {name=MS7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 350 0 0 {name=l101 lab=s}
 C {devices/lab_pin.sym} 1220 320 0 0 {name=l102 lab=pc}
